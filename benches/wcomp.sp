@@ -1,0 +1,88 @@
+wcomp bench: slow ramps of VCTRL through both thresholds, up and down
+* VCTRL ramps 0.45 -> 1.40 V over 475 us (2 mV/us) and back, through 50 kOhm
+* with 0.4 pF at the node (the filter's R3 and C3), so the comparators'
+* kickback shows. With EN high throughout the ramps; EN falls at 960 us to
+* check the off current. PRE = 0 (the precharge ladder is off).
+* Prints, as VCTRL at each output's 50% crossing:
+*   vh_up_v (ABOVE rises), vh_dn_v (ABOVE falls), vl_dn_v (BELOW rises),
+*   vl_up_v (BELOW falls); the hysteresis of each (hyst_h_mv, hyst_l_mv);
+*   each threshold's centre against its ideal fraction of VDD (err_h_mv,
+*   err_l_mv), and against the ladder's own taps (off_h_mv, off_l_mv: the
+*   comparator's offset, which is what the mismatch samples judge);
+*   supply current and power with EN high, and with EN low.
+* Drivers: EN through a kit inverter pair; IB 10 uA from an ideal source.
+* Loads: ABOVE and BELOW each into a minimum kit inverter (the logic's input).
+* Writes wcomp.dat (wrdata, single scale, vector names).
+
+.param fl=0.32 fh=0.68 trmp=475u
+Vdd vdd 0 {vdd}
+Iib vdd ib 10u
+Ven en0 0 pwl(0 {vdd} 960u {vdd} 960.1u 0)
+XD1 en0 en vdd 0 wcomp_bench_drv
+Vpre pre 0 0
+Vs0 sel0 0 0
+Vs1 sel1 0 0
+Vramp vr 0 pwl(0 0.45 10u 0.45 {10u+trmp} 1.40 {20u+trmp} 1.40 {20u+2*trmp} 0.45)
+Rs vr vctrl 50k
+Cs vctrl 0 0.4p
+Cvt vtap 0 15f
+
+Xwc vdd 0 en vctrl ib pre sel0 sel1 above below vtap wcomp
+XLA above na vdd 0 wcomp_bench_inv
+XLB below nb vdd 0 wcomp_bench_inv
+
+.subckt wcomp_bench_inv A Y VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends
+.subckt wcomp_bench_drv A Y VDD VSS
+XI1 A m VDD VSS wcomp_bench_inv
+XI2 m Y VDD VSS wcomp_bench_inv
+.ends
+
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20n 1000u 0 100n
+let fh = 0.68
+let fl = 0.32
+meas tran vdd_v find v(vdd) at=100u
+meas tran vh_up_v find v(vctrl) when v(above)=0.9 rise=1
+meas tran vh_dn_v find v(vctrl) when v(above)=0.9 fall=1
+meas tran vl_up_v find v(vctrl) when v(below)=0.9 fall=1
+meas tran vl_dn_v find v(vctrl) when v(below)=0.9 rise=1
+* the ladder's taps (static while EN)
+meas tran vhlo find v(xwc.vhlo) at=100u
+meas tran vhhi find v(xwc.vhhi) at=100u
+meas tran vllo find v(xwc.vllo) at=100u
+meas tran vlhi find v(xwc.vlhi) at=100u
+let hyst_h_mv = (vh_up_v - vh_dn_v)*1000
+let hyst_l_mv = (vl_up_v - vl_dn_v)*1000
+let err_h_mv = ((vh_up_v + vh_dn_v)/2 - fh*vdd_v)*1000
+let err_l_mv = ((vl_up_v + vl_dn_v)/2 - fl*vdd_v)*1000
+let off_h_mv = ((vh_up_v + vh_dn_v)/2 - (vhlo + vhhi)/2)*1000
+let off_l_mv = ((vl_up_v + vl_dn_v)/2 - (vllo + vlhi)/2)*1000
+let taps_h_mv = ((vhlo + vhhi)/2 - fh*vdd_v)*1000
+let taps_l_mv = ((vllo + vlhi)/2 - fl*vdd_v)*1000
+meas tran idd_on avg i(vdd) from=20u to=950u
+meas tran idd_off avg i(vdd) from=980u to=1000u
+let p_on_uw = -idd_on*vdd_v*1e6
+let i_off_na = -idd_off*1e9
+echo "vh_up_v = $&vh_up_v"
+echo "vh_dn_v = $&vh_dn_v"
+echo "vl_dn_v = $&vl_dn_v"
+echo "vl_up_v = $&vl_up_v"
+echo "hyst_h_mv = $&hyst_h_mv"
+echo "hyst_l_mv = $&hyst_l_mv"
+echo "err_h_mv = $&err_h_mv"
+echo "err_l_mv = $&err_l_mv"
+echo "off_h_mv = $&off_h_mv"
+echo "off_l_mv = $&off_l_mv"
+echo "taps_h_mv = $&taps_h_mv"
+echo "taps_l_mv = $&taps_l_mv"
+echo "p_on_uw = $&p_on_uw"
+echo "i_off_na = $&i_off_na"
+wrdata wcomp.dat v(vctrl) v(above) v(below) v(en) i(vdd)
+.endc
+.end

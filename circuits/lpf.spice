@@ -1,0 +1,96 @@
+* lpf: third-order passive loop filter with precharge switches.
+*
+*   IN --+-- C2 -- VSS          IN: the charge pump's output
+*        +-- R2 --+-- C1 -- VSS (C1's top plate: node top1)
+*        +-- R3 --+-- VCTRL
+*                 +-- C3 -- VSS (C3 counts the VCO input, the window
+*                                comparator's inputs and the route)
+*
+* PRE = 1 (PREB = 0) ties VCTRL, IN and top1 each to VTAP through a
+* transmission gate, so the window comparator's precharge ladder (wcomp) can
+* set all three to VL, Vmid or VH within 5 mV in 0.5 us (design review R3).
+* With PRE = 0 the gates are off.
+*
+* Values (first cut, the architecture, Loop): fc ~ 0.85 MHz, Icp 50 uA.
+* Each value lives once, in the subcircuit's parameters below; the lead
+* resizes them from the measured VCO gain by changing a default or by
+* passing e.g. "r2=18k" on the instance. Sizes of the kit devices follow:
+*   C1/C2 ~ 25 and C3 <= C2/5 for phase margin (design review R1);
+*   R3*C3 >= 8 fc, i.e. the R3-C3 pole at >= 8 x 0.85 MHz (R1);
+*   R2 sets the zero with C1: 1/(2 pi R2 C1) = 0.16 MHz ~ fc/5.
+* c3x is the capacitance at VCTRL that is not drawn here (estimate, to be
+* updated from the VCO's notes): the VCO's control input ~25 fF, the two
+* comparator gates ~5 fF inside the window, the top level's route 8 fF.
+* The drawn C3 is c3 less c3x, the internal route Cw3 and the gate's drain.
+*
+* Ports: VSS IN VCTRL PRE PREB VTAP (the architecture, Blocks). There is no
+* VDD pin, so the PMOS halves of the gates sit in one n-well tied to VTAP
+* (their sources): no body effect while on; while off, PREB = VDD is above
+* the well, and VTAP floats with the filter's nodes, so no junction is
+* forward biased by more than a leakage's worth.
+.subckt lpf VSS IN VCTRL PRE PREB VTAP
++ r2=15k c1=65p c2=2.6p r3=50k c3=0.45p c3x=40f
+
+* --- kit figures at nominal, typed in on purpose: geometry is computed from
+* nominal values, so the ss and ff corners' res and cap still move the
+* filter as silicon would.
+* cap_mim_m3_1: C = ca*(w+dw)*(l+dw), ca = 2 fF/um2, dw = 0.15 um;
+* unit squares at most 30 um a side.
+.param mim_ca=2e-15 mim_dw=0.15 mim_max=30
+* res_high_po: R = rh/(weff+0.1558) + rsh*(l+0.247)/weff, weff = w-0.001
+* (w >= 0.69 um), rsh = 325 ohm/sq, rh = 345.83 ohm um (one head).
+.param rp_rsh=325 rp_rh=345.83 rp_dl=0.247
+
+* --- C1: n1 equal squares in parallel (m=n1, mult=n1 keeps the kit's
+* mismatch scaled to the whole array).
+.param n1={ceil(c1/(mim_ca*(mim_max+mim_dw)**2))}
+.param s1={sqrt(c1/n1/mim_ca)-mim_dw}
+* --- C2 likewise.
+.param n2={ceil(c2/(mim_ca*(mim_max+mim_dw)**2))}
+.param s2={sqrt(c2/n2/mim_ca)-mim_dw}
+* --- C3: c3 less what hangs on VCTRL anyway: c3x, the route Cw3 and the
+* gate's drain junction and overlap (~2 fF).
+.param c3d={c3-c3x-cw3-2f}
+.param n3={ceil(c3d/(mim_ca*(mim_max+mim_dw)**2))}
+.param s3={sqrt(c3d/n3/mim_ca)-mim_dw}
+* --- R2: w = 1.41 um, wide so the poly's width bias (+-0.011 um at the
+* corners) moves it < 1%: Icp*R2 is the loop's gain (a ratio with the
+* bias block's R_R, which should use the same width).
+.param w2=1.41 we2={w2-0.001}
+.param l2={(r2-rp_rh/(we2+0.1558))*we2/rp_rsh-rp_dl}
+* --- R3: w = 0.69 um (a pole, less critical); ~105 um long at 50 kOhm.
+.param w3=0.69 we3={w3-0.001}
+.param l3={(r3-rp_rh/(we3+0.1558))*we3/rp_rsh-rp_dl}
+* --- estimated route at VCTRL inside the filter (~30 um at 0.15 fF/um)
+.param cw3=5f
+
+* Filter. MIM: c0 = top plate (signal), c1 = bottom plate, on VSS.
+* Resistor bodies (substrate side) on VSS.
+XC1 top1 VSS sky130_fd_pr__cap_mim_m3_1 w={s1} l={s1} m={n1} mult={n1}
+XC2 IN VSS sky130_fd_pr__cap_mim_m3_1 w={s2} l={s2} m={n2} mult={n2}
+XC3 VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w={s3} l={s3} m={n3} mult={n3}
+XR2 IN top1 VSS sky130_fd_pr__res_high_po w={w2} l={l2}
+XR3 IN VCTRL VSS sky130_fd_pr__res_high_po w={w3} l={l3}
+* Routes inside the filter (the top level carries those between blocks):
+* IN across the filter to C2, R2, R3 and its gate (~100 um); top1 from R2
+* along the C1 array's plate strap (~100 um); VCTRL from R3 to C3 and the
+* pin (~30 um).
+Cw1 IN VSS 15f
+Cw2 top1 VSS 15f
+Cw3 VCTRL VSS {cw3}
+
+* Precharge gates (NMOS body VSS, PMOS well = VTAP).
+* top1: C1 (~65 pF) must settle within 5 mV in 0.5 us through this gate,
+* the mux in wcomp and the ladder's tap: gate <= 160 ohm over 0.55-1.3 V at
+* ss/125 C (PMOS carries above ~0.9 V, NMOS below), so N 20 um, P 80 um.
+XS1N top1 PRE VTAP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XS1P top1 PREB VTAP VTAP sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* IN: C2 (2.6 pF), also tied to top1 through R2; a few kOhm give ~10 ns.
+* Small, so the off gate adds ~3 fF and little leakage at the pump's node.
+XS2N IN PRE VTAP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2P IN PREB VTAP VTAP sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VCTRL: C3 (0.45 pF), also tied to IN through R3 (tau 22 ns); minimum
+* gate, ~2 fF on the VCO's input and ~1 mV of charge when PRE falls.
+XS3N VCTRL PRE VTAP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS3P VCTRL PREB VTAP VTAP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends lpf

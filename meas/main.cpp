@@ -1,0 +1,240 @@
+// meas: the command line over meas.hpp. Prints "name = number" lines on
+// stdout; on any failure a message on stderr and exit status 1 (2 for a
+// usage error). See README.md.
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <optional>
+#include <set>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "meas.hpp"
+
+namespace {
+
+const char* kUsage =
+    "usage:\n"
+    "  meas edges FILE SIG [--level V] [--fall] [--from T] [--to T]\n"
+    "  meas freq  FILE SIG [--level V] [--from T] [--to T]\n"
+    "  meas duty  FILE SIG [--level V] [--from T] [--to T]\n"
+    "  meas phase FILE REF FB [--level V] [--from T] [--to T] [--each]\n"
+    "  meas lock  FILE OUT REF FB --n N --fref F [--cycles 25] [--ferr 0.001]\n"
+    "             [--perr 50e-12] [--level V]\n"
+    "  meas spur  FILE OUT --fref F [--level V] [--from T] [--to T]\n"
+    "  meas tuning CSV [--bands 32] [--target 800e6]\n"
+    "FILE: ngspice wrdata with 'set wr_singlescale' and 'set wr_vecnames'.\n"
+    "Values take SPICE suffixes (2u, 25meg).\n";
+
+struct Usage : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+struct Args {
+  std::vector<std::string> pos;
+  std::map<std::string, std::string> opt;
+  std::set<std::string> flags;
+};
+
+// valued: options that take a value; flag: options without one
+Args parse(int argc, char** argv, int first, const std::set<std::string>& valued,
+           const std::set<std::string>& flag) {
+  Args a;
+  for (int i = first; i < argc; ++i) {
+    std::string s = argv[i];
+    if (s.size() > 2 && s.compare(0, 2, "--") == 0) {
+      std::string k = s.substr(2);
+      if (flag.count(k)) {
+        a.flags.insert(k);
+      } else if (valued.count(k)) {
+        if (i + 1 >= argc) throw Usage("option --" + k + " needs a value");
+        if (a.opt.count(k)) throw Usage("option --" + k + " given twice");
+        a.opt[k] = argv[++i];
+      } else {
+        throw Usage("unknown option " + s);
+      }
+    } else {
+      a.pos.push_back(s);
+    }
+  }
+  return a;
+}
+
+std::optional<double> opt_value(const Args& a, const std::string& k) {
+  auto it = a.opt.find(k);
+  if (it == a.opt.end()) return std::nullopt;
+  return meas::parse_value(it->second, "--" + k);
+}
+
+double need_value(const Args& a, const std::string& k) {
+  auto v = opt_value(a, k);
+  if (!v) throw Usage("option --" + k + " is required");
+  return *v;
+}
+
+void need_pos(const Args& a, size_t n, const std::string& what) {
+  if (a.pos.size() != n) throw Usage("expected " + what);
+}
+
+// Figures are held until the whole subcommand has succeeded, so a failure
+// never leaves part of the figures on stdout.
+std::string out;
+
+void put(const char* name, double x) {
+  if (!std::isfinite(x)) throw meas::Error(std::string(name) + " is not a finite number");
+  char buf[128];
+  std::snprintf(buf, sizeof buf, "%s = %.12g\n", name, x);
+  out += buf;
+}
+void put_int(const char* name, long x) {
+  char buf[128];
+  std::snprintf(buf, sizeof buf, "%s = %ld\n", name, x);
+  out += buf;
+}
+
+int run(int argc, char** argv) {
+  if (argc < 2) throw Usage("no subcommand");
+  const std::string cmd = argv[1];
+  const std::set<std::string> win = {"level", "from", "to"};
+
+  if (cmd == "edges" || cmd == "freq" || cmd == "duty") {
+    Args a = parse(argc, argv, 2, win, cmd == "edges" ? std::set<std::string>{"fall"}
+                                                      : std::set<std::string>{});
+    need_pos(a, 2, "FILE SIG");
+    meas::Trace tr = meas::pick(meas::read_wrdata_file(a.pos[0]), a.pos[1]);
+    meas::Window w = meas::window(tr, opt_value(a, "from"), opt_value(a, "to"));
+    double level = opt_value(a, "level").value_or(0);
+    if (!a.opt.count("level")) level = meas::mid_level(tr, w);
+    if (cmd == "edges") {
+      auto e = meas::within(meas::crossings(tr, level, !a.flags.count("fall")), w);
+      if (e.empty()) throw meas::Error(tr.name + ": no crossing in the window");
+      for (double t : e) put("edge_s", t);
+    } else if (cmd == "freq") {
+      meas::Freq f = meas::freq(tr, w, level);
+      put("freq_hz", f.freq_hz);
+      put("period_s", f.period_s);
+      put("cycles", f.cycles);
+      put_int("edges", f.edges);
+    } else {
+      meas::Duty d = meas::duty(tr, w, level);
+      put("duty_pct", d.mean_pct);
+      put("duty_min_pct", d.min_pct);
+      put("duty_max_pct", d.max_pct);
+      put_int("cycles", d.cycles);
+    }
+    return 0;
+  }
+  if (cmd == "phase") {
+    Args a = parse(argc, argv, 2, win, {"each"});
+    need_pos(a, 3, "FILE REF FB");
+    meas::Table tb = meas::read_wrdata_file(a.pos[0]);
+    meas::Trace ref = meas::pick(tb, a.pos[1]), fb = meas::pick(tb, a.pos[2]);
+    meas::Window w = meas::window(ref, opt_value(a, "from"), opt_value(a, "to"));
+    auto lv = opt_value(a, "level");
+    meas::PhaseErr p = meas::phase_error(ref, fb, w, lv ? *lv : meas::mid_level(ref, w),
+                                         lv ? *lv : meas::mid_level(fb, w));
+    if (a.flags.count("each"))
+      for (size_t i = 0; i < p.err_s.size(); ++i) put("phase_err_ps", p.err_s[i] * 1e12);
+    put("phase_err_mean_ps", p.mean_s * 1e12);
+    put("phase_err_min_ps", p.min_s * 1e12);
+    put("phase_err_max_ps", p.max_s * 1e12);
+    put("phase_err_max_abs_ps", p.max_abs_s * 1e12);
+    put("phase_err_last_ps", p.last_s * 1e12);
+    put_int("ref_edges", static_cast<long>(p.err_s.size()));
+    return 0;
+  }
+  if (cmd == "lock") {
+    Args a = parse(argc, argv, 2, {"n", "fref", "cycles", "ferr", "perr", "level"}, {});
+    need_pos(a, 4, "FILE OUT REF FB");
+    meas::Table tb = meas::read_wrdata_file(a.pos[0]);
+    meas::LockSpec s;
+    double n = need_value(a, "n");
+    if (n != std::floor(n) || n < 1 || n > 1e6) throw Usage("--n must be a positive integer");
+    s.n = static_cast<int>(n);
+    s.fref = need_value(a, "fref");
+    if (auto c = opt_value(a, "cycles")) {
+      if (*c != std::floor(*c) || *c < 1 || *c > 1e7) throw Usage("--cycles must be a positive integer");
+      s.cycles = static_cast<int>(*c);
+    }
+    s.ferr = opt_value(a, "ferr").value_or(s.ferr);
+    s.perr = opt_value(a, "perr").value_or(s.perr);
+    meas::Lock L = meas::lock(meas::pick(tb, a.pos[1]), meas::pick(tb, a.pos[2]),
+                              meas::pick(tb, a.pos[3]), s, opt_value(a, "level"));
+    put_int("locked", L.locked ? 1 : 0);
+    put("freq_err_pct", L.freq_err_pct);
+    put("phase_err_max_ps", L.phase_err_max_s * 1e12);
+    if (L.locked) put("lock_time_us", L.lock_time_s * 1e6);
+    put_int("windows", L.windows);
+    return 0;
+  }
+  if (cmd == "spur") {
+    Args a = parse(argc, argv, 2, {"fref", "level", "from", "to"}, {});
+    need_pos(a, 2, "FILE OUT");
+    meas::Trace tr = meas::pick(meas::read_wrdata_file(a.pos[0]), a.pos[1]);
+    meas::Window w = meas::window(tr, opt_value(a, "from"), opt_value(a, "to"));
+    double fref = need_value(a, "fref");
+    auto lv = opt_value(a, "level");
+    meas::Spur sp = meas::spur(tr, w, fref, lv ? *lv : meas::mid_level(tr, w));
+    put("spur_dbc", sp.spur_dbc);
+    put("spur_upper_dbc", sp.upper_dbc);
+    put("spur_lower_dbc", sp.lower_dbc);
+    put("fout_hz", sp.fout_hz);
+    put_int("ref_periods", sp.ref_periods);
+    return 0;
+  }
+  if (cmd == "tuning") {
+    Args a = parse(argc, argv, 2, {"bands", "target"}, {});
+    need_pos(a, 1, "CSV");
+    std::ifstream in(a.pos[0]);
+    if (!in) throw meas::Error(a.pos[0] + ": cannot open");
+    double bands = opt_value(a, "bands").value_or(32);
+    if (bands != std::floor(bands) || bands < 2 || bands > 1024)
+      throw Usage("--bands must be a whole number from 2");
+    meas::Tuning t = meas::tuning(meas::read_tuning_csv(in, a.pos[0]),
+                                  static_cast<int>(bands), opt_value(a, "target").value_or(800e6));
+    put_int("bands", t.bands);
+    put("vl_v", t.vl);
+    put("vmid_v", t.vmid);
+    put("vh_v", t.vh);
+    put("f_low_mhz", t.f_low_mhz);
+    put("f_high_mhz", t.f_high_mhz);
+    put("overlap_min_pct", t.overlap_min_pct);
+    put_int("overlap_min_band", t.overlap_min_band);
+    put("step_max_pct", t.step_max_pct);
+    put_int("step_max_band", t.step_max_band);
+    put("span_min_pct", t.span_min_pct);
+    put_int("span_min_band", t.span_min_band);
+    put_int("band_800", t.band_800);
+    put("kvco_vl_mhz_per_v", t.kvco_vl_mhz_per_v);
+    put("kvco_vmid_mhz_per_v", t.kvco_vmid_mhz_per_v);
+    put("kvco_vh_mhz_per_v", t.kvco_vh_mhz_per_v);
+    put("kvco_window_dev_pct", t.kvco_window_dev_pct);
+    put_int("kvco_window_dev_band", t.kvco_window_dev_band);
+    put("kvco_spread_pct", t.kvco_spread_pct);
+    return 0;
+  }
+  if (cmd == "help" || cmd == "--help" || cmd == "-h") {
+    std::fputs(kUsage, stdout);
+    return 0;
+  }
+  throw Usage("unknown subcommand '" + cmd + "'");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  try {
+    int rc = run(argc, argv);
+    std::fputs(out.c_str(), stdout);
+    return rc;
+  } catch (const Usage& e) {
+    std::fprintf(stderr, "meas: %s\n%s", e.what(), kUsage);
+    return 2;
+  } catch (const std::exception& e) {
+    std::fprintf(stderr, "meas: %s\n", e.what());
+    return 1;
+  }
+}

@@ -1,0 +1,609 @@
+// climb-tile waveform measurements: the equations. See meas.hpp and
+// README.md for what each figure means and when it fails.
+#include "meas.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cerrno>
+#include <cmath>
+#include <complex>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+namespace meas {
+
+namespace {
+
+const double kPi = 3.14159265358979323846;
+
+std::string fmt(double x) {
+  std::ostringstream s;
+  s.precision(9);
+  s << x;
+  return s.str();
+}
+
+std::string trim(const std::string& s) {
+  size_t a = s.find_first_not_of(" \t\r\n");
+  if (a == std::string::npos) return "";
+  size_t b = s.find_last_not_of(" \t\r\n");
+  return s.substr(a, b - a + 1);
+}
+
+std::string lower(std::string s) {
+  for (char& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return s;
+}
+
+std::vector<std::string> split_ws(const std::string& line) {
+  std::istringstream in(line);
+  std::vector<std::string> out;
+  std::string w;
+  while (in >> w) out.push_back(w);
+  return out;
+}
+
+// "v(osc)" -> "osc"; anything else unchanged. Lower case.
+std::string bare(const std::string& name) {
+  std::string n = lower(name);
+  if (n.size() > 3 && n.compare(0, 2, "v(") == 0 && n.back() == ')')
+    return n.substr(2, n.size() - 3);
+  return n;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------- input
+
+double parse_number(const std::string& field, const std::string& what) {
+  std::string f = trim(field);
+  if (f.empty()) throw Error(what + ": empty field");
+  const char* b = f.c_str();
+  char* e = nullptr;
+  errno = 0;
+  double x = std::strtod(b, &e);
+  if (e == b || *e != '\0')
+    throw Error(what + ": '" + f + "' is not a number");
+  if (!std::isfinite(x) || errno == ERANGE)
+    throw Error(what + ": '" + f + "' is not a finite number");
+  return x;
+}
+
+double parse_value(const std::string& field, const std::string& what) {
+  std::string f = lower(trim(field));
+  if (f.empty()) throw Error(what + ": empty value");
+  const char* b = f.c_str();
+  char* e = nullptr;
+  errno = 0;
+  double x = std::strtod(b, &e);
+  if (e == b) throw Error(what + ": '" + field + "' is not a number");
+  std::string suf(e);
+  static const std::map<std::string, double> scale = {
+      {"", 1.0},   {"t", 1e12}, {"g", 1e9}, {"meg", 1e6}, {"k", 1e3},
+      {"m", 1e-3}, {"u", 1e-6}, {"n", 1e-9}, {"p", 1e-12}, {"f", 1e-15}};
+  auto it = scale.find(suf);
+  if (it == scale.end())
+    throw Error(what + ": '" + field + "' has an unknown suffix '" + suf + "'");
+  x *= it->second;
+  if (!std::isfinite(x) || errno == ERANGE)
+    throw Error(what + ": '" + field + "' is not a finite number");
+  return x;
+}
+
+Table read_wrdata(std::istream& in, const std::string& source) {
+  Table tb;
+  tb.source = source;
+  std::string line;
+  size_t lineno = 0;
+  // header: the first non-blank line, names only
+  while (std::getline(in, line)) {
+    ++lineno;
+    if (!trim(line).empty()) break;
+  }
+  if (trim(line).empty()) throw Error(source + ": empty file");
+  tb.names = split_ws(line);
+  {
+    const char* b = tb.names[0].c_str();
+    char* e = nullptr;
+    std::strtod(b, &e);
+    if (e != b && *e == '\0')
+      throw Error(source + ": no header line of vector names (write with "
+                           "'set wr_vecnames')");
+  }
+  if (tb.names.size() < 2)
+    throw Error(source + ": header names no vector besides the time");
+  const size_t nv = tb.names.size() - 1;
+  tb.cols.assign(nv, {});
+  while (std::getline(in, line)) {
+    ++lineno;
+    std::vector<std::string> f = split_ws(line);
+    if (f.empty()) continue;
+    const std::string where = source + " line " + std::to_string(lineno);
+    if (f.size() != tb.names.size())
+      throw Error(where + ": " + std::to_string(f.size()) + " fields, header has " +
+                  std::to_string(tb.names.size()) +
+                  (f.size() == 2 * nv ? " (written without 'set wr_singlescale'?)" : ""));
+    double t = parse_number(f[0], where);
+    if (!tb.time.empty() && !(t > tb.time.back()))
+      throw Error(where + ": time " + f[0] + " does not increase");
+    tb.time.push_back(t);
+    for (size_t i = 0; i < nv; ++i) tb.cols[i].push_back(parse_number(f[i + 1], where));
+  }
+  if (tb.time.size() < 2) throw Error(source + ": fewer than 2 rows of data");
+  return tb;
+}
+
+Table read_wrdata_file(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw Error(path + ": cannot open");
+  return read_wrdata(in, path);
+}
+
+Trace pick(const Table& tb, const std::string& sig) {
+  auto take = [&](size_t i) {
+    if (i == 0) throw Error(tb.source + ": '" + sig + "' is the time column");
+    return Trace{tb.names[i], tb.time, tb.cols[i - 1]};
+  };
+  for (size_t i = 0; i < tb.names.size(); ++i)
+    if (tb.names[i] == sig) return take(i);
+  std::vector<size_t> hit;
+  for (size_t i = 1; i < tb.names.size(); ++i)
+    if (bare(tb.names[i]) == bare(sig)) hit.push_back(i);
+  if (hit.size() == 1) return take(hit[0]);
+  std::string have;
+  for (size_t i = 1; i < tb.names.size(); ++i) have += " " + tb.names[i];
+  if (hit.empty()) throw Error(tb.source + ": no signal '" + sig + "' (has:" + have + ")");
+  throw Error(tb.source + ": '" + sig + "' is ambiguous (has:" + have + ")");
+}
+
+// ---------------------------------------------------------------- edges
+
+Window window(const Trace& tr, std::optional<double> from, std::optional<double> to) {
+  Window w{from.value_or(tr.t.front()), to.value_or(tr.t.back())};
+  if (!(w.from < w.to))
+    throw Error("empty window: from " + fmt(w.from) + " s is not before to " + fmt(w.to) + " s");
+  if (w.from < tr.t.front() || w.to > tr.t.back())
+    throw Error("window " + fmt(w.from) + " .. " + fmt(w.to) + " s is outside the record " +
+                fmt(tr.t.front()) + " .. " + fmt(tr.t.back()) + " s");
+  auto a = std::lower_bound(tr.t.begin(), tr.t.end(), w.from);
+  auto b = std::upper_bound(tr.t.begin(), tr.t.end(), w.to);
+  if (b - a < 2) throw Error("window " + fmt(w.from) + " .. " + fmt(w.to) + " s holds fewer than 2 samples");
+  return w;
+}
+
+double mid_level(const Trace& tr, const Window& w) {
+  double lo = INFINITY, hi = -INFINITY;
+  for (size_t i = 0; i < tr.t.size(); ++i)
+    if (tr.t[i] >= w.from && tr.t[i] <= w.to) {
+      lo = std::min(lo, tr.v[i]);
+      hi = std::max(hi, tr.v[i]);
+    }
+  if (!(hi > lo) || hi - lo <= 1e-9 * std::max(1.0, std::fabs(hi)))
+    throw Error(tr.name + " is flat in the window (" + fmt(lo) + " .. " + fmt(hi) + ")");
+  return 0.5 * (hi + lo);
+}
+
+std::vector<double> crossings(const Trace& tr, double level, bool rising) {
+  std::vector<double> c;
+  for (size_t i = 0; i + 1 < tr.t.size(); ++i) {
+    bool h0 = tr.v[i] >= level, h1 = tr.v[i + 1] >= level;
+    if (h0 == h1 || h1 != rising) continue;
+    double v0 = tr.v[i], v1 = tr.v[i + 1];
+    c.push_back(tr.t[i] + (level - v0) * (tr.t[i + 1] - tr.t[i]) / (v1 - v0));
+  }
+  return c;
+}
+
+std::vector<double> within(const std::vector<double>& c, const Window& w) {
+  std::vector<double> out;
+  for (double x : c)
+    if (x >= w.from && x <= w.to) out.push_back(x);
+  return out;
+}
+
+double cycle_phase(const std::vector<double>& c, double t) {
+  const size_t n = c.size();
+  if (n < 2) throw Error("fewer than 2 rising crossings in the record");
+  if (t < c[0]) {
+    double p = c[1] - c[0], d = c[0] - t;
+    if (d > p)
+      throw Error("no crossing within one period before t = " + fmt(t) + " s");
+    return -d / p;
+  }
+  if (t >= c[n - 1]) {
+    double p = c[n - 1] - c[n - 2], d = t - c[n - 1];
+    if (d > p)
+      throw Error("no crossing within one period after t = " + fmt(t) + " s");
+    return static_cast<double>(n - 1) + d / p;
+  }
+  size_t k = static_cast<size_t>(std::upper_bound(c.begin(), c.end(), t) - c.begin()) - 1;
+  return static_cast<double>(k) + (t - c[k]) / (c[k + 1] - c[k]);
+}
+
+// ---------------------------------------------------------------- figures
+
+Freq freq(const Trace& tr, const Window& w, double level) {
+  std::vector<double> c = crossings(tr, level, true);
+  std::vector<double> in = within(c, w);
+  if (in.size() < 2)
+    throw Error(tr.name + ": " + std::to_string(in.size()) +
+                " rising crossings in the window, need 2");
+  Freq f;
+  f.cycles = cycle_phase(c, w.to) - cycle_phase(c, w.from);
+  f.freq_hz = f.cycles / (w.to - w.from);
+  f.period_s = (in.back() - in.front()) / static_cast<double>(in.size() - 1);
+  f.edges = static_cast<int>(in.size());
+  return f;
+}
+
+Duty duty(const Trace& tr, const Window& w, double level) {
+  std::vector<double> r = within(crossings(tr, level, true), w);
+  std::vector<double> fall = crossings(tr, level, false);
+  Duty d{0, INFINITY, -INFINITY, 0};
+  double sum = 0;
+  for (size_t k = 0; k + 1 < r.size(); ++k) {
+    auto it = std::upper_bound(fall.begin(), fall.end(), r[k]);
+    if (it == fall.end() || *it >= r[k + 1])
+      throw Error(tr.name + ": no falling crossing between rising crossings at " +
+                  fmt(r[k]) + " and " + fmt(r[k + 1]) + " s");
+    double pct = 100.0 * (*it - r[k]) / (r[k + 1] - r[k]);
+    sum += pct;
+    d.min_pct = std::min(d.min_pct, pct);
+    d.max_pct = std::max(d.max_pct, pct);
+    ++d.cycles;
+  }
+  if (d.cycles < 1) throw Error(tr.name + ": no whole cycle in the window");
+  d.mean_pct = sum / d.cycles;
+  return d;
+}
+
+std::optional<double> nearest_error(const std::vector<double>& fb, double r,
+                                    double t_start, double t_end) {
+  auto it = std::lower_bound(fb.begin(), fb.end(), r);  // first fb >= r
+  bool has_after = it != fb.end(), has_before = it != fb.begin();
+  if (has_after && has_before) {
+    double da = *it - r, db = r - *(it - 1);
+    return da <= db ? da : -db;  // a tie goes to the later edge
+  }
+  if (has_before) {
+    double db = r - *(it - 1);
+    if (db <= t_end - r) return -db;
+    return std::nullopt;
+  }
+  if (has_after) {
+    double da = *it - r;
+    if (da <= r - t_start) return da;
+    return std::nullopt;
+  }
+  return std::nullopt;
+}
+
+PhaseErr phase_error(const Trace& ref, const Trace& fb, const Window& w,
+                     double level_ref, double level_fb) {
+  std::vector<double> r = within(crossings(ref, level_ref, true), w);
+  std::vector<double> f = crossings(fb, level_fb, true);
+  if (r.empty()) throw Error(ref.name + ": no rising crossing in the window");
+  if (f.empty()) throw Error(fb.name + ": no rising crossing in the record");
+  PhaseErr p;
+  p.min_s = INFINITY;
+  p.max_s = -INFINITY;
+  p.max_abs_s = 0;
+  double sum = 0;
+  for (double x : r) {
+    std::optional<double> e = nearest_error(f, x, fb.t.front(), fb.t.back());
+    if (!e)
+      throw Error(ref.name + " edge at " + fmt(x) + " s: its nearest " + fb.name +
+                  " edge may lie outside the record; narrow the window");
+    p.ref_t.push_back(x);
+    p.err_s.push_back(*e);
+    sum += *e;
+    p.min_s = std::min(p.min_s, *e);
+    p.max_s = std::max(p.max_s, *e);
+    p.max_abs_s = std::max(p.max_abs_s, std::fabs(*e));
+  }
+  p.mean_s = sum / static_cast<double>(r.size());
+  p.last_s = p.err_s.back();
+  return p;
+}
+
+Lock lock(const Trace& out, const Trace& ref, const Trace& fb,
+          const LockSpec& s, std::optional<double> level) {
+  if (s.n < 1) throw Error("lock: --n must be a positive integer");
+  if (!(s.fref > 0)) throw Error("lock: --fref must be positive");
+  if (s.cycles < 1) throw Error("lock: --cycles must be at least 1");
+  if (!(s.ferr > 0) || !(s.perr > 0)) throw Error("lock: --ferr and --perr must be positive");
+  auto lvl = [&](const Trace& tr) {
+    return level ? *level : mid_level(tr, window(tr, std::nullopt, std::nullopt));
+  };
+  std::vector<double> r = crossings(ref, lvl(ref), true);
+  std::vector<double> f = crossings(fb, lvl(fb), true);
+  std::vector<double> o = crossings(out, lvl(out), true);
+  const double ftarget = s.n * s.fref;
+
+  // phase error at each reference edge; trailing edges whose nearest FB
+  // edge may lie beyond the record are not judged
+  std::vector<std::optional<double>> e;
+  for (double x : r) e.push_back(nearest_error(f, x, fb.t.front(), fb.t.back()));
+  long m = static_cast<long>(r.size()) - 1;
+  while (m >= 0 && !e[static_cast<size_t>(m)]) --m;
+  const long C = s.cycles;
+  if (m < C)
+    throw Error("lock: " + std::to_string(m + 1) + " judged reference edges, need " +
+                std::to_string(C + 1) + " for a window of " + std::to_string(C) + " cycles");
+
+  auto phase_out = [&](double t) -> std::optional<double> {
+    try {
+      return cycle_phase(o, t);
+    } catch (const Error&) {
+      return std::nullopt;
+    }
+  };
+  struct Judged {
+    bool ok_f, ok_p;
+    std::optional<double> ferr;  // fraction
+    std::optional<double> pmax;  // s, magnitude
+  };
+  auto judge = [&](long j) {
+    Judged jd{false, true, std::nullopt, 0.0};
+    double a = r[static_cast<size_t>(j - C)], b = r[static_cast<size_t>(j)];
+    auto pa = phase_out(a), pb = phase_out(b);
+    if (pa && pb) {
+      jd.ferr = (*pb - *pa) / (b - a) / ftarget - 1.0;
+      jd.ok_f = std::fabs(*jd.ferr) <= s.ferr;
+    }
+    double pm = 0;
+    for (long i = j - C + 1; i <= j; ++i) {
+      const auto& ei = e[static_cast<size_t>(i)];
+      if (!ei) {
+        jd.ok_p = false;
+        jd.pmax.reset();
+        break;
+      }
+      pm = std::max(pm, std::fabs(*ei));
+    }
+    if (jd.ok_p) {
+      jd.pmax = pm;
+      jd.ok_p = pm <= s.perr;
+    }
+    return jd;
+  };
+
+  Judged last = judge(m);
+  if (!last.ferr)
+    throw Error("lock: " + out.name + " has too few edges to count cycles over the last window");
+  if (!last.pmax)
+    throw Error("lock: " + fb.name + " has no edge near some reference edge of the last window");
+  Lock L;
+  L.freq_err_pct = 100.0 * *last.ferr;
+  L.phase_err_max_s = *last.pmax;
+  L.locked = last.ok_f && last.ok_p;
+  L.windows = static_cast<int>(m - C + 1);
+  L.lock_time_s = 0;
+  if (L.locked) {
+    long j0 = m;
+    while (j0 - 1 >= C) {
+      Judged jd = judge(j0 - 1);
+      if (!(jd.ok_f && jd.ok_p)) break;
+      --j0;
+    }
+    L.lock_time_s = r[static_cast<size_t>(j0 - C)];
+  }
+  return L;
+}
+
+Spur spur(const Trace& tr, const Window& w, double fref, double level) {
+  if (!(fref > 0)) throw Error("spur: --fref must be positive");
+  const int K = static_cast<int>(std::floor((w.to - w.from) * fref * (1 + 1e-12)));
+  if (K < 8)
+    throw Error("spur: the window holds " + std::to_string(K) +
+                " whole reference periods, need 8");
+  const double T = K / fref, t0 = w.to - T;
+  Spur sp;
+  sp.ref_periods = K;
+  // fout: mean period between the first and last rising crossing inside
+  // the K periods (no extrapolation past the window's ends)
+  std::vector<double> c = within(crossings(tr, level, true), Window{t0, w.to});
+  if (c.size() < 2) throw Error("spur: " + tr.name + " has fewer than 2 rising crossings");
+  sp.fout_hz = static_cast<double>(c.size() - 1) / (c.back() - c.front());
+  if (sp.fout_hz <= 2 * fref)
+    throw Error("spur: fout " + fmt(sp.fout_hz) + " Hz is not above 2 fref");
+
+  // uniform resampling, 256 points a cycle of OUT, linear between samples
+  const size_t M = static_cast<size_t>(std::ceil(256.0 * sp.fout_hz * T));
+  const double dt = T / static_cast<double>(M);
+  std::vector<double> x(M);
+  size_t i = 0;
+  double mean = 0;
+  for (size_t n = 0; n < M; ++n) {
+    double t = t0 + dt * static_cast<double>(n);
+    while (i + 2 < tr.t.size() && tr.t[i + 1] <= t) ++i;
+    double u = (t - tr.t[i]) / (tr.t[i + 1] - tr.t[i]);
+    x[n] = tr.v[i] + u * (tr.v[i + 1] - tr.v[i]);
+    mean += x[n];
+  }
+  mean /= static_cast<double>(M);
+  // 4-term Blackman-Harris (sidelobes -92 dB, main lobe +-4 bins; the
+  // sidebands lie K >= 8 bins from the carrier)
+  for (size_t n = 0; n < M; ++n) {
+    double a = 2 * kPi * static_cast<double>(n) / static_cast<double>(M);
+    double wn = 0.35875 - 0.48829 * std::cos(a) + 0.14128 * std::cos(2 * a) -
+                0.01168 * std::cos(3 * a);
+    x[n] = (x[n] - mean) * wn;
+  }
+  // |X(f)| = |sum x[n] exp(-j 2 pi f n dt)|, by a rotating phasor
+  auto amp = [&](double f) {
+    const std::complex<double> rot = std::polar(1.0, -2 * kPi * f * dt);
+    std::complex<double> z = 1.0, acc = 0.0;
+    for (size_t n = 0; n < M; ++n) {
+      acc += x[n] * z;
+      z *= rot;
+      if ((n & 1023) == 1023) z /= std::abs(z);
+    }
+    return std::abs(acc);
+  };
+  // the peak within half a bin (1/T) of each expected tone
+  auto peak = [&](double f) {
+    double best = 0;
+    for (int k = -8; k <= 8; ++k) best = std::max(best, amp(f + k / (16.0 * T)));
+    return best;
+  };
+  double car = peak(sp.fout_hz);
+  double up = peak(sp.fout_hz + fref), lo = peak(sp.fout_hz - fref);
+  if (!(car > 0)) throw Error("spur: no carrier found");
+  sp.upper_dbc = 20 * std::log10(up / car);
+  sp.lower_dbc = 20 * std::log10(lo / car);
+  sp.spur_dbc = std::max(sp.upper_dbc, sp.lower_dbc);
+  if (!std::isfinite(sp.spur_dbc)) throw Error("spur: sideband below the numerical floor");
+  return sp;
+}
+
+// ---------------------------------------------------------------- tuning
+
+std::vector<TuningRow> read_tuning_csv(std::istream& in, const std::string& source) {
+  std::vector<TuningRow> rows;
+  std::string line;
+  size_t lineno = 0;
+  bool first = true;
+  while (std::getline(in, line)) {
+    ++lineno;
+    std::string l = line.substr(0, line.find('#'));
+    if (trim(l).empty()) continue;
+    std::vector<std::string> f;
+    std::stringstream ss(l);
+    std::string x;
+    while (std::getline(ss, x, ',')) f.push_back(trim(x));
+    const std::string where = source + " line " + std::to_string(lineno);
+    if (first) {
+      first = false;
+      if (f.size() == 3 && lower(f[0]) == "band" && lower(f[1]) == "vctrl" &&
+          lower(f[2]) == "freq_hz")
+        continue;
+    }
+    if (f.size() != 3) throw Error(where + ": need 3 fields band,vctrl,freq_hz");
+    double b = parse_number(f[0], where + " band");
+    if (b != std::floor(b) || b < 0 || b > 1e6)
+      throw Error(where + ": band '" + f[0] + "' is not a whole number >= 0");
+    TuningRow r{static_cast<int>(b), parse_number(f[1], where + " vctrl"),
+                parse_number(f[2], where + " freq_hz")};
+    if (!(r.freq_hz > 0)) throw Error(where + ": freq_hz must be positive");
+    rows.push_back(r);
+  }
+  if (rows.empty()) throw Error(source + ": no rows");
+  return rows;
+}
+
+Tuning tuning(const std::vector<TuningRow>& rows, int bands, double target_hz) {
+  if (bands < 2) throw Error("tuning: need at least 2 bands");
+  // the three control voltages, equal within 1 uV
+  std::vector<double> vs;
+  for (const auto& r : rows) {
+    bool seen = false;
+    for (double v : vs) seen = seen || std::fabs(v - r.vctrl) <= 1e-6;
+    if (!seen) vs.push_back(r.vctrl);
+  }
+  std::sort(vs.begin(), vs.end());
+  if (vs.size() != 3)
+    throw Error("tuning: need exactly three control voltages VL < Vmid < VH, found " +
+                std::to_string(vs.size()));
+  auto vi = [&](double v) {
+    for (size_t i = 0; i < 3; ++i)
+      if (std::fabs(vs[i] - v) <= 1e-6) return i;
+    return size_t{3};
+  };
+  std::vector<std::vector<double>> f(static_cast<size_t>(bands), std::vector<double>(3, NAN));
+  for (const auto& r : rows) {
+    if (r.band < 0 || r.band >= bands)
+      throw Error("tuning: band " + std::to_string(r.band) + " outside 0.." +
+                  std::to_string(bands - 1));
+    double& slot = f[static_cast<size_t>(r.band)][vi(r.vctrl)];
+    if (!std::isnan(slot))
+      throw Error("tuning: band " + std::to_string(r.band) + " at " + fmt(r.vctrl) +
+                  " V is given twice");
+    slot = r.freq_hz;
+  }
+  for (int b = 0; b < bands; ++b)
+    for (size_t i = 0; i < 3; ++i)
+      if (std::isnan(f[static_cast<size_t>(b)][i]))
+        throw Error("tuning: band " + std::to_string(b) + " at " + fmt(vs[i]) + " V is missing");
+  for (int b = 0; b < bands; ++b) {
+    const auto& fb = f[static_cast<size_t>(b)];
+    if (!(fb[0] < fb[1] && fb[1] < fb[2]))
+      throw Error("tuning: band " + std::to_string(b) +
+                  ": frequency does not rise with vctrl (non-monotonic)");
+    if (b + 1 < bands)
+      for (size_t i = 0; i < 3; ++i)
+        if (!(f[static_cast<size_t>(b + 1)][i] < fb[i]))
+          throw Error("tuning: band " + std::to_string(b + 1) + " is not slower than band " +
+                      std::to_string(b) + " at " + fmt(vs[i]) + " V (non-monotonic in band order)");
+  }
+
+  Tuning t;
+  t.bands = bands;
+  t.vl = vs[0];
+  t.vmid = vs[1];
+  t.vh = vs[2];
+  double lo = INFINITY, hi = -INFINITY;
+  for (const auto& fb : f)
+    for (double x : fb) {
+      lo = std::min(lo, x);
+      hi = std::max(hi, x);
+    }
+  t.f_low_mhz = lo / 1e6;
+  t.f_high_mhz = hi / 1e6;
+  t.overlap_min_pct = INFINITY;
+  t.step_max_pct = -INFINITY;
+  t.span_min_pct = INFINITY;
+  for (int k = 0; k < bands; ++k) {
+    const auto& a = f[static_cast<size_t>(k)];
+    double span = 100.0 * (a[2] / a[0] - 1.0);
+    if (span < t.span_min_pct) {
+      t.span_min_pct = span;
+      t.span_min_band = k;
+    }
+    if (k + 1 == bands) break;
+    const auto& s = f[static_cast<size_t>(k + 1)];  // the slower neighbour
+    double ov = 100.0 * (s[2] - a[0]) / a[0];
+    if (ov < t.overlap_min_pct) {
+      t.overlap_min_pct = ov;
+      t.overlap_min_band = k;
+    }
+    double st = 100.0 * (a[1] / s[1] - 1.0);
+    if (st > t.step_max_pct) {
+      t.step_max_pct = st;
+      t.step_max_band = k;
+    }
+  }
+  t.band_800 = 0;
+  for (int k = 1; k < bands; ++k)
+    if (std::fabs(f[static_cast<size_t>(k)][1] - target_hz) <
+        std::fabs(f[static_cast<size_t>(t.band_800)][1] - target_hz))
+      t.band_800 = k;
+  const auto& c = f[static_cast<size_t>(t.band_800)];
+  t.kvco_vl_mhz_per_v = (c[1] - c[0]) / (t.vmid - t.vl) / 1e6;
+  t.kvco_vh_mhz_per_v = (c[2] - c[1]) / (t.vh - t.vmid) / 1e6;
+  t.kvco_vmid_mhz_per_v = (c[2] - c[0]) / (t.vh - t.vl) / 1e6;
+
+  std::vector<double> g;  // chord slope over f(Vmid), 1/V
+  t.kvco_window_dev_pct = -INFINITY;
+  for (int k = 0; k < bands; ++k) {
+    const auto& a = f[static_cast<size_t>(k)];
+    double chord = (a[2] - a[0]) / (t.vh - t.vl);
+    double klo = (a[1] - a[0]) / (t.vmid - t.vl), khi = (a[2] - a[1]) / (t.vh - t.vmid);
+    double dev = 100.0 * std::max(std::fabs(klo / chord - 1), std::fabs(khi / chord - 1));
+    if (dev > t.kvco_window_dev_pct) {
+      t.kvco_window_dev_pct = dev;
+      t.kvco_window_dev_band = k;
+    }
+    g.push_back(chord / a[1]);
+  }
+  double gm = 0;
+  for (double x : g) gm += x;
+  gm /= static_cast<double>(g.size());
+  t.kvco_spread_pct = 0;
+  for (double x : g) t.kvco_spread_pct = std::max(t.kvco_spread_pct, 100.0 * std::fabs(x / gm - 1));
+  return t;
+}
+
+}  // namespace meas

@@ -1,0 +1,704 @@
+// Tests of the climb-tile measurements: synthetic signals with known
+// answers, through the library and through the command line.
+// usage: test_meas PATH_TO_MEAS_BINARY
+// Ends with "N passed, N failed"; exit status 1 on any failure.
+#include <sys/wait.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <random>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "meas.hpp"
+
+namespace {
+
+const double kPi = 3.14159265358979323846;
+int passed = 0, failed = 0;
+
+void check(bool ok, const std::string& what) {
+  if (ok) {
+    ++passed;
+  } else {
+    ++failed;
+    std::printf("FAIL: %s\n", what.c_str());
+  }
+}
+
+void near(double got, double want, double tol, const std::string& what) {
+  std::ostringstream s;
+  s.precision(10);
+  s << what << ": got " << got << ", want " << want << " +- " << tol;
+  check(std::isfinite(got) && std::fabs(got - want) <= tol, s.str());
+}
+
+template <class F>
+void throws(F f, const std::string& what) {
+  try {
+    f();
+  } catch (const meas::Error& e) {
+    ++passed;
+    return;
+  } catch (const std::exception& e) {
+    check(false, what + ": threw a non-meas exception: " + e.what());
+    return;
+  }
+  check(false, what + ": did not fail");
+}
+
+// ------------------------------------------------------------ signals
+
+// A clock of trapezoid edges: phase(t) in cycles; rising crossing of the
+// mid level where the phase is whole, falling where its fraction is the
+// duty of that cycle; edges `ramp` cycles wide, centred on the crossings.
+struct Clock {
+  std::function<double(double)> phase;
+  double ramp = 0.1;  // cycles
+  std::function<double(long)> duty = [](long) { return 0.5; };
+  double vdd = 1.8;
+  double operator()(double t) const {
+    double p = phase(t), k = std::floor(p), x = p - k, d = duty(static_cast<long>(k));
+    double s = x <= d ? std::min(x, d - x) : -std::min(x - d, 1 - x);
+    return vdd * std::clamp(0.5 + s / ramp, 0.0, 1.0);
+  }
+};
+
+// Sample times from t0 to t1, steps of mean `step` spread 0.5..1.5 x
+// (a variable time step like ngspice's), fixed seed.
+std::vector<double> grid(double t0, double t1, double step, unsigned seed) {
+  std::mt19937 g(seed);
+  std::vector<double> t{t0};
+  while (t.back() < t1) t.push_back(t.back() + step * (0.5 + g() / 4294967296.0));
+  t.back() = t1;
+  return t;
+}
+
+meas::Trace sample(const std::string& name, const std::vector<double>& t,
+                   const std::function<double(double)>& f) {
+  meas::Trace tr{name, t, {}};
+  for (double x : t) tr.v.push_back(f(x));
+  return tr;
+}
+
+std::string tmpdir;
+
+// Writes traces that share one time grid as ngspice wrdata does.
+std::string write_wrdata(const std::string& file, const std::vector<meas::Trace>& trs) {
+  std::string path = tmpdir + "/" + file;
+  FILE* f = std::fopen(path.c_str(), "w");
+  std::fprintf(f, " %-15s", "time");
+  for (const auto& tr : trs) std::fprintf(f, " %-15s", tr.name.c_str());
+  std::fprintf(f, "\n");
+  for (size_t i = 0; i < trs[0].t.size(); ++i) {
+    std::fprintf(f, " %.8e", trs[0].t[i]);
+    for (const auto& tr : trs) std::fprintf(f, "  %.8e", tr.v[i]);
+    std::fprintf(f, " \n");
+  }
+  std::fclose(f);
+  return path;
+}
+
+std::string write_text(const std::string& file, const std::string& text) {
+  std::string path = tmpdir + "/" + file;
+  std::ofstream(path) << text;
+  return path;
+}
+
+meas::Table table_of(const std::string& text) {
+  std::istringstream in(text);
+  return meas::read_wrdata(in, "test");
+}
+
+// ------------------------------------------------------------ command line
+
+std::string meas_bin;
+
+struct Run {
+  int rc;
+  std::string out, err;
+  std::map<std::string, std::vector<double>> fig;
+};
+
+Run cli(const std::string& args) {
+  std::string o = tmpdir + "/cli.out", e = tmpdir + "/cli.err";
+  int st = std::system((meas_bin + " " + args + " >" + o + " 2>" + e).c_str());
+  Run r;
+  r.rc = WIFEXITED(st) ? WEXITSTATUS(st) : 255;
+  std::ifstream fo(o), fe(e);
+  std::stringstream so, se;
+  so << fo.rdbuf();
+  se << fe.rdbuf();
+  r.out = so.str();
+  r.err = se.str();
+  std::istringstream lines(r.out);
+  std::string name, eq, val;
+  while (lines >> name >> eq >> val) r.fig[name].push_back(std::strtod(val.c_str(), nullptr));
+  return r;
+}
+
+double fig(const Run& r, const std::string& name) {
+  auto it = r.fig.find(name);
+  if (it == r.fig.end() || it->second.size() != 1) {
+    check(false, "command line printed no single '" + name + "': " + r.out + r.err);
+    return NAN;
+  }
+  return it->second[0];
+}
+
+void cli_fails(const std::string& args, const std::string& what) {
+  Run r = cli(args);
+  check(r.rc != 0 && r.out.empty() && !r.err.empty(),
+        what + ": expected a message on stderr, no figure and a non-zero exit; rc " +
+            std::to_string(r.rc) + ", out '" + r.out + "'");
+}
+
+// ------------------------------------------------------------ tests
+
+// The header that ngspice 45 writes with wr_singlescale and wr_vecnames:
+// a leading blank, names padded to 16, trailing blanks.
+const char* kNgspice =
+    " time            v(osc)          out            \n"
+    " 0.00000000e+00  0.00000000e+00  0.00000000e+00 \n"
+    " 1.00000000e-13  3.60000000e-03  3.56435644e-05 \n"
+    " 2.00000000e-13  7.20000000e-03  1.06577786e-04 \n";
+
+void test_read() {
+  meas::Table tb = table_of(kNgspice);
+  check(tb.names.size() == 3 && tb.time.size() == 3, "reads ngspice's header and rows");
+  near(tb.time[1], 1e-13, 1e-25, "time column");
+  near(meas::pick(tb, "v(osc)").v[2], 7.2e-3, 1e-12, "pick by exact name");
+  near(meas::pick(tb, "osc").v[1], 3.6e-3, 1e-12, "pick without v( )");
+  near(meas::pick(tb, "v(out)").v[2], 1.06577786e-04, 1e-15, "v(out) finds 'out'");
+  near(meas::pick(tb, "V(OSC)").v[1], 3.6e-3, 1e-12, "pick is case insensitive");
+
+  throws([] { table_of(""); }, "empty file");
+  throws([] { table_of(" time v(a)\n"); }, "header only");
+  throws([] { table_of(" 0 1\n 1 2\n 2 3\n"); }, "no header line");
+  throws([] { table_of(" time\n 0\n 1\n"); }, "no vector besides time");
+  throws([] { table_of(" time v(a)\n 0 1\n 1e-9 2x\n"); }, "non-numeric field");
+  throws([] { table_of(" time v(a)\n 0 1\n 1e-9 nan\n"); }, "nan field");
+  throws([] { table_of(" time v(a)\n 0 1\n 1e-9\n"); }, "missing field");
+  throws([] { table_of(" time v(a)\n 0 1\n 1e-9 1 2\n"); }, "extra field");
+  throws([] { table_of(" time v(a)\n 0 1\n 1e-9 1\n 1e-9 2\n"); }, "repeated time");
+  throws([] { table_of(" time v(a)\n 0 1\n 2e-9 1\n 1e-9 2\n"); }, "decreasing time");
+  throws([] { meas::pick(table_of(kNgspice), "v(nope)"); }, "unknown signal");
+  throws([] { meas::pick(table_of(kNgspice), "time"); }, "time is no signal");
+  throws([] { meas::pick(table_of(" time v(a) a\n 0 1 2\n 1 2 3\n"), "v(A)"); },
+         "ambiguous signal");
+  throws([] { meas::read_wrdata_file(tmpdir + "/no-such-file"); }, "missing file");
+
+  near(meas::parse_value("2u", "x"), 2e-6, 1e-20, "suffix u");
+  near(meas::parse_value("25meg", "x"), 25e6, 1e-6, "suffix meg");
+  near(meas::parse_value("3m", "x"), 3e-3, 1e-15, "suffix m is milli");
+  throws([] { meas::parse_value("3q", "x"); }, "unknown suffix");
+  throws([] { meas::parse_number("1.0.0", "x"); }, "malformed number");
+}
+
+Clock clock_at(double f, double t0 = 0, double ramp = 0.1) {
+  Clock c;
+  c.phase = [=](double t) { return f * (t - t0); };
+  c.ramp = ramp;
+  return c;
+}
+
+void test_edges_freq() {
+  const double f = 800e6, t0 = 0.3e-9;  // rising crossings at t0 + k / f
+  auto t = grid(0, 20e-9, 25e-12, 1);
+  meas::Trace tr = sample("v(osc)", t, clock_at(f, t0, 0.1));
+  meas::Window w = meas::window(tr, std::nullopt, std::nullopt);
+  double lv = meas::mid_level(tr, w);
+  near(lv, 0.9, 1e-12, "mid level of a 0..1.8 V clock");
+  auto r = meas::crossings(tr, lv, true);
+  auto fl = meas::crossings(tr, lv, false);
+  check(r.size() == 16, "16 rising edges in 20 ns at 800 MHz (got " + std::to_string(r.size()) + ")");
+  near(r[0], t0, 1e-15, "first rising edge");
+  near(r[5], t0 + 5 / f, 1e-15, "sixth rising edge");
+  near(fl[0], t0 + 0.5 / f, 1e-15, "first falling edge half a period later");
+
+  meas::Freq fr = meas::freq(tr, w, lv);
+  near(fr.freq_hz / f - 1, 0, 1e-7, "800 MHz reads 800 MHz");
+  near(fr.period_s, 1 / f, 1e-16, "period 1.25 ns");
+  near(fr.cycles, 20e-9 * f, 1e-4, "fractional cycles over the record");
+
+  meas::Trace slow = sample("v(osc)", t, clock_at(400e6, t0, 0.1));
+  meas::Window ws = meas::window(slow, std::nullopt, std::nullopt);
+  near(meas::freq(slow, ws, 0.9).freq_hz / 400e6 - 1, 0, 1e-7, "400 MHz reads 400 MHz");
+
+  // a window that starts and ends between crossings: fractions at both ends
+  meas::Window w2 = meas::window(tr, 1.0e-9, 9.1e-9);
+  meas::Freq f2 = meas::freq(tr, w2, 0.9);
+  near(f2.cycles, 8.1e-9 * f, 1e-6, "fractional cycles at both window ends");
+
+  throws([&] { meas::window(tr, 5e-9, 5e-9); }, "empty window");
+  throws([&] { meas::window(tr, 6e-9, 5e-9); }, "reversed window");
+  throws([&] { meas::window(tr, -1e-9, 5e-9); }, "window before the record");
+  throws([&] { meas::window(tr, 1e-9, 21e-9); }, "window after the record");
+  throws([&] { meas::freq(tr, meas::window(tr, 1e-9, 2.2e-9), 0.9); },
+         "fewer than 2 edges in the window");
+  throws([&] { meas::freq(tr, w, 2.5); }, "level above the signal: no edges");
+  meas::Trace flat = sample("v(x)", t, [](double) { return 0.7; });
+  throws([&] { meas::mid_level(flat, w); }, "flat signal");
+
+  // a clock that stops: the window end is over a period past its last edge
+  auto stops = clock_at(f, t0, 0.1);
+  meas::Trace st = sample("v(osc)", t, [&](double x) { return x < 10e-9 ? stops(x) : 0.0; });
+  throws([&] { meas::freq(st, meas::window(st, 1e-9, 19e-9), 0.9); },
+         "no crossing within a period of the window end");
+}
+
+// R9: exact N x fref at random window offsets reads under 0.01%; an offset
+// of 0.15% reads 0.15 +- 0.01%. The window is 25 reference cycles (1 us).
+void test_r9() {
+  const double fref = 25e6, T = 25 / fref;
+  std::mt19937 g(20240917);
+  for (int n : {16, 32}) {
+    for (double off : {0.0, 0.0015}) {
+      const double f = n * fref * (1 + off);
+      auto t = grid(0, 3e-6, 1 / (50 * n * fref), 100 + n);
+      meas::Trace tr = sample("v(out)", t, clock_at(f, 0.17e-9, 0.1));
+      double worst = 0, worst_whole = 0;
+      for (int i = 0; i < 20; ++i) {
+        double from = 0.05e-6 + (g() / 4294967296.0) * 1.9e-6;
+        meas::Window w = meas::window(tr, from, from + T);
+        meas::Freq fr = meas::freq(tr, w, 0.9);
+        double err = 100 * (fr.freq_hz / (n * fref) - 1) - 100 * off;
+        worst = std::max(worst, std::fabs(err));
+        // a whole-cycle count over the same window, to show the test's reach
+        double whole = (fr.edges - 1) / T;
+        worst_whole = std::max(worst_whole, std::fabs(100 * (whole / (n * fref) - 1) - 100 * off));
+      }
+      std::string tag = "N = " + std::to_string(n) + ", offset " + std::to_string(100 * off) + "%";
+      check(worst < 0.01, "R9 " + tag + ": worst error " +
+                                 std::to_string(worst) + "% under 0.01%");
+      check(worst_whole > 0.05, "R9 " + tag + ": a whole-cycle count would miss (" +
+                                    std::to_string(worst_whole) + "%)");
+    }
+  }
+}
+
+void test_duty() {
+  auto t = grid(0, 40e-9, 25e-12, 2);
+  for (double d : {0.25, 0.75}) {
+    Clock c = clock_at(800e6, 0.2e-9, 0.1);
+    c.duty = [=](long) { return d; };
+    meas::Trace tr = sample("v(osc)", t, c);
+    meas::Window w = meas::window(tr, std::nullopt, std::nullopt);
+    meas::Duty du = meas::duty(tr, w, meas::mid_level(tr, w));
+    near(du.mean_pct, 100 * d, 1e-6, "duty " + std::to_string(100 * d) + "% mean");
+    near(du.min_pct, 100 * d, 1e-6, "duty min");
+    near(du.max_pct, 100 * d, 1e-6, "duty max");
+    check(du.cycles == 31, "31 whole cycles in 40 ns (got " + std::to_string(du.cycles) + ")");
+  }
+  // unequal cycles in both orders: 40% then 60%, and 60% then 40%
+  for (int order = 0; order < 2; ++order) {
+    Clock c = clock_at(800e6, 0.2e-9, 0.1);
+    c.duty = [=](long k) { return (k < 16) == (order == 0) ? 0.40 : 0.60; };
+    meas::Trace tr = sample("v(osc)", t, c);
+    meas::Window w = meas::window(tr, std::nullopt, std::nullopt);
+    meas::Duty du = meas::duty(tr, w, 0.9);
+    std::string o = order == 0 ? " (40 first)" : " (60 first)";
+    near(du.min_pct, 40, 1e-6, "duty min" + o);
+    near(du.max_pct, 60, 1e-6, "duty max" + o);
+    // one cycle of 45% in the middle of 50% cycles
+    Clock c2 = clock_at(800e6, 0.2e-9, 0.1);
+    c2.duty = [=](long k) { return k == 9 ? (order ? 0.45 : 0.57) : 0.5; };
+    meas::Trace t2 = sample("v(osc)", t, c2);
+    meas::Duty d2 = meas::duty(t2, w, 0.9);
+    if (order) near(d2.min_pct, 45, 1e-6, "single short cycle is the minimum");
+    else near(d2.max_pct, 57, 1e-6, "single long cycle is the maximum");
+  }
+  meas::Trace tr = sample("v(osc)", t, clock_at(800e6, 0.2e-9, 0.1));
+  throws([&] { meas::duty(tr, meas::window(tr, 1e-9, 1.6e-9), 0.9); }, "duty with no whole cycle");
+}
+
+// REF at 25 MHz; FB the same, shifted by err(k) at reference edge k.
+std::pair<meas::Trace, meas::Trace> ref_fb(const std::function<double(long)>& err, double t1,
+                                           unsigned seed) {
+  const double fref = 25e6, ramp = 200e-12 * fref;
+  auto t = grid(0, t1, 50e-12, seed);
+  Clock r = clock_at(fref, 10e-9, ramp);
+  Clock fb;
+  fb.ramp = ramp;
+  // FB phase: whole at 10 ns + k / fref + err(k), linear in between
+  fb.phase = [=](double x) {
+    double k = std::floor((x - 10e-9) * fref + 0.5);
+    for (int it = 0; it < 3; ++it) {
+      double tk = 10e-9 + k / fref + err(static_cast<long>(k));
+      if (x < tk) k -= 1;
+      else if (x >= 10e-9 + (k + 1) / fref + err(static_cast<long>(k + 1))) k += 1;
+      else break;
+    }
+    double a = 10e-9 + k / fref + err(static_cast<long>(k));
+    double b = 10e-9 + (k + 1) / fref + err(static_cast<long>(k + 1));
+    return k + (x - a) / (b - a);
+  };
+  return {sample("v(ref)", t, r), sample("v(fb)", t, fb)};
+}
+
+void test_phase() {
+  for (double e : {30e-12, -30e-12}) {
+    auto [ref, fb] = ref_fb([=](long) { return e; }, 400e-9, 3);
+    meas::Window w = meas::window(ref, std::nullopt, std::nullopt);
+    meas::PhaseErr p = meas::phase_error(ref, fb, w, 0.9, 0.9);
+    std::string s = e > 0 ? "FB late 30 ps" : "FB early 30 ps";
+    near(p.mean_s * 1e12, e * 1e12, 0.01, s + ": mean");
+    near(p.last_s * 1e12, e * 1e12, 0.01, s + ": last");
+    near(p.max_abs_s * 1e12, 30, 0.01, s + ": max abs");
+    check(p.err_s.size() == 10, s + ": one error per reference edge");
+  }
+  // unequal errors in both orders: +10 ps then -40 ps, and the reverse
+  for (int order = 0; order < 2; ++order) {
+    auto err = [=](long k) { return ((k < 5) == (order == 0) ? 10e-12 : -40e-12); };
+    auto [ref, fb] = ref_fb(err, 400e-9, 4);
+    meas::Window w = meas::window(ref, std::nullopt, std::nullopt);
+    meas::PhaseErr p = meas::phase_error(ref, fb, w, 0.9, 0.9);
+    std::string o = order == 0 ? " (+10 first)" : " (-40 first)";
+    near(p.max_abs_s * 1e12, 40, 0.01, "max abs" + o);
+    near(p.min_s * 1e12, -40, 0.01, "min" + o);
+    near(p.max_s * 1e12, 10, 0.01, "max" + o);
+    near(p.mean_s * 1e12, -15, 0.01, "mean" + o);
+    near(p.last_s * 1e12, order == 0 ? -40 : 10, 0.01, "last" + o);
+  }
+  // nearest edge: undecidable where the record ends first
+  std::vector<double> f = {1e-9, 41e-9};
+  check(!meas::nearest_error(f, 60e-9, 0, 65e-9), "undecidable nearest FB edge at the record's end");
+  check(meas::nearest_error(f, 60e-9, 0, 90e-9).has_value(), "decided once the record goes on");
+  near(*meas::nearest_error(f, 40e-9, 0, 90e-9) * 1e12, 1000, 1e-6, "nearest is the later edge");
+  near(*meas::nearest_error(f, 2e-9, 0, 90e-9) * 1e12, -1000, 1e-6, "nearest is the earlier edge");
+  auto [ref, fb] = ref_fb([](long) { return 0.0; }, 400e-9, 5);
+  meas::Trace dead = sample("v(fb)", ref.t, [](double) { return 0.0; });
+  dead.v.back() = 1e-3;
+  throws([&] { meas::phase_error(ref, dead, meas::window(ref, std::nullopt, std::nullopt), 0.9, 0.9); },
+         "phase with no FB edge");
+}
+
+// A settling loop: FB late by e(t) = A exp(-t/tau) + e_inf at each
+// reference edge; OUT = N times FB's phase (as a divider sees it), or with
+// its own frequency offset.
+struct LoopRun {
+  meas::Trace out, ref, fb;
+};
+LoopRun loop_run(double A, double tau, double e_inf, double out_offset, double t1, unsigned seed) {
+  const double fref = 25e6, N = 32, t0 = 10e-9;
+  auto e = [=](double t) { return A * std::exp(-t / tau) + e_inf; };
+  auto t = grid(0, t1, 50e-12, seed);
+  Clock r = clock_at(fref, t0, 200e-12 * fref);
+  Clock fb, out;
+  fb.ramp = 200e-12 * fref;
+  fb.phase = [=](double x) { return fref * (x - t0 - e(x)); };
+  out.ramp = 200e-12 * N * fref;
+  if (out_offset == 0)
+    out.phase = [=](double x) { return N * fref * (x - t0 - e(x)); };
+  else
+    out.phase = [=](double x) { return N * fref * (1 + out_offset) * (x - t0); };
+  return {sample("v(out)", t, out), sample("v(ref)", t, r), sample("v(fb)", t, fb)};
+}
+
+void test_lock() {
+  meas::LockSpec s;
+  s.n = 32;
+  s.fref = 25e6;
+  // A = 1 ns, tau = 0.3 us: phase within 50 ps from 0.3 ln 20 = 0.899 us
+  LoopRun lr = loop_run(1e-9, 0.3e-6, 0, 0, 2.5e-6, 6);
+  meas::Lock L = meas::lock(lr.out, lr.ref, lr.fb, s, std::nullopt);
+  check(L.locked, "settling loop locks");
+  // lock time: the start of the first window of 25 cycles whose every
+  // reference edge has its phase error within 50 ps
+  const double t0 = 10e-9, fref = 25e6;
+  long k1 = 0;
+  while (1e-9 * std::exp(-(t0 + k1 / fref) / 0.3e-6) > 50e-12) ++k1;
+  double want = t0 + (k1 - 1) / fref;
+  near(L.lock_time_s * 1e6, want * 1e6, 1e-6, "lock time (start of the first good window)");
+  // the last window's reference edges run from kmax - 24 to kmax
+  const long kmax = static_cast<long>(std::floor((2.5e-6 - t0) * fref));
+  near(L.phase_err_max_s * 1e12, 1e3 * std::exp(-(t0 + (kmax - 24) / fref) / 0.3e-6), 0.2,
+       "phase error max over the last window is its first edge's");
+  check(L.freq_err_pct > 0 && L.freq_err_pct < 0.01, "frequency error small and positive");
+
+  // FB steadily 60 ps late: not locked, phase figure 60 ps, no lock time
+  LoopRun late = loop_run(0, 1e-6, 60e-12, 0, 1.5e-6, 7);
+  meas::Lock L2 = meas::lock(late.out, late.ref, late.fb, s, std::nullopt);
+  check(!L2.locked, "60 ps late: not locked");
+  near(L2.phase_err_max_s * 1e12, 60, 0.05, "60 ps late: phase error");
+  near(L2.freq_err_pct, 0, 1e-5, "60 ps late: no frequency error");
+  // 40 ps early: locked from the start
+  LoopRun early = loop_run(0, 1e-6, -40e-12, 0, 1.5e-6, 8);
+  meas::Lock L3 = meas::lock(early.out, early.ref, early.fb, s, std::nullopt);
+  check(L3.locked, "40 ps early: locked");
+  near(L3.lock_time_s * 1e6, 0.01, 1e-6, "40 ps early: locked from the first reference edge");
+
+  // OUT off frequency while FB sits on REF: the frequency criterion alone
+  for (double off : {0.0015, -0.0015, 0.0005}) {
+    LoopRun o = loop_run(0, 1e-6, 0, off, 1.5e-6, 9);
+    meas::Lock Lo = meas::lock(o.out, o.ref, o.fb, s, std::nullopt);
+    check(Lo.locked == (std::fabs(off) < 1e-3), "OUT offset " + std::to_string(100 * off) +
+                                                    "%: locked only within 0.1%");
+    near(Lo.freq_err_pct, 100 * off, 1e-4, "OUT offset: signed frequency error");
+  }
+  // too short for one window
+  LoopRun shortrun = loop_run(0, 1e-6, 0, 0, 0.9e-6, 10);
+  throws([&] { meas::lock(shortrun.out, shortrun.ref, shortrun.fb, s, std::nullopt); },
+         "lock on fewer than 26 reference edges");
+  meas::LockSpec bad = s;
+  bad.n = 0;
+  throws([&] { meas::lock(lr.out, lr.ref, lr.fb, bad, std::nullopt); }, "lock with N = 0");
+}
+
+// Spur: a phase-modulated clock sin(2 pi f t + beta sin(2 pi fref t))
+// has first sidebands of J1(beta) / J0(beta) against its carrier.
+void test_spur() {
+  const double f = 800e6, fref = 25e6;
+  auto t = grid(0, 16 / fref, 1 / (100 * f), 11);
+  for (double beta : {0.02, 0.0447}) {
+    auto sq = [=](double x) {
+      double th = 2 * kPi * f * x + beta * std::sin(2 * kPi * fref * x);
+      return 0.9 + 0.9 * std::tanh(4 * std::sin(th));
+    };
+    meas::Trace tr = sample("v(out)", t, sq);
+    meas::Window w = meas::window(tr, std::nullopt, std::nullopt);
+    meas::Spur sp = meas::spur(tr, w, fref, 0.9);
+    double want = 20 * std::log10(std::cyl_bessel_j(1, beta) / std::cyl_bessel_j(0, beta));
+    near(sp.spur_dbc, want, 0.1, "PM square wave, beta " + std::to_string(beta));
+    near(sp.upper_dbc, sp.lower_dbc, 0.1, "PM alone: equal sidebands");
+    // the mean period over whole cycles of OUT, not of the modulation:
+    // off by up to beta / (pi x cycles) = 2.5e-5 at beta 0.0447
+    near(sp.fout_hz / f - 1, 0, 2.5e-5, "spur: fout from the edges");
+    check(sp.ref_periods >= 15, "spur: whole reference periods used");
+  }
+  // AM and PM together: unequal sidebands, in both orders
+  for (double beta : {0.02, -0.02}) {
+    const double m = 0.01;
+    auto s = [=](double x) {
+      double th = 2 * kPi * f * x + beta * std::sin(2 * kPi * fref * x);
+      return 0.9 + 0.8 * (1 + m * std::cos(2 * kPi * fref * x)) * std::sin(th);
+    };
+    meas::Trace tr = sample("v(out)", t, s);
+    meas::Spur sp = meas::spur(tr, meas::window(tr, std::nullopt, std::nullopt), fref, 0.9);
+    // J0 and J2 are even, J1 odd (cyl_bessel_j takes x >= 0 only)
+    const double b = std::fabs(beta), sg = beta < 0 ? -1 : 1;
+    double j0 = std::cyl_bessel_j(0, b), j1 = sg * std::cyl_bessel_j(1, b),
+           j2 = std::cyl_bessel_j(2, b);
+    double up = 20 * std::log10(std::fabs(j1 + m / 2 * (j0 + j2)) / j0);
+    double lo = 20 * std::log10(std::fabs(-j1 + m / 2 * (j0 + j2)) / j0);
+    std::string o = beta > 0 ? " (upper larger)" : " (lower larger)";
+    near(sp.upper_dbc, up, 0.1, "AM+PM upper sideband" + o);
+    near(sp.lower_dbc, lo, 0.2, "AM+PM lower sideband" + o);
+    near(sp.spur_dbc, std::max(up, lo), 0.1, "AM+PM spur is the larger" + o);
+  }
+  meas::Trace clean = sample("v(out)", t, clock_at(f, 0.1e-9, 0.1));
+  meas::Spur sc = meas::spur(clean, meas::window(clean, std::nullopt, std::nullopt), fref, 0.9);
+  check(sc.spur_dbc < -80, "unmodulated clock: spur below -80 dBc (" + std::to_string(sc.spur_dbc) + ")");
+  throws([&] { meas::spur(clean, meas::window(clean, 0, 7.9 / fref), fref, 0.9); },
+         "spur over fewer than 8 reference periods");
+}
+
+// Tuning: f_b(V) = fc_b (1 + g (V - Vmid) + h (V - Vmid)^2), fc_b = 1 GHz
+// x 0.965^b, VL 0.576, Vmid 0.9, VH 1.224 V.
+std::vector<meas::TuningRow> tuning_rows(std::function<double(int)> fc,
+                                         std::function<double(int)> gain = nullptr) {
+  std::vector<meas::TuningRow> rows;
+  for (int b = 0; b < 32; ++b)
+    for (double v : {0.576, 0.9, 1.224}) {
+      double g = gain ? gain(b) : 0.35, h = 0.1, d = v - 0.9;
+      rows.push_back({b, v, fc(b) * (1 + g * d + h * d * d)});
+    }
+  return rows;
+}
+
+std::string csv_of(const std::vector<meas::TuningRow>& rows) {
+  std::ostringstream s;
+  s.precision(12);
+  s << "band,vctrl,freq_hz\n";
+  for (const auto& r : rows) s << r.band << "," << r.vctrl << "," << r.freq_hz << "\n";
+  return s.str();
+}
+
+void test_tuning() {
+  auto fc = [](int b) { return 1e9 * std::pow(0.965, b); };
+  meas::Tuning t = meas::tuning(tuning_rows(fc));
+  const double d = 0.324, g = 0.35, h = 0.1;
+  auto F = [&](int b, double x) { return fc(b) * (1 + g * x + h * x * x); };
+  near(t.vl, 0.576, 1e-12, "VL");
+  near(t.vh, 1.224, 1e-12, "VH");
+  near(t.f_low_mhz, F(31, -d) / 1e6, 1e-6, "f_low: band 31 at VL");
+  near(t.f_high_mhz, F(0, d) / 1e6, 1e-6, "f_high: band 0 at VH");
+  double ov = 100 * (0.965 * (1 + g * d + h * d * d) / (1 - g * d + h * d * d) - 1);
+  near(t.overlap_min_pct, ov, 1e-6, "overlap of a uniform plan");
+  near(t.step_max_pct, 100 * (1 / 0.965 - 1), 1e-6, "step of a uniform plan");
+  near(t.span_min_pct, 100 * ((1 + g * d + h * d * d) / (1 - g * d + h * d * d) - 1), 1e-6, "span");
+  // band nearest 800 MHz at Vmid: 0.965^b nearest 0.8 -> b = 6 (0.8075)
+  check(t.band_800 == 6, "band_800 = 6 (got " + std::to_string(t.band_800) + ")");
+  double c = fc(6) / 1e6;
+  near(t.kvco_vl_mhz_per_v, c * (g - h * d), 1e-6, "kvco at VL: slope VL..Vmid");
+  near(t.kvco_vh_mhz_per_v, c * (g + h * d), 1e-6, "kvco at VH: slope Vmid..VH");
+  near(t.kvco_vmid_mhz_per_v, c * g, 1e-6, "kvco at Vmid: chord VL..VH");
+  near(t.kvco_window_dev_pct, 100 * h * d / g, 1e-6, "kvco window deviation");
+  near(t.kvco_spread_pct, 0, 1e-9, "kvco/f equal in every band");
+
+  // the worst pair first and last: a big step between bands 1-2, or 29-30
+  for (int k : {1, 29}) {
+    auto fk = [=](int b) { return 1e9 * std::pow(0.965, b) * (b > k ? 0.95 : 1.0); };
+    meas::Tuning tk = meas::tuning(tuning_rows(fk));
+    check(tk.overlap_min_band == k && tk.step_max_band == k,
+          "worst pair at " + std::to_string(k) + " found by overlap and step");
+    near(tk.step_max_pct, 100 * (1 / (0.965 * 0.95) - 1), 1e-6, "worst step value");
+    near(tk.overlap_min_pct,
+         100 * (0.965 * 0.95 * (1 + g * d + h * d * d) / (1 - g * d + h * d * d) - 1), 1e-6,
+         "worst overlap value");
+  }
+  // the narrowest span first and last; spread of kvco/f
+  for (int k : {0, 31}) {
+    meas::Tuning tk = meas::tuning(tuning_rows(fc, [=](int b) { return b == k ? 0.30 : 0.35; }));
+    check(tk.span_min_band == k, "narrowest span at band " + std::to_string(k));
+    double mean = (31 * 0.35 + 0.30) / 32;
+    near(tk.kvco_spread_pct, 100 * (1 - 0.30 / mean), 1e-6, "kvco spread");
+  }
+
+  auto rows = tuning_rows(fc);
+  auto bad = rows;
+  bad.pop_back();
+  throws([&] { meas::tuning(bad); }, "missing band-voltage");
+  bad = rows;
+  bad.push_back(rows[10]);
+  throws([&] { meas::tuning(bad); }, "duplicated row");
+  bad = rows;
+  bad.resize(31 * 3);
+  throws([&] { meas::tuning(bad); }, "band 31 missing");
+  bad = rows;
+  bad[3 * 5 + 1].freq_hz = bad[3 * 4 + 1].freq_hz * 1.01;
+  throws([&] { meas::tuning(bad); }, "band 5 faster than band 4");
+  bad = rows;
+  bad[3 * 7 + 2].freq_hz = bad[3 * 7 + 1].freq_hz * 0.99;
+  throws([&] { meas::tuning(bad); }, "frequency falls with vctrl");
+  bad = rows;
+  bad[0].vctrl = 0.5;
+  throws([&] { meas::tuning(bad); }, "a fourth voltage");
+  bad = rows;
+  bad.push_back({32, 0.9, 1e8});
+  throws([&] { meas::tuning(bad); }, "band 32");
+  std::istringstream g1("band,vctrl,freq_hz\n0,0.5,x\n");
+  throws([&] { meas::read_tuning_csv(g1, "csv"); }, "csv: non-numeric field");
+  std::istringstream g2("band,vctrl\n");
+  throws([&] { meas::read_tuning_csv(g2, "csv"); }, "csv: wrong header");
+  std::istringstream g3("1.5,0.5,1e9\n");
+  throws([&] { meas::read_tuning_csv(g3, "csv"); }, "csv: fractional band");
+  std::istringstream g4("# nothing\n");
+  throws([&] { meas::read_tuning_csv(g4, "csv"); }, "csv: no rows");
+}
+
+void test_cli() {
+  // freq, duty, edges on a file as ngspice writes it
+  auto t = grid(0, 40e-9, 25e-12, 12);
+  Clock c = clock_at(800e6, 0.2e-9, 0.1);
+  c.duty = [](long) { return 0.25; };
+  meas::Trace osc = sample("v(osc)", t, c);
+  meas::Trace slow = sample("v(div)", t, clock_at(400e6, 0.2e-9, 0.1));
+  std::string f = write_wrdata("clk.txt", {osc, slow});
+  Run r = cli("freq " + f + " 'v(osc)'");
+  check(r.rc == 0, "cli freq runs: " + r.err);
+  near(fig(r, "freq_hz") / 800e6 - 1, 0, 1e-6, "cli freq 800 MHz");
+  r = cli("freq " + f + " div --from 2n --to 30.3n");
+  near(fig(r, "freq_hz") / 400e6 - 1, 0, 1e-6, "cli freq 400 MHz in a window, name without v()");
+  r = cli("duty " + f + " osc");
+  near(fig(r, "duty_pct"), 25, 1e-4, "cli duty 25% reads 25");
+  near(fig(r, "duty_min_pct"), 25, 1e-4, "cli duty min");
+  r = cli("edges " + f + " osc --to 5n");
+  check(r.fig["edge_s"].size() == 4, "cli edges: 4 rising edges before 5 ns");
+  if (r.fig["edge_s"].size() == 4) near(r.fig["edge_s"][1], 0.2e-9 + 1.25e-9, 1e-15, "cli second edge");
+  r = cli("edges " + f + " osc --fall --to 5n --level 0.9");
+  if (!r.fig["edge_s"].empty()) near(r.fig["edge_s"][0], 0.2e-9 + 0.25 * 1.25e-9, 1e-15, "cli falling edge");
+  else check(false, "cli falling edges printed");
+
+  auto [ref, fb] = ref_fb([](long) { return 30e-12; }, 400e-9, 13);
+  std::string pf = write_wrdata("pfd.txt", {ref, fb});
+  r = cli("phase " + pf + " 'v(ref)' 'v(fb)' --each");
+  near(fig(r, "phase_err_mean_ps"), 30, 0.01, "cli phase: FB late reads +30");
+  check(r.fig["phase_err_ps"].size() == 10, "cli phase --each: one line per reference edge");
+
+  LoopRun lr = loop_run(1e-9, 0.3e-6, 0, 0, 2.5e-6, 14);
+  std::string lf = write_wrdata("loop.txt", {lr.out, lr.ref, lr.fb});
+  r = cli("lock " + lf + " 'v(out)' 'v(ref)' 'v(fb)' --n 32 --fref 25meg");
+  check(r.rc == 0 && fig(r, "locked") == 1, "cli lock: locked");
+  check(r.fig.count("lock_time_us") == 1, "cli lock: lock time printed when locked");
+  r = cli("lock " + lf + " out ref fb --n 31 --fref 25e6");
+  check(r.rc == 0 && fig(r, "locked") == 0, "cli lock with the wrong N: locked = 0, exit 0");
+  check(r.fig.count("lock_time_us") == 0, "cli lock: no lock time when not locked");
+  near(fig(r, "freq_err_pct"), 100 * (32.0 / 31 - 1), 0.01, "cli lock: frequency error for N = 31");
+
+  std::string tf = write_text("tuning.csv", csv_of(tuning_rows([](int b) { return 1e9 * std::pow(0.965, b); })));
+  r = cli("tuning " + tf);
+  check(r.rc == 0, "cli tuning runs: " + r.err);
+  near(fig(r, "step_max_pct"), 100 * (1 / 0.965 - 1), 1e-6, "cli tuning step");
+  check(fig(r, "band_800") == 6, "cli tuning band_800");
+
+  auto ts = grid(0, 16 / 25e6, 1 / (100 * 800e6), 15);
+  meas::Trace pm = sample("v(out)", ts, [](double x) {
+    return 0.9 + 0.9 * std::tanh(4 * std::sin(2 * kPi * 800e6 * x + 0.02 * std::sin(2 * kPi * 25e6 * x)));
+  });
+  std::string sf = write_wrdata("spur.txt", {pm});
+  r = cli("spur " + sf + " out --fref 25meg");
+  near(fig(r, "spur_dbc"), 20 * std::log10(std::cyl_bessel_j(1, 0.02) / std::cyl_bessel_j(0, 0.02)),
+       0.1, "cli spur");
+
+  // failures: message, no figure, non-zero exit
+  cli_fails("freq " + f + " 'v(nope)'", "cli unknown signal");
+  cli_fails("freq " + tmpdir + "/missing.txt osc", "cli missing file");
+  cli_fails("freq " + write_text("nohead.txt", " 0 1\n 1e-9 0\n 2e-9 1\n") + " osc", "cli no header");
+  cli_fails("freq " + write_text("garbled.txt", " time v(osc)\n 0 0\n 1e-9 1.8\n 2e-9 zz\n") + " osc",
+            "cli garbled field");
+  cli_fails("freq " + write_text("dup.txt", " time v(osc)\n 0 0\n 1e-9 1.8\n 1e-9 0\n 2e-9 1.8\n") + " osc",
+            "cli repeated time");
+  cli_fails("freq " + f + " osc --from 30n --to 20n", "cli empty window");
+  cli_fails("freq " + f + " osc --from 1n --to 2n", "cli fewer than 2 edges");
+  cli_fails("freq " + f + " osc --bogus 1", "cli unknown option");
+  cli_fails("freq " + f, "cli missing signal argument");
+  cli_fails("duty " + f + " osc --level 5", "cli level above the signal");
+  cli_fails("lock " + lf + " out ref fb --fref 25e6", "cli lock without --n");
+  cli_fails("tuning " + write_text("bad.csv", "band,vctrl,freq_hz\n0,0.5,1e9\n"), "cli tuning incomplete");
+  cli_fails("spur " + sf + " out --fref 25meg --to 200n", "cli spur window too short");
+  cli_fails("frequency " + f + " osc", "cli unknown subcommand");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc != 2) {
+    std::fprintf(stderr, "usage: test_meas PATH_TO_MEAS\n");
+    return 2;
+  }
+  meas_bin = argv[1];
+  const char* tmp = std::getenv("TMPDIR");
+  std::string tmpl = std::string(tmp && *tmp ? tmp : "/tmp") + "/meas-test-XXXXXX";
+  std::vector<char> buf(tmpl.begin(), tmpl.end());
+  buf.push_back('\0');
+  if (!mkdtemp(buf.data())) {
+    std::fprintf(stderr, "test_meas: cannot make a temporary folder\n");
+    return 2;
+  }
+  tmpdir = buf.data();
+  struct {
+    const char* name;
+    void (*fn)();
+  } groups[] = {{"read", test_read},   {"edges/freq", test_edges_freq}, {"R9", test_r9},
+                {"duty", test_duty},   {"phase", test_phase},           {"lock", test_lock},
+                {"spur", test_spur},   {"tuning", test_tuning},         {"command line", test_cli}};
+  for (auto& g : groups) {
+    try {
+      g.fn();
+    } catch (const std::exception& e) {
+      check(false, std::string(g.name) + ": unexpected exception: " + e.what());
+    }
+  }
+  std::filesystem::remove_all(tmpdir);
+  std::printf("%d passed, %d failed\n", passed, failed);
+  return failed ? 1 : 0;
+}

@@ -1,0 +1,56 @@
+# climb-tile: block interfaces
+
+The ports, levels and currents that the blocks of circuits/ agree on. Ports are
+in the order of the architecture's block table. Every block is a hand-written
+SPICE subcircuit of the kit's devices (sky130_fd_pr__nfet_01v8, pfet_01v8,
+res_high_po, cap_mim_m3_1; sizes in um, as the kit's models scale them), with
+junction areas and perimeters on every MOSFET, and estimated wire loads as
+capacitors named Cw* with their assumed route length.
+
+## Supplies and logic
+- VDD 1.8 V (1.71 to 1.89 V), VSS 0 V. Logic pins are 1.8 V CMOS.
+- EN is active high. With EN low a block draws no static current.
+- Thermometer band code T1..T31: Tk = 1 switches bank unit k on (more
+  capacitance, slower). Band b sets T1..Tb; band 0 is the fastest.
+- Trim code T0..T4 of the pump, T0 the least significant bit:
+  Icp = 3.125 uA x (trim + 1) at nominal.
+
+## Bias currents (from bias)
+Each output of bias is a PMOS mirror output that sources its current into a
+diode-connected NMOS in the receiving block (to VSS). An output left open
+draws nothing.
+
+| pin | to | nominal | kind |
+|---|---|---|---|
+| IB_CMP | wcomp IB | 10 uA | beta multiplier |
+| IB_CP | (spare; no receiver in the plan's port lists) | 10 uA | beta multiplier |
+| IB_VCO | vco IB | 10 uA | beta multiplier (V-to-I amplifier bias) |
+| IR_CP | cp IR | 12.5 uA (4 pump units) | V/R reference: alpha x VDD / R_R |
+| IR_VCO | vco IR | 20 uA | V/R reference: alpha x VDD / R_R |
+
+## Window and control voltage
+One res_high_po ladder ratio sets the window, as fractions of VDD:
+
+| tap | fraction | at 1.8 V |
+|---|---|---|
+| VL | 0.32 | 0.576 V |
+| Vmid | 0.50 | 0.900 V |
+| VH | 0.68 | 1.224 V |
+
+- wcomp: ABOVE = 1 while VCTRL > VH, BELOW = 1 while VCTRL < VL.
+- wcomp SEL1 SEL0 picks the precharge tap onto VTAP: 00 Vmid, 01 VL, 10 VH,
+  11 Vmid. The low-ohm precharge ladder draws current only while PRE = 1.
+- lpf: PRE = 1 (PREB = 0) ties VCTRL, the C2 node and C1's top plate to VTAP.
+- The VCO's frequency rises with VCTRL. The pump's UP raises VCTRL.
+
+## Clocks and dividers
+- vco OSC_O drives outbuf IN; OSC_D drives the divider's CLK (presc45 CLK).
+  Both taps see the same load.
+- Divider: N = 4P + S, P = N >> 2 (4..8), S = N & 3; pcount reloads P and
+  scount reloads S at terminal count only. presc45 divides by 5 while MC = 1.
+  RSTB low holds the counters; it is released once the VCO runs.
+- divider (circuits/divider.spice, a level above):
+  `divider VDD VSS CLK RSTB P0 P1 P2 P3 S0 S1 FB`; FB's rising edge is the
+  feedback edge, once every N VCO cycles.
+- pfd: UP rises on REF's rising edge, DN on FB's; both reset together after
+  a delay. UPB and DNB are their complements.
