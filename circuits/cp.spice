@@ -2,25 +2,39 @@
 *
 * Icp = 3.125 uA x (trim + 1), trim = T4..T0 (T0 the LSB): 3.125 to 100 uA.
 * The unit is IR/4: IR (12.5 uA from bias, V/R reference) enters a cascoded
-* NMOS diode of 4 units here. Up units: PMOS source devices (L 2 um, high
-* output resistance, no room for a PMOS cascode at VH = 0.68 VDD) whose sources
-* are switched to VDD by PMOS switches driven by UPB. Down units: cascoded NMOS
-* source devices whose sources are switched to VSS by NMOS switches driven by DN.
-* The switches sit at the current sources' sources, never at OUT; their charge
-* goes into the source node. Half-size dummies on the source nodes, driven by
-* the complements (UP, DNB), take back the switch's channel charge.
-* Every reference branch carries an always-on copy of the unit switch, so the
-* switch drop is the same in the reference and in the output units.
-* Trim: a segment's gate line is tied to the bias line through a transmission
-* gate when its bit is 1 and to its rail when 0 (static: the trim code never
-* switches inside a pulse). Always-on unit: 1; T0: 1, T1: 2, T2: 4, T3: 8, T4: 16.
-* EN low: the IR input is cut off (its diode's source switch opens), every
-* gate line goes to its rail, OUT is high-impedance and no current flows.
-* Sizes in um. Unit: NMOS source W/L 2/2, cascode 2/0.5, switch 0.84/0.15;
-* PMOS source 4/2, switch 1/0.15.
+* NMOS diode of 4 units here.
+* Up units: PMOS source devices, L 1 um (about 2 % current change across the
+* window; with |Vtp| near 1 V there is no room for a PMOS cascode at
+* VH = 0.68 VDD). Their sources are switched to VDD by PMOS switches (UPB).
+* Down units: cascoded NMOS source devices whose sources are switched to VSS
+* by NMOS switches (DN).
+* The switches sit at the current sources' sources, never at OUT. Between
+* pulses a clamp driven by the complement (UP, DNB) pulls each source node
+* past cut-off (su down to about |Vtp|, sd up to about VDD - Vtn), so a
+* source device stops within tens of ps instead of bleeding its source node's
+* charge into OUT for nanoseconds (design failure 2 in the notes).
+* Trim: a static switch in series with each segment's pump switch; the gate
+* lines stay on the decoupled bias lines (design failure 1: a gate line cut
+* off by a trim transmission gate was kicked off by each pulse). A segment
+* that is off has its source nodes held at the rails by static switches.
+* Always-on unit: 1; T0: 1, T1: 2, T2: 4, T3: 8, T4: 16 units.
+* Every reference branch carries copies of both series switches, so their
+* drop is the same in the reference and in the output units.
+* Bias lines carry MIM decoupling (7.2, 7.2 and 3.2 pF): each pulse couples
+* the source nodes' swing into them through Cgs (a few mV at trim 31).
+* EN low: the IR input is cut (its diode's switch opens), every bias line goes
+* to its rail, OUT is high-impedance and no current flows.
+* Up/down balance in a PFD reset pulse (both on, ~200-270 ps): a source
+* device delivers its full current only once its source node has settled
+* to the rail, so the net charge of a reset pulse hangs on how fast each
+* switch swings its source node. The switch sizes below (up 0.7, down 0.84)
+* and the PFD's 3x UPB/DNB stages bring it to within 0.15 fC (3 ps) at
+* trim 15 at tt, ss and ff (benches/pfd.sp; design failure 3 in the notes).
+* Sizes in um. Unit: NMOS source W/L 0.42/1 (Vov ~0.23 V) with cascode 1/0.5,
+* switch 0.84/0.15, trim switch 1.68/0.15, clamp 0.42/0.15; PMOS source
+* 1.5/1, switch 0.7/0.15, trim switch 1/0.15, clamp 0.5/0.15.
 
 .subckt cp VDD VSS EN UP UPB DN DNB T0 T1 T2 T3 T4 IR OUT
-
 * ---- enable and trim complements (static CMOS, no static current) ----
 XIe_p enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIe_n enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -36,115 +50,121 @@ XIt4_p tb4 T4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XIt4_n tb4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ---- reference: IR into a cascoded NMOS diode of 4 units ----
-* Mdr: source devices (gate = IR node, the cascode diode), Mcr: cascode,
-* Msr: copy of the unit switch, on while EN = 1 (cuts the IR input when EN = 0)
-XMcr IR vcn nr VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdr nr IR sr VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsr sr EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 mult=4 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* master gate: IR node onto the NMOS bias line vbn while EN = 1; vbn to VSS while EN = 0
+* each unit as in the outputs: cascode, source device, a copy of the DN switch
+* (gate EN: cuts the IR input when EN = 0) and of the trim switch (always on)
+XMcr IR vcn nr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdr nr IR sr VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsr sr EN tr VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 mult=4 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMtr tr VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 mult=4 m=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* master gate: IR onto the NMOS bias line vbn while EN = 1; vbn to VSS while EN = 0
 XTm_n vbn EN IR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTm_p vbn enb IR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMvbn_off vbn enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* vbn decoupling: 1.2 pF MIM holds the gate lines through the source-node kicks
-XCvbn vbn VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* vbn decoupling: MIM, holds the gate line through the source-node kicks
+XCvbn vbn VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
-* ---- cascode bias vcn: one PMOS unit into a W/L 0.5/2 diode (Vth + ~2 Vov) ----
+* ---- cascode bias vcn: one PMOS unit into a W/L 0.42/4 diode: vcn - Vgs(cascode) leaves ~0.3 V on the source device (Vdsat ~0.2 V) ----
 XMcbs pcb enb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcbp vcn vbp pcb VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcbn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMcbp vcn vbp pcb VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMcbn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * start-up leak (~0.3 uA): vcn and vbp need each other; this breaks the zero state
 XMcbk vcn enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMvcn_off vcn enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCvcn vcn VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * ---- PMOS reference: 4 NMOS units sink from a 4-unit PMOS diode ----
-XMcp vbp vcn np VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdp np vbn sq VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsq sq EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 mult=4 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMpd vbp vbp pr VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMps pr enb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcp vbp vcn np VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdp np vbn sq VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsq sq EN tq VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 mult=4 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMtq tq VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 mult=4 m=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMpd vbp vbp pr VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 mult=4 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMps pr VSS pt VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 mult=4 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMpt pt enb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMvbp_off vbp EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* vbp decoupling: 1.2 pF MIM to VDD
-XCvbp VDD vbp sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* vbp decoupling: MIM to VDD
+XCvbp VDD vbp sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * ---- output segments: always-on unit 'a', then T0..T4 with 1, 2, 4, 8, 16 units ----
+* up: VDD - trim switch - UP switch (gate UPB) - su - PMOS source - OUT;
+*     su clamp: PMOS to VSS, gate UP: while UP = 0 it pulls su down to about |Vtp|,
+*     so the source device is off within ps instead of leaking su's charge into OUT
+* down: OUT - cascode - NMOS source - sd - DN switch - trim switch - VSS;
+*     sd clamp: NMOS to VDD, gate DNB: while DN = 0 it lifts sd to about VDD - Vtn
 * segment a: 1 unit
-XMusa sua UPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMuda sua UP sua VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMua OUT vbp sua VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdca OUT vcn cda VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMda cda vbn sda VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdsa sda DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMdda sda DNB sda VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMuta tua enb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMusa sua UPB tua VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMuka sua UP VSS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMua OUT vbp sua VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMdca OUT vcn cda VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMda cda vbn sda VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdsa sda DN tda VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMdka sda DNB VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdta tda EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * segment 0: 1 unit
-XTn0_n gn0 T0 vbn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTn0_p gn0 tb0 vbn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgn0_off gn0 tb0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTp0_n gp0 T0 vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTp0_p gp0 tb0 vbp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgp0_off gp0 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMus0 su0 UPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMud0 su0 UP su0 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMu0 OUT gp0 su0 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdc0 OUT vcn cd0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd0 cd0 gn0 sd0 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMds0 sd0 DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMdd0 sd0 DNB sd0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* (bit off: su held at VSS and sd at VDD by static switches, no leakage into OUT)
+XMut0 tu0 tb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMus0 su0 UPB tu0 VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMuk0 su0 UP VSS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMu0 OUT vbp su0 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMdc0 OUT vcn cd0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd0 cd0 vbn sd0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMds0 sd0 DN td0 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMdk0 sd0 DNB VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdt0 td0 T0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMuz0 su0 tb0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdz0 sd0 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * segment 1: 2 units
-XTn1_n gn1 T1 vbn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTn1_p gn1 tb1 vbn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgn1_off gn1 tb1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTp1_n gp1 T1 vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTp1_p gp1 tb1 vbp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgp1_off gp1 T1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMus1 su1 UPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMud1 su1 UP su1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 mult=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMu1 OUT gp1 su1 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdc1 OUT vcn cd1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd1 cd1 gn1 sd1 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMds1 sd1 DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 mult=2 m=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMdd1 sd1 DNB sd1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* (bit off: su held at VSS and sd at VDD by static switches, no leakage into OUT)
+XMut1 tu1 tb1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMus1 su1 UPB tu1 VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 mult=2 m=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMuk1 su1 UP VSS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 mult=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMu1 OUT vbp su1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 mult=2 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMdc1 OUT vcn cd1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd1 cd1 vbn sd1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMds1 sd1 DN td1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 mult=2 m=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMdk1 sd1 DNB VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdt1 td1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 mult=2 m=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMuz1 su1 tb1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdz1 sd1 T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * segment 2: 4 units
-XTn2_n gn2 T2 vbn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTn2_p gn2 tb2 vbn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgn2_off gn2 tb2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTp2_n gp2 T2 vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTp2_p gp2 tb2 vbp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgp2_off gp2 T2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMus2 su2 UPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMud2 su2 UP su2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 mult=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMu2 OUT gp2 su2 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdc2 OUT vcn cd2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd2 cd2 gn2 sd2 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMds2 sd2 DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 mult=4 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMdd2 sd2 DNB sd2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* (bit off: su held at VSS and sd at VDD by static switches, no leakage into OUT)
+XMut2 tu2 tb2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMus2 su2 UPB tu2 VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 mult=4 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMuk2 su2 UP VSS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 mult=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMu2 OUT vbp su2 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 mult=4 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMdc2 OUT vcn cd2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd2 cd2 vbn sd2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMds2 sd2 DN td2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 mult=4 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMdk2 sd2 DNB VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdt2 td2 T2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 mult=4 m=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMuz2 su2 tb2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdz2 sd2 T2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * segment 3: 8 units
-XTn3_n gn3 T3 vbn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTn3_p gn3 tb3 vbn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgn3_off gn3 tb3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTp3_n gp3 T3 vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTp3_p gp3 tb3 vbp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgp3_off gp3 T3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMus3 su3 UPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMud3 su3 UP su3 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 mult=8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMu3 OUT gp3 su3 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=8 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdc3 OUT vcn cd3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd3 cd3 gn3 sd3 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMds3 sd3 DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 mult=8 m=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMdd3 sd3 DNB sd3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* (bit off: su held at VSS and sd at VDD by static switches, no leakage into OUT)
+XMut3 tu3 tb3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMus3 su3 UPB tu3 VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 mult=8 m=8 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMuk3 su3 UP VSS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 mult=8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMu3 OUT vbp su3 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 mult=8 m=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMdc3 OUT vcn cd3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd3 cd3 vbn sd3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMds3 sd3 DN td3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 mult=8 m=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMdk3 sd3 DNB VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdt3 td3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 mult=8 m=8 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMuz3 su3 tb3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdz3 sd3 T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * segment 4: 16 units
-XTn4_n gn4 T4 vbn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTn4_p gn4 tb4 vbn VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgn4_off gn4 tb4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XTp4_n gp4 T4 vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTp4_p gp4 tb4 vbp VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgp4_off gp4 T4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMus4 su4 UPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMud4 su4 UP su4 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 mult=16 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMu4 OUT gp4 su4 VDD sky130_fd_pr__pfet_01v8 w=4 l=2 mult=16 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdc4 OUT vcn cd4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMd4 cd4 gn4 sd4 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 mult=16 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMds4 sd4 DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 mult=16 m=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMdd4 sd4 DNB sd4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* (bit off: su held at VSS and sd at VDD by static switches, no leakage into OUT)
+XMut4 tu4 tb4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMus4 su4 UPB tu4 VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMuk4 su4 UP VSS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 mult=16 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMu4 OUT vbp su4 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 mult=16 m=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMdc4 OUT vcn cd4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd4 cd4 vbn sd4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMds4 sd4 DN td4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 mult=16 m=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMdk4 sd4 DNB VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdt4 td4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 mult=16 m=16 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMuz4 su4 tb4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdz4 sd4 T4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- estimated wire loads (0.15 fF/um) ----
 CwOUT OUT VSS 15f   $ OUT to the filter, 100 um

@@ -28,7 +28,11 @@ xvco VDD VSS EN VCTRL ir_vco ib_vco
 + B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15 B16
 + B17 B18 B19 B20 B21 B22 B23 B24 B25 B26 B27 B28 B29 B30 B31 osc_o osc_d vco
 xdiv VDD VSS osc_d RSTB P0 P1 P2 P3 S0 S1 FB divider
-xwc VDD VSS EN VCTRL ib_cmp PRE SEL0 SEL1 ABOVE BELOW vtap wcomp
+* The comparators watch the filter's IN node (C2), which sits at VCTRL's DC
+* level: their input pairs load a node by 30-90 fF near and past VL and VH
+* (benches/wcomp.sp), 0.6% of C2 there, where on VCTRL it would move the
+* R3-C3 pole.
+xwc VDD VSS EN cpout ib_cmp PRE SEL0 SEL1 ABOVE BELOW vtap wcomp
 xob VDD VSS osc_o CLK outbuf
 Cw_ref   REF   VSS 15f  $ 100 um from the tile's reference input to the PFD
 Cw_fb    FB    VSS 15f  $ 100 um, divider to PFD (and the logic's counter)

@@ -5,7 +5,8 @@
 *   of 0.0111 VDD (20 mV at 1.8 V) centred on its threshold.
 *   PRE = 1 (with EN) switches on a low-ohm ladder and puts its tap VL,
 *   Vmid (0.50 VDD) or VH on VTAP: SEL1 SEL0 = 00 Vmid, 01 VL, 10 VH, 11 Vmid.
-*   With PRE = 0 the precharge ladder draws nothing and VTAP is let go.
+*   With PRE = 0 the precharge ladder draws nothing, and a 250 kOhm keeper
+*   holds VTAP at ~0.68 VDD, so the filter's precharge gates stay off.
 *   IB: 10 uA from the bias block, sunk by a diode here.
 *   EN = 0: no static current; ABOVE = BELOW = 0.
 *
@@ -16,8 +17,9 @@
 * Comparators: VH, NMOS-input pair (common mode ~1.2 V); VL, PMOS-input
 * pair (common mode ~0.55 V), each a five-transistor stage, a common-source
 * second stage and inverters. VCTRL sees two gates only. Kit devices beyond
-* the four of the plan: pfet_01v8_lvt, for headroom at the window's edges
-* (reasons at the devices).
+* the four of the plan: pfet_01v8_lvt and nfet_01v8_lvt, for headroom at
+* the window's edges and for the precharge gates at ss and -40 C (reasons
+* at the devices).
 .subckt wcomp VDD VSS EN VCTRL IB PRE SEL0 SEL1 ABOVE BELOW VTAP
 + fl=0.32 fh=0.68 fhy=0.01111 rthr=180k rpre=1750
 
@@ -69,31 +71,35 @@ XMTP tt enb VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 p
 .param lp3={(rp3-rp_rh/(wpe+0.1558))*wpe/rp_rsh-rp_dl}
 .param lp4={(rp4-rp_rh/(wpe+0.1558))*wpe/rp_rsh-rp_dl}
 XMPN pb pon VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
-XRP1 pb pl VSS sky130_fd_pr__res_high_po w={wp} l={lp1} m=2
-XRP2 pl pm VSS sky130_fd_pr__res_high_po w={wp} l={lp2} m=2
-XRP3 pm ph VSS sky130_fd_pr__res_high_po w={wp} l={lp3} m=2
-XRP4 ph pt VSS sky130_fd_pr__res_high_po w={wp} l={lp4} m=2
+XRP1 pb pl VSS sky130_fd_pr__res_high_po w={wp} l={lp1} m=2 mult=2
+XRP2 pl pm VSS sky130_fd_pr__res_high_po w={wp} l={lp2} m=2 mult=2
+XRP3 pm ph VSS sky130_fd_pr__res_high_po w={wp} l={lp3} m=2 mult=2
+XRP4 ph pt VSS sky130_fd_pr__res_high_po w={wp} l={lp4} m=2 mult=2
 XMPP pt ponb VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58
 * ladder nodes' routes, ~50 um each
 Cwp1 pl VSS 8f
 Cwp2 pm VSS 8f
 Cwp3 ph VSS 8f
 
-* --- tap select onto VTAP: transmission gates, N 20 um / P 100 um
-* (~160 ohm at ss over 0.55-1.3 V; the P well on VDD, so wider than lpf's).
-XSLN pl gl VTAP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XSLP pl glb VTAP VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
-XSMN pm gm VTAP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XSMP pm gmb VTAP VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
-XSHN ph gh VTAP VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XSHP ph ghb VTAP VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58
+* --- tap select onto VTAP: transmission gates of nfet_01v8_lvt (N 20 um)
+* and pfet_01v8_lvt (P 100 um at its minimum L, 0.35 um; well on VDD):
+* <= 200 ohm over 0.55-1.3 V at every corner and at ss, -40 C, 1.71 V,
+* where regular devices are nearly off around Vmid (5.5 kOhm at 0.9 V).
+XSLN pl gl VTAP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSLP pl glb VTAP VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58
+XSMN pm gm VTAP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSMP pm gmb VTAP VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58
+XSHN ph gh VTAP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XSHP ph ghb VTAP VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 ad=29 as=29 pd=200.58 ps=200.58
 * VTAP's route from the three gates to the pin, ~50 um (the top level
 * carries the route to the filter)
 CwVT VTAP VSS 8f
 
 * --- select logic (minimum static gates):
-*   pon = PRE.EN; gl = pon./SEL1.SEL0; gh = pon.SEL1./SEL0;
-*   gm = pon.(SEL1 xnor SEL0). Each gate's complement drives the P half.
+*   pon = PRE.EN; gl = pon./SEL1.SEL0; gm = pon.(SEL1 xnor SEL0);
+*   gh = /pon + SEL1./SEL0: with PRE = 0 the VH gate stays on, so VTAP and
+*   the idle ladder are held at the keeper's level (below). Each gate's
+*   complement drives the P half.
 XIEN EN enb VDD VSS wcomp_inv
 XGPE PRE EN ponb VDD VSS wcomp_nand2
 * ponb drives the 300 um ladder switch (~0.5 pF): a stronger inverter
@@ -101,22 +107,41 @@ XIPE ponb pon VDD VSS wcomp_inv4
 XIS1 SEL1 s1b VDD VSS wcomp_inv
 XIS0 SEL0 s0b VDD VSS wcomp_inv
 XGL pon s1b SEL0 glb VDD VSS wcomp_nand3
-XGH pon SEL1 s0b ghb VDD VSS wcomp_nand3
+XGH1 SEL1 s0b xh VDD VSS wcomp_nand2
+XGH2 pon xh gh VDD VSS wcomp_nand2
 XGX1 SEL1 SEL0 xa VDD VSS wcomp_nand2
 XGX2 s1b s0b xb VDD VSS wcomp_nand2
 XGX3 xa xb xn VDD VSS wcomp_nand2
 XGM pon xn gmb VDD VSS wcomp_nand2
 XIGL glb gl VDD VSS wcomp_inv
-XIGH ghb gh VDD VSS wcomp_inv
+XIGH gh ghb VDD VSS wcomp_inv
 XIGM gmb gm VDD VSS wcomp_inv
+
+* --- keeper: a 250 kOhm res_high_po divider with its tap on PH (0.68 VDD,
+* the same fraction, so with PRE = 1 it moves no tap). With PRE = 0 the
+* ladder's ends are open and, through the VH gate, it holds VTAP and the
+* idle ladder at ~0.68 VDD: the filter's LVT gates then sit ~0.5 V beyond
+* their off state. (First cut let VTAP float: at ff, 125 C, 1.71 V the idle
+* ladder's switches leaked it up to VDD and the filter's PMOS gates leaked
+* ~1 uA into C1; a 1 MOhm keeper still let it rise to 1.41 V, 73 nA.) The
+* idle ladder leaks ~1 uA at ff, 125 C: through the keeper's 54 kOhm that
+* lifts VTAP ~60 mV. 7 uA while EN; w = 0.35 um, ~80 and ~170 um long.
+.param wk=0.35 wke={wk-0.001-0.0672*max(0.69-wk,0)}
+.param rk1={(1-fh)*250k}
+.param rk2={fh*250k}
+.param lk1={(rk1-rp_rh/(wke+0.1558))*wke/rp_rsh-rp_dl}
+.param lk2={(rk2-rp_rh/(wke+0.1558))*wke/rp_rsh-rp_dl}
+XRK1 VDD ph VSS sky130_fd_pr__res_high_po w={wk} l={lk1}
+XRK2 ph kb VSS sky130_fd_pr__res_high_po w={wk} l={lk2}
+XMKN kb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * === Bias: IB (10 uA) into a diode of five 2 uA units (W 2 / L 2, long
 * for matching and output resistance). EN = 0 shorts the diode's gate.
-XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBD IB enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 4 uA into a PMOS diode (two units W 8 / L 1) for the VL comparator
-XMB1 pd0 IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB2 pd0 pd0 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMB1 pd0 IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2 pd0 pd0 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * EN = 0 lifts the PMOS mirror's gate to VDD
 XMB3 pd0 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -140,11 +165,11 @@ XM2 x1 rh tn VSS sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM3 d1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM4 x1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Tail 4 uA (two units)
-XM5 tn IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM5 tn IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Second stage: P twice the load at twice its current (4 uA), so it
 * balances where the load does: no systematic offset.
-XM6 y1 x1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM7 y1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6 y1 x1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM7 y1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * EN = 0: y1 high, ABOVE = 0
 XM8 y1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIA1 y1 a VDD VSS wcomp_inv
@@ -169,10 +194,10 @@ XM12 x2 rl tp tp sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps
 XM13 d2 d2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM14 x2 d2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Tail 4 uA: two W 8 / L 1 units (low Vov for the headroom under tp)
-XM15 tp pd0 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM15 tp pd0 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Second stage: N twice the load at 4 uA (no systematic offset)
-XM16 y2 x2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM17 y2 pd0 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM16 y2 x2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM17 y2 pd0 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * EN = 0: y2 low, BELOW = 0
 XM18 y2 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIB1 y2 nb VDD VSS wcomp_inv

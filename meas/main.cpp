@@ -26,6 +26,9 @@ const char* kUsage =
     "             [--perr 50e-12] [--level V]\n"
     "  meas spur  FILE OUT --fref F [--level V] [--from T] [--to T]\n"
     "  meas tuning CSV [--bands 32] [--target 800e6]\n"
+    "  meas mean  FILE SIG [--from T] [--to T]\n"
+    "  meas count FILE CLK FB [--level V] [--from T] [--to T] [--each]\n"
+    "  meas value FILE SIG [--at T]\n"
     "FILE: ngspice wrdata with 'set wr_singlescale' and 'set wr_vecnames'.\n"
     "Values take SPICE suffixes (2u, 25meg).\n";
 
@@ -214,6 +217,39 @@ int run(int argc, char** argv) {
     put("kvco_window_dev_pct", t.kvco_window_dev_pct);
     put_int("kvco_window_dev_band", t.kvco_window_dev_band);
     put("kvco_spread_pct", t.kvco_spread_pct);
+    return 0;
+  }
+  if (cmd == "mean") {
+    Args a = parse(argc, argv, 2, {"from", "to"}, {});
+    need_pos(a, 2, "FILE SIG");
+    meas::Trace tr = meas::pick(meas::read_wrdata_file(a.pos[0]), a.pos[1]);
+    meas::Mean m = meas::mean(tr, meas::window(tr, opt_value(a, "from"), opt_value(a, "to")));
+    put("mean", m.mean);
+    put("min", m.min);
+    put("max", m.max);
+    return 0;
+  }
+  if (cmd == "count") {
+    Args a = parse(argc, argv, 2, win, {"each"});
+    need_pos(a, 3, "FILE CLK FB");
+    meas::Table tb = meas::read_wrdata_file(a.pos[0]);
+    meas::Trace clk = meas::pick(tb, a.pos[1]), fb = meas::pick(tb, a.pos[2]);
+    meas::Window w = meas::window(fb, opt_value(a, "from"), opt_value(a, "to"));
+    auto lv = opt_value(a, "level");
+    meas::Count n = meas::count(clk, fb, w, lv ? *lv : meas::mid_level(clk, w),
+                                lv ? *lv : meas::mid_level(fb, w));
+    if (a.flags.count("each"))
+      for (long k : n.counts) put_int("count", k);
+    put_int("periods", static_cast<long>(n.counts.size()));
+    put_int("count_min", n.min);
+    put_int("count_max", n.max);
+    return 0;
+  }
+  if (cmd == "value") {
+    Args a = parse(argc, argv, 2, {"at"}, {});
+    need_pos(a, 2, "FILE SIG");
+    meas::Trace tr = meas::pick(meas::read_wrdata_file(a.pos[0]), a.pos[1]);
+    put("value", meas::value_at(tr, opt_value(a, "at").value_or(tr.t.back())));
     return 0;
   }
   if (cmd == "help" || cmd == "--help" || cmd == "-h") {

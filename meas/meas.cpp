@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cerrno>
+#include <climits>
 #include <cmath>
 #include <complex>
 #include <cstdlib>
@@ -116,21 +117,56 @@ Table read_wrdata(std::istream& in, const std::string& source) {
     throw Error(source + ": header names no vector besides the time");
   const size_t nv = tb.names.size() - 1;
   tb.cols.assign(nv, {});
+  std::vector<double> row(tb.names.size());
+  size_t repeats = 0;  // rows whose printed time equals the row before
   while (std::getline(in, line)) {
     ++lineno;
-    std::vector<std::string> f = split_ws(line);
-    if (f.empty()) continue;
+    // fields: numbers separated by blanks, each ending at a blank or the
+    // line's end ("1e-9x" and "nan" are refused)
+    size_t nf = 0;
+    const char* p = line.c_str();
+    bool bad = false;
+    for (;;) {
+      while (*p == ' ' || *p == '\t' || *p == '\r') ++p;
+      if (*p == '\0') break;
+      char* e = nullptr;
+      errno = 0;
+      double x = std::strtod(p, &e);
+      if (e == p || (*e != '\0' && *e != ' ' && *e != '\t' && *e != '\r') ||
+          !std::isfinite(x) || errno == ERANGE) {
+        bad = true;
+        break;
+      }
+      if (nf < row.size()) row[nf] = x;
+      ++nf;
+      p = e;
+    }
+    if (nf == 0 && !bad) continue;  // blank line
     const std::string where = source + " line " + std::to_string(lineno);
-    if (f.size() != tb.names.size())
-      throw Error(where + ": " + std::to_string(f.size()) + " fields, header has " +
+    if (bad) {
+      std::string f = split_ws(std::string(p)).front();
+      throw Error(where + ": '" + f + "' is not a finite number");
+    }
+    if (nf != tb.names.size())
+      throw Error(where + ": " + std::to_string(nf) + " fields, header has " +
                   std::to_string(tb.names.size()) +
-                  (f.size() == 2 * nv ? " (written without 'set wr_singlescale'?)" : ""));
-    double t = parse_number(f[0], where);
-    if (!tb.time.empty() && !(t > tb.time.back()))
-      throw Error(where + ": time " + f[0] + " does not increase");
-    tb.time.push_back(t);
-    for (size_t i = 0; i < nv; ++i) tb.cols[i].push_back(parse_number(f[i + 1], where));
+                  (nf == 2 * nv ? " (written without 'set wr_singlescale'?)" : ""));
+    if (!tb.time.empty() && row[0] < tb.time.back())
+      throw Error(where + ": time " + split_ws(line).front() + " goes back");
+    if (!tb.time.empty() && row[0] == tb.time.back()) {
+      // two time steps closer than the printed digits (8 by default: 10 fs
+      // at 1 us) print as one time: the later row stands for both
+      ++repeats;
+      for (size_t i = 0; i < nv; ++i) tb.cols[i].back() = row[i + 1];
+      continue;
+    }
+    tb.time.push_back(row[0]);
+    for (size_t i = 0; i < nv; ++i) tb.cols[i].push_back(row[i + 1]);
   }
+  if (repeats > 0 && repeats * 100 > tb.time.size() + repeats)
+    throw Error(source + ": " + std::to_string(repeats) + " of " +
+                std::to_string(tb.time.size() + repeats) +
+                " rows repeat the time before them (over 1%): not a wrdata record");
   if (tb.time.size() < 2) throw Error(source + ": fewer than 2 rows of data");
   return tb;
 }
@@ -457,6 +493,69 @@ Spur spur(const Trace& tr, const Window& w, double fref, double level) {
   sp.spur_dbc = std::max(sp.upper_dbc, sp.lower_dbc);
   if (!std::isfinite(sp.spur_dbc)) throw Error("spur: sideband below the numerical floor");
   return sp;
+}
+
+// ---------------------------------------------------------------- levels
+
+double value_at(const Trace& tr, double t) {
+  if (tr.t.size() < 2 || tr.t.size() != tr.v.size())
+    throw Error(tr.name + ": fewer than 2 samples");
+  if (!(t >= tr.t.front() && t <= tr.t.back()))
+    throw Error(tr.name + ": t = " + fmt(t) + " s is outside the record " + fmt(tr.t.front()) +
+                " .. " + fmt(tr.t.back()) + " s");
+  if (t == tr.t.back()) return tr.v.back();
+  // t[i] <= t < t[i+1]
+  size_t i = static_cast<size_t>(std::upper_bound(tr.t.begin(), tr.t.end(), t) - tr.t.begin()) - 1;
+  return tr.v[i] + (t - tr.t[i]) * (tr.v[i + 1] - tr.v[i]) / (tr.t[i + 1] - tr.t[i]);
+}
+
+Mean mean(const Trace& tr, const Window& w) {
+  if (!(w.from < w.to))
+    throw Error("empty window: from " + fmt(w.from) + " s is not before to " + fmt(w.to) + " s");
+  const double v_from = value_at(tr, w.from), v_to = value_at(tr, w.to);
+  // the samples strictly inside (from, to)
+  size_t a = static_cast<size_t>(std::upper_bound(tr.t.begin(), tr.t.end(), w.from) - tr.t.begin());
+  size_t b = static_cast<size_t>(std::lower_bound(tr.t.begin(), tr.t.end(), w.to) - tr.t.begin());
+  Mean m{0, v_from, v_from};
+  double area = 0, u = w.from, vu = v_from;
+  auto step = [&](double u1, double v1) {
+    area += (u1 - u) * 0.5 * (vu + v1);
+    u = u1;
+    vu = v1;
+    m.min = std::min(m.min, v1);
+    m.max = std::max(m.max, v1);
+  };
+  for (size_t i = a; i < b; ++i) step(tr.t[i], tr.v[i]);
+  step(w.to, v_to);
+  m.mean = area / (w.to - w.from);
+  return m;
+}
+
+Count count(const Trace& clk, const Trace& fb, const Window& w, double level_clk,
+            double level_fb) {
+  std::vector<double> f = within(crossings(fb, level_fb, true), w);
+  if (f.size() < 2)
+    throw Error(fb.name + ": " + std::to_string(f.size()) +
+                " rising crossings in the window, need 2 for one period");
+  std::vector<double> c = crossings(clk, level_clk, true);
+  // CLK edges c with c <= x
+  auto upto = [&](double x) {
+    return static_cast<long>(std::upper_bound(c.begin(), c.end(), x) - c.begin());
+  };
+  if (upto(f.back()) - upto(f.front()) == 0)
+    throw Error(clk.name + ": no rising crossing between " + fb.name + " edges at " +
+                fmt(f.front()) + " and " + fmt(f.back()) + " s");
+  Count n;
+  n.fb_t = f;
+  n.min = LONG_MAX;
+  n.max = LONG_MIN;
+  for (size_t k = 0; k + 1 < f.size(); ++k) {
+    long nk = upto(f[k + 1]) - upto(f[k]);  // edges in (fb_k, fb_k+1]
+    n.counts.push_back(nk);
+    n.min = std::min(n.min, nk);
+    n.max = std::max(n.max, nk);
+  }
+  return n;
 }
 
 // ---------------------------------------------------------------- tuning

@@ -26,10 +26,13 @@ struct Error : std::runtime_error {
 // ---------------------------------------------------------------- input
 
 // A wrdata file: names[0] is the time column, names[i] the i-th vector.
+// A row whose printed time equals the row before replaces it (steps finer
+// than the printed digits); a time going back, or over 1% of such rows,
+// fails.
 struct Table {
   std::string source;                     // file name, for messages
   std::vector<std::string> names;         // as written in the header
-  std::vector<double> time;               // strictly increasing
+  std::vector<double> time;               // strictly increasing after merging
   std::vector<std::vector<double>> cols;  // cols[i-1] holds names[i]
 };
 
@@ -138,6 +141,36 @@ struct Spur {
   int ref_periods;
 };
 Spur spur(const Trace& out, const Window& w, double fref, double level);
+
+// ---------------------------------------------------------------- levels
+
+// The value of the signal at time t, linear between samples:
+//   v(t) = v[i] + (t - t[i]) (v[i+1] - v[i]) / (t[i+1] - t[i]),  t[i] <= t <= t[i+1].
+// Exact at a sample; outside [t.front(), t.back()] it throws.
+double value_at(const Trace& tr, double t);
+
+// The time average over the window of the signal taken linear between
+// samples (trapezoidal), with v(from) and v(to) interpolated at the ends:
+//   mean = (1 / (to - from)) sum_j (u_{j+1} - u_j) (v(u_j) + v(u_{j+1})) / 2
+// over the points u = from, the samples strictly inside, to. min and max
+// are over the same points (the extremes of the linear signal there).
+struct Mean {
+  double mean, min, max;
+};
+Mean mean(const Trace& tr, const Window& w);
+
+// A divider's count: for each pair of consecutive FB rising edges
+// fb_k < fb_{k+1} in the window, the number of CLK rising crossings c with
+// fb_k < c <= fb_{k+1}. Fails with fewer than 2 FB edges in the window, or
+// with no CLK edge at all between the first and last FB edge (a wrong level
+// or signal, not a count).
+struct Count {
+  std::vector<double> fb_t;  // FB rising edges in the window
+  std::vector<long> counts;  // counts[k]: CLK edges in (fb_t[k], fb_t[k+1]]
+  long min, max;
+};
+Count count(const Trace& clk, const Trace& fb, const Window& w, double level_clk,
+            double level_fb);
 
 // ---------------------------------------------------------------- tuning
 

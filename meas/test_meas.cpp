@@ -188,8 +188,21 @@ void test_read() {
   throws([] { table_of(" time v(a)\n 0 1\n 1e-9 nan\n"); }, "nan field");
   throws([] { table_of(" time v(a)\n 0 1\n 1e-9\n"); }, "missing field");
   throws([] { table_of(" time v(a)\n 0 1\n 1e-9 1 2\n"); }, "extra field");
-  throws([] { table_of(" time v(a)\n 0 1\n 1e-9 1\n 1e-9 2\n"); }, "repeated time");
   throws([] { table_of(" time v(a)\n 0 1\n 2e-9 1\n 1e-9 2\n"); }, "decreasing time");
+  // ngspice prints 8 digits: two steps 9 fs apart at 1.4 us print as one
+  // time (met in a behavioural loop run); the later row stands for both
+  {
+    std::string rows = " time v(a)\n";
+    for (int i = 0; i < 200; ++i) rows += " " + std::to_string(i) + "e-12 " + std::to_string(i) + "\n";
+    rows += " 199e-12 7\n";
+    meas::Table tb = table_of(rows);
+    check(tb.time.size() == 200, "a repeated printed time merges into one row");
+    near(tb.cols[0].back(), 7, 0, "the later of two rows at one printed time stands");
+    std::string doubled = " time v(a)\n";
+    for (int i = 0; i < 50; ++i)
+      doubled += " " + std::to_string(i) + "e-12 1\n " + std::to_string(i) + "e-12 2\n";
+    throws([&] { table_of(doubled); }, "every time twice (over 1% repeats)");
+  }
   throws([] { meas::pick(table_of(kNgspice), "v(nope)"); }, "unknown signal");
   throws([] { meas::pick(table_of(kNgspice), "time"); }, "time is no signal");
   throws([] { meas::pick(table_of(" time v(a) a\n 0 1 2\n 1 2 3\n"), "v(A)"); },
@@ -595,6 +608,228 @@ void test_tuning() {
   throws([&] { meas::read_tuning_csv(g4, "csv"); }, "csv: no rows");
 }
 
+// ------------------------------------------------------------ levels
+
+// A hand-sized record: t = 0 1 4 5, v = 0.5 3 3 1.25.
+meas::Trace small_trace() { return {"v(a)", {0, 1, 4, 5}, {0.5, 3, 3, 1.25}}; }
+
+void test_value() {
+  meas::Trace tr = small_trace();
+  near(meas::value_at(tr, 0.5), 1.75, 1e-15, "value between samples 1 and 2");
+  near(meas::value_at(tr, 2.2), 3, 1e-15, "value on a flat segment");
+  near(meas::value_at(tr, 4.6), 3 - 0.6 * 1.75, 1e-15, "value on the falling segment");
+  near(meas::value_at(tr, 0), 0.5, 0, "value at the first sample");
+  near(meas::value_at(tr, 1), 3, 0, "value at an inner sample");
+  near(meas::value_at(tr, 5), 1.25, 0, "value at the last sample");
+  // a ramp v = 0.3 + 2e7 t on an uneven grid: exact between samples
+  auto t = grid(0, 100e-9, 1e-9, 21);
+  meas::Trace ramp = sample("v(r)", t, [](double x) { return 0.3 + 2e7 * x; });
+  std::mt19937 g(22);
+  double worst = 0;
+  for (int i = 0; i < 50; ++i) {
+    double x = 100e-9 * (g() / 4294967296.0);
+    worst = std::max(worst, std::fabs(meas::value_at(ramp, x) - (0.3 + 2e7 * x)));
+  }
+  near(worst, 0, 1e-12, "value of a ramp at 50 random times");
+  throws([&] { meas::value_at(tr, -1e-12); }, "value before the record");
+  throws([&] { meas::value_at(tr, 5 + 1e-9); }, "value after the record");
+}
+
+// A clock of duty d whose ramp corners are all sample times, so that the
+// samples joined by lines are the signal itself: its mean is known exactly.
+meas::Trace square_with_corners(double f, double t0, double d, double r, double t1, unsigned seed) {
+  Clock c = clock_at(f, t0, r);
+  c.duty = [=](long) { return d; };
+  std::vector<double> corners;
+  for (long k = -1; t0 + k / f < t1 + 1 / f; ++k)
+    for (double p : {k - r / 2, k + r / 2, k + d - r / 2, k + d + r / 2})
+      if (t0 + p / f > 0 && t0 + p / f < t1) corners.push_back(t0 + p / f);
+  std::vector<double> t;
+  for (double x : grid(0, t1, 0.05 / f, seed)) {
+    bool close = false;
+    for (double y : corners) close = close || std::fabs(x - y) < 1e-14;
+    if (!close) t.push_back(x);
+  }
+  t.insert(t.end(), corners.begin(), corners.end());
+  std::sort(t.begin(), t.end());
+  return sample("v(sq)", t, c);
+}
+
+void test_mean() {
+  meas::Trace tr = small_trace();
+  // window [0.5, 4.5]: v(0.5) = 1.75, v(4.5) = 2.125;
+  // area 0.5 (1.75 + 3) / 2 + 3 x 3 + 0.5 (3 + 2.125) / 2 = 11.46875
+  meas::Mean m = meas::mean(tr, meas::window(tr, 0.5, 4.5));
+  near(m.mean, 11.46875 / 4, 1e-15, "mean, window ends between samples");
+  near(m.min, 1.75, 1e-15, "min is the interpolated window start");
+  near(m.max, 3, 0, "max");
+  m = meas::mean(tr, meas::window(tr, std::nullopt, std::nullopt));
+  near(m.mean, 12.875 / 5, 1e-15, "mean over the whole record");
+  near(m.min, 0.5, 0, "min over the whole record");
+  near(m.max, 3, 0, "max over the whole record");
+
+  // a ramp v = 0.3 + 2e7 t on an uneven grid, window ends inside steps
+  auto t = grid(0, 100e-9, 1e-9, 23);
+  meas::Trace ramp = sample("v(r)", t, [](double x) { return 0.3 + 2e7 * x; });
+  double from = t[7] + 0.3 * (t[8] - t[7]), to = t[80] + 0.8 * (t[81] - t[80]);
+  m = meas::mean(ramp, meas::window(ramp, from, to));
+  near(m.mean, 0.3 + 2e7 * (from + to) / 2, 1e-12, "ramp: mean is the midpoint value");
+  near(m.min, 0.3 + 2e7 * from, 1e-12, "ramp: min at the window start");
+  near(m.max, 0.3 + 2e7 * to, 1e-12, "ramp: max at the window end");
+
+  // a 25% square on an uneven grid: from its rising crossing (mid-ramp, at
+  // vdd / 2) over K whole cycles and a further 0.1 cycle: area
+  // vdd T (d K + 0.1 - r / 8), the last 0.1 cycle being the rising half ramp
+  // (mean 3/4 vdd over r / 2) and then vdd
+  const double f = 800e6, t0 = 0.4e-9, d = 0.25, r = 0.02, vdd = 1.8;
+  for (unsigned seed : {24u, 25u}) {
+    meas::Trace sq = square_with_corners(f, t0, d, r, 20e-9, seed);
+    for (int K : {3, 10}) {
+      meas::Window w = meas::window(sq, t0 + 2 / f, t0 + (2 + K + 0.1) / f);
+      meas::Mean ms = meas::mean(sq, w);
+      near(ms.mean, vdd * (d * K + 0.1 - r / 8) / (K + 0.1), 1e-9,
+           "25% square, " + std::to_string(K) + " cycles and 0.1");
+      near(ms.min, 0, 1e-12, "square min");
+      near(ms.max, vdd, 1e-12, "square max");
+    }
+    meas::Mean whole = meas::mean(sq, meas::window(sq, t0 + 1 / f, t0 + 13 / f));
+    near(whole.mean, vdd * d, 1e-9, "25% square over whole cycles reads 0.25 vdd");
+  }
+  throws([&] { meas::mean(tr, meas::Window{-0.5, 2}); }, "mean: window before the record");
+  throws([&] { meas::mean(tr, meas::Window{1, 5.5}); }, "mean: window after the record");
+  throws([&] { meas::mean(tr, meas::Window{2, 2}); }, "mean: empty window");
+  throws([&] { meas::mean(tr, meas::Window{3, 2}); }, "mean: reversed window");
+}
+
+// A clock whose rising crossings are the times e (phase k at e[k]), linear
+// in between, extrapolated with the outermost periods.
+Clock clock_of_edges(const std::vector<double>& e, double ramp) {
+  Clock c;
+  c.ramp = ramp;
+  c.phase = [e](double x) {
+    const size_t n = e.size();
+    if (x < e[0]) return (x - e[0]) / (e[1] - e[0]);
+    if (x >= e[n - 1]) return static_cast<double>(n - 1) + (x - e[n - 1]) / (e[n - 1] - e[n - 2]);
+    size_t k = static_cast<size_t>(std::upper_bound(e.begin(), e.end(), x) - e.begin()) - 1;
+    return static_cast<double>(k) + (x - e[k]) / (e[k + 1] - e[k]);
+  };
+  return c;
+}
+
+// A divider: CLK at 800 MHz; FB rises `delay` after CLK edges E_0 = 2,
+// E_{k+1} = E_k + n[k], so that CLK edges in (fb_k, fb_k+1] number n[k].
+std::pair<meas::Trace, meas::Trace> divider(const std::vector<long>& n, double delay,
+                                            unsigned seed) {
+  const double f = 800e6, t0 = 0.3e-9;
+  std::vector<double> e{t0 + 2 / f + delay};
+  long E = 2;
+  for (long nk : n) {
+    E += nk;
+    e.push_back(t0 + E / f + delay);
+  }
+  auto t = grid(0, e.back() + 5e-9, 25e-12, seed);
+  return {sample("v(clk)", t, clock_at(f, t0, 0.1)),
+          sample("v(fb)", t, clock_of_edges(e, 5e-3))};
+}
+
+void test_count() {
+  auto all = [](const meas::Trace& tr) { return meas::window(tr, std::nullopt, std::nullopt); };
+  // divide by 32
+  {
+    auto [clk, fb] = divider(std::vector<long>(8, 32), 0.3e-9, 31);
+    meas::Count c = meas::count(clk, fb, all(fb), 0.9, 0.9);
+    check(c.counts.size() == 8, "divide by 32: 8 periods (got " + std::to_string(c.counts.size()) + ")");
+    check(c.min == 32 && c.max == 32, "divide by 32: every count 32 (min " +
+                                          std::to_string(c.min) + ", max " + std::to_string(c.max) + ")");
+    // a swap of CLK and FB counts FB edges per CLK period: 0 or 1, not 32
+    meas::Count sw = meas::count(fb, clk, all(clk), 0.9, 0.9);
+    check(sw.max <= 1 && sw.counts.size() > 200, "swapped CLK and FB read counts of 0 or 1, not 32");
+  }
+  // divide by 31 / 32 alternating, FB just after the CLK edge and late in
+  // the CLK period (the count doesn't depend on where FB sits)
+  for (double delay : {0.3e-9, 1.1e-9}) {
+    std::vector<long> n{31, 32, 31, 32, 31, 32, 31, 32, 31};
+    auto [clk, fb] = divider(n, delay, 32);
+    meas::Count c = meas::count(clk, fb, all(fb), 0.9, 0.9);
+    check(c.counts == n, "31/32 alternating: each count, FB " + std::to_string(delay * 1e9) + " ns late");
+    check(c.min == 31 && c.max == 32, "31/32 alternating: min 31, max 32");
+    // a window from between FB edges 2 and 3 to the end: periods 3.. only
+    meas::Window w = meas::window(fb, 0.5 * (c.fb_t[2] + c.fb_t[3]), std::nullopt);
+    meas::Count cw = meas::count(clk, fb, w, 0.9, 0.9);
+    check(cw.counts == std::vector<long>(n.begin() + 3, n.end()), "31/32 in a window: its periods only");
+    // levels from mid_level as the command line takes them
+    meas::Count cm = meas::count(clk, fb, all(fb), meas::mid_level(clk, all(clk)),
+                                 meas::mid_level(fb, all(fb)));
+    check(cm.counts == n, "31/32 at each signal's mid level");
+  }
+  // the odd period first and last, short (31) and long (33)
+  for (long odd : {31L, 33L})
+    for (int last = 0; last < 2; ++last) {
+      std::vector<long> n(7, 32);
+      n.insert(last ? n.end() : n.begin(), odd);
+      auto [clk, fb] = divider(n, 0.3e-9, 33 + last);
+      meas::Count c = meas::count(clk, fb, all(fb), 0.9, 0.9);
+      std::string tag = " (" + std::to_string(odd) + (last ? " last)" : " first)");
+      check(c.counts == n, "counts" + tag);
+      check(c.min == std::min(odd, 32L), "count_min" + tag);
+      check(c.max == std::max(odd, 32L), "count_max" + tag);
+    }
+  auto [clk, fb] = divider(std::vector<long>(3, 32), 0.3e-9, 35);
+  meas::Count c = meas::count(clk, fb, all(fb), 0.9, 0.9);
+  throws([&] { meas::count(clk, fb, meas::window(fb, c.fb_t[1] - 1e-9, c.fb_t[1] + 1e-9), 0.9, 0.9); },
+         "count with 1 FB edge in the window");
+  throws([&] { meas::count(clk, fb, all(fb), 0.9, 2.5); }, "count with no FB edge (level above FB)");
+  throws([&] { meas::count(clk, fb, all(fb), 2.5, 0.9); }, "count with no CLK edge (level above CLK)");
+}
+
+void test_cli_levels() {
+  // supply current as ngspice names it, a 25% square of 1.8 mA
+  const double f = 800e6, t0 = 0.4e-9;
+  meas::Trace sq = square_with_corners(f, t0, 0.25, 0.02, 20e-9, 41);
+  for (double& v : sq.v) v *= 1e-3;
+  sq.name = "vdd#branch";
+  meas::Trace ramp = sample("v(r)", sq.t, [](double x) { return 0.3 + 2e7 * x; });
+  std::string f1 = write_wrdata("levels.txt", {sq, ramp});
+  Run r = cli("mean " + f1 + " 'vdd#branch' --from " + std::to_string((t0 + 1 / f) * 1e9) + "n --to " +
+              std::to_string((t0 + 13 / f) * 1e9) + "n");
+  check(r.rc == 0, "cli mean runs: " + r.err);
+  near(fig(r, "mean"), 0.45e-3, 1e-11, "cli mean of a 25% square of 1.8 mA");
+  near(fig(r, "min"), 0, 1e-12, "cli mean: min");
+  near(fig(r, "max"), 1.8e-3, 1e-12, "cli mean: max");
+  r = cli("mean " + f1 + " r --from 3.3n --to 17.9n");
+  near(fig(r, "mean"), 0.3 + 2e7 * (3.3e-9 + 17.9e-9) / 2, 1e-7, "cli mean of a ramp");
+  r = cli("value " + f1 + " r --at 7.77n");
+  near(fig(r, "value"), 0.3 + 2e7 * 7.77e-9, 1e-7, "cli value between samples");
+  r = cli("value " + f1 + " r");
+  near(fig(r, "value"), 0.3 + 2e7 * 20e-9, 1e-7, "cli value: the last sample by default");
+  r = cli("value " + f1 + " r --at 0");
+  near(fig(r, "value"), 0.3, 1e-9, "cli value at the first sample");
+
+  std::vector<long> n{31, 32, 31, 32, 32};
+  auto [clk, fb] = divider(n, 0.3e-9, 42);
+  std::string f2 = write_wrdata("div.txt", {clk, fb});
+  r = cli("count " + f2 + " 'v(clk)' 'v(fb)' --each");
+  check(r.rc == 0, "cli count runs: " + r.err);
+  check(fig(r, "periods") == 5, "cli count: 5 periods");
+  check(fig(r, "count_min") == 31 && fig(r, "count_max") == 32, "cli count: min 31, max 32");
+  std::vector<double> each(n.begin(), n.end());
+  check(r.fig["count"] == each, "cli count --each: one line per period, in order");
+  r = cli("count " + f2 + " fb clk");
+  check(r.rc == 0 && fig(r, "count_max") <= 1, "cli count with CLK and FB swapped reads 0 or 1");
+
+  cli_fails("mean " + f1 + " nope", "cli mean: unknown signal");
+  cli_fails("mean " + f1 + " r --from -1n --to 5n", "cli mean: window before the record");
+  cli_fails("mean " + f1 + " r --from 5n --to 25n", "cli mean: window after the record");
+  cli_fails("mean " + f1 + " r --from 5n --to 5n", "cli mean: empty window");
+  cli_fails("mean " + f1 + " r --level 1", "cli mean: no --level");
+  cli_fails("value " + f1 + " r --at 21n", "cli value after the record");
+  cli_fails("value " + f1 + " r --at -1p", "cli value before the record");
+  cli_fails("value " + f1 + " nope", "cli value: unknown signal");
+  cli_fails("count " + f2 + " clk fb --from 30n --to 60n", "cli count with 1 FB edge (41.85 ns) in the window");
+  cli_fails("count " + f2 + " clk", "cli count without FB");
+  cli_fails("count " + f2 + " clk fb --level 3", "cli count: level above both");
+}
+
 void test_cli() {
   // freq, duty, edges on a file as ngspice writes it
   auto t = grid(0, 40e-9, 25e-12, 12);
@@ -655,8 +890,8 @@ void test_cli() {
   cli_fails("freq " + write_text("nohead.txt", " 0 1\n 1e-9 0\n 2e-9 1\n") + " osc", "cli no header");
   cli_fails("freq " + write_text("garbled.txt", " time v(osc)\n 0 0\n 1e-9 1.8\n 2e-9 zz\n") + " osc",
             "cli garbled field");
-  cli_fails("freq " + write_text("dup.txt", " time v(osc)\n 0 0\n 1e-9 1.8\n 1e-9 0\n 2e-9 1.8\n") + " osc",
-            "cli repeated time");
+  cli_fails("freq " + write_text("back.txt", " time v(osc)\n 0 0\n 1e-9 1.8\n 0.5e-9 0\n 2e-9 1.8\n") + " osc",
+            "cli time going back");
   cli_fails("freq " + f + " osc --from 30n --to 20n", "cli empty window");
   cli_fails("freq " + f + " osc --from 1n --to 2n", "cli fewer than 2 edges");
   cli_fails("freq " + f + " osc --bogus 1", "cli unknown option");
@@ -690,7 +925,9 @@ int main(int argc, char** argv) {
     void (*fn)();
   } groups[] = {{"read", test_read},   {"edges/freq", test_edges_freq}, {"R9", test_r9},
                 {"duty", test_duty},   {"phase", test_phase},           {"lock", test_lock},
-                {"spur", test_spur},   {"tuning", test_tuning},         {"command line", test_cli}};
+                {"spur", test_spur},   {"tuning", test_tuning},         {"command line", test_cli},
+                {"value", test_value}, {"mean", test_mean},             {"count", test_count},
+                {"command line: mean, value, count", test_cli_levels}};
   for (auto& g : groups) {
     try {
       g.fn();

@@ -1,0 +1,131 @@
+* loop: the whole transistor loop at 800 MHz (N = 32): ten reference cycles from lock
+* The second run of the specification's two-run form (docs/review.md, R7):
+* every block on transistors (circuits/pll.spice and its leaf blocks), the
+* tile clock into 1 pF, started in lock: band and trim preset, the filter's
+* three nodes at the voltages where the settling run (benches/loop_settle.sp)
+* ended, the reference's first edge placed a small phase error away from the
+* divider's first feedback edge. It shows the right count (N VCO cycles
+* between feedback edges), a correction of the right sign, the reference spur
+* and the power. benches/loop.sh writes loop_params.spice beside this deck:
+* vtop vin vvc (filter nodes), tref0 (first reference edge), trel (divider
+* reset release), tstop, and the codes b1..b31 t0..t4 p0..p3 s0 s1 (0 or 1).
+.include loop_params.spice
+.include circuits/divider.spice
+.include circuits/pll.spice
+* supply, with the current probe of the power figure
+Vsup vdd_s 0 {vdd}
+Vim vdd_s vdd 0
+Ven en0 0 {vdd}
+Ren en0 en 1k
+* reference: 25 MHz, 100 ps edges, behind 200 Ohm
+Vref r0 0 pulse(0 {vdd} {tref0} 100p 100p 19.9n 40n)
+Rref r0 ref 200
+* divider reset: low through the operating point, released at trel
+Vrst rs0 0 pwl(0 0 {trel} 0 {trel+100p} {vdd})
+Rrst rs0 rstb 1k
+Vpre pre 0 0
+Vpreb preb 0 {vdd}
+Vsel0 sel0 0 0
+Vsel1 sel1 0 0
+Vt0 t0s 0 {t0*vdd}
+Rt0 t0s t0 1k
+Vt1 t1s 0 {t1*vdd}
+Rt1 t1s t1 1k
+Vt2 t2s 0 {t2*vdd}
+Rt2 t2s t2 1k
+Vt3 t3s 0 {t3*vdd}
+Rt3 t3s t3 1k
+Vt4 t4s 0 {t4*vdd}
+Rt4 t4s t4 1k
+Vp0 p0s 0 {p0*vdd}
+Rp0 p0s p0 1k
+Vp1 p1s 0 {p1*vdd}
+Rp1 p1s p1 1k
+Vp2 p2s 0 {p2*vdd}
+Rp2 p2s p2 1k
+Vp3 p3s 0 {p3*vdd}
+Rp3 p3s p3 1k
+Vs0 s0s 0 {s0*vdd}
+Rs0 s0s s0 1k
+Vs1 s1s 0 {s1*vdd}
+Rs1 s1s s1 1k
+* band thermometer B1..B31 from the logic's decoder, static, behind 1 kOhm
+Vb1 b1s 0 {b1*vdd}
+Rb1 b1s b1 1k
+Vb2 b2s 0 {b2*vdd}
+Rb2 b2s b2 1k
+Vb3 b3s 0 {b3*vdd}
+Rb3 b3s b3 1k
+Vb4 b4s 0 {b4*vdd}
+Rb4 b4s b4 1k
+Vb5 b5s 0 {b5*vdd}
+Rb5 b5s b5 1k
+Vb6 b6s 0 {b6*vdd}
+Rb6 b6s b6 1k
+Vb7 b7s 0 {b7*vdd}
+Rb7 b7s b7 1k
+Vb8 b8s 0 {b8*vdd}
+Rb8 b8s b8 1k
+Vb9 b9s 0 {b9*vdd}
+Rb9 b9s b9 1k
+Vb10 b10s 0 {b10*vdd}
+Rb10 b10s b10 1k
+Vb11 b11s 0 {b11*vdd}
+Rb11 b11s b11 1k
+Vb12 b12s 0 {b12*vdd}
+Rb12 b12s b12 1k
+Vb13 b13s 0 {b13*vdd}
+Rb13 b13s b13 1k
+Vb14 b14s 0 {b14*vdd}
+Rb14 b14s b14 1k
+Vb15 b15s 0 {b15*vdd}
+Rb15 b15s b15 1k
+Vb16 b16s 0 {b16*vdd}
+Rb16 b16s b16 1k
+Vb17 b17s 0 {b17*vdd}
+Rb17 b17s b17 1k
+Vb18 b18s 0 {b18*vdd}
+Rb18 b18s b18 1k
+Vb19 b19s 0 {b19*vdd}
+Rb19 b19s b19 1k
+Vb20 b20s 0 {b20*vdd}
+Rb20 b20s b20 1k
+Vb21 b21s 0 {b21*vdd}
+Rb21 b21s b21 1k
+Vb22 b22s 0 {b22*vdd}
+Rb22 b22s b22 1k
+Vb23 b23s 0 {b23*vdd}
+Rb23 b23s b23 1k
+Vb24 b24s 0 {b24*vdd}
+Rb24 b24s b24 1k
+Vb25 b25s 0 {b25*vdd}
+Rb25 b25s b25 1k
+Vb26 b26s 0 {b26*vdd}
+Rb26 b26s b26 1k
+Vb27 b27s 0 {b27*vdd}
+Rb27 b27s b27 1k
+Vb28 b28s 0 {b28*vdd}
+Rb28 b28s b28 1k
+Vb29 b29s 0 {b29*vdd}
+Rb29 b29s b29 1k
+Vb30 b30s 0 {b30*vdd}
+Rb30 b30s b30 1k
+Vb31 b31s 0 {b31*vdd}
+Rb31 b31s b31 1k
+xpll vdd 0 en ref rstb p0 p1 p2 p3 s0 s1 t0 t1 t2 t3 t4
++ b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16
++ b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31
++ pre preb sel0 sel1 clk fb above below vctrl pll
+* the tile clock net
+Cload clk 0 1p
+* the logic's counter input on FB (a flip-flop's clock pin, about 2 fF)
+Cfbl fb 0 2f
+* operating point: filter nodes preset; ring held at na = 0 until t = 0
+.ic v(xpll.xlpf.top1)={vtop} v(xpll.cpout)={vin} v(vctrl)={vvc} v(xpll.xvco.na)=0
+.tran 10p {tstop} 0 20p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata loop.dat v(ref) v(fb) v(clk) v(vctrl) v(xpll.cpout) i(vim) v(xpll.osc_d)
+.endc
