@@ -39,4 +39,6 @@ awk '
     print " code  vout/VDD   q_up_fC  q_dn_fC  q_both_fC   Icp x 1 ns (fC)"
     for (i = 1; i <= nt; i++) { split(tr[i], f, " "); printf "%5d  %6s  %8.2f %8.2f %9.2f   %8.2f\n", f[3], f[5], f[7], f[9], f[11], icp[f[3]] * 1e6 }
     printf "power_idle_uw_code31 = %.1f\npower_both_on_uw_code31 = %.1f\n", res["power_idle_uw_code31"] * 1e6, res["power_both_on_uw_code31"] * 1e6
+    if (!("en_low_idd_na" in res) || !("en_low_iout_na" in res)) { print "cp.sh: no EN-low figures" > "/dev/stderr"; exit 1 }
+    printf "en_low_idd_na = %.3f\nen_low_iout_na = %.3f\n", res["en_low_idd_na"], res["en_low_iout_na"]
   }' "$log"

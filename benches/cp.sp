@@ -12,10 +12,12 @@ cp bench: pump current per trim code at VL, Vmid, VH, up/down mismatch, charge p
 * is on 100 pF starting at VL, Vmid or VH; the charge per pulse is 100 pF
 * times OUT's step per cycle over cycles 2..4 (tails included), which is the
 * simulator's own charge bookkeeping. Codes 0, 15, 31.
+* Part 3: supply power at code 31, and EN low (UP, DN on): supply and OUT
+* current.
 * Lines "DCUP/DCDN/TRAN/RESULT" carry the figures; benches/cp.sh tabulates
 * them. cp_pulses holds the code-31 Vmid waveforms.
 
-.param u=1 d=0 frac=0.5 b0=0 b1=0 b2=0 b3=0 b4=0
+.param u=1 d=0 frac=0.5 b0=0 b1=0 b2=0 b3=0 b4=0 en=1
 Vdd vdd 0 {vdd}
 Xbias vdd 0 vdd ib1 ib2 ib3 irc irv bias
 XLb1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -35,7 +37,8 @@ Vupb upb 0 {(1-u)*vdd}
 Vdn dn 0 {d*vdd}
 Vdnb dnb 0 {(1-d)*vdd}
 Vsc1 vdd vddc1 0
-X1 vddc1 0 vdd up upb dn dnb t0 t1 t2 t3 t4 ir out1 cp
+Ven1 en1 0 {en*vdd}
+X1 vddc1 0 en1 up upb dn dnb t0 t1 t2 t3 t4 ir out1 cp
 Vout1 out1 0 {frac*vdd}
 
 * ---- part 2: 1 ns pulses through inverters, OUT on 100 pF ----
@@ -189,5 +192,14 @@ reset
 op
 let pw1 = i(vsc1) * v(vdd)
 echo "RESULT power_both_on_uw_code31 $&pw1"
+* EN low with UP and DN held on at code 31: the pump's supply current and
+* OUT's current (leakage only; the bias copy still sources IR into the pin)
+alterparam en=0
+reset
+op
+let ioff = i(vsc1) * 1e9
+let iout = i(vout1) * 1e9
+echo "RESULT en_low_idd_na $&ioff"
+echo "RESULT en_low_iout_na $&iout"
 .endc
 .end

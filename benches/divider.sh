@@ -39,6 +39,15 @@ for n in 16 23 32; do
     echo "n_set = $n f_mhz = $fm counts = $c counts_ok = $ok"
   done
 done
+# overspeed (1.2 x the VCO's top: 1.4 GHz at ss, 1.6 at tt, 2.0 at ff): printed,
+# the corner's own point to be read against its need (not gated here)
+for fm in 1400 1600 2000; do
+  f="$dir/divider-n19-f$fm.dat"
+  [ -f "$f" ] || { echo "divider: no record $f" >&2; exit 1; }
+  c=$(counts "$f" | tr '\n' ' ')
+  ok=$(awk -v c="$c" 'BEGIN{k=split(c,a," "); o=(k>=3); for(i=1;i<=k;i++) if (a[i]!=19) o=0; print o}')
+  echo "overspeed n_set = 19 f_mhz = $fm counts = $c overspeed_ok = $ok"
+done
 f="$dir/divider-chg.dat"
 [ -f "$f" ] || { echo "divider: no record $f" >&2; exit 1; }
 c=$(counts "$f" | tr '\n' ' ')

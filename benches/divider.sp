@@ -19,12 +19,16 @@ divider bench: cycle counts of the pulse-swallow divider, and a change 31 <-> 32
 * reads N within 0.01, at least 3 periods were seen and FB and MC stayed low
 * in reset. p_mw_800_n32: the divider's supply power at 800 MHz,
 * N = 32, over whole FB periods.
+* Part A2, overspeed: N = 19 (P = 4, S = 3: MC has the least time) at 1.4,
+* 1.6 and 2.0 GHz, 1.2 x the VCO's top at ss, tt and ff (R11): printed as
+* overspeed_ok per case, the one for the corner run being the one that
+* counts; not part of counts_all_ok.
 * Part B, the change (second review of the plan, case 4): N = 31, then P and S
 * switched together between 31 (P 0111, S 11) and 32 (P 1000, S 00) every
 * 97.3 ns, ten changes, so that they land at spread phases of the reload.
 * Prints each FB period's length; chg_bad = the number of periods that read
 * neither 31 nor 32 (within 0.01).
-* Writes divider-nNN-fMMM.dat and divider-chg.dat (wrdata, single scale,
+* Writes divider-nNN-fMMM.dat (A and A2) and divider-chg.dat (wrdata, single scale,
 * vector names: v(clk), v(fb), v(pout), v(mc), v(p3)); benches/divider.sh
 * reads them back through build/bin/meas.
 
@@ -69,31 +73,37 @@ set wr_vecnames
 set numdgt=12
 let vdd_v = vddc
 let vm = vdd_v/2
-let nl = vector(6)
-let fl = vector(6)
+let nl = vector(9)
+let fl = vector(9)
 let nl[0] = 16
 let nl[1] = 23
 let nl[2] = 32
 let nl[3] = 16
 let nl[4] = 23
 let nl[5] = 32
+let nl[6] = 19
+let nl[7] = 19
+let nl[8] = 19
 let fl[0] = 800
 let fl[1] = 800
 let fl[2] = 800
 let fl[3] = 400
 let fl[4] = 400
 let fl[5] = 400
+let fl[6] = 1400
+let fl[7] = 1600
+let fl[8] = 2000
 let p_mw_800_n32 = 0
 let all_ok = 1
 * ---------------- Part A: fixed N ----------------
 let c = 0
-while c < 6
+while c < 9
   let n = nl[c]
   let fm = fl[c]
   let per = 1e-6/fm
   let pw = per/2 - 40p
-  * 800 MHz: CLK held low while stopped; 400 MHz: CLK held high
-  if fm = 800
+  * 400 MHz: CLK held high while stopped; otherwise held low
+  if fm ne 400
     alter @vclk[pulse] = [ 0 $&vdd_v 10n 40p 40p $&pw $&per ]
   else
     alter @vclk[pulse] = [ $&vdd_v 0 10n 40p 40p $&pw $&per ]
@@ -132,13 +142,14 @@ while c < 6
   let tfirst = -1
   let tlast = -1
   let nper = 0
-  * count FB's rising crossings first, so that no measurement can fail
+  * count FB's rising crossings first (rounded: mean x length is not exact),
+  * so that no measurement can fail
   let vv = v(fb)
   let nv = length(vv)
   let x0 = vv[0,nv-2]
   let x1 = vv[1,nv-1]
   let upx = (x0 lt vm) * (x1 ge vm)
-  let nup = mean(upx)*length(upx)
+  let nup = floor(mean(upx)*length(upx) + 0.5)
   while k <= nup
     let tk = -1
     meas tran tk when v(fb)=vm rise=$&k
@@ -164,9 +175,13 @@ while c < 6
   if nper < 3
     let ok = 0
   end
-  echo "n_ok = $&ok  periods = $&nper"
-  if ok = 0
-    let all_ok = 0
+  if c < 6
+    echo "n_ok = $&ok  periods = $&nper"
+    if ok = 0
+      let all_ok = 0
+    end
+  else
+    echo "overspeed_ok = $&ok  periods = $&nper"
   end
   if n = 32
     if fm = 800
@@ -206,13 +221,14 @@ let bad = 0
 let k = 1
 let tprev = -1
 let nper = 0
-* count FB's rising crossings first, so that no measurement can fail
+* count FB's rising crossings first (rounded: mean x length is not exact),
+  * so that no measurement can fail
 let vv = v(fb)
 let nv = length(vv)
 let x0 = vv[0,nv-2]
 let x1 = vv[1,nv-1]
 let upx = (x0 lt vm) * (x1 ge vm)
-let nup = mean(upx)*length(upx)
+let nup = floor(mean(upx)*length(upx) + 0.5)
 while k <= nup
   let tk = -1
   meas tran tk when v(fb)=vm rise=$&k

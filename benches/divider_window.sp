@@ -92,7 +92,7 @@ while j < 25
   let x0 = vv[0,nv-2]
   let x1 = vv[1,nv-1]
   let upx = (x0 lt vm) * (x1 ge vm)
-  let nup = mean(upx)*length(upx)
+  let nup = floor(mean(upx)*length(upx) + 0.5)
   let r2 = -1
   let r3 = -1
   let r4 = -1

@@ -35,12 +35,14 @@
 #     divider makes exactly f/N), lock_time_us.
 #  3. The transistor run (benches/loop.sp): every block on transistors
 #     (circuits/pll.spice), the tile clock into 1 pF, started in lock: the
-#     filter's nodes where run 2 ended, the reference's first edge 300 ps
-#     ahead of the first feedback edge (FB late), found by a short run of
-#     the transistor divider at the lock frequency (benches/loop_fbcal.sp).
+#     filter's nodes where run 2 ended (moved together until the transistor
+#     VCO in the loop runs within 0.02% of 800 MHz), the reference's first
+#     edge 500 ps ahead of the first feedback edge (FB late), both found by
+#     60 ns runs of the same deck with the reference held low.
 #     Ten reference cycles. Figures: count_min, count_max (VCO cycles
-#     between feedback edges: N), the correction's sign (FB late must raise
-#     VCTRL and shrink the error), spur_dbc (the output's reference
+#     between feedback edges: N), the correction's sign (in every cycle whose
+#     phase error exceeds 50 ps, the net charge on C1 has the error's sign:
+#     up for FB late; at least three such cycles), spur_dbc (the output's reference
 #     sidebands over the last 8 reference periods), power_mw (the supply's
 #     mean power over the same periods, the 1 pF load included).
 #  locked = 1 when run 2 locks and run 3 counts N in every period and
@@ -64,6 +66,8 @@ else vdd=$("$root/benches/header" "$corner" | sed -n 's/^\.param vdd=//p'); fi
 [ -n "$vdd" ] || fail "no supply voltage for corner $corner"
 
 N=32; P=8; S=0; FREF=25e6; W=256; K=902
+# starting phase error of the transistor run: FB late by E0 seconds
+E0=500e-12
 FTARGET=$(awk -v n=$N -v f=$FREF 'BEGIN{printf "%.6g", n*f}')
 # one figure "name = number" from a meas output file
 fig() { local v; v=$(sed -n "s/^$2 = //p" "$1" | head -n 1); [ -n "$v" ] || fail "no $2 in $1"; echo "$v"; }
@@ -124,31 +128,58 @@ done
 vvc=$(fig "$sd/end-vctrl.txt" value); vin=$(fig "$sd/end-cpout.txt" value); vtop=$(fig "$sd/end-xlpf.top1.txt" value)
 
 # ---- 3. transistor run: ten reference cycles from lock ----
-cd_=$top/fbcal
-mkdir -p "$cd_"
-trel=3e-9
-{
-  echo "* written by benches/loop.sh"
-  echo ".param fclk=$FTARGET trel=$trel tstop=60n"
+# The ring starts at t = 0 and runs 200 ns with the divider held in reset
+# (RSTB low, so the PFD sees no edge) before the loop closes: the bank's
+# switched-off capacitor plates float, and the frequency creeps up for
+# microseconds after a start (0.1% in the first 400 ns, 0.03% in the next;
+# docs/failures.md), so the first 200 ns are let pass.
+# First the same deck with the reference held low: from the same operating
+# point the divider's first feedback edge comes at the same time in the main
+# run, so the reference's first edge can be put E0 ahead of it.
+trel=200e-9
+codes() {
+  echo ".param t0=$(bit $trim 0) t1=$(bit $trim 1) t2=$(bit $trim 2) t3=$(bit $trim 3) t4=$(bit $trim 4)"
   echo ".param p0=$(bit $P 0) p1=$(bit $P 1) p2=$(bit $P 2) p3=$(bit $P 3) s0=$(bit $S 0) s1=$(bit $S 1)"
-} > "$cd_/loop_params.spice"
-RUN_DIR=$cd_ "$root/benches/run" benches/loop_fbcal.sp "$corner" 2> "$cd_/run.err" \
-  || { cat "$cd_/run.err" >&2; fail "the divider's reset run failed"; }
-"$meas" edges "$cd_/loop_fbcal.dat" 'v(fb)' --level "$(awk -v v=$vdd 'BEGIN{print v/2}')" > "$cd_/edges.txt" \
-  || fail "no feedback edge in the divider's reset run"
+  local line=".param" k
+  for k in $(seq 1 31); do line+=" b$k=$(( k <= band ? 1 : 0 ))"; done
+  echo "$line"
+}
+# The fitted oscillator and the transistor VCO inside the whole loop differ
+# by a few tenths of a percent at the same VCTRL (its taps' and supply's
+# surroundings): the same run also reads the VCO's frequency there (over the
+# 100 ns before the divider starts, and the 60 ns after), and
+# the filter's three nodes move together by (f_target - f) / Kvco until it
+# is within 0.02% of 800 MHz (three passes at most).
+vvc_settled=$vvc
+for pass in 1 2 3; do
+  cd_=$top/fbcal$pass
+  mkdir -p "$cd_"
+  {
+    echo "* written by benches/loop.sh: corner $corner, band $band, trim $trim; reference held low"
+    echo ".param vtop=$vtop vin=$vin vvc=$vvc tref0=1 trel=$trel tstop=$(awk -v t=$trel 'BEGIN{print t + 60e-9}')"
+    codes
+  } > "$cd_/loop_params.spice"
+  RUN_DIR=$cd_ "$root/benches/run" benches/loop.sp "$corner" 2> "$cd_/run.err" \
+    || { cat "$cd_/run.err" >&2; fail "the reset run of the transistor loop failed"; }
+  "$meas" freq "$cd_/loop.dat" 'v(xpll.osc_d)' --from "$(awk -v t=$trel 'BEGIN{print t - 100e-9}')" > "$cd_/freq.txt" \
+    || fail "meas freq failed on the reset run of the transistor loop"
+  fpll=$(fig "$cd_/freq.txt" freq_hz)
+  awk -v f="$fpll" -v t="$FTARGET" 'BEGIN{e = f/t - 1; exit !(e*e < 4e-8)}' && break
+  [ $pass = 3 ] && fail "the transistor VCO in the loop stays off 800 MHz by more than 0.02% ($fpll Hz)"
+  read -r vtop vin vvc < <(awk -v a="$vtop" -v b="$vin" -v c="$vvc" -v f="$fpll" -v t="$FTARGET" -v k="$kvco" \
+    'BEGIN{d = (t - f)/k; printf "%.6f %.6f %.6f\n", a + d, b + d, c + d}')
+done
+"$meas" edges "$cd_/loop.dat" 'v(fb)' --level "$(awk -v v=$vdd 'BEGIN{print v/2}')" > "$cd_/edges.txt" \
+  || fail "no feedback edge in the reset run of the transistor loop"
 tfb1=$(fig "$cd_/edges.txt" edge_s)
-tref0=$(awk -v t="$tfb1" 'BEGIN{printf "%.6g", t - 300e-12}')
+tref0=$(awk -v t="$tfb1" -v e=$E0 'BEGIN{printf "%.6g", t - e}')
 tstop=$(awk -v t="$tref0" -v f=$FREF 'BEGIN{printf "%.6g", t + 10/f + 2e-9}')
 ld=$top/loop
 mkdir -p "$ld"
 {
   echo "* written by benches/loop.sh: corner $corner, band $band, trim $trim"
   echo ".param vtop=$vtop vin=$vin vvc=$vvc tref0=$tref0 trel=$trel tstop=$tstop"
-  echo ".param t0=$(bit $trim 0) t1=$(bit $trim 1) t2=$(bit $trim 2) t3=$(bit $trim 3) t4=$(bit $trim 4)"
-  echo ".param p0=$(bit $P 0) p1=$(bit $P 1) p2=$(bit $P 2) p3=$(bit $P 3) s0=$(bit $S 0) s1=$(bit $S 1)"
-  line=".param"
-  for k in $(seq 1 31); do line+=" b$k=$(( k <= band ? 1 : 0 ))"; done
-  echo "$line"
+  codes
 } > "$ld/loop_params.spice"
 t0s=$SECONDS
 RUN_DIR=$ld "$root/benches/run" benches/loop.sp "$corner" 2> "$ld/run.err" \
@@ -160,13 +191,27 @@ from=$(awk -v t="$tref0" -v f=$FREF 'BEGIN{printf "%.6g", t + 2/f - 1e-9}')
 "$meas" phase "$ldat" 'v(ref)' 'v(fb)' --each > "$ld/phase.txt" || fail "meas phase failed on $ldat"
 "$meas" spur "$ldat" 'v(clk)' --fref $FREF --from "$from" > "$ld/spur.txt" || fail "meas spur failed"
 "$meas" mean "$ldat" 'i(vim)' --from "$from" > "$ld/power.txt" || fail "meas mean failed"
-"$meas" value "$ldat" 'v(vctrl)' --at "$tref0" > "$ld/v0.txt" || fail "meas value failed"
-"$meas" value "$ldat" 'v(vctrl)' > "$ld/v1.txt" || fail "meas value failed"
-cmin=$(fig "$ld/count.txt" count_min); cmax=$(fig "$ld/count.txt" count_max)
-read -r e1 elast < <(awk '/^phase_err_ps = / {v[n++] = $3} END{if (n >= 2) print v[0], v[n-1]}' "$ld/phase.txt")
-[ -n "${elast:-}" ] || fail "fewer than two phase errors in the transistor run"
-dv=$(awk -v a="$(fig "$ld/v0.txt" value)" -v b="$(fig "$ld/v1.txt" value)" 'BEGIN{printf "%.6g", b - a}')
-sign_ok=$(awk -v e="$e1" -v el="$elast" -v d="$dv" 'BEGIN{print ((e > 0 && d > 0 || e < 0 && d < 0) && (el*el < e*e)) ? 1 : 0}')
+# The correction's sign, cycle by cycle: the net charge that the pump puts
+# on C1 over reference cycle k (C1's top plate, just before edge k to just
+# before edge k+1) must have the sign of that cycle's phase error e_k (FB
+# late, e_k > 0: charge up), for every cycle whose |e_k| exceeds 50 ps, the
+# lock criterion's bound (within it a static offset may rule the sign).
+awk '/^phase_err_ps = / {print $3}' "$ld/phase.txt" > "$ld/errors.txt"
+nerr=$(wc -l < "$ld/errors.txt")
+[ "$nerr" -ge 2 ] || fail "fewer than two phase errors in the transistor run"
+: > "$ld/top1.txt"
+for k in $(seq 0 $((nerr - 1))); do
+  t=$(awk -v t="$tref0" -v f=$FREF -v k="$k" 'BEGIN{printf "%.6g", t + k/f - 1e-9}')
+  "$meas" value "$ldat" 'v(xpll.xlpf.top1)' --at "$t" | sed -n 's/^value = //p' >> "$ld/top1.txt" \
+    || fail "meas value failed on C1's plate at $t"
+done
+read -r e1 elast checked agree < <(paste "$ld/errors.txt" <(sed -n '1,$p' "$ld/top1.txt" | awk 'NR > 1 {print $1 - prev} {prev = $1}') | awk '
+  NR == 1 {first = $1} {last = $1}
+  NF == 2 && ($1 > 50 || $1 < -50) {n++; if ($1 * $2 > 0) ok++}
+  END {print first, last, n + 0, ok + 0}')
+[ -n "${agree:-}" ] || fail "no phase errors to check"
+sign_ok=$(( checked >= 3 && agree == checked ? 1 : 0 ))
+dv=$(awk -v a="$(sed -n 1p "$ld/top1.txt")" -v b="$(sed -n 4p "$ld/top1.txt")" 'BEGIN{printf "%.6g", b - a}')
 count_ok=$(( cmin == N && cmax == N ? 1 : 0 ))
 spur=$(fig "$ld/spur.txt" spur_dbc)
 pmw=$(awk -v i="$(fig "$ld/power.txt" mean)" -v v="$vdd" 'BEGIN{printf "%.4f", 1000*i*v}')
@@ -185,11 +230,16 @@ echo "settle_phase_err0_ps = $perr0"
 echo "settle_phase_err_max_ps = $(fig "$sd/lock.txt" phase_err_max_ps)"
 echo "settle_freq_err_pct = $(fig "$sd/lock.txt" freq_err_pct)"
 # transistor run (every block on transistors)
+echo "vcal_passes = $pass"
+echo "vcal_shift_mv = $(awk -v a="$vvc" -v b="$vvc_settled" 'BEGIN{printf "%.3f", 1000*(a-b)}')"
+echo "f_start_mhz = $(awk -v f="$fpll" 'BEGIN{printf "%.4f", f/1e6}')"
 echo "count_min = $cmin"
 echo "count_max = $cmax"
 echo "phase_err_first_ps = $e1"
 echo "phase_err_last_ps = $elast"
-echo "vctrl_change_mv = $(awk -v d="$dv" 'BEGIN{printf "%.3f", 1000*d}')"
+echo "c1_change_3cycles_mv = $(awk -v d="$dv" 'BEGIN{printf "%.3f", 1000*d}')"
+echo "cycles_checked = $checked"
+echo "cycles_right_sign = $agree"
 echo "correction_ok = $sign_ok"
 echo "spur_dbc = $spur"
 echo "power_mw = $pmw"

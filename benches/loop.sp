@@ -121,11 +121,13 @@ Cload clk 0 1p
 * the logic's counter input on FB (a flip-flop's clock pin, about 2 fF)
 Cfbl fb 0 2f
 * operating point: filter nodes preset; ring held at na = 0 until t = 0
+* the PFD's two flip-flops idle (it powers up in either state)
 .ic v(xpll.xlpf.top1)={vtop} v(xpll.cpout)={vin} v(vctrl)={vvc} v(xpll.xvco.na)=0
+.ic v(xpll.xpfd.uy)={vdd} v(xpll.xpfd.dy)={vdd} v(xpll.xpfd.ux)={vdd} v(xpll.xpfd.dx)={vdd}
 .tran 10p {tstop} 0 20p
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop.dat v(ref) v(fb) v(clk) v(vctrl) v(xpll.cpout) i(vim) v(xpll.osc_d)
+wrdata loop.dat v(ref) v(fb) v(clk) v(vctrl) v(xpll.cpout) v(xpll.xlpf.top1) i(vim) v(xpll.osc_d)
 .endc

@@ -47,11 +47,9 @@ Cw_upb upb 0 5f
 Cw_dn dn 0 5f
 Cw_dnb dnb 0 5f
 Cw_cp cpout 0 8f
-Cw_irc ir_cp 0 30f
-Cw_ibc ib_cmp 0 30f
 Cw_vtap vtap 0 15f
 * the transistor VCO's control input and route, as seen by the filter
-Cw_vc vctrl 0 33f
+Cw_vc vctrl 0 21f
 * behavioural oscillator and divider (bench only)
 avco vctrl osc vcofit
 adiv osc fbd divn
@@ -63,6 +61,8 @@ Cw_fb fb 0 15f
 XRv ir_vco ir_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRb ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ic v(xlpf.top1)={vpre} v(cpout)={vpre} v(vctrl)={vpre}
+* the PFD's two flip-flops idle (it powers up in either state)
+.ic v(xpfd.uy)={vdd} v(xpfd.dy)={vdd} v(xpfd.ux)={vdd} v(xpfd.dx)={vdd}
 .tran 50p {tstop} 0 500p
 .control
 set wr_singlescale

@@ -4,7 +4,8 @@
 # Runs the deck, then for each phase error ph reads the UP, DN, UPB edges of
 # the last 4 reference cycles and prints, one line per ph:
 #   ph_ps, up_on_ps, dn_on_ps, diff_ps (= up_on - dn_on, mean over cycles),
-#   overlap_ps (both high: the reset width), and the pump's net charge.
+#   overlap_ps (both high: the reset width), and the pump's net charge per
+#   cycle (100 pF times OUT's change from 89 to 209 ns, over 3 cycles).
 # Then the figures: reset_width_ps (overlap at ph = 0, and its range over
 # all ph), gain (slope of diff against ph over -100..100 ps), the worst
 # deviation from diff = ph for |ph| <= 100 ps, and the UP/UPB and DN/DNB
@@ -44,8 +45,11 @@ for ph in -1000 -100 -20 -5 0 5 20 100 1000; do
   f=$dir/pfd_$ph
   [ -s "$f" ] || { echo "pfd.sh: no waveform $f" >&2; exit 1; }
   up=$(width "$f" up); dn=$(width "$f" dn); ov=$(overlap "$f")
-  q=$(awk -v p="$ph" '$1 == "QNET" && $3 == p {print $5}' "$dir/run.log")
-  [ -n "$q" ] || { echo "pfd.sh: no charge for ph $ph in run.log" >&2; exit 1; }
+  # net charge per cycle: 100 pF x OUT's change over the last 3 cycles
+  va=$("$meas" value "$f" "v(out)" --at 89n | awk '$1 == "value" {print $3}')
+  vb=$("$meas" value "$f" "v(out)" --at 209n | awk '$1 == "value" {print $3}')
+  [ -n "$va" ] && [ -n "$vb" ] || { echo "pfd.sh: no v(out) in $f" >&2; exit 1; }
+  q=$(awk -v a="$va" -v b="$vb" 'BEGIN {printf "%.4f", (b - a) * 100e-12 / 3 * 1e15}')
   echo "$ph $up $dn $ov $q" >> "$table"
 done
 read -r us1 us2 < <(skew "$dir/pfd_0" up upb)

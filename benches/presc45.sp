@@ -99,7 +99,7 @@ while m < 2
     let x0 = vv[0,nv-2]
     let x1 = vv[1,nv-1]
     let upx = (x0 lt vm) * (x1 ge vm)
-    let nup = mean(upx)*length(upx)
+    let nup = floor(mean(upx)*length(upx) + 0.5)
     if nup >= 12
       meas tran t4 when v(pout)=vm rise=4
       meas tran t12 when v(pout)=vm rise=12

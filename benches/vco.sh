@@ -8,6 +8,8 @@
 #                                              VDD override the corner's own)
 #   bash benches/vco.sh drift                  band 16 at Vmid, tt, at -40, 27
 #                                              and 125 C (design review R4)
+#   bash benches/vco.sh points DIR CORNER "b:frac ..."   the listed points
+#                                              only (benches/loop.sh)
 #   under sign-off: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER
 #   and SIGNOFF_TEMP are set; benches/run then takes sign-off's header and
 #   netlist, and the run goes into $SIGNOFF_DIR.
@@ -24,12 +26,12 @@
 #   A .control loop steps the 96 operating points (alter the band sources and
 #   the control source between transient runs). Each run starts from the
 #   operating point with the ring kicked by .ic (na = 0, as EN releases it),
-#   runs 15 ns for the bias lines to settle and then 24 cycles of the slowest frequency
-#   expected there, trap, with at most a fiftieth of the fastest period as
-#   time step; v(osc_o) goes to a wrdata file.
-#   build/bin/meas freq reads each file from 15 ns to its end (interpolated
-#   edges, fractional cycles, at VDD/2); a run with fewer than 20 cycles
-#   there, or with fewer than 45 time steps a cycle allowed, fails. The rows band,vctrl,freq_hz go into tuning.csv and
+#   runs 12 ns for the bias lines to settle, then ~25 cycles; trap, with a
+#   time step of at most a fiftieth of the period (see the guide below);
+#   v(osc_o) goes to a wrdata file. build/bin/meas freq reads each file from
+#   12 ns to its end (interpolated edges, fractional cycles, at VDD/2); a run
+#   with fewer than 20 cycles there, or with fewer than 45 time steps a cycle
+#   allowed, fails. The rows band,vctrl,freq_hz go into tuning.csv and
 #   build/bin/meas tuning prints the figures.
 #
 # Prints on stdout, "name = number": f_low_mhz, f_high_mhz, overlap_min_pct,
@@ -181,6 +183,13 @@ run_points() {
   done
 }
 
+if [ "${1:-}" = points ]; then
+  # bash benches/vco.sh points DIR CORNER "band:frac ...": the given points
+  # only, into DIR/tuning.csv (benches/loop.sh calibrates the loop with it).
+  [ $# -eq 4 ] || fail "usage: vco.sh points DIR CORNER \"band:frac ...\""
+  run_points "$2" "$3" "" "" "$4"
+  exit 0
+fi
 if [ "${1:-}" = drift ]; then
   top=${SIGNOFF_DIR:-$root/build/run/vco-drift}
   declare -A fd

@@ -20,16 +20,18 @@
 * Always-on unit: 1; T0: 1, T1: 2, T2: 4, T3: 8, T4: 16 units.
 * Every reference branch carries copies of both series switches, so their
 * drop is the same in the reference and in the output units.
-* Bias lines carry MIM decoupling (7.2, 7.2 and 3.2 pF): each pulse couples
+* Bias lines carry MIM decoupling (7.2, 7.2 and 3.1 pF, in 30 um squares at
+* most): each pulse couples
 * the source nodes' swing into them through Cgs (a few mV at trim 31).
 * EN low: the IR input is cut (its diode's switch opens), every bias line goes
 * to its rail, OUT is high-impedance and no current flows.
-* Up/down balance in a PFD reset pulse (both on, ~200-270 ps): a source
+* Up/down balance in a PFD reset pulse (both on, ~200-330 ps): a source
 * device delivers its full current only once its source node has settled
 * to the rail, so the net charge of a reset pulse hangs on how fast each
 * switch swings its source node. The switch sizes below (up 0.7, down 0.84)
-* and the PFD's 3x UPB/DNB stages bring it to within 0.15 fC (3 ps) at
-* trim 15 at tt, ss and ff (benches/pfd.sp; design failure 3 in the notes).
+* and the PFD's 3x UPB/DNB stages bring it to within 0.41 fC (10 ps) at
+* trim 15 at tt, ss, ff and both crossings (benches/pfd.sp; design failure 3
+* in the notes).
 * Sizes in um. Unit: NMOS source W/L 0.42/1 (Vov ~0.23 V) with cascode 1/0.5,
 * switch 0.84/0.15, trim switch 1.68/0.15, clamp 0.42/0.15; PMOS source
 * 1.5/1, switch 0.7/0.15, trim switch 1/0.15, clamp 0.5/0.15.
@@ -61,16 +63,17 @@ XTm_n vbn EN IR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XTm_p vbn enb IR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMvbn_off vbn enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * vbn decoupling: MIM, holds the gate line through the source-node kicks
-XCvbn vbn VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+XCvbn vbn VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=4 m=4
 
-* ---- cascode bias vcn: one PMOS unit into a W/L 0.42/4 diode: vcn - Vgs(cascode) leaves ~0.3 V on the source device (Vdsat ~0.2 V) ----
+* ---- cascode bias vcn: one PMOS unit into a W/L 0.42/4 diode ----
+* vcn - Vgs(cascode) leaves ~0.3 V on the source device (Vdsat ~0.2 V)
 XMcbs pcb enb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcbp vcn vbp pcb VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMcbn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * start-up leak (~0.3 uA): vcn and vbp need each other; this breaks the zero state
 XMcbk vcn enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMvcn_off vcn enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCvcn vcn VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XCvcn vcn VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28 mult=2 m=2
 
 * ---- PMOS reference: 4 NMOS units sink from a 4-unit PMOS diode ----
 XMcp vbp vcn np VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -82,7 +85,7 @@ XMps pr VSS pt VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 mult=4 m=4 ad=0.203 as=0
 XMpt pt enb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMvbp_off vbp EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * vbp decoupling: MIM to VDD
-XCvbp VDD vbp sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+XCvbp VDD vbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=4 m=4
 
 * ---- output segments: always-on unit 'a', then T0..T4 with 1, 2, 4, 8, 16 units ----
 * up: VDD - trim switch - UP switch (gate UPB) - su - PMOS source - OUT;

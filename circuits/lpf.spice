@@ -28,8 +28,8 @@
 *   R3*C3 >= 8 fc, i.e. the R3-C3 pole at >= 8 x 0.6 MHz = 4.8 MHz (R1);
 *   R2 sets the zero with C1: 1/(2 pi R2 C1) = 0.13 MHz ~ fc/5.
 * c3x is the capacitance at VCTRL that is not drawn here: the VCO's control
-* input, 20.5-20.9 fF (an ac run on circuits/vco.spice), and the top level's
-* route, 8 fF. The comparators watch IN, not VCTRL (circuits/pll.spice).
+* input with its route, 20.5-20.9 fF (an ac run on circuits/vco.spice). The
+* comparators watch IN, not VCTRL (circuits/pll.spice).
 * The drawn C3 is c3 less c3x, the internal route Cw3 and the gate's drain.
 *
 * Ports: VSS IN VCTRL PRE PREB VTAP (the architecture, Blocks). There is no
@@ -38,7 +38,7 @@
 * at ~0.68 VDD (its keeper), so the well is at or above the filter's nodes
 * inside the window and both halves of each gate are ~0.5 V past off.
 .subckt lpf VSS IN VCTRL PRE PREB VTAP
-+ r2=9.41k c1=132p c2=5.3p r3=31.3k c3=1.06p c3x=29f
++ r2=9.41k c1=132p c2=5.3p r3=31.3k c3=1.06p c3x=21f
 
 * --- kit figures at nominal, typed in on purpose: geometry is computed from
 * nominal values, so the ss and ff corners' res and cap still move the

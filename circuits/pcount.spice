@@ -20,7 +20,8 @@
 *   c2' = TC ? P2 : c2 XOR NOR(c0, c1)
 *   TC' = c1 . nc0 . nc2             (C == 2)
 * Reset: C = 000, TC = 0; C then steps to 7, and the first TC comes 7 CLK
-* edges after RSTB rises.
+* edges after RSTB rises (6 when RSTB rises while CLK is high: the state
+* flip-flops then evaluate at once, as on an edge).
 * Each flip-flop is a TSPC cell whose output QN is the complement of D at the
 * rising edge; the mux gates are AOI22, so the flip-flops hold c2..c0 directly
 * (dffr0, reset to 0) and TCB for the TC flip-flop (dffr, reset to TCB = 1).

@@ -2,9 +2,9 @@
 * with reset, AND reset through a delay chain.
 *
 * UP rises on REF's rising edge, DN on FB's; once both are high the reset
-* (NAND + 3 inverters, about 150-400 ps with the flops' own reset delay)
-* clears both. The overlap keeps the pump on for the reset width at zero phase
-* error, so there is no dead zone.
+* (NAND + 3 inverters and the flops' own reset delay) clears both. The
+* overlap keeps the pump on for the reset width at zero phase error, so
+* there is no dead zone.
 * Each flip-flop (input CK, reset R):
 *   X: armed node. Precharged high through P1-P2 while CK and R are low,
 *      pulled low by R; held low after a reset while CK stays high (weak
@@ -89,14 +89,21 @@ XdXn1 DN DNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XdXp2 DNB DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XdXn2 DNB DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---------------- reset: NAND(A_up, A_dn), then one inverter ----------------
+* ---------------- reset: NAND(A_up, A_dn), then three inverters ----------------
+* (two delay inverters centre the both-high width in 150-400 ps: about 160 ps
+* at ff without them; two small ones gave 370 ps at ss, so they are sized
+* up to 1.68/0.84 and 3.36/1.68: about 205 ps at ff, 330 ps at ss)
 XRa1 rn ua VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRa2 rn da VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRa3 rn ua rm VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XRa4 rm da VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRd1p r1 rn VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRd1n r1 rn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRd2p r2 r1 VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XRd2n r2 r1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * last inverter drives both flops' reset gates (P1, N1 of each)
-XRd3p rst rn VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XRd3n rst rn VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRd3p rst r2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XRd3n rst r2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * ---------------- estimated wire loads (0.15 fF/um) ----------------
 Cwrst rst VSS 5f    $ reset to both flops, 30 um

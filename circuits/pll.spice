@@ -41,12 +41,7 @@ Cw_upb   upb   VSS 5f   $ 30 um
 Cw_dn    dn    VSS 5f   $ 30 um
 Cw_dnb   dnb   VSS 5f   $ 30 um
 Cw_cp    cpout VSS 8f   $ 50 um, pump to filter
-Cw_irc   ir_cp VSS 30f  $ 200 um, bias to pump
-Cw_irv   ir_vco VSS 30f $ 200 um, bias to VCO
-Cw_ibv   ib_vco VSS 30f $ 200 um, bias to VCO
-Cw_ibc   ib_cmp VSS 30f $ 200 um, bias to comparators
+* The routes of bias's outputs to their receivers are in circuits/bias.spice,
+* those of the VCO's taps and control input in circuits/vco.spice.
 Cw_vtap  vtap  VSS 15f  $ 100 um, comparator ladder to filter
-Cw_osd   osc_d VSS 8f   $ 50 um, VCO tap to prescaler
-Cw_oso   osc_o VSS 8f   $ 50 um, VCO tap to output buffer
-Cw_vc    VCTRL VSS 8f   $ 50 um, filter to VCO (within C3 of the filter budget)
 .ends pll

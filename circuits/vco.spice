@@ -13,8 +13,8 @@
 * Both go as VDD/R of one resistor type, so Kvco/f = (1/Rd) / I_ring is a
 * resistor ratio over VDD, the same in every band (the architecture's
 * ratio-set gain). I_fix is ~28 % of I_sum at Vmid, which sets the span
-* across VL..VH to 40-70 % of f (needed for the reach at the slow and fast
-* corners, docs/notes/vco.md).
+* f(VH)/f(VL) - 1 to 47-65 % over the corners (needed for the reach at the
+* slow and fast corners; figures and runs in docs/notes/vco.md).
 *
 * Why the V-to-I has a native input pair (nfet_03v3_nvt). The window is
 * 0.32..0.68 VDD: 0.55..1.16 V at 1.71 V. At ss/-40 C the kit's nfet_01v8
@@ -27,16 +27,17 @@
 * starts only once the input is ~1 V below VDD, so f went as VDD^1.3 and the
 * ring lost 25 % at ss/-40 C (band 0 missed 880 MHz at VH). pfet_01v8_lvt
 * starvers (L 0.7, twice the lvt's Lmin of 0.35) and inverters (L 0.35), and
-* nfet_01v8_lvt inverters, cut the supply coefficient to about 0.25 %/%
+* nfet_01v8_lvt inverters, cut the supply sensitivity about threefold
 * (design failures in docs/notes/vco.md). N starvers: nfet_01v8, L 0.6.
 *
 * Bank: three identical banks, one on each ring node, of 31 MIM units graded
-* geometrically (9.6 to 30.5 fF) so that every band step is ~3.7-3.9 % of f.
-* Unit k's MIM (c0 on the ring node) goes to VSS through an NMOS switch whose
-* width scales with the unit (0.1 um/fF: Ron C ~5 ps). Off, the MIM's lower
-* plate floats on the switch's junction: ~11 % of the unit remains. Every
-* unit is at least the MIM's 2 x 2 um minimum; a 43 fF fixed MIM per node
-* makes the smallest unit (9.6 fF) a 3.9 % step at band 0.
+* geometrically (9.6 to 30.5 fF), fitted so that every band step is ~3.75 %
+* of f at tt (3.6-4.45 % over the corners). Unit k's MIM (c0 on the ring
+* node) goes to VSS through an NMOS switch whose width scales with the unit
+* (0.1 um/fF: Ron C estimated ~5 ps). Off, the MIM's lower plate floats on
+* the switch's junction and swings with the node: ~11 % of the unit remains.
+* Every unit is at least the MIM's 2 x 2 um minimum (9.2 fF); a 43 fF fixed
+* MIM per node makes the smallest unit (9.6 fF) a 3.7 % step at band 0.
 *
 * Taps: OSC_O from na, OSC_D from nb, each through two inverters; nc drives
 * an identical dummy tap, so every ring node carries one tap.
@@ -81,13 +82,13 @@ XSF vbp EN nf VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 
 * ---- V-to-I: a folded-cascode OTA forces VCTRL on x across Rd: I_ctrl = VCTRL / Rd ----
 XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ IB diode, 10 uA
-XMT ntl IB nt0 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ tail 10 uA; ~0.1 V of VDS left at VL, ss/-40 C is enough
+XMT ntl IB nt0 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ tail 10 uA; its drain sits >= 0.44 V above VSS at VL (ss/-40 C)
 XST nt0 EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ EN switch
 XMA fa VCTRL ntl VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ native pair, VGS 0.05-0.27 V; L 0.9 is the kit's longest native bin
 XMBx fb x ntl VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMP3 fa vbo VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ folding sources, 10 uA each, VSD ~0.25 V
+XMP3 fa vbo VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ folding sources, 10 uA each, VSD 0.25-0.44 V over the corners
 XMP4 fb vbo VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMC1 oa vcas fa VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ folding cascodes, 5 uA each (fa, fb stay above the pair's source + 0.1 V at VH)
+XMC1 oa vcas fa VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ folding cascodes, 5 uA each (fa, fb >= 0.2 V above the pair's source at VH)
 XMC2 ob vcas fb VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN5 ob ob VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror diode on the x side
 XMN6 oa ob VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ output on the VCTRL side: x up -> oa up -> M1 less current
@@ -97,9 +98,9 @@ XSB1 nb1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XMB2 vbo vbo VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMB4 vcas IB nb4 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSB4 nb4 EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB3 vcas vcas VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 32 x the cascodes' density: folding nodes ~0.25 V below VDD
+XMB3 vcas vcas VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 32 x the cascodes' density: folding nodes 0.25-0.44 V below VDD
 XPo1 vbo EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ EN low: folding sources off
-* output device M1 (lvt: its gate stays ~0.6 V above VSS at ss/-40 C) with a 2 k
+* output device M1 (lvt: its gate stays >= 0.6 V above VSS, VH at ss/-40 C) with a 2 k
 * degeneration Rs that also matches it to its copy M1b
 XRs1 VDD s1 VSS sky130_fd_pr__res_high_po w=1.41 l=7.7
 XM1 x oa s1 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
@@ -118,13 +119,13 @@ XMNc2 ncs ic VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 XSC vbp EN ncs VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- sum (PMOS diode at vbp) and the starving bias lines ----
-XMPS vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.7 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ I_sum, 1:20 to the P starvers (lvt: vbp ~0.7 V leaves the sinks VDS)
+XMPS vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.7 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ I_sum, 1:20 to the P starvers (lvt: vbp >= 0.53 V leaves the sinks VDS)
 XMPS2 vbn vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.7 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ copies I_sum into MNS
-XMNS vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ 1:20 to the N starvers; ~70 uA keeps vbn's pole near 40 MHz
+XMNS vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.6 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ 1:20 to the N starvers; at I_sum (~70 uA) vbn recovers in ~5 ns
 XPoff vbp EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNoff vbn enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * no decoupling on vbp, vbn: 1.5 pF on each slowed the lines' recovery after
-* start-up to ~15 ns (design failure 5); the ripple without them is ~15 mV p-p
+* start-up to ~15 ns (design failure 7); the ripple without them is ~15 mV p-p
 
 * ---- ring ----
 XP1 pa vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.7 ad=27.84 as=27.84 pd=192.6 ps=192.6  $ P starver, 2 x the lvt's Lmin
@@ -146,7 +147,7 @@ XHb nb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 XDb nb VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHc nc enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDc nc VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* fixed node capacitance: with it the smallest MIM unit is a 3.9 % step at band 0
+* fixed node capacitance: with it the smallest MIM unit is a 3.7 % step at band 0 (tt)
 XC0a na VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 XC0b nb VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 XC0c nc VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
@@ -184,8 +185,9 @@ Cwtd td VSS 15f $ dummy tap, same stub
 Cwvc VCTRL VSS 8f $ 50 um to the V-to-I input
 .ends vco
 
-* one bank: 31 MIM units graded ~3.9 % apart (sizes fitted to the measured band
-* steps at tt, Vmid), each switched to VSS by an NMOS of 0.1 um per fF
+* one bank: 31 MIM units graded ~3.9 % apart in size (fitted to the measured band
+* steps at tt, Vmid: ~3.75 % of f each), each switched to VSS by an NMOS of
+* 0.1 um per fF. The lower plate (c1) is the switch's node.
 .subckt vco_bank N VSS T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
 + T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
 XC1 N b1 sky130_fd_pr__cap_mim_m3_1 w=2.04 l=2.04  $  9.59 fF

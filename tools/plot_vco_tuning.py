@@ -27,7 +27,7 @@ def main(argv):
     if not rows:
         sys.stderr.write("plot_vco_tuning: no rows in %s\n" % argv[1])
         return 1
-    fig, ax = plt.subplots(figsize=(5.0, 3.6), dpi=110)
+    fig, ax = plt.subplots(figsize=(5.0, 3.6), dpi=80)
     cmap = plt.get_cmap("viridis")
     nb = max(rows) + 1
     for b in sorted(rows):

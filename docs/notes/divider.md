@@ -1,0 +1,236 @@
+# Notes: divider (presc45, pcount, scount and the level above)
+
+All figures here are from the schematic (kit devices with junction areas and
+estimated wire loads), each with the run that made it.
+
+## Built
+
+- `circuits/presc45.spice`: TSPC 4/5 prescaler, 41 transistors.
+- `circuits/pcount.spice`: TSPC program counter, 3-bit down counter with
+  reload mux and a registered TC, 113 transistors (its cells `dffr`, `dffr0`
+  are local subcircuits).
+- `circuits/scount.spice`: TSPC swallow counter, 2-bit down counter that
+  stops at 0, 64 transistors (local cell `dffr0`).
+- `circuits/divider.spice`: the level above, the three blocks and the wire
+  loads between them (POUT 9 fF, MC 9 fF, TC 6 fF, ~60/60/40 um).
+- Benches: `benches/presc45.sp` (+ `presc45.sh`, the figures through
+  build/bin/meas), `benches/divider.sp` (+ `divider.sh`), and
+  `benches/divider_window.sp` (the change of N swept through the reload
+  edge, a design check).
+
+## How it works
+
+N = 4P + S. The prescaler divides by 5 while MC = 1, by 4 while MC = 0.
+pcount counts P periods of POUT; scount holds MC high for the first S of
+them. So each count of P periods holds S fives and P - S fours: 4P + S.
+
+**presc45.** State Q1 Q2 Q3 in three TSPC flip-flops on one buffered clock:
+Q1' = NOR(Q2, Q3), Q2' = Q1, Q3' = Q2 MC. MC = 0 runs 000 100 110 010,
+MC = 1 runs 000 100 110 011 001. All eight states reach the cycle within three
+clocks for either MC, so there is no reset. The flip-flops hold complements
+(a1..a3), so each first stage is one inverting gate: NAND(a2, a3), INV(q1),
+NAND(q2, MC); q1 and q2 are inverters.
+
+MC is read only once a prescaler cycle: on the edge that leaves 01x (Q3 then
+takes MC, and Q3 = 1 adds state 001). The read two edges before only sets Q3
+in 01x, where F1's NAND ignores it (a2 = 0). POUT = Q1 rises on the edge
+that enters 100, three clock periods before that read. So MC, set by scount
+after POUT's edge k, acts on the prescaler cycle that starts at edge k. That
+choice matters: with POUT taken at the reading edge (Q2's fall), MC would act
+one POUT period late, and for S = 3, P = 4 (N = 19) the third five would fall
+into the next count; worked through by hand before the netlist, a change
+19 -> 20 would then give one period of 21. With POUT = Q1, the fives of a
+count are POUT periods 0..S-1 after the reload, and S <= 3 < P always fits.
+
+**pcount.** C counts P, P-1, ..., 1 and reloads P on the edge that ends
+state 1. Next state: c0' = TC ? P0 : nc0; c1' = TC ? P1 : XNOR(c1, c0);
+c2' = TC ? P2 : c2 XOR NOR(c0, c1); TC' = (C == 2) = c1 nc0 nc2. TC is
+registered, so FB = TC rises from a flip-flop once per count (no decode
+glitch) and is high for one POUT period. P = 8 loads 000, which the modulo-8
+counter steps to 7: eight states. So **P3 is not used** (it is a port of the
+interface with no device on it). P enters the counter only through the reload
+mux (select TC): a change of P between reloads never touches the count in
+progress (the plan's rule).
+
+**scount.** K' = TC ? S : (K == 0 ? 0 : K - 1); MC = (K != 0). K reloads on
+the same edge as C.
+
+**Reset.** RSTB low acts on the flip-flops' stage 2 and output statically,
+whatever the clock does: `dffr` (pcount's TC) pulls y low and cuts its
+precharge, so QN is held high by its PMOS; `dffr0` (the state bits of both
+counters) holds y high and cuts its evaluate path, and an NMOS holds QN low.
+In reset C = 000, K = 00, TC = 0: FB and MC low. After RSTB rises C steps
+0 -> 7 -> ... and the first FB edge comes 7 POUT edges later, or 6 when RSTB
+rises while the counters' clock is high (the state flip-flops then evaluate
+at once): 24.7 CLK periods after the release in divider.sp at tt. The
+prescaler has no reset and runs free.
+
+## Sizes (reasons in the netlists' comments)
+
+- Minimum length everywhere; logic mostly N 0.42-0.64 / P 0.64-0.84 um.
+  The prescaler at those sizes counts to 2.0 GHz at its slow end, ss at
+  -40 C (1.4 needed at ss), so nothing is wider for power's sake.
+- TSPC: stage-2 NMOS 0.64 (two in series) against stage-3 NMOS 0.42: y falls
+  before stage 3 can pull a stored 1 down, which keeps the known TSPC output
+  dip of a re-evaluated 1 small (~0.15-0.2 V seen on a1..a3 at tt and ss).
+- Clock input: a small first inverter (N 0.42 / P 0.84, about 3 fF with
+  Miller, an estimate from gate area, not simulated) so that the VCO's tap
+  sees little load; a second inverter at fanout ~4 into the 12 clock gates.
+- Each counter has its own two-inverter clock buffer, so POUT drives two small
+  inverters and 9 fF of route. pcount's buffer is twice scount's, for twice
+  the load: the same delay, so P and S are sampled at the same instant.
+- The reload mux is one AOI22 in both counters, P (S) on the same input, into
+  the same `dffr0` cell (see failure 1).
+- pcount's TC output inverter (N 1 / P 2) drives FB: the PFD input, 15 fF of
+  route to it, scount and the three muxes.
+
+## Figures (schematic)
+
+### presc45: division and maximum toggle frequency
+
+`bash benches/presc45.sh CORNER [TEMP] [VDD]` (benches/presc45.sp, ratio from
+build/bin/meas freq over CLK periods 20..80, POUT edges counted equal at 10,
+50 and 90% of VDD). CLK at 10-90%: 70/47 ps (rise/fall) at tt, 83/67 ps at ss, 61/37 ps at
+ff (the deck's own measure at 2 GHz). fmax is the highest point of the sweep
+(0.1, 0.4, 0.8, 1.2 ... 2.0, 2.4, 2.8, 3.2, 3.6, 4.0 GHz) with every lower
+point right; every point from 0.1 GHz up to fmax divides exactly by 4 and 5.
+
+| run | needed (R11) | fmax MC=0 | fmax MC=1 |
+|---|---|---|---|
+| presc45.sh tt | 1.6 GHz | 3.6 | 3.6 |
+| presc45.sh tt -40 | 1.6 | 2.8 | 2.8 |
+| presc45.sh tt 125 | 1.6 | 3.6 | 3.6 |
+| presc45.sh ss (125 C, 1.71 V) | 1.4 | 2.4 | 2.4 |
+| presc45.sh ss -40 | 1.4 | **2.0** | **2.0** |
+| presc45.sh ff (-40 C, 1.89 V) | 2.0 (1.8) | 3.6 | 3.6 |
+| presc45.sh ff 125 | 2.0 | >= 4.0 (top of sweep) | >= 4.0 |
+| presc45.sh ff 125 1.71 | 2.0 | >= 4.0 | >= 4.0 |
+
+Cold is the prescaler's slow end (ss -40 C at 1.71 V: 2.0 GHz, 1.43 x the
+1.4 GHz asked at ss; at 2.4 GHz there one POUT pulse misses 90% of VDD, at
+2.8 GHz it miscounts). The needed figures are the brief's (there are no VCO
+notes yet); they should be replaced by 1.2 x the VCO bench's band-0,
+top-of-pump frequency at each of the six points, ss -40 C first. The 0.1 GHz
+point (POUT period 40-50 ns) shows the dynamic nodes hold at 125 C.
+Prescaler power at 0.8 GHz, MC = 0 (its own supply, POUT load included, the
+deck's p_uw_800): 95 uW at tt, 87 uW at ss, 103 uW at ff.
+
+### divider: counts, reset, power
+
+`bash benches/divider.sh CORNER` (benches/divider.sp; counts of CLK rising
+edges between FB rising edges through build/bin/meas edges). Every case also
+checks FB and MC below 10% of VDD while RSTB is low (clock stopped low at
+800 MHz, stopped high at 400 MHz).
+
+| run | N = 16, 23, 32 at 800 and 400 MHz | N = 19 at 1.4 / 1.6 / 2.0 GHz | 31 <-> 32, ten changes | power 800 MHz, N = 32 |
+|---|---|---|---|---|
+| divider.sh tt | every period right | 19 at all three | 28 periods, all 31 or 32 | 0.145 mW |
+| divider.sh ss | every period right | 19 at all three | 28 periods, all 31 or 32 | 0.134 mW |
+| divider.sh ff | every period right | 19 at all three | 28 periods, all 31 or 32 | 0.158 mW |
+| divider.sh ss -40 | every period right | 19 at all three | 28 periods, all 31 or 32 | 0.125 mW |
+| divider.sh ff 125 1.71 | every period right | 19 at all three | 28 periods, all 31 or 32 | 0.142 mW |
+
+N = 19 (P = 4, S = 3) leaves MC the least time; the overspeed case is 1.2 x
+the VCO's top at ss, tt and ff (R11), each run at all three. FB and MC stayed
+below 10% of VDD in reset in every case (clock stopped low and stopped high).
+The first FB edge came 24.7 CLK periods after RSTB's release at tt, 800 MHz.
+
+The changes land from -18.7 to +18.4 ns of the nearest reload edge (tt,
+printed by divider.sh), the nearest 1.35 ns away; the reload window itself is
+swept by divider_window below.
+
+Power at 800 MHz, N = 32, tt (divider.sp's p_mw_800_n32, the divider's own
+supply over whole FB periods, FB's load included): **0.145 mW** (budget 3 mW
+for presc45 + pcount + scount; the prescaler alone ~0.095 mW of it).
+
+Earlier design sweeps (scratch decks, not in the project, same circuits
+before failure 1's fix): every N from 16 to 32 at 800 MHz tt counted right;
+N = 16, 19, 32 right at 1.4 GHz ss, 1.6 GHz tt, 2.0 GHz ff (1.2 x the VCO's
+top, so the counters keep up with the prescaler there) and at 400 MHz ss and
+ff.
+
+### The change of N and the reload window
+
+`benches/run benches/divider_window.sp CORNER`: N = 31 -> 32 with the change
+swept in 5 ps steps through the reload edge (offset from POUT's rising edge).
+
+| run | offsets that read neither 31 nor 32 |
+|---|---|
+| divider_window tt | +35, +40, +45 ps (35, 39, 39) |
+| divider_window ss | +65 ... +85 ps (33, 35, 39, 39, 39) |
+| divider_window ff | +10, +15, +20 ps (35, 35, 39) |
+
+Every other offset read 31 or 32, and the period after a wild one read 32 in
+every run. So the window spans 3 to 5 points of the 5 ps grid (about 15 to
+30 ps), 10-85 ps after POUT's edge (the
+counters' own clock buffers follow POUT). 33 and 35: some bits new, some old;
+39: a TSPC stage left at a mid level (failure 3).
+
+## Design failures met
+
+1. **Half-changed N caught at the reload (wild count 35).** First scount: S
+   went through an inverter and an OAI gate before its flip-flop, P through
+   one AOI22, and scount's clock buffer was lighter. S was sampled ~110 ps
+   before P at the same edge: a change 31 -> 32 landing in that ~140 ps read
+   P new and S old, one period of 35 (scratch sweep at tt, 20 ps steps, then
+   10 ps). Fix: S enters the same AOI22 as P, into the same `dffr0` cell (so
+   pcount's state bits moved from `dffr` to `dffr0`, reset to C = 000), with
+   clock buffers of equal delay. The window shrank from ~140 ps to 15-30 ps
+   (divider_window); what is left is failure 3 and the open problem below.
+2. **Bench failed on its own measurements.** `meas ... rise=k` past the last
+   edge prints an `Error:` line (and keeps the old value), which benches/run
+   takes for a failed simulation. Fix: the decks count rising crossings from
+   the vectors first and measure only edges that exist.
+3. **Open: TSPC holds a mid level.** A change inside the window leaves a TSPC
+   stage partly discharged; with no regeneration its output sits at a mid
+   level (0.5-0.9 V seen on c0, 0.25-0.4 V on k0, scratch run at tt) for
+   the whole POUT period and the gates that read it disagree: periods of 39
+   in divider_window at every corner; the next period is right (32). See
+   open problems.
+4. **Bench counted one edge short.** The decks count crossings as
+   mean x length of a 0/1 vector, which can come out as 3.9999: the last FB
+   edge was then not measured (in-deck counts only; the figures come from
+   build/bin/meas on the records) and divider_window marked five right runs
+   at ss as wild (per_a = 0). Fix: rounded to the nearest integer; the ss
+   window run was made again. The presc45 records and the tt and ff window
+   runs predate the fix (none of them shows the symptom).
+
+## Open problems
+
+- **Reload window (the brief's case 4): not fixed inside the divider.** P and
+  S are each sampled by their own flip-flops on the reload edge. A change of
+  N landing in a 15-30 ps window there (divider_window, all three corners)
+  is caught half-changed: one wild period (33, 35, 39 seen), right again from
+  the next. A change anywhere else in the period reads 31 or 32. No per-bit
+  or per-block circuit removes this: with P in pcount and S in scount, every
+  sampling flip-flop has its own aperture, and only a decision over all six
+  bits together is safe.
+  In the plan's operation it cannot happen: the logic launches P and S on the
+  reference's falling edge; locked, FB's rising edge is at the reference's
+  rising edge and the reload comes 4 CLK periods after the POUT edge that
+  raised FB (about 4.6 ns after FB at 800 MHz, 9.6 ns at 400 MHz), so the
+  change is at least 10 ns from the window (about 3 ns at 400 MHz with the
+  120 deg detector error allowed at a band step).
+  Out of lock (a change before calibration), one wild period is possible:
+  the logic should let two FB periods pass after writing NDIV before it
+  counts FB edges.
+  A full fix is for the lead, outside these files: (a) in the logic, with no
+  change of the divider's ports: launch P and S from a register clocked by
+  FB's rising edge (the fb domain of R12), loaded from NDIV through a
+  synchronised request. FB rises about 0.45 ns after the POUT edge that comes
+  4 CLK periods before the reload (so about 1.5 ns before it at 2 GHz, 4.6 ns
+  at 800 MHz); with the logic's FB-to-P delay under that, the change always
+  lands between FB's edge and the reload, far from any window. Or (b) an
+  interface change: one block samples all six bits on three POUT edges
+  running and loads the middle sample when it equals the oldest, else the
+  newest (a single change can then never load a mixed word); it needs S0, S1
+  in pcount and a loaded S from pcount to scount.
+- P3 is unused (see pcount). A P outside 4..8 is not guarded (NDIV outside
+  16..32 is refused by the logic, R11).
+- FB's edge comes ~0.7 ns after the CLK edge that causes it (scratch run at
+  tt: POUT 0.29 ns after CLK, FB 0.44 ns after POUT; prescaler,
+  counter clock buffer, flip-flop, output inverter). Its jitter, from those
+  gates' noise, is not estimated here; a retiming flip-flop on CLK would cut
+  it to one flip-flop's if the budget (3 ps, divider/PFD/reference) needs it.
+- No PNG plots: no plotting package (matplotlib, gnuplot) on this machine;
+  the records (wrdata) are in each run folder.
