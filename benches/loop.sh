@@ -41,8 +41,8 @@
 #     60 ns runs of the same deck with the reference held low.
 #     Ten reference cycles. Figures: count_min, count_max (VCO cycles
 #     between feedback edges: N), the correction's sign (in every cycle whose
-#     phase error exceeds 50 ps, the net charge on C1 has the error's sign:
-#     up for FB late; at least three such cycles), spur_dbc (the output's reference
+#     phase error exceeds 50 ps, the net charge into the filter has the
+#     error's sign: up for FB late; at least three such cycles), spur_dbc (the output's reference
 #     sidebands over the last 8 reference periods), power_mw (the supply's
 #     mean power over the same periods, the 1 pF load included).
 #  locked = 1 when run 2 locks and run 3 counts N in every period and
@@ -192,26 +192,34 @@ from=$(awk -v t="$tref0" -v f=$FREF 'BEGIN{printf "%.6g", t + 2/f - 1e-9}')
 "$meas" spur "$ldat" 'v(clk)' --fref $FREF --from "$from" > "$ld/spur.txt" || fail "meas spur failed"
 "$meas" mean "$ldat" 'i(vim)' --from "$from" > "$ld/power.txt" || fail "meas mean failed"
 # The correction's sign, cycle by cycle: the net charge that the pump puts
-# on C1 over reference cycle k (C1's top plate, just before edge k to just
-# before edge k+1) must have the sign of that cycle's phase error e_k (FB
-# late, e_k > 0: charge up), for every cycle whose |e_k| exceeds 50 ps, the
-# lock criterion's bound (within it a static offset may rule the sign).
+# into the filter over reference cycle k (just before edge k to just before
+# edge k+1), q_k = C1 dV(C1's plate) + C2 dV(IN) + C3 dV(VCTRL) with the
+# filter's drawn values, must have the sign of that cycle's phase error e_k
+# (FB late, e_k > 0: charge up), for every cycle whose |e_k| exceeds 50 ps,
+# the lock criterion's bound (within it a static offset may rule the sign).
+# (C1's plate alone lags: C2 goes on charging it through R2 for ~50 ns.)
 awk '/^phase_err_ps = / {print $3}' "$ld/phase.txt" > "$ld/errors.txt"
 nerr=$(wc -l < "$ld/errors.txt")
 [ "$nerr" -ge 2 ] || fail "fewer than two phase errors in the transistor run"
-: > "$ld/top1.txt"
+: > "$ld/charge.txt"
 for k in $(seq 0 $((nerr - 1))); do
   t=$(awk -v t="$tref0" -v f=$FREF -v k="$k" 'BEGIN{printf "%.6g", t + k/f - 1e-9}')
-  "$meas" value "$ldat" 'v(xpll.xlpf.top1)' --at "$t" | sed -n 's/^value = //p' >> "$ld/top1.txt" \
-    || fail "meas value failed on C1's plate at $t"
+  q=0
+  for sc in 'v(xpll.xlpf.top1):132e-12' 'v(xpll.cpout):5.3e-12' 'v(vctrl):1.06e-12'; do
+    v=$("$meas" value "$ldat" "${sc%%:*}" --at "$t" | sed -n 's/^value = //p') || fail "meas value failed on ${sc%%:*} at $t"
+    [ -n "$v" ] || fail "no value of ${sc%%:*} at $t"
+    q=$(awk -v q="$q" -v v="$v" -v c="${sc#*:}" 'BEGIN{printf "%.9e", q + c*v}')
+  done
+  echo "$q" >> "$ld/charge.txt"
 done
-read -r e1 elast checked agree < <(paste "$ld/errors.txt" <(sed -n '1,$p' "$ld/top1.txt" | awk 'NR > 1 {print $1 - prev} {prev = $1}') | awk '
+read -r e1 elast checked agree < <(paste "$ld/errors.txt" <(awk 'NR > 1 {print $1 - prev} {prev = $1}' "$ld/charge.txt") | awk '
   NR == 1 {first = $1} {last = $1}
   NF == 2 && ($1 > 50 || $1 < -50) {n++; if ($1 * $2 > 0) ok++}
   END {print first, last, n + 0, ok + 0}')
 [ -n "${agree:-}" ] || fail "no phase errors to check"
 sign_ok=$(( checked >= 3 && agree == checked ? 1 : 0 ))
-dv=$(awk -v a="$(sed -n 1p "$ld/top1.txt")" -v b="$(sed -n 4p "$ld/top1.txt")" 'BEGIN{printf "%.6g", b - a}')
+dq=$(awk -v a="$(sed -n 1p "$ld/charge.txt")" -v b="$(sed -n 4p "$ld/charge.txt")" 'BEGIN{printf "%.6g", b - a}')
+cmin=$(fig "$ld/count.txt" count_min); cmax=$(fig "$ld/count.txt" count_max)
 count_ok=$(( cmin == N && cmax == N ? 1 : 0 ))
 spur=$(fig "$ld/spur.txt" spur_dbc)
 pmw=$(awk -v i="$(fig "$ld/power.txt" mean)" -v v="$vdd" 'BEGIN{printf "%.4f", 1000*i*v}')
@@ -237,7 +245,7 @@ echo "count_min = $cmin"
 echo "count_max = $cmax"
 echo "phase_err_first_ps = $e1"
 echo "phase_err_last_ps = $elast"
-echo "c1_change_3cycles_mv = $(awk -v d="$dv" 'BEGIN{printf "%.3f", 1000*d}')"
+echo "charge_3cycles_fc = $(awk -v d="$dq" 'BEGIN{printf "%.3f", 1e15*d}')"
 echo "cycles_checked = $checked"
 echo "cycles_right_sign = $agree"
 echo "correction_ok = $sign_ok"

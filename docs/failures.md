@@ -70,6 +70,10 @@ from schematic simulation (ngspice, the kit's models).
    inverters (0.25%/% supply).
 7. Frequency settled slowly after start (4% high at 10 ns). Cause: 1.5 pF
    decoupling on the bias lines. Fix: removed; within 0.2% by 15 ns.
+8. Open: after a start the frequency creeps up 0.17% over 1.4 us (band 6,
+   tt). Cause: a switched-off unit's lower plate floats on its switch's
+   junction and finds its DC level only through that junction. Fix to make:
+   a high-value resistor from each plate to VDD/2 (docs/review.md, O5).
 
 ## divider
 1. A half-changed N caught at the reload gave one period of 35. Cause: S
