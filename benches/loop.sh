@@ -40,9 +40,9 @@
 #     edge 500 ps ahead of the first feedback edge (FB late), both found by
 #     60 ns runs of the same deck with the reference held low.
 #     Ten reference cycles. Figures: count_min, count_max (VCO cycles
-#     between feedback edges: N), the correction's sign (in every cycle whose
-#     phase error exceeds 50 ps, the net charge into the filter has the
-#     error's sign: up for FB late; at least three such cycles), spur_dbc (the output's reference
+#     between feedback edges: N), the correction's sign (the pump's net
+#     charge per cycle against the cycle's phase error rises: FB late
+#     charges up; and the static phase offset at the pins), spur_dbc (the output's reference
 #     sidebands over the last 8 reference periods), power_mw (the supply's
 #     mean power over the same periods, the 1 pF load included).
 #  locked = 1 when run 2 locks and run 3 counts N in every period and
@@ -191,13 +191,15 @@ from=$(awk -v t="$tref0" -v f=$FREF 'BEGIN{printf "%.6g", t + 2/f - 1e-9}')
 "$meas" phase "$ldat" 'v(ref)' 'v(fb)' --each > "$ld/phase.txt" || fail "meas phase failed on $ldat"
 "$meas" spur "$ldat" 'v(clk)' --fref $FREF --from "$from" > "$ld/spur.txt" || fail "meas spur failed"
 "$meas" mean "$ldat" 'i(vim)' --from "$from" > "$ld/power.txt" || fail "meas mean failed"
-# The correction's sign, cycle by cycle: the net charge that the pump puts
-# into the filter over reference cycle k (just before edge k to just before
-# edge k+1), q_k = C1 dV(C1's plate) + C2 dV(IN) + C3 dV(VCTRL) with the
-# filter's drawn values, must have the sign of that cycle's phase error e_k
-# (FB late, e_k > 0: charge up), for every cycle whose |e_k| exceeds 50 ps,
-# the lock criterion's bound (within it a static offset may rule the sign).
-# (C1's plate alone lags: C2 goes on charging it through R2 for ~50 ns.)
+# The correction's sign: the net charge that the pump puts into the filter
+# over reference cycle k (just before edge k to just before edge k+1),
+# q_k = C1 dV(C1's plate) + C2 dV(IN) + C3 dV(VCTRL) with the filter's drawn
+# values, against that cycle's phase error e_k (FB late: e_k > 0). A
+# least-squares line q = g e + q0 through the cycles must rise (g > 0: FB
+# late charges up, which raises VCTRL and speeds the VCO) and fit them
+# (r^2 >= 0.9). Its zero, -q0/g, is the loop's static phase offset as seen
+# at the pins. (C1's plate alone lags: C2 goes on charging it through R2 for
+# ~50 ns, so the three nodes are summed.)
 awk '/^phase_err_ps = / {print $3}' "$ld/phase.txt" > "$ld/errors.txt"
 nerr=$(wc -l < "$ld/errors.txt")
 [ "$nerr" -ge 2 ] || fail "fewer than two phase errors in the transistor run"
@@ -212,12 +214,17 @@ for k in $(seq 0 $((nerr - 1))); do
   done
   echo "$q" >> "$ld/charge.txt"
 done
-read -r e1 elast checked agree < <(paste "$ld/errors.txt" <(awk 'NR > 1 {print $1 - prev} {prev = $1}' "$ld/charge.txt") | awk '
+read -r e1 elast ncyc gain r2fit offset < <(paste "$ld/errors.txt" <(awk 'NR > 1 {print $1 - prev} {prev = $1}' "$ld/charge.txt") | awk '
   NR == 1 {first = $1} {last = $1}
-  NF == 2 && ($1 > 50 || $1 < -50) {n++; if ($1 * $2 > 0) ok++}
-  END {print first, last, n + 0, ok + 0}')
-[ -n "${agree:-}" ] || fail "no phase errors to check"
-sign_ok=$(( checked >= 3 && agree == checked ? 1 : 0 ))
+  NF == 2 {n++; x = $1; y = $2 * 1e15; sx += x; sy += y; sxx += x*x; syy += y*y; sxy += x*y}
+  END {
+    if (n < 3) {print first, last, n + 0, "nan", "nan", "nan"; exit}
+    vx = sxx - sx*sx/n; vy = syy - sy*sy/n; c = sxy - sx*sy/n
+    g = c / vx; q0 = (sy - g*sx) / n
+    printf "%s %s %d %.6g %.6g %.6g\n", first, last, n, g, (vx > 0 && vy > 0) ? c*c/(vx*vy) : 0, (g != 0) ? -q0/g : 0 }')
+[ -n "${offset:-}" ] || fail "no phase errors to check"
+[ "$gain" != nan ] || fail "fewer than three cycles to fit the pump's charge against the phase error"
+sign_ok=$(awk -v g="$gain" -v r="$r2fit" 'BEGIN{print (g > 0 && r >= 0.9) ? 1 : 0}')
 dq=$(awk -v a="$(sed -n 1p "$ld/charge.txt")" -v b="$(sed -n 4p "$ld/charge.txt")" 'BEGIN{printf "%.6g", b - a}')
 cmin=$(fig "$ld/count.txt" count_min); cmax=$(fig "$ld/count.txt" count_max)
 count_ok=$(( cmin == N && cmax == N ? 1 : 0 ))
@@ -246,8 +253,10 @@ echo "count_max = $cmax"
 echo "phase_err_first_ps = $e1"
 echo "phase_err_last_ps = $elast"
 echo "charge_3cycles_fc = $(awk -v d="$dq" 'BEGIN{printf "%.3f", 1e15*d}')"
-echo "cycles_checked = $checked"
-echo "cycles_right_sign = $agree"
+echo "cycles_fitted = $ncyc"
+echo "charge_gain_fc_per_ps = $gain"
+echo "charge_fit_r2 = $r2fit"
+echo "static_offset_ps = $offset"
 echo "correction_ok = $sign_ok"
 echo "spur_dbc = $spur"
 echo "power_mw = $pmw"

@@ -125,6 +125,12 @@ Cfbl fb 0 2f
 .ic v(xpll.xlpf.top1)={vtop} v(xpll.cpout)={vin} v(vctrl)={vvc} v(xpll.xvco.na)=0
 .ic v(xpll.xpfd.uy)={vdd} v(xpll.xpfd.dy)={vdd} v(xpll.xpfd.ux)={vdd} v(xpll.xpfd.dx)={vdd}
 .tran 10p {tstop} 0 20p
+* The bank's switched-off capacitor plates float at DC (only their switch's
+* junction holds them); at ff, -40 C their leakage is so small that the
+* operating point with the ring held fails to converge. A 1 TOhm shunt at
+* every node (1.8 pA at most, a time constant of ~30 ms on a plate) gives
+* them a DC path and changes nothing that ten reference cycles can see.
+.option rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

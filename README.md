@@ -40,7 +40,85 @@ yet, so no figure is from an extracted layout. Each names the run that made
 it. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high), ff
 (1.89 V, -40 C, res and cap low).
 
-RESULTS_TABLE
+### Loop at 800 MHz (N = 32), transistors, two-run form (`bash benches/loop.sh CORNER`)
+
+The whole transistor loop runs at about 10 minutes of one thread per
+microsecond here, and settling takes 3 to 8 us, so the loop is shown in the
+specification's two-run form (docs/review.md, R7): a settling run with
+transistor bias, PFD, pump, filter and comparators around an oscillator and
+divider fitted at the corner to the transistor VCO (benches/loop_settle.sp),
+and ten reference cycles with every block on transistors, started in lock
+(benches/loop.sp). Each figure names its run. Runs of 2026-12-20 by hand
+(`bash benches/loop.sh tt|ss|ff`, build/run/loop-CORNER); the same script is
+the sign-off bench `loop`. The lock time counts from the release at Vmid with
+the reference's first edge 2-5 ns off; the transistor run starts 447 ps
+from lock, and its error passes zero and runs on to -261..-398 ps in ten
+cycles while the VCO's frequency still creeps after its start (docs/review.md,
+O5).
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| band, trim (binary search at Vmid; trim = round(K/dC) - 1, K = 902) | 6, 7 | 0, 9 | 15, 6 | calibration on the transistor VCO |
+| gain count dC (W = 256) | 116.5 | 94.4 | 129.9 | same |
+| locked (both runs) | 1 | 1 | 1 | both |
+| lock time from Vmid with a phase error, us | 5.01 | 8.09 | 3.37 | settling run |
+| VCO cycles between feedback edges | 32 in all 9 periods | 32 in all 9 | 32 in all 9 | transistor run |
+| the pump's charge per cycle against the phase error (the correction's sign) | rises 0.026 fC/ps (r^2 0.99); static offset -29 ps | 0.023 fC/ps (0.99); -56 ps | 0.032 fC/ps (1.00); -20 ps | transistor run |
+| reference spur, dBc (row -33, stretch -40) | -70.9 | -71.9 | -66.4 | transistor run |
+| power at 800 MHz with the 1 pF load, mW (row 28, tt) | 8.07 | 6.92 | 9.95 | transistor run |
+
+![lock transient at tt](docs/plots/loop_tt.png)
+
+Loop analysis at tt (estimate, build/bin/loopcalc with Kvco 561.8 MHz/V and
+Icp 25 uA from the tt calibration, and the filter as drawn from
+benches/lpf.sp at tt: R2 9.40 kOhm, C1 132.1 pF, C2 5.32 pF, R3 31.3 kOhm,
+C3 1.04 pF): crossover 0.62 MHz, closed-loop bandwidth 1.13 MHz (row
+0.8-1.6), phase margin 54.3 deg with the PFD's sampling lag (58.7 without;
+row 45), peaking 1.6 dB. The model's sweep over every N, band and corner is
+not built.
+
+### Output range, transistor VCO bench (`bash benches/vco.sh CORNER TEMP`)
+
+bias + VCO + its tap loads, 32 bands at VL, Vmid, VH (0.32, 0.50, 0.68 VDD).
+
+| point | f_low MHz (row <= 400) | f_high MHz (row >= 800) | least overlap % (row >= 3) | largest step % | Kvco at Vmid, band near 800 MHz, MHz/V |
+|---|---|---|---|---|---|
+| tt 27 C | 251.5 | 1233.4 | 50.0 | 3.78 | 543 |
+| tt -40 C | 264.7 | 1339.2 | 48.1 | 3.93 | 538 |
+| tt 125 C | 229.9 | 1099.0 | 52.4 | 3.71 | 548 |
+| ss -40 C | 196.5 | 1055.4 | 41.1 | 4.45 | 497 |
+| ss 125 C | 177.8 | 893.9 | 43.7 | 4.07 | 479 |
+| ff -40 C | 353.2 | 1671.3 | 59.3 | 3.65 | 577 |
+| ff 125 C | 303.2 | 1397.5 | 58.7 | 3.57 | 586 |
+
+Band 16 at Vmid drifts +-8.1% over -40..125 C at tt (`bash benches/vco.sh
+drift`). VCO power 3.97 mW with its taps at 771 MHz (benches/vco_tt.sp, tt).
+[Tuning curves at tt](docs/plots/vco_tuning.png) (tools/plot_vco_tuning.py).
+
+### Duty at 800 MHz into 1 pF (`signoff sim signoff/climb.toml duty`)
+
+VCO + output buffer + 1 pF, untrimmed: 47.88-48.06% (tt), 45.96-46.16% (ss),
+49.50-49.63% (ff); 20 mismatch samples at tt 46.40-49.24% (row 45-55).
+
+### Blocks (each block's bench at tt, ss, ff and the crossings; docs/notes/)
+
+| block | figure | run |
+|---|---|---|
+| bias | IR_VCO 20.01 uA, IR_CP 12.51 uA, IB 10.1 uA at tt; IR/VDD flat within 0.2% over 1.71-1.89 V; start-up <= 0.49 us; <= 237 uW | benches/bias.sh |
+| cp | Icp 3.115-99.69 uA over the 32 codes (tt); up/down mismatch over VL..VH <= 2.29%; <= 275 uW | benches/cp.sh |
+| pfd | reset pulse 204-332 ps over the corners; gain 1.03-1.04 over +-100 ps, no dead zone to 5 ps | benches/pfd.sh |
+| lpf + wcomp | precharge within 1.44 mV of VTAP 0.5 us after each SEL step (C1 132 pF, worst ss -40 C) | benches/lpf_pre.sp |
+| wcomp | thresholds within 0.45 mV of 0.32/0.68 VDD, hysteresis 19.6-26 mV, offset 3 sigma 8.0/9.5 mV (60 samples), <= 73 uW | benches/wcomp.sp |
+| presc45 | counts to 2.0 GHz at ss -40 C (slowest point), 3.6 GHz at tt and ff | benches/presc45.sh |
+| divider | N = 16, 23, 32 exact at 400 and 800 MHz; 31 <-> 32 changes all 31 or 32; 0.145 mW at 800 MHz | benches/divider.sh |
+| outbuf | duty 50.1% (tt), 48.7-51.0% over corners, 3.4-4.1 mW into 1 pF | benches/outbuf.sp |
+
+### Not built yet
+
+The loop model (settling, ramps, bandwidth and margin over every N, band and
+corner, jitter, bring-up, agreement with the transistors), the control
+logic, its flow, the drawn VCO and the bring-up routines: on
+signoff/pending.
 
 ## Commands
 

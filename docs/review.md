@@ -20,7 +20,7 @@ corner at -40 and 125 C.
 | id | finding | test or run | status |
 |---|---|---|---|
 | R1 | phase margin under 45 deg | build/bin/loopcalc on the filter designed from the measured Kvco (circuits/lpf.spice header): pm 54.5 deg with the PFD's sampling lag, estimate. The model's sweep over every N, band and corner is not built. | shown at tt (estimate); pending (model) |
-| R2 | gain measurement too coarse | the gain count is 113 at tt (W = 256, benches/loop.sh, schematic): 1 count is 0.9%. The model's bandwidth sweep with the RTL's integer trim is not built. | pending (model, logic) |
+| R2 | gain measurement too coarse | the gain count dC (W = 256, benches/loop.sh calibration on the transistor VCO, schematic) is 116.5 (tt), 94.4 (ss), 129.9 (ff): one count is 0.8-1.1%. The model's bandwidth sweep with the RTL's integer trim is not built. | pending (model, logic) |
 | R3 | precharge can't set VL and VH | benches/lpf_pre.sp (lpf + wcomp, SEL stepped through VL, Vmid, VH, PRE high) with the loop's filter (C1 132 pF), schematic: worst node-to-VTAP 0.5 us after a step 0.17 mV (tt), 1.29 mV (ss), 0.011 mV (ff), 1.44 mV (ss at -40 C); limit 5 mV | shown |
 | R4 | VCO drifts with temperature | `bash benches/vco.sh drift` (band 16, Vmid, tt; schematic, with the V/R bias): 609.7 / 572.6 / 518.0 MHz at -40 / 27 / 125 C, +-8.1% (target +-10%). From the tuning runs: band 31 +-6.9%, band 0 +-10.2% (benches/vco.sh tt -40 and tt 125). The V/R current itself moves 8.3% over the range (benches/bias.sh, the kit's res_high_po temperature coefficient) | shown at band 16 and 31; band 0 missed by 0.2% |
 | R5 | band plan short, band-0 step too big | benches/vco.sh at the six corner-temperature points (schematic): thermometer bank of 31 graded units on each ring node; largest step 3.57-3.93% at tt and ff, 4.07% (ss 125 C) and 4.45% (ss -40 C, band 0); reach: band 31 at VL 353.2 MHz worst (ff -40 C, target <= 360), band 0 at VH 893.9 MHz worst (ss 125 C, target >= 880); overlap >= 41.1% | reach shown; step target 3-4% missed at ss (4.45%) |
@@ -40,4 +40,5 @@ corner at -40 and 125 C.
 | O3 | the VCO's gain is 2.3 times the plan's (Kvco/f 0.68 /V at tt) | benches/vco.sh at tt; the filter and Icp (trim 7) are designed from it; a 265 pF C1 would be needed at trim 15 | shown |
 | O4 | IB_CP has no receiver in the plan's port lists | left open in circuits/pll.spice (a mirror output left open draws nothing) | noted |
 | O5 | the VCO's switched-off bank plates float: after a start, or a band step, the frequency creeps up for microseconds as their DC level settles through the switch's junction | a 1.5 us run of bias + VCO at band 6 from EN (build/run/drift, schematic, tt): 800.48 MHz at 20-60 ns, 801.31 at 400 ns, 801.80 at 1.4 us (+0.17%), with the filtered current's node flat. The loop bench lets 200 ns pass before the loop closes. Fix to make: hold each off plate near VDD/2 through a high-value resistor (settling R C of tens of ns) | missed (open); on signoff/pending |
+| O7 | static phase offset of the transistor loop at the pins: FB crosses VDD/2 before REF in lock | benches/loop.sh (schematic, transistor run): the pump's charge per cycle against the phase error is zero at -29 ps (tt), -56 ps (ss), -20 ps (ff); the settling run, whose FB comes from a behavioural divider, locks within 10 ps. The FB edge from the TSPC counter and the PFD's input threshold are the suspects; not yet traced | open (noted) |
 | O6 | the prescaler's input and the output buffer's input differ (about 3 fF and 4.2 fF): the VCO's two taps see unequal loads | benches/vco.sh loads both taps with outbuf's first stages (the heavier) | noted |
