@@ -48,9 +48,11 @@ specification's two-run form (docs/review.md, R7): a settling run with
 transistor bias, PFD, pump, filter and comparators around an oscillator and
 divider fitted at the corner to the transistor VCO (benches/loop_settle.sp),
 and ten reference cycles with every block on transistors, started in lock
-(benches/loop.sp). Each figure names its run. Runs of 2026-12-20 by hand
-(`bash benches/loop.sh tt|ss|ff`, build/run/loop-CORNER); the same script is
-the sign-off bench `loop`. The lock time counts from the release at Vmid with
+(benches/loop.sp). Each figure names its run. The table is the sign-off
+run's (`signoff run signoff/climb.toml`, bench `loop`, 2026-12-20, on a clean
+clone); hand runs of the same script (`bash benches/loop.sh tt|ss|ff`) gave
+the same figures but the spur, which read -70.9 / -71.9 / -66.4 dBc there: a
+ten-cycle record resolves the sidebands only to a few dB at this level. The lock time counts from the release at Vmid with
 the reference's first edge 2-5 ns off; the transistor run starts 447 ps
 from lock, and its error passes zero and runs on to -261..-398 ps in ten
 cycles while the VCO's frequency still creeps after its start (docs/review.md,
@@ -63,8 +65,8 @@ O5).
 | locked (both runs) | 1 | 1 | 1 | both |
 | lock time from Vmid with a phase error, us | 5.01 | 8.09 | 3.37 | settling run |
 | VCO cycles between feedback edges | 32 in all 9 periods | 32 in all 9 | 32 in all 9 | transistor run |
-| the pump's charge per cycle against the phase error (the correction's sign) | rises 0.026 fC/ps (r^2 0.99); static offset -29 ps | 0.023 fC/ps (0.99); -56 ps | 0.032 fC/ps (1.00); -20 ps | transistor run |
-| reference spur, dBc (row -33, stretch -40) | -70.9 | -71.9 | -66.4 | transistor run |
+| the pump's charge per cycle against the phase error (the correction's sign) | rises 0.026 fC/ps (r^2 0.99); static offset -30 ps | 0.023 fC/ps (0.99); -56 ps | 0.032 fC/ps (1.00); -20 ps | transistor run |
+| reference spur, dBc (row -33, stretch -40) | -71.5 | -72.1 | -73.2 | transistor run |
 | power at 800 MHz with the 1 pF load, mW (row 28, tt) | 8.07 | 6.92 | 9.95 | transistor run |
 
 ![lock transient at tt](docs/plots/loop_tt.png)
