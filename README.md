@@ -81,7 +81,8 @@ not built.
 
 ### Output range, transistor VCO bench (`bash benches/vco.sh CORNER TEMP`)
 
-bias + VCO + its tap loads, 32 bands at VL, Vmid, VH (0.32, 0.50, 0.68 VDD).
+bias + VCO + its tap loads, 32 bands at VL, Vmid, VH (0.32, 0.50, 0.68 VDD),
+by hand; the sign-off run of 2026-12-20 (bench `vco`) gave the same figures.
 
 | point | f_low MHz (row <= 400) | f_high MHz (row >= 800) | least overlap % (row >= 3) | largest step % | Kvco at Vmid, band near 800 MHz, MHz/V |
 |---|---|---|---|---|---|
@@ -124,12 +125,18 @@ signoff/pending.
 
 ## Commands
 
-Two commands do all the set-up on a fresh Debian machine of this kind (the
-kit under $PDK_ROOT, ngspice, and the `signoff` command on the PATH):
+Two commands do all the set-up on a fresh Debian machine of this kind (as
+root; the kit under $PDK_ROOT, ngspice and the `signoff` command are the
+machine's own):
 
-    make loop      # the main job: the transistor loop at tt, printing its figures
-    make test      # the tests: unit tests of meas/ and model/, then
-                   # `signoff run signoff/climb.toml`, whole
+    apt-get update && apt-get install -y g++ make python3 && make loop
+        # the main job: builds meas/ and model/, then the transistor loop at
+        # tt (benches/loop.sh), printing its figures (about 15 minutes)
+    apt-get update && apt-get install -y g++ make python3 && make test
+        # the tests: unit tests of meas/ and model/, then
+        # `signoff run signoff/climb.toml`, whole (about 25 minutes on 8 cores)
+
+The test command is `make test`.
 
 `.ci/run` installs what it uses (g++, make, python3 from Debian), builds
 everything from source, runs `make test` and prints signoff/pending.
