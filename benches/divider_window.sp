@@ -12,7 +12,7 @@ divider_window bench: a change 31 -> 32 swept through the reload edge
 * next (per_b: 32 expected), then wild = 1 when per_a reads neither 31 nor 32
 * or per_b is not 32. At the end: wild_runs, and wild_from_ps, wild_to_ps
 * (the first and last offsets that read wild, -1 if none).
-* A design check of the reload's sampling window (docs/notes/divider.md),
+* A design check of the reload's sampling window (doc/notes/divider.md),
 * not a pass or fail of the block.
 
 .csparam vddc = {vdd}

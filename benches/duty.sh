@@ -48,7 +48,7 @@ fi
 
 # --- operating point nearest 800 MHz, per corner: "band VCTRL/VDD gain_Hz_per_V".
 # Found with this script by hand (DUTY_POINT="..." overrides the corner's
-# entry) on circuits/vco.spice as first written, before docs/notes/vco.md
+# entry) on circuits/vco.spice as first written, before doc/notes/vco.md
 # existed; the gains are the slopes between two of those runs. Update them
 # from the VCO's notes when its tuning changes: an entry far off costs up to
 # two more runs, or fails when 800 MHz needs VCTRL outside the window.
@@ -62,7 +62,7 @@ case $corner in
   *) fail "unknown corner '$corner'" ;;
 esac
 point=${DUTY_POINT:-$point}
-[ -n "$point" ] || fail "no operating point for corner $corner (band, VCTRL/VDD, gain from docs/notes/vco.md)"
+[ -n "$point" ] || fail "no operating point for corner $corner (band, VCTRL/VDD, gain from doc/notes/vco.md)"
 read -r band frac kvco <<< "$point"
 [ -n "$kvco" ] || fail "operating point '$point' needs three fields: band VCTRL/VDD gain"
 

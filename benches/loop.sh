@@ -12,7 +12,7 @@
 # Why two runs: the whole transistor loop (about 600 MOSFETs, edges at
 # 800 MHz) runs at about 20 minutes of machine time per microsecond here, and
 # settling takes several microseconds: far over the specification's 30
-# minutes a corner (docs/review.md, R7, with the timed run). So, at the
+# minutes a corner (doc/review.md, R7, with the timed run). So, at the
 # corner:
 #  1. Calibration, as the logic would do it, on the transistor VCO (bias +
 #     VCO + its loads, benches/vco.sh points): a binary search of the band at
@@ -23,7 +23,7 @@
 #     edges that the logic takes over 256 reference cycles at VH, less the
 #     one at VL), and trim = round(K / dC) - 1, clamped to 0..31, with
 #     K = 902 (the architecture's rule; K sets the loop gain: trim 7,
-#     Icp = 25 uA, at the typical corner, docs/design.md).
+#     Icp = 25 uA, at the typical corner, doc/design.md).
 #  2. The settling run (benches/loop_settle.sp): bias, PFD, pump, filter and
 #     comparators on transistors; the oscillator an XSPICE d_osc fitted to
 #     the five points of step 1, the divider an XSPICE d_fdiv by 32. It
@@ -132,7 +132,7 @@ vvc=$(fig "$sd/end-vctrl.txt" value); vin=$(fig "$sd/end-cpout.txt" value); vtop
 # (RSTB low, so the PFD sees no edge) before the loop closes: the bank's
 # switched-off capacitor plates float, and the frequency creeps up for
 # microseconds after a start (0.1% in the first 400 ns, 0.03% in the next;
-# docs/failures.md), so the first 200 ns are let pass.
+# doc/failures.md), so the first 200 ns are let pass.
 # First the same deck with the reference held low: from the same operating
 # point the divider's first feedback edge comes at the same time in the main
 # run, so the reference's first edge can be put E0 ahead of it.

@@ -1,5 +1,5 @@
 * loop: the whole transistor loop at 800 MHz (N = 32): ten reference cycles from lock
-* The second run of the specification's two-run form (docs/review.md, R7):
+* The second run of the specification's two-run form (doc/review.md, R7):
 * every block on transistors (circuits/pll.spice and its leaf blocks), the
 * tile clock into 1 pF, started in lock: band and trim preset, the filter's
 * three nodes at the voltages where the settling run (benches/loop_settle.sp)

@@ -1,6 +1,6 @@
 * loop_settle: settling run of the loop's two-run form (transistor PFD, pump, filter, bias, comparators; behavioural oscillator and divider)
 * The specification's two-run form for the loop (the whole transistor loop
-* at 800 MHz takes over 30 minutes a corner here: docs/review.md, R7). This
+* at 800 MHz takes over 30 minutes a corner here: doc/review.md, R7). This
 * run holds the loop's slow parts on transistors: bias, pfd, cp, lpf and
 * wcomp from circuits/. The oscillator and the divider are behavioural,
 * fitted at this corner: the oscillator's frequency against VCTRL at the

@@ -21,7 +21,7 @@ presc45 bench: division and maximum toggle frequency of the 4/5 prescaler, by MC
 * Writes presc45-fNN-mcM.dat (wrdata, single scale, vector names: v(clk),
 * v(pout)) for build/bin/meas: benches/presc45.sh reads them back.
 * The required points (R11, 1.2 x the VCO's fastest): 1.6 GHz at tt, 1.4 GHz
-* at ss, 2.0 GHz at ff (the prescaler's notes, docs/notes/divider.md).
+* at ss, 2.0 GHz at ff (the prescaler's notes, doc/notes/divider.md).
 
 .csparam vddc = {vdd}
 Vdd vdd 0 {vdd}

@@ -22,7 +22,7 @@
 #   Loads: each tap drives a kit inverter of outbuf's first stage (N 1 / P 2.4,
 #   ~4.2 fF, the larger of the two receivers; presc45's clock input is ~2.5 fF)
 #   followed by one of its second stage (N 3.4 / P 8.2), so both taps see the
-#   same load (docs/blocks.md).
+#   same load (doc/blocks.md).
 #   A .control loop steps the 96 operating points (alter the band sources and
 #   the control source between transient runs). Each run starts from the
 #   operating point with the ring kicked by .ic (na = 0, as EN releases it),
@@ -55,7 +55,7 @@ fi
 # only (the figures come from the waveforms): f(band) at tt, 27 C, Vmid is
 # about 1040 MHz x 0.9625^band; per corner and temperature, band 0 and band 31
 # at Vmid relative to it (interpolated over band and temperature), and VL and
-# VH relative to Vmid (tuning runs of docs/notes/vco.md). A point is run
+# VH relative to Vmid (tuning runs of doc/notes/vco.md). A point is run
 # 12 ns for the bias lines to settle, then 22.5 cycles at 0.9 x the guide,
 # with steps of a fiftieth of the period at 1.1 x the guide; the checks
 # after each run (20 cycles or more, 45 steps a cycle or more) fail a point

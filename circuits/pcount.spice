@@ -27,7 +27,7 @@
 * (dffr0, reset to 0) and TCB for the TC flip-flop (dffr, reset to TCB = 1).
 * P enters the same AOI22 and the same dffr0 cell as S does in scount, on a
 * clock buffer of the same delay: P and S are sampled at the same instant of
-* the reload edge (docs/notes/divider.md, the change of N).
+* the reload edge (doc/notes/divider.md, the change of N).
 * Speed: the slowest path (ck -> c -> XNOR -> mux -> setup) is about 6 gate
 * delays against one POUT period (4 VCO periods, 2 ns at 2 GHz).
 .subckt pcount VDD VSS CLK P0 P1 P2 P3 RSTB TC

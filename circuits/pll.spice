@@ -20,7 +20,7 @@
 + PRE PREB SEL0 SEL1 CLK FB ABOVE BELOW VCTRL
 xbias VDD VSS EN ib_cmp ib_cp ib_vco ir_cp ir_vco bias
 * IB_CP has no receiver in the plan's port lists; a mirror output left open
-* draws nothing (docs/blocks.md).
+* draws nothing (doc/blocks.md).
 xpfd VDD VSS REF FB up upb dn dnb pfd
 xcp VDD VSS EN up upb dn dnb T0 T1 T2 T3 T4 ir_cp cpout cp
 xlpf VSS cpout VCTRL PRE PREB vtap lpf

@@ -19,7 +19,7 @@
 * pcount's, on a clock buffer of the same delay, so that P and S are sampled
 * at the same instant of the same edge (a change of N that lands on the reload
 * edge is then caught old or new as a whole, except within the flip-flops'
-* own aperture; docs/notes/divider.md).
+* own aperture; doc/notes/divider.md).
 .subckt scount VDD VSS CLK S0 S1 TC RSTB MC
 .subckt dffr0 VDD VSS D CK RST RSTB QN
 * TSPC flip-flop, output QN = NOT D at the rising edge of CK, with an

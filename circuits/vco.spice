@@ -1,6 +1,6 @@
 * vco: three-stage current-starved inverter ring with a graded capacitor bank
 *
-* Ports: VDD VSS EN VCTRL IR IB T1..T31 OSC_O OSC_D (docs/blocks.md).
+* Ports: VDD VSS EN VCTRL IR IB T1..T31 OSC_O OSC_D (doc/blocks.md).
 *   IR   20 uA from bias's V/R reference, sourced into a diode here
 *   IB   10 uA from bias's beta multiplier, sourced into a diode here
 *   Tk   bank unit k on (slower); band b = T1..Tb high, band 0 fastest
@@ -14,7 +14,7 @@
 * resistor ratio over VDD, the same in every band (the architecture's
 * ratio-set gain). I_fix is ~28 % of I_sum at Vmid, which sets the span
 * f(VH)/f(VL) - 1 to 47-65 % over the corners (needed for the reach at the
-* slow and fast corners; figures and runs in docs/notes/vco.md).
+* slow and fast corners; figures and runs in doc/notes/vco.md).
 *
 * Why the V-to-I has a native input pair (nfet_03v3_nvt). The window is
 * 0.32..0.68 VDD: 0.55..1.16 V at 1.71 V. At ss/-40 C the kit's nfet_01v8
@@ -28,7 +28,7 @@
 * ring lost 25 % at ss/-40 C (band 0 missed 880 MHz at VH). pfet_01v8_lvt
 * starvers (L 0.7, twice the lvt's Lmin of 0.35) and inverters (L 0.35), and
 * nfet_01v8_lvt inverters, cut the supply sensitivity about threefold
-* (design failures in docs/notes/vco.md). N starvers: nfet_01v8, L 0.6.
+* (design failures in doc/notes/vco.md). N starvers: nfet_01v8, L 0.6.
 *
 * Bank: three identical banks, one on each ring node, of 31 MIM units graded
 * geometrically (9.6 to 30.5 fF), fitted so that every band step is ~3.75 %

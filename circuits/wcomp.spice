@@ -1,7 +1,7 @@
 * wcomp: window comparator on the control voltage, with the precharge tap.
 *
 *   ABOVE = 1 while VCTRL > VH, BELOW = 1 while VCTRL < VL, with
-*   VL = 0.32 VDD, VH = 0.68 VDD (docs/blocks.md), each with a hysteresis
+*   VL = 0.32 VDD, VH = 0.68 VDD (doc/blocks.md), each with a hysteresis
 *   of 0.0111 VDD (20 mV at 1.8 V) centred on its threshold.
 *   PRE = 1 (with EN) switches on a low-ohm ladder and puts its tap VL,
 *   Vmid (0.50 VDD) or VH on VTAP: SEL1 SEL0 = 00 Vmid, 01 VL, 10 VH, 11 Vmid.

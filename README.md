@@ -17,7 +17,7 @@ Every analog block is a hand-written SPICE subcircuit of the kit's devices
 (circuits/), each with its own ngspice bench (benches/). The control logic
 (SystemVerilog), the C++ loop model, the drawn VCO and the C bring-up
 routines are not built yet: they stand on the pending list
-(signoff/pending), with the rules they must keep in docs/design.md.
+(signoff/pending), with the rules they must keep in doc/design.md.
 
 ```
  ref 25M ->+-----+ up/dn +----+  +-------------+ vctrl +-----------------+ osc_o  +--------+
@@ -44,7 +44,7 @@ it. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high), ff
 
 The whole transistor loop runs at about 10 minutes of one thread per
 microsecond here, and settling takes 3 to 8 us, so the loop is shown in the
-specification's two-run form (docs/review.md, R7): a settling run with
+specification's two-run form (doc/review.md, R7): a settling run with
 transistor bias, PFD, pump, filter and comparators around an oscillator and
 divider fitted at the corner to the transistor VCO (benches/loop_settle.sp),
 and ten reference cycles with every block on transistors, started in lock
@@ -55,7 +55,7 @@ the same figures but the spur, which read -70.9 / -71.9 / -66.4 dBc there: a
 ten-cycle record resolves the sidebands only to a few dB at this level. The lock time counts from the release at Vmid with
 the reference's first edge 2-5 ns off; the transistor run starts 447 ps
 from lock, and its error passes zero and runs on to -261..-398 ps in ten
-cycles while the VCO's frequency still creeps after its start (docs/review.md,
+cycles while the VCO's frequency still creeps after its start (doc/review.md,
 O5).
 
 | figure | tt | ss | ff | run |
@@ -69,7 +69,7 @@ O5).
 | reference spur, dBc (row -33, stretch -40) | -71.5 | -72.1 | -73.2 | transistor run |
 | power at 800 MHz with the 1 pF load, mW (row 28, tt) | 8.07 | 6.92 | 9.95 | transistor run |
 
-![lock transient at tt](docs/plots/loop_tt.png)
+![lock transient at tt](doc/plots/loop_tt.png)
 
 Loop analysis at tt (estimate, build/bin/loopcalc with Kvco 561.8 MHz/V and
 Icp 25 uA from the tt calibration, and the filter as drawn from
@@ -96,14 +96,14 @@ by hand; the sign-off run of 2026-12-20 (bench `vco`) gave the same figures.
 
 Band 16 at Vmid drifts +-8.1% over -40..125 C at tt (`bash benches/vco.sh
 drift`). VCO power 3.97 mW with its taps at 771 MHz (benches/vco_tt.sp, tt).
-[Tuning curves at tt](docs/plots/vco_tuning.png) (tools/plot_vco_tuning.py).
+[Tuning curves at tt](doc/plots/vco_tuning.png) (tools/plot_vco_tuning.py).
 
 ### Duty at 800 MHz into 1 pF (`signoff sim signoff/climb.toml duty`)
 
 VCO + output buffer + 1 pF, untrimmed: 47.88-48.06% (tt), 45.96-46.16% (ss),
 49.50-49.63% (ff); 20 mismatch samples at tt 46.40-49.24% (row 45-55).
 
-### Blocks (each block's bench at tt, ss, ff and the crossings; docs/notes/)
+### Blocks (each block's bench at tt, ss, ff and the crossings; doc/notes/)
 
 | block | figure | run |
 |---|---|---|
@@ -159,7 +159,7 @@ is where the project stands now.
 
 - circuits/: one leaf block a file (bias, pfd, cp, lpf, vco, presc45,
   pcount, scount, wcomp, outbuf) and the levels above (divider.spice,
-  pll.spice). docs/blocks.md: the ports, currents and codes between them.
+  pll.spice). doc/blocks.md: the ports, currents and codes between them.
 - benches/: plain ngspice decks, run by `benches/run DECK CORNER [TEMP]
   [VDD]` (benches/header writes a corner's model lines); the sign-off
   benches vco.sh, duty.sh and loop.sh.
@@ -167,6 +167,6 @@ is where the project stands now.
   phase error, lock, spur, tuning figures, mean, count) with their tests.
 - model/: loopcalc, the small-signal loop analysis, with its tests.
 - signoff/: climb.toml, the locked limits' copy, pending.
-- docs/: review.md (the project's review table), failures.md (design
+- doc/: review.md (the project's review table), failures.md (design
   failures, cause and fix), design.md (rules for the parts not built yet),
   notes/ (each block's design notes with its measured figures), plots/.

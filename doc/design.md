@@ -3,7 +3,7 @@
 The control logic (rtl/), the loop model (model/), the drawn VCO (layout/) and
 the bring-up routines (fw/) are not written yet; they stand in
 signoff/pending. These are the rules that they must keep, from the
-architecture and from the project's own review (docs/review.md). Each rule
+architecture and from the project's own review (doc/review.md). Each rule
 names the finding that it answers.
 
 ## Start-up sequencer (seq)

@@ -179,7 +179,7 @@ corrected VCTRL (gain, then secant), three runs at most, VCTRL kept within
 f_mhz. One run takes ~20 s at tt.
 
 The operating points were found with the script itself on circuits/vco.spice
-as it stood at this writing (md5 e9596f46...; docs/notes/vco.md did not
+as it stood at this writing (md5 e9596f46...; doc/notes/vco.md did not
 exist yet): tt band 6 at 0.470 VDD, ss band 0 at 0.55 VDD, ff band 16 at
 0.50 VDD. Results (`signoff sim signoff/climb.toml duty --corner C`, which
 runs this script under sign-off's header and netlist; the same figures by
@@ -258,7 +258,7 @@ VCO's tap OSC_O itself is at 45.9% there (47.7% at tt); the buffer adds
 - wcomp: ports unchanged. With PRE = 0 (EN = 1) VTAP is driven through
   ~55 kOhm to ~0.68 VDD, not left open.
 - outbuf's input is 4.2 fF (tt), presc45's clock input ~2.5 fF: the VCO's
-  two taps differ by ~1.7 fF (docs/blocks.md says both taps see the same
+  two taps differ by ~1.7 fF (doc/blocks.md says both taps see the same
   load). A 2.5 fF first stage here costs duty spread (design failure 5).
 - Kit devices beyond the four of the plan: nfet_01v8_lvt and
   pfet_01v8_lvt (precharge gates; the comparators' VL pair and VH load).

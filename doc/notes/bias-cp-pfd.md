@@ -8,8 +8,8 @@ and read those files with `build/bin/meas`. Every figure below is from the
 schematic (kit devices, junction areas, estimated wire loads). Each one names
 its bench and corner: tt (27 C, 1.8 V), ss (125 C, 1.71 V, res and cap
 high), ff (-40 C, 1.89 V, res and cap low), and the crossings ss at -40 C
-and ff at 125 C with 1.71 V. Plots: `docs/plots/bias_ir.png`,
-`docs/plots/cp_mismatch.png` and `docs/plots/pfd_gain.png`, made by
+and ff at 125 C with 1.71 V. Plots: `doc/plots/bias_ir.png`,
+`doc/plots/cp_mismatch.png` and `doc/plots/pfd_gain.png`, made by
 `tools/plot_bias_cp_pfd.py`.
 
 ## bias

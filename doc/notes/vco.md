@@ -1,9 +1,9 @@
 # VCO: design notes
 
 Block: `circuits/vco.spice` (`vco VDD VSS EN VCTRL IR IB T1..T31 OSC_O OSC_D`,
-ports and levels as in docs/blocks.md). Benches: `benches/vco.sh` (sign-off
+ports and levels as in doc/blocks.md). Benches: `benches/vco.sh` (sign-off
 tuning bench, and its `drift` mode), `benches/vco_tt.sp` (design bench: EN
-start-up, one band, power). Plot: `docs/plots/vco_tuning.png` from
+start-up, one band, power). Plot: `doc/plots/vco_tuning.png` from
 `tools/plot_vco_tuning.py`. Every figure below is from the schematic (kit
 devices, junction areas, estimated wire loads Cw*); none is from a layout.
 
@@ -214,7 +214,7 @@ on the schematic" there (not a sign-off run).
 
 ## Interface
 
-No change to docs/blocks.md. For the other blocks: VCTRL load 21 fF (lpf's
+No change to doc/blocks.md. For the other blocks: VCTRL load 21 fF (lpf's
 c3x); OSC_O and OSC_D as in blocks.md, 120 degrees apart (na and nb); the
 operating points above for duty.sh; Kvco and dC above for the loop and trim;
 presc45's top frequency (open problem 8).

@@ -1,7 +1,7 @@
 # climb-tile: design failures
 
 Each design failure met on the way, with its cause and fix, in short. The
-runs and figures behind each are in the block's notes (docs/notes/). All are
+runs and figures behind each are in the block's notes (doc/notes/). All are
 from schematic simulation (ngspice, the kit's models).
 
 ## bias
@@ -73,7 +73,7 @@ from schematic simulation (ngspice, the kit's models).
 8. Open: after a start the frequency creeps up 0.17% over 1.4 us (band 6,
    tt). Cause: a switched-off unit's lower plate floats on its switch's
    junction and finds its DC level only through that junction. Fix to make:
-   a high-value resistor from each plate to VDD/2 (docs/review.md, O5).
+   a high-value resistor from each plate to VDD/2 (doc/review.md, O5).
 
 ## divider
 1. A half-changed N caught at the reload gave one period of 35. Cause: S
@@ -85,7 +85,7 @@ from schematic simulation (ngspice, the kit's models).
    leave a TSPC stage at a mid level for one period (one period of 39 seen
    at tt). The plan's rule (P and S launched on the reference's falling
    edge, half a period from the reload) keeps the logic away from it;
-   docs/design.md.
+   doc/design.md.
 
 ## meas
 1. The spur's output frequency failed on a record that starts on the level.

@@ -28,14 +28,14 @@ corner at -40 and 125 C.
 | R7 | whole transistor loop too slow for CI | timed whole-transistor run at tt (benches/loop.sp, every block on transistors, 0.44 us from lock): 4 min 34 s of one thread, i.e. about 5.2 min for 0.5 us and over 2 hours for the 12 us that settling takes here (benches/loop_settle.sp locks in about 5 us) | shown: the specification's two-run form (benches/loop.sh) |
 | R8 | flicker and bias noise break 15 ps | jitter by source (ISF and .noise) is not built | pending (model) |
 | R9 | whole-cycle counts can't resolve the rows | `make -C meas test`: exact N x fref at 20 random window offsets reads 0.000000% error, a 0.15% offset reads 0.150000% | shown |
-| R10 | lock detector samples on the locked edge | the logic is not built; rule in docs/design.md | pending (logic) |
+| R10 | lock detector samples on the locked edge | the logic is not built; rule in doc/design.md | pending (logic) |
 | R11 | out-of-range N, failed acquisition, divider overspeed | `bash benches/presc45.sh` (schematic): the prescaler counts to 3.6 GHz (tt, ff -40 C), 2.4 GHz (ss 125 C), 2.0 GHz (ss -40 C, the slowest point); the VCO's band 0 at 0.84 VDD, near the pump's top, is 2.32 GHz at ff -40 C (x1.2 = 2.8 GHz, under 3.6); at ss the VCO tops 1.06 GHz at VH (ss -40 C), and its frequency at the pump's top there was not run. The divider counts N = 19 right at 1.4-2.0 GHz at every corner run (benches/divider.sh). The logic's refusal and timeout are not built | prescaler shown at ff and tt; ss at the pump's top not run; pending (logic) |
 | R12 | feedback-domain reset never applies | benches/divider.sh (schematic): with RSTB low, FB and MC stay low with the clock stopped low and stopped high; the first FB edge comes 6-7 prescaler periods after release. The logic's reset test is not built | divider shown; pending (logic) |
-| S1 | start-up calibration runs before the ring's filtered current settles | the ring's fixed-current filter is 1.2 MOhm, 3.9 pF (34 kHz at tt, 46 kHz at ff -40 C, computed from the kit's sheet values: a 4.7 us time constant, about 30 us to 0.2%); not simulated from EN yet. Rule: the sequencer holds VCO_ON for it (docs/design.md). See also O5 | pending (logic, model) |
-| S2 | bandwidth after a temperature change measured with fresh trim | the model is not built; rule in docs/design.md | pending (model) |
-| S3 | ACQUIRE timeout equals the shortest lock detection time | the logic is not built; rule (timeout >= 512 cycles, starting phase swept over a whole reference cycle in the logic bench) in docs/design.md | pending (logic) |
-| S4 | the divider can reload P and S while the logic changes them | benches/divider.sp part B (schematic, tt, ss, ff and crossings): ten changes 31 <-> 32 landing -18.7 to +18.4 ns from a reload gave 28 periods, every one 31 or 32; P and S sampled through identical gates and flip-flops. benches/divider_window.sp: a change landing in a 15-30 ps window at the reload edge gives one period of 33, 35 or 39 | shown for the plan's timing (P and S launched on the reference's falling edge, at least 10 ns from the reload in lock); the edge window stays listed (docs/design.md) |
-| O1 | the K register of 8 bits can't hold K (~900) | docs/design.md: K is 10 bits or held as K/4 | pending (logic) |
+| S1 | start-up calibration runs before the ring's filtered current settles | the ring's fixed-current filter is 1.2 MOhm, 3.9 pF (34 kHz at tt, 46 kHz at ff -40 C, computed from the kit's sheet values: a 4.7 us time constant, about 30 us to 0.2%); not simulated from EN yet. Rule: the sequencer holds VCO_ON for it (doc/design.md). See also O5 | pending (logic, model) |
+| S2 | bandwidth after a temperature change measured with fresh trim | the model is not built; rule in doc/design.md | pending (model) |
+| S3 | ACQUIRE timeout equals the shortest lock detection time | the logic is not built; rule (timeout >= 512 cycles, starting phase swept over a whole reference cycle in the logic bench) in doc/design.md | pending (logic) |
+| S4 | the divider can reload P and S while the logic changes them | benches/divider.sp part B (schematic, tt, ss, ff and crossings): ten changes 31 <-> 32 landing -18.7 to +18.4 ns from a reload gave 28 periods, every one 31 or 32; P and S sampled through identical gates and flip-flops. benches/divider_window.sp: a change landing in a 15-30 ps window at the reload edge gives one period of 33, 35 or 39 | shown for the plan's timing (P and S launched on the reference's falling edge, at least 10 ns from the reload in lock); the edge window stays listed (doc/design.md) |
+| O1 | the K register of 8 bits can't hold K (~900) | doc/design.md: K is 10 bits or held as K/4 | pending (logic) |
 | O2 | the filter's closed-loop bandwidth is ~1.9 fc, not 1.33 fc: fc 0.85 MHz puts the bandwidth on the 1.6 MHz ceiling | loopcalc (estimate): fc 0.6 MHz gives 1.10 MHz | shown (estimate) |
 | O3 | the VCO's gain is 2.3 times the plan's (Kvco/f 0.68 /V at tt) | benches/vco.sh at tt; the filter and Icp (trim 7) are designed from it; a 265 pF C1 would be needed at trim 15 | shown |
 | O4 | IB_CP has no receiver in the plan's port lists | left open in circuits/pll.spice (a mirror output left open draws nothing) | noted |
