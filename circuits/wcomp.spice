@@ -1,25 +1,6 @@
-* wcomp: window comparator on the control voltage, with the precharge tap.
-*
-*   ABOVE = 1 while VCTRL > VH, BELOW = 1 while VCTRL < VL, with
-*   VL = 0.32 VDD, VH = 0.68 VDD (doc/blocks.md), each with a hysteresis
-*   of 0.0111 VDD (20 mV at 1.8 V) centred on its threshold.
-*   PRE = 1 (with EN) switches on a low-ohm ladder and puts its tap VL,
-*   Vmid (0.50 VDD) or VH on VTAP: SEL1 SEL0 = 00 Vmid, 01 VL, 10 VH, 11 Vmid.
-*   With PRE = 0 the precharge ladder draws nothing, and a 250 kOhm keeper
-*   holds VTAP at ~0.68 VDD, so the filter's precharge gates stay off.
-*   IB: 10 uA from the bias block, sunk by a diode here.
-*   EN = 0: no static current; ABOVE = BELOW = 0.
-*
-* Thresholds are fractions of VDD from one res_high_po ladder (always on
-* while EN); hysteresis comes from the same ladder: each comparator's
-* reference input is switched by its own output between two taps
-* 0.0111 VDD apart, so it is a resistor ratio too, not a transistor figure.
-* Comparators: VH, NMOS-input pair (common mode ~1.2 V); VL, PMOS-input
-* pair (common mode ~0.55 V), each a five-transistor stage, a common-source
-* second stage and inverters. VCTRL sees two gates only. Kit devices beyond
-* the four of the plan: pfet_01v8_lvt and nfet_01v8_lvt, for headroom at
-* the window's edges and for the precharge gates at ss and -40 C (reasons
-* at the devices).
+* ----------------------------------------------------------------------------
+* wcomp.spice  Window comparator on VCTRL, with precharge tap
+* ----------------------------------------------------------------------------
 .subckt wcomp VDD VSS EN VCTRL IB PRE SEL0 SEL1 ABOVE BELOW VTAP
 + fl=0.32 fh=0.68 fhy=0.01111 rthr=180k rpre=1750
 
@@ -205,7 +186,7 @@ XIB2 nb b VDD VSS wcomp_inv
 XIB3 nb BELOW VDD VSS wcomp_inv
 .ends wcomp
 
-* Static gates used inside wcomp (minimum size, P twice N).
+* static gates, minimum size, P twice N
 .subckt wcomp_inv A Y VDD VSS
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

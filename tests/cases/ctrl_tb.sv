@@ -1,0 +1,418 @@
+// ----------------------------------------------------------------------------
+// ctrl_tb.sv  Directed checks of climb_ctrl around the ring model
+// ----------------------------------------------------------------------------
+`timescale 1ns/1ps
+module ctrl_tb;
+  localparam int MAX_CYCLES = 200000;
+
+  // reference, 25 MHz
+  logic refclk = 1'b0;
+  always #20 refclk = ~refclk;
+
+  logic        rst_n = 1'b1;
+  logic [3:0]  addr  = 4'h0;
+  logic [7:0]  wdata = 8'h00;
+  logic        we    = 1'b0;
+  logic [7:0]  rdata;
+  logic        fb, above, below;
+  logic        en, rstb, pre, preb;
+  logic [3:0]  p;
+  logic [1:0]  s, sel;
+  logic [4:0]  trim;
+  logic [31:1] t;
+
+  climb_ctrl dut (
+    .refclk(refclk), .rst_n(rst_n),
+    .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
+    .fb(fb), .above(above), .below(below),
+    .en(en), .rstb(rstb), .p(p), .s(s), .trim(trim), .t(t),
+    .pre(pre), .preb(preb), .sel(sel)
+  );
+
+  vco_model vco (
+    .refclk(refclk), .en(en), .rstb(rstb), .p(p), .s(s), .t(t),
+    .pre(pre), .sel(sel), .fb(fb), .above(above), .below(below)
+  );
+
+  `include "regbus.svh"
+
+  // checks
+  int cycle = 0;
+  int checks = 0, failed = 0;
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failed++;
+      $display("FAIL %s (at %0d cycles)", what, cycle);
+    end else begin
+      $display("ok   %s", what);
+    end
+  endtask
+
+  // cycle count and time-out
+  always @(posedge refclk) begin
+    cycle++;
+    if (cycle > MAX_CYCLES) $fatal(1, "ctrl test: time-out at %0d cycles", cycle);
+  end
+
+  // state changes, from the sequencer
+  int  entered [8];
+  int  entries [8];
+  int  left [8];
+  logic [2:0] state_q = 3'd0;
+  always @(posedge refclk) begin
+    #1;
+    if (dut.state !== state_q) begin
+      left[state_q]    = cycle;
+      entered[dut.state] = cycle;
+      entries[dut.state]++;
+      if (dut.state == 3'd7) $display("note: LOST at %0d cycles", cycle);
+      state_q = dut.state;
+    end
+  end
+
+  // the rule of the trim, in wide integers
+  function automatic int trim_rule(input int c_l, input int c_h, input int k);
+    longint q;
+    if (c_h <= c_l) return -1;
+    q = (2 * longint'(k) * (c_h + c_l) + 64 * longint'(c_h - c_l)) / (128 * longint'(c_h - c_l));
+    q = q - 1;
+    if (q < 0) q = 0;
+    if (q > 31) q = 31;
+    return int'(q);
+  endfunction
+
+  // thermometer of a band
+  function automatic logic [31:1] thermo_of(input int b);
+    logic [31:1] code = '0;
+    for (int k = 1; k <= 31; k++) code[k] = (k <= b);
+    return code;
+  endfunction
+
+  // pins that always hold
+  int  preb_bad = 0, t_bad = 0, ps_bad = 0, pre_sel_bad = 0;
+  always @(posedge refclk) begin
+    #1;
+    if (rst_n === 1'b1) begin
+      if (preb !== ~pre) preb_bad++;
+      if (t !== thermo_of(vco.band_of(t))) t_bad++;
+      if (!pre && sel !== 2'b00) pre_sel_bad++;
+    end
+  end
+  // P and S move together on the falling edge
+  always @(p or s) if (rst_n === 1'b1 && refclk !== 1'b0) ps_bad++;
+
+  // band steps while locked
+  int  band_steps_bad = 0, band_last_step = 0, band_prev = -1;
+  int  band_down = 0, band_up = 0;
+  always @(posedge refclk) begin
+    #1;
+    if (dut.state == 3'd6 && band_prev >= 0 && int'(dut.band) != band_prev) begin
+      if (int'(dut.band) == band_prev - 1) band_down++;
+      else if (int'(dut.band) == band_prev + 1) band_up++;
+      else band_steps_bad++;
+      if (band_last_step != 0 && cycle - band_last_step < 68) band_steps_bad++;
+      band_last_step = cycle;
+    end
+    band_prev = int'(dut.band);
+  end
+
+  // gain levels: VL then VH, no other level while precharging in GAIN
+  int gain_levels = 0;
+  logic [1:0] sel_q = 2'b00;
+  always @(posedge refclk) begin
+    #1;
+    if (dut.state == 3'd4 && sel !== sel_q) begin
+      if (gain_levels == 0 && sel == 2'b01) gain_levels = 1;
+      else if (gain_levels == 1 && sel == 2'b10) gain_levels = 2;
+      else if (gain_levels == 2 && sel == 2'b00) gain_levels = 3;
+      else gain_levels = -100;
+    end
+    sel_q = sel;
+  end
+
+  logic [7:0] value, lo, hi, status;
+  int c_l, c_h, k, band_now, trim_now, n_now, lol;
+
+  task automatic poll(input int code);
+    do reg_read(STATUS, status); while (status[2:0] != 3'(code));
+  endtask
+
+  task automatic wait_cycles(input int n);
+    repeat (n) @(posedge refclk);
+  endtask
+
+  // slow temperature ramp, 50 cycles a step
+  task automatic ramp_heat(input real to, input int steps);
+    real from = vco.heat;
+    for (int i = 1; i <= steps; i++) begin
+      vco.heat = from + (to - from) * i / steps;
+      wait_cycles(50);
+    end
+  endtask
+
+  task automatic read_counts();
+    reg_read(CL_LO, lo); reg_read(CL_HI, hi); c_l = {hi[3:0], lo};
+    reg_read(CH_LO, lo); reg_read(CH_HI, hi); c_h = {hi[3:0], lo};
+    reg_read(K_LO, lo);  reg_read(K_HI, hi);  k   = {hi[1:0], lo};
+    reg_read(TRIM, value); trim_now = value;
+    reg_read(BAND, value); band_now = value;
+    reg_read(NDIV, value); n_now = value;
+  endtask
+
+  // band search result against the model at Vmid (one count of 32 either way)
+  task automatic check_band(input string what);
+    real target, f_here, f_next;
+    reg_read(BAND, value);
+    band_now = value;
+    target = 25.0 * n_now;
+    f_here = vco.f_at(band_now, 0.5);
+    f_next = vco.f_at(band_now + 1, 0.5);
+    check(f_here >= target * 31.0 / 32.0 && (band_now == 31 || f_next <= target * 33.0 / 32.0),
+          $sformatf("%s: band %0d at N %0d, %.1f MHz at Vmid, next %.1f", what,
+                     band_now, n_now, f_here, f_next));
+  endtask
+
+  // gain counts against the model, and the trim by the rule
+  task automatic check_gain(input string what);
+    real fl, fh, el, eh;
+    read_counts();
+    fl = vco.f_at(band_now, 0.32);
+    fh = vco.f_at(band_now, 0.68);
+    el = 256.0 * fl / (25.0 * n_now);
+    eh = 256.0 * fh / (25.0 * n_now);
+    check(c_l > el - 2.0 && c_l < el + 2.0 && c_h > eh - 2.0 && c_h < eh + 2.0,
+          $sformatf("%s: C_L %0d (model %.1f), C_H %0d (model %.1f)", what, c_l, el, c_h, eh));
+    check(trim_now == trim_rule(c_l, c_h, k) && trim === 5'(trim_now),
+          $sformatf("%s: trim %0d, rule %0d with K %0d", what, trim_now, trim_rule(c_l, c_h, k), k));
+  endtask
+
+  initial begin
+    // --- reset values
+    #3 rst_n = 1'b0;
+    #414 rst_n = 1'b1;
+    wait_cycles(4);
+    check(en === 1'b0 && rstb === 1'b0 && pre === 1'b0 && preb === 1'b1 && sel === 2'b00,
+          "reset: en, rstb, pre, preb, sel");
+    check(p === 4'd8 && s === 2'd0 && trim === 5'd15 && t === thermo_of(16),
+          "reset: p 8, s 0, trim 15, band 16");
+    reg_read(CTRL, value);   check(value === 8'h00, "reset: CTRL 0");
+    reg_read(NDIV, value);   check(value === 8'd32, "reset: NDIV 32");
+    reg_read(STATUS, value); check(value === 8'h00, "reset: STATUS 0");
+    reg_read(K_LO, lo); reg_read(K_HI, hi);
+    check({hi[1:0], lo} == 10'd230, "reset: K 230");
+    reg_read(LOLCNT, value); check(value === 8'h00, "reset: LOLCNT 0");
+    reg_read(4'hf, value);   check(value === 8'h00, "reset: unused address reads 0");
+
+    // --- power-up
+    reg_write(CTRL, 8'h0f);
+    reg_read(CTRL, value);
+    check(value === 8'h03, "CTRL: gain and recalibrate read back 0");
+    poll(S_LOCKED);
+    check(entered[S_VCO_ON] - entered[S_BIAS] == 64, $sformatf("BIAS %0d cycles",
+          entered[S_VCO_ON] - entered[S_BIAS]));
+    check(entered[S_SEARCH] - entered[S_VCO_ON] == 2048, $sformatf("VCO_ON %0d cycles",
+          entered[S_SEARCH] - entered[S_VCO_ON]));
+    check(entries[S_SEARCH] == 1 && entries[S_GAIN] == 1 && entries[S_ACQUIRE] == 1
+          && entered[S_GAIN] > entered[S_SEARCH] && entered[S_ACQUIRE] > entered[S_GAIN]
+          && entered[S_LOCKED] > entered[S_ACQUIRE], "power-up: SEARCH, GAIN, ACQUIRE, LOCKED once each");
+    check(entered[S_GAIN] - entered[S_SEARCH] == 1 + 16 + 5 * (8 + 32),
+          $sformatf("SEARCH %0d cycles", entered[S_GAIN] - entered[S_SEARCH]));
+    check(gain_levels == 3, "GAIN: VL, then VH, then Vmid");
+    $display("power-up cycles: BIAS %0d, VCO_ON %0d, SEARCH %0d, GAIN %0d, ACQUIRE %0d (model)",
+             entered[S_VCO_ON] - entered[S_BIAS], entered[S_SEARCH] - entered[S_VCO_ON],
+             entered[S_GAIN] - entered[S_SEARCH], entered[S_ACQUIRE] - entered[S_GAIN],
+             entered[S_LOCKED] - entered[S_ACQUIRE]);
+    reg_read(NDIV, value); n_now = value;
+    check_band("power-up");
+    check_gain("power-up");
+    reg_read(STATUS, status);
+    check(status === 8'h0e, $sformatf("STATUS in lock 0x%02h", status));
+    check(entered[S_LOCKED] - entered[S_ACQUIRE] >= 4 * 64,
+          $sformatf("ACQUIRE to LOCKED %0d cycles (four windows at least)",
+                     entered[S_LOCKED] - entered[S_ACQUIRE]));
+
+    // --- refused N
+    reg_write(NDIV, 8'd15);
+    reg_read(NDIV, value);   check(value === 8'd32, "NDIV 15 refused");
+    reg_read(STATUS, status); check(status[4] === 1'b1, "NDIV 15: cal_err");
+    reg_write(STATUS, 8'h10);
+    reg_read(STATUS, status); check(status[4] === 1'b0, "cal_err cleared by writing one");
+    reg_write(NDIV, 8'd33);
+    reg_read(NDIV, value);   check(value === 8'd32, "NDIV 33 refused");
+    reg_read(STATUS, status); check(status[4] === 1'b1 && status[2:0] == 3'(S_LOCKED),
+                                    "NDIV 33: cal_err, still LOCKED");
+    reg_write(STATUS, 8'h10);
+
+    // --- new N, trim kept
+    trim_now = trim;
+    entries[S_GAIN] = 0;
+    reg_write(NDIV, 8'd16);
+    poll(S_SEARCH);
+    poll(S_LOCKED);
+    reg_read(NDIV, value); n_now = value;
+    check(p === 4'd4 && s === 2'd0, "N 16: p 4, s 0");
+    check(entries[S_GAIN] == 0 && trim === 5'(trim_now), "N 16: no GAIN, trim kept");
+    check_band("N 16");
+    reg_write(NDIV, 8'd23);
+    poll(S_SEARCH);
+    poll(S_LOCKED);
+    n_now = 23;
+    check(p === 4'd5 && s === 2'd3, "N 23: p 5, s 3");
+    check_band("N 23");
+
+    // --- gain on request, with a new K
+    reg_write(K_LO, 8'h90);
+    reg_write(K_HI, 8'h01);
+    reg_write(CTRL, 8'h07);
+    poll(S_GAIN);
+    poll(S_LOCKED);
+    check_gain("GAIN on request, K 400");
+    check(k == 400, "K over two addresses");
+
+    // --- recalibration
+    entries[S_GAIN] = 0;
+    entries[S_SEARCH] = 0;
+    reg_write(CTRL, 8'h0b);
+    poll(S_SEARCH);
+    poll(S_LOCKED);
+    check(entries[S_SEARCH] == 1 && entries[S_GAIN] == 0, "recalibration: SEARCH only");
+
+    // --- tracking
+    reg_write(NDIV, 8'd32);
+    poll(S_SEARCH);
+    poll(S_LOCKED);
+    n_now = 32;
+    band_down = 0; band_up = 0; band_steps_bad = 0; band_last_step = 0;
+    ramp_heat(0.76, 60);
+    reg_read(STATUS, status);
+    check(band_down >= 2 && band_up == 0 && band_steps_bad == 0 && status[2:0] == 3'(S_LOCKED),
+          $sformatf("warming: %0d steps faster, none slower, one at a time, still locked", band_down));
+    band_down = 0; band_up = 0; band_last_step = 0;
+    ramp_heat(1.30, 60);
+    reg_read(STATUS, status);
+    check(band_up >= 2 && band_down == 0 && band_steps_bad == 0 && status[2:0] == 3'(S_LOCKED),
+          $sformatf("cooling: %0d steps slower, none faster, still locked", band_up));
+
+    // --- out of range at both ends
+    ramp_heat(0.5, 150);
+    wait_cycles(500);
+    reg_read(STATUS, status);
+    reg_read(BAND, value);
+    check(value === 8'd0 && status[5] === 1'b1 && status[2:0] == 3'(S_LOCKED) && band_steps_bad == 0,
+          "too slow: band 0, out_of_range, held, locked");
+    reg_write(STATUS, 8'h20);
+    reg_read(STATUS, status); check(status[5] === 1'b0, "out_of_range cleared by writing one");
+    band_up = 0;
+    ramp_heat(1.0, 60);
+    wait_cycles(500);
+    reg_read(STATUS, status);
+    check(band_up >= 3 && vco.v >= 0.32 && vco.v <= 0.68
+          && status[2:0] == 3'(S_LOCKED),
+          $sformatf("cooled: %0d steps slower, VCTRL %.3f VDD in the window", band_up, vco.v));
+    reg_write(NDIV, 8'd16);
+    poll(S_SEARCH);
+    poll(S_LOCKED);
+    ramp_heat(2.0, 150);
+    wait_cycles(500);
+    reg_read(STATUS, status);
+    reg_read(BAND, value);
+    check(value === 8'd31 && status[5] === 1'b1 && status[2:0] == 3'(S_LOCKED) && band_steps_bad == 0,
+          "too fast: band 31, out_of_range, held, locked");
+    reg_write(STATUS, 8'h20);
+    ramp_heat(1.0, 150);
+    reg_write(NDIV, 8'd32);
+    poll(S_SEARCH);
+    poll(S_LOCKED);
+
+    // --- tracking off
+    reg_write(CTRL, 8'h01);
+    band_down = 0; band_up = 0;
+    vco.heat = 0.97;
+    wait_cycles(2000);
+    check(band_down == 0 && band_up == 0, "tracking off: band held");
+    vco.heat = 1.0;
+    reg_write(CTRL, 8'h03);
+    wait_cycles(2000);
+
+    // --- loss of lock: one slipped edge is kept, two are lost
+    entries[S_LOST] = 0;
+    vco.drop = 1;
+    wait_cycles(300);
+    reg_read(STATUS, status);
+    check(status[2:0] == 3'(S_LOCKED) && entries[S_LOST] == 0, "one slipped edge: still locked");
+    vco.drop = 1;
+    poll(S_SEARCH);
+    reg_read(STATUS, status);
+    reg_read(LOLCNT, value);
+    check(entries[S_LOST] == 1 && status[6] === 1'b1 && value === 8'd1,
+          $sformatf("second slipped edge: LOST %0d, lost flag %b, LOLCNT %0d",
+                     entries[S_LOST], status[6], value));
+    poll(S_LOCKED);
+    vco.drop = 3;
+    poll(S_SEARCH);
+    poll(S_LOCKED);
+    reg_read(LOLCNT, value); check(value === 8'd2, $sformatf("LOLCNT %0d", value));
+    reg_write(LOLCNT, 8'h00);
+    reg_read(LOLCNT, value); check(value === 8'd0, "LOLCNT cleared by a write");
+    reg_write(STATUS, 8'h40);
+    reg_read(STATUS, status); check(status[6] === 1'b0, "lost cleared by writing one");
+
+    // --- feedback stopped: band 0, two time-outs, cal_err
+    entries[S_SEARCH] = 0;
+    entries[S_ACQUIRE] = 0;
+    vco.stopped = 1'b1;
+    poll(S_SEARCH);
+    poll(S_ACQUIRE);
+    reg_read(BAND, value); check(value === 8'd0, "fb stopped: search ends at band 0");
+    poll(S_SEARCH);
+    check(left[S_ACQUIRE] - entered[S_ACQUIRE] >= 512,
+          $sformatf("first ACQUIRE time-out after %0d cycles", left[S_ACQUIRE] - entered[S_ACQUIRE]));
+    poll(S_ACQUIRE);
+    reg_read(STATUS, status); check(status[4] === 1'b0, "no cal_err after the first time-out");
+    do reg_read(STATUS, status); while (!status[4]);
+    check(cycle - entered[S_ACQUIRE] >= 512 && entries[S_SEARCH] == 2,
+          $sformatf("second time-out after %0d cycles: cal_err, one recalibration",
+                     cycle - entered[S_ACQUIRE]));
+    wait_cycles(1500);
+    reg_read(STATUS, status);
+    check(status[2:0] == 3'(S_ACQUIRE) && entries[S_SEARCH] == 2, "after cal_err: stays in ACQUIRE");
+    reg_write(STATUS, 8'h10);
+    trim_now = trim;
+    reg_write(CTRL, 8'h07);
+    poll(S_GAIN);
+    poll(S_ACQUIRE);
+    reg_read(STATUS, status);
+    check(status[4] === 1'b1 && trim === 5'(trim_now), "GAIN with fb stopped: cal_err, trim kept");
+
+    // --- back to running from a recalibration
+    vco.stopped = 1'b0;
+    reg_write(CTRL, 8'h0b);
+    poll(S_LOCKED);
+    check_band("after the stop");
+
+    // --- off
+    reg_write(CTRL, 8'h00);
+    wait_cycles(2);
+    check(en === 1'b0 && rstb === 1'b0 && pre === 1'b0 && dut.state == 3'd0, "disable: OFF");
+
+    // --- asynchronous reset while running
+    reg_write(CTRL, 8'h03);
+    poll(S_LOCKED);
+    @(posedge refclk);
+    #7 rst_n = 1'b0;
+    #1;
+    check(en === 1'b0 && rstb === 1'b0 && trim === 5'd15 && p === 4'd8, "reset without a clock edge");
+    #500 rst_n = 1'b1;
+
+    // pins
+    check(preb_bad == 0, "preb is the complement of pre");
+    check(t_bad == 0, "t is a thermometer code");
+    check(ps_bad == 0, "p and s change on the falling edge only");
+    check(pre_sel_bad == 0, "sel at Vmid while precharge is off");
+
+    $display("ctrl checks %0d, failed %0d", checks, failed);
+    if (failed != 0) $fatal(1, "ctrl test failed");
+    $finish;
+  end
+endmodule

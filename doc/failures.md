@@ -102,3 +102,26 @@ from schematic simulation (ngspice, the kit's models).
 2. The filter of the plan (C1 65 pF, R2 15 kOhm) was sized for Kvco
    228 MHz/V; the VCO measures 543 MHz/V. Fix: the filter redesigned from
    the measured gain (circuits/lpf.spice), Icp 25 uA (trim 7).
+
+## rtl
+1. The reference port could not be named `ref`: a SystemVerilog keyword.
+   Fix: `refclk`.
+2. The trim rule's first cut took 788 generic cells. Cause: separate
+   adder, subtractor and comparator on 26 bits. Fix: one adder for the
+   product and the division, the comparison from its carry; 721 cells.
+3. Bench: the feedback count read 2-3 edges off in the first window after a
+   rate change (tests/cases/unit_tb.sv). Cause: the count lags fb by 2.5
+   reference cycles, so that window spans both rates. Fix: the bench waits
+   8 cycles after each change; within one edge at 3.1 to 145 MHz.
+4. Bench: an abrupt halving of the ring's frequency in lock ended in LOST,
+   not in out_of_range (tests/cases/ctrl_tb.sv). Cause: the behavioural
+   ring's lock level left the pump's range at once. Fix: the frequency is
+   ramped, so tracking walks to band 0 and flags out_of_range.
+5. Bench: after cooling, the band stayed 4 bands off the search's choice.
+   Cause: tracking only keeps VCTRL within VL..VH, by design; the check was
+   wrong. Fix: the check asks for VCTRL inside the window.
+6. Bench: `cpu_s` read 0. Cause: bash's `times` inside a pipeline reports
+   the subshell. Fix: `times` into a file from the script's own shell.
+7. `make -C rtl test` took its status from the grep at the end of each
+   pipeline, so a failing vvp could pass unseen (found on reading, before
+   any such run). Fix: the Makefile runs bash with pipefail.
