@@ -1,12 +1,8 @@
 #!/usr/bin/env bash
-# Bias figures from benches/bias.sp, start-up read with build/bin/meas.
+# ----------------------------------------------------------------------------
+# bias.sh  Bias bench figures and start-up times
+# ----------------------------------------------------------------------------
 # usage: benches/bias.sh CORNER [TEMP] [VDD]      (from the project's root)
-# Prints the deck's RESULT lines (end currents, power, EN-low current, alpha,
-# OTA offset), then per output the start-up time: from EN's rising crossing
-# of VDD/2 (copy 1) or the supply ramp's end, its crossing of 0.99 VDD (copy 2) to
-# the last crossing of the +-5 % band around the end value. An output whose
-# peak exceeds the band's top must show that crossing; none may fail to
-# reach the band's bottom.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 corner=${1:-tt}; temp=${2:-}; vdd=${3:-}

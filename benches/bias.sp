@@ -1,12 +1,7 @@
 bias bench: start-up from EN and from a supply ramp, output currents into receiver-like diodes
-* Two copies of bias in one run:
-*  X1: VDD steady at the corner's vdd, EN rising at 1 us through 1 k with a 100 ps edge.
-*  X2: supply ramping 0 -> vdd in 1 us from t = 1 us, EN tied to its supply through 1 k.
-* Each output sources into a copy of its receiver's diode-connected NMOS
-* (circuits/wcomp, vco, cp), through a 0 V sense source.
-* Writes bias.dat (wrdata, single scale, vector names) for build/bin/meas
-* (benches/bias.sh reads the start-up from it), and prints the end currents,
-* power, the EN-low supply current, alpha and the OTA's offset.
+* ----------------------------------------------------------------------------
+* bias.sp  Bias start-up and output currents
+* ----------------------------------------------------------------------------
 
 Vdd1 vdd1 0 {vdd}
 Ven en0 0 pulse(0 {vdd} 1u 100p 100p 1 2)

@@ -1,18 +1,7 @@
 lpf bench: the filter's values as drawn, measured from its pins, and its off-switch leakage
-* PRE = 0 (PREB = VDD) throughout; VTAP is left floating (in the loop
-* wcomp holds it at ~0.68 VDD; benches/lpf_pre.sp measures that case).
-* 1) VCTRL held at 0.9 V (ac ground), a 1 V ac source at IN:
-*    Y_in = s C2' + 1/R3 + 1/(R2 + 1/(s C1)), C2' = C2 + IN's routes, gates;
-*    at 100 MHz, 1/(s C1) ~ 0.02 ohm: Re Y = 1/R3 + 1/R2, so R2 follows;
-*    at 1 kHz, Im Y = w (C1 + C2') (the R2 term's error < 1e-5).
-*    C2' is Im Y / w at 100 MHz less the R2 branch's part (~0).
-* 2) IN held at 0.9 V (ac ground), 1 V ac at VCTRL: Re Y = 1/R3, Im Y / w = C3'
-*    (C3 with VCTRL's route and gate drains, without c3x, which is outside).
-* 3) Leakage with PRE = 0: IN and VCTRL at VL and at VH of the corner's VDD;
-*    the current drawn from each source beyond R3's (none, both equal).
-* Prints r2_kohm, r3_kohm, c1_pf, c2_pf, c3_pf, the ratios c1_c2 and c2_c3
-* and the R3-C3 pole f3_mhz (both with c3x = 48 fF outside, the lpf's
-* default), and leak_in_vl_na, leak_vc_vl_na, leak_in_vh_na, leak_vc_vh_na.
+* ----------------------------------------------------------------------------
+* lpf.sp  Filter values from the pins, off-gate leakage
+* ----------------------------------------------------------------------------
 
 Vdd vdd 0 {vdd}
 Vpre pre 0 0

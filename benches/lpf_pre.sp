@@ -1,25 +1,7 @@
 lpf_pre bench: precharge of the loop filter through wcomp's ladder, stepping SEL with PRE high
-* lpf + wcomp as in the top level. PRE rises at 20 ns and stays high; SEL
-* steps every 1 us so that each level is reached from the other end or from
-* the middle:
-*   0-1 us VH (from 0.68 VDD, set by .ic), 1 us VL (from VH), 2 us VH (from VL),
-*   3 us Vmid (from VH), 4 us VL (from Vmid), 5 us Vmid (from VL), 6 us VH (from Vmid).
-* 0.5 us after each step the bench prints the worst of |top1-VTAP|,
-* |IN-VTAP| and |VCTRL-VTAP| (err_mv, design review R3: <= 5 mV), how far
-* VTAP is from its ideal fraction of VDD (tap_mv), and the time from the
-* step after which all four nodes stay within 5 mV of VTAP's value at the
-* end of the interval (settle_ns); then the worst of each (err_max_mv,
-* tap_err_max_mv, settle_max_ns) and the ladder's current (ipre_ma).
-* PRE falls at 7 us with the filter at VH, rises at 8 us with SEL at VL
-* (from 7.5 us), falls again at 9 us with the filter at VL. For each
-* release (_h, _l): rel_*_mv, each node's step from 10 ns before to 100 ns
-* after PRE falls (the gates' charge), and drift_*_na, the current into C1
-* over the next 0.85 us (65 pF x slope: leakage and the keeper's recovery).
-* Drivers: logic inputs from pulse sources through a kit inverter pair
-* (real edges, ~50 ps); IB 10 uA from an ideal source (outside the blocks);
-* loads: the pump's off output on IN (~15 fF), the VCO's input and the top
-* level's route on VCTRL (33 fF), the top level's VTAP route (15 fF).
-* Writes lpf_pre.dat (wrdata, single scale, vector names).
+* ----------------------------------------------------------------------------
+* lpf_pre.sp  Filter precharge through the ladder, SEL stepped
+* ----------------------------------------------------------------------------
 
 .param fl=0.32 fm=0.5 fh=0.68 tstep=1u
 Vdd vdd 0 {vdd}

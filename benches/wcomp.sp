@@ -1,21 +1,7 @@
 wcomp bench: slow ramps of VCTRL through both thresholds, up and down
-* VCTRL ramps 0.45 -> 1.40 V over 475 us (2 mV/us) and back, through 50 kOhm
-* with 0.4 pF at the node (the filter's R3 and C3), so the comparators'
-* kickback shows. With EN high throughout the ramps; EN falls at 960 us to
-* check the off current. PRE = 0 (the precharge ladder is off).
-* Prints, as VCTRL at each output's 50% crossing:
-*   vh_up_v (ABOVE rises), vh_dn_v (ABOVE falls), vl_dn_v (BELOW rises),
-*   vl_up_v (BELOW falls); the hysteresis of each (hyst_h_mv, hyst_l_mv);
-*   each threshold's centre against its ideal fraction of VDD (err_h_mv,
-*   err_l_mv), and against the ladder's own taps (off_h_mv, off_l_mv: the
-*   comparator's offset, which is what the mismatch samples judge);
-*   the block's supply power with EN high (p_on_uw; IB's 10 uA x VDD, drawn
-*   by the bias block, is printed apart as p_ib_uw) and current with EN low.
-* Then the capacitance into the VCTRL pin (cin_ff, from an ac run at 1 MHz)
-* at VCTRL = 0.45 .. 1.40 V in 50 mV steps, EN high.
-* Drivers: EN through a kit inverter pair; IB 10 uA from an ideal source.
-* Loads: ABOVE and BELOW each into a minimum kit inverter (the logic's input).
-* Writes wcomp.dat (wrdata, single scale, vector names).
+* ----------------------------------------------------------------------------
+* wcomp.sp  Comparator thresholds, hysteresis, offset and input load
+* ----------------------------------------------------------------------------
 
 .param fl=0.32 fh=0.68 trmp=475u
 Vdd vdd 0 {vdd}
