@@ -1,28 +1,29 @@
-# climb-tile: per-tile clock PLL, SKY130.
-#   make            build the C++ measurements and loop analysis
-#   make loop       the main job: the whole transistor loop at tt, printing its figures
-#   make test       unit tests of meas/ and model/, then `signoff run signoff/climb.toml` whole
-#   make bench B=cp [C=tt] [T=27] [V=1.8]   one block bench at one corner (benches/B.sp)
-#   make vco|duty [C=tt]                    a sign-off bench by hand at one corner
-#   make corners    the VCO bench at all six corner-temperature points (a longer sweep)
+# ----------------------------------------------------------------------------
+# Makefile  Build, tests and benches of climb-tile
+# ----------------------------------------------------------------------------
 SHELL := bash
 C ?= tt
 
-.PHONY: all tools test unit signoff loop bench vco duty corners clean
+.PHONY: all tools test unit signoff loop bench vco duty logic corners clean
 all: tools
+
+# measurements and loop analysis
 tools:
 	$(MAKE) -C meas
 	$(MAKE) -C model
 
+# unit tests: meas, model, the logic's lint, synthesis and tests
 unit: tools
 	$(MAKE) -C meas test
 	$(MAKE) -C model test
+	$(MAKE) -C rtl all
 
 signoff: tools
 	signoff run signoff/climb.toml
 
 test: unit signoff
 
+# sign-off benches by hand at one corner
 loop: tools
 	bash benches/loop.sh $(C)
 
@@ -32,9 +33,14 @@ vco: tools
 duty: tools
 	bash benches/duty.sh $(C)
 
+logic:
+	bash benches/logic.sh
+
+# one block bench: make bench B=cp C=ss T=-40 V=1.71
 bench:
 	benches/run benches/$(B).sp $(C) $(T) $(V)
 
+# longer sweep: the VCO at all six corner-temperature points
 corners: tools
 	for c in tt ss ff; do for t in -40 125; do bash benches/vco.sh $$c $$t || exit 1; done; done
 

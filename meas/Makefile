@@ -1,7 +1,7 @@
-# climb-tile measurements. `make` builds ../build/bin/meas; `make test`
-# builds and runs the tests (library API and command line), which end with
-# a line "N passed, N failed" and exit non-zero on any failure.
-# Portable flags only (no -march=native).
+# ----------------------------------------------------------------------------
+# Makefile  Build and tests of the measurements
+# ----------------------------------------------------------------------------
+# portable flags only (no -march=native)
 CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Wpedantic
 BUILD    := ../build

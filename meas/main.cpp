@@ -1,6 +1,7 @@
-// meas: the command line over meas.hpp. Prints "name = number" lines on
-// stdout; on any failure a message on stderr and exit status 1 (2 for a
-// usage error). See README.md.
+// ----------------------------------------------------------------------------
+// main.cpp  Command line of the measurements
+// ----------------------------------------------------------------------------
+// usage and output: README.md
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -29,6 +30,10 @@ const char* kUsage =
     "  meas mean  FILE SIG [--from T] [--to T]\n"
     "  meas count FILE CLK FB [--level V] [--from T] [--to T] [--each]\n"
     "  meas value FILE SIG [--at T]\n"
+    "  meas trim  --k K (--cl CL --ch CH | --fl HZ --fh HZ --n N --fref HZ --w W)\n"
+    "  meas lockpoint CSV --target HZ\n"
+    "  meas fit   FILE\n"
+    "  meas range CSV [--bands 32]\n"
     "FILE: ngspice wrdata with 'set wr_singlescale' and 'set wr_vecnames'.\n"
     "Values take SPICE suffixes (2u, 25meg).\n";
 
@@ -76,6 +81,15 @@ double need_value(const Args& a, const std::string& k) {
   auto v = opt_value(a, k);
   if (!v) throw Usage("option --" + k + " is required");
   return *v;
+}
+
+// a whole number lo..hi, SPICE suffixes allowed
+long need_whole(const Args& a, const std::string& k, double lo, double hi) {
+  double v = need_value(a, k);
+  if (v != std::floor(v) || v < lo || v > hi)
+    throw Usage("option --" + k + " must be a whole number " + std::to_string(static_cast<long>(lo)) +
+                ".." + std::to_string(static_cast<long>(hi)));
+  return static_cast<long>(v);
 }
 
 void need_pos(const Args& a, size_t n, const std::string& what) {
@@ -250,6 +264,75 @@ int run(int argc, char** argv) {
     need_pos(a, 2, "FILE SIG");
     meas::Trace tr = meas::pick(meas::read_wrdata_file(a.pos[0]), a.pos[1]);
     put("value", meas::value_at(tr, opt_value(a, "at").value_or(tr.t.back())));
+    return 0;
+  }
+  if (cmd == "trim") {
+    Args a = parse(argc, argv, 2, {"k", "cl", "ch", "fl", "fh", "n", "fref", "w"}, {});
+    need_pos(a, 0, "no positional argument");
+    bool counts = a.opt.count("cl") || a.opt.count("ch");
+    bool freqs = a.opt.count("fl") || a.opt.count("fh") || a.opt.count("n") || a.opt.count("fref") ||
+                 a.opt.count("w");
+    if (counts == freqs) throw Usage("give either --cl and --ch, or --fl --fh --n --fref --w");
+    long k = need_whole(a, "k", 0, 1023);
+    long cl, ch;
+    if (counts) {
+      cl = need_whole(a, "cl", 0, 1e9);
+      ch = need_whole(a, "ch", 0, 1e9);
+    } else {
+      long n = need_whole(a, "n", 1, 1e6), w = need_whole(a, "w", 1, 1e6);
+      double fref = need_value(a, "fref");
+      cl = meas::gain_count(need_value(a, "fl"), n, fref, w);
+      ch = meas::gain_count(need_value(a, "fh"), n, fref, w);
+    }
+    meas::Trim t = meas::trim_rule(k, cl, ch);
+    put_int("count_low", t.count_low);
+    put_int("count_high", t.count_high);
+    put_int("trim", t.trim);
+    return 0;
+  }
+  if (cmd == "lockpoint") {
+    Args a = parse(argc, argv, 2, {"target"}, {});
+    need_pos(a, 1, "CSV");
+    std::ifstream in(a.pos[0]);
+    if (!in) throw meas::Error(a.pos[0] + ": cannot open");
+    meas::LockPoint L = meas::lock_point(meas::read_curve_csv(in, a.pos[0]), need_value(a, "target"));
+    put("vlock_v", L.vlock_v);
+    put("kvco_hz_per_v", L.kvco_hz_per_v);
+    return 0;
+  }
+  if (cmd == "fit") {
+    Args a = parse(argc, argv, 2, {}, {});
+    need_pos(a, 1, "FILE");
+    std::ifstream in(a.pos[0]);
+    if (!in) throw meas::Error(a.pos[0] + ": cannot open");
+    meas::Fit F = meas::fit_line(meas::read_xy(in, a.pos[0]));
+    put("slope", F.slope);
+    put("intercept", F.intercept);
+    put("r2", F.r2);
+    put("zero_x", F.zero_x);
+    put_int("rows", F.rows);
+    return 0;
+  }
+  if (cmd == "range") {
+    Args a = parse(argc, argv, 2, {"bands"}, {});
+    need_pos(a, 1, "CSV");
+    std::ifstream in(a.pos[0]);
+    if (!in) throw meas::Error(a.pos[0] + ": cannot open");
+    double bands = opt_value(a, "bands").value_or(32);
+    if (bands != std::floor(bands) || bands < 2 || bands > 1024)
+      throw Usage("--bands must be a whole number from 2");
+    meas::Range R = meas::range(meas::read_tuning_csv(in, a.pos[0]), static_cast<int>(bands));
+    put_int("bands_given", R.bands);
+    put("vl_v", R.vl);
+    put("vh_v", R.vh);
+    put("f_low_mhz", R.f_low_mhz);
+    put("f_high_mhz", R.f_high_mhz);
+    put("overlap_min_pct", R.overlap_min_pct);
+    put_int("overlap_min_band", R.overlap_min_band);
+    put_int("overlap_min_band_to", R.overlap_min_band_to);
+    put_int("overlap_bound", R.overlap_bound);
+    put("span_min_pct", R.span_min_pct);
+    put_int("span_min_band", R.span_min_band);
     return 0;
   }
   if (cmd == "help" || cmd == "--help" || cmd == "-h") {

@@ -1,5 +1,6 @@
-// climb-tile waveform measurements: the equations. See meas.hpp and
-// README.md for what each figure means and when it fails.
+// ----------------------------------------------------------------------------
+// meas.cpp  Waveform, calibration and range measurements
+// ----------------------------------------------------------------------------
 #include "meas.hpp"
 
 #include <algorithm>
@@ -703,6 +704,238 @@ Tuning tuning(const std::vector<TuningRow>& rows, int bands, double target_hz) {
   t.kvco_spread_pct = 0;
   for (double x : g) t.kvco_spread_pct = std::max(t.kvco_spread_pct, 100.0 * std::fabs(x / gm - 1));
   return t;
+}
+
+// ---------------------------------------------------------------- calibration
+
+namespace {
+const long kCountMax = 1000000000L;  // keeps 2 K (C_H + C_L) well inside 64 bits
+}
+
+Trim trim_rule(long k, long count_low, long count_high) {
+  if (k < 0 || k > 1023) throw Error("trim: K = " + std::to_string(k) + " is not a 10-bit value 0..1023");
+  if (count_low < 0 || count_high < 0 || count_low > kCountMax || count_high > kCountMax)
+    throw Error("trim: counts must be whole numbers 0.." + std::to_string(kCountMax));
+  if (count_high <= count_low)
+    throw Error("trim: calibration error, C_H = " + std::to_string(count_high) +
+                " is not above C_L = " + std::to_string(count_low) + " (trim unchanged)");
+  const long d = count_high - count_low;
+  Trim t;
+  t.count_low = count_low;
+  t.count_high = count_high;
+  t.q = (2 * k * (count_high + count_low) + 64 * d) / (128 * d);  // both >= 0: floor
+  t.trim = static_cast<int>(std::clamp(t.q - 1, 0L, 31L));
+  return t;
+}
+
+long gain_count(double f_hz, long n, double fref_hz, long w) {
+  if (!(f_hz > 0) || !std::isfinite(f_hz)) throw Error("trim: frequency must be positive");
+  if (!(fref_hz > 0) || !std::isfinite(fref_hz)) throw Error("trim: fref must be positive");
+  if (n < 1) throw Error("trim: N must be a whole number from 1");
+  if (w < 1) throw Error("trim: W must be a whole number from 1");
+  long double x = static_cast<long double>(w) * f_hz / (static_cast<long double>(n) * fref_hz);
+  if (!(x < static_cast<long double>(kCountMax)))
+    throw Error("trim: count W f / (N fref) = " + fmt(static_cast<double>(x)) + " is too large");
+  return static_cast<long>(std::floor(x));
+}
+
+std::vector<CurvePoint> read_curve_csv(std::istream& in, const std::string& source) {
+  std::vector<CurvePoint> pts;
+  std::string line;
+  size_t lineno = 0, nf = 0;  // nf: 2 or 3 fields, set by the first row
+  bool first = true;
+  long band = -1;
+  while (std::getline(in, line)) {
+    ++lineno;
+    std::string l = line.substr(0, line.find('#'));
+    if (trim(l).empty()) continue;
+    std::vector<std::string> f;
+    std::stringstream ss(l);
+    std::string x;
+    while (std::getline(ss, x, ',')) f.push_back(trim(x));
+    if (trim(l).back() == ',') f.push_back("");
+    const std::string where = source + " line " + std::to_string(lineno);
+    if (first) {
+      first = false;
+      bool h2 = f.size() == 2 && lower(f[0]) == "vctrl" && lower(f[1]) == "freq_hz";
+      bool h3 = f.size() == 3 && lower(f[0]) == "band" && lower(f[1]) == "vctrl" &&
+                lower(f[2]) == "freq_hz";
+      if (h2 || h3) {
+        nf = f.size();
+        continue;
+      }
+    }
+    if (nf == 0) {
+      if (f.size() != 2 && f.size() != 3)
+        throw Error(where + ": need 2 fields vctrl,freq_hz (or 3, band,vctrl,freq_hz)");
+      nf = f.size();
+    }
+    if (f.size() != nf)
+      throw Error(where + ": need " + std::to_string(nf) + " fields like the first row");
+    size_t i = 0;
+    if (nf == 3) {
+      double b = parse_number(f[0], where + " band");
+      if (b != std::floor(b) || b < 0 || b > 1e6)
+        throw Error(where + ": band '" + f[0] + "' is not a whole number >= 0");
+      if (band >= 0 && static_cast<long>(b) != band)
+        throw Error(where + ": band " + f[0] + " differs from band " + std::to_string(band) +
+                    " of the rows before (one band a file)");
+      band = static_cast<long>(b);
+      i = 1;
+    }
+    CurvePoint p{parse_number(f[i], where + " vctrl"), parse_number(f[i + 1], where + " freq_hz")};
+    if (!(p.freq_hz > 0)) throw Error(where + ": freq_hz must be positive");
+    pts.push_back(p);
+  }
+  if (pts.empty()) throw Error(source + ": no rows");
+  return pts;
+}
+
+LockPoint lock_point(std::vector<CurvePoint> pts, double target_hz) {
+  if (pts.size() < 2) throw Error("lockpoint: need at least 2 points");
+  if (!(target_hz > 0) || !std::isfinite(target_hz)) throw Error("lockpoint: target must be positive");
+  std::sort(pts.begin(), pts.end(),
+            [](const CurvePoint& a, const CurvePoint& b) { return a.vctrl < b.vctrl; });
+  for (size_t i = 0; i + 1 < pts.size(); ++i) {
+    if (!(pts[i + 1].vctrl > pts[i].vctrl))
+      throw Error("lockpoint: vctrl " + fmt(pts[i].vctrl) + " V is given twice");
+    if (!(pts[i + 1].freq_hz > pts[i].freq_hz))
+      throw Error("lockpoint: frequency does not rise with vctrl from " + fmt(pts[i].vctrl) +
+                  " to " + fmt(pts[i + 1].vctrl) + " V");
+  }
+  if (target_hz < pts.front().freq_hz || target_hz > pts.back().freq_hz)
+    throw Error("lockpoint: target " + fmt(target_hz) + " Hz lies outside the curve " +
+                fmt(pts.front().freq_hz) + " .. " + fmt(pts.back().freq_hz) + " Hz");
+  size_t i = 0;
+  while (i + 2 < pts.size() && target_hz > pts[i + 1].freq_hz) ++i;
+  const CurvePoint &a = pts[i], &b = pts[i + 1];
+  LockPoint L;
+  L.kvco_hz_per_v = (b.freq_hz - a.freq_hz) / (b.vctrl - a.vctrl);
+  L.vlock_v = a.vctrl + (target_hz - a.freq_hz) / L.kvco_hz_per_v;
+  L.segment = static_cast<int>(i);
+  return L;
+}
+
+std::vector<std::pair<double, double>> read_xy(std::istream& in, const std::string& source) {
+  std::vector<std::pair<double, double>> xy;
+  std::string line;
+  size_t lineno = 0;
+  while (std::getline(in, line)) {
+    ++lineno;
+    std::string l = trim(line.substr(0, line.find('#')));
+    if (l.empty()) continue;
+    const std::string where = source + " line " + std::to_string(lineno);
+    std::vector<std::string> f;
+    if (l.find(',') != std::string::npos) {
+      std::stringstream ss(l);
+      std::string x;
+      while (std::getline(ss, x, ',')) f.push_back(trim(x));
+      if (l.back() == ',') f.push_back("");
+    } else {
+      f = split_ws(l);
+    }
+    if (f.size() != 2) throw Error(where + ": need two numbers x y");
+    xy.emplace_back(parse_number(f[0], where + " x"), parse_number(f[1], where + " y"));
+  }
+  return xy;
+}
+
+Fit fit_line(const std::vector<std::pair<double, double>>& xy) {
+  const size_t n = xy.size();
+  if (n < 3) throw Error("fit: need at least 3 rows, got " + std::to_string(n));
+  double mx = 0, my = 0, xx = 0;
+  for (const auto& p : xy) {
+    mx += p.first;
+    my += p.second;
+    xx += p.first * p.first;
+  }
+  mx /= static_cast<double>(n);
+  my /= static_cast<double>(n);
+  double sxx = 0, sxy = 0, syy = 0;
+  for (const auto& p : xy) {
+    double dx = p.first - mx, dy = p.second - my;
+    sxx += dx * dx;
+    sxy += dx * dy;
+    syy += dy * dy;
+  }
+  if (!(sxx > 1e-24 * xx)) throw Error("fit: x does not vary (zero variance in x)");
+  Fit F;
+  F.rows = static_cast<int>(n);
+  F.slope = sxy / sxx;
+  F.intercept = my - F.slope * mx;
+  if (F.slope == 0 || !(syy > 0)) throw Error("fit: zero slope, the line has no zero");
+  F.r2 = sxy * sxy / (sxx * syy);
+  F.zero_x = -F.intercept / F.slope;
+  return F;
+}
+
+// ---------------------------------------------------------------- range
+
+Range range(const std::vector<TuningRow>& rows, int bands) {
+  if (bands < 2) throw Error("range: need at least 2 bands");
+  std::vector<double> vs;
+  for (const auto& r : rows) {
+    bool seen = false;
+    for (double v : vs) seen = seen || std::fabs(v - r.vctrl) <= 1e-6;
+    if (!seen) vs.push_back(r.vctrl);
+  }
+  std::sort(vs.begin(), vs.end());
+  if (vs.size() != 2)
+    throw Error("range: need exactly two control voltages VL < VH, found " + std::to_string(vs.size()));
+  std::map<int, std::vector<double>> f;  // band -> {f(VL), f(VH)}
+  for (const auto& r : rows) {
+    if (r.band < 0 || r.band >= bands)
+      throw Error("range: band " + std::to_string(r.band) + " outside 0.." + std::to_string(bands - 1));
+    size_t i = std::fabs(vs[0] - r.vctrl) <= 1e-6 ? 0 : 1;
+    auto& fb = f.emplace(r.band, std::vector<double>(2, NAN)).first->second;
+    if (!std::isnan(fb[i]))
+      throw Error("range: band " + std::to_string(r.band) + " at " + fmt(r.vctrl) + " V is given twice");
+    fb[i] = r.freq_hz;
+  }
+  for (const auto& [b, fb] : f)
+    for (size_t i = 0; i < 2; ++i)
+      if (std::isnan(fb[i]))
+        throw Error("range: band " + std::to_string(b) + " at " + fmt(vs[i]) + " V is missing");
+  for (int b : {0, bands - 1})
+    if (!f.count(b)) throw Error("range: band " + std::to_string(b) + " is missing (the range's end)");
+  Range R;
+  R.bands = static_cast<int>(f.size());
+  R.vl = vs[0];
+  R.vh = vs[1];
+  double lo = INFINITY, hi = -INFINITY;
+  R.overlap_min_pct = INFINITY;
+  R.span_min_pct = INFINITY;
+  const std::vector<double>* prev = nullptr;
+  int pb = -1;
+  for (const auto& [b, fb] : f) {
+    if (!(fb[0] < fb[1]))
+      throw Error("range: band " + std::to_string(b) + ": frequency does not rise with vctrl");
+    lo = std::min(lo, fb[0]);
+    hi = std::max(hi, fb[1]);
+    double span = 100.0 * (fb[1] / fb[0] - 1.0);
+    if (span < R.span_min_pct) {
+      R.span_min_pct = span;
+      R.span_min_band = b;
+    }
+    if (prev) {
+      for (size_t i = 0; i < 2; ++i)
+        if (!(fb[i] < (*prev)[i]))
+          throw Error("range: band " + std::to_string(b) + " is not slower than band " +
+                      std::to_string(pb) + " at " + fmt(vs[i]) + " V (non-monotonic in band order)");
+      double ov = 100.0 * (fb[1] - (*prev)[0]) / (*prev)[0];
+      if (ov < R.overlap_min_pct) {
+        R.overlap_min_pct = ov;
+        R.overlap_min_band = pb;
+        R.overlap_min_band_to = b;
+      }
+    }
+    prev = &fb;
+    pb = b;
+  }
+  R.f_low_mhz = lo / 1e6;
+  R.f_high_mhz = hi / 1e6;
+  R.overlap_bound = R.overlap_min_band_to - R.overlap_min_band > 1 ? 1 : 0;
+  return R;
 }
 
 }  // namespace meas

@@ -1,7 +1,7 @@
-// Tests of the climb-tile measurements: synthetic signals with known
-// answers, through the library and through the command line.
+// ----------------------------------------------------------------------------
+// test_meas.cpp  Known-answer tests of the measurements
+// ----------------------------------------------------------------------------
 // usage: test_meas PATH_TO_MEAS_BINARY
-// Ends with "N passed, N failed"; exit status 1 on any failure.
 #include <sys/wait.h>
 
 #include <algorithm>
@@ -903,6 +903,284 @@ void test_cli() {
   cli_fails("frequency " + f + " osc", "cli unknown subcommand");
 }
 
+// ------------------------------------------------------------ calibration
+
+void test_trim() {
+  // K (C_H + C_L) / (64 (C_H - C_L)) = 230 x 500 / 6400 = 17.97 -> q 18, trim 17
+  meas::Trim t = meas::trim_rule(230, 200, 300);
+  check(t.q == 18 && t.trim == 17, "trim 230, 200, 300: q 18, trim 17 (got " + std::to_string(t.trim) + ")");
+  check(t.count_low == 200 && t.count_high == 300, "trim keeps the counts");
+  // the rounding boundary: 160 x 500 / 6400 = 12.5 exactly rounds up; 159 gives 12.42
+  check(meas::trim_rule(160, 200, 300).trim == 12, "ratio 12.5 exactly: q 13, trim 12");
+  check(meas::trim_rule(159, 200, 300).trim == 11, "ratio 12.42: q 12, trim 11");
+  check(meas::trim_rule(161, 200, 300).trim == 12, "ratio 12.58: q 13, trim 12");
+  // clamps: q 0, 1 -> 0; q 2 -> 1; q 31 -> 30; q 32, 80 -> 31
+  check(meas::trim_rule(0, 200, 300).trim == 0, "K 0: trim 0");
+  check(meas::trim_rule(10, 200, 300).trim == 0, "q 1: trim 0");
+  check(meas::trim_rule(20, 200, 300).trim == 1, "q 2: trim 1");
+  check(meas::trim_rule(403, 200, 300).trim == 30, "q 31: trim 30");
+  check(meas::trim_rule(410, 200, 300).trim == 31, "q 32: trim 31");
+  check(meas::trim_rule(1023, 200, 300).trim == 31, "q 80: clamped to 31");
+  // a smaller gain count gives a larger trim
+  check(meas::trim_rule(230, 200, 250).trim > meas::trim_rule(230, 200, 300).trim, "trim falls with C_H - C_L");
+  throws([] { meas::trim_rule(230, 300, 200); }, "trim: C_H below C_L");
+  throws([] { meas::trim_rule(230, 300, 300); }, "trim: C_H equal to C_L");
+  throws([] { meas::trim_rule(1024, 200, 300); }, "trim: K over 10 bits");
+  throws([] { meas::trim_rule(-1, 200, 300); }, "trim: K negative");
+  throws([] { meas::trim_rule(230, -1, 300); }, "trim: negative count");
+
+  // counts from frequencies: floor(W f / (N fref))
+  check(meas::gain_count(800e6, 32, 25e6, 256) == 256, "count: 800 MHz, N 32, W 256 -> 256");
+  check(meas::gain_count(800e6, 16, 25e6, 256) == 512, "count: 800 MHz, N 16 -> 512");
+  check(meas::gain_count(803.125e6, 32, 25e6, 256) == 257, "count at the boundary: exactly 257");
+  check(meas::gain_count(803124999, 32, 25e6, 256) == 256, "count 1 Hz under the boundary: 256");
+  check(meas::gain_count(610.3e6, 32, 25e6, 256) == 195, "count: 610.3 MHz -> 195");
+  check(meas::gain_count(962.3e6, 32, 25e6, 256) == 307, "count: 962.3 MHz -> 307");
+  // the tt band of the loop bench: 230 x 502 / (64 x 112) = 16.1 -> trim 15
+  check(meas::trim_rule(230, 195, 307).trim == 15, "tt-like counts: trim 15");
+  throws([] { meas::gain_count(0, 32, 25e6, 256); }, "count: zero frequency");
+  throws([] { meas::gain_count(800e6, 0, 25e6, 256); }, "count: N 0");
+  throws([] { meas::gain_count(800e6, 32, 25e6, 0); }, "count: W 0");
+  throws([] { meas::gain_count(800e6, 32, -25e6, 256); }, "count: negative fref");
+}
+
+// f = 540, 610, 797, 962, 1020 MHz at 0.45, 0.576, 0.9, 1.224, 1.35 V
+std::vector<meas::CurvePoint> curve() {
+  return {{1.224, 962e6}, {0.45, 540e6}, {0.9, 797e6}, {1.35, 1020e6}, {0.576, 610e6}};
+}
+
+void test_lockpoint() {
+  auto c = curve();
+  meas::LockPoint L = meas::lock_point(c, 800e6);
+  const double s = (962e6 - 797e6) / (1.224 - 0.9);
+  near(L.kvco_hz_per_v, s, 1e-3, "lockpoint: slope of the segment 0.9..1.224 V");
+  near(L.vlock_v, 0.9 + 3e6 / s, 1e-12, "lockpoint: 800 MHz at 0.90589 V");
+  near(L.vlock_v, 0.905890909091, 1e-9, "lockpoint: 800 MHz, value by hand");
+  meas::LockPoint L2 = meas::lock_point(c, 700e6);
+  const double s2 = (797e6 - 610e6) / (0.9 - 0.576);
+  near(L2.kvco_hz_per_v, s2, 1e-3, "lockpoint: slope of the segment 0.576..0.9 V");
+  near(L2.vlock_v, 0.576 + 90e6 / s2, 1e-12, "lockpoint: 700 MHz");
+  // at an inner point the lower segment; at the ends the end segments
+  meas::LockPoint L3 = meas::lock_point(c, 797e6);
+  near(L3.vlock_v, 0.9, 1e-12, "lockpoint at an inner point");
+  near(L3.kvco_hz_per_v, s2, 1e-3, "lockpoint at an inner point: the lower segment");
+  near(meas::lock_point(c, 540e6).vlock_v, 0.45, 1e-12, "lockpoint at the lowest point");
+  near(meas::lock_point(c, 1020e6).vlock_v, 1.35, 1e-12, "lockpoint at the highest point");
+  near(meas::lock_point(c, 1020e6).kvco_hz_per_v, 58e6 / 0.126, 1e-3, "lockpoint: the top segment's slope");
+  // the same answer from any order of rows
+  std::reverse(c.begin(), c.end());
+  near(meas::lock_point(c, 800e6).vlock_v, L.vlock_v, 1e-15, "lockpoint: rows reversed");
+  throws([] { meas::lock_point(curve(), 539e6); }, "lockpoint: target under the curve");
+  throws([] { meas::lock_point(curve(), 1021e6); }, "lockpoint: target over the curve");
+  throws([] { meas::lock_point({{0.9, 797e6}}, 797e6); }, "lockpoint: one point");
+  auto bad = curve();
+  bad[0].freq_hz = 700e6;  // 1.224 V now below 0.9 V
+  throws([&] { meas::lock_point(bad, 650e6); }, "lockpoint: frequency falls with vctrl");
+  bad = curve();
+  bad[0].vctrl = 0.9;
+  throws([&] { meas::lock_point(bad, 650e6); }, "lockpoint: vctrl given twice");
+
+  std::istringstream c2("vctrl,freq_hz\n# two columns\n0.9,797e6\n0.576, 610e6\n\n1.224,962e6\n");
+  check(meas::read_curve_csv(c2, "csv").size() == 3, "curve csv: header, comment, blank line");
+  std::istringstream c3("band,vctrl,freq_hz\n7,0.9,797e6\n7,0.576,610e6\n");
+  check(meas::read_curve_csv(c3, "csv").size() == 2, "curve csv: one band with its column");
+  std::istringstream g1("7,0.9,797e6\n8,0.576,610e6\n");
+  throws([&] { meas::read_curve_csv(g1, "csv"); }, "curve csv: two bands");
+  std::istringstream g2("0.9,797e6\n0.576,610e6,3\n");
+  throws([&] { meas::read_curve_csv(g2, "csv"); }, "curve csv: rows of 2 and 3 fields");
+  std::istringstream g3("0.9,797e6\n0.576,6l0e6\n");
+  throws([&] { meas::read_curve_csv(g3, "csv"); }, "curve csv: garbled number");
+  std::istringstream g4("0.9,797e6\n0.576,\n");
+  throws([&] { meas::read_curve_csv(g4, "csv"); }, "curve csv: empty field");
+  std::istringstream g5("# nothing\n");
+  throws([&] { meas::read_curve_csv(g5, "csv"); }, "curve csv: no rows");
+  std::istringstream g6("0.9,-797e6\n0.576,610e6\n");
+  throws([&] { meas::read_curve_csv(g6, "csv"); }, "curve csv: negative frequency");
+}
+
+void test_fit() {
+  // exact line y = -2.5 x + 10: zero at x = 4
+  meas::Fit F = meas::fit_line({{1, 7.5}, {2, 5}, {3, 2.5}, {4, 0}});
+  near(F.slope, -2.5, 1e-12, "fit: slope of an exact falling line");
+  near(F.intercept, 10, 1e-12, "fit: intercept");
+  near(F.r2, 1, 1e-12, "fit: r2 of an exact line");
+  near(F.zero_x, 4, 1e-12, "fit: zero of the line");
+  check(F.rows == 4, "fit: rows");
+  // by hand: x 0 1 2 3, y 1 3 2 5: slope 5.5/5, intercept 1.1, r2 30.25/43.75, zero -1
+  std::vector<std::pair<double, double>> xy = {{0, 1}, {1, 3}, {2, 2}, {3, 5}};
+  meas::Fit G = meas::fit_line(xy);
+  near(G.slope, 1.1, 1e-12, "fit: slope by hand");
+  near(G.intercept, 1.1, 1e-12, "fit: intercept by hand");
+  near(G.r2, 30.25 / 43.75, 1e-12, "fit: r2 by hand");
+  near(G.zero_x, -1, 1e-12, "fit: zero by hand");
+  std::reverse(xy.begin(), xy.end());
+  near(meas::fit_line(xy).slope, 1.1, 1e-12, "fit: rows reversed");
+  // the loop's use: charge 0.026 fC/ps through a -30 ps offset, errors in ps
+  std::vector<std::pair<double, double>> q;
+  for (double e : {447.0, 120.0, -80.0, -261.0, -398.0, 10.0})
+    q.push_back({e, 0.026 * (e + 30) + (e > 0 ? 1e-3 : -1e-3)});
+  meas::Fit Q = meas::fit_line(q);
+  near(Q.slope, 0.026, 1e-5, "fit: charge gain");
+  near(Q.zero_x, -30, 0.1, "fit: static offset");
+  check(Q.r2 > 0.999 && Q.r2 < 1, "fit: r2 just under 1");
+  throws([] { meas::fit_line({{1, 2}, {2, 3}}); }, "fit: two rows");
+  throws([] { meas::fit_line({{0.1, 2}, {0.1, 3}, {0.1, 5}}); }, "fit: no spread in x");
+  throws([] { meas::fit_line({{1, 2}, {2, 2}, {3, 2}}); }, "fit: zero slope");
+
+  std::istringstream r1("# e_ps q_fc\n1 7.5\n2,5\n3 , 2.5\n\n4\t0 # last\n");
+  auto rows = meas::read_xy(r1, "xy");
+  check(rows.size() == 4 && rows[2].first == 3 && rows[3].second == 0, "xy: blanks, commas, tabs, comments");
+  for (const char* g : {"1 2\n2 3 4\n", "1 2\n2\n", "1 2\n2 x\n", "1 2\n1,,2\n", "1 2\n2,3,\n", "1 2\nnan 3\n"}) {
+    std::istringstream gi(g);
+    throws([&] { meas::read_xy(gi, "xy"); }, std::string("xy garbled: ") + g);
+  }
+}
+
+// Two voltages of the tuning plan above: f_b(V) = fc_b (1 + g x + h x^2)
+std::vector<meas::TuningRow> range_rows(std::function<double(int)> fc, const std::vector<int>& bands) {
+  std::vector<meas::TuningRow> rows;
+  for (int b : bands)
+    for (double v : {1.224, 0.576}) {
+      double d = v - 0.9;
+      rows.push_back({b, v, fc(b) * (1 + 0.35 * d + 0.1 * d * d)});
+    }
+  return rows;
+}
+
+void test_range() {
+  auto fc = [](int b) { return 1e9 * std::pow(0.965, b); };
+  const double d = 0.324, A = (1 + 0.35 * d + 0.1 * d * d) / (1 - 0.35 * d + 0.1 * d * d);
+  std::vector<int> all, half;
+  for (int b = 0; b < 32; ++b) all.push_back(b);
+  for (int b = 0; b < 31; b += 2) half.push_back(b);
+  half.push_back(31);
+  meas::Range R = meas::range(range_rows(fc, all));
+  near(R.overlap_min_pct, 100 * (0.965 * A - 1), 1e-9, "range: every band, exact overlap");
+  check(R.overlap_bound == 0 && R.overlap_min_band_to == R.overlap_min_band + 1, "range: every band, not a bound");
+  near(R.f_low_mhz, fc(31) * (1 - 0.35 * d + 0.1 * d * d) / 1e6, 1e-6, "range: f_low is band 31 at VL");
+  near(R.f_high_mhz, fc(0) * (1 + 0.35 * d + 0.1 * d * d) / 1e6, 1e-6, "range: f_high is band 0 at VH");
+  near(R.vl, 0.576, 1e-12, "range: VL");
+  near(R.vh, 1.224, 1e-12, "range: VH");
+  near(R.span_min_pct, 100 * (A - 1), 1e-9, "range: span");
+  check(R.bands == 32, "range: 32 bands given");
+  // every other band and 31: a bound, 100 (f_{k+2}(VH) / f_k(VL) - 1), under the exact figure
+  meas::Range H = meas::range(range_rows(fc, half));
+  near(H.overlap_min_pct, 100 * (0.965 * 0.965 * A - 1), 1e-9, "range: every other band, the bound");
+  check(H.overlap_bound == 1 && H.overlap_min_band_to == H.overlap_min_band + 2 && H.overlap_min_band % 2 == 0,
+        "range: the bound from a gap k, k + 2 (all equal here)");
+  check(H.overlap_min_pct < R.overlap_min_pct, "range: the bound lies under the exact overlap");
+  near(H.f_low_mhz, R.f_low_mhz, 1e-9, "range: f_low from the subset");
+  near(H.f_high_mhz, R.f_high_mhz, 1e-9, "range: f_high from the subset");
+  check(H.bands == 17, "range: 17 bands given");
+  // the worst pair first and last, inside a gap and on adjacent bands
+  for (int k : {1, 29}) {
+    auto fk = [=](int b) { return fc(b) * (b > k ? 0.95 : 1.0); };
+    meas::Range Rk = meas::range(range_rows(fk, all));
+    check(Rk.overlap_min_band == k && Rk.overlap_bound == 0, "range: worst adjacent pair at " + std::to_string(k));
+    near(Rk.overlap_min_pct, 100 * (0.965 * 0.95 * A - 1), 1e-9, "range: worst adjacent overlap");
+    meas::Range Hk = meas::range(range_rows(fk, half));
+    check(Hk.overlap_min_band == k - 1 && Hk.overlap_min_band_to == k + 1 && Hk.overlap_bound == 1,
+          "range: worst gap around " + std::to_string(k));
+    near(Hk.overlap_min_pct, 100 * (0.965 * 0.965 * 0.95 * A - 1), 1e-9, "range: worst gap's bound");
+  }
+  {
+    auto f31 = [=](int b) { return fc(b) * (b == 31 ? 0.9 : 1.0); };
+    meas::Range H31 = meas::range(range_rows(f31, half));
+    check(H31.overlap_min_band == 30 && H31.overlap_min_band_to == 31 && H31.overlap_bound == 0,
+          "range: the least overlap on the adjacent pair 30, 31 is exact");
+    near(H31.overlap_min_pct, 100 * (0.965 * 0.9 * A - 1), 1e-9, "range: pair 30, 31");
+  }
+  auto rows = range_rows(fc, half);
+  auto bad = rows;
+  bad.pop_back();
+  throws([&] { meas::range(bad); }, "range: band 31 at VL missing");
+  bad = rows;
+  bad.erase(bad.begin(), bad.begin() + 2);
+  throws([&] { meas::range(bad); }, "range: band 0 missing");
+  bad = rows;
+  bad.resize(bad.size() - 2);
+  throws([&] { meas::range(bad); }, "range: band 31 missing");
+  bad = rows;
+  bad.push_back({5, 0.9, 6e8});
+  throws([&] { meas::range(bad); }, "range: a third voltage");
+  bad = rows;
+  bad.push_back(rows[4]);
+  throws([&] { meas::range(bad); }, "range: duplicated row");
+  bad = rows;
+  bad[2 * 2 + 1].freq_hz = bad[1].freq_hz * 1.01;  // band 4 at VL faster than band 2
+  throws([&] { meas::range(bad); }, "range: band 4 faster than band 2");
+  bad = rows;
+  bad[2 * 3].freq_hz = bad[2 * 3 + 1].freq_hz * 0.99;  // band 6: VH under VL
+  throws([&] { meas::range(bad); }, "range: frequency falls with vctrl");
+  bad = rows;
+  bad.push_back({32, 0.576, 1e8});
+  bad.push_back({32, 1.224, 2e8});
+  throws([&] { meas::range(bad); }, "range: band 32");
+  throws([&] { meas::range(range_rows(fc, {0, 31}), 33); }, "range: band 32 of 33 missing");
+}
+
+void test_cli_calibration() {
+  Run r = cli("trim --k 230 --cl 200 --ch 300");
+  check(r.rc == 0 && fig(r, "trim") == 17 && fig(r, "count_low") == 200 && fig(r, "count_high") == 300,
+        "cli trim from counts: " + r.err);
+  r = cli("trim --k 160 --cl 200 --ch 300");
+  check(fig(r, "trim") == 12, "cli trim at the rounding boundary");
+  r = cli("trim --k 230 --fl 610.3meg --fh 962.3meg --n 32 --fref 25meg --w 256");
+  check(r.rc == 0 && fig(r, "count_low") == 195 && fig(r, "count_high") == 307 && fig(r, "trim") == 15,
+        "cli trim from frequencies: " + r.err);
+  r = cli("trim --k 230 --fl 803.125meg --fh 962.3meg --n 32 --fref 25meg --w 256");
+  check(fig(r, "count_low") == 257, "cli trim: count at the boundary");
+  cli_fails("trim --k 230 --cl 300 --ch 200", "cli trim: C_H under C_L");
+  cli_fails("trim --k 230 --fl 962.3meg --fh 610.3meg --n 32 --fref 25meg --w 256", "cli trim: fl and fh swapped");
+  cli_fails("trim --cl 200 --ch 300", "cli trim without K");
+  cli_fails("trim --k 230 --cl 200", "cli trim without C_H");
+  cli_fails("trim --k 230 --cl 200 --ch 300 --n 32", "cli trim: both forms");
+  cli_fails("trim --k 230 --fl 610meg --fh 962meg --n 32 --fref 25meg", "cli trim without W");
+  cli_fails("trim --k 230 --cl 200.5 --ch 300", "cli trim: fractional count");
+  cli_fails("trim --k 2x0 --cl 200 --ch 300", "cli trim: garbled K");
+  cli_fails("trim --k 1024 --cl 200 --ch 300", "cli trim: K over 10 bits");
+
+  std::string cf = write_text("curve.csv", "band,vctrl,freq_hz\n7,0.9,797e6\n7,1.224,962e6\n7,0.576,610e6\n");
+  r = cli("lockpoint " + cf + " --target 800meg");
+  check(r.rc == 0, "cli lockpoint runs: " + r.err);
+  near(fig(r, "vlock_v"), 0.905890909091, 1e-9, "cli lockpoint vlock");
+  near(fig(r, "kvco_hz_per_v"), 165e6 / 0.324, 1, "cli lockpoint kvco");
+  cli_fails("lockpoint " + cf + " --target 1g", "cli lockpoint: target over the curve");
+  cli_fails("lockpoint " + cf, "cli lockpoint without target");
+  cli_fails("lockpoint " + write_text("c2.csv", "0.9,797e6\n0.576,x\n") + " --target 700meg",
+            "cli lockpoint: garbled");
+  cli_fails("lockpoint " + tmpdir + "/none.csv --target 700meg", "cli lockpoint: missing file");
+
+  std::string xf = write_text("xy.txt", "1 7.5\n2 5\n3,2.5\n4 0\n");
+  r = cli("fit " + xf);
+  check(r.rc == 0, "cli fit runs: " + r.err);
+  near(fig(r, "slope"), -2.5, 1e-9, "cli fit slope");
+  near(fig(r, "intercept"), 10, 1e-9, "cli fit intercept");
+  near(fig(r, "r2"), 1, 1e-9, "cli fit r2");
+  near(fig(r, "zero_x"), 4, 1e-9, "cli fit zero");
+  cli_fails("fit " + write_text("xy2.txt", "1 7.5\n2 5\n"), "cli fit: two rows");
+  cli_fails("fit " + write_text("xy3.txt", "1 7.5\n2 5\n3 zz\n"), "cli fit: garbled");
+  cli_fails("fit " + write_text("xy4.txt", "2 7.5\n2 5\n2 1\n"), "cli fit: no spread in x");
+  cli_fails("fit " + tmpdir + "/none.txt", "cli fit: missing file");
+
+  auto fc = [](int b) { return 1e9 * std::pow(0.965, b); };
+  std::vector<int> half;
+  for (int b = 0; b < 31; b += 2) half.push_back(b);
+  half.push_back(31);
+  std::string rf = write_text("range.csv", csv_of(range_rows(fc, half)));
+  r = cli("range " + rf);
+  check(r.rc == 0, "cli range runs: " + r.err);
+  const double d = 0.324, A = (1 + 0.35 * d + 0.1 * d * d) / (1 - 0.35 * d + 0.1 * d * d);
+  near(fig(r, "overlap_min_pct"), 100 * (0.965 * 0.965 * A - 1), 1e-6, "cli range bound");
+  check(fig(r, "overlap_bound") == 1 && fig(r, "overlap_min_band_to") == fig(r, "overlap_min_band") + 2,
+        "cli range: a bound over a gap k, k + 2");
+  near(fig(r, "f_low_mhz"), fc(31) * (1 - 0.35 * d + 0.1 * d * d) / 1e6, 1e-6, "cli range f_low");
+  check(fig(r, "bands_given") == 17, "cli range: bands given");
+  cli_fails("range " + write_text("r2.csv", "band,vctrl,freq_hz\n0,0.5,1e9\n0,1.2,1.2e9\n"), "cli range: band 31 missing");
+  cli_fails("range " + write_text("r3.csv", "band,vctrl,freq_hz\n0,0.5,1e9\n0,1.2,1.2e9\n31,0.5,x\n"),
+            "cli range: garbled");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -927,7 +1205,9 @@ int main(int argc, char** argv) {
                 {"duty", test_duty},   {"phase", test_phase},           {"lock", test_lock},
                 {"spur", test_spur},   {"tuning", test_tuning},         {"command line", test_cli},
                 {"value", test_value}, {"mean", test_mean},             {"count", test_count},
-                {"command line: mean, value, count", test_cli_levels}};
+                {"command line: mean, value, count", test_cli_levels},
+                {"trim", test_trim},   {"lockpoint", test_lockpoint},   {"fit", test_fit},
+                {"range", test_range}, {"command line: trim, lockpoint, fit, range", test_cli_calibration}};
   for (auto& g : groups) {
     try {
       g.fn();

@@ -1,4 +1,4 @@
-# meas: waveform measurements
+# meas: waveform, calibration and range measurements
 
 `make -C meas` builds `build/bin/meas`; `make -C meas test` builds and runs
 the tests (`meas/test_meas.cpp`: library and command line), ending with a
@@ -6,7 +6,7 @@ line `N passed, N failed`, exit status 1 on any failure. C++17, g++, no
 machine-specific flags. Library: `meas/meas.hpp`, `meas/meas.cpp`; command
 line: `meas/main.cpp`.
 
-## Input
+## 1. Input
 
 An ngspice `wrdata` file written with `set wr_singlescale` and
 `set wr_vecnames`. ngspice 45 writes one header line of names (a leading
@@ -33,7 +33,7 @@ subcommand has succeeded. On failure: a message on stderr, nothing on
 stdout, exit status 1 (2 for a usage error). No figure is ever printed as a
 zero, a NaN or an infinity in place of a failure.
 
-## Edges (all subcommands)
+## 2. Edges (all subcommands)
 
 - Window `[from, to]`: default the whole record; it must lie inside the
   record and hold at least 2 samples.
@@ -51,7 +51,7 @@ zero, a NaN or an infinity in place of a failure.
   period, at most one period far; further than that fails (the clock has
   stopped or not started there).
 
-## Subcommands
+## 3. Clocks and tuning
 
 `meas edges FILE SIG [--level V] [--fall] [--from T] [--to T]`
 : `edge_s` lines, one per crossing in the window (rising, or falling with
@@ -82,7 +82,7 @@ zero, a NaN or an infinity in place of a failure.
   (the record ends closer to r than the found edge).
 
 `meas lock FILE OUT REF FB --n N --fref F [--cycles 25] [--ferr 0.001] [--perr 50e-12] [--level V]`
-: the architecture's lock criterion (Benches and rows). With REF rising
+: the design's lock criterion (the design document, Benches and rows). With REF rising
   edges `r_0 .. r_m` over the whole record, the window j covers
   `r_{j-C} .. r_j` (C = `--cycles`) and holds when
   1. `| (phi_OUT(r_j) - phi_OUT(r_{j-C})) / (r_j - r_{j-C}) / (N fref) - 1 | <= ferr`
@@ -136,14 +136,14 @@ zero, a NaN or an infinity in place of a failure.
     VL..VH;
   - `kvco_window_dev_pct`: the worst band's largest deviation of its two
     half-window slopes from its chord, `100 max |s_half / s_chord - 1|`
-    (the architecture's Kvco within +-15% of its window mean);
+    (the design's Kvco within +-15% of its window mean);
     `kvco_window_dev_band`;
   - `kvco_spread_pct`: with `g_k = chord_k / f_k(Vmid)` (Kvco/f, 1/V),
-    `100 max_k |g_k / mean(g) - 1|` (the architecture's Kvco/f independent
+    `100 max_k |g_k / mean(g) - 1|` (the design's Kvco/f independent
     of band);
   - `bands`, `vl_v`, `vmid_v`, `vh_v`.
 
-## Levels: mean, value, count
+## 4. Levels: mean, value, count
 
 These read the signal as straight lines between samples (as the edges do).
 `mean` and `count` take the window `[from, to]` as above (inside the record,
@@ -178,7 +178,73 @@ at least 2 samples); `value` takes no window.
   edge at all between `fb_0` and `fb_P` (a wrong level or signal, not a
   count of 0). CLK and FB swapped read counts of 0 or 1, not N.
 
-## Failures (each tested)
+## 5. Calibration and range: trim, lockpoint, fit, range
+
+These read small text tables, not waveforms. Values of `trim` and
+`lockpoint` options take SPICE suffixes; table fields are plain numbers.
+
+`meas trim --k K (--cl CL --ch CH | --fl HZ --fh HZ --n N --fref HZ --w W)`
+: the trim rule of the design's calibration, in the logic's integers. K is
+  the 10-bit register (0..1023). The gain counts are given, or made from
+  frequencies as the logic would count them over W reference cycles:
+  `C = floor(W f / (N fref))` (exact for whole-Hz f and fref). Then
+  `q = floor((2 K (C_H + C_L) + 64 (C_H - C_L)) / (128 (C_H - C_L)))`, i.e.
+  `K (C_H + C_L) / (64 (C_H - C_L))` rounded half up, and
+  `trim = clamp(q - 1, 0, 31)`. Prints `count_low`, `count_high`, `trim`.
+  `C_H <= C_L` is the logic's calibration error: a message, exit 1, no
+  figure. Both forms at once, or a missing value, is a usage error.
+  Tested: 230, 200, 300 gives trim 17; K 160 against 159 on the half
+  (12.5 rounds up to trim 12, 12.42 gives 11); the clamps at q 1, 2, 31, 32;
+  W f / (N fref) exactly 257 and 1 Hz under it.
+
+`meas lockpoint CSV --target HZ`
+: one band's tuning curve: rows `vctrl,freq_hz`, or `band,vctrl,freq_hz`
+  with one band in every row (the form `benches/vco.sh points` writes), an
+  optional header line of those names, `#` comments, rows in any order.
+  Sorted by vctrl, vctrl and frequency must both rise strictly. The first
+  segment `i..i+1` with `f_i <= target <= f_{i+1}` gives
+  `vlock_v = v_i + (target - f_i) (v_{i+1} - v_i) / (f_{i+1} - f_i)` and
+  `kvco_hz_per_v` = that segment's slope (the lower segment when the target
+  is a point's own frequency). Fails with fewer than 2 rows, a repeated
+  vctrl, a frequency that doesn't rise, two bands, or a target outside the
+  curve.
+
+`meas fit FILE`
+: rows of two numbers `x y`, separated by blanks or one comma; `#` comments
+  and blank lines are skipped; any other line fails, naming it. Least
+  squares `y = slope x + intercept` over the n rows, with means `mx`, `my`
+  and `Sxx = sum (x - mx)^2`, `Sxy`, `Syy` likewise:
+  `slope = Sxy / Sxx`, `intercept = my - slope mx`,
+  `r2 = Sxy^2 / (Sxx Syy)`, `zero_x = -intercept / slope`; also `rows`.
+  Fails with fewer than 3 rows, no spread in x, or a zero slope (no zero to
+  print).
+
+`meas range CSV [--bands 32]`
+: the output range from a subset of bands at exactly two control voltages
+  VL < VH (equal within 1 uV): rows `band,vctrl,freq_hz` as for `tuning`.
+  Every given band at both voltages, bands 0 and `bands - 1` among them;
+  frequency rising with vctrl; and among the given bands, taken in band
+  order, each later band slower at both voltages. Prints
+  - `f_low_mhz` = min of all rows, `f_high_mhz` = max (band `bands - 1` at
+    VL and band 0 at VH for a bank that slows band by band);
+  - `overlap_min_pct` = min over consecutive given bands a < b of
+    `o(a, b) = 100 (f_b(VH) - f_a(VL)) / f_a(VL)`, with
+    `overlap_min_band` = a and `overlap_min_band_to` = b;
+  - `overlap_bound` = 0 when that least pair is adjacent (b = a + 1: the
+    overlap itself), 1 when it spans a gap. **With a gap the figure is a
+    lower bound, not the overlap**: if every band in between also slows
+    monotonically (not measured, only assumed), then for a <= k < b,
+    `f_{k+1}(VH) >= f_b(VH)` and `f_k(VL) <= f_a(VL)`, so each adjacent
+    overlap from a to b is at least `o(a, b)`. The least of the overlaps is
+    then at least `overlap_min_pct`, and equals it when `overlap_bound` is 0;
+  - `span_min_pct` = min over given bands of `100 (f(VH) / f(VL) - 1)`,
+    `span_min_band`; `bands_given`, `vl_v`, `vh_v`.
+  Fails, naming band and voltage, on a missing or repeated row, a third
+  voltage, a band out of range, a missing band 0 or `bands - 1`, a
+  frequency that doesn't rise with vctrl, or a given band not slower than
+  the given band before it.
+
+## 6. Failures (each tested)
 
 No header line; a header with no vector; a non-numeric, NaN or missing
 field; extra fields; a time that goes back, or over 1% of rows repeating a
@@ -190,4 +256,5 @@ cycle; FB with no edge; lock on fewer than C+1 reference edges or N = 0; a
 spur window under 8 reference periods; the tuning failures above; a
 `value` time or a `mean` window outside the record; a `count` window with
 fewer than 2 FB edges, or no CLK edge between its first and last FB edges;
+the trim, lockpoint, fit and range failures above;
 an unknown option or subcommand, or a missing argument.
