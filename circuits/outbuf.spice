@@ -1,38 +1,55 @@
-* outbuf: tapered inverter chain from the VCO's tap OSC_O (full-swing CMOS)
-* into the 1 pF tile clock net, 400-800 MHz.
-*
-* Four stages, so OUT follows IN, each ~3.4x the one before, the last
-* into ~4x: input ~4 fF (on the ring's tap) -> 1 pF: 1000 / 4 ~ 3.4^3 x 4.
-* P/N = 2.4 in every stage: at tt a kit inverter's rise is ~10 ps slower
-* than its fall at this ratio (equal only past 3.2, at 30% more input and
-* switched capacitance); with the same ratio everywhere, each stage's skew
-* is undone by the next one's, as the rising and falling edges take turns.
-* The last stage: N 40 um, P 104 um (P/N 2.6: its load is the fixed 1 pF,
-* not a next stage, and at 2.4 its slower rise cut the duty by 0.6% at tt;
-* at 2.6 the bench reads 49.9%). 10-90% edges ~110-130 ps into 1 pF at tt,
-* so that a 625 ps half period at 800 MHz is whole at ss too.
-* Power at 800 MHz: (1 pF + ~0.35 pF of the chain) x VDD^2 x f ~ 3.5 mW,
-* plus crowbar current (budget 8 mW).
+* ----------------------------------------------------------------------------
+* outbuf.spice  Tapered clock buffer with duty-cycle loop
+* ----------------------------------------------------------------------------
+* Sizes in um; one finger: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
 .subckt outbuf VDD VSS IN OUT
-* stage 1: N 1 / P 2.4 um: ~4 fF on the ring's tap. Not smaller: the kit's
-* mismatch grows fast under 1 um (Vth sigma ~40 mV at 0.5 um), and a first
-* stage of N 0.5 um moved the duty by +-1% (sigma 0.65%) over 20 samples.
-XN1 n1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP1 n1 IN VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-* stage 2: N 3.4 / P 8.2 um (x3.4)
+
+* ---- stage 1: skew actuator, ~9 fF on the tap ----
+* vc up: stronger pull-down, earlier fall of n1, higher duty at OUT.
+* Range -9..+7 % of duty at tt, -14..+10 % at ss, -6..+6 % at ff.
+XP1 n1 IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78  $ weak pull-up, centres the range
+XNf n1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ floor: n1 still falls with vc at VSS
+XNi n1 IN s1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNc s1 vc VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ control device, steep over vc 0.8-1.3 V
+
+* ---- stages 2-4: x3.4 taper into 1 pF ----
 XN2 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XP2 n2 n1 VDD VDD sky130_fd_pr__pfet_01v8 w=8.2 l=0.15 ad=2.378 as=2.378 pd=16.98 ps=16.98
-* stage 3: N 11.6 / P 28 um (x3.4), two fingers each (m and mult: the
-* kit scales its mismatch by the whole area)
 XN3 n3 n2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.8 l=0.15 m=2 mult=2 ad=1.682 as=1.682 pd=12.18 ps=12.18
 XP3 n3 n2 VDD VDD sky130_fd_pr__pfet_01v8 w=14 l=0.15 m=2 mult=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* stage 4: N 40 / P 104 um (x3.4), eight fingers each
-XN4 OUT n3 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XN4 OUT n3 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 40 um: 1 pF ~ 4x its input
 XP4 OUT n3 VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.15 m=8 mult=8 ad=3.77 as=3.77 pd=26.58 ps=26.58
-* routes between stages (~15, 20, 40 um; 0.15 fF/um) and from the last
-* stage's drains to the pin (~30 um, wide metal)
-Cw1 n1 VSS 2f
-Cw2 n2 VSS 3f
-Cw3 n3 VSS 6f
-Cw4 OUT VSS 5f
+
+* ---- duty sense: OUT averaged by two RC sections ----
+* 15 k into 80 fF, then 25 k into the pair's gate (~25 fF): 0.1-0.24 V p-p
+* of 800 MHz ripple left at sb. With 40 fF the OTA rectified the larger
+* 400 MHz ripple and the loop settled at 48.7 %.
+XRs1 OUT sa VSS sky130_fd_pr__res_high_po w=0.35 l=15.17
+XCs1 sa VSS sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17  $ 80 fF
+XRs2 sa sb VSS sky130_fd_pr__res_high_po w=0.35 l=25.94
+
+* ---- reference VDD/2 ----
+XRr1 VDD ref VSS sky130_fd_pr__res_high_po w=0.35 l=106.4  $ 100 k each, 8.5 uA
+XRr2 ref VSS VSS sky130_fd_pr__res_high_po w=0.35 l=106.4
+XCr ref VSS sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32
+
+* ---- integrator: 5-transistor OTA into Ci ----
+XRb VDD nb VSS sky130_fd_pr__res_high_po w=0.35 l=52.86  $ 50 k: ~20 uA
+XMB nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT tail nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt pair: the tail sits >= 0.4 V up, so the ripple on sb can't modulate
+* the tail current (a regular pair left 0.5 % of duty offset at ff)
+XMA da ref tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS vc sb tail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML1 da da VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ balance near vc ~1.1 V, where the loop settles
+XML2 vc da VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XCi vc VSS sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8  $ 160 fF: settles in ~20 ns at 800 MHz
+
+* ---- estimated wire loads (0.15 fF/um) ----
+Cw1 n1 VSS 2f $ 15 um
+Cw2 n2 VSS 3f $ 20 um
+Cw3 n3 VSS 6f $ 40 um
+Cw4 OUT VSS 5f $ drains to the pin, 30 um wide metal
+Cws sa VSS 3f $ sense tap, 20 um
+Cwv vc VSS 3f $ 20 um
 .ends outbuf

@@ -52,6 +52,17 @@ from schematic simulation (ngspice, the kit's models).
    1/2.4 um; 0.35%.
 6. Multi-finger devices written with m= alone had one finger's mismatch,
    fully correlated. Fix: m=n mult=n throughout.
+7. Duty 46.0% at ss, 44.2% in the worst of 20 samples. Cause: the VCO
+   tap's first inverter slices the slow ring edge at 0.87-0.88 V at every
+   corner while the ring's mid-swing follows VDD. Fix: a duty loop in the
+   output buffer; 49.5-50.7% at tt, ss and ff with 20 samples.
+8. The first duty loop rang for over 30 ns. Cause: two equal sense
+   sections loading each other (slow pole near 0.3 Grad/s). Fix: unequal
+   sections and a smaller pair.
+9. Duty loop 0.5% low at ff. Cause: a regular OTA pair left its tail in
+   triode, so the sense ripple modulated the tail current. Fix: lvt pair.
+10. Duty 48.7% at 400 MHz. Cause: the OTA rectified 0.8 V of sense ripple.
+    Fix: a larger sense capacitor; 49.7%.
 
 ## vco
 1. V-to-I input pair dead in part of the window at ss, -40 C, 1.71 V (R6).

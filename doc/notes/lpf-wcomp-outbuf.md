@@ -138,63 +138,152 @@ with low res/cap at 125 C, 1.71 V: settling 167 ns, tap error 2.3 mV, drift
 
 ## outbuf
 
-Four inverters, P/N 2.4, N widths 1, 3.4, 11.6, 40 um (x3.4 each, the last
-into 1 pF ~ 4x its input); the last stage P/N 2.6 (104 um), which centres
-the duty at tt. An even count, so the stages' rise/fall skews cancel in
-pairs. Input ~4 fF (measured: charge into IN over one rising edge / VDD,
-4.2 fF at tt, 3.9-4.5 fF over the runs below).
+### Why the duty moved with the corner
 
-`benches/outbuf.sp`: 800 MHz pulse through two kit inverters (N 1 / P 2.4 um)
-loaded like a ring tap (10 fF + 8 fF route); 1 pF load; duty at VDD/2 from
-build/bin/meas on outbuf.dat over 10-34 ns (18 cycles; ngspice's own reads
-the same to 0.01%).
+The old buffer (four inverters, P/N 2.4, no loop) passed the VCO's tap
+duty on within +0.2..+0.6 %. The tap itself set the duty: 47.7 % at tt,
+45.9 % at ss, 49.0 % at ff, and 44.4-47.2 % over 20 mismatch samples at
+ss. Each stage was read from the duty bench's deck (bias, VCO, old buffer,
+1 pF, 800 MHz, 34 ns at 5 ps steps) with the ring's and the buffer's nodes
+written out, circuits as committed at 7339a7a, duty at 8-34 ns; a node
+that inverts is given in the ring node's sense (100 less its duty).
 
-| run | duty IN % | duty OUT % | rise / fall at 1 pF, ps | IN rise / fall, ps | power mW |
-|---|---|---|---|---|---|
-| tt | 49.95 | 50.12 | 125 / 104 | 121 / 90 | 3.71 |
-| ss | 50.67 | 51.00 | 147 / 138 | 140 / 132 | 3.38 |
-| ff | 49.58 | 49.80 | 104 / 78 | 107 / 67 | 4.05 |
-| ss, -40 C | 49.24 | 48.69 | 159 / 111 | 154 / 97 | 3.31 |
-| ff, 125 C, 1.71 V | 50.11 | 50.40 | 127 / 130 | 118 / 96 | 3.42 |
+| point | tt | ss | ff |
+|---|---|---|---|
+| ring node na, swing, V | 0.064-1.654 | 0.085-1.564 | 0.053-1.729 |
+| na's mid-swing (VDD/2), V | 0.859 (0.900) | 0.825 (0.855) | 0.891 (0.945) |
+| na's 10-90 % rise / fall, ps | 421 / 348 | 421 / 334 | 408 / 353 |
+| duty of na at its own mid-swing, % | 49.51 | 50.25 | 49.08 |
+| tap's first inverter (P 2 / N 1 um), switching threshold (DC), V | 0.872 | 0.879 | 0.881 |
+| after the tap's first inverter, % | 48.82 | 46.51 | 50.14 |
+| OSC_O (after the second), % | 47.67 | 45.88 | 49.00 |
+| OUT, old buffer, % | 48.02 | 46.11 | 49.61 |
 
-Mismatch, `SEED=1..20 benches/run benches/outbuf.sp tt` (driver and buffer
-both sampled): output duty 49.65-50.68%, sigma 0.35%; the buffer's own
-change (OUT less IN) mean +0.16%, sigma 0.28%, range -0.29..+0.73%.
+The ring is balanced within 1 % at its own mid-swing. The skew comes from
+the tap's first inverter: its threshold stays at 0.87-0.88 V at every
+corner (temperature and process shifts of its two devices cancel), while
+the ring's mid-swing follows VDD (0.48 VDD: 0.825 V at ss, 0.891 V at ff).
+On a ring edge of about 3 mV/ps, 19 mV of threshold is 1 % of duty: the
+tap cut the duty by 0.7 % at tt and 3.7 % at ss and added 1.1 % at ff. Its
+second inverter took 0.6-1.2 % more. The same small inverter on the same
+slow edge made the mismatch spread. A new P/N ratio in the tap or the
+buffer moves all three corners together and so only trades ss against ff
+(their spread is 3.5 %); the buffer corrects the duty instead, in a loop.
+
+### Circuit
+
+- Stage 1 is the loop's actuator: P 1.6 um pull-up; pull-down N 4 um in
+  series with a control device N 2 um (gate vc), and a floor N 0.42 / 0.3
+  um in parallel, so n1 still falls with vc at VSS. vc up makes n1 fall
+  sooner, so OUT's duty rises. At 50 % drive and vc swept 0-1.8 V (an
+  open-loop scratch run of stage 1 with stages 2-4, not a project bench),
+  OUT spans 41.4-56.9 % at tt, 35.8-59.8 % at ss, 44.5-55.6 % at ff,
+  steepest at vc 0.9-1.1 V (20-32 %/V). Input ~8.8 fF (below).
+- Stages 2-4 unchanged: N 3.4, 11.6, 40 um, P/N 2.4 (x3.4 taper; the last
+  stage P 104 um).
+- Sense: OUT through 15 kOhm into 80 fF (sa), then 25 kOhm into the pair's
+  gate (sb). The RC sections pass no DC, so sb's mean is OUT's mean, which
+  is VDD times the duty at VDD/2 when the two edges are alike.
+- Reference: VDD/2 from two 100 kOhm res_high_po (8.5 uA), 40 fF.
+- Integrator: a five-transistor OTA (nfet_01v8_lvt pair W 4 / L 1,
+  pfet_01v8_lvt mirror W 3 / L 1, 20 uA tail from a 50 kOhm bias leg) into
+  Ci = 160 fF on vc. The lvt pair keeps the tail node >= 0.4 V up; with a
+  regular pair the tail sat at 0.18 V, the sense ripple modulated the tail
+  current and the loop settled 0.5 % low at ff.
+- Ripple on sb, peak to peak (outbuf.sp): 0.15 / 0.10 / 0.24 V at 800 MHz,
+  0.48 / 0.31 / 0.73 V at 400 MHz (tt / ss / ff). The OTA is not linear
+  over that: with sa at 40 fF the loop settled at 48.7 % at 400 MHz; 80 fF
+  brings it to 49.7 %.
+- Static draw (clock stopped, .op): 69 / 51 / 93 uW (tt / ss / ff).
+- Settling: ~20 ns from the OTA's balance at 800 MHz; a large step (56 %
+  drive at ss) rings for ~40 ns.
+
+### Bench (`benches/outbuf.sp`)
+
+`benches/run benches/outbuf.sp CORNER [TEMP] [VDD]`. A pulse through two
+kit inverters (N 1 / P 2.4 um) loaded like a ring tap (10 fF + 8 fF
+route); 1 pF load; the loop's sense starts at VDD/2, vc from
+the operating point. Four cases in one run (`alterparam`): 800 MHz at 50,
+44 and 56 % pulse duty, 400 MHz at 50 %; 40 ns at 5 ps steps each.
+build/bin/meas duty on outbufN.dat over 30-40 ns at VDD/2 (rise and fall,
+power, vc, input charge from ngspice's own measurements).
+
+| run | 800 MHz: IN -> OUT, % | 800, IN 44 %: OUT | 800, IN 56 %: OUT | 400 MHz: IN -> OUT | rise / fall at 1 pF, ps | power at 800 MHz, mW | input, fF |
+|---|---|---|---|---|---|---|---|
+| tt | 50.24 -> 50.41-50.44 | 50.05 | 50.51-50.62 | 50.13 -> 49.66-49.67 | 126 / 104 | 3.82 | 8.8 |
+| ss | 51.13 -> 50.39-50.55 | 50.26 | 50.14-50.61 | 50.59 -> 49.78-49.81 | 148 / 139 | 3.47 | 7.9 |
+| ff | 49.77 -> 50.42-50.43 | 49.61-49.64 | 50.64-50.68 | 49.89 -> 50.06 | 105 / 78 | 4.20 | 9.1 |
+| ss, -40 C | 49.48 -> 50.24-50.36 | 50.04-50.10 | 50.29-50.53 | 49.75 -> 49.34-49.36 | 159 / 111 | 3.39 | 8.2 |
+| ff, 125 C, 1.71 V | 50.42 -> 50.32-50.34 | 49.93-49.94 | 50.52-50.57 | 50.22 -> 49.42-49.47 | 128 / 130 | 3.53 | 8.9 |
+
+(The IN 44 % and 56 % drives read 43.5-45.2 % and 55.5-57.0 % at IN; the
+56 % case at ss and the crossings still rings at 40 ns, hence the ranges.)
 
 ## duty (sign-off command, `benches/duty.sh`)
 
-bias + VCO + outbuf + 1 pF. Bias and VCO enabled (EN through kit inverters);
-their operating point from .op with one ring node (xvco.na) held low by
-.ic, released at t = 0, so the ring starts at once from settled bias lines
-(raising the VCO's EN inside the run costs ~140 ns of start-up at 5 ps steps,
-~2 min a run). VCTRL from a source through 50 kOhm and 0.4 pF; band code as
-DC levels through 1 kOhm; OSC_D loaded by 2.5 fF (presc45's first clock
-inverter, as its netlist states) and 8 fF of route, OSC_O by 8 fF of route.
-34 ns, 5 ps steps; frequency and duty from build/bin/meas over 8-34 ns
-(19-20 cycles) at VDD/2. The band, VCTRL and gain nearest 800 MHz for each
-corner are in the script (`point_tt`, `point_ss`, `point_ff`; `DUTY_POINT=`
-overrides by hand); a run off 800 MHz by more than 1% is repeated at a
-corrected VCTRL (gain, then secant), three runs at most, VCTRL kept within
-0.32-0.68 VDD, else it fails. Prints duty_min_pct, duty_max_pct, duty_pct,
-f_mhz. One run takes ~20 s at tt.
+bias + VCO + outbuf + 1 pF on transistors (schematic), at 800 MHz.
 
-The operating points were found with the script itself on circuits/vco.spice
-as it stood at this writing (md5 e9596f46...; doc/notes/vco.md did not
-exist yet): tt band 6 at 0.470 VDD, ss band 0 at 0.55 VDD, ff band 16 at
-0.50 VDD. Results (`signoff sim signoff/climb.toml duty --corner C`, which
-runs this script under sign-off's header and netlist; the same figures by
-hand with `bash benches/duty.sh C`):
+- Deck: bias and VCO enabled (EN through kit inverters); operating point
+  from .op with the ring node xvco.na held low and the loop's nodes held
+  near balance (xob.sa, xob.sb at VDD/2, xob.vc at a level from the table
+  or from the run before), all released at t = 0. VCTRL from a source
+  through 50 kOhm and 0.4 pF; band code as DC levels through 1 kOhm; OSC_D
+  loaded by 2.5 fF (presc45's first clock inverter) and 8 fF of route,
+  OSC_O by 8 fF of route. A VCO with the pump reference port IRP (40 ports)
+  gets a kit NMOS diode on IRP (W 0.42 / L 1, four fingers), like the
+  pump's IR input; the port count is read from the netlist.
+- Run: 34 ns, trap, 20 ps steps at most (62 a cycle), `save` of the four
+  vectors written. Figures from build/bin/meas over 24-34 ns at VDD/2 of the
+  run's supply: duty_min_pct, duty_max_pct, duty_pct, tap_duty_pct (OSC_O),
+  f_mhz, loop_vc_v, runs, wall_s, cpu_s (CPU of the ngspice runs, user +
+  sys, from bash `times`). It fails when the duty's mean moves by more
+  than 0.1 % between 24-29 and 29-34 ns, or with fewer than 6 cycles.
+- Operating point: `point_tt`, `point_ss`, `point_ff` hold band, VCTRL/VDD,
+  the gain d ln f / d (VCTRL/VDD) and the loop's vc (`DUTY_POINT=` by
+  hand). A run more than 1 % off 800 MHz is followed by one at a VCTRL
+  corrected by the gain (then by the secant of two runs in one band);
+  where VCTRL would leave 0.34-0.66 VDD, the band moves by the number of
+  3.75 % steps between the band's mid-window frequency and 800 MHz. Three
+  runs at most. The gain is relative, so a faster or slower VCO still
+  corrects in one step: a start at band 12, 0.60 VDD (742 MHz, tt) reached
+  band 7 at 0.510 VDD, 806.5 MHz, in the second run.
+- Time step and window: the sign-off nominal decks rerun at 5 ps steps to
+  44 ns read 50.30 / 50.25 / 50.40 % over 24-34 ns (tt / ss / ff), the
+  bench at 20 ps 50.29 / 50.23 / 50.38 % (mean duty; min and max within
+  0.05 %), and 50.32 / 50.25 / 50.40 % over 34-44 ns, so the window is
+  settled within 0.04 %. On the old buffer the change from the old bench
+  (5 ps, 8-34 ns) to 20 ps over 20-30 ns moved the mean by -0.01 (tt),
+  +0.01 (ss) and -0.04 % (ff).
 
-| run | f MHz | duty min-max at 1 pF, % | duty at OSC_O, % |
-|---|---|---|---|
-| tt | 800.5 | 47.88-48.06 | 47.67 |
-| ss | 803.0 | 45.96-46.16 | 45.88 |
-| ff | 801.9 | 49.50-49.63 | 49.00 |
-| tt, 20 mismatch samples | 793.9-806.9 | 46.40-49.24 (sigma 0.74) | |
+Results, `signoff sim signoff/climb.toml duty --corner C --samples 20 -j 2
+--out build/signoff-duty-C` (the mismatch rows run at tt and ss; ff by the
+same command with --corner ff):
 
-Every duty row is met on the schematic. The margin at ss is 0.96%: the
-VCO's tap OSC_O itself is at 45.9% there (47.7% at tt); the buffer adds
-+0.2 to +0.6%. The VCO's tap duty sets this row.
+| run | f, MHz | duty at 1 pF, min-max, % | tap OSC_O, % | loop vc, V | runs | CPU, s |
+|---|---|---|---|---|---|---|
+| tt | 799.4 | 50.26-50.36 | 47.79 | 1.068 | 1 | 10.1 |
+| ss | 798.6 | 50.22-50.24 | 46.05 | 1.102 | 1 | 8.8 |
+| ff | 799.1 | 50.38-50.39 | 49.10 | 0.990 | 1 | 8.9 |
+| tt, 20 samples | 792.8-807.1 | 49.55-50.60 (sigma 0.25) | 46.29-48.80 | 1.001-1.180 | 32 | 286 |
+| ss, 20 samples | 792.7-807.4 | 49.51-50.56 (sigma 0.26) | 44.39-47.17 | 1.036-1.218 | 28 | 233 |
+| ff, 20 samples | 792.2-807.6 | 49.67-50.71 (sigma 0.24) | 47.79-49.99 | 0.922-1.083 | 34 | 354 |
+
+Every duty row is met on the schematic with 4.3 % of margin or more; the
+loop takes up the tap's 44.4-50.0 % (over corners and samples) and leaves
+49.5-50.7 %.
+
+Crossings by hand (`bash benches/duty.sh ss -40`, `bash benches/duty.sh ff
+125 1.71`): 50.28-50.34 % (band 0 at 0.401 VDD, 803.2 MHz, tap 48.0 %,
+three runs) and 50.11-50.14 % (band 10 at 0.510 VDD, 799.4 MHz, tap
+46.5 %, three runs).
+
+CPU: a run is 8-10 s of one thread (two at a time on a loaded machine);
+under mismatch 8-14 of 20 samples need a second run, as the ring's
+frequency spreads +-3 % at a fixed VCTRL.
+The sign-off set (tt, ss, ff and 20 samples at tt and at ss: 43 calls,
+63 ngspice runs) took 548 s of CPU, 9.1 minutes of one thread, run two at
+a time with `-j 2` on a loaded machine (`cpu_s` summed over the
+build/signoff-duty-C/spec/duty/*/command.log files).
 
 ## Design failures
 
@@ -224,6 +313,28 @@ VCO's tap OSC_O itself is at 45.9% there (47.7% at tt); the buffer adds
 6. Multi-finger devices written with m= alone: the kit scales mismatch by
    its mult parameter, so each finger had the sigma of one finger, fully
    correlated. Fix: m=n mult=n everywhere.
+7. Duty 46.0 % at ss and 44.2-47.4 % over 20 samples there, with the
+   buffer a plain inverter chain. Cause: the VCO tap's first inverter
+   slices the slow ring edge (~3 mV/ps) at 0.87-0.88 V at every corner,
+   while the ring's mid-swing follows VDD (0.825 V at ss, 0.891 V at ff);
+   19 mV is 1 % of duty. Fix: a duty loop in outbuf (OUT averaged, an OTA
+   against VDD/2, a skew actuator in stage 1): 49.5-50.7 % at tt, ss and
+   ff, nominal and 20 samples (outbuf, above).
+8. First duty loop, sense of two equal sections (35 kOhm, 20 fF) into the
+   pair's ~45 fF gate: interacting sections put the slow pole near
+   0.3 Grad/s and the loop rang for over 30 ns. Fix: 15 kOhm into the
+   section's capacitor, 25 kOhm into a 4 um pair.
+9. Regular nfet pair in the OTA: its tail sat at 0.18 V, the sense ripple
+   modulated the tail current and the loop settled at 49.4 % at ff. Fix:
+   nfet_01v8_lvt pair, tail >= 0.4 V: 49.9 %.
+10. Sense capacitor 40 fF: 0.8 V p-p of ripple on the pair at 400 MHz,
+    which the OTA rectified; the loop settled at 48.7 % (tt). Fix: 80 fF:
+    49.7 %.
+11. Duty bench, loop started from its operating point: the OTA's offset
+    under mismatch put vc at a rail in the .op, and 4 of 20 samples at ss
+    were still moving by 0.15-0.2 % at 30 ns. Fix: vc held at the corner's
+    table level in the .op (the run before's level in a second run), and
+    the window moved to 24-34 ns.
 
 ## Open problems
 
@@ -235,10 +346,17 @@ VCO's tap OSC_O itself is at 45.9% there (47.7% at tt); the buffer adds
   IN node instead (the same DC voltage, as R3 carries no DC current; C2 is
   2.6 pF, so 90 fF is 3%, and the pump's ripple on IN is far faster than the
   comparators). c3x would then drop to ~33 fF.
-- duty: 0.96% of margin at ss, set by the VCO's tap duty (45.9% at OSC_O).
-  duty.sh's operating points and the ring node it holds (xvco.na) follow
-  the VCO's netlist; they need updating when the VCO's tuning changes, and
-  the .ic needs the node's label once the VCO is drawn.
+- duty: the operating points in duty.sh (band, VCTRL, gain, the loop's
+  vc) are for circuits/vco.spice as of 7339a7a; the bench finds 800 MHz
+  from a stale entry in up to three runs, and the table wants updating
+  once the revised VCO (port IRP) lands. The .ic holds the ring node
+  xvco.na by its name, which needs the node's label once the VCO is drawn.
+- outbuf at 400 MHz settles at 49.3-50.1 % (outbuf.sp): the OTA still
+  rectifies part of the larger ripple. No row asks for duty there.
+- outbuf's loop rings for ~40 ns after a large step (56 % drive from the
+  OTA's balance at ss); small steps settle in ~20 ns.
+- The loop's vc is a high-impedance node of ~165 fF: its coupling to the
+  1 pF net's route wants a shield once drawn.
 - c3x holds an estimate of the VCO's input (25 fF). A scratch ac run (bias
   + the VCO as it stood, band 6, tt, not a project bench) read 20.5-20.9 fF
   into its VCTRL pin over 0.55-1.25 V: c3x = 48 fF is within 5 fF of
@@ -257,8 +375,10 @@ VCO's tap OSC_O itself is at 45.9% there (47.7% at tt); the buffer adds
   on VDD instead.
 - wcomp: ports unchanged. With PRE = 0 (EN = 1) VTAP is driven through
   ~55 kOhm to ~0.68 VDD, not left open.
-- outbuf's input is 4.2 fF (tt), presc45's clock input ~2.5 fF: the VCO's
-  two taps differ by ~1.7 fF (doc/blocks.md says both taps see the same
-  load). A 2.5 fF first stage here costs duty spread (design failure 5).
+- outbuf: ports unchanged (VDD VSS IN OUT). Its input is now 7.9-9.1 fF
+  (8.8 fF at tt; 4.2 fF before the loop), presc45's clock input ~2.5 fF;
+  the VCO's tap loads in benches/vco.sh and vco_tt.sp (outbuf's old first
+  stage, N 1 / P 2.4 um) no longer match it. The loop draws 51-93 uW with
+  the clock stopped.
 - Kit devices beyond the four of the plan: nfet_01v8_lvt and
   pfet_01v8_lvt (precharge gates; the comparators' VL pair and VH load).
