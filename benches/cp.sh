@@ -1,44 +1,68 @@
 #!/usr/bin/env bash
-# Pump figures from benches/cp.sp.
-# usage: benches/cp.sh CORNER [TEMP] [VDD]      (from the project's root)
-# Prints, from the deck's operating points, the up and down current of every
-# trim code at VL, Vmid and VH, each as a ratio to IR/4 x (trim+1), and the
-# up/down mismatch 200 (Iup - Idn) / (Iup + Idn) in %; then the worst
-# mismatch; then the charge per 1 ns pulse (up alone, down alone, both) at
-# codes 0, 15 and 31 against Icp x 1 ns; then the pump's supply power.
-# A missing line fails.
+# ----------------------------------------------------------------------------
+# cp.sh  Charge pump figures from benches/cp.sp
+# ----------------------------------------------------------------------------
+# usage: bash benches/cp.sh CORNER [TEMP] [VDD]
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
+fail() { echo "cp.sh: $*" >&2; exit 1; }
 corner=${1:-tt}; temp=${2:-}; vdd=${3:-}
+case $corner in tt) t0=27 ;; ss) t0=125 ;; ff) t0=-40 ;; *) fail "unknown corner '$corner'" ;; esac
+lc=$root/build/bin/loopcalc
+[ -x "$lc" ] || fail "no $lc (make -C model)"
 dir=${RUN_DIR:-$root/build/run/cp-$corner${temp:+-T$temp}${vdd:+-V$vdd}}
-RUN_DIR=$dir "$root/benches/run" "$root/benches/cp.sp" "$corner" "$temp" "$vdd"
+mkdir -p "$dir"
+start=$SECONDS
+# ngspice's own CPU time, user + sys
+RUN_DIR=$dir /usr/bin/time -f "%U %S" -o "$dir/time.txt" \
+  "$root/benches/run" "$root/benches/cp.sp" "$corner" "$temp" "$vdd" || fail "the bench failed"
+wall=$((SECONDS - start))
 log=$dir/run.log
-n=$(grep -c '^DCUP' "$log" || true); m=$(grep -c '^DCDN' "$log" || true); k=$(grep -c '^TRAN' "$log" || true)
-[ "$n" = 96 ] && [ "$m" = 96 ] && [ "$k" = 9 ] || { echo "cp.sh: expected 96 DCUP, 96 DCDN, 9 TRAN lines, got $n, $m, $k" >&2; exit 1; }
-echo "corner $corner${temp:+ T=$temp}${vdd:+ VDD=$vdd} (schematic, benches/cp.sp)"
-awk '
-  $1 == "DCUP" { up[$3 " " $5] = $7; ir[$3 " " $5] = $9; keys[$3 " " $5] = 1 }
-  $1 == "DCDN" { dn[$3 " " $5] = $7 }
-  $1 == "TRAN" { tr[++nt] = $0 }
-  $1 == "RESULT" { res[$2] = $3 }
+
+# every line the deck must print
+n_dc=$(grep -c '^DC ' "$log" || true)
+n_su=$(grep -c '^COMP up ' "$log" || true)
+n_sd=$(grep -c '^COMP dn ' "$log" || true)
+n_st=$(grep -c '^SETTLE ' "$log" || true)
+n_tr=$(grep -c '^TRAN ' "$log" || true)
+[ "$n_dc" = 480 ] || fail "expected 480 DC lines (32 codes x 5 IR x 3 levels), got $n_dc"
+[ "$n_su" -ge 80 ] && [ "$n_sd" -ge 80 ] || fail "compliance sweeps short: $n_su up, $n_sd down points"
+[ "$n_st" = 2 ] && [ "$n_tr" = 3 ] || fail "expected 2 SETTLE and 3 TRAN lines, got $n_st and $n_tr"
+for k in vdd_v compliance_up_v compliance_dn_v power_idle_uw_code15 power_both_uw_code15 power_ir_ua_code15 \
+         power_idle_uw_code31 power_both_uw_code31 power_ir_ua_code31 en_low_idd_na en_low_iout_na; do
+  grep -q "^RESULT $k " "$log" || fail "no $k in $log"
+done
+res() { sed -n "s/^RESULT $1 //p" "$log" | head -n 1; }
+
+# the pump table for the loop analysis (model/cp_pump.csv gathers the corners)
+csv=$dir/cp_pump.csv
+{
+  echo "corner,temp_c,code,vfrac,ir_up_a,iup_a,ir_dn_a,idn_a"
+  awk -v c="$corner" -v t="${temp:-$t0}" '$1 == "DC" {
+    printf "%s,%s,%s,%s,%s,%s,%s,%s\n", c, t, $3, $5, $7, $9, $11, $13 }' "$log"
+} > "$csv"
+
+echo "corner $corner${temp:+ T=$temp}${vdd:+ VDD=$vdd} (schematic, benches/cp.sp; table $csv)"
+echo "VDD $(res vdd_v) V"
+# Icp / IR at Vmid, the mean of up and down, at each IR; ideal (code + 1) / 4
+echo " code   Icp/IR at Vmid for IR (uA):"
+awk '$1 == "DC" && $5 + 0 == 0.5 { k = $3; n[k]++; ir[k, n[k]] = $7; r[k, n[k]] = ($9 / $7 + $13 / $11) / 2 }
   END {
-    print " code  vout/VDD   Iup_uA   ratio    Idn_uA   ratio   mismatch_%"
-    worst = 0
-    for (c = 0; c < 32; c++) for (j = 0; j < 3; j++) {
-      v = (j == 0) ? "0.32" : (j == 1) ? "0.5" : "0.68"; key = c " " v
-      if (!(key in up) || !(key in dn)) { print "cp.sh: missing code " c " at " v > "/dev/stderr"; exit 1 }
-      u = up[key]; d = dn[key]; unit = ir[key] / 4
-      mm = 200 * (u - d) / (u + d); a = (mm < 0) ? -mm : mm
-      if (a > worst) { worst = a; wk = key }
-      if (j == 1) icp[c] = (u + d) / 2
-      printf "%5d  %6s  %8.3f  %6.4f  %8.3f  %6.4f  %+7.2f\n", c, v, u * 1e6, u / unit / (c + 1), d * 1e6, d / unit / (c + 1), mm
-    }
-    printf "ir_ua = %.3f\n", ir["0 0.5"] * 1e6
-    printf "icp_code0_ua = %.3f\nicp_code31_ua = %.3f\n", icp[0] * 1e6, icp[31] * 1e6
-    printf "mismatch_worst_pct = %.2f   (code, vout/VDD = %s)\n", worst, wk
-    print " code  vout/VDD   q_up_fC  q_dn_fC  q_both_fC   Icp x 1 ns (fC)"
-    for (i = 1; i <= nt; i++) { split(tr[i], f, " "); printf "%5d  %6s  %8.2f %8.2f %9.2f   %8.2f\n", f[3], f[5], f[7], f[9], f[11], icp[f[3]] * 1e6 }
-    printf "power_idle_uw_code31 = %.1f\npower_both_on_uw_code31 = %.1f\n", res["power_idle_uw_code31"] * 1e6, res["power_both_on_uw_code31"] * 1e6
-    if (!("en_low_idd_na" in res) || !("en_low_iout_na" in res)) { print "cp.sh: no EN-low figures" > "/dev/stderr"; exit 1 }
-    printf "en_low_idd_na = %.3f\nen_low_iout_na = %.3f\n", res["en_low_idd_na"], res["en_low_iout_na"]
-  }' "$log"
+    printf "      "; for (j = 1; j <= n[0]; j++) printf "  %7.2f", ir[0, j] * 1e6; printf "   ideal\n"
+    for (c = 0; c < 32; c++) {
+      printf "%5d ", c; for (j = 1; j <= n[c]; j++) printf "  %7.4f", r[c, j]; printf "  %6.3f\n", (c + 1) / 4 } }' "$log"
+"$lc" --pump-figures "$csv" --codes 8:31 | sed 's/^/cp_/' || fail "loopcalc --pump-figures failed on $csv"
+echo "compliance_up_v = $(res compliance_up_v)   (code 31, I_sum 130 uA: up within 2 % of its Vmid value up to here)"
+echo "compliance_dn_v = $(res compliance_dn_v)   (down within 2 % from here)"
+awk -v v="$(res vdd_v)" -v u="$(res compliance_up_v)" -v d="$(res compliance_dn_v)" \
+  'BEGIN { printf "compliance_margin_vh_mv = %.0f\ncompliance_margin_vl_mv = %.0f\n", (u - 0.68 * v) * 1e3, (0.32 * v - d) * 1e3 }'
+awk '$1 == "SETTLE" { printf "settle_%s_ns = %.0f rising, %.0f falling   (IR step, %s -> %s uA of pump current)\n", $2, $8, $10, $4, $6 }' "$log"
+echo " code   IR_uA  q_up_fC  q_dn_fC  q_both_fC  (IR/4)(code+1) x 1 ns (fC)"
+awk '$1 == "TRAN" { printf "%5d  %6.2f  %7.2f  %7.2f  %9.3f  %8.2f\n", $3, $5, $7, $9, $11, $5 / 4 * ($3 + 1) }' "$log"
+for c in 15 31; do
+  echo "power_idle_uw_code$c = $(res power_idle_uw_code$c)   both on $(res power_both_uw_code$c) uW, IR $(res power_ir_ua_code$c) uA"
+done
+echo "en_low_idd_na = $(res en_low_idd_na)"
+echo "en_low_iout_na = $(res en_low_iout_na)"
+echo "wall_s = $wall"
+awk '{ printf "cpu_s = %.0f\n", $1 + $2 }' "$dir/time.txt"

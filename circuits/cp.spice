@@ -1,40 +1,10 @@
-* cp: switched-source charge pump with 5-bit binary trim
-*
-* Icp = 3.125 uA x (trim + 1), trim = T4..T0 (T0 the LSB): 3.125 to 100 uA.
-* The unit is IR/4: IR (12.5 uA from bias, V/R reference) enters a cascoded
-* NMOS diode of 4 units here.
-* Up units: PMOS source devices, L 1 um (about 2 % current change across the
-* window; with |Vtp| near 1 V there is no room for a PMOS cascode at
-* VH = 0.68 VDD). Their sources are switched to VDD by PMOS switches (UPB).
-* Down units: cascoded NMOS source devices whose sources are switched to VSS
-* by NMOS switches (DN).
-* The switches sit at the current sources' sources, never at OUT. Between
-* pulses a clamp driven by the complement (UP, DNB) pulls each source node
-* past cut-off (su down to about |Vtp|, sd up to about VDD - Vtn), so a
-* source device stops within tens of ps instead of bleeding its source node's
-* charge into OUT for nanoseconds (design failure 2 in the notes).
-* Trim: a static switch in series with each segment's pump switch; the gate
-* lines stay on the decoupled bias lines (design failure 1: a gate line cut
-* off by a trim transmission gate was kicked off by each pulse). A segment
-* that is off has its source nodes held at the rails by static switches.
-* Always-on unit: 1; T0: 1, T1: 2, T2: 4, T3: 8, T4: 16 units.
-* Every reference branch carries copies of both series switches, so their
-* drop is the same in the reference and in the output units.
-* Bias lines carry MIM decoupling (7.2, 7.2 and 3.1 pF, in 30 um squares at
-* most): each pulse couples
-* the source nodes' swing into them through Cgs (a few mV at trim 31).
-* EN low: the IR input is cut (its diode's switch opens), every bias line goes
-* to its rail, OUT is high-impedance and no current flows.
-* Up/down balance in a PFD reset pulse (both on, ~200-330 ps): a source
-* device delivers its full current only once its source node has settled
-* to the rail, so the net charge of a reset pulse hangs on how fast each
-* switch swings its source node. The switch sizes below (up 0.7, down 0.84)
-* and the PFD's 3x UPB/DNB stages bring it to within 0.41 fC (10 ps) at
-* trim 15 at tt, ss, ff and both crossings (benches/pfd.sp; design failure 3
-* in the notes).
-* Sizes in um. Unit: NMOS source W/L 0.42/1 (Vov ~0.23 V) with cascode 1/0.5,
-* switch 0.84/0.15, trim switch 1.68/0.15, clamp 0.42/0.15; PMOS source
-* 1.5/1, switch 0.7/0.15, trim switch 1/0.15, clamp 0.5/0.15.
+* ----------------------------------------------------------------------------
+* cp.spice  Switched-source charge pump with 5-bit trim
+* ----------------------------------------------------------------------------
+* Icp = (IR / 4)(trim + 1); IR is the VCO's IRP, I_sum / 12, 3-11 uA.
+* Switches at the sources, clamps on the source nodes (doc/notes/bias-cp-pfd.md).
+* Sizes in um; unit source devices NMOS 0.42/1, PMOS 1.5/1 (L 1: ~2 % over
+* the window, no room for a PMOS cascode at VH).
 
 .subckt cp VDD VSS EN UP UPB DN DNB T0 T1 T2 T3 T4 IR OUT
 * ---- enable and trim complements (static CMOS, no static current) ----
@@ -51,9 +21,9 @@ XIt3_n tb3 T3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 XIt4_p tb4 T4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIt4_n tb4 T4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* ---- reference: IR into a cascoded NMOS diode of 4 units ----
-* each unit as in the outputs: cascode, source device, a copy of the DN switch
-* (gate EN: cuts the IR input when EN = 0) and of the trim switch (always on)
+* ---- reference: IRP into a cascoded NMOS diode of 4 units ----
+* unit as in the outputs, with copies of both series switches
+* (the DN copy's gate is EN: it cuts the IR input when EN = 0)
 XMcr IR vcn nr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdr nr IR sr VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsr sr EN tr VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 mult=4 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -62,15 +32,17 @@ XMtr tr VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 mult=4 m=4 ad=0.4872 a
 XTm_n vbn EN IR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTm_p vbn enb IR VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMvbn_off vbn enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* vbn decoupling: MIM, holds the gate line through the source-node kicks
+* vbn decoupling 7.2 pF: holds the line through the pulses' kicks; with
+* the 4-unit diode at 3-11 uA it settles to 1 % of an IR step in ~0.8 us
 XCvbn vbn VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=4 m=4
 
 * ---- cascode bias vcn: one PMOS unit into a W/L 0.42/4 diode ----
-* vcn - Vgs(cascode) leaves ~0.3 V on the source device (Vdsat ~0.2 V)
+* vcn - Vgs(cascode) leaves 0.21-0.35 V on the source device at IR 3-11 uA
 XMcbs pcb enb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcbp vcn vbp pcb VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMcbn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* start-up leak (~0.3 uA): vcn and vbp need each other; this breaks the zero state
+* start-up leak (~0.3 uA): vcn and vbp need each other; this breaks the
+* zero state (0.3 uA against a 0.75 uA unit at IR 3 uA only lifts vcn)
 XMcbk vcn enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMvcn_off vcn enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCvcn vcn VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28 mult=2 m=2

@@ -1,4 +1,6 @@
-// climb-tile loop analysis: the equations (see loopcalc.hpp).
+// ----------------------------------------------------------------------------
+// loopcalc.cpp  Loop equations, filter design and band-step kick
+// ----------------------------------------------------------------------------
 #include "loopcalc.hpp"
 
 #include <algorithm>
@@ -255,6 +257,127 @@ Design design(const DesignSpec& d) {
     l.r3 = 1 / (2 * kPi * d.k3 * d.fc * l.c3);
   }
   return out;
+}
+
+// ---------------------------------------------------------------- kick
+
+namespace {
+
+// the filter's state: v1 on C1, vA at the pump (if it holds charge), vB
+struct KickState {
+  double theta = 0, v1 = 0, va = 0, vb = 0;
+};
+
+struct KickLoop {
+  const Loop& l;
+  bool three;      // R3-C3 present: node B apart from node A
+  double ca;       // capacitance at node A
+  double g2, g3;   // 1/R2, 1/R3 (0 without R3-C3)
+
+  explicit KickLoop(const Loop& loop)
+      : l(loop),
+        three(loop.r3 > 0 && loop.c3 > 0),
+        ca(loop.c2 + (three ? 0 : loop.c3)),
+        g2(1 / loop.r2),
+        g3(three ? 1 / loop.r3 : 0) {}
+
+  // node A's voltage when it holds no charge (C2 + C3 = 0 at A)
+  double va_free(const KickState& x, double ip) const {
+    return (ip + g2 * x.v1 + g3 * x.vb) / (g2 + g3);
+  }
+  double va(const KickState& x, double ip) const { return ca > 0 ? x.va : va_free(x, ip); }
+
+  KickState slope(const KickState& x, double ip, double df) const {
+    const double a = va(x, ip);
+    const double vb = three ? x.vb : a;
+    KickState d;
+    d.theta = -2 * kPi * (l.kvco * vb + df) / l.n;
+    d.v1 = g2 * (a - x.v1) / l.c1;
+    if (ca > 0) d.va = (ip - g2 * (a - x.v1) - g3 * (a - vb)) / ca;
+    if (three) d.vb = g3 * (a - x.vb) / l.c3;
+    return d;
+  }
+};
+
+KickState step(const KickState& x, const KickState& d, double h) {
+  return {x.theta + h * d.theta, x.v1 + h * d.v1, x.va + h * d.va, x.vb + h * d.vb};
+}
+
+}  // namespace
+
+Kick kick(const Loop& l, double df_hz, double ramp_s, bool lag) {
+  validate(l);
+  if (!std::isfinite(df_hz) || df_hz == 0) throw Error("kick: the step must be a finite non-zero frequency");
+  if (!(ramp_s >= 0) || !std::isfinite(ramp_s)) throw Error("kick: the ramp time must be >= 0");
+  const KickLoop k(l);
+  const int per_ref = 400;
+  const double h = 1 / (l.fref * per_ref);
+  const int delay = per_ref / 2;  // Tref / 2
+  // run length: the slower of the natural frequency's and the zero's scale
+  const double wn = std::sqrt(l.icp * l.kvco / (l.n * (l.c1 + l.c2 + l.c3)));
+  const double t_end = ramp_s + std::max(60 / wn, 12 * l.r2 * l.c1);
+  const long steps = static_cast<long>(std::ceil(t_end / h));
+  if (steps > 50000000L) throw Error("kick: the run would take over 5e7 steps");
+  auto df = [&](double t) { return ramp_s > 0 ? df_hz * std::min(1.0, t / ramp_s) : df_hz; };
+  std::vector<double> hist(static_cast<size_t>(steps) + 1, 0.0);  // theta at each step
+  auto theta_at = [&](long i) { return i < 0 ? 0.0 : hist[static_cast<size_t>(i)]; };
+  const double ki = l.icp / (2 * kPi);
+  KickState x;
+  Kick out{0, 0};
+  double tail = 0;  // max |theta| over the last fifth of the run after the ramp
+  const double t_tail = ramp_s + 0.8 * (t_end - ramp_s);
+  for (long i = 0; i < steps; ++i) {
+    const double t = i * h;
+    // the pump's input at t, t + h/2, t + h: theta now, or Tref/2 before
+    double ip0, ip1, ip2;
+    if (lag) {
+      ip0 = ki * theta_at(i - delay);
+      ip1 = ki * 0.5 * (theta_at(i - delay) + theta_at(i - delay + 1));
+      ip2 = ki * theta_at(i - delay + 1);
+    } else {
+      ip0 = ip1 = ip2 = 0;  // set from the stage's own theta below
+    }
+    auto pump = [&](const KickState& s, double ipl) { return lag ? ipl : ki * s.theta; };
+    KickState d1 = k.slope(x, pump(x, ip0), df(t));
+    KickState x2 = step(x, d1, h / 2);
+    KickState d2 = k.slope(x2, pump(x2, ip1), df(t + h / 2));
+    KickState x3 = step(x, d2, h / 2);
+    KickState d3 = k.slope(x3, pump(x3, ip1), df(t + h / 2));
+    KickState x4 = step(x, d3, h);
+    KickState d4 = k.slope(x4, pump(x4, ip2), df(t + h));
+    x.theta += h / 6 * (d1.theta + 2 * d2.theta + 2 * d3.theta + d4.theta);
+    x.v1 += h / 6 * (d1.v1 + 2 * d2.v1 + 2 * d3.v1 + d4.v1);
+    x.va += h / 6 * (d1.va + 2 * d2.va + 2 * d3.va + d4.va);
+    x.vb += h / 6 * (d1.vb + 2 * d2.vb + 2 * d3.vb + d4.vb);
+    hist[static_cast<size_t>(i) + 1] = x.theta;
+    const double e = std::fabs(x.theta) * 180 / kPi;
+    if (!std::isfinite(e)) throw Error("kick: the loop's response is not finite (unstable loop)");
+    if (e > out.peak_deg) {
+      out.peak_deg = e;
+      out.t_peak_s = t + h;
+    }
+    if (t >= t_tail) tail = std::max(tail, e);
+  }
+  if (!(tail < 0.5 * out.peak_deg))
+    throw Error("kick: the error has not decayed to half its peak by the end of the run (" + num(t_end) +
+                " s): no settled response");
+  return out;
+}
+
+double ramp_for(const Loop& l, double df_hz, double limit_deg) {
+  if (!(limit_deg > 0)) throw Error("ramp_for: the limit must be positive");
+  if (kick(l, df_hz, 0).peak_deg <= limit_deg) return 0;
+  double lo = 0, hi = 1 / l.fref;
+  for (int i = 0; kick(l, df_hz, hi).peak_deg > limit_deg; ++i) {
+    if (i > 40) throw Error("ramp_for: no ramp up to " + num(hi) + " s meets " + num(limit_deg) + " deg");
+    lo = hi;
+    hi *= 2;
+  }
+  while (hi - lo > 1e-3 * hi) {
+    const double m = 0.5 * (lo + hi);
+    (kick(l, df_hz, m).peak_deg > limit_deg ? lo : hi) = m;
+  }
+  return hi;
 }
 
 }  // namespace loopcalc

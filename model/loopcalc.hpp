@@ -1,6 +1,6 @@
-// climb-tile loop analysis: the type-II charge-pump loop with its
-// third-order passive filter, in the small-signal continuous-time form.
-//
+// ----------------------------------------------------------------------------
+// loopcalc.hpp  Small-signal model of the charge-pump loop
+// ----------------------------------------------------------------------------
 // Filter (pump current I into node A, control voltage at node B):
 //   node A: C2 to ground, and R2 in series with C1 to ground;
 //   R3 from A to B; C3 from B to ground (the VCO input included).
@@ -86,5 +86,26 @@ struct Design {
 Design design(const DesignSpec& d);
 // The best phase margin (with lag) at fc for ratio b, and its tau_z.
 double best_pm(const DesignSpec& d, double b, double* tau_z = nullptr);
+
+// Kick: the PFD's phase error after the VCO's own frequency steps by df
+// (Hz at the VCO), ramped in linearly over ramp_s (0: a step), from lock.
+// theta is the error in radians of the reference, positive when the
+// reference leads; the pump's mean current follows it half a reference
+// period late (the sampling lag, as in the phase margin):
+//   d theta / dt = -2 pi (Kvco vB + df(t)) / N
+//   ip(t)        = Icp theta(t - Tref/2) / (2 pi)
+//   C1 dv1/dt    = (vA - v1) / R2
+//   C2 dvA/dt    = ip - (vA - v1) / R2 - (vA - vB) / R3
+//   C3 dvB/dt    = (vA - vB) / R3
+// (no R3-C3: vB = vA and C3 adds to C2; C2 + C3 = 0 at A: vA follows ip).
+// RK4 at Tref/400, so the lag is 200 whole steps.
+struct Kick {
+  double peak_deg;  // max |theta|, degrees of the reference
+  double t_peak_s;  // from the start of the step
+};
+Kick kick(const Loop& l, double df_hz, double ramp_s, bool lag = true);
+// The shortest ramp that keeps the peak at or under limit_deg (0 if a step
+// already does), to 0.1 %.
+double ramp_for(const Loop& l, double df_hz, double limit_deg);
 
 }  // namespace loopcalc

@@ -1,18 +1,11 @@
 #!/usr/bin/env python3
-"""Small PNG plots of the bias, pump and PFD benches (schematic figures).
-
-usage:
-  python3 tools/plot_bias_cp_pfd.py pfd PNG TABLE:LABEL [TABLE:LABEL ...]
-      TABLE: a pfd_table.txt written by benches/pfd.sh (ph_ps up_on_ps
-      dn_on_ps overlap_ps q_fC per line); plots (UP - DN) on-time and the
-      pump's net charge per cycle against phase error, near zero.
-  python3 tools/plot_bias_cp_pfd.py ir PNG CSV
-      CSV rows: what,x,ir_cp_ua,ir_vco_ua with what = temp or vdd (x in C or
-      V); plots IR_CP and IR_VCO against temperature and supply.
-  python3 tools/plot_bias_cp_pfd.py cp PNG LOG:LABEL [LOG:LABEL ...]
-      LOG: a run.log of benches/cp.sp; plots the up/down mismatch against
-      the trim code at VL, Vmid and VH.
-Each title names the benches and corners; the figures are the schematic's.
+# ----------------------------------------------------------------------------
+# plot_bias_cp_pfd.py  Plots of the bias, pump and PFD benches
+# ----------------------------------------------------------------------------
+"""usage:
+  plot_bias_cp_pfd.py pfd PNG TABLE:LABEL ...   (benches/pfd.sh tables)
+  plot_bias_cp_pfd.py ir PNG CSV                (what,x,ir_cp_ua,ir_vco_ua)
+  plot_bias_cp_pfd.py cp PNG CSV:LABEL ...      (benches/cp.sh pump tables)
 """
 import csv
 import sys
@@ -79,28 +72,38 @@ def ir(png, path):
 
 
 def cp(png, specs):
-    fig, ax = plt.subplots(figsize=(5.0, 3.2), dpi=90)
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(7.4, 3.2), dpi=90)
     for spec in specs:
         path, label = spec.split(":", 1)
-        up, dn = {}, {}
-        with open(path) as f:
-            for line in f:
-                p = line.split()
-                if p and p[0] in ("DCUP", "DCDN"):
-                    (up if p[0] == "DCUP" else dn)[(int(p[2]), p[4])] = float(p[6])
-        if len(up) != 96 or len(dn) != 96:
-            raise SystemExit("plot: %s holds %d up and %d down points, not 96" % (path, len(up), len(dn)))
-        for v, mk in (("0.32", "v"), ("0.5", "o"), ("0.68", "^")):
-            codes = list(range(32))
-            mm = [200 * (up[(c, v)] - dn[(c, v)]) / (up[(c, v)] + dn[(c, v)]) for c in codes]
-            ax.plot(codes, mm, mk + "-", ms=2.5, lw=0.8, label="%s, OUT %s VDD" % (label, v))
-    ax.axhline(5, color="k", lw=0.6, ls=":")
-    ax.axhline(-5, color="k", lw=0.6, ls=":")
-    ax.set_xlabel("trim code")
-    ax.set_ylabel("up/down mismatch (%)")
-    ax.grid(True, lw=0.3)
-    ax.legend(fontsize=6, ncol=2)
-    fig.suptitle("benches/cp.sp, schematic", fontsize=9)
+        rows = []
+        with open(path, newline="") as f:
+            for r in csv.DictReader(line for line in f if not line.startswith("#")):
+                rows.append(r)
+        if len(rows) < 32 * 3:
+            raise SystemExit("plot: %s holds %d rows, not a whole pump table" % (path, len(rows)))
+        irs = sorted({float(r["ir_up_a"]) for r in rows})
+        for ir_a, ls in ((irs[0], "-"), (irs[-1], "--")):
+            for v, mk in (("0.32", "v"), ("0.68", "^")):
+                pts = sorted((int(r["code"]), float(r["iup_a"]), float(r["idn_a"])) for r in rows
+                             if float(r["ir_up_a"]) == ir_a and abs(float(r["vfrac"]) - float(v)) < 1e-6)
+                a1.plot([p[0] for p in pts], [200 * (p[1] - p[2]) / (p[1] + p[2]) for p in pts],
+                        mk + ls, ms=2.5, lw=0.8, label="%s, IR %.1f uA, OUT %s VDD" % (label, ir_a * 1e6, v))
+        for ir_a, ls in ((irs[0], "-"), (irs[-1], "--")):
+            pts = sorted((int(r["code"]), float(r["iup_a"]), float(r["idn_a"]), float(r["ir_up_a"])) for r in rows
+                         if float(r["ir_up_a"]) == ir_a and abs(float(r["vfrac"]) - 0.5) < 1e-6)
+            a2.plot([p[0] for p in pts], [(p[1] + p[2]) / 2 / (p[3] / 4 * (p[0] + 1)) for p in pts],
+                    "o" + ls, ms=2.5, lw=0.8, label="%s, IR %.1f uA" % (label, ir_a * 1e6))
+    for y in (5, -5):
+        a1.axhline(y, color="k", lw=0.6, ls=":")
+    a1.axvspan(-0.5, 7.5, color="0.9", lw=0)
+    a1.set_xlabel("trim code (shaded: not used)")
+    a1.set_ylabel("up/down mismatch (%)")
+    a2.set_xlabel("trim code")
+    a2.set_ylabel("Icp / ((IR/4)(code+1)) at Vmid")
+    for a in (a1, a2):
+        a.grid(True, lw=0.3)
+        a.legend(fontsize=5, ncol=1)
+    fig.suptitle("benches/cp.sp, IR from a PMOS mirror, schematic", fontsize=9)
     fig.tight_layout()
     fig.savefig(png)
 

@@ -88,77 +88,129 @@ ramp (0.99 VDD), with EN tied to the supply.
 
 `cp VDD VSS EN UP UPB DN DNB T0 T1 T2 T3 T4 IR OUT`
 
-- Reference: IR (12.5 uA) enters 4 units of a cascoded NMOS diode. The
-  source device's gate is tied to the IR node (IR about 0.85 V at tt). Each
-  unit also carries copies of the output units' two series switches. The
-  one in the DN position is gated by EN, which cuts the IR input when
-  EN = 0. A PMOS reference is 4 NMOS units sinking from a 4-unit PMOS diode
-  with its own switch copies. vcn (the cascode gate) comes from one PMOS unit
-  into an NMOS diode of W/L 0.42/4. vcn and vbp each need the other to start,
-  so a 0.42/20 PMOS leak (about 0.3 uA, on while EN = 1) breaks the zero
-  state.
-- Units (3.125 uA):
-  - Up: VDD, then the trim switch (PMOS 1/0.15), then the UP switch (PMOS
-    0.7/0.15, gate UPB), then su, then the PMOS source device (1.5/1), then
-    OUT.
-  - Down: OUT, then the cascode (NMOS 1/0.5), then the source device (NMOS
-    0.42/1, Vov about 0.23 V), then sd, then the DN switch (NMOS 0.84/0.15),
-    then the trim switch (1.68/0.15), then VSS.
-  - Segments: always-on 1, T0 1, T1 2, T2 4, T3 8, T4 16 units, as m/mult
-    copies.
-  - A segment that is off holds su at VSS and sd at VDD through static
-    switches.
-- Clamps, driven by the complements: a PMOS (0.5/0.15, gate UP) pulls su
-  toward |Vtp| between pulses, and an NMOS (0.42/0.15, gate DNB) lifts sd to
-  about VDD - Vtn. Without them the source node floats after a pulse, and its
-  charge bleeds into OUT for tens of ns (failure 2).
-- Why no PMOS cascode: VDD - VH = 0.32 VDD = 0.547 V at 1.71 V. With
-  |Vtp| near 1 V there is room for one PMOS in saturation plus the
-  switches' drop, not two. An L 1 source device changes its current by
-  about 2% across the window (1.5% at L 2, 5.7% at L 0.5).
-- Decoupling: vbn 7.2 pF, vbp 7.2 pF, vcn 3.1 pF (MIM 4 x 30 x 30, 4 x 30 x
-  30, 2 x 28 x 28). The cp tables below ran with one 60 x 60 / 40 x 40
-  square each, the same area. After the split, `benches/pfd.sh tt` and
-  the DC points at tt repeat to the digits shown. At trim 31, a pulse kicks vbp by +9 mV and vbn by -4 mV
-  (tt, `benches/cp.sp` waveforms).
-- EN low: vbn, vcn go to VSS and vbp to VDD. OUT is high-impedance.
+Icp = (IR / 4)(trim + 1). IR is the VCO's IRP, a PMOS mirror output
+carrying I_sum / 12: about 4.5-7.7 uA over VL..VH at tt, taken as 3-11 uA
+over the corners. The pump's unit is IR / 4 (0.75-2.75 uA), so codes 8..31
+give 6.75-88 uA.
 
-Figures (`benches/cp.sh`; IR from the real bias; OUT held by a source for
-the currents; ratio = I / (IR/4 x (trim+1)); mismatch = 200 (Iup - Idn) /
-(Iup + Idn)):
+- Reference: IRP enters 4 units of a cascoded NMOS diode (the IR node sits
+  at 0.71-0.83 V over 3.5-11.4 uA at tt, leaving the VCO's PMOS output
+  0.97 V or more). Each unit carries copies of the output units' two series
+  switches; the one in the DN position is gated by EN and cuts the input
+  when EN = 0. A PMOS reference is 4 NMOS units sinking from a 4-unit PMOS
+  diode with its own switch copies. vcn (the cascode gate) comes from one
+  PMOS unit into an NMOS diode of W/L 0.42/4; vcn and vbp need each other
+  to start, so a 0.42/20 PMOS leak (~0.3 uA, on while EN = 1) breaks the
+  zero state. At IR 3 uA the leak lifts vcn a little; the source devices
+  keep 0.21-0.35 V of VDS over 3-11 uA.
+- Units: up is VDD, trim switch (PMOS 1/0.15), UP switch (PMOS 0.7/0.15,
+  gate UPB), su, PMOS source 1.5/1, OUT. Down is OUT, cascode NMOS 1/0.5,
+  source NMOS 0.42/1, sd, DN switch 0.84/0.15, trim switch 1.68/0.15, VSS.
+  Segments: always-on 1, T0 1, T1 2, T2 4, T3 8, T4 16 units (m and mult).
+  A segment that is off holds su at VSS and sd at VDD.
+- Clamps driven by the complements pull su toward |Vtp| and sd toward
+  VDD - Vtn between pulses (failure 2).
+- No PMOS cascode: VDD - VH is 0.547 V at 1.71 V, room for one PMOS in
+  saturation and the switches. The L 1 source device moves its current by
+  about 1.5% from VL to VH.
+- Decoupling: vbn 7.2 pF, vbp 7.2 pF, vcn 3.1 pF (MIM squares of 30 um at
+  most). Halving vbn and vbp would double the settling speed but cost 3%
+  (up) and 1.5% (down) of a 1 ns pulse's charge to the kick (a trial run
+  at tt, IR 6.6 uA, code 15); they stay.
+- Nothing of the circuit changed for IRP: the unit, the devices and their
+  sizes hold across 3-11 uA (figures below). The source devices sit nearer
+  weak inversion at 3 uA (a unit of 0.75 uA), which the ratio and mismatch
+  figures show no sign of.
 
-| run | IR (uA) | Icp code 0 / 31 at Vmid (uA) | worst mismatch, VL..VH, all 32 codes | power idle / both on, code 31 (uW) |
-|---|---|---|---|---|
-| tt | 12.51 | 3.115 / 99.69 | 1.90% (code 0, VH) | 29.8 / 208.5 |
-| ss | 9.96 | 2.482 / 79.43 | 2.29% (code 0, VH) | 22.5 / 157.8 |
-| ff | 15.67 | 3.902 / 124.87 | 1.91% (code 0, VH) | 39.5 / 274.5 |
-| ss -40 C | 10.83 | 2.690 / 86.07 | 2.28% (code 0, VH) | 24.5 / 170.7 |
-| ff 125 C 1.71 V | not run | | | |
+The bench (`bash benches/cp.sh CORNER [TEMP] [VDD]`, benches/cp.sp) feeds
+IR from a PMOS lvt mirror of the VCO's kind: a 5.04/0.7 diode carrying the
+bench's I_sum of 30, 55, 80, 105 or 130 uA and a 0.42/0.7 output into the
+pin (IR 3.0-11.2 uA at tt). Part 1: every code, up and down, OUT at VL,
+Vmid and VH held by a source, at the five IR. Then the compliance (code 31
+at the largest IR, OUT swept in 10 mV steps), the settling of two more
+copies (UP held on, DN held on, code 15) after the diode's current steps
+54 -> 92 uA in 20 ns and back, the charge of 1 ns UP pulses, 1 ns DN pulses
+and ~0.25 ns pulses on both (the PFD's reset width) through the PFD's
+output stages into 100 pF, and the supply power. The script writes the
+pump table (code, OUT level, IR, Iup, Idn) that the loop analysis reads,
+and `build/bin/loopcalc --pump-figures` takes the worst mismatch from it.
+The operating points carry `rshunt=1e10` (failure 6 in doc/failures.md).
 
-- At every code the up current reads 0.998 of IR/4 x (trim+1) at VL, 0.992
-  at Vmid and 0.982 at VH (tt). The down current reads 0.999-1.001.
-  Mismatch is -0.04% at VL, -0.8% at Vmid and -1.9% at VH.
-- Charge per 1 ns pulse (OUT on 100 pF from VL, Vmid or VH: the charge is
-  100 pF times OUT's step per cycle, the simulator's own bookkeeping, so no
-  integral of a spiky current is taken):
+Icp / IR at Vmid (mean of up and down) against code and IR, tt
+(benches/cp.sh tt, schematic):
 
-  | run, code, OUT | up alone | down alone | both | Icp x 1 ns |
+| code | IR 3.01 uA | 5.16 | 7.22 | 9.23 | 11.20 | ideal (code + 1) / 4 |
+|---|---|---|---|---|---|---|
+| 8 | 2.2462 | 2.2447 | 2.2437 | 2.2428 | 2.2419 | 2.25 |
+| 15 | 3.9932 | 3.9906 | 3.9887 | 3.9871 | 3.9856 | 4.00 |
+| 23 | 5.9899 | 5.9860 | 5.9831 | 5.9807 | 5.9785 | 6.00 |
+| 31 | 7.9866 | 7.9813 | 7.9775 | 7.9743 | 7.9713 | 8.00 |
+
+Every code reads 0.9964-0.9984 of (IR / 4)(code + 1) at Vmid over the five
+IR (0.9919-1.0011 counting VL and VH); the table for every code is in the
+script's output and model/cp_pump.csv.
+
+| run | IR (uA) | worst mismatch, codes 8..31, VL..VH, all IR | all codes | compliance: up to / down from (V) | settling to 1% of an IR step, up / down (ns) | power idle / both on, code 15 at IR 6.6 uA; code 31 at 11.2 uA (uW) |
+|---|---|---|---|---|---|---|
+| tt | 3.01-11.20 | -1.82% (code 8, VH, 11.2 uA) | -2.23% (code 0) | 1.40 / 0.35 (VH 1.224, VL 0.576) | 764-934 / 519-635 | 16.1 / 63.1; 26.8 / 186.9 |
+| ss | 2.48-9.83 | -1.85% (code 8, VH, 9.8 uA) | -2.51% (code 0) | 1.31 / 0.42 (VH 1.163, VL 0.547) | 1164-1344 / 831-1033 | 13.2 / 52.1 (IR 5.7); 22.3 / 155.8 (IR 9.8) |
+| ff | 3.62-12.50 | -1.85% (code 8, VH, 12.5 uA) | -2.26% (code 0) | 1.48 / 0.30 (VH 1.285, VL 0.605) | 519-619 / 339-409 | 19.6 / 75.9 (IR 7.5); 31.8 / 219.5 (IR 12.5) |
+
+- Compliance: the OUT level to which the current stays within 2% of its
+  value at Vmid (code 31 at the largest IR, the largest saturation
+  voltages). Margin at tt: 176 mV above VH, 226 mV below VL. Within the
+  window the up current falls 1.6% from VL to VH (channel-length
+  modulation), the down current rises 0.2%.
+- Settling: the last time the pump's current is off its final value by more
+  than 1% of the step, after a 20 ns step of IR 5.1 -> 8.3 uA (rise) and
+  back (fall). vbn and vbp (7.2 pF each on diodes of 4 units) set it; the
+  up side waits for both. IRP moves with VCTRL over microseconds, and the
+  pump current scales the loop gain but is not itself in the loop's
+  small-signal path, so a lag of this size matters only during a large
+  VCTRL swing (acquisition, precharge release).
+- Power: the pump's own supply at Vmid; IR itself (6.6 uA, 12 uW at tt) is
+  drawn through the VCO's mirror. EN low: 40.5 nA from the supply and
+  -1.2 nA at OUT at tt, most of it the bench's rshunt (0.18 nA a node at
+  VDD); the bench without rshunt read 3.2 nA and 0.002 nA.
+- Charge per pulse (tt; 100 pF times OUT's step per cycle, cycles 2..3):
+
+  | code, IR | up, 1 ns | down, 1 ns | both, ~0.25 ns | (IR / 4)(code + 1) x 1 ns |
   |---|---|---|---|---|
-  | tt, 15, Vmid | 43.8 fC | 47.6 fC | -3.9 fC | 49.8 fC |
-  | tt, 31, Vmid | 85.3 fC | 93.2 fC | -8.0 fC | 99.7 fC |
-  | tt, 0, Vmid | 2.81 fC | 3.05 fC | -0.23 fC | 3.12 fC |
-  | ss, 15, Vmid | 34.5 fC | 37.8 fC | -3.3 fC | 39.7 fC |
-  | ff, 15, Vmid | 55.6 fC | 59.9 fC | -4.4 fC | 62.4 fC |
-  | ss -40 C, 15, Vmid | 36.5 fC | 41.2 fC | -4.7 fC | 43.0 fC |
+  | 8, 3.01 uA | 5.93 fC | 6.46 fC | +0.09 fC | 6.77 fC |
+  | 15, 6.57 uA | 22.75 fC | 24.30 fC | -0.69 fC | 26.27 fC |
+  | 31, 11.20 uA | 76.08 fC | 80.62 fC | -1.55 fC | 89.58 fC |
+  | ss: 8, 2.48 uA | 4.82 fC | 5.29 fC | +0.35 fC | 5.58 fC |
+  | ss: 15, 5.70 uA | 19.59 fC | 20.93 fC | -0.13 fC | 22.81 fC |
+  | ss: 31, 9.83 uA | 66.53 fC | 69.99 fC | -0.64 fC | 78.62 fC |
+  | ff: 8, 3.62 uA | 7.21 fC | 7.81 fC | -0.22 fC | 8.14 fC |
+  | ff: 15, 7.49 uA | 26.24 fC | 27.95 fC | -0.86 fC | 29.96 fC |
+  | ff: 31, 12.50 uA | 85.45 fC | 90.80 fC | -1.91 fC | 100.03 fC |
 
-  A 1 ns up pulse delivers about 88% of Icp x 1 ns and a down pulse about
-  96%. Over 1 ns the up side loses more, to su's settling and to vbp's kick.
-  At the PFD's own reset width (200-330 ps) the two sides balance (see
-  pfd): the switch sizes were chosen for that case, which is the lock case.
-- EN low (tt, code 31, UP and DN held on; part 3 of `benches/cp.sp`, run
-  alone after it was added, so the tables above come from runs without it):
-  the supply draws 3.2 nA and OUT 0.002 nA. At ss the supply draws 74 nA of
-  leakage and OUT 0.15 nA.
+  The both-on charge is the static offset's source, and it does not scale
+  with Icp: at tt -0.69 fC at 26 uA is about -26 ps, +0.09 fC at 6.8 uA
+  +13 ps, -1.55 fC at 90 uA -17 ps; at ss code 8 with IR 2.5 uA, +0.35 fC
+  on 5.6 uA is +63 ps, outside the lock criterion's +-50 ps. These pulses
+  come from ideal-timed drivers; the PFD's own skews move them (the pfd
+  bench read -0.17 fC at the old 50 uA).
+- Static offset with the real PFD (a scratch copy of benches/pfd.sp with IR
+  from the same PMOS mirror, build/run/cp-pfdchk; net charge per cycle at
+  -20, 0 and +20 ps, schematic): the loop settles where the charge is zero,
+  at -36 ps (tt, code 8, IR 3.0 uA), -1 ps (tt, code 15, 6.6 uA), -3 ps
+  (tt, code 31, 11.2 uA), -51 ps (ss, code 8, IR 2.5 uA), -7 ps (ss,
+  code 15, 5.7 uA) and -8 ps (ss, code 31, 9.8 uA). The reset pulse nets
+  +0.2..+0.3 fC whatever the current, so the offset grows as Icp falls; at
+  the lowest current it reaches the lock criterion's 50 ps. The switch
+  sizes were balanced at 50 uA (failure 3); a rebalance for 10-30 uA is
+  open.
+- Icp / IR over the five IR at Vmid: 0.9967-0.9993 of (IR / 4)(code + 1)
+  at ss, 0.9964-0.9981 at ff; the ratio moves by under 0.3% between
+  corners.
+- Runs: `bash benches/cp.sh tt|ss|ff`; ngspice CPU 782 s (ss) and 4249 s
+  (ff, its operating points converge slowly). The tt run stopped in part 4
+  (a deck error in the power lines, fixed); its table comes from that run
+  and part 4 from the fixed deck's part 4 alone, same circuit.
+- Not run: the crossings ss -40 C and ff 125 C 1.71 V of this bench;
+  mismatch samples.
 
 ## pfd
 
@@ -268,12 +320,18 @@ least-squares slope of (UP - DN) on-time against phase error over
   pump gain per direction from `benches/pfd.sp` (the charge slope on each
   side of zero), not from Icp.
 - Complement skew of 13-81 ps (see pfd).
-- The cp bench was not run at ff 125 C 1.71 V (the crossing). The PFD bench
-  at that point, which loads the real pump, was run.
+- The cp bench on IRP was not run at the crossings (ss -40 C, ff 125 C
+  1.71 V). The PFD bench at ff 125 C 1.71 V, which loads the real pump,
+  was run with the old bias current.
+- The static offset at the lowest pump currents: -51 ps at ss, code 8,
+  IR 2.5 uA (PFD and pump, scratch run; see cp). benches/pfd.sp still feeds
+  the pump from bias's IR_CP (12.5 uA, now a spare) at trim 15; it should
+  take IR from a mirror as cp.sp does and run the lowest code and IR.
 - No mismatch (seeded) run of cp or pfd yet. The static phase offset under
   random mismatch is unknown.
-- `benches/cp.sp` takes about 20 min at a corner (192 operating points and
-  9 transients of three pumps). It is a block bench, not a CI bench.
+- `benches/cp.sh` takes about 30 min of one thread at a corner (480
+  operating points, two transients of the settling copies and three of the
+  pulsed ones). It is a block bench, not a CI bench.
 - The pump's 1 ns charge figures (`benches/cp.sp`) come from ngspice
   `meas ... find v(out)` on the 100 pF node. `benches/pfd.sh` reads the same
   kind of figure with `build/bin/meas value`; at tt the two agree within
