@@ -7,7 +7,9 @@ module climb_ctrl #(
   parameter int         SETTLE_SEARCH = 8,
   parameter int         SETTLE_GAIN   = 16,
   parameter int         ACQ_WINDOWS   = 8,
-  parameter logic [9:0] K_DEFAULT     = 10'd230,
+  parameter int         BLANK_CYCLES  = 64,
+  parameter int         RAMP_CYCLES   = 64,
+  parameter logic [9:0] K_DEFAULT     = 10'd233,
   parameter logic [5:0] N_DEFAULT     = 6'd32,
   parameter logic [4:0] TRIM_DEFAULT  = 5'd15,
   parameter logic [4:0] BAND_DEFAULT  = 5'd16
@@ -40,6 +42,11 @@ module climb_ctrl #(
   localparam logic [2:0] STATE_LOCKED  = 3'd6;
   // thermometer of BAND_DEFAULT
   localparam logic [31:1] T_DEFAULT = 31'((32'd1 << BAND_DEFAULT) - 32'd1);
+
+  // band step within the blanking
+  if (RAMP_CYCLES < 2 || RAMP_CYCLES > BLANK_CYCLES) begin : g_ramp_check
+    $error("RAMP_CYCLES must lie in 2..BLANK_CYCLES");
+  end
 
   // reference domain reset
   logic rstn;
@@ -93,6 +100,7 @@ module climb_ctrl #(
 
   // band search, gain counts, trim
   logic step_faster, step_slower;
+  logic commit_faster, commit_slower;
 
   bandcal #(
     .SETTLE_SEARCH(SETTLE_SEARCH), .SETTLE_GAIN(SETTLE_GAIN),
@@ -100,7 +108,7 @@ module climb_ctrl #(
   ) u_bandcal (
     .clk(refclk), .rstn(rstn),
     .start_search(start_search), .start_gain(start_gain), .abort(cal_abort),
-    .fbc(fbc), .k(k), .step_faster(step_faster), .step_slower(step_slower),
+    .fbc(fbc), .k(k), .step_faster(commit_faster), .step_slower(commit_slower),
     .band(band), .trim(trim), .sel(sel), .c_l(c_l), .c_h(c_h),
     .done(cal_done), .gain_err(gain_err)
   );
@@ -112,10 +120,23 @@ module climb_ctrl #(
   );
 
   // tracking, in LOCKED
-  track u_track (
-    .clk(refclk), .rstn(rstn), .run(track_en && state == STATE_LOCKED),
-    .above(above_s), .below(below_s), .band(band),
+  logic tracking, ramp_busy;
+  assign tracking = track_en && state == STATE_LOCKED;
+
+  track #(.BLANK(BLANK_CYCLES)) u_track (
+    .clk(refclk), .rstn(rstn), .run(tracking),
+    .above(above_s), .below(below_s), .busy(ramp_busy), .band(band),
     .step_faster(step_faster), .step_slower(step_slower), .out_of_range(oor)
+  );
+
+  // tracking step as a ramp
+  logic [4:0] band_shown;
+
+  dither #(.RAMP(RAMP_CYCLES)) u_dither (
+    .clk(refclk), .rstn(rstn), .run(tracking),
+    .step_faster(step_faster), .step_slower(step_slower), .band(band),
+    .band_shown(band_shown), .busy(ramp_busy),
+    .commit_faster(commit_faster), .commit_slower(commit_slower)
   );
 
   // divider program
@@ -125,7 +146,7 @@ module climb_ctrl #(
 
   // bank thermometer, registered
   logic [31:1] t_next;
-  thermo u_thermo (.band(band), .t(t_next));
+  thermo u_thermo (.band(band_shown), .t(t_next));
 
   always_ff @(posedge refclk or negedge rstn)
     if (!rstn) t <= T_DEFAULT;

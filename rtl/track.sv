@@ -10,6 +10,7 @@ module track #(
   input  logic       run,
   input  logic       above,
   input  logic       below,
+  input  logic       busy,
   input  logic [4:0] band,
   output logic       step_faster,
   output logic       step_slower,
@@ -17,9 +18,11 @@ module track #(
 );
   // above: VCTRL > VH, so one band faster (band - 1)
   // below: VCTRL < VL, so one band slower (band + 1)
-  logic [2:0] above_run, below_run;
-  logic [6:0] blank;
-  logic       above_full, below_full;
+  localparam int BW = $clog2(BLANK + 1);
+
+  logic [2:0]    above_run, below_run;
+  logic [BW-1:0] blank;
+  logic          above_full, below_full;
   assign above_full = above && above_run == 3'(RUN - 1);
   assign below_full = below && below_run == 3'(RUN - 1);
 
@@ -39,15 +42,15 @@ module track #(
         above_run <= '0;
         below_run <= '0;
         blank     <= '0;
-      end else if (blank != 7'd0) begin
-        // blanking after a step
+      end else if (blank != '0 || busy) begin
+        // blanking, and no end before the band step's
         above_run <= '0;
         below_run <= '0;
-        blank     <= blank - 1'b1;
+        if (blank != '0) blank <= blank - 1'b1;
       end else if (above_full || below_full) begin
         above_run <= '0;
         below_run <= '0;
-        blank     <= 7'(BLANK);
+        blank     <= BW'(BLANK);
         // hold at either end
         if (above_full) begin
           if (band == 5'd0)  out_of_range <= 1'b1;

@@ -104,17 +104,104 @@ module ctrl_tb;
 
   // band steps while locked
   int  band_steps_bad = 0, band_last_step = 0, band_prev = -1;
-  int  band_down = 0, band_up = 0;
+  int  band_down = 0, band_up = 0, band_steps_all = 0;
   always @(posedge refclk) begin
     #1;
     if (dut.state == 3'd6 && band_prev >= 0 && int'(dut.band) != band_prev) begin
       if (int'(dut.band) == band_prev - 1) band_down++;
       else if (int'(dut.band) == band_prev + 1) band_up++;
       else band_steps_bad++;
-      if (band_last_step != 0 && cycle - band_last_step < 68) band_steps_bad++;
+      if (band_last_step != 0 && cycle - band_last_step < 69) band_steps_bad++;
+      band_steps_all++;
       band_last_step = cycle;
     end
     band_prev = int'(dut.band);
+  end
+
+  // tracking steps as ramps, from the start of each transition
+  // Sample n shows the dither of cycle n - 1 on t. The band register
+  // moves at sample RAMP, and t holds the new code from RAMP + 1.
+  localparam int RAMP = 64;
+  int  ramp_n = -1, ramp_b = 0, ramp_new = 0, ramp_line = 0, ramp_first_step = 0;
+  bit  ramp_faster = 1'b0, ramp_flag_ok = 1'b0;
+  int  ramp_ones [4];
+  int  ramp_new_count [4];
+  int  ramp_other = 0, ramp_band_bad = 0, ramp_start_bad = 0;
+  int  ramps_faster = 0, ramps_slower = 0, ramps_bad = 0, ramps_abandoned = 0;
+  int  ramps_done = 0, ramps_done_bad = 0;
+  int  ramp_gap_least = 1000000;
+  logic [31:1] ramp_old, ramp_end;
+  task automatic ramp_finish();
+    bit ok = 1'b1;
+    real ideal;
+    for (int q = 0; q < 4; q++) begin
+      // new band's share, c = 16q..16q+15 of c / 64
+      ideal = (16.0 * 16.0 * q + 120.0) / 64.0;
+      if (ramp_new_count[q] > ideal + 1.0 || ramp_new_count[q] < ideal - 1.0) ok = 1'b0;
+      if (q > 0 && ramp_faster && ramp_ones[q] >= ramp_ones[q - 1]) ok = 1'b0;
+      if (q > 0 && !ramp_faster && ramp_ones[q] <= ramp_ones[q - 1]) ok = 1'b0;
+    end
+    ok = ok && ramp_other == 0 && ramp_band_bad == 0 && ramp_start_bad == 0 && ramp_flag_ok
+         && ramp_line == (ramp_faster ? ramp_b : ramp_b + 1);
+    ramps_done++;
+    if (!ok) ramps_done_bad++;
+    if (ok && ramp_faster) ramps_faster++;
+    else if (ok)           ramps_slower++;
+    else                   ramps_bad++;
+    $display("%s ramp %s band %0d to %0d on t[%0d]: line high %0d %0d %0d %0d of 16, new band %0d %0d %0d %0d, other lines %0d, band early or late %0d",
+             ok ? "note:" : "FAIL", ramp_faster ? "faster" : "slower", ramp_b, ramp_new, ramp_line,
+             ramp_ones[0], ramp_ones[1], ramp_ones[2], ramp_ones[3],
+             ramp_new_count[0], ramp_new_count[1], ramp_new_count[2], ramp_new_count[3],
+             ramp_other, ramp_band_bad);
+  endtask
+  always @(posedge refclk) begin
+    #1;
+    if (ramp_n < 0 && dut.ramp_busy === 1'b1) begin
+      // start: the comparator that asked, the old band on t
+      ramp_n = 0;
+      ramp_b = int'(dut.band);
+      ramp_faster = vco.above;
+      ramp_flag_ok = vco.above ^ vco.below;
+      ramp_new = ramp_faster ? ramp_b - 1 : ramp_b + 1;
+      ramp_old = thermo_of(ramp_b);
+      ramp_end = thermo_of(ramp_new);
+      ramp_line = ramp_faster ? ramp_b : ramp_b + 1;
+      ramp_other = 0; ramp_band_bad = 0;
+      ramp_start_bad = (t !== ramp_old);
+      for (int q = 0; q < 4; q++) begin ramp_ones[q] = 0; ramp_new_count[q] = 0; end
+      if (ramp_first_step != 0 && cycle - ramp_first_step < ramp_gap_least)
+        ramp_gap_least = cycle - ramp_first_step;
+      ramp_first_step = cycle;
+    end else if (ramp_n >= 0) begin
+      ramp_n++;
+      if (ramp_n < RAMP && dut.ramp_busy !== 1'b1) begin
+        // abandoned: old band, old code from the next sample
+        ramps_abandoned++;
+        ramp_first_step = 0;
+        $display("note: ramp %s band %0d abandoned at sample %0d", ramp_faster ? "faster" : "slower",
+                 ramp_b, ramp_n);
+        ramp_n = -2;
+      end else if (ramp_n <= RAMP) begin
+        // only the one line moves
+        for (int k = 1; k <= 31; k++)
+          if (k != ramp_line && t[k] !== ramp_old[k]) ramp_other++;
+        if (t[ramp_line] === 1'b1) ramp_ones[(ramp_n - 1) / 16]++;
+        if (t === ramp_end) ramp_new_count[(ramp_n - 1) / 16]++;
+        // the band register at the end only
+        if (ramp_n < RAMP && int'(dut.band) != ramp_b) ramp_band_bad++;
+        if (ramp_n == RAMP && int'(dut.band) != ramp_new) ramp_band_bad++;
+      end else begin
+        if (t !== ramp_end || int'(dut.band) != ramp_new) ramp_band_bad++;
+        ramp_finish();
+        ramp_n = -1;
+      end
+    end else if (ramp_n == -2) begin
+      if (t !== ramp_old || int'(dut.band) != ramp_b) begin
+        ramps_bad++;
+        ramps_done_bad++;
+      end
+      ramp_n = -1;
+    end
   end
 
   // gain levels: VL then VH, no other level while precharging in GAIN
@@ -132,7 +219,7 @@ module ctrl_tb;
   end
 
   logic [7:0] value, lo, hi, status;
-  int c_l, c_h, k, band_now, trim_now, n_now, lol;
+  int c_l, c_h, k, band_now, trim_now, n_now, lol, gap_before;
 
   task automatic poll(input int code);
     do reg_read(STATUS, status); while (status[2:0] != 3'(code));
@@ -200,7 +287,7 @@ module ctrl_tb;
     reg_read(NDIV, value);   check(value === 8'd32, "reset: NDIV 32");
     reg_read(STATUS, value); check(value === 8'h00, "reset: STATUS 0");
     reg_read(K_LO, lo); reg_read(K_HI, hi);
-    check({hi[1:0], lo} == 10'd230, "reset: K 230");
+    check({hi[1:0], lo} == 10'd233, "reset: K 233");
     reg_read(LOLCNT, value); check(value === 8'h00, "reset: LOLCNT 0");
     reg_read(4'hf, value);   check(value === 8'h00, "reset: unused address reads 0");
 
@@ -284,15 +371,23 @@ module ctrl_tb;
     poll(S_LOCKED);
     n_now = 32;
     band_down = 0; band_up = 0; band_steps_bad = 0; band_last_step = 0;
+    ramps_faster = 0; ramps_slower = 0; ramps_bad = 0;
     ramp_heat(0.76, 60);
     reg_read(STATUS, status);
     check(band_down >= 2 && band_up == 0 && band_steps_bad == 0 && status[2:0] == 3'(S_LOCKED),
           $sformatf("warming: %0d steps faster, none slower, one at a time, still locked", band_down));
+    check(ramps_faster == band_down && ramps_slower == 0 && ramps_bad == 0,
+          $sformatf("warming: %0d ramps faster on t[b], duty falling by quarters within one count, no other line, band at the end",
+                     ramps_faster));
     band_down = 0; band_up = 0; band_last_step = 0;
+    ramps_faster = 0; ramps_slower = 0;
     ramp_heat(1.30, 60);
     reg_read(STATUS, status);
     check(band_up >= 2 && band_down == 0 && band_steps_bad == 0 && status[2:0] == 3'(S_LOCKED),
           $sformatf("cooling: %0d steps slower, none faster, still locked", band_up));
+    check(ramps_slower == band_up && ramps_faster == 0 && ramps_bad == 0,
+          $sformatf("cooling: %0d ramps slower on t[b+1], duty rising by quarters within one count, no other line, band at the end",
+                     ramps_slower));
 
     // --- out of range at both ends
     ramp_heat(0.5, 150);
@@ -333,6 +428,41 @@ module ctrl_tb;
     check(band_down == 0 && band_up == 0, "tracking off: band held");
     vco.heat = 1.0;
     reg_write(CTRL, 8'h03);
+    wait_cycles(2000);
+
+    // --- tracking off during a band step: abandoned, old band kept
+    ramps_abandoned = 0;
+    band_down = 0; band_up = 0;
+    for (int i = 0; i < 4000 && dut.ramp_busy !== 1'b1; i++) begin
+      vco.heat = vco.heat - 0.0002;
+      @(posedge refclk);
+    end
+    band_now = int'(dut.band);
+    wait_cycles(30);
+    reg_write(CTRL, 8'h01);
+    wait_cycles(100);
+    check(ramps_abandoned == 1 && band_down == 0 && band_up == 0 && int'(dut.band) == band_now
+          && t === thermo_of(band_now) && ramps_bad == 0,
+          $sformatf("tracking off in a ramp: abandoned, band %0d kept, its code on t", band_now));
+    vco.heat = 1.0;
+    reg_write(CTRL, 8'h03);
+    wait_cycles(2000);
+
+    // --- ABOVE held: steps back to back, each ramp whole
+    band_down = 0; band_up = 0;
+    ramps_faster = 0; ramps_bad = 0;
+    gap_before = ramp_gap_least;
+    ramp_first_step = 0; ramp_gap_least = 1000000;
+    band_now = int'(dut.band);
+    vco.hold_above = 1'b1;
+    wait_cycles(170);
+    vco.hold_above = 1'b0;
+    wait(ramp_n == -1);
+    check(band_down == 3 && ramps_faster == 3 && ramps_bad == 0 && ramp_gap_least == 69
+          && int'(dut.band) == band_now - 3,
+          $sformatf("ABOVE held: %0d ramps faster, starts %0d cycles apart (blanking 64 from the start, run 4)",
+                     ramps_faster, ramp_gap_least));
+    if (gap_before < ramp_gap_least) ramp_gap_least = gap_before;
     wait_cycles(2000);
 
     // --- loss of lock: one slipped edge is kept, two are lost
@@ -406,6 +536,9 @@ module ctrl_tb;
     #500 rst_n = 1'b1;
 
     // pins
+    check(ramps_done == band_steps_all && ramps_done_bad == 0 && ramp_gap_least >= 69,
+          $sformatf("every tracking step a ramp: %0d ramps for %0d band steps, %0d bad, starts %0d cycles apart at least",
+                     ramps_done, band_steps_all, ramps_done_bad, ramp_gap_least));
     check(preb_bad == 0, "preb is the complement of pre");
     check(t_bad == 0, "t is a thermometer code");
     check(ps_bad == 0, "p and s change on the falling edge only");

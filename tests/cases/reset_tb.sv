@@ -104,7 +104,7 @@ module reset_tb;
   endtask
 
   string which;
-  logic [7:0] value;
+  logic [7:0] value, band_before;
   initial begin
     if (!$value$plusargs("case=%s", which)) which = "run";
     if (which == "stopped") vco.stopped = 1'b1;
@@ -137,11 +137,17 @@ module reset_tb;
       poll(S_LOCKED);
       // refused N
       reg_write(NDIV, 8'd40);
-      // warming: tracking steps
+      // warming: dithered tracking steps
+      reg_read(BAND, value);
+      band_before = value;
       for (int i = 0; i < 100; i++) begin
-        vco.heat = vco.heat - 0.001;
+        vco.heat = vco.heat - 0.0025;
         wait_cycles(40);
       end
+      wait_cycles(200);
+      reg_read(BAND, value);
+      $display("case run: warming, band %0d to %0d", band_before, value);
+      if (value >= band_before) $fatal(1, "case run: the drift made no tracking step");
       // gain on request
       reg_write(CTRL, 8'h07);
       poll(S_GAIN);

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// unit_tb.sv  Unit checks: trim rule, thermometer, feedback count
+// unit_tb.sv  Unit checks: trim rule, thermometer, counts, dither
 // ----------------------------------------------------------------------------
 `timescale 1ns/1ps
 module unit_tb;
@@ -88,6 +88,131 @@ module unit_tb;
   logic [4:0]  band;
   logic [31:1] t;
   thermo u_thermo (.band(band), .t(t));
+
+  // dither, three ramp lengths
+  localparam int NRAMP = 3;
+  function automatic int ramp_of(input int i);
+    case (i)
+      0:       return 64;
+      1:       return 48;
+      default: return 16;
+    endcase
+  endfunction
+
+  logic                  d_run = 1'b0, d_faster = 1'b0, d_slower = 1'b0;
+  logic [4:0]            d_band = 5'd10;
+  logic [NRAMP-1:0][4:0] d_shown;
+  logic [NRAMP-1:0]      d_busy, d_commit_faster, d_commit_slower;
+
+  for (genvar i = 0; i < NRAMP; i++) begin : g_dither
+    dither #(.RAMP(ramp_of(i))) u_dither (
+      .clk(clk), .rstn(rstn), .run(d_run),
+      .step_faster(d_faster), .step_slower(d_slower), .band(d_band),
+      .band_shown(d_shown[i]), .busy(d_busy[i]),
+      .commit_faster(d_commit_faster[i]), .commit_slower(d_commit_slower[i])
+    );
+  end
+
+  // first-order sigma-delta, half an LSB in; 1 = new band
+  function automatic bit ramp_bit(input int r, input int c);
+    int acc = r / 2, sum = 0;
+    bit over = 1'b0;
+    for (int j = 0; j <= c; j++) begin
+      sum  = acc + j;
+      over = sum >= r;
+      acc  = over ? sum - r : sum;
+    end
+    return over;
+  endfunction
+
+  // one step request, then 80 cycles sampled after each rising edge
+  // Inputs change just after a sample, so the next edge takes them.
+  int d_new_cycles [NRAMP];
+  int d_busy_cycles [NRAMP];
+  int d_commits [NRAMP];
+  int d_commit_at [NRAMP];
+  int d_wrong [NRAMP];
+  int d_quarter [NRAMP][4];
+  int d_first_new [NRAMP];
+  task automatic ramp_run(input bit faster, input int b, input int stop_at, input int other_at);
+    int band_new = faster ? b - 1 : b + 1;
+    for (int i = 0; i < NRAMP; i++) begin
+      d_new_cycles[i] = 0; d_busy_cycles[i] = 0; d_commits[i] = 0; d_commit_at[i] = -1;
+      d_wrong[i] = 0; d_first_new[i] = -1;
+      for (int q = 0; q < 4; q++) d_quarter[i][q] = 0;
+    end
+    @(negedge clk);
+    d_band = 5'(b);
+    d_faster = faster;
+    d_slower = !faster;
+    for (int n = 0; n < 80; n++) begin
+      @(posedge clk);
+      #1;
+      for (int i = 0; i < NRAMP; i++) begin
+        if (d_busy[i]) d_busy_cycles[i]++;
+        if (d_commit_faster[i] || d_commit_slower[i]) begin
+          d_commits[i]++;
+          d_commit_at[i] = n;
+          if (d_commit_faster[i] !== faster || d_commit_slower[i] !== !faster) d_wrong[i]++;
+        end
+        if (int'(d_shown[i]) == band_new) begin
+          d_new_cycles[i]++;
+          if (d_first_new[i] < 0) d_first_new[i] = n;
+          if (n < 64) d_quarter[i][n / 16]++;
+        end else if (int'(d_shown[i]) != b) begin
+          d_wrong[i]++;
+        end
+        // bit for bit against the model, old band after it
+        if (n < ramp_of(i) && n <= stop_at) begin
+          if ((int'(d_shown[i]) == band_new) != ramp_bit(ramp_of(i), n)) d_wrong[i]++;
+        end else if (int'(d_shown[i]) != b) begin
+          d_wrong[i]++;
+        end
+      end
+      // requests last one cycle
+      d_faster = 1'b0;
+      d_slower = 1'b0;
+      // a second request while busy, the other way
+      if (n == other_at) begin
+        d_faster = !faster;
+        d_slower = faster;
+      end
+      // run low for one cycle
+      d_run = (n != stop_at);
+    end
+  endtask
+
+  // cycles at the new band in the model, c = 0..last
+  function automatic int ramp_sum(input int r, input int last);
+    int total = 0;
+    for (int c = 0; c <= last && c < r; c++) total += ramp_bit(r, c);
+    return total;
+  endfunction
+
+  int dither_runs = 0;
+  task automatic ramp_check(input bit faster, input int b);
+    int r, want;
+    ramp_run(faster, b, 1000, 1000);
+    dither_runs++;
+    for (int i = 0; i < NRAMP; i++) begin
+      r = ramp_of(i);
+      // the ramp c / R over c = 0..R-1 sums to (R - 1) / 2; rounded
+      want = (r / 2 + r * (r - 1) / 2) / r;
+      check(d_new_cycles[i] == want && want == r / 2,
+            $sformatf("dither R %0d, band %0d %s: %0d cycles at the new band, want %0d",
+                       r, b, faster ? "faster" : "slower", d_new_cycles[i], want));
+      check(d_busy_cycles[i] == r && d_commits[i] == 1 && d_commit_at[i] == r - 1 && d_wrong[i] == 0,
+            $sformatf("dither R %0d, band %0d %s: busy %0d, %0d commit at %0d, %0d wrong",
+                       r, b, faster ? "faster" : "slower", d_busy_cycles[i], d_commits[i],
+                       d_commit_at[i], d_wrong[i]));
+    end
+    // known answer, R 64: floor((32 + c (c + 1) / 2) / 64) at c = 15, 31, 47, 63
+    check(d_quarter[0][0] == 2 && d_quarter[0][1] == 6 && d_quarter[0][2] == 10
+          && d_quarter[0][3] == 14 && d_first_new[0] == 8,
+          $sformatf("dither R 64 quarters %0d %0d %0d %0d, first new at cycle %0d",
+                     d_quarter[0][0], d_quarter[0][1], d_quarter[0][2], d_quarter[0][3],
+                     d_first_new[0]));
+  endtask
 
   // fbcount
   logic        fb = 1'b0, run = 1'b0;
@@ -184,6 +309,35 @@ module unit_tb;
     end
     band = 5'd0; #1; check(t === 31'h0, "thermo band 0: all off");
     band = 5'd31; #1; check(t === {31{1'b1}}, "thermo band 31: all on");
+
+    // dither: exact counts both ways, against the model bit for bit
+    d_run = 1'b1;
+    ramp_check(1'b1, 10);
+    ramp_check(1'b0, 10);
+    ramp_check(1'b1, 31);
+    ramp_check(1'b0, 0);
+    // run low at cycle 30: abandoned, old band, no commit
+    ramp_run(1'b1, 12, 30, 1000);
+    for (int i = 0; i < NRAMP; i++)
+      check(d_commits[i] == (ramp_of(i) <= 30 ? 1 : 0)
+            && d_busy_cycles[i] == (ramp_of(i) <= 30 ? ramp_of(i) : 31) && d_wrong[i] == 0
+            && d_new_cycles[i] == ramp_sum(ramp_of(i), 30),
+            $sformatf("dither R %0d abandoned at 30: busy %0d, %0d commits, %0d new, %0d wrong",
+                       ramp_of(i), d_busy_cycles[i], d_commits[i], d_new_cycles[i], d_wrong[i]));
+    // a request while busy is ignored
+    ramp_run(1'b0, 12, 1000, 10);
+    for (int i = 0; i < NRAMP; i++)
+      check(d_commits[i] == 1 && d_busy_cycles[i] == ramp_of(i) && d_wrong[i] == 0
+            && d_new_cycles[i] == ramp_of(i) / 2,
+            $sformatf("dither R %0d, other request at 10: busy %0d, %0d commit, %0d new, %0d wrong",
+                       ramp_of(i), d_busy_cycles[i], d_commits[i], d_new_cycles[i], d_wrong[i]));
+    // a request with run low is ignored
+    @(negedge clk);
+    d_run = 1'b0;
+    ramp_run(1'b1, 12, 1000, 1000);
+    check(d_busy == '0 && d_busy_cycles[0] == 0 && d_commits[0] == 0 && d_new_cycles[0] == 0,
+          "dither: a request with run low is ignored");
+    $display("dither: %0d ramps at R 64, 48, 16, checked bit for bit", dither_runs);
 
     // feedback count: held in reset, then slow to fast
     @(negedge clk);

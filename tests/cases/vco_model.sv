@@ -23,8 +23,9 @@ module vco_model (
   real heat  = 1.0;      // scales f0, as temperature would
 
   // knobs for the benches
-  bit  stopped = 1'b0;   // fb held low
-  int  drop    = 0;      // fb edges to swallow in lock
+  bit  stopped    = 1'b0;  // fb held low
+  int  drop       = 0;     // fb edges to swallow in lock
+  bit  hold_above = 1'b0;  // ABOVE forced high
 
   // notional control level, VCTRL / VDD
   real v         = 0.0;
@@ -79,7 +80,7 @@ module vco_model (
   end
 
   // comparators
-  assign above = (en === 1'b1) && v > 0.68;
+  assign above = (en === 1'b1) && (v > 0.68 || hold_above);
   assign below = (en === 1'b1) && v < 0.32;
 
   // divided clock
