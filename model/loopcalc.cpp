@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -305,10 +306,11 @@ KickState step(const KickState& x, const KickState& d, double h) {
 
 }  // namespace
 
-Kick kick(const Loop& l, double df_hz, double ramp_s, bool lag) {
-  validate(l);
-  if (!std::isfinite(df_hz) || df_hz == 0) throw Error("kick: the step must be a finite non-zero frequency");
-  if (!(ramp_s >= 0) || !std::isfinite(ramp_s)) throw Error("kick: the ramp time must be >= 0");
+namespace {
+
+// the kick's integration for any frequency profile df(t) that is final from
+// ramp_s on
+Kick kick_profile(const Loop& l, const std::function<double(double)>& df, double ramp_s, bool lag) {
   const KickLoop k(l);
   const int per_ref = 400;
   const double h = 1 / (l.fref * per_ref);
@@ -318,7 +320,6 @@ Kick kick(const Loop& l, double df_hz, double ramp_s, bool lag) {
   const double t_end = ramp_s + std::max(60 / wn, 12 * l.r2 * l.c1);
   const long steps = static_cast<long>(std::ceil(t_end / h));
   if (steps > 50000000L) throw Error("kick: the run would take over 5e7 steps");
-  auto df = [&](double t) { return ramp_s > 0 ? df_hz * std::min(1.0, t / ramp_s) : df_hz; };
   std::vector<double> hist(static_cast<size_t>(steps) + 1, 0.0);  // theta at each step
   auto theta_at = [&](long i) { return i < 0 ? 0.0 : hist[static_cast<size_t>(i)]; };
   const double ki = l.icp / (2 * kPi);
@@ -362,6 +363,41 @@ Kick kick(const Loop& l, double df_hz, double ramp_s, bool lag) {
     throw Error("kick: the error has not decayed to half its peak by the end of the run (" + num(t_end) +
                 " s): no settled response");
   return out;
+}
+
+}  // namespace
+
+Kick kick(const Loop& l, double df_hz, double ramp_s, bool lag) {
+  validate(l);
+  if (!std::isfinite(df_hz) || df_hz == 0) throw Error("kick: the step must be a finite non-zero frequency");
+  if (!(ramp_s >= 0) || !std::isfinite(ramp_s)) throw Error("kick: the ramp time must be >= 0");
+  auto df = [&](double t) { return ramp_s > 0 ? df_hz * std::min(1.0, t / ramp_s) : df_hz; };
+  return kick_profile(l, df, ramp_s, lag);
+}
+
+std::vector<bool> dither_sequence(int cycles) {
+  if (cycles < 1 || cycles > 4096) throw Error("dither: the transition must be 1 to 4096 reference cycles");
+  std::vector<bool> seq;
+  long acc = cycles / 2;  // half a count in
+  for (long c = 0; c < cycles; ++c) {
+    const long sum = acc + c;
+    seq.push_back(sum >= cycles);
+    acc = sum >= cycles ? sum - cycles : sum;
+  }
+  return seq;
+}
+
+Kick kick_dithered(const Loop& l, double df_hz, int cycles, bool lag) {
+  validate(l);
+  if (!std::isfinite(df_hz) || df_hz == 0) throw Error("kick: the step must be a finite non-zero frequency");
+  const std::vector<bool> seq = dither_sequence(cycles);
+  const double tref = 1 / l.fref;
+  auto df = [&](double t) {
+    const long c = static_cast<long>(std::floor(t / tref));
+    if (c >= cycles) return df_hz;
+    return seq[static_cast<size_t>(std::max(0L, c))] ? df_hz : 0.0;
+  };
+  return kick_profile(l, df, cycles * tref, lag);
 }
 
 double ramp_for(const Loop& l, double df_hz, double limit_deg) {

@@ -23,6 +23,7 @@
 #include <complex>
 #include <optional>
 #include <stdexcept>
+#include <vector>
 
 namespace loopcalc {
 
@@ -104,6 +105,11 @@ struct Kick {
   double t_peak_s;  // from the start of the step
 };
 Kick kick(const Loop& l, double df_hz, double ramp_s, bool lag = true);
+// The logic's dithered band step: over R reference cycles, cycle c shows the
+// new band when a first-order accumulator, started at R/2 and fed c,
+// overflows (rtl/dither.sv); from cycle R on the new band stays.
+std::vector<bool> dither_sequence(int cycles);
+Kick kick_dithered(const Loop& l, double df_hz, int cycles, bool lag = true);
 // The shortest ramp that keeps the peak at or under limit_deg (0 if a step
 // already does), to 0.1 %.
 double ramp_for(const Loop& l, double df_hz, double limit_deg);

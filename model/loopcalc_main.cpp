@@ -20,12 +20,12 @@ namespace {
 const char* kUsage =
     "usage:\n"
     "  loopcalc --kvco HZ_PER_V --icp A --n N --fref HZ --r2 OHM --c1 F --c2 F --r3 OHM --c3 F\n"
-    "           [--step FRACTION [--limit 96]]\n"
+    "           [--step FRACTION [--limit 96] [--dither CYCLES]]\n"
     "  loopcalc --design --kvco HZ_PER_V --icp A --n N --fref HZ --fc HZ\n"
     "           [--b C1/C2] [--k3 8] [--c3c2 0.2] [--pm DEG]\n"
     "  loopcalc --pump-figures CSV [--codes LO:HI]\n"
     "  loopcalc --sweep --gain CSV --pump CSV --filter CSV (--k K | --choose-k LO:HI)\n"
-    "           [--fref 25meg] [--w 256] [--step 0.045] [--limit 96] [--cases OUT.csv]\n"
+    "           [--fref 25meg] [--w 256] [--step 0.045] [--limit 96] [--dither 64] [--cases OUT.csv]\n"
     "Values take SPICE suffixes (50u, 65p, 15k, 25meg).\n";
 
 struct Usage : std::runtime_error {
@@ -97,13 +97,13 @@ void write_cases(const std::string& path, const loopcalc::SweepResult& r) {
   std::ofstream f(path);
   if (!f) throw loopcalc::Error("cannot write " + path);
   f << "corner,temp_c,band,frac,vctrl_v,freq_hz,kvco_hz_per_v,irp_a,temp_cal_c,band_cal,n_cal,c_l,c_h,trim,"
-       "icp_a,n,fc_hz,bw_hz,pm_deg,peaking_db,kick_deg\n";
+       "icp_a,n,fc_hz,bw_hz,pm_deg,peaking_db,kick_deg,kick_dither_deg\n";
   char b[512];
   for (const auto& c : r.cases) {
-    std::snprintf(b, sizeof b, "%s,%g,%d,%.4g,%.6g,%.9g,%.6g,%.6g,%g,%d,%ld,%ld,%ld,%d,%.6g,%.6g,%.6g,%.6g,%.4f,%.4f,%.2f\n",
+    std::snprintf(b, sizeof b, "%s,%g,%d,%.4g,%.6g,%.9g,%.6g,%.6g,%g,%d,%ld,%ld,%ld,%d,%.6g,%.6g,%.6g,%.6g,%.4f,%.4f,%.2f,%.2f\n",
                   c.corner.c_str(), c.temp_c, c.band, c.frac, c.vctrl_v, c.freq_hz, c.kvco, c.irp_a, c.temp_cal_c,
                   c.band_cal, c.n_cal, c.trim.count_low, c.trim.count_high, c.trim.trim, c.loop.icp, c.loop.n,
-                  c.fig.fc_hz, c.fig.bw_hz, c.fig.pm_deg, c.fig.peaking_db, c.kick_deg);
+                  c.fig.fc_hz, c.fig.bw_hz, c.fig.pm_deg, c.fig.peaking_db, c.kick_deg, c.kick_dither_deg);
     f << b;
   }
   if (!f) throw loopcalc::Error("write failed: " + path);
@@ -123,6 +123,11 @@ int run_sweep(const std::map<std::string, std::string>& sv, const std::map<std::
   if (v.count("fref")) spec.fref = v.at("fref");
   if (v.count("w")) spec.w = std::lround(v.at("w"));
   if (v.count("step")) spec.step = v.at("step");
+  if (v.count("dither")) {
+    const double d = v.at("dither");
+    if (d != std::floor(d) || d < 0) throw Usage("--dither is a whole number of reference cycles (0: none)");
+    spec.dither = static_cast<int>(d);
+  }
   const double limit = v.count("limit") ? v.at("limit") : 96;
   if (!(spec.step > 0 && spec.step < 0.5)) throw Usage("--step is a fraction of f, in (0, 0.5)");
   const bool has_k = v.count("k") > 0, has_choose = sv.count("choose-k") > 0;
@@ -165,12 +170,17 @@ int run_sweep(const std::map<std::string, std::string>& sv, const std::map<std::
   put("kick_max_deg", cs[r.kick_max].kick_deg);
   put("kick_at_bw_min_deg", cs[r.bw_min].kick_deg);
   put("kick_at_bw_max_deg", cs[r.bw_max].kick_deg);
+  if (spec.dither > 0) {
+    put("dither_cycles", spec.dither);
+    put("kick_dither_max_deg", cs[r.kick_dither_max].kick_dither_deg);
+  }
   const double ramp = loopcalc::ramp_for(cs[r.kick_max].loop, spec.step * cs[r.kick_max].freq_hz, limit);
   put("ramp_for_limit_us", ramp * 1e6);
   out += "# bw_min: " + describe(cs[r.bw_min]) + "\n";
   out += "# bw_max: " + describe(cs[r.bw_max]) + "\n";
   out += "# pm_min: " + describe(cs[r.pm_min]) + "\n";
   out += "# kick_max: " + describe(cs[r.kick_max]) + "\n";
+  if (spec.dither > 0) out += "# kick_dither_max: " + describe(cs[r.kick_dither_max]) + "\n";
   if (sv.count("cases")) write_cases(sv.at("cases"), r);
   return 0;
 }
@@ -208,7 +218,7 @@ int run(int argc, char** argv) {
   std::map<std::string, std::string> sv;  // --sweep's file names and K range
   bool design = false, sweep = false;
   const std::set<std::string> known = {"kvco", "icp", "n",  "fref", "r2", "c1", "c2", "r3",
-                                       "c3",   "fc",  "b",  "k3",   "c3c2", "pm", "k", "w", "step", "limit"};
+                                       "c3",   "fc",  "b",  "k3",   "c3c2", "pm", "k", "w", "step", "limit", "dither"};
   const std::set<std::string> words = {"gain", "pump", "filter", "cases", "choose-k", "pump-figures", "codes"};
   for (int i = 1; i < argc; ++i) {
     std::string a = argv[i];
@@ -275,6 +285,11 @@ int run(int argc, char** argv) {
       // the band-step kick: a step of this fraction of f = N fref at the VCO
       const double df = v["step"] * l.n * l.fref;
       put("kick_deg", loopcalc::kick(l, df, 0).peak_deg);
+      if (v.count("dither")) {
+        const double d = v["dither"];
+        if (d != std::floor(d) || d < 1) throw Usage("--dither is a whole number of reference cycles");
+        put("kick_dither_deg", loopcalc::kick_dithered(l, df, static_cast<int>(d)).peak_deg);
+      }
       put("ramp_for_limit_us", loopcalc::ramp_for(l, df, v.count("limit") ? v["limit"] : 96) * 1e6);
     }
     return 0;

@@ -433,19 +433,24 @@ SweepResult sweep(const std::vector<GainRow>& gain, const Pump& pump, const std:
                   const SweepSpec& spec) {
   SweepResult res;
   res.cases = cases_for(gain, filter, spec);
-  std::vector<double> bw, pm, kk;
+  std::vector<double> bw, pm, kk, kd;
   for (auto& c : res.cases) {
     c.loop.icp = pump.icp(c.corner, c.temp_c, c.trim.trim, c.irp_a, c.frac);
     c.fig = analyse(c.loop);
-    if (spec.kicks) c.kick_deg = kick(c.loop, spec.step * c.freq_hz, 0).peak_deg;
+    if (spec.kicks) {
+      c.kick_deg = kick(c.loop, spec.step * c.freq_hz, 0).peak_deg;
+      if (spec.dither > 0) c.kick_dither_deg = kick_dithered(c.loop, spec.step * c.freq_hz, spec.dither).peak_deg;
+    }
     bw.push_back(c.fig.bw_hz);
     pm.push_back(c.fig.pm_deg);
     kk.push_back(c.kick_deg);
+    kd.push_back(c.kick_dither_deg);
   }
   res.bw_min = index_min(bw);
   res.bw_max = index_max(bw);
   res.pm_min = index_min(pm);
   res.kick_max = index_max(kk);
+  res.kick_dither_max = index_max(kd);
   return res;
 }
 

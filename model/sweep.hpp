@@ -96,6 +96,7 @@ struct SweepSpec {
   long w = 256;          // gain-count window, reference cycles
   double step = 0.045;   // band step for the kick, fraction of f
   bool kicks = true;     // the kick at every case (slower)
+  int dither = 64;       // the logic's dithered step, reference cycles (0: none)
 };
 
 struct Case {
@@ -108,11 +109,12 @@ struct Case {
   Loop loop;      // n is f / fref: the loop locked at this point
   Figures fig;
   double kick_deg = 0;
+  double kick_dither_deg = 0;
 };
 
 struct SweepResult {
   std::vector<Case> cases;
-  size_t bw_min = 0, bw_max = 0, pm_min = 0, kick_max = 0;  // indices of the worst cases
+  size_t bw_min = 0, bw_max = 0, pm_min = 0, kick_max = 0, kick_dither_max = 0;  // indices of the worst cases
 };
 
 // Every corner, operating temperature, band and lock point of the gain

@@ -258,6 +258,40 @@ void test_kick() {
   throws([&] { loopcalc::kick(f, df, -1e-6); }, "kick: negative ramp");
 }
 
+// ---- dithered band step: the logic's sigma-delta sequence and its kick
+void test_dither() {
+  auto count = [](const std::vector<bool>& s, size_t from, size_t to) {
+    int n = 0;
+    for (size_t i = from; i < to; ++i) n += s[i] ? 1 : 0;
+    return n;
+  };
+  const std::vector<bool> s64 = loopcalc::dither_sequence(64);
+  check(s64.size() == 64, "dither: 64 cycles");
+  near(count(s64, 0, 64), 32, 0, "dither: R/2 new-band cycles over 64");
+  near(count(s64, 0, 16), 2, 0, "dither: first quarter 2");
+  near(count(s64, 16, 32), 6, 0, "dither: second quarter 6");
+  near(count(s64, 32, 48), 10, 0, "dither: third quarter 10");
+  near(count(s64, 48, 64), 14, 0, "dither: last quarter 14");
+  check(!s64.front() && s64.back(), "dither: starts on the old band, ends on the new");
+  near(count(loopcalc::dither_sequence(48), 0, 48), 24, 0, "dither: R/2 over 48");
+  throws([] { loopcalc::dither_sequence(0); }, "dither: no cycles");
+
+  loopcalc::Loop f = arch_loop();
+  const double df = 0.045 * 800e6;
+  const double step = loopcalc::kick(f, df, 0).peak_deg;
+  // one cycle: a step one reference period late, same peak
+  near(loopcalc::kick_dithered(f, df, 1).peak_deg, step, 5e-3 * step, "dither: R = 1 is a step");
+  // 64 cycles: the linear ramp's kick plus at most one toggle's ripple,
+  // 360 df / (N fref) degrees
+  const double ramp = loopcalc::kick(f, df, 64 / f.fref).peak_deg;
+  const double ripple = 360 * df / (f.n * f.fref);
+  const double d64 = loopcalc::kick_dithered(f, df, 64).peak_deg;
+  check(d64 >= ramp - 1 && d64 <= ramp + ripple,
+        "dither: 64 cycles within the ramp's kick and one toggle (" + std::to_string(d64) + " deg)");
+  check(d64 < 0.8 * step, "dither: well under the step's kick");
+  near(loopcalc::kick_dithered(f, -df, 64).peak_deg, d64, 1e-9 * d64, "dither: either sign");
+}
+
 // ---- calibration: the decision-2 rule and the counts
 void test_trim() {
   // K (C_H + C_L) / (64 (C_H - C_L)) = 230 * 500 / 6400 = 17.97 -> q 18, trim 17
@@ -517,7 +551,8 @@ int main(int argc, char** argv) {
     void (*fn)();
   } groups[] = {{"second order", test_second_order}, {"third order", test_third_order},
                 {"design", test_design},             {"invalid", test_invalid},
-                {"kick", test_kick},                 {"trim", test_trim},
+                {"kick", test_kick},                 {"dither", test_dither},
+                {"trim", test_trim},
                 {"slope", test_slope},               {"tables", test_tables},
                 {"worst", test_worst},               {"sweep", test_sweep},
                 {"command line", test_cli}};
