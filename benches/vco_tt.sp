@@ -1,18 +1,8 @@
 vco_tt: design bench of the VCO (bias + VCO + tap loads), one band, EN start-up
-* Run from the project's root: benches/run benches/vco_tt.sp CORNER [TEMP] [VDD]
-* (default band 8, the band nearest 800 MHz at tt, with VCTRL at Vmid; edit
-* the two .param lines for another point).
-* The VCO has its own supply source (Vdd), bias another (Vddb), so that the
-* VCO's current is read alone; both at {vdd}.
-* EN is low for 10 ns (the VCO's current then must be leakage only) and rises
-* through two kit inverters; the ring starts from na = 0, nb = 1, nc = 0.
-* Prints, "name = number": i_en_low_ua (VCO supply current, EN low), t_start_ns
-* (EN's rise at VDD/2 to OSC_O's first rising edge), t_vi_ns (EN's rise to
-* the V-to-I's node x within 1% of VCTRL: its OTA starts from off and slews
-* its 1.4 pF output node), f_mhz (300-400 ns, from .meas on OSC_O's rising
-* edges; the bench's final figures go through build/bin/meas), i_vco_ma and
-* p_vco_mw (VCO supply, 300-400 ns: ring, V-to-I, mirrors and the two taps
-* with their loads), vx_err_mv (node x minus VCTRL, 300-400 ns).
+* ----------------------------------------------------------------------------
+* vco_tt.sp  VCO at one band: EN start, frequency, power
+* ----------------------------------------------------------------------------
+* run: benches/run benches/vco_tt.sp CORNER [TEMP] [VDD]
 .param band=8 frac=0.5
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
@@ -93,7 +83,9 @@ Rt30 t30s t30 1k
 Vt31 t31s 0 {(band>=31)?vdd:0}
 Rt31 t31s t31 1k
 Xvco vdd 0 en vctrl ir_vco ib_vco t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 osc_o osc_d vco
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 osc_o osc_d irp vco
+* IRP into a 4-unit NMOS diode like the pump's IR input
+XLirp irp irp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * tap loads: outbuf's first two stages as kit inverters, on each tap
 XLo1 osc_o lo1 vdl 0 vtt_ld1
 XLo2 lo1 lo2 vdl 0 vtt_ld2

@@ -1,220 +1,389 @@
 # VCO: design notes
 
-Block: `circuits/vco.spice` (`vco VDD VSS EN VCTRL IR IB T1..T31 OSC_O OSC_D`,
-ports and levels as in doc/blocks.md). Benches: `benches/vco.sh` (sign-off
-tuning bench, and its `drift` mode), `benches/vco_tt.sp` (design bench: EN
-start-up, one band, power). Plot: `doc/plots/vco_tuning.png` from
-`tools/plot_vco_tuning.py`. Every figure below is from the schematic (kit
-devices, junction areas, estimated wire loads Cw*); none is from a layout.
+Every figure here is from the schematic (kit devices with junction areas,
+estimated wire loads Cw*), each with the run that made it; none is from a
+layout. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high), ff
+(1.89 V, -40 C, res and cap low), and the same at the other temperature end.
 
-## What it is
+## 1. Block
 
-- Ring: three current-starved inverters. P starvers pfet_01v8_lvt W 96 / L 0.7
-  (twice the lvt's Lmin of 0.35), N starvers nfet_01v8 W 64 / L 0.6;
-  inverters pfet_01v8_lvt 48 / 0.35 and nfet_01v8_lvt 32 / 0.15. The lvt
-  inverters start each edge early at 1.71 V (design failures 5, 6).
-- Starving current: mirrored 1:20 (both sides) from I_sum = I_fix + I_ctrl.
-  - I_fix: IR (20 uA from bias's V/R reference) into diode MD (4/2), a
-    1.2 MOhm res_high_po (12 x 100 k) and 3.9 pF MIM filter, then MF (4.1/2):
-    20.5 uA, ~28 % of I_sum at Vmid. Filter corner computed from the model's
-    sheet values: 34 kHz at tt, 46 kHz at ff/-40 C (<= 50 kHz); time constant
-    4.7 us at tt (not simulated: the benches start from the operating point).
-  - I_ctrl = VCTRL / Rd, Rd = 4 x 4.28 k res_high_po (17.1 k). A folded-cascode
-    OTA with a native NMOS pair (nfet_03v3_nvt 20 / 0.9, 10 uA tail from IB)
-    forces VCTRL onto node x above Rd through M1 (pfet_01v8_lvt 24 / 1, 2 k
-    degeneration); M1b copies the current, MNc/MNc2 fold it onto the sum.
-    Cc ~1 pF at the OTA output.
-  - The sum is a PMOS diode (lvt 4.8 / 0.7) at vbp; MPS2 copies it into the
-    NMOS diode (3.2 / 0.6) at vbn. No decoupling on vbp/vbn (failure 7).
-- Bank: three identical banks, one per ring node, 31 MIM units each, 9.6 to
-  30.5 fF, geometric, fitted (twice) to the measured band steps at tt, Vmid,
-  so that every step is ~3.75 % at tt. Each unit's MIM goes to VSS through an
-  NMOS switch of 0.1 um per fF. Off, the lower plate floats (~11 % of the unit
-  remains). Every unit is at least the MIM's 2 x 2 um minimum (9.2 fF): a
-  43 fF fixed MIM per node raises the band-0 node capacitance so that the
-  smallest unit is a 3.7 % step; no unit falls below the minimum.
-- Taps: OSC_O from na, OSC_D from nb, two inverters each (2/1 then 6/3 um);
-  nc drives an identical dummy tap, so every ring node carries one tap.
-- EN low: vbp to VDD, vbn to VSS, the sums and the OTA's branches cut, ring
-  held at na = 0, nb = 1, nc = 0. IR and IB stay diode loads of bias's
-  outputs (bias's EN stops them), so the 34 kHz filter stays charged.
-- Wire loads: ring nodes 23 fF each (150 um across the bank), bias lines
-  15 fF, taps 15 fF (and the dummy), VCTRL 8 fF.
+`circuits/vco.spice`:
+`vco VDD VSS EN VCTRL IR IB T1..T31 OSC_O OSC_D IRP`
 
-Kit devices outside the four standard ones, with their reason:
-nfet_03v3_nvt (the V-to-I must work from 0.32 VDD at ss/-40 C/1.71 V: R6),
-pfet_01v8_lvt and nfet_01v8_lvt (headroom of the starved stack at 1.71 V,
-failures 2 and 6).
+| port | role |
+|---|---|
+| IR | 20 uA from bias's V/R reference, into the diode MD |
+| IB | 10 uA from bias's beta multiplier, into the diode MB0 |
+| T1..T31 | bank unit k on (slower); band b = T1..Tb high |
+| OSC_O, OSC_D | full-swing taps of ring nodes na and nb, to outbuf and the prescaler |
+| IRP | I_sum / 12 sourced from VDD into the pump's IR diode (node 0.65-0.81 V); zero while EN is low |
 
-## Measured figures (schematic)
+Benches: `benches/vco.sh` (range rows, another owner), `benches/vco_tt.sp`
+(one band at a time), `benches/vco_irp.sp` (IRP against I_sum, DC),
+`benches/vco_step.sh` with `vco_step.sp` (settling after EN and a band
+step), `benches/vco_start.sh` with `vco_start.sp` (fixed current from a
+cold start), `benches/vco_gain.sh` (frequency and IRP against VCTRL for the
+loop). Plot: `doc/plots/vco_tuning.png` (`tools/plot_vco_tuning.py`).
 
-### Tuning, benches/vco.sh (bias + VCO + tap loads, 96 points, meas)
+## 2. Circuit
 
-Loads: each tap drives kit inverters equal to outbuf's first two stages
-(N 1 / P 2.4, then N 3.4 / P 8.2): outbuf's real input; presc45's clock input
-is lighter (~2.5 fF), so OSC_D is loaded a little more than it will be.
+### 2.1 Ring
 
-| run | f_low MHz | f_high MHz | overlap_min % | step_max % | span_min % | band_800 | Kvco VL..Vmid / chord / Vmid..VH MHz/V | window dev % | Kvco/f spread % | ngspice s |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt 27 C | 251.5 | 1233.4 | 50.0 | 3.78 | 55.3 | 7 | 578 / 543 / 509 | 7.8 | 4.4 | 506 |
-| tt -40 C | 264.7 | 1339.2 | 48.1 | 3.93 | 53.7 | 9 | 567 / 538 / 508 | 7.2 | 5.8 | 568 |
-| tt 125 C | 229.9 | 1099.0 | 52.4 | 3.71 | 57.5 | 4 | 590 / 548 / 507 | 8.5 | 2.7 | 508 |
-| ss -40 C | 196.5 | 1055.4 | 41.1 | **4.45** | 47.1 | 3 | 530 / 497 / 465 | 7.2 | 8.5 | 483 |
-| ss 125 C | 177.8 | 893.9 | 43.7 | **4.07** | 49.2 | 0 | 525 / 479 / 433 | 9.6 | 5.9 | 394 |
-| ff -40 C | 353.2 | 1671.3 | 59.3 | 3.65 | 64.5 | 16 | 599 / 577 / 555 | 6.0 | 1.6 | 683 |
-| ff 125 C | 303.2 | 1397.5 | 58.7 | 3.57 | 64.2 | 11 | 614 / 586 / 559 | 6.9 | 2.6 | 500 |
+Three current-starved inverters. P starvers pfet_01v8_lvt W 144 / L 0.7 (2 x
+the lvt's Lmin), N starvers nfet_01v8 W 96 / L 0.6 (4 x Lmin); inverters
+pfet_01v8_lvt 48 / 0.35 and nfet_01v8_lvt 32 / 0.15. The starvers are 1.5 x
+the first design's width at the same mirror ratio (1:20 from the sum diode
+MPS, 7.2 / 0.7): their lower overdrive keeps them saturated higher up the
+swing, and band 0 at VH ran 15 % faster at ss 125 C on the same current
+(design runs, Section 11).
 
-Runs: `bash benches/vco.sh CORNER TEMP` (ss at 1.71 V with high res/cap, ff
-at 1.89 V with low res/cap; folders build/run/vco-CORNER[-TTEMP]); the six
-temperature ends ran two at a time while other helpers' simulations shared
-the machine, so the times are high.
+### 2.2 Summed current and V-to-I
 
-- Sign-off rows at all six points: f_low <= 400 (worst 353.2, ff -40 C),
-  f_high >= 800 (worst 893.9, ss 125 C), overlap >= 3 % (worst 41.1 %). Met.
-- Reach with 10 % headroom (band 31 at VL <= 360, band 0 at VH >= 880): met,
-  but thinly: 353.2 (ff -40 C) and 893.9 (ss 125 C).
-- Steps: 3.6-3.9 % at tt, but over 4 % at ss (open problem 1).
-- Kvco within +-15 % of its window mean (the chord) in every band at every
-  point: worst 9.6 % (ss 125 C, band 0). Linear (no dead end at VL: R6).
-- Band 0 / band 31 at Vmid, tt 27 C: 1030.8 / 329.2 MHz (targets ~1000/~330).
-- Band 0 and 31 (VL / Vmid / VH, MHz), from the same runs:
+I_sum = I_fix + I_ctrl flows in the PMOS diode MPS at vbp; MPS2 copies it
+into the NMOS diode MNS at vbn.
 
-| run | band 0 | band 31 | band 16 Vmid |
+- I_fix: IR into MD (6 units of nfet 1/4), a 1.2 MOhm res_high_po and
+  3.9 pF MIM filter (34 kHz at tt), then MF (2 units): I_fix = IR / 3,
+  6.7 uA at tt, about 11 % of I_sum at Vmid (28 % before). The smaller
+  share widens f(VH) / f(VL) and so moves band 0 up at VH and band 31 down
+  at VL for the same current at Vmid (Section 11).
+- I_ctrl = VCTRL / Rd, Rd = 4 x res_high_po (w 1.41, l 17.2), 16.9 kOhm at
+  tt: a folded-cascode OTA with a native NMOS pair (nfet_03v3_nvt 10 / 0.9;
+  VGS 0.05-0.3 V, so it works from VL at ss -40 C) forces VCTRL onto x
+  through M1 (pfet_01v8_lvt 24 / 1, 2 kOhm degeneration). M1b copies the
+  current into MNc; MNc2 folds it onto vbp. Compensation: a 0.23 pF MIM from
+  oa to x (Miller). It replaced 1.1 pF from oa to VDD: at EN the OTA's
+  10 uA slews 0.7 pC instead of 1.5 pC (Section 6).
+- I_sum at Vmid: 59.8 uA (tt), 47.5 (ss 125 C), 75.2 (ff -40 C)
+  (`benches/run benches/vco_irp.sp`, Section 5).
+
+### 2.3 IRP
+
+IRP must follow the current that the ring's diode carries, I_sum = I_fix +
+I_ctrl, with 3 sigma within 3 %. A PMOS copy of vbp cannot: MPS is an lvt
+device at L 0.7 (to match the starvers), and a 1/12 copy of it at 5 uA
+would be 0.4 um wide, about 10 % sigma with the kit's lvt matching
+(10.9 mV um). So the sum is rebuilt at half scale in a replica branch and
+mirrored there:
+
+- MF2 (one unit of MF's two) and MNc3 (one unit of MNc2's two) sink I_sum / 2
+  from ps, each through an EN switch like XSF and XSC.
+- MPL, 6 units of pfet_01v8_lvt 6.67 / 12, is the diode at ps; MIRP, one
+  unit, sources I_sum / 12 into IRP. Long lvt devices match (1.2 mV per unit
+  at L 12) and keep ps near vbp (VSG 1.1-1.2 V), so MF2 and MNc3 see the
+  drain voltage of MF and MNc2.
+- ps carries no ring ripple: nothing at ps touches vbp or the ring. MPL's
+  1/gm (about 13 kOhm) and the 3.2 pF of the gates at ps are the filter
+  against what reaches it through ic and vf, a pole near 4 MHz (above the
+  1 MHz loop, below every ring frequency). IRP's accuracy doesn't depend
+  on this pole: Icp is a parameter of the loop, not a signal in it.
+- Every ratio is made of identical unit fingers: a first cut with MNc2 W 8
+  and MNc3 W 4 (one finger each) read 7 % low, from the kit's width bins.
+- EN low: the sinks are cut, XPoi pulls ps to VDD, IRP is zero.
+
+### 2.4 Bank and plate bias
+
+Three identical banks, one on each ring node, 31 MIM units each, switched to
+VSS by NMOS. Units 8-31 are MIM squares of 2.06 to 3.35 um with a switch of
+0.1 um per fF. Units 1-7 are the 2 x 2 um minimum MIM (9.2 fF) with a wider
+switch (5.5 down to 0.88 um): the switch's drain junction (about 0.8 fF per
+um, AC bench at tt and ss 125 C) loads the off plate, and an off unit then
+leaves C^2 / (C + Cp) as its step instead of about 0.92 C. This makes band
+0's step smaller than one minimum MIM would, so the node's fixed MIM could
+drop from 43 to 36 fF and the ring current with it (the steps set the
+band-0 node capacitance, the node capacitance and the reach at ss 125 C set
+the current, Section 9). The grading was fitted to measured steps at
+ss -40 C (the worst corner for the step) in two passes.
+
+Plate bias (review F10). An off unit's lower plate had no DC path: its level
+was set by the switch's junction and crept for microseconds. Now each
+switch's gate rests at vk, not VSS, when the unit is off. vk is the gate
+voltage of a replica of 120 um of switch (nfet 1 / 0.15 x 120) that carries
+about 4 uA from a small copy of the sum line (MK, lvt 0.42 / 0.7 from vbp):
+about 35 nA per um of switch (the replica's ratio), in subthreshold. An off
+plate then sits where the switch's leak balances its own conduction at the
+bottom of the swing (the plate follows its node's 1.5 V swing at about 0.9
+of it, between about -0.15 and 1.3 V). From below (a unit just switched off,
+its plate at VSS) it settles within a few cycles through the switch's own
+conduction; from above (after EN or an operating point, when the first
+swings lift the plates over their level) at the leak's rate, about 4 mV/ns:
+at tt, band 5, the frequency read 1.6 % high 12-20 ns after an operating
+point, 0.07 % at 30-40 ns and flat after 40 ns (vk 0.514 V; design run).
+Benches that start from an operating point should count cycles from 30-40 ns
+(vco_gain.sh does). Nothing is added on the plate: two per-plate keepers
+tried first (a PMOS across each MIM; an NMOS from each plate to VSS biased
+from IB) slowed band 0 by 8 % and 12 % through their gate capacitance
+(Section 11). A unit that is on has its gate at VDD: no current. While EN is
+low vbp is at VDD, MK is off, vk falls to VSS and the off switches are
+plainly off.
+
+Gate drivers: each T line drives an inverter (VDD to VSS) and then a second
+inverter whose low rail is vk; the second drives the three switches of that
+unit. 62 minimum inverters, no static current.
+
+### 2.5 Taps, enable, wire loads
+
+OSC_O from na, OSC_D from nb, each through two inverters (2/1 then 6/3 um);
+nc drives an identical dummy tap (unchanged). EN low: vbp to VDD, vbn to
+VSS, the OTA's branches and the sums cut, ring held at na = 0, nb = 1,
+nc = 0, IRP zero; the VCO draws leakage only (0.01 uA at tt, vco_step.sh).
+IR and IB stay diode loads of bias's outputs. Wire loads: ring nodes 23 fF
+each, vbp, vbn 15 fF, vk 30 fF, taps 15 fF, IRP 15 fF, VCTRL 8 fF.
+
+## 3. Output range
+
+`bash benches/vco.sh CORNER TEMP` (bias + VCO + tap loads; range ends
+exact, overlap as a lower bound from bands 4 apart; folders
+build/run/vco-CORNER-TTEMP). Largest step: band 0 to 1 at Vmid (Section 4).
+Kvco at Vmid: slope over 0.41-0.59 VDD in the band nearest 800 MHz
+(`bash benches/vco_gain.sh`, Section 8).
+
+| point | f_low MHz (row <= 400) | f_high MHz (row >= 800) | least overlap % (row >= 3) | largest step % | band nearest 800, Kvco at Vmid MHz/V |
+|---|---|---|---|---|---|
+| tt 27 C | 231.6 | 1332.7 | >= 55.2 | 3.71 (band 0) | 7, 766 |
+| tt -40 C | 245.2 | 1429.1 | >= 52.0 | not run | 9, 741 |
+| tt 125 C | 209.8 | 1223.9 | >= 59.1 | not run | 5, 784 |
+| ss -40 C | 187.0 | 1116.6 | >= 39.0 | 4.26 (band 0; 3.97-4.26 over all 31) | 3, 651 |
+| ss 125 C | 167.5 | 985.6 | >= 43.8 | 4.16 (band 0) | 0, 667 |
+| ff -40 C | 315.7 | 1786.5 | >= 72.3 | 3.40 (band 0) | 16, 804 |
+| ff 125 C | 270.9 * | 1619.9 * | not run | not run | 11, 901 |
+
+Headroom for extraction (review F3): band 0 at VH is 985.6 MHz at ss 125 C
+(target >= 960, 2.7 % over), band 31 at VL 315.7 MHz at ff -40 C (target
+<= 385, 18 % under). Before this round: 893.9 and 353.2 MHz.
+
+vco.sh failed at ff 125 C (`meas freq: no crossing within one period` at
+band 16, VL: the record ended 2.1 ns after the last edge at a 2.07 ns
+period), a run length set for the first VCO. The starred figures are from
+a scratch deck of the same style on this netlist (band 0 at VH, band 31 at
+VL, counted from 12 ns: up to about 1 % high, Section 2.4).
+
+## 4. Bands
+
+Steps at Vmid, every band (scratch decks of vco.sh's style on this
+netlist, 12 ns then 13 cycles a point; the plates' settling error, Section
+2.4, is common to neighbouring bands and mostly cancels in a step): ss -40 C, the worst corner for the
+step, 4.26 % at band 0 falling to 3.97-4.00 % at bands 25-30 (4.45 % before).
+Band 0 to 1 at the other corners (same decks): 4.16 % (ss 125 C), 3.71 %
+(tt 27 C), 3.40 % (ff -40 C); a sweep at tt in the fitting runs read 3.6-
+4.05 % over all bands. Why the step grows when slow and cold: the ring's own
+capacitance, a larger share at band 0, shrinks there.
+
+Kvco over the window (`bash benches/vco_gain.sh`, the bands nearest 400,
+600, 800 MHz at Vmid, seven points): the half-window slopes stay within
+10.3 % (ss 125 C, band 0; 0.2-7.9 % elsewhere) of each band's chord (target +-15 %).
+
+Drift at a fixed code: tt at -40 / 27 / 125 C, from the tuning records of
+`bash benches/vco.sh tt TEMP` (build/run/vco-tt-T*/tuning.csv): band 0
+833.6 / 769.7 / 698.3 MHz at VL (+-8.8 %), 1429.1 / 1332.7 / 1223.9 at VH
+(+-7.7 %); band 16 +-7.6 % (VL) and +-5.6 % (VH); band 31 +-7.8 % and
++-5.1 %. Within +-10 % everywhere (band 0 was +-10.2 %).
+
+Settling of the plates after a band step: Section 6.
+
+## 5. IRP
+
+IRP against the current in the sum diode MPS, DC (`benches/run
+benches/vco_irp.sp CORNER TEMP`, band 16, the pump's IR input copied as the
+load: a cascoded NMOS diode of 4 units with its cascode bias). Ratio r =
+12 IRP / I_sum:
+
+| point | r at VL / 0.41 / Vmid / 0.59 / VH | I_sum at VL .. VH, uA | IRP at Vmid, uA | IR node, V |
+|---|---|---|---|---|
+| tt 27 C | 0.9981 / 0.9967 / 0.9954 / 0.9943 / 0.9929 | 40.3 .. 80.0 | 4.96 | 0.71-0.77 |
+| tt -40 C | 0.9968 / 0.9956 / 0.9947 / 0.9938 / 0.9929 | 41.2 .. 81.9 | 5.08 | 0.75-0.80 |
+| tt 125 C | 1.0002 / 0.9986 / 0.9971 / 0.9955 / 0.9935 | 38.3 .. 76.1 | 4.71 | 0.66-0.73 |
+| ss -40 C | 0.9950 / 0.9940 / 0.9930 / 0.9920 / 0.9909 | 34.4 .. 68.4 | 4.24 | 0.76-0.81 |
+| ss 125 C | 0.9991 / 0.9975 / 0.9959 / 0.9940 / 0.9916 | 32.1 .. 63.7 | 3.94 | 0.68-0.74 |
+| ff -40 C | 0.9978 / 0.9965 / 0.9956 / 0.9947 / 0.9939 | 50.7 .. 100.6 | 6.24 | 0.73-0.79 |
+| ff 125 C | 1.0005 / 0.9989 / 0.9974 / 0.9958 / 0.9939 | 47.0 .. 93.5 | 5.77 | 0.65-0.72 |
+
+The ratio stays within -0.9 % .. +0.05 % of 1/12 over the corners, both
+temperature ends and the window (target +-3 %). It falls slowly towards VH
+because MNc2 and MNc3 see slightly different drain voltages as vbp and ps
+move. IRP at Vmid, tt, is 4.96 uA, under the 6 uA that the pump's unit was
+planned for: the current at Vmid went down 18 % with the power fix (Section
+9), so Icp = (IRP / 4)(trim + 1) is 19.8 uA at trim 15 at tt.
+
+Mismatch: `SEED=n benches/run benches/vco_irp.sp tt`, n = 1..12 (the kit's
+mismatch section): r at Vmid 0.9879-1.0067, mean 0.9975, sigma 0.58 %, so
+3 sigma 1.7 % (target 3 %). Twelve samples give sigma within about +-40 %.
+
+The loop gain also carries the V-to-I's own copy ratio b = I(MNc2) / I(M1)
+(the current into the sum over the current in Rd), which IRP does not
+follow: b rises from VL to VH by 2.6-3.1 % at every point (0.988 to 1.016
+at tt; 0.975 to 1.005 at ss -40 C; 0.998 to 1.029 at ff 125 C), since M1
+and M1b sit at different drain voltages, and its mismatch is 1.41 % sigma
+(4.2 % at 3 sigma; same twelve samples). The same bench prints it
+(`ctrl_copy`).
+
+## 6. Settling after EN and after a band step
+
+`bash benches/vco_step.sh` (benches/vco_step.sp at tt, ss, ff): bias running
+from the operating point, the VCO's EN rising at 5 ns through two kit
+inverters, band 8 at Vmid, unit 9 switched on at 205 ns and off at 405 ns
+(T9 through 1 kOhm with 0.1 ns edges). VCTRL comes from the loop filter's
+network as drawn (R3 31.3 k, C3 1.04 pF, C2 5.32 pF, R2 9.4 k, C1 132 pF)
+held at Vmid through 1 GOhm. Frequency over 30 ns from 100 ns after each
+event against the last 50 ns before the next (build/bin/meas freq):
+
+| event | tt | ss | ff |
 |---|---|---|---|
-| tt 27 | 794.1 / 1030.8 / 1233.4 | 251.5 / 329.2 / 400.0 | 572.8 |
-| tt -40 | 871.4 / 1122.2 / 1339.2 | 264.7 / 346.2 / 421.5 | 609.9 |
-| tt 125 | 697.6 / 915.4 / 1099.0 | 229.9 / 301.4 / 365.5 | 518.4 |
-| ss -40 | 717.5 / 898.6 / 1055.4 | 196.5 / 252.9 / 304.5 | 458.2 |
-| ss 125 | 599.1 / 760.7 / 893.9 | 177.8 / 229.1 / 273.9 | 405.9 |
-| ff -40 | 1015.7 / 1363.0 / 1671.3 | 353.2 / 471.7 / 583.1 | 799.4 |
-| ff 125 | 831.8 / 1134.3 / 1397.5 | 303.2 / 404.3 / 498.0 | 676.2 |
+| EN rises (final f) | +0.0265 % (786.69 MHz) | -0.0159 % (577.36) | +0.1364 % (1047.01) |
+| unit 9 on | +0.0024 % (759.10) | -0.0002 % (556.14) | +0.0059 % (1012.64) |
+| unit 9 off | +0.0003 % (786.50) | +0.0011 % (577.41) | +0.0027 % (1046.13) |
+| VCO supply with EN low | 0.010 uA | 0.272 uA | 0.001 uA |
 
-### For the loop (tt 27 C, benches/vco.sh tt)
+Band steps: within 0.006 % of final 100 ns after a unit switches on or
+off, at every corner (target 0.02 %). The plates need no pre-run and no
+shunt: the bench runs without `.option rshunt` and its operating point (EN
+low) converges at each corner; so does every other bench here.
 
-- Band nearest 800 MHz: band 7, f = 610.3 / 797.4 / 962.3 MHz at VL / Vmid /
-  VH. 800 MHz at VCTRL = 0.905 V (0.503 VDD), by a parabola through the three
-  points.
-- Kvco at Vmid: 543 MHz/V (parabola's slope; the chord VL..VH is also 543).
-  Kvco/f = 0.68 /V. The gain count over W = 256: dC = 256 (f(VH) - f(VL)) /
-  800 MHz = 113 counts (the architecture assumed 50-60).
-- Operating point nearest 800 MHz at each corner's own temperature
-  (band, VCTRL/VDD, Kvco there), for benches/duty.sh:
-  tt 27 C: `7 0.5027 5.42e8`; ss 125 C: `0 0.5493 4.54e8` (800 MHz is in
-  band 0 there); ff -40 C: `16 0.5006 5.76e8`. At the other ends: tt -40 C
-  band 9 (0.505 VDD, 536 MHz/V), tt 125 C band 4 (0.505, 546), ss -40 C band 3
-  (0.513, 493), ff 125 C band 11 (0.502, 586).
-- Bandwidth of the control path: a 50 mV VCTRL step (tt, scratch deck with
-  the step on VCTRL through 100 Ohm) moves node x after ~3 ns, 10-90 % in
-  ~6 ns, overshoot ~10 % (tt), 6.6 % (ss 125 C); ~40 MHz. The bias lines add
-  poles near 40 MHz (vbn recovers in ~5 ns).
-- VCTRL's load: 21 fF at 1 MHz (AC, tt, EN high, scratch deck), of which 8 fF
-  is the block's route estimate. The native gate is the rest.
+`benches/run benches/vco_tt.sp tt` (band 8, Vmid, VCTRL from a DC source
+through 50 kOhm and 0.4 pF): first OSC_O edge 47 ns after EN, node x within
+1 % of VCTRL at 64 ns (110 ns before), 786.1 MHz, 3.86 mW, x - VCTRL
+0.93 mV.
 
-### Temperature drift (R4): `bash benches/vco.sh drift`
+EN: met at ss, missed at tt (0.027 %) and ff (0.136 %). Two parts, from the
+frequency in 10 ns windows of the same runs: the ring starts 65-75 ns after
+EN, while the OTA slews M1's gate down from VDD (0.7 pC at 10 uA); then the
+frequency overshoots (+0.27 % at 90 ns, ff) and decays with 25-50 ns time
+constants. Two causes share that tail: the native pair's channel charge
+kicks VCTRL when its tail turns on, and the filter spreads that charge from
+C3 into C2 and C1 (R3 C3, R2 C2); and the off plates, lifted over their
+level by the first swings, come down at the leak's rate (Section 2.4). The
+decay at ff reaches into the band-step part: the final frequency of the
+last segment is 0.08 % under that of the first.
+In the product EN is one line for bias and VCO, and the ring's fixed
+current needs about 50 us after it (Section 7), so nothing counts the
+first microseconds of the ring; the loop then precharges the filter.
+The plates are settled by then in any case: they settle within 100 ns of a
+band step.
 
-Band 16, Vmid, tt: 609.7 MHz (-40 C), 572.6 (27 C), 518.0 (125 C):
-drift_pct = 8.13 (half the spread over the centre; <= 10). Band 31 from the
-tuning runs: 346.2 / 301.4 MHz, +-6.9 %. Band 0: 1122.2 / 915.4 MHz,
-**+-10.2 %**, just over (open problem 4).
+## 7. Start-up from cold
 
-### Design bench: `benches/run benches/vco_tt.sp tt` (band 8, Vmid)
+`bash benches/vco_start.sh` (benches/vco_start.sp): bias and the VCO's
+fixed-current path (a copy of MD, Rf, Cf, MF and XSF into a diode like MPS)
+with one EN rising at 1 us from the all-off operating point; the ring does
+not run. The bench uses gear integration (failure 16). The fixed current's
+error against its value 180-200 us after EN:
 
-i_en_low_ua = 0.004 (EN low: leakage only); t_start_ns = 16.6 (EN to the first
-OSC_O edge); t_vi_ns = 110 (EN to node x within 1 % of VCTRL: the OTA starts
-from off and slews its ~1.4 pF output node); f_mhz = 770.6; i_vco_ma = 2.21,
-p_vco_mw = 3.97 (ring, V-to-I, mirrors and the taps with their loads at
-770 MHz); vx_err_mv = 0.8. A scratch copy of that deck with the taps on their
-own supply (not kept) read 0.163 mA for the three taps (0.29 mW) and
-2.045 mA (3.68 mW) for the rest: the VCO is within its 4 mW, the taps well
-within ~1 mW.
+| after EN | 20 us | 30 us | 40 us | 50 us | 60 us | 80 us |
+|---|---|---|---|---|---|---|
+| tt 27 C (I_fix 6.664 uA) | -8.28 % | -1.21 % | -0.173 % | -0.025 % | -0.004 % | 0.000 % |
+| ss 125 C (5.301 uA) | -18.9 % | -4.43 % | -1.02 % | -0.232 % | -0.053 % | -0.003 % |
+| ss -40 C (5.740 uA) | -16.1 % | -3.30 % | -0.659 % | -0.131 % | -0.026 % | -0.001 % |
+| ff -40 C (8.365 uA) | -2.29 % | -0.177 % | -0.014 % | -0.001 % | 0.000 % | 0.000 % |
 
-### Sign-off path
+The filter's time constant is about 5.5 us at tt and 6.7 us at ss 125 C
+(res and cap high); bias itself is up within 0.5 us. The frequency's error
+is the fixed current's times s = d ln f / d ln I_fix = gamma I_fix / I_sum,
+with gamma = d ln f / d ln I_sum taken from the gain data (Section 8) over
+0.41-0.59 VDD in the band nearest 800 MHz: 0.105 at tt, 0.090 at ss 125 C, 0.085 at ss -40 C (gamma 0.94, 0.80, 0.76; I_fix / I_sum 0.111, 0.112, 0.112). The frequency is then
+within 0.02 % of final about 39 us after EN at tt, 46 us at ss -40 C and 51 us at ss 125 C, the slowest.
 
-`signoff sim signoff/climb.toml vco --corner tt` ran the bench with
-sign-off's header and netlist (which carries vco_bank) at tt -40 C and
-tt 125 C, both at once, in 9.0 minutes: the same figures as the runs by hand
-to every printed digit (f_low 264.71 / 229.94, f_high 1339.2 / 1099,
-overlap 48.148 / 52.372); rows range_low, range_high and band_overlap "met
-on the schematic" there (not a sign-off run).
+VCO_ON wait: 2048 reference cycles of 40 ns (81.9 us) from the EN that
+starts bias and VCO together: 1.6 x the slowest case above, and by 80 us
+the worst fixed-current error is 0.003 %, 0.0003 % of frequency.
 
-## Design failures (cause, fix)
+## 8. Gain data for the loop
 
-1. V-to-I input pair dead in part of the window. Cause: at ss/-40 C a DC
-   sweep (W/L 4/1, 2 uA) read VGS 0.68 V (nfet_01v8), VSG 1.21 V
-   (pfet_01v8), 0.57 / 0.76 V for the lvt pair: no 1.8 V pair covers
-   0.55..1.16 V at 1.71 V. Fix: native NMOS pair (VGS 0.14 V at 5 uA,
-   0.27 V with 0.9 V of source bias, ss/-40 C) in a folded cascode.
-2. First ring ran at 210 MHz on 0.6 mA at band 0. Cause: pfet_01v8 starvers at
-   L 0.3 have |Vth| ~1.1-1.25 V; vbp sat at 0.2-0.4 V, the bias sinks left
-   saturation and the bias line was pumped by the starvers. Fix:
-   pfet_01v8_lvt starvers (vbp ~0.7-0.8 V).
-3. Frequency did not follow VCTRL; a current balance at vbp missed 76 uA.
-   Cause: a mirror node was named nc, the same as ring node nc, shorting the
-   ring into the bias line. Fix: renamed (ncs); nodes named per function.
-4. Bands 1-3 stepped 7-11 %. Cause (bench): the source node of T1 was named
-   t10, which is the T10 line. Fix: source nodes t{k}s.
-5. Span only 14-19 % at ss 125 C, band 0: f ~ I^0.5-0.7. Cause: the inverters
-   (pfet_01v8 40/0.15, nfet 16/0.15), not the starvers, limited the edges at
-   1 GHz. Fix: larger inverters, longer starvers, then lvt inverters.
-6. Band 0 at VH missed 880 MHz at ss/-40 C (871 MHz); f went as VDD^1.3 (957 /
-   1026 / 1088 MHz at 1.71 / 1.8 / 1.89 V, tt, band 0, Vmid). Cause: the
-   pfet_01v8 inverter starts the rising edge only ~1 V below VDD. Fix:
-   pfet_01v8_lvt (L 0.35) and nfet_01v8_lvt inverters: 1039 / 1068 / 1087 MHz
-   on that version; tt -40/125 C then went from +5 % to -17 % over the range
-   (open problem 4).
-7. f settled slowly after the start: 4 % high 5-10 ns after the kick, 0.3 %
-   at 100 ns. Cause: 1.5 pF decoupling on vbp and vbn and a 35 uA vbn diode.
-   Fix: decoupling removed (ripple ~15 mV p-p), vbn diode at I_sum (1:20);
-   now within 0.2 % by 15 ns (0.15 % in the 12 ns..end window the bench uses).
-8. Reach margins shrank when the real bias replaced the design loop's ideal
-   20 uA IR (ss 125 C band 0 VH 928 -> 894 MHz). Cause: IR = VDD/2/R_R moves
-   with the corner's resistors, as I_ctrl does. Fix: none needed for the rows;
-   the margins are reported as they are.
+`bash benches/vco_gain.sh [CORNER:TEMP ...]`: one ngspice run a
+corner-temperature point (bias + VCO + tap loads, IRP into a copy of the
+pump's IR input). For each of 400, 600 and 800 MHz it searches the band
+nearest at Vmid (a first guess, then the band its measured frequency
+predicts, then the neighbour across the target; the script then checks the
+choice on the trial records with build/bin/meas), then runs that band at
+VCTRL = 0.32, 0.41, 0.50, 0.59, 0.68 VDD. Each run starts from an
+operating point and counts cycles from 30 ns (Section 2.4). It writes
+build/run/vco-gain/gain.csv: corner,temp_c,band,frac,vctrl_v,freq_hz,irp_a.
+The table of this round (105 rows) came from two runs of it, `ff:-40 tt:27
+ss:125 ss:-40` and `ff:125 tt:-40 tt:125` (VCO_GAIN_DIR for the second),
+joined in the seven points' order.
 
-## Open problems
+The band nearest 800 MHz (Kvco: slope over 0.41-0.59 VDD; gamma = d ln f /
+d ln IRP over the same span, IRP being I_sum / 12):
 
-1. Steps over 4 % at ss: 4.45 % (ss -40 C, band 0, falling to 3.98 % at
-   band 30) and 4.07 % (ss 125 C). The ring's own capacitance (gates,
-   junctions, and the crowbar charge, which shrinks when cold and slow) is a
-   larger share at band 0 and moves with corner and temperature; the MIM
-   units move with the cap corner. The model should take the step at each
-   corner from the bench (kick 0.5 (df/f) fref / fn: ~90 deg at 4.45 %,
-   under 120). A MIM-heavier node (more fixed MIM, smaller devices) would
-   even the steps at more power.
-2. Thin reach margins: 893.9 MHz (880) at ss 125 C and 353.2 (360) at
-   ff -40 C. The corner spread of f at a fixed code is ~1.8x (ss 125 C to
-   ff -40 C at band 31): resistors (V/R currents) and MIM both move f.
-3. Extraction: an extracted ring runs at 0.45-0.8 of its schematic (the
-   project's known facts). With 11.7 % margin on range_high at ss 125 C, the
-   extracted VCO will miss 800 MHz unless the layout is budgeted for it
-   (more current, less fixed MIM) and the bank regraded on the extraction.
-4. Temperature drift at a fixed code: +-8.1 % at band 16, but +-10.2 % at
-   band 0 (tt). The lvt inverters' crowbar charge grows hot and the
-   res_high_po's +0.05 %/K lowers the currents hot. A small share of IB
-   (beta multiplier, rising hot) in I_sum would flatten it; not tried.
-5. Off-state bank units float: the lower plates' DC level is set by the
-   start-up (the first negative swings through the switch), so f depends on
-   history by ~1 % (a gentler start kick read 1020 instead of 1029 MHz at
-   band 0, tt, scratch runs). The bench always starts as EN does (na = 0).
-6. Start-up: first edge 16.6 ns after EN, the V-to-I settled at 110 ns (OTA
-   slewing); the fixed current's filter (tau 4.7 us at tt, computed) settles
-   ~25 us after bias starts, since IR feeds it whenever bias runs.
-7. Power: 3.68 mW at 770 MHz (tt), 8 % under budget.
-8. Prescaler speed (R11): band 0 at ff -40 C (scratch run from the ff -40 C
-   deck): 1.67 GHz at VH, 1.83 GHz at 0.76 VDD, 2.32 GHz at 0.84 VDD, and
-   2.74 GHz from ~0.92 VDD, where the V-to-I saturates (x at 1.65 V). The
-   pump's top sets what presc45 must count (1.2 x that).
-9. Bench time: 394-683 s a point (ngspice alone on one thread, but the
-   machine shared), over the 5-minute target. The time step is at most a
-   fiftieth of the period, and each point runs 12 ns of start plus ~25
-   cycles; ~1900 steps a point, ~2.5 ms a step with bias and 160 MOSFETs.
-10. Phase noise not measured (not in this task). lvt flicker is unknown here;
-    Rd's thermal noise (17 k: ~17 nV/rtHz on VCTRL) and the OTA's add to the
-    pump's; starvers at twice Lmin or more.
+| point | band | f at VL / Vmid / VH, MHz | Kvco at Vmid, MHz/V | Kvco / f, 1/V | gamma | IRP at Vmid, uA |
+|---|---|---|---|---|---|---|
+| tt 27 C | 7 | 548.8 / 814.4 / 1048.6 | 766 | 0.94 | 0.94 | 4.96 |
+| tt -40 C | 9 | 558.2 / 813.7 / 1041.0 | 741 | 0.91 | 0.90 | 5.08 |
+| tt 125 C | 5 | 513.9 / 786.7 / 1026.7 | 784 | 1.00 | 1.00 | 4.71 |
+| ss -40 C | 3 | 587.4 / 806.5 / 993.3 | 651 | 0.81 | 0.76 | 4.24 |
+| ss 125 C | 0 | 560.0 / 791.5 / 979.7 | 667 | 0.84 | 0.80 | 3.94 |
+| ff -40 C | 16 | 522.1 / 800.5 / 1068.6 | 804 | 1.00 | 1.05 | 6.24 |
+| ff 125 C | 11 | 500.5 / 807.0 / 1114.5 | 901 | 1.12 | 1.18 | 5.77 |
 
-## Interface
+Kvco at Vmid, tt, is 766 MHz/V against 543 for the first VCO: the smaller
+fixed share (Section 2.2). In the bands nearest 400 and 600 MHz gamma is
+0.84-1.08 and 0.81-1.13. gamma above 1 (ff, tt 125 C) means the
+ring's frequency rises faster than its current there; the trim, set from
+the gain count, takes it (decision 2).
 
-No change to doc/blocks.md. For the other blocks: VCTRL load 21 fF (lpf's
-c3x); OSC_O and OSC_D as in blocks.md, 120 degrees apart (na and nb); the
-operating points above for duty.sh; Kvco and dC above for the loop and trim;
-presc45's top frequency (open problem 8).
+## 9. Power
+
+VCO supply power with its taps (the tap loads on their own supply), at the
+band nearest 800 MHz at Vmid, tt: 3.86 mW at 786.7 MHz (band 8,
+`bash benches/vco_step.sh`, 150-200 ns), 3.90 mW at 818.1 MHz (band 7, a
+design run of the same VCO): 3.88 mW at 800 MHz (limit 4 mW; 3.97 mW at
+771 MHz before). At ss 125 C band 8 runs 577 MHz on 2.82 mW, at ff -40 C
+1047 MHz on 5.48 mW.
+
+Where it goes at tt, Vmid: the ring about 1.2 mA (20 x I_sum, 59.8 uA, plus
+the crowbar), the sum and its copy 2 x 60 uA, M1 and M1b 2 x 53 uA, the IRP
+replica 30 uA and IRP 5 uA, the OTA 35 uA, vk 4 uA, the taps about 0.17 mA.
+The current at Vmid is what the reach at ss 125 C needs: band 0's node
+capacitance is held by the step limit (the smallest unit over the node's
+capacitance), so f(band 0) per current is fixed once the smallest step is
+(Section 2.4).
+
+## 10. Benches and CPU time
+
+ngspice CPU time of one thread (user + sys, machine shared with other runs):
+
+| bench | one point | what |
+|---|---|---|
+| `benches/vco_irp.sp` | 12 s | 5 DC points, one corner |
+| `benches/vco_step.sh` | 218 s (ss), 312 s (tt), 380 s (ff) | 605 ns transient a corner |
+| `benches/vco_start.sh` | about 2 s | 201 us, no ring |
+| `benches/vco_gain.sh` | 510-790 s | 22-24 transients a corner-temperature point (band search and 15 points) |
+| `benches/vco.sh` (another owner's) | 65-125 s | range ends and an overlap bound |
+
+Only vco.sh is meant for CI; vco_gain.sh (about 1.4 CPU-hours for its seven
+points) and vco_step.sh are design runs.
+
+## 11. Design failures and attempts
+
+The list with causes and fixes is in doc/failures.md (vco, items 8-16 are
+this round's). The design runs behind them were scratch decks of this
+bench style (bias + VCO + tap loads) at single points; their figures stand
+only where a bench above repeated them on the final netlist.
+
+Attempts on the EN start (Section 6), recorded:
+1. Cc 1.1 pF to VDD, OTA at 10 uA (the first design): x 0.37 V short of
+   VCTRL 125 ns after EN at VH, tt (slewing).
+2. OTA currents doubled with 3 k degeneration of the native pair, same Cc:
+   x within 5 mV at 100 ns, tt VH; +30 uA.
+3. Miller 0.23 pF from oa to x, native pair halved (kept): x within 1 mV of
+   VCTRL at 100 ns (tt, VH); the bench with the filter's network reads
+   +0.027 % (tt), -0.016 % (ss), +0.136 % (ff) at 100 ns, from the VCTRL
+   kick above. A 1.5 x OTA on top overshot by 32 mV at 75 ns.
+
+## 12. Open problems
+
+1. EN start within 0.02 % at 100 ns: missed at tt and ff (Section 6). A
+   faster start needs the V-to-I's input kick gone (a pair whose channel
+   charge doesn't change at EN) and more slew current; not worth its power
+   in the product, where EN starts bias and VCO together.
+2. The V-to-I's copy ratio b (Section 5) moves the loop gain by up to
+   +-1.7 % across the window and by its mismatch; IRP tracks the sum, not
+   the current in Rd. A larger, longer M1 and M1b would reduce both, at the
+   cost of the OTA's slew at EN.
+3. IRP is 4.96 uA at Vmid, tt (I_sum / 12), not the 6 uA the pump's trim
+   was planned for: Icp at trim 15 is 19.8 uA.
+4. Extraction: the drawn ring will run slower than this schematic (the
+   project's known range 0.45-0.8); band 0 at VH has 2.7 % over 960 MHz at
+   ss 125 C on the schematic.
+5. Steps and Kvco at every band: `bash benches/vco.sh full` takes about
+   40 min a point here and was not run; the steps in Section 4 come from
+   Vmid sweeps of every band (scratch decks of the bench's style).
