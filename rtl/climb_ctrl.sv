@@ -9,7 +9,7 @@ module climb_ctrl #(
   parameter int         ACQ_WINDOWS   = 8,
   parameter int         BLANK_CYCLES  = 64,
   parameter int         RAMP_CYCLES   = 64,
-  parameter logic [9:0] K_DEFAULT     = 10'd233,
+  parameter logic [9:0] K_DEFAULT     = 10'd290,
   parameter logic [5:0] N_DEFAULT     = 6'd32,
   parameter logic [4:0] TRIM_DEFAULT  = 5'd15,
   parameter logic [4:0] BAND_DEFAULT  = 5'd16

@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 module regs #(
   parameter logic [5:0] N_DEFAULT = 6'd32,
-  parameter logic [9:0] K_DEFAULT = 10'd233
+  parameter logic [9:0] K_DEFAULT = 10'd290
 ) (
   input  logic        clk,
   input  logic        rstn,

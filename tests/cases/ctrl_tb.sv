@@ -287,7 +287,7 @@ module ctrl_tb;
     reg_read(NDIV, value);   check(value === 8'd32, "reset: NDIV 32");
     reg_read(STATUS, value); check(value === 8'h00, "reset: STATUS 0");
     reg_read(K_LO, lo); reg_read(K_HI, hi);
-    check({hi[1:0], lo} == 10'd233, "reset: K 233");
+    check({hi[1:0], lo} == 10'd290, "reset: K 290");
     reg_read(LOLCNT, value); check(value === 8'h00, "reset: LOLCNT 0");
     reg_read(4'hf, value);   check(value === 8'h00, "reset: unused address reads 0");
 

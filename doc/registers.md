@@ -52,7 +52,7 @@ reference port is `refclk`.
 
 Parameters (defaults): BIAS_CYCLES 64, VCO_CYCLES 2048, SETTLE_SEARCH 8,
 SETTLE_GAIN 16, ACQ_WINDOWS 8, BLANK_CYCLES 64, RAMP_CYCLES 64,
-K_DEFAULT 233, N_DEFAULT 32, TRIM_DEFAULT 15, BAND_DEFAULT 16. VCO_CYCLES
+K_DEFAULT 290, N_DEFAULT 32, TRIM_DEFAULT 15, BAND_DEFAULT 16. VCO_CYCLES
 waits for the ring's filtered fixed current (doc/design.md, start-up
 sequencer); its final value comes from the VCO's start-up measurement.
 RAMP_CYCLES is the length of a tracking step's transition and must lie in
@@ -69,8 +69,8 @@ section 5).
 | 0x2 | STATUS | RO, bits 4-6 W1C | 0x00 | state, locked, cal_err, out_of_range, lost |
 | 0x3 | BAND | RO | 0x10 | band |
 | 0x4 | TRIM | RO | 0x0f | pump trim |
-| 0x5 | K_LO | RW | 0xe9 | K[7:0] |
-| 0x6 | K_HI | RW | 0x00 | K[9:8] |
+| 0x5 | K_LO | RW | 0x22 | K[7:0] |
+| 0x6 | K_HI | RW | 0x01 | K[9:8] |
 | 0x7 | CL_LO | RO | 0x00 | C_L[7:0] |
 | 0x8 | CL_HI | RO | 0x00 | C_L[11:8] |
 | 0x9 | CH_LO | RO | 0x00 | C_H[7:0] |
@@ -101,8 +101,8 @@ one (a set in the same cycle wins); WC cleared by any write.
 | 0x2 | - | 7 | RO | 0 | reserved |
 | 0x3 | band | 4:0 | RO | 16 | band in use (0 fastest, 31 slowest); a tracking step changes it at the end of its transition, RAMP_CYCLES (64) cycles after the step starts |
 | 0x4 | trim | 4:0 | RO | 15 | pump trim in use |
-| 0x5 | k_lo | 7:0 | RW | 0xe9 | K[7:0]; K = 233 at reset |
-| 0x6 | k_hi | 1:0 | RW | 0 | K[9:8] |
+| 0x5 | k_lo | 7:0 | RW | 0x22 | K[7:0]; K = 290 at reset |
+| 0x6 | k_hi | 1:0 | RW | 1 | K[9:8] |
 | 0x7 | cl_lo | 7:0 | RO | 0 | C_L[7:0], feedback edges in 256 reference cycles at VL, last GAIN |
 | 0x8 | cl_hi | 3:0 | RO | 0 | C_L[11:8] |
 | 0x9 | ch_lo | 7:0 | RO | 0 | C_H[7:0], feedback edges in 256 reference cycles at VH, last GAIN |

@@ -80,7 +80,7 @@ Vmid for 16 cycles. The rule:
 
 trimcalc forms the product by shift and add over the ten bits of K, then
 quotient bits 5..0 by restoring division, on one 27-bit adder. A q of 32 or
-more gives 31 at once. K resets to 233, the loop analysis's choice
+more gives 31 at once. K resets to 290, the loop analysis's choice
 (doc/notes/loop-analysis.md, section 5).
 
 ## 6. Lock detector (lockdet)
@@ -201,7 +201,7 @@ and t[b + 1] during a step slower 2, 6, 10, 14.
    (1.28 us) would leave under 5% of margin on the ramp time before the
    dither's ripple is counted.
 7. An abandoned transition keeps the old band (section 8.4).
-8. K resets to 233 (section 5).
+8. K resets to 290 (section 5).
 
 ## 11. Checks run
 
