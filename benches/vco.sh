@@ -19,11 +19,11 @@ t_begin=$(date +%s.%N)
 
 # run lengths
 cycles_exact=4       # range ends, loop calibration
-settle_bound=8e-9    # overlap bound points
+settle_bound=30e-9   # overlap bound points
 cycles_bound=2
 steps=55             # time steps a cycle
 steps_min=45         # checked on each record
-band_gap=4           # overlap bands 0, 4, ..., 28, 31
+band_gap=10          # overlap bands 0, 10, 20, 30, 31
 
 # VCO ports: 39, or 40 with IRP last
 vco_ports=$(awk 'tolower($1) == ".subckt" && tolower($2) == "vco" { on = 1; n = NF - 2; next }
@@ -35,8 +35,8 @@ case $vco_ports in
   *) fail "vco has ${vco_ports:-no} ports in $netlist (39 or 40 expected)" ;;
 esac
 
-# exact settle, longer at low current
-settle_exact() { awk -v fr="$1" 'BEGIN{s = 20e-9 + 50e-9 * (0.68 - fr); printf "%.3g\n", s < 20e-9 ? 20e-9 : s}'; }
+# exact settle: off plates and bias lines after the start
+settle_exact() { echo 40e-9; }
 
 # guide frequency, Hz
 guide() { # band frac corner temp
@@ -76,7 +76,7 @@ deck() {
     else
       # guide scaled by the point before, measured over guided
       ctl+="let fs = $fg * \$scale"$'\n'
-      ctl+="let tstop = $st + $cy / (0.92 * fs)"$'\n'"let tmax = 1 / ($steps * 1.08 * fs)"$'\n'
+      ctl+="let tstop = $st + ($cy + 1) / (0.85 * fs)"$'\n'"let tmax = 1 / ($steps * 1.08 * fs)"$'\n'
     fi
     ctl+="tran 5p \$&tstop 0 \$&tmax"$'\n'"wrdata p$n.dat v(osc_o)"$'\n'
     ctl+="meas tran tp$n trig v(osc_o) val=\$vhalf td=$st rise=1 targ v(osc_o) val=\$vhalf td=$st rise=2"$'\n'

@@ -138,8 +138,8 @@ VDD/2, with fractional cycles.
 
 ### 6.2 Modes and figures
 
-- `bash benches/vco.sh [CORNER [TEMP [VDD]]]` (sign-off bench `vco`): 18
-  points, bands 0, 4, ..., 28 and 31 at VL and VH (0.32 and 0.68 VDD),
+- `bash benches/vco.sh [CORNER [TEMP [VDD]]]` (sign-off bench `vco`): 10
+  points, bands 0, 10, 20, 30 and 31 at VL and VH (0.32 and 0.68 VDD),
   into `meas range`. Prints f_low_mhz (band 31 at VL), f_high_mhz (band 0
   at VH), overlap_min_pct, overlap_bound, overlap_min_band,
   overlap_min_band_to, bands_given, wall_s, cpu_s. The log says when the
@@ -160,13 +160,25 @@ VDD/2, with fractional cycles.
 ### 6.3 Run lengths (measured)
 
 Two classes of point. Exact points (the range ends, the loop's calibration,
-drift, full): a settle of 20 ns at VH, 20 + 50 (0.68 - VCTRL/VDD) ns below
-it (29 ns at Vmid, 38 ns at VL, 41.5 ns at 0.25 VDD), then 4 cycles. Bound
-points (the overlap's other 16): 8 ns, then 2 cycles. Steps of at most
-1 / (55 x 1.08 f) on the scaled guide (below). A record with fewer cycles
-after its settle than asked, or under 45 time steps a cycle there, fails.
+drift, full): a settle of 40 ns, then 4 cycles. Bound points (the overlap's
+other 8): 30 ns, then 2 cycles. Steps of at most 1 / (55 x 1.08 f) on the
+scaled guide (below), and a run length of (cycles + 1) periods at 0.85 of
+it. A record with fewer cycles after its settle than asked, or under 45
+time steps a cycle there, fails.
 
-Why these. The ring starts at 10-15 % above its final frequency and comes
+With the VCO's biased bank plates the start settles more slowly than the
+figures below (taken on the earlier VCO, whose plates floated): an off
+plate comes down to its level over 30-40 ns once the ring runs. Against a
+60 ns settle (ff 125 C, all 18 points of bands 4 apart, scratch copies of
+this bench), an 8 ns settle read VL 7-18 % high and VH 3-5.6 % high, a
+30 ns settle VL 0.5-0.7 % high and VH 0.10-0.16 % high. At 30 ns a bound
+point's VL reads higher than any VH, so the bound errs low. The range ends
+get 40 ns: f_low reading high is the safe side of its row, and f_high at
+40 ns is within 0.1 %. The bound from bands 10 apart is at least 12.6 %
+(ss -40 C), four times the 3 % row; the bench costs 150-280 s of one
+thread a point (20 CPU-minutes for the six).
+
+On the earlier VCO (floating plates), the ring started at 10-15 % above its final frequency and comes
 down as the starving lines vbp and vbn settle (their averages move 15-20 mV
 once the ring runs), exponentially, with tau about 4 ns at VH and 5-6 ns
 at VL at tt, and 8-9 ns at ss 125 C. The number of cycles matters little
