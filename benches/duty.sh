@@ -21,7 +21,7 @@ fi
 # first guess per corner: band, VCTRL/VDD, d ln f / d (VCTRL/VDD), and
 # the duty loop's settled control voltage
 point_tt="6 0.473 1.21 1.07"
-point_ss="0 0.550 0.96 1.10"
+point_ss="0 0.505 1.42 1.12"
 point_ff="16 0.500 1.25 0.99"
 case $corner in
   tt) point=$point_tt ;;
