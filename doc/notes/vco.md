@@ -133,30 +133,24 @@ each, vbp, vbn 15 fF, vk 30 fF, taps 15 fF, IRP 15 fF, VCTRL 8 fF.
 ## 3. Output range
 
 `bash benches/vco.sh CORNER TEMP` (bias + VCO + tap loads; range ends
-exact, overlap as a lower bound from bands 4 apart; folders
-build/run/vco-CORNER-TTEMP). Largest step: band 0 to 1 at Vmid (Section 4).
-Kvco at Vmid: slope over 0.41-0.59 VDD in the band nearest 800 MHz
-(`bash benches/vco_gain.sh`, Section 8).
+exact after a 40 ns settle, overlap as a lower bound from bands 10 apart;
+folders build/run/vco-CORNER-TTEMP). Largest step: band 0 to 1 at Vmid
+(Section 4). Kvco at Vmid: slope over 0.41-0.59 VDD in the band nearest
+800 MHz (`bash benches/vco_gain.sh`, Section 8).
 
-| point | f_low MHz (row <= 400) | f_high MHz (row >= 800) | least overlap % (row >= 3) | largest step % | band nearest 800, Kvco at Vmid MHz/V |
-|---|---|---|---|---|---|
-| tt 27 C | 231.6 | 1332.7 | >= 55.2 | 3.71 (band 0) | 7, 766 |
-| tt -40 C | 245.2 | 1429.1 | >= 52.0 | not run | 9, 741 |
-| tt 125 C | 209.8 | 1223.9 | >= 59.1 | not run | 5, 784 |
-| ss -40 C | 187.0 | 1116.6 | >= 39.0 | 4.26 (band 0; 3.97-4.26 over all 31) | 3, 651 |
-| ss 125 C | 167.5 | 985.6 | >= 43.8 | 4.16 (band 0) | 0, 667 |
-| ff -40 C | 315.7 | 1786.5 | >= 72.3 | 3.40 (band 0) | 16, 804 |
-| ff 125 C | 270.9 * | 1619.9 * | not run | not run | 11, 901 |
+| point | f_low MHz (row <= 400) | f_high MHz (row >= 800) | least overlap % (row >= 3), bound | largest step % | band nearest 800, Kvco at Vmid MHz/V | cpu_s |
+|---|---|---|---|---|---|---|
+| tt 27 C | 231.4 | 1328.0 | >= 31.9 | 3.71 (band 0) | 7, 766 | 176 |
+| tt -40 C | 245.2 | 1426.8 | >= 26.2 | not run | 9, 741 | 218 |
+| tt 125 C | 209.7 | 1214.4 | >= 38.8 | not run | 5, 784 | 178 |
+| ss -40 C | 186.9 | 1115.0 | >= 12.6 | 4.26 (band 0; 3.97-4.26 over all 31) | 3, 651 | 176 |
+| ss 125 C | 167.4 | 978.8 | >= 20.6 | 4.16 (band 0) | 0, 667 | 154 |
+| ff -40 C | 315.7 | 1783.9 | >= 43.2 | 3.40 (band 0) | 16, 804 | 280 |
+| ff 125 C | 268.2 | 1597.2 | >= 51.6 | not run | 11, 901 | 211 |
 
-Headroom for extraction (review F3): band 0 at VH is 985.6 MHz at ss 125 C
-(target >= 960, 2.7 % over), band 31 at VL 315.7 MHz at ff -40 C (target
+Headroom for extraction (review F3): band 0 at VH is 978.8 MHz at ss 125 C
+(target >= 960, 2.0 % over), band 31 at VL 315.7 MHz at ff -40 C (target
 <= 385, 18 % under). Before this round: 893.9 and 353.2 MHz.
-
-vco.sh failed at ff 125 C (`meas freq: no crossing within one period` at
-band 16, VL: the record ended 2.1 ns after the last edge at a 2.07 ns
-period), a run length set for the first VCO. The starred figures are from
-a scratch deck of the same style on this netlist (band 0 at VH, band 31 at
-VL, counted from 12 ns: up to about 1 % high, Section 2.4).
 
 ## 4. Bands
 
