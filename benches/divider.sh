@@ -1,15 +1,13 @@
 #!/usr/bin/env bash
-# divider: runs benches/divider.sp at one corner and counts its records back
-# through build/bin/meas (schematic figures).
-# usage, from the project's root: bash benches/divider.sh [CORNER] [TEMP] [VDD]
-# For each record: CLK's and FB's rising edges at VDD/2 (meas edges); for each
-# FB period (rising edge to rising edge) the number of CLK rising edges in it.
-#   divider-nNN-fMMM.dat: every period must hold NN edges (counts_ok);
-#   divider-chg.dat: every period must hold 31 or 32 (chg_ok); for each change
-#     of P and S (P3's edges) it prints the time from the reload edge nearest
-#     to it (the POUT rising edge that ends an FB pulse), negative = before.
-# Exits non-zero when ngspice or meas fails, a record is missing, or a count
-# is wrong (after printing everything).
+# ----------------------------------------------------------------------------
+# divider.sh  Divider counts from the divider.sp records
+# ----------------------------------------------------------------------------
+# usage: bash benches/divider.sh [CORNER] [TEMP] [VDD]   (from the project's root)
+# counts_ok: every FB period holds N CLK edges
+# chg_ok: every period holds 31 or 32
+# from_reload_ns: each change of P and S from its nearest reload edge,
+#   negative before it
+# Fails on a failed run, a missing record or a wrong count, after printing all.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"

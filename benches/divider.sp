@@ -1,39 +1,22 @@
 divider bench: cycle counts of the pulse-swallow divider, and a change 31 <-> 32
-* The divider (circuits/divider.spice: presc45 + pcount + scount) on its own
-* supply; CLK as the VCO's divider tap drives it: a pulse (40 ps edges) behind
-* 200 Ohm into two kit inverters (the second N 1 / P 2 um) and the tap's route
-* (8 fF); the source holds CLK low for the first 10 ns (clock stopped).
-* FB into its next stage: the PFD's FB input (REF held low) and the route to it
-* (15 fF, as pll's Cw_fb). Driver and PFD have their own supply, so i(vdd) is
-* the divider's alone.
-* RSTB: low (clock stopped, then running) and released at 20 ns, with the clock
-* running and unrelated to POUT, through 1 kOhm with a 100 ps edge. The
-* clock is held low while stopped in the 800 MHz cases, high in the 400 MHz
-* ones; FB and MC must stay below 10% of VDD while RSTB is low.
-* P3..P0, S1 S0: each from its own source behind 1 kOhm, 80 ps edges.
-*
-* Part A, counts: N = 16, 23, 32 at 800 MHz, then at 400 MHz. One transient
-* each, 50 time steps a CLK period, trap. Prints per FB period (rising edge to
-* rising edge) its length in CLK periods (interval x the source's frequency:
-* the source's period is exact), then per case n_ok = 1 when every period
-* reads N within 0.01, at least 3 periods were seen and FB and MC stayed low
-* in reset. p_mw_800_n32: the divider's supply power at 800 MHz,
-* N = 32, over whole FB periods.
-* Part A2, overspeed: N = 19 (P = 4, S = 3: MC has the least time) at 1.4,
-* 1.6 and 2.0 GHz, 1.2 x the VCO's top at ss, tt and ff (R11): printed as
-* overspeed_ok per case, the one for the corner run being the one that
-* counts; not part of counts_all_ok.
-* Part B, the change (second review of the plan, case 4): N = 31, then P and S
-* switched together between 31 (P 0111, S 11) and 32 (P 1000, S 00) every
-* 97.3 ns, ten changes, so that they land at spread phases of the reload.
-* Prints each FB period's length; chg_bad = the number of periods that read
-* neither 31 nor 32 (within 0.01).
-* Writes divider-nNN-fMMM.dat (A and A2) and divider-chg.dat (wrdata, single scale,
-* vector names: v(clk), v(fb), v(pout), v(mc), v(p3)); benches/divider.sh
-* reads them back through build/bin/meas.
+* ----------------------------------------------------------------------------
+* divider.sp  Divider counts, overspeed, and a change 31 <-> 32
+* ----------------------------------------------------------------------------
+* DUT: circuits/divider.spice on its own supply
+* CLK: pulse, 40 ps edges, 200 Ohm, two kit inverters, 8 fF
+* FB load: the PFD's FB input and 15 fF
+* RSTB: released at 20 ns through 1 kOhm, 100 ps edge
+* P, S: 1 kOhm each, 80 ps edges
+* Part A: N = 16, 23, 32 at 800 and 400 MHz
+* Part A2: N = 19 at 1.4, 1.6, 2.0 GHz (design review R11), not in counts_all_ok
+* Part B: P and S switched 31 <-> 32 every 97.3 ns (design review S4)
+* FB and MC must stay below 10% of VDD while RSTB is low.
+* Records: divider-nNN-fMMM.dat, divider-chg.dat, for benches/divider.sh
+* Set-up and figures: doc/notes/divider.md, section 4.2.
 
 .csparam vddc = {vdd}
 Vdd vdd 0 {vdd}
+* driver and PFD supply: i(vdd) is the divider's alone
 Vdrv vdrv 0 {vdd}
 Vclk c0 0 pulse(0 {vdd} 10n 40p 40p 585p 1.25n)
 Rs c0 c1 200

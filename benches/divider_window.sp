@@ -1,19 +1,13 @@
 divider_window bench: a change 31 -> 32 swept through the reload edge
-* Set-up as benches/divider.sp (the divider on its own supply, CLK at 800 MHz
-* from a pulse behind 200 Ohm and two kit inverters, FB into the PFD's input
-* and 15 fF, RSTB released at 20 ns, P and S behind 1 kOhm with 80 ps edges).
-* First a transient at N = 31 finds the second reload edge: the rising edge
-* of POUT that ends FB's second pulse (pcount and scount take P and S there).
-* Then 25 transients change P and S together from 31 (P 0111, S 11) to 32
-* (P 1000, S 00), the change's mid point at that edge + offset, offset from
-* -20 ps to +100 ps in 5 ps steps (the counters' own clock follows POUT by
-* ~0.1 ns). Per run it prints offset_ps and the lengths, in CLK periods, of
-* the period in which the reload falls (per_a: 31 or 32 expected) and of the
-* next (per_b: 32 expected), then wild = 1 when per_a reads neither 31 nor 32
-* or per_b is not 32. At the end: wild_runs, and wild_from_ps, wild_to_ps
-* (the first and last offsets that read wild, -1 if none).
-* A design check of the reload's sampling window (doc/notes/divider.md),
-* not a pass or fail of the block.
+* ----------------------------------------------------------------------------
+* divider_window.sp  Change of N swept through the reload edge
+* ----------------------------------------------------------------------------
+* Set-up as benches/divider.sp, CLK at 800 MHz
+* First run: N = 31, finds the second reload edge
+* Then 25 runs: 31 -> 32 at that edge + offset, -20..+100 ps, 5 ps steps
+* wild = 1: per_a neither 31 nor 32, or per_b not 32
+* A design check, not a pass or fail of the block
+* Method and figures: doc/notes/divider.md, section 4.3.
 
 .csparam vddc = {vdd}
 Vdd vdd 0 {vdd}

@@ -34,8 +34,8 @@ let r3 = -1/real(i(vvc)[5])
 let c3p = -imag(i(vvc)[5])/w[5]
 let r3_kohm = r3/1000
 let c3_pf = c3p*1e12
-let c2_c3 = ac1.c2p/(c3p+48f)
-let f3_mhz = 1/(2*3.14159265*r3*(c3p+48f))/1e6
+let c2_c3 = ac1.c2p/(c3p+21f)
+let f3_mhz = 1/(2*3.14159265*r3*(c3p+21f))/1e6
 echo "r3_kohm = $&r3_kohm"
 echo "c3_pf = $&c3_pf"
 echo "c2_c3 = $&c2_c3"

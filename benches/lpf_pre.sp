@@ -117,7 +117,7 @@ meas tran b3h find v(vctrl) at=7.1u
 let rel_top1_h_mv = (b1h-a1h)*1000
 let rel_in_h_mv = (b2h-a2h)*1000
 let rel_vctrl_h_mv = (b3h-a3h)*1000
-let drift_top1_h_na = 65p*(c1h-b1h)/0.85u*1e9
+let drift_top1_h_na = 132p*(c1h-b1h)/0.85u*1e9
 echo "rel_top1_h_mv = $&rel_top1_h_mv"
 echo "rel_in_h_mv = $&rel_in_h_mv"
 echo "rel_vctrl_h_mv = $&rel_vctrl_h_mv"
@@ -132,7 +132,7 @@ meas tran b3l find v(vctrl) at=9.1u
 let rel_top1_l_mv = (b1l-a1l)*1000
 let rel_in_l_mv = (b2l-a2l)*1000
 let rel_vctrl_l_mv = (b3l-a3l)*1000
-let drift_top1_l_na = 65p*(c1l-b1l)/0.85u*1e9
+let drift_top1_l_na = 132p*(c1l-b1l)/0.85u*1e9
 echo "rel_top1_l_mv = $&rel_top1_l_mv"
 echo "rel_in_l_mv = $&rel_in_l_mv"
 echo "rel_vctrl_l_mv = $&rel_vctrl_l_mv"

@@ -1,16 +1,12 @@
 #!/usr/bin/env bash
-# presc45: runs benches/presc45.sp at one corner and reads its records back
-# through build/bin/meas (schematic figures).
-# usage, from the project's root: bash benches/presc45.sh [CORNER] [TEMP] [VDD]
-# For each record presc45-fNN-mcM.dat (CLK at NN/10 GHz, MC = M), over CLK
-# periods 20..80 of the run:
-#   ratio = freq(CLK) / freq(POUT), both from meas freq (fractional cycles);
-#   POUT's rising edges counted at 10%, 50% and 90% of VDD must agree (full
-#   swing, no runt pulse);
-#   ok = ratio within 0.01 of 4 + M and the three counts equal.
-# Prints one line a record, then fmax_mc0_ghz and fmax_mc1_ghz: the highest
-# frequency with every lower one ok (a failure at 0.1 GHz reads 0). Exits
-# non-zero when ngspice or meas fails, or a record is missing.
+# ----------------------------------------------------------------------------
+# presc45.sh  Prescaler ratio and fmax from the presc45.sp records
+# ----------------------------------------------------------------------------
+# usage: bash benches/presc45.sh [CORNER] [TEMP] [VDD]   (from the project's root)
+# ratio: freq(CLK) / freq(POUT) over CLK periods 20..80
+# ok: ratio within 0.01 of 4 + MC, POUT edges equal at 10, 50, 90% of VDD
+# fmax: highest frequency with every lower point ok
+# Fails on a failed run or a missing record.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"

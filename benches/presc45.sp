@@ -1,30 +1,18 @@
 presc45 bench: division and maximum toggle frequency of the 4/5 prescaler, by MC
-* Drive: a pulse (40 ps edges) behind 200 Ohm into two kit inverters, the second
-* sized as the VCO's divider tap (N 1 / P 2 um), with the tap's route (8 fF,
-* as pll's Cw_osd): a full-swing CMOS edge of ~50-80 ps at CLK, whatever the
-* source's frequency. The driver has its own supply, so i(vdd) is the
-* prescaler's alone.
-* Load: POUT's next stage, the clock inputs of pcount and scount (both held in
-* reset, on the driver's supply) and the divider's POUT route (9 fF).
-* MC from a DC source behind 1 kOhm.
-* Sweep: CLK from 0.1 to 4.0 GHz (13 points), MC = 0 and MC = 1, one transient
-* each (80 CLK periods, 50 time steps a period, trap). Per run it prints
-*   f_ghz, mc, ratio: CLK periods per POUT period, from POUT's rising edges
-*     4 to 12 (8 periods, after the start-up) and the source's exact period;
-*   swing_ok: POUT reaches below 10% and above 90% of VDD in that window;
-*   ok: ratio within 0.01 of 4 + MC and swing_ok (fewer than 12 rising
-*     edges of POUT in the run reads ratio = 0, ok = 0).
-* and at the end fmax_mc0_ghz, fmax_mc1_ghz: the highest frequency of the
-* sweep below which every point is ok (a failure at the lowest point fails the
-* bench), tr_clk_ps and tf_clk_ps (10-90% at CLK at 2 GHz), p_uw_800 (the
-* prescaler's supply power at 0.8 GHz, MC = 0, CLK input charge excluded).
-* Writes presc45-fNN-mcM.dat (wrdata, single scale, vector names: v(clk),
-* v(pout)) for build/bin/meas: benches/presc45.sh reads them back.
-* The required points (R11, 1.2 x the VCO's fastest): 1.6 GHz at tt, 1.4 GHz
-* at ss, 2.0 GHz at ff (the prescaler's notes, doc/notes/divider.md).
+* ----------------------------------------------------------------------------
+* presc45.sp  Prescaler division and toggle frequency by MC
+* ----------------------------------------------------------------------------
+* CLK: pulse, 40 ps edges, 200 Ohm, two kit inverters, 8 fF
+* POUT load: pcount and scount in reset, 9 fF
+* MC: DC behind 1 kOhm
+* Sweep: 0.1 to 4.0 GHz, 13 points, MC = 0 and 1
+* Needed (design review R11): 1.6 GHz tt, 1.4 ss, 2.0 ff
+* Records: presc45-fNN-mcM.dat, for benches/presc45.sh
+* Set-up and figures: doc/notes/divider.md, section 4.1.
 
 .csparam vddc = {vdd}
 Vdd vdd 0 {vdd}
+* driver and counters' supply: i(vdd) is the prescaler's alone
 Vdrv vdrv 0 {vdd}
 Vclk c0 0 pulse(0 {vdd} 0 40p 40p 460p 1n)
 Rs c0 c1 200

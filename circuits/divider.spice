@@ -1,10 +1,12 @@
-* divider: the pulse-swallow feedback divider, N = 4 P + S (a level above the
-* leaf blocks presc45, pcount and scount, which it instantiates by name).
-* Ports: VDD VSS CLK RSTB P0 P1 P2 P3 S0 S1 FB
-*   CLK  the VCO's divider tap OSC_D.   RSTB low holds the counters.
-*   P3..P0 = N >> 2 (4..8), S1 S0 = N & 3; both read only at terminal count.
-*   FB   pcount's TC: rises once every N CLK periods, high for one POUT period
-*        (4 or 5 CLK periods).
+* ----------------------------------------------------------------------------
+* divider.spice  Pulse-swallow feedback divider, N = 4P + S
+* ----------------------------------------------------------------------------
+* CLK: the VCO's divider tap OSC_D
+* RSTB low: counters held
+* P3..P0: P = N >> 2 (4..8), read at terminal count
+* S1 S0: S = N & 3, read at terminal count
+* FB: pcount's TC, once every N CLK periods, one POUT period wide
+* Blocks and timing: doc/notes/divider.md, How it works.
 .subckt divider VDD VSS CLK RSTB P0 P1 P2 P3 S0 S1 FB
 Xpre VDD VSS CLK MC POUT presc45
 Xpc VDD VSS POUT P0 P1 P2 P3 RSTB FB pcount

@@ -1,42 +1,20 @@
-* lpf: third-order passive loop filter with precharge switches.
-*
+* ----------------------------------------------------------------------------
+* lpf.spice  Third-order passive loop filter with precharge gates
+* ----------------------------------------------------------------------------
 *   IN --+-- C2 -- VSS          IN: the charge pump's output
 *        +-- R2 --+-- C1 -- VSS (C1's top plate: node top1)
 *        +-- R3 --+-- VCTRL
-*                 +-- C3 -- VSS (C3 counts the VCO input, the window
-*                                comparator's inputs and the route)
+*                 +-- C3 -- VSS (C3 counts c3x, the VCO's input and route)
 *
-* PRE = 1 (PREB = 0) ties VCTRL, IN and top1 each to VTAP through a
-* transmission gate, so the window comparator's precharge ladder (wcomp) can
-* set all three to VL, Vmid or VH within 5 mV in 0.5 us (design review R3).
-* With PRE = 0 the gates are off.
-*
-* Values: designed from the VCO's measured gain (benches/vco.sh at tt:
-* Kvco 544 MHz/V at band 7 near 800 MHz, 2.3 times the plan's 228) by
-* build/bin/loopcalc --design --kvco 544e6 --icp 25u --n 32 --fref 25e6
-* --fc 0.6e6 --b 25 --k3 8 --c3c2 0.2 (small-signal estimate): crossover
-* 0.6 MHz, closed-loop bandwidth 1.10 MHz (this filter's -3 dB bandwidth is
-* ~1.9 fc, so fc 0.85 MHz would sit on the 1.6 MHz ceiling), phase margin
-* 54.5 deg with the PFD's sampling lag. Icp 25 uA is trim 7 at tt: with this
-* gain, trim 15 (50 uA) would need C1 = 265 pF, which the precharge ladder
-* can't settle in 0.5 us (R3). The architecture's first cut was
-* r2=15k c1=65p c2=2.6p r3=50k c3=0.45p for Kvco ~228 MHz/V.
-* Each value lives once, in the subcircuit's parameters below; the lead
-* resizes them from the measured VCO gain by changing a default or by
-* passing e.g. "r2=18k" on the instance. Sizes of the kit devices follow:
-*   C1/C2 ~ 25 and C3 <= C2/5 for phase margin (design review R1);
-*   R3*C3 >= 8 fc, i.e. the R3-C3 pole at >= 8 x 0.6 MHz = 4.8 MHz (R1);
-*   R2 sets the zero with C1: 1/(2 pi R2 C1) = 0.13 MHz ~ fc/5.
-* c3x is the capacitance at VCTRL that is not drawn here: the VCO's control
-* input with its route, 20.5-20.9 fF (an ac run on circuits/vco.spice). The
-* comparators watch IN, not VCTRL (circuits/pll.spice).
-* The drawn C3 is c3 less c3x, the internal route Cw3 and the gate's drain.
-*
-* Ports: VSS IN VCTRL PRE PREB VTAP (the architecture, Blocks). There is no
-* VDD pin, so the PMOS halves of the gates sit in one n-well tied to VTAP
-* (their sources): no body effect while on. While PRE = 0, wcomp holds VTAP
-* at ~0.68 VDD (its keeper), so the well is at or above the filter's nodes
-* inside the window and both halves of each gate are ~0.5 V past off.
+* PRE = 1 (PREB = 0): VCTRL, IN, top1 tied to VTAP (design review R3)
+* Values: loopcalc at Kvco 544 MHz/V, Icp 25 uA
+*   C1/C2 ~ 25, C3 <= C2/5 (design review R1)
+*   R3-C3 pole >= 8 fc = 4.8 MHz (R1)
+*   zero 1/(2 pi R2 C1) = 0.13 MHz ~ fc/5
+* Each value lives once, in the parameters below.
+* No VDD pin: the PMOS wells sit on VTAP, so wcomp must hold VTAP
+* (~0.68 VDD) while PRE = 0.
+* Design and figures: doc/notes/lpf-wcomp-outbuf.md, section 1.
 .subckt lpf VSS IN VCTRL PRE PREB VTAP
 + r2=9.41k c1=132p c2=5.3p r3=31.3k c3=1.06p c3x=21f
 
@@ -62,13 +40,12 @@
 .param c3d={c3-c3x-cw3-2f}
 .param n3={ceil(c3d/(mim_ca*(mim_max+mim_dw)**2))}
 .param s3={sqrt(c3d/n3/mim_ca)-mim_dw}
-* --- R2: w = 1 um, the width of the bias block's R_R units: Icp*R2 sets
-* the loop's gain as the ratio R2/R_R times VDD (the architecture's
-* ratio-set bandwidth), and at one width the poly's width bias at the
-* corners (+-0.011 um) cancels in that ratio. ~45 um long at 15 kOhm.
+* --- R2: w = 1 um, the bias block's R_R width; ~28 um long at 9.41 kOhm.
+* The loop gain's ratio is now R2/Rd, with Rd at w 1.41 um, so the poly's
+* width bias no longer cancels (notes, open problems).
 .param w2=1 we2={w2-0.001}
 .param l2={(r2-rp_rh/(we2+0.1558))*we2/rp_rsh-rp_dl}
-* --- R3: w = 0.69 um (a pole, less critical); ~105 um long at 50 kOhm.
+* --- R3: w = 0.69 um (a pole, less critical); ~65 um long at 31.3 kOhm.
 .param w3=0.69 we3={w3-0.001}
 .param l3={(r3-rp_rh/(we3+0.1558))*we3/rp_rsh-rp_dl}
 * --- estimated route at VCTRL inside the filter (~30 um at 0.15 fF/um)
@@ -97,15 +74,15 @@ Cw3 VCTRL VSS {cw3}
 * ~0.68 VDD), each half is ~0.5 V past its threshold's wrong side, so the
 * lower threshold adds little leakage (<= 10 nA into C1, benches/lpf_pre.sp).
 * NMOS body VSS; PMOS well = VTAP.
-* top1: C1 (~65 pF) settles through this gate, the mux in wcomp and the
+* top1: C1 (132 pF) settles through this gate, the mux in wcomp and the
 * ladder's tap: <= 160 ohm over 0.55-1.3 V at every corner, N 20 / P 80 um.
 XS1N top1 PRE VTAP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XS1P top1 PREB VTAP VTAP sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* IN: C2 (2.6 pF), also tied to top1 through R2; a few kOhm give ~10 ns.
+* IN: C2 (5.3 pF), also tied to top1 through R2; a few kOhm give 10-20 ns.
 * Small, so the off gate adds ~3 fF and little leakage at the pump's node.
 XS2N IN PRE VTAP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS2P IN PREB VTAP VTAP sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* VCTRL: C3 (0.45 pF), also tied to IN through R3 (tau 22 ns); minimum
+* VCTRL: C3 (1.06 pF), also tied to IN through R3 (tau 33 ns); minimum
 * gate, ~2 fF on the VCO's input and ~1 mV of charge when PRE falls.
 XS3N VCTRL PRE VTAP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS3P VCTRL PREB VTAP VTAP sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -1,24 +1,17 @@
-* pfd: tri-state phase-frequency detector, two static TSPC-style flip-flops
-* with reset, AND reset through a delay chain.
-*
-* UP rises on REF's rising edge, DN on FB's; once both are high the reset
-* (NAND + 3 inverters and the flops' own reset delay) clears both. The
-* overlap keeps the pump on for the reset width at zero phase error, so
-* there is no dead zone.
-* Each flip-flop (input CK, reset R):
-*   X: armed node. Precharged high through P1-P2 while CK and R are low,
-*      pulled low by R; held low after a reset while CK stays high (weak
-*      stack Nkx1-Nkx2) and held high while triggered (weak Pkx), so no node
-*      floats for the 20 ns half-period (leakage at 125 C would flip it).
-*   Y: state node, low = pumping. Pulled down by X AND CK (N2-N3) on CK's
-*      rising edge, pulled up by P3 once X falls in a reset; a weak feedback
-*      inverter (from A) holds it between.
-* Outputs: UP = 3 inversions of Y, UPB = Y through a transmission gate (in
-* place of one inverter's delay) and 2 inversions; a weak cross-coupled pair between UP and
-* UPB makes them cross together (the pump's switch and clamp act as a pair).
-* DN, DNB likewise from FB's flop.
-* Sizes in um; logic W 0.84 (N) / 1.68 (P) at L 0.15 unless noted; keepers
-* L 1 and feedback inverters L 0.5 (weak); output drivers 2 / 4 (UPB, DNB 6 / 12).
+* ----------------------------------------------------------------------------
+* pfd.spice  Tri-state phase-frequency detector with delayed AND reset
+* ----------------------------------------------------------------------------
+* UP: rises on REF's rising edge
+* DN: rises on FB's rising edge
+* Both high: reset through NAND and delay chain
+* Reset overlap: no dead zone
+* UPB, DNB: complements via a transmission gate
+* X: armed node, kept by weak devices. It must not float for the 20 ns
+* half-period, as leakage at 125 C would flip it.
+* Y: state node, low = pumping
+* Sizes in um; logic N 0.84 / P 1.68, L 0.15 unless noted
+* Keepers L 1, feedback inverters L 0.5
+* Flip-flop and reset: doc/notes/bias-cp-pfd.md, pfd.
 
 .subckt pfd VDD VSS REF FB UP UPB DN DNB
 
@@ -44,7 +37,7 @@ XuBp ub ua VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=
 XuBn ub ua VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XuOp UP ub VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XuOn UP ub VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* UPB path: Y -> TG -> C -> UPB. UPB swings the pump's 32 up switches, and the
+* UPB path: Y -> TG -> C -> UPB, the TG in place of one inverter's delay. UPB swings the pump's 32 up switches, and the
 * pump's up/down balance hangs on how fast it does (a 4/2 stage left the
 * reset pulse's net charge 3.5 fC down at trim 15), so its stages are 3x;
 * DNB's path is sized the same, so that both flops see the same load.
@@ -54,7 +47,7 @@ XuCp uc uyt VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd
 XuCn uc uyt VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XuEp UPB uc VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XuEn UPB uc VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* weak cross-coupled pair UP <-> UPB
+* weak cross-coupled pair UP <-> UPB, so the pump's switch and clamp cross together
 XuXp1 UP UPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XuXn1 UP UPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XuXp2 UPB UP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

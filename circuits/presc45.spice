@@ -1,27 +1,16 @@
-* presc45: TSPC 4/5 dual-modulus prescaler of the pulse-swallow divider.
-* Ports: VDD VSS CLK MC POUT
-*   CLK  the VCO's divider tap (OSC_D), full-swing CMOS.
-*   MC   modulus control from scount: 1 divides by 5, 0 divides by 4.
-*   POUT prescaler output, clocks pcount and scount on its rising edge.
-*
-* Three true-single-phase (TSPC) flip-flops F1..F3 on one internal clock ck.
-* State Q1 Q2 Q3; each flip-flop holds its complement (a1, a2, a3):
-*   Q1' = NOR(Q2, Q3)     F1 first stage: NAND(a2, a3)
-*   Q2' = Q1              F2 first stage: inverter on q1
-*   Q3' = Q2 . MC         F3 first stage: NAND(q2, MC)
-* MC = 0: 000 100 110 010 (4 states); MC = 1: 000 100 110 011 001 (5 states).
-* Every one of the 8 states falls into the cycle within 3 clocks for either MC,
-* so the prescaler needs no reset and starts by itself.
-* POUT = Q1 rises on the clock edge that enters 100. MC is read only on the
-* third clock edge after it (the edge that leaves 01x: Q3 then becomes MC, and
-* Q3 = 1 adds the fifth state); the read two edges earlier only sets Q3 in
-* 01x, where F1's NAND ignores it. So scount has three VCO periods from POUT's
-* edge to settle MC, and MC set after POUT edge k acts on the period k..k+1.
-* Each TSPC flip-flop: stage 1 (p-latch, transparent while ck = 0), stage 2
-* (precharged high while ck = 0, evaluates on ck = 1), stage 3 (n-latch); its
-* output is stage 1's value at the rising edge of ck.
-* Sizes: minimum-length devices throughout; stage-2 NMOS wider than stage-3 NMOS
-* so y falls before stage 3 can pull a stored 1 down (the TSPC output dip).
+* ----------------------------------------------------------------------------
+* presc45.spice  TSPC 4/5 dual-modulus prescaler
+* ----------------------------------------------------------------------------
+* CLK: the VCO's divider tap OSC_D, full swing
+* MC: from scount, 1 divides by 5, 0 by 4
+* POUT: Q1, clocks pcount and scount
+* Q1' = NOR(Q2, Q3), Q2' = Q1, Q3' = Q2 . MC
+* No reset: every state joins the cycle within 3 clocks
+* MC is read three CLK edges after POUT's rising edge, so scount must
+* settle it within three VCO periods.
+* Flip-flops hold complements a1..a3
+* Minimum length throughout
+* Cycle, MC timing and TSPC stages: doc/notes/divider.md, How it works.
 .subckt presc45 VDD VSS CLK MC POUT
 * clock input buffer: a small first inverter keeps the VCO tap's load low,
 * the second drives the 12 clock gates of F1..F3 (about 10 fF with the route).

@@ -1,25 +1,17 @@
-* scount: TSPC swallow counter of the pulse-swallow divider.
-* Ports: VDD VSS CLK S0 S1 TC RSTB MC
-*   CLK  the prescaler's POUT (rising edge).
-*   S1 S0 the swallow count S = N & 3; read only at terminal count.
-*   TC   pcount's terminal count: on the edge that ends it, K takes S.
-*   RSTB low: asynchronous, static reset to K = 0 (MC = 0), with CLK stopped too.
-*   MC   modulus control to presc45: 1 while K > 0.
-*
-* A 2-bit down counter K that stops at 0: loaded with S on the edge that ends
-* TC (the same edge where pcount reloads P), then 3 -> 2 -> 1 -> 0, 0 holds.
-* MC = (K != 0) is high for the S POUT periods that follow the reload, so the
-* prescaler divides by 5 S times and by 4 P - S times in each count of P:
-* N = 5 S + 4 (P - S) = 4 P + S. MC changes a flip-flop, an inverter and a NAND
-* after POUT's edge; presc45 reads it three VCO periods after that edge.
-* Next state (n_ = complement):
-*   k1' = TC ? S1 : k1 . k0
-*   k0' = TC ? S0 : k1 . nk0
-* The reload mux is the same AOI22 as pcount's, S entering it where P enters
-* pcount's, on a clock buffer of the same delay, so that P and S are sampled
-* at the same instant of the same edge (a change of N that lands on the reload
-* edge is then caught old or new as a whole, except within the flip-flops'
-* own aperture; doc/notes/divider.md).
+* ----------------------------------------------------------------------------
+* scount.spice  TSPC swallow counter of the pulse-swallow divider
+* ----------------------------------------------------------------------------
+* CLK: POUT, rising edge
+* S1 S0: S = N & 3, read at terminal count
+* TC: pcount's terminal count, K takes S on its closing edge
+* RSTB low: static reset to K = 0, MC = 0
+* MC: to presc45, 1 while K > 0
+* k1' = TC ? S1 : k1 . k0
+* k0' = TC ? S0 : k1 . nk0
+* Reload mux and clock buffer match pcount's, so P and S are sampled at
+* the same instant. A change of N inside the flip-flops' own aperture at
+* the reload edge is still caught half-changed.
+* Counting, reset and the reload window: doc/notes/divider.md.
 .subckt scount VDD VSS CLK S0 S1 TC RSTB MC
 .subckt dffr0 VDD VSS D CK RST RSTB QN
 * TSPC flip-flop, output QN = NOT D at the rising edge of CK, with an

@@ -545,8 +545,8 @@ void test_tuning() {
   near(t.f_low_mhz, F(31, -d) / 1e6, 1e-6, "f_low: band 31 at VL");
   near(t.f_high_mhz, F(0, d) / 1e6, 1e-6, "f_high: band 0 at VH");
   double ov = 100 * (0.965 * (1 + g * d + h * d * d) / (1 - g * d + h * d * d) - 1);
-  near(t.overlap_min_pct, ov, 1e-6, "overlap of a uniform plan");
-  near(t.step_max_pct, 100 * (1 / 0.965 - 1), 1e-6, "step of a uniform plan");
+  near(t.overlap_min_pct, ov, 1e-6, "overlap of a uniform band table");
+  near(t.step_max_pct, 100 * (1 / 0.965 - 1), 1e-6, "step of a uniform band table");
   near(t.span_min_pct, 100 * ((1 + g * d + h * d * d) / (1 - g * d + h * d * d) - 1), 1e-6, "span");
   // band nearest 800 MHz at Vmid: 0.965^b nearest 0.8 -> b = 6 (0.8075)
   check(t.band_800 == 6, "band_800 = 6 (got " + std::to_string(t.band_800) + ")");
@@ -1036,7 +1036,7 @@ void test_fit() {
   }
 }
 
-// Two voltages of the tuning plan above: f_b(V) = fc_b (1 + g x + h x^2)
+// Two voltages of the tuning table above: f_b(V) = fc_b (1 + g x + h x^2)
 std::vector<meas::TuningRow> range_rows(std::function<double(int)> fc, const std::vector<int>& bands) {
   std::vector<meas::TuningRow> rows;
   for (int b : bands)

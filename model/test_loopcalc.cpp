@@ -74,7 +74,7 @@ Second second_order(const loopcalc::Loop& l) {
   return s;
 }
 
-loopcalc::Loop arch_loop() {  // the architecture's first cut, Kvco 228 MHz/V
+loopcalc::Loop first_cut_loop() {  // the filter's first cut, Kvco 228 MHz/V
   loopcalc::Loop l;
   l.kvco = 228e6;
   l.icp = 50e-6;
@@ -90,7 +90,7 @@ loopcalc::Loop arch_loop() {  // the architecture's first cut, Kvco 228 MHz/V
 
 void test_second_order() {
   for (double icp : {25e-6, 50e-6, 100e-6}) {
-    loopcalc::Loop l = arch_loop();
+    loopcalc::Loop l = first_cut_loop();
     l.icp = icp;
     l.c2 = l.r3 = l.c3 = 0;
     Second s = second_order(l);
@@ -107,7 +107,7 @@ void test_second_order() {
   }
   // a factor of 2 in Icp: the closed form at 2 Icp, and nearly 2x fc where
   // w tau >> 1 (there |G| ~ K tau / w)
-  loopcalc::Loop a = arch_loop();
+  loopcalc::Loop a = first_cut_loop();
   a.c2 = a.r3 = a.c3 = 0;
   loopcalc::Loop b = a;
   b.icp = 2 * a.icp;
@@ -123,7 +123,7 @@ void test_second_order() {
 // tz = R2 C1, tp = R2 C1 C2 / (C1 + C2). At wc = 1 / sqrt(tz tp), for
 // b = C1/C2: pm = atan(sqrt(1 + b)) - atan(1 / sqrt(1 + b)) (67.8 deg at 25).
 void test_third_order() {
-  loopcalc::Loop l = arch_loop();
+  loopcalc::Loop l = first_cut_loop();
   l.r3 = l.c3 = 0;
   l.c2 = l.c1 / 25;
   const double tz = l.r2 * l.c1, tp = l.r2 * l.c1 * l.c2 / (l.c1 + l.c2), wc = 1 / std::sqrt(tz * tp);
@@ -134,11 +134,11 @@ void test_third_order() {
   near(f.fc_hz, wc / (2 * kPi), 1e-6 * f.fc_hz, "C2 loop: fc at the zero-pole mean");
   double pm = (std::atan(std::sqrt(26.0)) - std::atan(1 / std::sqrt(26.0))) * 180 / kPi;
   near(f.pm_nolag_deg, pm, 1e-6, "C2 loop: pm = atan(sqrt(1+b)) - atan(1/sqrt(1+b))");
-  near(pm, 67.8, 0.05, "the architecture's filter phase, 68 deg at C1/C2 = 25");
+  near(pm, 67.8, 0.05, "the first cut's filter phase, 68 deg at C1/C2 = 25");
 
   // R3-C3 loading: the product form against a nodal solve of nodes A, B:
   //   [Y1 + 1/R3, -1/R3; -1/R3, 1/R3 + s C3] [Va; Vb] = [I; 0]
-  loopcalc::Loop m = arch_loop();
+  loopcalc::Loop m = first_cut_loop();
   for (double f0 : {1e4, 3e5, 1e6, 5e6, 3e7}) {
     std::complex<double> s(0, 2 * kPi * f0);
     std::complex<double> y1 = s * m.c2 + s * m.c1 / (1.0 + s * m.r2 * m.c1);
@@ -148,14 +148,14 @@ void test_third_order() {
     near(std::abs(z / vb - 1.0), 0, 1e-12, "transimpedance = nodal solve at " + std::to_string(f0) + " Hz");
   }
   // the R3 pole and C3 cost phase: the full loop's margin is below the C2 loop's
-  loopcalc::Loop c2only = arch_loop();
+  loopcalc::Loop c2only = first_cut_loop();
   c2only.r3 = c2only.c3 = 0;
-  check(loopcalc::analyse(arch_loop()).pm_nolag_deg < loopcalc::analyse(c2only).pm_nolag_deg,
+  check(loopcalc::analyse(first_cut_loop()).pm_nolag_deg < loopcalc::analyse(c2only).pm_nolag_deg,
         "R3-C3 lowers the phase margin");
   // factor of 2 in Icp on the full loop: fc rises, by less than 2
-  loopcalc::Loop h = arch_loop();
+  loopcalc::Loop h = first_cut_loop();
   h.icp *= 2;
-  double r = loopcalc::analyse(h).fc_hz / loopcalc::analyse(arch_loop()).fc_hz;
+  double r = loopcalc::analyse(h).fc_hz / loopcalc::analyse(first_cut_loop()).fc_hz;
   check(r > 1.5 && r < 2.0, "third order, 2 x Icp: fc x " + std::to_string(r));
 }
 
@@ -224,7 +224,7 @@ void test_design() {
 // theta(t) = -(dw / N) / wd exp(-zeta wn t) sin(wd t), zeta < 1, no lag;
 // |theta| peaks where tan(wd t) = wd / (zeta wn)
 void test_kick() {
-  loopcalc::Loop l = arch_loop();
+  loopcalc::Loop l = first_cut_loop();
   l.icp = 25e-6;
   l.c2 = l.r3 = l.c3 = 0;
   const double K = l.icp * l.kvco / (l.n * l.c1), tau = l.r2 * l.c1;
@@ -248,7 +248,7 @@ void test_kick() {
   near(kr.peak_deg, plateau, 0.02 * plateau, "kick: ramp plateau 2 pi df / (Tr N K)");
   check(kr.peak_deg < 0.05 * k.peak_deg, "kick: a slow ramp keeps the error small");
   // ramp_for: the ramp found meets the limit, 1% shorter does not
-  loopcalc::Loop f = arch_loop();
+  loopcalc::Loop f = first_cut_loop();
   const double lim = 0.5 * loopcalc::kick(f, df, 0).peak_deg;
   const double r = loopcalc::ramp_for(f, df, lim);
   check(loopcalc::kick(f, df, r).peak_deg <= lim, "ramp_for: meets the limit");
@@ -276,7 +276,7 @@ void test_dither() {
   near(count(loopcalc::dither_sequence(48), 0, 48), 24, 0, "dither: R/2 over 48");
   throws([] { loopcalc::dither_sequence(0); }, "dither: no cycles");
 
-  loopcalc::Loop f = arch_loop();
+  loopcalc::Loop f = first_cut_loop();
   const double df = 0.045 * 800e6;
   const double step = loopcalc::kick(f, df, 0).peak_deg;
   // one cycle: a step one reference period late, same peak
@@ -441,19 +441,19 @@ void test_sweep() {
 }
 
 void test_invalid() {
-  loopcalc::Loop l = arch_loop();
+  loopcalc::Loop l = first_cut_loop();
   l.c1 = 0;
   throws([&] { loopcalc::analyse(l); }, "C1 = 0");
-  l = arch_loop();
+  l = first_cut_loop();
   l.icp = -1e-6;
   throws([&] { loopcalc::analyse(l); }, "negative Icp");
-  l = arch_loop();
+  l = first_cut_loop();
   l.r2 = 0;
   throws([&] { loopcalc::analyse(l); }, "R2 = 0");
-  l = arch_loop();
+  l = first_cut_loop();
   l.c3 = -1e-12;
   throws([&] { loopcalc::analyse(l); }, "negative C3");
-  l = arch_loop();
+  l = first_cut_loop();
   l.n = 0;
   throws([&] { loopcalc::analyse(l); }, "N = 0");
 }
@@ -488,13 +488,13 @@ Run cli(const std::string& args) {
 void test_cli() {
   const std::string loop = "--kvco 228meg --icp 50u --n 32 --fref 25meg --r2 15k --c1 65p --c2 2.6p";
   Run r = cli(loop + " --r3 50k --c3 0.45p");
-  loopcalc::Figures f = loopcalc::analyse(arch_loop());
+  loopcalc::Figures f = loopcalc::analyse(first_cut_loop());
   check(r.rc == 0, "cli analysis runs");
   near(r.fig["fc_mhz"], f.fc_hz / 1e6, 1e-5, "cli fc");
   near(r.fig["pm_deg"], f.pm_deg, 1e-3, "cli pm");
   near(r.fig["bw_mhz"], f.bw_hz / 1e6, 1e-5, "cli bw");
   r = cli(loop + " --r3 50k --c3 0.45p --step 0.045");
-  near(r.fig["kick_deg"], loopcalc::kick(arch_loop(), 0.045 * 32 * 25e6, 0).peak_deg, 1e-3, "cli kick");
+  near(r.fig["kick_deg"], loopcalc::kick(first_cut_loop(), 0.045 * 32 * 25e6, 0).peak_deg, 1e-3, "cli kick");
   check(r.fig.count("ramp_for_limit_us") == 1, "cli kick: the ramp for 96 deg");
   r = cli(loop + " --r3 50k --c3 0.45p --icp 100u");
   check(r.rc == 2, "cli: an option given twice is a usage error");

@@ -1,21 +1,22 @@
 # climb-tile: block interfaces
 
-The ports, levels and currents that the blocks of circuits/ agree on. Ports are
-in the order of the architecture's block table. Every block is a hand-written
-SPICE subcircuit of the kit's devices (sky130_fd_pr__nfet_01v8, pfet_01v8,
-res_high_po, cap_mim_m3_1; sizes in um, as the kit's models scale them), with
-junction areas and perimeters on every MOSFET, and estimated wire loads as
-capacitors named Cw* with their assumed route length.
+The ports, levels and currents that the blocks of circuits/ agree on. Ports
+are in the order of the block table in doc/design.md, section 2. Every block
+is a hand-written SPICE subcircuit of the kit's devices
+(sky130_fd_pr__nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1; sizes in um,
+as the kit's models scale them), with junction areas and perimeters on every
+MOSFET, and estimated wire loads as capacitors named Cw* with their assumed
+route length.
 
-## Supplies and logic
+## 1. Supplies and logic
 - VDD 1.8 V (1.71 to 1.89 V), VSS 0 V. Logic pins are 1.8 V CMOS.
 - EN is active high. With EN low a block draws no static current.
 - Thermometer band code T1..T31: Tk = 1 switches bank unit k on (more
   capacitance, slower). Band b sets T1..Tb; band 0 is the fastest.
 - Trim code T0..T4 of the pump, T0 the least significant bit:
-  Icp = 3.125 uA x (trim + 1) at nominal.
+  Icp = (IR / 4)(trim + 1), IR the VCO's IRP (below).
 
-## Bias currents (from bias)
+## 2. Bias currents (from bias)
 Each output of bias is a PMOS mirror output that sources its current into a
 diode-connected NMOS in the receiving block (to VSS). An output left open
 draws nothing.
@@ -23,12 +24,20 @@ draws nothing.
 | pin | to | nominal | kind |
 |---|---|---|---|
 | IB_CMP | wcomp IB | 10 uA | beta multiplier |
-| IB_CP | (spare; no receiver in the plan's port lists) | 10 uA | beta multiplier |
+| IB_CP | spare, left open | 10 uA | beta multiplier |
 | IB_VCO | vco IB | 10 uA | beta multiplier (V-to-I amplifier bias) |
-| IR_CP | cp IR | 12.5 uA (4 pump units) | V/R reference: alpha x VDD / R_R |
+| IR_CP | spare, left open (cp IR is fed from IRP) | 12.5 uA | V/R reference: alpha x VDD / R_R |
 | IR_VCO | vco IR | 20 uA | V/R reference: alpha x VDD / R_R |
 
-## Window and control voltage
+## 3. Pump reference (from vco)
+IRP, the VCO's last port, is a PMOS mirror output that sources a copy of
+the ring's summed current into the pump's IR diode (circuits/pll.spice).
+
+| pin | to | nominal | kind |
+|---|---|---|---|
+| IRP | cp IR | I_sum / 12, 4.96 uA at Vmid (tt) | copy of the ring's summed current (doc/design.md, section 1) |
+
+## 4. Window and control voltage
 One res_high_po ladder ratio sets the window, as fractions of VDD:
 
 | tap | fraction | at 1.8 V |
@@ -43,9 +52,11 @@ One res_high_po ladder ratio sets the window, as fractions of VDD:
 - lpf: PRE = 1 (PREB = 0) ties VCTRL, the C2 node and C1's top plate to VTAP.
 - The VCO's frequency rises with VCTRL. The pump's UP raises VCTRL.
 
-## Clocks and dividers
+## 5. Clocks and dividers
 - vco OSC_O drives outbuf IN; OSC_D drives the divider's CLK (presc45 CLK).
-  Both taps see the same load.
+  Each ring node drives the same tap inverter. OSC_O carries outbuf's
+  input, about 9 fF (circuits/outbuf.spice, stage 1); OSC_D carries
+  presc45's clock input, about 2.5 fF.
 - Divider: N = 4P + S, P = N >> 2 (4..8), S = N & 3; pcount reloads P and
   scount reloads S at terminal count only. presc45 divides by 5 while MC = 1.
   RSTB low holds the counters; it is released once the VCO runs.

@@ -82,8 +82,8 @@ zero, a NaN or an infinity in place of a failure.
   (the record ends closer to r than the found edge).
 
 `meas lock FILE OUT REF FB --n N --fref F [--cycles 25] [--ferr 0.001] [--perr 50e-12] [--level V]`
-: the design's lock criterion (the design document, Benches and rows). With REF rising
-  edges `r_0 .. r_m` over the whole record, the window j covers
+: the design's lock criterion (doc/notes/loop.md, section 2). With REF
+  rising edges `r_0 .. r_m` over the whole record, the window j covers
   `r_{j-C} .. r_j` (C = `--cycles`) and holds when
   1. `| (phi_OUT(r_j) - phi_OUT(r_{j-C})) / (r_j - r_{j-C}) / (N fref) - 1 | <= ferr`
      (fractional cycles of OUT), and
@@ -136,11 +136,11 @@ zero, a NaN or an infinity in place of a failure.
     VL..VH;
   - `kvco_window_dev_pct`: the worst band's largest deviation of its two
     half-window slopes from its chord, `100 max |s_half / s_chord - 1|`
-    (the design's Kvco within +-15% of its window mean);
+    (doc/design_review.rst, R6: Kvco within +-15% of its window mean);
     `kvco_window_dev_band`;
   - `kvco_spread_pct`: with `g_k = chord_k / f_k(Vmid)` (Kvco/f, 1/V),
-    `100 max_k |g_k / mean(g) - 1|` (the design's Kvco/f independent
-    of band);
+    `100 max_k |g_k / mean(g) - 1|` (doc/design_review.rst, R2:
+    Kvco/f independent of band);
   - `bands`, `vl_v`, `vmid_v`, `vh_v`.
 
 ## 4. Levels: mean, value, count

@@ -9,48 +9,88 @@ with `SEED=n`); each names its deck and corner. Corners: tt (27 C, 1.8 V),
 ss (125 C, 1.71 V, res and cap high), ff (-40 C, 1.89 V, res and cap low),
 and the crossings ss at -40 C and ff at 125 C with 1.71 V.
 
-## lpf
+## 1. lpf
 
 Third-order passive filter: IN has C2 to VSS and R2 in series with C1 to
 VSS; R3 from IN to VCTRL, C3 at VCTRL. Values are the subcircuit's
-parameters (defaults = the first cut of the architecture, Loop):
-`r2=15k c1=65p c2=2.6p r3=50k c3=0.45p c3x=48f`. The lead can change a
-default or pass e.g. `r2=18k` on the instance; the MIM squares and resistor
-lengths follow in `.param` lines from the kit's nominal figures (typed in,
-so the ss and ff corners still move the values as silicon would):
+parameters, drawn as
+`r2=9.41k c1=132p c2=5.3p r3=31.3k c3=1.06p c3x=21f`. Each lives once; a
+default can be changed, or a value passed on the instance (e.g. `r2=18k`).
+The MIM squares and resistor lengths follow in `.param` lines from the
+kit's nominal figures (typed in, so the ss and ff corners still move the
+values as silicon would).
+
+### 1.1 Design
+
+The values come from the VCO's measured gain (benches/vco.sh at tt: Kvco
+544 MHz/V at band 7 near 800 MHz, 2.3 times the first cut's 228 MHz/V),
+through
+
+    build/bin/loopcalc --design --kvco 544e6 --icp 25u --n 32 --fref 25e6 \
+        --fc 0.6e6 --b 25 --k3 8 --c3c2 0.2
+
+(small-signal estimate): crossover 0.6 MHz, closed-loop bandwidth 1.10 MHz,
+phase margin 54.5 deg with the PFD's sampling lag. This filter's -3 dB
+bandwidth is about 1.9 fc, so fc 0.85 MHz would sit on the 1.6 MHz ceiling.
+Icp 25 uA was trim 7 on the pump's 12.5 uA reference of the time; with this
+gain, trim 15 (50 uA) would need C1 = 265 pF, which the precharge ladder
+can't settle in 0.5 us (design review R3). The rules:
+
+- C1/C2 about 25 and C3 at most C2/5, for phase margin (design review R1);
+- the R3-C3 pole at 8 fc or more, 4.8 MHz (R1);
+- R2 sets the zero with C1: 1/(2 pi R2 C1) = 0.13 MHz, about fc/5.
+
+The first cut was `r2=15k c1=65p c2=2.6p r3=50k c3=0.45p`, for
+Kvco about 228 MHz/V (doc/failures.md, loop, failure 2).
+
+### 1.2 Devices
 
 - MIM (cap_mim_m3_1): 2 fF/um2 on (w+0.15)(l+0.15); squares of at most
-  30 um; C1 is 36 squares (m and mult, so the kit's mismatch scales with the
-  whole area), C2 two, C3 one.
+  30 um; C1 is 73 squares (m and mult, so the kit's mismatch scales with the
+  whole area), C2 three, C3 one (from the `.param` lines).
 - res_high_po: R = 345.83/(weff+0.1558) + 325 (l+0.247)/weff. R2 at
-  w = 1 um, the width of the bias block's R_R units, so that the poly's
-  width bias cancels in R2/R_R (the loop gain is Icp*R2, a ratio to R_R);
-  R3 at w = 0.69 um.
-- c3x = 48 fF: what hangs on VCTRL outside the filter (the VCO's input
-  ~25 fF, estimate, the comparators ~15 fF inside the window, the top
-  level's route 8 fF); the drawn C3 is c3 less c3x, the internal route and
-  the switch drains.
+  w = 1 um (about 28 um long), the width of the bias block's R_R units, so
+  that the poly's width bias cancels in R2/R_R (see open problems); R3 at
+  w = 0.69 um (about 65 um long).
+- c3x = 21 fF: what hangs on VCTRL outside the filter, the VCO's control
+  input with its route (20.5-20.9 fF into its VCTRL pin over 0.55-1.25 V, a
+  scratch ac run of bias and the VCO as it then stood, band 6, tt, not a
+  project bench). The comparators sit on IN, not on VCTRL
+  (circuits/pll.spice). The drawn C3 is c3 less c3x, the internal route
+  (5 fF) and the gate's drain (2 fF).
 - Precharge: one transmission gate each from VTAP to C1's top plate (N 20,
   P 80 um), IN (N 1, P 2 um) and VCTRL (N 0.42, P 0.84 um); nfet_01v8_lvt
   and pfet_01v8_lvt (P at its minimum L, 0.35 um). The PMOS halves sit in
   one n-well tied to VTAP, because the port list has no VDD.
 
-Values as drawn, measured from the pins (`benches/lpf.sp`, ac at 1 kHz and
-100 MHz, PRE = 0):
+### 1.3 Values as drawn
 
-| corner | R2 kOhm | C1 pF | C2' pF | R3 kOhm | C3' pF | C1/C2' | C2'/(C3'+c3x) | R3-C3 pole MHz |
+Measured from the pins (`benches/lpf.sp`, ac at 1 kHz and 100 MHz,
+PRE = 0), in the seven runs of `make -C model filter-table` (run folders
+build/run/cp-lpf-CORNER-TTEMP, schematic; the same figures are in
+model/lpf_corners.csv, with 21 fF added to C3):
+
+| corner, temperature | R2 kOhm | C1 pF | C2' pF | R3 kOhm | C3' pF | C1/C2' | C2'/(C3'+c3x) | R3-C3 pole MHz |
 |---|---|---|---|---|---|---|---|---|
-| tt | 14.98 | 65.07 | 2.62 | 49.92 | 0.405 | 24.8 | 5.79 | 7.04 |
-| ss | 17.88 | 73.08 | 2.95 | 59.35 | 0.457 | 24.8 | 5.83 | 5.31 |
-| ff | 12.55 | 57.55 | 2.32 | 42.03 | 0.356 | 24.8 | 5.74 | 9.38 |
+| tt, 27 C | 9.40 | 132.1 | 5.32 | 31.3 | 1.040 | 24.8 | 5.01 | 4.80 |
+| tt, -40 C | 9.14 | 132.1 | 5.32 | 30.4 | 1.040 | 24.8 | 5.01 | 4.94 |
+| tt, 125 C | 9.96 | 132.1 | 5.32 | 33.1 | 1.040 | 24.8 | 5.01 | 4.52 |
+| ss, 125 C, 1.71 V | 11.21 | 148.2 | 5.97 | 37.1 | 1.169 | 24.8 | 5.02 | 3.60 |
+| ss, -40 C, 1.71 V | 10.29 | 148.2 | 5.97 | 34.0 | 1.169 | 24.8 | 5.02 | 3.93 |
+| ff, -40 C, 1.89 V | 7.88 | 116.8 | 4.71 | 26.3 | 0.919 | 24.8 | 5.01 | 6.44 |
+| ff, 125 C, 1.89 V | 8.59 | 116.9 | 4.71 | 28.7 | 0.919 | 24.8 | 5.01 | 5.90 |
 
-(C2', C3': with the nodes' routes, gate drains and resistor parasitics.)
-At tt the R3-C3 pole is 8.3 fc (fc = 0.85 MHz); at ss it drops to 6.2 fc
-(R and C both high): the lead's loop analysis should take the corners'
-values from this bench. Off-gate leakage with VTAP left floating
-(`benches/lpf.sp`): <= 6 pA at tt and ff, 0.46 nA into IN at ss (125 C).
+(C2', C3': with the nodes' routes, gate drains and resistor parasitics.
+The last two columns are worked out here from the run's R3 and C3' with
+c3x = 21 fF; the deck's own `c2_c3` and `f3_mhz` still add the first cut's
+48 fF.) At tt the R3-C3 pole is 8.0 fc (fc = 0.6 MHz); at ss 125 C it
+drops to 6.0 fc (R and C both high). The loop analysis takes each
+corner's values from this bench (doc/notes/loop-analysis.md). Off-gate
+leakage with VTAP left floating (same runs): <= 5.3 pA at -40 and 27 C,
+0.46 nA into IN and 14 pA into VCTRL at 125 C, at every corner. These runs
+date from 2026-12-21, after the filter took its drawn values.
 
-## wcomp
+## 2. wcomp
 
 - Threshold ladder: res_high_po, 180 kOhm (10 uA while EN), taps
   VL +- 0.0056 VDD and VH +- 0.0056 VDD; each comparator's reference is
@@ -107,13 +147,22 @@ across the window's middle (0.8-0.95 V; tt, ss, ff), rising to 30 fF at
 0.6 V and ~1.0 V and to 50-90 fF at and beyond VL and VH (the pairs'
 gates conducting or, for the VL pair, accumulating). See open problems.
 
-## lpf + wcomp precharge (`benches/lpf_pre.sp`)
+## 3. lpf + wcomp precharge (`benches/lpf_pre.sp`)
 
 PRE high; SEL steps every 1 us: VH (from .ic at VH), VL (from VH), VH (from
 VL), Vmid (from VH), VL (from Vmid), Vmid (from VL), VH (from Vmid); then PRE
 falls with the filter at VH, rises for VL, falls again. Logic inputs through
 kit inverters; IN loaded by the pump's off output (15 fF), VCTRL by the
 VCO's input and route (33 fF), VTAP by the top level's route (15 fF).
+
+Every figure in this section was measured with the first cut's values
+(C1 65 pF, C2 2.6 pF, C3 0.45 pF), before the filter was resized (commit
+9698b0f), and was not run again on the drawn values. For the drawn values
+(C1 132 pF) doc/design_review.rst, R3, gives the worst node-to-VTAP error
+0.5 us after a step as 0.17 mV (tt), 1.29 mV (ss), 0.011 mV (ff) and
+1.44 mV (ss, -40 C), against 5 mV. The deck's C1 drift figures
+(drift_top1_h_na, drift_top1_l_na) still multiply by the first cut's
+65 pF, so on the drawn C1 they read half the current.
 
 | run | worst node-VTAP 0.5 us after a step, mV | worst VTAP - fraction x VDD, mV | slowest settling to 5 mV, ns | ladder current, mA | step on release H / L, mV | C1 drift after release H / L, nA |
 |---|---|---|---|---|---|---|
@@ -128,7 +177,8 @@ VCO's input and route (33 fF), VTAP by the top level's route (15 fF).
 The step on release is the gates' charge (the same on all three nodes, so
 it is common to VL and VH and leaves VH - VL alone); the drift is the
 current into C1 over 0.85 us after release, leakage and the keeper's
-recovery together (<= 10 nA: under 10 ps of static phase offset at 50 uA).
+recovery together (<= 10 nA: under 10 ps of static phase offset at 50 uA,
+under 16 ps at the drawn 25 uA, an estimate).
 Passives against transistors, by hand (the header's res/cap files swapped
 in a scratch folder, not a project file; the same decks): ss transistors
 with low res/cap at 125 C, 1.71 V: settling 167 ns, tap error 2.3 mV, drift
@@ -136,9 +186,9 @@ with low res/cap at 125 C, 1.71 V: settling 167 ns, tap error 2.3 mV, drift
 2.0 mV, <= 6.0 nA. benches/wcomp.sp with ss transistors and low res/cap at
 125 C, 1.71 V: offsets 0.25 / 0.22 mV, hysteresis 21.9 / 22.1 mV.
 
-## outbuf
+## 4. outbuf
 
-### Why the duty moved with the corner
+### 4.1 Why the duty moved with the corner
 
 The old buffer (four inverters, P/N 2.4, no loop) passed the VCO's tap
 duty on within +0.2..+0.6 %. The tap itself set the duty: 47.7 % at tt,
@@ -170,7 +220,7 @@ slow edge made the mismatch spread. A new P/N ratio in the tap or the
 buffer moves all three corners together and so only trades ss against ff
 (their spread is 3.5 %); the buffer corrects the duty instead, in a loop.
 
-### Circuit
+### 4.2 Circuit
 
 - Stage 1 is the loop's actuator: P 1.6 um pull-up; pull-down N 4 um in
   series with a control device N 2 um (gate vc), and a floor N 0.42 / 0.3
@@ -198,7 +248,7 @@ buffer moves all three corners together and so only trades ss against ff
 - Settling: ~20 ns from the OTA's balance at 800 MHz; a large step (56 %
   drive at ss) rings for ~40 ns.
 
-### Bench (`benches/outbuf.sp`)
+### 4.3 Bench (`benches/outbuf.sp`)
 
 `benches/run benches/outbuf.sp CORNER [TEMP] [VDD]`. A pulse through two
 kit inverters (N 1 / P 2.4 um) loaded like a ring tap (10 fF + 8 fF
@@ -219,7 +269,7 @@ power, vc, input charge from ngspice's own measurements).
 (The IN 44 % and 56 % drives read 43.5-45.2 % and 55.5-57.0 % at IN; the
 56 % case at ss and the crossings still rings at 40 ns, hence the ranges.)
 
-## duty (sign-off command, `benches/duty.sh`)
+## 5. duty (sign-off command, `benches/duty.sh`)
 
 bias + VCO + outbuf + 1 pF on transistors (schematic), at 800 MHz.
 
@@ -285,7 +335,7 @@ The sign-off set (tt, ss, ff and 20 samples at tt and at ss: 43 calls,
 a time with `-j 2` on a loaded machine (`cpu_s` summed over the
 build/signoff-duty-C/spec/duty/*/command.log files).
 
-## Design failures
+## 6. Design failures
 
 1. VH comparator, first cut with a regular PMOS mirror load (W 2 / L 4):
    -16 mV systematic offset at tt (benches/wcomp.sp). Cause: a long regular
@@ -336,16 +386,15 @@ build/signoff-duty-C/spec/duty/*/command.log files).
     table level in the .op (the run before's level in a second run), and
     the window moved to 24-34 ns.
 
-## Open problems
+## 7. Open problems
 
-- The comparators load VCTRL with 13-17 fF inside the window but 30-90 fF
-  near and beyond its edges (the brief asked for a few fF). The offset
-  limit (15 mV, 3 sigma) sets the pairs' gate area: the PMOS (LVT, VL side)
-  pair alone is 24 um2. Smaller pairs would trade offset for capacitance.
-  Suggestion for the top level: connect wcomp's VCTRL pin to the filter's
-  IN node instead (the same DC voltage, as R3 carries no DC current; C2 is
-  2.6 pF, so 90 fF is 3%, and the pump's ripple on IN is far faster than the
-  comparators). c3x would then drop to ~33 fF.
+- The comparators load their input with 13-17 fF inside the window but
+  30-90 fF near and beyond its edges. The offset limit (15 mV, 3 sigma)
+  sets the pairs' gate area: the PMOS (LVT, VL side) pair alone is 24 um2.
+  Smaller pairs would trade offset for capacitance. The top level now puts
+  wcomp's VCTRL pin on the filter's IN node (circuits/pll.spice): the same
+  DC voltage, as R3 carries no DC current; C2 is 5.3 pF, so 90 fF is 1.7%,
+  and the pump's ripple on IN is far faster than the comparators.
 - duty: the operating points in duty.sh (band, VCTRL, gain, the loop's
   vc) are for circuits/vco.spice as of 7339a7a; the bench finds 800 MHz
   from a stale entry in up to three runs, and the table wants updating
@@ -357,17 +406,21 @@ build/signoff-duty-C/spec/duty/*/command.log files).
   OTA's balance at ss); small steps settle in ~20 ns.
 - The loop's vc is a high-impedance node of ~165 fF: its coupling to the
   1 pF net's route wants a shield once drawn.
-- c3x holds an estimate of the VCO's input (25 fF). A scratch ac run (bias
-  + the VCO as it stood, band 6, tt, not a project bench) read 20.5-20.9 fF
-  into its VCTRL pin over 0.55-1.25 V: c3x = 48 fF is within 5 fF of
-  21 + 15 + 8; the lead may set it from the VCO's own notes.
+- c3x = 21 fF rests on a scratch ac run of the VCO as it then stood
+  (20.5-20.9 fF, section 1.2), not a project bench. It wants checking
+  against the revised VCO's input once its notes give it.
+- R2 is drawn at w = 1 um to match the bias block's R_R. The design's
+  loop gain is now the ratio R2/Rd (doc/design.md, section 1), and Rd is
+  drawn at w 1.41 um (circuits/vco.spice), so the poly's width bias
+  (+-0.011 um) no longer cancels: about 0.3% in the ratio at the corners
+  (an estimate from 1/w, not simulated).
 - The precharge ladder carries ~0.09 mA per um of res_high_po width
   (1.35 mA at ff); the kit's current-density rule for it was not checked.
 - The precharge levels move by the gates' charge on release (0.1-2.6 mV,
   the same on the three nodes).
 - No plots: the machine has neither matplotlib nor gnuplot.
 
-## Interface
+## 8. Interface
 
 - lpf: ports unchanged (VSS IN VCTRL PRE PREB VTAP). Because there is no
   VDD pin, its PMOS wells are on VTAP and wcomp must hold VTAP while
@@ -380,5 +433,5 @@ build/signoff-duty-C/spec/duty/*/command.log files).
   the VCO's tap loads in benches/vco.sh and vco_tt.sp (outbuf's old first
   stage, N 1 / P 2.4 um) no longer match it. The loop draws 51-93 uW with
   the clock stopped.
-- Kit devices beyond the four of the plan: nfet_01v8_lvt and
+- Kit devices beyond the four named in doc/blocks.md: nfet_01v8_lvt and
   pfet_01v8_lvt (precharge gates; the comparators' VL pair and VH load).

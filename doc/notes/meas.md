@@ -212,7 +212,7 @@ The time step: band 0 at VL, tt, 40 ns runs with the step limited to a
 sets the step. The bench keeps about 59 steps a cycle, as before.
 
 Both errors are of the present schematic: the bank's switched-off plates
-still float (doc/review.md, O5), so a start other than the .ic kick reads another
+still floated (doc/design_review.rst, O5), so a start other than the .ic kick reads another
 frequency (a 1 fC kick from the metastable operating point read 776.6 MHz at
 40 ns and still rising, against 791.7), and after 45 ns the frequency
 creeps up about 0.04 % in 35 ns.
