@@ -1,39 +1,43 @@
-pfd bench: reset width, UP/UPB alignment and (UP - DN) on-time against phase error, loaded by the pump
-* REF and FB: 25 MHz square waves, 100 ps edges, through 500 Ohm source
-* resistances. FB lags REF by the phase error ph (ps): positive ph means REF
-* leads and UP is the longer pulse. The PFD drives the real pump (cp at trim
-* 15, 50 uA nominal, IR from the real bias), its OUT on 100 pF
-* starting at Vmid.
-* For each ph in -1000, -100, -20, -5, 0, 5, 20, 100, 1000 ps: 5 reference
-* cycles; the waveform file pfd_<ph> (no extension) is written for
-* build/bin/meas (benches/pfd.sh reads the edges from 45 ns on: 4 cycles).
-* ngspice also prints the pump's net charge per cycle for each ph (design
-* aid: 100 pF times OUT's change over the last 3 cycles, tails included).
-
+pfd bench: PFD into the pump at trim 15, IR from the VCO's IRP at Vmid
+* ----------------------------------------------------------------------------
+* pfd.sp  PFD into the pump against phase error
+* ----------------------------------------------------------------------------
+* pfd_params.spice, written by benches/pfd.sh: isum
+.include pfd_params.spice
 .param ph=0
 Vdd vdd 0 {vdd}
+
+* REF and FB, 25 MHz, FB late by ph ps
 Vr r0 0 pulse(0 {vdd} 10n 100p 100p 19.9n 40n)
 Rr r0 ref 500
+Cw_ref ref 0 15f $ 100 um
 Vf f0 0 pulse(0 {vdd} {10n+ph*1e-12} 100p 100p 19.9n 40n)
 Rf f0 fb 500
+Cw_fb fb 0 15f $ 100 um
+
 Xp vdd 0 ref fb up upb dn dnb pfd
-* start both flip-flops idle (Y high, X armed): a PFD powers up in either
-* state, and a flop set at t = 0 would read a 1 ns lag as a 39 ns lead
+Cw_up up 0 5f $ 30 um
+Cw_upb upb 0 5f $ 30 um
+Cw_dn dn 0 5f $ 30 um
+Cw_dnb dnb 0 5f $ 30 um
+* both flip-flops idle at t = 0
 .ic v(xp.uy)={vdd} v(xp.dy)={vdd} v(xp.ux)={vdd} v(xp.dx)={vdd}
 
-* the pump and its bias
-Xb vdd 0 vdd ib1 ib2 ib3 irc irv bias
-XLb1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLb3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLv irv irv 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the VCO's IRP at Vmid
+Isum ps 0 {isum/2} $ half the sum, as MF2 and MNc3 sink it
+XMPL ps ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.67 l=12 mult=6 m=6 ad=1.934 as=1.934 pd=13.92 ps=13.92 $ copy of the VCO's MPL
+XMIRP irp ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.67 l=12 ad=1.934 as=1.934 pd=13.92 ps=13.92 $ one unit: I_sum / 12
+Cw_irp irp 0 23f $ 150 um
+
+* pump at trim 15
 Vt0 t0 0 {vdd}
 Vt1 t1 0 {vdd}
 Vt2 t2 0 {vdd}
 Vt3 t3 0 {vdd}
 Vt4 t4 0 0
-Xc vdd 0 vdd up upb dn dnb t0 t1 t2 t3 t4 irc out cp
-* OUT on 100 pF (initial Vmid through 10 GOhm): the net charge per cycle is
-* 100 pF times the voltage step, the simulator's own charge bookkeeping
+Xc vdd 0 vdd up upb dn dnb t0 t1 t2 t3 t4 irp out cp
+Cw_cp out 0 8f $ 50 um
+* OUT on 100 pF from Vmid
 Cout out 0 100p
 Rout out vmid 10g
 Vmid vmid 0 {0.5*vdd}
@@ -44,14 +48,16 @@ Vmid vmid 0 {0.5*vdd}
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+op
+let ipump = abs(@m.xmirp.msky130_fd_pr__pfet_01v8_lvt[id])
+let vpin = v(irp)
+echo "irp_a = $&ipump"
+echo "v_ir_v = $&vpin"
+destroy all
 foreach p -1000 -100 -20 -5 0 5 20 100 1000
   alterparam ph=$p
   reset
   tran 20p 210n
-  meas tran va find v(out) at=89n
-  meas tran vb find v(out) at=209n
-  let qc = (vb - va) * 100e-12 / 3 * 1e15
-  echo "QNET ph_ps $p q_fc_per_cycle $&qc"
   wrdata pfd_$p v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(out)
 end
 .endc

@@ -85,6 +85,8 @@ deck() {
     ctl+="destroy all"$'\n'
     n=$((n + 1))
   done
+  # duty loop's settled vc by corner (duty.sh at 800 MHz)
+  case $corner in ss) vc_loop=1.102 ;; ff) vc_loop=0.990 ;; *) vc_loop=1.068 ;; esac
   cat > "$dir/vco.sp" <<EOF
 vco tuning bench: bias + VCO + tap loads
 Vdd vdd 0 {vdd}
@@ -108,22 +110,26 @@ Cvc vctrl 0 0.4p
 $tline
 Xvco vdd 0 en vctrl ir_vco ib_vco t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 osc_o osc_d$irp_pin vco
-* tap loads: outbuf's first two stages
-XLo1 osc_o lo1 vdd 0 vco_ld1
-XLo2 lo1 lo2 vdd 0 vco_ld2
-XLd1 osc_d ld1 vdd 0 vco_ld1
-XLd2 ld1 ld2 vdd 0 vco_ld2
+* OSC_O: outbuf's stages 1 and 2 (circuits/outbuf.spice)
+XLo1p lo1 osc_o vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XLo1f lo1 osc_o 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLo1i lo1 osc_o ls1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLo1c ls1 lvc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLo2n lo2 lo1 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XLo2p lo2 lo1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.2 l=0.15 ad=2.378 as=2.378 pd=16.98 ps=16.98
+Cwl1 lo1 0 2f \$ 15 um
+Cwl2 lo2 0 3f \$ 20 um
+* duty loop's vc, settled at 800 MHz (duty.sh)
+Vlvc lvc 0 $vc_loop
+* OSC_D: presc45's clock buffer (circuits/presc45.spice)
+XLd1p ld1 osc_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XLd1n ld1 osc_d 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLd2p ld2 ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XLd2n ld2 ld1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Cwld2 ld2 0 6f \$ clock route, 40 um
 .subckt vco_inv a y vdd vss
 XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-.ends
-.subckt vco_ld1 a y vdd vss
-XN y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-.ends
-.subckt vco_ld2 a y vdd vss
-XN y a vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=8.2 l=0.15 ad=2.378 as=2.378 pd=16.98 ps=16.98
 .ends
 * start as EN releases the ring
 .ic v(xvco.na)=0

@@ -68,7 +68,7 @@ ramp (0.99 VDD), with EN tied to the supply.
 
 - IR tracks VDD: IR_CP/VDD is 6.944, 6.952 and 6.958 uA/V at 1.71, 1.8 and
   1.89 V (tt), within 0.2%. Icp x R2 is therefore a resistor ratio times
-  VDD, as the architecture intends.
+  VDD, as the design intends (doc/design.md, section 1).
 - IR over temperature (tt, 1.8 V): IR_VCO is 20.57, 20.01 and 18.91 uA at
   -40, 27 and 125 C. That is +2.8% / -5.5% about 27 C, a total drift of
   8.3%. The drift is the res_high_po body's tc1 in this kit's model
@@ -228,39 +228,103 @@ script's output and model/cp_pump.csv.
   them. UPB swings the 32 up switches, and the pump's balance depends on how
   fast it does (failure 3).
 
-Figures (`benches/pfd.sh`; net charge read with `build/bin/meas value`, the
-rest with `build/bin/meas edges`; loaded by the real cp at trim 15 and its
-bias,
-OUT on 100 pF at Vmid, REF/FB through 500 Ohm with 100 ps edges, 4 cycles
-per point). Reset width is the time UP and DN are both high. Gain is the
-least-squares slope of (UP - DN) on-time against phase error over
--100..100 ps. Net charge is per reference cycle at zero phase error.
+Bench (`bash benches/pfd.sh CORNER [TEMP] [VDD]`, deck benches/pfd.sp):
 
-| run | reset width at 0 (min-max over all points) | gain +-100 ps | diff at 0 | slope -5..5 ps | net charge at 0 |
-|---|---|---|---|---|---|
-| tt | 255 ps (252-270) | 1.029 | +0.4 ps | 0.90 | -0.17 fC |
-| ss | 332 ps (322-344) | 1.035 | -2.9 ps | 0.93 | -0.01 fC |
-| ff | 204 ps (199-213) | 1.036 | +1.9 ps | 0.93 | -0.20 fC |
-| ss -40 C | 322 ps (313-336) | 1.027 | +2.0 ps | 0.79 | -0.41 fC |
-| ff 125 C 1.71 V | 256 ps (248-268) | 1.038 | +0.1 ps | 0.93 | -0.18 fC |
+- REF and FB: 25 MHz, 100 ps edges, each through 500 Ohm and 15 fF of
+  route. FB is late by the phase error ph, so a positive ph makes UP the
+  longer pulse. Nine points, ph = -1000, -100, -20, -5, 0, 5, 20, 100 and
+  1000 ps, 210 ns (five reference cycles) each, gear integration.
+- Both flip-flops start idle (.ic, failure 6).
+- The pump at trim 15 takes its IR as in the loop, from the VCO's IRP at
+  Vmid. The script first runs `benches/vco_irp.sp` at the same corner,
+  temperature and supply, and takes the ring's summed current I_sum at
+  0.50 VDD. The deck sinks I_sum / 2 from a copy of the VCO's IRP diode
+  (MPL, 6 x pfet_01v8_lvt 6.67 / 12), and one unit of it sources IRP into
+  the pump through 23 fF of route, as `benches/loop_settle.sp` builds it.
+  I_sum is the fixed current plus VCTRL / Rd and does not depend on the
+  band, so vco_irp.sp's band 16 stands for the band near 800 MHz. The copy
+  gives I_sum / 12 exactly; the VCO's own IRP is 0.46 % lower at tt
+  (ratio 0.9954, doc/notes/vco.md, section 5).
+- UP, UPB, DN, DNB carry 5 fF of route each. OUT has 8 fF of route and
+  100 pF, started at Vmid and held there through 10 GOhm.
+- On-times and edges: `build/bin/meas edges` on the last four cycles (from
+  45 ns). Reset width is the time UP and DN are both high. Gain is the
+  least-squares slope of (UP - DN) on-time against ph over +-100 ps.
+- Net charge per cycle: 100 pF times OUT's change over the last two cycles
+  (129 to 209 ns, `build/bin/meas value`), halved. The third cycle is still
+  0.05 fC (tt) to 0.11 fC (ss) off the fourth, the fourth within 0.01 fC of
+  the fifth. Charge slope: least-squares over ph = -20..20 ps. Static
+  offset: where that line crosses zero, the phase the loop settles to.
+- The script fails on a missing file or edge, on a charge slope that is
+  not positive, and on a charge of the wrong sign at |ph| >= 100 ps.
 
-- No dead zone. At tt the net charge per cycle goes -1.22, -0.41, -0.17,
-  +0.03 and +0.63 fC at -20, -5, 0, +5 and +20 ps: 0.047 fC/ps, the
-  pump's 50 uA, around zero. A 5 ps error moves the charge by 0.2 fC.
-- Static phase offset that the loop will settle to, from the net charge at
-  zero and the slope: tt +4 ps, ss 0 ps, ff +4 ps, ss -40 C +10 ps, ff 125 C
-  1.71 V +4 ps. These are well inside the lock criterion's +-50 ps.
-- (UP - DN) grows about 3% faster than the phase error out to +-100 ps
-  (104.8 ps at +100 ps, -101.6 ps at -100 ps, at tt). The flip-flop that has
-  been set longer resets a few ps slower.
-- Complement skew is not tight. Over the five runs UPB falls 29-58 ps before
-  UP rises and rises 13-37 ps before UP falls. For DNB against DN the skew is
-  49-81 and 34-64 ps. The transmission-gate path with the 3x stages is faster than
-  the three-inverter path, and the weak cross-coupled pair does not pull
-  them together. The pump tolerates this: its switch turns on after its
-  clamp lets go, and at turn-off the clamp engages tens of ps before the
-  switch opens (a brief crowbar through both, drawing from the supply and
-  not from OUT). Its balance was tuned with this timing in place.
+Figures (schematic; runs `RUN_DIR=build/run/b6-pfd-RUN bash benches/pfd.sh
+CORNER [TEMP] [VDD]`; CPU of both ngspice runs, user + sys):
+
+| run | I_sum at Vmid, IRP (uA) | Icp = 4 IRP (uA) | reset width at 0 (min-max) | gain +-100 ps | diff at 0 | slope -5..5 ps | net charge at 0 | charge slope fC/ps (/ Icp) | static offset | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 59.78, 4.982 | 19.93 | 255 ps (249-265) | 1.038 | -0.1 ps | 0.90 | +0.27 fC | 0.0197 (0.987) | -13.9 ps | 198 |
+| ss | 47.47, 3.956 | 15.82 | 332 ps (323-345) | 1.036 | -2.7 ps | 0.95 | +0.38 fC | 0.0158 (0.998) | -23.9 ps | 199 |
+| ff | 75.23, 6.271 | 25.08 | 203 ps (197-214) | 1.036 | +1.3 ps | 0.91 | +0.33 fC | 0.0249 (0.994) | -11.5 ps | 222 |
+| ss -40 C | 51.19, 4.258 | 17.03 | 316 ps (310-331) | 1.035 | +2.3 ps | 1.01 | +0.10 fC | 0.0168 (0.988) | -5.4 ps | 203 |
+| ff 125 C 1.71 V | 62.32, 5.198 | 20.79 | 256 ps (250-265) | 1.035 | -0.4 ps | 0.97 | +0.19 fC | 0.0197 (0.949) | -8.2 ps | 207 |
+
+- Waveforms (tt, ph = 0 and +-100 ps): one UP and one DN pulse a cycle,
+  both ending together after the reset; the late side's pulse is the reset
+  width long, the early side's longer by |ph|. UPB and DNB are clean
+  complements. At +-1000 ps the early side's pulse is 1.0 ns longer, and
+  the charge per cycle is +19.66 / -19.68 fC at tt (0.99 of Icp x 1 ns),
+  the same magnitude both ways at every run (within 2.5 %).
+- No dead zone. At tt the net charge per cycle goes -0.13, +0.18, +0.27,
+  +0.38 and +0.66 fC at -20, -5, 0, +5 and +20 ps: 0.0197 fC/ps, 0.99 of
+  the pump's 19.9 uA. It rises with ph at every run, so a late FB pumps
+  up. The slope around zero is not constant where both sides conduct:
+  at ff 125 C 1.71 V it is 0.026 fC/ps over -5..0 ps and 0.017 over
+  5..20 ps.
+- The net charge at zero is positive at every run (+0.10 to +0.38 fC), so
+  the loop settles with FB early, by 5-24 ps (ss the worst, -23.9 ps). That
+  is inside the lock criterion's +-50 ps, but further from zero than with
+  the pump on bias's IR_CP (50 uA at trim 15; net -0.01 to -0.41 fC and
+  0 to +10 ps, the same PFD): the reset pulse's own net charge does not
+  scale with Icp, and the IRP feed gives about 2.5 times less current
+  (see cp, static offset). `benches/divider_offset.sh` with a source like
+  REF read -7.7 ps (tt) and -22.5 ps (ss) for the same feed
+  (doc/notes/loop.md, section 3); it fits a phase ramp behind 200 Ohm, this
+  bench fixed phases behind 500 Ohm.
+- The down charge reaches OUT late. OUT steps up by about 4.5 fC at every
+  reset at tt whatever the phase (the up charge) and then falls over the
+  next 40 ns with time constants of 10-20 ns: by 4.3 fC at ph = 0, 6.3 fC
+  at -100 ps. During the DN pulse the source devices draw on the down
+  cascode's inner node, and the cascode refills it from OUT afterwards in
+  subthreshold: in segment 3 that node (cd3) falls from 0.48 to 0.37 V and
+  comes back with OUT over 40 ns (a scratch copy of the tt deck at ph = 0
+  saving the pump's inner nodes, build/run/b6-pfd-probe, 20 s CPU). The
+  net per cycle is unchanged; the tail moves part of the down charge up to
+  a reference period later, which shapes the ripple on the filter, not the
+  static offset.
+- Inputs of like edges only. The flip-flop pulls Y through N2-N3 against
+  its keeper, and on a slow input it fires about 0.66 VDD up the edge: with
+  REF at 100 ps edges behind 200 Ohm, FB at 300 ps edges moved the zero by
+  -32 ps (tt, the pump at trim 7 on bias's IR_CP; FB's mid-level crossing
+  early), about -0.16 ps for each ps of slower edge. The divider's FB once
+  rose in 285 ps (10-90%) and set the loop's offset at -29 to -56 ps; its TC
+  is now buffered to REF's rate (doc/notes/loop.md, section 3).
+- (UP - DN) grows about 3.5 % faster than the phase error out to +-100 ps
+  (105.4 ps at +100 ps, -102.6 ps at -100 ps, at tt). The flip-flop that
+  has been set longer resets a few ps slower.
+- Complement skew is not tight. Over the five runs UPB falls 32-63 ps
+  before UP rises and rises 16-41 ps before UP falls. For DNB against DN
+  the skew is 52-85 and 35-67 ps (85 ps at ss -40 C). The
+  transmission-gate path with the 3x stages is faster than the
+  three-inverter path, and the weak cross-coupled pair does not pull them
+  together. The pump tolerates this: its switch turns on after its clamp
+  lets go, and at turn-off the clamp engages tens of ps before the switch
+  opens (a brief crowbar through both, drawing from the supply and not
+  from OUT). Its balance was tuned with this timing in place.
+- Before this bench took IRP (pump on bias's IR_CP, no route loads, charge
+  over three cycles) the reset width read 255 / 332 / 204 ps (tt / ss /
+  ff), 322 ps (ss -40 C) and 256 ps (ff 125 C 1.71 V), and the gain
+  1.027-1.038: the PFD's own figures hardly move with the pump's current.
 
 ## Design failures met (cause, fix)
 
@@ -321,12 +385,12 @@ least-squares slope of (UP - DN) on-time against phase error over
   side of zero), not from Icp.
 - Complement skew of 13-81 ps (see pfd).
 - The cp bench on IRP was not run at the crossings (ss -40 C, ff 125 C
-  1.71 V). The PFD bench at ff 125 C 1.71 V, which loads the real pump,
-  was run with the old bias current.
+  1.71 V).
 - The static offset at the lowest pump currents: -51 ps at ss, code 8,
-  IR 2.5 uA (PFD and pump, scratch run; see cp). benches/pfd.sp still feeds
-  the pump from bias's IR_CP (12.5 uA, now a spare) at trim 15; it should
-  take IR from a mirror as cp.sp does and run the lowest code and IR.
+  IR 2.5 uA (PFD and pump, scratch run; see cp). benches/pfd.sp now feeds
+  the pump from a copy of the VCO's IRP at Vmid and trim 15 (offset -5 to
+  -24 ps over the five runs); the VCO's sum at VL and the low trims are not
+  run on it yet.
 - No mismatch (seeded) run of cp or pfd yet. The static phase offset under
   random mismatch is unknown.
 - `benches/cp.sh` takes about 30 min of one thread at a corner (480

@@ -148,6 +148,19 @@ folders build/run/vco-CORNER-TTEMP). Largest step: band 0 to 1 at Vmid
 | ff -40 C | 315.7 | 1783.9 | >= 43.2 | 3.40 (band 0) | 16, 804 | 280 |
 | ff 125 C | 268.2 | 1597.2 | >= 51.6 | not run | 11, 901 | 211 |
 
+Tap loads changed after this table: OSC_O now drives a copy of outbuf's
+stages 1 and 2 (the skew actuator, its vc held at the duty loop's settled
+1.068 / 1.102 / 0.990 V at tt / ss / ff from the duty runs in
+doc/notes/lpf-wcomp-outbuf.md) and OSC_D presc45's clock buffer,
+where each tap drove two inverters of the old buffer before. tt 27 C with
+the new loads: f_low 231.3 MHz, f_high 1328.1 MHz, overlap >= 31.9 %
+(`SIGNOFF_DIR=build/run/b6-vco-tt-T27 bash benches/vco.sh tt 27`,
+schematic, 179.5 s CPU), against 231.4, 1328.0 and 31.9 above; the taps'
+second inverters keep their loads off the ring. `benches/vco_tt.sp` at tt
+moved from 786.08 MHz and 3.861 mW (build/run/vco_tt-tt) to 786.16 MHz
+and 3.866 mW (build/run/b6-vco_tt-tt, 205 s CPU). The other rows still
+carry the old loads; they come with the next full sign-off run.
+
 Headroom for extraction (review F3): band 0 at VH is 978.8 MHz at ss 125 C
 (target >= 960, 2.0 % over), band 31 at VL 315.7 MHz at ff -40 C (target
 <= 385, 18 % under). Before this round: 893.9 and 353.2 MHz.
