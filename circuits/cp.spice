@@ -63,12 +63,14 @@ XCvbp VDD vbp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=4 m=4
 * up: VDD - trim switch - UP switch (gate UPB) - su - PMOS source - OUT;
 *     su clamp: PMOS to VSS, gate UP: while UP = 0 it pulls su down to about |Vtp|,
 *     so the source device is off within ps instead of leaking su's charge into OUT
+*     up clamp 1.2 wide: UPB opens the switch 25-60 ps before UP engages the clamp,
+*     and a 0.5 clamp let up outlast down (+0.28 fC a reset at trim 15, tt)
 * down: OUT - cascode - NMOS source - sd - DN switch - trim switch - VSS;
 *     sd clamp: NMOS to VDD, gate DNB: while DN = 0 it lifts sd to about VDD - Vtn
 * segment a: 1 unit
 XMuta tua enb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMusa sua UPB tua VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMuka sua UP VSS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMuka sua UP VSS VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1.2: balances the reset
 XMua OUT vbp sua VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMdca OUT vcn cda VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMda cda vbn sda VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -79,7 +81,7 @@ XMdta tda EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 p
 * (bit off: su held at VSS and sd at VDD by static switches, no leakage into OUT)
 XMut0 tu0 tb0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMus0 su0 UPB tu0 VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMuk0 su0 UP VSS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMuk0 su0 UP VSS VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1.2: balances the reset
 XMu0 OUT vbp su0 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMdc0 OUT vcn cd0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMd0 cd0 vbn sd0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -92,7 +94,7 @@ XMdz0 sd0 T0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * (bit off: su held at VSS and sd at VDD by static switches, no leakage into OUT)
 XMut1 tu1 tb1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMus1 su1 UPB tu1 VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 mult=2 m=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMuk1 su1 UP VSS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 mult=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMuk1 su1 UP VSS VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 mult=2 m=2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1.2: balances the reset
 XMu1 OUT vbp su1 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 mult=2 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMdc1 OUT vcn cd1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMd1 cd1 vbn sd1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -105,7 +107,7 @@ XMdz1 sd1 T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * (bit off: su held at VSS and sd at VDD by static switches, no leakage into OUT)
 XMut2 tu2 tb2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMus2 su2 UPB tu2 VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 mult=4 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMuk2 su2 UP VSS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 mult=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMuk2 su2 UP VSS VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 mult=4 m=4 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1.2: balances the reset
 XMu2 OUT vbp su2 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 mult=4 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMdc2 OUT vcn cd2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMd2 cd2 vbn sd2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -118,7 +120,7 @@ XMdz2 sd2 T2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * (bit off: su held at VSS and sd at VDD by static switches, no leakage into OUT)
 XMut3 tu3 tb3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMus3 su3 UPB tu3 VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 mult=8 m=8 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMuk3 su3 UP VSS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 mult=8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMuk3 su3 UP VSS VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 mult=8 m=8 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1.2: balances the reset
 XMu3 OUT vbp su3 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 mult=8 m=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMdc3 OUT vcn cd3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMd3 cd3 vbn sd3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -131,7 +133,7 @@ XMdz3 sd3 T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * (bit off: su held at VSS and sd at VDD by static switches, no leakage into OUT)
 XMut4 tu4 tb4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMus4 su4 UPB tu4 VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 mult=16 m=16 ad=0.203 as=0.203 pd=1.98 ps=1.98
-XMuk4 su4 UP VSS VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 mult=16 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMuk4 su4 UP VSS VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 mult=16 m=16 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1.2: balances the reset
 XMu4 OUT vbp su4 VDD sky130_fd_pr__pfet_01v8 w=1.5 l=1 mult=16 m=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMdc4 OUT vcn cd4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMd4 cd4 vbn sd4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -109,7 +109,9 @@ give 6.75-88 uA.
   Segments: always-on 1, T0 1, T1 2, T2 4, T3 8, T4 16 units (m and mult).
   A segment that is off holds su at VSS and sd at VDD.
 - Clamps driven by the complements pull su toward |Vtp| and sd toward
-  VDD - Vtn between pulses (failure 2).
+  VDD - Vtn between pulses (failure 2). The up clamp is PMOS 1.2/0.15 and
+  the down clamp NMOS 0.42/0.15; the up clamp's width sets the reset
+  pulse's net charge (reset-pulse balance, below; failure 11).
 - No PMOS cascode: VDD - VH is 0.547 V at 1.71 V, room for one PMOS in
   saturation and the switches. The L 1 source device moves its current by
   about 1.5% from VL to VH.
@@ -152,9 +154,9 @@ script's output and model/cp_pump.csv.
 
 | run | IR (uA) | worst mismatch, codes 8..31, VL..VH, all IR | all codes | compliance: up to / down from (V) | settling to 1% of an IR step, up / down (ns) | power idle / both on, code 15 at IR 6.6 uA; code 31 at 11.2 uA (uW) |
 |---|---|---|---|---|---|---|
-| tt | 3.01-11.20 | -1.82% (code 8, VH, 11.2 uA) | -2.23% (code 0) | 1.40 / 0.35 (VH 1.224, VL 0.576) | 764-934 / 519-635 | 16.1 / 63.1; 26.8 / 186.9 |
-| ss | 2.48-9.83 | -1.85% (code 8, VH, 9.8 uA) | -2.51% (code 0) | 1.31 / 0.42 (VH 1.163, VL 0.547) | 1164-1344 / 831-1033 | 13.2 / 52.1 (IR 5.7); 22.3 / 155.8 (IR 9.8) |
-| ff | 3.62-12.50 | -1.85% (code 8, VH, 12.5 uA) | -2.26% (code 0) | 1.48 / 0.30 (VH 1.285, VL 0.605) | 519-619 / 339-409 | 19.6 / 75.9 (IR 7.5); 31.8 / 219.5 (IR 12.5) |
+| tt | 3.01-11.20 | -1.83% (code 8, VH, 11.2 uA) | -2.23% (code 0) | 1.40 / 0.35 (VH 1.224, VL 0.576) | 764-934 / 519-635 | 16.1 / 63.1; 26.8 / 186.9 |
+| ss | 2.48-9.83 | -1.88% (code 8, VH, 9.8 uA) | -2.53% (code 0) | 1.31 / 0.42 (VH 1.163, VL 0.547) | 1164-1344 / 831-1033 | 13.2 / 52.1 (IR 5.7); 22.3 / 155.8 (IR 9.8) |
+| ff | 3.62-12.50 | -1.85% (code 8, VH, 12.5 uA) | -2.27% (code 0) | 1.48 / 0.30 (VH 1.285, VL 0.605) | 519-619 / 339-409 | 19.6 / 75.9 (IR 7.5); 31.8 / 219.5 (IR 12.5) |
 
 - Compliance: the OUT level to which the current stays within 2% of its
   value at Vmid (code 31 at the largest IR, the largest saturation
@@ -169,46 +171,124 @@ script's output and model/cp_pump.csv.
   small-signal path, so a lag of this size matters only during a large
   VCTRL swing (acquisition, precharge release).
 - Power: the pump's own supply at Vmid; IR itself (6.6 uA, 12 uW at tt) is
-  drawn through the VCO's mirror. EN low: 40.5 nA from the supply and
-  -1.2 nA at OUT at tt, most of it the bench's rshunt (0.18 nA a node at
-  VDD); the bench without rshunt read 3.2 nA and 0.002 nA.
+  drawn through the VCO's mirror. EN low: 49.7 nA from the supply and
+  -1.2 nA at OUT at tt (40.5 nA with the 0.5 um up clamps), most of it the
+  bench's rshunt (0.18 nA a node at VDD); the bench without rshunt read
+  3.2 nA and 0.002 nA before the change. At ss (125 C) 264 nA, at ff
+  40.9 nA: leakage, no bias current (cp, reset-pulse balance, cost).
 - Charge per pulse (tt; 100 pF times OUT's step per cycle, cycles 2..3):
 
   | code, IR | up, 1 ns | down, 1 ns | both, ~0.25 ns | (IR / 4)(code + 1) x 1 ns |
   |---|---|---|---|---|
-  | 8, 3.01 uA | 5.93 fC | 6.46 fC | +0.09 fC | 6.77 fC |
-  | 15, 6.57 uA | 22.75 fC | 24.30 fC | -0.69 fC | 26.27 fC |
-  | 31, 11.20 uA | 76.08 fC | 80.62 fC | -1.55 fC | 89.58 fC |
-  | ss: 8, 2.48 uA | 4.82 fC | 5.29 fC | +0.35 fC | 5.58 fC |
-  | ss: 15, 5.70 uA | 19.59 fC | 20.93 fC | -0.13 fC | 22.81 fC |
-  | ss: 31, 9.83 uA | 66.53 fC | 69.99 fC | -0.64 fC | 78.62 fC |
-  | ff: 8, 3.62 uA | 7.21 fC | 7.81 fC | -0.22 fC | 8.14 fC |
-  | ff: 15, 7.49 uA | 26.24 fC | 27.95 fC | -0.86 fC | 29.96 fC |
-  | ff: 31, 12.50 uA | 85.45 fC | 90.80 fC | -1.91 fC | 100.03 fC |
+  | 8, 3.01 uA | 5.88 fC | 6.46 fC | +0.04 fC | 6.77 fC |
+  | 15, 6.57 uA | 22.64 fC | 24.30 fC | -0.83 fC | 26.27 fC |
+  | 31, 11.20 uA | 75.93 fC | 80.61 fC | -1.83 fC | 89.58 fC |
+  | ss: 8, 2.48 uA | 4.72 fC | 5.29 fC | +0.25 fC | 5.58 fC |
+  | ss: 15, 5.70 uA | 19.30 fC | 20.93 fC | -0.46 fC | 22.81 fC |
+  | ss: 31, 9.83 uA | 65.94 fC | 69.99 fC | -1.37 fC | 78.62 fC |
+  | ff: 8, 3.62 uA | 7.21 fC | 7.80 fC | -0.22 fC | 8.14 fC |
+  | ff: 15, 7.49 uA | 26.27 fC | 27.95 fC | -0.85 fC | 29.96 fC |
+  | ff: 31, 12.50 uA | 85.63 fC | 90.80 fC | -1.79 fC | 100.03 fC |
 
-  The both-on charge is the static offset's source, and it does not scale
-  with Icp: at tt -0.69 fC at 26 uA is about -26 ps, +0.09 fC at 6.8 uA
-  +13 ps, -1.55 fC at 90 uA -17 ps; at ss code 8 with IR 2.5 uA, +0.35 fC
-  on 5.6 uA is +63 ps, outside the lock criterion's +-50 ps. These pulses
-  come from ideal-timed drivers; the PFD's own skews move them (the pfd
-  bench read -0.17 fC at the old 50 uA).
-- Static offset with the real PFD (a scratch copy of benches/pfd.sp with IR
-  from the same PMOS mirror, build/run/cp-pfdchk; net charge per cycle at
-  -20, 0 and +20 ps, schematic): the loop settles where the charge is zero,
-  at -36 ps (tt, code 8, IR 3.0 uA), -1 ps (tt, code 15, 6.6 uA), -3 ps
-  (tt, code 31, 11.2 uA), -51 ps (ss, code 8, IR 2.5 uA), -7 ps (ss,
-  code 15, 5.7 uA) and -8 ps (ss, code 31, 9.8 uA). The reset pulse nets
-  +0.2..+0.3 fC whatever the current, so the offset grows as Icp falls; at
-  the lowest current it reaches the lock criterion's 50 ps. The switch
-  sizes were balanced at 50 uA (failure 3); a rebalance for 10-30 uA is
-  open.
-- Icp / IR over the five IR at Vmid: 0.9967-0.9993 of (IR / 4)(code + 1)
-  at ss, 0.9964-0.9981 at ff; the ratio moves by under 0.3% between
+  With the 1.2 um up clamps (runs below); with the 0.5 um clamps up read
+  5.93, 22.75 and 76.08 fC at tt and both-on +0.09, -0.69 and -1.55 fC.
+  The both-on column comes from the bench's drivers, whose complement
+  skews are not the PFD's: it does not give the static offset, which is
+  read with the PFD (below and pfd). The 1 ns up charge fell by up to
+  2 % with the wider clamps (ss, code 8, the most).
+- Reset-pulse balance, trace. In lock the PFD turns both sides on for
+  200-350 ps a cycle, and the net charge of that pulse sets the static
+  offset. A scratch copy of benches/pfd.sp (tt, ph = 0, trim 15 on the
+  IRP feed) with 0 V sources in the up devices' and the down cascodes'
+  drains, each current copied into 1 pF (build/run/o8-trace, schematic,
+  20 s of CPU a run): up delivered 4.01 fC a cycle and down 3.73 fC, net
+  +0.28 fC (the bench read +0.27). Up's charge reaches OUT within 0.7 ns,
+  as the small difference of two large ones: the source devices' channels
+  form partly from OUT as su rises (-8.8 fC) and give it back as su falls
+  (+12.8 fC). Down's cascode shields OUT: -0.8 fC during the pulse, then
+  +4.5 fC over 40 ns while cd3 climbs back from 0.37 V. The net grew with
+  the units switched, not as a fixed charge: +0.105, +0.275 and +0.775 fC
+  at trims 7, 15 and 31 (tt, 10, 20 and 40 uA), +0.14, +0.375 and
+  +1.005 fC at ss, +0.125, +0.335 and +0.90 fC at ff, and +0.23 fC at ss,
+  trim 8, IR 2.5 uA (5.6 uA); that is -10 to -41 ps, worst at ss and at the
+  lowest current.
+- Cause. The up switch takes UPB and the up clamp takes UP, and UPB leads
+  UP (41 ps at the rising edge and 24 ps at the falling edge, tt, pfd
+  bench). At the end of each pulse su stays high after the switch opens
+  and before the clamp engages, and a 0.5 um clamp then pulled su below
+  the source devices' threshold slowly: up outlasted down. Down's clamp
+  (DNB) engages before its switch (DN) opens, which ends down slightly
+  early, not late. The switch sizes had been balanced with the pump at
+  50 uA (failure 3).
+- Fix: the up clamp 0.5 -> 1.2 um in every unit. Screening (the same
+  scratch deck, net charge per cycle at ph = 0, fC; the offset is about
+  -Q / Icp):
+
+  | change, every unit | tt, trim 15 (19.9 uA) | ss, trim 15 (15.8 uA) | ss, trim 8, IR 2.5 uA (5.6 uA) |
+  |---|---|---|---|
+  | as built | +0.275 | +0.375 | +0.230 |
+  | DN switch 0.84 -> 1.26 | +0.445 | +0.495 | +0.275 |
+  | UP switch 0.7 -> 0.5 | -0.465 | -0.390 | -0.065 |
+  | down clamp L 0.15 -> 0.3 | +0.220 | +0.340 | +0.225 |
+  | up clamp 0.5 -> 1.0 | -0.025 | -0.005 | +0.070 |
+  | up clamp 0.5 -> 1.2 (kept) | -0.070 | -0.065 | +0.045 |
+  | up clamp 0.5 -> 1.5 | -0.130 | -0.145 | +0.005 |
+
+  A wider DN switch moved the net the wrong way; a narrower UP switch
+  overshot at trim 15 (+23 ps) and moved the low end least. The clamp
+  moves the three cases nearly together, and 1.2 puts the largest
+  offset lowest. With it, ff trim 15 nets +0.025 fC (25.1 uA), tt trim 8
+  at IR 3.0 uA +0.055 fC (as built +0.20), tt trim 31 +0.165 fC (as built
+  +0.775) and ff trim 31 +0.375 fC (as built +0.90): -8 to +4 ps from 5.6
+  to 50 uA. The crossings were screened after the choice (same deck, trim
+  15, offset about -Q / Icp): ss -40 C and ff 125 C 1.71 V read +5.0 and
+  +7.7 ps with a 0.84 um clamp, +6.8 and +12.5 ps with 1.0, and +9.1 and
+  +18.6 ps with 1.2 (benches/pfd.sh), against -5.4 and -8.2 ps as built.
+  A 0.84 clamp gives -1.5, -4.7 and -4.6 ps at tt, ss and ff and -18 ps at
+  ss, trim 8, IR 2.5 uA; 1.0 gives +1.3, +0.3, -2.8 and -12 ps. Over all
+  six points 1.0 has the smallest worst case (12.5 ps) and 0.84 the only
+  one no worse than before anywhere; 1.2 is the one run on every bench
+  below.
+- Static offset with the PFD, after the change (schematic):
+  `benches/pfd.sh` at trim 15 on the IRP feed reads +3.5 ps (tt), +4.0 ps
+  (ss) and +0.3 ps (ff), was -13.9, -23.9 and -11.5 ps.
+  `benches/divider_offset.sh` (divider, PFD and pump, trim 15) reads
+  +7.0 ps (tt), -4.5 ps (ss) and +6.5 ps (ff), was -10.2, -31.8 and
+  -5.1 ps. The scratch deck with IR from the bench's PMOS
+  mirror (build/run/o8-pfdchk, a copy of build/run/cp-pfdchk's deck; net
+  charge at -20, 0 and +20 ps, the zero of a least-squares line) gives
+  -17.8, +13.5 and +8.2 ps at tt (code 8, 15, 31 at IR 3.0, 6.6 and
+  11.2 uA) and -24.1, +15.6 and +9.2 ps at ss (IR 2.5, 5.7 and 9.8 uA);
+  the same fit on the old runs read -32.7, +0.5, -1.0 and -51.2, -7.0,
+  -7.6 ps. The change moves every case by +15 to +27 ps and leaves the
+  spread with current. That deck has no route loads on REF, FB, UP, UPB,
+  DN, DNB and OUT, and a small mirror in place of the VCO's IRP unit; in
+  the form of benches/pfd.sp (route loads, IRP feed; build/run/o8-trace)
+  ss trim 8 at IR 2.5 uA settles at -6.5 ps (was -38 ps), and tt trim 15
+  at IR 6.6 and 7.7 uA (the top of the window) nets -0.175 and -0.24 fC,
+  about +7 and +8 ps.
+- Cost. UP now drives 32 clamps of 1.2 um, and its edges come about 15 ps
+  later (UPB leads UP by 53 and 39 ps at tt, was 41 and 24). UP's and DN's
+  edges now line up, so the both-high overlap at the pins reads 270, 352
+  and 214 ps (tt, ss, ff), was 255, 332 and 203 ps; DN's on-time did not
+  move. The 1 ns up charge falls by up to 2 % (table above). EN low at ss
+  leaks 264 nA, was 110 nA: in the bench's last state (UP high, code 31)
+  su sits at VDD behind the on trim and UP switches, and the off clamps
+  leak in proportion to their width at 125 C (tt 49.7 nA, was 40.5;
+  ff 40.9 nA, was 39.3). Gating the trim complements with EN would cut
+  that path; not done. The pump's power with EN high did not move (tt
+  16.1 / 63.1 uW idle / both on at code 15). Area: 32 x 0.7 um of gate
+  width more. Loop analysis on the new pump table (`make -C model sweep`,
+  estimate): bandwidth 0.907-1.429 MHz, least phase margin 47.3 deg,
+  band-step kick 113.9 deg whole and 68.3 deg dithered, as before.
+- Icp / IR over the five IR at Vmid: 0.9966-0.9990 of (IR / 4)(code + 1)
+  at ss, 0.9963-0.9978 at ff; the ratio moves by under 0.3% between
   corners.
-- Runs: `bash benches/cp.sh tt|ss|ff`; ngspice CPU 782 s (ss) and 4249 s
-  (ff, its operating points converge slowly). The tt run stopped in part 4
-  (a deck error in the power lines, fixed); its table comes from that run
-  and part 4 from the fixed deck's part 4 alone, same circuit.
+- Runs: `bash benches/cp.sh tt|ss|ff` with the 1.2 um up clamps
+  (build/run/cp-CORNER); ngspice CPU 2258 s (tt), 843 s (ss) and 4025 s
+  (ff, its operating points converge slowly). The DC table moved by at
+  most 0.06 % against the 0.5 um clamps' runs (782 s ss, 4249 s ff, and a
+  tt run whose part 4 came from the fixed deck alone).
 - Not run: the crossings ss -40 C and ff 125 C 1.71 V of this bench;
   mismatch samples.
 
@@ -258,16 +338,22 @@ Bench (`bash benches/pfd.sh CORNER [TEMP] [VDD]`, deck benches/pfd.sp):
 - The script fails on a missing file or edge, on a charge slope that is
   not positive, and on a charge of the wrong sign at |ph| >= 100 ps.
 
-Figures (schematic; runs `RUN_DIR=build/run/b6-pfd-RUN bash benches/pfd.sh
-CORNER [TEMP] [VDD]`; CPU of both ngspice runs, user + sys):
+Figures (schematic, the pump with its 1.2 um up clamps; runs
+`RUN_DIR=build/run/o8-pfd-RUN bash benches/pfd.sh CORNER [TEMP] [VDD]`;
+CPU of both ngspice runs, user + sys):
 
 | run | I_sum at Vmid, IRP (uA) | Icp = 4 IRP (uA) | reset width at 0 (min-max) | gain +-100 ps | diff at 0 | slope -5..5 ps | net charge at 0 | charge slope fC/ps (/ Icp) | static offset | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 59.78, 4.982 | 19.93 | 255 ps (249-265) | 1.038 | -0.1 ps | 0.90 | +0.27 fC | 0.0197 (0.987) | -13.9 ps | 198 |
-| ss | 47.47, 3.956 | 15.82 | 332 ps (323-345) | 1.036 | -2.7 ps | 0.95 | +0.38 fC | 0.0158 (0.998) | -23.9 ps | 199 |
-| ff | 75.23, 6.271 | 25.08 | 203 ps (197-214) | 1.036 | +1.3 ps | 0.91 | +0.33 fC | 0.0249 (0.994) | -11.5 ps | 222 |
-| ss -40 C | 51.19, 4.258 | 17.03 | 316 ps (310-331) | 1.035 | +2.3 ps | 1.01 | +0.10 fC | 0.0168 (0.988) | -5.4 ps | 203 |
-| ff 125 C 1.71 V | 62.32, 5.198 | 20.79 | 256 ps (250-265) | 1.035 | -0.4 ps | 0.97 | +0.19 fC | 0.0197 (0.949) | -8.2 ps | 207 |
+| tt | 59.78, 4.982 | 19.93 | 270 ps (264-273) | 1.035 | +2.3 ps | 0.92 | -0.07 fC | 0.0201 (1.008) | +3.5 ps | 201 |
+| ss | 47.47, 3.956 | 15.82 | 352 ps (342-354) | 1.035 | +2.8 ps | 0.96 | -0.06 fC | 0.0160 (1.012) | +4.0 ps | 200 |
+| ff | 75.23, 6.271 | 25.08 | 214 ps (208-218) | 1.029 | +3.1 ps | 0.89 | +0.02 fC | 0.0254 (1.011) | +0.3 ps | 223 |
+| ss -40 C | 51.19, 4.258 | 17.03 | 331 ps (325-332) | 1.035 | +0.1 ps | 1.03 | -0.15 fC | 0.0173 (1.013) | +9.1 ps | 178 |
+| ff 125 C 1.71 V | 62.32, 5.198 | 20.79 | 271 ps (264-275) | 1.032 | +4.2 ps | 0.93 | -0.36 fC | 0.0201 (0.967) | +18.6 ps | 181 |
+
+With the 0.5 um up clamps before (runs build/run/b6-pfd-RUN, same bench):
+static offset -13.9 ps (tt), -23.9 (ss), -11.5 (ff), -5.4 (ss -40 C) and
+-8.2 ps (ff 125 C 1.71 V); net charge at 0 +0.27, +0.38, +0.33, +0.10 and
++0.19 fC; reset width 255, 332, 203, 316 and 256 ps.
 
 - Waveforms (tt, ph = 0 and +-100 ps): one UP and one DN pulse a cycle,
   both ending together after the reset; the late side's pulse is the reset
@@ -275,22 +361,22 @@ CORNER [TEMP] [VDD]`; CPU of both ngspice runs, user + sys):
   complements. At +-1000 ps the early side's pulse is 1.0 ns longer, and
   the charge per cycle is +19.66 / -19.68 fC at tt (0.99 of Icp x 1 ns),
   the same magnitude both ways at every run (within 2.5 %).
-- No dead zone. At tt the net charge per cycle goes -0.13, +0.18, +0.27,
-  +0.38 and +0.66 fC at -20, -5, 0, +5 and +20 ps: 0.0197 fC/ps, 0.99 of
+- No dead zone. At tt the net charge per cycle goes -0.48, -0.17, -0.07,
+  +0.04 and +0.32 fC at -20, -5, 0, +5 and +20 ps: 0.0201 fC/ps, 1.01 of
   the pump's 19.9 uA. It rises with ph at every run, so a late FB pumps
   up. The slope around zero is not constant where both sides conduct:
   at ff 125 C 1.71 V it is 0.026 fC/ps over -5..0 ps and 0.017 over
   5..20 ps.
-- The net charge at zero is positive at every run (+0.10 to +0.38 fC), so
-  the loop settles with FB early, by 5-24 ps (ss the worst, -23.9 ps). That
-  is inside the lock criterion's +-50 ps, but further from zero than with
-  the pump on bias's IR_CP (50 uA at trim 15; net -0.01 to -0.41 fC and
-  0 to +10 ps, the same PFD): the reset pulse's own net charge does not
-  scale with Icp, and the IRP feed gives about 2.5 times less current
-  (see cp, static offset). `benches/divider_offset.sh` with a source like
-  REF read -7.7 ps (tt) and -22.5 ps (ss) for the same feed
-  (doc/notes/loop.md, section 3); it fits a phase ramp behind 200 Ohm, this
-  bench fixed phases behind 500 Ohm.
+- The net charge at zero is within 0.07 fC of zero at tt, ss and ff, and
+  the loop settles 0.3-4 ps from the reference there. The crossings read
+  -0.15 fC (+9.1 ps, ss -40 C) and -0.36 fC (+18.6 ps, ff 125 C 1.71 V).
+  With the 0.5 um up clamps it was +0.10 to +0.38 fC and FB settled early
+  by 5-24 ps: up outlasted down in every reset (cp, reset-pulse balance).
+  At ff 125 C 1.71 V the new clamp overcorrects: that run is further from
+  zero than before (+18.6 against -8.2 ps), inside the lock criterion's
+  +-50 ps. `benches/divider_offset.sh`
+  fits a phase ramp behind 200 Ohm, this bench fixed phases behind
+  500 Ohm (doc/notes/loop.md, section 3).
 - The down charge reaches OUT late. OUT steps up by about 4.5 fC at every
   reset at tt whatever the phase (the up charge) and then falls over the
   next 40 ns with time constants of 10-20 ns: by 4.3 fC at ph = 0, 6.3 fC
@@ -312,15 +398,18 @@ CORNER [TEMP] [VDD]`; CPU of both ngspice runs, user + sys):
 - (UP - DN) grows about 3.5 % faster than the phase error out to +-100 ps
   (105.4 ps at +100 ps, -102.6 ps at -100 ps, at tt). The flip-flop that
   has been set longer resets a few ps slower.
-- Complement skew is not tight. Over the five runs UPB falls 32-63 ps
-  before UP rises and rises 16-41 ps before UP falls. For DNB against DN
-  the skew is 52-85 and 35-67 ps (85 ps at ss -40 C). The
-  transmission-gate path with the 3x stages is faster than the
-  three-inverter path, and the weak cross-coupled pair does not pull them
-  together. The pump tolerates this: its switch turns on after its clamp
-  lets go, and at turn-off the clamp engages tens of ps before the switch
-  opens (a brief crowbar through both, drawing from the supply and not
-  from OUT). Its balance was tuned with this timing in place.
+- Complement skew is not tight. Over the five runs UPB falls 49-80 ps
+  before UP rises and rises 31-60 ps before UP falls (32-63 and 16-41 ps
+  with the 0.5 um up clamps, whose lighter load let UP move sooner). For
+  DNB against DN the skew is 54-85 and 35-67 ps. The transmission-gate
+  path with the 3x stages is faster than the three-inverter path, and the
+  weak cross-coupled pair does not pull them together. On the down side
+  the clamp (DNB) lets go before the switch (DN) turns on and engages
+  before it opens, a brief crowbar from the supply and not from OUT. On
+  the up side it is the other way round: the switch (UPB) turns on while
+  the clamp (UP) still holds, and opens before the clamp engages, so su
+  keeps the source devices on for a while after each reset. The up clamp's
+  width balances that (cp, reset-pulse balance).
 - Before this bench took IRP (pump on bias's IR_CP, no route loads, charge
   over three cycles) the reset width read 255 / 332 / 204 ps (tt / ss /
   ff), 322 ps (ss -40 C) and 256 ps (ff 125 C 1.71 V), and the gain
@@ -371,6 +460,14 @@ CORNER [TEMP] [VDD]`; CPU of both ngspice runs, user + sys):
     Fix: a nulling resistor in series with the Miller capacitor. Start-up
     now goes over once (the OTA slews) and does not ring, and the
     small-signal phase margin is 95 deg.
+11. pfd + cp, static offset -14 ps (tt) to -24 ps (ss) at trim 15 on the
+    IRP feed and -51 ps at ss, trim 8, IR 2.5 uA (net +0.1 to +0.4 fC a
+    reset). Cause: the up switch takes UPB and the up clamp UP, UPB leads
+    UP by 16-63 ps, and a 0.5 um clamp let su hold the source devices on
+    after each reset, so up outlasted down; the sizes had been balanced at
+    50 uA. Fix: up clamp 1.2 um. Offset +3.5 / +4.0 / +0.3 ps (tt / ss / ff,
+    benches/pfd.sh); at ss, trim 8, IR 2.5 uA -6.5 ps in the form of
+    benches/pfd.sp (was -38) and -24 ps without route loads (was -51).
 
 ## Open problems
 
@@ -386,11 +483,13 @@ CORNER [TEMP] [VDD]`; CPU of both ngspice runs, user + sys):
 - Complement skew of 13-81 ps (see pfd).
 - The cp bench on IRP was not run at the crossings (ss -40 C, ff 125 C
   1.71 V).
-- The static offset at the lowest pump currents: -51 ps at ss, code 8,
-  IR 2.5 uA (PFD and pump, scratch run; see cp). benches/pfd.sp now feeds
-  the pump from a copy of the VCO's IRP at Vmid and trim 15 (offset -5 to
-  -24 ps over the five runs); the VCO's sum at VL and the low trims are not
-  run on it yet.
+- The static offset still moves with the unit current and the number of
+  units: in the wire-load-free scratch deck with the bench's mirror
+  (cp, static offset) it spans -24 to +16 ps at ss over codes 8-31, against
+  -8 to +8 ps in the form of benches/pfd.sp. It hangs on the PFD's UPB / UP
+  skew; a pump whose up switch and clamp take one signal would not.
+  benches/pfd.sh runs trim 15 at Vmid only; the low trims and the window's
+  ends come from scratch runs (build/run/o8-trace).
 - No mismatch (seeded) run of cp or pfd yet. The static phase offset under
   random mismatch is unknown.
 - `benches/cp.sh` takes about 30 min of one thread at a corner (480
