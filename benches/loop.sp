@@ -1,32 +1,28 @@
-* loop: the whole transistor loop at 800 MHz (N = 32): ten reference cycles from lock
-* The second run of the specification's two-run form (doc/review.md, R7):
-* every block on transistors (circuits/pll.spice and its leaf blocks), the
-* tile clock into 1 pF, started in lock: band and trim preset, the filter's
-* three nodes at the voltages where the settling run (benches/loop_settle.sp)
-* ended, the reference's first edge placed a small phase error away from the
-* divider's first feedback edge. It shows the right count (N VCO cycles
-* between feedback edges), a correction of the right sign, the reference spur
-* and the power. benches/loop.sh writes loop_params.spice beside this deck:
-* vtop vin vvc (filter nodes), tref0 (first reference edge), trel (divider
-* reset release), tstop, and the codes b1..b31 t0..t4 p0..p3 s0 s1 (0 or 1).
+loop: the whole transistor loop at 800 MHz (N = 32), ten reference cycles from lock
+* ----------------------------------------------------------------------------
+* loop.sp  Whole transistor loop, ten cycles from lock
+* ----------------------------------------------------------------------------
+* loop_params.spice, written by benches/loop.sh: vtop vin vvc tref0 trel
+* tstop, the codes, c1 c2 c3
 .include loop_params.spice
 .include circuits/divider.spice
 .include circuits/pll.spice
-* supply, with the current probe of the power figure
+* supply and power probe
 Vsup vdd_s 0 {vdd}
 Vim vdd_s vdd 0
 Ven en0 0 {vdd}
 Ren en0 en 1k
-* reference: 25 MHz, 100 ps edges, behind 200 Ohm
+* reference, 100 ps edges behind 200 Ohm
 Vref r0 0 pulse(0 {vdd} {tref0} 100p 100p 19.9n 40n)
 Rref r0 ref 200
-* divider reset: low through the operating point, released at trel
+* divider reset, released at trel
 Vrst rs0 0 pwl(0 0 {trel} 0 {trel+100p} {vdd})
 Rrst rs0 rstb 1k
 Vpre pre 0 0
 Vpreb preb 0 {vdd}
 Vsel0 sel0 0 0
 Vsel1 sel1 0 0
+* trim and divider codes, static behind 1 kOhm
 Vt0 t0s 0 {t0*vdd}
 Rt0 t0s t0 1k
 Vt1 t1s 0 {t1*vdd}
@@ -49,7 +45,7 @@ Vs0 s0s 0 {s0*vdd}
 Rs0 s0s s0 1k
 Vs1 s1s 0 {s1*vdd}
 Rs1 s1s s1 1k
-* band thermometer B1..B31 from the logic's decoder, static, behind 1 kOhm
+* band thermometer B1..B31, static behind 1 kOhm
 Vb1 b1s 0 {b1*vdd}
 Rb1 b1s b1 1k
 Vb2 b2s 0 {b2*vdd}
@@ -116,24 +112,25 @@ xpll vdd 0 en ref rstb p0 p1 p2 p3 s0 s1 t0 t1 t2 t3 t4
 + b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16
 + b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31
 + pre preb sel0 sel1 clk fb above below vctrl pll
-* the tile clock net
+* tile clock net
 Cload clk 0 1p
-* the logic's counter input on FB (a flip-flop's clock pin, about 2 fF)
+* logic's counter input on FB
 Cfbl fb 0 2f
-* operating point: filter nodes preset; ring held at na = 0 until t = 0
-* the PFD's two flip-flops idle (it powers up in either state)
-.ic v(xpll.xlpf.top1)={vtop} v(xpll.cpout)={vin} v(vctrl)={vvc} v(xpll.xvco.na)=0
+* filter preset, ring held at nc, PFD idle (held at na, the ff operating
+* point went unsolved)
+.ic v(xpll.xlpf.top1)={vtop} v(xpll.cpout)={vin} v(vctrl)={vvc} v(xpll.xvco.nc)=0
+* duty loop's sense nodes at mid-rail (saves ~40 ns of its settling)
+.ic v(xpll.xob.sa)={vdd/2} v(xpll.xob.sb)={vdd/2}
 .ic v(xpll.xpfd.uy)={vdd} v(xpll.xpfd.dy)={vdd} v(xpll.xpfd.ux)={vdd} v(xpll.xpfd.dx)={vdd}
-.tran 10p {tstop} 0 20p
-* The bank's switched-off capacitor plates float at DC (only their switch's
-* junction holds them); at ff, -40 C their leakage is so small that the
-* operating point with the ring held fails to converge. A 1 TOhm shunt at
-* every node (1.8 pA at most, a time constant of ~30 ms on a plate) gives
-* them a DC path and changes nothing that ten reference cycles can see.
-.option rshunt=1e12
+.tran 10p {tstop} 0 25p
+* 50 steps a cycle at 800 MHz; KLU, about 30% faster here
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt=10
 run
-wrdata loop.dat v(ref) v(fb) v(clk) v(vctrl) v(xpll.cpout) v(xpll.xlpf.top1) i(vim) v(xpll.osc_d)
+* filter charge, drawn values
+let qf = c1v*v(xpll.xlpf.top1) + c2v*v(xpll.cpout) + c3v*v(vctrl)
+wrdata loop.dat v(ref) v(fb) v(clk) v(vctrl) v(xpll.cpout) v(xpll.xlpf.top1) i(vim) v(xpll.osc_d) qf
 .endc

@@ -1,11 +1,9 @@
-* loop_behav: the loop on behavioural blocks (XSPICE PFD, divider and oscillator, ideal pump)
-* Closed first, before any transistor block, to settle the loop's polarities
-* (UP raises VCTRL, a higher VCTRL runs faster), the divider's count (one FB
-* rising edge every N oscillator cycles), the lock criterion and the bench's
-* own form. Nothing here is product circuitry: the blocks of circuits/ are
-* not instantiated. Filter and pump at the architecture's first cut; the
-* oscillator's gain is a round 250 MHz/V, not a measured one.
-* Run: benches/run benches/loop_behav.sp tt, then
+loop_behav: the loop on behavioural blocks (XSPICE PFD, divider and oscillator, ideal pump)
+* ----------------------------------------------------------------------------
+* loop_behav.sp  Behavioural loop, polarities and lock criterion
+* ----------------------------------------------------------------------------
+* no product circuitry; first-cut filter and pump (doc/notes/loop.md, section 1)
+* run: benches/run benches/loop_behav.sp tt, then
 *   build/bin/meas lock build/run/loop_behav-tt/loop_behav.dat v(outa) v(ref) v(fba) --n 32 --fref 25e6
 .param n=32 fref=25e6 icp=50u kvco=250e6 f0=800e6 vmid=0.9
 .param r2=15k c1=65p c2=2.6p r3=50k c3=0.45p

@@ -1,18 +1,9 @@
-* loop_settle: settling run of the loop's two-run form (transistor PFD, pump, filter, bias, comparators; behavioural oscillator and divider)
-* The specification's two-run form for the loop (the whole transistor loop
-* at 800 MHz takes over 30 minutes a corner here: doc/review.md, R7). This
-* run holds the loop's slow parts on transistors: bias, pfd, cp, lpf and
-* wcomp from circuits/. The oscillator and the divider are behavioural,
-* fitted at this corner: the oscillator's frequency against VCTRL at the
-* preset band is the transistor VCO's, measured by benches/loop.sh at five
-* control voltages just before this run (a piecewise-linear XSPICE d_osc);
-* the divider is an XSPICE d_fdiv by N, the count that benches/divider.sp
-* shows on transistors. The divider's own delay (about 0.2 ns) is left out:
-* it moves the lock phase, not the loop's dynamics.
-* benches/loop.sh writes loop_params.spice beside this deck: the oscillator
-* model (.model vcofit), the divide ratio (.model divn), the preset control
-* voltage vpre, the trim bits t0..t4 and the first reference edge tref0
-* (which sets the starting phase error).
+loop_settle: settling run of the loop's two-run form (transistor PFD, pump, filter, bias, comparators; behavioural oscillator and divider)
+* ----------------------------------------------------------------------------
+* loop_settle.sp  Settling run, fitted oscillator and divider
+* ----------------------------------------------------------------------------
+* loop_params.spice, written by benches/loop.sh: vcofit, divn, vpre, tref0,
+* tstop, t0..t4, the sum's fit vs1..vs5 is1..is5 (doc/notes/loop.md, 1 and 4)
 .include loop_params.spice
 Vsup vdd 0 {vdd}
 Vss vss 0 0
@@ -37,9 +28,10 @@ Vpre pre 0 0
 Vpreb preb 0 {vdd}
 Vsel0 sel0 0 0
 Vsel1 sel1 0 0
+* bias; IB_CP and IR_CP spare, open
 xbias vdd vss en ib_cmp ib_cp ib_vco ir_cp ir_vco bias
 xpfd vdd vss ref fb up upb dn dnb pfd
-xcp vdd vss en up upb dn dnb t0 t1 t2 t3 t4 ir_cp cpout cp
+xcp vdd vss en up upb dn dnb t0 t1 t2 t3 t4 irp cpout cp
 xlpf vss cpout vctrl pre preb vtap lpf
 xwc vdd vss en cpout ib_cmp pre sel0 sel1 above below vtap wcomp
 Cw_up up 0 5f
@@ -51,22 +43,33 @@ Cw_vtap vtap 0 15f
 * the transistor VCO's control input and route, as seen by the filter
 Cw_vc vctrl 0 21f
 * behavioural oscillator and divider (bench only)
+* FB edges as REF's, 100 ps: the divider's buffered TC matches it
 avco vctrl osc vcofit
 adiv osc fbd divn
 afb [fbd] [fba] fbdac
-.model fbdac dac_bridge(out_low=0 out_high={vdd} t_rise=60e-12 t_fall=60e-12)
+.model fbdac dac_bridge(out_low=0 out_high={vdd} t_rise=100e-12 t_fall=100e-12)
 Rfb fba fb 200
 Cw_fb fb 0 15f
 * the VCO's receivers of IR_VCO and IB_VCO (its diodes)
-XRv ir_vco ir_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRb ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRv ir_vco ir_vco 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 mult=6 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRb ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the VCO's IRP: half its sum, fitted against VCTRL on benches/vco_irp.sp,
+* into a copy of its IRP diode; one unit out, I_sum / 12 (circuits/vco.spice)
+Bsum ps 0 I = pwl(v(vctrl), {vs1}, {is1/2}, {vs2}, {is2/2}, {vs3}, {is3/2}, {vs4}, {is4/2}, {vs5}, {is5/2})
+XMPL ps ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.67 l=12 mult=6 m=6 ad=1.934 as=1.934 pd=13.92 ps=13.92
+XMIRP irp ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.67 l=12 ad=1.934 as=1.934 pd=13.92 ps=13.92
+Cw_irp irp 0 23f
 .ic v(xlpf.top1)={vpre} v(cpout)={vpre} v(vctrl)={vpre}
 * the PFD's two flip-flops idle (it powers up in either state)
 .ic v(xpfd.uy)={vdd} v(xpfd.dy)={vdd} v(xpfd.ux)={vdd} v(xpfd.dx)={vdd}
-.tran 50p {tstop} 0 500p
+.tran 50p {tstop} 0 2n
+* steps of 2 ns between edges (filter time constants >= 33 ns); KLU
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata loop_settle.dat v(ref) v(fb) v(vctrl) v(cpout) v(xlpf.top1) v(up) v(dn)
 .endc
+* the pump's inner nodes before a late REF edge (written by benches/loop.sh)
+.include state_save.spice

@@ -1,35 +1,11 @@
-* pcount: TSPC program counter of the pulse-swallow divider.
-* Ports: VDD VSS CLK P0 P1 P2 P3 RSTB TC
-*   CLK  the prescaler's POUT (rising edge).
-*   P3..P0 the program count P = N >> 2, 4..8; read only at terminal count.
-*   RSTB low: asynchronous, static reset (works with CLK stopped).
-*   TC   terminal count, high for one CLK period in every P; it is the
-*        divider's feedback edge and scount's reload.
-*
-* A 3-bit down counter C (c2 c1 c0) steps P, P-1, ..., 2, 1 and reloads P on
-* the edge that ends state 1. TC is registered: its flip-flop takes (C == 2), so
-* TC is high exactly during state 1, rises cleanly from a flip-flop, and the
-* reload happens on the edge that ends TC, at the same edge where scount reloads
-* S. P = 8 loads 000, which the modulo-8 counter steps to 7: 8 states. So P3,
-* high only for P = 8, is not needed; it is a port of the interface, unused here.
-* P is taken into C only by the reload mux (select TC): a change of P at any
-* other time does not touch the count in progress (the plan's rule).
-* Next state (n_ = complement):
-*   c0' = TC ? P0 : nc0
-*   c1' = TC ? P1 : XNOR(c1, c0)
-*   c2' = TC ? P2 : c2 XOR NOR(c0, c1)
-*   TC' = c1 . nc0 . nc2             (C == 2)
-* Reset: C = 000, TC = 0; C then steps to 7, and the first TC comes 7 CLK
-* edges after RSTB rises (6 when RSTB rises while CLK is high: the state
-* flip-flops then evaluate at once, as on an edge).
-* Each flip-flop is a TSPC cell whose output QN is the complement of D at the
-* rising edge; the mux gates are AOI22, so the flip-flops hold c2..c0 directly
-* (dffr0, reset to 0) and TCB for the TC flip-flop (dffr, reset to TCB = 1).
-* P enters the same AOI22 and the same dffr0 cell as S does in scount, on a
-* clock buffer of the same delay: P and S are sampled at the same instant of
-* the reload edge (doc/notes/divider.md, the change of N).
-* Speed: the slowest path (ck -> c -> XNOR -> mux -> setup) is about 6 gate
-* delays against one POUT period (4 VCO periods, 2 ns at 2 GHz).
+* ----------------------------------------------------------------------------
+* pcount.spice  TSPC program counter of the pulse-swallow divider
+* ----------------------------------------------------------------------------
+* CLK: POUT, rising edge
+* P3..P0: P = N >> 2, read at terminal count (P3 unused)
+* RSTB low: static reset
+* TC: terminal count, the feedback edge
+* Next state, reset and timing: doc/notes/divider.md, How it works.
 .subckt pcount VDD VSS CLK P0 P1 P2 P3 RSTB TC
 .subckt dffr VDD VSS D CK RST QN
 * TSPC flip-flop with asynchronous reset to QN = 1 (RST high pulls y low and
@@ -113,27 +89,27 @@ XMND22 nd21 b2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 XMND23 d2 nc2 nd22 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMND24 nd22 b2n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * reload muxes: m_i = AOI22(TC . P_i, TCB . d_i) = NOT c_i'
-XMPM01 pm0 TC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPM01 pm0 tci VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPM02 pm0 P0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ P0 pin: 1.3 fF of gate
 XMPM03 m0 tcb pm0 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPM04 m0 nc0 pm0 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMNM01 m0 TC nm01 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNM01 m0 tci nm01 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNM02 nm01 P0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNM03 m0 tcb nm02 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNM04 nm02 nc0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPM11 pm1 TC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPM11 pm1 tci VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPM12 pm1 P1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPM13 m1 tcb pm1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPM14 m1 d1 pm1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMNM11 m1 TC nm11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNM11 m1 tci nm11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNM12 nm11 P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNM13 m1 tcb nm12 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNM14 nm12 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPM21 pm2 TC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPM21 pm2 tci VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPM22 pm2 P2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPM23 m2 tcb pm2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPM24 m2 d2 pm2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMNM21 m2 TC nm21 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNM21 m2 tci nm21 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNM22 nm21 P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNM23 m2 tcb nm22 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNM24 nm22 d2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -144,12 +120,18 @@ XMPT3 tcx c2 pt2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=
 XMNT1 tcx nc1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNT2 tcx c0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNT3 tcx c2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* TC output: drives the feedback route to the PFD, scount and the three muxes
-XMPO TC tcb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ~30 fF in ~150 ps
-XMNO TC tcb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* TC output, buffered: the TSPC stage 3 (0.42 stack) swings tcb slowly,
+* and the PFD fires late on a slow FB edge (doc/notes/loop.md, section 3)
+XMPO tci tcb VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ light on tcb
+XMNO tci tcb VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+XMPD tcd tci VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ fanout ~5 into the driver
+XMND tcd tci VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+XMPF TC tcd VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ ~45 fF, REF's edge rate
+XMNF TC tcd VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * estimated wire loads
 Cwck ck VSS 6f $ clock to four flip-flops, ~40 um
 Cwrst RST VSS 4f $ ~25 um
 Cwtcb tcb VSS 3f $ ~20 um
+Cwtci tci VSS 3f $ to the three muxes, ~20 um
 Cwtc TC VSS 3f $ inside the block, ~20 um (the route to the PFD is outside)
 .ends pcount

@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
-"""Plot the loop's lock transient from benches/loop.sh's two runs into a small
-PNG: VCTRL against time in the settling run (transistor PFD, pump, filter and
-bias; fitted oscillator and divider), and the PFD phase error per reference
-cycle in the transistor run from lock. Schematic figures; the title names the
-runs.
-
-usage: python3 tools/plot_loop.py RUN_DIR PNG
+# ----------------------------------------------------------------------------
+# plot_loop.py  Lock transient plot from the loop bench
+# ----------------------------------------------------------------------------
+"""usage: python3 tools/plot_loop.py RUN_DIR PNG
   RUN_DIR: build/run/loop-CORNER (settle/loop_settle.dat, loop/phase.txt)
 """
 import sys
@@ -37,7 +34,10 @@ def main(argv):
     a.set_ylabel("VCTRL (V)")
     a.set_title("settling run (loop_settle.sp)", fontsize=8)
     a.grid(alpha=0.3)
+    # spur stretch: the last eight reference periods
+    b.axvspan(len(errs) - 9, len(errs) - 1, color="0.9", label="spur stretch")
     b.plot(range(len(errs)), errs, "o-", ms=3)
+    b.legend(fontsize=7, loc="upper right")
     b.axhline(0, color="k", lw=0.5)
     b.set_xlabel("reference cycle")
     b.set_ylabel("FB - REF (ps)")

@@ -1,0 +1,287 @@
+==========================
+climb-tile: design review
+==========================
+
+1. Scope
+========
+
+This table keeps every finding of the design reviews of climb-tile, each
+with its failing case, severity, the fix or the reason for none, the test or
+run that shows it absent, and its status. R1 to R12 came from the review of
+the design before any circuit existed, S1 to S4 from a further reading of the
+same design, F1 to F12 from the review of the first loop as built, and O1 to
+O11 are the project's own. Severity is high (a row of the specification
+fails), medium (a row's margin or its evidence is at stake) or low.
+Status is shown (the named run shows the fault absent), open (on
+signoff/pending, with its reason) or noted (no fix needed).
+
+Every figure names its run and says where it comes from: schematic (kit
+devices with junction areas and estimated wire loads, ngspice 45), estimate
+(small-signal analysis of measured schematic data) or logic (RTL simulation).
+No figure comes from an extracted layout yet.
+
+Kind models of the sign-off command does not check that the corners are
+there or that blocks are transistors. The netlists were read for this: every
+leaf block in circuits/ instantiates only kit devices (nfet_01v8, pfet_01v8
+and their lvt forms, nfet_03v3_nvt in the VCO's V-to-I, res_high_po,
+cap_mim_m3_1) and capacitors named Cw* for estimated wire loads; the benches
+drive them through resistors or kit inverters. The sign-off corners are tt
+(1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C,
+res and cap low); the vco bench runs each at -40 and 125 C.
+
+2. Findings
+===========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 22 30 8
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - status
+   * - R1
+     - Phase margin under 45 deg with the first-cut filter (tt, any N).
+     - high
+     - Filter designed from the measured Kvco (C1/C2 ~ 25, R3C3 well above fc, C3 under C2/5); pump reference from the ring's summed current (F1).
+     - ``make -C model sweep`` (255 lock points over corners, temperatures, bands and the window, trim from both ends; estimate on schematic tables): least phase margin 47.3 deg (ss 125 C, band 0 at VL). The event-driven model's sweep is not built.
+     - shown (estimate); model open
+   * - R2
+     - Gain count too coarse: 11-17 counts in 64 cycles, loop gain spread 2.4:1.
+     - high
+     - W = 256 window (C_H - C_L about 95-130 counts), 5-bit trim from the integer rule of doc/design.md, K = 290 in a 10-bit register.
+     - ``make -C rtl unit``: 894 vectors of the trim rule against 64-bit integers, 0 failed (logic). ``make -C model sweep``: bandwidth 0.907-1.429 MHz with the RTL's integer trim (estimate). The model's sweep is not built.
+     - shown (estimate); model open
+   * - R3
+     - Precharge can't set VL and VH (one tap, no level select).
+     - medium
+     - wcomp's SEL picks VL, Vmid or VH onto VTAP; PRE ties VCTRL, C2's node and C1's top plate to VTAP.
+     - ``benches/lpf_pre.sp`` (schematic): worst node-to-VTAP 0.5 us after a step 0.17 mV (tt), 1.29 mV (ss), 0.011 mV (ff), 1.44 mV (ss -40 C); limit 5 mV.
+     - shown
+   * - R4
+     - VCO drifts with temperature (beta-multiplier current, 1.9x).
+     - high
+     - The ring's fixed current from the flat V/R reference, RC filtered.
+     - ``bash benches/vco.sh drift`` and the tuning points (schematic, revised VCO): drift +-5.1 to +-8.8% at fixed code, limit +-10% (doc/notes/vco.md, section 3).
+     - shown
+   * - R5
+     - Band table short, band-0 step too big (binary bank 6.5%).
+     - high
+     - 31 graded thermometer units, reach headroom (F3).
+     - ``benches/vco.sh`` sign-off points at six corner-temperature points (schematic): reach shown (F3); largest step 4.26% (ss -40 C) against the 3-4% aim, the kick it makes handled by F2's dither.
+     - reach shown; step aim missed by 0.26% (noted)
+   * - R6
+     - V-to-I dead at the window's low end (ss, -40 C, 1.71 V).
+     - high
+     - Window 0.32-0.68 VDD; V-to-I with a native-NMOS input pair in a folded cascode.
+     - VCO notes, section 4 (schematic, seven points): half-window slopes within 10.3% of each band's chord (ss 125 C, band 0), limit +-15%.
+     - shown
+   * - R7
+     - Whole transistor loop too slow for CI.
+     - medium
+     - Timed; the specification's two-run form (settling run with the fitted oscillator, then a transistor run from lock).
+     - ``bash benches/loop.sh`` prints cpu_s by part (doc/notes/loop.md, section 5).
+     - shown
+   * - R8
+     - Flicker and bias noise break 15 ps of jitter.
+     - high
+     - VCO flicker and bias filter budgets in doc/design.md; jitter by source not built.
+     - none yet
+     - open (signoff/pending: jitter, review-R8)
+   * - R9
+     - Whole-cycle counts can't resolve the frequency rows.
+     - medium
+     - Fractional cycles from interpolated edges (meas/).
+     - ``make -C meas test``: exact N x fref at 20 window offsets reads 0.000000%, a 0.15% offset 0.150000%.
+     - shown
+   * - R10
+     - Lock detector samples the fb count on the locked edge: lock flickers.
+     - medium
+     - fb Gray counter sampled on the reference's falling edge; lock after 4 equal windows, lost on a change of 2 (rtl/).
+     - ``make -C rtl ctrl`` walks acquisition to LOCKED and a loss of lock (logic). The logic bench with fb edges +-20 ps around the reference and seeded jitter is not built.
+     - built; test open (signoff/pending: review-R10)
+   * - R11
+     - Out-of-range N or a failed acquisition hangs; divider overspeed.
+     - high
+     - NDIV outside 16..32 refused with cal_err; ACQUIRE times out, recalibrates once, then cal_err; the prescaler counts past 1.2 x the fastest band.
+     - ``bash benches/logic.sh`` (logic): a refused N and fb stopped in ACQUIRE give cal_err with no hang. ``bash benches/presc45.sh`` (schematic): counts to 3.6 GHz (tt, ff -40 C), 2.0 GHz (ss -40 C). The logic bench's N = 0, 15, 33, 63 cases are not built; the prescaler at the pump's top at ss was not run.
+     - logic shown in part; logic bench open
+   * - R12
+     - Feedback-domain reset never applies with the VCO off.
+     - high
+     - Asynchronous assert, release in step with fb; the divider's RSTB held until the VCO runs.
+     - ``bash benches/logic.sh`` (sign-off bench logic, row logic_reset): 0 unknown output bits with fb held low through reset and running; the planted fault tests/faults/reset_x.patch gives 5. ``benches/divider.sh``: FB and MC stay low under RSTB with the clock stopped either way (schematic).
+     - shown
+   * - S1
+     - Start-up calibration runs before the ring's filtered current settles.
+     - medium
+     - VCO_ON holds 2048 reference cycles (82 us).
+     - ``bash benches/vco_start.sh`` (schematic): the filtered current settles in 39 us (tt), 46 us (ss), 51 us (ff); rtl/regs.sv default 2048 cycles.
+     - shown
+   * - S2
+     - Bandwidth after a temperature change judged with fresh trim.
+     - high
+     - Sweep with trim from the same and from the opposite temperature end.
+     - ``make -C model sweep`` includes both (estimate): both extremes are calibrated at the opposite end. The event-driven model's sweep is not built.
+     - shown (estimate); model open
+   * - S3
+     - ACQUIRE time-out equals the shortest lock detection time.
+     - medium
+     - Time-out after 8 windows of 64 reference cycles (512), then one recalibration, then cal_err.
+     - ``bash benches/logic.sh`` case stopped: two time-outs then cal_err (logic). The starting phase swept over a whole reference cycle waits for the logic bench.
+     - built; phase sweep open (signoff/pending: review-S3)
+   * - S4
+     - The divider can reload P and S while the logic changes them.
+     - medium
+     - P and S launched together on the reference's falling edge (rtl/), sampled through identical cells in the divider.
+     - ``benches/divider.sp`` part B (schematic, tt, ss, ff and crossings): ten changes 31 <-> 32 from -18.7 to +18.4 ns of a reload, every period 31 or 32. ``benches/divider_window.sp``: a change within 15-30 ps of the reload gives one wrong period, a timing the logic never makes.
+     - shown
+   * - O1
+     - The K register of 8 bits can't hold K.
+     - medium
+     - K register of 10 bits, default 290.
+     - ``make -C rtl unit`` and doc/registers.md.
+     - shown
+   * - O2
+     - The closed-loop bandwidth is about 1.9 fc, not 1.33 fc.
+     - low
+     - fc chosen from the computed bandwidth.
+     - ``make -C model sweep`` (estimate): crossover 0.516-0.752 MHz for bandwidth 0.907-1.429 MHz.
+     - shown (estimate)
+   * - O3
+     - The VCO's gain is 2.3 times the first estimate.
+     - medium
+     - Filter and pump sized from the measured gain table (model/vco_gain.csv).
+     - ``bash benches/vco_gain.sh`` (schematic): Kvco 766 MHz/V at tt near 800 MHz.
+     - shown
+   * - O4
+     - Bias's IB_CP and IR_CP have no receiver.
+     - low
+     - Spares, left open (a mirror output left open draws nothing).
+     - circuits/pll.spice
+     - noted
+   * - O5
+     - The VCO's switched-off bank plates float: 0.17% creep over 1.4 us.
+     - high
+     - See F10.
+     - See F10.
+     - see F10
+   * - O6
+     - The two VCO taps see unequal loads.
+     - low
+     - The VCO benches load each tap with its real receiver.
+     - ``benches/vco.sh`` deck (schematic).
+     - noted
+   * - O7
+     - Static phase offset of the transistor loop: FB crosses VDD/2 20-56 ps before REF.
+     - medium
+     - Traced: FB came from one small inverter on a TSPC output (285 ps edge at tt), and the PFD fires about 0.66 VDD up a slow edge; FB now leaves through three inverters (76-116 ps edges). The rest was the pump's balance (O8).
+     - ``bash benches/divider_offset.sh`` (schematic, trim 15, IRP feed): -10.2 / -31.8 / -5.1 ps (tt / ss / ff) after the divider's fix, +7.0 / -4.5 / +6.5 ps after the pump's (O8). LOOPOFFSET
+     - shown
+   * - O8
+     - The pump nets charge at zero phase error: static offset -14 / -24 / -12 ps (tt / ss / ff, trim 15, IRP feed), -51 ps at ss with code 8.
+     - medium
+     - Traced: up outlasted down in every reset (the up switch takes UPB, its clamp UP, UPB leads by 16-63 ps, and a 0.5 um clamp let the source node keep the up devices on). Fix: up clamps 1.2 um.
+     - ``bash benches/pfd.sh`` (schematic, trim 15): +3.5 / +4.0 / +0.3 ps (tt / ss / ff), +9.1 ps (ss -40 C), +18.6 ps (ff 125 C, 1.71 V); -6.5 ps at ss with code 8, IR 2.5 uA. ``bash benches/cp.sh``: mismatch within 1.88%, Icp/IR within 0.4% of (trim + 1)/4.
+     - shown at the corners; spread of -24 to +16 ps over codes 8-31 at ss noted
+   * - O9
+     - The VCO is 0.027% (tt) and 0.136% (ff) from final 100 ns after EN, against 0.02%.
+     - low
+     - The OTA slews the V-to-I gate from VDD; Miller compensation and a smaller native pair tried (three recorded attempts). The sequencer waits 2048 cycles in VCO_ON before the first count, so no loop figure sees it.
+     - ``bash benches/vco_start.sh`` and ``benches/vco_step.sh`` (schematic).
+     - missed (signoff/pending: review-F10)
+   * - O10
+     - The V-to-I copy ratio (M1b/M1) mismatch, 3 sigma 4.2%, is not tracked by IRP.
+     - low
+     - None yet: it moves the loop gain by up to 4.2% at 3 sigma, inside the bandwidth margins (13% and 11%).
+     - ``benches/vco_irp.sp`` with mismatch (schematic).
+     - noted
+   * - O11
+     - The ten-cycle transistor run swings further than a linear loop at its fitted offset: at ss from +20.7 to -32.0 ps against an offset of -4.8 ps.
+     - medium
+     - Traced in part: the first pulse still carries about 0.8 fC of start charge, and the ring settles from its start by about 0.01% over the first 100 ns. The rest waits for the model's comparison (F4).
+     - ``bash benches/loop.sh ss`` (schematic), doc/notes/loop.md, section 6.
+     - open (signoff/pending: model_agreement)
+   * - F1
+     - Loop gain varies 2:1 across the window: bandwidth 0.72-1.66 MHz, phase margin 41-43 deg at ss.
+     - high
+     - Pump reference IRP = I_sum / 12 from the ring's summed current; Icp = (IRP/4)(trim + 1); trim from the two gain counts by the integer rule.
+     - ``make -C model sweep`` (estimate on the schematic's gain, pump and filter tables): bandwidth 0.907-1.429 MHz (rows 0.8-1.6), phase margin >= 47.3 deg (row 45) over 255 lock points. The event-driven model's sweep is not built.
+     - shown (estimate); model open
+   * - F2
+     - Band-step kick 120-125 deg at ss -40 C (row 120, aim 96).
+     - high
+     - The logic dithers a band step over 64 reference cycles (first-order sigma-delta, rtl/dither.sv); plates biased (F10).
+     - ``make -C model sweep`` (estimate): 113.9 deg for a whole step, 68.3 deg dithered, worst of 255. ``make -C rtl unit`` and ``ctrl`` check the dither's sequence (logic). The model's ramps are not built.
+     - shown (estimate); model open
+   * - F3
+     - The drawn VCO may not reach 800 MHz at ss 125 C.
+     - high
+     - Starvers 1.5x wider, fixed current 11% of the sum, bank regraded.
+     - ``benches/vco.sh`` sign-off points (schematic): band 0 at VH 978.8 MHz at ss 125 C (>= 960); band 31 at VL 315.7 MHz at ff -40 C (<= 385). The extracted ring is not drawn.
+     - schematic shown; layout open
+   * - F4
+     - The ten-cycle transistor run can't agree with a fitted model within 20%.
+     - high
+     - Plates biased (F10), pre-run removed, offset traced (O7), start frequency checked on the stretch before the first reference edge.
+     - The model is not built; loop.agreement_pct is not printed.
+     - open (signoff/pending: model_agreement)
+   * - F5
+     - CI runs 40-62 minutes.
+     - high
+     - Budget in CPU time: every bench prints wall_s and cpu_s, CI sums them; the vco bench reads ten points in one run per corner, the loop bench has no pre-run.
+     - CIRUN
+     - CISTATUS
+   * - F6
+     - Project files speak of outside documents and people.
+     - medium
+     - The design document doc/design.md states the architecture.
+     - A read of every file and a search for the words (grep) after the change.
+     - shown
+   * - F7
+     - The review table lacked severity and failing case.
+     - low
+     - This table.
+     - A read.
+     - shown
+   * - F8
+     - Trim rule, lock point and fit computed in untested awk.
+     - medium
+     - ``meas trim``, ``meas lockpoint``, ``meas fit`` in meas/ with tests.
+     - ``make -C meas test``: known answers, unequal values in both orders, garbled inputs fail (421 checks).
+     - shown
+   * - F9
+     - Source files open with paragraphs and carry no ruled banner.
+     - low
+     - One ruled banner; reasons beside devices; explanations in doc/notes/.
+     - A read of every source file.
+     - shown
+   * - F10
+     - Switched-off bank plates float: 0.17% creep; bench pre-run and shunt.
+     - high
+     - The off switch's gate rests at a replica bias vk, so the switch holds the plate (settling about 10 ns); pre-run and rshunt removed from the loop bench.
+     - ``bash benches/vco_step.sh`` (schematic): within 0.0059% of final 100 ns after a band step at tt, ss and ff; after EN 0.027% (tt) and 0.136% (ff), see O9.
+     - band step shown; EN start missed (O9)
+   * - F11
+     - Duty under mismatch at ss 44.2-47.4%.
+     - high
+     - Duty-correcting loop in the output buffer.
+     - ``signoff sim signoff/climb.toml duty --corner ss --samples 20`` (schematic): 49.73-51.14%; tt 49.55-50.60%; ff 49.67-50.71% by hand.
+     - shown
+   * - F12
+     - Spur read from the loop's transient.
+     - low
+     - The spur is read over the last eight reference periods of the transistor run; the log prints the stretch and the lock criterion over it.
+     - SPURRUN
+     - SPURSTATUS
+
+3. Severity and status
+======================
+
+High: a row of the specification fails if the fault is present. Medium: a
+row's margin or its evidence is at stake. Low: neither.
+
+Every open item stands in signoff/pending with its reason, and CI prints
+that list.

@@ -8,143 +8,169 @@ current-starved three-stage ring VCO with a 31-unit thermometer capacitor bank
 is retuned band by band for process and temperature; a TSPC pulse-swallow
 divider, a tri-state PFD, a switched-source charge pump with a 5-bit trim, a
 third-order passive filter, a window comparator on the control voltage and a
-tapered output buffer complete the loop. What sets it apart is a ratio-set
-bandwidth: one V/R reference feeds the pump and the ring's fixed current, and
-a gain count taken at power-up sets the pump's trim, so the loop gain is the
-reference frequency times resistor ratios times a count.
+tapered output buffer with a duty-cycle loop complete the loop. What sets it
+apart is a ratio-set loop gain: the pump's reference is a copy of the ring's
+own summed starving current (IRP = I_sum / 12), and a gain count taken at
+power-up sets the pump's trim, so the loop gain is the reference frequency
+times a resistor ratio times a count (doc/design.md, section 1).
 
 Every analog block is a hand-written SPICE subcircuit of the kit's devices
-(circuits/), each with its own ngspice bench (benches/). The control logic
-(SystemVerilog), the C++ loop model, the drawn VCO and the C bring-up
-routines are not built yet: they stand on the pending list
-(signoff/pending), with the rules they must keep in doc/design.md.
+(circuits/), each with its own ngspice bench (benches/). The control logic,
+climb_ctrl, is synthesisable SystemVerilog (rtl/) with its tests. The
+event-driven C++ loop model, the drawn VCO and the C bring-up routines are
+not built yet: they stand on the pending list (signoff/pending), with the
+rules they must keep in doc/design.md.
 
 ```
  ref 25M ->+-----+ up/dn +----+  +-------------+ vctrl +-----------------+ osc_o  +--------+
            | pfd |------>| cp |->| lpf R2 C1 C2 |------>| vco: 3-stage    |------->| outbuf |-> clk 400-800M
  fb ------>+-----+       +----+  |  R3 C3, pre  |      | starved ring,   |        +--------+    into 1 pF
-  ^              trim[4:0]^  ^ ir +------^------+       | graded bank     |
+  ^              trim[4:0]^  ^ irp+------^------+       | graded bank     |
   |                       |  |           | vtap         +-----------------+ osc_d
-  |  +--------+ +-------+ |  +--- bias: beta multiplier, V/R ref (ir) ------------+
+  |  +--------+ +-------+ |  +--- irp = I_sum/12 (vco) ;  bias: V/R ref, beta ---+
   +--| pcount |<|presc45|<+--------------------------------------------------------+
      | scount |>| (MC)  |       wcomp: ABOVE/BELOW on the filter, precharge tap VTAP (SEL)
-     +--------+ +-------+       --> climb_ctrl (SystemVerilog, 25 MHz; not built yet)
+     +--------+ +-------+       --> climb_ctrl (SystemVerilog, rtl/, 25 MHz)
          ^ P[3:0], S[1:0]
 ```
 
 ## Results
 
 Every figure is from the schematic (kit devices with junction areas and
-estimated wire loads, ngspice 45), unless it says estimate; nothing is drawn
-yet, so no figure is from an extracted layout. Each names the run that made
-it. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high), ff
-(1.89 V, -40 C, res and cap low).
+estimated wire loads, ngspice 45), from the logic's RTL simulation, or an
+estimate (small-signal analysis of schematic data), as it says; nothing is
+drawn yet, so no figure is from an extracted layout. Each names the run
+that made it. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap
+high), ff (1.89 V, -40 C, res and cap low). The review findings and the run
+that shows each absent are in doc/design_review.rst.
 
-### Loop at 800 MHz (N = 32), transistors, two-run form (`bash benches/loop.sh CORNER`)
+### 1. Loop at 800 MHz (N = 32), transistors, two-run form (`bash benches/loop.sh CORNER`)
 
-The whole transistor loop runs at about 10 minutes of one thread per
-microsecond here, and settling takes 3 to 8 us, so the loop is shown in the
-specification's two-run form (doc/review.md, R7): a settling run with
+The whole transistor loop costs about 1.3 s of one thread per nanosecond
+here, and settling takes microseconds, so the loop is shown in the
+specification's two-run form (doc/notes/loop.md): a settling run with
 transistor bias, PFD, pump, filter and comparators around an oscillator and
 divider fitted at the corner to the transistor VCO (benches/loop_settle.sp),
-and ten reference cycles with every block on transistors, started in lock
-(benches/loop.sp). Each figure names its run. The table is the sign-off
-run's (`signoff run signoff/climb.toml`, bench `loop`, 2026-12-20, on a clean
-clone); hand runs of the same script (`bash benches/loop.sh tt|ss|ff`) gave
-the same figures but the spur, which read -70.9 / -71.9 / -66.4 dBc there: a
-ten-cycle record resolves the sidebands only to a few dB at this level. The lock time counts from the release at Vmid with
-the reference's first edge 2-5 ns off; the transistor run starts 447 ps
-from lock, and its error passes zero and runs on to -261..-398 ps in ten
-cycles while the VCO's frequency still creeps after its start (doc/review.md,
-O5).
+then ten reference cycles with every block on transistors, started in lock
+(benches/loop.sp). The spur is read over the last eight reference periods,
+where the loop holds lock; the log names that stretch and the lock
+criterion over it.
 
-| figure | tt | ss | ff | run |
-|---|---|---|---|---|
-| band, trim (binary search at Vmid; trim = round(K/dC) - 1, K = 902) | 6, 7 | 0, 9 | 15, 6 | calibration on the transistor VCO |
-| gain count dC (W = 256) | 116.5 | 94.4 | 129.9 | same |
-| locked (both runs) | 1 | 1 | 1 | both |
-| lock time from Vmid with a phase error, us | 5.01 | 8.09 | 3.37 | settling run |
-| VCO cycles between feedback edges | 32 in all 9 periods | 32 in all 9 | 32 in all 9 | transistor run |
-| the pump's charge per cycle against the phase error (the correction's sign) | rises 0.026 fC/ps (r^2 0.99); static offset -30 ps | 0.023 fC/ps (0.99); -56 ps | 0.032 fC/ps (1.00); -20 ps | transistor run |
-| reference spur, dBc (row -33, stretch -40) | -71.5 | -72.1 | -73.2 | transistor run |
-| power at 800 MHz with the 1 pF load, mW (row 28, tt) | 8.07 | 6.92 | 9.95 | transistor run |
+LOOPTABLE
 
 ![lock transient at tt](doc/plots/loop_tt.png)
 
-Loop analysis at tt (estimate, build/bin/loopcalc with Kvco 561.8 MHz/V and
-Icp 25 uA from the tt calibration, and the filter as drawn from
-benches/lpf.sp at tt: R2 9.40 kOhm, C1 132.1 pF, C2 5.32 pF, R3 31.3 kOhm,
-C3 1.04 pF): crossover 0.62 MHz, closed-loop bandwidth 1.13 MHz (row
-0.8-1.6), phase margin 54.3 deg with the PFD's sampling lag (58.7 without;
-row 45), peaking 1.6 dB. The model's sweep over every N, band and corner is
-not built.
+### 2. Loop analysis over the window (estimate, `make -C model sweep`)
 
-### Output range, transistor VCO bench (`bash benches/vco.sh CORNER TEMP`)
+build/bin/loopcalc on the schematic's VCO gain table (model/vco_gain.csv,
+`bash benches/vco_gain.sh`), pump table and filter corners, 255 lock points
+over tt, ss and ff at -40 and 125 C (and tt 27 C), the bands nearest 400,
+600 and 800 MHz, five points across the comparator window, trim from the
+same and from the opposite temperature end, K = 290
+(doc/notes/loop-analysis.md):
 
-bias + VCO + its tap loads, 32 bands at VL, Vmid, VH (0.32, 0.50, 0.68 VDD),
-by hand; the sign-off run of 2026-12-20 (bench `vco`) gave the same figures.
+| figure | value | row |
+|---|---|---|
+| closed-loop bandwidth | 0.907-1.429 MHz | 0.8-1.6 MHz |
+| phase margin, least | 47.3 deg (ss 125 C, band 0 at VL) | >= 45 deg |
+| trim | 11-17 | 0-31 |
+| band-step kick, whole unit at once | 113.9 deg | 120 deg, aim 96 |
+| band-step kick, dithered over 64 reference cycles (as the logic does) | 68.3 deg | 120 deg, aim 96 |
 
-| point | f_low MHz (row <= 400) | f_high MHz (row >= 800) | least overlap % (row >= 3) | largest step % | Kvco at Vmid, band near 800 MHz, MHz/V |
+The event-driven model that confirms these at every N is not built yet.
+
+### 3. Output range, transistor VCO bench (`bash benches/vco.sh CORNER TEMP`)
+
+bias + VCO + tap loads; range ends at band 31 at VL and band 0 at VH (0.32
+and 0.68 VDD, the comparator thresholds), after a 40 ns settle; overlap as
+a lower bound from bands 10 apart (doc/notes/vco.md, section 3). By hand,
+2026-12-20.
+
+| point | f_low MHz (row <= 400) | f_high MHz (row >= 800) | least overlap % (row >= 3), bound | largest step % | Kvco at Vmid near 800 MHz, MHz/V |
 |---|---|---|---|---|---|
-| tt 27 C | 251.5 | 1233.4 | 50.0 | 3.78 | 543 |
-| tt -40 C | 264.7 | 1339.2 | 48.1 | 3.93 | 538 |
-| tt 125 C | 229.9 | 1099.0 | 52.4 | 3.71 | 548 |
-| ss -40 C | 196.5 | 1055.4 | 41.1 | 4.45 | 497 |
-| ss 125 C | 177.8 | 893.9 | 43.7 | 4.07 | 479 |
-| ff -40 C | 353.2 | 1671.3 | 59.3 | 3.65 | 577 |
-| ff 125 C | 303.2 | 1397.5 | 58.7 | 3.57 | 586 |
+| tt 27 C | 231.4 | 1328.0 | >= 31.9 | 3.71 | 766 |
+| tt -40 C | 245.2 | 1426.8 | >= 26.2 | | 741 |
+| tt 125 C | 209.7 | 1214.4 | >= 38.8 | | 784 |
+| ss -40 C | 186.9 | 1115.0 | >= 12.6 | 4.26 | 651 |
+| ss 125 C | 167.4 | 978.8 | >= 20.6 | 4.16 | 667 |
+| ff -40 C | 315.7 | 1783.9 | >= 43.2 | 3.40 | 804 |
+| ff 125 C | 268.2 | 1597.2 | >= 51.6 | | 901 |
 
-Band 16 at Vmid drifts +-8.1% over -40..125 C at tt (`bash benches/vco.sh
-drift`). VCO power 3.97 mW with its taps at 771 MHz (benches/vco_tt.sp, tt).
-[Tuning curves at tt](doc/plots/vco_tuning.png) (tools/plot_vco_tuning.py).
+Headroom for extraction: band 0 at VH 978.8 MHz at ss 125 C (aim >= 960),
+band 31 at VL 315.7 MHz at ff -40 C (aim <= 385). Drift at fixed code
++-5.1 to +-8.8% over -40..125 C. A band step settles within 0.0059% of
+final in 100 ns at tt, ss and ff (`bash benches/vco_step.sh`); after EN the
+VCO is 0.027% (tt) and 0.136% (ff) from final at 100 ns against an aim of
+0.02%, which stays open; the logic waits 2048 reference cycles after EN
+(`bash benches/vco_start.sh`: the filtered current settles in 39-51 us).
+VCO power 3.88 mW at 800 MHz (tt). [Tuning curves at
+tt](doc/plots/vco_tuning.png) (tools/plot_vco_tuning.py).
 
-### Duty at 800 MHz into 1 pF (`signoff sim signoff/climb.toml duty`)
+### 4. Duty at 800 MHz into 1 pF (`bash benches/duty.sh CORNER`)
 
-VCO + output buffer + 1 pF, untrimmed: 47.88-48.06% (tt), 45.96-46.16% (ss),
-49.50-49.63% (ff); 20 mismatch samples at tt 46.40-49.24% (row 45-55).
+VCO + output buffer with its duty loop + 1 pF, untrimmed: 50.29% (tt),
+50.26% (ss), 50.37% (ff); 20 mismatch samples at ss 49.73-51.14%
+(`signoff sim signoff/climb.toml duty --corner ss --samples 20`); row
+45-55%.
 
-### Blocks (each block's bench at tt, ss, ff and the crossings; doc/notes/)
+### 5. Control logic (rtl/, `make -C rtl all`)
+
+climb_ctrl: sequencer, band search, gain count and trim, tracking with a
+dithered band step, lock detector, divider program, registers
+(doc/registers.md, doc/notes/logic.md). Verilator -Wall lint clean; Yosys
+synthesis 2098 generic cells, 410 flip-flops, no latch; unit bench 1949
+checks and directed bench 63 checks, 0 failed; reset test
+(`bash benches/logic.sh`, sign-off row logic_reset) 0 unknown output bits,
+and 5 with the planted fault tests/faults/reset_x.patch.
+
+### 6. Blocks (each block's bench; doc/notes/)
 
 | block | figure | run |
 |---|---|---|
-| bias | IR_VCO 20.01 uA, IR_CP 12.51 uA, IB 10.1 uA at tt; IR/VDD flat within 0.2% over 1.71-1.89 V; start-up <= 0.49 us; <= 237 uW | benches/bias.sh |
-| cp | Icp 3.115-99.69 uA over the 32 codes (tt); up/down mismatch over VL..VH <= 2.29%; <= 275 uW | benches/cp.sh |
-| pfd | reset pulse 204-332 ps over the corners; gain 1.03-1.04 over +-100 ps, no dead zone to 5 ps | benches/pfd.sh |
-| lpf + wcomp | precharge within 1.44 mV of VTAP 0.5 us after each SEL step (C1 132 pF, worst ss -40 C) | benches/lpf_pre.sp |
+| bias | IR_VCO 20.01 uA, IB 10.1 uA at tt; IR/VDD flat within 0.2% over 1.71-1.89 V; start-up <= 0.49 us; <= 237 uW | benches/bias.sh |
+| vco | IRP = I_sum / 12 within 0.9909-1.0005 over the window and corners, mismatch 3 sigma 1.7% | benches/vco_irp.sp |
+| cp | Icp / IR = (0.996-0.999)(trim + 1) / 4 at Vmid; up/down mismatch within 1.88% at codes 8-31 over VL..VH (tt, ss, ff) | benches/cp.sh |
+| pfd + pump | reset pulse 203-332 ps, gain 1.035-1.038 over the corners and crossings; pump fed from an IRP copy at trim 15: static offset +3.5 ps (tt), +4.0 ps (ss), +0.3 ps (ff), +9.1 ps (ss -40 C), +18.6 ps (ff 125 C, 1.71 V) | benches/pfd.sh |
+| lpf + wcomp | precharge within 1.44 mV of VTAP 0.5 us after each SEL step (worst ss -40 C) | benches/lpf_pre.sp |
 | wcomp | thresholds within 0.45 mV of 0.32/0.68 VDD, hysteresis 19.6-26 mV, offset 3 sigma 8.0/9.5 mV (60 samples), <= 73 uW | benches/wcomp.sp |
 | presc45 | counts to 2.0 GHz at ss -40 C (slowest point), 3.6 GHz at tt and ff | benches/presc45.sh |
-| divider | N = 16, 23, 32 exact at 400 and 800 MHz; 31 <-> 32 changes all 31 or 32; 0.145 mW at 800 MHz | benches/divider.sh |
-| outbuf | duty 50.1% (tt), 48.7-51.0% over corners, 3.4-4.1 mW into 1 pF | benches/outbuf.sp |
+| divider | N = 16, 23, 32 exact at 400 and 800 MHz; 31 <-> 32 changes all 31 or 32; 0.147 mW at 800 MHz | benches/divider.sh |
+| divider + PFD + pump | static phase offset at the pins +7.0 ps (tt), -4.5 ps (ss), +6.5 ps (ff), trim 15 on the IRP feed | benches/divider_offset.sh |
 
-### Not built yet
+### 7. Not built yet
 
-The loop model (settling, ramps, bandwidth and margin over every N, band and
-corner, jitter, bring-up, agreement with the transistors), the control
-logic, its flow, the drawn VCO and the bring-up routines: on
-signoff/pending.
+The event-driven loop model (settling, ramps, bandwidth and margin over
+every N, band and corner, jitter, bring-up, agreement with the
+transistors), the logic's self-checking bench around it, the logic's flow,
+the drawn VCO and the bring-up routines: on signoff/pending, with the
+review items still open.
 
 ## Commands
 
 Two commands do all the set-up on a fresh Debian machine of this kind (as
-root; the kit under $PDK_ROOT, ngspice and the `signoff` command are the
-machine's own):
+root; the kit under $PDK_ROOT, ngspice, Icarus, Verilator, Yosys and the
+`signoff` command are the machine's own):
 
-    apt-get update && apt-get install -y g++ make python3 && make loop
+    apt-get update && apt-get install -y g++ make python3 patch && make loop
         # the main job: builds meas/ and model/, then the transistor loop at
-        # tt (benches/loop.sh), printing its figures (about 15 minutes)
-    apt-get update && apt-get install -y g++ make python3 && make test
-        # the tests: unit tests of meas/ and model/, then
-        # `signoff run signoff/climb.toml`, whole (about 25 minutes on 8 cores)
+        # tt (benches/loop.sh), printing its figures (LOOPMIN)
+    apt-get update && apt-get install -y g++ make python3 patch && make test
+        # the tests: unit tests of meas/, model/ and rtl/, then
+        # `signoff run signoff/climb.toml`, whole (CIMIN)
 
 The test command is `make test`.
 
-`.ci/run` installs what it uses (g++, make, python3 from Debian), builds
-everything from source, runs `make test` and prints signoff/pending.
+`.ci/run` installs what it uses (g++, make, python3, patch from Debian),
+checks for the machine's tools, builds everything from source, runs
+`make test`, prints each sign-off bench's wall and CPU time with their sum
+(the budget is 120 CPU-minutes of one thread), and prints signoff/pending.
 
-Other targets: `make bench B=cp C=ss` (one block bench, benches/cp.sp, at one
-corner), `make vco C=ff T=125` (the VCO's tuning bench at a corner and
-temperature), `make duty C=ss`, `make corners` (the VCO at all six
-corner-temperature points).
+Other targets: `make bench B=cp C=ss` (one block bench, benches/cp.sp, at
+one corner), `make vco C=ff T=125` (the VCO's tuning bench at a corner and
+temperature), `make duty C=ss`, `make logic`, `make corners` (the VCO at
+all six corner-temperature points), `make -C model sweep` (the loop
+analysis over the gain table), `make -C rtl all` (lint, synthesis, unit,
+directed and reset tests).
 
 ## Sign-off
 
@@ -162,11 +188,15 @@ is where the project stands now.
   pll.spice). doc/blocks.md: the ports, currents and codes between them.
 - benches/: plain ngspice decks, run by `benches/run DECK CORNER [TEMP]
   [VDD]` (benches/header writes a corner's model lines); the sign-off
-  benches vco.sh, duty.sh and loop.sh.
+  benches vco.sh, duty.sh, loop.sh and logic.sh.
+- rtl/: climb_ctrl, the control logic, one module a file; its benches in
+  tests/cases/, its planted fault in tests/faults/.
 - meas/: the C++ measurements (edges, fractional-cycle frequency, duty, PFD
-  phase error, lock, spur, tuning figures, mean, count) with their tests.
-- model/: loopcalc, the small-signal loop analysis, with its tests.
-- signoff/: climb.toml, the locked limits' copy, pending.
-- doc/: review.md (the project's review table), failures.md (design
-  failures, cause and fix), design.md (rules for the parts not built yet),
+  phase error, lock, spur, tuning figures, trim, lock point, fit, mean,
+  count) with their tests.
+- model/: loopcalc, the small-signal loop analysis and its sweep over the
+  measured tables, with its tests.
+- signoff/: climb.toml, the locked limits' copies, pending.
+- doc/: design.md (the design), design_review.rst (the review table),
+  registers.md, blocks.md, failures.md (design failures, cause and fix),
   notes/ (each block's design notes with its measured figures), plots/.

@@ -24,6 +24,26 @@ from schematic simulation (ngspice, the kit's models).
    Fix: L 1 um (2.3%).
 5. No start: two bias lines held each other at zero. Fix: a 0.3 uA start
    leak into one diode.
+6. Bench: every operating point of benches/cp.sp took about 1000 Newton
+   steps (gmin stepping at each point), 25 min for 160 points. Cause: the
+   stacks of the side that is off carry no current, so their nodes are
+   held only by leakage. Fix: `rshunt=1e10` in the bench (10 GOhm a node);
+   the currents move by under 0.05% (code 8, tt, against a run without),
+   and the EN-low supply figure gains about 0.2 nA a node.
+7. Bench: the settling figure of the down pump repeated the up pump's.
+   Cause: `if $sg = up` compared with the node vector v(up). Fix: the loop
+   runs over numbers.
+8. Static phase offset -14 / -24 / -12 ps (tt / ss / ff, trim 15, IRP
+   feed), -51 ps at ss with code 8 and IR 2.5 uA. Cause: up outlasted down
+   in every reset; the up switch takes UPB and its clamp takes UP, UPB
+   leads UP by 16-63 ps, and a 0.5 um clamp let the source node keep the
+   up devices on. Tried first: a wider DN switch (worse) and a narrower UP
+   switch (overshoot, about +23 ps). Fix: up clamps 1.2 um; +3.5 / +4.0 /
+   +0.3 ps. Left: +18.6 ps at ff 125 C, 1.71 V, and a spread of -24 to
+   +16 ps over codes 8-31 at ss.
+9. Bench: a current copied into a floating 1 pF charge counter left a
+   wrong operating point, and OUT ran away by 8 fC a cycle. Fix: 1 GOhm to
+   ground on the counter node.
 
 ## pfd
 1. Net charge -3.5 fC a cycle at zero phase (~75 ps static offset, outside
@@ -81,10 +101,42 @@ from schematic simulation (ngspice, the kit's models).
    inverters (0.25%/% supply).
 7. Frequency settled slowly after start (4% high at 10 ns). Cause: 1.5 pF
    decoupling on the bias lines. Fix: removed; within 0.2% by 15 ns.
-8. Open: after a start the frequency creeps up 0.17% over 1.4 us (band 6,
-   tt). Cause: a switched-off unit's lower plate floats on its switch's
-   junction and finds its DC level only through that junction. Fix to make:
-   a high-value resistor from each plate to VDD/2 (doc/review.md, O5).
+8. After a start the frequency crept up 0.17% over 1.4 us (band 6, tt).
+   Cause: a switched-off unit's lower plate floated on its switch's
+   junction. Fix: the off switch's gate rests at a replica bias vk, so the
+   switch itself leaks ~40 nA per um and holds the plate (settling ~10 ns).
+9. Keepers on the plates cost reach: a PMOS across each MIM (gate T) slowed
+   band 0 by 8%, an NMOS from each plate to VSS (gate on IB) by 12% (ss
+   125 C). Cause: their gate capacitance loads the plate in triode, and the
+   second one clamped the plate's low swing. Fix: no device on the plate
+   (item 8).
+10. IRP read 7% low. Cause: the replica sinks were single fingers of a
+   different width (W 4 against W 8), in another of the kit's width bins.
+   Fix: every ratio in the sum and its replica made of identical fingers.
+11. IRP as a 1/12 copy of the sum diode would mismatch by ~10% (sigma).
+   Cause: the diode is lvt at L 0.7 to match the starvers, and a 5 uA copy
+   of it is a sliver. Fix: the sum rebuilt at half scale in a replica
+   branch into a long lvt diode (L 12), mirrored 1:6; 3 sigma 1.6%.
+12. Band 0 at VH short of 960 MHz at ss 125 C (894). Cause: the starvers
+   left saturation at the top of the swing, and a fixed current of 28% of
+   I_sum narrowed the span. Fix: starvers 1.5 x wider, I_fix down to 11%.
+   The band-0 step then grew to 4.6-5.2%; fixed by regrading (item 13).
+13. Loading the smallest units by a wider switch did less than planned:
+   the band-0 step stayed 4.6% at ss -40 C. Cause: the switch's junction is
+   about 0.8 fF per um of width, not 1.24 as first assumed. Fix: measured,
+   then regraded in two passes against the ss -40 C steps (4.27% worst).
+14. VCO power 4.42 mW at 800 MHz after the reach fix. Cause: the band-0 node
+   capacitance, held by the step limit, then needed more current. Fix: the
+   smallest units' steps made smaller (item 13), the fixed MIM and the
+   current cut 15%: 3.88 mW.
+15. The frequency was still 33% low 100 ns after EN (tt). Cause: the OTA
+   slews M1's gate from VDD with 10 uA into 1.5 pF. Fix: Miller
+   compensation (0.23 pF, oa to x) and a smaller native pair: the ring
+   starts ~70 ns after EN, 0.027% from final at 100 ns (open, Section 6 of
+   the notes).
+16. Bench: a cold-start run's branch current was 15% off its DC value at
+   200 us with every node still. Cause: trap integration rings on the stiff
+   bias nodes at 50 ns steps. Fix: gear in benches/vco_start.sp.
 
 ## divider
 1. A half-changed N caught at the reload gave one period of 35. Cause: S
@@ -94,9 +146,15 @@ from schematic simulation (ngspice, the kit's models).
    decks count the edges first.
 3. Open: a change of P and S landing within ~10 ps of the reload edge can
    leave a TSPC stage at a mid level for one period (one period of 39 seen
-   at tt). The plan's rule (P and S launched on the reference's falling
+   at tt). The design's rule (P and S launched on the reference's falling
    edge, half a period from the reload) keeps the logic away from it;
    doc/design.md.
+4. The loop settled with FB's mid-level crossing 29 ps (tt), 56 ps (ss),
+   20 ps (ff) before REF's. Cause: FB came from one N 1 / P 2 inverter on a
+   TSPC stage-3 output, so it rose in 285 ps (10-90%, tt) against REF's
+   80 ps, and the PFD's flip-flop fires about 0.66 VDD up a slow edge. Fix:
+   TC buffered by three inverters, the last N 3 / P 6: FB 76-116 ps over
+   the corners (doc/notes/loop.md, section 3).
 
 ## meas
 1. The spur's output frequency failed on a record that starts on the level.
@@ -107,12 +165,49 @@ from schematic simulation (ngspice, the kit's models).
 ## loop
 1. The first transistor run from lock drifted 0.7% off frequency. Cause: the
    oscillator of the settling run is fitted on the VCO bench, whose taps and
-   supply differ a little from the whole loop's. Fix: benches/loop.sh reads
-   the transistor VCO's frequency inside the loop (a 60 ns run) and moves the
-   filter's nodes by the frequency error over Kvco before the run.
-2. The filter of the plan (C1 65 pF, R2 15 kOhm) was sized for Kvco
+   time step differ from the whole loop's. Fix: benches/loop.sh reads the
+   transistor VCO's frequency inside the loop (short passes of the same deck
+   up to the first FB edge) and moves the filter's nodes by the frequency
+   error over Kvco before the run.
+2. The first-cut filter (C1 65 pF, R2 15 kOhm) was sized for Kvco
    228 MHz/V; the VCO measures 543 MHz/V. Fix: the filter redesigned from
    the measured gain (circuits/lpf.spice), Icp 25 uA (trim 7).
+3. Without the 200 ns pre-run, FB ran 2.2 ns late in ten cycles (tt). Cause:
+   the divider was released 2 ns after the VCO's start and the frequency read
+   over 12-33 ns, while the ring still settled from 853 MHz (4-8 ns) to
+   793.2 MHz (from ~40 ns): the retune aimed 0.9% high. Fix: the divider is
+   released at 48 ns and the frequency read from there to the first FB edge.
+4. The loop gain ran 2:1 across the window (F1): bandwidth
+   0.72-1.66 MHz and phase margin down to 41 deg at ss. Cause: the pump's
+   current came from a fixed V/R reference while Kvco/f fell from 1.00 to
+   0.49 /V between VL and VH, and one trim from the chord could not follow.
+   Fix: the pump's reference is the ring's own summed current (IRP =
+   I_sum / 12), and the trim corrects the ring's gamma from the two gain
+   counts. The window sweep (doc/notes/loop-analysis.md) now spans the
+   bandwidth rows with margin.
+5. The band-step kick missed its 20% margin (F2): a whole bank unit
+   switched at once gave a peak phase error of 114-119 deg at the narrowest
+   bandwidth (estimate), against 96 deg. Fix: the logic dithers the step
+   over 64 reference cycles (rtl item 8); 68.3 deg worst, estimate
+   (doc/notes/loop-analysis.md, section 6).
+6. The transistor run at tt left the lock criterion (phase error -62.5 ps
+   in cycle 7) after starting at +12.6 ps. Cause: the pump's inner nodes
+   started from the operating point, so its first two pulses carried 4 fC
+   too much and lifted VCTRL 0.35 mV for 100 ns. Fix: the run starts the
+   pump's inner nodes at the settling run's values before a reference edge.
+7. Without the shunt the ff operating point of the whole loop went
+   unsolved (gmin and source stepping failed; over 28 min of one thread).
+   Cause: the ring's hold, node na at 0 V; why that one fails at ff alone
+   was not traced. Fix: the hold on nc, which converges at once. Started unheld, the
+   ring's start time moved with the filter's preset, and the main run's
+   first FB edge missed its prediction by 42 ps (tt) and 304 ps (ss).
+8. Bench: started with REF and FB together, the ff run's phase error stayed
+   within 5 ps, and the charge-against-error fit read r^2 0.80, under the
+   0.9 that shows the correction's sign. Fix: REF 20 ps ahead of FB at the
+   start, as the specification's two-run form asks (a phase error). The fit
+   from the fourth cycle still read 0.65 at ff (errors 2-11 ps); since the
+   pump now starts from its cyclic state only the first cycle is left out,
+   and the fit reads 0.914.
 
 ## rtl
 1. The reference port could not be named `ref`: a SystemVerilog keyword.
@@ -136,3 +231,17 @@ from schematic simulation (ngspice, the kit's models).
 7. `make -C rtl test` took its status from the grep at the end of each
    pipeline, so a failing vvp could pass unseen (found on reading, before
    any such run). Fix: the Makefile runs bash with pipefail.
+8. A tracking step switched a whole bank unit at once: up to 4.5% of the
+   VCO's frequency in one edge, a peak PFD error of 119 deg at the least
+   bandwidth against the 96 deg target (F2). Fix: the one line that
+   differs between the two bands is dithered by a first-order sigma-delta
+   over 64 reference cycles, a ramp of 2.56 us (doc/notes/logic.md,
+   section 8).
+9. Bench: the dither's unit check read every transition one cycle late (22
+   failures). Cause: the bench held the step request over the edge
+   that started the transition and began sampling at the edge after. Fix:
+   sampling starts at the edge that takes the request.
+10. Bench: the reset test's drift made no tracking step (its band stayed
+    put), so the test never reached the dither's states. Cause: a 10% drift
+    at N = 16 kept VCTRL inside the window. Fix: a 25% drift, three steps,
+    and the case fails if the band does not move.
