@@ -82,7 +82,7 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - Whole transistor loop too slow for CI.
      - medium
      - Timed; the specification's two-run form (settling run with the fitted oscillator, then a transistor run from lock).
-     - ``bash benches/loop.sh`` prints cpu_s by part (doc/notes/loop.md, section 5).
+     - ``bash benches/loop.sh`` prints cpu_s by part (doc/notes/loop.md, section 5): 1003-1203 CPU-seconds a corner in ``.ci/run``, 2026-12-21.
      - shown
    * - R8
      - Flicker and bias noise break 15 ps of jitter.
@@ -178,7 +178,7 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - Static phase offset of the transistor loop: FB crosses VDD/2 20-56 ps before REF.
      - medium
      - Traced: FB came from one small inverter on a TSPC output (285 ps edge at tt), and the PFD fires about 0.66 VDD up a slow edge; FB now leaves through three inverters (76-116 ps edges). The rest was the pump's balance (O8).
-     - ``bash benches/divider_offset.sh`` (schematic, trim 15, IRP feed): -10.2 / -31.8 / -5.1 ps (tt / ss / ff) after the divider's fix, +7.0 / -4.5 / +6.5 ps after the pump's (O8). LOOPOFFSET
+     - ``bash benches/divider_offset.sh`` (schematic, trim 15, IRP feed): -10.2 / -31.8 / -5.1 ps (tt / ss / ff) after the divider's fix, +7.0 / -4.5 / +6.5 ps after the pump's (O8).; in the loop bench's transistor run the charge-against-error fit crosses zero at +7.4 / -6.0 / +8.4 ps (``.ci/run``, bench loop, 2026-12-21).
      - shown
    * - O8
      - The pump nets charge at zero phase error: static offset -14 / -24 / -12 ps (tt / ss / ff, trim 15, IRP feed), -51 ps at ss with code 8.
@@ -199,7 +199,7 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - ``benches/vco_irp.sp`` with mismatch (schematic).
      - noted
    * - O11
-     - The ten-cycle transistor run swings further than a linear loop at its fitted offset: at ss from +20.7 to -32.0 ps against an offset of -4.8 ps.
+     - The ten-cycle transistor run swings further than a linear loop at its fitted offset: at ss from +20.7 to -32.0 ps against an offset of -6.0 ps.
      - medium
      - Traced in part: the first pulse still carries about 0.8 fC of start charge, and the ring settles from its start by about 0.01% over the first 100 ns. The rest waits for the model's comparison (F4).
      - ``bash benches/loop.sh ss`` (schematic), doc/notes/loop.md, section 6.
@@ -220,7 +220,7 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - The drawn VCO may not reach 800 MHz at ss 125 C.
      - high
      - Starvers 1.5x wider, fixed current 11% of the sum, bank regraded.
-     - ``benches/vco.sh`` sign-off points (schematic): band 0 at VH 978.8 MHz at ss 125 C (>= 960); band 31 at VL 315.7 MHz at ff -40 C (<= 385). The extracted ring is not drawn.
+     - ``benches/vco.sh`` sign-off points (schematic): band 0 at VH 979.2 MHz at ss 125 C (>= 960); band 31 at VL 315.6 MHz at ff -40 C (<= 385), ``.ci/run``, 2026-12-21. The extracted ring is not drawn.
      - schematic shown; layout open
    * - F4
      - The ten-cycle transistor run can't agree with a fitted model within 20%.
@@ -232,8 +232,8 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - CI runs 40-62 minutes.
      - high
      - Budget in CPU time: every bench prints wall_s and cpu_s, CI sums them; the vco bench reads ten points in one run per corner, the loop bench has no pre-run.
-     - CIRUN
-     - CISTATUS
+     - ``.ci/run`` on a clean clone (8 cores, 2026-12-21): 20 min 50 s wall; 86.9 CPU-minutes summed over the benches' simulations (loop 55, duty 20, vco 12, logic 0.1); loop corners 926-1085 s wall each against 60 minutes.
+     - shown
    * - F6
      - Project files speak of outside documents and people.
      - medium
@@ -268,14 +268,14 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - Duty under mismatch at ss 44.2-47.4%.
      - high
      - Duty-correcting loop in the output buffer.
-     - ``signoff sim signoff/climb.toml duty --corner ss --samples 20`` (schematic): 49.73-51.14%; tt 49.55-50.60%; ff 49.67-50.71% by hand.
+     - ``.ci/run``, bench duty (schematic, 2026-12-21): 20 samples 49.75-51.04% (tt) and 49.73-51.14% (ss); nominal 50.23-50.39% at tt, ss and ff. ff 20 samples by hand (``signoff sim signoff/climb.toml duty --corner ff --samples 20``, 2026-12-21): 49.84-51.17%.
      - shown
    * - F12
      - Spur read from the loop's transient.
      - low
      - The spur is read over the last eight reference periods of the transistor run; the log prints the stretch and the lock criterion over it.
-     - SPURRUN
-     - SPURSTATUS
+     - ``.ci/run``, bench loop (schematic): stretches 189-512 ns, largest phase error there 15.8 / 32.1 / 11.4 ps (tt / ss / ff, criterion 50), all in lock; spur -64.4 / -75.8 / -70.1 dBc.
+     - shown
 
 3. Severity and status
 ======================

@@ -56,9 +56,31 @@ then ten reference cycles with every block on transistors, started in lock
 where the loop holds lock; the log names that stretch and the lock
 criterion over it.
 
-LOOPTABLE
+The table is the sign-off run's (`.ci/run` on a clean clone, bench
+`loop`, 2026-12-21); hand runs of the same script (`bash benches/loop.sh
+tt|ss|ff`, the same day) gave the same figures. Each figure's run is named
+in its row: calibration and transistor runs on the transistor blocks, the
+settling run with the fitted oscillator and divider.
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| band, trim (binary search at Vmid; trim rule, K = 290) | 7, 13 | 0, 16 | 16, 12 | calibration on the transistor VCO |
+| gain counts C_L, C_H (W = 256) | 175, 335 | 179, 313 | 166, 341 | same |
+| Kvco at the lock point, MHz/V | 818 | 612 | 789 | same |
+| settling run locked; lock time from Vmid, us | 1; 4.29 | 1; 6.17 | 1; 2.01 | settling run |
+| largest phase error over its last 25 cycles, ps | 6.0 | 6.5 | 4.5 | settling run |
+| VCO cycles between feedback edges | 32-32 | 32-32 | 32-32 | transistor run |
+| phase error, first and last cycle, ps | 18.5, -15.8 | 20.7, -32.0 | 20.5, 1.7 | transistor run |
+| charge per cycle against phase error, fC/ps (r^2); its zero, ps | 0.0177 (0.997); 7.4 | 0.0174 (0.980); -6.0 | 0.0246 (0.914); 8.4 | transistor run |
+| locked (the two-run form: settled, count N, correction's sign) | 1 | 1 | 1 | both |
+| spur stretch, ns; largest phase error there, ps; in lock | 192-512; 15.8; 1 | 192-512; 32.1; 1 | 189-509; 11.4; 1 | transistor run |
+| reference spur, dBc (row -33, stretch -40) | -64.4 | -75.8 | -70.1 | transistor run |
+| power at 800 MHz with the 1 pF load, mW (row 28, tt) | 8.07 | 6.88 | 9.90 | transistor run |
+| CPU seconds of one thread; wall seconds (CI) | 1099; 1012 | 1003; 926 | 1203; 1085 | the script |
 
 ![lock transient at tt](doc/plots/loop_tt.png)
+
+Lock transient at tt (`bash benches/loop.sh tt`, 2026-12-21; tools/plot_loop.py).
 
 ### 2. Loop analysis over the window (estimate, `make -C model sweep`)
 
@@ -81,23 +103,27 @@ The event-driven model that confirms these at every N is not built yet.
 
 ### 3. Output range, transistor VCO bench (`bash benches/vco.sh CORNER TEMP`)
 
-bias + VCO + tap loads; range ends at band 31 at VL and band 0 at VH (0.32
-and 0.68 VDD, the comparator thresholds), after a 40 ns settle; overlap as
-a lower bound from bands 10 apart (doc/notes/vco.md, section 3). By hand,
-2026-12-20.
+bias + VCO + tap loads (the output buffer's and the divider's input
+stages); range ends at band 31 at VL and band 0 at VH (0.32 and 0.68 VDD,
+the comparator thresholds), after a 40 ns settle; overlap as a lower bound
+from bands 10 apart (doc/notes/vco.md, section 3). The sign-off run
+(`.ci/run`, bench `vco`, 2026-12-21); tt 27 C by hand
+(`bash benches/vco.sh tt 27`, the same day). Largest step and Kvco from
+`bash benches/vco_gain.sh` and the step runs (doc/notes/vco.md, 2026-12-20,
+the earlier tap loads).
 
 | point | f_low MHz (row <= 400) | f_high MHz (row >= 800) | least overlap % (row >= 3), bound | largest step % | Kvco at Vmid near 800 MHz, MHz/V |
 |---|---|---|---|---|---|
-| tt 27 C | 231.4 | 1328.0 | >= 31.9 | 3.71 | 766 |
+| tt 27 C | 231.3 | 1328.1 | >= 31.9 | 3.71 | 766 |
 | tt -40 C | 245.2 | 1426.8 | >= 26.2 | | 741 |
-| tt 125 C | 209.7 | 1214.4 | >= 38.8 | | 784 |
+| tt 125 C | 209.6 | 1214.5 | >= 38.8 | | 784 |
 | ss -40 C | 186.9 | 1115.0 | >= 12.6 | 4.26 | 651 |
-| ss 125 C | 167.4 | 978.8 | >= 20.6 | 4.16 | 667 |
-| ff -40 C | 315.7 | 1783.9 | >= 43.2 | 3.40 | 804 |
-| ff 125 C | 268.2 | 1597.2 | >= 51.6 | | 901 |
+| ss 125 C | 167.4 | 979.2 | >= 20.7 | 4.16 | 667 |
+| ff -40 C | 315.6 | 1784.1 | >= 43.2 | 3.40 | 804 |
+| ff 125 C | 268.3 | 1597.1 | >= 51.7 | | 901 |
 
-Headroom for extraction: band 0 at VH 978.8 MHz at ss 125 C (aim >= 960),
-band 31 at VL 315.7 MHz at ff -40 C (aim <= 385). Drift at fixed code
+Headroom for extraction: band 0 at VH 979.2 MHz at ss 125 C (aim >= 960),
+band 31 at VL 315.6 MHz at ff -40 C (aim <= 385). Drift at fixed code
 +-5.1 to +-8.8% over -40..125 C. A band step settles within 0.0059% of
 final in 100 ns at tt, ss and ff (`bash benches/vco_step.sh`); after EN the
 VCO is 0.027% (tt) and 0.136% (ff) from final at 100 ns against an aim of
@@ -108,10 +134,11 @@ tt](doc/plots/vco_tuning.png) (tools/plot_vco_tuning.py).
 
 ### 4. Duty at 800 MHz into 1 pF (`bash benches/duty.sh CORNER`)
 
-VCO + output buffer with its duty loop + 1 pF, untrimmed: 50.29% (tt),
-50.26% (ss), 50.37% (ff); 20 mismatch samples at ss 49.73-51.14%
-(`signoff sim signoff/climb.toml duty --corner ss --samples 20`); row
-45-55%.
+VCO + output buffer with its duty loop + 1 pF, untrimmed, the sign-off run
+(`.ci/run`, bench `duty`, 2026-12-21): 50.25-50.34% (tt), 50.23-50.29%
+(ss), 50.33-50.39% (ff); 20 mismatch samples 49.75-51.04% (tt) and
+49.73-51.14% (ss); at ff by hand (`signoff sim signoff/climb.toml duty
+--corner ff --samples 20`, the same day) 49.84-51.17%; row 45-55%.
 
 ### 5. Control logic (rtl/, `make -C rtl all`)
 
@@ -153,10 +180,11 @@ root; the kit under $PDK_ROOT, ngspice, Icarus, Verilator, Yosys and the
 
     apt-get update && apt-get install -y g++ make python3 patch && make loop
         # the main job: builds meas/ and model/, then the transistor loop at
-        # tt (benches/loop.sh), printing its figures (LOOPMIN)
+        # tt (benches/loop.sh), printing its figures (about 17 minutes, 18 CPU-minutes)
     apt-get update && apt-get install -y g++ make python3 patch && make test
         # the tests: unit tests of meas/, model/ and rtl/, then
-        # `signoff run signoff/climb.toml`, whole (CIMIN)
+        # `signoff run signoff/climb.toml`, whole (21 minutes on 8 cores,
+        87 CPU-minutes of simulation: `.ci/run` on a clean clone, 2026-12-21)
 
 The test command is `make test`.
 

@@ -176,7 +176,8 @@ from schematic simulation (ngspice, the kit's models).
    the divider was released 2 ns after the VCO's start and the frequency read
    over 12-33 ns, while the ring still settled from 853 MHz (4-8 ns) to
    793.2 MHz (from ~40 ns): the retune aimed 0.9% high. Fix: the divider is
-   released at 48 ns and the frequency read from there to the first FB edge.
+   released at 48 ns (now 80 ns) and the frequency read from there to the
+   first FB edge.
 4. The loop gain ran 2:1 across the window (F1): bandwidth
    0.72-1.66 MHz and phase margin down to 41 deg at ss. Cause: the pump's
    current came from a fixed V/R reference while Kvco/f fell from 1.00 to

@@ -227,7 +227,7 @@ simulated nanosecond.
 
 - The transistor run's phase error swings further than a linear loop at
   the fitted offset would: at ss from +20.7 to -32.0 ps in ten cycles
-  against an offset of -4.8 ps. Part of it is traced: the first pulse still
+  against an offset of -6.0 ps. Part of it is traced: the first pulse still
   carries about 0.8 fC of start charge, and the ring keeps settling from
   its start by about 0.01% over the first 100 ns. The rest is for the
   model's comparison with the transistors (loop.agreement_pct, not printed

@@ -158,11 +158,17 @@ the new loads: f_low 231.3 MHz, f_high 1328.1 MHz, overlap >= 31.9 %
 schematic, 179.5 s CPU), against 231.4, 1328.0 and 31.9 above; the taps'
 second inverters keep their loads off the ring. `benches/vco_tt.sp` at tt
 moved from 786.08 MHz and 3.861 mW (build/run/vco_tt-tt) to 786.16 MHz
-and 3.866 mW (build/run/b6-vco_tt-tt, 205 s CPU). The other rows still
-carry the old loads; they come with the next full sign-off run.
+and 3.866 mW (build/run/b6-vco_tt-tt, 205 s CPU). The sign-off run with
+the new loads (`.ci/run` on a clean clone, bench vco, 2026-12-21,
+schematic) gave, f_low / f_high MHz / overlap bound %: tt -40 C 245.2 /
+1426.8 / 26.2, tt 125 C 209.6 / 1214.5 / 38.8, ss -40 C 186.9 / 1115.0 /
+12.6, ss 125 C 167.4 / 979.2 / 20.7, ff -40 C 315.6 / 1784.1 / 43.2, ff
+125 C 268.3 / 1597.1 / 51.7, within 0.4 MHz of the table; 86-150 s CPU a
+point.
 
-Headroom for extraction (review F3): band 0 at VH is 978.8 MHz at ss 125 C
-(target >= 960, 2.0 % over), band 31 at VL 315.7 MHz at ff -40 C (target
+Headroom for extraction (review F3): band 0 at VH is 979.2 MHz at ss 125 C
+(sign-off run; target >= 960, 2.0 % over), band 31 at VL 315.6 MHz at ff
+-40 C (target
 <= 385, 18 % under). Before this round: 893.9 and 353.2 MHz.
 
 ## 4. Bands
