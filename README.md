@@ -183,8 +183,8 @@ root; the kit under $PDK_ROOT, ngspice, Icarus, Verilator, Yosys and the
         # tt (benches/loop.sh), printing its figures (about 17 minutes, 18 CPU-minutes)
     apt-get update && apt-get install -y g++ make python3 patch && make test
         # the tests: unit tests of meas/, model/ and rtl/, then
-        # `signoff run signoff/climb.toml`, whole (21-24 minutes on 8 cores,
-        87-104 CPU-minutes of simulation: two runs of `.ci/run` on clean
+        # `signoff run signoff/climb.toml`, whole (21-26 minutes on 8 cores,
+        87-114 CPU-minutes of simulation: three runs of `.ci/run` on clean
         clones, 2026-12-21)
 
 The test command is `make test`.
