@@ -86,7 +86,12 @@ echo "irp_a = $irp"
 echo "ir_node_v = $vir"
 echo "   ph_ps     up_on_ps   dn_on_ps   diff_ps   overlap_ps  q_fC/cycle"
 awk '{printf "%8s  %10.2f %10.2f %9.2f %10.2f %10.2f\n", $1, $2, $3, $2 - $3, $4, $5}' "$table"
-awk -v us1="$us1" -v us2="$us2" -v ds1="$ds1" -v ds2="$ds2" -v irp="$irp" '
+# charge per cycle against phase error, |ph| <= 20 ps
+awk '$1 >= -20 && $1 <= 20 {print $1, $5}' "$table" > "$dir/charge_vs_phase.txt"
+"$meas" fit "$dir/charge_vs_phase.txt" > "$dir/fit.txt" || fail "meas fit failed on the charge against the phase error"
+kq=$(sed -n 's/^slope = //p' "$dir/fit.txt"); zq=$(sed -n 's/^zero_x = //p' "$dir/fit.txt")
+[ -n "$kq" ] && [ -n "$zq" ] || fail "no slope or zero in $dir/fit.txt"
+awk -v us1="$us1" -v us2="$us2" -v ds1="$ds1" -v ds2="$ds2" -v irp="$irp" -v kq="$kq" -v zq="$zq" '
   { ph[NR] = $1; d[NR] = $2 - $3; ov[NR] = $4; q[NR] = $5 }
   $1 == 0 { rw = $4; q0 = $5 }
   END {
@@ -98,9 +103,6 @@ awk -v us1="$us1" -v us2="$us2" -v ds1="$ds1" -v ds2="$ds2" -v irp="$irp" '
     dev = 0
     for (i = 1; i <= NR; i++) if (ph[i] >= -100 && ph[i] <= 100) { e = d[i] - ph[i]; if (e < 0) e = -e; if (e > dev) dev = e }
     for (i = 1; i <= NR; i++) { if (ph[i] == 5) dp = d[i]; if (ph[i] == -5) dm = d[i] }
-    # charge slope, |ph| <= 20 ps
-    for (i = 1; i <= NR; i++) if (ph[i] >= -20 && ph[i] <= 20) { m++; cx += ph[i]; cy += q[i]; cxx += ph[i]*ph[i]; cxy += ph[i]*q[i] }
-    kq = (m*cxy - cx*cy) / (m*cxx - cx*cx); bq = (cy - kq*cx) / m
     # charge sign, |ph| >= 100 ps, beyond the static offset
     bad = 0
     for (i = 1; i <= NR; i++) if ((ph[i] >= 100 && q[i] <= 0) || (ph[i] <= -100 && q[i] >= 0)) bad++
@@ -109,7 +111,7 @@ awk -v us1="$us1" -v us2="$us2" -v ds1="$ds1" -v ds2="$ds2" -v irp="$irp" '
     printf "gain = %.4f\noffset_ps = %.2f\ngain_pm5ps = %.4f\nworst_dev_ps = %.2f\n", g, off, (dp - dm) / 10, dev
     printf "icp_trim15_ideal_ua = %.3f\n", icp * 1e6
     printf "charge_gain_fc_per_ps = %.5f\ncharge_gain_over_icp = %.4f\n", kq, kq / (icp * 1e3)
-    printf "charge_at_0_fc = %.4f\nstatic_offset_ps = %.2f\n", q0, (kq > 0) ? -bq / kq : 0
+    printf "charge_at_0_fc = %.4f\nstatic_offset_ps = %.2f\n", q0, zq
     printf "charge_sign_wrong = %d\n", bad
     printf "skew_upb_fall_minus_up_rise_ps = %s\nskew_upb_rise_minus_up_fall_ps = %s\n", us1, us2
     printf "skew_dnb_fall_minus_dn_rise_ps = %s\nskew_dnb_rise_minus_dn_fall_ps = %s\n", ds1, ds2

@@ -333,7 +333,7 @@ Bench (`bash benches/pfd.sh CORNER [TEMP] [VDD]`, deck benches/pfd.sp):
 - Net charge per cycle: 100 pF times OUT's change over the last two cycles
   (129 to 209 ns, `build/bin/meas value`), halved. The third cycle is still
   0.05 fC (tt) to 0.11 fC (ss) off the fourth, the fourth within 0.01 fC of
-  the fifth. Charge slope: least-squares over ph = -20..20 ps. Static
+  the fifth. Charge slope: `build/bin/meas fit` over ph = -20..20 ps. Static
   offset: where that line crosses zero, the phase the loop settles to.
 - The script fails on a missing file or edge, on a charge slope that is
   not positive, and on a charge of the wrong sign at |ph| >= 100 ps.
