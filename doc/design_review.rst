@@ -232,7 +232,7 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - CI runs 40-62 minutes.
      - high
      - Budget in CPU time: every bench prints wall_s and cpu_s, CI sums them; the vco bench reads ten points in one run per corner, the loop bench has no pre-run.
-     - ``.ci/run`` on clean clones (8 cores, 2026-12-21), three runs of the same benches: 20 min 50 s, 24 min 6 s and 25 min 30 s wall; 86.9, 103.9 and 113.6 CPU-minutes summed over the benches' simulations (loop 55-68, duty 20-27, vco 12-19, logic 0.2); loop corners 926-1185 s wall each against 60 minutes. The CPU time of the same runs moved by a third with the machine's load, so the margin under 120 CPU-minutes is thin.
+     - ``.ci/run`` on clean clones (8 cores, 2026-12-21), three runs of the same benches: 20 min 50 s, 24 min 6 s and 25 min 30 s wall; 86.9, 103.9 and 113.6 CPU-minutes summed over the benches' simulations (loop 55-68, duty 20-27, vco 12-19, logic 0.2); loop corners 926-1299 s wall each against 60 minutes (vco points at most 249 s against 16 minutes, duty runs at most 83 s against 10, logic 10 s against 2). The CPU time of the same runs moved by a third with the machine's load, so the margin under 120 CPU-minutes is thin.
      - shown
    * - F6
      - Project files speak of outside documents and people.
