@@ -43,6 +43,7 @@ params() { # DIR TSTOP [TFB1]: the reference held low, or its edges from TFB1
         print ")" }'
     fi
   } > "$1/offset_params.spice"
+  bash "$root/benches/irp_feed.sh" > "$1/irp_feed.spice" || fail "no IRP stage for $1"
 }
 v=$("$root/benches/header" "$corner" "$temp" "$vdd" | sed -n 's/^\.param vdd=//p')
 [ -n "$v" ] || fail "no supply for $corner"

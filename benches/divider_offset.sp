@@ -66,8 +66,8 @@ XRb ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 * the pump's reference as the VCO's IRP: half the sum into a copy of its
 * IRP diode, one unit out (circuits/vco.spice)
 Isum ps 0 {isum/2}
-XMPL ps ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.67 l=12 mult=6 m=6 ad=1.934 as=1.934 pd=13.92 ps=13.92
-XMIRP irp ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.67 l=12 ad=1.934 as=1.934 pd=13.92 ps=13.92
+.include irp_feed.spice
+Xirp vdd ps irp irp_feed
 Cw_irp irp 0 23f
 * filter node held at vfrac VDD
 Vhold hn 0 {vfrac*vdd}

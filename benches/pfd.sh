@@ -31,6 +31,7 @@ isum=$(awk '$1 == "point" && $3 == "0.50" && $4 == "isum_a" {print $5}' "$dir/ir
   echo "* pfd_params.spice (benches/pfd.sh): corner $corner${temp:+ T=$temp}${vdd:+ VDD=$vdd}"
   echo ".param isum=$isum"
 } > "$dir/pfd_params.spice"
+bash "$root/benches/irp_feed.sh" > "$dir/irp_feed.spice" || fail "no IRP stage"
 
 # PFD and pump
 rm -f "$dir"/pfd_-* "$dir"/pfd_[0-9]*

@@ -25,8 +25,8 @@ Cw_dnb dnb 0 5f $ 30 um
 
 * the VCO's IRP at Vmid
 Isum ps 0 {isum/2} $ half the sum, as MF2 and MNc3 sink it
-XMPL ps ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.67 l=12 mult=6 m=6 ad=1.934 as=1.934 pd=13.92 ps=13.92 $ copy of the VCO's MPL
-XMIRP irp ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.67 l=12 ad=1.934 as=1.934 pd=13.92 ps=13.92 $ one unit: I_sum / 12
+.include irp_feed.spice
+Xirp vdd ps irp irp_feed $ the VCO's diode, one unit out: I_sum / 12
 Cw_irp irp 0 23f $ 150 um
 
 * pump at trim 15
@@ -49,7 +49,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 op
-let ipump = abs(@m.xmirp.msky130_fd_pr__pfet_01v8_lvt[id])
+let ipump = abs(@m.xirp.xmirp.msky130_fd_pr__pfet_01v8_lvt[id])
 let vpin = v(irp)
 echo "irp_a = $&ipump"
 echo "v_ir_v = $&vpin"
