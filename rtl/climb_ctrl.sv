@@ -7,6 +7,7 @@ module climb_ctrl #(
   parameter int         SETTLE_SEARCH = 8,
   parameter int         SETTLE_GAIN   = 16,
   parameter int         ACQ_WINDOWS   = 8,
+  parameter int         LEAVE_SAMPLES = 32,
   parameter int         BLANK_CYCLES  = 64,
   parameter int         RAMP_CYCLES   = 64,
   parameter logic [9:0] K_DEFAULT     = 10'd290,
@@ -47,6 +48,10 @@ module climb_ctrl #(
   if (RAMP_CYCLES < 2 || RAMP_CYCLES > BLANK_CYCLES) begin : g_ramp_check
     $error("RAMP_CYCLES must lie in 2..BLANK_CYCLES");
   end
+  // window exit well inside the ACQUIRE time-out
+  if (LEAVE_SAMPLES < 2 || LEAVE_SAMPLES > 64 * ACQ_WINDOWS / 2) begin : g_leave_check
+    $error("LEAVE_SAMPLES must lie in 2..32 x ACQ_WINDOWS");
+  end
 
   // reference domain reset
   logic rstn;
@@ -64,7 +69,7 @@ module climb_ctrl #(
   );
 
   // registers
-  logic        enable, track_en, gain_req, recal_req, ndiv_new;
+  logic        enable, track_en, gain_req, recal_req, ndiv_new, ndiv_hop;
   logic [5:0]  ndiv;
   logic [9:0]  k;
   logic [2:0]  state;
@@ -77,24 +82,24 @@ module climb_ctrl #(
     .clk(refclk), .rstn(rstn),
     .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
     .enable(enable), .track_en(track_en), .gain_req(gain_req),
-    .recal_req(recal_req), .ndiv(ndiv), .ndiv_new(ndiv_new), .k(k),
+    .recal_req(recal_req), .ndiv(ndiv), .ndiv_new(ndiv_new), .ndiv_hop(ndiv_hop), .k(k),
     .state(state), .locked(locked && state == STATE_LOCKED), .band(band), .trim(trim),
     .c_l(c_l), .c_h(c_h),
     .cal_err_set(acquire_err || gain_err), .oor_set(oor), .lost_set(lost)
   );
 
   // sequencer
-  logic start_search, start_gain, cal_abort, cal_done, window_end;
+  logic start_search, start_gain, cal_abort, cal_done, window_end, window_left, hop;
 
   seq #(
     .BIAS_CYCLES(BIAS_CYCLES), .VCO_CYCLES(VCO_CYCLES), .ACQ_WINDOWS(ACQ_WINDOWS)
   ) u_seq (
     .clk(refclk), .rstn(rstn),
     .enable(enable), .gain_req(gain_req), .recal_req(recal_req),
-    .ndiv_new(ndiv_new), .cal_done(cal_done), .locked(locked),
-    .window_end(window_end), .state(state),
+    .ndiv_new(ndiv_new), .ndiv_hop(ndiv_hop), .cal_done(cal_done), .locked(locked),
+    .window_end(window_end), .window_left(window_left), .state(state),
     .en(en), .rstb(rstb), .pre(pre), .preb(preb),
-    .start_search(start_search), .start_gain(start_gain), .cal_abort(cal_abort),
+    .start_search(start_search), .start_gain(start_gain), .cal_abort(cal_abort), .hop(hop),
     .acquire_err(acquire_err), .lost(lost)
   );
 
@@ -114,9 +119,17 @@ module climb_ctrl #(
   );
 
   // lock detector, in ACQUIRE and LOCKED
+  // A one-step N change restarts it: run low for one cycle.
   lockdet u_lockdet (
-    .clk(refclk), .rstn(rstn), .run(state == STATE_ACQUIRE || state == STATE_LOCKED),
+    .clk(refclk), .rstn(rstn),
+    .run((state == STATE_ACQUIRE || state == STATE_LOCKED) && !hop),
     .fbc(fbc), .window_end(window_end), .locked(locked)
+  );
+
+  // window left in ACQUIRE
+  window_watch #(.HOLD(LEAVE_SAMPLES)) u_window (
+    .clk(refclk), .rstn(rstn), .run(state == STATE_ACQUIRE && !hop),
+    .above(above_s), .below(below_s), .left(window_left)
   );
 
   // tracking, in LOCKED

@@ -17,6 +17,7 @@ module regs #(
   output logic        recal_req,
   output logic [5:0]  ndiv,
   output logic        ndiv_new,
+  output logic        ndiv_hop,
   output logic [9:0]  k,
   input  logic [2:0]  state,
   input  logic        locked,
@@ -45,13 +46,15 @@ module regs #(
   logic       cal_err, out_of_range, lost;
   logic [7:0] lolcnt;
   logic       wr_ctrl, wr_ndiv, wr_status, wr_lolcnt;
-  logic       ndiv_ok;
+  logic       ndiv_ok, ndiv_one;
   assign wr_ctrl   = we && addr == A_CTRL;
   assign wr_ndiv   = we && addr == A_NDIV;
   assign wr_status = we && addr == A_STATUS;
   assign wr_lolcnt = we && addr == A_LOLCNT;
   // N = 16..32 only
   assign ndiv_ok   = wdata >= 8'd16 && wdata <= 8'd32;
+  // one step from N
+  assign ndiv_one  = wdata[5:0] == ndiv + 6'd1 || wdata[5:0] == ndiv - 6'd1;
 
   // CTRL, NDIV, K
   always_ff @(posedge clk or negedge rstn)
@@ -62,12 +65,14 @@ module regs #(
       recal_req <= 1'b0;
       ndiv      <= N_DEFAULT;
       ndiv_new  <= 1'b0;
+      ndiv_hop  <= 1'b0;
       k         <= K_DEFAULT;
     end else begin
       // self-clearing requests
       gain_req  <= wr_ctrl && wdata[2];
       recal_req <= wr_ctrl && wdata[3];
       ndiv_new  <= wr_ndiv && ndiv_ok && wdata[5:0] != ndiv;
+      ndiv_hop  <= wr_ndiv && ndiv_ok && ndiv_one;
       if (wr_ctrl) begin
         enable   <= wdata[0];
         track_en <= wdata[1];

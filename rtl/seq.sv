@@ -12,9 +12,11 @@ module seq #(
   input  logic       gain_req,
   input  logic       recal_req,
   input  logic       ndiv_new,
+  input  logic       ndiv_hop,
   input  logic       cal_done,
   input  logic       locked,
   input  logic       window_end,
+  input  logic       window_left,
   output logic [2:0] state,
   output logic       en,
   output logic       rstb,
@@ -23,6 +25,7 @@ module seq #(
   output logic       start_search,
   output logic       start_gain,
   output logic       cal_abort,
+  output logic       hop,
   output logic       acquire_err,
   output logic       lost
 );
@@ -47,13 +50,23 @@ module seq #(
   logic              gave_up;
   logic              restart;
   logic              timeout;
+  logic              leave;
+  logic              fail;
   logic              fresh;
 
-  // new N or recalibration
-  assign restart = (state >= SEARCH) && (ndiv_new || recal_req);
+  // N one step away, in lock or acquiring
+  // Band and trim hold; a loss of lock in the same cycle wins.
+  assign hop     = ndiv_new && ndiv_hop
+                   && (state == ACQUIRE || (state == LOCKED && locked));
+  // other new N, or recalibration
+  assign restart = (state >= SEARCH) && (recal_req || (ndiv_new && !hop));
   // last window of ACQUIRE
   assign timeout = (state == ACQUIRE) && window_end && !locked && !gave_up
                    && windows == 4'(ACQ_WINDOWS - 1);
+  // VCTRL held outside the window
+  assign leave   = (state == ACQUIRE) && window_left && !locked && !gave_up;
+  // either spends the one retry
+  assign fail    = timeout || leave;
 
   // next state
   always_comb begin
@@ -66,12 +79,13 @@ module seq #(
       GAIN:    if (cal_done) next = ACQUIRE;
       ACQUIRE: if (locked)            next = LOCKED;
                else if (gain_pending) next = GAIN;
-               else if (timeout && !retried) next = SEARCH;
+               else if (fail && !retried) next = SEARCH;
       LOCKED:  if (!locked)           next = LOST;
                else if (gain_pending) next = GAIN;
       LOST:    next = SEARCH;
       default: next = OFF;
     endcase
+    if (hop) next = ACQUIRE;
     if (restart) next = SEARCH;
     if (!enable) next = OFF;
   end
@@ -86,7 +100,7 @@ module seq #(
   assign cal_abort    = !enable;
 
   // a new budget of two acquisitions
-  assign fresh = (state == OFF) || restart || (state == LOST) || start_gain
+  assign fresh = (state == OFF) || restart || hop || (state == LOST) || start_gain
                  || (next == LOCKED);
 
   always_ff @(posedge clk or negedge rstn)
@@ -119,7 +133,7 @@ module seq #(
         wait_cnt <= wait_cnt + 1'b1;
 
       // ACQUIRE windows
-      if (next == ACQUIRE && state != ACQUIRE)
+      if (hop || (next == ACQUIRE && state != ACQUIRE))
         windows <= '0;
       else if (state == ACQUIRE && window_end && windows != 4'hf)
         windows <= windows + 1'b1;
@@ -135,9 +149,9 @@ module seq #(
       if (fresh) begin
         retried <= 1'b0;
         gave_up <= 1'b0;
-      end else if (timeout && !retried) begin
+      end else if (fail && !retried) begin
         retried <= 1'b1;
-      end else if (timeout) begin
+      end else if (fail) begin
         gave_up     <= 1'b1;
         acquire_err <= 1'b1;
       end

@@ -229,6 +229,93 @@ module ctrl_tb;
     repeat (n) @(posedge refclk);
   endtask
 
+  // precharge, P and S, and the first ABOVE or BELOW in ACQUIRE
+  localparam int LEAVE = 32;
+  // outside_first holds until the next entry into ACQUIRE
+  int  pre_cycles = 0, ps_cycle = 0, outside_first = -1;
+  bit  acquiring = 1'b0;
+  always @(posedge refclk) begin
+    #1;
+    if (pre === 1'b1) pre_cycles++;
+    if (dut.state == 3'd5 && (!acquiring || dut.hop === 1'b1)) outside_first = -1;
+    if (dut.state == 3'd5 && outside_first < 0 && (dut.above_s === 1'b1 || dut.below_s === 1'b1))
+      outside_first = cycle;
+    acquiring = (dut.state == 3'd5);
+  end
+  always @(p or s) ps_cycle = cycle;
+
+  // heat that puts the lock level at level x VDD
+  task automatic lock_level(input real level);
+    vco.heat = vco.heat * 25.0 * n_now / vco.f_at(int'(dut.band), level);
+  endtask
+
+  // a one-step N change from LOCKED: ACQUIRE at once, nothing recalibrated
+  task automatic hop_to(input int n_new);
+    int c0, band0, trim0, acq;
+    logic [31:1] t0;
+    band0 = int'(dut.band); trim0 = int'(trim); t0 = t;
+    entries[S_SEARCH] = 0; entries[S_GAIN] = 0; entries[S_ACQUIRE] = 0;
+    pre_cycles = 0;
+    reg_write(NDIV, 8'(n_new));
+    c0 = cycle;
+    poll(S_LOCKED);
+    n_now = n_new;
+    acq = entered[S_LOCKED] - entered[S_ACQUIRE];
+    check(entered[S_ACQUIRE] == c0 + 1 && entries[S_ACQUIRE] == 1 && entries[S_SEARCH] == 0
+          && entries[S_GAIN] == 0 && pre_cycles == 0,
+          $sformatf("N %0d: ACQUIRE at the next edge, no SEARCH, no GAIN, precharge off", n_new));
+    check(int'(dut.band) == band0 && int'(trim) == trim0 && t === t0,
+          $sformatf("N %0d: band %0d and trim %0d kept", n_new, band0, trim0));
+    check(4 * p + s == n_new && ps_cycle == c0,
+          $sformatf("N %0d: p %0d, s %0d at the falling edge after the write", n_new, p, s));
+    check(acq >= 4 * 64 + 2 && vco.f / (25.0 * n_new) < 1.0005 && vco.f / (25.0 * n_new) > 0.9995,
+          $sformatf("N %0d: LOCKED %0d cycles after the step, %.2f MHz", n_new, acq, vco.f));
+    $display("note: one step to N %0d: ACQUIRE %0d cycles, band %0d, VCTRL %.3f VDD",
+             n_new, acq, band0, vco.v);
+  endtask
+
+  // a one-step change whose lock level lies outside the window
+  task automatic hop_out(input int n_new, input real level);
+    int band0, c0;
+    lock_level(level);
+    wait_cycles(400);
+    band0 = int'(dut.band);
+    entries[S_SEARCH] = 0; entries[S_ACQUIRE] = 0; entries[S_GAIN] = 0;
+    reg_write(NDIV, 8'(n_new));
+    c0 = cycle;
+    poll(S_SEARCH);
+    check(entered[S_ACQUIRE] == c0 + 1 && entries[S_ACQUIRE] == 1 && outside_first > c0
+          && entered[S_SEARCH] - outside_first == LEAVE + 1,
+          $sformatf("N %0d from VCTRL %.3f VDD: ACQUIRE, %s held, SEARCH %0d cycles after the first sample (want %0d)",
+                    n_new, level, n_new > n_now ? "ABOVE" : "BELOW",
+                    entered[S_SEARCH] - outside_first, LEAVE + 1));
+    n_now = n_new;
+    poll(S_LOCKED);
+    check(entries[S_SEARCH] == 1 && entries[S_GAIN] == 0 && int'(dut.band) != band0
+          && vco.v > 0.32 && vco.v < 0.68,
+          $sformatf("N %0d: LOCKED after one SEARCH, band %0d to %0d, VCTRL %.3f VDD", n_new, band0,
+                    int'(dut.band), vco.v));
+    $display("note: one step to N %0d out of the window: SEARCH %0d cycles after the write",
+             n_new, entered[S_SEARCH] - c0);
+  endtask
+
+  // ABOVE forced for k cycles, starting cycles after a one-step change
+  task automatic hop_flag(input int n_new, input int start, input int k, input bit want_search);
+    int c0;
+    entries[S_SEARCH] = 0;
+    reg_write(NDIV, 8'(n_new));
+    c0 = cycle;
+    n_now = n_new;
+    repeat (start) @(negedge refclk);
+    vco.hold_above = 1'b1;
+    repeat (k) @(negedge refclk);
+    vco.hold_above = 1'b0;
+    poll(S_LOCKED);
+    check(entries[S_SEARCH] == (want_search ? 1 : 0),
+          $sformatf("N %0d: ABOVE forced %0d cycles in ACQUIRE: %0d SEARCH (want %0d)", n_new, k,
+                    entries[S_SEARCH], want_search ? 1 : 0));
+  endtask
+
   // slow temperature ramp, 50 cycles a step
   task automatic ramp_heat(input real to, input int steps);
     real from = vco.heat;
@@ -365,6 +452,44 @@ module ctrl_tb;
     poll(S_LOCKED);
     check(entries[S_SEARCH] == 1 && entries[S_GAIN] == 0, "recalibration: SEARCH only");
 
+    // --- one-step N changes: ACQUIRE at once, band and trim kept
+    hop_to(22);
+    hop_to(23);
+    // two steps search
+    entries[S_SEARCH] = 0; entries[S_ACQUIRE] = 0;
+    reg_write(NDIV, 8'd25);
+    poll(S_LOCKED);
+    n_now = 25;
+    check(entries[S_SEARCH] == 1 && entered[S_ACQUIRE] > entered[S_SEARCH], "N 23 to 25: SEARCH, then ACQUIRE");
+    check_band("N 25");
+    entries[S_SEARCH] = 0;
+    reg_write(NDIV, 8'd23);
+    poll(S_LOCKED);
+    n_now = 23;
+    check(entries[S_SEARCH] == 1, "N 25 to 23: SEARCH");
+    // a step in ACQUIRE restarts it
+    entries[S_SEARCH] = 0; entries[S_ACQUIRE] = 0;
+    reg_write(NDIV, 8'd24);
+    wait_cycles(100);
+    reg_write(NDIV, 8'd25);
+    gap_before = cycle;
+    poll(S_LOCKED);
+    n_now = 25;
+    check(entries[S_SEARCH] == 0 && entries[S_ACQUIRE] == 1 && entered[S_LOCKED] - gap_before >= 4 * 64 + 3
+          && 4 * p + s == 25,
+          $sformatf("N 24 then 25 in ACQUIRE: no SEARCH, LOCKED %0d cycles after the second",
+                    entered[S_LOCKED] - gap_before));
+    // ABOVE in ACQUIRE: one sample short of the count, then the count
+    hop_flag(24, 20, LEAVE - 1, 1'b0);
+    hop_flag(25, 20, LEAVE, 1'b1);
+    // steps whose lock level leaves the window
+    hop_out(26, 0.665);
+    hop_out(25, 0.335);
+    vco.heat = 1.0;
+    reg_write(CTRL, 8'h0b);
+    poll(S_SEARCH);
+    poll(S_LOCKED);
+
     // --- tracking
     reg_write(NDIV, 8'd32);
     poll(S_SEARCH);
@@ -488,7 +613,26 @@ module ctrl_tb;
     reg_write(STATUS, 8'h40);
     reg_read(STATUS, status); check(status[6] === 1'b0, "lost cleared by writing one");
 
-    // --- feedback stopped: band 0, two time-outs, cal_err
+    // --- lock never declared: two ACQUIRE time-outs, cal_err
+    entries[S_SEARCH] = 0; entries[S_ACQUIRE] = 0;
+    vco.slip = 40;
+    poll(S_SEARCH);
+    poll(S_ACQUIRE);
+    poll(S_SEARCH);
+    check(left[S_ACQUIRE] - entered[S_ACQUIRE] >= 8 * 64 && outside_first < 0,
+          $sformatf("slipping: first time-out after %0d cycles, VCTRL in the window", left[S_ACQUIRE] - entered[S_ACQUIRE]));
+    poll(S_ACQUIRE);
+    reg_read(STATUS, status); check(status[4] === 1'b0, "slipping: no cal_err after the first time-out");
+    do reg_read(STATUS, status); while (!status[4]);
+    check(cycle - entered[S_ACQUIRE] >= 8 * 64 && entries[S_SEARCH] == 2 && vco.v > 0.32 && vco.v < 0.68,
+          $sformatf("slipping: second time-out after %0d cycles, cal_err, one recalibration",
+                    cycle - entered[S_ACQUIRE]));
+    vco.slip = 0;
+    poll(S_LOCKED);
+    check(entries[S_SEARCH] == 2, "slips stopped: LOCKED from that ACQUIRE");
+    reg_write(STATUS, 8'h10);
+
+    // --- feedback stopped: band 0, VCTRL to the top, two window exits, cal_err
     entries[S_SEARCH] = 0;
     entries[S_ACQUIRE] = 0;
     vco.stopped = 1'b1;
@@ -496,13 +640,14 @@ module ctrl_tb;
     poll(S_ACQUIRE);
     reg_read(BAND, value); check(value === 8'd0, "fb stopped: search ends at band 0");
     poll(S_SEARCH);
-    check(left[S_ACQUIRE] - entered[S_ACQUIRE] >= 512,
-          $sformatf("first ACQUIRE time-out after %0d cycles", left[S_ACQUIRE] - entered[S_ACQUIRE]));
+    check(left[S_ACQUIRE] - entered[S_ACQUIRE] < 8 * 64 && left[S_ACQUIRE] - outside_first == LEAVE + 1,
+          $sformatf("fb stopped: ABOVE held, first ACQUIRE left after %0d cycles, %0d after the first flag",
+                    left[S_ACQUIRE] - entered[S_ACQUIRE], left[S_ACQUIRE] - outside_first));
     poll(S_ACQUIRE);
-    reg_read(STATUS, status); check(status[4] === 1'b0, "no cal_err after the first time-out");
+    reg_read(STATUS, status); check(status[4] === 1'b0, "fb stopped: no cal_err after the first exit");
     do reg_read(STATUS, status); while (!status[4]);
-    check(cycle - entered[S_ACQUIRE] >= 512 && entries[S_SEARCH] == 2,
-          $sformatf("second time-out after %0d cycles: cal_err, one recalibration",
+    check(cycle - entered[S_ACQUIRE] < 8 * 64 && entries[S_SEARCH] == 2,
+          $sformatf("fb stopped: second exit after %0d cycles, cal_err, one recalibration",
                      cycle - entered[S_ACQUIRE]));
     wait_cycles(1500);
     reg_read(STATUS, status);

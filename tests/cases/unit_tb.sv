@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// unit_tb.sv  Unit checks: trim rule, thermometer, counts, dither
+// unit_tb.sv  Unit checks: trim, thermometer, counts, dither, sequencer
 // ----------------------------------------------------------------------------
 `timescale 1ns/1ps
 module unit_tb;
@@ -252,6 +252,143 @@ module unit_tb;
     check(worst <= 1, $sformatf("fbcount at %.1f MHz over %0d cycles: worst error %0d", mhz, w, worst));
   endtask
 
+  // window_watch, two lengths
+  logic w_run = 1'b0, w_above = 1'b0, w_below = 1'b0;
+  logic w_left32, w_left5;
+  window_watch #(.HOLD(32)) u_watch32 (
+    .clk(clk), .rstn(rstn), .run(w_run), .above(w_above), .below(w_below), .left(w_left32)
+  );
+  window_watch #(.HOLD(5)) u_watch5 (
+    .clk(clk), .rstn(rstn), .run(w_run), .above(w_above), .below(w_below), .left(w_left5)
+  );
+
+  // samples: 0 neither, 1 above, 2 below, 3 both, 4 run low
+  // The reference keeps the run of one flag in plain integers.
+  int w_seq [$];
+  int w_first32, w_first5, w_bad;
+  task automatic watch_run();
+    int run_len = 0, side = 0;
+    bit want32, want5;
+    w_first32 = -1; w_first5 = -1; w_bad = 0;
+    for (int i = 0; i < w_seq.size(); i++) begin
+      @(negedge clk);
+      w_run   = (w_seq[i] != 4);
+      w_above = (w_seq[i] == 1 || w_seq[i] == 3);
+      w_below = (w_seq[i] == 2 || w_seq[i] == 3);
+      if (w_seq[i] == 1 || w_seq[i] == 2) begin
+        run_len = (w_seq[i] == side) ? run_len + 1 : 1;
+        side = w_seq[i];
+      end else begin
+        run_len = 0;
+        side = 0;
+      end
+      want32 = run_len >= 32;
+      want5  = run_len >= 5;
+      @(posedge clk);
+      #1;
+      if (w_left32 !== want32 || w_left5 !== want5) w_bad++;
+      if (w_left32 === 1'b1 && w_first32 < 0) w_first32 = i + 1;
+      if (w_left5 === 1'b1 && w_first5 < 0) w_first5 = i + 1;
+    end
+    @(negedge clk);
+    w_run = 1'b0; w_above = 1'b0; w_below = 1'b0;
+    @(posedge clk);
+    w_seq.delete();
+  endtask
+  task automatic watch_add(input int code, input int n);
+    repeat (n) w_seq.push_back(code);
+  endtask
+
+  // regs: the NDIV decode
+  logic [3:0]  r_addr = 4'h0;
+  logic [7:0]  r_wdata = 8'h00, r_rdata;
+  logic        r_we = 1'b0;
+  logic        r_enable, r_track, r_gain, r_recal, r_new, r_hop;
+  logic [5:0]  r_ndiv;
+  logic [9:0]  r_k;
+  regs u_regs (
+    .clk(clk), .rstn(rstn), .addr(r_addr), .wdata(r_wdata), .we(r_we), .rdata(r_rdata),
+    .enable(r_enable), .track_en(r_track), .gain_req(r_gain), .recal_req(r_recal),
+    .ndiv(r_ndiv), .ndiv_new(r_new), .ndiv_hop(r_hop), .k(r_k),
+    .state(3'd0), .locked(1'b0), .band(5'd0), .trim(5'd0), .c_l(12'd0), .c_h(12'd0),
+    .cal_err_set(1'b0), .oor_set(1'b0), .lost_set(1'b0)
+  );
+
+  // one NDIV write; new and hop read after its edge
+  logic got_new, got_hop;
+  task automatic ndiv_write(input int value);
+    @(negedge clk);
+    r_addr = 4'h1; r_wdata = 8'(value); r_we = 1'b1;
+    @(posedge clk);
+    #1;
+    got_new = r_new;
+    got_hop = r_hop;
+    @(negedge clk);
+    r_we = 1'b0;
+  endtask
+
+  int decode_total = 0;
+  task automatic decode(input int old, input int value);
+    bit ok, want_new, want_hop;
+    if (int'(r_ndiv) != old) ndiv_write(old);
+    ndiv_write(value);
+    decode_total++;
+    ok       = value >= 16 && value <= 32;
+    want_new = ok && value != old;
+    want_hop = ok && (value == old + 1 || value == old - 1);
+    check(got_new === want_new && got_hop === want_hop && int'(r_ndiv) == (ok ? value : old),
+          $sformatf("NDIV %0d to %0d: new %b hop %b, N %0d", old, value, got_new, got_hop, r_ndiv));
+  endtask
+
+  // seq, short waits
+  logic       q_enable = 1'b0, q_gain = 1'b0, q_recal = 1'b0, q_new = 1'b0, q_hop_in = 1'b0;
+  logic       q_done = 1'b0, q_locked = 1'b0, q_wend = 1'b0, q_left = 1'b0;
+  logic [2:0] q_state;
+  logic       q_en, q_rstb, q_pre, q_preb, q_start_search, q_start_gain, q_abort, q_hop;
+  logic       q_err, q_lost;
+  seq #(.BIAS_CYCLES(4), .VCO_CYCLES(4), .ACQ_WINDOWS(2)) u_seq (
+    .clk(clk), .rstn(rstn), .enable(q_enable), .gain_req(q_gain), .recal_req(q_recal),
+    .ndiv_new(q_new), .ndiv_hop(q_hop_in), .cal_done(q_done), .locked(q_locked),
+    .window_end(q_wend), .window_left(q_left), .state(q_state),
+    .en(q_en), .rstb(q_rstb), .pre(q_pre), .preb(q_preb),
+    .start_search(q_start_search), .start_gain(q_start_gain), .cal_abort(q_abort), .hop(q_hop),
+    .acquire_err(q_err), .lost(q_lost)
+  );
+
+  // one cycle of seq: inputs at the falling edge, outputs after the rising
+  int  q_searches = 0, q_gains = 0, q_errs = 0, q_hops = 0, q_pre_high = 0;
+  task automatic seq_cycle(input logic new_n, input logic one_step, input logic done,
+                           input logic wend, input logic left);
+    @(negedge clk);
+    q_new = new_n; q_hop_in = one_step; q_done = done; q_wend = wend; q_left = left;
+    #1;
+    if (q_start_search) q_searches++;
+    if (q_start_gain) q_gains++;
+    if (q_hop) q_hops++;
+    @(posedge clk);
+    #1;
+    if (q_err) q_errs++;
+    if (q_pre) q_pre_high++;
+    @(negedge clk);
+    q_new = 1'b0; q_hop_in = 1'b0; q_done = 1'b0; q_wend = 1'b0; q_left = 1'b0;
+  endtask
+  task automatic seq_idle(input int n);
+    repeat (n) seq_cycle(1'b0, 1'b0, 1'b0, 1'b0, 1'b0);
+  endtask
+  task automatic seq_counts_clear();
+    q_searches = 0; q_gains = 0; q_errs = 0; q_hops = 0; q_pre_high = 0;
+  endtask
+  // to LOCKED from ACQUIRE, locked from the detector
+  task automatic seq_lock();
+    q_locked = 1'b1;
+    seq_idle(1);
+  endtask
+  // a SEARCH to its end, then ACQUIRE
+  task automatic seq_search_done();
+    seq_idle(2);
+    seq_cycle(1'b0, 1'b0, 1'b1, 1'b0, 1'b0);
+  endtask
+
   int got, seed = 20261220, cl, ch, kk;
   initial begin
     #30 rstn = 1'b1;
@@ -356,6 +493,135 @@ module unit_tb;
     run = 1'b0;
     repeat (4) @(posedge clk);
     #1 check(count == 12'd0, "fbcount back to 0 with run low");
+
+    // window_watch: known answers at HOLD 32 and 5
+    watch_add(1, 31); watch_add(0, 3);
+    watch_run();
+    check(w_first32 < 0 && w_first5 == 5 && w_bad == 0,
+          $sformatf("watch: ABOVE 31 samples, left at 32: %0d, at 5: %0d, %0d wrong", w_first32, w_first5, w_bad));
+    watch_add(1, 32); watch_add(0, 2);
+    watch_run();
+    check(w_first32 == 32 && w_first5 == 5 && w_bad == 0,
+          $sformatf("watch: ABOVE 32 samples, left at sample %0d (32), %0d (5), %0d wrong", w_first32, w_first5, w_bad));
+    watch_add(2, 32); watch_add(0, 2);
+    watch_run();
+    check(w_first32 == 32 && w_bad == 0, $sformatf("watch: BELOW 32 samples, left at sample %0d", w_first32));
+    watch_add(1, 20); watch_add(2, 20); watch_add(1, 4);
+    watch_run();
+    check(w_first32 < 0 && w_first5 == 5 && w_bad == 0,
+          $sformatf("watch: ABOVE 20 then BELOW 20, a new run: left at 32 %0d, %0d wrong", w_first32, w_bad));
+    watch_add(2, 31); watch_add(1, 31);
+    watch_run();
+    check(w_first32 < 0 && w_bad == 0, "watch: BELOW 31 then ABOVE 31, no exit");
+    watch_add(3, 40);
+    watch_run();
+    check(w_first32 < 0 && w_first5 < 0 && w_bad == 0, "watch: both flags 40 samples, no run");
+    watch_add(1, 20); watch_add(4, 1); watch_add(1, 31); watch_add(1, 1);
+    watch_run();
+    check(w_first32 == 53 && w_bad == 0,
+          $sformatf("watch: run low at sample 21 restarts, left at sample %0d (53)", w_first32));
+    watch_add(1, 31); watch_add(0, 1); watch_add(1, 31);
+    watch_run();
+    check(w_first32 < 0 && w_bad == 0, "watch: one sample inside restarts the count");
+    // seeded runs against the reference, bit for bit
+    for (int i = 0; i < 60; i++) begin
+      kk = $urandom(seed) % 5;
+      seed = seed + 1;
+      watch_add(kk, 1 + $urandom(seed) % 45);
+      seed = seed + 1;
+    end
+    watch_run();
+    check(w_bad == 0, $sformatf("watch: 60 seeded runs against the reference, %0d wrong", w_bad));
+    $display("window_watch: 9 sequences at HOLD 32 and 5");
+
+    // NDIV decode: every N against 0..63 and three with bits 7:6
+    decode(32, 31);   // known: one down, hop
+    check(got_hop === 1'b1, "NDIV 32 to 31 is a hop");
+    decode(32, 33);   // known: refused, no hop
+    check(got_hop === 1'b0 && got_new === 1'b0 && r_ndiv == 6'd32, "NDIV 32 to 33 refused");
+    decode(16, 15);
+    check(got_hop === 1'b0 && r_ndiv == 6'd16, "NDIV 16 to 15 refused");
+    decode(20, 22);
+    check(got_hop === 1'b0 && got_new === 1'b1, "NDIV 20 to 22 is new, not a hop");
+    for (int old = 16; old <= 32; old++) begin
+      for (int value = 0; value < 64; value++) decode(old, value);
+      decode(old, old + 1 + 64);
+      decode(old, old - 1 + 128);
+      decode(old, old + 1 + 192);
+    end
+    $display("regs: %0d NDIV writes decoded", decode_total);
+
+    // seq: power-up to LOCKED
+    q_enable = 1'b1;
+    seq_idle(4 + 4 + 1);
+    check(q_state == 3'd3 && q_pre == 1'b1, $sformatf("seq: SEARCH after BIAS and VCO_ON (%0d)", q_state));
+    seq_search_done();
+    check(q_state == 3'd4, "seq: GAIN after the first SEARCH");
+    seq_search_done();
+    check(q_state == 3'd5 && q_pre == 1'b0, "seq: ACQUIRE, precharge off");
+    seq_lock();
+    check(q_state == 3'd6, "seq: LOCKED");
+    // hop from LOCKED: ACQUIRE at the next edge, nothing else
+    seq_counts_clear();
+    seq_cycle(1'b1, 1'b1, 1'b0, 1'b0, 1'b0);
+    check(q_state == 3'd5 && q_hops == 1 && q_searches == 0 && q_gains == 0 && q_pre_high == 0,
+          $sformatf("seq: one step in LOCKED, ACQUIRE at once (state %0d, hop %0d, search %0d, pre %0d)",
+                    q_state, q_hops, q_searches, q_pre_high));
+    q_locked = 1'b0;   // the detector restarts
+    seq_idle(3);
+    check(q_state == 3'd5 && q_pre_high == 0, "seq: stays in ACQUIRE, precharge off");
+    // hop in ACQUIRE: windows start again
+    seq_cycle(1'b0, 1'b0, 1'b0, 1'b1, 1'b0);
+    seq_cycle(1'b1, 1'b1, 1'b0, 1'b0, 1'b0);
+    seq_cycle(1'b0, 1'b0, 1'b0, 1'b1, 1'b0);
+    check(q_state == 3'd5 && q_searches == 0, "seq: one step in ACQUIRE restarts the windows");
+    seq_cycle(1'b0, 1'b0, 1'b0, 1'b1, 1'b0);
+    check(q_state == 3'd3 && q_searches == 1 && q_errs == 0,
+          "seq: time-out two windows after the step, SEARCH");
+    // a time-out again: cal_err, stays
+    seq_search_done();
+    seq_idle(1);
+    seq_cycle(1'b0, 1'b0, 1'b0, 1'b1, 1'b0);
+    seq_cycle(1'b0, 1'b0, 1'b0, 1'b1, 1'b0);
+    check(q_state == 3'd5 && q_errs == 1 && q_searches == 1, "seq: second time-out, cal_err, ACQUIRE");
+    // a hop restores the budget; the window left searches
+    seq_counts_clear();
+    seq_cycle(1'b1, 1'b1, 1'b0, 1'b0, 1'b0);
+    seq_cycle(1'b0, 1'b0, 1'b0, 1'b0, 1'b1);
+    check(q_state == 3'd3 && q_searches == 1 && q_errs == 0,
+          "seq: after a step, the window left: SEARCH at the next edge");
+    seq_search_done();
+    check(q_state == 3'd5, "seq: ACQUIRE after that SEARCH");
+    seq_cycle(1'b0, 1'b0, 1'b0, 1'b0, 1'b1);
+    check(q_state == 3'd5 && q_errs == 1 && q_searches == 1,
+          "seq: the window left again: cal_err, no third SEARCH");
+    seq_cycle(1'b0, 1'b0, 1'b0, 1'b0, 1'b1);
+    seq_cycle(1'b0, 1'b0, 1'b0, 1'b1, 1'b0);
+    seq_cycle(1'b0, 1'b0, 1'b0, 1'b1, 1'b0);
+    check(q_state == 3'd5 && q_errs == 1 && q_searches == 1,
+          "seq: after cal_err neither the window nor the time-out acts");
+    seq_lock();
+    // a step of two from LOCKED searches
+    seq_counts_clear();
+    seq_cycle(1'b1, 1'b0, 1'b0, 1'b0, 1'b0);
+    check(q_state == 3'd3 && q_searches == 1 && q_hops == 0 && q_pre == 1'b1,
+          "seq: any other new N in LOCKED: SEARCH, precharge");
+    q_locked = 1'b0;
+    // a hop in SEARCH searches again
+    seq_counts_clear();
+    seq_cycle(1'b1, 1'b1, 1'b0, 1'b0, 1'b0);
+    check(q_state == 3'd3 && q_searches == 1 && q_hops == 0, "seq: one step in SEARCH: SEARCH again");
+    seq_search_done();
+    seq_lock();
+    // a hop as the lock is lost: the loss wins
+    seq_counts_clear();
+    q_locked = 1'b0;
+    seq_cycle(1'b1, 1'b1, 1'b0, 1'b0, 1'b0);
+    check(q_state == 3'd3 && q_hops == 0 && q_searches == 1,
+          "seq: one step with the lock lost in the same cycle: SEARCH");
+    q_enable = 1'b0;
+    seq_idle(2);
+    check(q_state == 3'd0, "seq: OFF");
 
     $display("unit checks %0d, failed %0d", checks, failed);
     if (failed != 0) $fatal(1, "unit test failed");

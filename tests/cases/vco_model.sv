@@ -25,7 +25,9 @@ module vco_model (
   // knobs for the benches
   bit  stopped    = 1'b0;  // fb held low
   int  drop       = 0;     // fb edges to swallow in lock
+  int  slip       = 0;     // in lock, one edge swallowed every slip cycles
   bit  hold_above = 1'b0;  // ABOVE forced high
+  bit  hold_below = 1'b0;  // BELOW forced high
 
   // notional control level, VCTRL / VDD
   real v         = 0.0;
@@ -52,7 +54,7 @@ module vco_model (
     endcase
   endfunction
 
-  int  n;
+  int  n, n_last = 0, slip_count = 0;
   real f, f_fb, target, v_lock;
   assign n = 4 * p + s;
 
@@ -65,7 +67,13 @@ module vco_model (
     end else if (pre === 1'b1) begin
       phase_lock = 1'b0;
       v = v + (tap(sel) - v) * (1.0 - $exp(-dt / tau_pre));
+    end else if (stopped) begin
+      // no fb edge: the pump only charges
+      phase_lock = 1'b0;
+      v = v + (0.95 - v) * (1.0 - $exp(-dt / tau_loop));
     end else begin
+      // a new N: frequency acquired again
+      if (n != n_last) phase_lock = 1'b0;
       // loop: VCTRL drifts to the lock level
       v_lock = 0.5 + (target / f_at(band_of(t), 0.5) - 1.0) / slope;
       v = v + (v_lock - v) * (1.0 - $exp(-dt / tau_loop));
@@ -77,11 +85,12 @@ module vco_model (
       else if (phase_lock && (v_lock > 0.95 || v_lock < 0.05))
         phase_lock = 1'b0;
     end
+    n_last = n;
   end
 
   // comparators
   assign above = (en === 1'b1) && (v > 0.68 || hold_above);
-  assign below = (en === 1'b1) && v < 0.32;
+  assign below = (en === 1'b1) && (v < 0.32 || hold_below);
 
   // divided clock
   real half;
@@ -93,8 +102,11 @@ module vco_model (
     end else if (phase_lock) begin
       // in lock, one edge a reference cycle
       @(posedge refclk);
+      slip_count = slip_count + 1;
       if (drop > 0) begin
         drop = drop - 1;
+      end else if (slip > 0 && slip_count >= slip) begin
+        slip_count = 0;
       end else begin
         #2 fb = 1'b1;
         #20 fb = 1'b0;

@@ -18,6 +18,7 @@ Icarus or from Yosys, and names its command.
 | bandcal | rtl/bandcal.sv | band search, gain counts, band and trim registers (sections 4 and 5) |
 | trimcalc | rtl/trimcalc.sv | the trim rule (section 5) |
 | lockdet | rtl/lockdet.sv | lock detector (section 6) |
+| window_watch | rtl/window_watch.sv | ABOVE or BELOW held in ACQUIRE (section 3) |
 | track | rtl/track.sv | band tracking in LOCKED (section 7) |
 | dither | rtl/dither.sv | a tracking step as a sigma-delta ramp of one thermometer line (section 8) |
 | divprog | rtl/divprog.sv | P and S registers on the reference's falling edge |
@@ -51,12 +52,15 @@ reference port is `refclk`.
 | sel | out | 2 | precharge level: 00 Vmid, 01 VL, 10 VH |
 
 Parameters (defaults): BIAS_CYCLES 64, VCO_CYCLES 2048, SETTLE_SEARCH 8,
-SETTLE_GAIN 16, ACQ_WINDOWS 8, BLANK_CYCLES 64, RAMP_CYCLES 64,
-K_DEFAULT 290, N_DEFAULT 32, TRIM_DEFAULT 15, BAND_DEFAULT 16. VCO_CYCLES
+SETTLE_GAIN 16, ACQ_WINDOWS 8, LEAVE_SAMPLES 32, BLANK_CYCLES 64,
+RAMP_CYCLES 64, K_DEFAULT 290, N_DEFAULT 32, TRIM_DEFAULT 15, BAND_DEFAULT
+16. VCO_CYCLES
 waits for the ring's filtered fixed current (doc/design.md, start-up
 sequencer); its final value comes from the VCO's start-up measurement.
 RAMP_CYCLES is the length of a tracking step's transition and must lie in
-2..BLANK_CYCLES; Verilator, Icarus and Yosys stop at elaboration otherwise.
+2..BLANK_CYCLES, and LEAVE_SAMPLES, the successive samples of ABOVE or
+BELOW that end ACQUIRE, in 2..32 ACQ_WINDOWS; Verilator, Icarus and Yosys
+stop at elaboration otherwise.
 K_DEFAULT is the loop analysis's choice (doc/notes/loop-analysis.md,
 section 5).
 
@@ -91,11 +95,11 @@ one (a set in the same cycle wins); WC cleared by any write.
 | 0x0 | gain | 2 | WSC | 0 | run GAIN (gain counts and trim) from ACQUIRE or LOCKED, or after the SEARCH under way |
 | 0x0 | recal | 3 | WSC | 0 | SEARCH again from SEARCH, GAIN, ACQUIRE, LOCKED or LOST |
 | 0x0 | - | 7:4 | RO | 0 | reserved |
-| 0x1 | n | 5:0 | RW | 32 | divide ratio N. A write of 16..32 that differs starts SEARCH at the new N (trim kept), then ACQUIRE. Any other value (all eight bits are checked) is refused: N keeps its value and cal_err is set |
+| 0x1 | n | 5:0 | RW | 32 | divide ratio N. A write of N + 1 or N - 1 in LOCKED or ACQUIRE keeps band and trim and enters ACQUIRE at the next edge, precharge off; P and S follow on the falling edge between. Any other write of 16..32 that differs, or a one-step write in another state, starts SEARCH at the new N (trim kept), then ACQUIRE. Any other value (all eight bits are checked) is refused: N keeps its value and cal_err is set |
 | 0x1 | - | 7:6 | RO | 0 | reserved |
 | 0x2 | state | 2:0 | RO | 0 | 0 OFF, 1 BIAS, 2 VCO_ON, 3 SEARCH, 4 GAIN, 5 ACQUIRE, 6 LOCKED, 7 LOST |
 | 0x2 | locked | 3 | RO | 0 | 1 in LOCKED |
-| 0x2 | cal_err | 4 | W1C | 0 | gain counts with C_H <= C_L, a second ACQUIRE time-out, or a refused NDIV |
+| 0x2 | cal_err | 4 | W1C | 0 | gain counts with C_H <= C_L, a second failed ACQUIRE (time-out, or ABOVE or BELOW held for LEAVE_SAMPLES), or a refused NDIV |
 | 0x2 | out_of_range | 5 | W1C | 0 | tracking wanted a band beyond 0 or 31 |
 | 0x2 | lost | 6 | W1C | 0 | lock was lost (LOST entered) |
 | 0x2 | - | 7 | RO | 0 | reserved |

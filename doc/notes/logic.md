@@ -11,6 +11,7 @@ transistor loop's settling.
 ## 1. Structure
 
     above, below -> sync2 -> track --step--> dither --commit--> bandcal (band)
+                         +---> window_watch --left--> seq        |
     fb -> fbcount (Gray, fb domain) -> lockdet, bandcal          |
     regs <-> seq (states) -> en, rstb, pre, preb                 v
     bandcal -> trim, sel            band, dither -> thermo -> t flip-flops
@@ -26,6 +27,8 @@ bit from the reset's assertion on.
 | path | latency |
 |---|---|
 | ABOVE, BELOW to tracking | two flip-flops (sync2), 2 cycles |
+| ABOVE or BELOW held in ACQUIRE to SEARCH | sync2, 32 samples, one edge: 35 cycles |
+| one-step NDIV write to ACQUIRE | the next rising edge |
 | fb edges to the count | Gray register in the fb domain, two flip-flops on the reference's falling edge, binary register on the rising edge: 2.5 cycles |
 | band register to t | one cycle (t is registered) |
 | NDIV to P, S | the reference's falling edge, half a period from the locked reload edge |
@@ -44,16 +47,103 @@ or 65.
 | VCO_ON | 1 | 1 | 1 | 00 | after VCO_CYCLES (2048) |
 | SEARCH | 1 | 1 | 1 | 00 | to GAIN if pending, else ACQUIRE |
 | GAIN | 1 | 1 | 1 | 01, 10, 00 | to ACQUIRE |
-| ACQUIRE | 1 | 1 | 0 | 00 | to LOCKED on lock; after ACQ_WINDOWS (8) windows of 64 cycles without lock, to SEARCH once, and after the second time-out cal_err, staying in ACQUIRE |
-| LOCKED | 1 | 1 | 0 | 00 | to LOST on loss of lock; to GAIN on request |
+| ACQUIRE | 1 | 1 | 0 | 00 | to LOCKED on lock. It fails after ACQ_WINDOWS (8) windows of 64 cycles without lock, or when ABOVE or BELOW holds for LEAVE_SAMPLES (32) successive samples. The first failure leads to SEARCH, the second raises cal_err and stays in ACQUIRE |
+| LOCKED | 1 | 1 | 0 | 00 | to LOST on loss of lock; to GAIN on request; to ACQUIRE on a one-step N |
 | LOST | 1 | 1 | 0 | 00 | to SEARCH, one cycle |
 
-enable = 0 leads to OFF from every state. A new NDIV or a recalibration
-leads to SEARCH from SEARCH to LOST, and restores the budget of one
-recalibration, as do LOST, every GAIN, and lock.
+enable = 0 leads to OFF from every state. A recalibration, or a new NDIV
+that is not a one-step change in LOCKED or ACQUIRE, leads to SEARCH from
+SEARCH to LOST. Each restores the budget of one failed ACQUIRE, as do a
+one-step change, LOST, every GAIN, and lock.
 
 Power-up in `make -C rtl ctrl`: BIAS 64, VCO_ON 2048, SEARCH 217, GAIN 579
 cycles, and ACQUIRE 258 cycles on the behavioural ring.
+
+### 3.1 One-step N change
+
+The rule: a write of N + 1 or N - 1 (within 16..32) while LOCKED, or while
+ACQUIRE, keeps the band, the trim and the filter's charge, and enters
+ACQUIRE at the next rising edge. Any other accepted change, and a one-step
+change in any other state, starts SEARCH as before. regs flags the
+one-step write (ndiv_hop) beside ndiv_new, from the written value against
+the N it replaces. A loss of lock in the same cycle wins: LOCKED with the
+lock detector low goes to SEARCH at the new N.
+
+A full-range change (400 to 800 MHz, the specification's full_settle)
+searches; a 25 MHz step (step_settle) does not, so that it can settle in
+the loop's own time and not after the 217-cycle search (8.7 us).
+
+Timing of a one-step write, E0 being the rising edge that takes the write:
+
+| edge | what moves |
+|---|---|
+| E0 | NDIV register holds the new N; ndiv_new, ndiv_hop set |
+| falling edge after E0 | P and S from divprog, together |
+| next feedback reload, at about E1 in lock | the divider loads the new P and S; its first cycle at the new N ends at about E2 |
+| E1 | state ACQUIRE; the lock detector and the window watch are cleared (their run input is low for the cycle of the change); ACQUIRE's window count starts again |
+| E2 | the lock detector takes its snapshot; windows run from here |
+
+P and S still change half a reference period from the locked reload, as
+for every write (section 2). The lock detector is cleared so that the old
+lock cannot carry into the new N. Its count needs no other care across
+the change: the ref-minus-fb count moves only if the feedback edge crosses
+the falling-edge sample, half a period (180 deg) from the reference. A
+25 MHz step is 1/N of the VCO's frequency; the linear loop's largest
+phase error after it is 140 deg at 400 to 800 MHz (section 3.3), so the
+windows from E2 read 64 and LOCKED comes at E259, four windows and 258
+cycles (10.3 us) after ACQUIRE is entered, at the earliest. LOCKED and
+tracking therefore lag the loop's settling. A tracking step whose
+transition is under way is abandoned at E1, as on any exit from LOCKED
+(section 8.4).
+
+### 3.2 Leaving the window in ACQUIRE
+
+window_watch counts successive samples of the synchronised ABOVE, or of
+BELOW, in ACQUIRE. A sample with neither flag, or both, starts the count
+again, and so does the other flag. When one flag has held for
+LEAVE_SAMPLES (32) samples, ACQUIRE fails at the next edge: SEARCH (trim
+kept, the band searched again, the same path as a recalibration) if the
+budget allows, else cal_err. From the first reference edge that sees a
+flag set to the state SEARCH is 33 edges (1.32 us), 35 from the
+comparator's own edge with sync2. The time-out and its cal_err are kept for
+a loop that stays inside the window without lock.
+
+A window exit spends the same single retry as a time-out. A dead feedback
+path drives VCTRL to the top of the pump's range, so a retry that did not
+count would search and leave the window for ever; it now ends in cal_err
+after two exits (the directed bench's fb stopped case).
+
+### 3.3 The count of 32
+
+Estimate, not a run of the project's commands: the loop equations of
+doc/notes/loop-analysis.md, section 6 (filter with R3-C3, the PFD's
+sampling lag), integrated for a 25 MHz step of the VCO's target at each of
+the 159 lock points between 400 and 800 MHz in the case table of
+`make -C model sweep` (K 290; tt, ss, ff at both temperature ends; trim
+from the same and the opposite end). The comparators sit on the filter's
+node IN; its level was read at every reference edge.
+
+| figure, over the 159 lock points | value |
+|---|---|
+| VCTRL step | 28-76 mV |
+| IN beyond its final level, largest | 15.7 mV (ss 125 C, 507 MHz) |
+| phase error, largest; its time | 140 deg (tt -40 C, 401 MHz); peak at 0.51 us or sooner |
+| phase error under half its peak | by 1.39 us |
+| frequency within 0.1% of final | 2.2-3.7 us |
+
+The overshoot (15.7 mV) lies under the comparators' least hysteresis
+(19.6 mV, doc/notes/lpf-wcomp-outbuf.md, section 2). In the linear loop a
+one-step change whose new lock point lies inside the window by the
+hysteresis never sets a flag, and one whose lock point lies outside holds
+it from its crossing on. The count only has to ride over what the averaged
+loop does not show: the pump's pulses on IN, widest while the phase error
+is large, and noise near a threshold. 32 samples (1.28 us) reach to where
+the phase error has fallen to about half its peak. A longer count delays
+the search it calls for: a step that leaves the window reaches its
+threshold in about half a microsecond, then 1.3 us of count, 8.7 us of
+SEARCH and at most 6.2 us of settling from Vmid (the transistor settling
+run at ss, README section 1), about 17 us against the 20 us of
+full_settle. 64 samples would leave about 2 us of margin there.
 
 ## 4. Band search (bandcal)
 
@@ -202,27 +292,36 @@ and t[b + 1] during a step slower 2, 6, 10, 14.
    dither's ripple is counted.
 7. An abandoned transition keeps the old band (section 8.4).
 8. K resets to 290 (section 5).
+9. A one-step N change goes to ACQUIRE from LOCKED and from ACQUIRE only.
+   In SEARCH, GAIN or LOST the band is not yet known good, so it searches.
+10. The lock detector is restarted by holding its run input low for the
+    cycle of the change, not by a port of its own: lockdet is unchanged.
+11. LEAVE_SAMPLES = 32 (section 3.3). A window exit spends the single
+    retry of a time-out, so that a railed loop ends in cal_err.
+12. One counter for both flags with the flag remembered, not one counter
+    each: a run of ABOVE and a run of BELOW cannot overlap.
 
 ## 11. Checks run
 
 | check | command | result |
 |---|---|---|
 | lint | `make -C rtl lint` (Verilator 5.046, -Wall) | no warning |
-| synthesis | `make -C rtl synth` (Yosys 0.69, read_slang, `synth -top climb_ctrl`) | 2098 generic cells, 410 flip-flops, no latch (1984 and 396 before the dither) |
-| unit | `make -C rtl unit` (tests/cases/unit_tb.sv) | 1949 checks, 0 failed |
-| directed | `make -C rtl ctrl` (tests/cases/ctrl_tb.sv around tests/cases/vco_model.sv) | 63 checks, 0 failed |
+| synthesis | `make -C rtl synth` (Yosys 0.69, read_slang, `synth -top climb_ctrl`) | 2178 generic cells, 418 flip-flops, no latch (2098 and 410 before the one-step change and the window exit, 1984 and 396 before the dither) |
+| unit | `make -C rtl unit` (tests/cases/unit_tb.sv) | 3122 checks, 0 failed (1949 before) |
+| directed | `make -C rtl ctrl` (tests/cases/ctrl_tb.sv around tests/cases/vco_model.sv) | 85 checks, 0 failed (63 before) |
 | reset test | `bash benches/logic.sh` (also `make -C rtl reset-test`) | reset_unknown_outputs = 0 |
 | planted fault | `make -C rtl test-reset-x` (tests/faults/reset_x.patch: trim register without reset) | reset_unknown_outputs = 5, the target passes |
 
-CPU time of one thread (user), one run each under a shared load: lint
-0.3 s, synth 2.9 s, unit 1.2 s, ctrl 33 s, reset test 8.4 s, planted
-fault 11.8 s.
+CPU time of one thread (user, /usr/bin/time), one run each under a shared
+load: lint 0.2 s, synth 3.2 s, unit 1.6 s, ctrl 31 s, reset test 9.3 s,
+planted fault 9.5 s.
 
 The unit bench checks the trim rule (18 known answers worked by hand, and
 894 vectors against the rule in 64-bit integers: both sides of every
 half-integer of K (C_H + C_L) / (64 (C_H - C_L)) for eight count pairs, 400
 seeded random), the thermometer for every band, the feedback count within
-one edge at 3.1, 24.9, 25, 110 and 145 MHz, and the dither. For the dither
+one edge at 3.1, 24.9, 25, 110 and 145 MHz, the dither, the window watch,
+the NDIV decode and the sequencer's new paths. For the dither
 it runs R = 64, 48 and 16 side by side, four steps (faster and slower, at
 bands 10, 31 and 0), and checks the band shown bit for bit against the
 sigma-delta in integers, the cycles at the new band (R / 2 exactly: 32, 24,
@@ -231,16 +330,51 @@ R cycles with one commit of the right sign at the last, an abandoned
 transition (run low at c = 30: no commit, old band), a request during a
 transition and a request with run low (both ignored).
 
+The window watch runs at HOLD 32 and 5 side by side: a run of 31 samples
+never leaves at 32 and leaves at 5 on its 5th; a run of 32 leaves on its
+32nd sample, for ABOVE and for BELOW; ABOVE 20 then BELOW 20 starts again;
+both flags never count; run low for one sample, or one sample inside,
+starts the count again (a run of 32 after it leaves at sample 53); and 60
+seeded runs match a reference in plain integers, sample by sample. The
+NDIV decode writes every N of 16..32 against every value of 0..63 and
+three with bits 7:6 set (1143 writes): new and one-step flags and the N
+kept, with known answers 32 to 31 (one step), 32 to 33 and 16 to 15
+(refused, no step), 20 to 22 (new, no step). The sequencer, with short
+waits, is checked cycle by cycle: a one-step change in LOCKED gives
+ACQUIRE at the next edge with no SEARCH, no GAIN and precharge off; one in
+ACQUIRE restarts the window count (the time-out comes two windows after
+it); a window exit gives SEARCH at the next edge, a second one cal_err
+and no third SEARCH; after cal_err neither the window nor the time-out
+acts; any other new N searches; a one-step change in SEARCH searches
+again; with the lock lost in the same cycle the loss wins.
+
 The directed bench follows every tracking step from its start: the moving
 line is t[b] for a step faster and t[b + 1] for one slower, no other line
 moves, the line's high cycles per quarter fall (faster) or rise (slower)
 strictly and the new band's share of each quarter lies within one count of
 the ideal ramp, the band register holds b until the commit and the new band
-after, and t holds the new code after the transition. In the run: 36 ramps
-for 36 band steps, 0 bad. They include 3 faster when warming, 4 slower when
+after, and t holds the new code after the transition. In the run: 35 ramps
+for 35 band steps, 0 bad. They include 2 faster when warming, 4 slower when
 cooling, both ends of the range, three back to back with ABOVE held (starts
-69 cycles apart), and one abandoned by track = 0 at its 32nd cycle (band 8
-kept).
+69 cycles apart), one abandoned by track = 0 at its 32nd cycle (band 8
+kept), and one abandoned at its 39th by the loss of lock when fb stops and
+VCTRL rises.
+
+The directed bench's N changes (section 3.1 and 3.2), on the behavioural
+ring, which takes up its frequency again after every change of N (a
+pessimism: the real loop keeps its phase): 23 to 22 and back, each ACQUIRE
+at the edge after the write, no SEARCH, no GAIN, no cycle of precharge,
+band, trim and t unchanged, P and S on the falling edge after the write,
+LOCKED after 322 and 386 cycles at the new frequency; 23 to 25 and back
+search; 24 then 25 within one ACQUIRE, no SEARCH, LOCKED 259 cycles or
+more after the second; ABOVE forced for 31 cycles after a step, no SEARCH,
+and for 32, one SEARCH; from VCTRL at 0.665 VDD a step up (lock level past
+VH) and from 0.335 VDD a step down (past VL): ACQUIRE, then SEARCH 33
+edges after the first sample of ABOVE, or of BELOW, then LOCKED in the
+window; a ring that slips one edge in 40 (lock never declared, VCTRL
+inside): two time-outs after 514 and 516 cycles, cal_err, LOCKED once the
+slips stop; fb stopped (VCTRL to the top): two window exits after 48 and
+51 cycles, cal_err, and GAIN's cal_err as before.
 
 The reset test holds fb low through reset, releases reset between edges, and
 checks all 56 output bits at both edges of every reference cycle from the
@@ -248,7 +382,8 @@ reset's assertion. Case run walks OFF, BIAS, VCO_ON, SEARCH, GAIN, ACQUIRE,
 LOCKED, a new N, a refused N, tracking under a drift of 25% (three dithered
 steps, the case fails without one), a gain request, a loss of lock, and off
 and on again. Case stopped holds fb low throughout: C_L = C_H = 0 gives
-cal_err, then two ACQUIRE time-outs and cal_err again. Either case stopping
+cal_err, then two failed ACQUIREs (the ring model drives VCTRL to the top,
+so both end by the window exit) and cal_err again. Either case stopping
 past its cycle limit, or a compile error, fails the script. It prints
 reset_unknown_outputs (bits unknown in either case, each once), wall_s and
 cpu_s.
@@ -260,11 +395,32 @@ falling, no abandon). Each fails at least one of them. The accumulator
 started at 0 (31 cycles at the new band, quarters 1, 6, 10, 14) fails the
 unit bench only, since it stays within the directed bench's one count.
 
+Seven mutants of the new paths were run the same way (a scratch script
+under build/run, not a make target): the window exit a sample early (unit
+8 failures, directed 4), the one-step flag without the range check (unit
+57, directed none), no one-step override in seq (unit 7, directed 10),
+the lock detector not restarted (unit none, directed 3), a window exit
+that does not spend the retry (unit 3, directed 1), the watch not started
+again on the other flag (unit 3, directed none), and a one-step change
+sent to SEARCH (unit 7, directed 7). Each fails at least one bench.
+
 ## 12. Open
 
-- The loop model's kick is computed for a linear ramp. The PFD error with
-  the dithered sequence itself (a ramp of 2.56 us with one-period toggles
-  of 16.2 deg) is not yet a figure of the model.
+- The loop analysis integrates the dithered sequence (68.3 deg,
+  doc/notes/loop-analysis.md, section 6); the event-driven loop model is
+  to confirm it with the logic in the loop.
+- The one-step change's settling (2.2-3.7 us to 0.1%) and the figures
+  behind the count of 32 (section 3.3) are estimates from the linear loop,
+  made outside the project's commands. The event-driven loop model, which
+  drives the logic through its ports, is to give step_settle and
+  full_settle, and to show whether the pump's pulses on IN set a flag
+  after a step. The margin of the comparators' hysteresis over the
+  overshoot is 3.9 mV in that estimate.
+- A lock point within the hysteresis of VH or VL holds its flag once set,
+  so a step that lands there searches (as tracking would step the band
+  once LOCKED).
+- The benches' ring model has no hysteresis and no overshoot; the window
+  exit is checked on its first-order VCTRL and on forced flags.
 - The behavioural ring of the benches takes the band of each cycle and has
   no phase, so the benches check the sequence on t, not the PFD error.
 - A bank unit settles within 0.006% of its final frequency 100 ns after it
