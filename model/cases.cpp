@@ -1,0 +1,478 @@
+// ----------------------------------------------------------------------------
+// cases.cpp  Settling, ramps, sweep and agreement cases
+// ----------------------------------------------------------------------------
+#include "cases.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <istream>
+#include <map>
+#include <memory>
+#include <sstream>
+
+#include "ctrl.hpp"
+#include "loopcalc.hpp"
+#include "loopsim.hpp"
+#include "sweep.hpp"
+
+namespace loopsim {
+
+namespace {
+
+const double kSettleTol = 1e-3;  // 0.1 %
+const long kK = 290;             // the logic's reset K
+const double kUs = 1e-6;
+
+std::string fmt(double x, const char* f = "%.6g") {
+  char b[64];
+  std::snprintf(b, sizeof b, f, x);
+  return b;
+}
+
+// one run of the loop around the logic, with its records
+struct Run {
+  const Model& m;
+  double tref;
+  Logic logic;
+  std::unique_ptr<LoopSim> sim;
+  std::vector<double> ref_t, ref_cyc;
+  std::vector<int> ref_band;
+  std::vector<long> ref_fb;
+  std::vector<std::pair<double, double>> pairs;  // REF edge, error
+
+  Run(const Model& model, LoopSim::TempFn temp) : m(model), tref(1 / model.fit.p.fref_hz) {
+    sim = std::make_unique<LoopSim>(m.fit, m.vco, m.pump, logic, std::move(temp));
+    sim->on_ref = [this](double t, long, double cyc) {
+      ref_t.push_back(t);
+      ref_cyc.push_back(cyc);
+      ref_band.push_back(sim->controls().band);
+      ref_fb.push_back(sim->fb_count());
+    };
+    sim->on_pair = [this](double t, double e) { pairs.push_back({t, e}); };
+  }
+  double now() const { return sim->time(); }
+  void run_for(double dt) { sim->run_until(now() + dt); }
+  // run until STATUS shows the state, by t_limit
+  bool wait_state(int state, double t_limit) {
+    while (logic.state() != state) {
+      if (now() >= t_limit) return false;
+      run_for(tref);
+    }
+    return true;
+  }
+  bool cold_start(int n, bool track, double t_limit) {
+    if (n != 32) logic.write(kNdiv, n);
+    logic.write(kCtrl, 1 | (track ? 2 : 0));
+    return wait_state(kLocked, t_limit);
+  }
+  // a write through the port; the time of its edge
+  double write(int addr, int data) {
+    const double before = logic.last_write_s();
+    logic.write(addr, data);
+    while (logic.last_write_s() == before) run_for(tref);
+    return logic.last_write_s();
+  }
+  // settling of the frequency over each reference period to f_target
+  // between t_from and t_to: the end of the last period outside the
+  // tolerance, less t_from
+  double settle(double t_from, double t_to, double f_target, bool* settled) const {
+    double last_bad = t_from;
+    bool end_bad = false;
+    for (size_t i = 0; i + 1 < ref_t.size(); ++i) {
+      if (ref_t[i] < t_from - 1e-12 || ref_t[i + 1] > t_to + 1e-12) continue;
+      const double f = (ref_cyc[i + 1] - ref_cyc[i]) / (ref_t[i + 1] - ref_t[i]);
+      end_bad = std::fabs(f / f_target - 1) > kSettleTol;
+      if (end_bad) last_bad = ref_t[i + 1];
+    }
+    if (settled) *settled = !end_bad;
+    return last_bad - t_from;
+  }
+};
+
+struct Worst {
+  double value = NAN;
+  std::string what;
+  void more(double v, const std::string& w) {
+    if (std::isnan(value) || v > value) {
+      value = v;
+      what = w;
+    }
+  }
+  void less(double v, const std::string& w) {
+    if (std::isnan(value) || v < value) {
+      value = v;
+      what = w;
+    }
+  }
+};
+
+// an NDIV write from LOCKED, followed to lock and 20 us more
+struct StepResult {
+  double settle_us = 0, lock_us = 0;
+  bool settled = false, relocked = false;
+};
+StepResult ndiv_step(Run& r, int n1) {
+  const double t_w = r.write(kNdiv, n1);
+  // leaves LOCKED within a few cycles, or stays
+  for (int i = 0; i < 8 && r.logic.state() == kLocked; ++i) r.run_for(r.tref);
+  StepResult s;
+  s.relocked = r.wait_state(kLocked, t_w + 400 * kUs);
+  s.lock_us = (r.now() - t_w) / kUs;
+  if (r.now() < t_w + 40 * kUs) r.sim->run_until(t_w + 40 * kUs);
+  r.run_for(20 * kUs);
+  s.settle_us = r.settle(t_w, r.now(), n1 * r.m.fit.p.fref_hz, &s.settled) / kUs;
+  if (!s.settled || !s.relocked) s.settle_us = (r.now() - t_w) / kUs;
+  return s;
+}
+
+std::string step_text(const Run& r, int n0, int n1, const StepResult& s, double temp_c) {
+  return "N " + std::to_string(n0) + " -> " + std::to_string(n1) + ", band " +
+         std::to_string(r.sim->controls().band) + ", trim " + std::to_string(r.sim->controls().trim) + ", " +
+         r.m.fit.p.corner + " " + fmt(temp_c) + " C: settled " + fmt(s.settle_us, "%.3f") +
+         " us after the write" + (s.settled ? "" : " (NOT SETTLED by the run's end)") + ", LOCKED again at " +
+         fmt(s.lock_us, "%.2f") + " us" + (s.relocked ? "" : " (NEVER)");
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------- step, full
+
+std::vector<Figure> case_step(const Model& m) {
+  const double T = m.fit.p.temp_c;
+  Worst w;
+  for (int n0 : {16, 24, 32}) {
+    Run r(m, [T](double) { return T; });
+    if (!r.cold_start(n0, false, 400 * kUs))
+      throw Error("step: no lock from cold at N " + std::to_string(n0) + " by 400 us");
+    r.run_for(20 * kUs);
+    for (int d : {+1, -1}) {
+      const int n1 = n0 + d;
+      if (n1 < 16 || n1 > 32) continue;
+      for (auto [a, b] : {std::pair<int, int>{n0, n1}, {n1, n0}}) {
+        const StepResult s = ndiv_step(r, b);
+        w.more(s.settle_us, step_text(r, a, b, s, T));
+      }
+    }
+  }
+  return {{"model.step_settle_us", w.value, "step: " + w.what}};
+}
+
+std::vector<Figure> case_full(const Model& m) {
+  const double T = m.fit.p.temp_c;
+  Worst w;
+  Run r(m, [T](double) { return T; });
+  if (!r.cold_start(16, false, 400 * kUs)) throw Error("full: no lock from cold at N 16 by 400 us");
+  r.run_for(20 * kUs);
+  for (auto [a, b] : {std::pair<int, int>{16, 32}, {32, 16}}) {
+    const StepResult s = ndiv_step(r, b);
+    w.more(s.settle_us, step_text(r, a, b, s, T));
+  }
+  return {{"model.full_settle_us", w.value, "full: " + w.what}};
+}
+
+// ---------------------------------------------------------------- ramp
+
+std::vector<Figure> case_ramp(const Model& m) {
+  const double ramp_s = 1e-3, step_window = 10 * kUs, window = 1 * kUs;
+  Worst slips, phase, freq;
+  for (int n : {16, 32})
+    for (double t0 : {-40.0, 125.0}) {
+      const double t1 = t0 < 0 ? 125.0 : -40.0;
+      auto start = std::make_shared<double>(INFINITY);
+      auto temp = [start, t0, t1, ramp_s](double t) {
+        if (t <= *start) return t0;
+        const double u = (t - *start) / ramp_s;
+        if (u <= 1) return t0 + (t1 - t0) * u;
+        if (u <= 2) return t1 + (t0 - t1) * (u - 1);
+        return t0;
+      };
+      Run r(m, temp);
+      const std::string name = "N " + std::to_string(n) + ", " + m.fit.p.corner + ", calibrated at " + fmt(t0) +
+                               " C, " + fmt(t0) + " -> " + fmt(t1) + " -> " + fmt(t0) + " C";
+      if (!r.cold_start(n, true, 400 * kUs)) throw Error("ramp: no lock from cold, " + name);
+      r.run_for(10 * kUs);
+      *start = r.now();
+      const double t_end = *start + 2 * ramp_s;
+      r.sim->run_until(t_end);
+      // the ramp's reference edges
+      size_t i0 = 0, i1 = r.ref_t.size() - 1;
+      while (i0 < r.ref_t.size() && r.ref_t[i0] < *start) ++i0;
+      while (i1 > i0 && r.ref_t[i1] > t_end) --i1;
+      // slips: the ref-minus-fb count beyond one cycle
+      long count = 0, base = 0;
+      for (size_t i = i0; i <= i1; ++i) {
+        const long d = static_cast<long>(i - i0) - (r.ref_fb[i] - r.ref_fb[i0]);
+        while (d - base >= 2) {
+          ++count;
+          ++base;
+        }
+        while (d - base <= -2) {
+          ++count;
+          --base;
+        }
+      }
+      // band steps: first change of the shown band after a quiet stretch
+      std::vector<double> steps;
+      long quiet = 1000000;
+      for (size_t i = i0 + 1; i <= i1; ++i) {
+        if (r.ref_band[i] != r.ref_band[i - 1]) {
+          if (quiet > 100) steps.push_back(r.ref_t[i - 1]);
+          quiet = 0;
+        } else {
+          ++quiet;
+        }
+      }
+      // peak phase error in each step's window, from the error before it
+      double peak = 0, peak_at = NAN;
+      for (double ts : steps) {
+        double sum = 0;
+        int cnt = 0;
+        for (const auto& [t, e] : r.pairs)
+          if (t >= ts - 32 * r.tref && t < ts) {
+            sum += e;
+            ++cnt;
+          }
+        const double base_e = cnt ? sum / cnt : 0;
+        for (const auto& [t, e] : r.pairs)
+          if (t >= ts && t <= ts + step_window && std::fabs(e - base_e) > peak) {
+            peak = std::fabs(e - base_e);
+            peak_at = ts;
+          }
+      }
+      const double peak_deg = 360 * peak * m.fit.p.fref_hz;
+      // frequency over 1 us windows, outside each step's 10 us
+      const size_t per = static_cast<size_t>(std::lround(window / r.tref));
+      const double f0 = n * m.fit.p.fref_hz;
+      double worst_pct = 0, worst_at = NAN;
+      for (size_t i = i0; i + per <= i1; i += per) {
+        const double a = r.ref_t[i], b = r.ref_t[i + per];
+        bool skip = false;
+        for (double ts : steps)
+          if (b > ts - 8 * r.tref && a < ts - 8 * r.tref + step_window) skip = true;
+        if (skip) continue;
+        const double pct = 100 * std::fabs((r.ref_cyc[i + per] - r.ref_cyc[i]) / (b - a) / f0 - 1);
+        if (pct > worst_pct) {
+          worst_pct = pct;
+          worst_at = a;
+        }
+      }
+      const int st = r.logic.status();
+      char hex[8];
+      std::snprintf(hex, sizeof hex, "0x%02x", st);
+      const std::string tail = ", " + std::to_string(steps.size()) + " band steps, band " +
+                               std::to_string(r.sim->controls().band) + " at the end, STATUS " + hex +
+                               (st & 0x40 ? " (lost)" : "") + (st & 0x20 ? " (out of range)" : "");
+      slips.more(static_cast<double>(count), name + ": " + std::to_string(count) + " slips" + tail);
+      phase.more(peak_deg, name + ": " +
+                               (steps.empty() ? std::string("no band step")
+                                              : fmt(peak_deg, "%.2f") + " deg in the step at " +
+                                                    fmt((peak_at - *start) / kUs, "%.1f") + " us into the ramp") +
+                               tail);
+      freq.more(worst_pct, name + ": " + fmt(worst_pct, "%.4f") + " % in the 1 us from " +
+                               fmt((worst_at - *start) / kUs, "%.1f") + " us into the ramp" + tail);
+    }
+  return {{"model.ramp_slips", slips.value, "ramp slips: " + slips.what},
+          {"model.ramp_phase_deg", phase.value, "ramp phase: " + phase.what},
+          {"model.ramp_freq_error_pct", freq.value, "ramp frequency: " + freq.what}};
+}
+
+// ---------------------------------------------------------------- sweep
+
+Calibration calibrate(const Model& m, long n, double temp_c, long k) {
+  const Params& p = m.fit.p;
+  Calibration c;
+  // MSB first from band 0; a bit stays while the band runs at or over N fref
+  int band = 0;
+  for (int bit = 16; bit >= 1; bit >>= 1) {
+    const int trial = band | bit;
+    const double f = m.vco.curve(trial, temp_c).freq(p.vmid_v);
+    if (loopcalc::gain_count(f, n, p.fref_hz, 32) >= 32) band = trial;
+  }
+  c.band = band;
+  const Curve cv = m.vco.curve(band, temp_c);
+  c.count_low = loopcalc::gain_count(cv.freq(p.vl_v), n, p.fref_hz, 256);
+  c.count_high = loopcalc::gain_count(cv.freq(p.vh_v), n, p.fref_hz, 256);
+  c.trim = loopcalc::trim_rule(k, c.count_low, c.count_high).trim;
+  return c;
+}
+
+std::vector<Figure> case_sweep(const Model& m) {
+  const Params& p = m.fit.p;
+  Worst bw_min, bw_max, pm_min;
+  long cases = 0;
+  for (double t_op : kGridTemps) {
+    const FilterValues fv = filter_at(m.fit.filter, t_op);
+    std::vector<double> cal_temps = {t_op};
+    if (t_op == kGridTemps[0]) cal_temps.push_back(kGridTemps[2]);
+    else if (t_op == kGridTemps[2]) cal_temps.push_back(kGridTemps[0]);
+    else cal_temps = {t_op, kGridTemps[0], kGridTemps[2]};
+    for (long n = 16; n <= 32; ++n) {
+      const double f = n * p.fref_hz;
+      for (double t_cal : cal_temps) {
+        const Calibration cal = calibrate(m, n, t_cal, kK);
+        for (int b = 0; b <= 31; ++b) {
+          const Curve cv = m.vco.curve(b, t_op);
+          const double v = cv.lock_point(f);
+          if (std::isnan(v)) continue;
+          const PumpCurrents pc = m.pump.at(cal.trim, cv.irp_at(v), v / p.vdd_v, t_op);
+          loopcalc::Loop l;
+          l.kvco = cv.slope(v);
+          l.icp = 0.5 * (pc.up_a + pc.dn_a);
+          l.n = static_cast<double>(n);
+          l.fref = p.fref_hz;
+          l.r2 = fv.r2;
+          l.c1 = fv.c1;
+          l.c2 = fv.c2;
+          l.r3 = fv.r3;
+          l.c3 = fv.c3;
+          const loopcalc::Figures fg = loopcalc::analyse(l);
+          ++cases;
+          const std::string what = "N " + std::to_string(n) + ", band " + std::to_string(b) + " at " +
+                                   fmt(v, "%.3f") + " V, " + p.corner + " " + fmt(t_op) + " C, trim " +
+                                   std::to_string(cal.trim) + " calibrated at " + fmt(t_cal) + " C (band " +
+                                   std::to_string(cal.band) + ", C_L " + std::to_string(cal.count_low) + ", C_H " +
+                                   std::to_string(cal.count_high) + "), Kvco " + fmt(l.kvco / 1e6, "%.0f") +
+                                   " MHz/V, Icp " + fmt(l.icp * 1e6, "%.2f") + " uA";
+          bw_min.less(fg.bw_hz / 1e6, what + ", bandwidth " + fmt(fg.bw_hz / 1e6, "%.3f") + " MHz");
+          bw_max.more(fg.bw_hz / 1e6, what + ", bandwidth " + fmt(fg.bw_hz / 1e6, "%.3f") + " MHz");
+          pm_min.less(fg.pm_deg, what + ", phase margin " + fmt(fg.pm_deg, "%.2f") + " deg");
+        }
+      }
+    }
+  }
+  if (cases == 0) throw Error("sweep: no lock point in any band");
+  const std::string of = " (of " + std::to_string(cases) + " lock points)";
+  return {{"model.bw_min_mhz", bw_min.value, "sweep least bandwidth: " + bw_min.what + of},
+          {"model.bw_max_mhz", bw_max.value, "sweep greatest bandwidth: " + bw_max.what + of},
+          {"model.pm_min_deg", pm_min.value, "sweep least phase margin: " + pm_min.what + of}};
+}
+
+// ---------------------------------------------------------------- agree
+
+AgreeInput read_agree(std::istream& in, const std::string& source) {
+  AgreeInput a;
+  std::map<std::string, double> kv;
+  std::map<int, double> err;
+  std::string line;
+  size_t ln = 0;
+  auto num = [&](const std::string& s, const std::string& where) {
+    char* e = nullptr;
+    const double x = std::strtod(s.c_str(), &e);
+    if (s.empty() || *e != '\0' || !std::isfinite(x)) throw Error(where + ": '" + s + "' is not a number");
+    return x;
+  };
+  while (std::getline(in, line)) {
+    ++ln;
+    const std::string where = source + " line " + std::to_string(ln);
+    std::istringstream ss(line.substr(0, line.find('#')));
+    std::vector<std::string> w;
+    std::string x;
+    while (ss >> x) w.push_back(x);
+    if (w.empty()) continue;
+    if (w[0] == "err") {
+      if (w.size() != 3) throw Error(where + ": not an `err K SECONDS` line");
+      const double k = num(w[1], where);
+      if (k != std::floor(k) || k < 1 || k > 10) throw Error(where + ": K must be 1..10");
+      if (!err.emplace(static_cast<int>(k), num(w[2], where)).second) throw Error(where + ": err K given twice");
+    } else {
+      if (w.size() != 2) throw Error(where + ": not a `key value` line");
+      if (!kv.emplace(w[0], num(w[1], where)).second) throw Error(where + ": key given twice");
+    }
+  }
+  auto get = [&](const char* k) {
+    auto it = kv.find(k);
+    if (it == kv.end()) throw Error(source + ": no key '" + std::string(k) + "'");
+    return it->second;
+  };
+  auto whole = [&](const char* k, int lo, int hi) {
+    const double v = get(k);
+    if (v != std::floor(v) || v < lo || v > hi) throw Error(source + ": " + k + " outside " + std::to_string(lo) + ".." + std::to_string(hi));
+    return static_cast<int>(v);
+  };
+  a.n = whole("n", 16, 32);
+  a.band = whole("band", 0, 31);
+  a.trim = whole("trim", 0, 31);
+  a.temp_c = get("temp_c");
+  a.v_c1 = get("v_c1");
+  a.v_a = get("v_a");
+  a.v_ctrl = get("v_ctrl");
+  for (int k = 1; k <= 10; ++k) {
+    auto it = err.find(k);
+    if (it == err.end()) throw Error(source + ": no `err " + std::to_string(k) + "` line");
+    a.err.push_back(it->second);
+  }
+  if (!(std::fabs(a.err[0]) > 0)) throw Error(source + ": err 1 is zero, nothing to scale by");
+  return a;
+}
+
+namespace {
+
+class Fixed : public Controller {
+ public:
+  explicit Fixed(const Controls& c) : c_(c) {}
+  void ref_edge(double, bool, bool, bool, Controls& c) override { c = c_; }
+  void fb_edge(double, Controls& c) override { c = c_; }
+
+ private:
+  Controls c_;
+};
+
+}  // namespace
+
+std::vector<double> agree_errors(const Model& m, const AgreeInput& a, int count) {
+  Controls c;
+  c.en = c.rstb = true;
+  c.pre = false;
+  c.p = a.n >> 2;
+  c.s = a.n & 3;
+  c.trim = a.trim;
+  c.band = a.band;
+  Fixed fixed(c);
+  const double e1 = a.err[0], T = a.temp_c;
+  LoopSim sim(m.fit, m.vco, m.pump, fixed, [T](double) { return T; }, std::min(0.0, e1));
+  sim.set_controls(c);
+  sim.ring_settled();
+  sim.set_state({a.v_c1, a.v_a, a.v_ctrl});
+  sim.force_fb(e1);
+  std::vector<double> out;
+  sim.on_pair = [&](double, double e) {
+    if (static_cast<int>(out.size()) < count) out.push_back(e);
+  };
+  const double tref = 1 / m.fit.p.fref_hz;
+  while (static_cast<int>(out.size()) < count) {
+    if (sim.time() > (count + 5) * tref) throw Error("agree: the model loop made fewer than " + std::to_string(count) + " PFD cycles");
+    sim.run_until(sim.time() + tref);
+  }
+  return out;
+}
+
+double agreement_pct(const std::vector<double>& model, const std::vector<double>& file) {
+  if (model.size() < 2 || model.size() != file.size()) throw Error("agree: the error lists differ in length");
+  double worst = 0;
+  for (size_t k = 1; k < file.size(); ++k) worst = std::max(worst, std::fabs(model[k] - file[k]));
+  return 100 * worst / std::fabs(file[0]);
+}
+
+std::vector<Figure> case_agree(const Model& m, const std::string& file, std::string* listing) {
+  std::ifstream in(file);
+  if (!in) throw Error(file + ": cannot be read");
+  const AgreeInput a = read_agree(in, file);
+  const std::vector<double> e = agree_errors(m, a, 10);
+  const double pct = agreement_pct(e, a.err);
+  size_t worst = 1;
+  for (size_t k = 1; k < e.size(); ++k)
+    if (std::fabs(e[k] - a.err[k]) > std::fabs(e[worst] - a.err[worst])) worst = k;
+  if (listing)
+    for (size_t k = 0; k < e.size(); ++k)
+      *listing += "agree err " + std::to_string(k + 1) + " model " + fmt(e[k] * 1e12, "%.3f") + " ps, file " +
+                  fmt(a.err[k] * 1e12, "%.3f") + " ps\n";
+  return {{"loop.agreement_pct", pct,
+           "agree: " + file + ", N " + std::to_string(a.n) + ", band " + std::to_string(a.band) + ", trim " +
+               std::to_string(a.trim) + ", " + fmt(a.temp_c) + " C, worst at K = " + std::to_string(worst + 1) +
+               " (model " + fmt(e[worst] * 1e12, "%.3f") + " ps, file " + fmt(a.err[worst] * 1e12, "%.3f") +
+               " ps, e(1) " + fmt(a.err[0] * 1e12, "%.3f") + " ps)"}};
+}
+
+}  // namespace loopsim

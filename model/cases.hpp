@@ -1,0 +1,56 @@
+// ----------------------------------------------------------------------------
+// cases.hpp  Settling, ramps, sweep and agreement cases
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <iosfwd>
+#include <string>
+#include <vector>
+
+#include "fit.hpp"
+#include "pumpfit.hpp"
+#include "vcofit.hpp"
+
+namespace loopsim {
+
+struct Figure {
+  std::string name;
+  double value = 0;
+  std::string worst;  // the case that set it
+};
+
+struct Model {
+  const FitDir& fit;
+  const VcoFit& vco;
+  const PumpModel& pump;
+};
+
+std::vector<Figure> case_step(const Model& m);
+std::vector<Figure> case_full(const Model& m);
+std::vector<Figure> case_ramp(const Model& m);
+std::vector<Figure> case_sweep(const Model& m);
+
+// ---- agreement with a transistor run
+
+struct AgreeInput {
+  int n = 0, band = 0, trim = 0;
+  double temp_c = 0, v_c1 = 0, v_a = 0, v_ctrl = 0;
+  std::vector<double> err;  // err[K - 1], K = 1..10, REF ahead of FB positive
+};
+AgreeInput read_agree(std::istream& in, const std::string& source);
+// the model's e(1..count) from the file's state and e(1)
+std::vector<double> agree_errors(const Model& m, const AgreeInput& a, int count);
+// 100 max_{K >= 2} |e_model(K) - e_file(K)| / |e_file(1)|
+double agreement_pct(const std::vector<double>& model, const std::vector<double>& file);
+std::vector<Figure> case_agree(const Model& m, const std::string& file, std::string* listing);
+
+// the logic's integer calibration at one temperature: band search at Vmid,
+// gain counts at VL and VH, the trim rule with K
+struct Calibration {
+  int band = 0;
+  long count_low = 0, count_high = 0;
+  int trim = 0;
+};
+Calibration calibrate(const Model& m, long n, double temp_c, long k);
+
+}  // namespace loopsim

@@ -1,0 +1,188 @@
+// ----------------------------------------------------------------------------
+// fit.cpp  Fit directory of one corner, read and checked
+// ----------------------------------------------------------------------------
+#include "fit.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <tuple>
+
+namespace loopsim {
+
+const double kGridTemps[3] = {-40, 42.5, 125};
+const int kGridBands[5] = {0, 8, 16, 24, 31};
+const double kGridFracs[3] = {0.32, 0.50, 0.68};
+const double kPumpTemps[2] = {-40, 125};
+
+namespace {
+
+std::string fmt(double x) {
+  char b[64];
+  std::snprintf(b, sizeof b, "%.6g", x);
+  return b;
+}
+
+bool same(double a, double b, double tol) { return std::fabs(a - b) <= tol; }
+
+double number(const std::string& f, const std::string& where) {
+  const char* b = f.c_str();
+  char* e = nullptr;
+  errno = 0;
+  double x = std::strtod(b, &e);
+  if (f.empty() || e == b || *e != '\0' || errno == ERANGE || !std::isfinite(x))
+    throw Error(where + ": '" + f + "' is not a number");
+  return x;
+}
+
+std::ifstream open(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw Error(path + ": cannot be read");
+  return in;
+}
+
+}  // namespace
+
+Params read_params(std::istream& in, const std::string& source) {
+  std::map<std::string, std::string> kv;
+  std::string line;
+  size_t n = 0;
+  while (std::getline(in, line)) {
+    ++n;
+    const std::string where = source + " line " + std::to_string(n);
+    std::string body = line.substr(0, line.find('#'));
+    std::istringstream ss(body);
+    std::string key, val, extra;
+    if (!(ss >> key)) continue;  // blank or comment
+    if (!(ss >> val) || (ss >> extra)) throw Error(where + ": not a `key value` line");
+    if (!kv.emplace(key, val).second) throw Error(where + ": key '" + key + "' given twice");
+  }
+  auto text = [&](const char* k) -> const std::string& {
+    auto it = kv.find(k);
+    if (it == kv.end()) throw Error(source + ": no key '" + std::string(k) + "'");
+    return it->second;
+  };
+  auto num = [&](const char* k) { return number(text(k), source + " key " + k); };
+  Params p;
+  p.corner = text("corner");
+  if (p.corner != "tt" && p.corner != "ss" && p.corner != "ff")
+    throw Error(source + ": corner '" + p.corner + "' is not tt, ss or ff");
+  p.vdd_v = num("vdd_v");
+  p.temp_c = num("temp_c");
+  p.fref_hz = num("fref_hz");
+  p.vl_v = num("vl_v");
+  p.vmid_v = num("vmid_v");
+  p.vh_v = num("vh_v");
+  p.above_rise_v = num("above_rise_v");
+  p.above_fall_v = num("above_fall_v");
+  p.below_fall_v = num("below_fall_v");
+  p.below_rise_v = num("below_rise_v");
+  p.comp_delay_s = num("comp_delay_s");
+  p.pfd_reset_s = num("pfd_reset_s");
+  p.pfd_offset_s = num("pfd_offset_s");
+  p.precharge_tau_s = num("precharge_tau_s");
+  p.vco_start_tau_s = num("vco_start_tau_s");
+  p.vco_step_tau_s = num("vco_step_tau_s");
+  // plausibility
+  if (!(p.vdd_v > 1 && p.vdd_v < 2.5)) throw Error(source + ": vdd_v " + fmt(p.vdd_v) + " is not a supply");
+  if (!(p.fref_hz > 0)) throw Error(source + ": fref_hz must be positive");
+  if (!(0 < p.vl_v && p.vl_v < p.vmid_v && p.vmid_v < p.vh_v && p.vh_v < p.vdd_v))
+    throw Error(source + ": taps must rise, 0 < vl_v < vmid_v < vh_v < vdd_v");
+  if (!(p.above_fall_v < p.above_rise_v) || !(p.below_fall_v < p.below_rise_v))
+    throw Error(source + ": each comparator's falling threshold must lie under its rising one");
+  if (!(p.below_rise_v < p.above_fall_v)) throw Error(source + ": the BELOW thresholds must lie under ABOVE's");
+  if (!(p.comp_delay_s >= 0) || !(p.pfd_reset_s > 0) || !(p.precharge_tau_s > 0) ||
+      !(p.vco_start_tau_s > 0) || !(p.vco_step_tau_s >= 0))
+    throw Error(source + ": delays and time constants must be positive (comp_delay_s, vco_step_tau_s >= 0)");
+  if (!(std::fabs(p.pfd_offset_s) < 1e-9)) throw Error(source + ": pfd_offset_s over 1 ns");
+  return p;
+}
+
+void check_fit(const FitDir& f) {
+  const std::string& c = f.p.corner;
+  // VCO grid
+  std::map<std::tuple<double, int, double>, int> seen;
+  for (const auto& r : f.vco) {
+    if (r.corner != c) throw Error("vco.csv: a row of corner " + r.corner + " in a " + c + " fit");
+    if (++seen[{r.temp_c, r.band, r.frac}] > 1)
+      throw Error("vco.csv: " + fmt(r.temp_c) + " C band " + std::to_string(r.band) + " frac " + fmt(r.frac) +
+                  " given twice");
+  }
+  for (double t : kGridTemps)
+    for (int b : kGridBands)
+      for (double fr : kGridFracs) {
+        bool ok = false;
+        for (const auto& r : f.vco)
+          if (same(r.temp_c, t, 0.01) && r.band == b && same(r.frac, fr, 0.005)) ok = true;
+        if (!ok)
+          throw Error("vco.csv: no grid point at " + fmt(t) + " C, band " + std::to_string(b) + ", frac " + fmt(fr));
+      }
+  // pump: every code, three OUT levels, three IR levels, both ends
+  for (const auto& r : f.pump)
+    if (r.corner != c) throw Error("pump.csv: a row of corner " + r.corner + " in a " + c + " fit");
+  for (double t : kPumpTemps)
+    for (int code = 0; code < 32; ++code)
+      for (double fr : kGridFracs) {
+        std::set<long> irs;
+        for (const auto& r : f.pump)
+          if (same(r.temp_c, t, 0.01) && r.code == code && same(r.frac, fr, 0.005))
+            irs.insert(std::lround(0.5e10 * (r.ir_up_a + r.ir_dn_a)));
+        if (irs.size() < 3)
+          throw Error("pump.csv: fewer than three IR levels at " + fmt(t) + " C, code " + std::to_string(code) +
+                      ", OUT " + fmt(fr) + " VDD");
+      }
+  // the pump's IR levels span the grid's IRP (15% allowed, as loopcalc's Pump)
+  double irp_lo = INFINITY, irp_hi = 0, ir_lo = INFINITY, ir_hi = 0;
+  for (const auto& r : f.vco) {
+    irp_lo = std::min(irp_lo, r.irp_a);
+    irp_hi = std::max(irp_hi, r.irp_a);
+  }
+  for (const auto& r : f.pump) {
+    ir_lo = std::min(ir_lo, 0.5 * (r.ir_up_a + r.ir_dn_a));
+    ir_hi = std::max(ir_hi, 0.5 * (r.ir_up_a + r.ir_dn_a));
+  }
+  if (ir_lo > 1.15 * irp_lo || ir_hi < irp_hi / 1.15)
+    throw Error("pump.csv: IR " + fmt(ir_lo * 1e6) + ".." + fmt(ir_hi * 1e6) + " uA does not span the grid's IRP " +
+                fmt(irp_lo * 1e6) + ".." + fmt(irp_hi * 1e6) + " uA");
+  // filter
+  for (const auto& r : f.filter)
+    if (r.corner != c) throw Error("filter.csv: a row of corner " + r.corner + " in a " + c + " fit");
+  for (double t : kPumpTemps) {
+    bool ok = false;
+    for (const auto& r : f.filter)
+      if (same(r.temp_c, t, 0.01)) ok = true;
+    if (!ok) throw Error("filter.csv: no row at " + fmt(t) + " C");
+  }
+  for (const auto& r : f.filter)
+    if (!(r.c2 > 0 && r.r3 > 0 && r.c3 > 0)) throw Error("filter.csv: the model needs C2, R3 and C3 positive");
+}
+
+FitDir read_fit(const std::string& dir) {
+  FitDir f;
+  {
+    auto in = open(dir + "/params.txt");
+    f.p = read_params(in, dir + "/params.txt");
+  }
+  {
+    auto in = open(dir + "/vco.csv");
+    f.vco = loopcalc::read_gain(in, dir + "/vco.csv");
+  }
+  {
+    auto in = open(dir + "/pump.csv");
+    f.pump = loopcalc::read_pump(in, dir + "/pump.csv");
+  }
+  {
+    auto in = open(dir + "/filter.csv");
+    f.filter = loopcalc::read_filter(in, dir + "/filter.csv");
+  }
+  check_fit(f);
+  return f;
+}
+
+}  // namespace loopsim

@@ -1,0 +1,668 @@
+// ----------------------------------------------------------------------------
+// test_loopsim.cpp  Known answers for the event-driven loop model
+// ----------------------------------------------------------------------------
+#include <unistd.h>
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "cases.hpp"
+#include "ctrl.hpp"
+#include "filter.hpp"
+#include "fit.hpp"
+#include "loopcalc.hpp"
+#include "loopsim.hpp"
+#include "pumpfit.hpp"
+#include "sweep.hpp"
+#include "vcofit.hpp"
+
+using namespace loopsim;
+
+namespace {
+
+int passed = 0, failed = 0;
+
+void check(bool ok, const std::string& what) {
+  if (ok) {
+    ++passed;
+  } else {
+    ++failed;
+    std::printf("FAIL: %s\n", what.c_str());
+  }
+}
+
+void near(double got, double want, double tol, const std::string& what) {
+  std::ostringstream s;
+  s.precision(12);
+  s << what << ": got " << got << ", want " << want << " +- " << tol;
+  check(std::isfinite(got) && std::fabs(got - want) <= tol, s.str());
+}
+
+template <class F>
+void throws(F f, const std::string& what) {
+  try {
+    f();
+  } catch (const loopcalc::Error&) {
+    ++passed;
+    return;
+  } catch (const std::exception& e) {
+    check(false, what + ": threw another exception: " + e.what());
+    return;
+  }
+  check(false, what + ": did not fail");
+}
+
+// ---- a synthetic corner
+
+// f(band, v) = f0 r^band (1 + kf (v - 0.9)), no temperature drift unless
+// drift_per_c: then f scales by exp(-drift_per_c (T - 42.5))
+struct Synth {
+  double f0 = 1100e6, ratio = 0.96, kf = 1.0, drift_per_c = 0;
+  double irp_mid = 5e-6, irp_slope = 3e-6;  // A, A/V
+  double up = 1.0, dn = 1.0;                // pump scales
+  bool matched_15 = false;                  // code 15 matched whatever up, dn
+};
+
+FitDir synthetic(const Synth& s) {
+  FitDir f;
+  Params& p = f.p;
+  p.corner = "tt";
+  p.vdd_v = 1.8;
+  p.temp_c = 27;
+  p.fref_hz = 25e6;
+  p.vl_v = 0.576;
+  p.vmid_v = 0.9;
+  p.vh_v = 1.224;
+  p.above_rise_v = 1.2357;
+  p.above_fall_v = 1.2127;
+  p.below_fall_v = 0.5641;
+  p.below_rise_v = 0.5884;
+  p.comp_delay_s = 1e-6;
+  p.pfd_reset_s = 250e-12;
+  p.pfd_offset_s = 0;
+  p.precharge_tau_s = 1e-7;
+  p.vco_start_tau_s = 8e-6;
+  p.vco_step_tau_s = 0;
+  for (double t : kGridTemps)
+    for (int b : kGridBands)
+      for (double fr : kGridFracs) {
+        GainRow g;
+        g.corner = "tt";
+        g.temp_c = t;
+        g.band = b;
+        g.frac = fr;
+        g.vctrl_v = fr * 1.8;
+        g.freq_hz = s.f0 * std::pow(s.ratio, b) * (1 + s.kf * (g.vctrl_v - 0.9)) * std::exp(-s.drift_per_c * (t - 42.5));
+        g.irp_a = s.irp_mid + s.irp_slope * (g.vctrl_v - 0.9);
+        f.vco.push_back(g);
+      }
+  for (double t : kPumpTemps)
+    for (int code = 0; code < 32; ++code)
+      for (double fr : kGridFracs)
+        for (double ir : {2e-6, 6e-6, 12e-6}) {
+          PumpRow r;
+          r.corner = "tt";
+          r.temp_c = t;
+          r.code = code;
+          r.frac = fr;
+          r.ir_up_a = r.ir_dn_a = ir;
+          const bool m = s.matched_15 && code == 15;
+          r.iup_a = ir * (code + 1) / 4 * (m ? 1.0 : s.up);
+          r.idn_a = ir * (code + 1) / 4 * (m ? 1.0 : s.dn);
+          f.pump.push_back(r);
+        }
+  for (double t : kPumpTemps) {
+    FilterRow r;
+    r.corner = "tt";
+    r.temp_c = t;
+    r.r2 = 9396.1;
+    r.c1 = 132.06e-12;
+    r.c2 = 5.3212e-12;
+    r.r3 = 31252.7;
+    r.c3 = 1.0613e-12;
+    f.filter.push_back(r);
+  }
+  return f;
+}
+
+class Fixed : public Controller {
+ public:
+  explicit Fixed(const Controls& c) : c(c) {}
+  void ref_edge(double, bool, bool, bool, Controls& out) override { out = c; }
+  void fb_edge(double, Controls& out) override { out = c; }
+  Controls c;
+};
+
+class NoPump : public PumpModel {
+ public:
+  PumpCurrents at(int, double, double, double) const override { return {0, 0}; }
+};
+
+// the pump's sign swapped: UP draws, DN sources (a test part only)
+class SwappedPump : public PumpModel {
+ public:
+  explicit SwappedPump(const PumpModel& p) : p_(p) {}
+  PumpCurrents at(int code, double ir, double frac, double t) const override {
+    const PumpCurrents c = p_.at(code, ir, frac, t);
+    return {-c.up_a, -c.dn_a};
+  }
+
+ private:
+  const PumpModel& p_;
+};
+
+Controls fixed_controls(int n, int band, int trim) {
+  Controls c;
+  c.en = c.rstb = true;
+  c.pre = false;
+  c.p = n >> 2;
+  c.s = n & 3;
+  c.band = band;
+  c.trim = trim;
+  return c;
+}
+
+// ---- filter
+
+void test_filter() {
+  const FilterValues v{9396.1, 132.06e-12, 5.3212e-12, 31252.7, 1.0613e-12};
+  const Filter fl(v);
+  const State x0{0.80, 1.05, 0.92};
+  const double i = 20e-6, t = 300e-9;
+  // RK4 at 0.01 ps
+  auto rate = [&](const State& x) {
+    const double a = (x[1] - x[0]) / v.r2, b = (x[1] - x[2]) / v.r3;
+    return State{a / v.c1, (i - a - b) / v.c2, b / v.c3};
+  };
+  State x = x0;
+  const int steps = 30000;
+  const double h = t / steps;
+  for (int k = 0; k < steps; ++k) {
+    auto add = [](const State& a, const State& d, double s) {
+      return State{a[0] + s * d[0], a[1] + s * d[1], a[2] + s * d[2]};
+    };
+    const State k1 = rate(x), k2 = rate(add(x, k1, h / 2)), k3 = rate(add(x, k2, h / 2)), k4 = rate(add(x, k3, h));
+    for (int j = 0; j < 3; ++j) x[j] += h / 6 * (k1[j] + 2 * k2[j] + 2 * k3[j] + k4[j]);
+  }
+  const State e = fl.step(x0, i, t);
+  near(e[0], x[0], 1e-9, "filter: v1 after 300 ns at 20 uA against RK4");
+  near(e[1], x[1], 1e-9, "filter: vA after 300 ns at 20 uA against RK4");
+  near(e[2], x[2], 1e-9, "filter: vB after 300 ns at 20 uA against RK4");
+  // the charge moves only with the pump: i t
+  const double q0 = v.c1 * x0[0] + v.c2 * x0[1] + v.c3 * x0[2];
+  const double q1 = v.c1 * e[0] + v.c2 * e[1] + v.c3 * e[2];
+  near((q1 - q0) / (i * t), 1.0, 1e-9, "filter: charge gained over i t");
+  check(fl.mu(0) == 0 && fl.mu(1) > 0 && fl.mu(2) > 0, "filter: one zero mode, two decaying");
+  // the trace is the step's node B at every time
+  const Trace tr = fl.trace(x0, i, 2);
+  for (double s : {0.0, 1e-9, 37e-9, 300e-9}) near(tr.at(s), fl.step(x0, i, s)[2], 1e-12, "filter: trace at " + std::to_string(s));
+  // at rest with no current: nothing moves; a step's sign follows i
+  const State rest = fl.step({0.9, 0.9, 0.9}, 0, 1e-6);
+  near(rest[2], 0.9, 1e-12, "filter: at rest stays");
+  check(fl.step({0.9, 0.9, 0.9}, 1e-6, 1e-8)[1] > 0.9, "filter: current in raises node A");
+  // precharge: e^-1 of the way after tau
+  const State p = Filter::precharge({0, 0.5, 1.2}, 0.9, 1e-7, 1e-7);
+  near(p[2], 0.9 + 0.3 * std::exp(-1.0), 1e-12, "filter: precharge after one tau");
+  near(Filter::precharge_trace({0, 0.5, 1.2}, 0.9, 1e-7, 2).at(1e-7), p[2], 1e-12, "filter: precharge trace");
+}
+
+// ---- VCO fit
+
+void test_vcofit() {
+  Synth s;
+  s.drift_per_c = 4e-4;
+  s.kf = 1.0;
+  const FitDir f = synthetic(s);
+  // curvature at one point, so the parabola is tested too
+  FitDir g = f;
+  for (auto& r : g.vco)
+    if (r.band == 8 && r.frac == 0.50) r.freq_hz *= 1.01;
+  const VcoFit vco(g.vco);
+  for (const auto& r : g.vco) {
+    const Curve c = vco.curve(r.band, r.temp_c);
+    near(c.freq(r.vctrl_v) / r.freq_hz, 1.0, 1e-12,
+         "vco fit: grid point band " + std::to_string(r.band) + " at " + std::to_string(r.temp_c) + " C, frac " +
+             std::to_string(r.frac));
+    near(c.irp_at(r.vctrl_v) / r.irp_a, 1.0, 1e-12, "vco fit: IRP at a grid point");
+  }
+  // ln f linear in band: band 20 is the geometric mean of 16 and 24
+  const double f20 = vco.curve(20, 42.5).freq(0.9);
+  near(f20 / std::sqrt(vco.curve(16, 42.5).freq(0.9) * vco.curve(24, 42.5).freq(0.9)), 1.0, 1e-12,
+       "vco fit: band 20 between 16 and 24");
+  // temperature: ln f linear in T, so the quadratic through three is exact
+  near(vco.curve(16, 0).freq(0.9) / (s.f0 * std::pow(s.ratio, 16) * std::exp(-s.drift_per_c * (0 - 42.5))), 1.0, 1e-12,
+       "vco fit: 0 C between the grid temperatures");
+  // value and slope continuous at the window's ends; f keeps rising outside
+  const Curve c = vco.curve(16, 42.5);
+  for (int end = 0; end < 3; end += 2) {
+    const double v = c.v[end], d = 1e-9;
+    near(c.freq(v + d) / c.freq(v - d), 1.0, 1e-8, "vco fit: f continuous at an end");
+    near(c.slope(v + d) / c.slope(v - d), 1.0, 1e-6, "vco fit: slope continuous at an end");
+  }
+  check(c.freq(0.3) < c.freq(0.576) && c.freq(0.3) > 0 && c.freq(1.6) > c.freq(1.224), "vco fit: monotone outside");
+  // I_sum = 12 IRP = I_fix + v / Rd
+  near(c.rd_ohm, 1 / (12 * s.irp_slope), 1e-6, "vco fit: Rd from the IRP chord");
+  near(c.ifix_a, 12 * (s.irp_mid - 0.9 * s.irp_slope), 1e-15, "vco fit: I_fix from the IRP chord");
+  // lock point and Kvco
+  const double v = c.lock_point(c.freq(1.0));
+  near(v, 1.0, 1e-9, "vco fit: lock point");
+  throws([&] { vco.curve(32, 42.5); }, "vco fit: band 32");
+  throws([&] { vco.curve(8, 200); }, "vco fit: 200 C");
+}
+
+// ---- pump
+
+void test_pump() {
+  Synth s;
+  s.up = 1.02;
+  s.dn = 0.98;
+  const FitDir f = synthetic(s);
+  const TablePump p(f.pump);
+  const PumpCurrents c = p.at(15, 5e-6, 0.5, 0);
+  near(c.up_a, 5e-6 * 4 * 1.02, 1e-15, "pump: up at code 15, 5 uA");
+  near(c.dn_a, 5e-6 * 4 * 0.98, 1e-15, "pump: down at code 15, 5 uA");
+  // the mean against loopcalc's Pump (tested) on the project's table
+  std::ifstream in("cp_pump.csv");
+  if (!in) {
+    check(false, "pump: model/cp_pump.csv cannot be read (run from model/)");
+    return;
+  }
+  const auto rows = loopcalc::read_pump(in, "cp_pump.csv");
+  std::vector<PumpRow> tt;
+  for (const auto& r : rows)
+    if (r.corner == "tt") tt.push_back(r);
+  const loopcalc::Pump lp(tt);
+  const TablePump tp(tt);
+  for (int code : {0, 8, 15, 31})
+    for (double ir : {3.5e-6, 5e-6, 9e-6})
+      for (double fr : {0.32, 0.41, 0.5, 0.68}) {
+        const PumpCurrents q = tp.at(code, ir, fr, 27);
+        near(0.5 * (q.up_a + q.dn_a) / lp.icp("tt", 27, code, ir, fr), 1.0, 1e-9,
+             "pump: mean against loopcalc::Pump, code " + std::to_string(code));
+      }
+  throws([&] { tp.at(32, 5e-6, 0.5, 27); }, "pump: code 32");
+}
+
+// ---- quadrature and a free-running ring
+
+void test_quadrature() {
+  const FitDir f = synthetic(Synth{});
+  const VcoFit vco(f.vco);
+  NoPump none;
+  Fixed ctrl(fixed_controls(24, 8, 15));
+  LoopSim sim(f, vco, none, ctrl, [](double) { return 42.5; });
+  sim.set_controls(ctrl.c);
+  sim.set_state({0.70, 1.10, 0.80});  // nodes apart: VCTRL moves fast
+  const double one = sim.quad_check(20e-9, 1), many = sim.quad_check(20e-9, 256);
+  check(std::fabs(one - many) < 1e-8, "quadrature: 8 points against 256 x 8 over 20 ns, diff " + std::to_string(one - many) +
+                                          " cycles");
+  near(one / many, 1.0, 1e-9, "quadrature: relative");
+}
+
+void test_free_running() {
+  const FitDir f = synthetic(Synth{});
+  const VcoFit vco(f.vco);
+  NoPump none;
+  const int n = 24;
+  Fixed ctrl(fixed_controls(n, 10, 15));
+  LoopSim sim(f, vco, none, ctrl, [](double) { return 42.5; });
+  sim.set_controls(ctrl.c);
+  sim.ring_settled();
+  sim.set_state({0.95, 0.95, 0.95});
+  std::vector<double> fb;
+  sim.on_fb = [&](double t) { fb.push_back(t); };
+  const double fv = vco.curve(10, 42.5).freq(0.95);
+  near(sim.freq_now() / fv, 1.0, 1e-12, "free run: the ring at its own band from the start, not the reset band's");
+  sim.run_until(4e-6);
+  check(fb.size() > 50, "free run: feedback edges seen");
+  double worst = 0;
+  for (size_t k = 2; k < fb.size(); ++k) worst = std::max(worst, std::fabs((fb[k] - fb[k - 1]) * fv - n));
+  check(worst < 1e-6, "free run: edges N / f apart within 1e-6 cycle, worst " + std::to_string(worst));
+  // and not at N - 1 or N + 1
+  near((fb.back() - fb[1]) * fv / (fb.size() - 2), n, 1e-6, "free run: cycles per edge");
+}
+
+// ---- the linear loop against loopcalc's kick
+
+void test_linear_kick() {
+  Synth s;
+  s.ratio = 0.998;         // 0.2 % a band: a small step
+  s.f0 = 600e6 / std::pow(0.998, 16);
+  s.irp_slope = 1e-9;      // IRP nearly flat: Icp constant
+  FitDir f = synthetic(s);
+  f.p.pfd_reset_s = 1e-12;
+  const VcoFit vco(f.vco);
+  const TablePump pump(f.pump);
+  const int n = 24, trim = 15;
+  Fixed ctrl(fixed_controls(n, 16, trim));
+  LoopSim sim(f, vco, pump, ctrl, [](double) { return 42.5; });
+  sim.set_controls(ctrl.c);
+  sim.ring_settled();
+  sim.set_state({0.9, 0.9, 0.9});
+  std::vector<std::pair<double, double>> err;
+  sim.on_pair = [&](double t, double e) { err.push_back({t, e}); };
+  sim.run_until(30e-6);  // settle
+  const double e0 = err.back().second;
+  const size_t from = err.size();
+  const double t_step = sim.time();
+  ctrl.c.band = 17;  // slower by 0.2 %, from the next edge
+  sim.run_until(45e-6);
+  double peak = 0;
+  for (size_t k = from; k < err.size(); ++k)
+    if (err[k].first >= t_step && std::fabs(err[k].second - e0) > std::fabs(peak)) peak = err[k].second - e0;
+  const double peak_deg = peak * 25e6 * 360;
+  // loopcalc at the same point
+  const Curve c16 = vco.curve(16, 42.5);
+  loopcalc::Loop l;
+  l.kvco = c16.slope(0.9);
+  l.icp = c16.irp_at(0.9) * (trim + 1) / 4;
+  l.n = n;
+  l.fref = 25e6;
+  const FilterValues fv = filter_at(f.filter, 42.5);
+  l.r2 = fv.r2;
+  l.c1 = fv.c1;
+  l.c2 = fv.c2;
+  l.r3 = fv.r3;
+  l.c3 = fv.c3;
+  const double df = c16.freq(0.9) * (s.ratio - 1);
+  // The pump's charge lands at each edge as an impulse, whose mean has no
+  // lag; loopcalc's Tref/2 lag stands for a hold and reads higher.
+  const loopcalc::Kick k = loopcalc::kick(l, df, 0, false), lagged = loopcalc::kick(l, df, 0, true);
+  check(peak_deg > 0, "linear loop: a slower band puts REF ahead (positive error), got " + std::to_string(peak_deg));
+  near(peak_deg / k.peak_deg, 1.0, 0.02, "linear loop: peak phase error against loopcalc's kick without lag (" +
+                                             std::to_string(peak_deg) + " deg, kick " + std::to_string(k.peak_deg) + ")");
+  check(peak_deg < lagged.peak_deg && peak_deg > 0.85 * lagged.peak_deg,
+        "linear loop: under the lagged kick by less than 15% (" + std::to_string(lagged.peak_deg) + " deg)");
+}
+
+// ---- static offset at lock with a mismatched pump
+
+void test_static_offset() {
+  Synth s;
+  s.up = 1.02;
+  s.dn = 0.98;
+  FitDir f = synthetic(s);
+  f.p.pfd_offset_s = 3.5e-12;
+  const VcoFit vco(f.vco);
+  const TablePump pump(f.pump);
+  for (int trim : {15, 7}) {
+    Fixed ctrl(fixed_controls(24, 10, trim));
+    LoopSim sim(f, vco, pump, ctrl, [](double) { return 27.0; });
+    sim.set_controls(ctrl.c);
+    sim.ring_settled();
+    const double v = vco.curve(10, 27).lock_point(600e6);
+    sim.set_state({v, v, v});
+    double e = NAN;
+    sim.on_pair = [&](double, double x) { e = x; };
+    sim.run_until(40e-6);
+    // up outlasts down by nothing at lock: the measured offset, at any trim
+    near(e, 3.5e-12, 0.05e-12, "static offset: REF ahead by pfd_offset_s at trim " + std::to_string(trim));
+  }
+  // matched at trim 15 (where the offset was measured), up 4% over down at
+  // trim 7: down outlasts up by 250 ps x 0.04 / 0.98 = 10.204 ps
+  {
+    Synth t = s;
+    t.matched_15 = true;
+    FitDir h = synthetic(t);
+    h.p.pfd_offset_s = 3.5e-12;
+    const VcoFit vh(h.vco);
+    const TablePump ph(h.pump);
+    Fixed ctrl(fixed_controls(24, 10, 7));
+    LoopSim sim(h, vh, ph, ctrl, [](double) { return 27.0; });
+    sim.set_controls(ctrl.c);
+    sim.ring_settled();
+    const double v = vh.curve(10, 27).lock_point(600e6);
+    sim.set_state({v, v, v});
+    double e = NAN;
+    sim.on_pair = [&](double, double x) { e = x; };
+    sim.run_until(40e-6);
+    near(e, 3.5e-12 - 250e-12 * 0.04 / 0.98, 0.05e-12, "static offset: mismatch at trim 7 adds -10.2 ps");
+  }
+  // with the PFD's REF delay alone (no mismatch) the same
+  const FitDir g = [&] { Synth t; FitDir x = synthetic(t); x.p.pfd_offset_s = -2e-12; return x; }();
+  const VcoFit vg(g.vco);
+  const TablePump pg(g.pump);
+  Fixed ctrl(fixed_controls(24, 10, 15));
+  LoopSim sim(g, vg, pg, ctrl, [](double) { return 27.0; });
+  sim.set_controls(ctrl.c);
+  sim.ring_settled();
+  const double v = vg.curve(10, 27).lock_point(600e6);
+  sim.set_state({v, v, v});
+  double e = NAN;
+  sim.on_pair = [&](double, double x) { e = x; };
+  sim.run_until(40e-6);
+  near(e, -2e-12, 0.05e-12, "static offset: FB ahead by 2 ps, matched pump");
+}
+
+// ---- the product loop with the logic, and the swapped pump
+
+bool locks(const FitDir& f, const VcoFit& vco, const PumpModel& pump, int n, double t_end, double* t_lock) {
+  Logic logic;
+  LoopSim sim(f, vco, pump, logic, [](double) { return 27.0; });
+  if (n != 32) logic.write(kNdiv, n);
+  logic.write(kCtrl, 1);
+  bool seen = false;
+  while (sim.time() < t_end && !seen) {
+    sim.run_until(sim.time() + 1e-6);
+    seen = logic.state() == kLocked;
+  }
+  if (t_lock) *t_lock = sim.time();
+  return seen;
+}
+
+void test_logic_loop() {
+  const FitDir f = synthetic(Synth{});
+  const VcoFit vco(f.vco);
+  const TablePump pump(f.pump);
+  double t = 0;
+  check(locks(f, vco, pump, 24, 400e-6, &t), "logic loop: locks from cold at N 24");
+  check(t > 82e-6 && t < 250e-6, "logic loop: lock after VCO_ON's 82 us and within 250 us, at " + std::to_string(t * 1e6) + " us");
+  const SwappedPump swapped(pump);
+  check(!locks(f, vco, swapped, 24, 600e-6, nullptr), "logic loop: the swapped pump never reaches LOCKED in 600 us");
+}
+
+// ---- the calibration of the sweep
+
+void test_calibrate() {
+  const FitDir f = synthetic(Synth{});
+  const VcoFit vco(f.vco);
+  const TablePump pump(f.pump);
+  const Model m{f, vco, pump};
+  for (long n : {16L, 23L, 32L}) {
+    const Calibration c = calibrate(m, n, 42.5, 290);
+    // the slowest band still at or over N fref at Vmid, by a scan
+    int want = 0;
+    for (int b = 0; b <= 31; ++b)
+      if (vco.curve(b, 42.5).freq(0.9) >= n * 25e6) want = b;
+    check(c.band == want, "calibrate: band at N " + std::to_string(n) + " is " + std::to_string(c.band) + ", want " +
+                              std::to_string(want));
+    const Curve cv = vco.curve(want, 42.5);
+    check(c.count_low == loopcalc::gain_count(cv.freq(0.576), n, 25e6, 256), "calibrate: C_L");
+    check(c.trim == loopcalc::trim_rule(290, c.count_low, c.count_high).trim, "calibrate: trim rule");
+  }
+}
+
+// ---- ramps with band steps
+
+void test_ramp_steps() {
+  Synth s;
+  s.drift_per_c = 0.0025;  // 34% over -40..125 C: several band steps
+  const FitDir f = synthetic(s);
+  const VcoFit vco(f.vco);
+  const TablePump pump(f.pump);
+  const Model m{f, vco, pump};
+  const auto figs = case_ramp(m);
+  check(figs.size() == 3, "ramp: three figures");
+  if (figs.size() != 3) return;
+  check(figs[0].value == 0, "ramp: no slip (" + figs[0].worst + ")");
+  check(figs[1].value > 5 && figs[1].value < 120, "ramp: band steps seen, phase under 120 deg (" + figs[1].worst + ")");
+  check(figs[1].worst.find(" 0 band steps") == std::string::npos, "ramp: the worst ramp made band steps");
+  check(figs[2].value > 0 && figs[2].value < 0.2, "ramp: frequency error under 0.2% (" + figs[2].worst + ")");
+}
+
+// ---- agreement
+
+void test_agree() {
+  const FitDir f = synthetic(Synth{});
+  const VcoFit vco(f.vco);
+  const TablePump pump(f.pump);
+  const Model m{f, vco, pump};
+  AgreeInput a;
+  a.n = 24;
+  a.band = 11;
+  a.trim = 15;
+  a.temp_c = 42.5;
+  a.v_c1 = 0.90;
+  a.v_a = 0.905;
+  a.v_ctrl = 0.902;
+  a.err.assign(10, 0);
+  a.err[0] = 40e-12;
+  const std::vector<double> e = agree_errors(m, a, 10);
+  near(e[0], 40e-12, 1e-16, "agree: the model starts at e(1)");
+  // a file written from the model: 0 %
+  std::ostringstream file;
+  file << "n 24\nband 11\ntrim 15\ntemp_c 42.5\nv_c1 0.90\nv_a 0.905\nv_ctrl 0.902\n";
+  file.precision(17);
+  for (int k = 1; k <= 10; ++k) file << "err " << k << " " << e[k - 1] << "\n";
+  const std::string path = "/tmp/mdl-test-agree-" + std::to_string(getpid()) + ".txt";
+  {
+    std::ofstream o(path);
+    o << file.str();
+  }
+  std::string listing;
+  const auto figs = case_agree(m, path, &listing);
+  near(figs.at(0).value, 0, 1e-6, "agree: a file from the model itself");
+  // one error moved by a fifth of e(1): 20 %
+  std::istringstream in(file.str());
+  AgreeInput d = read_agree(in, "synthetic");
+  d.err[6] += 0.2 * d.err[0];
+  near(agreement_pct(e, d.err), 20, 1e-6, "agree: distorted by a fifth of e(1) at K = 7");
+  d.err[6] -= 0.4 * d.err[0];  // the other sign, the same size
+  near(agreement_pct(e, d.err), 20, 1e-6, "agree: distorted the other way");
+  std::remove(path.c_str());
+  // missing lines
+  std::istringstream no_err("n 24\nband 11\ntrim 15\ntemp_c 42.5\nv_c1 0.9\nv_a 0.9\nv_ctrl 0.9\nerr 1 4e-11\n");
+  throws([&] { read_agree(no_err, "no err 2"); }, "agree: err 2..10 missing");
+  std::istringstream no_key("n 24\nband 11\ntemp_c 42.5\nv_c1 0.9\nv_a 0.9\nv_ctrl 0.9\nerr 1 4e-11\n");
+  throws([&] { read_agree(no_key, "no trim"); }, "agree: trim missing");
+  std::istringstream garbled("n 24 25\n");
+  throws([&] { read_agree(garbled, "garbled"); }, "agree: garbled line");
+}
+
+// ---- the fit directory on disk
+
+void write_dir(const std::string& d, const FitDir& f) {
+  std::ofstream p(d + "/params.txt");
+  p << "# synthetic\ncorner tt\nvdd_v 1.8\ntemp_c 27\nfref_hz 25e6\nvl_v 0.576\nvmid_v 0.9\nvh_v 1.224\n"
+       "above_rise_v 1.2357\nabove_fall_v 1.2127\nbelow_fall_v 0.5641\nbelow_rise_v 0.5884\ncomp_delay_s 1e-6\n"
+       "pfd_reset_s 250e-12\npfd_offset_s 3.5e-12\nprecharge_tau_s 1e-7\nvco_start_tau_s 8e-6\nvco_step_tau_s 20e-9\n"
+       "extra_key 1  # the script may add keys\n";
+  std::ofstream v(d + "/vco.csv");
+  v.precision(12);
+  v << "corner,temp_c,band,frac,vctrl_v,freq_hz,irp_a\n";
+  for (const auto& r : f.vco)
+    v << r.corner << "," << r.temp_c << "," << r.band << "," << r.frac << "," << r.vctrl_v << "," << r.freq_hz << ","
+      << r.irp_a << "\n";
+  std::ofstream u(d + "/pump.csv");
+  u.precision(12);
+  u << "corner,temp_c,code,vfrac,ir_up_a,iup_a,ir_dn_a,idn_a\n";
+  for (const auto& r : f.pump)
+    u << r.corner << "," << r.temp_c << "," << r.code << "," << r.frac << "," << r.ir_up_a << "," << r.iup_a << ","
+      << r.ir_dn_a << "," << r.idn_a << "\n";
+  std::ofstream l(d + "/filter.csv");
+  l.precision(12);
+  l << "corner,temp_c,r2_ohm,c1_f,c2_f,r3_ohm,c3_f\n";
+  for (const auto& r : f.filter)
+    l << r.corner << "," << r.temp_c << "," << r.r2 << "," << r.c1 << "," << r.c2 << "," << r.r3 << "," << r.c3 << "\n";
+}
+
+std::string slurp(const std::string& path) {
+  std::ifstream in(path);
+  std::stringstream s;
+  s << in.rdbuf();
+  return s.str();
+}
+
+void spit(const std::string& path, const std::string& text) { std::ofstream(path) << text; }
+
+// the text with the first line holding `what` removed or replaced
+std::string edit(const std::string& text, const std::string& what, const std::string& with) {
+  const size_t a = text.find(what);
+  if (a == std::string::npos) return text;
+  const size_t b = text.rfind('\n', a) == std::string::npos ? 0 : text.rfind('\n', a) + 1;
+  const size_t e = text.find('\n', a);
+  return text.substr(0, b) + with + text.substr(e + 1);
+}
+
+void test_fit_dir() {
+  char tmpl[] = "/tmp/mdl-test-fit-XXXXXX";
+  const char* dir = mkdtemp(tmpl);
+  if (!dir) {
+    check(false, "fit dir: no temporary directory");
+    return;
+  }
+  const std::string d = dir;
+  const FitDir f = synthetic(Synth{});
+  write_dir(d, f);
+  try {
+    const FitDir g = read_fit(d);
+    check(g.vco.size() == 45 && g.p.pfd_offset_s == 3.5e-12 && g.p.vco_step_tau_s == 20e-9, "fit dir: read whole");
+  } catch (const std::exception& e) {
+    check(false, std::string("fit dir: a whole directory fails: ") + e.what());
+  }
+  const std::string params = slurp(d + "/params.txt"), vco = slurp(d + "/vco.csv"), pump = slurp(d + "/pump.csv"),
+                    filter = slurp(d + "/filter.csv");
+  auto with = [&](const std::string& file, const std::string& text, const std::string& what) {
+    spit(d + "/" + file, text);
+    throws([&] { read_fit(d); }, "fit dir: " + what);
+    write_dir(d, f);
+  };
+  with("params.txt", edit(params, "pfd_reset_s", ""), "a missing key");
+  with("params.txt", edit(params, "vh_v", "vh_v 1.224 V"), "a garbled params line");
+  with("params.txt", edit(params, "comp_delay_s", "comp_delay_s one"), "a value not a number");
+  with("params.txt", params + "vdd_v 1.8\n", "a key given twice");
+  with("vco.csv", edit(vco, "corner,temp_c", "corner,temp_c,band,frac,vctrl_v,freq_hz"), "a missing column");
+  with("vco.csv", edit(vco, "tt,125,31,0.5,", ""), "a missing grid point");
+  with("vco.csv", edit(vco, "tt,42.5,16,0.68,", "tt,42.5,16,0.68,1.224,abc,5e-6"), "a garbled vco row");
+  with("pump.csv", edit(pump, "tt,125,31,0.68,", "tt,125,31,0.68,1e-6"), "a short pump row");
+  with("filter.csv", edit(filter, "tt,125,", ""), "a missing filter temperature");
+  {
+    FitDir narrow = f;  // IR levels 0.67, 2, 4 uA against IRP up to 6 uA
+    for (auto& r : narrow.pump) {
+      r.ir_up_a /= 3;
+      r.ir_dn_a /= 3;
+      r.iup_a /= 3;
+      r.idn_a /= 3;
+    }
+    throws([&] { check_fit(narrow); }, "fit dir: pump IR levels short of the grid's IRP");
+    check_fit(f);
+  }
+  std::remove((d + "/filter.csv").c_str());
+  throws([&] { read_fit(d); }, "fit dir: a missing file");
+  for (const char* n : {"params.txt", "vco.csv", "pump.csv", "filter.csv"}) std::remove((d + "/" + n).c_str());
+  rmdir(d.c_str());
+}
+
+}  // namespace
+
+int main() {
+  const char* steps[] = {"filter", "vcofit", "pump", "quadrature", "free run", "linear kick",
+                         "static offset", "logic loop", "calibrate", "ramp steps", "agree", "fit dir"};
+  void (*fns[])() = {test_filter, test_vcofit, test_pump, test_quadrature, test_free_running, test_linear_kick,
+                     test_static_offset, test_logic_loop, test_calibrate, test_ramp_steps, test_agree,
+                     test_fit_dir};
+  for (size_t i = 0; i < sizeof fns / sizeof fns[0]; ++i) {
+    try {
+      fns[i]();
+    } catch (const std::exception& e) {
+      check(false, std::string(steps[i]) + ": threw " + e.what());
+    }
+  }
+  std::printf("test_loopsim: %d passed, %d failed\n", passed, failed);
+  return failed ? 1 : 0;
+}

@@ -1,0 +1,306 @@
+# Notes: event-driven loop model (loopsim)
+
+build/bin/loopsim is the loop as events: the reference's and the feedback's
+edges, the PFD's reset, the pump's currents, the filter solved exactly
+between events, the ring's phase integrated on the fitted VCO, the divider,
+the window comparators, and the logic itself (rtl/, Verilated) ticked on
+those edges and reached only through its ports. It reads one corner's fit
+directory and nothing else. Sources in model/: fit (the directory),
+vcofit (the VCO), pumpfit (the pump), filter, loopsim (the events), ctrl
+(the logic), cases (the figures), loopsim_main, test_loopsim.
+
+Every figure in this note comes from the model on hand-made fit directories
+(section 8), not from a fit run of the transistor blocks: they show that the
+model runs and what it prints, and stand for no corner of the design.
+
+## 1. Command
+
+    make -C model                      (builds build/bin/loopsim, and the logic
+                                        through Verilator into build/obj/model/vlt)
+    build/bin/loopsim --fit DIR CASE...     CASE: step | full | ramp | sweep | agree FILE
+    make -C model test                 (test_loopcalc, then test_loopsim)
+
+Each case prints its figure lines `name = value`, each followed by a line
+`case ...` naming the worst case, and the run ends with `model_cpu_s = N`
+(user and system time of the process). A missing file, key, column or grid
+point, a garbled line, a loop that never locks from cold, or a figure with
+no value ends the run with a message on stderr and status 1.
+
+## 2. The fit directory
+
+As the specification's contract gives it: params.txt, vco.csv, pump.csv,
+filter.csv. The loader (model/fit.cpp) requires every key of params.txt
+(other keys pass, a line that is not `key value` fails, a key given twice
+fails), every column of each table, the VCO grid of bands 0, 8, 16, 24, 31
+by VL, Vmid, VH by -40, 42.5, 125 C, three IR levels of every pump code at
+each OUT level and both temperature ends, IR levels that span the grid's IRP
+(within 15%, as loopcalc's Pump allows), and filter rows at both ends. Rows
+of another corner fail.
+
+## 3. Equations
+
+### 3.1 Filter (model/filter.cpp)
+
+Nodes x = (v1, vA, vB): v1 on C1, the pump into A, VCTRL at B.
+
+    C1 dv1/dt = (vA - v1) / R2
+    C2 dvA/dt = i - (vA - v1) / R2 - (vA - vB) / R3
+    C3 dvB/dt = (vA - vB) / R3
+
+dx/dt = -C^-1 L x + b i, L the conductance matrix. With y = C^1/2 x,
+S = C^-1/2 L C^-1/2 is symmetric with eigenvalues mu_0 = 0 (the charge
+C1 v1 + C2 vA + C3 vB moves only with i) and mu_1, mu_2 > 0 (Jacobi
+rotations; the zero mode's vector is set exactly to C^1/2 1 / |C^1/2 1|).
+At constant i over t:
+
+    y(t) = sum_k u_k [ (u_k . y0) e^(-mu_k t) + (u_k . C^1/2 b) i phi_k(t) ]
+    phi_k(t) = (1 - e^(-mu_k t)) / mu_k,   phi_0(t) = t
+
+so VCTRL over an interval is a0 + a1 s + c1 e^(-mu_1 s) + c2 e^(-mu_2 s),
+which the ring's quadrature reads directly. R2, C1, C2, R3, C3 are linear in
+temperature between filter.csv's rows, rebuilt when the temperature moves by
+0.05 C. While PRE is high every node goes to VTAP (SEL: 00 Vmid, 01 VL,
+10 VH, 11 fails) as e^(-t / precharge_tau_s) and the pump's current is
+ignored. Nodes are held inside 0..VDD at each event.
+
+### 3.2 Pump (model/pumpfit.cpp)
+
+    I = (UP ? I_up : 0) - (DN ? I_dn : 0)
+    I_up = IRP r_up(trim, IR, OUT/VDD, T),  I_dn = IRP r_dn(...)
+
+r = I / IR from pump.csv, up and down apart, linear in IR between the
+measured levels and held beyond, linear in OUT / VDD and held beyond, linear
+in temperature between the ends. IRP is the VCO grid's at the present VCTRL
+and temperature, OUT is node A. (r_up + r_dn) / 2 is loopcalc::Pump's ratio
+(test_loopsim checks it on model/cp_pump.csv to 1e-9). The current is held
+over each interval between events.
+
+### 3.3 PFD
+
+Tri-state: REF's rising edge sets UP, FB's sets DN; with both set, both
+clear pfd_reset_s later, and an edge that arrives inside the reset is lost
+(as the flip-flops held in reset lose it). The PFD's REF input lags the
+logic's reference by d, chosen so that the loop at lock puts REF ahead of FB
+by pfd_offset_s at the point where that offset was measured (trim 15, Vmid,
+the corner's temperature):
+
+    d = pfd_offset_s - e_mismatch,
+    e_mismatch = -t_reset (I_up - I_dn) / I_dn   (I_up > I_dn)
+               = +t_reset (I_dn - I_up) / I_up   (otherwise)
+
+Elsewhere the pump's own mismatch moves the offset by its e_mismatch. The
+error of each PFD cycle is e = t_FB - t_REF at the pins, REF ahead of FB
+positive.
+
+### 3.4 Ring (model/vcofit.cpp)
+
+For one band at one temperature, three points (VL, Vmid, VH):
+
+    inside VL..VH:  f(v) = the parabola through the three points
+    outside:        f(v) = f_end (I(v) / I(v_end))^gamma_end
+    I(v) = 12 IRP = I_fix + v / Rd   (the chord of 12 IRP over VL..VH)
+    gamma_end = f'(v_end) I(v_end) / (f_end I')
+
+so f and df/dv are continuous at the window's ends and f follows the summed
+current's power law outside (I is floored at 2% of I(VL)). ln f is linear in
+band between grid bands; each level's ln f, v and IRP are the Lagrange
+parabola through the three grid temperatures. The ring's phase in cycles:
+
+    phi(t) = phi(t0) + integral from t0 of
+             f(vB(s) - Rd I_fix e^(-(s - t_EN) / vco_start_tau_s), band, T)
+             x exp(delta e^(-(s - t_step) / vco_step_tau_s)) ds
+
+The first term is the ring's fixed current rising after EN (a VCTRL offset
+of -Rd I_fix, fading). At a change of the band shown (popcount of t[31:1],
+which checks that t is a thermometer code), delta takes the old band's
+ln f less the new band's at the present VCTRL, plus what is left of the
+last step's, so the frequency moves to the new band's with
+vco_step_tau_s. The integral is 8-point Gauss-Legendre over each interval
+(at most half a reference period, 20 ns). The temperature is read at each
+reference rising edge and held over the period.
+
+### 3.5 Divider
+
+N = 4P + S from the logic's p and s, loaded at each feedback edge (the
+reload) and when rstb rises; no edge while rstb is low or EN is low. The
+feedback edge falls where the divider's phase reaches N cycles: Newton on
+phi(t) = N inside a bracket, with bisection when Newton leaves it, to 1e-12
+cycle. The fb pulse the logic sees is one rising and one falling edge at
+that instant; the logic counts only rising edges.
+
+### 3.6 Comparators
+
+ABOVE rises when VCTRL crosses above_rise_v upwards and falls when it
+crosses above_fall_v downwards; BELOW rises through below_fall_v downwards
+and falls through below_rise_v upwards. A crossing is timed by linear
+interpolation inside its interval and shows comp_delay_s later. EN low
+clears both.
+
+### 3.7 Logic (model/ctrl.cpp)
+
+climb_ctrl from rtl/ (whatever it holds at build time) through Verilator
+5.046, built with -O2 by model/Makefile. It is evaluated at the reference's
+rising and falling edges (divprog and fbcount use the falling edge) and at
+every feedback edge. rst_n is low for the first two reference cycles and is
+released between edges. Firmware acts only through addr, wdata, we and
+rdata: one queued write per rising edge, and STATUS read back on every other
+edge (polling). The controls it drives (en, rstb, pre, sel, trim, p, s, t)
+act from the edge that launched them.
+
+## 4. Events
+
+| event | time | what happens |
+|---|---|---|
+| reference rising edge (logic) | k Tref | temperature read; comparator outputs due are shown; logic ticked; its outputs applied |
+| reference falling edge | (k + 1/2) Tref | logic ticked (p, s) |
+| PFD REF edge | k Tref + d | UP set, or lost in a reset |
+| feedback edge | divider phase reaches N | N reloaded, DN set, logic ticked on fb |
+| PFD reset end | both set + pfd_reset_s | UP and DN clear |
+
+Between two events the pump's current, the band and the temperature are
+constant, the filter moves exactly (3.1) and the ring's phase is integrated
+(3.4). A case's observers see each rising edge with the ring's total cycles,
+each feedback edge and each PFD cycle's error.
+
+## 5. Cases and what they print
+
+| case | runs | figure |
+|---|---|---|
+| step | cold start and lock at N 16, 24, 32 at the corner's temperature; then, from LOCKED, NDIV writes N0 -> N0 +- 1 -> N0 (16 -> 17 -> 16; 24 -> 25 -> 24 -> 23 -> 24; 32 -> 31 -> 32), each followed to LOCKED, at least 40 us after the write, and 20 us more | model.step_settle_us: from the write's edge to the end of the last reference period whose frequency (ring cycles over the period over Tref) lies outside 0.1% of N fref, worst of the eight |
+| full | cold start at N 16, lock; NDIV 32, then 16, each followed as above | model.full_settle_us, worst of the two |
+| ramp | N 16 and 32, each calibrated cold at -40 C and ramped -40 -> 125 -> -40 C (1 ms each way), and calibrated at 125 C and ramped 125 -> -40 -> 125 C; tracking on; the ramp starts 10 us after LOCKED | model.ramp_slips (the ref-minus-fb edge count over the ramp, counted each time it moves two or more from its base, the base then moving one), model.ramp_phase_deg (each band step's window is the 10 us from the first change of the band shown; peak of abs(e - e0) there, e0 the mean of the 32 cycles before, 360 fref e in degrees), model.ramp_freq_error_pct (1 us windows of 25 reference periods from the ramp's start, leaving out each that overlaps the 10 us from 8 periods before the first change, which is where the dither's transition starts) |
+| sweep | every N 16..32, T 42.5, -40 and 125 C, every band whose VL..VH holds N fref at its lock point; trim from the logic's integers at the same and the opposite end (both ends for 42.5 C): band search MSB first at Vmid, count floor(32 f / (N fref)) >= 32 keeps a bit, C_L and C_H over 256 cycles at VL and VH, loopcalc::trim_rule with K 290 | model.bw_min_mhz, model.bw_max_mhz, model.pm_min_deg from loopcalc::analyse (Kvco the fit's slope at the lock point, Icp the pump's mean there, the filter at T; with the sampling lag) |
+| agree FILE | the loop with fixed controls (N, band, trim, no logic), the ring settled, the filter at v_c1, v_a, v_ctrl, the first feedback edge forced at err 1 after the first reference edge (the run starts at that edge when err 1 < 0) | loop.agreement_pct = 100 max over K >= 2 of abs(e_model(K) - e_file(K)) / abs(e_file(1)), with lines `agree err K model ... ps, file ... ps` |
+
+The FILE of agree holds lines `key value` (n, band, trim, temp_c, v_c1,
+v_a, v_ctrl; each required) and `err K SECONDS` for K = 1..10.
+
+## 6. Tests (model/test_loopsim.cpp, `make -C model test`)
+
+On a synthetic corner made in the test (f = f0 r^band (1 + (v - 0.9)),
+optionally drifting as exp(-d (T - 42.5)); pump r = (code + 1) / 4 times an
+up and a down scale; the drawn filter at tt):
+
+| test | known answer |
+|---|---|
+| filter | 300 ns at 20 uA from unequal nodes against RK4 at 10 fs: within 1 nV; charge gained i t to 1e-9; the trace equals the step; precharge e^-1 after tau |
+| vcofit | every grid point returned to 1e-12 (one Vmid point bent 1% so the parabola is used); band 20 the geometric mean of 16 and 24; 0 C exact for ln f linear in T; f and slope continuous at both ends; Rd and I_fix from the IRP chord; bands and temperatures outside fail |
+| pump | up and down apart (1.02, 0.98); the mean against loopcalc::Pump on model/cp_pump.csv at 48 points to 1e-9 |
+| quadrature | 8 points over 20 ns from unequal nodes against 256 x 8: within 1e-8 cycle (they agree to 1e-15 here) |
+| free run | pump off: feedback edges N / f apart within 1e-6 cycle (not N +- 1), the ring at its own band from the start |
+| linear kick | a 0.2% band step at N 24: peak error against loopcalc::kick without the lag within 2%, positive (REF ahead for a slower ring), and under the lagged kick by less than 15% |
+| static offset | pfd_offset_s at lock at trims 15 and 7 with a 4% mismatch everywhere; with the pump matched at trim 15 and mismatched at 7, 3.5 - 10.204 ps; -2 ps with a matched pump |
+| logic loop | the Verilated logic locks from cold at N 24 after VCO_ON and within 250 us; with the pump's sign swapped (a test part wrapping the pump) it never shows LOCKED in 600 us |
+| calibrate | the search's band is the slowest at or over N fref at Vmid (by a scan) at N 16, 23, 32; C_L and the trim by the rule |
+| ramp steps | a drift of 34% over the range: band steps made, no slip, phase under 120 deg, frequency error under 0.2% |
+| agree | e(1) reproduced; a file written from the model reads 0%; one error moved by e(1)/5 either way reads 20%; missing and garbled lines fail |
+| fit dir | a whole directory reads; a missing key, a garbled line, a non-number, a repeated key, a missing column, a missing grid point, a garbled or short row, a missing filter temperature, pump IR levels short of the grid's IRP, a missing file each fail |
+
+215 checks, 0 failed; 1.4 s of CPU. Mutants tried by hand on loopsim.cpp,
+each failing tests: the pump's sign swapped (linear kick, logic loop, ramp),
+N + 1 at the reload (free run, kick, ramp), the reset pulse doubled (static
+offset), the error's sign swapped (linear kick, agree).
+
+## 7. Run times
+
+CPU of one thread (`/usr/bin/time`, -O2, machine shared), all four cases
+in one run: 4.8 s on the tt directory and 4.1 s on the ss one (section 8):
+step 0.2 s, full 0.07 s, ramp 1.6 s (four ramps of 2 ms and their cold
+starts, about 213 000 reference periods), sweep about 3 s (1500-2000
+analyses by loopcalc). agree takes 0.01 s. Building the logic through
+Verilator takes about 25 s of CPU once.
+
+## 8. Figures on hand-made fit directories
+
+No fit run exists yet, so two directories were made by hand in
+build/run/mdl-fit-tt and build/run/mdl-fit-ss:
+
+- vco.csv: f at VL and VH of bands 0, 8, 16, 24, 31 from the range bench's
+  tuning records (build/run/vco-CORNER-TTEMP/tuning.csv, `bash
+  benches/vco.sh`, schematic); f at Vmid from those with the shape of the
+  nearest band of model/vco_gain.csv (its (ln f(Vmid) - ln f(VL)) /
+  (ln f(VH) - ln f(VL))); IRP from model/vco_gain.csv (the same at every
+  band). model/vco_gain.csv alone has three bands a temperature, none of
+  them the grid's; picking the nearest would have put band 5 or 9 data at
+  band 0 and two grid bands on one measured band. 42.5 C is interpolated in
+  ln f between 27 and 125 C (tt) or -40 and 125 C (ss).
+- pump.csv: the corner's rows of model/cp_pump.csv (tt 27 C, ss 125 C),
+  the same rows standing for -40 and 125 C.
+- filter.csv: model/lpf_corners.csv at -40 and 125 C.
+- params.txt: taps 0.32 / 0.50 / 0.68 VDD; comparator thresholds from the
+  wcomp bench (doc/notes/lpf-wcomp-outbuf.md, section 2: tt 1.2357 /
+  1.2127 and 0.5641 / 0.5884 V; ss 1.1740 / 1.1521 and 0.5367 / 0.5585 V);
+  comp_delay_s 1 us (the delay read on that bench's slow ramp);
+  pfd_reset_s 250 ps; pfd_offset_s +3.5 ps (tt), +4.0 ps (ss);
+  precharge_tau_s 0.1 us; vco_step_tau_s 20 ns; vco_start_tau_s 8 us (tt)
+  and 10 us (ss). The start's time constant is not the 45 us first
+  suggested: the VCO's start bench (doc/notes/vco.md, section 7) reads
+  -8.3 / -1.2 / -0.17 / -0.025% at 20 / 30 / 40 / 50 us at tt, a
+  decay of about 5.2 us after a delay. One exponential of 8 us (10 us at
+  ss) lies at or above each of those from 20 us on; 45 us would leave 16%
+  of I_fix missing at the end of VCO_ON.
+
+| figure (from the model, hand-made directory) | tt | ss | specification |
+|---|---|---|---|
+| model.step_settle_us | 3.20 (N 17 -> 16) | 3.88 (N 17 -> 16) | <= 5 |
+| model.full_settle_us | 9.96 (N 32 -> 16) | 12.44 (N 16 -> 32) | <= 20 |
+| model.ramp_slips | 0 | 0 | 0 |
+| model.ramp_phase_deg | 0 (no band step) | 0 (no band step) | <= 120 |
+| model.ramp_freq_error_pct | 0.0062 | 0.0049 | <= 0.2 |
+| model.bw_min_mhz | 0.955 | 0.978 | >= 0.8 |
+| model.bw_max_mhz | 1.304 | 1.226 | <= 1.6 |
+| model.pm_min_deg | 51.8 | 49.6 | >= 45 |
+| model_cpu_s | 4.85 | 4.19 | |
+
+`build/bin/loopsim --fit build/run/mdl-fit-CORNER step full ramp sweep`,
+with the logic as rtl/ held it then (its one-step NDIV write goes to
+ACQUIRE and keeps the band). The N +- 1 steps settle in 2-4 us by the
+loop's own slew; an N 16 <-> 32 change runs the band search (about 8.7 us)
+and ACQUIRE. The ramps made no band step on these directories: the drift
+at a fixed code (about 16% over the range) fits inside the window's
+f(VL)..f(VH) around a lock point near Vmid, so the dithered step is
+exercised only by the test with 34% drift (about 51 deg there).
+
+## 9. Approximate, and why
+
+- The pump's current is held between events; it depends on VCTRL and node
+  A, which move by well under a millivolt during a pulse.
+- The temperature is held over each reference period (0.0066 C a period
+  in the ramps, about 1e-5 of the frequency at most).
+- The precharge replaces the network by one time constant per node and
+  ignores the pump while it holds.
+- Nodes are clamped to the rails at events; the pump's compliance near the
+  rails is not modelled (only a loop far from lock gets there).
+- The ring's start after EN is one exponential (section 8); IRP does not
+  follow the fixed current's rise.
+- The band step's approach is one time constant on ln f; a dithered line
+  toggling each period is modelled as successive steps.
+- The comparators have one delay whatever the overdrive.
+- The sweep is the small-signal analysis at lock points; loopcalc's Tref/2
+  lag reads about 5% above the event loop's kick (test linear kick): the
+  pump's charge lands as an impulse at each edge, whose mean has no lag.
+- agree starts the ring on the fit's frequency at v_ctrl; a fit error of
+  0.01% is 4 ps a reference period at the ring, which sets how well any
+  short run can agree.
+
+## 10. Design failures met
+
+1. A band change applied together with EN (agree's start) set a band-step
+   decay from the reset band 16, so the ring began at band 16's frequency.
+   Cause: the step's decay was taken whenever the band changed with the
+   ring on after the change. Fix: a step only when EN was already high; the
+   free-run test checks the ring's first frequency.
+2. The Verilated logic's outputs read 0 (P 0) before the first edges. Cause:
+   rst_n low from the first evaluation gives no falling edge, so the
+   asynchronous resets never acted. Fix: rst_n high, then low, and one
+   clock cycle in reset before time zero.
+3. The first linear-kick test read 56% of the kick. Cause: the test looked
+   for the peak from 1 us after the band step, past it. Fix: from the step.
+
+## 11. Open
+
+- No fit directory from the transistor blocks yet: every figure above is
+  the model's on hand-made inputs.
+- The ramps on the hand-made directories make no band step, so the
+  dithered step's phase figure at a corner waits for real fits.
+- agree has not met a transistor run's file.
