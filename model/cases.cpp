@@ -398,6 +398,8 @@ AgreeInput read_agree(std::istream& in, const std::string& source) {
   a.v_c1 = get("v_c1");
   a.v_a = get("v_a");
   a.v_ctrl = get("v_ctrl");
+  a.f_start_hz = get("f_start_hz");
+  if (!(a.f_start_hz > 0)) throw Error(source + ": f_start_hz must be positive");
   for (int k = 1; k <= 10; ++k) {
     auto it = err.find(k);
     if (it == err.end()) throw Error(source + ": no `err " + std::to_string(k) + "` line");
@@ -431,7 +433,9 @@ std::vector<double> agree_errors(const Model& m, const AgreeInput& a, int count)
   c.band = a.band;
   Fixed fixed(c);
   const double e1 = a.err[0], T = a.temp_c;
-  LoopSim sim(m.fit, m.vco, m.pump, fixed, [T](double) { return T; }, std::min(0.0, e1));
+  // the ring as the transistors ran it: the fit scaled to their start
+  const VcoFit vco = m.vco.scaled(a.f_start_hz / m.vco.curve(a.band, T).freq(a.v_ctrl));
+  LoopSim sim(m.fit, vco, m.pump, fixed, [T](double) { return T; }, std::min(0.0, e1));
   sim.set_controls(c);
   sim.ring_settled();
   sim.set_state({a.v_c1, a.v_a, a.v_ctrl});

@@ -35,6 +35,7 @@ std::vector<Figure> case_sweep(const Model& m);
 struct AgreeInput {
   int n = 0, band = 0, trim = 0;
   double temp_c = 0, v_c1 = 0, v_a = 0, v_ctrl = 0;
+  double f_start_hz = 0;    // the transistor ring's frequency at the start
   std::vector<double> err;  // err[K - 1], K = 1..10, REF ahead of FB positive
 };
 AgreeInput read_agree(std::istream& in, const std::string& source);

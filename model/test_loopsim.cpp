@@ -520,14 +520,16 @@ void test_agree() {
   a.v_c1 = 0.90;
   a.v_a = 0.905;
   a.v_ctrl = 0.902;
+  a.f_start_hz = vco.curve(11, 42.5).freq(0.902);  // the fit's own ring: scale 1
   a.err.assign(10, 0);
   a.err[0] = 40e-12;
   const std::vector<double> e = agree_errors(m, a, 10);
   near(e[0], 40e-12, 1e-16, "agree: the model starts at e(1)");
   // a file written from the model: 0 %
   std::ostringstream file;
-  file << "n 24\nband 11\ntrim 15\ntemp_c 42.5\nv_c1 0.90\nv_a 0.905\nv_ctrl 0.902\n";
   file.precision(17);
+  file << "n 24\nband 11\ntrim 15\ntemp_c 42.5\nv_c1 0.90\nv_a 0.905\nv_ctrl 0.902\n";
+  file << "f_start_hz " << a.f_start_hz << "\n";
   for (int k = 1; k <= 10; ++k) file << "err " << k << " " << e[k - 1] << "\n";
   const std::string path = "/tmp/mdl-test-agree-" + std::to_string(getpid()) + ".txt";
   {
@@ -545,11 +547,20 @@ void test_agree() {
   d.err[6] -= 0.4 * d.err[0];  // the other sign, the same size
   near(agreement_pct(e, d.err), 20, 1e-6, "agree: distorted the other way");
   std::remove(path.c_str());
+  // the start frequency: every frequency scaled, a ring 0.1 % fast
+  near(vco.scaled(1.001).curve(11, 42.5).freq(0.902) / a.f_start_hz, 1.001, 1e-12, "agree: the fit scaled to the start");
+  throws([&] { vco.scaled(-1); }, "agree: a scale that is not a frequency ratio");
+  AgreeInput fast = a;
+  fast.f_start_hz *= 1.0005;
+  const std::vector<double> ef = agree_errors(m, fast, 10);
+  check(ef[9] < e[9] - 1e-12, "agree: a ring 0.05 % fast brings FB earlier, so the error falls");
   // missing lines
-  std::istringstream no_err("n 24\nband 11\ntrim 15\ntemp_c 42.5\nv_c1 0.9\nv_a 0.9\nv_ctrl 0.9\nerr 1 4e-11\n");
+  std::istringstream no_err("n 24\nband 11\ntrim 15\ntemp_c 42.5\nv_c1 0.9\nv_a 0.9\nv_ctrl 0.9\nf_start_hz 6e8\nerr 1 4e-11\n");
   throws([&] { read_agree(no_err, "no err 2"); }, "agree: err 2..10 missing");
   std::istringstream no_key("n 24\nband 11\ntemp_c 42.5\nv_c1 0.9\nv_a 0.9\nv_ctrl 0.9\nerr 1 4e-11\n");
   throws([&] { read_agree(no_key, "no trim"); }, "agree: trim missing");
+  std::istringstream no_f("n 24\nband 11\ntrim 15\ntemp_c 42.5\nv_c1 0.9\nv_a 0.9\nv_ctrl 0.9\nerr 1 4e-11\n");
+  throws([&] { read_agree(no_f, "no f_start_hz"); }, "agree: f_start_hz missing");
   std::istringstream garbled("n 24 25\n");
   throws([&] { read_agree(garbled, "garbled"); }, "agree: garbled line");
 }

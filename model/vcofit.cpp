@@ -152,4 +152,13 @@ Curve VcoFit::curve(double band, double temp_c) const {
   return cv;
 }
 
+VcoFit VcoFit::scaled(double k) const {
+  if (!(k > 0.5 && k < 2)) throw Error("vco: frequency scale " + std::to_string(k) + " outside 0.5..2");
+  VcoFit out = *this;
+  for (auto& t : out.lnf_)
+    for (auto& b : t)
+      for (auto& x : b) x += std::log(k);
+  return out;
+}
+
 }  // namespace loopsim

@@ -36,6 +36,8 @@ class VcoFit {
   // nearest grid temperatures (quadratic); v and IRP the same way
   Curve curve(double band, double temp_c) const;
   int band_min() const { return bands_.front(); }
+  // the same ring with every frequency times k (a ring started elsewhere)
+  VcoFit scaled(double k) const;
   int band_max() const { return bands_.back(); }
 
  private:

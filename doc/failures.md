@@ -246,3 +246,21 @@ from schematic simulation (ngspice, the kit's models).
     put), so the test never reached the dither's states. Cause: a 10% drift
     at N = 16 kept VCTRL inside the window. Fix: a 25% drift, three steps,
     and the case fails if the band does not move.
+11. Bench: the window-exit check read 9663 cycles in place of 33. Cause:
+    the mark of the first flag sample was cleared when the state left
+    ACQUIRE. Fix: the mark holds until the next entry into ACQUIRE.
+12. Bench: the fb-stopped check read ABOVE after SEARCH had precharged
+    VCTRL back to Vmid. Fix: the exit is compared with the cycle of the
+    first flag.
+
+## model
+1. A band change applied together with EN set a band-step decay from the
+   reset band 16, so the ring began at band 16's frequency. Fix: a step
+   only when EN was already high; the free-run test checks the ring's
+   first frequency.
+2. The Verilated logic's outputs read 0 before the first edges. Cause:
+   rst_n low from the first evaluation gives no falling edge, so the
+   asynchronous resets never acted. Fix: rst_n high, then low, and one
+   clock cycle in reset before time zero.
+3. The first linear-kick test read 56% of the kick. Cause: the test looked
+   for the peak from 1 us after the band step, past it. Fix: from the step.
