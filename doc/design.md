@@ -97,7 +97,12 @@ States OFF, BIAS, VCO_ON, SEARCH, GAIN, ACQUIRE, LOCKED and LOST. VCO_ON
 holds for the ring's filtered current (a count of reference cycles measured
 on transistors from EN at the slowest corner). GAIN runs at power-up and on
 request. ACQUIRE times out after at least 512 reference cycles, recalibrates
-once, then raises cal_err. NDIV outside 16..32 is refused with cal_err.
+once, then raises cal_err. NDIV outside 16..32 is refused with cal_err. A
+write of N + 1 or N - 1 from LOCKED or ACQUIRE keeps band and trim and goes
+to ACQUIRE at once (a 25 MHz step within a band, no search); any other
+change searches. In ACQUIRE, ABOVE or BELOW held for 32 samples (1.28 us)
+means the lock point lies outside the band's window, and SEARCH starts; it
+spends the same single retry as the time-out.
 
 ### 6.2 Band search
 Binary, MSB first, at Vmid: a bit stays set while the band still runs at or
