@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # loop.sh  Transistor loop at 800 MHz, two-run form
 # ----------------------------------------------------------------------------
-# usage: bash benches/loop.sh [tt|ss|ff]   (doc/notes/loop.md, section 2)
+# usage: bash benches/loop.sh [tt|ss|ff] [N]   (doc/notes/loop.md, section 2)
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
@@ -12,14 +12,18 @@ fail() { echo "loop.sh: $*" >&2; exit 1; }
 
 corner=${SIGNOFF_CORNER:-${1:-tt}}
 case $corner in tt|ss|ff) ;; *) fail "unknown corner '$corner' (tt, ss, ff)" ;; esac
-top=${SIGNOFF_DIR:-$root/build/run/loop-$corner}
+N=${2:-${LOOP_N:-32}}
+[[ "$N" =~ ^[0-9]+$ ]] && [ "$N" -ge 16 ] && [ "$N" -le 32 ] || fail "N must be 16..32, not '$N'"
+top=${SIGNOFF_DIR:-$root/build/run/loop-$corner${2:+-n$N}}
 mkdir -p "$top"
 if [ -n "${SIGNOFF_VDD:-}" ]; then vdd=$SIGNOFF_VDD
 else vdd=$("$root/benches/header" "$corner" | sed -n 's/^\.param vdd=//p'); fi
 [ -n "$vdd" ] || fail "no supply voltage for corner $corner"
+temp=${SIGNOFF_TEMP:-$("$root/benches/header" "$corner" | sed -n 's/^\.temp //p')}
+[ -n "$temp" ] || fail "no temperature for corner $corner"
 
 # loop and calibration
-N=32; P=8; S=0; FREF=25e6; W=256
+P=$((N >> 2)); S=$((N & 3)); FREF=25e6; W=256
 K=290
 # transistor run: started in lock with REF 20 ps ahead of FB (FB late); the
 # divider released once the ring has settled from its start (within 0.01%
@@ -30,6 +34,10 @@ TSET=80e-9
 SREF0=45e-9
 SSTOP=10e-6
 FTARGET=$(awk -v n=$N -v f=$FREF 'BEGIN{printf "%.6g", n*f}')
+# frequency pass: from the divider's release to past its first FB edge,
+# which comes about 25 VCO cycles after it at any N (its counters start
+# from their reset state, doc/notes/divider.md)
+TPASS=$(awk -v f="$FTARGET" 'BEGIN{printf "%.6g", 30 / f}')
 
 # figure "name = number" from a meas output
 fig() { local v; v=$(sed -n "s/^$2 = //p" "$1" | head -n 1); [ -n "$v" ] || fail "no $2 in $1"; echo "$v"; }
@@ -141,7 +149,7 @@ retune() { # KVCO; tfb1 was read with the VCO at ftfb
 cd1=$top/fbcal1
 mkdir -p "$cd1"
 vtop=$vlock; vin=$vlock; vvc=$vlock; cpic=""
-params "$cd1" 1 "$(awk -v t=$trel 'BEGIN{print t + 40e-9}')"
+params "$cd1" 1 "$(awk -v t=$trel -v w=$TPASS 'BEGIN{print t + w}')"
 ( cd "$root" && RUN_DIR=$cd1 timed "$cd1/times.txt" "$root/benches/run" benches/loop.sp "$corner" 2> "$cd1/run.err" ) &
 pass1=$!
 
@@ -157,6 +165,7 @@ mkdir -p "$sd"
   echo "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)"
   echo ".model divn d_fdiv(div_factor=$N high_cycles=$((N / 2)) i_count=0 rise_delay=1e-12 fall_delay=1e-12)"
 } > "$sd/loop_params.spice"
+bash "$root/benches/irp_feed.sh" > "$sd/irp_feed.spice" || fail "no IRP stage for the settling run"
 # the pump's inner nodes (every node of circuits/cp.spice but its ports),
 # read 1 ns before the last REF edge: the transistor run starts from them
 cpnodes=$(awk '/^\.subckt cp /{for (i = 3; i <= NF; i++) port[$i] = 1; f = 1; next}
@@ -211,7 +220,7 @@ while off_target "$fpll"; do
   pass=$((pass + 1))
   cd_=$top/fbcal$pass
   mkdir -p "$cd_"
-  params "$cd_" 1 "$(awk -v t=$trel 'BEGIN{print t + 40e-9}')"
+  params "$cd_" 1 "$(awk -v t=$trel -v w=$TPASS 'BEGIN{print t + w}')"
   RUN_DIR=$cd_ sim fbcal "$root/benches/run" benches/loop.sp "$corner" 2> "$cd_/run.err" \
     || { cat "$cd_/run.err" >&2; fail "frequency pass $pass of the transistor loop failed"; }
   freq_pass "$cd_"
@@ -261,6 +270,20 @@ done
 paste -d ' ' <(head -n $((nerr - 1)) "$ld/errors.txt") \
   <(awk 'NR > 1 {printf "%.6g\n", 1e15*($1 - prev)} {prev = $1}' "$ld/charge.txt") | tail -n +2 > "$ld/charge_vs_error.txt"
 "$meas" fit "$ld/charge_vs_error.txt" > "$ld/fit.txt" || fail "meas fit failed on the pump's charge against the phase error"
+# the run's state at its first REF edge and its phase errors, for the model
+ts=$(awk -v t="$tref0" 'BEGIN{printf "%.6g", t - 1e-9}')
+for s in xpll.xlpf.top1 xpll.cpout vctrl; do
+  "$meas" value "$ldat" "v($s)" --at "$ts" > "$ld/start-$s.txt" || fail "meas value failed on v($s) at $ts"
+done
+{
+  echo "# agree.txt (benches/loop.sh): transistor run $ld, corner $corner"
+  echo "n $N"; echo "band $band"; echo "trim $trim"; echo "temp_c $temp"
+  echo "v_c1 $(fig "$ld/start-xpll.xlpf.top1.txt" value)"
+  echo "v_a $(fig "$ld/start-xpll.cpout.txt" value)"
+  echo "v_ctrl $(fig "$ld/start-vctrl.txt" value)"
+  echo "f_start_hz $fpll"
+  awk 'NR <= 10 {printf "err %d %.6g\n", NR, $1 * 1e-12}' "$ld/errors.txt"
+} > "$ld/agree.txt"
 gain=$(fig "$ld/fit.txt" slope); r2fit=$(fig "$ld/fit.txt" r2); offset=$(fig "$ld/fit.txt" zero_x)
 sign_ok=$(awk -v g="$gain" -v r="$r2fit" 'BEGIN{print (g > 0 && r >= 0.9) ? 1 : 0}')
 cmin=$(fig "$ld/count.txt" count_min); cmax=$(fig "$ld/count.txt" count_max)
@@ -269,6 +292,7 @@ pmw=$(awk -v i="$(fig "$ld/power.txt" mean)" -v v="$vdd" 'BEGIN{printf "%.4f", 1
 locked=$(( locked_a == 1 && count_ok == 1 && sign_ok == 1 ? 1 : 0 ))
 
 # calibration (transistor VCO bench)
+echo "n = $N"
 echo "band = $band"
 echo "count_low = $cl"
 echo "count_high = $ch"

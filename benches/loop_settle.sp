@@ -56,8 +56,8 @@ XRb ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 p
 * the VCO's IRP: half its sum, fitted against VCTRL on benches/vco_irp.sp,
 * into a copy of its IRP diode; one unit out, I_sum / 12 (circuits/vco.spice)
 Bsum ps 0 I = pwl(v(vctrl), {vs1}, {is1/2}, {vs2}, {is2/2}, {vs3}, {is3/2}, {vs4}, {is4/2}, {vs5}, {is5/2})
-XMPL ps ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.67 l=12 mult=6 m=6 ad=1.934 as=1.934 pd=13.92 ps=13.92
-XMIRP irp ps vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.67 l=12 ad=1.934 as=1.934 pd=13.92 ps=13.92
+.include irp_feed.spice
+Xirp vdd ps irp irp_feed
 Cw_irp irp 0 23f
 .ic v(xlpf.top1)={vpre} v(cpout)={vpre} v(vctrl)={vpre}
 * the PFD's two flip-flops idle (it powers up in either state)
