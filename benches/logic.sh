@@ -1,8 +1,9 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# logic.sh  Icarus reset test of the control logic
+# logic.sh  Reset test and self-checking bench of the logic
 # ----------------------------------------------------------------------------
 # usage: bash benches/logic.sh [RTL_DIR [WORK_DIR]], from the project's root
+# The bench builds from rtl/ only; another RTL_DIR runs the reset test alone.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
@@ -44,6 +45,34 @@ done
 # output bits unknown in either case, each once
 total=$(sort -u "$work/unknown.txt" | awk 'END { print NR }')
 
+# the bench around the loop model, built from rtl/ as it stands
+bench_failures=""
+bench_checks=""
+if [ "$rtl" = rtl ]; then
+  fit=tests/cases/fit-tt
+  [ -f "$fit/params.txt" ] || fail "no fit directory $fit"
+  make -C model logic-bench >"$work/bench-make.log" 2>&1 \
+    || { tail -n 30 "$work/bench-make.log" >&2; fail "the bench did not build"; }
+  [ -x build/bin/logic_bench ] || fail "no build/bin/logic_bench"
+  log=$work/bench.log
+  build/bin/logic_bench --fit "$fit" >"$log" 2>&1 \
+    || { tail -n 20 "$log" >&2; fail "the bench stopped"; }
+  # every line a check or a total
+  bad=$(grep -Ev '^check [a-z0-9_]+ (pass|fail): |^(failures|checks) = [0-9]+$|^bench_cpu_s = [0-9.]+$' "$log" | head -n 3 || true)
+  [ -z "$bad" ] || fail "unparsed bench line: $bad"
+  bench_failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$log")
+  bench_checks=$(sed -n 's/^checks = \([0-9][0-9]*\)$/\1/p' "$log")
+  [ -n "$bench_failures" ] && [ -n "$bench_checks" ] || fail "the bench printed no totals"
+  listed=$(grep -c '^check ' "$log" || true)
+  failed=$(grep -c '^check [a-z0-9_]* fail: ' "$log" || true)
+  [ "$listed" = "$bench_checks" ] || fail "checks = $bench_checks but $listed listed"
+  [ "$failed" = "$bench_failures" ] || fail "failures = $bench_failures but $failed listed"
+  [ "$bench_checks" -gt 0 ] || fail "the bench made no check"
+  grep '^check [a-z0-9_]* fail: ' "$log" || true
+else
+  echo "logic: the bench builds from rtl/, not $rtl; reset test only" >&2
+fi
+
 # CPU time of this script's children, user + sys
 times >"$work/times.txt"
 cpu=$(awk 'NR == 2 {
@@ -52,5 +81,9 @@ cpu=$(awk 'NR == 2 {
 wall=$(awk -v a="$t0" -v b="$(date +%s.%N)" 'BEGIN { printf "%.2f", b - a }')
 
 echo "reset_unknown_outputs = $total"
+if [ -n "$bench_checks" ]; then
+  echo "failures = $bench_failures"
+  echo "checks = $bench_checks"
+fi
 echo "wall_s = $wall"
 echo "cpu_s = $cpu"
