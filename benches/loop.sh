@@ -7,8 +7,16 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 meas=$root/build/bin/meas
+loopsim=$root/build/bin/loopsim
 fail() { echo "loop.sh: $*" >&2; exit 1; }
 [ -x "$meas" ] || fail "no $meas (make -C meas)"
+# the loop model's fit at this corner (benches/model.sh loop): the band
+# search on it, and the model's answer to the transistor run
+fitdir=${FIT_DIR:-}
+if [ -n "$fitdir" ]; then
+  [ -d "$fitdir" ] || fail "no fit directory $fitdir"
+  [ -x "$loopsim" ] || fail "no $loopsim (make -C model)"
+fi
 
 corner=${SIGNOFF_CORNER:-${1:-tt}}
 case $corner in tt|ss|ff) ;; *) fail "unknown corner '$corner' (tt, ss, ff)" ;; esac
@@ -75,15 +83,22 @@ t_start=$SECONDS
 vco_point() { # DIR "band:frac ..." -> DIR/tuning.csv
   sim cal bash "$root/benches/vco.sh" points "$1" "$corner" "$2" || fail "VCO run failed in $1"
 }
-# band search at Vmid, MSB first
+# band search at Vmid, MSB first: on the model's fit, or on the transistor VCO
 band=0
-for b in 16 8 4 2 1; do
-  try=$((band | b))
-  vco_point "$top/search-$try" "$try:0.5"
-  f=$(awk -F, 'NR == 2 {print $3}' "$top/search-$try/tuning.csv")
-  [ -n "$f" ] || fail "no frequency for band $try"
-  if awk -v f="$f" -v t="$FTARGET" 'BEGIN{exit !(f >= t)}'; then band=$try; fi
-done
+if [ -n "$fitdir" ]; then
+  "$loopsim" --fit "$fitdir" cal "$N" "$temp" > "$top/cal.txt" 2> "$top/cal.err" \
+    || { cat "$top/cal.err" >&2; fail "loopsim cal failed on $fitdir"; }
+  band=$(fig "$top/cal.txt" cal.band)
+  echo "loop.sh: band $band from the band search on the fit $fitdir" >&2
+else
+  for b in 16 8 4 2 1; do
+    try=$((band | b))
+    vco_point "$top/search-$try" "$try:0.5"
+    f=$(awk -F, 'NR == 2 {print $3}' "$top/search-$try/tuning.csv")
+    [ -n "$f" ] || fail "no frequency for band $try"
+    if awk -v f="$f" -v t="$FTARGET" 'BEGIN{exit !(f >= t)}'; then band=$try; fi
+  done
+fi
 # the band at VL, Vmid, VH
 vco_point "$top/gain" "$band:0.32 $band:0.5 $band:0.68"
 csv=$top/gain/tuning.csv
@@ -290,6 +305,13 @@ cmin=$(fig "$ld/count.txt" count_min); cmax=$(fig "$ld/count.txt" count_max)
 count_ok=$(( cmin == N && cmax == N ? 1 : 0 ))
 pmw=$(awk -v i="$(fig "$ld/power.txt" mean)" -v v="$vdd" 'BEGIN{printf "%.4f", 1000*i*v}')
 locked=$(( locked_a == 1 && count_ok == 1 && sign_ok == 1 ? 1 : 0 ))
+# the model from the run's state, on the corner's fit
+if [ -n "$fitdir" ]; then
+  "$loopsim" --fit "$fitdir" agree "$ld/agree.txt" > "$ld/agree-model.txt" 2> "$ld/agree-model.err" \
+    || { cat "$ld/agree-model.err" >&2; fail "loopsim agree failed on $ld/agree.txt"; }
+  grep '^agree err ' "$ld/agree-model.txt" | sed 's/^/loop.sh: /' >&2
+  agreement=$(fig "$ld/agree-model.txt" loop.agreement_pct)
+fi
 
 # calibration (transistor VCO bench)
 echo "n = $N"
@@ -329,6 +351,10 @@ echo "spur_stretch_locked = $s_lock"
 echo "spur_dbc = $(fig "$ld/spur.txt" spur_dbc)"
 echo "power_mw = $pmw"
 echo "locked = $locked"
+if [ -n "$fitdir" ]; then
+  echo "agreement_pct = $agreement"
+  echo "agreement_run = $ld (transistors) against $fitdir (model)" >&2
+fi
 # run time
 for p in cal settle fbcal loop; do echo "cpu_${p}_s = ${cpu_part[$p]:-0}"; done
 echo "wall_s = $((SECONDS - t_start))"

@@ -177,7 +177,10 @@ std::vector<Figure> case_full(const Model& m) {
 std::vector<Figure> case_ramp(const Model& m) {
   const double ramp_s = 1e-3, step_window = 10 * kUs, window = 1 * kUs;
   Worst slips, phase, freq;
-  for (int n : {16, 32})
+  long band_steps = 0;
+  // 400 and 800 MHz as the row asks; 500, 600 and 700 MHz besides, so that
+  // more lock points drift across the window and step the band
+  for (int n : {16, 20, 24, 28, 32})
     for (double t0 : {-40.0, 125.0}) {
       const double t1 = t0 < 0 ? 125.0 : -40.0;
       auto start = std::make_shared<double>(INFINITY);
@@ -258,6 +261,7 @@ std::vector<Figure> case_ramp(const Model& m) {
           worst_at = a;
         }
       }
+      band_steps += static_cast<long>(steps.size());
       const int st = r.logic.status();
       char hex[8];
       std::snprintf(hex, sizeof hex, "0x%02x", st);
@@ -275,7 +279,8 @@ std::vector<Figure> case_ramp(const Model& m) {
     }
   return {{"model.ramp_slips", slips.value, "ramp slips: " + slips.what},
           {"model.ramp_phase_deg", phase.value, "ramp phase: " + phase.what},
-          {"model.ramp_freq_error_pct", freq.value, "ramp frequency: " + freq.what}};
+          {"model.ramp_freq_error_pct", freq.value, "ramp frequency: " + freq.what},
+          {"model.ramp_band_steps", static_cast<double>(band_steps), "band steps over the ten ramps"}};
 }
 
 // ---------------------------------------------------------------- sweep
@@ -477,6 +482,40 @@ std::vector<Figure> case_agree(const Model& m, const std::string& file, std::str
                std::to_string(a.trim) + ", " + fmt(a.temp_c) + " C, worst at K = " + std::to_string(worst + 1) +
                " (model " + fmt(e[worst] * 1e12, "%.3f") + " ps, file " + fmt(a.err[worst] * 1e12, "%.3f") +
                " ps, e(1) " + fmt(a.err[0] * 1e12, "%.3f") + " ps)"}};
+}
+
+std::vector<Figure> case_cal(const Model& m, const std::string& args) {
+  std::istringstream in(args);
+  std::string ns, ts, extra;
+  if (!(in >> ns >> ts) || (in >> extra)) throw Error("cal: give N and a temperature");
+  auto num = [](const std::string& x, const char* what) {
+    char* e = nullptr;
+    const double v = std::strtod(x.c_str(), &e);
+    if (x.empty() || *e != '\0' || !std::isfinite(v)) throw Error(std::string("cal: ") + what + " '" + x + "' is not a number");
+    return v;
+  };
+  const double nd = num(ns, "N"), temp_c = num(ts, "temperature");
+  if (nd != std::floor(nd) || nd < 16 || nd > 32) throw Error("cal: N must be 16..32");
+  const long n = static_cast<long>(nd);
+  const Params& p = m.fit.p;
+  const Calibration c = calibrate(m, n, temp_c, 290);
+  const Curve cv = m.vco.curve(c.band, temp_c);
+  const double target = n * p.fref_hz;
+  const double vlock = cv.lock_point(target);
+  if (!std::isfinite(vlock)) throw Error("cal: N fref lies outside band " + std::to_string(c.band) + "'s VL..VH");
+  const std::string at = "N " + std::to_string(n) + ", " + fmt(temp_c) + " C, K 290";
+  return {{"cal.band", double(c.band), at},
+          {"cal.count_low", double(c.count_low), at},
+          {"cal.count_high", double(c.count_high), at},
+          {"cal.trim", double(c.trim), at},
+          {"cal.f_vl_hz", cv.freq(p.vl_v), at},
+          {"cal.f_vmid_hz", cv.freq(p.vmid_v), at},
+          {"cal.f_vh_hz", cv.freq(p.vh_v), at},
+          {"cal.irp_vl_a", cv.irp_at(p.vl_v), at},
+          {"cal.irp_vmid_a", cv.irp_at(p.vmid_v), at},
+          {"cal.irp_vh_a", cv.irp_at(p.vh_v), at},
+          {"cal.vlock_v", vlock, at},
+          {"cal.kvco_hz_per_v", cv.slope(vlock), at}};
 }
 
 }  // namespace loopsim

@@ -53,5 +53,9 @@ struct Calibration {
   int trim = 0;
 };
 Calibration calibrate(const Model& m, long n, double temp_c, long k);
+// cal "N TEMP_C": the calibration with K = 290 and the searched band's curve
+// (f and IRP at VL, Vmid, VH; lock point and gain at N fref), for a bench
+// that starts the transistor loop where the logic would
+std::vector<Figure> case_cal(const Model& m, const std::string& args);
 
 }  // namespace loopsim

@@ -17,7 +17,7 @@ namespace {
 
 const char* kUsage =
     "usage: loopsim --fit DIR CASE...\n"
-    "  CASE: step | full | ramp | sweep | agree FILE\n";
+    "  CASE: step | full | ramp | sweep | agree FILE | cal N TEMP_C\n";
 
 double cpu_s() {
   rusage u{};
@@ -39,6 +39,9 @@ int main(int argc, char** argv) {
       cases.push_back({a, ""});
     } else if (a == "agree" && i + 1 < args.size()) {
       cases.push_back({a, args[++i]});
+    } else if (a == "cal" && i + 2 < args.size()) {
+      cases.push_back({a, args[i + 1] + " " + args[i + 2]});
+      i += 2;
     } else {
       std::fprintf(stderr, "loopsim: '%s' not understood\n%s", a.c_str(), kUsage);
       return 2;
@@ -60,6 +63,7 @@ int main(int argc, char** argv) {
       else if (name == "full") figs = loopsim::case_full(m);
       else if (name == "ramp") figs = loopsim::case_ramp(m);
       else if (name == "sweep") figs = loopsim::case_sweep(m);
+      else if (name == "cal") figs = loopsim::case_cal(m, file);
       else figs = loopsim::case_agree(m, file, &listing);
       std::printf("%s", listing.c_str());
       for (const auto& f : figs) {
