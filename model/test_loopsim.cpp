@@ -255,6 +255,64 @@ void test_vcofit() {
   throws([&] { vco.curve(8, 200); }, "vco fit: 200 C");
 }
 
+// ---- grid bands: any set with 0 and 31, three or more
+
+std::vector<GainRow> only_bands(const std::vector<GainRow>& rows, std::initializer_list<int> keep) {
+  std::vector<GainRow> out;
+  for (const auto& r : rows)
+    for (int b : keep)
+      if (r.band == b) out.push_back(r);
+  return out;
+}
+
+void test_grid_bands() {
+  Synth s;
+  s.drift_per_c = 4e-4;
+  FitDir f = synthetic(s);
+  for (auto& r : f.vco)  // curvature, so a wrong band's row shows
+    if (r.band == 16) r.freq_hz *= 1.02;
+  // bands 0, 16, 31: every grid point back, band 8 the geometric mean
+  FitDir three = f;
+  three.vco = only_bands(f.vco, {31, 0, 16});
+  check(grid_bands(three.vco) == std::vector<int>{0, 16, 31}, "grid bands: 0, 16, 31 found, rising");
+  check_fit(three);
+  const VcoFit vco(three.vco);
+  check(vco.band_min() == 0 && vco.band_max() == 31, "grid bands: ends 0 and 31");
+  for (const auto& r : three.vco)
+    near(vco.curve(r.band, r.temp_c).freq(r.vctrl_v) / r.freq_hz, 1.0, 1e-12,
+         "grid bands: 3-band point band " + std::to_string(r.band) + " at " + std::to_string(r.temp_c) + " C");
+  const double f8 = vco.curve(8, -40).freq(0.9);
+  near(f8 / std::sqrt(vco.curve(0, -40).freq(0.9) * vco.curve(16, -40).freq(0.9)), 1.0, 1e-12,
+       "grid bands: band 8 between 0 and 16");
+  const double f24 = vco.curve(24, 125).freq(1.224);
+  near(f24 / std::sqrt(vco.curve(16, 125).freq(1.224) * vco.curve(31, 125).freq(1.224)) /
+           std::pow(vco.curve(31, 125).freq(1.224) / vco.curve(16, 125).freq(1.224), (24 - 23.5) / 15.0),
+       1.0, 1e-12, "grid bands: band 24 at 8/15 of 16 to 31");
+  // the same fit from the five-band grid at its shared points
+  const VcoFit five(f.vco);
+  for (const auto& r : three.vco)
+    near(five.curve(r.band, r.temp_c).freq(r.vctrl_v) / vco.curve(r.band, r.temp_c).freq(r.vctrl_v), 1.0, 1e-12,
+         "grid bands: 3 and 5 bands agree at a shared point");
+  // failures: no band 31, no band 0, two bands, a band short of a temperature
+  FitDir bad = f;
+  bad.vco = only_bands(f.vco, {0, 8, 16, 24});
+  throws([&] { check_fit(bad); }, "grid bands: no band 31");
+  throws([&] { VcoFit v(bad.vco); }, "grid bands: VcoFit without band 31");
+  bad.vco = only_bands(f.vco, {8, 16, 31});
+  throws([&] { check_fit(bad); }, "grid bands: no band 0");
+  bad.vco = only_bands(f.vco, {0, 31});
+  throws([&] { check_fit(bad); }, "grid bands: two bands");
+  throws([&] { VcoFit v(bad.vco); }, "grid bands: VcoFit on two bands");
+  bad = three;
+  bad.vco.erase(std::remove_if(bad.vco.begin(), bad.vco.end(),
+                               [](const GainRow& r) { return r.band == 16 && r.temp_c == 42.5 && r.frac == 0.68; }),
+                bad.vco.end());
+  throws([&] { check_fit(bad); }, "grid bands: band 16 short at 42.5 C, VH");
+  bad = three;
+  bad.vco[0].band = 32;
+  throws([&] { check_fit(bad); }, "grid bands: band 32");
+}
+
 // ---- pump
 
 void test_pump() {
@@ -497,8 +555,9 @@ void test_ramp_steps() {
   const TablePump pump(f.pump);
   const Model m{f, vco, pump};
   const auto figs = case_ramp(m);
-  check(figs.size() == 3, "ramp: three figures");
-  if (figs.size() != 3) return;
+  check(figs.size() == 4, "ramp: four figures");
+  if (figs.size() != 4) return;
+  check(figs[3].value >= 1, "ramp: the band steps counted (" + std::to_string(figs[3].value) + ")");
   check(figs[0].value == 0, "ramp: no slip (" + figs[0].worst + ")");
   check(figs[1].value > 5 && figs[1].value < 120, "ramp: band steps seen, phase under 120 deg (" + figs[1].worst + ")");
   check(figs[1].worst.find(" 0 band steps") == std::string::npos, "ramp: the worst ramp made band steps");
@@ -662,9 +721,9 @@ void test_fit_dir() {
 }  // namespace
 
 int main() {
-  const char* steps[] = {"filter", "vcofit", "pump", "quadrature", "free run", "linear kick",
+  const char* steps[] = {"filter", "vcofit", "grid bands", "pump", "quadrature", "free run", "linear kick",
                          "static offset", "logic loop", "calibrate", "ramp steps", "agree", "fit dir"};
-  void (*fns[])() = {test_filter, test_vcofit, test_pump, test_quadrature, test_free_running, test_linear_kick,
+  void (*fns[])() = {test_filter, test_vcofit, test_grid_bands, test_pump, test_quadrature, test_free_running, test_linear_kick,
                      test_static_offset, test_logic_loop, test_calibrate, test_ramp_steps, test_agree,
                      test_fit_dir};
   for (size_t i = 0; i < sizeof fns / sizeof fns[0]; ++i) {
