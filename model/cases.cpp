@@ -140,6 +140,7 @@ std::string step_text(const Run& r, int n0, int n1, const StepResult& s, double 
 // ---------------------------------------------------------------- step, full
 
 std::vector<Figure> case_step(const Model& m) {
+  require_span(m.fit, "step");
   const double T = m.fit.p.temp_c;
   Worst w;
   for (int n0 : {16, 24, 32}) {
@@ -160,6 +161,7 @@ std::vector<Figure> case_step(const Model& m) {
 }
 
 std::vector<Figure> case_full(const Model& m) {
+  require_span(m.fit, "full");
   const double T = m.fit.p.temp_c;
   Worst w;
   Run r(m, [T](double) { return T; });
@@ -175,6 +177,7 @@ std::vector<Figure> case_full(const Model& m) {
 // ---------------------------------------------------------------- ramp
 
 std::vector<Figure> case_ramp(const Model& m) {
+  require_span(m.fit, "ramp");
   const double ramp_s = 1e-3, step_window = 10 * kUs, window = 1 * kUs;
   Worst slips, phase, freq;
   long band_steps = 0;
@@ -304,6 +307,7 @@ Calibration calibrate(const Model& m, long n, double temp_c, long k) {
 }
 
 std::vector<Figure> case_sweep(const Model& m) {
+  require_span(m.fit, "sweep");
   const Params& p = m.fit.p;
   Worst bw_min, bw_max, pm_min;
   long cases = 0;

@@ -17,6 +17,7 @@
 namespace loopsim {
 
 const double kGridTemps[3] = {-40, 42.5, 125};
+const int kGridBandLow = 0, kGridBandHigh = 31, kGridBandsLeast = 3;
 const int kGridBands[5] = {0, 8, 16, 24, 31};
 const double kGridFracs[3] = {0.32, 0.50, 0.68};
 const double kPumpTemps[2] = {-40, 125};
@@ -48,6 +49,56 @@ std::ifstream open(const std::string& path) {
 }
 
 }  // namespace
+
+std::vector<double> table_temps(const std::vector<double>& temps) {
+  std::vector<double> out;
+  for (double t : temps) {
+    bool seen = false;
+    for (double u : out) seen = seen || same(u, t, 0.01);
+    if (!seen) out.push_back(t);
+  }
+  std::sort(out.begin(), out.end());
+  return out;
+}
+
+std::vector<double> grid_temps(const std::vector<GainRow>& rows) {
+  std::vector<double> t;
+  for (const auto& r : rows) t.push_back(r.temp_c);
+  return table_temps(t);
+}
+
+void require_span(const FitDir& f, const std::string& what) {
+  std::vector<double> tp, tf;
+  for (const auto& r : f.pump) tp.push_back(r.temp_c);
+  for (const auto& r : f.filter) tf.push_back(r.temp_c);
+  const std::pair<const char*, std::vector<double>> tables[3] = {
+      {"vco.csv", grid_temps(f.vco)}, {"pump.csv", table_temps(tp)}, {"filter.csv", table_temps(tf)}};
+  for (const auto& [name, t] : tables)
+    for (double end : kPumpTemps) {
+      bool ok = false;
+      for (double u : t) ok = ok || same(u, end, 0.01);
+      if (!ok) throw Error(what + ": " + name + " has no rows at " + fmt(end) + " C (this case needs -40 to 125 C)");
+    }
+  const std::vector<double> g = grid_temps(f.vco);
+  if (g.size() < 3) throw Error(what + ": vco.csv has " + std::to_string(g.size()) + " temperatures, three needed");
+}
+
+std::vector<int> grid_bands(const std::vector<GainRow>& rows) {
+  std::set<int> set;
+  for (const auto& r : rows) {
+    if (r.band < kGridBandLow || r.band > kGridBandHigh)
+      throw Error("vco.csv: band " + std::to_string(r.band) + " outside " + std::to_string(kGridBandLow) + ".." +
+                  std::to_string(kGridBandHigh));
+    set.insert(r.band);
+  }
+  if (!set.count(kGridBandLow) || !set.count(kGridBandHigh))
+    throw Error("vco.csv: the grid needs bands " + std::to_string(kGridBandLow) + " and " +
+                std::to_string(kGridBandHigh));
+  if (static_cast<int>(set.size()) < kGridBandsLeast)
+    throw Error("vco.csv: " + std::to_string(set.size()) + " grid bands, at least " +
+                std::to_string(kGridBandsLeast) + " needed");
+  return {set.begin(), set.end()};
+}
 
 Params read_params(std::istream& in, const std::string& source) {
   std::map<std::string, std::string> kv;
@@ -114,8 +165,11 @@ void check_fit(const FitDir& f) {
       throw Error("vco.csv: " + fmt(r.temp_c) + " C band " + std::to_string(r.band) + " frac " + fmt(r.frac) +
                   " given twice");
   }
-  for (double t : kGridTemps)
-    for (int b : kGridBands)
+  const std::vector<int> bands = grid_bands(f.vco);
+  const std::vector<double> temps = grid_temps(f.vco);
+  if (temps.size() > 3) throw Error("vco.csv: more than three temperatures");
+  for (double t : temps)
+    for (int b : bands)
       for (double fr : kGridFracs) {
         bool ok = false;
         for (const auto& r : f.vco)
@@ -123,18 +177,22 @@ void check_fit(const FitDir& f) {
         if (!ok)
           throw Error("vco.csv: no grid point at " + fmt(t) + " C, band " + std::to_string(b) + ", frac " + fmt(fr));
       }
-  // pump: every code, three OUT levels, three IR levels, both ends
+  // pump: every code, three OUT levels, two IR levels or more, both ends
   for (const auto& r : f.pump)
     if (r.corner != c) throw Error("pump.csv: a row of corner " + r.corner + " in a " + c + " fit");
-  for (double t : kPumpTemps)
+  std::vector<double> ptemps;
+  for (const auto& r : f.pump) ptemps.push_back(r.temp_c);
+  ptemps = table_temps(ptemps);
+  if (ptemps.empty()) throw Error("pump.csv: no rows");
+  for (double t : ptemps)
     for (int code = 0; code < 32; ++code)
       for (double fr : kGridFracs) {
         std::set<long> irs;
         for (const auto& r : f.pump)
           if (same(r.temp_c, t, 0.01) && r.code == code && same(r.frac, fr, 0.005))
             irs.insert(std::lround(0.5e10 * (r.ir_up_a + r.ir_dn_a)));
-        if (irs.size() < 3)
-          throw Error("pump.csv: fewer than three IR levels at " + fmt(t) + " C, code " + std::to_string(code) +
+        if (irs.size() < 2)
+          throw Error("pump.csv: fewer than two IR levels at " + fmt(t) + " C, code " + std::to_string(code) +
                       ", OUT " + fmt(fr) + " VDD");
       }
   // the pump's IR levels span the grid's IRP (15% allowed, as loopcalc's Pump)
@@ -153,12 +211,7 @@ void check_fit(const FitDir& f) {
   // filter
   for (const auto& r : f.filter)
     if (r.corner != c) throw Error("filter.csv: a row of corner " + r.corner + " in a " + c + " fit");
-  for (double t : kPumpTemps) {
-    bool ok = false;
-    for (const auto& r : f.filter)
-      if (same(r.temp_c, t, 0.01)) ok = true;
-    if (!ok) throw Error("filter.csv: no row at " + fmt(t) + " C");
-  }
+  if (f.filter.empty()) throw Error("filter.csv: no rows");
   for (const auto& r : f.filter)
     if (!(r.c2 > 0 && r.r3 > 0 && r.c3 > 0)) throw Error("filter.csv: the model needs C2, R3 and C3 positive");
 }

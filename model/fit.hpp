@@ -41,9 +41,21 @@ struct FitDir {
 
 // the contract's grid
 extern const double kGridTemps[3];   // -40, 42.5, 125
-extern const int kGridBands[5];      // 0, 8, 16, 24, 31
 extern const double kGridFracs[3];   // 0.32, 0.50, 0.68
 extern const double kPumpTemps[2];   // -40, 125
+// grid bands: any set with 0 and 31 and at least three bands, each band
+// at every temperature and level
+extern const int kGridBandLow, kGridBandHigh, kGridBandsLeast;  // 0, 31, 3
+extern const int kGridBands[5];      // 0, 8, 16, 24, 31: synthetic fits
+// the grid's bands in vco.csv, rising; throws when the rule above fails
+std::vector<int> grid_bands(const std::vector<GainRow>& rows);
+// the distinct temperatures of a table, rising
+std::vector<double> table_temps(const std::vector<double>& temps);
+std::vector<double> grid_temps(const std::vector<GainRow>& rows);
+// the fit reaches both ends, -40 and 125 C, in its grid, pump and filter
+// (the cases over the range need it; a fit at one temperature serves agree
+// and cal there); throws naming what is missing
+void require_span(const FitDir& f, const std::string& what);
 
 // reads DIR/params.txt, vco.csv, pump.csv, filter.csv; throws on a missing
 // file, key, column, grid point or a garbled line

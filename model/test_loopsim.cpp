@@ -700,7 +700,22 @@ void test_fit_dir() {
   with("vco.csv", edit(vco, "tt,125,31,0.5,", ""), "a missing grid point");
   with("vco.csv", edit(vco, "tt,42.5,16,0.68,", "tt,42.5,16,0.68,1.224,abc,5e-6"), "a garbled vco row");
   with("pump.csv", edit(pump, "tt,125,31,0.68,", "tt,125,31,0.68,1e-6"), "a short pump row");
-  with("filter.csv", edit(filter, "tt,125,", ""), "a missing filter temperature");
+  {
+    // one temperature end missing: the loader takes it (agree and cal work at
+    // one temperature), the cases over -40..125 C refuse it
+    FitDir cold = f;
+    cold.filter.erase(std::remove_if(cold.filter.begin(), cold.filter.end(),
+                                     [](const FilterRow& r) { return r.temp_c > 100; }),
+                      cold.filter.end());
+    throws([&] { require_span(cold, "step"); }, "fit dir: the filter without 125 C, for the range's cases");
+    FitDir one = f;
+    one.vco.erase(std::remove_if(one.vco.begin(), one.vco.end(), [](const GainRow& r) { return r.temp_c != 42.5; }),
+                  one.vco.end());
+    throws([&] { require_span(one, "ramp"); }, "fit dir: a grid at one temperature, for the range's cases");
+    const VcoFit v1(one.vco);
+    near(v1.curve(16, 42.5).freq(one.p.vmid_v), VcoFit(f.vco).curve(16, 42.5).freq(one.p.vmid_v), 1e-3,
+         "fit dir: a grid at one temperature gives its own curve");
+  }
   {
     FitDir narrow = f;  // IR levels 0.67, 2, 4 uA against IRP up to 6 uA
     for (auto& r : narrow.pump) {

@@ -87,8 +87,9 @@ double Curve::lock_point(double f_hz) const {
 // ---------------------------------------------------------------- grid
 
 VcoFit::VcoFit(const std::vector<GainRow>& rows) {
-  for (double t : kGridTemps) temps_.push_back(t);
-  for (int b : kGridBands) bands_.push_back(b);
+  temps_ = grid_temps(rows);
+  if (temps_.empty()) throw Error("VCO fit: no grid rows");
+  bands_ = grid_bands(rows);
   const size_t nt = temps_.size(), nb = bands_.size();
   lnf_.assign(nt, std::vector<std::array<double, 3>>(nb));
   v_ = irp_ = lnf_;
@@ -122,21 +123,21 @@ Curve VcoFit::curve(double band, double temp_c) const {
   size_t j = 0;
   while (j + 2 < bands_.size() && band > bands_[j + 1]) ++j;
   const double wb = (band - bands_[j]) / (bands_[j + 1] - bands_[j]);
-  // three temperatures nearest, Lagrange weights
+  // up to three temperatures nearest, Lagrange weights (one: held)
+  const int nt = static_cast<int>(std::min<size_t>(3, temps_.size()));
   size_t i0 = 0;
-  if (temps_.size() > 3)
-    while (i0 + 3 < temps_.size() && std::fabs(temps_[i0 + 3] - temp_c) < std::fabs(temps_[i0] - temp_c)) ++i0;
+  while (i0 + nt < temps_.size() && std::fabs(temps_[i0 + nt] - temp_c) < std::fabs(temps_[i0] - temp_c)) ++i0;
   const double* tt = &temps_[i0];
-  double w[3];
-  for (int a = 0; a < 3; ++a) {
+  double w[3] = {0, 0, 0};
+  for (int a = 0; a < nt; ++a) {
     w[a] = 1;
-    for (int c = 0; c < 3; ++c)
+    for (int c = 0; c < nt; ++c)
       if (c != a) w[a] *= (temp_c - tt[c]) / (tt[a] - tt[c]);
   }
   Curve cv;
   for (int k = 0; k < 3; ++k) {
     double lf = 0, vv = 0, ir = 0;
-    for (int a = 0; a < 3; ++a) {
+    for (int a = 0; a < nt; ++a) {
       const auto& L = lnf_[i0 + a];
       const auto& V = v_[i0 + a];
       const auto& I = irp_[i0 + a];

@@ -264,3 +264,58 @@ from schematic simulation (ngspice, the kit's models).
    clock cycle in reset before time zero.
 3. The first linear-kick test read 56% of the kick. Cause: the test looked
    for the peak from 1 us after the band step, past it. Fix: from the step.
+
+## model fit (benches/model.sh)
+1. Pump table by DC sweeps: Newton failed at nearly every point and fell
+   back on gmin stepping (1.4-1.9 s a code). Cause: the off stacks' nodes
+   float, held by leakage alone. Fix: a slow staircase in one transient
+   (benches/model_pump.sp), each point held 2 us and read at its end.
+2. Comparator thresholds by DC sweeps: the output jumped between its two
+   states inside the hysteresis band from point to point. Cause: both
+   states are DC solutions there. Fix: the thresholds are the ladder's
+   taps that each comparator compares against; the delay is read on a
+   20 mV/us ramp through them.
+3. Pump temperatures read 27 C. Cause: `reset` after `option temp` brings
+   back the netlist's temperature. Fix: no reset after `option temp`.
+4. IRP at Vmid and VH read below VL. Cause: the offset source in series
+   with VCTRL subtracts. Fix: its sign.
+5. The 45-point grid read band 16 at VL 0.5 % over its own cycles (tt
+   -40 C, 431.8 MHz against 429.3-429.9). Cause: `meas freq` takes the
+   phase at the window's end inside the cycle that straddles it, and the
+   band stepped at that end. Fix: each read window ends 1.3 cycles before
+   the next step.
+6. A grid that started each level at band 0 read up to 3.3 % high at
+   band 0 (tt 125 C, Vmid: 1030 MHz at 28 ns, still falling). Cause: from
+   an operating point every off plate is lifted by the first swings and
+   leaks down at about 4 mV/ns. Fix: start at band 31, where no plate is
+   off (not yet rerun).
+7. Band 0 after 16 units switched off at once read +0.7 % after 8 ns (tt
+   -40 C, VL, 800 MHz and falling). Cause: the plates start at VSS and
+   need more than the few cycles they take for one unit. Fix: 12 ns after
+   a band step (not yet rerun).
+8. The pump table with two IR levels and 1 / 1.5 us holds differs from the
+   2 us table by up to 5.3 % at the same points (tt). Cause: an IR step
+   settles with vbn's 7.2 pF, and an OUT step kicks vbp through the
+   sources' gate-drain capacitance; neither hold is settled. Open: a DC
+   point at one code decides the hold.
+
+## logic bench (build/bin/logic_bench)
+1. The first ramp made no band step: its lock point was chosen 60 mV inside
+   the window and the prediction tested VH, not ABOVE's threshold, so the
+   hot lock point sat under the comparator. Fix: one-step changes until
+   30 mV inside, a prediction 20 mV past the tripping threshold, and the
+   check fails when no step is due.
+2. The first target beyond every band scaled the ring by 0.5 and 2; the
+   model's ring reaches past VL..VH towards the rails, so the loop locked
+   there after cal_err. Fix: the window cases accept a lock after cal_err
+   and check that calibration stops; a third case keeps the strict check.
+3. The phase sweep printed the same PFD error for every phase: it paired a
+   REF edge with the feedback edge before the placed one. Fix: the pair
+   whose feedback edge is the placed one.
+4. The first planted fault (the comparison turned round) stopped the reset
+   test. Fix: an off-by-one in the comparison, which the reset test
+   survives, and a search check at every N and both temperature ends.
+5. PFD offset read -24 ps at tt against +3.5 ps of benches/pfd.sh. Cause:
+   the charge was read over cycles 1 and 2, which still carry +0.5 fC a
+   cycle of the pump's start from its operating point. Fix: 210 ns runs,
+   charge over cycles 3 and 4 (+1.6 ps; steps up to 100 ps, 15 s of CPU).

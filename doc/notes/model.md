@@ -31,11 +31,19 @@ no value ends the run with a message on stderr and status 1.
 As the specification's contract gives it: params.txt, vco.csv, pump.csv,
 filter.csv. The loader (model/fit.cpp) requires every key of params.txt
 (other keys pass, a line that is not `key value` fails, a key given twice
-fails), every column of each table, the VCO grid of bands 0, 8, 16, 24, 31
-by VL, Vmid, VH by -40, 42.5, 125 C, three IR levels of every pump code at
-each OUT level and both temperature ends, IR levels that span the grid's IRP
-(within 15%, as loopcalc's Pump allows), and filter rows at both ends. Rows
-of another corner fail.
+fails), every column of each table, and a VCO grid by VL, Vmid, VH by -40,
+42.5, 125 C. The grid's bands are those in vco.csv: any set that holds
+bands 0 and 31 and at least three bands in all, each band at every
+temperature and level (grid_bands()). Between grid bands ln f, VCTRL and
+IRP are linear in band (the two neighbouring grid bands), and quadratic in
+temperature through the three grid temperatures, whatever the bands. The
+pump needs two IR levels or more of every code at each OUT level and both
+temperature ends, IR levels that span the grid's IRP (within 15%, as
+loopcalc's Pump allows), and filter rows at both ends. Rows of another
+corner fail. Tests (section 6): a 3-band grid (0, 16, 31) gives every grid
+point back and band 8 as the geometric mean of bands 0 and 16; a grid
+without band 31 or band 0, a grid of two bands and a band short of one
+point fail.
 
 ## 3. Equations
 
