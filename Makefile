@@ -4,7 +4,7 @@
 SHELL := bash
 C ?= tt
 
-.PHONY: all tools test unit signoff loop bench vco duty logic corners clean
+.PHONY: all tools test unit signoff loop model bench vco duty logic corners crossings clean
 all: tools
 
 # measurements and loop analysis
@@ -23,9 +23,13 @@ signoff: tools
 
 test: unit signoff
 
-# sign-off benches by hand at one corner
+# sign-off benches by hand at one corner (N: the loop's divide ratio)
+N ?= 32
 loop: tools
-	bash benches/loop.sh $(C)
+	bash benches/model.sh loop $(C) $(N)
+
+model: tools
+	bash benches/model.sh $(C)
 
 vco: tools
 	bash benches/vco.sh $(C) $(T)
@@ -43,6 +47,10 @@ bench:
 # longer sweep: the VCO at all six corner-temperature points
 corners: tools
 	for c in tt ss ff; do for t in -40 125; do bash benches/vco.sh $$c $$t || exit 1; done; done
+
+# outside CI: each block's short bench at the four crossings
+crossings: tools
+	bash benches/crossings.sh
 
 clean:
 	rm -rf build

@@ -150,8 +150,9 @@ log "vco.csv: bands $bands at 3 levels and $temps C, $cycles cycles each after $
 
 # ---- 3. pump and PFD: IR from the grid ----
 read -r irp_lo irp_hi < <(awk -F, 'NR > 1 {if (lo == "" || $7 < lo) lo = $7; if ($7 > hi) hi = $7} END{print lo, hi}' "$csv")
-# the 1:12 lvt mirror gives about 1.17 x I_sum / 12 (narrow output, tt)
-i_lo=$(calc "0.9 * 12 * $irp_lo / 1.17"); i_hi=$(calc "1.1 * 12 * $irp_hi / 1.17")
+# the 1:12 lvt mirror gives about 1.17 x I_sum / 12 at tt, 0.96 at ss:
+# margins wide enough for every corner (the check below)
+i_lo=$(calc "0.75 * 12 * $irp_lo / 1.17"); i_hi=$(calc "1.35 * 12 * $irp_hi / 1.17")
 pdir=$top/pump
 mkdir -p "$pdir"
 # two IR levels, one IR step a code: OUT up at the low level, down at the high
