@@ -1,0 +1,117 @@
+vco_creep: the ring from the loop's start, frequency and slow nodes
+* ----------------------------------------------------------------------------
+* vco_creep.sp  Ring from a held or saved start, slow nodes
+* ----------------------------------------------------------------------------
+* vco_creep_params.spice (written by the caller): band vc lvc tstop tsave
+* vco_creep_start.spice: the start's .ic lines (held ring or saved state)
+.include vco_creep_params.spice
+Vdd vdd 0 {vdd}
+* EN static behind 1 kOhm, as in benches/loop.sp
+Ven en0 0 {vdd}
+Ren en0 en 1k
+Xb vdd 0 en ib_cmp ib_cp ib_vco ir_cp ir_vco bias
+* comparators' bias input
+XLb1 ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pump reference diode on IRP
+XLirp irp irp 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=4 mult=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* VCTRL behind the filter's R3 and C3
+Vvc vcs 0 {vc}
+R3 vcs vctrl 31.3k
+C3 vctrl 0 1.04p
+* band code through 1 kOhm
+Vt1 t1s 0 {(band>=1)?vdd:0}
+Rt1 t1s t1 1k
+Vt2 t2s 0 {(band>=2)?vdd:0}
+Rt2 t2s t2 1k
+Vt3 t3s 0 {(band>=3)?vdd:0}
+Rt3 t3s t3 1k
+Vt4 t4s 0 {(band>=4)?vdd:0}
+Rt4 t4s t4 1k
+Vt5 t5s 0 {(band>=5)?vdd:0}
+Rt5 t5s t5 1k
+Vt6 t6s 0 {(band>=6)?vdd:0}
+Rt6 t6s t6 1k
+Vt7 t7s 0 {(band>=7)?vdd:0}
+Rt7 t7s t7 1k
+Vt8 t8s 0 {(band>=8)?vdd:0}
+Rt8 t8s t8 1k
+Vt9 t9s 0 {(band>=9)?vdd:0}
+Rt9 t9s t9 1k
+Vt10 t10s 0 {(band>=10)?vdd:0}
+Rt10 t10s t10 1k
+Vt11 t11s 0 {(band>=11)?vdd:0}
+Rt11 t11s t11 1k
+Vt12 t12s 0 {(band>=12)?vdd:0}
+Rt12 t12s t12 1k
+Vt13 t13s 0 {(band>=13)?vdd:0}
+Rt13 t13s t13 1k
+Vt14 t14s 0 {(band>=14)?vdd:0}
+Rt14 t14s t14 1k
+Vt15 t15s 0 {(band>=15)?vdd:0}
+Rt15 t15s t15 1k
+Vt16 t16s 0 {(band>=16)?vdd:0}
+Rt16 t16s t16 1k
+Vt17 t17s 0 {(band>=17)?vdd:0}
+Rt17 t17s t17 1k
+Vt18 t18s 0 {(band>=18)?vdd:0}
+Rt18 t18s t18 1k
+Vt19 t19s 0 {(band>=19)?vdd:0}
+Rt19 t19s t19 1k
+Vt20 t20s 0 {(band>=20)?vdd:0}
+Rt20 t20s t20 1k
+Vt21 t21s 0 {(band>=21)?vdd:0}
+Rt21 t21s t21 1k
+Vt22 t22s 0 {(band>=22)?vdd:0}
+Rt22 t22s t22 1k
+Vt23 t23s 0 {(band>=23)?vdd:0}
+Rt23 t23s t23 1k
+Vt24 t24s 0 {(band>=24)?vdd:0}
+Rt24 t24s t24 1k
+Vt25 t25s 0 {(band>=25)?vdd:0}
+Rt25 t25s t25 1k
+Vt26 t26s 0 {(band>=26)?vdd:0}
+Rt26 t26s t26 1k
+Vt27 t27s 0 {(band>=27)?vdd:0}
+Rt27 t27s t27 1k
+Vt28 t28s 0 {(band>=28)?vdd:0}
+Rt28 t28s t28 1k
+Vt29 t29s 0 {(band>=29)?vdd:0}
+Rt29 t29s t29 1k
+Vt30 t30s 0 {(band>=30)?vdd:0}
+Rt30 t30s t30 1k
+Vt31 t31s 0 {(band>=31)?vdd:0}
+Rt31 t31s t31 1k
+Xvco vdd 0 en vctrl ir_vco ib_vco t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
++ t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 osc_o osc_d irp vco
+* OSC_O: outbuf's stages 1 and 2 (circuits/outbuf.spice)
+XLo1p lo1 osc_o vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XLo1f lo1 osc_o 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLo1i lo1 osc_o ls1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLo1c ls1 lvc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLo2n lo2 lo1 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XLo2p lo2 lo1 vdd vdd sky130_fd_pr__pfet_01v8 w=8.2 l=0.15 ad=2.378 as=2.378 pd=16.98 ps=16.98
+Cwl1 lo1 0 2f $ 15 um
+Cwl2 lo2 0 3f $ 20 um
+* duty loop's settled vc (duty.sh)
+Vlvc lvc 0 {lvc}
+* OSC_D: presc45's clock buffer (circuits/presc45.spice)
+XLd1p ld1 osc_d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XLd1n ld1 osc_d 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XLd2p ld2 ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XLd2n ld2 ld1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Cwld2 ld2 0 6f $ clock route, 40 um
+.include vco_creep_start.spice
+* steps as in benches/loop.sp
+.tran 10p {tstop} {tsave} 25p
+.option klu
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+run
+* slow-node candidates
+wrdata vco_creep.dat v(osc_d) v(vctrl) v(xvco.vbp) v(xvco.vbn) v(xvco.vf) v(ir_vco) v(xvco.ps) v(xvco.vk) v(xvco.x) v(xvco.ic) v(xvco.xba.b8) v(xvco.xba.b31) v(xvco.xbb.b8) v(xvco.xbb.b31) v(xvco.xbc.b8) v(xvco.xbc.b31) v(xvco.pa) v(xvco.qa) v(xb.vgr)
+* ring state: nodes, starver drains, taps, bias lines, every bank plate
+wrdata vco_state.dat v(xvco.na) v(xvco.nb) v(xvco.nc) v(xvco.pa) v(xvco.pb) v(xvco.pc) v(xvco.qa) v(xvco.qb) v(xvco.qc) v(xvco.ta) v(xvco.tb) v(xvco.tc) v(xvco.td) v(xvco.vbp) v(xvco.vbn) v(xvco.vk) v(xvco.xba.b1) v(xvco.xba.b2) v(xvco.xba.b3) v(xvco.xba.b4) v(xvco.xba.b5) v(xvco.xba.b6) v(xvco.xba.b7) v(xvco.xba.b8) v(xvco.xba.b9) v(xvco.xba.b10) v(xvco.xba.b11) v(xvco.xba.b12) v(xvco.xba.b13) v(xvco.xba.b14) v(xvco.xba.b15) v(xvco.xba.b16) v(xvco.xba.b17) v(xvco.xba.b18) v(xvco.xba.b19) v(xvco.xba.b20) v(xvco.xba.b21) v(xvco.xba.b22) v(xvco.xba.b23) v(xvco.xba.b24) v(xvco.xba.b25) v(xvco.xba.b26) v(xvco.xba.b27) v(xvco.xba.b28) v(xvco.xba.b29) v(xvco.xba.b30) v(xvco.xba.b31) v(xvco.xbb.b1) v(xvco.xbb.b2) v(xvco.xbb.b3) v(xvco.xbb.b4) v(xvco.xbb.b5) v(xvco.xbb.b6) v(xvco.xbb.b7) v(xvco.xbb.b8) v(xvco.xbb.b9) v(xvco.xbb.b10) v(xvco.xbb.b11) v(xvco.xbb.b12) v(xvco.xbb.b13) v(xvco.xbb.b14) v(xvco.xbb.b15) v(xvco.xbb.b16) v(xvco.xbb.b17) v(xvco.xbb.b18) v(xvco.xbb.b19) v(xvco.xbb.b20) v(xvco.xbb.b21) v(xvco.xbb.b22) v(xvco.xbb.b23) v(xvco.xbb.b24) v(xvco.xbb.b25) v(xvco.xbb.b26) v(xvco.xbb.b27) v(xvco.xbb.b28) v(xvco.xbb.b29) v(xvco.xbb.b30) v(xvco.xbb.b31) v(xvco.xbc.b1) v(xvco.xbc.b2) v(xvco.xbc.b3) v(xvco.xbc.b4) v(xvco.xbc.b5) v(xvco.xbc.b6) v(xvco.xbc.b7) v(xvco.xbc.b8) v(xvco.xbc.b9) v(xvco.xbc.b10) v(xvco.xbc.b11) v(xvco.xbc.b12) v(xvco.xbc.b13) v(xvco.xbc.b14) v(xvco.xbc.b15) v(xvco.xbc.b16) v(xvco.xbc.b17) v(xvco.xbc.b18) v(xvco.xbc.b19) v(xvco.xbc.b20) v(xvco.xbc.b21) v(xvco.xbc.b22) v(xvco.xbc.b23) v(xvco.xbc.b24) v(xvco.xbc.b25) v(xvco.xbc.b26) v(xvco.xbc.b27) v(xvco.xbc.b28) v(xvco.xbc.b29) v(xvco.xbc.b30) v(xvco.xbc.b31)
+.endc
+.end

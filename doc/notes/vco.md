@@ -23,7 +23,8 @@ Benches: `benches/vco.sh` (range rows, another owner), `benches/vco_tt.sp`
 `benches/vco_step.sh` with `vco_step.sp` (settling after EN and a band
 step), `benches/vco_start.sh` with `vco_start.sp` (fixed current from a
 cold start), `benches/vco_gain.sh` (frequency and IRP against VCTRL for the
-loop). Plot: `doc/plots/vco_tuning.png` (`tools/plot_vco_tuning.py`).
+loop), `benches/vco_creep.sp` (the ring from the loop's held or saved
+start, Section 6.1). Plot: `doc/plots/vco_tuning.png` (`tools/plot_vco_tuning.py`).
 
 ## 2. Circuit
 
@@ -273,6 +274,69 @@ first microseconds of the ring; the loop then precharges the filter.
 The plates are settled by then in any case: they settle within 100 ns of a
 band step.
 
+### 6.1 The loop bench's start
+
+The transistor loop run (`benches/loop.sp`) starts the ring from an
+operating point with nc held at 0 and reads its frequency from 80 ns to
+the first FB edge. Bench: `benches/vco_creep.sp` (bias + VCO + tap loads as
+in `benches/vco.sh`, VCTRL behind the filter's R3 and C3, EN static, steps
+of at most 25 ps with KLU as in the loop), run by `benches/run` with two
+files in its run folder: `vco_creep_params.spice` (band, vc, lvc, tstop,
+tsave) and `vco_creep_start.spice` (the start's .ic lines). It writes the
+slow-node candidates and the ring's state (ring nodes, starver drains,
+taps, vbp, vbn, vk, all 93 bank plates). Frequency of OSC_D over each
+20 ns window by `build/bin/meas freq`, node means by `build/bin/meas mean`.
+Points: the loop's N = 32 band and control voltage, tt band 7 at
+0.8827 V, ss band 0 at 0.8717 V, ff band 16 at 0.9453 V.
+
+Frequency against the 460-480 ns window, ppm (schematic; held start:
+scratch copies of this deck, folders build/run/creep-dev, creep-bare-ss,
+creep-bare-ff; saved start: this deck in build/run/creep-start2-tt and
+-ff, a scratch copy in creep-start2-ss):
+
+| window, ns | 40-60 | 60-80 | 80-100 | 100-120 | 120-140 | 200-220 | largest from 60 ns |
+|---|---|---|---|---|---|---|---|
+| tt, held | -54.5 | -8.6 | -2.5 | -1.7 | -1.4 | -0.3 | 8.6 |
+| tt, saved state | -0.2 | -1.7 | -1.9 | -1.7 | -1.3 | -0.5 | 1.9 |
+| ss, held | +962 | +84.9 | -9.0 | -15.5 | -8.2 | -0.1 | 84.9 |
+| ss, saved state | +0.7 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.1 |
+
+At ff the 20 ns windows wander by up to +-30 ppm (about 0.6 ps at a
+window end) with either start, with no trend and no node moving with them;
+the held run turns smooth after 200 ns and the saved one does not. This
+looks numerical (the time steps), not traced. Over 100 ns windows (60-160,
+160-260, 260-360 against 360-460 ns) the held start reads -5.5, +2.4,
+-0.1 ppm and the saved state +2.0, +0.8, -1.2 ppm.
+
+Where the memory sits. The off plates of the banks on nb and nc: in the
+operating point their nodes are low and the plates sit at VSS; the first
+swings lift them over their running level (0.51 V at ss) and they come down
+at the leak's rate (Section 2.4), about 20 ns a time constant at ss band 0,
+where all 31 units are off; vk follows them by 0.7 mV. nb's plate of unit
+8 at ss reads 0.611, 0.571, 0.541, 0.524, 0.515, 0.512 V over the 20 ns
+windows from 40 ns, and 0.510 V from 200 ns. The plates on na come from
+below and settle within a few cycles. The other candidates hold no memory
+past 60 ns: vbp and vbn reach their running means (+18 and +24 uV over the
+operating point at ss) in about 10 ns; vf, IR, ps, x, ic and the bias's
+nodes stay within 1 uV of the operating point, since nothing of the ring's
+ripple reaches them.
+
+Saved start. A run of the same deck from the held start, 300 ns, saving
+from 290 ns, gives the state at the last rising mid-level crossing of nc
+(`build/bin/meas edges`, then `build/bin/meas value` on each node); the
+loop run starts from those values by .ic in place of the hold. It costs
+96 s (ss), 111 s (tt), 121 s (ff) of one thread. Without vbp and vbn in
+the state the operating point left vbp 4.6 mV low at ss and the ring read
++1668 ppm at 20-40 ns; with them, +39 ppm.
+
+The ring's creep explains little of the transistor loop's drift. In the
+loop deck at tt with the divider held and no reference (build/run/
+creep-loop-held, 621 s), the ring follows VCTRL at 758 MHz/V (fit over 20
+windows of 20 ns, 80-480 ns, r^2 0.998); that map, integrated over the main run's VCTRL from its first FB edge (build/run/
+creep-loop-main, the loop-tt run's parameters, 664 s), puts the next ten
+FB edges within -1.5 to +5.7 ps of the transistors'. The 818 MHz/V that
+the calibration's VL-Vmid chord gives is 8 % over that local slope.
+
 ## 7. Start-up from cold
 
 `bash benches/vco_start.sh` (benches/vco_start.sp): bias and the VCO's
@@ -360,6 +424,7 @@ ngspice CPU time of one thread (user + sys, machine shared with other runs):
 | `benches/vco_step.sh` | 218 s (ss), 312 s (tt), 380 s (ff) | 605 ns transient a corner |
 | `benches/vco_start.sh` | about 2 s | 201 us, no ring |
 | `benches/vco_gain.sh` | 510-790 s | 22-24 transients a corner-temperature point (band search and 15 points) |
+| `benches/vco_creep.sp` | 96-121 s (300 ns), 162-264 s (500 ns) | the ring from the loop's start, tt, ss, ff |
 | `benches/vco.sh` (another owner's) | 65-125 s | range ends and an overlap bound |
 
 Only vco.sh is meant for CI; vco_gain.sh (about 1.4 CPU-hours for its seven
