@@ -36,7 +36,7 @@ synth: | $(BUILD)
 test: unit ctrl
 unit: | $(BUILD)
 	$(IVERILOG) -o $(BUILD)/unit.vvp -s unit_tb $(CASES)/unit_tb.sv $(SOURCES)
-	vvp -n $(BUILD)/unit.vvp | tee $(BUILD)/unit.log | grep -E '^(FAIL|trimcalc|dither|window_watch|regs|unit)'
+	vvp -n $(BUILD)/unit.vvp | tee $(BUILD)/unit.log | grep -E '^(FAIL|trimcalc|dither|window_watch|track|regs|unit)'
 ctrl: | $(BUILD)
 	$(IVERILOG) -I $(CASES) -o $(BUILD)/ctrl.vvp -s ctrl_tb $(CASES)/vco_model.sv $(CASES)/ctrl_tb.sv $(SOURCES)
 	vvp -n $(BUILD)/ctrl.vvp | tee $(BUILD)/ctrl.log | grep -E '^(FAIL|ctrl|power-up cycles)'

@@ -8,8 +8,8 @@ module climb_ctrl #(
   parameter int         SETTLE_GAIN   = 16,
   parameter int         ACQ_WINDOWS   = 8,
   parameter int         LEAVE_SAMPLES = 32,
-  parameter int         BLANK_CYCLES  = 64,
-  parameter int         RAMP_CYCLES   = 64,
+  parameter int         BLANK_CYCLES  = 192,  // ramp, loop settling, comparator delay
+  parameter int         RAMP_CYCLES   = 64,   // 2.1 x the 1.22 us ramp
   parameter logic [9:0] K_DEFAULT     = 10'd290,
   parameter logic [5:0] N_DEFAULT     = 6'd32,
   parameter logic [4:0] TRIM_DEFAULT  = 5'd15,

@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 module track #(
   parameter int RUN   = 4,
-  parameter int BLANK = 64
+  parameter int BLANK = 192
 ) (
   input  logic       clk,
   input  logic       rstn,

@@ -103,6 +103,8 @@ module ctrl_tb;
   always @(p or s) if (rst_n === 1'b1 && refclk !== 1'b0) ps_bad++;
 
   // band steps while locked
+  // blanking 192 from the step, then a run of 4
+  localparam int STEP_GAP = 196;
   int  band_steps_bad = 0, band_last_step = 0, band_prev = -1;
   int  band_down = 0, band_up = 0, band_steps_all = 0;
   always @(posedge refclk) begin
@@ -111,7 +113,7 @@ module ctrl_tb;
       if (int'(dut.band) == band_prev - 1) band_down++;
       else if (int'(dut.band) == band_prev + 1) band_up++;
       else band_steps_bad++;
-      if (band_last_step != 0 && cycle - band_last_step < 69) band_steps_bad++;
+      if (band_last_step != 0 && cycle - band_last_step < STEP_GAP) band_steps_bad++;
       band_steps_all++;
       band_last_step = cycle;
     end
@@ -579,13 +581,14 @@ module ctrl_tb;
     gap_before = ramp_gap_least;
     ramp_first_step = 0; ramp_gap_least = 1000000;
     band_now = int'(dut.band);
+    // three steps: the third 399 cycles in, a fourth at 595
     vco.hold_above = 1'b1;
-    wait_cycles(170);
+    wait_cycles(450);
     vco.hold_above = 1'b0;
     wait(ramp_n == -1);
-    check(band_down == 3 && ramps_faster == 3 && ramps_bad == 0 && ramp_gap_least == 69
+    check(band_down == 3 && ramps_faster == 3 && ramps_bad == 0 && ramp_gap_least == STEP_GAP
           && int'(dut.band) == band_now - 3,
-          $sformatf("ABOVE held: %0d ramps faster, starts %0d cycles apart (blanking 64 from the start, run 4)",
+          $sformatf("ABOVE held: %0d ramps faster, starts %0d cycles apart (blanking 192 from the start, run 4)",
                      ramps_faster, ramp_gap_least));
     if (gap_before < ramp_gap_least) ramp_gap_least = gap_before;
     wait_cycles(2000);
@@ -681,7 +684,7 @@ module ctrl_tb;
     #500 rst_n = 1'b1;
 
     // pins
-    check(ramps_done == band_steps_all && ramps_done_bad == 0 && ramp_gap_least >= 69,
+    check(ramps_done == band_steps_all && ramps_done_bad == 0 && ramp_gap_least >= STEP_GAP,
           $sformatf("every tracking step a ramp: %0d ramps for %0d band steps, %0d bad, starts %0d cycles apart at least",
                      ramps_done, band_steps_all, ramps_done_bad, ramp_gap_least));
     check(preb_bad == 0, "preb is the complement of pre");

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// unit_tb.sv  Unit checks: trim, thermometer, counts, dither, sequencer
+// unit_tb.sv  Unit checks: trim, thermometer, counts, dither, tracking, sequencer
 // ----------------------------------------------------------------------------
 `timescale 1ns/1ps
 module unit_tb;
@@ -299,6 +299,73 @@ module unit_tb;
     repeat (n) w_seq.push_back(code);
   endtask
 
+  // track, the product's blanking and a short one
+  logic       k_run = 1'b0, k_above = 1'b0, k_below = 1'b0, k_busy = 1'b0;
+  logic [4:0] k_band = 5'd10;
+  logic       k_faster192, k_slower192, k_range192;
+  logic       k_faster40, k_slower40, k_range40;
+  track #(.BLANK(192)) u_track192 (
+    .clk(clk), .rstn(rstn), .run(k_run), .above(k_above), .below(k_below), .busy(k_busy),
+    .band(k_band), .step_faster(k_faster192), .step_slower(k_slower192), .out_of_range(k_range192)
+  );
+  track #(.BLANK(40)) u_track40 (
+    .clk(clk), .rstn(rstn), .run(k_run), .above(k_above), .below(k_below), .busy(k_busy),
+    .band(k_band), .step_faster(k_faster40), .step_slower(k_slower40), .out_of_range(k_range40)
+  );
+
+  // samples: bit 0 above, 1 below, 2 busy, 3 run low
+  // Pulses are kept by sample, 1 for the first, in six lists:
+  // faster, slower, out_of_range at BLANK 192, then at BLANK 40.
+  localparam int F192 = 0, S192 = 1, R192 = 2, F40 = 3, S40 = 4, R40 = 5;
+  int k_seq [$];
+  int k_at [6][32];
+  int k_n [6];
+  task automatic track_run(input int band);
+    int code;
+    logic [5:0] pulse;
+    for (int j = 0; j < 6; j++) k_n[j] = 0;
+    k_band = 5'(band);
+    for (int i = 0; i < k_seq.size(); i++) begin
+      @(negedge clk);
+      code    = k_seq[i];
+      k_above = code[0];
+      k_below = code[1];
+      k_busy  = code[2];
+      k_run   = !code[3];
+      @(posedge clk);
+      #1;
+      pulse = {k_range40, k_slower40, k_faster40, k_range192, k_slower192, k_faster192};
+      for (int j = 0; j < 6; j++)
+        if (pulse[j] === 1'b1 && k_n[j] < 32) begin
+          k_at[j][k_n[j]] = i + 1;
+          k_n[j]++;
+        end
+    end
+    // run low between runs: blanking cleared
+    @(negedge clk);
+    k_run = 1'b0; k_above = 1'b0; k_below = 1'b0; k_busy = 1'b0;
+    @(posedge clk);
+    k_seq.delete();
+  endtask
+  task automatic track_add(input int code, input int n);
+    repeat (n) k_seq.push_back(code);
+  endtask
+  // list j pulses at first, first + gap, ... up to sample n
+  function automatic bit spaced(input int j, input int first, input int gap, input int n);
+    int want = 0;
+    for (int at = first; at <= n; at += gap) begin
+      if (want >= k_n[j] || k_at[j][want] != at) return 1'b0;
+      want++;
+    end
+    return want == k_n[j];
+  endfunction
+  function automatic string listed(input int j);
+    string text = "";
+    for (int i = 0; i < k_n[j]; i++) text = {text, $sformatf(" %0d", k_at[j][i])};
+    if (k_n[j] == 0) text = " none";
+    return text;
+  endfunction
+
   // regs: the NDIV decode
   logic [3:0]  r_addr = 4'h0;
   logic [7:0]  r_wdata = 8'h00, r_rdata;
@@ -533,6 +600,51 @@ module unit_tb;
     watch_run();
     check(w_bad == 0, $sformatf("watch: 60 seeded runs against the reference, %0d wrong", w_bad));
     $display("window_watch: 9 sequences at HOLD 32 and 5");
+
+    // track: steps BLANK + 4 apart under a held flag
+    track_add(1, 600);
+    track_run(10);
+    check(spaced(F192, 4, 196, 600) && k_n[S192] == 0 && k_n[R192] == 0,
+          $sformatf("track 192: ABOVE held 600, faster at%s (4, 200, 396, 592)", listed(F192)));
+    check(spaced(F40, 4, 44, 600) && k_n[S40] == 0 && k_n[R40] == 0,
+          $sformatf("track 40: ABOVE held 600, faster at%s (4 then every 44)", listed(F40)));
+    track_add(2, 600);
+    track_run(10);
+    check(spaced(S192, 4, 196, 600) && k_n[F192] == 0 && k_n[R192] == 0,
+          $sformatf("track 192: BELOW held 600, slower at%s (4, 200, 396, 592)", listed(S192)));
+    check(spaced(S40, 4, 44, 600) && k_n[F40] == 0,
+          $sformatf("track 40: BELOW held 600, slower at%s", listed(S40)));
+    // a flag that clears at the blanking's end: one step only
+    track_add(2, 199); track_add(0, 300);
+    track_run(10);
+    check(spaced(S192, 4, 1000, 500) && k_n[F192] == 0,
+          $sformatf("track 192: BELOW 199 samples then none, slower at%s (4 only)", listed(S192)));
+    track_add(2, 200); track_add(0, 300);
+    track_run(10);
+    check(spaced(S192, 4, 196, 200) && k_n[F192] == 0,
+          $sformatf("track 192: BELOW 200 samples then none, slower at%s (4, 200)", listed(S192)));
+    // a transition longer than the blanking holds it
+    track_add(1, 4); track_add(5, 250); track_add(1, 100);
+    track_run(10);
+    check(k_n[F192] == 2 && k_at[F192][1] == 258
+          && k_n[F40] == 4 && k_at[F40][1] == 258 && k_at[F40][2] == 302 && k_at[F40][3] == 346,
+          $sformatf("track: busy to sample 254, faster at%s (4, 258) and%s (4, 258, 302, 346)",
+                    listed(F192), listed(F40)));
+    // a run broken by the other flag or by run low
+    track_add(1, 3); track_add(2, 3); track_add(1, 3); track_add(8, 1); track_add(1, 3); track_add(0, 5);
+    track_run(10);
+    check(k_n[F192] == 0 && k_n[S192] == 0 && k_n[F40] == 0 && k_n[S40] == 0,
+          "track: runs of 3 broken by BELOW and by run low, no step");
+    // both ends hold and flag, blanked as a step
+    track_add(1, 300);
+    track_run(0);
+    check(k_n[F192] == 0 && spaced(R192, 4, 196, 300),
+          $sformatf("track 192: band 0 ABOVE, out_of_range at%s (4, 200), no step", listed(R192)));
+    track_add(2, 300);
+    track_run(31);
+    check(k_n[S192] == 0 && spaced(R192, 4, 196, 300),
+          $sformatf("track 192: band 31 BELOW, out_of_range at%s (4, 200), no step", listed(R192)));
+    $display("track: 8 sequences at BLANK 192 and 40");
 
     // NDIV decode: every N against 0..63 and three with bits 7:6
     decode(32, 31);   // known: one down, hop

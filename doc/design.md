@@ -118,12 +118,17 @@ and C_H <= C_L raises cal_err. K is a 10-bit register.
 
 ### 6.4 Tracking
 ABOVE for 4 samples steps the band one faster, BELOW for 4 one slower, with
-64 cycles of blanking after each step. At band 0 or 31 the logic flags out of
-range and holds. A step is not made at once: over 64 reference cycles the
-one thermometer line that changes is driven by a first-order sigma-delta
-whose duty ramps from the old band to the new, so the VCO's frequency ramps
-over 2.56 us and the phase detector's peak error at a step stays far under
-the 120 deg row (the band-step kick, doc/notes/loop-analysis.md).
+192 cycles (7.68 us) of blanking from each step. The blanking holds the
+step's transition, the loop's settling after it and the comparators' delay,
+so a flag still set from before the step cannot ask for a second one. Steps
+start 196 cycles apart at the least, about 25 times as often as the
+temperature ramp needs (a drift of about 17% in 1 ms, one band in about
+200 us). At band 0 or 31 the logic flags out of range and holds. A step is
+not made at once: over 64 reference cycles the one thermometer line that
+changes is driven by a first-order sigma-delta whose duty ramps from the old
+band to the new, so the VCO's frequency ramps over 2.56 us and the phase
+detector's peak error at a step stays far under the 120 deg row (the
+band-step kick, doc/notes/loop-analysis.md).
 
 ### 6.5 Lock detection
 A Gray counter clocked by FB, reset asynchronously and released in step with

@@ -319,3 +319,8 @@ from schematic simulation (ngspice, the kit's models).
    the charge was read over cycles 1 and 2, which still carry +0.5 fC a
    cycle of the pump's start from its operating point. Fix: 210 ns runs,
    charge over cycles 3 and 4 (+1.6 ps; steps up to 100 ps, 15 s of CPU).
+5. Tracking blanking of 64 cycles: the comparator delay and the
+   synchroniser kept BELOW visible past the blanking's end, so the logic
+   bench's ramp_cooling_24 stepped the band twice, 70 cycles apart, on the
+   tt fit. Fix: blanking of 192 cycles, from the measured settling plus the
+   comparator delay (doc/notes/logic.md, section 7.1).

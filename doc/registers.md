@@ -52,14 +52,17 @@ reference port is `refclk`.
 | sel | out | 2 | precharge level: 00 Vmid, 01 VL, 10 VH |
 
 Parameters (defaults): BIAS_CYCLES 64, VCO_CYCLES 2048, SETTLE_SEARCH 8,
-SETTLE_GAIN 16, ACQ_WINDOWS 8, LEAVE_SAMPLES 32, BLANK_CYCLES 64,
+SETTLE_GAIN 16, ACQ_WINDOWS 8, LEAVE_SAMPLES 32, BLANK_CYCLES 192,
 RAMP_CYCLES 64, K_DEFAULT 290, N_DEFAULT 32, TRIM_DEFAULT 15, BAND_DEFAULT
 16. VCO_CYCLES
 waits for the ring's filtered fixed current (doc/design.md, start-up
 sequencer); its final value comes from the VCO's start-up measurement.
 RAMP_CYCLES is the length of a tracking step's transition and must lie in
-2..BLANK_CYCLES, and LEAVE_SAMPLES, the successive samples of ABOVE or
-BELOW that end ACQUIRE, in 2..32 ACQ_WINDOWS; Verilator, Icarus and Yosys
+2..BLANK_CYCLES. BLANK_CYCLES, counted from the step, covers the
+transition, the loop's settling after it and the comparators' delay
+(doc/notes/logic.md, section 7); tracking steps start BLANK_CYCLES + 4
+cycles apart at the least. LEAVE_SAMPLES, the successive samples of ABOVE or
+BELOW that end ACQUIRE, must lie in 2..32 ACQ_WINDOWS. Verilator, Icarus and Yosys
 stop at elaboration otherwise.
 K_DEFAULT is the loop analysis's choice (doc/notes/loop-analysis.md,
 section 5).

@@ -5,8 +5,9 @@ clocked by the 25 MHz reference. Ports, registers and fields are in
 doc/registers.md. Every figure here is from RTL simulation (Icarus 13.0),
 Verilator 5.046 lint or Yosys 0.69 generic synthesis, and names its
 command. The benches around the logic use a behavioural ring
-(tests/cases/vco_model.sv), so no figure here says anything of the
-transistor loop's settling.
+(tests/cases/vco_model.sv), so no figure from them says anything of the
+transistor loop's settling. Section 7.1 alone takes figures from the logic
+bench around the loop model (doc/notes/logic-bench.md).
 
 ## 1. Structure
 
@@ -185,15 +186,64 @@ window's change of 2, or two single slips at any distance).
 
 In LOCKED with track = 1, ABOVE for 4 consecutive reference cycles asks for
 one band faster (band - 1), BELOW for 4 one band slower (band + 1). A step
-starts the dithered transition of section 8 and 64 cycles of blanking
+starts the dithered transition of section 8 and 192 cycles of blanking
 (BLANK_CYCLES), both counted from the step. The blanking does not end while
 the transition runs. At band 0 wanting faster, or 31 wanting slower, the
-band holds and out_of_range is set. Tracking keeps VCTRL inside VL..VH. It
-does not return to the band the search would pick.
+band holds and out_of_range is set, and the blanking starts as for a step.
+Tracking keeps VCTRL inside VL..VH. It does not return to the band the
+search would pick.
 
-With RAMP_CYCLES = BLANK_CYCLES = 64 the comparators are counted again from
-the 65th cycle after the step, so steps start 69 cycles apart at the least
-(64, then a run of 4, then the registered decision).
+The comparators are counted again from the 193rd cycle after the step, so
+steps start 196 cycles (7.84 us) apart at the least: 192 of blanking, then
+a run of 4 whose fourth sample decides. With BLANK_CYCLES equal to
+RAMP_CYCLES the transition's last cycle added one (64 + 1 + 4 = 69).
+
+### 7.1 The count of 192
+
+After a step the flag that asked for it stays set until the loop has moved
+VCTRL back across the comparator's hysteresis and the comparator and sync2
+have passed that on. The blanking has to cover the transition (64 cycles),
+the loop's settling after it, the comparator's delay and sync2 (2 cycles).
+With 64 the logic bench's ramp_cooling_24 failed on the fit of the
+transistor blocks at tt: BELOW was still set when the blanking ended, and
+every step slower was followed by a second one 70 cycles later (band 5 to 7
+at cycles 22490 and 22560, 7 to 9 at 30496 and 30566), the second being
+unwanted (section 13).
+
+The table is measured from the step (the edge at which track registers
+its decision) in a copy of the logic bench that prints VCTRL and the
+comparators each reference cycle, run outside the tree with the logic at
+BLANK_CYCLES = 192 (2026-12-21), on tests/cases/fit-tt and on the
+hand-made ss directory of doc/notes/model.md, section 8. Every figure is
+from the loop model around the Verilated logic, on fits of the schematic.
+Settled means within 1 mV of a straight line fitted to VCTRL 300 to 400
+cycles after the step, which follows the drift.
+
+| case, fit | steps | VCTRL step | flag seen clear | VCTRL settled to 1 mV |
+|---|---|---|---|---|
+| ramp_heating_20, tt | 3 faster | -49 to -52 mV | 49 cycles | 106-117 cycles |
+| ramp_cooling_24, tt | 3 slower | +24 to +26 mV | 70-72 cycles | 96-103 cycles |
+| ramp_heating_20, ss | 2 faster | -59 to -60 mV | 57 cycles | 135-136 cycles |
+| ramp_cooling_26, ss | 1 slower | +38 mV | 68 cycles | 104 cycles |
+
+The comparator delay is 0.66 us in the tt fit and 1 us (25 cycles) in the
+ss directory. For the count to resume on a settled VCTRL, VCTRL must be
+settled 25 + 2 cycles before the blanking ends: 136 + 27 = 163 cycles at
+the worst case above. The least closed-loop bandwidth over the window,
+0.907 MHz (doc/notes/loop-analysis.md, section 3), lies 5% and 7% under
+the model's least on the hand-made tt and ss directories (0.955 and
+0.978 MHz, doc/notes/model.md, section 8). Scaled by 1.08, the 72 cycles
+after the transition become 78, so 169 cycles. The model's step settling
+to 0.1% gives a like bound by another route: 64 + 97 (3.88 us at ss,
+doc/notes/model.md, section 8) + 27 = 188. 192 (3 x 64, 7.68 us) covers
+both, and its counter keeps 8 bits. 128 also passed the logic bench on
+both directories, but its count resumes on a VCTRL still 2-5 mV from its
+final level at the ss worst case. 256 would need a ninth bit for no figure
+that asks for it.
+
+The cost is the fastest tracking rate: one band in 7.84 us, against about
+one band in 200 us that the temperature ramp needs (a drift of about 17%
+over 1 ms, steps of about 3.7%).
 
 ## 8. Dithered band step (review F2)
 
@@ -253,7 +303,9 @@ and t[b + 1] during a step slower 2, 6, 10, 14.
 
 - Blanking counts from the step as before. It may not end before the
   transition does: RAMP_CYCLES <= BLANK_CYCLES is checked at elaboration,
-  and track treats the transition as blanking too.
+  and track treats the transition as blanking too. At 192 against 64 the
+  blanking outlasts the transition by 128 cycles (5.1 us), the loop's
+  settling on the new band (section 7.1).
 - Leaving LOCKED, or track = 0, during a transition abandons it: the band
   register keeps the old band, t returns to its code on the next cycle, and
   no commit is made. The loop was locked on the old band, so this kicks
@@ -286,10 +338,9 @@ and t[b + 1] during a step slower 2, 6, 10, 14.
 5. The accumulator starts at R / 2, so the new band's share is the rounded
    sum of the ramp (32 of 64) and each quarter lies within 1/8 count of its
    ideal.
-6. R = 64 equals the blanking. It gives 2.1 times the 1.22 us ramp that the
-   analysis asks for and keeps the steps' spacing at 69 cycles. R = 32
-   (1.28 us) would leave under 5% of margin on the ramp time before the
-   dither's ripple is counted.
+6. R = 64. It gives 2.1 times the 1.22 us ramp that the analysis asks
+   for. R = 32 (1.28 us) would leave under 5% of margin on the ramp time
+   before the dither's ripple is counted.
 7. An abandoned transition keeps the old band (section 8.4).
 8. K resets to 290 (section 5).
 9. A one-step N change goes to ACQUIRE from LOCKED and from ACQUIRE only.
@@ -300,28 +351,32 @@ and t[b + 1] during a step slower 2, 6, 10, 14.
     retry of a time-out, so that a railed loop ends in cal_err.
 12. One counter for both flags with the flag remembered, not one counter
     each: a run of ABOVE and a run of BELOW cannot overlap.
+13. BLANK_CYCLES = 192, from the transition, the loop's settling and the
+    comparator's delay (section 7.1), not equal to R as before.
 
 ## 11. Checks run
 
 | check | command | result |
 |---|---|---|
 | lint | `make -C rtl lint` (Verilator 5.046, -Wall) | no warning |
-| synthesis | `make -C rtl synth` (Yosys 0.69, read_slang, `synth -top climb_ctrl`) | 2178 generic cells, 418 flip-flops, no latch (2098 and 410 before the one-step change and the window exit, 1984 and 396 before the dither) |
-| unit | `make -C rtl unit` (tests/cases/unit_tb.sv) | 3122 checks, 0 failed (1949 before) |
+| synthesis | `make -C rtl synth` (Yosys 0.69, read_slang, `synth -top climb_ctrl`) | 2175 generic cells, 419 flip-flops, no latch (2178 and 418 with the blanking of 64; 2098 and 410 before the one-step change and the window exit, 1984 and 396 before the dither) |
+| unit | `make -C rtl unit` (tests/cases/unit_tb.sv) | 3132 checks, 0 failed (3122 before the tracking checks, 1949 before the one-step change) |
 | directed | `make -C rtl ctrl` (tests/cases/ctrl_tb.sv around tests/cases/vco_model.sv) | 85 checks, 0 failed (63 before) |
 | reset test | `bash benches/logic.sh` (also `make -C rtl reset-test`) | reset_unknown_outputs = 0 |
+| logic bench | `bash benches/logic.sh` (doc/notes/logic-bench.md, on tests/cases/fit-tt) | failures = 0, checks = 56 (1 failure, ramp_cooling_24, with the blanking of 64) |
 | planted fault | `make -C rtl test-reset-x` (tests/faults/reset_x.patch: trim register without reset) | reset_unknown_outputs = 5, the target passes |
 
 CPU time of one thread (user, /usr/bin/time), one run each under a shared
-load: lint 0.2 s, synth 3.2 s, unit 1.6 s, ctrl 31 s, reset test 9.3 s,
-planted fault 9.5 s.
+load: lint 0.2 s, synth 3.1 s, unit 1.8 s, ctrl 30 s, reset test 9.3 s,
+planted fault 9.5 s; `make -C rtl all` 83 s; `bash benches/logic.sh` with
+the bench 11.3 s (the bench alone 3.5 s).
 
 The unit bench checks the trim rule (18 known answers worked by hand, and
 894 vectors against the rule in 64-bit integers: both sides of every
 half-integer of K (C_H + C_L) / (64 (C_H - C_L)) for eight count pairs, 400
 seeded random), the thermometer for every band, the feedback count within
 one edge at 3.1, 24.9, 25, 110 and 145 MHz, the dither, the window watch,
-the NDIV decode and the sequencer's new paths. For the dither
+the tracking, the NDIV decode and the sequencer's new paths. For the dither
 it runs R = 64, 48 and 16 side by side, four steps (faster and slower, at
 bands 10, 31 and 0), and checks the band shown bit for bit against the
 sigma-delta in integers, the cycles at the new band (R / 2 exactly: 32, 24,
@@ -329,6 +384,16 @@ sigma-delta in integers, the cycles at the new band (R / 2 exactly: 32, 24,
 R cycles with one commit of the right sign at the last, an abandoned
 transition (run low at c = 30: no commit, old band), a request during a
 transition and a request with run low (both ignored).
+
+The tracking runs at BLANK 192 and 40 side by side, with known answers by
+sample: ABOVE held for 600 samples steps faster at 4, 200, 396 and 592
+(every 44 at 40), BELOW held steps slower at the same samples and never
+faster; BELOW for 199 samples steps once and for 200 twice; busy held to
+sample 254 puts the second step at 258 at either length; runs of 3 broken
+by the other flag or by run low make no step; band 0 with ABOVE and band
+31 with BELOW give out_of_range at 4 and 200 and no step. Three mutants of
+track.sv were run by hand against it: the blanking halved (9 failures),
+the step's sign swapped (3), the transition not holding the blanking (1).
 
 The window watch runs at HOLD 32 and 5 side by side: a run of 31 samples
 never leaves at 32 and leaves at 5 on its 5th; a run of 32 leaves on its
@@ -356,7 +421,7 @@ the ideal ramp, the band register holds b until the commit and the new band
 after, and t holds the new code after the transition. In the run: 35 ramps
 for 35 band steps, 0 bad. They include 2 faster when warming, 4 slower when
 cooling, both ends of the range, three back to back with ABOVE held (starts
-69 cycles apart), one abandoned by track = 0 at its 32nd cycle (band 8
+196 cycles apart), one abandoned by track = 0 at its 32nd cycle (band 8
 kept), and one abandoned at its 39th by the loss of lock when fb stops and
 VCTRL rises.
 
@@ -406,6 +471,10 @@ sent to SEARCH (unit 7, directed 7). Each fails at least one bench.
 
 ## 12. Open
 
+- The blanking of 192 rests on the tt fit of the transistor blocks and the
+  hand-made ss directory (section 7.1). No ff fit, no crossing and no
+  transistor loop was run across a tracking step; the comparator's delay
+  there is the fits' (0.66 and 1 us).
 - The loop analysis integrates the dithered sequence (68.3 deg,
   doc/notes/loop-analysis.md, section 6); the event-driven loop model is
   to confirm it with the logic in the loop.
@@ -428,3 +497,15 @@ sent to SEARCH (unit 7, directed 7). Each fails at least one bench.
   it delivers is not measured. A slower unit smooths the toggles, which
   lowers the ripple. Unequal on and off settling would bend the average
   ramp.
+
+## 13. Design failures met
+
+1. Blanking of 64 cycles, equal to the transition. VCTRL crossed BELOW's
+   rising threshold about 54 cycles after the step, and the comparator's
+   delay (0.66 us in the tt fit) and sync2 kept BELOW in view until about
+   cycle 72, past the blanking's end at 65. The logic bench's
+   ramp_cooling_24 hunted on the tt fit of the transistor blocks: every
+   step slower was followed by a second 70 cycles later, one of them
+   counted the wrong way after the turn (1 failure of 56). Fix:
+   BLANK_CYCLES = 192 from the measured settling and the comparator's
+   delay (section 7.1). The bench then passes, 0 of 56.
