@@ -176,114 +176,259 @@ std::vector<Figure> case_full(const Model& m) {
 
 // ---------------------------------------------------------------- ramp
 
-std::vector<Figure> case_ramp(const Model& m) {
-  require_span(m.fit, "ramp");
-  const double ramp_s = 1e-3, step_window = 10 * kUs, window = 1 * kUs;
-  Worst slips, phase, freq;
-  long band_steps = 0;
-  // 400 and 800 MHz as the row asks; 500, 600 and 700 MHz besides, so that
-  // more lock points drift across the window and step the band
-  for (int n : {16, 20, 24, 28, 32})
-    for (double t0 : {-40.0, 125.0}) {
-      const double t1 = t0 < 0 ? 125.0 : -40.0;
-      auto start = std::make_shared<double>(INFINITY);
-      auto temp = [start, t0, t1, ramp_s](double t) {
-        if (t <= *start) return t0;
-        const double u = (t - *start) / ramp_s;
-        if (u <= 1) return t0 + (t1 - t0) * u;
-        if (u <= 2) return t1 + (t0 - t1) * (u - 1);
-        return t0;
-      };
-      Run r(m, temp);
-      const std::string name = "N " + std::to_string(n) + ", " + m.fit.p.corner + ", calibrated at " + fmt(t0) +
-                               " C, " + fmt(t0) + " -> " + fmt(t1) + " -> " + fmt(t0) + " C";
-      if (!r.cold_start(n, true, 400 * kUs)) throw Error("ramp: no lock from cold, " + name);
-      r.run_for(10 * kUs);
-      *start = r.now();
-      const double t_end = *start + 2 * ramp_s;
-      r.sim->run_until(t_end);
-      // the ramp's reference edges
-      size_t i0 = 0, i1 = r.ref_t.size() - 1;
-      while (i0 < r.ref_t.size() && r.ref_t[i0] < *start) ++i0;
-      while (i1 > i0 && r.ref_t[i1] > t_end) --i1;
-      // slips: the ref-minus-fb count beyond one cycle
-      long count = 0, base = 0;
-      for (size_t i = i0; i <= i1; ++i) {
-        const long d = static_cast<long>(i - i0) - (r.ref_fb[i] - r.ref_fb[i0]);
-        while (d - base >= 2) {
-          ++count;
-          ++base;
-        }
-        while (d - base <= -2) {
-          ++count;
-          --base;
-        }
-      }
-      // band steps: first change of the shown band after a quiet stretch
-      std::vector<double> steps;
-      long quiet = 1000000;
-      for (size_t i = i0 + 1; i <= i1; ++i) {
-        if (r.ref_band[i] != r.ref_band[i - 1]) {
-          if (quiet > 100) steps.push_back(r.ref_t[i - 1]);
-          quiet = 0;
-        } else {
-          ++quiet;
-        }
-      }
-      // peak phase error in each step's window, from the error before it
-      double peak = 0, peak_at = NAN;
-      for (double ts : steps) {
-        double sum = 0;
-        int cnt = 0;
-        for (const auto& [t, e] : r.pairs)
-          if (t >= ts - 32 * r.tref && t < ts) {
-            sum += e;
-            ++cnt;
-          }
-        const double base_e = cnt ? sum / cnt : 0;
-        for (const auto& [t, e] : r.pairs)
-          if (t >= ts && t <= ts + step_window && std::fabs(e - base_e) > peak) {
-            peak = std::fabs(e - base_e);
-            peak_at = ts;
-          }
-      }
-      const double peak_deg = 360 * peak * m.fit.p.fref_hz;
-      // frequency over 1 us windows, outside each step's 10 us
-      const size_t per = static_cast<size_t>(std::lround(window / r.tref));
-      const double f0 = n * m.fit.p.fref_hz;
-      double worst_pct = 0, worst_at = NAN;
-      for (size_t i = i0; i + per <= i1; i += per) {
-        const double a = r.ref_t[i], b = r.ref_t[i + per];
-        bool skip = false;
-        for (double ts : steps)
-          if (b > ts - 8 * r.tref && a < ts - 8 * r.tref + step_window) skip = true;
-        if (skip) continue;
-        const double pct = 100 * std::fabs((r.ref_cyc[i + per] - r.ref_cyc[i]) / (b - a) / f0 - 1);
-        if (pct > worst_pct) {
-          worst_pct = pct;
-          worst_at = a;
-        }
-      }
-      band_steps += static_cast<long>(steps.size());
-      const int st = r.logic.status();
-      char hex[8];
-      std::snprintf(hex, sizeof hex, "0x%02x", st);
-      const std::string tail = ", " + std::to_string(steps.size()) + " band steps, band " +
-                               std::to_string(r.sim->controls().band) + " at the end, STATUS " + hex +
-                               (st & 0x40 ? " (lost)" : "") + (st & 0x20 ? " (out of range)" : "");
-      slips.more(static_cast<double>(count), name + ": " + std::to_string(count) + " slips" + tail);
-      phase.more(peak_deg, name + ": " +
-                               (steps.empty() ? std::string("no band step")
-                                              : fmt(peak_deg, "%.2f") + " deg in the step at " +
-                                                    fmt((peak_at - *start) / kUs, "%.1f") + " us into the ramp") +
-                               tail);
-      freq.more(worst_pct, name + ": " + fmt(worst_pct, "%.4f") + " % in the 1 us from " +
-                               fmt((worst_at - *start) / kUs, "%.1f") + " us into the ramp" + tail);
+namespace {
+
+const double kRampS = 1e-3;       // each way
+const double kStepWindow = 10 * kUs;
+const double kFreqWindow = 1 * kUs;
+const double kEdgeMargin = 0.03;  // lock point inside the comparator
+const double kTripPast = 0.02;    // drift's reach past the threshold
+
+// t0 until the start, to t1 over the ramp, back over the ramp
+LoopSim::TempFn ramp_temp(std::shared_ptr<double> start, double t0, double t1) {
+  return [start, t0, t1](double t) {
+    if (t <= *start) return t0;
+    const double u = (t - *start) / kRampS;
+    if (u <= 1) return t0 + (t1 - t0) * u;
+    if (u <= 2) return t1 + (t0 - t1) * (u - 1);
+    return t0;
+  };
+}
+
+// slips, band steps, peak phase error and frequency error of one ramp
+RampRun ramp_measure(Run& r, double start, int n, const std::string& name) {
+  const Model& m = r.m;
+  const double t_end = start + 2 * kRampS;
+  r.sim->run_until(t_end);
+  // the ramp's reference edges
+  size_t i0 = 0, i1 = r.ref_t.size() - 1;
+  while (i0 < r.ref_t.size() && r.ref_t[i0] < start) ++i0;
+  while (i1 > i0 && r.ref_t[i1] > t_end) --i1;
+  // slips: the ref-minus-fb count beyond one cycle
+  long count = 0, base = 0;
+  for (size_t i = i0; i <= i1; ++i) {
+    const long d = static_cast<long>(i - i0) - (r.ref_fb[i] - r.ref_fb[i0]);
+    while (d - base >= 2) {
+      ++count;
+      ++base;
     }
+    while (d - base <= -2) {
+      ++count;
+      --base;
+    }
+  }
+  // band steps: first change of the shown band after a quiet stretch
+  std::vector<double> steps;
+  long quiet = 1000000;
+  for (size_t i = i0 + 1; i <= i1; ++i) {
+    if (r.ref_band[i] != r.ref_band[i - 1]) {
+      if (quiet > 100) steps.push_back(r.ref_t[i - 1]);
+      quiet = 0;
+    } else {
+      ++quiet;
+    }
+  }
+  // peak phase error in each step's window, from the error before it
+  double peak = 0, peak_at = NAN;
+  for (double ts : steps) {
+    double sum = 0;
+    int cnt = 0;
+    for (const auto& [t, e] : r.pairs)
+      if (t >= ts - 32 * r.tref && t < ts) {
+        sum += e;
+        ++cnt;
+      }
+    const double base_e = cnt ? sum / cnt : 0;
+    for (const auto& [t, e] : r.pairs)
+      if (t >= ts && t <= ts + kStepWindow && std::fabs(e - base_e) > peak) {
+        peak = std::fabs(e - base_e);
+        peak_at = ts;
+      }
+  }
+  const double peak_deg = 360 * peak * m.fit.p.fref_hz;
+  // frequency over 1 us windows, outside each step's 10 us
+  const size_t per = static_cast<size_t>(std::lround(kFreqWindow / r.tref));
+  const double f0 = n * m.fit.p.fref_hz;
+  double worst_pct = 0, worst_at = NAN;
+  for (size_t i = i0; i + per <= i1; i += per) {
+    const double a = r.ref_t[i], b = r.ref_t[i + per];
+    bool skip = false;
+    for (double ts : steps)
+      if (b > ts - 8 * r.tref && a < ts - 8 * r.tref + kStepWindow) skip = true;
+    if (skip) continue;
+    const double pct = 100 * std::fabs((r.ref_cyc[i + per] - r.ref_cyc[i]) / (b - a) / f0 - 1);
+    if (pct > worst_pct) {
+      worst_pct = pct;
+      worst_at = a;
+    }
+  }
+  const int st = r.logic.status();
+  char hex[8];
+  std::snprintf(hex, sizeof hex, "0x%02x", st);
+  const std::string tail = ", " + std::to_string(steps.size()) + " band steps, band " +
+                           std::to_string(r.sim->controls().band) + " at the end, STATUS " + hex +
+                           (st & 0x40 ? " (lost)" : "") + (st & 0x20 ? " (out of range)" : "");
+  RampRun run;
+  run.name = name;
+  run.slips = count;
+  run.band_steps = static_cast<long>(steps.size());
+  run.phase_deg = peak_deg;
+  run.freq_pct = worst_pct;
+  const std::string phase_text =
+      steps.empty() ? std::string("no band step")
+                    : fmt(peak_deg, "%.2f") + " deg in the step at " + fmt((peak_at - start) / kUs, "%.1f") +
+                          " us into the ramp";
+  run.text = name + ": " + std::to_string(count) + " slips, " + phase_text + ", " + fmt(worst_pct, "%.4f") +
+             " % in the 1 us from " + fmt((worst_at - start) / kUs, "%.1f") + " us into the ramp" + tail;
+  return run;
+}
+
+// a fixed ramp: cold start at N and t0, the ramp 10 us after LOCKED
+RampRun ramp_fixed(const Model& m, int n, double t0, double t1) {
+  auto start = std::make_shared<double>(INFINITY);
+  Run r(m, ramp_temp(start, t0, t1));
+  const std::string name = "N " + std::to_string(n) + ", " + m.fit.p.corner + ", calibrated at " + fmt(t0) + " C, " +
+                           fmt(t0) + " -> " + fmt(t1) + " -> " + fmt(t0) + " C";
+  if (!r.cold_start(n, true, 400 * kUs)) throw Error("ramp: no lock from cold, " + name);
+  r.run_for(10 * kUs);
+  *start = r.now();
+  return ramp_measure(r, *start, n, name);
+}
+
+bool inside_window(const Params& p, double v) {
+  return std::isfinite(v) && v > p.below_rise_v + kEdgeMargin && v < p.above_fall_v - kEdgeMargin;
+}
+
+// N0 whose calibrated band puts N's lock point nearest the edge the
+// drift pushes it through, still 30 mV inside
+struct EdgePlan {
+  bool run = false;
+  int n0 = 0, dir = 0, band = 0;
+  double v_lock = NAN, f_trip = NAN;
+  std::string why;  // when not run
+};
+
+EdgePlan edge_plan(const Model& m, int n, double t0, double t1) {
+  const Params& p = m.fit.p;
+  const double target = n * p.fref_hz;
+  EdgePlan e;
+  // the drift's way on N's own band
+  const int b = calibrate(m, n, t0, kK).band;
+  const double fa = m.vco.curve(b, t0).freq(p.vmid_v), fb = m.vco.curve(b, t1).freq(p.vmid_v);
+  if (std::fabs(fb / fa - 1) < 1e-4) {
+    e.why = "the ring does not drift (band " + std::to_string(b) + " at Vmid " + fmt(fa / 1e6, "%.2f") + " MHz at " +
+            fmt(t0) + " C, " + fmt(fb / 1e6, "%.2f") + " MHz at " + fmt(t1) + " C)";
+    return e;
+  }
+  e.dir = fb < fa ? +1 : -1;  // slower at t1: the lock point rises
+  for (int n0 = e.dir > 0 ? 16 : 32; e.dir > 0 ? n0 <= n : n0 >= n; n0 += e.dir) {
+    const int band = calibrate(m, n0, t0, kK).band;
+    const double v = m.vco.curve(band, t0).lock_point(target);
+    if (inside_window(p, v)) {
+      e.n0 = n0;
+      e.band = band;
+      e.v_lock = v;
+      break;
+    }
+  }
+  if (!std::isfinite(e.v_lock)) {
+    e.why = "no N0 puts N " + std::to_string(n) + "'s lock point 30 mV inside the window";
+    return e;
+  }
+  const double v_trip = e.dir > 0 ? p.above_rise_v + kTripPast : p.below_fall_v - kTripPast;
+  e.f_trip = m.vco.curve(e.band, t1).freq(v_trip);
+  e.run = e.dir > 0 ? e.f_trip < target : e.f_trip > target;
+  if (!e.run)
+    e.why = "from N0 " + std::to_string(e.n0) + " band " + std::to_string(e.band) + " locks at " +
+            fmt(e.v_lock, "%.3f") + " V, and at " + fmt(t1) + " C runs " + fmt(e.f_trip / 1e6, "%.1f") +
+            " MHz 20 mV past the " + (e.dir > 0 ? "upper" : "lower") + " comparator against " +
+            fmt(target / 1e6, "%.0f") + " MHz: the drift does not trip it";
+  return e;
+}
+
+// an edge ramp: cold start at N0, one-step NDIV writes to N, the ramp
+RampRun ramp_edge(const Model& m, int n, double t0, double t1) {
+  const Params& p = m.fit.p;
+  const std::string way = t0 < t1 ? "heating" : "cooling";
+  const std::string ramp = fmt(t0) + " -> " + fmt(t1) + " -> " + fmt(t0) + " C";
+  const EdgePlan e = edge_plan(m, n, t0, t1);
+  if (!e.run) {
+    RampRun skip;
+    skip.edge = skip.skipped = true;
+    skip.name = "edge " + way + " N " + std::to_string(n) + ", " + p.corner + ", " + ramp;
+    skip.text = skip.name + ": skipped, " + e.why;
+    return skip;
+  }
+  auto start = std::make_shared<double>(INFINITY);
+  Run r(m, ramp_temp(start, t0, t1));
+  const std::string from = "N " + std::to_string(e.n0) + " at " + fmt(t0) + " C";
+  if (!r.cold_start(e.n0, true, 400 * kUs)) throw Error("ramp: no lock from cold, edge " + way + ", " + from);
+  // one-steps on the band the logic found, while 30 mV inside
+  const int band = r.sim->controls().band;
+  int reached = e.n0;
+  for (int k = e.n0 + e.dir; e.dir > 0 ? k <= n : k >= n; k += e.dir) {
+    if (!inside_window(p, m.vco.curve(band, t0).lock_point(k * p.fref_hz))) break;
+    const double t_w = r.write(kNdiv, k);
+    for (int i = 0; i < 8 && r.logic.state() == kLocked; ++i) r.run_for(r.tref);
+    if (!r.wait_state(kLocked, t_w + 400 * kUs))
+      throw Error("ramp: no lock 400 us after the one-step write to N " + std::to_string(k) + ", edge " + way +
+                  " from " + from);
+    reached = k;
+  }
+  r.run_for(20 * kUs);
+  *start = r.now();
+  const double v = m.vco.curve(band, t0).lock_point(reached * p.fref_hz);
+  const std::string name = "edge " + way + " N " + std::to_string(reached) + " (from " + from + ", band " +
+                           std::to_string(band) + ", lock point " + fmt(v, "%.3f") + " V), " + p.corner + ", " +
+                           ramp;
+  RampRun run = ramp_measure(r, *start, reached, name);
+  run.edge = true;
+  return run;
+}
+
+}  // namespace
+
+std::vector<Figure> case_ramp(const Model& m, std::vector<RampRun>* runs, RampSet set) {
+  require_span(m.fit, "ramp");
+  std::vector<RampRun> all;
+  // 400 and 800 MHz as the row asks; 500, 600 and 700 MHz besides
+  if (set.fixed)
+    for (int n : {16, 20, 24, 28, 32})
+      for (double t0 : {-40.0, 125.0}) all.push_back(ramp_fixed(m, n, t0, t0 < 0 ? 125.0 : -40.0));
+  // lock points near the edge, so that the drift steps the band
+  if (set.edge)
+    for (double t0 : {-40.0, 125.0})
+      for (int n : {16, 20, 24, 28, 32}) all.push_back(ramp_edge(m, n, t0, t0 < 0 ? 125.0 : -40.0));
+  Worst slips, phase, freq;
+  long band_steps = 0, ran = 0, fixed_steps = 0, fixed_ran = 0;
+  std::string edge_list, skip_list;
+  for (const RampRun& r : all) {
+    if (r.skipped) {
+      skip_list += (skip_list.empty() ? "" : "; ") + r.text;
+      continue;
+    }
+    ++ran;
+    band_steps += r.band_steps;
+    if (r.edge) {
+      edge_list += (edge_list.empty() ? "" : ", ") + r.name.substr(5, r.name.find(" (") - 5) + " " +
+                   std::to_string(r.band_steps);
+    } else {
+      ++fixed_ran;
+      fixed_steps += r.band_steps;
+    }
+    slips.more(static_cast<double>(r.slips), r.text);
+    phase.more(r.phase_deg, r.text);
+    freq.more(r.freq_pct, r.text);
+  }
+  std::string steps_text = "band steps over the " + std::to_string(ran) + " ramps run";
+  if (fixed_ran) steps_text += ", the " + std::to_string(fixed_ran) + " fixed " + std::to_string(fixed_steps);
+  if (!edge_list.empty()) steps_text += ", edge: " + edge_list;
+  if (!skip_list.empty()) steps_text += "; edge ramps skipped: " + skip_list;
+  if (runs) *runs = all;
   return {{"model.ramp_slips", slips.value, "ramp slips: " + slips.what},
           {"model.ramp_phase_deg", phase.value, "ramp phase: " + phase.what},
           {"model.ramp_freq_error_pct", freq.value, "ramp frequency: " + freq.what},
-          {"model.ramp_band_steps", static_cast<double>(band_steps), "band steps over the ten ramps"}};
+          {"model.ramp_band_steps", ran ? static_cast<double>(band_steps) : NAN, steps_text}};
 }
 
 // ---------------------------------------------------------------- sweep
@@ -444,7 +589,8 @@ std::vector<double> agree_errors(const Model& m, const AgreeInput& a, int count)
   const double e1 = a.err[0], T = a.temp_c;
   // the ring as the transistors ran it: the fit scaled to their start
   const VcoFit vco = m.vco.scaled(a.f_start_hz / m.vco.curve(a.band, T).freq(a.v_ctrl));
-  LoopSim sim(m.fit, vco, m.pump, fixed, [T](double) { return T; }, std::min(0.0, e1));
+  // from 1 ns before the first edge: the PFD's REF delay may be negative
+  LoopSim sim(m.fit, vco, m.pump, fixed, [T](double) { return T; }, std::min(0.0, e1) - 1e-9);
   sim.set_controls(c);
   sim.ring_settled();
   sim.set_state({a.v_c1, a.v_a, a.v_ctrl});
