@@ -320,7 +320,7 @@ EdgePlan edge_plan(const Model& m, int n, double t0, double t1) {
             fmt(t0) + " C, " + fmt(fb / 1e6, "%.2f") + " MHz at " + fmt(t1) + " C)";
     return e;
   }
-  e.dir = fb < fa ? +1 : -1;  // slower at t1: the lock point rises
+  e.dir = fb < fa ? +1 : -1;  // slower at t1, lock point rises
   for (int n0 = e.dir > 0 ? 16 : 32; e.dir > 0 ? n0 <= n : n0 >= n; n0 += e.dir) {
     const int band = calibrate(m, n0, t0, kK).band;
     const double v = m.vco.curve(band, t0).lock_point(target);

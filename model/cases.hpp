@@ -27,7 +27,18 @@ struct Model {
 
 std::vector<Figure> case_step(const Model& m);
 std::vector<Figure> case_full(const Model& m);
-std::vector<Figure> case_ramp(const Model& m);
+// one ramp, fixed or edge (section 5.1 of the model's notes)
+struct RampRun {
+  std::string name;
+  bool edge = false, skipped = false;
+  long slips = 0, band_steps = 0;
+  double phase_deg = 0, freq_pct = 0;
+  std::string text;  // the case line
+};
+struct RampSet {
+  bool fixed = true, edge = true;
+};
+std::vector<Figure> case_ramp(const Model& m, std::vector<RampRun>* runs = nullptr, RampSet set = {});
 std::vector<Figure> case_sweep(const Model& m);
 
 // ---- agreement with a transistor run

@@ -554,7 +554,9 @@ void test_ramp_steps() {
   const VcoFit vco(f.vco);
   const TablePump pump(f.pump);
   const Model m{f, vco, pump};
-  const auto figs = case_ramp(m);
+  RampSet fixed;
+  fixed.edge = false;
+  const auto figs = case_ramp(m, nullptr, fixed);
   check(figs.size() == 4, "ramp: four figures");
   if (figs.size() != 4) return;
   check(figs[3].value >= 1, "ramp: the band steps counted (" + std::to_string(figs[3].value) + ")");
@@ -562,6 +564,74 @@ void test_ramp_steps() {
   check(figs[1].value > 5 && figs[1].value < 120, "ramp: band steps seen, phase under 120 deg (" + figs[1].worst + ")");
   check(figs[1].worst.find(" 0 band steps") == std::string::npos, "ramp: the worst ramp made band steps");
   check(figs[2].value > 0 && figs[2].value < 0.2, "ramp: frequency error under 0.2% (" + figs[2].worst + ")");
+}
+
+// lock point read back from an edge ramp's name
+double named_lock_point(const std::string& name) {
+  const size_t at = name.find("lock point ");
+  return at == std::string::npos ? NAN : std::atof(name.c_str() + at + 11);
+}
+
+// edge ramps on a drift of the sign given, about 20% over the range
+void edge_ramps(double drift_per_c) {
+  Synth s;
+  s.drift_per_c = drift_per_c;
+  const FitDir f = synthetic(s);
+  const VcoFit vco(f.vco);
+  const TablePump pump(f.pump);
+  const Model m{f, vco, pump};
+  const Params& p = f.p;
+  RampSet edge;
+  edge.fixed = false;
+  std::vector<RampRun> runs;
+  const auto figs = case_ramp(m, &runs, edge);
+  const std::string tag = "edge ramps, drift " + std::to_string(drift_per_c) + " /C: ";
+  check(runs.size() == 10, tag + "ten planned");
+  long heating = 0, cooling = 0;
+  for (const RampRun& r : runs) {
+    check(r.edge, tag + "marked edge: " + r.name);
+    if (r.skipped) {
+      check(r.text.find("skipped") != std::string::npos && figs[3].worst.find(r.text) != std::string::npos,
+            tag + "a skip stated in the band steps' case: " + r.text);
+      continue;
+    }
+    const bool heat = r.name.find("heating") != std::string::npos;
+    ++(heat ? heating : cooling);
+    check(r.band_steps >= 1, tag + "band steps made: " + r.text);
+    check(r.slips == 0, tag + "no slip: " + r.text);
+    check(r.phase_deg > 5 && r.phase_deg < 120, tag + "phase under 120 deg: " + r.text);
+    check(r.freq_pct > 0 && r.freq_pct < 0.2, tag + "frequency error under 0.2%: " + r.text);
+    // up when the ring slows on the way out
+    const bool up = heat == (drift_per_c > 0);
+    const double v = named_lock_point(r.name);
+    check(up ? v > p.vmid_v + 0.1 && v < p.above_fall_v - 0.03 : v < p.vmid_v - 0.1 && v > p.below_rise_v + 0.03,
+          tag + "lock point near the " + (up ? "upper" : "lower") + " edge: " + r.name);
+  }
+  check(heating >= 2 && cooling >= 2, tag + "two or more ramps each way (" + std::to_string(heating) + ", " +
+                                          std::to_string(cooling) + ")");
+  check(figs[1].value > 5 && figs[1].value < 120, tag + "worst phase (" + figs[1].worst + ")");
+  check(figs[3].value >= heating + cooling, tag + "band steps summed (" + figs[3].worst + ")");
+}
+
+void test_ramp_edge() {
+  edge_ramps(0.0011);
+  edge_ramps(-0.0011);
+  // no drift, every edge ramp skipped
+  const FitDir f = synthetic(Synth{});
+  const VcoFit vco(f.vco);
+  const TablePump pump(f.pump);
+  const Model m{f, vco, pump};
+  RampSet edge;
+  edge.fixed = false;
+  std::vector<RampRun> runs;
+  const auto figs = case_ramp(m, &runs, edge);
+  long skipped = 0;
+  for (const RampRun& r : runs)
+    if (r.skipped && r.text.find("does not drift") != std::string::npos) ++skipped;
+  check(runs.size() == 10 && skipped == 10, "edge ramps, no drift: all ten skipped (" + std::to_string(skipped) + ")");
+  check(figs.size() == 4 && std::isnan(figs[3].value), "edge ramps, no drift: no band step figure");
+  check(figs.size() == 4 && figs[3].worst.find("does not drift") != std::string::npos,
+        "edge ramps, no drift: the case says so (" + (figs.empty() ? std::string() : figs[3].worst) + ")");
 }
 
 // ---- agreement
@@ -737,9 +807,9 @@ void test_fit_dir() {
 
 int main() {
   const char* steps[] = {"filter", "vcofit", "grid bands", "pump", "quadrature", "free run", "linear kick",
-                         "static offset", "logic loop", "calibrate", "ramp steps", "agree", "fit dir"};
+                         "static offset", "logic loop", "calibrate", "ramp steps", "ramp edge", "agree", "fit dir"};
   void (*fns[])() = {test_filter, test_vcofit, test_grid_bands, test_pump, test_quadrature, test_free_running, test_linear_kick,
-                     test_static_offset, test_logic_loop, test_calibrate, test_ramp_steps, test_agree,
+                     test_static_offset, test_logic_loop, test_calibrate, test_ramp_steps, test_ramp_edge, test_agree,
                      test_fit_dir};
   for (size_t i = 0; i < sizeof fns / sizeof fns[0]; ++i) {
     try {

@@ -9,9 +9,9 @@ directory and nothing else. Sources in model/: fit (the directory),
 vcofit (the VCO), pumpfit (the pump), filter, loopsim (the events), ctrl
 (the logic), cases (the figures), loopsim_main, test_loopsim.
 
-Every figure in this note comes from the model on hand-made fit directories
-(section 8), not from a fit run of the transistor blocks: they show that the
-model runs and what it prints, and stand for no corner of the design.
+The figures of section 8 come from the model on hand-made fit directories
+and stand for no corner of the design; those of section 9 come from the
+fits of the transistor blocks (`bash benches/model.sh CORNER`, schematic).
 
 ## 1. Command
 
@@ -176,12 +176,42 @@ each feedback edge and each PFD cycle's error.
 |---|---|---|
 | step | cold start and lock at N 16, 24, 32 at the corner's temperature; then, from LOCKED, NDIV writes N0 -> N0 +- 1 -> N0 (16 -> 17 -> 16; 24 -> 25 -> 24 -> 23 -> 24; 32 -> 31 -> 32), each followed to LOCKED, at least 40 us after the write, and 20 us more | model.step_settle_us: from the write's edge to the end of the last reference period whose frequency (ring cycles over the period over Tref) lies outside 0.1% of N fref, worst of the eight |
 | full | cold start at N 16, lock; NDIV 32, then 16, each followed as above | model.full_settle_us, worst of the two |
-| ramp | N 16 and 32, each calibrated cold at -40 C and ramped -40 -> 125 -> -40 C (1 ms each way), and calibrated at 125 C and ramped 125 -> -40 -> 125 C; tracking on; the ramp starts 10 us after LOCKED | model.ramp_slips (the ref-minus-fb edge count over the ramp, counted each time it moves two or more from its base, the base then moving one), model.ramp_phase_deg (each band step's window is the 10 us from the first change of the band shown; peak of abs(e - e0) there, e0 the mean of the 32 cycles before, 360 fref e in degrees), model.ramp_freq_error_pct (1 us windows of 25 reference periods from the ramp's start, leaving out each that overlaps the 10 us from 8 periods before the first change, which is where the dither's transition starts) |
+| ramp | ten fixed ramps: N 16, 20, 24, 28 and 32, each calibrated cold at -40 C and ramped -40 -> 125 -> -40 C (1 ms each way), and calibrated at 125 C and ramped 125 -> -40 -> 125 C; tracking on; the ramp starts 10 us after LOCKED. Ten edge ramps besides, heating and cooling at N 16, 20, 24, 28 and 32, each with its lock point near the edge the drift pushes it through (section 5.1) | model.ramp_slips (the ref-minus-fb edge count over the ramp, counted each time it moves two or more from its base, the base then moving one), model.ramp_phase_deg (each band step's window is the 10 us from the first change of the band shown; peak of abs(e - e0) there, e0 the mean of the 32 cycles before, 360 fref e in degrees), model.ramp_freq_error_pct (1 us windows of 25 reference periods from the ramp's start, against the ramp's own N fref, leaving out each that overlaps the 10 us from 8 periods before the first change, which is where the dither's transition starts); each the worst over every ramp run, its case line naming the ramp. model.ramp_band_steps sums the steps of every ramp run; its case line gives the steps of each edge ramp and the reason for each one skipped |
 | sweep | every N 16..32, T 42.5, -40 and 125 C, every band whose VL..VH holds N fref at its lock point; trim from the logic's integers at the same and the opposite end (both ends for 42.5 C): band search MSB first at Vmid, count floor(32 f / (N fref)) >= 32 keeps a bit, C_L and C_H over 256 cycles at VL and VH, loopcalc::trim_rule with K 290 | model.bw_min_mhz, model.bw_max_mhz, model.pm_min_deg from loopcalc::analyse (Kvco the fit's slope at the lock point, Icp the pump's mean there, the filter at T; with the sampling lag) |
 | agree FILE | the loop with fixed controls (N, band, trim, no logic), the ring settled, the filter at v_c1, v_a, v_ctrl, the first feedback edge forced at err 1 after the first reference edge (the run starts at that edge when err 1 < 0) | loop.agreement_pct = 100 max over K >= 2 of abs(e_model(K) - e_file(K)) / abs(e_file(1)), with lines `agree err K model ... ps, file ... ps` |
 
 The FILE of agree holds lines `key value` (n, band, trim, temp_c, v_c1,
 v_a, v_ctrl; each required) and `err K SECONDS` for K = 1..10.
+
+### 5.1 Edge ramps
+
+At the window's middle a lock point stays inside the comparators over the
+whole range: the ring's drift at a fixed code (about 17 % at tt) moves it
+less than the window holds. An edge ramp starts it near the edge instead,
+as firmware would reach it by one-step NDIV writes, which keep the band.
+For a ramp at N from t0 to t1:
+
+1. Drift's way. Band b = the band search's at N and t0, as the sweep
+   takes it. f_b(Vmid) lower at t1 than at t0 moves the
+   lock point up (towards ABOVE), so N0 <= N; higher moves it down
+   (towards BELOW), N0 >= N. Equal within 1e-4: skipped, the ring does
+   not drift.
+2. N0. From the far end (16 going up, or 32 going down) the first N0
+   whose searched band puts N's lock point 30 mV inside the window
+   (over below_rise_v + 30 mV, under above_fall_v - 30 mV). That is the
+   band that puts it nearest the edge; none: skipped.
+3. Due. The band at t1, 20 mV past the threshold the drift must cross
+   (above_rise_v + 20 mV, or below_fall_v - 20 mV), must run under N fref
+   going up (over it going down). If not, the drift cannot trip the
+   comparator: skipped, with both frequencies in the case line.
+4. Run. Cold start at N0 and t0, tracking on. On the band the logic
+   found, NDIV writes of one step towards N while the next lock point
+   stays 30 mV inside, each followed to LOCKED (400 us bound, else the
+   run fails). 20 us later the ramp starts and is read as the fixed
+   ones at the N reached, which the case line names with N0, the band
+   and the lock point. The logic's band may differ from the search's
+   nominal by one (the count's rounding), so the N reached may fall
+   short of N by a step or two.
 
 ## 6. Tests (model/test_loopsim.cpp, `make -C model test`)
 
@@ -200,23 +230,30 @@ up and a down scale; the drawn filter at tt):
 | static offset | pfd_offset_s at lock at trims 15 and 7 with a 4% mismatch everywhere; with the pump matched at trim 15 and mismatched at 7, 3.5 - 10.204 ps; -2 ps with a matched pump |
 | logic loop | the Verilated logic locks from cold at N 24 after VCO_ON and within 250 us; with the pump's sign swapped (a test part wrapping the pump) it never shows LOCKED in 600 us |
 | calibrate | the search's band is the slowest at or over N fref at Vmid (by a scan) at N 16, 23, 32; C_L and the trim by the rule |
-| ramp steps | a drift of 34% over the range: band steps made, no slip, phase under 120 deg, frequency error under 0.2% |
+| ramp steps | the ten fixed ramps on a drift of 34% over the range: band steps made, no slip, phase under 120 deg, frequency error under 0.2% |
+| ramp edge | the edge ramps alone on a drift of +20% and of -20% over the range (d = +-0.0011 /C): ten planned; each one run makes a band step, no slip, phase 5..120 deg, frequency error under 0.2%, its lock point over Vmid + 0.1 V and 30 mV inside ABOVE when the drift pushes it up (heating a ring that slows when hot, cooling one that speeds up), under Vmid - 0.1 V and 30 mV inside BELOW otherwise; two or more run each way; each skip stated in the band steps' case line. With no drift all ten are skipped as "does not drift", the band steps figure has no value and its case line says why |
 | agree | e(1) reproduced; a file written from the model reads 0%; one error moved by e(1)/5 either way reads 20%; missing and garbled lines fail |
 | fit dir | a whole directory reads; a missing key, a garbled line, a non-number, a repeated key, a missing column, a missing grid point, a garbled or short row, a missing filter temperature, pump IR levels short of the grid's IRP, a missing file each fail |
 
-215 checks, 0 failed; 1.4 s of CPU. Mutants tried by hand on loopsim.cpp,
-each failing tests: the pump's sign swapped (linear kick, logic loop, ramp),
-N + 1 at the reload (free run, kick, ramp), the reset pulse doubled (static
-offset), the error's sign swapped (linear kick, agree).
+394 checks, 0 failed; 10.5 s of CPU, 8 s of it the edge ramps. Mutants
+tried by hand on loopsim.cpp, each failing tests: the pump's sign swapped
+(linear kick, logic loop, ramp), N + 1 at the reload (free run, kick,
+ramp), the reset pulse doubled (static offset), the error's sign swapped
+(linear kick, agree). On cases.cpp: the drift's way swapped (ramp edge, 6
+failures: every ramp skipped), every edge ramp run whether due or not
+(ramp edge, 16: ramps with no band step), band steps never recorded (ramp
+steps and ramp edge, 50).
 
 ## 7. Run times
 
 CPU of one thread (`/usr/bin/time`, -O2, machine shared), all four cases
-in one run: 4.8 s on the tt directory and 4.1 s on the ss one (section 8):
-step 0.2 s, full 0.07 s, ramp 1.6 s (four ramps of 2 ms and their cold
-starts, about 213 000 reference periods), sweep about 3 s (1500-2000
-analyses by loopcalc). agree takes 0.01 s. Building the logic through
-Verilator takes about 25 s of CPU once.
+in one run (model_cpu_s): 9.9 s on the tt fit, 9.6 s on ss, 9.5 s on ff
+(section 9). ramp alone takes 6.5 to 7.1 s on tt (two runs), 6.6 s on
+ss and 6.0 s on ff: the ten fixed ramps about 3.5 s, the edge ramps run (seven, seven and five) 2.0 to 2.9 s with
+their cold starts and one-step writes; a skipped edge ramp costs only its
+plan. Step about 0.2 s, full 0.1 s, sweep about 3 s (1500-2000 analyses
+by loopcalc). agree takes 0.01 s. Building the logic through Verilator
+takes about 25 s of CPU once.
 
 ## 8. Figures on hand-made fit directories
 
@@ -266,10 +303,63 @@ ACQUIRE and keeps the band). The N +- 1 steps settle in 2-4 us by the
 loop's own slew; an N 16 <-> 32 change runs the band search (about 8.7 us)
 and ACQUIRE. The ramps made no band step on these directories: the drift
 at a fixed code (about 16% over the range) fits inside the window's
-f(VL)..f(VH) around a lock point near Vmid, so the dithered step is
-exercised only by the test with 34% drift (about 51 deg there).
+f(VL)..f(VH) around a lock point near Vmid, so the dithered step was
+exercised only by the test with 34% drift (about 51 deg there). The edge
+ramps (section 5.1) step it on every fit (section 9).
 
-## 9. Approximate, and why
+## 9. Ramps on the transistor fits
+
+`build/bin/loopsim --fit DIR ramp` (and with step full sweep for the CPU
+of section 7), 2026-12-21, on tests/cases/fit-tt and on the ss and ff fit
+directories of `bash benches/model.sh ss` and `ff` of the same day. Each
+fit is from the schematic. The ring's drift at Vmid over -40..125 C on
+the grid's bands 0, 16 and 31: tt 19.6, 17.3, 14.3 %; ss 15.3, 12.0,
+9.4 %; ff 12.9, 16.7, 15.3 %.
+
+| figure (model on the fit) | tt | ss | ff | specification |
+|---|---|---|---|---|
+| model.ramp_slips | 0 | 0 | 0 | 0 |
+| model.ramp_phase_deg | 47.25 | 54.05 | 36.17 | <= 120 |
+| model.ramp_freq_error_pct | 0.0084 | 0.0065 | 0.0079 | <= 0.2 |
+| model.ramp_band_steps | 20 | 15 | 13 | |
+| fixed ramps with a band step | 0 of 10 | 0 of 10 | 0 of 10 | |
+| edge ramps run, skipped | 7, 3 | 7, 3 | 5, 5 | |
+
+Worst cases, as the case lines give them:
+
+- phase, tt: edge cooling N 24 (from N 32 at 125 C, band 5, lock point
+  0.661 V), 47.25 deg in the step at 997.0 us into the ramp, 3 band steps,
+  band 8 at the end.
+- phase, ss: edge cooling N 20 (from N 26 at 125 C, band 5, lock point
+  0.605 V), 54.05 deg at 733.2 us, 2 band steps, band 7 at the end.
+- phase, ff: edge cooling N 16 (from N 23 at 125 C, band 21, lock point
+  0.654 V), 36.17 deg at 900.8 us, 3 band steps, band 24 at the end.
+- frequency: a fixed ramp each time, at the turn (1000 us), never a
+  ramp's step: tt N 32 calibrated at 125 C 0.0084 %, ss N 32 at -40 C
+  0.0065 %, ff N 32 at 125 C 0.0079 %.
+
+Edge ramps and their steps (the N reached; steps over the whole ramp):
+
+| corner | heating | cooling |
+|---|---|---|
+| tt | N 20 from 16: 3; 24 from 19: 3; 27 from 22: 3; 32 from 26: 3 (peaks 40.1-42.0 deg) | N 16 from 22: 3; 20 from 27: 2; 24 from 32: 3 (43.9-47.3 deg) |
+| ss | N 19 from 16: 2; 24 from 20: 2; 27 from 23: 2; 32 from 26: 3 (49.7-52.9 deg) | N 16 from 21: 1; 20 from 26: 2; 24 from 32: 3 (50.3-54.1 deg) |
+| ff | N 24 from 16: 2; 28 from 22: 3; 32 from 25: 2 (34.4-34.6 deg) | N 16 from 23: 3; 20 from 29: 3 (35.0-36.2 deg) |
+
+Every step went the drift's way (faster heating, slower cooling) and none
+back: each ramp's band at the end lies its count of steps from its start.
+Skipped, each because the drift cannot carry N's lock point 20 mV past the
+comparator by t1 (section 5.1, step 3): heating at
+N 16 (every corner; from N0 16 the lock point sits near Vmid and no N0
+below 16 exists), cooling at N 28 and 32 (every corner; likewise above
+32), and at ff heating at N 20 (band 31, the slowest, locks at 0.996 V)
+and cooling at N 24. Those lock points need no band step over the range.
+The heating N 27 at tt and ss and N 19 at ss fall a step short of 28 and
+20: the logic's search kept a band one slower than the nominal (tt N 22 at
+-40 C: 20 against 19; ss N 23: 12 against 11; ss N 16: 21 against 20, by
+`loopsim cal`), which puts the lock point one step higher.
+
+## 10. Approximate, and why
 
 - The pump's current is held between events; it depends on VCTRL and node
   A, which move by well under a millivolt during a pulse.
@@ -291,7 +381,7 @@ exercised only by the test with 34% drift (about 51 deg there).
   0.01% is 4 ps a reference period at the ring, which sets how well any
   short run can agree.
 
-## 10. Design failures met
+## 11. Design failures met
 
 1. A band change applied together with EN (agree's start) set a band-step
    decay from the reset band 16, so the ring began at band 16's frequency.
@@ -305,10 +395,11 @@ exercised only by the test with 34% drift (about 51 deg there).
 3. The first linear-kick test read 56% of the kick. Cause: the test looked
    for the peak from 1 us after the band step, past it. Fix: from the step.
 
-## 11. Open
+## 12. Open
 
-- No fit directory from the transistor blocks yet: every figure above is
-  the model's on hand-made inputs.
-- The ramps on the hand-made directories make no band step, so the
-  dithered step's phase figure at a corner waits for real fits.
+- The ramp figures of section 9 are on the schematic's fits; none is from
+  an extracted ring, which runs slower and may drift otherwise.
+- The edge ramps cover the crossings' corners (ss at -40 C, ff at 125 C
+  and 1.71 V) only through the ss and ff fits' temperature grids; no fit
+  of a crossing exists.
 - agree has not met a transistor run's file.
