@@ -10,14 +10,16 @@ with its failing case, severity, the fix or the reason for none, the test or
 run that shows it absent, and its status. R1 to R12 came from the review of
 the design before any circuit existed, S1 to S4 from a further reading of the
 same design, F1 to F12 from the review of the first loop as built, and O1 to
-O11 are the project's own. Severity is high (a row of the specification
+O13 are the project's own. Severity is high (a row of the specification
 fails), medium (a row's margin or its evidence is at stake) or low.
 Status is shown (the named run shows the fault absent), open (on
 signoff/pending, with its reason) or noted (no fix needed).
 
 Every figure names its run and says where it comes from: schematic (kit
 devices with junction areas and estimated wire loads, ngspice 45), estimate
-(small-signal analysis of measured schematic data) or logic (RTL simulation).
+(small-signal analysis of measured schematic data), model (the event-driven
+loop model on a fit of the schematic's blocks at the corner) or logic (RTL
+simulation).
 No figure comes from an extracted layout yet.
 
 Kind models of the sign-off command does not check that the corners are
@@ -46,14 +48,14 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - Phase margin under 45 deg with the first-cut filter (tt, any N).
      - high
      - Filter designed from the measured Kvco (C1/C2 ~ 25, R3C3 well above fc, C3 under C2/5); pump reference from the ring's summed current (F1).
-     - ``make -C model sweep`` (255 lock points over corners, temperatures, bands and the window, trim from both ends; estimate on schematic tables): least phase margin 47.3 deg (ss 125 C, band 0 at VL). The event-driven model's sweep is not built.
-     - shown (estimate); model open
+     - ``bash benches/model.sh tt|ss|ff`` (model on schematic fits, 2026-12-21): least phase margin 51.5 / 49.1 / 52.7 deg (tt / ss / ff) over every N 16..32, every band whose window holds N fref, the lock point, at -40, 42.5 and 125 C, trim from the same and the opposite end (1521-2323 lock points a corner); worst N 16, band 9, ss 125 C, trim from -40 C. ``make -C model sweep`` (estimate): 47.3 deg.
+     - shown
    * - R2
      - Gain count too coarse: 11-17 counts in 64 cycles, loop gain spread 2.4:1.
      - high
      - W = 256 window (C_H - C_L about 95-130 counts), 5-bit trim from the integer rule of doc/design.md, K = 290 in a 10-bit register.
-     - ``make -C rtl unit``: 894 vectors of the trim rule against 64-bit integers, 0 failed (logic). ``make -C model sweep``: bandwidth 0.907-1.429 MHz with the RTL's integer trim (estimate). The model's sweep is not built.
-     - shown (estimate); model open
+     - ``make -C rtl unit``: 894 vectors of the trim rule against 64-bit integers, 0 failed (logic). ``bash benches/model.sh tt|ss|ff`` (model on schematic fits, 2026-12-21): bandwidth 0.947-1.468 MHz over every N, band and lock point with the logic's integer trim (rows 0.8-1.6).
+     - shown
    * - R3
      - Precharge can't set VL and VH (one tap, no level select).
      - medium
@@ -100,14 +102,14 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - Lock detector samples the fb count on the locked edge: lock flickers.
      - medium
      - fb Gray counter sampled on the reference's falling edge; lock after 4 equal windows, lost on a change of 2 (rtl/).
-     - ``make -C rtl ctrl`` walks acquisition to LOCKED and a loss of lock (logic). The logic bench with fb edges +-20 ps around the reference and seeded jitter is not built.
-     - built; test open (signoff/pending: review-R10)
+     - ``bash benches/logic.sh`` (logic bench around the model, tt fit): feedback edges within +-20 ps of the reference, uniform (seed 20261221), gaussian 8 ps (seed 1013) and exact: LOCKED after 322 cycles, no loss over 100 windows. A hand mutant sampling on the rising edge fails 12 checks (doc/notes/logic-bench.md).
+     - shown
    * - R11
      - Out-of-range N or a failed acquisition hangs; divider overspeed.
      - high
      - NDIV outside 16..32 refused with cal_err; ACQUIRE times out, recalibrates once, then cal_err; the prescaler counts past 1.2 x the fastest band.
-     - ``bash benches/logic.sh`` (logic): a refused N and fb stopped in ACQUIRE give cal_err with no hang. ``bash benches/presc45.sh`` (schematic): counts to 3.6 GHz (tt, ff -40 C), 2.0 GHz (ss -40 C). The logic bench's N = 0, 15, 33, 63 cases are not built; the prescaler at the pump's top at ss was not run.
-     - logic shown in part; logic bench open
+     - ``bash benches/logic.sh`` (logic bench): NDIV 0, 15, 33, 63, 80, 255 refused with cal_err, N kept, LOCKED kept; a target beyond every band gives cal_err after two searches, no hang. ``bash benches/presc45.sh`` (schematic): counts to 3.6 GHz (tt, ff -40 C), 2.0 GHz (ss -40 C). The prescaler at the pump's top at ss was not run.
+     - logic shown; prescaler open (signoff/pending: review-R11)
    * - R12
      - Feedback-domain reset never applies with the VCO off.
      - high
@@ -124,14 +126,14 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - Bandwidth after a temperature change judged with fresh trim.
      - high
      - Sweep with trim from the same and from the opposite temperature end.
-     - ``make -C model sweep`` includes both (estimate): both extremes are calibrated at the opposite end. The event-driven model's sweep is not built.
-     - shown (estimate); model open
+     - ``bash benches/model.sh tt|ss|ff`` (model on schematic fits, 2026-12-21): the sweep calibrates the trim at the same and at the opposite temperature end; the extremes (0.947 and 1.468 MHz, ff) both come from trim taken at the opposite end.
+     - shown
    * - S3
      - ACQUIRE time-out equals the shortest lock detection time.
      - medium
      - Time-out after 8 windows of 64 reference cycles (512), then one recalibration, then cal_err.
-     - ``bash benches/logic.sh`` case stopped: two time-outs then cal_err (logic). The starting phase swept over a whole reference cycle waits for the logic bench.
-     - built; phase sweep open (signoff/pending: review-S3)
+     - ``bash benches/logic.sh`` (logic bench): 16 starting phases over a reference cycle at N 16 and 32 each LOCKED 322 / 258 cycles after ACQUIRE, against the 512-cycle time-out; the reset test's fb-stopped case: two window exits, then cal_err.
+     - shown
    * - S4
      - The divider can reload P and S while the logic changes them.
      - medium
@@ -201,21 +203,33 @@ res and cap low); the vco bench runs each at -40 and 125 C.
    * - O11
      - The ten-cycle transistor run swings further than a linear loop at its fitted offset: at ss from +20.7 to -32.0 ps against an offset of -6.0 ps.
      - medium
-     - Traced in part: the first pulse still carries about 0.8 fC of start charge, and the ring settles from its start by about 0.01% over the first 100 ns. The rest waits for the model's comparison (F4).
-     - ``bash benches/loop.sh ss`` (schematic), doc/notes/loop.md, section 6.
+     - Traced: the ring is not the cause (benches/vco_creep.sp: from a saved state the ring is flat within 2 ppm, and the ring's own f(VCTRL) over the run's VCTRL puts the feedback edges within -1.5 to +5.7 ps of the transistors'), so the difference lies in the filter and pump's motion; with no pump pulses VCTRL moves 70 uV over 350 ns.
+     - ``bash benches/model.sh loop tt`` and doc/notes/vco.md, section 6.1 (schematic).
      - open (signoff/pending: model_agreement)
+   * - O12
+     - A tracking step is followed 70 cycles later by a second: the band hunts (logic bench on the tt fit, ramp_cooling_24).
+     - medium
+     - Blanking after a step 192 reference cycles (7.68 us), from the loop's settling after the dithered ramp plus the comparator's delay (doc/notes/logic.md, section 7.1).
+     - ``bash benches/logic.sh``: 0 of 56 failed; ``make -C rtl unit``: steps 196 cycles apart at the least.
+     - shown
+   * - O13
+     - The loop bench's frequency pass after the divider's release held no feedback edge at N 16 (400 MHz).
+     - medium
+     - The window follows N: 30 VCO cycles after the release (the first edge comes about 25 cycles after it at any N).
+     - ``bash benches/loop.sh tt 16`` (schematic): locked, count 16 in every period, spur -78.2 dBc.
+     - shown
    * - F1
      - Loop gain varies 2:1 across the window: bandwidth 0.72-1.66 MHz, phase margin 41-43 deg at ss.
      - high
      - Pump reference IRP = I_sum / 12 from the ring's summed current; Icp = (IRP/4)(trim + 1); trim from the two gain counts by the integer rule.
-     - ``make -C model sweep`` (estimate on the schematic's gain, pump and filter tables): bandwidth 0.907-1.429 MHz (rows 0.8-1.6), phase margin >= 47.3 deg (row 45) over 255 lock points. The event-driven model's sweep is not built.
-     - shown (estimate); model open
+     - ``bash benches/model.sh tt|ss|ff`` (model on schematic fits, 2026-12-21): bandwidth 0.947-1.468 MHz (rows 0.8-1.6), phase margin >= 49.1 deg (row 45) over every N, band and lock point across the window.
+     - shown
    * - F2
      - Band-step kick 120-125 deg at ss -40 C (row 120, aim 96).
      - high
      - The logic dithers a band step over 64 reference cycles (first-order sigma-delta, rtl/dither.sv); plates biased (F10).
-     - ``make -C model sweep`` (estimate): 113.9 deg for a whole step, 68.3 deg dithered, worst of 255. ``make -C rtl unit`` and ``ctrl`` check the dither's sequence (logic). The model's ramps are not built.
-     - shown (estimate); model open
+     - ``bash benches/model.sh tt|ss|ff`` (model on schematic fits, 2026-12-21): ramps -40 to 125 C and back, 1 ms each way; ten edge ramps whose lock point starts 30 mV inside the edge the drift pushes through make 20 / 15 / 13 band steps, peak PFD error 48.3 / 54.1 / 36.2 deg (row 120), no slip (the ten fixed ramps at the calibrated lock point make none: the drift stays in the window). ``make -C rtl unit`` and ``ctrl`` check the dither's sequence (logic).
+     - shown
    * - F3
      - The drawn VCO may not reach 800 MHz at ss 125 C.
      - high
@@ -225,8 +239,8 @@ res and cap low); the vco bench runs each at -40 and 125 C.
    * - F4
      - The ten-cycle transistor run can't agree with a fitted model within 20%.
      - high
-     - Plates biased (F10), pre-run removed, offset traced (O7), start frequency checked on the stretch before the first reference edge.
-     - The model is not built; loop.agreement_pct is not printed.
+     - Plates biased (F10), pre-run removed, offset traced (O7), start frequency checked on the stretch before the first reference edge. The model starts from the transistor run's state: its filter nodes at the first reference edge, its measured start frequency, and e(1).
+     - ``bash benches/model.sh loop tt`` (transistor run against the model on the tt fit): 70.3 % against 20 %; the transistors' correction runs two to three cycles ahead of the model (doc/notes/loop.md, section 6).
      - open (signoff/pending: model_agreement)
    * - F5
      - CI runs 40-62 minutes.

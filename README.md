@@ -16,10 +16,12 @@ times a resistor ratio times a count (doc/design.md, section 1).
 
 Every analog block is a hand-written SPICE subcircuit of the kit's devices
 (circuits/), each with its own ngspice bench (benches/). The control logic,
-climb_ctrl, is synthesisable SystemVerilog (rtl/) with its tests. The
-event-driven C++ loop model, the drawn VCO and the C bring-up routines are
-not built yet: they stand on the pending list (signoff/pending), with the
-rules they must keep in doc/design.md.
+climb_ctrl, is synthesisable SystemVerilog (rtl/) with its tests. An
+event-driven C++ loop model (model/) wraps the Verilated logic and is
+fitted at each corner to the blocks' transistor benches; the logic's
+self-checking bench closes its loops around it. The drawn VCO, the jitter
+estimate, the logic's flow and the C bring-up routines are not built yet:
+they stand on the pending list (signoff/pending).
 
 ```
  ref 25M ->+-----+ up/dn +----+  +-------------+ vctrl +-----------------+ osc_o  +--------+
@@ -44,7 +46,7 @@ that made it. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap
 high), ff (1.89 V, -40 C, res and cap low). The review findings and the run
 that shows each absent are in doc/design_review.rst.
 
-### 1. Loop at 800 MHz (N = 32), transistors, two-run form (`bash benches/loop.sh CORNER`)
+### 1. Loop at 800 MHz (N = 32), transistors, two-run form (`bash benches/model.sh loop CORNER`)
 
 The whole transistor loop costs about 1.3 s of one thread per nanosecond
 here, and settling takes microseconds, so the loop is shown in the
@@ -82,7 +84,34 @@ settling run with the fitted oscillator and divider.
 
 Lock transient at tt (`bash benches/loop.sh tt`, 2026-12-21; tools/plot_loop.py).
 
-### 2. Loop analysis over the window (estimate, `make -C model sweep`)
+### 2. Loop model, every row at every corner (model, `bash benches/model.sh CORNER`)
+
+benches/model.sh fits the loop model at the corner to the blocks' transistor
+benches (schematic): the VCO grid of bands 0, 16 and 31 at VL, Vmid and VH
+at -40, 42.5 and 125 C, the pump's currents at every code, the filter, the
+comparators' taps and delay, the PFD's reset and offset
+(doc/notes/model-fit.md). build/bin/loopsim then runs the loop as events
+around the Verilated climb_ctrl, reached through its ports and registers
+(doc/notes/model.md). Runs by hand, 2026-12-21 (`bash benches/model.sh
+tt|ss|ff`); figures from the model on schematic fits:
+
+| row (limit) | tt | ss | ff | worst case (its corner) |
+|---|---|---|---|---|
+| step_settle, 25 MHz step within a band to 0.1 %, us (<= 5) | 3.24 | 3.92 | 2.60 | N 17 to 16, band 17, ss |
+| full_settle, 400 to 800 MHz and back with calibration, us (<= 20) | 10.76 | 11.36 | 12.08 | N 32 to 16, band 31, ff |
+| ramp_slips, -40 to 125 C and back, 1 ms each way (0) | 0 | 0 | 0 | |
+| ramp_phase, peak PFD error at a band step, deg (< 120) | 48.3 | 54.1 | 36.2 | edge ramp, cooling N 20 from N 26, band 5, ss |
+| band steps over the ramps | 20 | 15 | 13 | ten fixed ramps make none; ten edge ramps, lock point 30 mV inside the edge |
+| ramp_freq_error over 1 us, %, outside 10 us after a step (< 0.2) | 0.0085 | 0.0065 | 0.0079 | fixed ramp N 32 at its turn, tt |
+| bandwidth_low, MHz (>= 0.8) | 0.984 | 0.976 | 0.947 | N 30, band 26, ff -40 C, trim from 125 C |
+| bandwidth_high, MHz (<= 1.6) | 1.336 | 1.259 | 1.468 | N 30, band 0, ff 125 C, trim from -40 C |
+| phase_margin, deg (>= 45) | 51.5 | 49.1 | 52.7 | N 16, band 9, ss 125 C, trim from -40 C |
+| lock points swept (every N, band, temperature end and 42.5 C, trim from both ends) | 2061 | 1521 | 2323 | |
+| fit, CPU seconds of one thread (loopsim about 10 more) | 299 | 252 | 314 | |
+
+The sign-off runs of these rows are CI's (`.ci/run`, bench model).
+
+#### 2.1 Loop analysis over the window (estimate, `make -C model sweep`)
 
 build/bin/loopcalc on the schematic's VCO gain table (model/vco_gain.csv,
 `bash benches/vco_gain.sh`), pump table and filter corners, 255 lock points
@@ -99,7 +128,7 @@ same and from the opposite temperature end, K = 290
 | band-step kick, whole unit at once | 113.9 deg | 120 deg, aim 96 |
 | band-step kick, dithered over 64 reference cycles (as the logic does) | 68.3 deg | 120 deg, aim 96 |
 
-The event-driven model that confirms these at every N is not built yet.
+The event-driven model's rows above replace these as the sign-off figures.
 
 ### 3. Output range, transistor VCO bench (`bash benches/vco.sh CORNER TEMP`)
 
@@ -142,13 +171,24 @@ VCO + output buffer with its duty loop + 1 pF, untrimmed, the sign-off run
 
 ### 5. Control logic (rtl/, `make -C rtl all`)
 
-climb_ctrl: sequencer, band search, gain count and trim, tracking with a
-dithered band step, lock detector, divider program, registers
-(doc/registers.md, doc/notes/logic.md). Verilator -Wall lint clean; Yosys
-synthesis 2098 generic cells, 410 flip-flops, no latch; unit bench 1949
-checks and directed bench 63 checks, 0 failed; reset test
-(`bash benches/logic.sh`, sign-off row logic_reset) 0 unknown output bits,
-and 5 with the planted fault tests/faults/reset_x.patch.
+climb_ctrl: sequencer (an NDIV write of N +- 1 keeps the band; the window
+left in ACQUIRE searches again), band search, gain count and trim,
+tracking with a dithered band step and 192 cycles of blanking, lock
+detector, divider program, registers (doc/registers.md, doc/notes/logic.md).
+Verilator -Wall lint clean; Yosys synthesis 2175 generic cells, 419
+flip-flops, no latch; unit bench 3132 checks and directed bench 85 checks,
+0 failed; reset test (`bash benches/logic.sh`, sign-off row logic_reset) 0
+unknown output bits, and 5 with the planted fault tests/faults/reset_x.patch.
+
+The logic's self-checking bench (build/bin/logic_bench, row logic_bench;
+doc/notes/logic-bench.md) closes the logic's loops around the model on the
+tt fit (tests/cases/fit-tt, made by `bash benches/model.sh tt`): cold start
+to N 16, 24, 32; N changes by one and across the range; tracking through
+ramps; 16 starting phases at N 16 and 32; a target beyond every band
+(cal_err, no hang); NDIV 0, 15, 33, 63, 80, 255 refused; feedback edges
+within +-20 ps of the reference with seeded jitter. `bash benches/logic.sh`,
+2026-12-21: 0 failed of 56 checks; the planted band-search slip
+tests/faults/band_search_keep.patch gives 3.
 
 ### 6. Blocks (each block's bench; doc/notes/)
 
@@ -164,13 +204,21 @@ and 5 with the planted fault tests/faults/reset_x.patch.
 | divider | N = 16, 23, 32 exact at 400 and 800 MHz; 31 <-> 32 changes all 31 or 32; 0.147 mW at 800 MHz | benches/divider.sh |
 | divider + PFD + pump | static phase offset at the pins +7.0 ps (tt), -4.5 ps (ss), +6.5 ps (ff), trim 15 on the IRP feed | benches/divider_offset.sh |
 
-### 7. Not built yet
+### 7. Faults planted for the sign-off (each a patch applied to a copy)
 
-The event-driven loop model (settling, ramps, bandwidth and margin over
-every N, band and corner, jitter, bring-up, agreement with the
-transistors), the logic's self-checking bench around it, the logic's flow,
-the drawn VCO and the bring-up routines: on signoff/pending, with the
-review items still open.
+| fault | slip | row that catches it | by hand, tt |
+|---|---|---|---|
+| tests/faults/reset_x.patch | the trim register without reset | logic_reset | 5 unknown bits |
+| tests/faults/band_search_keep.patch | the band search keeps a bit on a count over the window only | logic_bench | 3 failed checks |
+| tests/faults/duty_ref.patch | the duty reference's lower resistor at half its length | duty_low | duty 39.5 % |
+| tests/faults/cp_seg3.patch | the pump's segment 3 with segment 2's four units | bandwidth_low | 0.679 MHz |
+
+### 8. Not met or not built yet
+
+model_agreement (the model against the ten-cycle transistor run: 70.3 %
+at tt against 20 %, doc/notes/loop.md, section 6), the jitter estimate,
+the logic's flow, the drawn VCO and the bring-up routines: on
+signoff/pending, with the review items still open.
 
 ## Commands
 
@@ -179,8 +227,9 @@ root; the kit under $PDK_ROOT, ngspice, Icarus, Verilator, Yosys and the
 `signoff` command are the machine's own):
 
     apt-get update && apt-get install -y g++ make python3 patch && make loop
-        # the main job: builds meas/ and model/, then the transistor loop at
-        # tt (benches/loop.sh), printing its figures (about 17 minutes, 18 CPU-minutes)
+        # the main job: builds meas/ and model/, then the model's fit and the
+        # transistor loop at tt, N 32 (benches/model.sh loop), printing its
+        # figures (about 20 minutes, 22 CPU-minutes)
     apt-get update && apt-get install -y g++ make python3 patch && make test
         # the tests: unit tests of meas/, model/ and rtl/, then
         # `signoff run signoff/climb.toml`, whole (21-26 minutes on 8 cores,
@@ -194,7 +243,10 @@ checks for the machine's tools, builds everything from source, runs
 `make test`, prints each sign-off bench's wall and CPU time with their sum
 (the budget is 120 CPU-minutes of one thread), and prints signoff/pending.
 
-Other targets: `make bench B=cp C=ss` (one block bench, benches/cp.sp, at
+Other targets: `make model C=ss` (the model's fit and every model row at a
+corner), `make loop C=ff N=16` (the loop at another N), `make crossings`
+(each block's short bench at the crossings, outside CI;
+doc/notes/crossings.md), `make bench B=cp C=ss` (one block bench, benches/cp.sp, at
 one corner), `make vco C=ff T=125` (the VCO's tuning bench at a corner and
 temperature), `make duty C=ss`, `make logic`, `make corners` (the VCO at
 all six corner-temperature points), `make -C model sweep` (the loop
@@ -217,14 +269,17 @@ is where the project stands now.
   pll.spice). doc/blocks.md: the ports, currents and codes between them.
 - benches/: plain ngspice decks, run by `benches/run DECK CORNER [TEMP]
   [VDD]` (benches/header writes a corner's model lines); the sign-off
-  benches vco.sh, duty.sh, loop.sh and logic.sh.
+  benches vco.sh, duty.sh, model.sh (benches model and loop; loop.sh is its
+  transistor loop) and logic.sh.
 - rtl/: climb_ctrl, the control logic, one module a file; its benches in
-  tests/cases/, its planted fault in tests/faults/.
+  tests/cases/ (with the logic bench's tt fit, fit-tt/), the planted faults in tests/faults/.
 - meas/: the C++ measurements (edges, fractional-cycle frequency, duty, PFD
   phase error, lock, spur, tuning figures, trim, lock point, fit, mean,
   count) with their tests.
-- model/: loopcalc, the small-signal loop analysis and its sweep over the
-  measured tables, with its tests.
+- model/: loopsim, the event-driven loop model around the Verilated
+  climb_ctrl, with its cases (settling, ramps, sweep, agreement,
+  calibration); logic_bench, the logic's self-checking bench; loopcalc, the
+  small-signal analysis; their tests.
 - signoff/: climb.toml, the locked limits' copies, pending.
 - doc/: design.md (the design), design_review.rst (the review table),
   registers.md, blocks.md, failures.md (design failures, cause and fix),

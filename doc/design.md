@@ -149,13 +149,17 @@ An 8-bit synchronous port; doc/registers.md tables every register and field.
 |---|---|---|
 | vco | bias + VCO + tap loads at the window's ends, both temperature ends | range_low, range_high, band_overlap |
 | duty | bias + VCO + outbuf + 1 pF at 800 MHz, 20 mismatch samples at tt and ss | duty_* |
-| loop | calibration on the transistor VCO, the settling run, ten reference cycles on transistors | lock_typical, lock, spur, power |
-| logic | the Icarus reset test, fb running and stopped | logic_reset |
+| model | the model's fit at the corner (VCO grid, pump, filter, comparators, PFD), then the event-driven loop model around the Verilated logic | step_settle, full_settle, ramp_*, bandwidth_*, phase_margin |
+| loop | the fit at the corner's temperature, the band search on it, the band on the transistor VCO, the settling run, ten reference cycles on transistors, the model from the same state | lock_typical, lock, spur, power, model_agreement |
+| logic | the Icarus reset test, fb running and stopped; the logic's self-checking bench around the model on the tt fit | logic_reset, logic_bench |
 
 The whole transistor loop runs at about 10 minutes of one thread a
 microsecond, and settling takes several microseconds, so the loop is shown in
 the two-run form: a settling run with the oscillator and divider fitted at
 the corner to the transistor VCO, and ten reference cycles with every block
-on transistors, started in lock. CI is budgeted at 120 CPU-minutes of one
+on transistors, started in lock. Cold start, calibration, settling, the
+ramps and the loop's dynamics over every N, band and lock point come from
+the model (doc/notes/model.md), fitted at each corner to the blocks'
+transistor benches (doc/notes/model-fit.md). CI is budgeted at 120 CPU-minutes of one
 thread summed over its simulations, and each bench prints its wall and CPU
 time.

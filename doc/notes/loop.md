@@ -39,10 +39,19 @@ and gain (250 MHz/V) are the first cut's.
 
 ## 2. Steps of benches/loop.sh
 
-1. Calibration on the transistor VCO (`benches/vco.sh points`, bias + VCO +
-   tap loads): the band by binary search at Vmid for 800 MHz, MSB first (a
-   bit stays set while the band still runs at or above 800 MHz); then the
-   band at VL, Vmid and VH. The trim is the design's rule in the logic's
+1. Calibration. The sign-off bench loop is `bash benches/model.sh loop`
+   (doc/notes/model-fit.md): it fits the loop model at the corner's own
+   temperature (VCO grid of bands 0, 16 and 31 at VL, Vmid and VH, pump,
+   filter, comparators, PFD; about 140 CPU-seconds) and then runs
+   benches/loop.sh with FIT_DIR set. The band then comes from the logic's
+   binary search run on the fit (`build/bin/loopsim --fit DIR cal N TEMP`;
+   MSB first, a bit stays set while the band still runs at or above
+   N fref at Vmid); without FIT_DIR, loop.sh searches on the transistor VCO
+   (`benches/vco.sh points`, five points). Either way the band is then
+   measured on the transistor VCO (bias + VCO + tap loads) at VL, Vmid and
+   VH. N is an argument (16..32, P = N >> 2, S = N & 3); the frequency
+   pass reads to 30 VCO cycles after the divider's release, since its
+   first edge comes about 25 cycles after it at any N (doc/notes/divider.md). The trim is the design's rule in the logic's
    integers, `build/bin/meas trim`: C_L and C_H = floor(W f / (N fref)) at
    VL and VH with W = 256, q = floor((2K(C_H + C_L) + 64(C_H - C_L)) /
    (128(C_H - C_L))), trim = clamp(q - 1, 0, 31), K = 290 (the logic's
@@ -223,16 +232,45 @@ The first frequency pass runs beside the settling run, so the wall time is
 under the CPU time. The transistor run is about 1.2-1.4 s of one thread per
 simulated nanosecond.
 
-## 6. Open
+## 6. Agreement with the model (row model_agreement, open)
 
-- The transistor run's phase error swings further than a linear loop at
-  the fitted offset would: at ss from +20.7 to -32.0 ps in ten cycles
-  against an offset of -6.0 ps. Part of it is traced: the first pulse still
-  carries about 0.8 fC of start charge, and the ring keeps settling from
-  its start by about 0.01% over the first 100 ns. The rest is for the
-  model's comparison with the transistors (loop.agreement_pct, not printed
-  yet).
-- The bench runs at N = 32 only; its windows do not yet follow N (at N = 16
-  the window after the divider's release holds no feedback edge at 400 MHz).
+The loop bench ends with the model run from the transistor run's state
+(`build/bin/loopsim --fit FIT agree agree.txt`, doc/notes/model.md): N, band
+and trim; the filter's three nodes 1 ns before the first reference edge;
+the ring's frequency measured before that edge (the fit scaled to it); and
+the first phase error e(1). The model then predicts e(2..10), and
+loop.agreement_pct = 100 max |e_model(K) - e_run(K)| / |e(1)|.
+
+tt, N 32 (`bash benches/model.sh loop tt`, 2026-12-21; errors in ps):
+
+| K | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| transistors | 18.5 | 15.9 | 9.8 | 3.8 | -2.2 | -6.0 | -9.3 | -11.5 | -13.5 | -13.3 |
+| model | 18.5 | 18.6 | 17.0 | 14.1 | 10.6 | 7.0 | 3.4 | 0.2 | -2.7 | -5.2 |
+
+70.3 % against 20 %: the transistors' correction runs two to three cycles
+ahead of the model's. Attempts, each recorded:
+
+1. The model's ring at the fit's frequency started 0.4 % off the
+   transistors' and drifted by about 900 ps a cycle. Fix: the fit is scaled
+   to the run's measured start frequency (f_start_hz).
+2. The ring's creep after its held start (about 0.01 % over 100 ns) was the
+   suspect. Traced (doc/notes/vco.md, section 6.1): from a saved state the
+   ring is flat within 2 ppm, and integrating the ring's own f(VCTRL) over
+   the run's VCTRL puts the feedback edges within -1.5 to +5.7 ps of the
+   transistors'. The ring is not the cause; the run's VCTRL is.
+3. The model lost the first reference edge when the PFD's REF delay came
+   out negative, and paired the first feedback edge with the next
+   reference: a period off. Fix: the model starts 1 ns early (70.3 % from
+   212922 %).
+
+Left: VCTRL in the transistor run moves with no pump pulse at all (70 uV
+over 350 ns with the reference held, tt), about 28 nA into the filter, and
+the top-to-IN gap decays in 150-230 ns against 60 ns from the drawn values:
+the pump's inner nodes relaxing from the settling run's state, which the
+model's pump (currents only) does not hold.
+
+## 7. Open
+
 - The settling run's oscillator is piecewise linear through the band's
   VL, Vmid and VH points.
