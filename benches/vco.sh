@@ -72,7 +72,7 @@ deck() {
     ctl+="let vcv = $fr * \$vdval"$'\n'"alter vvc dc = \$&vcv"$'\n'
     if [ "$n" -eq 0 ]; then
       # first point: wide margins
-      ctl+="let tstop = $st + $cy / (0.7 * $fg)"$'\n'"let tmax = 1 / ($steps * 1.15 * $fg)"$'\n'
+      ctl+="let tstop = $st + $cy / (0.5 * $fg)"$'\n'"let tmax = 1 / ($steps * 1.15 * $fg)"$'\n'
     else
       # guide scaled by the point before, measured over guided
       ctl+="let fs = $fg * \$scale"$'\n'

@@ -324,3 +324,10 @@ from schematic simulation (ngspice, the kit's models).
    bench's ramp_cooling_24 stepped the band twice, 70 cycles apart, on the
    tt fit. Fix: blanking of 192 cycles, from the measured settling plus the
    comparator delay (doc/notes/logic.md, section 7.1).
+
+## crossings (make crossings)
+1. The vco bench stopped at ff devices with res and cap high: its first
+   point's run was sized from a guide that the ring there reaches only at
+   0.57-0.72, so 1.72 cycles were read where 2 are asked. Fix: the first
+   point's margin 0.5 of the guide (benches/vco.sh); rerun: f_low 179.6,
+   f_high 1265.0 MHz.
