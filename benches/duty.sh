@@ -185,18 +185,30 @@ done
 # duty at VDD/2 over the window, and its drift between the halves
 dm() { "$meas" duty "$dir/duty.dat" "$1" --from "$2" ${3:+--to $3} --level "$level" > "$dir/$4.txt" \
   || fail "meas duty failed in $dir ($4)"; }
-dm 'v(clk)' "$from" "" duty
-dm 'v(clk)' "$from" "$half" duty_a
-dm 'v(clk)' "$half" "" duty_b
-dm 'v(osc_o)' "$from" "" tap
 get() { sed -n "s/^$2 = //p" "$dir/$1.txt"; }
-dmin=$(get duty duty_min_pct); dmax=$(get duty duty_max_pct); dmean=$(get duty duty_pct)
-ncyc=$(get duty cycles); da=$(get duty_a duty_pct); db=$(get duty_b duty_pct); tap=$(get tap duty_pct)
-[ -n "$dmin" ] && [ -n "$dmax" ] && [ -n "$dmean" ] && [ -n "$da" ] && [ -n "$db" ] && [ -n "$tap" ] \
-  || fail "meas duty printed no figure"
-[ "${ncyc:-0}" -ge 6 ] || fail "only ${ncyc:-0} cycles in the window"
-awk -v a="$da" -v b="$db" -v s="$settle" 'BEGIN { d = a - b; exit !(d <= s && d >= -s) }' \
-  || fail "duty still moving: $da% then $db% over the window's halves"
+read_duty() {
+  dm 'v(clk)' "$from" "" duty
+  dm 'v(clk)' "$from" "$half" duty_a
+  dm 'v(clk)' "$half" "" duty_b
+  dm 'v(osc_o)' "$from" "" tap
+  dmin=$(get duty duty_min_pct); dmax=$(get duty duty_max_pct); dmean=$(get duty duty_pct)
+  ncyc=$(get duty cycles); da=$(get duty_a duty_pct); db=$(get duty_b duty_pct); tap=$(get tap duty_pct)
+  [ -n "$dmin" ] && [ -n "$dmax" ] && [ -n "$dmean" ] && [ -n "$da" ] && [ -n "$db" ] && [ -n "$tap" ] \
+    || fail "meas duty printed no figure"
+  [ "${ncyc:-0}" -ge 6 ] || fail "only ${ncyc:-0} cycles in the window"
+}
+settled() { awk -v a="$da" -v b="$db" -v s="$settle" 'BEGIN { d = a - b; exit !(d <= s && d >= -s) }'; }
+read_duty
+# a duty loop still on its way (its level far from the start's): once more
+# at the same point, started from this run's level
+if ! settled; then
+  echo "duty: still moving, $da% then $db% over the window's halves: once more from its level" >&2
+  dir=$top/run$((runs + 1))
+  run_at "$dir" "$band" "$frac"
+  near "$f" || fail "the run again at band $band, VCTRL/VDD $frac left 800 MHz by over 1% ($f Hz)"
+  read_duty
+  settled || fail "duty still moving: $da% then $db% over the window's halves"
+fi
 wall=$(awk -v a="$t_start" -v b="$(date +%s.%N)" 'BEGIN { printf "%.2f", b - a }')
 echo "duty: $(basename "$dir"): $ncyc cycles, corner $corner${SEED:+ seed $SEED}${SIGNOFF_SEED:+ seed $SIGNOFF_SEED}" >&2
 

@@ -331,3 +331,9 @@ from schematic simulation (ngspice, the kit's models).
    0.57-0.72, so 1.72 cycles were read where 2 are asked. Fix: the first
    point's margin 0.5 of the guide (benches/vco.sh); rerun: f_low 179.6,
    f_high 1265.0 MHz.
+2. The planted duty-reference fault was not caught at ss: the duty loop,
+   started at the nominal balance, was still moving in the window (34.2%
+   then 34.4%), so the bench stopped with no figure. Fix: a duty still
+   moving runs once more at the same point, started from the run's own
+   loop level, and fails only if still moving then; the fault is a
+   reference 0.43 VDD (lower resistor 80 um): tt 43.4%, ss 43.3%, ff 44.0%.
