@@ -240,14 +240,14 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - The ten-cycle transistor run can't agree with a fitted model within 20%.
      - high
      - Plates biased (F10), pre-run removed, offset traced (O7), start frequency checked on the stretch before the first reference edge. The model starts from the transistor run's state: its filter nodes at the first reference edge, its measured start frequency, and e(1).
-     - ``bash benches/model.sh loop tt`` (transistor run against the model on the tt fit): 70.3 % against 20 %; the transistors' correction runs two to three cycles ahead of the model (doc/notes/loop.md, section 6).
+     - ``bash benches/model.sh loop tt`` (transistor run against the model on the tt fit, by hand): 70.3 % against 20 %; ``.ci/run``, bench loop: 66.7 / 114.6 / 36.4 % (tt / ss / ff); the transistors' correction runs two to three cycles ahead of the model (doc/notes/loop.md, section 6).
      - open (signoff/pending: model_agreement)
    * - F5
      - CI runs 40-62 minutes.
      - high
-     - Budget in CPU time: every bench prints wall_s and cpu_s, CI sums them; the vco bench reads ten points in one run per corner, the loop bench has no pre-run.
-     - ``.ci/run`` on clean clones (8 cores, 2026-12-21), three runs of the same benches: 20 min 50 s, 24 min 6 s and 25 min 30 s wall; 86.9, 103.9 and 113.6 CPU-minutes summed over the benches' simulations (loop 55-68, duty 20-27, vco 12-19, logic 0.2); loop corners 926-1299 s wall each against 60 minutes (vco points at most 249 s against 16 minutes, duty runs at most 83 s against 10, logic 10 s against 2). The CPU time of the same runs moved by a third with the machine's load, so the margin under 120 CPU-minutes is thin.
-     - shown
+     - Budget in CPU time: every bench prints wall_s and cpu_s, CI sums them with the faults' reruns; the vco bench reads ten points in one run per corner, the loop bench has no pre-run, the model's fit for the loop runs at one temperature.
+     - ``.ci/run`` on clean clones (8 cores, 2026-12-21), with the model bench and four faults: 41 min 11 s and 44 min 5 s wall; 146.7 and 191.4 CPU-minutes (first run: loop 68, duty 26, the pump-segment fault's three model reruns 20, model 15.5, vco 14, the rest 3). The same benches' CPU time moved by 30 % with the machine's load (vco 861 s in the first, 2614 s in the second; 176 s by hand for one of its six runs on an idle machine against 149 and 485). The model's VCO grid (nine transients of the 288-device VCO, 180-270 CPU-s a corner) runs in three benches.
+     - open (signoff/pending: review-F5)
    * - F6
      - Project files speak of outside documents and people.
      - medium

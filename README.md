@@ -59,26 +59,28 @@ where the loop holds lock; the log names that stretch and the lock
 criterion over it.
 
 The table is the sign-off run's (`.ci/run` on a clean clone, bench
-`loop`, 2026-12-21); hand runs of the same script (`bash benches/loop.sh
-tt|ss|ff`, the same day) gave the same figures. Each figure's run is named
-in its row: calibration and transistor runs on the transistor blocks, the
-settling run with the fitted oscillator and divider.
+`loop`, `bash benches/model.sh loop`, 2026-12-21). Each figure's run is
+named in its row: the band search on the model's fit at the corner's
+temperature, the band on the transistor VCO, the settling run with the
+fitted oscillator and divider, the transistor run, and the model from the
+transistor run's state.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| band, trim (binary search at Vmid; trim rule, K = 290) | 7, 13 | 0, 16 | 16, 12 | calibration on the transistor VCO |
-| gain counts C_L, C_H (W = 256) | 175, 335 | 179, 313 | 166, 341 | same |
+| band (the logic's search on the fit), trim (trim rule, K = 290) | 7, 13 | 0, 16 | 16, 12 | fit; the band on the transistor VCO |
+| gain counts C_L, C_H (W = 256) | 175, 335 | 179, 313 | 166, 341 | transistor VCO |
 | Kvco at the lock point, MHz/V | 818 | 612 | 789 | same |
 | settling run locked; lock time from Vmid, us | 1; 4.29 | 1; 6.17 | 1; 2.01 | settling run |
-| largest phase error over its last 25 cycles, ps | 6.0 | 6.5 | 4.5 | settling run |
+| largest phase error over its last 25 cycles, ps | 6.0 | 6.4 | 4.4 | settling run |
 | VCO cycles between feedback edges | 32-32 | 32-32 | 32-32 | transistor run |
-| phase error, first and last cycle, ps | 18.5, -15.8 | 20.7, -32.0 | 20.5, 1.7 | transistor run |
-| charge per cycle against phase error, fC/ps (r^2); its zero, ps | 0.0177 (0.997); 7.4 | 0.0174 (0.980); -6.0 | 0.0246 (0.914); 8.4 | transistor run |
+| phase error, first and last cycle, ps | 17.5, -13.5 | 20.6, -32.4 | 21.2, 1.3 | transistor run |
+| charge per cycle against phase error, fC/ps (r^2); its zero, ps | 0.0179 (0.996); 7.5 | 0.0173 (0.981); -6.0 | 0.0253 (0.945); 7.6 | transistor run |
 | locked (the two-run form: settled, count N, correction's sign) | 1 | 1 | 1 | both |
-| spur stretch, ns; largest phase error there, ps; in lock | 192-512; 15.8; 1 | 192-512; 32.1; 1 | 189-509; 11.4; 1 | transistor run |
-| reference spur, dBc (row -33, stretch -40) | -64.4 | -75.8 | -70.1 | transistor run |
+| spur stretch, ns; largest phase error there, ps; in lock | 192-512; 13.5; 1 | 192-512; 32.4; 1 | 189-509; 9.4; 1 | transistor run |
+| reference spur, dBc (row -33, stretch -40) | -67.5 | -71.3 | -69.1 | transistor run |
 | power at 800 MHz with the 1 pF load, mW (row 28, tt) | 8.07 | 6.88 | 9.90 | transistor run |
-| CPU seconds of one thread; wall seconds (CI) | 1099; 1012 | 1003; 926 | 1203; 1085 | the script |
+| model against the transistors on the phase step, % (row 20) | 66.7 | 114.6 | 36.4 | model from the run's state (doc/notes/loop.md, section 6) |
+| CPU seconds of one thread (the fit); wall seconds | 1364 (121); 1260 | 1216 (93); 1149 | 1513 (161); 1389 | the script |
 
 ![lock transient at tt](doc/plots/loop_tt.png)
 
@@ -210,13 +212,13 @@ tests/faults/band_search_keep.patch gives 3.
 |---|---|---|---|
 | tests/faults/reset_x.patch | the trim register without reset | logic_reset | 5 unknown bits |
 | tests/faults/band_search_keep.patch | the band search keeps a bit on a count over the window only | logic_bench | 3 failed checks |
-| tests/faults/duty_ref.patch | the duty reference's lower resistor at half its length | duty_low | duty 39.5 % |
+| tests/faults/duty_ref.patch | the duty reference's lower resistor 80 um long, not 106.4 um | duty_low | duty 43.4 % (ss 43.3, ff 44.0) |
 | tests/faults/cp_seg3.patch | the pump's segment 3 with segment 2's four units | bandwidth_low | 0.679 MHz |
 
 ### 8. Not met or not built yet
 
-model_agreement (the model against the ten-cycle transistor run: 70.3 %
-at tt against 20 %, doc/notes/loop.md, section 6), the jitter estimate,
+model_agreement (the model against the ten-cycle transistor run: 66.7 /
+114.6 / 36.4 % at tt / ss / ff against 20 %, doc/notes/loop.md, section 6), the jitter estimate,
 the logic's flow, the drawn VCO and the bring-up routines: on
 signoff/pending, with the review items still open.
 
@@ -232,9 +234,11 @@ root; the kit under $PDK_ROOT, ngspice, Icarus, Verilator, Yosys and the
         # figures (about 20 minutes, 22 CPU-minutes)
     apt-get update && apt-get install -y g++ make python3 patch && make test
         # the tests: unit tests of meas/, model/ and rtl/, then
-        # `signoff run signoff/climb.toml`, whole (21-26 minutes on 8 cores,
-        87-114 CPU-minutes of simulation: three runs of `.ci/run` on clean
-        clones, 2026-12-21)
+        # `signoff run signoff/climb.toml`, whole: 41 min 11 s and 44 min 5 s
+        # on 8 cores, 146.7 and 191.4 CPU-minutes of simulation with the
+        # faults' reruns (two runs of `.ci/run` on clean clones, 2026-12-21;
+        # the second on commit 5c55a0d). Both are over the budget of 30
+        # minutes and 120 CPU-minutes: doc/design_review.rst, F5.
 
 The test command is `make test`.
 

@@ -249,7 +249,10 @@ tt, N 32 (`bash benches/model.sh loop tt`, 2026-12-21; errors in ps):
 | model | 18.5 | 18.6 | 17.0 | 14.1 | 10.6 | 7.0 | 3.4 | 0.2 | -2.7 | -5.2 |
 
 70.3 % against 20 %: the transistors' correction runs two to three cycles
-ahead of the model's. Attempts, each recorded:
+ahead of the model's. The sign-off run (`.ci/run`, bench loop, 2026-12-21)
+reads 66.7 / 114.6 / 36.4 % at tt / ss / ff; at ss the transistors fall
+from +20.6 to -32.4 ps where the model reaches -8.1 ps, at ff they settle
+from +21.2 to +1.3 ps where the model reaches -0.3 ps. Attempts, each recorded:
 
 1. The model's ring at the fit's frequency started 0.4 % off the
    transistors' and drifted by about 900 ps a cycle. Fix: the fit is scaled
