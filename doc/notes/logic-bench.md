@@ -8,7 +8,7 @@ ends in checks that pass or fail. It is the bench `logic` of the sign-off
 (row logic_bench, figure logic.failures, at most 0), after the Icarus reset
 test (row logic_reset).
 
-Every figure in this note comes from the bench on the hand-made tt fit
+Every figure in this note comes from the bench on a tt fit (the hand-made one first; the ramp rows of section 5 from the fit of `bash benches/model.sh tt`, now in tests/cases/fit-tt)
 directory (section 3), with the logic as rtl/ holds it on 2026-12-21.
 
 ## 1. Command
@@ -50,11 +50,12 @@ ACQUIRE, LoopSim::force_fb), and the R10 case places every feedback edge.
 
 ## 3. Fit directory
 
-tests/cases/fit-tt is the hand-made tt directory of the loop model
-(doc/notes/model.md, section 8) with a banner and a line saying it was made
-by hand. `bash benches/model.sh tt` is to replace it with a fit of the
-transistor blocks; the bench takes the directory as its argument and derives
-every expectation from it. The same bench passes on the hand-made ss
+tests/cases/fit-tt is the fit of the transistor blocks at tt made by
+`bash benches/model.sh tt` (schematic, 2026-12-21), each file with a banner
+and a line naming that command; it replaced the hand-made directory of
+doc/notes/model.md, section 8. The bench takes the directory as its
+argument and derives every expectation from it; on this fit it reads 0
+failed of 56 checks (`bash benches/logic.sh`). The same bench passes on the hand-made ss
 directory too (56 checks, 0 failed, 3.5 s, by hand).
 
 ## 4. Cases and what each expects
@@ -103,8 +104,8 @@ day) both give:
 | cold_start_32 | LOCKED after 3168, band 8 (set {8 9}), C_L 181, C_H 333 (180.51, 333.10), trim 14, -0.0000% |
 | N 24 -> 25 -> 24 | ACQUIRE, LOCKED after 260 cycles each, band 16 and trim 14 kept |
 | N 24 -> 16, 16 -> 32 | SEARCH, ACQUIRE, LOCKED after 477 cycles each; band 27, then 9 (set {8 9}); trim 14 kept |
-| ramp_heating_20 | LOCKED throughout, 0 slips, 2 steps faster heating (band 28 to 26), none back |
-| ramp_cooling_24 | LOCKED throughout, 0 slips, 2 steps slower cooling (band 6 to 8), none back |
+| ramp_heating_20 | LOCKED throughout, 0 slips, 3 steps faster heating (band 28 to 25), none back (tt fit of benches/model.sh, 2026-12-21) |
+| ramp_cooling_24 | LOCKED throughout, 0 slips, 3 steps slower cooling (band 5 to 8), none the wrong way, with the blanking at 192 cycles (with 64 it stepped twice 70 cycles apart and failed) |
 | start_phase_16_00..15 | each LOCKED 322 cycles after ACQUIRE; placed errors 0 to 0.9375 of a period |
 | start_phase_32_00..15 | each LOCKED 258 cycles after ACQUIRE |
 | unreachable_slow_32 | cal_err after 3332 cycles, band 0, 2 SEARCHes; LOCKED followed (section 9) |
@@ -196,8 +197,6 @@ the two is fixed.
   cal_err. The bench accepts it and prints it; whether a lock outside the
   window is wanted, and whether the model's ring and pump hold there, is
   open.
-- The bench runs on the hand-made tt fit until `bash benches/model.sh tt`
-  gives one from the transistor blocks.
 - The R10 case places the feedback edges on the model's exact reference
   edges; it shows that the count is sampled away from the locked edge, not
   how a flip-flop resolves an edge within its aperture.
