@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// test_logic_bench.cpp  Known answers for the logic bench's helpers
+// test_logic_bench.cpp  Known answers for the logic bench's functions
 // ----------------------------------------------------------------------------
 #include <sys/wait.h>
 
