@@ -20,13 +20,62 @@ fi
 
 # first guess per corner: band, VCTRL/VDD, d ln f / d (VCTRL/VDD), and
 # the duty loop's settled control voltage
-point_tt="6 0.473 1.21 1.07"
-point_ss="0 0.505 1.42 1.12"
-point_ff="16 0.500 1.25 0.99"
+point_tt="6 0.469 1.80 1.081"
+point_ss="0 0.507 1.42 1.110"
+point_ff="16 0.495 1.25 1.012"
+# settled ring at a minimum of na: VCO nodes, taps, buffer chain, sense,
+# the off units' plates by bank (na, nb, nc) at units 1, 8 and 31
+state_tt="na=0.0902 nb=1.1589 nc=1.1417 pa=1.7486 pb=1.2836 pc=1.7310 qa=0.0649 qb=-0.0003 qc=0.3605
+  ta=1.7989 tb=0.8942 tc=-0.0011 td=1.8004 osc_o=0.0030 osc_d=0.0118 clk=1.7978 n1=1.4665 n2=1.0594
+  n3=-0.0180 s1=0.0004 sa=1.0135 sb=0.8826
+  plate_a=-0.073:-0.073:-0.090 plate_b=0.871:0.871:0.865 plate_c=0.901:0.901:0.881"
+state_ss="na=0.1300 nb=1.1229 nc=1.0938 pa=1.6559 pb=1.2634 pc=1.6408 qa=0.0898 qb=-0.0006 qc=0.3003
+  ta=1.7043 tb=1.1011 tc=0.0026 td=1.7107 osc_o=0.0044 osc_d=-0.0094 clk=1.7079 n1=1.0318 n2=1.6687
+  n3=-0.0025 s1=-0.0001 sa=0.8919 sb=0.8217
+  plate_a=-0.106:-0.076:-0.093 plate_b=0.575:0.783:0.780 plate_c=0.568:0.790:0.776"
+state_ff="na=0.0653 nb=1.1434 nc=1.2894 pa=1.8546 pb=1.2798 pc=1.8028 qa=0.0503 qb=-0.0002 qc=0.3970
+  ta=1.8887 tb=0.9133 tc=-0.0023 td=1.8897 osc_o=0.0014 osc_d=0.0324 clk=1.8992 n1=1.6609 n2=0.4075
+  n3=0.1949 s1=-0.0008 sa=1.1551 sb=0.9710
+  plate_a=-0.110:-0.110:-0.110 plate_b=0.881:0.881:0.881 plate_c=1.011:1.011:1.011"
+# operating-point guess: the kit resistors' inner nodes, without which
+# Newton fails and gmin stepping costs 6 s of a run
+guess_tt="xb.xrl1.rb=1.7935 xb.xrl2.rb=1.6440 xb.xrl3.rb=1.4946 xb.xrl4.rb=1.3451 xb.xrl5.rb=1.1956
+  xb.xrl6.rb=1.0462 xb.xrl7.rb=0.8967 xb.xrl8.rb=0.7472 xb.xrl9.rb=0.5978 xb.xrl10.rb=0.4483
+  xb.xrl11.rb=0.2988 xb.xrl12.rb=0.1494 xb.xrr1.rb=0.8958 xb.xrr2.rb=0.7959 xb.xrr3.rb=0.6960
+  xb.xrr4.rb=0.5962 xb.xrr5.rb=0.4963 xb.xrr6.rb=0.3965 xb.xrr7.rb=0.2966 xb.xrr8.rb=0.1967
+  xb.xrr9.rb=0.0969 xb.xrs1.rb=0.0835 xb.xrs2.rb=0.0402 xb.xrz.rb=0.8988 xob.xrb.rb=1.7884
+  xob.xrr1.rb=1.7939 xob.xrr2.rb=0.8904 xob.xrs1.rb=1.7625 xob.xrs2.rb=1.0041 xvco.xrd1.rb=0.8413
+  xvco.xrd2.rb=0.6282 xvco.xrd3.rb=0.4151 xvco.xrd4.rb=0.2020 xvco.xrf1.rb=0.9048
+  xvco.xrf2.rb=0.9048 xvco.xrf3.rb=0.9048 xvco.xrf4.rb=0.9048 xvco.xrf5.rb=0.9048
+  xvco.xrf6.rb=0.9048 xvco.xrf7.rb=0.9048 xvco.xrf8.rb=0.9048 xvco.xrf9.rb=0.9048
+  xvco.xrf10.rb=0.9048 xvco.xrf11.rb=0.9048 xvco.xrf12.rb=0.9048 xvco.xrs1.rb=1.7889
+  xvco.xrs2.rb=1.7889"
+guess_ss="xb.xrl1.rb=1.7040 xb.xrl2.rb=1.5620 xb.xrl3.rb=1.4201 xb.xrl4.rb=1.2781 xb.xrl5.rb=1.1362
+  xb.xrl6.rb=0.9942 xb.xrl7.rb=0.8523 xb.xrl8.rb=0.7104 xb.xrl9.rb=0.5684 xb.xrl10.rb=0.4265
+  xb.xrl11.rb=0.2845 xb.xrl12.rb=0.1426 xb.xrr1.rb=0.8516 xb.xrr2.rb=0.7567 xb.xrr3.rb=0.6617
+  xb.xrr4.rb=0.5668 xb.xrr5.rb=0.4719 xb.xrr6.rb=0.3770 xb.xrr7.rb=0.2821 xb.xrr8.rb=0.1872
+  xb.xrr9.rb=0.0923 xb.xrs1.rb=0.1039 xb.xrs2.rb=0.0502 xb.xrz.rb=0.8542 xob.xrb.rb=1.6999
+  xob.xrr1.rb=1.7046 xob.xrr2.rb=0.8462 xob.xrs1.rb=1.6734 xob.xrs2.rb=0.8884 xvco.xrd1.rb=0.8541
+  xvco.xrd2.rb=0.6379 xvco.xrd3.rb=0.4218 xvco.xrd4.rb=0.2056 xvco.xrf1.rb=0.8834
+  xvco.xrf2.rb=0.8834 xvco.xrf3.rb=0.8834 xvco.xrf4.rb=0.8834 xvco.xrf5.rb=0.8834
+  xvco.xrf6.rb=0.8834 xvco.xrf7.rb=0.8834 xvco.xrf8.rb=0.8834 xvco.xrf9.rb=0.8834
+  xvco.xrf10.rb=0.8834 xvco.xrf11.rb=0.8834 xvco.xrf12.rb=0.8834 xvco.xrs1.rb=1.6995
+  xvco.xrs2.rb=1.6995"
+guess_ff="xb.xrl1.rb=1.8831 xb.xrl2.rb=1.7261 xb.xrl3.rb=1.5691 xb.xrl4.rb=1.4122 xb.xrl5.rb=1.2552
+  xb.xrl6.rb=1.0982 xb.xrl7.rb=0.9412 xb.xrl8.rb=0.7843 xb.xrl9.rb=0.6273 xb.xrl10.rb=0.4703
+  xb.xrl11.rb=0.3133 xb.xrl12.rb=0.1564 xb.xrr1.rb=0.9401 xb.xrr2.rb=0.8353 xb.xrr3.rb=0.7305
+  xb.xrr4.rb=0.6256 xb.xrr5.rb=0.5208 xb.xrr6.rb=0.4160 xb.xrr7.rb=0.3112 xb.xrr8.rb=0.2063
+  xb.xrr9.rb=0.1015 xb.xrs1.rb=0.0713 xb.xrs2.rb=0.0343 xb.xrz.rb=0.9434 xob.xrb.rb=1.8769
+  xob.xrr1.rb=1.8834 xob.xrr2.rb=0.9384 xob.xrs1.rb=1.8636 xob.xrs2.rb=1.1392 xvco.xrd1.rb=0.9248
+  xvco.xrd2.rb=0.6904 xvco.xrd3.rb=0.4560 xvco.xrd4.rb=0.2215 xvco.xrf1.rb=0.9174
+  xvco.xrf2.rb=0.9174 xvco.xrf3.rb=0.9174 xvco.xrf4.rb=0.9174 xvco.xrf5.rb=0.9174
+  xvco.xrf6.rb=0.9174 xvco.xrf7.rb=0.9174 xvco.xrf8.rb=0.9174 xvco.xrf9.rb=0.9174
+  xvco.xrf10.rb=0.9174 xvco.xrf11.rb=0.9174 xvco.xrf12.rb=0.9174 xvco.xrs1.rb=1.8771
+  xvco.xrs2.rb=1.8771"
 case $corner in
-  tt) point=$point_tt ;;
-  ss) point=$point_ss ;;
-  ff) point=$point_ff ;;
+  tt) point=$point_tt; state=$state_tt; guess=$guess_tt ;;
+  ss) point=$point_ss; state=$state_ss; guess=$guess_ss ;;
+  ff) point=$point_ff; state=$state_ff; guess=$guess_ff ;;
   *) fail "unknown corner '$corner'" ;;
 esac
 point=${DUTY_POINT:-$point}
@@ -38,9 +87,11 @@ tol=0.01          # frequency tolerance, fraction
 step_band=1.0375  # frequency ratio of one band step
 win_lo=0.34       # VCTRL/VDD kept inside the comparator window
 win_hi=0.66
-tstop=34e-9
-from=24e-9        # settled window: 24-34 ns, eight cycles
-half=29e-9
+probe=1e-9        # frequency probe: 1-3.5 ns, two cycles
+probe_span=2.5e-9
+tol_probe=0.0025  # probe's error kept without a correction
+settling=8e-9     # before the read window
+span=10e-9        # read window: seven cycles
 tstep=20p         # 62 steps a cycle
 settle=0.1        # duty drift allowed between the window's halves, %
 
@@ -61,8 +112,53 @@ awk 'tolower($1) == ".subckt" && tolower($2) == "vco" { on = 1 } on && / na / { 
   on && tolower($1) == ".ends" { exit } END { exit !f }' "$netlist" \
   || fail "no ring node na in the vco of $netlist"
 
+# the ring's state: VCO nodes, taps, buffer chain and loop, off plates
+ring_nodes="na nb nc pa pb pc qa qb qc ta tb tc td"
+buffer_nodes="n1 n2 n3 s1 sa sb vc da tail ref"
+state_vectors() {
+  local b=$1 k n out=""
+  for n in $ring_nodes; do out+=" v(xvco.$n)"; done
+  out+=" v(osc_o) v(osc_d) v(clk)"
+  for n in $buffer_nodes; do out+=" v(xob.$n)"; done
+  for n in a b c; do for k in $(seq $((b + 1)) 31); do out+=" v(xvco.xb$n.b$k)"; done; done
+  echo "$out"
+}
+# .ic lines from a state, off plates above band $2
+ic_of() {
+  local b=$2 kv k v u line=".ic"
+  for kv in $1; do
+    k=${kv%%=*}; v=${kv#*=}
+    case $k in
+      plate_a|plate_b|plate_c)
+        # units 1-7 wide switches, 8-31 graded
+        for u in $(seq $((b + 1)) 31); do
+          line+=" v(xvco.xb${k#plate_}.b$u)=$(awk -v r="$v" -v u="$u" 'BEGIN { split(r, p, ":")
+            printf "%.4f", (u <= 8) ? p[1] + (p[2] - p[1]) * (u - 1) / 7 : p[2] + (p[3] - p[2]) * (u - 8) / 23 }')"
+        done ;;
+      xb[abc].b*) [ "${k##*.b}" -gt "$b" ] && line+=" v(xvco.$k)=$v" ;;
+      osc_o|osc_d|clk) line+=" v($k)=$v" ;;
+      n1|n2|n3|s1|sa|sb|vc|da|tail|ref) line+=" v(xob.$k)=$v" ;;
+      *) line+=" v(xvco.$k)=$v" ;;
+    esac
+  done
+  echo "$line" | fold -s -w 200 | sed '2,$s/^/+ /'
+}
+# state at the last minimum of na in a run's state.dat
+state_from() {
+  awk -v lo="$2" 'NR == 1 { for (i = 1; i <= NF; i++) name[i] = $i; next }
+    { for (i = 1; i <= NF; i++) row[NR, i] = $i; n = NR }
+    END {
+      for (r = n - 1; r > 2; r--) if (row[r, 2] < lo && row[r, 2] <= row[r - 1, 2] && row[r, 2] <= row[r + 1, 2]) break
+      if (r <= 2) exit 1
+      for (i = 2; i <= NF; i++) {
+        k = name[i]; gsub(/^v\(|\)$/, "", k)
+        sub(/^(xvco|xob)\./, "", k); printf "%s=%.5f ", k, row[r, i]
+      }
+      print "" }' "$1"
+}
+
 deck() {
-  local dir=$1 b=$2 fr=$3 k tline=""
+  local dir=$1 b=$2 fr=$3 st=$4 tstop=$5 k tline=""
   for k in $(seq 1 31); do
     if [ "$k" -le "$b" ]; then tline+="Vt$k t${k}s 0 {vdd}"$'\n'; else tline+="Vt$k t${k}s 0 0"$'\n'; fi
     tline+="Rt$k t${k}s t$k 1k"$'\n'
@@ -75,8 +171,9 @@ Vdl vdl 0 {vdd}
 Ven en0 0 {vdd}
 XE1 en0 en1 vdl 0 duty_inv
 XE2 en1 en vdl 0 duty_inv
-* ring kicked; duty loop started near its balance
-.ic v(xvco.na)=0 v(xob.sa)={vdd/2} v(xob.sb)={vdd/2} v(xob.vc)=$vc0
+* ring started mid-cycle; bias and control from the operating point
+$(ic_of "$st" "$b")
+$(echo ".nodeset" $(for kv in $guess; do echo "v(${kv%%=*})=${kv#*=}"; done) | fold -s -w 200 | sed '2,$s/^/+ /')
 Xb vdd 0 vdd ib_cmp ib_cp ib_vco ir_cp ir_vco bias
 * receivers of the unused bias outputs
 XLb1 ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -105,9 +202,10 @@ XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(clk) v(osc_o) v(vdd) v(xob.vc)
+save v(clk) v(osc_o) v(vdd) v(xob.vc) $(state_vectors "$b")
 tran $tstep $tstop 0 $tstep
 wrdata duty.dat v(clk) v(osc_o) v(vdd) v(xob.vc)
+wrdata state.dat $(state_vectors "$b")
 .endc
 .end
 EOF
@@ -121,11 +219,14 @@ cpu_of() {
 
 runs=0
 cpu=0
-# one run: sets f (Hz) and vdd_v; folder $1, band $2, VCTRL/VDD $3
+# one run: sets f (Hz), vdd_v, vc0 and the next run's state; folder $1,
+# band $2, VCTRL/VDD $3, started from $state, window from $4 for $5
 run_at() {
   local dir=$1
   mkdir -p "$dir"
-  deck "$dir" "$2" "$3"
+  from=$4
+  half=$(awk -v a="$from" -v w="$5" 'BEGIN { printf "%.4g", a + w / 2 }')
+  deck "$dir" "$2" "$3" "$state" "$(awk -v a="$from" -v w="$5" 'BEGIN { printf "%.4g", a + w }')"
   times > "$dir/times0"
   RUN_DIR=$dir "$root/benches/run" "$dir/duty.sp" "$corner" "$temp" "$vdd_set" >/dev/null 2>"$dir/run.err" \
     || { cat "$dir/run.err" >&2; fail "ngspice failed in $dir"; }
@@ -140,9 +241,11 @@ run_at() {
     || fail "meas freq failed in $dir"
   f=$(sed -n 's/^freq_hz = //p' "$dir/freq.txt")
   [ -n "$f" ] || fail "no frequency in $dir"
-  # the next run starts its loop from this one's level
   vc0=$("$meas" mean "$dir/duty.dat" 'v(xob.vc)' --from "$from" | sed -n 's/^mean = //p')
   [ -n "$vc0" ] || fail "no loop voltage in $dir"
+  # the next run goes on from this one's last cycle
+  state=$(state_from "$dir/state.dat" "$(awk -v v="$vdd_v" 'BEGIN { print 0.3 * v }')") \
+    || fail "no minimum of na in $dir/state.dat"
   echo "duty: run $runs: band $2, VCTRL/VDD $3: $f Hz" >&2
 }
 
@@ -163,23 +266,37 @@ next_point() {
     printf "%d %.5f\n", b + n, 0.5 + log(t * s ^ n / fm) / g }'
 }
 
-inwin "$frac" || fail "VCTRL/VDD $frac outside $win_lo..$win_hi"
-dir=$top/run1
-run_at "$dir" "$band" "$frac"
-prev_b=$band; prev_x=$frac; prev_f=$f
-while ! near "$f"; do
-  [ "$runs" -lt 3 ] || fail "800 MHz not reached within 1% in 3 runs (last $f Hz)"
-  g=$gain
-  if [ "$runs" -ge 2 ] && [ "$prev_b" = "$band" ]; then
-    g=$(awk -v a="$prev_x" -v b="$frac" -v fa="$prev_f" -v fb="$f" \
+# next point after a run at band $1, VCTRL/VDD $2, f $3: the secant of
+# two runs in one band, else the table's gain
+correct() {
+  local g=$gain
+  if [ "$runs" -ge 2 ] && [ "$prev_b" = "$1" ]; then
+    g=$(awk -v a="$prev_x" -v b="$2" -v fa="$prev_f" -v fb="$3" \
       'BEGIN { if (a == b || fa <= 0 || fb <= 0 || fa == fb) print ""; else printf "%.4f", log(fb / fa) / (b - a) }')
     awk -v g="${g:-0}" 'BEGIN { exit !(g > 0.2 && g < 5) }' || g=$gain
   fi
-  np=$(next_point "$band" "$frac" "$f" "$g") || fail "no band reaches 800 MHz (f = $f Hz at band $band)"
-  prev_b=$band; prev_x=$frac; prev_f=$f
+  np=$(next_point "$1" "$2" "$3" "$g") || fail "no band reaches 800 MHz (f = $3 Hz at band $1)"
+  prev_b=$1; prev_x=$2; prev_f=$3
   read -r band frac <<< "$np"
+}
+
+inwin "$frac" || fail "VCTRL/VDD $frac outside $win_lo..$win_hi"
+state=${DUTY_STATE:-$state}" vc=$vc0"
+prev_b=""; prev_x=""; prev_f=""
+# frequency probe from the settled ring where the table's point is not
+# the corner's own (mismatch, crossings), then full runs on from it
+if [ -n "${SEED:-}${SIGNOFF_SEED:-}$temp$vdd_set${DUTY_POINT:-}${RC:-}" ]; then
+  run_at "$top/run1" "$band" "$frac" "$probe" "$probe_span"
+  tol_run=$tol; tol=$tol_probe
+  near "$f" || correct "$band" "$frac" "$f"
+  tol=$tol_run
+fi
+while :; do
   dir=$top/run$((runs + 1))
-  run_at "$dir" "$band" "$frac"
+  run_at "$dir" "$band" "$frac" "$settling" "$span"
+  near "$f" && break
+  [ "$runs" -lt 4 ] || fail "800 MHz not reached within 1% in 4 runs (last $f Hz)"
+  correct "$band" "$frac" "$f"
 done
 
 # duty at VDD/2 over the window, and its drift between the halves
@@ -199,16 +316,18 @@ read_duty() {
 }
 settled() { awk -v a="$da" -v b="$db" -v s="$settle" 'BEGIN { d = a - b; exit !(d <= s && d >= -s) }'; }
 read_duty
-# a duty loop still on its way (its level far from the start's): once more
-# at the same point, started from this run's level
-if ! settled; then
-  echo "duty: still moving, $da% then $db% over the window's halves: once more from its level" >&2
+# a duty loop still on its way: on at the same point from the last
+# cycle, up to four runs more
+more=0
+while ! settled; do
+  [ "$more" -lt 4 ] || fail "duty still moving after four runs more: $da% then $db% over the window's halves"
+  more=$((more + 1))
+  echo "duty: still moving, $da% then $db% over the window's halves: on from the last cycle" >&2
   dir=$top/run$((runs + 1))
-  run_at "$dir" "$band" "$frac"
+  run_at "$dir" "$band" "$frac" "$settling" "$span"
   near "$f" || fail "the run again at band $band, VCTRL/VDD $frac left 800 MHz by over 1% ($f Hz)"
   read_duty
-  settled || fail "duty still moving: $da% then $db% over the window's halves"
-fi
+done
 wall=$(awk -v a="$t_start" -v b="$(date +%s.%N)" 'BEGIN { printf "%.2f", b - a }')
 echo "duty: $(basename "$dir"): $ncyc cycles, corner $corner${SEED:+ seed $SEED}${SIGNOFF_SEED:+ seed $SIGNOFF_SEED}" >&2
 

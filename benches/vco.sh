@@ -23,6 +23,7 @@ settle_bound=30e-9   # overlap bound points
 cycles_bound=2
 steps=55             # time steps a cycle
 steps_min=45         # checked on each record
+solver=""            # ngspice's own
 band_gap=10          # overlap bands 0, 10, 20, 30, 31
 
 # VCO ports: 39, or 40 with IRP last
@@ -133,8 +134,10 @@ XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=
 .ends
 * start as EN releases the ring
 .ic v(xvco.na)=0
-.option method=trap
+.option method=trap$solver
 .control
+* one thread, whatever the start-up file held
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
@@ -253,7 +256,9 @@ if [ $mode = full ]; then
   exit 0
 fi
 
-# sign-off: range ends exact, overlap bound
+# sign-off: range ends exact, overlap bound. KLU and 40 steps a cycle:
+# 36% less CPU, the figures within 0.2% (tt -40 C, doc/notes/vco.md)
+steps=40; steps_min=33; solver=" klu"
 top=${SIGNOFF_DIR:-$root/build/run/vco-$sfx}
 # VL up the bands, VH down them
 pts=""

@@ -83,6 +83,10 @@ from schematic simulation (ngspice, the kit's models).
    triode, so the sense ripple modulated the tail current. Fix: lvt pair.
 10. Duty 48.7% at 400 MHz. Cause: the OTA rectified 0.8 V of sense ripple.
     Fix: a larger sense capacitor; 49.7%.
+11. Bench: with the duty-reference fault the ss run stopped with no figure
+    after its 18 ns runs were shortened. Cause: the faulty loop settles far
+    from the table's vc and still moved 0.15% after one run more. Fix: the
+    bench goes on from the last cycle up to four runs more (43.38% at ss).
 
 ## vco
 1. V-to-I input pair dead in part of the window at ss, -40 C, 1.71 V (R6).
@@ -137,6 +141,16 @@ from schematic simulation (ngspice, the kit's models).
 16. Bench: a cold-start run's branch current was 15% off its DC value at
    200 us with every node still. Cause: trap integration rings on the stiff
    bias nodes at 50 ns steps. Fix: gear in benches/vco_start.sp.
+17. Bench: the tuning run at ss 125 C took 128 s of CPU in 67 s of wall
+   time (two threads). Cause: benches/run rewrites the shared start-up
+   file for every run, and a run starting during the rewrite most likely
+   read no num_threads. Fix: benches/run writes the file aside and renames
+   it; benches/vco.sh also sets num_threads=1 in its deck.
+18. Bench CPU: several points a transient with band steps saved nothing.
+   Cause: at ss 125 C a step of ten units settles as slowly as a start
+   (0.77 % off 38 ns after it), and the step limit follows the fastest
+   band. Not adopted. Fix instead: the range run with KLU and 40 steps a
+   cycle, 36 % less CPU with its figures within 0.2 % (notes, 10.1).
 
 ## divider
 1. A half-changed N caught at the reload gave one period of 35. Cause: S
@@ -298,6 +312,19 @@ from schematic simulation (ngspice, the kit's models).
    settles with vbn's 7.2 pF, and an OUT step kicks vbp through the
    sources' gate-drain capacitance; neither hold is settled. Open: a DC
    point at one code decides the hold.
+9. Source stepping for the grid's operating points (`gminsteps=0`) took
+   986 Newton iterations against 1514 at tt, -40 C, but failed at ss,
+   42.5 C, VH and at 125 C, where ngspice fell back to its transient
+   operating point: the run had used about 600 s of CPU by its seventh
+   transient (274 s for all nine before). Fix: gmin stepping kept; the
+   separate operating points are gone instead (IRP read at each
+   transient's first point).
+10. The VCO grid could not be brought to 55 % of its CPU with its
+   frequencies within 0.05 %. Cause: every read window sits on a
+   settling tail (0.05-0.2 % a cycle), and ngspice keeps one step limit a
+   transient, so band 0's limit paces the start and band 31 too. Fix so
+   far: no separate operating points and only two vectors saved
+   (doc/notes/model-fit.md, section 2.3); open.
 
 ## logic bench (build/bin/logic_bench)
 1. The first ramp made no band step: its lock point was chosen 60 mV inside

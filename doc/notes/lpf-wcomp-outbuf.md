@@ -273,67 +273,146 @@ power, vc, input charge from ngspice's own measurements).
 
 bias + VCO + outbuf + 1 pF on transistors (schematic), at 800 MHz.
 
-- Deck: bias and VCO enabled (EN through kit inverters); operating point
-  from .op with the ring node xvco.na held low and the loop's nodes held
-  near balance (xob.sa, xob.sb at VDD/2, xob.vc at a level from the table
-  or from the run before), all released at t = 0. VCTRL from a source
-  through 50 kOhm and 0.4 pF; band code as DC levels through 1 kOhm; OSC_D
-  loaded by 2.5 fF (presc45's first clock inverter) and 8 fF of route,
-  OSC_O by 8 fF of route. A VCO with the pump reference port IRP (40 ports)
-  gets a kit NMOS diode on IRP (W 0.42 / L 1, four fingers), like the
-  pump's IR input; the port count is read from the netlist.
-- Run: 34 ns, trap, 20 ps steps at most (62 a cycle), `save` of the four
-  vectors written. Figures from build/bin/meas over 24-34 ns at VDD/2 of the
-  run's supply: duty_min_pct, duty_max_pct, duty_pct, tap_duty_pct (OSC_O),
+- Deck: bias and VCO enabled (EN through kit inverters). VCTRL from a
+  source through 50 kOhm and 0.4 pF; band code as DC levels through
+  1 kOhm; OSC_D loaded by 2.5 fF (presc45's first clock inverter) and 8 fF
+  of route, OSC_O by 8 fF of route. A VCO with the pump reference port IRP
+  (40 ports) gets a kit NMOS diode on IRP (W 0.42 / L 1, four fingers),
+  like the pump's IR input; the port count is read from the netlist.
+- Start (section 5.1): the ring starts mid-cycle. `.ic` holds the
+  switching nodes at a minimum of na (ring, starved rails, taps, buffer
+  chain, sense, the loop's vc and the off units' plates); .op solves
+  every DC node (bias, V-to-I, starving lines) at the run's own VCTRL.
+  `.nodeset` gives the kit resistors' inner nodes (`rb`) at the corner.
+- Runs: a frequency probe of 3.5 ns (f over 1-3.5 ns, two cycles), then
+  full runs of 18 ns: 8 ns of settling and a read window of 10 ns (seven
+  cycles), trap, 20 ps steps at most (62 a cycle). Every run after the
+  first starts from the one before at its last minimum of na (its
+  `state.dat`), so the duty loop goes on settling across runs. The probe
+  runs where the table's point is not the corner's own (a seed, a
+  temperature or supply, `DUTY_POINT` or `RC`); the nominal corners go
+  straight to the full run.
+- Frequency: the probe's error is kept when within 0.25 %, else VCTRL is
+  corrected by the gain (then by the secant of two runs in one band); where
+  VCTRL would leave 0.34-0.66 VDD, the band moves by the number of 3.75 %
+  steps between the band's mid-window frequency and 800 MHz. A full run more
+  than 1 % off 800 MHz is corrected the same way; four runs at most.
+- Figures from build/bin/meas over the read window at VDD/2 of the run's
+  supply: duty_min_pct, duty_max_pct, duty_pct, tap_duty_pct (OSC_O),
   f_mhz, loop_vc_v, runs, wall_s, cpu_s (CPU of the ngspice runs, user +
   sys, from bash `times`). It fails when the duty's mean moves by more
-  than 0.1 % between 24-29 and 29-34 ns, or with fewer than 6 cycles.
-- Operating point: `point_tt`, `point_ss`, `point_ff` hold band, VCTRL/VDD,
-  the gain d ln f / d (VCTRL/VDD) and the loop's vc (`DUTY_POINT=` by
-  hand). A run more than 1 % off 800 MHz is followed by one at a VCTRL
-  corrected by the gain (then by the secant of two runs in one band);
-  where VCTRL would leave 0.34-0.66 VDD, the band moves by the number of
-  3.75 % steps between the band's mid-window frequency and 800 MHz. Three
-  runs at most. The gain is relative, so a faster or slower VCO still
-  corrects in one step: a start at band 12, 0.60 VDD (742 MHz, tt) reached
-  band 7 at 0.510 VDD, 806.5 MHz, in the second run.
-- Time step and window: the sign-off nominal decks rerun at 5 ps steps to
-  44 ns read 50.30 / 50.25 / 50.40 % over 24-34 ns (tt / ss / ff), the
-  bench at 20 ps 50.29 / 50.23 / 50.38 % (mean duty; min and max within
-  0.05 %), and 50.32 / 50.25 / 50.40 % over 34-44 ns, so the window is
-  settled within 0.04 %. On the old buffer the change from the old bench
-  (5 ps, 8-34 ns) to 20 ps over 20-30 ns moved the mean by -0.01 (tt),
-  +0.01 (ss) and -0.04 % (ff).
+  than 0.1 % between the window's halves in two full runs (the second goes
+  on from the first), with fewer than 6 cycles, or with no minimum of na
+  to go on from.
+- Tables in duty.sh: `point_C` (band, VCTRL/VDD, gain d ln f / d
+  (VCTRL/VDD), the loop's vc), `state_C` (switching nodes; plates by bank
+  at units 1, 8 and 31, graded between) and `guess_C` (resistor inner
+  nodes), from the runs of section 5.1. tt's gain is 1.80: the old 1.21
+  overshot every mismatch correction at tt (775.8 MHz went to 812.2 MHz),
+  so 8 of 20 samples took a third run in the last clean-clone CI.
 
-Results, `signoff sim signoff/climb.toml duty --corner C --samples 20 -j 2
---out build/signoff-duty-C` (the mismatch rows run at tt and ss; ff by the
-same command with --corner ff):
+### 5.1 Start-up and the run's length
 
-| run | f, MHz | duty at 1 pF, min-max, % | tap OSC_O, % | loop vc, V | runs | CPU, s |
-|---|---|---|---|---|---|---|
-| tt | 799.4 | 50.26-50.36 | 47.79 | 1.068 | 1 | 10.1 |
-| ss | 798.6 | 50.22-50.24 | 46.05 | 1.102 | 1 | 8.8 |
-| ff | 799.1 | 50.38-50.39 | 49.10 | 0.990 | 1 | 8.9 |
-| tt, 20 samples | 792.8-807.1 | 49.55-50.60 (sigma 0.25) | 46.29-48.80 | 1.001-1.180 | 32 | 286 |
-| ss, 20 samples | 792.7-807.4 | 49.51-50.56 (sigma 0.26) | 44.39-47.17 | 1.036-1.218 | 28 | 233 |
-| ff, 20 samples | 792.2-807.6 | 49.67-50.71 (sigma 0.24) | 47.79-49.99 | 0.922-1.083 | 34 | 354 |
+Cold start (the old bench: ring held at na = 0, the loop's sense at VDD/2,
+34 ns, read over 24-34 ns), tt, per-cycle figures of the waveform
+(`bash benches/duty.sh tt` as of 5c55a0d):
 
-Every duty row is met on the schematic with 4.3 % of margin or more; the
-loop takes up the tap's 44.4-50.0 % (over corners and samples) and leaves
-49.5-50.7 %.
+| t, ns | 3.2 | 6.6 | 10.1 | 13.7 | 17.4 | 21.1 | 24.8 | 32.2 |
+|---|---|---|---|---|---|---|---|---|
+| f, MHz | 902 | 857 | 834 | 822 | 815 | 811 | 808 | 806 |
+| vc, V | 1.161 | 1.148 | 1.125 | 1.104 | 1.090 | 1.083 | 1.080 | 1.080 |
 
-Crossings by hand (`bash benches/duty.sh ss -40`, `bash benches/duty.sh ff
-125 1.71`): 50.28-50.34 % (band 0 at 0.401 VDD, 803.2 MHz, tap 48.0 %,
-three runs) and 50.11-50.14 % (band 10 at 0.510 VDD, 799.4 MHz, tap
-46.5 %, three runs).
+The ring's start steps the starved rails (qa-qc from 0 to ~0.14 V, pa-pc
+from the rail to ~1.59 V), and the N starvers' gate (~1.5 pF, an estimate) couples the
+step onto vbn: +30 mV, which its diode returns in ~6 ns; vbp moves the
+other way. The ring runs 12 % fast and settles over 30 ns; the loop's vc
+takes the start (OUT low for 0.75 ns pulls sa down by 0.35 V) as a +0.08 V
+step. The run read a frequency still 0.2 % above its end.
 
-CPU: a run is 8-10 s of one thread (two at a time on a loaded machine);
-under mismatch 8-14 of 20 samples need a second run, as the ring's
-frequency spreads +-3 % at a fixed VCTRL.
-The sign-off set (tt, ss, ff and 20 samples at tt and at ss: 43 calls,
-63 ngspice runs) took 548 s of CPU, 9.1 minutes of one thread, run two at
-a time with `-j 2` on a loaded machine (`cpu_s` summed over the
-build/signoff-duty-C/spec/duty/*/command.log files).
+A run started from a snapshot of all non-internal nodes at 17.85 ns went on
+at 812.6 MHz, seamless. With only the switching nodes from the snapshot and
+the DC nodes from .op it ran at 805.4 MHz from its first cycle (805.2-805.6
+over 6 ns): .op gives the starving lines within 2 mV of their running
+level, and the kick is gone. With the plates left to .op (0 V) the ring
+started at 970 MHz and took 5 ns.
+
+The op's cost: Newton from zero fails on the kit resistors' inner nodes
+and gmin stepping takes ~720 iterations (6-7 s with the warm `.ic`, 2 s
+cold). With `.nodeset` of the 47 `rb` nodes it converges in 8 (a 1 ns run
+2.1 s of CPU against 9.1 s); neither the bias block's 24 nor the other 23
+alone do. At ff Newton still fails and the op takes gmin stepping.
+
+Time step: 40 ps steps cost 18.2 CPU-s against 23.9 over 34 ns (the
+truncation error sets most steps at the edges) and moved the per-cycle
+duty by up to 0.2 %; the bench keeps 20 ps.
+
+A restart leaves a small step: the plates' mean drifts on over ~10 ns
+(ff: 0.614 to 0.598 V over 9 ns), and a run that goes on from the one
+before starts 0.2-0.6 % off the frequency the other ended at, which the
+probe's reading carries (ss probes read ~0.4 % low). The full runs land at
+793-804 MHz, inside 1 %.
+
+### 5.2 Results
+
+Before (the old bench as of 5c55a0d, `bash benches/duty.sh C` and `SEED=n
+bash benches/duty.sh C`) and after (`bash benches/duty.sh C`, same
+commands), 2026-12-21, on a machine with 3-5 other runs. Duty in %:
+
+| run | duty min / max / mean, before | after | f, MHz, before; after | runs, before; after | CPU, s, before; after |
+|---|---|---|---|---|---|
+| tt | 50.25 / 50.34 / 50.29 | 50.25 / 50.36 / 50.31 | 807.0; 798.7 | 1; 1 | 23.9; 8.9 |
+| ss | 50.23 / 50.29 / 50.26 | 50.21 / 50.28 / 50.24 | 801.1; 798.0 | 1; 1 | 23.6; 8.9 |
+| ff | 50.33 / 50.39 / 50.37 | 50.33 / 50.40 / 50.37 | 800.8; 793.3 | 1; 1 | 27.5; 13.2 |
+| tt, seed 1 | 50.43 / 50.53 / 50.47 | 50.44 / 50.46 / 50.45 | 800.2; 801.1 | 3; 2 | 66.4; 12.5 |
+| tt, seed 2 | 49.96 / 49.99 / 49.97 | 49.92 / 50.00 / 49.95 | 800.2; 801.7 | 3; 2 | 62.2; 13.3 |
+| tt, seed 3 | 50.15 / 50.22 / 50.19 | 50.11 / 50.17 / 50.13 | 805.0; 803.2 | 1; 2 | 24.1; 13.7 |
+| tt, seed 4 | 50.00 / 50.04 / 50.02 | 49.98 / 50.04 / 50.01 | 800.3; 800.6 | 3; 2 | 70.9; 12.6 |
+| ss, seed 1 | 50.43 / 50.50 / 50.46 | 50.39 / 50.49 / 50.43 | 800.0; 802.2 | 2; 2 | 42.3; 13.5 |
+| ss, seed 2 | 49.93 / 49.98 / 49.95 | 49.86 / 49.89 / 49.87 | 799.6; 802.6 | 2; 3 | 42.7; 22.0 |
+| ss, seed 3 | 50.12 / 50.14 / 50.13 | 50.06 / 50.09 / 50.07 | 800.2; 804.2 | 1; 3 | 21.5; 23.6 |
+| ss, seed 4 | 49.95 / 50.02 / 49.98 | 49.88 / 49.97 / 49.92 | 799.6; 801.9 | 2; 2 | 41.4; 16.1 |
+
+Every figure moves by 0.1 % or less; the ss samples read 0.03-0.09 %
+lower, from a loop settled longer (their base runs read 24-34 ns after
+the cold start, the new ones after up to 40 ns of warm running).
+
+Sign-off set, `signoff sim signoff/climb.toml duty --corner C --samples 20
+-j 3 --out build/signoff-dutyx-C` (tt, ss; ff with `--samples 0`),
+2026-12-21, three of these calls and 3-5 other runs on the machine:
+
+| run | f, MHz | duty min-max, % | runs (calls with 1 / 2 / 3) | CPU, s |
+|---|---|---|---|---|
+| tt | 798.8 | 50.25-50.36 | 1 | 14.3 |
+| ss | 798.0 | 50.21-50.28 | 1 | 13.5 |
+| ff | 793.3 | 50.33-50.40 | 1 | 19.6 |
+| tt, 20 samples | 799.7-804.9 | 49.73-51.13 | 41 (0 / 19 / 1) | 409.4 |
+| ss, 20 samples | 801.5-805.9 | 49.65-51.07 | 48 (0 / 12 / 8) | 490.0 |
+
+43 calls, 92 ngspice runs, 946.9 CPU-s (the last clean-clone CI: 1583-1784
+CPU-s in 76 runs). The same decks by hand cost 0.6-0.7 of that (tt 8.9 s
+against 14.3 s; the sign-off header alone adds ~0.8 s a run), and the 11
+calls by hand above sum to 158.6 s, which scales to ~670 s for the 43. The
+bench's share of the CI, 700 CPU-s on an idle machine, is not shown met:
+no idle machine was at hand, and the sign-off's figure is over it. Most
+of the rest is in the ss samples' third run (8 of 20 still moving by
+more than 0.1 % after 8 ns).
+
+Duty-reference fault (tests/faults/duty_ref.patch, XRr2 l = 80, applied to
+a copy of circuits/, benches/ and build/bin, `bash benches/duty.sh tt`):
+duty_min_pct 43.39 % (43.4 % before; the row is at least 45 %), 800.4 MHz,
+two runs, 21.0 CPU-s. At ss the faulty loop (vc 0.84 V against the
+table's 1.11 V) was still moving by 0.15 % in its second full run, and the
+bench, then allowed one run more, stopped with no figure; the sign-off
+counts a fault caught only by a figure past its limit. The bench now goes
+on from the last cycle up to four runs more while the duty moves. Run
+again on the patched copy (build/run/lead-dutyf, schematic): tt 43.39 %
+(2 runs, 24.4 CPU-s), ss 43.38 % (3 runs, 35.2 CPU-s), ff 44.02 % (1 run,
+19.3 CPU-s).
+
+Crossing by hand, `RC=high bash benches/duty.sh ff 125 1.71`:
+50.22-50.23 % (mean 50.23 %), tap 46.1 %, band 2 at 0.560 VDD,
+802.3 MHz, four runs (probe at band 16: 478.8 MHz; band 2: 708.9, 844.5,
+802.3 MHz), 32.3 CPU-s.
 
 ## 6. Design failures
 
@@ -385,6 +464,14 @@ build/signoff-duty-C/spec/duty/*/command.log files).
     were still moving by 0.15-0.2 % at 30 ns. Fix: vc held at the corner's
     table level in the .op (the run before's level in a second run), and
     the window moved to 24-34 ns.
+12. Duty bench, ring kicked from a held state: the ring's start stepped
+    the starved rails, the step coupled onto the starving lines (vbn
+    +30 mV), and the ring ran 12 % fast, settling over 30 ns; the loop's
+    vc took a +0.08 V step. Runs of 34 ns, 22 CPU-s each, 1583-1784 CPU-s
+    over the 43 sign-off calls. Fix: the switching nodes held at a
+    settled ring's values, DC nodes from .op, `.nodeset` on the kit
+    resistors' inner nodes, later runs going on from the one before
+    (section 5.1).
 
 ## 7. Open problems
 
@@ -395,11 +482,12 @@ build/signoff-duty-C/spec/duty/*/command.log files).
   wcomp's VCTRL pin on the filter's IN node (circuits/pll.spice): the same
   DC voltage, as R3 carries no DC current; C2 is 5.3 pF, so 90 fF is 1.7%,
   and the pump's ripple on IN is far faster than the comparators.
-- duty: the operating points in duty.sh (band, VCTRL, gain, the loop's
-  vc) are for circuits/vco.spice as of 7339a7a; the bench finds 800 MHz
-  from a stale entry in up to three runs, and the table wants updating
-  once the revised VCO (port IRP) lands. The .ic holds the ring node
-  xvco.na by its name, which needs the node's label once the VCO is drawn.
+- duty: the tables in duty.sh (point, state, guess) are for the circuits
+  as of 5c55a0d (section 5.1); a stale table costs runs, not figures, as
+  the probe and the settling check still hold. The `.ic` and `.nodeset`
+  name internal nodes (xvco.na, the plates xvco.xba.b8, the kit
+  resistors' rb), which need their labels once the blocks are drawn.
+  Newton still fails on the op at ff (gmin stepping, ~4 s a run).
 - outbuf at 400 MHz settles at 49.3-50.1 % (outbuf.sp): the OTA still
   rectifies part of the larger ripple. No row asks for duty there.
 - outbuf's loop rings for ~40 ns after a large step (56 % drive from the

@@ -430,6 +430,72 @@ ngspice CPU time of one thread (user + sys, machine shared with other runs):
 Only vco.sh is meant for CI; vco_gain.sh (about 1.4 CPU-hours for its seven
 points) and vco_step.sh are design runs.
 
+### 10.1 The tuning bench's CPU
+
+`bash benches/vco.sh CORNER TEMP` as it stood (a copy run from
+build/run/vcox-orig, folders build/run/vcox-base-*, schematic), with four
+to six other ngspice runs on the machine, CPU seconds of one thread:
+
+| run | tt -40 C | tt 125 C | ss 125 C | ff -40 C | points, tt band 7 |
+|---|---|---|---|---|---|
+| CPU, s | 216.5 | 171.8 | 128.2 (two threads, 67 s wall) | 248.6 | 58.6 |
+| f_low / f_high MHz, overlap %; points at VL / Vmid / VH, MHz | 245.239 / 1426.807 / 26.23 | 209.582 / 1214.466 / 38.77 | 167.425 / 978.895 / 20.75 | 315.587 / 1784.129 / 43.23 | 548.457 / 813.584 / 1047.976 |
+
+Where the time goes. Every time step is at the step limit (rows of each
+record = tstop / tmax), so a point costs its length times its frequency.
+About 80 % of the steps are the 30 ns and 40 ns settles after each
+operating point, about 17 % the read windows. With KLU a time point costs
+about 9.5 ms here, 77 % of it in device load; each operating point about
+500 iterations, some 1.2 s.
+
+Measured and not adopted:
+1. Several points a transient, band code stepped behind 1 kOhm (design
+   runs build/run/vcox-exp/e1-ss and e2-ss, ss 125 C, one transient each,
+   steps of 25 and 30 ps). After ten units switch on at VL the frequency
+   is still rising 0.1 % in 5 ns 38 ns later, and band 10 reads 0.77 %
+   under the bench's figure; after ten units switch off at VH it is 0.5 %
+   high at 10 ns and 0.1 % at 20 ns. A band step settles no faster than a
+   start from the operating point, and one transient's step limit follows
+   its fastest band, so its slower points take more steps than alone.
+2. KLU (`.option klu`, build/run/vcox-klu-tt-T125): 138.2 s against
+   171.8 s at tt 125 C on the same time points, but f_low moved +0.045 %
+   (band 31 at VL) and band 30 at VH -0.023 %. The cycle-by-cycle frequency
+   of band 31 at VL scatters by +-0.3 % after 45 ns in both runs, and the
+   two runs part there: the 4-cycle figure carries about +-0.05 % of
+   numerical scatter, more than the 0.03 % that an unchanged figure allows.
+3. VCTRL steps: not run. Behind 50 kOhm and 0.4 pF a 0.65 V step needs
+   about 150 ns to come within 0.3 mV (0.03 % at 1/V), against 30-40 ns
+   for a start.
+4. A larger step limit and shorter settles: not tried. Both move the
+   figures: -0.34 % at 30 steps a cycle (doc/notes/model-fit.md, section
+   2.1 and its open item 1), and band 0 at VH still reads 0.25 % over its
+   45 ns value at 30 ns at ss 125 C (build/run/vcox-base-ss-T125, p9).
+
+Adopted for the range run only (benches/vco.sh, sign-off mode): KLU with
+40 steps a cycle (33 checked). Its rows keep over 20 % of margin, so a
+figure within 0.2 % serves; the exact points of `points` mode, which set
+the transistor loop's lock point, keep 55 steps and ngspice's own solver.
+Copies of the script side by side on a loaded machine (build/run/lead-vco-a,
+-b, -c, schematic):
+
+| run | CPU, s | f_low MHz | f_high MHz | overlap % |
+|---|---|---|---|---|
+| tt -40 C, as it stood (above) | 216.5 | 245.239 | 1426.807 | 26.23 |
+| tt -40 C, KLU, 55 steps | 157.9 | 245.239 | 1426.807 | 26.23 |
+| tt -40 C, KLU, 40 steps (adopted) | 137.9 | 244.965 | 1424.513 | 26.31 |
+| ss 125 C, KLU, 40 steps (adopted) | 114.9 | 167.169 | 978.096 | 20.81 |
+
+Threads. The ss 125 C run above used two threads. Every run of
+`benches/run` rewrites the shared start-up file build/spiceinit/.spiceinit,
+and a run that starts while another truncates it most likely reads no
+num_threads and runs two threads. benches/run now writes the file aside
+and renames it, and the deck sets `num_threads=1` in its own control block. With it, `bash benches/vco.sh points DIR tt "7:0.32
+7:0.5 7:0.68"` gave the same three frequencies to the last digit in 61.5 s
+(61.6 s wall, build/run/vcox-pts-tt), and the crossing of ff devices with
+high passives (`RC=high bash benches/vco.sh ff -40 1.89`, as
+benches/crossings.sh runs it; build/run/vcox-xing-ff-rc-high) gave f_low
+179.59 MHz, f_high 1264.96 MHz, overlap >= 41.20 % in 158.8 s.
+
 ## 11. Design failures and attempts
 
 The list with causes and fixes is in doc/failures.md (vco, items 8-16 are
