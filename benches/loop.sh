@@ -34,13 +34,15 @@ temp=${SIGNOFF_TEMP:-$("$root/benches/header" "$corner" | sed -n 's/^\.temp //p'
 P=$((N >> 2)); S=$((N & 3)); FREF=25e6; W=256
 K=290
 # transistor run: started in lock with REF 20 ps ahead of FB (FB late); the
-# divider released once the ring has settled from its start (within 0.01%
-# from about 60 ns at tt and ss, schematic)
+# divider released once the ring is within 0.01% of its settled frequency
+# (from 40 ns at tt and ff, 70 ns at ss; schematic), the frequency read from
+# there to the first FB edge
 E0=20e-12
-TSET=80e-9
-# settling run: first REF edge, length
+case $corner in ss) TREL=80e-9 ;; *) TREL=50e-9 ;; esac
+# settling run: first REF edge, length (lock from 2.0-6.2 us, and the
+# criterion's 25 cycles after it)
 SREF0=45e-9
-SSTOP=10e-6
+SSTOP=8e-6
 FTARGET=$(awk -v n=$N -v f=$FREF 'BEGIN{printf "%.6g", n*f}')
 # frequency pass: from the divider's release to past its first FB edge,
 # which comes about 25 VCO cycles after it at any N (its counters start
@@ -122,7 +124,7 @@ isum=$(awk -v v="$(sed -n 's/^vdd_v = //p' "$top/irp/run.log" | head -n 1)" \
 
 # ---- the transistor run's parts ----
 # the VCO is read from fread to the first FB edge
-trel=$TSET; fread=$TSET
+trel=$TREL; fread=$TREL
 # drawn filter values
 read -r c1 c2 c3 < <(sed -n 's/^+ .*c1=\([^ ]*\) c2=\([^ ]*\) r3=[^ ]* c3=\([^ ]*\) .*/\1 \2 \3/p' circuits/lpf.spice)
 [ -n "${c3:-}" ] || fail "no c1 c2 c3 in circuits/lpf.spice"

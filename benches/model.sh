@@ -28,8 +28,11 @@ else vdd=$("$root/benches/header" "$corner" | sed -n 's/^\.param vdd=//p'); fi
 if [ -n "${SIGNOFF_TEMP:-}" ]; then tcorner=$SIGNOFF_TEMP
 else tcorner=$("$root/benches/header" "$corner" | sed -n 's/^\.temp //p'); fi
 [ -n "$vdd" ] && [ -n "$tcorner" ] || fail "no supply or temperature for corner $corner"
-# grid and pump temperatures: the range, or the corner's own for the loop
-if [ $mode = loop ]; then temps=$tcorner; ptemps=$tcorner; else temps="-40 42.5 125"; ptemps="-40 125"; fi
+# grid and pump temperatures: the range's ends, and 42.5 C where the
+# corner's own lies between them (tt); the corner's own for the loop
+if [ $mode = loop ]; then temps=$tcorner; ptemps=$tcorner
+elif awk -v t="$tcorner" 'BEGIN{exit !(t > -40 && t < 125)}'; then temps="-40 42.5 125"; ptemps="-40 125"
+else temps="-40 125"; ptemps="-40 125"; fi
 t_start=$SECONDS
 
 # grid
@@ -37,10 +40,11 @@ fracs="0.32 0.5 0.68"
 FREF=25e6
 # VCO grid: one transient a level, band 31 then 16 then 0 (units off)
 bands="31 16 0"
-settle_start=30      # ns after the start: vbn, vbp and vk
-settle_band=12       # ns after a band step: plates from VSS
+settle_start=24      # ns after the start: vbn, vbp and vk
+settle_band=10       # ns after a band step: plates from VSS
 cycles=2             # cycles read a point
-steps=30             # time steps a cycle at band 0
+steps=25             # time steps a cycle at band 0
+steps_min=22         # checked on each window
 # pump: hold per point, us; longer after an IR step (vbn's 7.2 pF)
 hold=1
 hold_ir=1.5
@@ -76,27 +80,31 @@ guide() { # band frac corner temp
     g = (fr < 0.5) ? 1 + (fr - 0.5) * (1 - gl) / 0.18 : 1 + (fr - 0.5) * (gh - 1) / 0.18
     printf "%.5g\n", 1040e6 * 0.9625^b * (a0 + (a31 - a0) * b / 31) * g }'
 }
+
 # ---- 1. VCO grid: schedule ----
 # Each (temperature, level) is one transient from an operating point at
 # band 31, where no plate is off: a start at band 0 left every plate to
 # leak down from above. Units then switch off in two steps. A read window ends more
 # than a cycle before the next step: meas freq reads the phase inside the
 # cycle that straddles the window's end. The step limit follows band 0
-# (doc/notes/model-fit.md, section 2).
+# (doc/notes/model-fit.md, section 2). One ngspice run a temperature.
 vdir=$top/vco
-mkdir -p "$vdir"
+rm -rf "$vdir"; mkdir -p "$vdir"
 sched=$vdir/schedule.txt; : > "$sched"
-steps_file=$vdir/model_vco_steps.spice
-echo "* model_vco_steps.spice (benches/model.sh): corner $corner" > "$steps_file"
-echo ".param vcloop=$vc_loop" >> "$steps_file"
-k=0
+runs=()
 for tc in $temps; do
+  rdir=$vdir/T$tc; runs+=("$rdir")
+  mkdir -p "$rdir"
+  steps_file=$rdir/model_vco_steps.spice
+  echo "* model_vco_steps.spice (benches/model.sh): corner $corner, $tc C" > "$steps_file"
+  echo ".param vcloop=$vc_loop" >> "$steps_file"
+  k=0
   for fr in $fracs; do
     k=$((k + 1)); t=$settle_start; tb=()
     for b in $bands; do
       fg=$(guide "$b" "$fr" "$corner" "$tc")
       len=$(calc "($cycles + 0.5) / (0.9 * $fg) * 1e9")
-      echo "$k $tc $fr $b $t $(calc "$t + $len")" >> "$sched"
+      echo "$rdir $k $tc $fr $b $t $(calc "$t + $len")" >> "$sched"
       t=$(calc "$t + $len + 1.3 / (0.9 * $fg) * 1e9"); tb+=("$t"); t=$(calc "$t + $settle_band")
     done
     f0=$(guide 0 "$fr" "$corner" "$tc")
@@ -104,31 +112,42 @@ for tc in $temps; do
       "tc$k=${tb[1]}e-9 td$k=$(calc "${tb[1]} + 0.05")e-9 tstop$k=${tb[2]}e-9" \
       "tmax$k=$(calc "1 / ($steps * 1.1 * $f0)")" >> "$steps_file"
   done
+  [ "$k" = 3 ] || fail "the schedule at $tc C has $k transients, 3 expected"
+  # the deck's loop over the run's transients
+  sed "s/^foreach k 1 2 3 4 5 6 7 8 9\$/foreach k 1 2 3/" "$root/benches/model_vco.sp" > "$rdir/model_vco.sp"
+  [ "$(grep -c "^foreach k 1 2 3\$" "$rdir/model_vco.sp")" = 1 ] || fail "no transient loop in benches/model_vco.sp"
 done
-nt=$(echo $temps | wc -w)
-[ "$k" = $((3 * nt)) ] || fail "the schedule has $k transients, $((3 * nt)) expected"
-# the deck's loop over the schedule's transients
-sed "s/^foreach k 1 2 3 4 5 6 7 8 9\$/foreach k $(seq -s ' ' 1 $k)/" "$root/benches/model_vco.sp" > "$vdir/model_vco.sp"
-[ "$(grep -c "^foreach k $(seq -s ' ' 1 $k)\$" "$vdir/model_vco.sp")" = 1 ] || fail "no transient loop in benches/model_vco.sp"
-run_deck vco "$vdir" "$vdir/model_vco.sp" &
-pid_vco=$!
+nt=$(echo $temps | wc -w); nb=$(echo $bands | wc -w)
+[ "$(wc -l < "$sched")" = $((3 * nt * nb)) ] || fail "the schedule has $(wc -l < "$sched") points, $((3 * nt * nb)) expected"
+# bench model: its temperatures side by side, then the filter;
+# bench loop: its one run beside the filter (three ngspice runs at most)
+pid_vco=()
+for rdir in "${runs[@]}"; do run_deck vco "$rdir" "$rdir/model_vco.sp" & pid_vco+=($!); done
 
 # ---- 2. filter, precharge, comparators, fixed-current filter ----
 fdir=$top/filter
 mkdir -p "$fdir"
 echo ".csparam tcorner=$tcorner" > "$fdir/model_filter_params.spice"
-run_deck filter "$fdir" "$root/benches/model_filter.sp" &
-pid_filter=$!
+if [ $mode = loop ]; then run_deck filter "$fdir" "$root/benches/model_filter.sp" & pid_filter=$!; fi
 
-wait $pid_vco || fail "the VCO run failed"
-book vco "$vdir"
-vddv=$(sed -n 's/^vdd_v = //p' "$vdir/run.log" | head -n 1)
-[ -n "$vddv" ] || fail "no vdd_v in $vdir/run.log"
+for p in "${pid_vco[@]}"; do wait "$p" || fail "a VCO run failed"; done
+cpu_part[vco]=0
+for rdir in "${runs[@]}"; do
+  log "vco: ngspice cpu $(cat "$rdir/cpu.txt") s ($rdir)"
+  cpu_part[vco]=$(calc "${cpu_part[vco]} + $(cat "$rdir/cpu.txt")")
+done
+log "vco: ngspice cpu ${cpu_part[vco]} s, $nt runs"
+if [ $mode = model ]; then run_deck filter "$fdir" "$root/benches/model_filter.sp" & pid_filter=$!; fi
+vddv=$(sed -n 's/^vdd_v = //p' "${runs[0]}/run.log" | head -n 1)
+[ -n "$vddv" ] || fail "no vdd_v in ${runs[0]}/run.log"
+for rdir in "${runs[@]}"; do
+  [ "$(sed -n 's/^vdd_v = //p' "$rdir/run.log" | head -n 1)" = "$vddv" ] || fail "supply differs in $rdir/run.log"
+done
 lev=$(calc "$vddv / 2")
 csv=$fit/vco.csv
 echo "corner,temp_c,band,frac,vctrl_v,freq_hz,irp_a" > "$csv"
-while read -r k tc fr b t0 t1; do
-  f=$vdir/vco_k$k
+while read -r rdir k tc fr b t0 t1; do
+  f=$rdir/vco_k$k
   [ -s "$f" ] || fail "no waveform $f"
   at="$tc C, band $b, $fr VDD, $t0..$t1 ns"
   "$meas" freq "$f" 'v(osc_o)' --from "${t0}n" --to "${t1}n" --level "$lev" > "$vdir/p.txt" \
@@ -137,15 +156,15 @@ while read -r k tc fr b t0 t1; do
   awk -v c="$cy" -v m=$cycles 'BEGIN{exit !(c >= m)}' || fail "only $cy cycles read, $cycles asked ($at)"
   # time steps a cycle in the window: the step limit held
   n=$(awk -v a="${t0}e-9" -v z="${t1}e-9" 'NR > 1 && $1 >= a && $1 <= z {n++} END{print n + 0}' "$f")
-  awk -v n="$n" -v c="$cy" -v s=$steps 'BEGIN{exit !(n >= 0.9 * s * c)}' \
-    || fail "$n time steps over $cy cycles, under $steps a cycle ($at)"
-  ir=$(awk -v t="$tc" -v r="$fr" '$1 == "IRP" && $2 + 0 == t + 0 && $3 + 0 == r + 0 {print $4}' "$vdir/run.log")
-  [ -n "$ir" ] || fail "no IRP at $tc C, $fr VDD in $vdir/run.log"
+  awk -v n="$n" -v c="$cy" -v s=$steps_min 'BEGIN{exit !(n >= s * c)}' \
+    || fail "$n time steps over $cy cycles, under $steps_min a cycle ($at)"
+  ir=$(awk -v t="$tc" -v r="$fr" '$1 == "IRP" && $2 + 0 == t + 0 && $3 + 0 == r + 0 {print $4}' "$rdir/run.log")
+  [ -n "$ir" ] || fail "no IRP at $tc C, $fr VDD in $rdir/run.log"
   awk -v i="$ir" 'BEGIN{exit !(i > 0)}' || fail "IRP not positive at $tc C, $fr VDD"
   echo "$corner,$tc,$b,$fr,$(calc "$fr * $vddv"),$fq,$ir" >> "$csv"
 done < "$sched"
 rows=$(($(wc -l < "$csv") - 1))
-[ "$rows" = $((9 * nt)) ] || fail "vco.csv has $rows rows, $((9 * nt)) expected"
+[ "$rows" = $((3 * nt * nb)) ] || fail "vco.csv has $rows rows, $((3 * nt * nb)) expected"
 log "vco.csv: bands $bands at 3 levels and $temps C, $cycles cycles each after $settle_start/$settle_band ns (start/band), benches/model_vco.sp"
 
 # ---- 3. pump and PFD: IR from the grid ----

@@ -21,6 +21,7 @@ Vvc vcs 0 0
 Rvc vcs vctrl 500
 Cvc vctrl 0 0.4p $ C3's place, smaller
 * band code in two groups, 31 to 16 to 0, each line through 1 kOhm
+* bench loop ties each line to gs1 or 0, no step (benches/model.sh)
 Vglo gs1 0 pwl(0 {vdd} 1 {vdd}) $ units 1-16
 Vghi gs3 0 pwl(0 {vdd} 1 {vdd}) $ units 17-31
 Rt1 gs1 t1 1k
@@ -104,22 +105,17 @@ XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-op
-let vd = v(vdd)
+* only the vectors read
+save v(osc_o) i(virp)
+* supply from its source, no operating point
+let vd = @vdd[dc]
 set vdval = "$&vd"
 echo "vdd_v = $&vd"
-destroy all
 foreach k 1 2 3 4 5 6 7 8 9
   let tk = temp$k
   let vk = frac$k * $vdval
   option temp=$&tk
   alter vvc dc = $&vk
-  * IRP at the level, DC
-  op
-  let ir = i(virp)
-  let fk = frac$k
-  echo "IRP $&tk $&fk $&ir"
-  destroy all
   * band 31, then 16 at t1, then 0 at t2
   let t1 = ta$k
   let t1e = tb$k
@@ -130,6 +126,10 @@ foreach k 1 2 3 4 5 6 7 8 9
   alter @vghi[pwl] = [ 0 $vdval $&t1 $vdval $&t1e 0 ]
   alter @vglo[pwl] = [ 0 $vdval $&t2 $vdval $&t2e 0 ]
   tran 5p $&ts 0 $&tm
+  * IRP at the level, the transient's operating point
+  let ir = i(virp)[0]
+  let fk = frac$k
+  echo "IRP $&tk $&fk $&ir"
   wrdata vco_k$k v(osc_o)
   destroy all
 end

@@ -79,8 +79,6 @@ void require_span(const FitDir& f, const std::string& what) {
       for (double u : t) ok = ok || same(u, end, 0.01);
       if (!ok) throw Error(what + ": " + name + " has no rows at " + fmt(end) + " C (this case needs -40 to 125 C)");
     }
-  const std::vector<double> g = grid_temps(f.vco);
-  if (g.size() < 3) throw Error(what + ": vco.csv has " + std::to_string(g.size()) + " temperatures, three needed");
 }
 
 std::vector<int> grid_bands(const std::vector<GainRow>& rows) {

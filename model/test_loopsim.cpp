@@ -785,6 +785,18 @@ void test_fit_dir() {
     const VcoFit v1(one.vco);
     near(v1.curve(16, 42.5).freq(one.p.vmid_v), VcoFit(f.vco).curve(16, 42.5).freq(one.p.vmid_v), 1e-3,
          "fit dir: a grid at one temperature gives its own curve");
+    // the two ends alone (bench model at ss and ff): the range's cases take
+    // it, and ln f between the ends is a straight line in temperature
+    FitDir ends = f;
+    ends.vco.erase(std::remove_if(ends.vco.begin(), ends.vco.end(), [](const GainRow& r) { return r.temp_c == 42.5; }),
+                   ends.vco.end());
+    bool took = true;
+    try { require_span(ends, "ramp"); } catch (const Error&) { took = false; }
+    check(took, "fit dir: a grid at the two ends, for the range's cases");
+    const VcoFit v2(ends.vco);
+    const double fa = v2.curve(16, -40).freq(f.p.vmid_v), fb = v2.curve(16, 125).freq(f.p.vmid_v);
+    near(v2.curve(16, 42.5).freq(f.p.vmid_v), std::sqrt(fa * fb), 1e-9,
+         "fit dir: two ends, 42.5 C midway in ln f");
   }
   {
     FitDir narrow = f;  // IR levels 0.67, 2, 4 uA against IRP up to 6 uA
@@ -806,11 +818,12 @@ void test_fit_dir() {
 }  // namespace
 
 int main() {
-  const char* steps[] = {"filter", "vcofit", "grid bands", "pump", "quadrature", "free run", "linear kick",
-                         "static offset", "logic loop", "calibrate", "ramp steps", "ramp edge", "agree", "fit dir"};
-  void (*fns[])() = {test_filter, test_vcofit, test_grid_bands, test_pump, test_quadrature, test_free_running, test_linear_kick,
-                     test_static_offset, test_logic_loop, test_calibrate, test_ramp_steps, test_ramp_edge, test_agree,
-                     test_fit_dir};
+  const char* steps[] = {"filter",     "vcofit",    "grid bands", "pump",       "quadrature",
+                         "free run",   "linear kick", "static offset", "logic loop", "calibrate",
+                         "ramp steps", "ramp edge", "agree",      "fit dir"};
+  void (*fns[])() = {test_filter,       test_vcofit,      test_grid_bands,    test_pump,       test_quadrature,
+                     test_free_running, test_linear_kick, test_static_offset, test_logic_loop, test_calibrate,
+                     test_ramp_steps,   test_ramp_edge,   test_agree,         test_fit_dir};
   for (size_t i = 0; i < sizeof fns / sizeof fns[0]; ++i) {
     try {
       fns[i]();

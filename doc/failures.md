@@ -223,6 +223,18 @@ from schematic simulation (ngspice, the kit's models).
    from the fourth cycle still read 0.65 at ff (errors 2-11 ps); since the
    pump now starts from its cyclic state only the first cycle is left out,
    and the fit reads 0.914.
+9. Bench, not adopted: with the band from the guide and the loop's fit at
+   that band alone (about 200 CPU-s a corner less), the transistor VCO
+   inside the loop ran 0.21-0.23% off the fit (tt, ss), a second frequency
+   pass ran each time, and the main run's phase error drifted to -42.6
+   and -50.1 ps. With the first pass scaling the settling run's
+   oscillator, no retune was left but the drift stayed (-38.8, -49.3 ps),
+   and at ff (band 13, the logic's 16) the correction's fit read r^2
+   0.849: locked 0. Cause of the drift: the settling run's end, 1.8 us
+   after lock at ss, leaves the pump's slow nodes unsettled; band 13 left
+   the ff errors too little spread. Fix: the logic's search on the
+   three-band fit and the transistor gain run kept (doc/notes/loop.md,
+   section 6).
 
 ## rtl
 1. The reference port could not be named `ref`: a SystemVerilog keyword.
@@ -322,9 +334,30 @@ from schematic simulation (ngspice, the kit's models).
 10. The VCO grid could not be brought to 55 % of its CPU with its
    frequencies within 0.05 %. Cause: every read window sits on a
    settling tail (0.05-0.2 % a cycle), and ngspice keeps one step limit a
-   transient, so band 0's limit paces the start and band 31 too. Fix so
-   far: no separate operating points and only two vectors saved
-   (doc/notes/model-fit.md, section 2.3); open.
+   transient, so band 0's limit paces the start and band 31 too. Fix: no
+   separate operating points, two vectors saved, and, judged by the
+   model's rows (within 2 %), 25 steps a cycle, 24 / 10 ns settles and
+   two temperatures at ss and ff (doc/notes/model-fit.md, section 2.6).
+11. Bench loop's one-band fit: `loopsim --fit DIR agree` stopped with
+   "vco.csv: the grid needs bands 0 and 31" (tt, build/run/lfit-loop-tt).
+   Cause: the fit directory's check (model/fit.cpp) takes only the
+   contract's bands, and LoopSim's constructor reads IRP at Vmid from band
+   16. The tt, ss and ff runs were made with both taking it. The one-band
+   fit was not adopted (loop 9), and the change was withdrawn.
+12. Bench loop's grid at ss failed its VH read: the record ended 40 fs
+   before the read window (46.37090 against 46.37094 ns). Cause: the
+   deck's `$&` gives the stop to `tran` with six digits. Fix in that
+   attempt: the stop 0.1 ns past the window (withdrawn with it, loop 9).
+13. Bench loop on its one-band fit needed a second frequency pass at tt
+   (band 6 from the guide, the ring 0.21 % over the fitted lock point,
+   0.07 % at band 7) and at ss (band 0, 0.23 % under, 0.08 % on the gain
+   run's points), retuned the filter by 2.0 and 3.1 mV against 0.65 and
+   1.1 mV, and its phase error ran to -42.6 and -50.1 ps in ten cycles
+   (agreement 195 and 190 % against 84 and 110 %; at ss the spur's
+   stretch left the lock criterion by 0.02 ps). Cause: not traced. At ss
+   the grid's deck reads Vmid 0.15 % over vco.sh's (VCTRL behind 500 Ohm
+   against 50 kOhm); at tt band 6 locks 52 mV under Vmid, where the
+   three-point curve interpolates further. Not adopted (loop 9).
 
 ## logic bench (build/bin/logic_bench)
 1. The first ramp made no band step: its lock point was chosen 60 mV inside

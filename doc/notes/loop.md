@@ -60,17 +60,30 @@ and gain (250 MHz/V) are the first cut's.
    summed current against VCTRL comes from `benches/vco_irp.sp` (section 4).
 2. Settling run: `locked` by the design's criterion (last 25 reference
    cycles, frequency within 0.1%, phase error within +-50 ps), the lock time,
-   and the filter's three node voltages at the end.
+   and the filter's three node voltages at the end. It runs 8 us: lock came
+   at 2.0-6.2 us from Vmid (tt 4.3, ss 6.2, ff 2.0 us in the clean-clone
+   run on 5c55a0d), and the criterion needs 25 cycles (1 us) after it.
+   From -1 ns in place of -4.5 ns of starting phase error, lock came at
+   4.5 us (tt) and 5.9-6.0 us (ss) all the same: the frequency from Vmid
+   sets it (design runs, build/run/lead-st, schematic). Its last microseconds
+   also let the pump's inner nodes settle before their state is saved: with
+   lock 1.8 us before the end (ss) the main run's phase error drifted
+   further than with 3.8 us (below, section 6).
 3. Frequency passes: `loop.sp` with the reference held low. The ring
    starts from the operating point with its node nc held at 0, so every
    run starts it the same way. (Held at na, the ff operating point went
    unsolved after gmin and source stepping; started from the unheld
    operating point, the ring's start time moved with the filter's preset,
    and the first FB edge of the main run missed its prediction by 42 ps at
-   tt and 304 ps at ss.) It is within 0.01% of its settled frequency from
-   about 60 ns at tt and ss, held or not (schematic, build/run/ff-op). The
-   divider is released at 80 ns and the VCO is read from there to the first FB edge (about 111 ns), before the pump can act;
-   an earlier reading aims the retune wrong (failure loop 3). The first
+   tt and 304 ps at ss.) Read in 10 ns windows of the clean-clone run's
+   main runs (5c55a0d), it is within 0.01% of its settled frequency from
+   40 ns at tt and ff and from 70 ns at ss (800.14 MHz over 60-70 ns). The
+   divider is released at 50 ns at tt and ff and at 80 ns at ss, and the
+   VCO is read from there to the first FB edge (about 32 ns later), before
+   the pump can act; an earlier reading aims the retune wrong (failure
+   loop 3). Read from 70 ns over ten cycles only, the start frequency
+   scattered by 0.005% and the agreement moved from 67 to 122% at tt
+   (build/run/lead-loop, schematic). The first
    pass runs beside the settling run, with the filter at rest at the fitted
    oscillator's lock point; its frequency is carried to the settled control
    voltage by Kvco. The fitted oscillator and the transistor VCO inside the
@@ -272,6 +285,18 @@ over 350 ns with the reference held, tt), about 28 nA into the filter, and
 the top-to-IN gap decays in 150-230 ns against 60 ns from the drawn values:
 the pump's inner nodes relaxing from the settling run's state, which the
 model's pump (currents only) does not hold.
+
+Measured and not adopted: the band from the guide of benches/vco.sh and
+the loop's fit at that band alone (doc/notes/model-fit.md, section 2.5),
+with the first pass run before the settling run and scaling its
+oscillator (`bash benches/model.sh loop tt|ss|ff` on a copy,
+build/run/lead-v2, schematic, settling run 8 us). It cut about 200 CPU-s
+a corner, but the guide picked band 6 at tt (the logic 7) and 13 at ff
+(the logic 16); the transistor runs drifted from +11.5 to -38.8 ps (tt)
+and +13.9 to -49.3 ps (ss), the agreement read 222 / 198 / 93 %, and at
+ff the correction's fit read r^2 0.849, under 0.9: locked 0. The bench
+keeps the logic's search on the three-band fit and the transistor gain
+run (failures, loop 9).
 
 ## 7. Open
 

@@ -15,27 +15,36 @@ parameter comes from.
 | part | deck | what it holds | runs after |
 |---|---|---|---|
 | VCO grid | benches/model_vco.sp | bias, VCO, vco.sh's tap loads, a copy of the pump's IR input on IRP | start |
-| filter | benches/model_filter.sp | filter from its pins; bias, wcomp and lpf for precharge; bias and wcomp for the comparators; the VCO's MD, Rf, Cf, MF | start |
+| filter | benches/model_filter.sp | filter from its pins; bias, wcomp and lpf for precharge; bias and wcomp for the comparators; the VCO's MD, Rf, Cf, MF | the grid (bench model); start (bench loop) |
 | pump | benches/model_pump.sp | an up leg and a down leg, each fed by a 1:12 lvt mirror | the grid (IR levels) |
 | PFD | benches/model_pfd.sp | PFD into the pump at trim 15, IRP stage of the VCO (benches/irp_feed.sh) | the grid (IRP at Vmid) |
 
-At most three ngspice runs at once (VCO and filter, then pump and PFD).
+At most three ngspice runs at once: bench model runs the grid's
+temperatures side by side (three at tt, two at ss and ff), then filter,
+pump and PFD; bench loop runs its one grid run beside the filter, then
+pump and PFD.
 
 ## 2. VCO grid (vco.csv)
 
-Bands 31, 16, 0 at 0.32, 0.50 and 0.68 VDD; -40, 42.5 and 125 C: 27
-points. The loader takes any set of grid bands with 0 and 31 and at least
-three (doc/notes/model.md, section 2); between them ln f is linear in band.
-One ngspice run, nine transients (`.option klu`): one a temperature and
-level, each from an operating point at band 31, VCTRL held from a stiff
+Bench model: bands 31, 16, 0 at 0.32, 0.50 and 0.68 VDD; -40 and 125 C,
+and 42.5 C where the corner's own temperature lies between them (tt): 27
+points at tt, 18 at ss (125 C) and ff (-40 C), whose own temperature is an
+end (section 2.6). The loader takes any set of grid bands with 0 and 31 and
+at least three (doc/notes/model.md, section 2); between them ln f is
+linear in band, and with two temperatures ln f is a straight line in
+temperature. One ngspice run a temperature, side by side, three
+transients each (`.option klu`, section 2.4): one a level, each from an
+operating point at band 31, VCTRL held from a stiff
 source (500 Ohm, 0.4 pF). Units 17-31 switch off at t1 (band 16) and
 units 1-16 at t2 (band 0), each group line through 1 kOhm; the deck sets
-the two PWLs with `alter @vghi[pwl]` per transient. Settles: 30 ns after
-the start, 12 ns after a band step; 2 cycles read with `build/bin/meas
+the two PWLs with `alter @vghi[pwl]` per transient. Settles: 24 ns after
+the start, 10 ns after a band step; 2 cycles read with `build/bin/meas
 freq`, each window ending 1.3 cycles before the next step. Time step at
-most 1 / (30 x 1.1 f0), f0 the guide frequency of that transient's band
-0; every window is checked for at least 27 steps a cycle. IRP from one
-operating point a temperature and level, as before.
+most 1 / (25 x 1.1 f0), f0 the guide frequency of that transient's band
+0; every window is checked for at least 22 steps a cycle (section 2.6). IRP is read
+at each transient's own operating point (its first point), and the
+supply from its source's value: no separate operating point is run
+(section 2.3). Only OSC_O and IRP are saved.
 
 ### 2.1 What was measured (design runs, build/run/fitg-exp, tt, schematic)
 
@@ -66,6 +75,222 @@ from bands 0, 16 and 31 to bands 8 and 24 (ln f linear) errs by up to
 parabola through the three bands errs by up to 1.0 %. Part of this is the
 reference's own error; the grid's interpolation against a clean
 reference at bands 8 and 24 (benches/vco.sh points at -40 C) is not run.
+
+### 2.3 Cost of the grid (design runs, build/run/gridx-*, 2026-12-21, schematic)
+
+The present form (30 / 12 ns, 9 transients) at tt, one thread, machine
+under load: 298.97 s of CPU, 26587 time points, 104491 transient Newton
+iterations (3.9 a point) and 22030 in its 19 operating points, each by
+dynamic gmin stepping (about 1160 iterations, 1.9 s). The step limit
+binds nearly everywhere: the nine stops over their limits give 24002
+points of the 24962 accepted. Matrix load is 74 % of the CPU.
+
+Tried on the transient at -40 C, VL (tt) unless the row says:
+
+| change | CPU, one thread | grid against the present | kept |
+|---|---|---|---|
+| IRP from the transient's first point, VDD from its source (no `op`) | 38.4 to 35.4 s | identical; IRP identical | yes |
+| `save v(osc_o) i(virp)`, on the source-stepping deck | 32.4 to 29.4 s; at ff the nine transients 278.0 s against 278.6 s, within the machine's scatter | identical | yes |
+| `gminsteps=0` (source stepping) | 986 Newton iterations an operating point against 1514 | within 0.005 % | no: failures 9 |
+| `abstol=1e-10` | none (3.9 iterations a point) | -0.02 to +0.06 % | no |
+| `rshunt=1e10` | none | -0.12 to -0.16 % | no |
+| VL at VH's step limit, as one transient over three levels needs | 2787 to 3829 time points | band 16 +0.09 %, band 0 +0.29 % | no |
+| 42.5 C from -40 and 125 C, linear in f / in ln f | a third of the grid | band 0 off by 1.0-1.6 % / 0.7-0.9 % (bound 0.1 %) | no |
+| 27 C, three levels (bench loop's case), the source-stepping deck | 114.5 to 94.1 s | within 0.013 %; IRP within 1e-5 | |
+
+Every read sits on a settling tail (per-cycle frequency, build/run/
+gridx-base-tt): band 31 at VL, -40 C still falls from 245.82 to 245.63 MHz
+over 32-45 ns; band 16 falls about 0.05 % a cycle at its read; band 0
+falls 0.1-0.2 % a cycle at VL, -40 C and 0.05 % a cycle at VH, 125 C. A
+read moved by one cycle, a shorter start or a shorter plate settle
+therefore moves the grid by more than 0.05 %. ngspice holds one step
+limit a transient (tmax is set when it starts, and `resume` keeps it),
+so band 0's limit also paces the start and band 31 (about 118 points a
+band-31 cycle against 36-40 at band 0). Three levels in one transient
+would need VH's limit throughout and cost more points than three
+transients, even with the start paid once; the levels were therefore
+not joined.
+
+Whole fits before and after (`SIGNOFF_DIR=build/run/gridx-base-CORNER`
+and `gridx-new-CORNER`, `bash benches/model.sh CORNER`; ss after in
+gridx-new2-ss), one at a time on a shared machine:
+
+| corner | cpu_vco_s before, after | operating-point iterations | operating points' CPU | time points, transient iterations |
+|---|---|---|---|---|
+| tt | 298.97, 326.25 | 22030, 10217 | 35.5, 27.8 s | 26587, 104491 both |
+| ss | 273.82, 252.79 | 21953, 12192 | 39.1, 24.2 s | 23881, 92602 both |
+| ff | 311.93, 294.06 | 20090, 7919 | 33.1, 15.9 s | 29747, 119004 both |
+
+The transients are the same work before and after, so the change in
+cpu_vco_s beyond the operating points is the machine's load: at tt the
+same nine transients took 302.2 s after against 262.1 s before. The grid
+(27 points) is identical at tt, ss and ff, IRP within 4e-6, and every
+model row is unchanged. The saving is the operating points' share,
+about 6 % of the grid.
+
+### 2.4 Three runs side by side (bench model)
+
+The nine transients share nothing: each starts from its own operating
+point, and the deck's loop destroys every vector after each. benches/
+model.sh therefore writes one deck a temperature (vco/T-40, vco/T42.5,
+vco/T125, each with its own model_vco_steps.spice and the loop over
+transients 1 2 3) and runs the three at once; every window is checked as
+before, and `cpu_vco_s` is the sum of the three runs. The filter run waits
+for the grid, beside pump and PFD, so that no more than three ngspice runs
+are out at once.
+
+Run: `SIGNOFF_DIR=build/run/lfit-model-tt bash benches/model.sh tt`
+(2026-12-21, schematic, machine shared with other runs) against the one-run
+fit on the same deck (build/run/gridx-new-tt, section 2.3):
+
+| figure | one run | three side by side |
+|---|---|---|
+| vco.csv, 27 points | | identical, every digit (IRP too) |
+| params.txt, pump.csv, filter.csv | | identical |
+| step, full, us | 3.24, 10.76 | 3.24, 10.76 |
+| bandwidth, MHz; phase margin, deg; ramp phase, deg | 0.9837-1.3360; 51.45; 48.29 | 0.9837-1.3360; 51.45; 48.29 |
+| cpu_vco_s | 326.25 | 291.38 (109.44 at -40 C, 94.79 at 42.5 C, 87.15 at 125 C) |
+| fit_cpu_s; cpu_s | 385.74; 396.68 | 339.00; 349.05 |
+| wall, whole script, s | 374 | 144 (the grid about 110) |
+
+The CPU is the same work; its difference is the machine's load. The wall
+on the grid falls to that of its slowest temperature, -40 C, where the
+ring is fastest.
+
+### 2.5 Bench loop's grid at one band (measured, not adopted)
+
+Bench loop needs the ring at one band only, the band its transistor run
+locks in, and measures it twice: the grid of three bands at the corner's
+temperature (about 110-140 s of CPU) and then the gain run of benches/
+loop.sh (`vco.sh points` at that band, about 80-95 s). Tried on a copy:
+benches/model.sh in loop mode picked the band first and measured that
+band alone, at vco.sh's exact points' settings, and benches/loop.sh took
+its band and three points from the fit's vco.csv in place of `loopsim cal`
+and the gain run. It was not adopted: the transistor runs drifted further,
+and at ff the correction's fit fell under r^2 0.9 (locked 0;
+doc/notes/loop.md, section 6; failures, loop 9). What follows is the
+record of that attempt.
+
+The band: the logic's search at Vmid, MSB first (a bit stays set while the
+band still runs at or above N fref), run on model.sh's guide (the straight
+lines of benches/vco.sh) at Vmid and the corner's temperature, since no
+measured ring exists before the grid. The guide is a fit of the sign-off
+runs' range ends, not of every band, so the band may differ from the one
+the logic would find on the transistor ring. benches/loop.sh therefore
+checks that N fref locks inside VL..VH with at least a tenth of the window
+to spare at each end, and fails plainly otherwise. Cases: tt 27 C, N 32,
+the guide gives band 6 (826.9 MHz at Vmid), where the logic's search on
+the earlier three-band fit (build/run/fit-loop-tt) gave band 7; at ff -40 C
+the guide gives band 13 against the logic's 16 on its fit
+(build/run/fit-loop-ff; band 16 at Vmid 801.8 MHz there, the guide 740.6
+MHz, 7.6 % low), a difference of three bands; ss 125 C gives band 0 on
+both. ff is not run in this form.
+
+The grid: the band's unit lines tied high or low for the whole transient
+(model.sh rewrites the deck's 31 unit lines to gs1 or ground; no group
+step), one transient a level, read from 40 ns to the stop, at least 4
+cycles, at most 1 / (55 x 1.15 f_guide) a step and at least 45 steps a
+cycle in the window, the window's end at 40 ns + 5 / (0.85 f_guide) and
+the stop 0.1 ns after it (failures, model fit 12; the tt run below stopped
+at the window's end); IRP as in bench model, at the transient's first
+point. vco.csv then holds three rows.
+The loader takes a grid of one band for the cases that stay in it (agree)
+and refuses any other band (doc/notes/model.md, section 2).
+
+Runs (2026-12-21, schematic, machine shared with other runs):
+`SIGNOFF_DIR=build/run/lfit-loop-tt bash benches/model.sh loop tt`
+against bench loop by hand before this change (the band search on a
+three-band fit at 27 C, then the gain run; build/run/lead-loop, loop-tt2),
+both with the transistor run's release at 50 ns and an 8 us settling run.
+The run after was made with the fit directory's check and LoopSim taking a
+grid of one band (doc/notes/model.md, section 12).
+
+| figure, tt, N 32 | before | after |
+|---|---|---|
+| band; trim; C_L, C_H | 7; 13; 175, 335 | 6; 14; 182, 346 |
+| band's points at VL, Vmid, VH, MHz | 548.52, 813.58, 1047.98 (gain run, band 7) | 569.01, 843.71, 1084.23 (grid, band 6) |
+| Kvco, MHz/V; lock point, V (window 0.576-1.224) | 818.3; 0.8834 | 847.8; 0.8484 |
+| settling run: locked; lock time, us; largest error, ps | 1; 4.29; 4.8 | 1; 5.57; 8.0 |
+| frequency passes; retune of the settled VCTRL, mV; first pass, MHz | 1; -0.65; 800.55 | 2; -1.98; 801.70 |
+| count; phase error first, last, ps | 32-32; 16.4, -12.1 | 32-32; 15.7, -42.6 |
+| charge gain, fC/ps (r^2); its zero, ps | 0.0174 (0.997); 7.8 | 0.0190 (0.998); 5.3 |
+| spur stretch: largest error, ps; in lock | 12.1; 1 | 42.6; 1 |
+| spur, dBc; power, mW; locked | -68.8; 8.073; 1 | -65.1; 7.988; 1 |
+| agreement, % | 83.8 | 195.3 |
+| CPU s: grid; filter, pump, PFD; fit | about 187 (fit) | 73.33; 11.04, 10.35, 13.41; 108.13 |
+| CPU s: calibration (gain run + IRP); settling; passes; transistor run | 111.61; 294.95; 148.35; 700.76 | 8.17; 242.22; 238.16; 602.78 |
+| CPU s, whole; wall s | 1255.67 + the fit's; 1119 + the fit's | 1199.46; 1072 |
+
+The grid's three points against vco.sh's gain run at band 6 on the same
+machine (`bash benches/vco.sh points build/run/lfit-gain6-tt tt
+"6:0.32 6:0.5 6:0.68"`, 80.2 s of CPU: 568.94, 843.13, 1083.92 MHz): +0.014,
++0.069 and +0.029 %. The two decks differ in VCTRL's source (500 Ohm
+against 50 kOhm) and IRP's load (the pump's IR input against one diode).
+
+The saving is the gain run (95 s) and the grid's two other bands (the
+grid 73 s against 110-140 s); the second frequency pass (about 90 s)
+gave part of it back at tt. The first pass read the transistor ring in
+the loop 0.21 % above the fitted points' lock point, against 0.07 % at
+band 7: band 6 locks 52 mV under Vmid, against 17 mV for band 7, where the
+three-point curve interpolates further (likely, not traced). The phase
+error then ran to -42.6 ps over ten cycles, still in lock, and the
+agreement fell to 195 %; the larger retune of the filter's nodes against
+the pump's state from the settling run is a suspect, not traced (failures,
+model fit 13).
+
+`SIGNOFF_DIR=build/run/lfit-loop-ss bash benches/model.sh loop ss`, with
+the stop 0.1 ns past the window, against the earlier bench loop run at ss
+(build/run/fit-loop-ss, the gain run at band 0; its transistor release at
+80 ns, then as now):
+
+| figure, ss 125 C, N 32 | before | after |
+|---|---|---|
+| band; trim; C_L, C_H | 0; 16; 179, 313 | 0; 16; 179, 313 |
+| band 0 at VL, Vmid, VH, MHz | 560.19, 790.43, 978.85 (gain run) | 560.40, 791.59, 979.31 (grid: +0.037, +0.147, +0.047 %) |
+| Kvco, MHz/V; lock point, V (window 0.547-1.163) | 612.2; 0.8706 | 609.9; 0.8688 |
+| frequency passes; retune, mV; first pass, MHz | 1; +1.12; 799.33 | 2; +3.07; 798.13 |
+| settling run: locked; lock time, us; largest error, ps | 1; 6.17; 6.5 | 1; 6.01; 26.0 |
+| phase error last, ps; spur stretch largest error, ps; in lock | -32.0; 32.1; 1 | -50.06; 50.02; 0 |
+| spur, dBc; power, mW; locked (two-run form) | -75.8; 6.876; 1 | -79.0; 6.876; 1 |
+| agreement, % | 109.6 | 190.1 |
+| CPU s: grid; fit | | 53.19; 89.87 |
+| CPU s: calibration; settling; passes; transistor run | | 8.02; 186.61; 264.00; 556.97 |
+| CPU s, whole; wall s | | 1195.34; 957 |
+
+At ss the grid's Vmid reads 0.15 % over the gain run's, so the fitted lock
+point sits low and the first pass reads the ring 0.23 % slow: a second
+pass, and a retune of 3.1 mV. At both corners the phase error then ran
+further than before (tt -42.6, ss -50.1 ps in ten cycles), and at ss the
+spur's stretch left the lock criterion by 0.02 ps; `locked` (settled,
+count N, correction's sign) still reads 1. Open (failures, model fit 13):
+the grid's deck against the gain run's (VCTRL behind 500 Ohm against
+50 kOhm, IRP's load), and whether the larger retune against the pump's
+saved state drives the drift.
+
+### 2.6 Shorter settles, a coarser step and two temperatures at ss and ff
+
+For the CI's budget (120 CPU-minutes; the grid runs in bench model and in
+the planted fault cp_seg3 at every corner). The model's rows, not the
+grid's last 0.05 %, judge it: with 30 steps a cycle and 30/12 ns settles
+against 25 steps and 24/10 ns (`bash benches/model.sh tt` on a copy,
+build/run/lead-g25, schematic, the grid's deck before section 2.4):
+
+| row | 30 steps, 30/12 ns | 25 steps, 24/10 ns | 20 steps, 30/12 ns |
+|---|---|---|---|
+| step_settle, us | 3.24 | 3.24 | 3.24 |
+| full_settle, us | 10.76 | 10.96 | 11.00 |
+| ramp_phase, deg | 48.29 | 48.40 | 50.05 |
+| bw_min, MHz | 0.9837 | 0.9806 | 0.9560 |
+| bw_max, MHz | 1.3360 | 1.3195 | 1.3336 |
+| pm_min, deg | 51.45 | 51.65 | 51.48 |
+| cpu_vco_s (loaded machine) | 299-326 | 193.8 | 231.9 |
+
+20 steps a cycle moved bw_min by -2.8 % and was not taken. At ss and ff
+the corner's own temperature is a grid end, and the middle temperature
+serves only the ramps between the ends: there the grid keeps -40 and 125 C
+and ln f runs straight between them. Interpolated so, 42.5 C misses the
+measured point by 0.7-1.6 % at band 0 (section 2.3), about the band
+interpolation's own error (section 2.2).
 
 ## 3. Pump table (pump.csv)
 
@@ -125,14 +350,14 @@ full 10.72 us, no slip, bandwidth 0.948-1.325 MHz, least phase margin
 51.6 deg, which stand for no design figure.
 
 Open:
-1. The budget: the VCO grid is not at 100 s a corner. Each of the nine
-   transients needs about 30 ns from its start and 12 ns after each band
-   step at band 0's step limit, about 60 ns at 30-36 steps a band-0
-   cycle: an estimate of 200-250 s at 11.6 ms a time point. Below that
-   the settling tails (vbn, the off plates) or the step error (-0.34 % at
-   30 steps, -0.9 % at 20) pass 0.3 %.
-2. The form of section 2 (band 31 first, 30 / 12 ns) is not run at any
-   corner; ss and ff are not run in any form of this change.
+1. The budget: with the grid's last 0.05 % kept, about 6 % was saved
+   (section 2.3, failures 10); judged by the model's rows instead, 25
+   steps a cycle and 24 / 10 ns settles, and two temperatures at ss and
+   ff, took the grid to 108-194 s a corner (section 2.6). A grid settled
+   further (or one transient a band, each at its own limit) is not run.
+2. The form of section 2 (band 31 first, 30 / 12 ns) was run at tt, ss
+   and ff (section 2.3); its three runs side by side at tt only
+   (section 2.4).
 3. The pump hold against a DC point (section 3).
 4. `cpu_s` is printed by the script's end (the loop model's part); the
    fit's own ngspice CPU is `fit_cpu_s`.

@@ -31,12 +31,14 @@ no value ends the run with a message on stderr and status 1.
 As the specification's contract gives it: params.txt, vco.csv, pump.csv,
 filter.csv. The loader (model/fit.cpp) requires every key of params.txt
 (other keys pass, a line that is not `key value` fails, a key given twice
-fails), every column of each table, and a VCO grid by VL, Vmid, VH by -40,
-42.5, 125 C. The grid's bands are those in vco.csv: any set that holds
+fails), every column of each table, and a VCO grid by VL, Vmid, VH by -40
+and 125 C, and 42.5 C where given. The grid's bands are those in vco.csv: any set that holds
 bands 0 and 31 and at least three bands in all, each band at every
 temperature and level (grid_bands()). Between grid bands ln f, VCTRL and
 IRP are linear in band (the two neighbouring grid bands), and quadratic in
-temperature through the three grid temperatures, whatever the bands. The
+temperature through the three grid temperatures, whatever the bands; with
+the two ends alone (bench model at ss and ff, doc/notes/model-fit.md,
+section 2.6) they are linear in temperature. The
 pump needs two IR levels or more of every code at each OUT level and both
 temperature ends, IR levels that span the grid's IRP (within 15%, as
 loopcalc's Pump allows), and filter rows at both ends. Rows of another
@@ -235,7 +237,8 @@ up and a down scale; the drawn filter at tt):
 | agree | e(1) reproduced; a file written from the model reads 0%; one error moved by e(1)/5 either way reads 20%; missing and garbled lines fail |
 | fit dir | a whole directory reads; a missing key, a garbled line, a non-number, a repeated key, a missing column, a missing grid point, a garbled or short row, a missing filter temperature, pump IR levels short of the grid's IRP, a missing file each fail |
 
-394 checks, 0 failed; 10.5 s of CPU, 8 s of it the edge ramps. Mutants
+396 checks, 0 failed (a grid of the two temperature ends takes the
+range's cases and gives 42.5 C midway in ln f); 10.5 s of CPU, 8 s of it the edge ramps. Mutants
 tried by hand on loopsim.cpp, each failing tests: the pump's sign swapped
 (linear kick, logic loop, ramp), N + 1 at the reload (free run, kick,
 ramp), the reset pulse doubled (static offset), the error's sign swapped
