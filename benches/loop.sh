@@ -33,12 +33,14 @@ temp=${SIGNOFF_TEMP:-$("$root/benches/header" "$corner" | sed -n 's/^\.temp //p'
 # loop and calibration
 P=$((N >> 2)); S=$((N & 3)); FREF=25e6; W=256
 K=290
-# transistor run: started in lock with REF 20 ps ahead of FB (FB late); the
+# transistor run: started in lock with REF 40 ps ahead of FB (FB late: at
+# 20 ps the ff errors spread too little for the correction's fit); the
 # divider released once the ring is within 0.01% of its settled frequency
 # (from 40 ns at tt and ff, 70 ns at ss; schematic), the frequency read from
-# there to the first FB edge
-E0=20e-12
-case $corner in ss) TREL=80e-9 ;; *) TREL=50e-9 ;; esac
+# there to the first FB edge. ff from 80 ns too: released at 50 ns its
+# correction's fit read r^2 0.88-0.90 with REF 20 or 40 ps ahead
+E0=40e-12
+case $corner in tt) TREL=50e-9 ;; *) TREL=80e-9 ;; esac
 # settling run: first REF edge, length (lock from 2.0-6.2 us, and the
 # criterion's 25 cycles after it)
 SREF0=45e-9
@@ -101,9 +103,27 @@ else
     if awk -v f="$f" -v t="$FTARGET" 'BEGIN{exit !(f >= t)}'; then band=$try; fi
   done
 fi
-# the band at VL, Vmid, VH
-vco_point "$top/gain" "$band:0.32 $band:0.5 $band:0.68"
+# the band at VL, Vmid and VH, one run a level, beside the VCO's summed
+# current against VCTRL (for the settling run's IRP)
+gpid=()
+for k in 1 2 3; do
+  fr=$(echo 0.32 0.5 0.68 | cut -d ' ' -f $k)
+  mkdir -p "$top/gain$k"
+  ( timed "$top/gain$k/times.txt" bash "$root/benches/vco.sh" points "$top/gain$k" "$corner" "$band:$fr" ) &
+  gpid+=($!)
+done
+mkdir -p "$top/irp"
+( RUN_DIR=$top/irp timed "$top/irp/times.txt" "$root/benches/run" benches/vco_irp.sp "$corner" 2> "$top/irp.err" ) &
+ipid=$!
+for k in 1 2 3; do
+  wait "${gpid[$((k - 1))]}" || fail "VCO run failed in $top/gain$k"
+  book cal "$(cpu_read "$top/gain$k/times.txt")"
+done
+wait $ipid || { cat "$top/irp.err" >&2; fail "the VCO's IRP run failed"; }
+book cal "$(cpu_read "$top/irp/times.txt")"
+mkdir -p "$top/gain"
 csv=$top/gain/tuning.csv
+{ head -n 1 "$top/gain1/tuning.csv"; for k in 1 2 3; do sed -n 2p "$top/gain$k/tuning.csv"; done; } > "$csv"
 read -r v1 v2 v3 < <(awk -F, 'NR > 1 {printf "%s ", $2} END{print ""}' "$csv")
 read -r f1 f2 f3 < <(awk -F, 'NR > 1 {printf "%s ", $3} END{print ""}' "$csv")
 [ -n "$f3" ] || fail "the gain run gave fewer than three points"
@@ -115,9 +135,6 @@ cl=$(fig "$top/trim.txt" count_low); ch=$(fig "$top/trim.txt" count_high)
 "$meas" lockpoint "$csv" --target "$FTARGET" > "$top/lockpoint.txt" || fail "800 MHz lies outside band $band's curve"
 vlock=$(fig "$top/lockpoint.txt" vlock_v); kvco=$(fig "$top/lockpoint.txt" kvco_hz_per_v)
 vmid=$v2
-# the VCO's summed current against VCTRL, for the settling run's IRP
-RUN_DIR=$top/irp sim cal "$root/benches/run" benches/vco_irp.sp "$corner" 2> "$top/irp.err" \
-  || { cat "$top/irp.err" >&2; fail "the VCO's IRP run failed"; }
 isum=$(awk -v v="$(sed -n 's/^vdd_v = //p' "$top/irp/run.log" | head -n 1)" \
   '$1 == "point" && $2 == "frac" && $4 == "isum_a" {n++; printf " vs%d=%.6g is%d=%s", n, $3*v, n, $5} END{if (n != 5) exit 1}' \
   "$top/irp/run.log") || fail "benches/vco_irp.sp gave no five points of the sum"

@@ -19,7 +19,7 @@ t_begin=$(date +%s.%N)
 
 # run lengths
 cycles_exact=4       # range ends, loop calibration
-settle_bound=30e-9   # overlap bound points
+settle_bound=24e-9   # overlap bound points, a lower bound
 cycles_bound=2
 steps=55             # time steps a cycle
 steps_min=45         # checked on each record

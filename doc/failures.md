@@ -235,6 +235,14 @@ from schematic simulation (ngspice, the kit's models).
    the ff errors too little spread. Fix: the logic's search on the
    three-band fit and the transistor gain run kept (doc/notes/loop.md,
    section 6).
+10. The clean-clone run on 4cb04ea failed lock at ff: the correction's
+   fit read r^2 0.883 (errors 20.3 to -1.8 ps; the second cycle still
+   0.2 fC over the line), against 0.945 in the run on 5c55a0d. Cause:
+   REF 20 ps ahead gives the ff loop, the fastest to correct, too little
+   spread of error against its numerical scatter, and the divider released
+   at 50 ns (80 ns in the run on 5c55a0d). REF 40 ps ahead alone read 0.900
+   (build/run/lead-v4). Fix: REF 40 ps ahead (inside the lock criterion's
+   50 ps), and the divider at ff released at 80 ns again.
 
 ## rtl
 1. The reference port could not be named `ref`: a SystemVerilog keyword.

@@ -49,7 +49,8 @@ and gain (250 MHz/V) are the first cut's.
    N fref at Vmid); without FIT_DIR, loop.sh searches on the transistor VCO
    (`benches/vco.sh points`, five points). Either way the band is then
    measured on the transistor VCO (bias + VCO + tap loads) at VL, Vmid and
-   VH. N is an argument (16..32, P = N >> 2, S = N & 3); the frequency
+   VH, one `vco.sh points` run a level side by side with the summed-current
+   run (about 50 s of wall less than one run of three points). N is an argument (16..32, P = N >> 2, S = N & 3); the frequency
    pass reads to 30 VCO cycles after the divider's release, since its
    first edge comes about 25 cycles after it at any N (doc/notes/divider.md). The trim is the design's rule in the logic's
    integers, `build/bin/meas trim`: C_L and C_H = floor(W f / (N fref)) at
@@ -78,7 +79,10 @@ and gain (250 MHz/V) are the first cut's.
    tt and 304 ps at ss.) Read in 10 ns windows of the clean-clone run's
    main runs (5c55a0d), it is within 0.01% of its settled frequency from
    40 ns at tt and ff and from 70 ns at ss (800.14 MHz over 60-70 ns). The
-   divider is released at 50 ns at tt and ff and at 80 ns at ss, and the
+   divider is released at 50 ns at tt and at 80 ns at ss and ff (at ff
+   released at 50 ns, the correction's fit read r^2 0.883 and 0.900 with
+   REF 20 and 40 ps ahead, build/run/lead-v4, against 0.945 from 80 ns;
+   failure loop 10), and the
    VCO is read from there to the first FB edge (about 32 ns later), before
    the pump can act; an earlier reading aims the retune wrong (failure
    loop 3). Read from 70 ns over ten cycles only, the start frequency
@@ -91,8 +95,10 @@ and gain (250 MHz/V) are the first cut's.
    move together by (800 MHz - f) / Kvco and the first FB edge by the ratio
    of the frequencies. A second pass (secant) checks a retune of 0.1% or
    more; a smaller one is checked by the main run's own start.
-4. Main run: started in lock, REF's mid-level crossing 20 ps ahead of the
-   first FB edge's (FB late), ten reference cycles. Started with REF and FB
+4. Main run: started in lock, REF's mid-level crossing 40 ps ahead of the
+   first FB edge's (FB late), ten reference cycles. At 20 ps the clean-clone
+   run on 4cb04ea read the ff correction's fit at r^2 0.883 and failed
+   lock there (failure loop 10). Started with REF and FB
    together, the error at ff stayed within 5 ps, too little spread for the
    correction's fit (r^2 0.80). With the fit from the fourth cycle, as when
    the pump started from its operating point and its first three pulses

@@ -472,7 +472,9 @@ Measured and not adopted:
    45 ns value at 30 ns at ss 125 C (build/run/vcox-base-ss-T125, p9).
 
 Adopted for the range run only (benches/vco.sh, sign-off mode): KLU with
-40 steps a cycle (33 checked). Its rows keep over 20 % of margin, so a
+40 steps a cycle (33 checked), and 24 ns in place of 30 ns of settling
+before the overlap bound's points (a lower bound, whose row has over four
+times its margin; the range ends keep 40 ns). Its rows keep over 20 % of margin, so a
 figure within 0.2 % serves; the exact points of `points` mode, which set
 the transistor loop's lock point, keep 55 steps and ngspice's own solver.
 Copies of the script side by side on a loaded machine (build/run/lead-vco-a,
