@@ -18,8 +18,10 @@ unit: tools
 	$(MAKE) -C model test
 	$(MAKE) -C rtl all
 
+# twelve runs at once: the loop bench's three corners start with the VCO
+# and model benches' nine, not after them
 signoff: tools
-	signoff run signoff/climb.toml
+	signoff run -j 12 signoff/climb.toml
 
 test: unit signoff
 
