@@ -240,13 +240,13 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - The ten-cycle transistor run can't agree with a fitted model within 20%.
      - high
      - Plates biased (F10), pre-run removed, offset traced (O7), start frequency checked on the stretch before the first reference edge. The model starts from the transistor run's state: its filter nodes at the first reference edge, its measured start frequency, and e(1).
-     - ``bash benches/model.sh loop tt`` (transistor run against the model on the tt fit, by hand): 70.3 % against 20 %; ``.ci/run``, bench loop: 66.7 / 114.6 / 36.4 % (tt / ss / ff); the transistors' correction runs two to three cycles ahead of the model (doc/notes/loop.md, section 6).
+     - ``bash benches/model.sh loop tt`` (transistor run against the model on the tt fit, by hand): 70.3 % against 20 %; ``.ci/run`` on 5c55a0d, bench loop: 66.7 / 114.6 / 36.4 % (tt / ss / ff); on 246d94a, with REF 40 ps ahead in place of 20: 42.5 / 76.3 / 17.6 %; the transistors' correction runs two to three cycles ahead of the model (doc/notes/loop.md, section 6).
      - open (signoff/pending: model_agreement)
    * - F5
      - CI runs 40-62 minutes.
      - high
-     - Budget in CPU time: every bench prints wall_s and cpu_s, CI sums them with the faults' reruns; the vco bench reads ten points in one run per corner, the loop bench has no pre-run, the model's fit for the loop runs at one temperature.
-     - ``.ci/run`` on clean clones (8 cores, 2026-12-21), with the model bench and four faults: 41 min 11 s and 44 min 5 s wall; 146.7 and 191.4 CPU-minutes (first run: loop 68, duty 26, the pump-segment fault's three model reruns 20, model 15.5, vco 14, the rest 3). The same benches' CPU time moved by 30 % with the machine's load (vco 861 s in the first, 2614 s in the second; 176 s by hand for one of its six runs on an idle machine against 149 and 485). The model's VCO grid (nine transients of the 288-device VCO, 180-270 CPU-s a corner) runs in three benches.
+     - Budget in CPU time: every bench prints wall_s and cpu_s, CI sums them with the faults' reruns. Cuts: the duty bench starts each run from a settled ring's state (18 ns runs); the vco range run with KLU, 40 steps a cycle and 24 ns before the bound points; the model grid one ngspice run a temperature side by side, 25 steps a cycle and 24/10 ns settles (rows within 2 %), the two temperature ends alone at ss and ff; the loop's divider released at 50 ns at tt, its settling run 8 us, the gain run's levels side by side; ``signoff run -j 12``, so that the loop bench's corners start first. Tried and not adopted: a 50 ps step limit in the loop (the ring 0.2 % off, a second pass each time), bypass (the ring 0.58 % off), the loop's fit at one guide band (ff locked 0; failures, loop 9), 20 steps a cycle in the grid (bandwidth_low -2.8 %), a 40 ps step in the duty bench (no saving).
+     - ``.ci/run`` on clean clones (8 cores, 2026-12-21): 5c55a0d 41 min 11 s and 44 min 5 s, 146.7 and 191.4 CPU-minutes; 4cb04ea 29 min 53 s, 115.8 CPU-minutes (red: lock at ff, failures loop 10); 246d94a 28 min 48 s, 121.2 CPU-minutes (loop 65.8, model 13.6, the pump-segment fault's reruns 11.9, vco 14.6, duty 12.7, the rest 2.6). The same benches' CPU moves 5-15 % with the machine's load; twelve runs at once raised the model and vco benches' CPU by about 15 % against eight.
      - open (signoff/pending: review-F5)
    * - F6
      - Project files speak of outside documents and people.

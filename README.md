@@ -58,29 +58,31 @@ then ten reference cycles with every block on transistors, started in lock
 where the loop holds lock; the log names that stretch and the lock
 criterion over it.
 
-The table is the sign-off run's (`.ci/run` on a clean clone, bench
-`loop`, `bash benches/model.sh loop`, 2026-12-21). Each figure's run is
-named in its row: the band search on the model's fit at the corner's
-temperature, the band on the transistor VCO, the settling run with the
-fitted oscillator and divider, the transistor run, and the model from the
-transistor run's state.
+The table is the sign-off run's (`.ci/run` on a clean clone of commit
+246d94a, bench `loop`, `bash benches/model.sh loop`, 2026-12-21). Each
+figure's run is named in its row: the band search on the model's fit at
+the corner's temperature, the band on the transistor VCO (one run a level),
+the settling run (8 us) with the fitted oscillator and divider, the
+transistor run (REF 40 ps ahead of the first FB edge), and the model from
+the transistor run's state.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
 | band (the logic's search on the fit), trim (trim rule, K = 290) | 7, 13 | 0, 16 | 16, 12 | fit; the band on the transistor VCO |
 | gain counts C_L, C_H (W = 256) | 175, 335 | 179, 313 | 166, 341 | transistor VCO |
-| Kvco at the lock point, MHz/V | 818 | 612 | 789 | same |
-| settling run locked; lock time from Vmid, us | 1; 4.29 | 1; 6.17 | 1; 2.01 | settling run |
-| largest phase error over its last 25 cycles, ps | 6.0 | 6.4 | 4.4 | settling run |
+| Kvco at the lock point, MHz/V | 820 | 611 | 818 | same |
+| settling run locked; lock time from Vmid, us | 1; 4.33 | 1; 6.13 | 1; 1.97 | settling run |
+| largest phase error over its last 25 cycles, ps | 4.7 | 27.7 | 4.3 | settling run |
+| frequency passes; retune of the filter, mV | 1; 0 | 2; 1.97 | 1; 0.46 | transistor passes |
 | VCO cycles between feedback edges | 32-32 | 32-32 | 32-32 | transistor run |
-| phase error, first and last cycle, ps | 17.5, -13.5 | 20.6, -32.4 | 21.2, 1.3 | transistor run |
-| charge per cycle against phase error, fC/ps (r^2); its zero, ps | 0.0179 (0.996); 7.5 | 0.0173 (0.981); -6.0 | 0.0253 (0.945); 7.6 | transistor run |
+| phase error, first and last cycle, ps | 40.9, -34.3 | 35.6, -26.3 | 40.4, -2.5 | transistor run |
+| charge per cycle against phase error, fC/ps (r^2); its zero, ps | 0.0174 (0.996); 8.3 | 0.0169 (0.979); -5.0 | 0.0279 (0.954); 10.0 | transistor run |
 | locked (the two-run form: settled, count N, correction's sign) | 1 | 1 | 1 | both |
-| spur stretch, ns; largest phase error there, ps; in lock | 192-512; 13.5; 1 | 192-512; 32.4; 1 | 189-509; 9.4; 1 | transistor run |
-| reference spur, dBc (row -33, stretch -40) | -67.5 | -71.3 | -69.1 | transistor run |
+| spur stretch, ns; largest phase error there, ps; in lock | 162-482; 34.2; 1 | 192-512; 26.3; 1 | 189-509; 19.8; 1 | transistor run |
+| reference spur, dBc (row -33, stretch -40) | -70.7 | -70.2 | -66.6 | transistor run |
 | power at 800 MHz with the 1 pF load, mW (row 28, tt) | 8.07 | 6.88 | 9.90 | transistor run |
-| model against the transistors on the phase step, % (row 20) | 66.7 | 114.6 | 36.4 | model from the run's state (doc/notes/loop.md, section 6) |
-| CPU seconds of one thread (the fit); wall seconds | 1364 (121); 1260 | 1216 (93); 1149 | 1513 (161); 1389 | the script |
+| model against the transistors on the phase step, % (row 20) | 42.5 | 76.3 | 17.6 | model from the run's state (doc/notes/loop.md, section 6) |
+| CPU seconds of one thread (the fit); wall seconds | 1202 (141); 1227 | 1321 (120); 1343 | 1424 (152); 1392 | the script |
 
 ![lock transient at tt](doc/plots/loop_tt.png)
 
@@ -90,28 +92,28 @@ Lock transient at tt (`bash benches/loop.sh tt`, 2026-12-21; tools/plot_loop.py)
 
 benches/model.sh fits the loop model at the corner to the blocks' transistor
 benches (schematic): the VCO grid of bands 0, 16 and 31 at VL, Vmid and VH
-at -40, 42.5 and 125 C, the pump's currents at every code, the filter, the
-comparators' taps and delay, the PFD's reset and offset
+at -40 and 125 C, and 42.5 C at tt (whose own temperature lies between the
+ends; ss and ff sit at an end), the pump's currents at every code, the
+filter, the comparators' taps and delay, the PFD's reset and offset
 (doc/notes/model-fit.md). build/bin/loopsim then runs the loop as events
 around the Verilated climb_ctrl, reached through its ports and registers
-(doc/notes/model.md). Runs by hand, 2026-12-21 (`bash benches/model.sh
-tt|ss|ff`); figures from the model on schematic fits:
+(doc/notes/model.md). The sign-off run (`.ci/run` on a clean clone of
+commit 246d94a, bench model, 2026-12-21); figures from the model on
+schematic fits:
 
 | row (limit) | tt | ss | ff | worst case (its corner) |
 |---|---|---|---|---|
-| step_settle, 25 MHz step within a band to 0.1 %, us (<= 5) | 3.24 | 3.92 | 2.60 | N 17 to 16, band 17, ss |
-| full_settle, 400 to 800 MHz and back with calibration, us (<= 20) | 10.76 | 11.36 | 12.08 | N 32 to 16, band 31, ff |
+| step_settle, 25 MHz step within a band to 0.1 %, us (<= 5) | 3.24 | 3.92 | 2.56 | N 17 to 16, band 17, ss |
+| full_settle, 400 to 800 MHz and back with calibration, us (<= 20) | 10.96 | 11.24 | 11.72 | N 32 to 16, band 31, ff |
 | ramp_slips, -40 to 125 C and back, 1 ms each way (0) | 0 | 0 | 0 | |
-| ramp_phase, peak PFD error at a band step, deg (< 120) | 48.3 | 54.1 | 36.2 | edge ramp, cooling N 20 from N 26, band 5, ss |
-| band steps over the ramps | 20 | 15 | 13 | ten fixed ramps make none; ten edge ramps, lock point 30 mV inside the edge |
-| ramp_freq_error over 1 us, %, outside 10 us after a step (< 0.2) | 0.0085 | 0.0065 | 0.0079 | fixed ramp N 32 at its turn, tt |
-| bandwidth_low, MHz (>= 0.8) | 0.984 | 0.976 | 0.947 | N 30, band 26, ff -40 C, trim from 125 C |
-| bandwidth_high, MHz (<= 1.6) | 1.336 | 1.259 | 1.468 | N 30, band 0, ff 125 C, trim from -40 C |
-| phase_margin, deg (>= 45) | 51.5 | 49.1 | 52.7 | N 16, band 9, ss 125 C, trim from -40 C |
-| lock points swept (every N, band, temperature end and 42.5 C, trim from both ends) | 2061 | 1521 | 2323 | |
-| fit, CPU seconds of one thread (loopsim about 10 more) | 299 | 252 | 314 | |
-
-The sign-off runs of these rows are CI's (`.ci/run`, bench model).
+| ramp_phase, peak PFD error at a band step, deg (< 120) | 48.4 | 56.1 | 36.4 | edge ramp, cooling N 16 from N 20, band 12, ss |
+| band steps over the ramps | 21 | 14 | 12 | ten fixed ramps make none; the edge ramps, lock point 30 mV inside the edge |
+| ramp_freq_error over 1 us, %, outside 10 us after a step (< 0.2) | 0.0087 | 0.0069 | 0.0066 | fixed ramp N 32 at its turn, tt |
+| bandwidth_low, MHz (>= 0.8) | 0.981 | 0.981 | 0.946 | N 30, band 26, ff -40 C, trim from 125 C |
+| bandwidth_high, MHz (<= 1.6) | 1.319 | 1.253 | 1.444 | N 30, band 0, ff 125 C, trim from -40 C |
+| phase_margin, deg (>= 45) | 51.7 | 49.2 | 52.9 | N 16, band 9, ss 125 C, trim from -40 C |
+| lock points swept (every N, band, temperature end and 42.5 C, trim from both ends) | 2061 | 1513 | 2277 | |
+| fit, CPU seconds of one thread (loopsim about 8 more) | 322 | 216 | 251 | |
 
 #### 2.1 Loop analysis over the window (estimate, `make -C model sweep`)
 
@@ -137,24 +139,26 @@ The event-driven model's rows above replace these as the sign-off figures.
 bias + VCO + tap loads (the output buffer's and the divider's input
 stages); range ends at band 31 at VL and band 0 at VH (0.32 and 0.68 VDD,
 the comparator thresholds), after a 40 ns settle; overlap as a lower bound
-from bands 10 apart (doc/notes/vco.md, section 3). The sign-off run
-(`.ci/run`, bench `vco`, 2026-12-21); tt 27 C by hand
-(`bash benches/vco.sh tt 27`, the same day). Largest step and Kvco from
+from bands 10 apart, after 24 ns (doc/notes/vco.md, section 3); KLU and 40
+steps a cycle (section 10.1). The sign-off run (`.ci/run` on a clean clone
+of commit 246d94a, bench `vco`, 2026-12-21); tt 27 C by hand
+(`bash benches/vco.sh tt 27`, 2026-12-21, before KLU and 40 steps, which
+moved the other points by up to 0.2 %). Largest step and Kvco from
 `bash benches/vco_gain.sh` and the step runs (doc/notes/vco.md, 2026-12-20,
 the earlier tap loads).
 
 | point | f_low MHz (row <= 400) | f_high MHz (row >= 800) | least overlap % (row >= 3), bound | largest step % | Kvco at Vmid near 800 MHz, MHz/V |
 |---|---|---|---|---|---|
 | tt 27 C | 231.3 | 1328.1 | >= 31.9 | 3.71 | 766 |
-| tt -40 C | 245.2 | 1426.8 | >= 26.2 | | 741 |
-| tt 125 C | 209.6 | 1214.5 | >= 38.8 | | 784 |
-| ss -40 C | 186.9 | 1115.0 | >= 12.6 | 4.26 | 651 |
-| ss 125 C | 167.4 | 979.2 | >= 20.7 | 4.16 | 667 |
-| ff -40 C | 315.6 | 1784.1 | >= 43.2 | 3.40 | 804 |
-| ff 125 C | 268.3 | 1597.1 | >= 51.7 | | 901 |
+| tt -40 C | 244.9 | 1424.6 | >= 26.1 | | 741 |
+| tt 125 C | 209.5 | 1213.2 | >= 37.9 | | 784 |
+| ss -40 C | 186.6 | 1113.6 | >= 12.5 | 4.26 | 651 |
+| ss 125 C | 167.2 | 978.1 | >= 20.2 | 4.16 | 667 |
+| ff -40 C | 315.4 | 1781.4 | >= 43.4 | 3.40 | 804 |
+| ff 125 C | 268.1 | 1595.5 | >= 51.0 | | 901 |
 
-Headroom for extraction: band 0 at VH 979.2 MHz at ss 125 C (aim >= 960),
-band 31 at VL 315.6 MHz at ff -40 C (aim <= 385). Drift at fixed code
+Headroom for extraction: band 0 at VH 978.1 MHz at ss 125 C (aim >= 960),
+band 31 at VL 315.4 MHz at ff -40 C (aim <= 385). Drift at fixed code
 +-5.1 to +-8.8% over -40..125 C. A band step settles within 0.0059% of
 final in 100 ns at tt, ss and ff (`bash benches/vco_step.sh`); after EN the
 VCO is 0.027% (tt) and 0.136% (ff) from final at 100 ns against an aim of
@@ -166,10 +170,10 @@ tt](doc/plots/vco_tuning.png) (tools/plot_vco_tuning.py).
 ### 4. Duty at 800 MHz into 1 pF (`bash benches/duty.sh CORNER`)
 
 VCO + output buffer with its duty loop + 1 pF, untrimmed, the sign-off run
-(`.ci/run`, bench `duty`, 2026-12-21): 50.25-50.34% (tt), 50.23-50.29%
-(ss), 50.33-50.39% (ff); 20 mismatch samples 49.75-51.04% (tt) and
-49.73-51.14% (ss); at ff by hand (`signoff sim signoff/climb.toml duty
---corner ff --samples 20`, the same day) 49.84-51.17%; row 45-55%.
+(`.ci/run` on a clean clone of commit 246d94a, bench `duty`, 2026-12-21;
+each run started from a settled ring's state, doc/notes/lpf-wcomp-outbuf.md,
+section 5): 50.25-50.36% (tt), 50.21-50.28% (ss), 50.33-50.40% (ff); 20
+mismatch samples 49.73-51.13% (tt) and 49.65-51.07% (ss); row 45-55%.
 
 ### 5. Control logic (rtl/, `make -C rtl all`)
 
@@ -208,19 +212,21 @@ tests/faults/band_search_keep.patch gives 3.
 
 ### 7. Faults planted for the sign-off (each a patch applied to a copy)
 
-| fault | slip | row that catches it | by hand, tt |
+| fault | slip | row that catches it | sign-off run (246d94a), tt / ss / ff |
 |---|---|---|---|
-| tests/faults/reset_x.patch | the trim register without reset | logic_reset | 5 unknown bits |
-| tests/faults/band_search_keep.patch | the band search keeps a bit on a count over the window only | logic_bench | 3 failed checks |
-| tests/faults/duty_ref.patch | the duty reference's lower resistor 80 um long, not 106.4 um | duty_low | duty 43.4 % (ss 43.3, ff 44.0) |
-| tests/faults/cp_seg3.patch | the pump's segment 3 with segment 2's four units | bandwidth_low | 0.679 MHz |
+| tests/faults/reset_x.patch | the trim register without reset | logic_reset | 5 unknown bits (tt) |
+| tests/faults/band_search_keep.patch | the band search keeps a bit on a count over the window only | logic_bench | 3 failed checks (tt) |
+| tests/faults/duty_ref.patch | the duty reference's lower resistor 80 um long, not 106.4 um | duty_low | duty 43.39 / 43.38 / 44.02 % |
+| tests/faults/cp_seg3.patch | the pump's segment 3 with segment 2's four units | bandwidth_low | 0.678 / 0.713 / 0.625 MHz |
 
 ### 8. Not met or not built yet
 
-model_agreement (the model against the ten-cycle transistor run: 66.7 /
-114.6 / 36.4 % at tt / ss / ff against 20 %, doc/notes/loop.md, section 6), the jitter estimate,
-the logic's flow, the drawn VCO and the bring-up routines: on
-signoff/pending, with the review items still open.
+model_agreement (the model against the ten-cycle transistor run: 42.5 /
+76.3 / 17.6 % at tt / ss / ff against 20 %, doc/notes/loop.md, section 6),
+the jitter estimate, the logic's flow, the drawn VCO and the bring-up
+routines, and the CI's CPU budget (121.2 CPU-minutes against 120; its wall
+time, 28 min 48 s, is within 30): on signoff/pending, with the review
+items still open.
 
 ## Commands
 
@@ -231,14 +237,14 @@ root; the kit under $PDK_ROOT, ngspice, Icarus, Verilator, Yosys and the
     apt-get update && apt-get install -y g++ make python3 patch && make loop
         # the main job: builds meas/ and model/, then the model's fit and the
         # transistor loop at tt, N 32 (benches/model.sh loop), printing its
-        # figures (about 20 minutes, 22 CPU-minutes)
+        # figures (about 20 minutes, 20 CPU-minutes)
     apt-get update && apt-get install -y g++ make python3 patch && make test
         # the tests: unit tests of meas/, model/ and rtl/, then
-        # `signoff run signoff/climb.toml`, whole: 41 min 11 s and 44 min 5 s
-        # on 8 cores, 146.7 and 191.4 CPU-minutes of simulation with the
-        # faults' reruns (two runs of `.ci/run` on clean clones, 2026-12-21;
-        # the second on commit 5c55a0d). Both are over the budget of 30
-        # minutes and 120 CPU-minutes: doc/design_review.rst, F5.
+        # `signoff run -j 12 signoff/climb.toml`, whole: 28 min 48 s on 8
+        # cores and 121.2 CPU-minutes of simulation with the faults' reruns
+        # (`.ci/run` on a clean clone of commit 246d94a, 2026-12-21; green,
+        # SIGNOFF OPEN). The CPU is 1.2 minutes over the budget of 120:
+        # doc/design_review.rst, F5.
 
 The test command is `make test`.
 

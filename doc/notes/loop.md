@@ -247,9 +247,22 @@ schematic):
 | whole, CPU | 1245 | 1198 | 1389 |
 | whole, wall | 1083 | 1049 | 1199 |
 
-The first frequency pass runs beside the settling run, so the wall time is
-under the CPU time. The transistor run is about 1.2-1.4 s of one thread per
-simulated nanosecond.
+The sign-off run of bench loop (`.ci/run` on a clean clone of 246d94a,
+twelve runs at once on 8 cores, 2026-12-21, schematic; the fit of
+`benches/model.sh loop` is the rest):
+
+| part | tt | ss | ff |
+|---|---|---|---|
+| calibration (gain points side by side, summed current) | 113 | 111 | 130 |
+| settling run (8 us) | 216 | 224 | 191 |
+| frequency passes (divider at 50 ns tt, 80 ns ss and ff) | 111 (one) | 258 (two) | 163 (one) |
+| transistor run (ten cycles) | 620 | 609 | 789 |
+| the fit | 141 | 120 | 152 |
+| whole, CPU | 1202 | 1321 | 1424 |
+| whole, wall | 1227 | 1343 | 1392 |
+
+The first frequency pass runs beside the settling run. The transistor run
+is about 1.2-1.6 s of one thread per simulated nanosecond, the most at ff.
 
 ## 6. Agreement with the model (row model_agreement, open)
 
