@@ -105,9 +105,9 @@ else
 fi
 # the band at VL, Vmid and VH, one run a level, beside the VCO's summed
 # current against VCTRL (for the settling run's IRP)
-gpid=()
-for k in 1 2 3; do
-  fr=$(echo 0.32 0.5 0.68 | cut -d ' ' -f $k)
+gpid=(); k=0
+for fr in 0.32 0.5 0.68; do
+  k=$((k + 1))
   mkdir -p "$top/gain$k"
   ( timed "$top/gain$k/times.txt" bash "$root/benches/vco.sh" points "$top/gain$k" "$corner" "$band:$fr" ) &
   gpid+=($!)

@@ -80,7 +80,6 @@ guide() { # band frac corner temp
     g = (fr < 0.5) ? 1 + (fr - 0.5) * (1 - gl) / 0.18 : 1 + (fr - 0.5) * (gh - 1) / 0.18
     printf "%.5g\n", 1040e6 * 0.9625^b * (a0 + (a31 - a0) * b / 31) * g }'
 }
-
 # ---- 1. VCO grid: schedule ----
 # Each (temperature, level) is one transient from an operating point at
 # band 31, where no plate is off: a start at band 0 left every plate to

@@ -21,7 +21,6 @@ Vvc vcs 0 0
 Rvc vcs vctrl 500
 Cvc vctrl 0 0.4p $ C3's place, smaller
 * band code in two groups, 31 to 16 to 0, each line through 1 kOhm
-* bench loop ties each line to gs1 or 0, no step (benches/model.sh)
 Vglo gs1 0 pwl(0 {vdd} 1 {vdd}) $ units 1-16
 Vghi gs3 0 pwl(0 {vdd} 1 {vdd}) $ units 17-31
 Rt1 gs1 t1 1k

@@ -136,8 +136,6 @@ XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=
 .ic v(xvco.na)=0
 .option method=trap$solver
 .control
-* one thread, whatever the start-up file held
-set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=10

@@ -145,7 +145,7 @@ from schematic simulation (ngspice, the kit's models).
    time (two threads). Cause: benches/run rewrites the shared start-up
    file for every run, and a run starting during the rewrite most likely
    read no num_threads. Fix: benches/run writes the file aside and renames
-   it; benches/vco.sh also sets num_threads=1 in its deck.
+   it.
 18. Bench CPU: several points a transient with band steps saved nothing.
    Cause: at ss 125 C a step of ten units settles as slowly as a start
    (0.77 % off 38 ns after it), and the step limit follows the fastest
@@ -387,7 +387,7 @@ from schematic simulation (ngspice, the kit's models).
    the charge was read over cycles 1 and 2, which still carry +0.5 fC a
    cycle of the pump's start from its operating point. Fix: 210 ns runs,
    charge over cycles 3 and 4 (+1.6 ps; steps up to 100 ps, 15 s of CPU).
-5. Tracking blanking of 64 cycles: the comparator delay and the
+6. Tracking blanking of 64 cycles: the comparator delay and the
    synchroniser kept BELOW visible past the blanking's end, so the logic
    bench's ramp_cooling_24 stepped the band twice, 70 cycles apart, on the
    tt fit. Fix: blanking of 192 cycles, from the measured settling plus the

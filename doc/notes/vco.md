@@ -491,7 +491,8 @@ Threads. The ss 125 C run above used two threads. Every run of
 `benches/run` rewrites the shared start-up file build/spiceinit/.spiceinit,
 and a run that starts while another truncates it most likely reads no
 num_threads and runs two threads. benches/run now writes the file aside
-and renames it, and the deck sets `num_threads=1` in its own control block. With it, `bash benches/vco.sh points DIR tt "7:0.32
+and renames it. With one thread set in the deck (the first fix, since
+replaced by that one), `bash benches/vco.sh points DIR tt "7:0.32
 7:0.5 7:0.68"` gave the same three frequencies to the last digit in 61.5 s
 (61.6 s wall, build/run/vcox-pts-tt), and the crossing of ff devices with
 high passives (`RC=high bash benches/vco.sh ff -40 1.89`, as
