@@ -246,7 +246,7 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - CI runs 40-62 minutes.
      - high
      - Budget in CPU time: every bench prints wall_s and cpu_s, CI sums them with the faults' reruns. Cuts: the duty bench starts each run from a settled ring's state (18 ns runs); the vco range run with KLU, 40 steps a cycle and 24 ns before the bound points; the model grid one ngspice run a temperature side by side, 25 steps a cycle and 24/10 ns settles (rows within 2 %), the two temperature ends alone at ss and ff; the loop's divider released at 50 ns at tt, its settling run 8 us, the gain run's levels side by side; ``signoff run -j 12``, so that the loop bench's corners start first. Tried and not adopted: a 50 ps step limit in the loop (the ring 0.2 % off, a second pass each time), bypass (the ring 0.58 % off), the loop's fit at one guide band (ff locked 0; failures, loop 9), 20 steps a cycle in the grid (bandwidth_low -2.8 %), a 40 ps step in the duty bench (no saving).
-     - ``.ci/run`` on clean clones (8 cores, 2026-12-21): 5c55a0d 41 min 11 s and 44 min 5 s, 146.7 and 191.4 CPU-minutes; 4cb04ea 29 min 53 s, 115.8 CPU-minutes (red: lock at ff, failures loop 10); 246d94a 28 min 48 s, 121.2 CPU-minutes (loop 65.8, model 13.6, the pump-segment fault's reruns 11.9, vco 14.6, duty 12.7, the rest 2.6). The same benches' CPU moves 5-15 % with the machine's load; twelve runs at once raised the model and vco benches' CPU by about 15 % against eight.
+     - ``.ci/run`` on clean clones (8 cores, 2026-12-21): 5c55a0d 41 min 11 s and 44 min 5 s, 146.7 and 191.4 CPU-minutes; 4cb04ea 29 min 53 s, 115.8 CPU-minutes (red: lock at ff, failures loop 10); 246d94a 28 min 48 s, 121.2 CPU-minutes (loop 65.8, model 13.6, the pump-segment fault's reruns 11.9, vco 14.6, duty 12.7, the rest 2.6). 09fc1e1 (comments and the gain loop's form only) 29 min 27 s, 128.0 CPU-minutes with every figure the same: the same work's CPU moves by 6 % between runs. The same benches' CPU moves 5-15 % with the machine's load; twelve runs at once raised the model and vco benches' CPU by about 15 % against eight.
      - open (signoff/pending: review-F5)
    * - F6
      - Project files speak of outside documents and people.

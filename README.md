@@ -244,7 +244,9 @@ root; the kit under $PDK_ROOT, ngspice, Icarus, Verilator, Yosys and the
         # cores and 121.2 CPU-minutes of simulation with the faults' reruns
         # (`.ci/run` on a clean clone of commit 246d94a, 2026-12-21; green,
         # SIGNOFF OPEN). The CPU is 1.2 minutes over the budget of 120:
-        # doc/design_review.rst, F5.
+        # doc/design_review.rst, F5. On 09fc1e1 (comments and the gain
+        # loop's form only): 29 min 27 s, 128.0 CPU-minutes, every figure
+        # the same.
 
 The test command is `make test`.
 
