@@ -12,7 +12,8 @@ fail() { echo "model.sh: $*" >&2; exit 1; }
 log() { echo "model.sh: $*" >&2; }
 [ -x "$meas" ] || fail "no $meas (make -C meas)"
 
-# bench model: the fit over -40..125 C and the model's rows; bench loop:
+# bench model: the fit over -40..125 C, the model's rows and the jitter
+# estimate at the corner (benches/jitter.sh); bench loop:
 # the fit at the corner's temperature, then the transistor loop at N and
 # the model's answer to it (benches/loop.sh)
 mode=model
@@ -352,8 +353,15 @@ if [ $mode = model ]; then
   grep '^case ' "$top/loopsim.txt" | sed 's/^/model.sh: worst /' >&2 || fail "loopsim named no case"
   cpu_ls=$(awk '{printf "%.2f", $1 + $2}' "$lt"); rm -f "$lt"
   log "loopsim: cpu $cpu_ls s, wall $((SECONDS - ls_start)) s"
+  # random jitter by source on the same fit, an estimate from simulated
+  # sensitivities and device noise (benches/jitter.sh, doc/notes/jitter.md)
+  FIT_DIR=$fit bash "$root/benches/jitter.sh" "$corner" "$top/jitter" > "$top/jitter.txt" \
+    || fail "the jitter estimate failed (see $top/jitter)"
+  fig "$top/jitter.txt" jitter_ps > /dev/null
+  grep '^jitter_ps = ' "$top/jitter.txt"
+  cpu_j=$(fig "$top/jitter.txt" cpu_s)
   echo "wall_s = $((SECONDS - t_start))"
-  echo "cpu_s = $(calc "$cpu_fit + $cpu_ls")"
+  echo "cpu_s = $(calc "$cpu_fit + $cpu_ls + $cpu_j")"
   exit 0
 fi
 

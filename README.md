@@ -19,9 +19,9 @@ Every analog block is a hand-written SPICE subcircuit of the kit's devices
 climb_ctrl, is synthesisable SystemVerilog (rtl/) with its tests. An
 event-driven C++ loop model (model/) wraps the Verilated logic and is
 fitted at each corner to the blocks' transistor benches; the logic's
-self-checking bench closes its loops around it. The drawn VCO, the jitter
-estimate, the logic's flow and the C bring-up routines are not built yet:
-they stand on the pending list (signoff/pending).
+self-checking bench closes its loops around it. The drawn VCO, the logic's
+flow and the C bring-up routines are not built yet, and the jitter
+estimate misses its row: they stand on the pending list (signoff/pending).
 
 ```
  ref 25M ->+-----+ up/dn +----+  +-------------+ vctrl +-----------------+ osc_o  +--------+
@@ -114,6 +114,13 @@ schematic fits:
 | phase_margin, deg (>= 45) | 51.7 | 49.2 | 52.9 | N 16, band 9, ss 125 C, trim from -40 C |
 | lock points swept (every N, band, temperature end and 42.5 C, trim from both ends) | 2061 | 1513 | 2277 | |
 | fit, CPU seconds of one thread (loopsim about 8 more) | 322 | 216 | 251 | |
+| jitter, random, 10 kHz to 12.5 MHz at 800 MHz, ps (<= 15, stretch 11); an estimate from simulated sensitivities and device noise | 75.5 | 63.0 | 83.4 | the VCO's current chain, 96-98 % (the N sum diode MNS 41-67 %); `bash benches/model.sh CORNER`, build/run/fit-model-CORNER, 2026-12-21, by hand, not the sign-off run; 93-99 CPU-seconds more a corner (doc/notes/jitter.md) |
+
+The free-running VCO (same runs, an estimate): -79.2 / -81.1 / -78.1 dBc/Hz
+at 1 MHz, flicker corner 2.65 / 0.92 / 5.81 MHz (aims -98 dBc/Hz and
+300 kHz); its ring's own devices -97.2 / -96.4 / -97.0 dBc/Hz.
+[Phase noise by source at tt](doc/plots/phase_noise_tt.png) (an estimate;
+the tt run above, tools/plot_phase_noise.py on its jitter/pn.csv).
 
 #### 2.1 Loop analysis over the window (estimate, `make -C model sweep`)
 
@@ -223,7 +230,8 @@ tests/faults/band_search_keep.patch gives 3.
 
 model_agreement (the model against the ten-cycle transistor run: 42.5 /
 76.3 / 17.6 % at tt / ss / ff against 20 %, doc/notes/loop.md, section 6),
-the jitter estimate, the logic's flow, the drawn VCO and the bring-up
+the jitter (75.5 / 63.0 / 83.4 ps against 15, an estimate: the VCO's current
+chain; doc/notes/jitter.md), the logic's flow, the drawn VCO and the bring-up
 routines, and the CI's CPU budget (121.2 CPU-minutes against 120; its wall
 time, 28 min 48 s, is within 30): on signoff/pending, with the review
 items still open.

@@ -9,6 +9,8 @@ the schematic (kit devices, junction areas, estimated wire loads). Each
 part's ngspice CPU time is printed (`cpu_vco_s`, `cpu_filter_s`,
 `cpu_pump_s`, `cpu_pfd_s`, `fit_cpu_s`); the log on stderr says where every
 parameter comes from.
+Bench model then runs the jitter estimate on the same fit
+(benches/jitter.sh, doc/notes/jitter.md): `jitter_ps`, its CPU in `cpu_s`.
 
 ## 1. Runs
 

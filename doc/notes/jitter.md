@@ -1,0 +1,280 @@
+# Jitter by source: design notes
+
+Random jitter at 800 MHz (N 32, 25 MHz reference), integrated from 10 kHz
+to 12.5 MHz. Every figure here is an **estimate from simulated
+sensitivities and device noise** on the schematic (kit devices, junction
+areas, estimated wire loads): ngspice has no periodic noise analysis and
+its devices are silent in a transient, so no transient here carries noise
+and none is read as random jitter. Nothing is from a layout.
+
+`bash benches/model.sh [tt|ss|ff]` (bench `model`) fits the loop model at
+the corner (doc/notes/model-fit.md), runs loopsim, and then
+`benches/jitter.sh` on the same fit, which prints `jitter_ps` (the
+specification's row: at most 15 ps, stretch 11 ps) and adds its CPU to
+`cpu_s`. Its log lines start `model.sh: jitter:`.
+
+## 1. Method
+
+### 1.1 Lock point
+
+`build/bin/loopsim --fit FIT cal 32 T` on the corner's fit at the corner's
+temperature: the logic's band search, gain counts and trim rule (K 290),
+the lock point VCTRL in that band and IRP there (the fit's three levels,
+straight between them). The loop at that point: Kvco the fitted curve's
+slope, Icp the pump table at the logic's trim, the filter at the corner's
+temperature, N 32, G(s) with the PFD's sampling lag (model/loopcalc.hpp).
+
+### 1.2 The ring's own devices: ISF and frozen instants
+
+The impulse sensitivity function (ISF) h_n(theta), in rad per coulomb, from
+one transient at the lock point (benches/jitter_isf.sp: bias, a copy of
+the VCO with its tap loads as benches/vco.sh builds them, 200 time steps a
+cycle, trap): after the settle (tt 45 ns, ss 60 ns, ff 40 ns) and 3
+kick-free cycles, 56 triangular charge kicks of 5 fC (20 ps base) 2.5
+cycles apart, 24 on na, 16 on pa, 16 on qa, each at its own place in the
+cycle. The three stages are identical: stage b at phase theta is stage a
+at theta - 2/3, stage c at theta - 1/3 (nb rises 2/3 of a cycle after na,
+nc 1/3), so the kicks on stage a give all nine nodes; used for every
+device of stages b and c and checked by hand on stage b (section 3).
+
+Each kick's jump J comes from the interpolated crossings of na, nb and nc,
+rising and falling (six edges a cycle, each at its place p_e in the cycle
+read over the kick-free lead), fitted from one cycle after the kick before
+to the kick and from one cycle after the kick to the next:
+
+    t = a + b x + c x^2 + J [after],   x = phase - its mean,
+    h = 2 pi f0 (-J) / q               (edges earlier: phase gained)
+
+The c term takes the ring's slow drift. The kick's phase is read from the
+same edges. Between kicks h is linear, the cycle closed.
+
+The devices' noise at the cycle's bias points (benches/jitter_frz.sp,
+ngspice's own sparse solver; KLU breaks .noise): a copy of the VCO with na,
+nb, nc, pa, pb, pc, qa, qb, qc and the gate lines vbp, vbn held through
+1 Ohm noiseless sense resistors at their values at 16 instants of the
+lead's last cycle; the output is the sense currents summed with the ISF's
+weights at that instant (E sources of the bench copy, not of the IP):
+
+    w9 = sum_n h_n(t_k) i_n   (rad/s)
+
+so that each device's contribution is |h_d(t_k)| sqrt(S_d(t_k)), h_d its
+effective ISF, whatever nodes its current lands on. `wrdata ... all` of the
+noise plot lists every device by its whole name with its flicker part
+(`.1overf`, `_1overf`); the white part is the total less the flicker, the
+flicker's slope is fitted over 100 kHz, 1 MHz, 10 MHz. Combined
+cyclostationarily per device d:
+
+    white    S_phi(f) = <h_d^2 W_d> / (2 pi f)^2
+    flicker  S_phi(f) = <h_d sqrt(F_d)>^2 (f1 / f)^alpha / (2 pi f)^2
+
+with the sign of h_d from the ISF for the twelve ring devices (XPa: h_pa;
+XIap: h_na - h_pa; XIan: h_na - h_qa; XNa: h_qa; b and c alike), and for
+any other device on the ring's nodes the bound <|h_d| sqrt(F_d)>^2.
+
+### 1.3 Static sources
+
+Everything that reaches the starvers' gate lines or VCTRL: the V/R
+reference and bias, the fixed-current path and its filter, the V-to-I
+with Rd and its degeneration, the I_ctrl mirrors, the sum diode and its
+copy. benches/jitter_sta.sp: bias and a copy of the VCO with na held by a
+source (the ring static), band and VCTRL at the lock point; output
+
+    jo = kp v(vbp) + kn v(vbn)    (Hz)
+
+so that noise common to both lines adds with its sign. kp and kn, the
+ring's static gain on each gate line, come from the ISF transient: a 0 V
+source in series with each line's starver gates (bench copy) steps by
++5 mV and -5 mV, 6 cycles each, after the kicks; per whole cycle the
+frequency and the gate voltages' means, cycles within 1.5 cycles after a
+step left out, and f = f0 + kp dVp + kn dVn fitted. The twelve ring devices
+and the bench's own elements are left out of this sum (the former count in
+1.2). Each device's share at 1 and 10 MHz is in the log and, for every
+device, in `jitter/sta_shares.csv` of the run. S_phi = S_f / f^2.
+
+### 1.4 Loop sources
+
+- Pump (benches/jitter_pump.sp): the VCO's IRP stage fed with 12 IRP / 2
+  from an ideal source, the pump at the logic's trim with UP and DN on,
+  OUT held at the lock point through a 1 Ohm noiseless sense. Gated by the
+  reset overlap t_on (pfd_reset_s of the fit) once a reference period:
+  white times t_on fref, flicker times (t_on fref)^2.
+- Filter R2 and R3: 4 k T R at the corner's temperature, R from the fit.
+  R2's emf drives node A with the Norton current e s C1 / (1 + s R2 C1);
+  R3's reaches VCTRL through (1/s C3) / (R3 + 1/s C3 + Z_A'), Z_A' node A
+  without R3-C3.
+- Both, then, through the transimpedance into VCTRL, Kvco/s and 1/(1+G).
+
+### 1.5 Reference input, PFD, divider, output path (a stated method)
+
+benches/jitter_edge.sp: an inverter at the PFD's logic size (N 0.84 / P
+1.68) driving four of itself and 5 fF, its output held at VDD/2 through a
+1 Ohm noiseless sense, the input at one rail then the other: op gives the
+charging current I, ac at 100 MHz the node's C, noise the driving device's
+current noise. Per transition
+
+    sigma^2 = W t_w / (2 I^2) + k T C / I^2,   t_w = C (VDD/2) / I
+    S_tau,fl(f) = (t_w / I)^2 F(f)
+
+(white noise integrated on the node while it slews to the crossing, and
+the node's k T / C when it leaves the rail; flicker as a slow change of
+the delay). An edge taken once a reference period: S_tau = 2 sigma^2 /
+fref + S_tau,fl, times the transitions of its path, stated from the
+netlists: reference input 4 (REF to UP), PFD 4 (FB to DN), divider 13
+(the VCO's OSC_D tap 2, presc45's clock buffer 2, its TSPC stage 2, POUT
+driver 2, pcount's clock buffer 2, its TSPC stage 2, FB 1). Through
+(2 pi fout)^2 |T|^2. The output path (the OSC_O tap 2, outbuf 4) is outside
+the loop: (2 pi fout)^2 S_tau, taken once an output period. The output
+buffer's duty loop: its vc moves the edges by 400 ps/V (the skew
+actuator's range in circuits/outbuf.spice at tt: -9..+7 % of duty over vc
+0.8-1.3 V, 16 % of a period over 0.5 V; ss's is 1.5 times, ff's 0.75),
+vc's noise taken as 2 k T / 160 fF (Ci, the OTA's four devices counted
+twice) spread over a 32 MHz first-order band (the loop settles in 20 ns).
+
+### 1.6 Shaping and integration
+
+VCO sources times |1/(1+G)|^2; reference-side sources (2 pi fout)^2
+S_tau |T|^2; pump and resistors as in 1.4. Each source integrated over
+10 kHz to 12.5 MHz (200 points a decade, trapezoids in ln f):
+
+    sigma = sqrt(integral of S_phi df) / (2 pi 800 MHz)
+
+(S_phi one-sided; the same as sqrt(2 integral of L df)). A source's share
+in % is its part of the total variance; its ps, its own sigma. The
+free-running VCO's phase noise at 1 MHz is (S_phi,ring + S_phi,static)/2;
+its flicker corner is where the flicker parts (ring and static) equal the
+white parts.
+
+## 2. Runs, files and code
+
+| part | deck | run folder (under the model run's) | CPU, s (tt / ss / ff) |
+|---|---|---|---|
+| ISF, gate-line gain | benches/jitter_isf.sp | jitter/isf | 83.5 / 87.7 / 85.3 |
+| ring frozen at 16 instants | benches/jitter_frz.sp | jitter/frz | 7.4 / 8.4 / 10.0 |
+| static sources | benches/jitter_sta.sp | jitter/sta | 1.2 / 1.5 / 1.4 |
+| pump | benches/jitter_pump.sp | jitter/pump | 0.5 / 0.6 / 0.5 |
+| logic edge | benches/jitter_edge.sp | jitter/edge | 0.2 / 0.2 / 0.2 |
+| the whole estimate (ngspice and build/bin/jitter) | benches/jitter.sh | jitter | 93.3 / 98.6 / 97.7 |
+
+Three runs at most at once (ISF, pump, edge; then frozen and static). The
+VCO's copies are made at run time from the netlist in use
+(`$SIGNOFF_NETLIST` or circuits/vco.spice) by awk: the subcircuit `vco`
+renamed, the starvers' gates on vbp_s and vbn_s where the bench steps
+them, the bench's sources and E sources added before `.ends`. The script
+relies on the names na nb nc, pa pb pc, qa qb qc, vbp, vbn and XPa XIap
+XIan XNa (b, c) and fails plainly without them.
+
+Code: model/jitter.hpp, model/jitter.cpp (the equations above),
+model/jitter_main.cpp (`build/bin/jitter isf DIR`, `build/bin/jitter total
+DIR --fit FIT --cal CAL`), model/test_jitter.cpp (`make -C model test`: 82
+checks: a known ISF with a known white density and with a 1/f density, a
+first-order loop's closed form, the filter's transfers, shares in both
+orders, an ISF from synthetic edges with drift in both signs, the gate
+gain, the stage rotation, missing and garbled inputs, the command).
+Plot: tools/plot_phase_noise.py.
+
+## 3. Checks by hand (tt, on the committed fit tests/cases/fit-tt)
+
+| check | run | finding |
+|---|---|---|
+| kick size: 5 against 10 fC | `KICK_Q=10e-15 FIT_DIR=tests/cases/fit-tt bash benches/jitter.sh tt build/run/jit-lin-tt` against build/run/jit-try-tt | ISF rms on na, pa, qa within 0.4 %, 0.04 %, 0.6 %; point by point within 0.05e12 rad/C (peaks 7.5e12) except one point on a steep flank (0.18e12); jitter 75.24 against 75.25 ps |
+| symmetry: 8 kicks on nb | `KICKS_NB=8 ... build/run/jit-sym-tt` | nb against na 2/3 of a cycle earlier: within 0.1-5 % at six points, 11 % and 18 % at two on the ISF's steep flanks, where linear interpolation between na's 24 points sets the difference |
+| gap after a kick | scratch deck, 12 kicks 4 cycles apart (build/run/jit-dev/r2) | the jump moves 0.25 ps from a gap of 0.5 to 0.75 cycles, 0.06 ps to 1.0, 0.02-0.05 ps to 1.25 and beyond (of 7 ps): gap 1 cycle, its error about 1 % |
+| settle | scratch decks, 60-80 ns (build/run/jit-dev/r0, r0ss, r0ff) | frequency within 1e-4 of final by 45 ns (tt), 60 ns (ss), 40 ns (ff); the fit's c term takes what remains |
+| gate-line steps | the ISF runs | the starvers' gates load vbp for about 4 ns after a step (1/gm of the sum diode into 2.5 pF): read against the gates' own voltage per cycle, not a settled level |
+
+## 4. Approximations
+
+1. Quasi-static noise: each device's noise at an instant is that of its
+   bias frozen there (held nodes), as the cyclostationary method takes it.
+2. The ISF: 24/16/16 points, linear between them; stage b and c by the
+   stages' symmetry; kicks of 5 fC, linear (section 3).
+3. The flicker of devices other than the twelve ring devices on the ring's
+   nodes is bounded (mean of |h| sqrt(F)), not signed; they are under
+   0.01 % of the total.
+4. White parts read at 100 kHz to 10 MHz are taken flat up to the ring's
+   harmonics (the kit's thermal noise is).
+5. The static gain on each gate line is the ring's response within a
+   cycle; the sources reach the ring far below its frequency.
+6. The pump's noise is gated by the reset overlap alone; the static offset
+   (a few ps) is left out.
+7. The reference-side edges and the output path are counted from a
+   representative logic stage (section 1.5), not from each gate.
+8. The loop is linear at its lock point.
+
+## 5. Results (`bash benches/model.sh CORNER`, run folders build/run/fit-model-CORNER, 2026-12-21, schematic)
+
+An estimate from simulated sensitivities and device noise.
+
+| corner | jitter, ps (row 15) | free-running VCO at 1 MHz, dBc/Hz (aim -98) | its flicker corner (aim 300 kHz) | ring's own devices at 1 MHz, dBc/Hz; their flicker corner | static sources' frequency noise at 1 / 10 MHz, Hz/rtHz | loop: band, VCTRL, Kvco, Icp, bandwidth |
+|---|---|---|---|---|---|---|
+| tt 27 C | 75.54 | -79.2 | 2.65 MHz | -97.2; 512 kHz | 153.9 / 90.3 | 7, 0.879 V, 760 MHz/V, 18.1 uA, 1.116 MHz |
+| ss 125 C | 63.00 | -81.1 | 915 kHz | -96.4; 77 kHz | 123.3 / 81.8 | 0, 0.865 V, 664 MHz/V, 16.8 uA, 1.064 MHz |
+| ff -40 C | 83.37 | -78.1 | 5.81 MHz | -97.0; 1.87 MHz | 174.6 / 92.1 | 16, 0.943 V, 803 MHz/V, 20.2 uA, 1.086 MHz |
+
+Gate-line gain (kp on vbp, kn on vbn): tt -1351 / 3649 MHz/V, ss -1400 /
+2243, ff -1240 / 4896. The ring over the lead: 799.22 (tt), 797.09 (ss),
+799.12 MHz (ff): the fit's lock point lands within 0.4 % of 800 MHz.
+
+Each source's share, ps and % of the variance (`build/bin/jitter total` on
+each run's folder; the log lists the same):
+
+| source | tt | ss | ff |
+|---|---|---|---|
+| **static sources, all** | **74.67 ps, 97.7 %** | **61.70 ps, 95.9 %** | **82.64 ps, 98.2 %** |
+| static: MNS (the N sum diode, 4.8/0.6) | 57.84, 58.6 % | 40.56, 41.4 % | 68.28, 67.1 % |
+| static: MNc2 (I_ctrl into the sum) | 26.21, 12.0 % | 25.09, 15.9 % | 26.69, 10.3 % |
+| static: MNc (I_ctrl diode) | 25.89, 11.7 % | 24.75, 15.4 % | 26.31, 9.96 % |
+| static: MPS (the sum diode) | 16.86, 4.98 % | 16.63, 6.97 % | 16.25, 3.80 % |
+| static: MPS2 | 10.91, 2.09 % | 8.56, 1.84 % | 12.02, 2.08 % |
+| static: MF | 7.74, 1.05 % | 7.73, 1.50 % | 7.45, 0.80 % |
+| static: M1b, M1 | 7.33, 0.94 %; 7.32, 0.94 % | 8.04, 1.63 %; 8.02, 1.62 % | 6.41, 0.59 %; 6.37, 0.58 % |
+| static: MN6, MN5 | 6.91, 0.84 %; 6.86, 0.82 % | 7.64, 1.47 %; 7.58, 1.45 % | 5.87, 0.50 %; 5.82, 0.49 % |
+| static: Rs2, Rs1 | 6.71, 0.79 %; 6.70, 0.79 % | 7.36, 1.36 %; 7.35, 1.36 % | 5.73, 0.47 %; 5.73, 0.47 % |
+| static: MA, MBx (native pair) | 4.97, 0.43 %; 4.95, 0.43 % | 5.94, 0.89 %; 5.92, 0.88 % | 3.97, 0.23 %; 3.95, 0.23 % |
+| static: MP4, MP3 | 4.51, 0.36 %; 4.48, 0.35 % | 5.14, 0.67 %; 5.12, 0.66 % | 3.73, 0.20 %; 3.69, 0.20 % |
+| static: Rd1..Rd4, each | 2.40, 0.10 % | | |
+| static: every other device | 0.10 % together | | |
+| **ring devices, all** | **8.71 ps, 1.33 %** | **9.46 ps, 2.25 %** | **9.13 ps, 1.20 %** |
+| ring: XNa, XNb, XNc (N starvers) | 4.62, 4.60, 4.58 (0.37 % each) | 4.52, 4.39, 4.37 (0.48-0.52 %) | 5.18, 5.02, 5.04 (0.36-0.39 %) |
+| ring: XPa, XPb, XPc (P starvers) | 1.45, 1.42, 1.42 (0.035 %) | 1.89, 1.88, 1.86 (0.09 %) | 1.04, 1.05, 1.03 (0.016 %) |
+| ring: XIan, XIbn, XIcn | 1.20, 1.08, 1.08 (0.02-0.025 %) | 1.98, 1.93, 1.85 (0.09-0.10 %) | 0.78, 0.80, 0.73 (0.008-0.009 %) |
+| ring: XIap, XIbp, XIcp | 0.90, 0.94, 0.92 (0.015 %) | 1.74, 1.71, 1.73 (0.075 %) | 0.57, 0.56, 0.59 (0.005 %) |
+| ring: other devices on its nodes | 0.11, 0.0002 % | 0.21, 0.001 % | 0.07, 0.0001 % |
+| filter R3 | 6.53, 0.75 % | 7.43, 1.39 % | 5.48, 0.43 % |
+| filter R2 | 3.29, 0.19 % | 3.70, 0.35 % | 2.79, 0.11 % |
+| pump | 1.42, 0.036 % | 1.86, 0.087 % | 1.03, 0.015 % |
+| divider | 0.10, 0.0002 % | 0.13, 0.0004 % | 0.13, 0.0002 % |
+| PFD | 0.06, 0.0001 % | 0.07, 0.0001 % | 0.07, 0.0001 % |
+| reference input | 0.06, 0.0001 % | 0.07, 0.0001 % | 0.07, 0.0001 % |
+| output path | 0.04, 0.00003 % | 0.06, 0.0001 % | 0.05, 0.00003 % |
+| output buffer's duty loop | 0.04, 0.00003 % | 0.05, 0.0001 % | 0.04, 0.00002 % |
+
+Phase noise by source at tt: doc/plots/phase_noise_tt.png
+(`python3 tools/plot_phase_noise.py doc/plots/phase_noise_tt.png TITLE
+build/run/fit-model-tt/jitter/pn.csv`, from the tt run above; an
+estimate). The output's phase noise peaks near -70 dBc/Hz at 200-300 kHz,
+inside the loop's bandwidth, where the static sources' flicker frequency
+noise (about 900 Hz/rtHz at 10 kHz falling as 1/f^0.85 in power) is not
+yet taken away by the loop.
+
+## 6. What it says, and what is open
+
+1. The row is missed by 4-5 times at every corner (75.5 / 63.0 / 83.4 ps
+   against 15 ps). 96-98 % of the variance is the VCO's current chain,
+   above all the flicker of the N sum diode MNS (4.8 / 0.6 um at I_sum,
+   59-67 % at tt and ff) and the I_ctrl mirror MNc / MNc2 (10-16 % each):
+   the review's finding on the current chain, larger than its hand
+   estimate because the N gate line's gain (2.2-4.9 GHz/V) is 1.6-4 times
+   the P line's, and the chain's flicker corner (frequency noise) lies at
+   several MHz. The ring's own devices give 8.7-9.5 ps; the filter's R3
+   and R2 5.5-8.3 ps together; the pump 1-2 ps; everything else under
+   0.2 ps.
+2. Without the chain the estimate would read 11.5 / 12.7 / 11.1 ps (ring,
+   filter, pump): the chain must come down by more than an order of magnitude in
+   power to meet 15 ps, and the filter's resistors then matter.
+3. The free-running VCO misses its aims: -78 to -81 dBc/Hz at 1 MHz
+   (aim -98) and a flicker corner of 0.9-5.8 MHz (aim 300 kHz); the ring's
+   own devices alone give -96.4 to -97.2 dBc/Hz, 1 dB short of the aim.
+4. Not run: the ISF at more points (the flanks' interpolation, section 3),
+   the reference-side edges gate by gate, a transistor check of the gate
+   lines' gain against a settled DC step.
