@@ -9,6 +9,7 @@
 #include <map>
 #include <optional>
 #include <set>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -34,6 +35,8 @@ const char* kUsage =
     "  meas lockpoint CSV --target HZ\n"
     "  meas fit   FILE\n"
     "  meas range CSV [--bands 32]\n"
+    "  meas noise RAW [--at F,F,...] [--band LO:HI] [--scale S] [--shares 10]\n"
+    "RAW: ngspice ASCII raw file of a noise plot (ptspersum 1).\n"
     "FILE: ngspice wrdata with 'set wr_singlescale' and 'set wr_vecnames'.\n"
     "Values take SPICE suffixes (2u, 25meg).\n";
 
@@ -110,6 +113,18 @@ void put_int(const char* name, long x) {
   char buf[128];
   std::snprintf(buf, sizeof buf, "%s = %ld\n", name, x);
   out += buf;
+}
+
+// a frequency as a name: 10k, 1meg, 12.5meg
+std::string freq_tag(double f) {
+  char buf[64];
+  if (f >= 1e6)
+    std::snprintf(buf, sizeof buf, "%gmeg", f / 1e6);
+  else if (f >= 1e3)
+    std::snprintf(buf, sizeof buf, "%gk", f / 1e3);
+  else
+    std::snprintf(buf, sizeof buf, "%g", f);
+  return buf;
 }
 
 int run(int argc, char** argv) {
@@ -333,6 +348,45 @@ int run(int argc, char** argv) {
     put_int("overlap_bound", R.overlap_bound);
     put("span_min_pct", R.span_min_pct);
     put_int("span_min_band", R.span_min_band);
+    return 0;
+  }
+  if (cmd == "noise") {
+    Args a = parse(argc, argv, 2, {"at", "band", "scale", "shares"}, {});
+    need_pos(a, 1, "RAW");
+    meas::NoiseRaw raw = meas::read_noise_raw_file(a.pos[0]);
+    double scale = opt_value(a, "scale").value_or(1.0);
+    if (!(scale > 0)) throw Usage("--scale must be positive");
+    double shares = opt_value(a, "shares").value_or(10);
+    if (shares != std::floor(shares) || shares < 0) throw Usage("--shares must be a whole number >= 0");
+    if (!a.opt.count("at") && !a.opt.count("band")) throw Usage("noise needs --at or --band");
+    if (a.opt.count("at")) {
+      std::stringstream ss(a.opt["at"]);
+      std::string item;
+      std::set<std::string> seen;
+      while (std::getline(ss, item, ',')) {
+        double f = meas::parse_value(item, "--at");
+        std::string tag = freq_tag(f);
+        if (!seen.insert(tag).second) throw Usage("--at names " + tag + " twice");
+        meas::NoisePoint P = meas::noise_at(raw, f);
+        put(("density_" + tag).c_str(), P.density * scale);
+        if (P.input) put(("input_" + tag).c_str(), *P.input);
+        put(("flicker_" + tag + "_pct").c_str(), P.flicker_pct);
+        for (size_t i = 0; i < P.shares.size() && i < static_cast<size_t>(shares); ++i) {
+          put(("share_" + tag + "_" + P.shares[i].name + "_pct").c_str(), P.shares[i].pct);
+          put(("share_" + tag + "_" + P.shares[i].name + "_flicker_pct").c_str(), P.shares[i].flicker_pct);
+        }
+      }
+      if (seen.empty()) throw Usage("--at is empty");
+    }
+    if (a.opt.count("band")) {
+      const std::string& b = a.opt["band"];
+      size_t c = b.find(':');
+      if (c == std::string::npos) throw Usage("--band is LO:HI");
+      meas::NoiseMax M =
+          meas::noise_max(raw, meas::parse_value(b.substr(0, c), "--band LO"), meas::parse_value(b.substr(c + 1), "--band HI"));
+      put("band_max", M.density * scale);
+      put("band_max_hz", M.freq_hz);
+    }
     return 0;
   }
   if (cmd == "help" || cmd == "--help" || cmd == "-h") {

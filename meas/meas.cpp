@@ -939,3 +939,188 @@ Range range(const std::vector<TuningRow>& rows, int bands) {
 }
 
 }  // namespace meas
+
+// ---------------------------------------------------------------- noise
+
+namespace meas {
+
+NoiseRaw read_noise_raw(std::istream& in, const std::string& source) {
+  NoiseRaw raw;
+  raw.source = source;
+  std::string line;
+  size_t lineno = 0;
+  long nvars = -1, npoints = -1;
+  bool real = false;
+  auto where = [&] { return source + " line " + std::to_string(lineno); };
+  auto count = [&](const std::string& l, const std::string& key) {
+    std::string v = trim(l.substr(key.size()));
+    double x = parse_number(v, where() + " " + key);
+    if (x < 1 || x != std::floor(x)) throw Error(where() + ": " + key + " must be a whole number >= 1");
+    return static_cast<long>(x);
+  };
+  // header
+  while (true) {
+    if (!std::getline(in, line)) throw Error(source + ": no 'Variables:' line (not an ngspice ASCII raw file)");
+    ++lineno;
+    if (line.rfind("No. Variables:", 0) == 0) nvars = count(line, "No. Variables:");
+    if (line.rfind("No. Points:", 0) == 0) npoints = count(line, "No. Points:");
+    if (line.rfind("Flags:", 0) == 0) real = trim(line.substr(6)) == "real";
+    if (line.rfind("Variables:", 0) == 0) break;
+  }
+  if (nvars < 2 || npoints < 1) throw Error(source + ": no 'No. Variables' or 'No. Points' before 'Variables:'");
+  if (!real) throw Error(source + ": Flags must be 'real' (a noise plot, not a complex one)");
+  for (long i = 0; i < nvars; ++i) {
+    if (!std::getline(in, line)) throw Error(source + ": file ends inside 'Variables:'");
+    ++lineno;
+    std::vector<std::string> f = split_ws(line);
+    if (f.size() < 2 || f[0] != std::to_string(i)) throw Error(where() + ": expected variable " + std::to_string(i));
+    raw.names.push_back(f[1]);
+  }
+  if (!std::getline(in, line)) throw Error(source + ": no 'Values:' line");
+  ++lineno;
+  if (trim(line) != "Values:") throw Error(where() + ": expected 'Values:', got '" + trim(line) + "'");
+  if (lower(raw.names[0]) != "frequency") throw Error(source + ": the first variable is '" + raw.names[0] + "', not frequency");
+  raw.cols.assign(raw.names.size(), {});
+  std::vector<std::string> tok;
+  while (std::getline(in, line)) {
+    ++lineno;
+    for (auto& t : split_ws(line)) tok.push_back(t);
+  }
+  const size_t want = static_cast<size_t>(npoints) * (static_cast<size_t>(nvars) + 1);
+  if (tok.size() != want)
+    throw Error(source + ": " + std::to_string(tok.size()) + " numbers after 'Values:', " + std::to_string(want) +
+                " expected (" + std::to_string(npoints) + " points of " + std::to_string(nvars) + " variables)");
+  size_t k = 0;
+  for (long p = 0; p < npoints; ++p) {
+    if (tok[k++] != std::to_string(p)) throw Error(source + ": point " + std::to_string(p) + " out of order");
+    for (long i = 0; i < nvars; ++i) {
+      double x = parse_number(tok[k++], source + " point " + std::to_string(p) + " " + raw.names[i]);
+      if (i == 0 ? !(x > 0) : x < 0)
+        throw Error(source + " point " + std::to_string(p) + ": " + raw.names[i] + " " + fmt(x) +
+                    (i == 0 ? " is not a positive frequency" : " is a negative density"));
+      raw.cols[i].push_back(x);
+    }
+    if (p > 0 && !(raw.cols[0][p] > raw.cols[0][p - 1]))
+      throw Error(source + " point " + std::to_string(p) + ": frequency does not rise");
+  }
+  return raw;
+}
+
+NoiseRaw read_noise_raw_file(const std::string& path) {
+  std::ifstream f(path);
+  if (!f) throw Error("cannot open " + path);
+  return read_noise_raw(f, path);
+}
+
+namespace {
+
+long column(const NoiseRaw& raw, const std::string& name) {
+  for (size_t i = 0; i < raw.names.size(); ++i)
+    if (raw.names[i] == name) return static_cast<long>(i);
+  return -1;
+}
+
+// an instance's name from its noise vector: the element letter and a kit
+// device's own inner element dropped (m.xvco.xm1.msky130_... -> xvco.xm1)
+std::string instance_of(const std::string& vec) {
+  std::string s = vec.substr(7);  // after "onoise." or "onoise_"
+  std::vector<std::string> parts;
+  std::stringstream ss(s);
+  std::string p;
+  while (std::getline(ss, p, '.')) parts.push_back(p);
+  if (parts.size() > 1 && parts.front().size() == 1) parts.erase(parts.begin());
+  if (parts.size() > 1) {
+    const std::string& leaf = parts.back();
+    if (leaf.rfind("msky130", 0) == 0 || leaf == "rbody" || leaf == "rhead") parts.pop_back();
+  }
+  std::string out;
+  for (const auto& x : parts) out += (out.empty() ? "" : ".") + x;
+  return out;
+}
+
+}  // namespace
+
+NoisePoint noise_at(const NoiseRaw& raw, double freq_hz) {
+  const auto& f = raw.cols.at(0);
+  long j = -1;
+  for (size_t i = 0; i < f.size(); ++i)
+    if (std::fabs(f[i] / freq_hz - 1.0) <= 1e-6) j = static_cast<long>(i);
+  if (j < 0) throw Error(raw.source + ": no grid point at " + fmt(freq_hz) + " Hz");
+  long ko = column(raw, "onoise_spectrum");
+  if (ko < 0) throw Error(raw.source + ": no onoise_spectrum");
+  NoisePoint P;
+  P.freq_hz = f[j];
+  P.density = raw.cols[ko][j];
+  if (!(P.density > 0)) throw Error(raw.source + ": onoise_spectrum is zero at " + fmt(freq_hz) + " Hz");
+  long ki = column(raw, "inoise_spectrum");
+  if (ki >= 0) P.input = raw.cols[ki][j];
+  // sources: onoise vectors that are not a part of another
+  std::vector<long> src;
+  for (size_t i = 1; i < raw.names.size(); ++i) {
+    const std::string& n = raw.names[i];
+    if (n.rfind("onoise", 0) != 0 || n == "onoise_spectrum" || n.size() < 8) continue;
+    bool part = false;
+    for (size_t m = 1; m < raw.names.size() && !part; ++m) {
+      const std::string& o = raw.names[m];
+      part = m != i && o != "onoise_spectrum" && o.rfind("onoise", 0) == 0 && n.size() > o.size() + 1 &&
+             n.compare(0, o.size(), o) == 0 && (n[o.size()] == '.' || n[o.size()] == '_');
+    }
+    if (!part) src.push_back(static_cast<long>(i));
+  }
+  if (src.empty()) throw Error(raw.source + ": no noise sources (ptspersum not set in the noise analysis?)");
+  const double tot = P.density * P.density;
+  std::map<std::string, NoiseShare> by;
+  double sum = 0, fl = 0;
+  for (long i : src) {
+    const std::string& n = raw.names[i];
+    double pw = raw.cols[i][j] * raw.cols[i][j];
+    double pf = 0;
+    for (const char* sfx : {".1overf", "_1overf"}) {
+      long kf = column(raw, n + sfx);
+      if (kf >= 0) pf += raw.cols[kf][j] * raw.cols[kf][j];
+    }
+    NoiseShare& s = by[instance_of(n)];
+    s.name = instance_of(n);
+    s.pct += 100.0 * pw / tot;
+    s.flicker_pct += 100.0 * pf / tot;
+    sum += pw;
+    fl += pf;
+  }
+  // every source present: the parts add up to the total
+  if (std::fabs(sum / tot - 1.0) > 0.01)
+    throw Error(raw.source + ": sources add up to " + fmt(100.0 * sum / tot) + " % of the output power at " +
+                fmt(freq_hz) + " Hz");
+  P.flicker_pct = 100.0 * fl / tot;
+  for (auto& kv : by) P.shares.push_back(kv.second);
+  std::stable_sort(P.shares.begin(), P.shares.end(),
+                   [](const NoiseShare& a, const NoiseShare& b) { return a.pct > b.pct; });
+  return P;
+}
+
+NoiseMax noise_max(const NoiseRaw& raw, double lo, double hi) {
+  const auto& f = raw.cols.at(0);
+  long ko = column(raw, "onoise_spectrum");
+  if (ko < 0) throw Error(raw.source + ": no onoise_spectrum");
+  if (!(lo > 0) || !(hi > lo)) throw Error("noise band " + fmt(lo) + ".." + fmt(hi) + " Hz is empty");
+  if (lo < f.front() * (1 - 1e-9) || hi > f.back() * (1 + 1e-9))
+    throw Error(raw.source + ": band " + fmt(lo) + ".." + fmt(hi) + " Hz outside the sweep " + fmt(f.front()) +
+                ".." + fmt(f.back()) + " Hz");
+  const auto& d = raw.cols[ko];
+  auto at = [&](double x) {
+    size_t i = 0;
+    while (i + 2 < f.size() && f[i + 1] < x) ++i;
+    if (x <= f[i]) return d[i];
+    if (x >= f[i + 1]) return d[i + 1];
+    if (!(d[i] > 0) || !(d[i + 1] > 0)) throw Error(raw.source + ": zero density inside the band");
+    double a = std::log(x / f[i]) / std::log(f[i + 1] / f[i]);
+    return std::exp(std::log(d[i]) + a * (std::log(d[i + 1]) - std::log(d[i])));
+  };
+  NoiseMax M{at(lo), lo};
+  double dh = at(hi);
+  if (dh > M.density) M = {dh, hi};
+  for (size_t i = 0; i < f.size(); ++i)
+    if (f[i] > lo && f[i] < hi && d[i] > M.density) M = {d[i], f[i]};
+  return M;
+}
+
+}  // namespace meas

@@ -214,4 +214,37 @@ struct Range {
 };
 Range range(const std::vector<TuningRow>& rows, int bands = 32);
 
+// ---------------------------------------------------------------- noise [6]
+
+// ngspice ASCII raw file of a noise plot ('setplot noise1', 'write')
+struct NoiseRaw {
+  std::string source;
+  std::vector<std::string> names;         // names[0] the frequency
+  std::vector<std::vector<double>> cols;  // cols[i] holds names[i]
+};
+NoiseRaw read_noise_raw(std::istream& in, const std::string& source);
+NoiseRaw read_noise_raw_file(const std::string& path);
+
+// one instance's part of the output noise power
+struct NoiseShare {
+  std::string name;    // instance path, e.g. xvco.xmnc2
+  double pct;          // of the output power
+  double flicker_pct;  // its 1/f part, of the output power
+};
+struct NoisePoint {
+  double freq_hz;
+  double density;                // onoise_spectrum
+  std::optional<double> input;   // inoise_spectrum
+  double flicker_pct;            // every 1/f part
+  std::vector<NoiseShare> shares;  // largest first
+};
+// at a grid frequency (within 1e-6)
+NoisePoint noise_at(const NoiseRaw& raw, double freq_hz);
+
+// largest onoise_spectrum over [lo, hi], log-log between grid points
+struct NoiseMax {
+  double density, freq_hz;
+};
+NoiseMax noise_max(const NoiseRaw& raw, double lo, double hi);
+
 }  // namespace meas

@@ -1181,6 +1181,172 @@ void test_cli_calibration() {
             "cli range: garbled");
 }
 
+// ------------------------------------------------------------ noise
+
+// An ngspice ASCII raw noise plot: frequency, then named densities, one
+// point a block (index and frequency on one line, the rest one a line).
+std::string raw_of(const std::vector<std::string>& names, const std::vector<std::vector<double>>& cols,
+                   const std::string& flags = "real") {
+  std::ostringstream o;
+  o.precision(15);
+  o << "Title: test\nDate: today\nPlotname: Noise Spectral Density Curves\nFlags: " << flags << "\n";
+  o << "No. Variables: " << names.size() << "\nNo. Points: " << cols[0].size() << "\nVariables:\n";
+  for (size_t i = 0; i < names.size(); ++i)
+    o << "\t" << i << "\t" << names[i] << "\t" << (i ? "voltage-density" : "frequency grid=3") << "\n";
+  o << "Values:\n";
+  for (size_t p = 0; p < cols[0].size(); ++p) {
+    o << " " << p;
+    for (size_t i = 0; i < names.size(); ++i) o << (i ? "\t" : "\t") << std::scientific << cols[i][p] << "\n";
+  }
+  return o.str();
+}
+
+meas::NoiseRaw noise_of(const std::string& text) {
+  std::istringstream in(text);
+  return meas::read_noise_raw(in, "test");
+}
+
+// Two MOS sources and a kit resistor's head and body, at 1k, 1meg, 10meg:
+// a (1/f part fa, channel part ta), b, and r (head, body). Total the root
+// of the sum of squares, unless `total` is given.
+struct NoiseCase {
+  std::vector<double> f{1e3, 1e6, 1e7};
+  std::vector<double> fa{30, 3, 1}, ta{2, 2, 2}, b{1, 4, 0.5}, rh{1, 1, 1}, rb{2, 2, 2};
+  std::vector<std::string> names() const {
+    return {"frequency",
+            "inoise_spectrum",
+            "onoise.m.xvco.xma.msky130_fd_pr__nfet_01v8",
+            "onoise.m.xvco.xma.msky130_fd_pr__nfet_01v8.1overf",
+            "onoise.m.xvco.xma.msky130_fd_pr__nfet_01v8.id",
+            "onoise.m.xvco.xmb.msky130_fd_pr__pfet_01v8_lvt",
+            "onoise_r.xvco.xr.rhead",
+            "onoise_r.xvco.xr.rhead_1overf",
+            "onoise_r.xvco.xr.rhead_thermal",
+            "onoise_r.xvco.xr.rbody",
+            "onoise_r.xvco.xr.rbody_thermal",
+            "onoise_spectrum"};
+  }
+  std::vector<std::vector<double>> cols(double scale_total = 1) const {
+    std::vector<std::vector<double>> c(12);
+    for (size_t p = 0; p < f.size(); ++p) {
+      double a = std::hypot(fa[p], ta[p]);
+      double tot = std::sqrt(a * a + b[p] * b[p] + rh[p] * rh[p] + rb[p] * rb[p]);
+      std::vector<double> v{f[p], tot / 0.5, a, fa[p], ta[p], b[p], rh[p], 0, rh[p], rb[p], rb[p], tot * scale_total};
+      for (size_t i = 0; i < v.size(); ++i) c[i].push_back(v[i]);
+    }
+    return c;
+  }
+};
+
+void test_noise() {
+  NoiseCase nc;
+  meas::NoiseRaw raw = noise_of(raw_of(nc.names(), nc.cols()));
+  check(raw.names.size() == 12 && raw.cols[0].size() == 3, "noise raw: 12 vectors of 3 points");
+
+  // 1 MHz: a 9 + 4, b 16, r 1 + 4: total 34
+  meas::NoisePoint P = meas::noise_at(raw, 1e6);
+  near(P.density, std::sqrt(34.0), 1e-9, "noise density at 1 MHz");
+  check(P.input && std::fabs(*P.input - 2 * std::sqrt(34.0)) < 1e-9, "noise input density");
+  check(P.shares.size() == 3, "noise: three instances (a resistor's head and body one)");
+  check(P.shares[0].name == "xvco.xmb" && P.shares[1].name == "xvco.xma" && P.shares[2].name == "xvco.xr",
+        "noise shares largest first: " + P.shares[0].name + " " + P.shares[1].name + " " + P.shares[2].name);
+  near(P.shares[0].pct, 100.0 * 16 / 34, 1e-9, "noise share of b");
+  near(P.shares[1].pct, 100.0 * 13 / 34, 1e-9, "noise share of a");
+  near(P.shares[1].flicker_pct, 100.0 * 9 / 34, 1e-9, "noise 1/f share of a");
+  near(P.shares[2].pct, 100.0 * 5 / 34, 1e-9, "noise share of r, head and body");
+  near(P.flicker_pct, 100.0 * 9 / 34, 1e-9, "noise 1/f share, all");
+  // 1 kHz: a leads (the order turns round)
+  P = meas::noise_at(raw, 1e3);
+  check(P.shares[0].name == "xvco.xma" && P.shares[1].name == "xvco.xr", "noise shares at 1 kHz: a first, then r");
+  near(P.density, std::sqrt(900 + 4 + 1 + 1 + 4.0), 1e-9, "noise density at 1 kHz");
+  throws([&] { meas::noise_at(raw, 2e6); }, "noise at a frequency off the grid");
+
+  // the largest density in a band: grid points and log-log ends
+  meas::NoiseMax M = meas::noise_max(raw, 1e6, 1e7);
+  near(M.density, std::sqrt(34.0), 1e-9, "noise max over 1..10 MHz");
+  near(M.freq_hz, 1e6, 1e-3, "noise max at 1 MHz");
+  double d1 = std::sqrt(34.0), d2 = std::sqrt(1 + 4 + 0.25 + 1 + 4);
+  M = meas::noise_max(raw, 2e6, 1e7);
+  near(M.density, d1 * std::pow(d2 / d1, std::log10(2.0)), 1e-9, "noise max from 2 MHz, log-log");
+  near(M.freq_hz, 2e6, 1e-3, "noise max at the band's low end");
+  // rising spectrum: the high end wins
+  NoiseCase up;
+  up.b = {1, 4, 40};
+  meas::NoiseRaw rup = noise_of(raw_of(up.names(), up.cols()));
+  M = meas::noise_max(rup, 1e6, 1e7);
+  near(M.freq_hz, 1e7, 1e-3, "noise max of a rising spectrum at the high end");
+  near(M.density, std::sqrt(1 + 4 + 1600 + 1 + 4.0), 1e-9, "noise max of a rising spectrum");
+  M = meas::noise_max(raw, 1e3, 1e7);
+  near(M.freq_hz, 1e3, 1e-6, "noise max over the whole sweep at 1 kHz");
+  throws([&] { meas::noise_max(raw, 1e6, 2e7); }, "noise band past the sweep");
+  throws([&] { meas::noise_max(raw, 1e7, 1e6); }, "noise band reversed");
+
+  // sources that don't add up to the total, or none
+  throws([&] { meas::noise_at(noise_of(raw_of(nc.names(), nc.cols(1.2))), 1e6); }, "noise: parts short of the total");
+  throws([&] { meas::noise_at(noise_of(raw_of(nc.names(), nc.cols(0.5))), 1e6); }, "noise: parts over the total");
+  {
+    std::vector<std::string> n{"frequency", "onoise_spectrum"};
+    throws([&] { meas::noise_at(noise_of(raw_of(n, {{1e6}, {1.0}})), 1e6); }, "noise: no sources (no ptspersum)");
+    std::vector<std::string> n2{"frequency", "onoise.m.x1.msky130_fd_pr__nfet_01v8"};
+    throws([&] { meas::noise_at(noise_of(raw_of(n2, {{1e6}, {1.0}})), 1e6); }, "noise: no onoise_spectrum");
+  }
+
+  // garbled files
+  std::string good = raw_of(nc.names(), nc.cols());
+  throws([&] { noise_of(raw_of(nc.names(), nc.cols(), "complex")); }, "noise: complex plot");
+  throws([&] { noise_of(good.substr(0, good.rfind('\t'))); }, "noise: file cut short");
+  throws([&] { noise_of(good + " 9\n"); }, "noise: numbers left over");
+  {
+    std::string g = good;
+    g.replace(g.find("No. Points: 3"), 13, "No. Points: 4");
+    throws([&] { noise_of(g); }, "noise: point count wrong");
+    g = good;
+    size_t k = g.find("Values:\n") + 8;
+    k = g.find('\n', k) + 1;
+    g.insert(k + 1, "x");
+    throws([&] { noise_of(g); }, "noise: a garbled number");
+    g = good;
+    g.replace(g.find("\t1\tinoise_spectrum"), 2, "\t7");
+    throws([&] { noise_of(g); }, "noise: variables out of order");
+    g = good;
+    g.replace(g.find("\t0\tfrequency"), 11, "\t0\ttime");
+    throws([&] { noise_of(g); }, "noise: not a frequency sweep");
+    throws([&] { noise_of("Title: x\n"); }, "noise: no Variables");
+  }
+  {
+    NoiseCase bad;
+    bad.b = {1, -4, 0.5};
+    std::vector<std::vector<double>> c = bad.cols();
+    throws([&] { noise_of(raw_of(bad.names(), c)); }, "noise: a negative density");
+    c = nc.cols();
+    c[5][1] = NAN;
+    throws([&] { noise_of(raw_of(nc.names(), c)); }, "noise: a NaN density");
+    c = nc.cols();
+    c[0][2] = 1e5;
+    throws([&] { noise_of(raw_of(nc.names(), c)); }, "noise: frequency falls");
+  }
+
+  // command line
+  std::string rf = write_text("noise.raw", good);
+  Run r = cli("noise " + rf + " --at 1meg,1k --band 2meg:10meg --scale 800e6 --shares 2");
+  check(r.rc == 0, "cli noise runs: " + r.err);
+  near(fig(r, "density_1meg"), 800e6 * std::sqrt(34.0), 1, "cli noise density scaled");
+  near(fig(r, "input_1meg"), 2 * std::sqrt(34.0), 1e-9, "cli noise input density not scaled");
+  near(fig(r, "share_1meg_xvco.xmb_pct"), 100.0 * 16 / 34, 1e-6, "cli noise first share");
+  near(fig(r, "share_1meg_xvco.xma_flicker_pct"), 100.0 * 9 / 34, 1e-6, "cli noise first 1/f share");
+  check(r.fig.count("share_1meg_xvco.xr_pct") == 0, "cli noise: only --shares 2 shares");
+  near(fig(r, "share_1k_xvco.xma_pct"), 100.0 * 904 / 910, 1e-6, "cli noise share at 1k");
+  near(fig(r, "band_max"), 800e6 * d1 * std::pow(d2 / d1, std::log10(2.0)), 1, "cli noise band max");
+  near(fig(r, "band_max_hz"), 2e6, 1e-3, "cli noise band max frequency");
+  cli_fails("noise " + rf, "cli noise without --at or --band");
+  cli_fails("noise " + rf + " --at 3meg", "cli noise at a frequency off the grid");
+  cli_fails("noise " + rf + " --at 1meg,1meg", "cli noise: a frequency twice");
+  cli_fails("noise " + rf + " --band 1meg", "cli noise: band without HI");
+  cli_fails("noise " + rf + " --at 1meg --scale -1", "cli noise: negative scale");
+  cli_fails("noise " + tmpdir + "/none.raw --at 1meg", "cli noise: missing file");
+  cli_fails("noise " + write_text("bad.raw", good.substr(0, good.size() / 2)) + " --at 1meg", "cli noise: garbled file");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -1207,7 +1373,8 @@ int main(int argc, char** argv) {
                 {"value", test_value}, {"mean", test_mean},             {"count", test_count},
                 {"command line: mean, value, count", test_cli_levels},
                 {"trim", test_trim},   {"lockpoint", test_lockpoint},   {"fit", test_fit},
-                {"range", test_range}, {"command line: trim, lockpoint, fit, range", test_cli_calibration}};
+                {"range", test_range}, {"command line: trim, lockpoint, fit, range", test_cli_calibration},
+                {"noise", test_noise}};
   for (auto& g : groups) {
     try {
       g.fn();

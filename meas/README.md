@@ -258,3 +258,33 @@ spur window under 8 reference periods; the tuning failures above; a
 fewer than 2 FB edges, or no CLK edge between its first and last FB edges;
 the trim, lockpoint, fit and range failures above;
 an unknown option or subcommand, or a missing argument.
+
+## 7. Noise: an ngspice noise plot
+
+`meas noise RAW [--at F,F,...] [--band LO:HI] [--scale S] [--shares N]`
+: RAW is an ngspice ASCII raw file of a `.noise` analysis run with
+  `ptspersum` 1 (`setplot noise1`, `set filetype=ascii`, `write RAW`): one
+  `frequency` vector, `onoise_spectrum`, optionally `inoise_spectrum`, and
+  one density vector a noise source with its parts (`.1overf`, `.id`, ...
+  for a MOSFET, `_1overf`, `_thermal` for a resistor).
+  - For each `--at` frequency (a grid point within 1e-6): `density_TAG` =
+    `onoise_spectrum` x S (S = `--scale`, default 1), `input_TAG` =
+    `inoise_spectrum` (not scaled), `flicker_TAG_pct` = every 1/f part's
+    power over the output power, and for the N largest instances
+    `share_TAG_NAME_pct` and `share_TAG_NAME_flicker_pct`. TAG is the
+    frequency as `10k`, `1meg`, `12.5meg`.
+  - Sources are the `onoise` vectors that are not a part of another (a
+    vector is a part when another's name followed by `.` or `_` begins it).
+    An instance's name drops the element letter and a kit device's own inner
+    element (`onoise.m.xvco.xm1.msky130_fd_pr__pfet_01v8_lvt` is
+    `xvco.xm1`; a kit resistor's `rhead` and `rbody` add up as one).
+  - `band_max`, `band_max_hz`: the largest `onoise_spectrum` x S over
+    [LO, HI], from the grid points inside and the two ends, log-log between
+    grid points.
+  Fails on: no `Variables:`, `Values:` or counts; flags other than `real`; a
+  first vector that is not `frequency`; a variable out of order; a number
+  count that doesn't match the points; a garbled, NaN, negative or infinite
+  value; a frequency that doesn't rise; an `--at` off the grid or named
+  twice; a band outside the sweep or reversed; no `onoise_spectrum` or no
+  source; sources whose powers add up to more than 1 % off the output
+  power.

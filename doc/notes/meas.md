@@ -346,3 +346,31 @@ design's first values; it has not been measured.
   `vco.sh full` measures every band.
 - cpu_s moves by about +-30 % with the machine's load; the time steps are
   the reproducible cost.
+
+## 10. noise
+
+`meas noise` reads an ngspice ASCII raw noise plot (meas: waveform,
+calibration and range measurements, section 7): densities at grid
+frequencies, the largest over a band, and each instance's share of the
+power with its 1/f part. `benches/vco_chain_noise.sh` is its user (VCO:
+design notes, section 13). A raw file of a kit device was read first to fix
+the names: ngspice 45 writes `onoise.m.X.msky130_...` with parts `.1overf`,
+`.id`, `.igb`, ... `.rs` for a MOSFET and `onoise_r.X.rbody` with
+`_1overf`, `_thermal` for the kit resistor's body (its head likewise); the
+parts' powers add up to the source's, and the sources' to `onoise_spectrum`
+(checked on the bias + VCO run: within 1e-15).
+
+Tests (known answers): two MOSFETs and a resistor's head and body with set
+densities at 1 kHz, 1 MHz and 10 MHz, so that the order of the shares turns
+round between 1 kHz and 1 MHz; exact shares, the 1/f share, a resistor's
+head and body as one instance; the band's largest at an interior point, at
+a log-log end (an exact power law) and at the high end of a rising
+spectrum; off-grid frequencies, a band past the sweep; totals 20 % over and
+under the parts; a complex plot, a cut file, numbers left over, a wrong
+point count, a garbled number, variables out of order, a time sweep, a
+negative, NaN or falling value; the command line's scaled and unscaled
+figures and its usage errors. `make -C meas test`: 474 passed, 0 failed.
+Mutation check on a scratch copy, not kept: shares sorted the wrong way,
+densities taken as power, a resistor's head and body apart, linear in place
+of log-log interpolation, the band's high end left out, the scale left off
+the density; each failed 1-9 tests.
