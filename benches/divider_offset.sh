@@ -22,16 +22,16 @@ tag=$corner${temp:+-T$temp}${vdd:+-V$vdd}-t$trim-v$vfrac${FBPULSE:+-p$fbpulse}${
 dir=${RUN_DIR:-$root/build/run/divider_offset-$tag}
 mkdir -p "$dir/fb" "$dir/sweep"
 fig() { local v; v=$(sed -n "s/^$2 = //p" "$1" | head -n 1); [ -n "$v" ] || fail "no $2 in $1"; echo "$v"; }
-# the VCO's summed current at the held level (benches/vco_irp.sp)
+# the VCO's IRP replica current at the held level (benches/vco_irp.sp)
 RUN_DIR=$dir/irp benches/run benches/vco_irp.sp "$corner" "$temp" "$vdd" 2> "$dir/irp.err" \
   || { cat "$dir/irp.err" >&2; fail "the VCO's IRP run failed"; }
-isum=$(awk -v f="$vfrac" '$1 == "point" && $2 == "frac" && $4 == "isum_a" {n++; x[n] = $3; y[n] = $5}
+ips=$(awk -v f="$vfrac" '$1 == "point" && $2 == "frac" { n++; x[n] = $3; for (i = 4; i < NF; i += 2) if ($i == "ps_a") y[n] = $(i + 1) }
   END{ for (i = 1; i < n; i++) if (x[i] <= f + 1e-9 && f <= x[i+1] + 1e-9) {
          printf "%.6g", y[i] + (f - x[i]) * (y[i+1] - y[i]) / (x[i+1] - x[i]); exit }
-       exit 1 }' "$dir/irp/run.log") || fail "no summed current at $vfrac VDD in $dir/irp/run.log"
+       exit 1 }' "$dir/irp/run.log") || fail "no IRP replica current at $vfrac VDD in $dir/irp/run.log"
 params() { # DIR TSTOP [TFB1]: the reference held low, or its edges from TFB1
   {
-    echo ".param trim=$trim vfrac=$vfrac fbpulse=$fbpulse tfbp=36n fbedge=$fbedge tstop=$2 isum=$isum"
+    echo ".param trim=$trim vfrac=$vfrac fbpulse=$fbpulse tfbp=36n fbedge=$fbedge tstop=$2 ips=$ips"
     if [ -z "${3:-}" ]; then echo "Vref r0 0 0"; else
       awk -v t1="$3" -v e0="$efirst" -v s="$estep" -v w=$skip -v n=$ncyc -v v="$v" 'BEGIN{
         printf "Vref r0 0 pwl(0 0"
@@ -86,7 +86,7 @@ shape() { # SIGNAL LOW HIGH -> ps
   awk -v a="$a" -v b="$b" 'BEGIN{printf "%.1f", 1e12*(b - a)}'
 }
 
-echo "corner $corner${temp:+ T=$temp}${vdd:+ VDD=$vdd}, trim $trim, I_sum $isum A, filter node at $vfrac VDD, FB from $( [ "$fbpulse" = 1 ] && echo a source of $fbedge s edges || echo the divider) (schematic)"
+echo "corner $corner${temp:+ T=$temp}${vdd:+ VDD=$vdd}, trim $trim, IRP replica $ips A, filter node at $vfrac VDD, FB from $( [ "$fbpulse" = 1 ] && echo a source of $fbedge s edges || echo the divider) (schematic)"
 cat "$dir/charge_vs_error.txt" | awk '{printf "  error %8.2f ps  charge %8.4f fC\n", $1, $2}'
 echo "ref_rise_10_90_ps = $(shape 'v(ref)' 0.1 0.9)"
 echo "fb_rise_10_90_ps = $(shape 'v(fb)' 0.1 0.9)"

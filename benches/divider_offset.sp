@@ -4,7 +4,7 @@ divider_offset: the divider's FB edge into PFD and pump, filter node held
 * ----------------------------------------------------------------------------
 * offset_params.spice, written by benches/divider_offset.sh: Vref, trim,
 * vfrac, tstop, fbpulse (1: FB from a source of fbedge edges instead of the
-* divider), isum (the VCO's summed current at vfrac, benches/vco_irp.sp)
+* divider), ips (the VCO's IRP replica current at vfrac, benches/vco_irp.sp)
 .include offset_params.spice
 .include circuits/divider.spice
 .param t0={trim-2*floor(trim/2)} t1={floor(trim/2)-2*floor(trim/4)} t2={floor(trim/4)-2*floor(trim/8)}
@@ -61,11 +61,11 @@ Cw_cp cpout 0 8f
 Cw_vtap vtap 0 15f
 Cw_vc vctrl 0 21f
 * receivers of the VCO's bias
-XRv ir_vco ir_vco 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 mult=6 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRv ir_vco ir_vco 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 mult=6 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRb ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* the pump's reference as the VCO's IRP: half the sum into a copy of its
-* IRP diode, one unit out (circuits/vco.spice)
-Isum ps 0 {isum/2}
+* the pump's reference as the VCO's IRP: the replica's current (six IRP
+* units) into a copy of its IRP diode, one unit out (circuits/vco.spice)
+Ips ps 0 {ips}
 .include irp_feed.spice
 Xirp vdd ps irp irp_feed
 Cw_irp irp 0 23f

@@ -20,23 +20,23 @@ fi
 
 # first guess per corner: band, VCTRL/VDD, d ln f / d (VCTRL/VDD), and
 # the duty loop's settled control voltage
-point_tt="6 0.469 1.80 1.081"
-point_ss="0 0.507 1.42 1.110"
-point_ff="16 0.495 1.25 1.012"
+point_tt="9 0.496 1.93 1.024"
+point_ss="1 0.499 1.66 1.066"
+point_ff="18 0.500 2.13 0.947"
 # settled ring at a minimum of na: VCO nodes, taps, buffer chain, sense,
 # the off units' plates by bank (na, nb, nc) at units 1, 8 and 31
-state_tt="na=0.0902 nb=1.1589 nc=1.1417 pa=1.7486 pb=1.2836 pc=1.7310 qa=0.0649 qb=-0.0003 qc=0.3605
-  ta=1.7989 tb=0.8942 tc=-0.0011 td=1.8004 osc_o=0.0030 osc_d=0.0118 clk=1.7978 n1=1.4665 n2=1.0594
-  n3=-0.0180 s1=0.0004 sa=1.0135 sb=0.8826
-  plate_a=-0.073:-0.073:-0.090 plate_b=0.871:0.871:0.865 plate_c=0.901:0.901:0.881"
-state_ss="na=0.1300 nb=1.1229 nc=1.0938 pa=1.6559 pb=1.2634 pc=1.6408 qa=0.0898 qb=-0.0006 qc=0.3003
-  ta=1.7043 tb=1.1011 tc=0.0026 td=1.7107 osc_o=0.0044 osc_d=-0.0094 clk=1.7079 n1=1.0318 n2=1.6687
-  n3=-0.0025 s1=-0.0001 sa=0.8919 sb=0.8217
-  plate_a=-0.106:-0.076:-0.093 plate_b=0.575:0.783:0.780 plate_c=0.568:0.790:0.776"
-state_ff="na=0.0653 nb=1.1434 nc=1.2894 pa=1.8546 pb=1.2798 pc=1.8028 qa=0.0503 qb=-0.0002 qc=0.3970
-  ta=1.8887 tb=0.9133 tc=-0.0023 td=1.8897 osc_o=0.0014 osc_d=0.0324 clk=1.8992 n1=1.6609 n2=0.4075
-  n3=0.1949 s1=-0.0008 sa=1.1551 sb=0.9710
-  plate_a=-0.110:-0.110:-0.110 plate_b=0.881:0.881:0.881 plate_c=1.011:1.011:1.011"
+state_tt="na=0.0878 nb=1.1600 nc=1.2168 pa=1.7684 pb=1.3080 pc=1.7430 qa=0.0658 qb=-0.0007 qc=0.3575
+  ta=1.7975 tb=0.9777 tc=-0.0037 td=1.8003 osc_o=0.0035 osc_d=-0.0037 clk=1.7979 n1=1.3149 n2=1.4092
+  n3=-0.0109 s1=-0.0002 sa=1.0025 sb=0.8760
+  plate_a=-0.108:-0.108:-0.118 plate_b=0.876:0.876:0.869 plate_c=0.935:0.935:0.920"
+state_ss="na=0.1284 nb=1.1285 nc=1.1377 pa=1.6677 pb=1.2812 pc=1.6499 qa=0.0916 qb=-0.0008 qc=0.3031
+  ta=1.7010 tb=1.1273 tc=-0.0013 td=1.7105 osc_o=0.0050 osc_d=-0.0106 clk=1.7079 n1=0.9174 n2=1.7222
+  n3=-0.0008 s1=-0.0001 sa=0.8856 sb=0.8199
+  plate_a=-0.114:-0.113:-0.126 plate_b=0.599:0.808:0.796 plate_c=0.596:0.819:0.802"
+state_ff="na=0.0671 nb=1.2190 nc=1.2682 pa=1.8525 pb=1.3572 pc=1.8271 qa=0.0505 qb=0.0001 qc=0.4541
+  ta=1.8896 tb=0.6270 tc=-0.0023 td=1.8903 osc_o=0.0015 osc_d=0.2070 clk=1.9026 n1=1.6737 n2=0.3190
+  n3=0.2628 s1=-0.0005 sa=1.1571 sb=0.9736
+  plate_a=-0.112:-0.112:-0.111 plate_b=0.947:0.947:0.948 plate_c=0.987:0.987:0.987"
 # operating-point guess: the kit resistors' inner nodes, without which
 # Newton fails and gmin stepping costs 6 s of a run
 guess_tt="xb.xrl1.rb=1.7935 xb.xrl2.rb=1.6440 xb.xrl3.rb=1.4946 xb.xrl4.rb=1.3451 xb.xrl5.rb=1.1956
@@ -44,34 +44,31 @@ guess_tt="xb.xrl1.rb=1.7935 xb.xrl2.rb=1.6440 xb.xrl3.rb=1.4946 xb.xrl4.rb=1.345
   xb.xrl11.rb=0.2988 xb.xrl12.rb=0.1494 xb.xrr1.rb=0.8958 xb.xrr2.rb=0.7959 xb.xrr3.rb=0.6960
   xb.xrr4.rb=0.5962 xb.xrr5.rb=0.4963 xb.xrr6.rb=0.3965 xb.xrr7.rb=0.2966 xb.xrr8.rb=0.1967
   xb.xrr9.rb=0.0969 xb.xrs1.rb=0.0835 xb.xrs2.rb=0.0402 xb.xrz.rb=0.8988 xob.xrb.rb=1.7884
-  xob.xrr1.rb=1.7939 xob.xrr2.rb=0.8904 xob.xrs1.rb=1.7625 xob.xrs2.rb=1.0041 xvco.xrd1.rb=0.8413
-  xvco.xrd2.rb=0.6282 xvco.xrd3.rb=0.4151 xvco.xrd4.rb=0.2020 xvco.xrf1.rb=0.9048
-  xvco.xrf2.rb=0.9048 xvco.xrf3.rb=0.9048 xvco.xrf4.rb=0.9048 xvco.xrf5.rb=0.9048
-  xvco.xrf6.rb=0.9048 xvco.xrf7.rb=0.9048 xvco.xrf8.rb=0.9048 xvco.xrf9.rb=0.9048
-  xvco.xrf10.rb=0.9048 xvco.xrf11.rb=0.9048 xvco.xrf12.rb=0.9048 xvco.xrs1.rb=1.7889
-  xvco.xrs2.rb=1.7889"
+  xob.xrr1.rb=1.7939 xob.xrr2.rb=0.8904 xob.xrs1.rb=1.7625 xob.xrs2.rb=1.0041 xvco.xrd.rb=0.8406
+  xvco.xrf1.rb=1.0573 xvco.xrf2.rb=1.0573 xvco.xrf3.rb=1.0573 xvco.xrf4.rb=1.0573 xvco.xrf5.rb=1.0573
+  xvco.xrf6.rb=1.0573 xvco.xrf7.rb=1.0573 xvco.xrf8.rb=1.0573 xvco.xrf9.rb=1.0573 xvco.xrf10.rb=1.0573
+  xvco.xrf11.rb=1.0573 xvco.xrf12.rb=1.0573 xvco.xrs1.rb=1.7853 xvco.xrs2.rb=1.7852 xvco.xrs3.rb=1.7853
+  xvco.xrz.rb=0.8928"
 guess_ss="xb.xrl1.rb=1.7040 xb.xrl2.rb=1.5620 xb.xrl3.rb=1.4201 xb.xrl4.rb=1.2781 xb.xrl5.rb=1.1362
   xb.xrl6.rb=0.9942 xb.xrl7.rb=0.8523 xb.xrl8.rb=0.7104 xb.xrl9.rb=0.5684 xb.xrl10.rb=0.4265
   xb.xrl11.rb=0.2845 xb.xrl12.rb=0.1426 xb.xrr1.rb=0.8516 xb.xrr2.rb=0.7567 xb.xrr3.rb=0.6617
   xb.xrr4.rb=0.5668 xb.xrr5.rb=0.4719 xb.xrr6.rb=0.3770 xb.xrr7.rb=0.2821 xb.xrr8.rb=0.1872
   xb.xrr9.rb=0.0923 xb.xrs1.rb=0.1039 xb.xrs2.rb=0.0502 xb.xrz.rb=0.8542 xob.xrb.rb=1.6999
-  xob.xrr1.rb=1.7046 xob.xrr2.rb=0.8462 xob.xrs1.rb=1.6734 xob.xrs2.rb=0.8884 xvco.xrd1.rb=0.8541
-  xvco.xrd2.rb=0.6379 xvco.xrd3.rb=0.4218 xvco.xrd4.rb=0.2056 xvco.xrf1.rb=0.8834
-  xvco.xrf2.rb=0.8834 xvco.xrf3.rb=0.8834 xvco.xrf4.rb=0.8834 xvco.xrf5.rb=0.8834
-  xvco.xrf6.rb=0.8834 xvco.xrf7.rb=0.8834 xvco.xrf8.rb=0.8834 xvco.xrf9.rb=0.8834
-  xvco.xrf10.rb=0.8834 xvco.xrf11.rb=0.8834 xvco.xrf12.rb=0.8834 xvco.xrs1.rb=1.6995
-  xvco.xrs2.rb=1.6995"
+  xob.xrr1.rb=1.7046 xob.xrr2.rb=0.8462 xob.xrs1.rb=1.6734 xob.xrs2.rb=0.8884 xvco.xrd.rb=0.8066
+  xvco.xrf1.rb=1.0642 xvco.xrf2.rb=1.0642 xvco.xrf3.rb=1.0642 xvco.xrf4.rb=1.0642 xvco.xrf5.rb=1.0642
+  xvco.xrf6.rb=1.0642 xvco.xrf7.rb=1.0642 xvco.xrf8.rb=1.0642 xvco.xrf9.rb=1.0642 xvco.xrf10.rb=1.0642
+  xvco.xrf11.rb=1.0642 xvco.xrf12.rb=1.0642 xvco.xrs1.rb=1.6969 xvco.xrs2.rb=1.6968 xvco.xrs3.rb=1.6969
+  xvco.xrz.rb=0.8533"
 guess_ff="xb.xrl1.rb=1.8831 xb.xrl2.rb=1.7261 xb.xrl3.rb=1.5691 xb.xrl4.rb=1.4122 xb.xrl5.rb=1.2552
   xb.xrl6.rb=1.0982 xb.xrl7.rb=0.9412 xb.xrl8.rb=0.7843 xb.xrl9.rb=0.6273 xb.xrl10.rb=0.4703
   xb.xrl11.rb=0.3133 xb.xrl12.rb=0.1564 xb.xrr1.rb=0.9401 xb.xrr2.rb=0.8353 xb.xrr3.rb=0.7305
   xb.xrr4.rb=0.6256 xb.xrr5.rb=0.5208 xb.xrr6.rb=0.4160 xb.xrr7.rb=0.3112 xb.xrr8.rb=0.2063
   xb.xrr9.rb=0.1015 xb.xrs1.rb=0.0713 xb.xrs2.rb=0.0343 xb.xrz.rb=0.9434 xob.xrb.rb=1.8769
-  xob.xrr1.rb=1.8834 xob.xrr2.rb=0.9384 xob.xrs1.rb=1.8636 xob.xrs2.rb=1.1392 xvco.xrd1.rb=0.9248
-  xvco.xrd2.rb=0.6904 xvco.xrd3.rb=0.4560 xvco.xrd4.rb=0.2215 xvco.xrf1.rb=0.9174
-  xvco.xrf2.rb=0.9174 xvco.xrf3.rb=0.9174 xvco.xrf4.rb=0.9174 xvco.xrf5.rb=0.9174
-  xvco.xrf6.rb=0.9174 xvco.xrf7.rb=0.9174 xvco.xrf8.rb=0.9174 xvco.xrf9.rb=0.9174
-  xvco.xrf10.rb=0.9174 xvco.xrf11.rb=0.9174 xvco.xrf12.rb=0.9174 xvco.xrs1.rb=1.8771
-  xvco.xrs2.rb=1.8771"
+  xob.xrr1.rb=1.8834 xob.xrr2.rb=0.9384 xob.xrs1.rb=1.8636 xob.xrs2.rb=1.1392 xvco.xrd.rb=0.8869
+  xvco.xrf1.rb=1.0473 xvco.xrf2.rb=1.0473 xvco.xrf3.rb=1.0473 xvco.xrf4.rb=1.0473 xvco.xrf5.rb=1.0473
+  xvco.xrf6.rb=1.0473 xvco.xrf7.rb=1.0473 xvco.xrf8.rb=1.0473 xvco.xrf9.rb=1.0473 xvco.xrf10.rb=1.0473
+  xvco.xrf11.rb=1.0473 xvco.xrf12.rb=1.0473 xvco.xrs1.rb=1.8736 xvco.xrs2.rb=1.8735 xvco.xrs3.rb=1.8736
+  xvco.xrz.rb=0.9451"
 case $corner in
   tt) point=$point_tt; state=$state_tt; guess=$guess_tt ;;
   ss) point=$point_ss; state=$state_ss; guess=$guess_ss ;;

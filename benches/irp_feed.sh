@@ -3,7 +3,7 @@
 # irp_feed.sh  The VCO's IRP stage as a bench subcircuit
 # ----------------------------------------------------------------------------
 # usage: bash benches/irp_feed.sh [NETLIST] > DIR/irp_feed.spice
-# Benches that feed the pump without the ring sink half the ring's sum at PS;
+# Benches that feed the pump without the ring sink the replica's current at PS;
 # the diode and its one-unit copy are read from the VCO itself.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)

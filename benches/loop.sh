@@ -135,9 +135,10 @@ cl=$(fig "$top/trim.txt" count_low); ch=$(fig "$top/trim.txt" count_high)
 "$meas" lockpoint "$csv" --target "$FTARGET" > "$top/lockpoint.txt" || fail "800 MHz lies outside band $band's curve"
 vlock=$(fig "$top/lockpoint.txt" vlock_v); kvco=$(fig "$top/lockpoint.txt" kvco_hz_per_v)
 vmid=$v2
-isum=$(awk -v v="$(sed -n 's/^vdd_v = //p' "$top/irp/run.log" | head -n 1)" \
-  '$1 == "point" && $2 == "frac" && $4 == "isum_a" {n++; printf " vs%d=%.6g is%d=%s", n, $3*v, n, $5} END{if (n != 5) exit 1}' \
-  "$top/irp/run.log") || fail "benches/vco_irp.sp gave no five points of the sum"
+ips=$(awk -v v="$(sed -n 's/^vdd_v = //p' "$top/irp/run.log" | head -n 1)" \
+  '$1 == "point" && $2 == "frac" { y = ""; for (i = 4; i < NF; i += 2) if ($i == "ps_a") y = $(i + 1)
+    if (y == "") exit 1; n++; printf " vs%d=%.6g is%d=%s", n, $3*v, n, y } END{if (n != 5) exit 1}' \
+  "$top/irp/run.log") || fail "benches/vco_irp.sp gave no five points of the IRP replica current"
 
 # ---- the transistor run's parts ----
 # the VCO is read from fread to the first FB edge
@@ -193,7 +194,7 @@ mkdir -p "$sd"
 {
   echo "* loop_params.spice (benches/loop.sh): corner $corner, band $band, trim $trim"
   echo ".param vpre=$vmid tref0=$SREF0 tstop=$SSTOP"
-  echo ".param$isum"
+  echo ".param$ips"
   echo ".param t0=$(bit $trim 0) t1=$(bit $trim 1) t2=$(bit $trim 2) t3=$(bit $trim 3) t4=$(bit $trim 4)"
   echo ".model vcofit d_osc(cntl_array=[$v1 $v2 $v3] freq_array=[$f1 $f2 $f3]"
   echo "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)"

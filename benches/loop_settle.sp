@@ -51,11 +51,11 @@ afb [fbd] [fba] fbdac
 Rfb fba fb 200
 Cw_fb fb 0 15f
 * the VCO's receivers of IR_VCO and IB_VCO (its diodes)
-XRv ir_vco ir_vco 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 mult=6 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRv ir_vco ir_vco 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 mult=6 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRb ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* the VCO's IRP: half its sum, fitted against VCTRL on benches/vco_irp.sp,
-* into a copy of its IRP diode; one unit out, I_sum / 12 (circuits/vco.spice)
-Bsum ps 0 I = pwl(v(vctrl), {vs1}, {is1/2}, {vs2}, {is2/2}, {vs3}, {is3/2}, {vs4}, {is4/2}, {vs5}, {is5/2})
+* the VCO's IRP: its replica current (six IRP units), fitted against VCTRL on
+* benches/vco_irp.sp, into a copy of its IRP diode; one unit out (circuits/vco.spice)
+Bsum ps 0 I = pwl(v(vctrl), {vs1}, {is1}, {vs2}, {is2}, {vs3}, {is3}, {vs4}, {is4}, {vs5}, {is5})
 .include irp_feed.spice
 Xirp vdd ps irp irp_feed
 Cw_irp irp 0 23f

@@ -24,9 +24,9 @@ Cw_dnb dnb 0 5f $ 30 um
 .ic v(xp.uy)={vdd} v(xp.dy)={vdd} v(xp.ux)={vdd} v(xp.dx)={vdd}
 
 * the VCO's IRP at Vmid
-Isum ps 0 {isum/2} $ half the sum, as MF2 and MNc3 sink it
+Isum ps 0 {isum/2} $ six IRP units, as MNc3 sinks them
 .include irp_feed.spice
-Xirp vdd ps irp irp_feed $ the VCO's diode, one unit out: I_sum / 12
+Xirp vdd ps irp irp_feed $ the VCO's diode, one unit out: IRP
 Cw_irp irp 0 23f $ 150 um
 
 * pump at trim 15

@@ -23,13 +23,13 @@ sim() { # RUN_DIR DECK
   cpu=$(awk -v a="$cpu" -v t="$t" 'BEGIN{split(t, x, " "); printf "%.1f", a + x[1] + x[2]}')
 }
 
-# ring's sum at Vmid
+# the IRP replica's current at Vmid
 sim "$dir/irp" "$root/benches/vco_irp.sp"
-isum=$(awk '$1 == "point" && $3 == "0.50" && $4 == "isum_a" {print $5}' "$dir/irp/run.log")
-[ -n "$isum" ] || fail "no summed current at Vmid in $dir/irp/run.log"
+ips=$(awk '$1 == "point" && $3 == "0.50" { for (i = 4; i < NF; i += 2) if ($i == "ps_a") print $(i + 1) }' "$dir/irp/run.log")
+[ -n "$ips" ] || fail "no IRP replica current at Vmid in $dir/irp/run.log"
 {
   echo "* pfd_params.spice (benches/pfd.sh): corner $corner${temp:+ T=$temp}${vdd:+ VDD=$vdd}"
-  echo ".param isum=$isum"
+  echo ".param ips=$ips"
 } > "$dir/pfd_params.spice"
 bash "$root/benches/irp_feed.sh" > "$dir/irp_feed.spice" || fail "no IRP stage"
 
@@ -82,7 +82,7 @@ read -r us1 us2 < <(skew "$dir/pfd_0" up upb)
 read -r ds1 ds2 < <(skew "$dir/pfd_0" dn dnb)
 
 echo "corner $corner${temp:+ T=$temp}${vdd:+ VDD=$vdd} (schematic, benches/pfd.sp)"
-echo "isum_vmid_a = $isum"
+echo "ips_vmid_a = $ips"
 echo "irp_a = $irp"
 echo "ir_node_v = $vir"
 echo "   ph_ps     up_on_ps   dn_on_ps   diff_ps   overlap_ps  q_fC/cycle"

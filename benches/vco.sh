@@ -42,16 +42,16 @@ settle_exact() { echo 40e-9; }
 # guide frequency, Hz
 guide() { # band frac corner temp
   awk -v b="$1" -v fr="$2" -v c="$3" -v T="$4" 'BEGIN{
-    if (c == "ss") { m0 = 0.891; m31 = 0.795; h0 = 0.772; h31 = 0.733; gl = 0.81; gh = 1.15 }
-    else if (c == "ff") { m0 = 1.263; m31 = 1.359; h0 = 1.087; h31 = 1.187; gl = 0.73; gh = 1.25 }
-    else { m0 = 1.078; m31 = 1.045; h0 = 0.904; h31 = 0.927; gl = 0.77; gh = 1.20 }
+    if (c == "ss") { m0 = 0.845; m31 = 0.760; h0 = 0.749; h31 = 0.708; gl = 0.70; gh = 1.27 }
+    else if (c == "ff") { m0 = 1.331; m31 = 1.399; h0 = 1.141; h31 = 1.229; gl = 0.65; gh = 1.36 }
+    else { m0 = 1.076; m31 = 1.041; h0 = 0.903; h31 = 0.930; gl = 0.67; gh = 1.31 }
     if (c == "tt") {
       if (T <= 27) { a0 = m0 + (1 - m0) * (T + 40) / 67; a31 = m31 + (1 - m31) * (T + 40) / 67 }
       else { a0 = 1 + (h0 - 1) * (T - 27) / 98; a31 = 1 + (h31 - 1) * (T - 27) / 98 }
     } else { a0 = m0 + (h0 - m0) * (T + 40) / 165; a31 = m31 + (h31 - m31) * (T + 40) / 165 }
     # VCTRL: straight lines through VL, Vmid and VH
     g = (fr < 0.5) ? 1 + (fr - 0.5) * (1 - gl) / 0.18 : 1 + (fr - 0.5) * (gh - 1) / 0.18
-    printf "%.5g\n", 1040e6 * 0.9625^b * (a0 + (a31 - a0) * b / 31) * g }'
+    printf "%.5g\n", 1110e6 * 0.965^b * (a0 + (a31 - a0) * b / 31) * g }'
 }
 
 # deck of the points band:frac:settle:cycles
@@ -87,7 +87,7 @@ deck() {
     n=$((n + 1))
   done
   # duty loop's settled vc by corner (duty.sh at 800 MHz)
-  case $corner in ss) vc_loop=1.102 ;; ff) vc_loop=0.990 ;; *) vc_loop=1.068 ;; esac
+  case $corner in ss) vc_loop=1.066 ;; ff) vc_loop=0.947 ;; *) vc_loop=1.024 ;; esac
   cat > "$dir/vco.sp" <<EOF
 vco tuning bench: bias + VCO + tap loads
 Vdd vdd 0 {vdd}
@@ -268,6 +268,18 @@ run_points "$top" "$corner" "$temp" "$vdd" "$pts"
 "$meas" range "$top/tuning.csv" > "$top/range.txt" || fail "meas range failed on $top/tuning.csv"
 figures "$top/range.txt" f_low_mhz f_high_mhz overlap_min_pct overlap_bound overlap_min_band \
   overlap_min_band_to bands_given
+# headroom for extraction: the range ends, band 0 at VH and band 31 at VL
+vddv=$(sed -n 's/^vdd_v = //p' "$top/run.log" | head -n 1)
+hr=$(awk -F, -v v="$vddv" 'NR > 1 {
+    if ($1 == 0 && $2 > 0.6 * v) { h = $3; nh++ }
+    if ($1 == 31 && $2 < 0.4 * v) { l = $3; nl++ } }
+  END { if (nh != 1 || nl != 1) exit 1; printf "%.3f %.3f", h / 1e6, l / 1e6 }' "$top/tuning.csv") \
+  || fail "no single band 0 at VH and band 31 at VL in $top/tuning.csv"
+read -r f0vh f31vl <<< "$hr"
+echo "band0_vh_mhz = $f0vh"
+echo "band31_vl_mhz = $f31vl"
+echo "vco.sh: headroom: band 0 at VH $f0vh MHz (aim >= 1025 at ss 125 C), band 31 at VL $f31vl MHz" \
+  "(aim <= 385 at ff -40 C), $corner${temp:+ $temp C}" >&2
 if grep -q '^overlap_bound = 1' "$top/range.txt"; then
   echo "vco.sh: overlap_min_pct is a lower bound on the least overlap of adjacent bands," \
     "from bands $band_gap apart (meas range)" >&2

@@ -22,8 +22,8 @@ t_start=$SECONDS
 # (schematic tuning runs, doc/notes/vco.md); the search measures the rest.
 guess0() {
   awk -v c="$1" -v T="$2" 'BEGIN{
-    if (c == "ss") { a = 915; b = 798 } else if (c == "ff") { a = 1368; b = 1150 }
-    else { a = 1140; b = 955 }
+    if (c == "ss") { a = 938; b = 831 } else if (c == "ff") { a = 1477; b = 1267 }
+    else { a = 1194; b = 1002 }
     printf "%.0f", (a + (b - a) * (T + 40) / 165) * 1e6 }'
 }
 

@@ -105,14 +105,17 @@ foreach fr 0.32 0.41 0.50 0.59 0.68
   let vc = $fr * $vdval
   alter vvc dc = $&vc
   op
-  let isum = @m.xvco.xmps.msky130_fd_pr__pfet_01v8_lvt[id]
-  let irc = @m.xvco.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
-  let ictl = @m.xvco.xmnc2.msky130_fd_pr__nfet_01v8[id]
+  let isum = @m.xvco.xmns.msky130_fd_pr__nfet_01v8_lvt[id] / 2
+  let isp = @m.xvco.xmps.msky130_fd_pr__pfet_01v8_lvt[id]
+  let irc = -@m.xvco.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
+  let ictl = -@m.xvco.xm1b.msky130_fd_pr__pfet_01v8_lvt[id]
+  let ips = @m.xvco.xmnc3.msky130_fd_pr__nfet_01v8[id]
   let ip = i(virp)
   let vir = v(ir)
-  let r = 12 * ip / isum
-  let bq = ictl / irc
-  echo "point frac $fr isum_a $&isum irp_a $&ip v_ir_v $&vir ratio $&r ctrl_copy $&bq"
+  let r = 54 * ip / isum
+  let rp = 54 * ip / isp
+  let bq = ictl / irc / 2
+  echo "point frac $fr isum_a $&isum irp_a $&ip v_ir_v $&vir ratio $&r ratio_p $&rp ctrl_copy $&bq ps_a $&ips"
 end
 .endc
 .end

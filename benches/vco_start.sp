@@ -16,7 +16,7 @@ XLb2 ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=5 mult=5 ad=0.58 as=0.58 
 XLb3 ir_cp ir_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLb4 ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * the VCO's fixed-current path (same devices as circuits/vco.spice)
-XMD ir_vco ir_vco 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 mult=6 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD ir_vco ir_vco 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 mult=6 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRf1 ir_vco rf1 0 sky130_fd_pr__res_high_po w=0.35 l=106.4
 XRf2 rf1 rf2 0 sky130_fd_pr__res_high_po w=0.35 l=106.4
 XRf3 rf2 rf3 0 sky130_fd_pr__res_high_po w=0.35 l=106.4
@@ -33,11 +33,11 @@ XCf1 vf 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCf2 vf 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCf3 vf 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCf4 vf 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XMF nf vf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSF nsw en nf 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the sum diode's place: MF's drain near the ring's vbp
-Vmf vbp nsw 0
-XMPS vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.7 ad=2.088 as=2.088 pd=14.98 ps=14.98
+XMF nf vf 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 mult=9 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSF nsw en nf 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MF's drain at the V-to-I's node x, held at Vmid
+Vx x 0 {0.5*vdd}
+Vmf x nsw 0
 .subckt start_inv a y vdd vss
 XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

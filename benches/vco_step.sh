@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# vco_step.sh  Frequency 100 ns after EN and after a band step
+# vco_step.sh  Frequency settling after EN and after a band step
 # ----------------------------------------------------------------------------
 # usage: bash benches/vco_step.sh [CORNER ...]     (default: tt ss ff)
 set -euo pipefail
@@ -12,8 +12,13 @@ fail() { echo "vco_step.sh: $*" >&2; exit 1; }
 corners=${*:-"tt ss ff"}
 t_start=$SECONDS
 cpu=0
-# events: EN at 5 ns, unit 9 on at 205 ns, off at 405 ns (benches/vco_step.sp)
-events="en:5 on:205 off:405"
+# events: EN at 5 ns, unit 10 on at 805 ns, off at 1005 ns, run to 1205 ns
+# (benches/vco_step.sp); name:time:read, the error read from `read` ns
+# after the event. EN: the V-to-I slews its output for about 250 ns and
+# the native pair's channel charge kicks VCTRL, which the filter's network
+# spreads for about 400 ns more; the band steps start after that.
+events="en:5:300 on:805:100 off:1005:100"
+tend=1205
 for corner in $corners; do
   dir=$root/build/run/vco-step-$corner
   mkdir -p "$dir"; rm -f "$dir/vco_step.dat"
@@ -28,17 +33,24 @@ for corner in $corners; do
   ien=$(sed -n 's/^i_en_low_a = //p' "$dir/run.log" | head -n 1)
   [ -n "$ien" ] || fail "no i_en_low_a in $dir/run.log"
   echo "${corner}_i_en_low_ua = $(awk -v i="$ien" 'BEGIN{printf "%.4f", -i * 1e6}')"
-  for ev in $events; do
-    name=${ev%%:*}; te=${ev#*:}
-    # frequency over 30 ns from 100 ns after the event, and over the last
+  # the ring's first rising edge after EN
+  t1=$("$meas" edges "$f" 'v(osc_o)' --level "$lev" --from 5n | awk '$1 == "edge_s" {print $3; exit}')
+  [ -n "$t1" ] || fail "no OSC_O edge after EN at $corner"
+  echo "${corner}_en_first_edge_ns = $(awk -v t="$t1" 'BEGIN{printf "%.1f", t * 1e9 - 5}')"
+  set -- $events
+  for ev in "$@"; do
+    IFS=: read -r name te rd <<< "$ev"
+    shift
+    tn=$tend; [ $# -gt 0 ] && tn=$(cut -d: -f2 <<< "$1")
+    # frequency over 30 ns from `rd` ns after the event, and over the last
     # 50 ns before the next event (the final value)
-    fa=$("$meas" freq "$f" 'v(osc_o)' --level "$lev" --from "$((te + 100))n" --to "$((te + 130))n" | sed -n 's/^freq_hz = //p')
-    fz=$("$meas" freq "$f" 'v(osc_o)' --level "$lev" --from "$((te + 149))n" --to "$((te + 199))n" | sed -n 's/^freq_hz = //p')
+    fa=$("$meas" freq "$f" 'v(osc_o)' --level "$lev" --from "$((te + rd))n" --to "$((te + rd + 30))n" | sed -n 's/^freq_hz = //p')
+    fz=$("$meas" freq "$f" 'v(osc_o)' --level "$lev" --from "$((tn - 51))n" --to "$((tn - 1))n" | sed -n 's/^freq_hz = //p')
     [ -n "$fa" ] && [ -n "$fz" ] || fail "meas freq failed after $name at $corner"
     echo "${corner}_${name}_f_mhz = $(awk -v f="$fz" 'BEGIN{printf "%.3f", f / 1e6}')"
-    echo "${corner}_${name}_err100_pct = $(awk -v a="$fa" -v z="$fz" 'BEGIN{printf "%.4f", 100 * (a / z - 1)}')"
+    echo "${corner}_${name}_err${rd}_pct = $(awk -v a="$fa" -v z="$fz" 'BEGIN{printf "%.4f", 100 * (a / z - 1)}')"
   done
-  p=$("$meas" mean "$f" 'i(vdd)' --from 154n --to 204n | sed -n 's/^mean = //p')
+  p=$("$meas" mean "$f" 'i(vdd)' --from 754n --to 804n | sed -n 's/^mean = //p')
   [ -n "$p" ] || fail "meas mean failed at $corner"
   echo "${corner}_p_vco_mw = $(awk -v i="$p" -v v="$vddv" 'BEGIN{printf "%.3f", -i * v * 1e3}')"
 done

@@ -2,8 +2,8 @@ vco_step: band step and EN start of the VCO, settling of the frequency
 * ----------------------------------------------------------------------------
 * vco_step.sp  Frequency settling after EN and a band step
 * ----------------------------------------------------------------------------
-* run by benches/vco_step.sh; band 8 at Vmid, unit 9 on at t1 and off at t2
-.param t0=5n t1=205n t2=405n
+* run by benches/vco_step.sh; band 9 at Vmid, unit 10 on at t1 and off at t2
+.param t0=5n t1=805n t2=1005n
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
 Vdl vdl 0 {vdd}
@@ -24,7 +24,7 @@ R2 c1 c2 9.4k
 C2 c2 0 5.32p
 R3 c2 vctrl 31.3k
 C3 vctrl 0 1.04p
-* band code through 1 kOhm: T1..T8 high, T9 steps with real edges
+* band code through 1 kOhm: T1..T9 high, T10 steps with real edges
 Vt1 t1s 0 {vdd}
 Rt1 t1s t1 1k
 Vt2 t2s 0 {vdd}
@@ -41,9 +41,9 @@ Vt7 t7s 0 {vdd}
 Rt7 t7s t7 1k
 Vt8 t8s 0 {vdd}
 Rt8 t8s t8 1k
-Vt9 t9s 0 pwl(0 0 {t1} 0 {t1+0.1n} {vdd} {t2} {vdd} {t2+0.1n} 0)
+Vt9 t9s 0 {vdd}
 Rt9 t9s t9 1k
-Vt10 t10s 0 0
+Vt10 t10s 0 pwl(0 0 {t1} 0 {t1+0.1n} {vdd} {t2} {vdd} {t2+0.1n} 0)
 Rt10 t10s t10 1k
 Vt11 t11s 0 0
 Rt11 t11s t11 1k
@@ -124,7 +124,7 @@ let ien = i(vdd)
 echo "i_en_low_a = $&ien"
 destroy all
 save v(osc_o) i(vdd)
-tran 5p 605n 0 16p
+tran 5p 1205n 0 16p
 wrdata vco_step.dat v(osc_o) i(vdd)
 .endc
 .end

@@ -3,7 +3,7 @@ vco_tt: design bench of the VCO (bias + VCO + tap loads), one band, EN start-up
 * vco_tt.sp  VCO at one band: EN start, frequency, power
 * ----------------------------------------------------------------------------
 * run: benches/run benches/vco_tt.sp CORNER [TEMP] [VDD]
-.param band=8 frac=0.5
+.param band=9 frac=0.5
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
 Vdl vdl 0 {vdd}
@@ -96,7 +96,7 @@ XLo2p lo2 lo1 vdl vdl sky130_fd_pr__pfet_01v8 w=8.2 l=0.15 ad=2.378 as=2.378 pd=
 Cwl1 lo1 0 2f $ 15 um
 Cwl2 lo2 0 3f $ 20 um
 * duty loop's vc at tt, 800 MHz (duty.sh)
-Vlvc lvc 0 1.068
+Vlvc lvc 0 1.024
 * OSC_D: presc45's clock buffer (circuits/presc45.spice)
 XLd1p ld1 osc_d vdl vdl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XLd1n ld1 osc_d 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -9,8 +9,8 @@
 XEp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XEn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* --- fixed current: IR diode, 1.2 MOhm / 3.9 pF filter, copy MF
-XMD IR IR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 mult=6 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ IR diode, 6 units of 1/4: one unit per copy below
+* --- fixed current: IR diode, 1.2 MOhm / 3.9 pF filter, MF sinks it from x
+XMD IR IR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=6 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ IR diode, 6 units of 1/8: low gm, quiet copies
 XRf1 IR rf1 VSS sky130_fd_pr__res_high_po w=0.35 l=106.4  $ 12 x 100 k
 XRf2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.35 l=106.4
 XRf3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.35 l=106.4
@@ -27,55 +27,51 @@ XCf1 vf VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 4 x 0.97 pF: 34 kHz with Rf
 XCf2 vf VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCf3 vf VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCf4 vf VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XMF nf vf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ I_fix = IR/3, about 11 % of I_sum at Vmid
-XSF vbp EN nf VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ EN switch
+XMF nf vf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 mult=9 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ I_fix = 1.5 IR, 11 % of I_sum at Vmid: M1 carries it too
+XSF x EN nf VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ EN switch
 
 * --- V-to-I: native-input folded cascode forces VCTRL on x across Rd
 XMB0 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ IB diode, 10 uA
-XMT ntl IB nt0 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ tail 10 uA
-XST nt0 EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ EN switch
-XMA fa VCTRL ntl VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ native pair: VGS 0.05-0.3 V, works from VL at ss -40 C
-XMBx fb x ntl VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMP3 fa vbo VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ folding sources, 10 uA
-XMP4 fb vbo VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMC1 oa vcas fa VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ folding cascodes
-XMC2 ob vcas fb VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMN5 ob ob VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load
-XMN6 oa ob VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT ntl IB nt0 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 mult=8 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ tail 80 uA: the pair gm sets the input noise
+XST nt0 EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ EN switch
+XMA fa VCTRL ntl VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 mult=8 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ native pair (L 0.9 its longest): wide for gm and flicker
+XMBx fb x ntl VSS sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 mult=8 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP3 fa vbo VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 mult=5 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ folding sources, 50 uA, long: low gm
+XMP4 fb vbo VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 mult=5 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMC1 oa vcas fa VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ folding cascodes, 10 uA
+XMC2 ob vcas fb VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMN5 ob ob VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ mirror load, VDS margin at oa
+XMN6 oa ob VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB1 vbo IB nb1 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ folding bias, 10 uA
 XSB1 nb1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2 vbo vbo VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMB2 vbo vbo VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMB4 vcas IB nb4 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode bias, 5 uA
 XSB4 nb4 EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB3 vcas vcas VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 32 x the cascodes' density
 XPo1 vbo EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ EN low: folding sources off
-XRs1 VDD s1 VSS sky130_fd_pr__res_high_po w=1.41 l=7.7  $ 2 k degeneration, matches M1b to M1
-XM1 x oa s1 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ output device, lvt for headroom at VH
-XRd1 x rd1 VSS sky130_fd_pr__res_high_po w=1.41 l=17.2  $ Rd = 4 x 4.2 k: I_ctrl = VCTRL / Rd
-XRd2 rd1 rd2 VSS sky130_fd_pr__res_high_po w=1.41 l=17.2
-XRd3 rd2 rd3 VSS sky130_fd_pr__res_high_po w=1.41 l=17.2
-XRd4 rd3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=17.2
-XRs2 VDD s2 VSS sky130_fd_pr__res_high_po w=1.41 l=7.7
-XM1b ic oa s2 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ copy of I_ctrl
-XPo2 oa EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ EN low: M1, M1b off
-XCm oa x sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ Miller, 0.23 pF: little charge to slew at EN
-XMNc ic ic VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=3 mult=2 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ I_ctrl diode, 2 units
-XMNc2 ncs ic VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=3 mult=2 m=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ into the sum, 2 units
-XSC vbp EN ncs VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ EN switch
+XRd x VSS VSS sky130_fd_pr__res_high_po w=1.41 l=15.2  $ Rd 3.77 k: I_ctrl = VCTRL / Rd
+XRs1 VDD s1 VSS sky130_fd_pr__res_high_po w=1.41 l=9.85 mult=4 m=4  $ 2.54 k a unit: 0.17 V at Vmid
+XM1 x oa s1 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 mult=4 m=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ I_sum (Rd and MF), 4 units
+XRs2 VDD s2 VSS sky130_fd_pr__res_high_po w=1.41 l=9.85 mult=8 m=8
+XM1b vbn oa s2 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 mult=8 m=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 2 I_sum into the N diode: its noise halved
+XPo2 oa EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ EN low: M1, M1b, M1c off
+XCm oa cz sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ Miller, 1.9 pF, with a nulling resistor: the pole at x
+XRz cz x VSS sky130_fd_pr__res_high_po w=1.41 l=10  $ 2.6 k, about 1 / gm of M1
 
-* --- IRP: the sum rebuilt at half scale in a long diode, 1:6 to the pump
-XMF2 nf2 vf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ one unit: half of MF
-XSF2 ps EN nf2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ EN switch
-XMNc3 nc3 ic VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ one unit: half of MNc2
+* --- IRP: I_sum / 4 into a long NMOS diode, 4:9 out, then 1:6 in a long PMOS diode
+XRs3 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=9.85
+XM1c ic oa s3 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ one unit: I_sum / 4
+XMNc ic ic VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=6 mult=9 m=9 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ diode, 9 units
+XMNc3 nc3 ic VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=6 mult=4 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 4 units: I_sum / 9
 XSC3 ps EN nc3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ EN switch
-XMPL ps ps VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.67 l=12 mult=6 m=6 ad=1.934 as=1.934 pd=13.92 ps=13.92  $ L 12 for matching; its gates and 1/gm filter ps near 4 MHz
-XMIRP IRP ps VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.67 l=12 ad=1.934 as=1.934 pd=13.92 ps=13.92  $ IRP = I_sum / 12
+XMPL ps ps VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.67 l=12 mult=6 m=6 ad=1.934 as=1.934 pd=13.92 ps=13.92  $ L 12 for matching; its gates and 1/gm filter ps
+XMIRP IRP ps VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.67 l=12 ad=1.934 as=1.934 pd=13.92 ps=13.92  $ IRP = I_sum / 54: the pump current of the 1:20 ring at 4.5 x its sum
 XPoi ps EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ EN low: IRP off
 
-* --- sum diode and starving bias lines
-XMPS vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.7 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ I_sum, 1:20 to the P starvers
-XMPS2 vbn vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.2 l=0.7 ad=2.088 as=2.088 pd=14.98 ps=14.98  $ I_sum into MNS
-XMNS vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.6 ad=1.392 as=1.392 pd=10.18 ps=10.18  $ 1:20 to the N starvers
+* --- starving bias lines: M1b into the N diode, its copy into the P diode
+XMNS vbn vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=19.2 l=0.6 mult=2 m=2 ad=5.568 as=5.568 pd=39.58 ps=39.58  $ 2 I_sum, 1:2.5 to the N starvers
+XMNP vbp vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=19.2 l=0.6 ad=5.568 as=5.568 pd=39.58 ps=39.58  $ one unit of MNS: I_sum into MPS
+XMPS vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28.8 l=0.7 ad=8.352 as=8.352 pd=58.18 ps=58.18  $ I_sum, 1:5 to the P starvers
 XPoff vbp EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNoff vbn enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -83,15 +79,15 @@ XNoff vbn enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XPa pa vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=144 l=0.7 ad=41.76 as=41.76 pd=288.6 ps=288.6  $ P starver, 2 x the lvt Lmin; wide for headroom at VH
 XIap na nc pa VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ lvt: the edge starts early at 1.71 V
 XIan na nc qa VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XNa qa vbn VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.6 ad=27.84 as=27.84 pd=192.6 ps=192.6  $ N starver, 4 x Lmin
+XNa qa vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.6 ad=27.84 as=27.84 pd=192.6 ps=192.6  $ N starver, 4 x Lmin; lvt: a tenth of the nfet_01v8 1/f power
 XPb pb vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=144 l=0.7 ad=41.76 as=41.76 pd=288.6 ps=288.6
 XIbp nb na pb VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XIbn nb na qb VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XNb qb vbn VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.6 ad=27.84 as=27.84 pd=192.6 ps=192.6
+XNb qb vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.6 ad=27.84 as=27.84 pd=192.6 ps=192.6
 XPc pc vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=144 l=0.7 ad=41.76 as=41.76 pd=288.6 ps=288.6
 XIcp nc nb pc VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XIcn nc nb qc VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XNc qc vbn VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.6 ad=27.84 as=27.84 pd=192.6 ps=192.6
+XNc qc vbn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.6 ad=27.84 as=27.84 pd=192.6 ps=192.6
 * hold while EN is low (na = 0, nb = 1, nc = 0), off dummies for equal loads
 XHa na enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDa na VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
