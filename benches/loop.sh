@@ -235,13 +235,15 @@ cpic=$(awk '$1 == "cpstate" && NF == 3 {printf " v(xpll.xcp.%s)=%s", $2, $3; n++
 vvc_settled=$vvc
 wait $pass1 || { cat "$cd1/run.err" >&2; fail "frequency pass 1 of the transistor loop failed"; }
 book fbcal "$(cpu_read "$cd1/times.txt")"
-# pass 1's frequency carried to the settled control voltage; passes 2 and 3
+# pass 1's frequency carried to the settled control voltage, as VCTRL
+# shares its charge with C2 (IN) through R3 within the read; passes 2 and 3
 # (secant) only for a retune of 0.1% or more. A smaller retune needs no
 # pass to check it: the main run's start does.
 pass=1
 freq_pass "$cd1"
 f_pass=$fpll
-fpll=$(awk -v f="$fpll" -v k="$kvco" -v a="$vvc" -v b="$vlock" 'BEGIN{printf "%.6f", f + k * (a - b)}')
+fpll=$(awk -v f="$fpll" -v k="$kvco" -v a="$vvc" -v i="$vin" -v c2="$c2" -v c3="$c3" -v b="$vlock" \
+  'BEGIN{printf "%.6f", f + k * ((c3 * a + c2 * i) / (c2 + c3) - b)}')
 vprev=$vlock; fprev=$f_pass; checked=1
 while off_target "$fpll"; do
   [ $pass = 3 ] && fail "the transistor VCO in the loop stays off 800 MHz by more than 0.02% ($fpll Hz)"
