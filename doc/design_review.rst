@@ -66,19 +66,19 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - VCO drifts with temperature (beta-multiplier current, 1.9x).
      - high
      - The ring's fixed current from the flat V/R reference, RC filtered.
-     - ``bash benches/vco.sh drift`` and the tuning points (schematic, revised VCO): drift +-5.1 to +-8.8% at fixed code, limit +-10% (doc/notes/vco.md, section 3).
+     - ``bash benches/vco.sh drift`` (schematic, the current chain): band 16 at Vmid +-7.05% over -40..125 C, limit +-10%; the range ends +-5.0 to +-10.9% (band 0 at VL; VCO notes, section 4).
      - shown
    * - R5
      - Band table short, band-0 step too big (binary bank 6.5%).
      - high
      - 31 graded thermometer units, reach headroom (F3).
-     - ``benches/vco.sh`` sign-off points at six corner-temperature points (schematic): reach shown (F3); largest step 4.26% (ss -40 C) against the 3-4% aim, the kick it makes handled by F2's dither.
-     - reach shown; step aim missed by 0.26% (noted)
+     - ``benches/vco.sh`` points at six corner-temperature points (schematic, the current chain, by hand): reach shown (F3); largest step 4.09% (ss -40 C, Vmid sweep of every band) against the 3-4% aim, the kick it makes handled by F2's dither.
+     - reach shown; step aim missed by 0.09% (noted)
    * - R6
      - V-to-I dead at the window's low end (ss, -40 C, 1.71 V).
      - high
      - Window 0.32-0.68 VDD; V-to-I with a native-NMOS input pair in a folded cascode.
-     - VCO notes, section 4 (schematic, seven points): half-window slopes within 10.3% of each band's chord (ss 125 C, band 0), limit +-15%.
+     - VCO notes, section 4 (schematic, seven points, the current chain): half-window slopes within 8.9% of each band's chord (ss 125 C, band 1), limit +-15%.
      - shown
    * - R7
      - Whole transistor loop too slow for CI.
@@ -189,7 +189,7 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - ``bash benches/pfd.sh`` (schematic, trim 15): +3.5 / +4.0 / +0.3 ps (tt / ss / ff), +9.1 ps (ss -40 C), +18.6 ps (ff 125 C, 1.71 V); -6.5 ps at ss with code 8, IR 2.5 uA. ``bash benches/cp.sh``: mismatch within 1.88%, Icp/IR within 0.4% of (trim + 1)/4.
      - shown at the corners; spread of -24 to +16 ps over codes 8-31 at ss noted
    * - O9
-     - The VCO is 0.027% (tt) and 0.136% (ff) from final 100 ns after EN, against 0.02%.
+     - The VCO is 0.027% (tt) and 0.136% (ff) from final 100 ns after EN, against 0.02%; with the current chain it starts 70-110 ns after EN and is 0.6-1.1% from final at 300 ns.
      - low
      - The OTA slews the V-to-I gate from VDD; Miller compensation and a smaller native pair tried (three recorded attempts). The sequencer waits 2048 cycles in VCO_ON before the first count, so no loop figure sees it.
      - ``bash benches/vco_start.sh`` and ``benches/vco_step.sh`` (schematic).
@@ -221,7 +221,7 @@ res and cap low); the vco bench runs each at -40 and 125 C.
    * - F1
      - Loop gain varies 2:1 across the window: bandwidth 0.72-1.66 MHz, phase margin 41-43 deg at ss.
      - high
-     - Pump reference IRP = I_sum / 12 from the ring's summed current; Icp = (IRP/4)(trim + 1); trim from the two gain counts by the integer rule.
+     - Pump reference IRP = I_sum / 54 from the ring's summed current (I_sum / 12 before the current chain's change); Icp = (IRP/4)(trim + 1); trim from the two gain counts by the integer rule.
      - ``bash benches/model.sh tt|ss|ff`` (model on schematic fits, 2026-12-21): bandwidth 0.947-1.468 MHz (rows 0.8-1.6), phase margin >= 49.1 deg (row 45) over every N, band and lock point across the window.
      - shown
    * - F2
@@ -233,8 +233,8 @@ res and cap low); the vco bench runs each at -40 and 125 C.
    * - F3
      - The drawn VCO may not reach 800 MHz at ss 125 C.
      - high
-     - Starvers 1.5x wider, fixed current 11% of the sum, bank regraded.
-     - ``benches/vco.sh`` sign-off points (schematic): band 0 at VH 979.2 MHz at ss 125 C (>= 960); band 31 at VL 315.6 MHz at ff -40 C (<= 385), ``.ci/run``, 2026-12-21. The extracted ring is not drawn.
+     - Starvers 1.5x wider, fixed current 11% of the sum, bank regraded; with the current chain's change 12.8% more ring current at a given VCTRL.
+     - ``benches/vco.sh`` points (schematic, the current chain, by hand): band 0 at VH 1034.5 MHz at ss 125 C (aim >= 1025, review G2); band 31 at VL 338.7 MHz at ff -40 C (<= 385). Before: 979.2 and 315.6 MHz (``.ci/run``, 2026-12-21). The extracted ring is not drawn.
      - schematic shown; layout open
    * - F4
      - The ten-cycle transistor run can't agree with a fitted model within 20%.

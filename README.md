@@ -29,7 +29,7 @@ they stand on the pending list (signoff/pending).
  fb ------>+-----+       +----+  |  R3 C3, pre  |      | starved ring,   |        +--------+    into 1 pF
   ^              trim[4:0]^  ^ irp+------^------+       | graded bank     |
   |                       |  |           | vtap         +-----------------+ osc_d
-  |  +--------+ +-------+ |  +--- irp = I_sum/12 (vco) ;  bias: V/R ref, beta ---+
+  |  +--------+ +-------+ |  +--- irp = I_sum/54 (vco) ;  bias: V/R ref, beta ---+
   +--| pcount |<|presc45|<+--------------------------------------------------------+
      | scount |>| (MC)  |       wcomp: ABOVE/BELOW on the filter, precharge tap VTAP (SEL)
      +--------+ +-------+       --> climb_ctrl (SystemVerilog, rtl/, 25 MHz)
@@ -84,6 +84,12 @@ the transistor run's state.
 | model against the transistors on the phase step, % (row 20) | 42.5 | 76.3 | 17.6 | model from the run's state (doc/notes/loop.md, section 6) |
 | CPU seconds of one thread (the fit); wall seconds | 1202 (141); 1227 | 1321 (120); 1343 | 1424 (152); 1392 | the script |
 
+With the VCO's current chain, by hand at tt only (`bash benches/model.sh
+loop tt 32`, build/run/fit-loop-tt, schematic): band 9, trim 13, Kvco at the
+lock point 818 MHz/V, lock time 3.33 us, locked 1, spur -61.1 dBc, power
+10.03 mW with the 1 pF load (row 28), agreement 38.9 % (row 20, open); ss
+and ff not run.
+
 ![lock transient at tt](doc/plots/loop_tt.png)
 
 Lock transient at tt (`bash benches/loop.sh tt`, 2026-12-21; tools/plot_loop.py).
@@ -115,6 +121,12 @@ schematic fits:
 | lock points swept (every N, band, temperature end and 42.5 C, trim from both ends) | 2061 | 1513 | 2277 | |
 | fit, CPU seconds of one thread (loopsim about 8 more) | 322 | 216 | 251 | |
 
+With the VCO's current chain, by hand at tt only (`bash benches/model.sh
+tt`, build/run/fit-model-tt, model on the schematic's fit): step_settle
+3.24 us, full_settle 11.92 us, ramp_slips 0, ramp_phase 46.5 deg, ramp
+frequency error 0.0067 %, bandwidth 0.939-1.308 MHz, phase margin
+51.8 deg; ss and ff not run.
+
 #### 2.1 Loop analysis over the window (estimate, `make -C model sweep`)
 
 build/bin/loopcalc on the schematic's VCO gain table (model/vco_gain.csv,
@@ -126,11 +138,11 @@ same and from the opposite temperature end, K = 290
 
 | figure | value | row |
 |---|---|---|
-| closed-loop bandwidth | 0.907-1.429 MHz | 0.8-1.6 MHz |
-| phase margin, least | 47.3 deg (ss 125 C, band 0 at VL) | >= 45 deg |
-| trim | 11-17 | 0-31 |
-| band-step kick, whole unit at once | 113.9 deg | 120 deg, aim 96 |
-| band-step kick, dithered over 64 reference cycles (as the logic does) | 68.3 deg | 120 deg, aim 96 |
+| closed-loop bandwidth | 0.917-1.421 MHz | 0.8-1.6 MHz |
+| phase margin, least | 48.3 deg (ss 125 C, band 1 at VL) | >= 45 deg |
+| trim | 11-16 | 0-31 |
+| band-step kick, whole unit at once | 114.0 deg | 120 deg, aim 96 |
+| band-step kick, dithered over 64 reference cycles (as the logic does) | 68.4 deg | 120 deg, aim 96 |
 
 The event-driven model's rows above replace these as the sign-off figures.
 
@@ -140,32 +152,35 @@ bias + VCO + tap loads (the output buffer's and the divider's input
 stages); range ends at band 31 at VL and band 0 at VH (0.32 and 0.68 VDD,
 the comparator thresholds), after a 40 ns settle; overlap as a lower bound
 from bands 10 apart, after 24 ns (doc/notes/vco.md, section 3); KLU and 40
-steps a cycle (section 10.1). The sign-off run (`.ci/run` on a clean clone
-of commit 246d94a, bench `vco`, 2026-12-21); tt 27 C by hand
-(`bash benches/vco.sh tt 27`, 2026-12-21, before KLU and 40 steps, which
-moved the other points by up to 0.2 %). Largest step and Kvco from
-`bash benches/vco_gain.sh` and the step runs (doc/notes/vco.md, 2026-12-20,
-the earlier tap loads).
+steps a cycle. Each point by hand on the current chain
+(`bash benches/vco.sh CORNER TEMP`, build/run/vco-CORNER-TTEMP, schematic);
+largest step from Vmid sweeps of the bands (section 4 of the VCO notes) and
+Kvco from `bash benches/vco_gain.sh` (section 8).
 
 | point | f_low MHz (row <= 400) | f_high MHz (row >= 800) | least overlap % (row >= 3), bound | largest step % | Kvco at Vmid near 800 MHz, MHz/V |
 |---|---|---|---|---|---|
-| tt 27 C | 231.3 | 1328.1 | >= 31.9 | 3.71 | 766 |
-| tt -40 C | 244.9 | 1424.6 | >= 26.1 | | 741 |
-| tt 125 C | 209.5 | 1213.2 | >= 37.9 | | 784 |
-| ss -40 C | 186.6 | 1113.6 | >= 12.5 | 4.26 | 651 |
-| ss 125 C | 167.2 | 978.1 | >= 20.2 | 4.16 | 667 |
-| ff -40 C | 315.4 | 1781.4 | >= 43.4 | 3.40 | 804 |
-| ff 125 C | 268.1 | 1595.5 | >= 51.0 | | 901 |
+| tt 27 C | 248.6 | 1399.6 | >= 35.2 | 3.73 | 768 |
+| tt -40 C | 260.4 | 1488.3 | >= 29.6 | | 741 |
+| tt 125 C | 227.3 | 1292.3 | >= 41.0 | | 810 |
+| ss -40 C | 196.4 | 1159.3 | >= 16.1 | 4.09 | 674 |
+| ss 125 C | 179.7 | 1034.5 | >= 23.6 | 3.97 | 685 |
+| ff -40 C | 338.7 | 1869.8 | >= 46.2 | 3.56 | 812 |
+| ff 125 C | 292.2 | 1700.6 | >= 55.1 | | 878 |
 
-Headroom for extraction: band 0 at VH 978.1 MHz at ss 125 C (aim >= 960),
-band 31 at VL 315.4 MHz at ff -40 C (aim <= 385). Drift at fixed code
-+-5.1 to +-8.8% over -40..125 C. A band step settles within 0.0059% of
-final in 100 ns at tt, ss and ff (`bash benches/vco_step.sh`); after EN the
-VCO is 0.027% (tt) and 0.136% (ff) from final at 100 ns against an aim of
-0.02%, which stays open; the logic waits 2048 reference cycles after EN
-(`bash benches/vco_start.sh`: the filtered current settles in 39-51 us).
-VCO power 3.88 mW at 800 MHz (tt). [Tuning curves at
-tt](doc/plots/vco_tuning.png) (tools/plot_vco_tuning.py).
+Headroom for extraction (the bench's `band0_vh_mhz` and `band31_vl_mhz`):
+band 0 at VH 1034.5 MHz at ss 125 C (aim >= 1025), band 31 at VL
+338.7 MHz at ff -40 C (aim <= 385). Drift at band 16, Vmid, over -40..125 C
++-7.05 % (`bash benches/vco.sh drift`; +-5.0 to +-10.9 % over the range
+ends). A band step settles within 0.011% of final in 100 ns at tt, ss and
+ff (`bash benches/vco_step.sh`); after EN the ring starts 70-110 ns late and
+is 0.6-1.1% from final at 300 ns (the V-to-I's slew and its input's kick on
+VCTRL), against an aim of 0.02% at 100 ns, which stays open; the logic
+waits 2048 reference cycles after EN (`bash benches/vco_start.sh`: the
+filtered current settles in 42-53 us). VCO power 5.86 mW at 800 MHz (tt,
+limit 6). The current chain's frequency noise at 800 MHz is at most
+32.0 Hz/rtHz over 1-12.5 MHz at the seven points (aim 35; estimate from
+.noise, `bash benches/vco_chain_noise.sh`). [Tuning curves](doc/plots/vco_tuning.png)
+(tools/plot_vco_tuning.py).
 
 ### 4. Duty at 800 MHz into 1 pF (`bash benches/duty.sh CORNER`)
 
@@ -174,6 +189,10 @@ VCO + output buffer with its duty loop + 1 pF, untrimmed, the sign-off run
 each run started from a settled ring's state, doc/notes/lpf-wcomp-outbuf.md,
 section 5): 50.25-50.36% (tt), 50.21-50.28% (ss), 50.33-50.40% (ff); 20
 mismatch samples 49.73-51.13% (tt) and 49.65-51.07% (ss); row 45-55%.
+With the current VCO chain, by hand (`bash benches/duty.sh CORNER`, the
+state and guess tables regenerated, build/run/duty-CORNER, one run each):
+50.34-50.36% (tt), 50.30-50.38% (ss), 50.42-50.50% (ff); mismatch samples
+not run.
 
 ### 5. Control logic (rtl/, `make -C rtl all`)
 
@@ -201,7 +220,8 @@ tests/faults/band_search_keep.patch gives 3.
 | block | figure | run |
 |---|---|---|
 | bias | IR_VCO 20.01 uA, IB 10.1 uA at tt; IR/VDD flat within 0.2% over 1.71-1.89 V; start-up <= 0.49 us; <= 237 uW | benches/bias.sh |
-| vco | IRP = I_sum / 12 within 0.9909-1.0005 over the window and corners, mismatch 3 sigma 1.7% | benches/vco_irp.sp |
+| vco | IRP = I_sum / 54 within 0.981-0.996 over the window, corners and temperature ends, mismatch 3 sigma 2.5%; IRP at Vmid within 0.7% of the earlier chain's | benches/vco_irp.sp |
+| vco | the current chain's frequency noise at 800 MHz, 1-12.5 MHz: at most 26.7 (tt), 31.3 (ss), 24.3 (ff), 32.0 Hz/rtHz (tt 125 C) at the seven points; 156 Hz/rtHz at 1 MHz before (estimate from .noise; [plot](doc/plots/vco_chain_noise.png), tools/plot_chain_noise.py) | benches/vco_chain_noise.sh |
 | cp | Icp / IR = (0.996-0.999)(trim + 1) / 4 at Vmid; up/down mismatch within 1.88% at codes 8-31 over VL..VH (tt, ss, ff) | benches/cp.sh |
 | pfd + pump | reset pulse 203-332 ps, gain 1.035-1.038 over the corners and crossings; pump fed from an IRP copy at trim 15: static offset +3.5 ps (tt), +4.0 ps (ss), +0.3 ps (ff), +9.1 ps (ss -40 C), +18.6 ps (ff 125 C, 1.71 V) | benches/pfd.sh |
 | lpf + wcomp | precharge within 1.44 mV of VTAP 0.5 us after each SEL step (worst ss -40 C) | benches/lpf_pre.sp |

@@ -35,7 +35,7 @@ the ring's summed current into the pump's IR diode (circuits/pll.spice).
 
 | pin | to | nominal | kind |
 |---|---|---|---|
-| IRP | cp IR | I_sum / 12, 4.96 uA at Vmid (tt) | copy of the ring's summed current (doc/design.md, section 1) |
+| IRP | cp IR | I_sum / 54, 4.94 uA at Vmid (tt) | copy of the ring's summed current (doc/design.md, section 1) |
 
 ## 4. Window and control voltage
 One res_high_po ladder ratio sets the window, as fractions of VDD:

@@ -151,6 +151,47 @@ from schematic simulation (ngspice, the kit's models).
    (0.77 % off 38 ns after it), and the step limit follows the fastest
    band. Not adopted. Fix instead: the range run with KLU and 40 steps a
    cycle, 36 % less CPU with its figures within 0.2 % (notes, 10.1).
+19. The current chain's noise: 157 Hz/rtHz of frequency noise at 1 MHz
+   (tt, 800 MHz; 136 nV/rtHz at vbp referred to VCTRL). Cause: a 1:20
+   copy into the ring behind seven mirror devices; the N sum diode MNS
+   alone gave 55 % of the power, most of it 1/f of a 2.9 um2 nfet_01v8.
+   Fix: the chain below, attempts 20-23 (notes, section 13).
+20. First chain (attempt 1): 35.4 Hz at tt, 41.6 Hz at ss 125 C. M1
+   carries I_sum (MF sinks I_fix at x), M1b feeds MNS directly, MNP copies
+   it into MPS; 1:5 into the ring; N starvers and diodes lvt (a tenth of
+   the 1/f power). Cause: MNS's thermal noise, 54 % at tt, enters both
+   lines. Fix: MNS at twice I_sum (M1b 8 units, MNS 1:2.5 to the starvers).
+21. Attempt 2: 28.6 / 35.5 / 25.7 Hz (tt / ss / ff). Cause at ss: the
+   OTA's bias noise (MB1, IB) passed as 20 % of the power; MN5 and MN6
+   (W 2 / L 8) ran at 0.65 V overdrive and MN6 sat at the edge of
+   saturation, so the common mode was not cancelled. A 2 pF MIM on vbo
+   did nothing and delayed the start by 300 ns (removed). Fix: MN5, MN6
+   W 4 / L 4: 29.0 / 32.0 / 25.9 Hz.
+22. Attempt 3: the other temperature ends read 34.2 Hz (tt 125 C, ff
+   125 C). Fix: OTA tail 80 uA (native pair 8 x 10 / 0.9): 27.9 / 30.8
+   Hz at tt and ss, 32.8 / 33.0 Hz at tt 125 C and ff 125 C.
+23. The V-to-I rang after attempt 3: 80-90 % overshoot on a 20 mV VCTRL
+   step. Cause: the pair's gm rose 8 x, taking the loop's crossover near
+   the pole at x (Rd with about 0.5 pF, 80 MHz). A larger Miller capacitor
+   alone (up to 2 pF) left 58 %; 10 pF from oa to VDD gave 6-9 % at a
+   large area. Fix: Miller 1.9 pF with a 2.6 k nulling resistor: 0-9 %
+   overshoot, within 1 % in 10-25 ns.
+24. M1 units of W 16 / L 4: VSG 1.24 V, M1 in triode at VH and the copy
+   ratio 19 % high there. Fix: W 24 / L 1, then W 32 / L 1 (3.2-4.0 %
+   from VL to VH, as before).
+25. Reach with the new chain: band 0 at VH 1002 MHz at ss 125 C (aim
+   1025). Cause: the lvt N starvers run 1.3 % slower on the same current.
+   Fix: 4.9 % more current at every VCTRL (Rd 3.77 k, I_fix 1.5 IR):
+   1034.5 MHz.
+26. IRP 12 % over its old value at the lock points with IRP = I_sum / 48.
+   Cause: the ring's current at a given VCTRL rose 12.8 % (items 20, 25),
+   so the chain carries 4.5 x the old sum, not 4 x. Fix: IRP = I_sum / 54
+   (replica diode 9 units, its copy 4): 4.94 uA at Vmid, tt (4.96 before).
+27. Bench: the native pair at L 2 found no model (the nvt bins end at
+   L 0.9). Fix: L 0.9, eight fingers.
+28. Bench: ff -40 C's .noise gave NaN for the tail switch XST's channel
+   noise (W 8, VDS near 0). Fix: XST as four fingers of W 4; meas noise
+   fails on a NaN, so the run stopped rather than passed.
 
 ## divider
 1. A half-changed N caught at the reload gave one period of 35. Cause: S
@@ -243,6 +284,13 @@ from schematic simulation (ngspice, the kit's models).
    at 50 ns (80 ns in the run on 5c55a0d). REF 40 ps ahead alone read 0.900
    (build/run/lead-v4). Fix: REF 40 ps ahead (inside the lock criterion's
    50 ps), and the divider at ff released at 80 ns again.
+11. Bench: with the VCO's current chain the tt loop stopped at "the main
+   run starts off 800 MHz by more than 0.02%" (799.82 MHz; the pass read
+   799.91 MHz and its carried figure 799.89). Cause: the pass starts with
+   IN = VCTRL, the main run with IN 95 uV under VCTRL from the settling
+   run; VCTRL shares its charge with C2 through R3 within the read (-79 uV,
+   -0.008 %), which the carry left out, and the margin had held by chance.
+   Fix: the carry takes (C3 VCTRL + C2 IN) / (C2 + C3).
 
 ## rtl
 1. The reference port could not be named `ref`: a SystemVerilog keyword.

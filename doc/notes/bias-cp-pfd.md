@@ -317,14 +317,15 @@ Bench (`bash benches/pfd.sh CORNER [TEMP] [VDD]`, deck benches/pfd.sp):
 - Both flip-flops start idle (.ic, failure 6).
 - The pump at trim 15 takes its IR as in the loop, from the VCO's IRP at
   Vmid. The script first runs `benches/vco_irp.sp` at the same corner,
-  temperature and supply, and takes the ring's summed current I_sum at
-  0.50 VDD. The deck sinks I_sum / 2 from a copy of the VCO's IRP diode
-  (MPL, 6 x pfet_01v8_lvt 6.67 / 12), and one unit of it sources IRP into
-  the pump through 23 fF of route, as `benches/loop_settle.sp` builds it.
-  I_sum is the fixed current plus VCTRL / Rd and does not depend on the
-  band, so vco_irp.sp's band 16 stands for the band near 800 MHz. The copy
-  gives I_sum / 12 exactly; the VCO's own IRP is 0.46 % lower at tt
-  (ratio 0.9954, doc/notes/vco.md, section 5).
+  temperature and supply, and takes the current that the VCO's IRP replica
+  sinks at ps (`ps_a`, six IRP units) at 0.50 VDD. The deck sinks it from
+  a copy of the VCO's IRP diode (MPL, 6 x pfet_01v8_lvt 6.67 / 12), and one
+  unit of it sources IRP into the pump through 23 fF of route, as
+  `benches/loop_settle.sp` builds it. The sum is the fixed current plus
+  VCTRL / Rd and does not depend on the band, so vco_irp.sp's band 16
+  stands for the band near 800 MHz. The figures below are of the earlier
+  VCO chain (IRP = I_sum / 12 from a sink of I_sum / 2); the present one's
+  IRP at Vmid is within 0.7 % of it (VCO: design notes, section 5).
 - UP, UPB, DN, DNB carry 5 fF of route each. OUT has 8 fF of route and
   100 pF, started at Vmid and held there through 10 GOhm.
 - On-times and edges: `build/bin/meas edges` on the last four cycles (from

@@ -90,7 +90,9 @@ and gain (250 MHz/V) are the first cut's.
    (build/run/lead-loop, schematic). The first
    pass runs beside the settling run, with the filter at rest at the fitted
    oscillator's lock point; its frequency is carried to the settled control
-   voltage by Kvco. The fitted oscillator and the transistor VCO inside the
+   voltage by Kvco, where that voltage is VCTRL after it shares its charge
+   with C2 through R3 ((C3 VCTRL + C2 IN) / (C2 + C3)), as it does within
+   the read (R3 C3 33 ns; failure loop 11). The fitted oscillator and the transistor VCO inside the
    loop differ by a few hundredths of a percent: the three filter nodes
    move together by (800 MHz - f) / Kvco and the first FB edge by the ratio
    of the frequencies. A second pass (secant) checks a retune of 0.1% or
@@ -214,7 +216,7 @@ traces and its other figures are in doc/notes/bias-cp-pfd.md).
 ## 4. The pump's reference (IRP)
 
 Wiring of `circuits/pll.spice`: the pump's IR is the VCO's last port IRP,
-I_sum / 12 from the ring's summed starving current, with 23 fF of route
+I_sum / 54 from the ring's summed starving current, with 23 fF of route
 (150 um); bias's IR_CP and IB_CP are spares, left open. The comparators watch
 the filter's IN node (C2), which sits at VCTRL's DC level: their input pairs
 load a node by 30-90 fF near and past VL and VH (`benches/wcomp.sp`), 0.6%

@@ -310,6 +310,18 @@ bias + VCO + outbuf + 1 pF on transistors (schematic), at 800 MHz.
   nodes), from the runs of section 5.1. tt's gain is 1.80: the old 1.21
   overshot every mismatch correction at tt (775.8 MHz went to 812.2 MHz),
   so 8 of 20 samples took a third run in the last clean-clone CI.
+- The tables again for the VCO's current chain (VCO: design notes): the
+  point from `bash benches/vco_gain.sh` (the band nearest 800 MHz, its
+  VCTRL at 800 MHz and the slope d ln f / d (VCTRL/VDD) over 0.41-0.50:
+  tt band 9, 0.496, 1.93; ss band 1, 0.499, 1.66; ff band 18, 0.500, 2.13);
+  one `DUTY_POINT=... bash benches/duty.sh C` from the old state
+  (build/run/duty-new-C, 2-3 runs, 50.28 / 50.26 / 50.40 %); the state
+  from its last run's state.dat at the last minimum of na, the plates at
+  units 1, 8 and 31 (an on unit takes the nearest off unit above it); the
+  loop's vc from its loop_vc_v; the guess from an operating point of that
+  run's deck (the VCO's rb nodes; the bias's and outbuf's kept). Then
+  `bash benches/duty.sh C` (build/run/duty-C): one run each, 50.35 %
+  (tt), 50.34 % (ss), 50.47 % (ff), 6 s of CPU.
 
 ### 5.1 Start-up and the run's length
 
@@ -483,7 +495,7 @@ Crossing by hand, `RC=high bash benches/duty.sh ff 125 1.71`:
   DC voltage, as R3 carries no DC current; C2 is 5.3 pF, so 90 fF is 1.7%,
   and the pump's ripple on IN is far faster than the comparators.
 - duty: the tables in duty.sh (point, state, guess) are for the circuits
-  as of 5c55a0d (section 5.1); a stale table costs runs, not figures, as
+  with the VCO's current chain (section 5); a stale table costs runs, not figures, as
   the probe and the settling check still hold. The `.ic` and `.nodeset`
   name internal nodes (xvco.na, the plates xvco.xba.b8, the kit
   resistors' rb), which need their labels once the blocks are drawn.
