@@ -121,11 +121,12 @@ schematic fits:
 | lock points swept (every N, band, temperature end and 42.5 C, trim from both ends) | 2061 | 1513 | 2277 | |
 | fit, CPU seconds of one thread (loopsim about 8 more) | 322 | 216 | 251 | |
 
-With the VCO's current chain, by hand at tt only (`bash benches/model.sh
-tt`, build/run/fit-model-tt, model on the schematic's fit): step_settle
-3.24 us, full_settle 11.92 us, ramp_slips 0, ramp_phase 46.5 deg, ramp
-frequency error 0.0067 %, bandwidth 0.939-1.308 MHz, phase margin
-51.8 deg; ss and ff not run.
+With the VCO's current chain, by hand (`bash benches/model.sh CORNER`,
+build/run/fit-model-CORNER, model on the schematic's fits), tt / ss / ff:
+step_settle 3.24 / 3.88 / 2.60 us, full_settle 11.92 / 10.00 / 12.80 us,
+ramp_slips 0 / 0 / 0, ramp_phase 46.5 / 55.8 / 34.7 deg, ramp frequency
+error 0.0067 / 0.0061 / 0.0058 %, bandwidth 0.939-1.308 / 0.991-1.272 /
+0.977-1.299 MHz, phase margin 51.8 / 48.8 / 54.0 deg.
 
 #### 2.1 Loop analysis over the window (estimate, `make -C model sweep`)
 
