@@ -192,6 +192,71 @@ from schematic simulation (ngspice, the kit's models).
 28. Bench: ff -40 C's .noise gave NaN for the tail switch XST's channel
    noise (W 8, VDS near 0). Fix: XST as four fingers of W 4; meas noise
    fails on a NaN, so the run stopped rather than passed.
+29. The jitter estimate at ss 125 C was 18.1 ps against an aim of 14 ps
+   (row 15 ps). Attempts 30-34 sized the current chain and the starvers
+   for less noise at the same power; none is adopted and the netlist is
+   unchanged. Figures are estimates from simulated sensitivities and device
+   noise on the schematic. Each attempt ran in its own copy of the tree,
+   with the folder named beside it (build/run/ of that copy). Reference
+   runs: `bash benches/model.sh ss` on the present netlist (folder
+   model-ss): 18.08 ps; static 13.81, filter R2 R3 8.64, ring devices
+   7.59, pump 1.91 ps; MNS 8.79, MNP 5.41, Rs1 3.89, MPS 3.44, M1 3.32 ps.
+   Chain at tt: notes, section 13.2 (182.6 / 52.4 / 26.7 / 25.3 Hz/rtHz at
+   10 kHz / 100 kHz / 1 MHz / 10 MHz).
+30. Area against 1/f, the whole N side at the same W/L (MNS 2 x 38.4 /
+   1.2, MNP 38.4 / 1.2, N starvers 192 / 1.2), alone and with the P side
+   (MPS 57.6 / 1.4, P starvers 288 / 1.4, MK 0.84 / 1.4). The ring ran at
+   1625 MHz in band 9 at tt (805 MHz before; a 60 ns transient of the
+   chain bench's deck, folder trchk), its nodes swinging 0.27-1.34 V
+   instead of 0.09-1.65 V. `bash benches/vco_chain_noise.sh tt` stopped at
+   the band search (under 50 steps a cycle) and `bash benches/vco.sh ss
+   125` likewise (folders vco-chain-tt-T27, vco-ss-T125). The lvt models at
+   L 1-2 um are another bin (vbn 0.716 V against 0.742 V at the same DC
+   current), and the starvers spend much of the cycle in triode, where the
+   long bin carries more; not settled further. Not adopted.
+31. The N side at twice the length and the same W (starvers 96 / 1.2,
+   diodes 19.2 / 1.2; W/L halved, so gm/I 0.71 x): the ring ran at 1005 MHz
+   in band 9 at tt for 5.7 % more supply current (3.56 against 3.37 mA in
+   the same deck). The chain, band 15 (748.8 MHz; `bash
+   benches/vco_chain_noise.sh tt 27 15`): 175.6 / 52.0 / 27.8 / 26.6
+   Hz/rtHz, no better: the gain on vbn fell from 4.74 to 3.00 /V and the
+   gain on vbp rose from -1.43 to -1.89 /V, so the P line took the N
+   line's share. The bands would move up by about six, f_low at ff -40 C
+   over 385 MHz. Not adopted.
+32. Diode area only, at L 0.9 (MNS 2 x 28.8 / 0.9, MNP 28.8 / 0.9; the
+   starvers at L 0.6): chain at tt, band 7 (802.8 MHz): 154.2 / 47.1 /
+   27.4 / 26.9 Hz/rtHz, the 1/f part 10-15 % lower, the white part 3-6 %
+   higher (vbn gain 5.09 /V); band 9 read 748.7 MHz, 7 % slow, as the
+   L 0.9 diode copies less into an L 0.6 starver. With MPS 40.32 / 0.98
+   too: 146.9 / 44.7 / 26.2 / 25.9 Hz/rtHz (band 8, 793.2 MHz). With MNS
+   and MNP at W 27 to give the ratio back: band 0 at VH 1024.1 MHz at ss
+   125 C (aim 1025; 1034.5 before), band 31 at VL 171.5 MHz, and the
+   jitter at ss 18.83 ps (static 14.02, ring 8.27, filter 9.26 ps; the
+   ring slower, the lock point higher). MNS and MNP at W 26 with MPS
+   40.32 / 0.98: band 0 at VH 1054.7 MHz and band 31 at VL 181.5 MHz at ss
+   125 C (the ring 1-2 % faster: the L 0.98 diode copies more into the
+   L 0.7 P starvers), jitter at ss 17.90 ps (static 13.30, ring 7.81,
+   filter 8.87 ps): 0.18 ps, for more ring current (power not run). Not
+   adopted.
+33. More current in the N diode (M1b 12 units with Rs2, MNS 3 units, so 3
+   I_sum, the ring's current unchanged): jitter at ss 17.53 ps, static
+   12.98 ps, MNS 7.38 ps, for about 0.49 mW more (I_sum 269.7 uA at tt
+   times 1.8 V; power not run), over the 6 mW budget. Not adopted.
+34. Cause of all of 30-33: at 1-12.5 MHz, where the loop passes the VCO's
+   noise, the chain's noise is white (its 1/f part 2-15 % of the power at
+   1 and 10 MHz) and spread over ten devices, each near its own floor of
+   kT over its drop and current: MNS 37 %, MNP 13 %, Rs1 10 %, M1 7 %, Rd,
+   Rs2, MPS, MF and the pair 3-6 % each (ss, 1 MHz). Area cuts only the
+   1/f part; current buys 0.55 ps for 0.5 mW. The budget at ss: with no
+   static source at all the estimate would be 11.7 ps; 14 ps needs the
+   static group at 7.7 ps, 31 % of its power; a noiseless MNS alone would
+   leave 15.8 ps. The aim is out of reach of sizing inside the VCO at 6 mW.
+   What would reach it: a smaller share of the ring's current through the
+   V-to-I. The bands overlap by at least 16-55 % where the row asks 3 %, so a lower
+   Kvco (a fixed, filtered current in part of the starvers, the pump's
+   current raised to keep the loop's bandwidth) would cut the static and
+   the filter's share together; that changes the VCO's gain, the pump and
+   the filter, not the VCO alone.
 
 ## divider
 1. A half-changed N caught at the reload gave one period of 35. Cause: S

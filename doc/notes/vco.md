@@ -718,3 +718,32 @@ OTA itself (pair, folding sources, mirror) is about 6-12 %, at 80 uA of
 tail.
 The lvt N side took the diode's 1/f from half of the power to 7-18 % at
 1 MHz.
+
+### 13.4 Limits of sizing
+
+The chain against the jitter estimate at ss 125 C (`bash benches/model.sh
+ss`, each run in a copy of the tree with the change and a folder of its
+own by SIGNOFF_DIR; an estimate from simulated sensitivities and device
+noise on the schematic, Jitter by source: design notes, section 1):
+18.08 ps, of it the static sources 13.81 ps, the filter's R2
+and R3 8.64, the ring's devices 7.59, the pump 1.91; MNS alone 8.79 ps.
+
+| change (schematic) | jitter at ss, ps | static, ps | chain at tt, 10 kHz / 1 MHz, Hz/rtHz |
+|---|---|---|---|
+| none | 18.08 | 13.81 | 182.6 / 26.7 |
+| MNS, MNP 27 / 0.9 (area 2.1 x) | 18.83 | 14.02 | 154.2 / 27.4 (at W 28.8) |
+| MNS, MNP 26 / 0.9, MPS 40.32 / 0.98 | 17.90 | 13.30 | 146.9 / 26.2 (at W 28.8) |
+| MNS at 3 I_sum (M1b 12 units), +0.49 mW | 17.53 | 12.98 | not run |
+
+At 1-12.5 MHz, where the loop passes the VCO's noise, the chain's noise is
+white (its 1/f part 2-15 % of the power) and spread over ten devices, each
+near its floor of kT over its drop and current (Section 13.3): area
+reaches only the 1/f part, and current buys about 0.55 ps for 0.5 mW.
+With no static source at all the estimate would be 11.7 ps; 14 ps needs the
+static group at 31 % of its power. The lever is the share of the ring's
+current that passes the V-to-I: the bands overlap by at least 16-55 %
+(Section 3) where 3 % is needed, so a lower Kvco with a fixed, filtered
+part of the current would cut the static and the filter's share together,
+at the cost of the pump's current and the loop's design. Attempts and
+their runs: climb-tile: design failures (vco, items 29-34). The netlist is as in
+Sections 2-13.
