@@ -282,6 +282,28 @@ from schematic simulation (ngspice, the kit's models).
 2. Real ngspice data refused: repeated printed times at XSPICE events. Fix:
    a repeated time replaces the row before; a time going back still fails.
 
+## jitter (benches/jitter.sh)
+1. The gate lines' gain read from a settled +-5 mV step had the wrong sign.
+   Cause: the starvers' gates load vbp, which recovers in about 4 ns. Fix:
+   the frequency of each cycle fitted against the gates' own voltage.
+2. Alters inside an ngspice `foreach` stopped with "no default parameter"
+   for the E sources' gains, since `$n[...]` reads as a list index. Fix:
+   the alters written out one by one.
+3. `.noise` was refused: ngspice 45 takes KLU by default. Fix:
+   `.option sparse` in the noise decks.
+4. The first estimate read 75.5 / 63.0 / 83.4 ps (tt / ss / ff) against
+   15 ps. Cause: the VCO's current chain, 96-98 % of the variance, the N
+   sum diode MNS alone 41-67 % (the N gate line moves the ring 1.6-3.9
+   times as much as the P line). Fix: the chain redesigned (vco, 19-28);
+   15.8 / 18.1 / 13.7 ps after it.
+5. Still over 15 ps at tt and ss with the new chain. Cause: white
+   frequency noise from the chain (27-31 Hz/rtHz) and from R3 (about
+   17 Hz/rtHz through Kvco) is passed above the loop's bandwidth, and the
+   chain sits near its floor at 6 mW (vco, 29-34). Not fixed: the lever
+   left is a lower Kvco with a filtered fixed part of the ring's current
+   outside the chain, and less resistance in the filter, which changes the
+   band plan, the pump and the loop (signoff/pending, jitter).
+
 ## loop
 1. The first transistor run from lock drifted 0.7% off frequency. Cause: the
    oscillator of the settling run is fitted on the VCO bench, whose taps and
