@@ -37,7 +37,7 @@ done
 
 # duty bench's first guess where the corner's own misses in three runs:
 # band, VCTRL/VDD, gain, duty loop voltage
-declare -A duty_point=([ff-rc-high]="2 0.478 2.15 0.99")
+declare -A duty_point=([ff-hot]="12 0.464 2.1 1.03" [ff-rc-high]="2 0.478 2.15 0.99")
 
 # figure NAME from FILE, "name = value" lines, last one
 fig() { sed -n "s/^$1 = *\([^ ]*\).*/\1/p" "$2" 2> /dev/null | tail -n 1 || true; }

@@ -540,3 +540,7 @@ from schematic simulation (ngspice, the kit's models).
    moving runs once more at the same point, started from the run's own
    loop level, and fails only if still moving then; the fault is a
    reference 0.43 VDD (lower resistor 80 um): tt 43.4%, ss 43.3%, ff 44.0%.
+3. The duty bench stopped at ff-hot after the VCO's current chain changed:
+   its ff point (band 18 at 0.50 VDD, from ff -40 C 1.89 V) gave one edge
+   in the frequency probe. Fix: a first point for ff-hot in
+   benches/crossings.sh (band 12, 0.464 VDD): 800.1 MHz, duty 50.2%.

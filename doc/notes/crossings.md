@@ -120,6 +120,26 @@ pump's bench (7400 s) and 42% in the prescaler's and the divider's
 counted. The final `bash benches/crossings.sh --judge` over all 36 exits 1
 with two not working: vco and presc45 at ff-rc-high.
 
+### 3.1 The VCO with its new current chain
+
+After the VCO's current chain was redesigned (doc/notes/vco.md), the VCO
+and the output buffer were run again at the four crossings
+(`bash benches/crossings.sh vco outbuf`, 2026-12-21, schematic, folders
+build/run/xing-vco-CROSSING and xing-outbuf-CROSSING; outbuf at ff-hot by
+`CROSSINGS=ff-hot bash benches/crossings.sh outbuf` after the fix of
+section 4.3). Every run works.
+
+| block | crossing | figures | works | CPU s |
+|---|---|---|---|---|
+| vco | ss-cold | f_low 196.4 MHz, f_high 1159.3 MHz, overlap >= 16.1% | yes | 31 |
+| vco | ff-hot | f_low 296.9, f_high 1605.8, overlap >= 46.8% | yes | 35 |
+| vco | ss-rc-low | f_low 306.9, f_high 1303.6, overlap >= 26.9% | yes | 31 |
+| vco | ff-rc-high | f_low 192.8, f_high 1324.0, overlap >= 43.6% | yes | 43 |
+| outbuf | ss-cold | 805.3 MHz; duty 50.23-50.32% (tap 49.1%); 3 runs | yes | 14 |
+| outbuf | ff-hot | 800.1 MHz; 50.16-50.18% (tap 47.1%); 3 runs | yes | 13 |
+| outbuf | ss-rc-low | 798.9 MHz; 50.01-50.01% (tap 46.6%); 4 runs | yes | 21 |
+| outbuf | ff-rc-high | 801.9 MHz; 50.55-50.63% (tap 50.8%); 3 runs | yes | 18 |
+
 ## 4. Failures at the crossings
 
 ### 4.1 vco at ff-rc-high: the bench's run length
@@ -150,6 +170,18 @@ the bench stopped at its limit of three runs (52 CPU s). The gain there is
 2.15 per unit of VCTRL/VDD, not 1.25. benches/crossings.sh now gives the
 duty bench a first guess for this crossing (band 2, 0.478 VDD, gain 2.15),
 which reached 800.9 MHz in one run; the table gives that run.
+
+### 4.3 outbuf at ff-hot: the duty bench's first point
+
+With the new current chain the first call at ff-hot stopped at its
+frequency probe: duty.sh's ff point (band 18 at 0.50 VDD, chosen at ff
+-40 C and 1.89 V) gave one rising edge of the buffer's output in the 2.5 ns
+probe (build/run/xing-outbuf-ff-hot/run1). No circuit failed. Two design
+runs by hand (`RC=low DUTY_POINT="B 0.5 2.1 0.97" bash benches/duty.sh ff
+125 1.71`, folders build/run/xdev-ffhot-10 and -12) reached 794.6 MHz at
+band 10 and 794.9 MHz at band 12. benches/crossings.sh now gives the duty
+bench a first point for ff-hot (band 12, 0.464 VDD, gain 2.1), which
+reached 800.1 MHz (section 3.1).
 
 ## 5. Observations
 
