@@ -9,7 +9,8 @@ This table keeps every finding of the design reviews of climb-tile, each
 with its failing case, severity, the fix or the reason for none, the test or
 run that shows it absent, and its status. R1 to R12 came from the review of
 the design before any circuit existed, S1 to S4 from a further reading of the
-same design, F1 to F12 from the review of the first loop as built, and O1 to
+same design, F1 to F12 from the review of the first loop as built, G1 to G7
+from the review of the loop model as built, and O1 to
 O13 are the project's own. Severity is high (a row of the specification
 fails), medium (a row's margin or its evidence is at stake) or low.
 Status is shown (the named run shows the fault absent), open (on
@@ -48,13 +49,13 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - Phase margin under 45 deg with the first-cut filter (tt, any N).
      - high
      - Filter designed from the measured Kvco (C1/C2 ~ 25, R3C3 well above fc, C3 under C2/5); pump reference from the ring's summed current (F1).
-     - ``bash benches/model.sh tt|ss|ff`` (model on schematic fits, 2026-12-21): least phase margin 51.5 / 49.1 / 52.7 deg (tt / ss / ff) over every N 16..32, every band whose window holds N fref, the lock point, at -40, 42.5 and 125 C, trim from the same and the opposite end (1521-2323 lock points a corner); worst N 16, band 9, ss 125 C, trim from -40 C. ``make -C model sweep`` (estimate): 47.3 deg.
+     - ``bash benches/model.sh tt|ss|ff`` (model on schematic fits, 2026-12-21): least phase margin 51.5 / 49.1 / 52.7 deg (tt / ss / ff) over every N 16..32, every band whose window holds N fref, the lock point, at -40, 42.5 and 125 C, trim from the same and the opposite end (1521-2323 lock points a corner); worst N 16, band 9, ss 125 C, trim from -40 C. ``make -C model sweep`` (estimate): 47.3 deg. ``.ci/run`` on 3c0a212 (the VCO's new current chain): 51.8 / 48.8 / 54.0 deg.
      - shown
    * - R2
      - Gain count too coarse: 11-17 counts in 64 cycles, loop gain spread 2.4:1.
      - high
      - W = 256 window (C_H - C_L about 95-130 counts), 5-bit trim from the integer rule of doc/design.md, K = 290 in a 10-bit register.
-     - ``make -C rtl unit``: 894 vectors of the trim rule against 64-bit integers, 0 failed (logic). ``bash benches/model.sh tt|ss|ff`` (model on schematic fits, 2026-12-21): bandwidth 0.947-1.468 MHz over every N, band and lock point with the logic's integer trim (rows 0.8-1.6).
+     - ``make -C rtl unit``: 894 vectors of the trim rule against 64-bit integers, 0 failed (logic). ``bash benches/model.sh tt|ss|ff`` (model on schematic fits, 2026-12-21): bandwidth 0.947-1.468 MHz over every N, band and lock point with the logic's integer trim (rows 0.8-1.6). ``.ci/run`` on 3c0a212: 0.939-1.308 / 0.991-1.272 / 0.977-1.299 MHz.
      - shown
    * - R3
      - Precharge can't set VL and VH (one tap, no level select).
@@ -84,13 +85,13 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - Whole transistor loop too slow for CI.
      - medium
      - Timed; the specification's two-run form (settling run with the fitted oscillator, then a transistor run from lock).
-     - ``bash benches/loop.sh`` prints cpu_s by part (doc/notes/loop.md, section 5): 1003-1203 CPU-seconds a corner in ``.ci/run``, 2026-12-21.
+     - ``bash benches/loop.sh`` prints cpu_s by part (doc/notes/loop.md, section 5): 1003-1203 CPU-seconds a corner in ``.ci/run``, 2026-12-21. 349-437 CPU-seconds a corner in ``.ci/run`` on 3c0a212.
      - shown
    * - R8
      - Flicker and bias noise break 15 ps of jitter.
      - high
-     - VCO flicker and bias filter budgets in doc/design.md; jitter by source not built.
-     - none yet
+     - Jitter by source built (benches/jitter.sh, build/bin/jitter; doc/notes/jitter.md): ISF from 56 charge kicks in one transient, the ring's devices from .noise at 16 frozen instants, the static sources through the gate lines' measured gain, the pump, R2, R3, the edges and the duty loop, each shaped by the corner's fitted loop. It found the VCO's current chain at 96-98 % (G3); the chain was redesigned, then sized against the estimate (doc/failures.md, vco 19-34). What is left: a lower Kvco with a filtered fixed current outside the chain, and less resistance in the filter.
+     - ``.ci/run`` on 3c0a212, bench model (an estimate from simulated sensitivities and device noise, schematic): 15.8 / 18.1 / 13.7 ps (tt / ss / ff) against 15; the chain 12.7 / 13.8 / 11.3 ps, R2 and R3 7.5 / 8.6 / 6.4, the ring's devices 5.5 / 7.6 / 4.2. With the first chain 75.5 / 63.0 / 83.4 ps (``bash benches/model.sh CORNER`` on fce10cd). The free-running VCO -93.4 / -92.2 / -94.2 dBc/Hz at 1 MHz (aim -98), flicker corner 246 / 153 / 348 kHz (aim 300).
      - open (signoff/pending: jitter, review-R8)
    * - R9
      - Whole-cycle counts can't resolve the frequency rows.
@@ -222,32 +223,32 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - Loop gain varies 2:1 across the window: bandwidth 0.72-1.66 MHz, phase margin 41-43 deg at ss.
      - high
      - Pump reference IRP = I_sum / 54 from the ring's summed current (I_sum / 12 before the current chain's change); Icp = (IRP/4)(trim + 1); trim from the two gain counts by the integer rule.
-     - ``bash benches/model.sh tt|ss|ff`` (model on schematic fits, 2026-12-21): bandwidth 0.947-1.468 MHz (rows 0.8-1.6), phase margin >= 49.1 deg (row 45) over every N, band and lock point across the window.
+     - ``bash benches/model.sh tt|ss|ff`` (model on schematic fits, 2026-12-21): bandwidth 0.947-1.468 MHz (rows 0.8-1.6), phase margin >= 49.1 deg (row 45) over every N, band and lock point across the window. ``.ci/run`` on 3c0a212: bandwidth 0.939-1.308 MHz, phase margin >= 48.8 deg.
      - shown
    * - F2
      - Band-step kick 120-125 deg at ss -40 C (row 120, aim 96).
      - high
      - The logic dithers a band step over 64 reference cycles (first-order sigma-delta, rtl/dither.sv); plates biased (F10).
-     - ``bash benches/model.sh tt|ss|ff`` (model on schematic fits, 2026-12-21): ramps -40 to 125 C and back, 1 ms each way; ten edge ramps whose lock point starts 30 mV inside the edge the drift pushes through make 20 / 15 / 13 band steps, peak PFD error 48.3 / 54.1 / 36.2 deg (row 120), no slip (the ten fixed ramps at the calibrated lock point make none: the drift stays in the window). ``make -C rtl unit`` and ``ctrl`` check the dither's sequence (logic).
+     - ``bash benches/model.sh tt|ss|ff`` (model on schematic fits, 2026-12-21): ramps -40 to 125 C and back, 1 ms each way; ten edge ramps whose lock point starts 30 mV inside the edge the drift pushes through make 20 / 15 / 13 band steps, peak PFD error 48.3 / 54.1 / 36.2 deg (row 120), no slip (the ten fixed ramps at the calibrated lock point make none: the drift stays in the window). ``make -C rtl unit`` and ``ctrl`` check the dither's sequence (logic). ``.ci/run`` on 3c0a212: ramp_phase 46.5 / 55.8 / 34.7 deg, no slip.
      - shown
    * - F3
      - The drawn VCO may not reach 800 MHz at ss 125 C.
      - high
      - Starvers 1.5x wider, fixed current 11% of the sum, bank regraded; with the current chain's change 12.8% more ring current at a given VCTRL.
-     - ``benches/vco.sh`` points (schematic, the current chain, by hand): band 0 at VH 1034.5 MHz at ss 125 C (aim >= 1025, review G2); band 31 at VL 338.7 MHz at ff -40 C (<= 385). Before: 979.2 and 315.6 MHz (``.ci/run``, 2026-12-21). The extracted ring is not drawn.
+     - ``benches/vco.sh`` points (schematic, the current chain, by hand): band 0 at VH 1034.5 MHz at ss 125 C (aim >= 1025, review G2); band 31 at VL 338.7 MHz at ff -40 C (<= 385). Before: 979.2 and 315.6 MHz (``.ci/run``, 2026-12-21). The extracted ring is not drawn. The same figures in ``.ci/run`` on 3c0a212, bench vco.
      - schematic shown; layout open
    * - F4
      - The ten-cycle transistor run can't agree with a fitted model within 20%.
      - high
      - Plates biased (F10), pre-run removed, offset traced (O7), start frequency checked on the stretch before the first reference edge. The model starts from the transistor run's state: its filter nodes at the first reference edge, its measured start frequency, and e(1).
-     - ``bash benches/model.sh loop tt`` (transistor run against the model on the tt fit, by hand): 70.3 % against 20 %; ``.ci/run`` on 5c55a0d, bench loop: 66.7 / 114.6 / 36.4 % (tt / ss / ff); on 246d94a, with REF 40 ps ahead in place of 20: 42.5 / 76.3 / 17.6 %; the transistors' correction runs two to three cycles ahead of the model (doc/notes/loop.md, section 6).
+     - ``bash benches/model.sh loop tt`` (transistor run against the model on the tt fit, by hand): 70.3 % against 20 %; ``.ci/run`` on 5c55a0d, bench loop: 66.7 / 114.6 / 36.4 % (tt / ss / ff); on 246d94a, with REF 40 ps ahead in place of 20: 42.5 / 76.3 / 17.6 %; the transistors' correction runs two to three cycles ahead of the model (doc/notes/loop.md, section 6). ``.ci/run`` on 3c0a212: 38.9 / 50.6 / 27.8 % (G5).
      - open (signoff/pending: model_agreement)
    * - F5
      - CI runs 40-62 minutes.
      - high
      - Budget in CPU time: every bench prints wall_s and cpu_s, CI sums them with the faults' reruns. Cuts: the duty bench starts each run from a settled ring's state (18 ns runs); the vco range run with KLU, 40 steps a cycle and 24 ns before the bound points; the model grid one ngspice run a temperature side by side, 25 steps a cycle and 24/10 ns settles (rows within 2 %), the two temperature ends alone at ss and ff; the loop's divider released at 50 ns at tt, its settling run 8 us, the gain run's levels side by side; ``signoff run -j 12``, so that the loop bench's corners start first. Tried and not adopted: a 50 ps step limit in the loop (the ring 0.2 % off, a second pass each time), bypass (the ring 0.58 % off), the loop's fit at one guide band (ff locked 0; failures, loop 9), 20 steps a cycle in the grid (bandwidth_low -2.8 %), a 40 ps step in the duty bench (no saving).
      - ``.ci/run`` on clean clones (8 cores, 2026-12-21): 5c55a0d 41 min 11 s and 44 min 5 s, 146.7 and 191.4 CPU-minutes; 4cb04ea 29 min 53 s, 115.8 CPU-minutes (red: lock at ff, failures loop 10); 246d94a 28 min 48 s, 121.2 CPU-minutes (loop 65.8, model 13.6, the pump-segment fault's reruns 11.9, vco 14.6, duty 12.7, the rest 2.6). 09fc1e1 (comments and the gain loop's form only) 29 min 27 s, 128.0 CPU-minutes with every figure the same: the same work's CPU moves by 6 % between runs. The same benches' CPU moves 5-15 % with the machine's load; twelve runs at once raised the model and vco benches' CPU by about 15 % against eight.
-     - open (signoff/pending: review-F5)
+     - shown: the budget is now 150 CPU-minutes summed and 30 minutes on 8 cores (G7); ``.ci/run`` on a clean clone of 3c0a212 (8 cores, 2026-12-21): 11 min 22 s, 50.8 CPU-minutes (loop 19.3, model 9.5, the pump-segment fault's reruns 8.9, duty 7.8, vco 4.1, the rest 1.2).
    * - F6
      - Project files speak of outside documents and people.
      - medium
@@ -282,13 +283,55 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - Duty under mismatch at ss 44.2-47.4%.
      - high
      - Duty-correcting loop in the output buffer.
-     - ``.ci/run``, bench duty (schematic, 2026-12-21): 20 samples 49.75-51.04% (tt) and 49.73-51.14% (ss); nominal 50.23-50.39% at tt, ss and ff. ff 20 samples by hand (``signoff sim signoff/climb.toml duty --corner ff --samples 20``, 2026-12-21): 49.84-51.17%.
+     - ``.ci/run``, bench duty (schematic, 2026-12-21): 20 samples 49.75-51.04% (tt) and 49.73-51.14% (ss); nominal 50.23-50.39% at tt, ss and ff. ff 20 samples by hand (``signoff sim signoff/climb.toml duty --corner ff --samples 20``, 2026-12-21): 49.84-51.17%. ``.ci/run`` on 3c0a212: 20 samples 49.76-50.95 % (tt) and 49.61-50.91 % (ss); nominal 50.30-50.50 %.
      - shown
    * - F12
      - Spur read from the loop's transient.
      - low
      - The spur is read over the last eight reference periods of the transistor run; the log prints the stretch and the lock criterion over it.
      - ``.ci/run``, bench loop (schematic): stretches 189-512 ns, largest phase error there 15.8 / 32.1 / 11.4 ps (tt / ss / ff, criterion 50), all in lock; spur -64.4 / -75.8 / -70.1 dBc.
+     - shown
+   * - G1
+     - A one-step NDIV write whose lock point leaves the window starts a full band search (tt, N 16 on band 26 stepped up one write at a time: at N 22 the search runs 12.5-16.7 us with the clock at trial bands near 590 MHz against 550).
+     - medium
+     - After a one-step write a window exit is to make one dithered band step on tracking's path, never a search; a staircase case in the model and in the logic bench. Not built yet.
+     - none yet
+     - open (signoff/pending: review-G1)
+   * - G2
+     - Reach headroom for extraction too small: band 0 at VH 978.1 MHz at ss 125 C on the schematic; an extracted ring at 0.80 of it misses 800 MHz.
+     - high
+     - More ring current at a given VCTRL from the new current chain (Rd 3.77 k, I_fix = 1.5 IR); the bench prints band0_vh_mhz and band31_vl_mhz.
+     - ``.ci/run`` on 3c0a212, bench vco (schematic): band 0 at VH 1034.5 MHz at ss 125 C (aim >= 1025), band 31 at VL 338.7 MHz at ff -40 C (aim <= 385), overlap >= 16.1 %; largest step 4.09 % (ss -40 C, design runs; doc/notes/vco.md, section 4).
+     - shown (the drawn ring's ratio waits for the layout: review-F3)
+   * - G3
+     - The VCO's current chain alone breaks the jitter row: 136 nV/rtHz referred to VCTRL at 1 MHz on the vbp line; weighted by the ring's gain on both gate lines, 156 Hz/rtHz of frequency noise at 1 MHz, the N sum diode 55 % of it.
+     - high
+     - M1 carries the whole sum (MF sinks I_fix at its source node), M1b feeds the N diode MNS at twice the sum, MNP feeds the P diode; copies of 1:2.5 and 1:5 into the starvers in place of 1:20 behind seven devices; lvt N diodes and starvers; degenerated M1 units (doc/notes/vco.md, section 2).
+     - ``bash benches/vco_chain_noise.sh`` at seven corner-temperature points (an estimate from .noise, schematic): at most 32.0 Hz/rtHz over 1-12.5 MHz (aim 35). The jitter estimate still gives the chain 12.7 / 13.8 / 11.3 ps (R8).
+     - shown for the chain's aim; the jitter row stays open (R8)
+   * - G4
+     - The model's comparators watch VCTRL, the circuit's watch the pump's node: a one-step write's pump pulse trips ABOVE in the circuit and not in the model.
+     - medium
+     - The same node on both sides, with the comparators' delay fitted. Not built yet.
+     - none yet
+     - open (signoff/pending: review-G4)
+   * - G5
+     - The agreement row divides by the transistor run's starting error, which drifts as much in ten cycles.
+     - high
+     - A true phase step of about 1 ns, from a transistor run of its own or the difference of two runs from one state, with the model from the same state. Not built yet.
+     - ``.ci/run`` on 3c0a212, bench loop, the old measure: 38.9 / 50.6 / 27.8 %.
+     - open (signoff/pending: model_agreement)
+   * - G6
+     - The transistor run starts its slow bias nodes from the DC point, so its phase error walks (ss, N 16: +35.6 to -60.4 ps in ten cycles).
+     - medium
+     - The slow nodes from their running values, and the drift printed. Not built yet.
+     - ``.ci/run`` on 3c0a212, bench loop: first and last cycle 35.6 / -18.5, 47.1 / -18.2, 42.0 / -6.4 ps (tt / ss / ff).
+     - open (signoff/pending: review-G6)
+   * - G7
+     - The CI budget after the agreement run, the jitter estimate, the extraction and the flow.
+     - medium
+     - 150 CPU-minutes summed over the simulations and 30 minutes on 8 cores; each bench prints its time.
+     - ``.ci/run`` on a clean clone of 3c0a212 (8 cores): 11 min 22 s, 50.8 CPU-minutes, green.
      - shown
 
 3. Severity and status

@@ -59,7 +59,7 @@ where the loop holds lock; the log names that stretch and the lock
 criterion over it.
 
 The table is the sign-off run's (`.ci/run` on a clean clone of commit
-246d94a, bench `loop`, `bash benches/model.sh loop`, 2026-12-21). Each
+3c0a212, bench `loop`, `bash benches/model.sh loop`, 2026-12-21). Each
 figure's run is named in its row: the band search on the model's fit at
 the corner's temperature, the band on the transistor VCO (one run a level),
 the settling run (8 us) with the fitted oscillator and divider, the
@@ -68,27 +68,21 @@ the transistor run's state.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| band (the logic's search on the fit), trim (trim rule, K = 290) | 7, 13 | 0, 16 | 16, 12 | fit; the band on the transistor VCO |
-| gain counts C_L, C_H (W = 256) | 175, 335 | 179, 313 | 166, 341 | transistor VCO |
-| Kvco at the lock point, MHz/V | 820 | 611 | 818 | same |
-| settling run locked; lock time from Vmid, us | 1; 4.33 | 1; 6.13 | 1; 1.97 | settling run |
-| largest phase error over its last 25 cycles, ps | 4.7 | 27.7 | 4.3 | settling run |
-| frequency passes; retune of the filter, mV | 1; 0 | 2; 1.97 | 1; 0.46 | transistor passes |
+| band (the logic's search on the fit), trim (trim rule, K = 290) | 9, 13 | 1, 15 | 17, 12 | fit; the band on the transistor VCO |
+| gain counts C_L, C_H (W = 256) | 173, 334 | 180, 320 | 171, 355 | transistor VCO |
+| Kvco at the lock point, MHz/V | 818 | 771 | 855 | same |
+| settling run locked; lock time from Vmid, us | 1; 3.33 | 1; 1.25 | 1; 3.37 | settling run |
+| largest phase error over its last 25 cycles, ps | 5.4 | 3.3 | 3.7 | settling run |
+| frequency passes; retune of the filter, mV | 1; 0.22 | 1; 0.98 | 1; 0 | transistor passes |
 | VCO cycles between feedback edges | 32-32 | 32-32 | 32-32 | transistor run |
-| phase error, first and last cycle, ps | 40.9, -34.3 | 35.6, -26.3 | 40.4, -2.5 | transistor run |
-| charge per cycle against phase error, fC/ps (r^2); its zero, ps | 0.0174 (0.996); 8.3 | 0.0169 (0.979); -5.0 | 0.0279 (0.954); 10.0 | transistor run |
+| phase error, first and last cycle, ps | 35.6, -18.5 | 47.1, -18.2 | 42.0, -6.4 | transistor run |
+| charge per cycle against phase error, fC/ps (r^2); its zero, ps | 0.0172 (0.995); 8.3 | 0.0159 (0.979); -0.9 | 0.0194 (0.961); 7.3 | transistor run |
 | locked (the two-run form: settled, count N, correction's sign) | 1 | 1 | 1 | both |
-| spur stretch, ns; largest phase error there, ps; in lock | 162-482; 34.2; 1 | 192-512; 26.3; 1 | 189-509; 19.8; 1 | transistor run |
-| reference spur, dBc (row -33, stretch -40) | -70.7 | -70.2 | -66.6 | transistor run |
-| power at 800 MHz with the 1 pF load, mW (row 28, tt) | 8.07 | 6.88 | 9.90 | transistor run |
-| model against the transistors on the phase step, % (row 20) | 42.5 | 76.3 | 17.6 | model from the run's state (doc/notes/loop.md, section 6) |
-| CPU seconds of one thread (the fit); wall seconds | 1202 (141); 1227 | 1321 (120); 1343 | 1424 (152); 1392 | the script |
-
-With the VCO's current chain, by hand at tt only (`bash benches/model.sh
-loop tt 32`, build/run/fit-loop-tt, schematic): band 9, trim 13, Kvco at the
-lock point 818 MHz/V, lock time 3.33 us, locked 1, spur -61.1 dBc, power
-10.03 mW with the 1 pF load (row 28), agreement 38.9 % (row 20, open); ss
-and ff not run.
+| spur stretch, ns; largest phase error there, ps; in lock | 163-483; 18.4; 1 | 193-513; 26.5; 1 | 190-510; 18.1; 1 | transistor run |
+| reference spur, dBc (row -33, stretch -40) | -61.1 | -64.2 | -62.7 | transistor run |
+| power at 800 MHz with the 1 pF load, mW (row 28, tt) | 10.03 | 8.33 | 12.27 | transistor run |
+| model against the transistors on the phase step, % (row 20) | 38.9 | 50.6 | 27.8 | model from the run's state (doc/notes/loop.md, section 6) |
+| CPU seconds of one thread (the fit); wall seconds | 373 (40); 414 | 349 (35); 374 | 437 (47); 440 | the script |
 
 ![lock transient at tt](doc/plots/loop_tt.png)
 
@@ -103,37 +97,38 @@ ends; ss and ff sit at an end), the pump's currents at every code, the
 filter, the comparators' taps and delay, the PFD's reset and offset
 (doc/notes/model-fit.md). build/bin/loopsim then runs the loop as events
 around the Verilated climb_ctrl, reached through its ports and registers
-(doc/notes/model.md). The sign-off run (`.ci/run` on a clean clone of
-commit 246d94a, bench model, 2026-12-21); figures from the model on
-schematic fits:
+(doc/notes/model.md). The same script estimates the random jitter by
+source (benches/jitter.sh, doc/notes/jitter.md). The sign-off run (`.ci/run`
+on a clean clone of commit 3c0a212, bench model, 2026-12-21); figures from
+the model on schematic fits, the jitter an estimate from simulated
+sensitivities and device noise:
 
 | row (limit) | tt | ss | ff | worst case (its corner) |
 |---|---|---|---|---|
-| step_settle, 25 MHz step within a band to 0.1 %, us (<= 5) | 3.24 | 3.92 | 2.56 | N 17 to 16, band 17, ss |
-| full_settle, 400 to 800 MHz and back with calibration, us (<= 20) | 10.96 | 11.24 | 11.72 | N 32 to 16, band 31, ff |
+| step_settle, 25 MHz step within a band to 0.1 %, us (<= 5) | 3.24 | 3.88 | 2.60 | ss |
+| full_settle, 400 to 800 MHz and back with calibration, us (<= 20) | 11.92 | 10.00 | 12.80 | ff |
 | ramp_slips, -40 to 125 C and back, 1 ms each way (0) | 0 | 0 | 0 | |
-| ramp_phase, peak PFD error at a band step, deg (< 120) | 48.4 | 56.1 | 36.4 | edge ramp, cooling N 16 from N 20, band 12, ss |
-| band steps over the ramps | 21 | 14 | 12 | ten fixed ramps make none; the edge ramps, lock point 30 mV inside the edge |
-| ramp_freq_error over 1 us, %, outside 10 us after a step (< 0.2) | 0.0087 | 0.0069 | 0.0066 | fixed ramp N 32 at its turn, tt |
-| bandwidth_low, MHz (>= 0.8) | 0.981 | 0.981 | 0.946 | N 30, band 26, ff -40 C, trim from 125 C |
-| bandwidth_high, MHz (<= 1.6) | 1.319 | 1.253 | 1.444 | N 30, band 0, ff 125 C, trim from -40 C |
-| phase_margin, deg (>= 45) | 51.7 | 49.2 | 52.9 | N 16, band 9, ss 125 C, trim from -40 C |
-| lock points swept (every N, band, temperature end and 42.5 C, trim from both ends) | 2061 | 1513 | 2277 | |
-| fit, CPU seconds of one thread (loopsim about 8 more) | 322 | 216 | 251 | |
-| jitter, random, 10 kHz to 12.5 MHz at 800 MHz, ps (<= 15, stretch 11); an estimate from simulated sensitivities and device noise | 75.5 | 63.0 | 83.4 | the VCO's current chain, 96-98 % (the N sum diode MNS 41-67 %); `bash benches/model.sh CORNER`, build/run/fit-model-CORNER, 2026-12-21, by hand, not the sign-off run; 93-99 CPU-seconds more a corner (doc/notes/jitter.md) |
+| ramp_phase, peak PFD error at a band step, deg (< 120) | 46.5 | 55.8 | 34.7 | ss |
+| band steps over the ramps | 12 | 7 | 3 | the edge ramps, lock point 30 mV inside the edge |
+| ramp_freq_error over 1 us, %, outside 10 us after a step (< 0.2) | 0.0067 | 0.0061 | 0.0058 | tt |
+| bandwidth_low, MHz (>= 0.8) | 0.939 | 0.991 | 0.977 | tt |
+| bandwidth_high, MHz (<= 1.6) | 1.308 | 1.272 | 1.299 | tt |
+| phase_margin, deg (>= 45) | 51.8 | 48.8 | 54.0 | ss |
+| jitter, random, 10 kHz to 12.5 MHz at 800 MHz, ps (<= 15, stretch 11); an estimate | 15.79 | 18.08 | 13.72 | ss: the VCO's current chain 13.8 ps, the filter's R2 and R3 8.6, the ring's devices 7.6, the pump 1.9 |
+| CPU seconds of one thread (the fit); wall seconds | 201 (92); 253 | 178 (61); 264 | 191 (76); 266 | |
 
-The free-running VCO (same runs, an estimate): -79.2 / -81.1 / -78.1 dBc/Hz
-at 1 MHz, flicker corner 2.65 / 0.92 / 5.81 MHz (aims -98 dBc/Hz and
-300 kHz); its ring's own devices -97.2 / -96.4 / -97.0 dBc/Hz.
-[Phase noise by source at tt](doc/plots/phase_noise_tt.png) (an estimate;
-the tt run above, tools/plot_phase_noise.py on its jitter/pn.csv).
-
-With the VCO's current chain, by hand (`bash benches/model.sh CORNER`,
-build/run/fit-model-CORNER, model on the schematic's fits), tt / ss / ff:
-step_settle 3.24 / 3.88 / 2.60 us, full_settle 11.92 / 10.00 / 12.80 us,
-ramp_slips 0 / 0 / 0, ramp_phase 46.5 / 55.8 / 34.7 deg, ramp frequency
-error 0.0067 / 0.0061 / 0.0058 %, bandwidth 0.939-1.308 / 0.991-1.272 /
-0.977-1.299 MHz, phase margin 51.8 / 48.8 / 54.0 deg.
+Each row's worst case (N, band, temperature, trim's origin) is named in the
+bench's log. The jitter's shares by group, ps (tt / ss / ff): the VCO's
+current chain 12.7 / 13.8 / 11.3, the filter's R2 and R3 7.5 / 8.6 / 6.4
+(R3 6.7 / 7.7 / 5.7), the ring's own devices 5.5 / 7.6 / 4.2, the pump
+1.4 / 1.9 / 1.1, the reference input, PFD and divider 0.13-0.17, the output
+path and duty loop 0.06-0.08. The free-running VCO (same runs, an
+estimate): -93.4 / -92.2 / -94.2 dBc/Hz at 1 MHz, flicker corner 246 / 153 /
+348 kHz (aims -98 dBc/Hz and 300 kHz). Before the current chain was
+redesigned the estimate read 75.5 / 63.0 / 83.4 ps, 96-98 % of it the chain
+(doc/notes/jitter.md, section 5). [Phase noise by source at
+tt](doc/plots/phase_noise_tt.png) (an estimate; tools/plot_phase_noise.py
+on the tt run's jitter/pn.csv).
 
 #### 2.1 Loop analysis over the window (estimate, `make -C model sweep`)
 
@@ -160,10 +155,12 @@ bias + VCO + tap loads (the output buffer's and the divider's input
 stages); range ends at band 31 at VL and band 0 at VH (0.32 and 0.68 VDD,
 the comparator thresholds), after a 40 ns settle; overlap as a lower bound
 from bands 10 apart, after 24 ns (doc/notes/vco.md, section 3); KLU and 40
-steps a cycle. Each point by hand on the current chain
-(`bash benches/vco.sh CORNER TEMP`, build/run/vco-CORNER-TTEMP, schematic);
-largest step from Vmid sweeps of the bands (section 4 of the VCO notes) and
-Kvco from `bash benches/vco_gain.sh` (section 8).
+steps a cycle. The six corner-temperature points are the sign-off run's
+(`.ci/run` on a clean clone of commit 3c0a212, bench `vco`, 2026-12-21),
+tt 27 C by hand (`bash benches/vco.sh tt 27`, build/run/vco-tt-T27 of the
+VCO's design runs); all schematic. Largest step from Vmid sweeps of the
+bands (section 4 of the VCO notes) and Kvco from `bash benches/vco_gain.sh`
+(section 8).
 
 | point | f_low MHz (row <= 400) | f_high MHz (row >= 800) | least overlap % (row >= 3), bound | largest step % | Kvco at Vmid near 800 MHz, MHz/V |
 |---|---|---|---|---|---|
@@ -193,14 +190,11 @@ limit 6). The current chain's frequency noise at 800 MHz is at most
 ### 4. Duty at 800 MHz into 1 pF (`bash benches/duty.sh CORNER`)
 
 VCO + output buffer with its duty loop + 1 pF, untrimmed, the sign-off run
-(`.ci/run` on a clean clone of commit 246d94a, bench `duty`, 2026-12-21;
+(`.ci/run` on a clean clone of commit 3c0a212, bench `duty`, 2026-12-21;
 each run started from a settled ring's state, doc/notes/lpf-wcomp-outbuf.md,
-section 5): 50.25-50.36% (tt), 50.21-50.28% (ss), 50.33-50.40% (ff); 20
-mismatch samples 49.73-51.13% (tt) and 49.65-51.07% (ss); row 45-55%.
-With the current VCO chain, by hand (`bash benches/duty.sh CORNER`, the
-state and guess tables regenerated, build/run/duty-CORNER, one run each):
-50.34-50.36% (tt), 50.30-50.38% (ss), 50.42-50.50% (ff); mismatch samples
-not run.
+section 5; schematic): 50.34-50.36% (tt), 50.30-50.38% (ss), 50.42-50.50%
+(ff); 20 mismatch samples 49.76-50.95% (tt) and 49.61-50.91% (ss); row
+45-55%.
 
 ### 5. Control logic (rtl/, `make -C rtl all`)
 
@@ -240,22 +234,22 @@ tests/faults/band_search_keep.patch gives 3.
 
 ### 7. Faults planted for the sign-off (each a patch applied to a copy)
 
-| fault | slip | row that catches it | sign-off run (246d94a), tt / ss / ff |
+| fault | slip | row that catches it | sign-off run (3c0a212), tt / ss / ff |
 |---|---|---|---|
 | tests/faults/reset_x.patch | the trim register without reset | logic_reset | 5 unknown bits (tt) |
-| tests/faults/band_search_keep.patch | the band search keeps a bit on a count over the window only | logic_bench | 3 failed checks (tt) |
-| tests/faults/duty_ref.patch | the duty reference's lower resistor 80 um long, not 106.4 um | duty_low | duty 43.39 / 43.38 / 44.02 % |
-| tests/faults/cp_seg3.patch | the pump's segment 3 with segment 2's four units | bandwidth_low | 0.678 / 0.713 / 0.625 MHz |
+| tests/faults/band_search_keep.patch | the band search keeps a bit on a count over the window only | logic_bench | 5 failed checks (tt) |
+| tests/faults/duty_ref.patch | the duty reference's lower resistor 80 um long, not 106.4 um | duty_low | duty 43.45 / 43.49 / 45.83 % |
+| tests/faults/cp_seg3.patch | the pump's segment 3 with segment 2's four units | bandwidth_low | 0.630 / 0.721 / 0.643 MHz |
 
 ### 8. Not met or not built yet
 
-model_agreement (the model against the ten-cycle transistor run: 42.5 /
-76.3 / 17.6 % at tt / ss / ff against 20 %, doc/notes/loop.md, section 6),
-the jitter (75.5 / 63.0 / 83.4 ps against 15, an estimate: the VCO's current
-chain; doc/notes/jitter.md), the logic's flow, the drawn VCO and the bring-up
-routines, and the CI's CPU budget (121.2 CPU-minutes against 120; its wall
-time, 28 min 48 s, is within 30): on signoff/pending, with the review
-items still open.
+The jitter (15.8 / 18.1 / 13.7 ps at tt / ss / ff against 15, an estimate;
+the VCO's current chain, the filter's R3 and the ring's devices, with the
+attempts in doc/failures.md), model_agreement (the model against the
+ten-cycle transistor run: 38.9 / 50.6 / 27.8 % against 20 %, on a measure
+that divides by the run's own starting error; doc/notes/loop.md, section 6),
+the logic's flow, the drawn VCO and the bring-up routines: on
+signoff/pending, with the review items still open.
 
 ## Commands
 
@@ -266,23 +260,21 @@ root; the kit under $PDK_ROOT, ngspice, Icarus, Verilator, Yosys and the
     apt-get update && apt-get install -y g++ make python3 patch && make loop
         # the main job: builds meas/ and model/, then the model's fit and the
         # transistor loop at tt, N 32 (benches/model.sh loop), printing its
-        # figures (about 20 minutes, 20 CPU-minutes)
+        # figures (about 7 minutes, 7 CPU-minutes)
     apt-get update && apt-get install -y g++ make python3 patch && make test
         # the tests: unit tests of meas/, model/ and rtl/, then
-        # `signoff run -j 12 signoff/climb.toml`, whole: 28 min 48 s on 8
-        # cores and 121.2 CPU-minutes of simulation with the faults' reruns
-        # (`.ci/run` on a clean clone of commit 246d94a, 2026-12-21; green,
-        # SIGNOFF OPEN). The CPU is 1.2 minutes over the budget of 120:
-        # doc/design_review.rst, F5. On 09fc1e1 (comments and the gain
-        # loop's form only): 29 min 27 s, 128.0 CPU-minutes, every figure
-        # the same.
+        # `signoff run -j 12 signoff/climb.toml`, whole: 11 min 22 s on 8
+        # cores and 50.8 CPU-minutes of simulation with the faults' reruns
+        # (`.ci/run` on a clean clone of commit 3c0a212, 2026-12-21; green,
+        # SIGNOFF OPEN, 21 of 29 rows, faults 4 of 4; budget 150
+        # CPU-minutes and 30 minutes)
 
 The test command is `make test`.
 
 `.ci/run` installs what it uses (g++, make, python3, patch from Debian),
 checks for the machine's tools, builds everything from source, runs
 `make test`, prints each sign-off bench's wall and CPU time with their sum
-(the budget is 120 CPU-minutes of one thread), and prints signoff/pending.
+(the budget is 150 CPU-minutes of one thread), and prints signoff/pending.
 
 Other targets: `make model C=ss` (the model's fit and every model row at a
 corner), `make loop C=ff N=16` (the loop at another N), `make crossings`

@@ -172,7 +172,7 @@ orders, an ISF from synthetic edges with drift in both signs, the gate
 gain, the stage rotation, missing and garbled inputs, the command).
 Plot: tools/plot_phase_noise.py.
 
-## 3. Checks by hand (tt, on the committed fit tests/cases/fit-tt)
+## 3. Checks by hand (tt, on the committed fit tests/cases/fit-tt, with the first current chain)
 
 | check | run | finding |
 |---|---|---|
@@ -201,7 +201,40 @@ Plot: tools/plot_phase_noise.py.
    representative logic stage (section 1.5), not from each gate.
 8. The loop is linear at its lock point.
 
-## 5. Results (`bash benches/model.sh CORNER`, run folders build/run/fit-model-CORNER, 2026-12-21, schematic)
+## 5. Results
+
+### 5.1 The current chain (`.ci/run` on a clean clone of 3c0a212, bench model, 2026-12-21, schematic)
+
+An estimate from simulated sensitivities and device noise. Run folders
+build/signoff/climb/spec/model/CORNER/jitter of that clone.
+
+| corner | jitter, ps (row 15) | free-running VCO at 1 MHz, dBc/Hz (aim -98) | its flicker corner (aim 300 kHz) | ring's own devices at 1 MHz, dBc/Hz; their flicker corner | static sources' frequency noise at 1 / 10 MHz, Hz/rtHz | loop: band, VCTRL, Kvco, Icp, bandwidth, margin |
+|---|---|---|---|---|---|---|
+| tt 27 C | 15.79 | -93.4 | 246 kHz | -100.8; 57.6 kHz | 27.2 / 28.3 | 9, 0.896 V, 765 MHz/V, 17.1 uA, 1.060 MHz, 54.7 deg |
+| ss 125 C | 18.08 | -92.2 | 153 kHz | -98.1; 22.6 kHz | 29.6 / 32.6 | 1, 0.853 V, 699 MHz/V, 16.5 uA, 1.099 MHz, 51.7 deg |
+| ff -40 C | 13.72 | -94.2 | 348 kHz | -102.8; 100.9 kHz | 25.4 / 24.8 | 17, 0.914 V, 846 MHz/V, 19.5 uA, 1.107 MHz, 55.1 deg |
+
+Each group's share, ps and % of the variance (the bench's log):
+
+| group | tt | ss | ff |
+|---|---|---|---|
+| static sources (the VCO's current chain and bias) | 12.68, 64.5 % | 13.81, 58.4 % | 11.31, 67.9 % |
+| of which MNS, the N diode | 8.73, 30.6 % | 8.79, 23.6 % | 8.11, 35.0 % |
+| filter R2 and R3 | 7.49, 22.5 % | 8.64, 22.8 % | 6.43, 22.0 % |
+| of which R3 | 6.69, 17.9 % | 7.74, 18.3 % | 5.73, 17.5 % |
+| ring's own devices | 5.52, 12.2 % | 7.59, 17.6 % | 4.23, 9.5 % |
+| pump | 1.39, 0.78 % | 1.91, 1.11 % | 1.06, 0.60 % |
+| reference input, PFD, divider | 0.13 | 0.17 | 0.16 |
+| output path and duty loop | 0.06 | 0.08 | 0.06 |
+
+Phase noise by source at tt: doc/plots/phase_noise_tt.png
+(`python3 tools/plot_phase_noise.py doc/plots/phase_noise_tt.png TITLE
+PN_CSV` on the tt run's jitter/pn.csv; an estimate). The output's phase
+noise is flat near -85 to -95 dBc/Hz from 10 kHz to 1 MHz: the chain's
+flicker frequency noise, high-passed by the loop, below the bandwidth, and
+its white part together with R3's near and above it.
+
+### 5.2 The first current chain (`bash benches/model.sh CORNER`, run folders build/run/fit-model-CORNER, on fce10cd, 2026-12-21, schematic)
 
 An estimate from simulated sensitivities and device noise.
 
@@ -259,22 +292,26 @@ yet taken away by the loop.
 
 ## 6. What it says, and what is open
 
-1. The row is missed by 4-5 times at every corner (75.5 / 63.0 / 83.4 ps
-   against 15 ps). 96-98 % of the variance is the VCO's current chain,
-   above all the flicker of the N sum diode MNS (4.8 / 0.6 um at I_sum,
-   59-67 % at tt and ff) and the I_ctrl mirror MNc / MNc2 (10-16 % each):
-   the review's finding on the current chain, larger than its hand
-   estimate because the N gate line's gain (2.2-4.9 GHz/V) is 1.6-4 times
-   the P line's, and the chain's flicker corner (frequency noise) lies at
-   several MHz. The ring's own devices give 8.7-9.5 ps; the filter's R3
-   and R2 5.5-8.3 ps together; the pump 1-2 ps; everything else under
-   0.2 ps.
-2. Without the chain the estimate would read 11.5 / 12.7 / 11.1 ps (ring,
-   filter, pump): the chain must come down by more than an order of magnitude in
-   power to meet 15 ps, and the filter's resistors then matter.
-3. The free-running VCO misses its aims: -78 to -81 dBc/Hz at 1 MHz
-   (aim -98) and a flicker corner of 0.9-5.8 MHz (aim 300 kHz); the ring's
-   own devices alone give -96.4 to -97.2 dBc/Hz, 1 dB short of the aim.
-4. Not run: the ISF at more points (the flanks' interpolation, section 3),
+1. With the first current chain the row was missed by 4-5 times (75.5 /
+   63.0 / 83.4 ps): 96-98 % of the variance was the chain, above all the
+   flicker of the N sum diode MNS. The N gate line's gain (2.2-4.9 GHz/V)
+   is 1.6-4 times the P line's, so a measure on vbp alone understated it.
+2. With the current chain (doc/notes/vco.md, section 2) the estimate reads
+   15.8 / 18.1 / 13.7 ps: met at ff, missed at tt and ss. The chain still
+   gives 58-68 % of the variance, the filter's R3 about 18 %, the ring's
+   own devices 10-18 %.
+3. A white frequency noise of about 17 Hz/rtHz (R3's 4kTR3 through Kvco)
+   gives about 6.5 ps through this loop, since the loop passes the VCO's
+   noise near and above its bandwidth with some peaking. The chain's 27-31
+   Hz/rtHz from 1 to 12.5 MHz, its aim of 35 Hz/rtHz met, is therefore
+   worth about 10 ps by itself, and its flicker below 1 MHz adds the rest.
+4. Sizing the chain against this estimate at the VCO's 6 mW moved ss by
+   0.6 ps at most (doc/failures.md, vco 29-34). What is left is outside
+   the chain's sizes: a lower Kvco (the bands overlap by 16-55 % where 3 %
+   is asked) with a filtered fixed part of the ring's current outside the
+   chain, and less resistance in the filter with its capacitors and pump
+   current scaled to keep the loop.
+5. Not run: the ISF at more points (the flanks' interpolation, section 3),
    the reference-side edges gate by gate, a transistor check of the gate
-   lines' gain against a settled DC step.
+   lines' gain against a settled DC step, the jitter at the lowest trimmed
+   bandwidth (the row is at the logic's lock point for N 32).

@@ -747,3 +747,23 @@ part of the current would cut the static and the filter's share together,
 at the cost of the pump's current and the loop's design. Attempts and
 their runs: climb-tile: design failures (vco, items 29-34). The netlist is as in
 Sections 2-13.
+
+### 13.5 The jitter estimate's shares at every corner
+
+The sign-off run (`.ci/run` on a clean clone of 3c0a212, bench model,
+2026-12-21; an estimate from simulated sensitivities and device noise on
+the schematic; Jitter by source: design notes, section 5): 15.79 / 18.08 /
+13.72 ps at tt / ss / ff against the row's 15 ps. Shares in ps and % of the
+variance:
+
+| source | tt | ss | ff |
+|---|---|---|---|
+| static sources (this chain and bias) | 12.68, 64.5 % | 13.81, 58.4 % | 11.31, 67.9 % |
+| of which MNS | 8.73, 30.6 % | 8.79, 23.6 % | 8.11, 35.0 % |
+| ring's own devices | 5.52, 12.2 % | 7.59, 17.6 % | 4.23, 9.5 % |
+| filter R2 and R3 | 7.49, 22.5 % | 8.64, 22.8 % | 6.43, 22.0 % |
+| pump | 1.39, 0.78 % | 1.91, 1.11 % | 1.06, 0.60 % |
+| the rest | under 0.2 ps | under 0.2 ps | under 0.2 ps |
+
+The free-running VCO: -93.4 / -92.2 / -94.2 dBc/Hz at 1 MHz (aim -98),
+flicker corner 246 / 153 / 348 kHz (aim 300 kHz).
