@@ -10,7 +10,7 @@ divider, a tri-state PFD, a switched-source charge pump with a 5-bit trim, a
 third-order passive filter, a window comparator on the control voltage and a
 tapered output buffer with a duty-cycle loop complete the loop. What sets it
 apart is a ratio-set loop gain: the pump's reference is a copy of the ring's
-own summed starving current (IRP = I_sum / 12), and a gain count taken at
+own summed starving current (IRP = I_sum / 54), and a gain count taken at
 power-up sets the pump's trim, so the loop gain is the reference frequency
 times a resistor ratio times a count (doc/design.md, section 1).
 
