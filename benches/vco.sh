@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 # usage: bash benches/vco.sh [full] [CORNER [TEMP [VDD]]]
 #        bash benches/vco.sh drift
-#        bash benches/vco.sh points DIR CORNER "band:frac ..."
+#        bash benches/vco.sh points DIR CORNER "band:frac ..." [TEMP]
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
@@ -202,13 +202,13 @@ case ${1:-} in points|drift|full) mode=$1; shift ;; esac
 
 if [ $mode = points ]; then
   # loop calibration, exact points
-  [ $# -eq 3 ] || fail "usage: vco.sh points DIR CORNER \"band:frac ...\""
+  [ $# -eq 3 ] || [ $# -eq 4 ] || fail "usage: vco.sh points DIR CORNER \"band:frac ...\" [TEMP]"
   pts=""
   for p in $3; do
     [[ $p =~ ^([0-9]|[12][0-9]|3[01]):(0?\.[0-9]+)$ ]] || fail "point '$p' is not band:frac (band 0..31, frac under 1)"
     pts+="$p:$(settle_exact "${p#*:}"):$cycles_exact "
   done
-  run_points "$1" "$2" "" "" "$pts"
+  run_points "$1" "$2" "${4:-}" "" "$pts"
   exit 0
 fi
 

@@ -90,16 +90,20 @@ module climb_ctrl #(
 
   // sequencer
   logic start_search, start_gain, cal_abort, cal_done, window_end, window_left, hop;
+  logic window_high, nudge_faster, nudge_slower, nudging;
 
   seq #(
-    .BIAS_CYCLES(BIAS_CYCLES), .VCO_CYCLES(VCO_CYCLES), .ACQ_WINDOWS(ACQ_WINDOWS)
+    .BIAS_CYCLES(BIAS_CYCLES), .VCO_CYCLES(VCO_CYCLES), .ACQ_WINDOWS(ACQ_WINDOWS),
+    .BLANK(BLANK_CYCLES)
   ) u_seq (
     .clk(refclk), .rstn(rstn),
     .enable(enable), .gain_req(gain_req), .recal_req(recal_req),
     .ndiv_new(ndiv_new), .ndiv_hop(ndiv_hop), .cal_done(cal_done), .locked(locked),
-    .window_end(window_end), .window_left(window_left), .state(state),
+    .window_end(window_end), .window_left(window_left), .window_high(window_high),
+    .band(band), .state(state),
     .en(en), .rstb(rstb), .pre(pre), .preb(preb),
     .start_search(start_search), .start_gain(start_gain), .cal_abort(cal_abort), .hop(hop),
+    .nudge_faster(nudge_faster), .nudge_slower(nudge_slower), .nudging(nudging),
     .acquire_err(acquire_err), .lost(lost)
   );
 
@@ -119,17 +123,20 @@ module climb_ctrl #(
   );
 
   // lock detector, in ACQUIRE and LOCKED
-  // A one-step N change restarts it: run low for one cycle.
+  // A one-step N change or band step restarts it.
   lockdet u_lockdet (
     .clk(refclk), .rstn(rstn),
-    .run((state == STATE_ACQUIRE || state == STATE_LOCKED) && !hop),
+    .run((state == STATE_ACQUIRE || state == STATE_LOCKED) && !hop
+         && !nudge_faster && !nudge_slower),
     .fbc(fbc), .window_end(window_end), .locked(locked)
   );
 
   // window left in ACQUIRE
+  // Blanked over a band step, as tracking.
   window_watch #(.HOLD(LEAVE_SAMPLES)) u_window (
-    .clk(refclk), .rstn(rstn), .run(state == STATE_ACQUIRE && !hop),
-    .above(above_s), .below(below_s), .left(window_left)
+    .clk(refclk), .rstn(rstn),
+    .run(state == STATE_ACQUIRE && !hop && !nudge_faster && !nudge_slower && !nudging),
+    .above(above_s), .below(below_s), .left(window_left), .high(window_high)
   );
 
   // tracking, in LOCKED
@@ -145,9 +152,14 @@ module climb_ctrl #(
   // tracking step as a ramp
   logic [4:0] band_shown;
 
+  // tracking's steps, or the band step after a one-step N
+  logic ramp_run;
+  assign ramp_run = tracking || nudge_faster || nudge_slower || nudging;
+
   dither #(.RAMP(RAMP_CYCLES)) u_dither (
-    .clk(refclk), .rstn(rstn), .run(tracking),
-    .step_faster(step_faster), .step_slower(step_slower), .band(band),
+    .clk(refclk), .rstn(rstn), .run(ramp_run),
+    .step_faster(step_faster || nudge_faster), .step_slower(step_slower || nudge_slower),
+    .band(band),
     .band_shown(band_shown), .busy(ramp_busy),
     .commit_faster(commit_faster), .commit_slower(commit_slower)
   );

@@ -4,7 +4,8 @@
 module seq #(
   parameter int BIAS_CYCLES = 64,
   parameter int VCO_CYCLES  = 2048,
-  parameter int ACQ_WINDOWS = 8
+  parameter int ACQ_WINDOWS = 8,
+  parameter int BLANK       = 192
 ) (
   input  logic       clk,
   input  logic       rstn,
@@ -17,6 +18,8 @@ module seq #(
   input  logic       locked,
   input  logic       window_end,
   input  logic       window_left,
+  input  logic       window_high,
+  input  logic [4:0] band,
   output logic [2:0] state,
   output logic       en,
   output logic       rstb,
@@ -26,6 +29,9 @@ module seq #(
   output logic       start_gain,
   output logic       cal_abort,
   output logic       hop,
+  output logic       nudge_faster,
+  output logic       nudge_slower,
+  output logic       nudging,
   output logic       acquire_err,
   output logic       lost
 );
@@ -41,6 +47,7 @@ module seq #(
 
   localparam int LONGEST = (VCO_CYCLES > BIAS_CYCLES) ? VCO_CYCLES : BIAS_CYCLES;
   localparam int WAIT_W  = $clog2(LONGEST);
+  localparam int BW      = $clog2(BLANK + 1);
 
   logic [2:0]        next;
   logic [WAIT_W-1:0] wait_cnt;
@@ -53,6 +60,9 @@ module seq #(
   logic              leave;
   logic              fail;
   logic              fresh;
+  logic              hopped;
+  logic              nudge;
+  logic [BW-1:0]     settle;
 
   // N one step away, in lock or acquiring
   // Band and trim hold; a loss of lock in the same cycle wins.
@@ -65,8 +75,14 @@ module seq #(
                    && windows == 4'(ACQ_WINDOWS - 1);
   // VCTRL held outside the window
   assign leave   = (state == ACQUIRE) && window_left && !locked && !gave_up;
+  // after a one-step N: one band step
+  // Tracking's dithered path; no search, no retry spent.
+  assign nudge_faster = leave && hopped && window_high && band != 5'd0;
+  assign nudge_slower = leave && hopped && !window_high && band != 5'd31;
+  assign nudge        = nudge_faster || nudge_slower;
+  assign nudging      = (state == ACQUIRE) && settle != '0;
   // either spends the one retry
-  assign fail    = timeout || leave;
+  assign fail    = timeout || (leave && !nudge);
 
   // next state
   always_comb begin
@@ -117,6 +133,8 @@ module seq #(
       gave_up      <= 1'b0;
       acquire_err  <= 1'b0;
       lost         <= 1'b0;
+      hopped       <= 1'b0;
+      settle       <= '0;
     end else begin
       state <= next;
 
@@ -133,7 +151,7 @@ module seq #(
         wait_cnt <= wait_cnt + 1'b1;
 
       // ACQUIRE windows
-      if (hop || (next == ACQUIRE && state != ACQUIRE))
+      if (hop || nudge || (next == ACQUIRE && state != ACQUIRE))
         windows <= '0;
       else if (state == ACQUIRE && window_end && windows != 4'hf)
         windows <= windows + 1'b1;
@@ -157,5 +175,19 @@ module seq #(
       end
 
       lost <= (next == LOST) && (state != LOST);
+
+      // one band step a one-step write
+      if (hop)
+        hopped <= 1'b1;
+      else if (nudge || next != ACQUIRE)
+        hopped <= 1'b0;
+
+      // band step and its blanking
+      if (hop || next != ACQUIRE)
+        settle <= '0;
+      else if (nudge)
+        settle <= BW'(BLANK);
+      else if (settle != '0)
+        settle <= settle - 1'b1;
     end
 endmodule

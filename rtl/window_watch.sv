@@ -9,7 +9,8 @@ module window_watch #(
   input  logic run,
   input  logic above,
   input  logic below,
-  output logic left
+  output logic left,
+  output logic high
 );
   // successive samples of one flag
   localparam int CW = $clog2(HOLD + 1);
@@ -19,6 +20,7 @@ module window_watch #(
   logic          one;
   assign one  = above ^ below;
   assign left = (count == CW'(HOLD));
+  assign high = side;   // the flag held, with left
 
   always_ff @(posedge clk or negedge rstn)
     if (!rstn) begin

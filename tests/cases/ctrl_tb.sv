@@ -109,7 +109,9 @@ module ctrl_tb;
   int  band_down = 0, band_up = 0, band_steps_all = 0;
   always @(posedge refclk) begin
     #1;
-    if (dut.state == 3'd6 && band_prev >= 0 && int'(dut.band) != band_prev) begin
+    // in LOCKED, or a band step in ACQUIRE after a one-step write
+    if ((dut.state == 3'd6 || (dut.state == 3'd5 && dut.nudging === 1'b1))
+        && band_prev >= 0 && int'(dut.band) != band_prev) begin
       if (int'(dut.band) == band_prev - 1) band_down++;
       else if (int'(dut.band) == band_prev + 1) band_up++;
       else band_steps_bad++;
@@ -124,6 +126,7 @@ module ctrl_tb;
   // Sample n shows the dither of cycle n - 1 on t. The band register
   // moves at sample RAMP, and t holds the new code from RAMP + 1.
   localparam int RAMP = 64;
+  int nudges = 0, nudge_at = -1, nudge_dir = 0, t_changes = 0;
   int  ramp_n = -1, ramp_b = 0, ramp_new = 0, ramp_line = 0, ramp_first_step = 0;
   bit  ramp_faster = 1'b0, ramp_flag_ok = 1'b0;
   int  ramp_ones [4];
@@ -162,8 +165,9 @@ module ctrl_tb;
       // start: the comparator that asked, the old band on t
       ramp_n = 0;
       ramp_b = int'(dut.band);
-      ramp_faster = vco.above;
-      ramp_flag_ok = vco.above ^ vco.below;
+      // tracking: the comparator that asked; a band step: the flag held
+      ramp_faster = dut.nudging ? (nudge_dir < 0) : vco.above;
+      ramp_flag_ok = dut.nudging ? 1'b1 : (vco.above ^ vco.below);
       ramp_new = ramp_faster ? ramp_b - 1 : ramp_b + 1;
       ramp_old = thermo_of(ramp_b);
       ramp_end = thermo_of(ramp_new);
@@ -233,6 +237,7 @@ module ctrl_tb;
 
   // precharge, P and S, and the first ABOVE or BELOW in ACQUIRE
   localparam int LEAVE = 32;
+  localparam int BLANK = 192;
   // outside_first holds until the next entry into ACQUIRE
   int  pre_cycles = 0, ps_cycle = 0, outside_first = -1;
   bit  acquiring = 1'b0;
@@ -276,35 +281,50 @@ module ctrl_tb;
              n_new, acq, band0, vco.v);
   endtask
 
-  // a one-step change whose lock level lies outside the window
+  // band steps after one-step writes, and t's changes
+  logic [31:1] t_q;
+  always @(posedge refclk) begin
+    #1;
+    if (dut.nudge_faster === 1'b1 || dut.nudge_slower === 1'b1) begin
+      nudges++;
+      if (nudge_at < 0) nudge_at = cycle;
+      nudge_dir = (dut.nudge_faster === 1'b1) ? -1 : 1;
+    end
+    if (t !== t_q) t_changes++;
+    t_q = t;
+  end
+
+  // a one-step change whose lock level lies outside the window:
+  // one dithered band step on tracking's path, no SEARCH
   task automatic hop_out(input int n_new, input real level);
-    int band0, c0;
+    int band0, c0, want;
     lock_level(level);
     wait_cycles(400);
     band0 = int'(dut.band);
+    want = (n_new > n_now) ? band0 - 1 : band0 + 1;
     entries[S_SEARCH] = 0; entries[S_ACQUIRE] = 0; entries[S_GAIN] = 0;
+    nudges = 0; nudge_at = -1; t_changes = 0;
     reg_write(NDIV, 8'(n_new));
     c0 = cycle;
-    poll(S_SEARCH);
-    check(entered[S_ACQUIRE] == c0 + 1 && entries[S_ACQUIRE] == 1 && outside_first > c0
-          && entered[S_SEARCH] - outside_first == LEAVE + 1,
-          $sformatf("N %0d from VCTRL %.3f VDD: ACQUIRE, %s held, SEARCH %0d cycles after the first sample (want %0d)",
-                    n_new, level, n_new > n_now ? "ABOVE" : "BELOW",
-                    entered[S_SEARCH] - outside_first, LEAVE + 1));
     n_now = n_new;
     poll(S_LOCKED);
-    check(entries[S_SEARCH] == 1 && entries[S_GAIN] == 0 && int'(dut.band) != band0
-          && vco.v > 0.32 && vco.v < 0.68,
-          $sformatf("N %0d: LOCKED after one SEARCH, band %0d to %0d, VCTRL %.3f VDD", n_new, band0,
-                    int'(dut.band), vco.v));
-    $display("note: one step to N %0d out of the window: SEARCH %0d cycles after the write",
-             n_new, entered[S_SEARCH] - c0);
+    check(entered[S_ACQUIRE] == c0 + 1 && entries[S_ACQUIRE] == 1 && outside_first > c0
+          && nudges == 1 && nudge_at - outside_first == LEAVE,
+          $sformatf("N %0d from VCTRL %.3f VDD: ACQUIRE, %s held, band step %0d cycles after the first sample (want %0d), %0d step(s)",
+                    n_new, level, want < band0 ? "ABOVE" : "BELOW",
+                    nudge_at - outside_first, LEAVE, nudges));
+    check(entries[S_SEARCH] == 0 && entries[S_GAIN] == 0 && int'(dut.band) == want
+          && nudge_dir == want - band0 && t_changes > 4 && vco.v > 0.32 && vco.v < 0.68,
+          $sformatf("N %0d: LOCKED with no SEARCH, band %0d to %0d (want %0d), %0d changes of t, VCTRL %.3f VDD",
+                    n_new, band0, int'(dut.band), want, t_changes, vco.v));
+    $display("note: one step to N %0d out of the window: band step %0d cycles after the write",
+             n_new, nudge_at - c0);
   endtask
 
   // ABOVE forced for k cycles, starting cycles after a one-step change
   task automatic hop_flag(input int n_new, input int start, input int k, input bit want_search);
     int c0;
-    entries[S_SEARCH] = 0;
+    entries[S_SEARCH] = 0; nudges = 0; nudge_at = -1;
     reg_write(NDIV, 8'(n_new));
     c0 = cycle;
     n_now = n_new;
@@ -483,10 +503,17 @@ module ctrl_tb;
                     entered[S_LOCKED] - gap_before));
     // ABOVE in ACQUIRE: one sample short of the count, then the count
     hop_flag(24, 20, LEAVE - 1, 1'b0);
-    hop_flag(25, 20, LEAVE, 1'b1);
-    // steps whose lock level leaves the window
+    // the count: one band step, no SEARCH
+    hop_flag(25, 20, LEAVE, 1'b0);
+    check(nudges == 1 && nudge_dir == -1, $sformatf("N 25: ABOVE held, %0d band step(s) faster", nudges));
+    // held on past the step's blanking: the second exit searches
+    hop_flag(24, 20, 2 * LEAVE + BLANK + 16, 1'b1);
+    check(nudges == 1, $sformatf("N 24: ABOVE held past the blanking, %0d band step(s), then SEARCH", nudges));
+    // steps whose lock level leaves the window, and the next steps
+    hop_out(25, 0.665);
     hop_out(26, 0.665);
     hop_out(25, 0.335);
+    hop_out(24, 0.335);
     vco.heat = 1.0;
     reg_write(CTRL, 8'h0b);
     poll(S_SEARCH);
@@ -685,7 +712,7 @@ module ctrl_tb;
 
     // pins
     check(ramps_done == band_steps_all && ramps_done_bad == 0 && ramp_gap_least >= STEP_GAP,
-          $sformatf("every tracking step a ramp: %0d ramps for %0d band steps, %0d bad, starts %0d cycles apart at least",
+          $sformatf("every tracking or one-step band step a ramp: %0d ramps for %0d band steps, %0d bad, starts %0d cycles apart at least",
                      ramps_done, band_steps_all, ramps_done_bad, ramp_gap_least));
     check(preb_bad == 0, "preb is the complement of pre");
     check(t_bad == 0, "t is a thermometer code");

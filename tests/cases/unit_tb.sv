@@ -254,12 +254,14 @@ module unit_tb;
 
   // window_watch, two lengths
   logic w_run = 1'b0, w_above = 1'b0, w_below = 1'b0;
-  logic w_left32, w_left5;
+  logic w_left32, w_left5, w_high32, w_high5;
   window_watch #(.HOLD(32)) u_watch32 (
-    .clk(clk), .rstn(rstn), .run(w_run), .above(w_above), .below(w_below), .left(w_left32)
+    .clk(clk), .rstn(rstn), .run(w_run), .above(w_above), .below(w_below), .left(w_left32),
+    .high(w_high32)
   );
   window_watch #(.HOLD(5)) u_watch5 (
-    .clk(clk), .rstn(rstn), .run(w_run), .above(w_above), .below(w_below), .left(w_left5)
+    .clk(clk), .rstn(rstn), .run(w_run), .above(w_above), .below(w_below), .left(w_left5),
+    .high(w_high5)
   );
 
   // samples: 0 neither, 1 above, 2 below, 3 both, 4 run low
@@ -287,6 +289,9 @@ module unit_tb;
       @(posedge clk);
       #1;
       if (w_left32 !== want32 || w_left5 !== want5) w_bad++;
+      // the side held, with left
+      if (want32 && w_high32 !== (side == 1)) w_bad++;
+      if (want5 && w_high5 !== (side == 1)) w_bad++;
       if (w_left32 === 1'b1 && w_first32 < 0) w_first32 = i + 1;
       if (w_left5 === 1'b1 && w_first5 < 0) w_first5 = i + 1;
     end
@@ -413,17 +418,22 @@ module unit_tb;
   logic [2:0] q_state;
   logic       q_en, q_rstb, q_pre, q_preb, q_start_search, q_start_gain, q_abort, q_hop;
   logic       q_err, q_lost;
-  seq #(.BIAS_CYCLES(4), .VCO_CYCLES(4), .ACQ_WINDOWS(2)) u_seq (
+  logic       q_high = 1'b1, q_nf, q_ns, q_nudging;
+  logic [4:0] q_band = 5'd10;
+  seq #(.BIAS_CYCLES(4), .VCO_CYCLES(4), .ACQ_WINDOWS(2), .BLANK(6)) u_seq (
     .clk(clk), .rstn(rstn), .enable(q_enable), .gain_req(q_gain), .recal_req(q_recal),
     .ndiv_new(q_new), .ndiv_hop(q_hop_in), .cal_done(q_done), .locked(q_locked),
-    .window_end(q_wend), .window_left(q_left), .state(q_state),
+    .window_end(q_wend), .window_left(q_left), .window_high(q_high), .band(q_band),
+    .state(q_state),
     .en(q_en), .rstb(q_rstb), .pre(q_pre), .preb(q_preb),
     .start_search(q_start_search), .start_gain(q_start_gain), .cal_abort(q_abort), .hop(q_hop),
+    .nudge_faster(q_nf), .nudge_slower(q_ns), .nudging(q_nudging),
     .acquire_err(q_err), .lost(q_lost)
   );
 
   // one cycle of seq: inputs at the falling edge, outputs after the rising
   int  q_searches = 0, q_gains = 0, q_errs = 0, q_hops = 0, q_pre_high = 0;
+  int  q_faster = 0, q_slower = 0, q_blanked = 0;
   task automatic seq_cycle(input logic new_n, input logic one_step, input logic done,
                            input logic wend, input logic left);
     @(negedge clk);
@@ -432,6 +442,9 @@ module unit_tb;
     if (q_start_search) q_searches++;
     if (q_start_gain) q_gains++;
     if (q_hop) q_hops++;
+    if (q_nf) q_faster++;
+    if (q_ns) q_slower++;
+    if (q_nudging) q_blanked++;
     @(posedge clk);
     #1;
     if (q_err) q_errs++;
@@ -444,6 +457,7 @@ module unit_tb;
   endtask
   task automatic seq_counts_clear();
     q_searches = 0; q_gains = 0; q_errs = 0; q_hops = 0; q_pre_high = 0;
+    q_faster = 0; q_slower = 0; q_blanked = 0;
   endtask
   // to LOCKED from ACQUIRE, locked from the detector
   task automatic seq_lock();
@@ -696,12 +710,62 @@ module unit_tb;
     seq_cycle(1'b0, 1'b0, 1'b0, 1'b1, 1'b0);
     seq_cycle(1'b0, 1'b0, 1'b0, 1'b1, 1'b0);
     check(q_state == 3'd5 && q_errs == 1 && q_searches == 1, "seq: second time-out, cal_err, ACQUIRE");
-    // a hop restores the budget; the window left searches
+    // a hop restores the budget; the window left: one band step, faster
+    seq_counts_clear();
+    q_high = 1'b1; q_band = 5'd10;
+    seq_cycle(1'b1, 1'b1, 1'b0, 1'b0, 1'b0);
+    seq_cycle(1'b0, 1'b0, 1'b0, 1'b0, 1'b1);
+    check(q_state == 3'd5 && q_searches == 0 && q_errs == 0 && q_faster == 1 && q_slower == 0,
+          $sformatf("seq: after a step, ABOVE left: one band step faster, no SEARCH (faster %0d, slower %0d, search %0d)",
+                    q_faster, q_slower, q_searches));
+    seq_idle(8);
+    // two clocks a seq_cycle: BLANK 6 is 3 samples
+    check(q_blanked == 3 && q_state == 3'd5, $sformatf("seq: the band step blanks the watch 6 cycles (%0d samples)", q_blanked));
+    // the next step, still outside (below): one band step slower
+    seq_counts_clear();
+    q_high = 1'b0;
+    seq_cycle(1'b1, 1'b1, 1'b0, 1'b0, 1'b0);
+    seq_cycle(1'b0, 1'b0, 1'b0, 1'b0, 1'b1);
+    check(q_state == 3'd5 && q_searches == 0 && q_slower == 1 && q_faster == 0,
+          "seq: the next step, BELOW left: one band step slower, no SEARCH");
+    seq_idle(8);
+    // a hop in the blanking ends it
     seq_counts_clear();
     seq_cycle(1'b1, 1'b1, 1'b0, 1'b0, 1'b0);
     seq_cycle(1'b0, 1'b0, 1'b0, 1'b0, 1'b1);
-    check(q_state == 3'd3 && q_searches == 1 && q_errs == 0,
-          "seq: after a step, the window left: SEARCH at the next edge");
+    seq_idle(2);
+    seq_cycle(1'b1, 1'b1, 1'b0, 1'b0, 1'b0);
+    check(q_nudging == 1'b0 && q_slower == 1 && q_state == 3'd5, "seq: a step in the blanking ends it");
+    seq_cycle(1'b0, 1'b0, 1'b0, 1'b0, 1'b1);
+    check(q_slower == 2 && q_searches == 0, "seq: and the step after it makes its own band step");
+    seq_idle(8);
+    // at band 31 no slower step: SEARCH
+    seq_counts_clear();
+    q_band = 5'd31;
+    seq_cycle(1'b1, 1'b1, 1'b0, 1'b0, 1'b0);
+    seq_cycle(1'b0, 1'b0, 1'b0, 1'b0, 1'b1);
+    check(q_state == 3'd3 && q_searches == 1 && q_slower == 0, "seq: BELOW left at band 31: SEARCH");
+    seq_search_done();
+    seq_lock();
+    // at band 0 no faster step: SEARCH
+    seq_counts_clear();
+    q_band = 5'd0; q_high = 1'b1;
+    seq_cycle(1'b1, 1'b1, 1'b0, 1'b0, 1'b0);
+    q_locked = 1'b0;
+    seq_cycle(1'b0, 1'b0, 1'b0, 1'b0, 1'b1);
+    check(q_state == 3'd3 && q_searches == 1 && q_faster == 0, "seq: ABOVE left at band 0: SEARCH");
+    seq_search_done();
+    seq_lock();
+    // one band step a write: the second exit searches
+    seq_counts_clear();
+    q_band = 5'd10;
+    seq_cycle(1'b1, 1'b1, 1'b0, 1'b0, 1'b0);
+    q_locked = 1'b0;
+    seq_cycle(1'b0, 1'b0, 1'b0, 1'b0, 1'b1);
+    seq_idle(7);
+    seq_cycle(1'b0, 1'b0, 1'b0, 1'b0, 1'b1);
+    check(q_state == 3'd3 && q_searches == 1 && q_errs == 0 && q_faster == 1,
+          "seq: the window left again after the band step: SEARCH at the next edge");
     seq_search_done();
     check(q_state == 3'd5, "seq: ACQUIRE after that SEARCH");
     seq_cycle(1'b0, 1'b0, 1'b0, 1'b0, 1'b1);
