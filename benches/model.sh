@@ -346,7 +346,7 @@ echo "fit_cpu_s = $cpu_fit"
 if [ $mode = model ]; then
   lt=$(mktemp "$top/loopsim.XXXXXX")
   ls_start=$SECONDS
-  /usr/bin/time -f "%U %S" -o "$lt" "$loopsim" --fit "$fit" step full ramp sweep > "$top/loopsim.txt" 2> "$top/loopsim.err" \
+  /usr/bin/time -f "%U %S" -o "$lt" "$loopsim" --fit "$fit" step full stair ramp sweep > "$top/loopsim.txt" 2> "$top/loopsim.err" \
     || { cat "$top/loopsim.err" >&2; fail "loopsim failed on $fit"; }
   # figures under the limits file's names: bench model's own, without the prefix
   sed -n 's/^model\.\([a-z0-9_]* = \)/\1/p' "$top/loopsim.txt" | grep -E '^[a-z0-9_]+ = ' || fail "loopsim printed no figure"

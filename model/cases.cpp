@@ -38,7 +38,7 @@ struct Run {
   Logic logic;
   std::unique_ptr<LoopSim> sim;
   std::vector<double> ref_t, ref_cyc;
-  std::vector<int> ref_band;
+  std::vector<int> ref_band, ref_state;
   std::vector<long> ref_fb;
   std::vector<std::pair<double, double>> pairs;  // REF edge, error
 
@@ -48,6 +48,7 @@ struct Run {
       ref_t.push_back(t);
       ref_cyc.push_back(cyc);
       ref_band.push_back(sim->controls().band);
+      ref_state.push_back(logic.state());
       ref_fb.push_back(sim->fb_count());
     };
     sim->on_pair = [this](double t, double e) { pairs.push_back({t, e}); };
@@ -172,6 +173,95 @@ std::vector<Figure> case_full(const Model& m) {
     w.more(s.settle_us, step_text(r, a, b, s, T));
   }
   return {{"model.full_settle_us", w.value, "full: " + w.what}};
+}
+
+// ---------------------------------------------------------------- staircase
+
+double stair_excursion_pct(const std::vector<double>& t, const std::vector<double>& cyc, double t_from, double t_to,
+                           double f_old, double f_new, int periods) {
+  if (t.size() != cyc.size() || periods < 1) throw Error("staircase: records of unequal length");
+  if (!(f_old > 0) || !(f_new > 0)) throw Error("staircase: a target that is not positive");
+  const double lo = std::min(f_old, f_new), hi = std::max(f_old, f_new);
+  double worst = 0;
+  bool any = false;
+  for (size_t i = 0; i + periods < t.size(); ++i) {
+    if (t[i] < t_from - 1e-12 || t[i + periods] > t_to + 1e-12) continue;
+    const double f = (cyc[i + periods] - cyc[i]) / (t[i + periods] - t[i]);
+    worst = std::max({worst, 100 * (f / hi - 1), 100 * (1 - f / lo)});
+    any = true;
+  }
+  if (!any) throw Error("staircase: no whole window between the step's edges");
+  return worst;
+}
+
+namespace {
+
+const double kStairDwell = 10 * kUs;  // after LOCKED, before the next write
+const double kStairLeast = 30 * kUs;  // a write's least record
+const int kStairWindow = 25;          // 1 us of reference periods
+
+// one staircase at one temperature: the write's steps, the worst of each figure
+struct StairRun {
+  Worst cross, excursion;
+  int steps = 0, crossing = 0, searches = 0;
+};
+
+void staircase(const Model& m, double T, StairRun& out, std::string* listing) {
+  Run r(m, [T](double) { return T; });
+  const std::string where = m.fit.p.corner + " " + fmt(T) + " C";
+  if (!r.cold_start(16, true, 400 * kUs)) throw Error("staircase: no lock from cold at N 16 by 400 us, " + where);
+  r.run_for(20 * kUs);
+  std::vector<int> seq;
+  for (int n = 17; n <= 32; ++n) seq.push_back(n);
+  for (int n = 31; n >= 16; --n) seq.push_back(n);
+  int n0 = 16;
+  for (int n1 : seq) {
+    const int band0 = r.sim->controls().band;
+    const size_t k0 = r.ref_t.size();
+    const double t_w = r.write(kNdiv, n1);
+    for (int i = 0; i < 8 && r.logic.state() == kLocked; ++i) r.run_for(r.tref);
+    const bool relocked = r.wait_state(kLocked, t_w + 400 * kUs);
+    if (r.now() < t_w + kStairLeast) r.sim->run_until(t_w + kStairLeast);
+    r.run_for(kStairDwell);
+    const double fref = m.fit.p.fref_hz;
+    bool settled = false;
+    double us = r.settle(t_w, r.now(), n1 * fref, &settled) / kUs;
+    if (!settled || !relocked) us = (r.now() - t_w) / kUs;
+    int searches = 0;
+    for (size_t k = std::max<size_t>(k0, 1); k < r.ref_state.size(); ++k)
+      if (r.ref_state[k] == kSearch && r.ref_state[k - 1] != kSearch) ++searches;
+    const int band1 = r.sim->controls().band;
+    const double exc = stair_excursion_pct(r.ref_t, r.ref_cyc, t_w, r.now(), n0 * fref, n1 * fref, kStairWindow);
+    const std::string text = "N " + std::to_string(n0) + " -> " + std::to_string(n1) + ", band " +
+                             std::to_string(band0) + " -> " + std::to_string(band1) + ", " + where + ": settled " +
+                             fmt(us, "%.3f") + " us" + (settled ? "" : " (NOT SETTLED)") +
+                             (relocked ? "" : " (NEVER LOCKED)") + ", excursion " + fmt(exc, "%.4f") + "%, " +
+                             std::to_string(searches) + " SEARCH";
+    if (listing) *listing += "stair " + text + "\n";
+    ++out.steps;
+    out.searches += searches;
+    if (band1 != band0) {
+      ++out.crossing;
+      out.cross.more(us, text);
+    }
+    out.excursion.more(exc, text);
+    n0 = n1;
+  }
+}
+
+}  // namespace
+
+std::vector<Figure> case_stair(const Model& m, std::string* listing) {
+  require_span(m.fit, "stair");
+  StairRun all;
+  for (double T : {-40.0, 125.0}) staircase(m, T, all, listing);
+  if (all.crossing == 0)
+    throw Error("stair: no step of the staircase crossed a band at " + m.fit.p.corner + ", so no step_cross_us");
+  const std::string tally = " [" + std::to_string(all.steps) + " writes at -40 and 125 C, " +
+                            std::to_string(all.crossing) + " crossing a band, " + std::to_string(all.searches) +
+                            " SEARCH in all]";
+  return {{"model.step_cross_us", all.cross.value, "stair: " + all.cross.what + tally},
+          {"model.step_excursion_pct", all.excursion.value, "stair: " + all.excursion.what + tally}};
 }
 
 // ---------------------------------------------------------------- ramp

@@ -27,6 +27,14 @@ struct Model {
 
 std::vector<Figure> case_step(const Model& m);
 std::vector<Figure> case_full(const Model& m);
+// N 16 to 32 and back, one write at a time, at -40 and 125 C:
+// model.step_cross_us, model.step_excursion_pct
+// with a line `stair ...` a write in listing
+std::vector<Figure> case_stair(const Model& m, std::string* listing = nullptr);
+// worst frequency outside f_old..f_new over windows of `periods` reference
+// periods lying in t_from..t_to, in percent (0 when inside)
+double stair_excursion_pct(const std::vector<double>& t, const std::vector<double>& cyc, double t_from, double t_to,
+                           double f_old, double f_new, int periods);
 // one ramp, fixed or edge (section 5.1 of the model's notes)
 struct RampRun {
   std::string name;

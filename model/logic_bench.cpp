@@ -166,6 +166,17 @@ void ndiv_change(Rig& g, int n0, int n1, const std::string& name, Report& r) {
           "states " + states_text(seen));
     c.add(band1 == band0 && trim1 == trim0, "band " + std::to_string(band0) + " and trim " + std::to_string(trim0) + " kept",
           "band " + std::to_string(band1) + ", trim " + std::to_string(trim1));
+  } else if (one_step) {
+    // outside the window: band steps on tracking's path, no SEARCH
+    const int way = n1 > n0 ? -1 : 1;
+    c.add(has(seen, kAcquire) && !has(seen, kSearch) && !has(seen, kGain),
+          "ACQUIRE with no SEARCH or GAIN (lock point " + fmt(v, "%.3f") + " V on band " + std::to_string(band0) +
+              ", outside the window)",
+          "states " + states_text(seen));
+    c.add((band1 - band0) * way >= 1 && trim1 == trim0,
+          "band steps " + std::string(way < 0 ? "faster" : "slower") + " from " + std::to_string(band0) + ", trim " +
+              std::to_string(trim0) + " kept",
+          "band " + std::to_string(band1) + ", trim " + std::to_string(trim1));
   } else {
     const SearchOutcome o = search_outcome(g.m.vco, p, n1, T);
     c.add(has(seen, kSearch) && !has(seen, kGain), "SEARCH, no GAIN", "states " + states_text(seen));
@@ -505,6 +516,52 @@ void case_ndiv_change(const loopsim::Model& m, Report& r) {
   ndiv_change(g, 16, 32, "ndiv_change_16_32", r);
 }
 
+// N 16 to 32 and back, one write at a time, tracking on, at each end of
+// the range: no SEARCH after any write, LOCKED after each
+void case_staircase(const loopsim::Model& m, Report& r) {
+  for (double T : {-40.0, 125.0}) {
+    const std::string name = std::string("staircase_") + (T < 0 ? "m40" : "125");
+    Rig g(m, [T](double) { return T; });
+    const Start s = cold_start(g, 16, true);
+    if (!s.locked) {
+      r.add(name, false, "LOCKED at N 16 before the staircase", "not LOCKED, STATUS " + hex(g.status));
+      continue;
+    }
+    g.run(kSettle);
+    std::vector<int> seq;
+    for (int n = 17; n <= 32; ++n) seq.push_back(n);
+    for (int n = 31; n >= 16; --n) seq.push_back(n);
+    int n0 = 16, searches = 0, unlocked = 0, crossing = 0, band_steps = 0;
+    std::string first_bad;
+    for (int n1 : seq) {
+      const int band0 = g.read(kBand);
+      const long c0 = g.cycle();
+      g.write(kNdiv, n1);
+      g.wait([&] { return g.state() != kLocked; }, 8);
+      const bool relocked = g.wait_state(kLocked, kStartBound);
+      const std::vector<int> seen = g.states_since(c0);
+      g.run(kSettle);
+      const int band1 = g.read(kBand);
+      if (band1 != band0) ++crossing;
+      band_steps += std::abs(band1 - band0);
+      const bool bad = has(seen, kSearch) || has(seen, kGain) || !relocked;
+      if (has(seen, kSearch) || has(seen, kGain)) ++searches;
+      if (!relocked) ++unlocked;
+      if (bad && first_bad.empty())
+        first_bad = ", first at N " + std::to_string(n0) + " -> " + std::to_string(n1) + ": states " + states_text(seen);
+      n0 = n1;
+    }
+    Conditions c;
+    c.add(searches == 0, "no SEARCH or GAIN after any of " + std::to_string(seq.size()) + " one-step writes",
+          std::to_string(searches) + " writes with SEARCH or GAIN" + first_bad);
+    c.add(unlocked == 0, "LOCKED after each within " + std::to_string(kStartBound) + " cycles",
+          std::to_string(unlocked) + " not LOCKED; " + std::to_string(crossing) + " writes crossed a band, " +
+              std::to_string(band_steps) + " band steps");
+    if (unlocked == 0) lock_conditions(g, 16, c);
+    c.put(r, name);
+  }
+}
+
 namespace {
 
 // Calibrated cold at t0, stepped by one-step changes of N to a lock point
@@ -790,6 +847,7 @@ void run_all(const loopsim::FitDir& fit, Report& r) {
       {"search", [&] { case_search(m, r); }},
       {"cold_start", [&] { case_cold_start(m, r); }},
       {"ndiv_change", [&] { case_ndiv_change(m, r); }},
+      {"staircase", [&] { case_staircase(m, r); }},
       {"ramp", [&] { case_ramp(m, r); }},
       {"start_phase", [&] { case_phase_sweep(m, r); }},
       {"unreachable", [&] { case_unreachable(fit, pump, r); }},

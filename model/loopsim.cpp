@@ -285,14 +285,14 @@ void LoopSim::run_until(double t_end) {
       cycles_ += got;
       if (!std::isfinite(cycles_)) throw Error("loop: the ring's phase is not finite");
     }
-    // the filter over h
-    const double vb0 = x_[2];
+    // the filter over h; the comparators watch IN (node A), as wcomp
+    const double va0 = x_[1];
     if (h > 0) {
       x_ = c_.pre ? Filter::precharge(x_, vtap(), p_.precharge_tau_s, h) : filter_->step(x_, iv.current, h);
       for (double& v : x_) v = std::clamp(v, 0.0, p_.vdd_v);  // the rails
     }
     t_ = fb ? t_ + h : tn;
-    update_comparators(vb0, x_[2], iv.t0, t_);
+    update_comparators(va0, x_[1], iv.t0, t_);
     // events now due
     if (resetting_ && t_ >= t_reset_end_) up_ = dn_ = resetting_ = false;
     if (forced_fb_ && t_ >= *forced_fb_) {

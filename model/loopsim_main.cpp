@@ -17,7 +17,7 @@ namespace {
 
 const char* kUsage =
     "usage: loopsim --fit DIR CASE...\n"
-    "  CASE: step | full | ramp | sweep | agree FILE | cal N TEMP_C\n";
+    "  CASE: step | full | stair | ramp | sweep | agree FILE | cal N TEMP_C\n";
 
 double cpu_s() {
   rusage u{};
@@ -35,7 +35,7 @@ int main(int argc, char** argv) {
     const std::string& a = args[i];
     if (a == "--fit" && i + 1 < args.size()) {
       dir = args[++i];
-    } else if (a == "step" || a == "full" || a == "ramp" || a == "sweep") {
+    } else if (a == "step" || a == "full" || a == "stair" || a == "ramp" || a == "sweep") {
       cases.push_back({a, ""});
     } else if (a == "agree" && i + 1 < args.size()) {
       cases.push_back({a, args[++i]});
@@ -61,6 +61,7 @@ int main(int argc, char** argv) {
       std::string listing;
       if (name == "step") figs = loopsim::case_step(m);
       else if (name == "full") figs = loopsim::case_full(m);
+      else if (name == "stair") figs = loopsim::case_stair(m, &listing);
       else if (name == "ramp") figs = loopsim::case_ramp(m);
       else if (name == "sweep") figs = loopsim::case_sweep(m);
       else if (name == "cal") figs = loopsim::case_cal(m, file);

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #include <unistd.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -817,13 +818,77 @@ void test_fit_dir() {
 
 }  // namespace
 
+// ---- staircase
+
+// records of a ring at f_new, with 25 periods at f_burst from period 100
+void stair_record(double f_new, double f_burst, std::vector<double>& t, std::vector<double>& cyc) {
+  const double tref = 40e-9;
+  t.assign(1, 0.0);
+  cyc.assign(1, 0.0);
+  for (int k = 0; k < 400; ++k) {
+    const double f = (k >= 100 && k < 125) ? f_burst : f_new;
+    t.push_back((k + 1) * tref);
+    cyc.push_back(cyc.back() + f * tref);
+  }
+}
+
+void test_stair() {
+  std::vector<double> t, cyc;
+  // 1% over the higher target, in both orders of the targets
+  stair_record(425e6, 425e6 * 1.01, t, cyc);
+  near(stair_excursion_pct(t, cyc, 0, 1, 400e6, 425e6, 25), 1.0, 1e-9, "stair: 1% over the new target");
+  near(stair_excursion_pct(t, cyc, 0, 1, 425e6, 400e6, 25), 1.0, 1e-9, "stair: 1% over the old target");
+  // 2% under the lower target
+  stair_record(400e6, 400e6 * 0.98, t, cyc);
+  near(stair_excursion_pct(t, cyc, 0, 1, 400e6, 425e6, 25), 2.0, 1e-9, "stair: 2% under the lower target");
+  near(stair_excursion_pct(t, cyc, 0, 1, 425e6, 400e6, 25), 2.0, 1e-9, "stair: 2% under, targets swapped");
+  // between the targets: nothing outside
+  stair_record(400e6, 410e6, t, cyc);
+  near(stair_excursion_pct(t, cyc, 0, 1, 400e6, 425e6, 25), 0.0, 1e-12, "stair: between the targets, 0");
+  // the burst outside the span asked for is not counted
+  stair_record(425e6, 425e6 * 1.01, t, cyc);
+  near(stair_excursion_pct(t, cyc, 6e-6, 1, 400e6, 425e6, 25), 0.0, 1e-12, "stair: only the span asked for");
+  // missing or garbled input fails
+  std::vector<double> short_cyc(cyc.begin(), cyc.end() - 1);
+  throws([&] { stair_excursion_pct(t, short_cyc, 0, 1, 400e6, 425e6, 25); }, "stair: records of unequal length");
+  throws([&] { stair_excursion_pct({}, {}, 0, 1, 400e6, 425e6, 25); }, "stair: no record");
+  throws([&] { stair_excursion_pct(t, cyc, 0, 1, 0, 425e6, 25); }, "stair: a zero target");
+  throws([&] { stair_excursion_pct(t, cyc, 0, 0.5e-6, 400e6, 425e6, 25); }, "stair: a span shorter than a window");
+
+  // a known staircase on the synthetic corner: 64 writes, crossings, no SEARCH
+  Synth sy;
+  const FitDir f = synthetic(sy);
+  const VcoFit vco(f.vco);
+  const TablePump pump(f.pump);
+  const Model m{f, vco, pump};
+  std::string listing;
+  const auto figs = case_stair(m, &listing);
+  check(figs.size() == 2 && figs[0].name == "model.step_cross_us" && figs[1].name == "model.step_excursion_pct",
+        "stair: two figures");
+  if (figs.size() != 2) return;
+  long lines = 0;
+  for (size_t at = listing.find("stair N "); at != std::string::npos; at = listing.find("stair N ", at + 1)) ++lines;
+  check(lines == 64, "stair: 64 writes listed, got " + std::to_string(lines));
+  check(figs[0].worst.find("64 writes") != std::string::npos && figs[0].worst.find(" 0 SEARCH in all") != std::string::npos,
+        "stair: no SEARCH over the staircase (" + figs[0].worst + ")");
+  check(figs[0].value > 2 && figs[0].value < 40, "stair: a crossing settles in 2..40 us (" + figs[0].worst + ")");
+  check(figs[1].value >= 0 && figs[1].value < 5, "stair: excursion under 5% (" + figs[1].worst + ")");
+  // a fit without the range's ends fails
+  FitDir narrow = f;
+  narrow.filter.erase(std::remove_if(narrow.filter.begin(), narrow.filter.end(),
+                                     [](const auto& r) { return r.temp_c > 100; }),
+                      narrow.filter.end());
+  const Model mn{narrow, vco, pump};
+  throws([&] { case_stair(mn); }, "stair: a fit without 125 C rows");
+}
+
 int main() {
   const char* steps[] = {"filter",     "vcofit",    "grid bands", "pump",       "quadrature",
                          "free run",   "linear kick", "static offset", "logic loop", "calibrate",
-                         "ramp steps", "ramp edge", "agree",      "fit dir"};
+                         "ramp steps", "ramp edge", "agree",      "fit dir",       "stair"};
   void (*fns[])() = {test_filter,       test_vcofit,      test_grid_bands,    test_pump,       test_quadrature,
                      test_free_running, test_linear_kick, test_static_offset, test_logic_loop, test_calibrate,
-                     test_ramp_steps,   test_ramp_edge,   test_agree,         test_fit_dir};
+                     test_ramp_steps,   test_ramp_edge,   test_agree,         test_fit_dir,    test_stair};
   for (size_t i = 0; i < sizeof fns / sizeof fns[0]; ++i) {
     try {
       fns[i]();

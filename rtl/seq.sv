@@ -75,7 +75,7 @@ module seq #(
                    && windows == 4'(ACQ_WINDOWS - 1);
   // VCTRL held outside the window
   assign leave   = (state == ACQUIRE) && window_left && !locked && !gave_up;
-  // after a one-step N: one band step
+  // after a one-step N: a band step an exit
   // Tracking's dithered path; no search, no retry spent.
   assign nudge_faster = leave && hopped && window_high && band != 5'd0;
   assign nudge_slower = leave && hopped && !window_high && band != 5'd31;
@@ -176,10 +176,10 @@ module seq #(
 
       lost <= (next == LOST) && (state != LOST);
 
-      // one band step a one-step write
+      // band steps until lock, after a one-step write
       if (hop)
         hopped <= 1'b1;
-      else if (nudge || next != ACQUIRE)
+      else if (next != ACQUIRE)
         hopped <= 1'b0;
 
       // band step and its blanking

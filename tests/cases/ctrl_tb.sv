@@ -506,9 +506,10 @@ module ctrl_tb;
     // the count: one band step, no SEARCH
     hop_flag(25, 20, LEAVE, 1'b0);
     check(nudges == 1 && nudge_dir == -1, $sformatf("N 25: ABOVE held, %0d band step(s) faster", nudges));
-    // held on past the step's blanking: the second exit searches
-    hop_flag(24, 20, 2 * LEAVE + BLANK + 16, 1'b1);
-    check(nudges == 1, $sformatf("N 24: ABOVE held past the blanking, %0d band step(s), then SEARCH", nudges));
+    // held on past the step's blanking: a second band step, no SEARCH
+    hop_flag(24, 20, 2 * LEAVE + BLANK + 16, 1'b0);
+    check(nudges == 2 && nudge_dir == -1,
+          $sformatf("N 24: ABOVE held past the blanking, %0d band steps faster (want 2)", nudges));
     // steps whose lock level leaves the window, and the next steps
     hop_out(25, 0.665);
     hop_out(26, 0.665);

@@ -756,16 +756,21 @@ module unit_tb;
     check(q_state == 3'd3 && q_searches == 1 && q_faster == 0, "seq: ABOVE left at band 0: SEARCH");
     seq_search_done();
     seq_lock();
-    // one band step a write: the second exit searches
+    // an exit after the blanking: a second band step; at band 0, SEARCH
     seq_counts_clear();
     q_band = 5'd10;
     seq_cycle(1'b1, 1'b1, 1'b0, 1'b0, 1'b0);
     q_locked = 1'b0;
     seq_cycle(1'b0, 1'b0, 1'b0, 1'b0, 1'b1);
-    seq_idle(7);
+    seq_idle(4);
     seq_cycle(1'b0, 1'b0, 1'b0, 1'b0, 1'b1);
-    check(q_state == 3'd3 && q_searches == 1 && q_errs == 0 && q_faster == 1,
-          "seq: the window left again after the band step: SEARCH at the next edge");
+    check(q_state == 3'd5 && q_searches == 0 && q_faster == 2,
+          $sformatf("seq: the window left again after the blanking: a second band step (%0d), no SEARCH", q_faster));
+    seq_idle(4);
+    q_band = 5'd0;
+    seq_cycle(1'b0, 1'b0, 1'b0, 1'b0, 1'b1);
+    check(q_state == 3'd3 && q_searches == 1 && q_errs == 0 && q_faster == 2,
+          "seq: and at band 0 the next exit: SEARCH at the next edge");
     seq_search_done();
     check(q_state == 3'd5, "seq: ACQUIRE after that SEARCH");
     seq_cycle(1'b0, 1'b0, 1'b0, 1'b0, 1'b1);
