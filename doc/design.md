@@ -101,8 +101,13 @@ once, then raises cal_err. NDIV outside 16..32 is refused with cal_err. A
 write of N + 1 or N - 1 from LOCKED or ACQUIRE keeps band and trim and goes
 to ACQUIRE at once (a 25 MHz step within a band, no search); any other
 change searches. In ACQUIRE, ABOVE or BELOW held for 32 samples (1.28 us)
-means the lock point lies outside the band's window, and SEARCH starts; it
-spends the same single retry as the time-out.
+means the lock point lies outside the band's window. After a one-step
+write such an exit makes one dithered band step on tracking's path (band - 1
+for ABOVE, band + 1 for BELOW), never a search; the window watch is then
+blanked for 192 cycles, and a further exit in the same ACQUIRE makes a
+further step, as does an exit after the next one-step write. Only at band 0
+or 31, where no step is left, does such an exit search. Any other exit
+starts SEARCH and spends the same single retry as the time-out.
 
 ### 6.2 Band search
 Binary, MSB first, at Vmid: a bit stays set while the band still runs at or

@@ -421,6 +421,18 @@ from schematic simulation (ngspice, the kit's models).
 12. Bench: the fb-stopped check read ABOVE after SEARCH had precharged
     VCTRL back to Vmid. Fix: the exit is compared with the cycle of the
     first flag.
+13. After a one-step NDIV write, a window exit made one band step and a
+    second exit in the same ACQUIRE searched. The loop model's staircase
+    on the tt fit still searched three times in 64 writes (N 24 -> 25 at
+    -40 and 125 C, N 17 -> 16 at -40 C): one band step left the lock point
+    outside the window or inside the comparator's hysteresis. Fix: every
+    exit in an ACQUIRE entered by a one-step write makes a dithered band
+    step, until band 0 or 31; no SEARCH in the staircase.
+14. Bench: the directed bench's ramp check read a band step after a
+    one-step write as a step slower with no line moving. Cause: it took
+    the direction from the ring's comparator, and the forced ABOVE had
+    ended before the transition began. Fix: the direction of a band step
+    in ACQUIRE comes from the step itself; the step count includes them.
 
 ## model
 1. A band change applied together with EN set a band-step decay from the
@@ -433,6 +445,11 @@ from schematic simulation (ngspice, the kit's models).
    clock cycle in reset before time zero.
 3. The first linear-kick test read 56% of the kick. Cause: the test looked
    for the peak from 1 us after the band step, past it. Fix: from the step.
+4. The comparators watched VCTRL, the circuit's wcomp watches IN (the pump's
+   node, C2). A one-step write's pump pulse lifts IN by about 51 mV for
+   about 50 ns and VCTRL by a third of that, so a lock point inside the
+   hysteresis tripped ABOVE in the circuit and not in the model (review
+   G4). Fix: the model's comparators watch node A (IN), as the circuit.
 
 ## model fit (benches/model.sh)
 1. Pump table by DC sweeps: Newton failed at nearly every point and fell
@@ -527,6 +544,11 @@ from schematic simulation (ngspice, the kit's models).
    bench's ramp_cooling_24 stepped the band twice, 70 cycles apart, on the
    tt fit. Fix: blanking of 192 cycles, from the measured settling plus the
    comparator delay (doc/notes/logic.md, section 7.1).
+7. The one-step change's check asked for SEARCH when the new lock point
+   lay outside the window. With the band step after a one-step write
+   (doc/notes/logic.md, section 3.4) that is now wrong. Fix: the check asks
+   for ACQUIRE with no SEARCH and a band moved the right way; the
+   staircase cases check it over 32 writes at each end of the range.
 
 ## crossings (make crossings)
 1. The vco bench stopped at ff devices with res and cap high: its first

@@ -145,6 +145,35 @@ point (POUT period 40-50 ns) shows the dynamic nodes hold at 125 C.
 Prescaler power at 0.8 GHz, MC = 0 (its own supply, POUT load included, the
 deck's p_uw_800): 95 uW at tt, 87 uW at ss, 103 uW at ff.
 
+#### 4.1.1 At the pump's top, ss (design review R11)
+
+The highest frequency the loop can drive at ss is band 0 with VCTRL at the
+pump's compliance, 1.31 V (the OUT level to which the up current stays
+within 2% of its value at Vmid, doc/notes/bias-cp-pfd.md). The VCO bench
+at that point, exact (4 cycles after a 40 ns settle, 55 steps a cycle),
+schematic, 2026-12-21:
+
+    bash benches/vco.sh points build/run/r11-vco-ss-T-40 ss "0:0.7661 0:0.5" -40
+    bash benches/vco.sh points build/run/r11-vco-ss-T125 ss "0:0.7661 0:0.5" 125
+
+then the prescaler at 1.71 V at both ends:
+
+    RUN_DIR=build/run/r11-presc45-ss-T-40 bash benches/presc45.sh ss -40
+    RUN_DIR=build/run/r11-presc45-ss-T125 bash benches/presc45.sh ss 125
+
+| ss, 1.71 V | band 0 at Vmid (0.855 V) | band 0 at 1.31 V | 1.2 x that | presc45 at the sweep points above it | fmax MC=0 / MC=1 | margin over band 0 at 1.31 V |
+|---|---|---|---|---|---|---|
+| -40 C | 942.6 MHz | 1311.2 MHz | 1573 MHz | 1.6, 1.8, 2.0 GHz: ratio 4.0000 and 5.0000, POUT edges equal at 10, 50, 90% | 2.0 / 2.0 GHz | 1.53 x |
+| 125 C | 833.1 MHz | 1219.2 MHz | 1463 MHz | 1.6 ... 2.4 GHz: ratio 4.0000 and 5.0000, edges equal | 2.4 / 2.4 GHz | 1.97 x |
+
+The prescaler counts at 1.2 x the loop's highest drivable frequency at
+both ss points, with every sweep point from 0.1 GHz up to fmax right. The
+bench's sweep has no point at exactly 1.573 or 1.463 GHz; 1.4 and 1.6 GHz
+bracket both, and every point up to 2.0 GHz counts. The compliance is the
+pump's at ss (its bench's temperature); its value at -40 C was not
+measured. tt and ff at their pump tops were not run here; at the round
+figures of the table above they count to 2.8 GHz or more.
+
 ### 4.2 divider: counts, reset, power
 
 Set-up (benches/divider.sp): the divider on its own supply. CLK as in the

@@ -71,7 +71,8 @@ set), and prints the nominal one (the floor, as loopsim::calibrate).
 |---|---|---|
 | search_minus_40_c, search_27_c, search_125_c | enable at every N 16..32, at the fit's temperature and both ends, to the end of SEARCH (GAIN shown) | search done within 4000 cycles, band in the set of that N and temperature (17 searches a check) |
 | cold_start_16, _24, _32 | NDIV, then CTRL enable, at 27 C | LOCKED within 10000 cycles; band in the set; C_L and C_H within 1.5 counts of 256 f(VL) / (N fref) and 256 f(VH) / (N fref) on that band; TRIM equal to the trim rule from those counts at K 290; after 250 cycles, the ring's mean over 250 cycles within 0.1% of N fref; no cal_err, out_of_range or lost, polled or read |
-| ndiv_step_up_24_25, ndiv_step_down_25_24 | from LOCKED at N 24 (band 16) | the new lock point lies 20 mV inside the comparators' window on the band (0.926 and 0.882 V), so: ACQUIRE with no SEARCH or GAIN, band and trim kept, LOCKED within 2000 cycles, frequency within 0.1%, no flag. Where the fit put the lock point outside, the check would expect SEARCH instead |
+| ndiv_step_up_24_25, ndiv_step_down_25_24 | from LOCKED at N 24 (band 16) | the new lock point lies 20 mV inside the comparators' window on the band (0.926 and 0.882 V), so: ACQUIRE with no SEARCH or GAIN, band and trim kept, LOCKED within 2000 cycles, frequency within 0.1%, no flag. Where the fit put the lock point outside, the check would expect ACQUIRE with no SEARCH or GAIN and the band moved one or more steps the right way (faster for a step up), trim kept |
+| staircase_m40, staircase_125 | at -40 and at 125 C: cold start at N 16 with tracking on, then NDIV 17 ... 32 ... 16, one write at a time, each followed to LOCKED and 250 cycles more | no SEARCH or GAIN after any of the 32 writes (doc/notes/logic.md, section 3.4); LOCKED after each within 10000 cycles; at the end frequency within 0.1% of 400 MHz, no flag. The writes that crossed a band and the band steps are printed |
 | ndiv_change_24_16, ndiv_change_16_32 | from LOCKED | SEARCH and no GAIN, band in the new N's set, trim kept, LOCKED within 10000 cycles, frequency within 0.1%, no flag |
 | ramp_heating_N | N 16 calibrated cold at -40 C, one-step changes of N up while the lock point stays 30 mV inside the window (to N 20), tracking on, -40 -> 125 -> -40 C at 1 ms each way | LOCKED at every poll, LOLCNT 0, no lost; no slip (ref-minus-fb count moving two from its base, as the model's ramp counts them); at least one band step faster while heating and none the wrong way; no cal_err or out_of_range. Steps must be due: at 125 C band 28, 20 mV past ABOVE's rising threshold, runs under the target (483.9 against 500 MHz) |
 | ramp_cooling_N | N 32 calibrated at 125 C, one-step changes down (to N 24), 125 -> -40 -> 125 C | as above, steps slower while cooling; at -40 C band 6, 20 mV under BELOW's falling threshold, runs over the target (627.0 against 600 MHz) |
@@ -95,6 +96,13 @@ day) both give:
     reset_unknown_outputs = 0
     failures = 0
     checks = 56
+
+With the staircase cases (`bash benches/logic.sh` by hand, work folder
+build/run/lgb-logic, 2026-12-21, on the logic of doc/notes/logic.md,
+section 3.4): failures = 0, checks = 58. staircase_m40: 0 of 32 writes
+with SEARCH or GAIN, 14 writes crossed a band, 16 band steps;
+staircase_125: 0, 12 writes, 13 band steps; each back at N 16 within
+0.1% with no flag.
 
 | check | seen |
 |---|---|

@@ -48,7 +48,7 @@ or 65.
 | VCO_ON | 1 | 1 | 1 | 00 | after VCO_CYCLES (2048) |
 | SEARCH | 1 | 1 | 1 | 00 | to GAIN if pending, else ACQUIRE |
 | GAIN | 1 | 1 | 1 | 01, 10, 00 | to ACQUIRE |
-| ACQUIRE | 1 | 1 | 0 | 00 | to LOCKED on lock. It fails after ACQ_WINDOWS (8) windows of 64 cycles without lock, or when ABOVE or BELOW holds for LEAVE_SAMPLES (32) successive samples. The first failure leads to SEARCH, the second raises cal_err and stays in ACQUIRE |
+| ACQUIRE | 1 | 1 | 0 | 00 | to LOCKED on lock. It fails after ACQ_WINDOWS (8) windows of 64 cycles without lock, or when ABOVE or BELOW holds for LEAVE_SAMPLES (32) successive samples. After a one-step write such an exit is a band step instead (section 3.4). The first failure leads to SEARCH, the second raises cal_err and stays in ACQUIRE |
 | LOCKED | 1 | 1 | 0 | 00 | to LOST on loss of lock; to GAIN on request; to ACQUIRE on a one-step N |
 | LOST | 1 | 1 | 0 | 00 | to SEARCH, one cycle |
 
@@ -109,7 +109,8 @@ flag set to the state SEARCH is 33 edges (1.32 us), 35 from the
 comparator's own edge with sync2. The time-out and its cal_err are kept for
 a loop that stays inside the window without lock.
 
-A window exit spends the same single retry as a time-out. A dead feedback
+A window exit spends the same single retry as a time-out, except in an
+ACQUIRE entered by a one-step write, where it is a band step (section 3.4). A dead feedback
 path drives VCTRL to the top of the pump's range, so a retry that did not
 count would search and leave the window for ever; it now ends in cal_err
 after two exits (the directed bench's fb stopped case).
@@ -145,6 +146,44 @@ threshold in about half a microsecond, then 1.3 us of count, 8.7 us of
 SEARCH and at most 6.2 us of settling from Vmid (the transistor settling
 run at ss, README section 1), about 17 us against the 20 us of
 full_settle. 64 samples would leave about 2 us of margin there.
+
+### 3.4 Leaving the window after a one-step write (review G1)
+
+The rule: in an ACQUIRE entered by a one-step write (section 3.1), a window
+exit (section 3.2) makes one dithered band step on tracking's path, never
+a search: band - 1 when ABOVE held, band + 1 when BELOW held. It spends no
+retry. The exit is taken through window_watch's `high` (the flag that
+held), seq's `nudge_faster` or `nudge_slower` drives dither's step input
+beside track's, and dither runs in ACQUIRE while seq's `nudging` is high.
+From the step seq blanks the watch for BLANK_CYCLES (192), as track blanks
+itself (section 7.1); the step also restarts ACQUIRE's windows and the
+lock detector. A further exit after the blanking in the same ACQUIRE makes
+a further band step, and the next one-step write starts the rule again.
+Only at band 0 wanting faster, or band 31 wanting slower, does an exit
+after a one-step write fail as before (SEARCH, or cal_err after the retry).
+A one-step write during the blanking ends it: the transition under way is
+abandoned (old band kept) and the write's own exit may step again.
+
+Why: a one-step write locked near the window's edge (the power manager's
+staircase) puts the new lock point outside the window about every fifth
+step. The search that followed took 217 cycles (8.7 us) with the ring at
+the trial bands, about 590 MHz against 550 MHz in the case that showed it.
+One band step is about 3.5-4.5% of f, the step of N 1/N (3.1-6.3%), so one
+step brings the lock point back unless the write moved it by more than a
+band, or it lands inside the comparator's hysteresis, where its flag
+holds; the further step covers both.
+
+Figures from the loop model around this logic on tests/cases/fit-tt
+(`build/bin/loopsim --fit tests/cases/fit-tt stair`, N 16 to 32 and back,
+one write at a time, tracking on, at -40 and 125 C): 64 writes, 26 of
+them crossing a band, none with SEARCH; the worst crossing settles to 0.1%
+in 15.52 us (N 24 -> 25 at -40 C, two band steps, band 26 -> 24); one band
+step settles in 6.4-6.8 us (the 1.3 us count, then the 2.56 us
+transition). The same case with one band step a write and the second exit
+searching left 3 SEARCH (N 24 -> 25 at both ends, N 17 -> 16 at -40 C) and
+a 56% excursion (doc/failures.md, rtl 13). The logic bench's
+staircase_m40 and staircase_125 (doc/notes/logic-bench.md) check that no
+write of the staircase is followed by SEARCH or GAIN.
 
 ## 4. Band search (bandcal)
 
@@ -359,11 +398,11 @@ and t[b + 1] during a step slower 2, 6, 10, 14.
 | check | command | result |
 |---|---|---|
 | lint | `make -C rtl lint` (Verilator 5.046, -Wall) | no warning |
-| synthesis | `make -C rtl synth` (Yosys 0.69, read_slang, `synth -top climb_ctrl`) | 2175 generic cells, 419 flip-flops, no latch (2178 and 418 with the blanking of 64; 2098 and 410 before the one-step change and the window exit, 1984 and 396 before the dither) |
-| unit | `make -C rtl unit` (tests/cases/unit_tb.sv) | 3132 checks, 0 failed (3122 before the tracking checks, 1949 before the one-step change) |
-| directed | `make -C rtl ctrl` (tests/cases/ctrl_tb.sv around tests/cases/vco_model.sv) | 85 checks, 0 failed (63 before) |
+| synthesis | `make -C rtl synth` (Yosys 0.69, read_slang, `synth -top climb_ctrl`) | 2230 generic cells, 428 flip-flops, no latch (2175 and 419 before the band step after a one-step write; 2178 and 418 with the blanking of 64; 2098 and 410 before the one-step change and the window exit, 1984 and 396 before the dither) |
+| unit | `make -C rtl unit` (tests/cases/unit_tb.sv) | 3140 checks, 0 failed (3132 before the band step after a one-step write, 3122 before the tracking checks, 1949 before the one-step change) |
+| directed | `make -C rtl ctrl` (tests/cases/ctrl_tb.sv around tests/cases/vco_model.sv) | 92 checks, 0 failed (85 before the band step after a one-step write, 63 before that) |
 | reset test | `bash benches/logic.sh` (also `make -C rtl reset-test`) | reset_unknown_outputs = 0 |
-| logic bench | `bash benches/logic.sh` (doc/notes/logic-bench.md, on tests/cases/fit-tt) | failures = 0, checks = 56 (1 failure, ramp_cooling_24, with the blanking of 64) |
+| logic bench | `bash benches/logic.sh` (doc/notes/logic-bench.md, on tests/cases/fit-tt) | failures = 0, checks = 58 (56 before the staircase cases) (1 failure, ramp_cooling_24, with the blanking of 64) |
 | planted fault | `make -C rtl test-reset-x` (tests/faults/reset_x.patch: trim register without reset) | reset_unknown_outputs = 5, the target passes |
 
 CPU time of one thread (user, /usr/bin/time), one run each under a shared
@@ -432,11 +471,14 @@ at the edge after the write, no SEARCH, no GAIN, no cycle of precharge,
 band, trim and t unchanged, P and S on the falling edge after the write,
 LOCKED after 322 and 386 cycles at the new frequency; 23 to 25 and back
 search; 24 then 25 within one ACQUIRE, no SEARCH, LOCKED 259 cycles or
-more after the second; ABOVE forced for 31 cycles after a step, no SEARCH,
-and for 32, one SEARCH; from VCTRL at 0.665 VDD a step up (lock level past
-VH) and from 0.335 VDD a step down (past VL): ACQUIRE, then SEARCH 33
-edges after the first sample of ABOVE, or of BELOW, then LOCKED in the
-window; a ring that slips one edge in 40 (lock never declared, VCTRL
+more after the second; ABOVE forced for 31 cycles after a step, no SEARCH
+and no band step, for 32 one band step faster and no SEARCH, and for
+2 x 32 + 192 + 16 two band steps and no SEARCH; from VCTRL at 0.665 VDD
+steps up to N 25 and then 26 (lock level past VH each time) and from
+0.335 VDD steps down to 25 and then 24 (past VL): ACQUIRE, one dithered
+band step (faster for ABOVE, slower for BELOW) 32 cycles after the first
+flag sample, no SEARCH, no GAIN, trim kept, then LOCKED inside the window;
+every such band step is checked as a ramp like tracking's; a ring that slips one edge in 40 (lock never declared, VCTRL
 inside): two time-outs after 514 and 516 cycles, cal_err, LOCKED once the
 slips stop; fb stopped (VCTRL to the top): two window exits after 48 and
 51 cycles, cal_err, and GAIN's cal_err as before.
@@ -485,9 +527,14 @@ sent to SEARCH (unit 7, directed 7). Each fails at least one bench.
   full_settle, and to show whether the pump's pulses on IN set a flag
   after a step. The margin of the comparators' hysteresis over the
   overshoot is 3.9 mV in that estimate.
-- A lock point within the hysteresis of VH or VL holds its flag once set,
-  so a step that lands there searches (as tracking would step the band
-  once LOCKED).
+- A lock point within the hysteresis of VH or VL holds its flag once set;
+  after a one-step write it now costs a further band step (section 3.4),
+  not a search.
+- The band step after a one-step write settles in 6.4-6.8 us on the tt
+  fit, and two steps in 15.5 us (section 3.4), against the project's own
+  aim of 5 us for a step that crosses a band. A shorter count before the
+  step, or a shorter transition, would shorten it; neither is made, since
+  both counts rest on figures of their own (sections 3.3 and 8.1).
 - The benches' ring model has no hysteresis and no overshoot; the window
   exit is checked on its first-order VCTRL and on forced flags.
 - The behavioural ring of the benches takes the band of each cycle and has
@@ -509,3 +556,12 @@ sent to SEARCH (unit 7, directed 7). Each fails at least one bench.
    counted the wrong way after the turn (1 failure of 56). Fix:
    BLANK_CYCLES = 192 from the measured settling and the comparator's
    delay (section 7.1). The bench then passes, 0 of 56.
+2. One band step a one-step write, a second exit in the same ACQUIRE
+   searching. In the loop model's staircase on the tt fit (N 16 to 32 and
+   back, -40 and 125 C) N 24 -> 25 at both ends and N 17 -> 16 at -40 C
+   still searched: after the one band step the lock point stayed outside
+   the window or inside the hysteresis, and its flag held past the
+   blanking. The search took the ring to the trial bands (56% outside the
+   targets over 1 us, band 18 -> 30). Fix: every exit in an ACQUIRE
+   entered by a one-step write makes a band step, until band 0 or 31
+   (section 3.4); the staircase then has no SEARCH.

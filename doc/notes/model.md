@@ -17,7 +17,7 @@ fits of the transistor blocks (`bash benches/model.sh CORNER`, schematic).
 
     make -C model                      (builds build/bin/loopsim, and the logic
                                         through Verilator into build/obj/model/vlt)
-    build/bin/loopsim --fit DIR CASE...     CASE: step | full | ramp | sweep | agree FILE
+    build/bin/loopsim --fit DIR CASE...     CASE: step | full | stair | ramp | sweep | agree FILE
     make -C model test                 (test_loopcalc, then test_loopsim)
 
 Each case prints its figure lines `name = value`, each followed by a line
@@ -140,10 +140,14 @@ that instant; the logic counts only rising edges.
 
 ### 3.6 Comparators
 
-ABOVE rises when VCTRL crosses above_rise_v upwards and falls when it
-crosses above_fall_v downwards; BELOW rises through below_fall_v downwards
-and falls through below_rise_v upwards. A crossing is timed by linear
-interpolation inside its interval and shows comp_delay_s later. EN low
+The comparators watch IN, the filter's node A (the pump's node with C2),
+as the circuit's wcomp does (review G4). ABOVE rises when IN crosses
+above_rise_v upwards and falls when it crosses above_fall_v downwards;
+BELOW rises through below_fall_v downwards and falls through below_rise_v
+upwards. A crossing is timed by linear
+interpolation inside its interval and shows comp_delay_s later (the
+comparator's own delay at its pin, fitted by benches/model_filter.sp on a
+20 mV/us ramp; the node it watches does not enter it). EN low
 clears both.
 
 ### 3.7 Logic (model/ctrl.cpp)
@@ -178,6 +182,7 @@ each feedback edge and each PFD cycle's error.
 |---|---|---|
 | step | cold start and lock at N 16, 24, 32 at the corner's temperature; then, from LOCKED, NDIV writes N0 -> N0 +- 1 -> N0 (16 -> 17 -> 16; 24 -> 25 -> 24 -> 23 -> 24; 32 -> 31 -> 32), each followed to LOCKED, at least 40 us after the write, and 20 us more | model.step_settle_us: from the write's edge to the end of the last reference period whose frequency (ring cycles over the period over Tref) lies outside 0.1% of N fref, worst of the eight |
 | full | cold start at N 16, lock; NDIV 32, then 16, each followed as above | model.full_settle_us, worst of the two |
+| stair | at -40 and at 125 C: cold start at N 16 with tracking on, lock; then NDIV 17, 18 ... 32, 31 ... 16, one write at a time, each followed to LOCKED, at least 30 us after the write, and 10 us more | model.step_cross_us: the settling to 0.1% (as step) of the worst write whose band at its end differs from its band at the write; model.step_excursion_pct: the worst frequency, over every window of 25 reference periods (1 us) from the write to the step's end, outside the old and new targets (N0 fref .. N1 fref), in % of the nearer target. Both case lines name the write, the bands, the corner and temperature, and count the writes, the crossings and the SEARCHes of the whole case; a case with no crossing fails. Aims 5 us and 0.5%, the project's own, with no locked row |
 | ramp | ten fixed ramps: N 16, 20, 24, 28 and 32, each calibrated cold at -40 C and ramped -40 -> 125 -> -40 C (1 ms each way), and calibrated at 125 C and ramped 125 -> -40 -> 125 C; tracking on; the ramp starts 10 us after LOCKED. Ten edge ramps besides, heating and cooling at N 16, 20, 24, 28 and 32, each with its lock point near the edge the drift pushes it through (section 5.1) | model.ramp_slips (the ref-minus-fb edge count over the ramp, counted each time it moves two or more from its base, the base then moving one), model.ramp_phase_deg (each band step's window is the 10 us from the first change of the band shown; peak of abs(e - e0) there, e0 the mean of the 32 cycles before, 360 fref e in degrees), model.ramp_freq_error_pct (1 us windows of 25 reference periods from the ramp's start, against the ramp's own N fref, leaving out each that overlaps the 10 us from 8 periods before the first change, which is where the dither's transition starts); each the worst over every ramp run, its case line naming the ramp. model.ramp_band_steps sums the steps of every ramp run; its case line gives the steps of each edge ramp and the reason for each one skipped |
 | sweep | every N 16..32, T 42.5, -40 and 125 C, every band whose VL..VH holds N fref at its lock point; trim from the logic's integers at the same and the opposite end (both ends for 42.5 C): band search MSB first at Vmid, count floor(32 f / (N fref)) >= 32 keeps a bit, C_L and C_H over 256 cycles at VL and VH, loopcalc::trim_rule with K 290 | model.bw_min_mhz, model.bw_max_mhz, model.pm_min_deg from loopcalc::analyse (Kvco the fit's slope at the lock point, Icp the pump's mean there, the filter at T; with the sampling lag) |
 | agree FILE | the loop with fixed controls (N, band, trim, no logic), the ring settled, the filter at v_c1, v_a, v_ctrl, the first feedback edge forced at err 1 after the first reference edge (the run starts at that edge when err 1 < 0) | loop.agreement_pct = 100 max over K >= 2 of abs(e_model(K) - e_file(K)) / abs(e_file(1)), with lines `agree err K model ... ps, file ... ps` |
