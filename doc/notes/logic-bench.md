@@ -98,7 +98,7 @@ day) both give:
     checks = 56
 
 With the staircase cases (`bash benches/logic.sh` by hand, work folder
-build/run/lgb-logic, 2026-12-21, on the logic of doc/notes/logic.md,
+build/run/rtl-logic, 2026-12-21, on the logic of doc/notes/logic.md,
 section 3.4): failures = 0, checks = 58. staircase_m40: 0 of 32 writes
 with SEARCH or GAIN, 14 writes crossed a band, 16 band steps;
 staircase_125: 0, 12 writes, 13 band steps; each back at N 16 within
