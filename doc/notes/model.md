@@ -367,6 +367,47 @@ The heating N 27 at tt and ss and N 19 at ss fall a step short of 28 and
 -40 C: 20 against 19; ss N 23: 12 against 11; ss N 16: 21 against 20, by
 `loopsim cal`), which puts the lock point one step higher.
 
+### 9.1 Staircase and the comparators' node (review G1, G4)
+
+`bash benches/model.sh tt`, `ss` and `ff` (2026-12-21, folders
+build/run/fit-model-CORNER, the fit from the schematic; the loopsim case
+`stair` in its model path), with the logic of doc/notes/logic.md,
+section 3.4, and the comparators on IN (section 3.6). Each corner's
+staircase runs N 16 to 32 and back, 64 writes at -40 and 125 C.
+
+| figure (model on the fit) | tt | ss | ff | aim (the project's own) |
+|---|---|---|---|---|
+| model.step_cross_us | 15.52 (N 17 -> 16, band 18 -> 20, -40 C) | **15.68** (N 17 -> 16, band 12 -> 14, -40 C) | 6.40 (N 17 -> 16, band 26 -> 27, -40 C) | 5 |
+| model.step_excursion_pct | 0.880 (N 16 -> 17, band 30, -40 C) | 0.828 (N 16 -> 17, band 19, 125 C) | **0.945** (N 16 -> 17, band 31, -40 C) | 0.5 |
+| writes crossing a band, of 64 | 26 (3 with two band steps) | 31 (3) | 14 (0) | |
+| settling with one band step | 6.36-6.80 us | 6.52-6.96 us | 6.12-6.40 us | |
+| settling with none, worst | 3.24 us | 3.76 us | 2.72 us | |
+| worst excursion of a crossing write | 0.871% | 0.813% | 0.921% | |
+| SEARCH after a write | 0 | 0 | 0 | |
+
+Neither aim is met. A crossing waits for the window exit (about 0.5 us to
+the threshold and the count of 1.28 us), then the 2.56 us transition and
+the loop's settling: 6.1-7.0 us for one band step, and 15.5 us where the
+lock point still lies outside (or inside the hysteresis) after the
+192-cycle blanking and a second step follows. The excursion's worst is a
+write with no band crossed: the loop's own overshoot on a 1/N step at
+N 16 (6.25%), 13-15% of the step at phase margins of 49-54 deg. It is not
+the band step's: the worst crossing writes read 0.81-0.92%, under each
+corner's worst plain write at tt and ss.
+
+The comparators' node: the same runs with the comparators on VCTRL and the
+logic before section 3.4 (built from the tree before this change, on the
+same fit directories, outside the project's commands) give the same
+model.step_settle_us (3.24, 3.88, 2.60 us), full_settle_us (11.92, 10.0,
+12.8 us), ramp_slips (0), ramp_freq_error_pct, ramp_band_steps (12, 7, 3),
+bw_min_mhz, bw_max_mhz and pm_min_deg to the last digit printed, and
+ramp_phase_deg within 0.012 deg (46.539 / 55.763 / 34.722 on VCTRL,
+46.535 / 55.751 / 34.721 on IN). The rows after the change, at tt, ss,
+ff: step_settle 3.24 / 3.88 / 2.60 us (<= 5), full_settle 11.92 / 10.0 /
+12.8 us (<= 20), ramp_slips 0, ramp_phase 46.5 / 55.8 / 34.7 deg,
+ramp_freq_error 0.0067 / 0.0061 / 0.0058 %, bandwidth 0.939-1.308 /
+0.991-1.272 / 0.977-1.299 MHz, phase margin 51.8 / 48.8 / 54.0 deg.
+
 ## 10. Approximate, and why
 
 - The pump's current is held between events; it depends on VCTRL and node
