@@ -393,8 +393,11 @@ lock point still lies outside (or inside the hysteresis) after the
 write with no band crossed: the loop's own overshoot on a 1/N step at
 N 16 (6.25%), 13-15% of the step at phase margins of 49-54 deg. It is not
 the band step's: the worst crossing writes read 0.81-0.92%, under each
-corner's worst plain write at tt and ss.
+corner's worst plain write.
 
+The comparators' delay, as model.sh fits it at each corner
+(benches/model_filter.sp, the comparator's own pin on a 20 mV/us ramp):
+tt 0.664, ss 0.526, ff 0.701 us; the node watched does not enter it.
 The comparators' node: the same runs with the comparators on VCTRL and the
 logic before section 3.4 (built from the tree before this change, on the
 same fit directories, outside the project's commands) give the same
