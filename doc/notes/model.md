@@ -240,9 +240,10 @@ up and a down scale; the drawn filter at tt):
 | ramp steps | the ten fixed ramps on a drift of 34% over the range: band steps made, no slip, phase under 120 deg, frequency error under 0.2% |
 | ramp edge | the edge ramps alone on a drift of +20% and of -20% over the range (d = +-0.0011 /C): ten planned; each one run makes a band step, no slip, phase 5..120 deg, frequency error under 0.2%, its lock point over Vmid + 0.1 V and 30 mV inside ABOVE when the drift pushes it up (heating a ring that slows when hot, cooling one that speeds up), under Vmid - 0.1 V and 30 mV inside BELOW otherwise; two or more run each way; each skip stated in the band steps' case line. With no drift all ten are skipped as "does not drift", the band steps figure has no value and its case line says why |
 | agree | e(1) reproduced; a file written from the model reads 0%; one error moved by e(1)/5 either way reads 20%; missing and garbled lines fail |
+| stair | the excursion on known records: a 1 us burst 1% over the higher target reads 1.000% with the targets in either order, a burst 2% under the lower reads 2.000% either way, a ring between the targets 0, a burst outside the span asked for 0; unequal records, no record, a zero target and a span shorter than a window fail. The whole case on the synthetic corner: two figures, 64 writes listed, no SEARCH, a crossing settling in 2..40 us, excursion under 5%; a fit without its 125 C filter rows fails |
 | fit dir | a whole directory reads; a missing key, a garbled line, a non-number, a repeated key, a missing column, a missing grid point, a garbled or short row, a missing filter temperature, pump IR levels short of the grid's IRP, a missing file each fail |
 
-396 checks, 0 failed (a grid of the two temperature ends takes the
+412 checks, 0 failed (396 before the stair case) (a grid of the two temperature ends takes the
 range's cases and gives 42.5 C midway in ln f); 10.5 s of CPU, 8 s of it the edge ramps. Mutants
 tried by hand on loopsim.cpp, each failing tests: the pump's sign swapped
 (linear kick, logic loop, ramp), N + 1 at the reload (free run, kick,
