@@ -157,6 +157,12 @@ ten of the phase sweep's starts (no lock by the time-out). edge_jitter_none
 passes under it: with every edge exactly on the reference's, the order of
 the two is fixed.
 
+A hand mutant of the band step after a one-step write (rtl/seq.sv never
+setting its one-step mark, so every window exit searches as before; made
+in the tree, rebuilt, run, restored, 2026-12-21): failures = 2,
+staircase_m40 (3 writes with SEARCH, the first N 20 -> 21) and
+staircase_125 (3, the first N 21 -> 22).
+
 ## 7. Tests (model/test_logic_bench.cpp, `make -C model test-logic-bench`)
 
 53 checks, 0 failed, part of `make -C model test`.
