@@ -17,7 +17,7 @@ fits of the transistor blocks (`bash benches/model.sh CORNER`, schematic).
 
     make -C model                      (builds build/bin/loopsim, and the logic
                                         through Verilator into build/obj/model/vlt)
-    build/bin/loopsim --fit DIR CASE...     CASE: step | full | ramp | sweep | agree FILE
+    build/bin/loopsim --fit DIR CASE...     CASE: step | full | stair | ramp | sweep | agree FILE
     make -C model test                 (test_loopcalc, then test_loopsim)
 
 Each case prints its figure lines `name = value`, each followed by a line
@@ -140,10 +140,14 @@ that instant; the logic counts only rising edges.
 
 ### 3.6 Comparators
 
-ABOVE rises when VCTRL crosses above_rise_v upwards and falls when it
-crosses above_fall_v downwards; BELOW rises through below_fall_v downwards
-and falls through below_rise_v upwards. A crossing is timed by linear
-interpolation inside its interval and shows comp_delay_s later. EN low
+The comparators watch IN, the filter's node A (the pump's node with C2),
+as the circuit's wcomp does (review G4). ABOVE rises when IN crosses
+above_rise_v upwards and falls when it crosses above_fall_v downwards;
+BELOW rises through below_fall_v downwards and falls through below_rise_v
+upwards. A crossing is timed by linear
+interpolation inside its interval and shows comp_delay_s later (the
+comparator's own delay at its pin, fitted by benches/model_filter.sp on a
+20 mV/us ramp; the node it watches does not enter it). EN low
 clears both.
 
 ### 3.7 Logic (model/ctrl.cpp)
@@ -178,6 +182,7 @@ each feedback edge and each PFD cycle's error.
 |---|---|---|
 | step | cold start and lock at N 16, 24, 32 at the corner's temperature; then, from LOCKED, NDIV writes N0 -> N0 +- 1 -> N0 (16 -> 17 -> 16; 24 -> 25 -> 24 -> 23 -> 24; 32 -> 31 -> 32), each followed to LOCKED, at least 40 us after the write, and 20 us more | model.step_settle_us: from the write's edge to the end of the last reference period whose frequency (ring cycles over the period over Tref) lies outside 0.1% of N fref, worst of the eight |
 | full | cold start at N 16, lock; NDIV 32, then 16, each followed as above | model.full_settle_us, worst of the two |
+| stair | at -40 and at 125 C: cold start at N 16 with tracking on, lock; then NDIV 17, 18 ... 32, 31 ... 16, one write at a time, each followed to LOCKED, at least 30 us after the write, and 10 us more | model.step_cross_us: the settling to 0.1% (as step) of the worst write whose band at its end differs from its band at the write; model.step_excursion_pct: the worst frequency, over every window of 25 reference periods (1 us) from the write to the step's end, outside the old and new targets (N0 fref .. N1 fref), in % of the nearer target. Both case lines name the write, the bands, the corner and temperature, and count the writes, the crossings and the SEARCHes of the whole case; a case with no crossing fails. Aims 5 us and 0.5%, the project's own, with no locked row |
 | ramp | ten fixed ramps: N 16, 20, 24, 28 and 32, each calibrated cold at -40 C and ramped -40 -> 125 -> -40 C (1 ms each way), and calibrated at 125 C and ramped 125 -> -40 -> 125 C; tracking on; the ramp starts 10 us after LOCKED. Ten edge ramps besides, heating and cooling at N 16, 20, 24, 28 and 32, each with its lock point near the edge the drift pushes it through (section 5.1) | model.ramp_slips (the ref-minus-fb edge count over the ramp, counted each time it moves two or more from its base, the base then moving one), model.ramp_phase_deg (each band step's window is the 10 us from the first change of the band shown; peak of abs(e - e0) there, e0 the mean of the 32 cycles before, 360 fref e in degrees), model.ramp_freq_error_pct (1 us windows of 25 reference periods from the ramp's start, against the ramp's own N fref, leaving out each that overlaps the 10 us from 8 periods before the first change, which is where the dither's transition starts); each the worst over every ramp run, its case line naming the ramp. model.ramp_band_steps sums the steps of every ramp run; its case line gives the steps of each edge ramp and the reason for each one skipped |
 | sweep | every N 16..32, T 42.5, -40 and 125 C, every band whose VL..VH holds N fref at its lock point; trim from the logic's integers at the same and the opposite end (both ends for 42.5 C): band search MSB first at Vmid, count floor(32 f / (N fref)) >= 32 keeps a bit, C_L and C_H over 256 cycles at VL and VH, loopcalc::trim_rule with K 290 | model.bw_min_mhz, model.bw_max_mhz, model.pm_min_deg from loopcalc::analyse (Kvco the fit's slope at the lock point, Icp the pump's mean there, the filter at T; with the sampling lag) |
 | agree FILE | the loop with fixed controls (N, band, trim, no logic), the ring settled, the filter at v_c1, v_a, v_ctrl, the first feedback edge forced at err 1 after the first reference edge (the run starts at that edge when err 1 < 0) | loop.agreement_pct = 100 max over K >= 2 of abs(e_model(K) - e_file(K)) / abs(e_file(1)), with lines `agree err K model ... ps, file ... ps` |
@@ -235,9 +240,10 @@ up and a down scale; the drawn filter at tt):
 | ramp steps | the ten fixed ramps on a drift of 34% over the range: band steps made, no slip, phase under 120 deg, frequency error under 0.2% |
 | ramp edge | the edge ramps alone on a drift of +20% and of -20% over the range (d = +-0.0011 /C): ten planned; each one run makes a band step, no slip, phase 5..120 deg, frequency error under 0.2%, its lock point over Vmid + 0.1 V and 30 mV inside ABOVE when the drift pushes it up (heating a ring that slows when hot, cooling one that speeds up), under Vmid - 0.1 V and 30 mV inside BELOW otherwise; two or more run each way; each skip stated in the band steps' case line. With no drift all ten are skipped as "does not drift", the band steps figure has no value and its case line says why |
 | agree | e(1) reproduced; a file written from the model reads 0%; one error moved by e(1)/5 either way reads 20%; missing and garbled lines fail |
+| stair | the excursion on known records: a 1 us burst 1% over the higher target reads 1.000% with the targets in either order, a burst 2% under the lower reads 2.000% either way, a ring between the targets 0, a burst outside the span asked for 0; unequal records, no record, a zero target and a span shorter than a window fail. The whole case on the synthetic corner: two figures, 64 writes listed, no SEARCH, a crossing settling in 2..40 us, excursion under 5%; a fit without its 125 C filter rows fails |
 | fit dir | a whole directory reads; a missing key, a garbled line, a non-number, a repeated key, a missing column, a missing grid point, a garbled or short row, a missing filter temperature, pump IR levels short of the grid's IRP, a missing file each fail |
 
-396 checks, 0 failed (a grid of the two temperature ends takes the
+412 checks, 0 failed (396 before the stair case) (a grid of the two temperature ends takes the
 range's cases and gives 42.5 C midway in ln f); 10.5 s of CPU, 8 s of it the edge ramps. Mutants
 tried by hand on loopsim.cpp, each failing tests: the pump's sign swapped
 (linear kick, logic loop, ramp), N + 1 at the reload (free run, kick,
@@ -361,6 +367,50 @@ The heating N 27 at tt and ss and N 19 at ss fall a step short of 28 and
 20: the logic's search kept a band one slower than the nominal (tt N 22 at
 -40 C: 20 against 19; ss N 23: 12 against 11; ss N 16: 21 against 20, by
 `loopsim cal`), which puts the lock point one step higher.
+
+### 9.1 Staircase and the comparators' node (review G1, G4)
+
+`bash benches/model.sh tt`, `ss` and `ff` (2026-12-21, folders
+build/run/fit-model-CORNER, the fit from the schematic; the loopsim case
+`stair` in its model path), with the logic of doc/notes/logic.md,
+section 3.4, and the comparators on IN (section 3.6). Each corner's
+staircase runs N 16 to 32 and back, 64 writes at -40 and 125 C.
+
+| figure (model on the fit) | tt | ss | ff | aim (the project's own) |
+|---|---|---|---|---|
+| model.step_cross_us | 15.52 (N 17 -> 16, band 18 -> 20, -40 C) | **15.68** (N 17 -> 16, band 12 -> 14, -40 C) | 6.40 (N 17 -> 16, band 26 -> 27, -40 C) | 5 |
+| model.step_excursion_pct | 0.880 (N 16 -> 17, band 30, -40 C) | 0.828 (N 16 -> 17, band 19, 125 C) | **0.945** (N 16 -> 17, band 31, -40 C) | 0.5 |
+| writes crossing a band, of 64 | 26 (3 with two band steps) | 31 (3) | 14 (0) | |
+| settling with one band step | 6.36-6.80 us | 6.52-6.96 us | 6.12-6.40 us | |
+| settling with none, worst | 3.24 us | 3.76 us | 2.72 us | |
+| worst excursion of a crossing write | 0.871% | 0.813% | 0.921% | |
+| SEARCH after a write | 0 | 0 | 0 | |
+
+Neither aim is met. A crossing waits for the window exit (about 0.5 us to
+the threshold and the count of 1.28 us), then the 2.56 us transition and
+the loop's settling: 6.1-7.0 us for one band step, and 15.5 us where the
+lock point still lies outside (or inside the hysteresis) after the
+192-cycle blanking and a second step follows. The excursion's worst is a
+write with no band crossed: the loop's own overshoot on a 1/N step at
+N 16 (6.25%), 13-15% of the step at phase margins of 49-54 deg. It is not
+the band step's: the worst crossing writes read 0.81-0.92%, under each
+corner's worst plain write.
+
+The comparators' delay, as model.sh fits it at each corner
+(benches/model_filter.sp, the comparator's own pin on a 20 mV/us ramp):
+tt 0.664, ss 0.526, ff 0.701 us; the node watched does not enter it.
+The comparators' node: the same runs with the comparators on VCTRL and the
+logic before section 3.4 (built from the tree before this change, on the
+same fit directories, outside the project's commands) give the same
+model.step_settle_us (3.24, 3.88, 2.60 us), full_settle_us (11.92, 10.0,
+12.8 us), ramp_slips (0), ramp_freq_error_pct, ramp_band_steps (12, 7, 3),
+bw_min_mhz, bw_max_mhz and pm_min_deg to the last digit printed, and
+ramp_phase_deg within 0.012 deg (46.539 / 55.763 / 34.722 on VCTRL,
+46.535 / 55.751 / 34.721 on IN). The rows after the change, at tt, ss,
+ff: step_settle 3.24 / 3.88 / 2.60 us (<= 5), full_settle 11.92 / 10.0 /
+12.8 us (<= 20), ramp_slips 0, ramp_phase 46.5 / 55.8 / 34.7 deg,
+ramp_freq_error 0.0067 / 0.0061 / 0.0058 %, bandwidth 0.939-1.308 /
+0.991-1.272 / 0.977-1.299 MHz, phase margin 51.8 / 48.8 / 54.0 deg.
 
 ## 10. Approximate, and why
 
