@@ -109,8 +109,8 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - Out-of-range N or a failed acquisition hangs; divider overspeed.
      - high
      - NDIV outside 16..32 refused with cal_err; ACQUIRE times out, recalibrates once, then cal_err; the prescaler counts past 1.2 x the fastest band.
-     - ``bash benches/logic.sh`` (logic bench): NDIV 0, 15, 33, 63, 80, 255 refused with cal_err, N kept, LOCKED kept; a target beyond every band gives cal_err after two searches, no hang. ``bash benches/presc45.sh`` (schematic): counts to 3.6 GHz (tt, ff -40 C), 2.0 GHz (ss -40 C). The prescaler at the pump's top at ss was not run.
-     - logic shown; prescaler open (signoff/pending: review-R11)
+     - ``bash benches/logic.sh`` (logic bench): NDIV 0, 15, 33, 63, 80, 255 refused with cal_err, N kept, LOCKED kept; a target beyond every band gives cal_err after two searches, no hang. ``bash benches/presc45.sh`` (schematic): counts to 3.6 GHz (tt, ff -40 C), 2.0 GHz (ss -40 C). The prescaler at the pump's top at ss was not run. At the pump's top at ss (band 0, VCTRL 1.31 V, the pump's compliance; schematic, by hand, folders build/run/r11-*): 1311.2 MHz at -40 C and 1219.2 MHz at 125 C (`bash benches/vco.sh points`); presc45 counts to 2.0 and 2.4 GHz there (`bash benches/presc45.sh ss -40|125`), 1.53 and 1.97 times the VCO's top against the aim of 1.2. tt and ff at the pump's top not run.
+     - shown at ss; tt and ff at the pump's top not run (presc45 counts to 3.6 GHz there, ``bash benches/presc45.sh``)
    * - R12
      - Feedback-domain reset never applies with the VCO off.
      - high
@@ -294,9 +294,9 @@ res and cap low); the vco bench runs each at -40 and 125 C.
    * - G1
      - A one-step NDIV write whose lock point leaves the window starts a full band search (tt, N 16 on band 26 stepped up one write at a time: at N 22 the search runs 12.5-16.7 us with the clock at trial bands near 590 MHz against 550).
      - medium
-     - After a one-step write a window exit is to make one dithered band step on tracking's path, never a search; a staircase case in the model and in the logic bench. Not built yet.
-     - none yet
-     - open (signoff/pending: review-G1)
+     - After a one-step NDIV write, a window exit makes a dithered band step on tracking's path (band - 1 for ABOVE, + 1 for BELOW), again on each further exit until lock, never a search; SEARCH only at band 0 or 31 (rtl/seq.sv, rtl/window_watch.sv; doc/notes/logic.md, section 3.4).
+     - ``make -C rtl all`` (logic): unit 3140 and directed 92 checks, 0 failed, lint clean, 2230 cells, 428 flip-flops, no latch. ``bash benches/logic.sh`` on the tt fit: staircase cases at -40 and 125 C, 58 checks, 0 failed. ``bash benches/model.sh tt|ss|ff`` (model on schematic fits, by hand): the staircase N 16 to 32 and back at -40 and 125 C, 64 writes a corner, no SEARCH; a band-crossing write settles in 15.52 / 15.68 / 6.40 us (tt / ss / ff; two band steps at worst), excursion 0.880 / 0.828 / 0.945 % (the loop's own overshoot on a 1/N step at N 16), against the project's aims of 5 us and 0.5 %, which stay unmet.
+     - shown (no search); the staircase aims not met
    * - G2
      - Reach headroom for extraction too small: band 0 at VH 978.1 MHz at ss 125 C on the schematic; an extracted ring at 0.80 of it misses 800 MHz.
      - high
@@ -312,9 +312,9 @@ res and cap low); the vco bench runs each at -40 and 125 C.
    * - G4
      - The model's comparators watch VCTRL, the circuit's watch the pump's node: a one-step write's pump pulse trips ABOVE in the circuit and not in the model.
      - medium
-     - The same node on both sides, with the comparators' delay fitted. Not built yet.
-     - none yet
-     - open (signoff/pending: review-G4)
+     - The model moved to the circuit's node: loopsim's comparators watch IN (node A), as wcomp does; the logic already ignores the pump's 50 ns pulses there (4 samples in tracking, 32 in ACQUIRE). The fitted delay is at the comparator's pin: 0.664 / 0.526 / 0.701 us (tt / ss / ff).
+     - ``bash benches/model.sh tt|ss|ff`` (model on schematic fits, by hand): step, full, ramp, bandwidth and margin rows as with the comparators on VCTRL, ramp_phase within 0.012 deg.
+     - shown
    * - G5
      - The agreement row divides by the transistor run's starting error, which drifts as much in ten cycles.
      - high

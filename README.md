@@ -118,7 +118,16 @@ sensitivities and device noise:
 | CPU seconds of one thread (the fit); wall seconds | 201 (92); 253 | 178 (61); 264 | 191 (76); 266 | |
 
 Each row's worst case (N, band, temperature, trim's origin) is named in the
-bench's log. The jitter's shares by group, ps (tt / ss / ff): the VCO's
+bench's log. The model's comparators watch the pump's node IN, as the
+circuit's do. A staircase, N 16 to 32 and back one write at a time at -40
+and 125 C (64 writes a corner, the power manager's 25 MHz steps), makes no
+band search: a write whose lock point leaves the window steps the band
+(`bash benches/model.sh CORNER`, model on schematic fits, by hand). The
+worst settling of a band-crossing write to 0.1 % is 15.52 / 15.68 / 6.40 us
+(tt / ss / ff; ss -40 C, N 17 to 16, two band steps) and the worst
+excursion outside the old and new targets over 1 us 0.880 / 0.828 / 0.945 %
+(ff -40 C, N 16 to 17, no band crossed: the loop's own overshoot on a 1/N
+step), against the project's own aims of 5 us and 0.5 %, not met. The jitter's shares by group, ps (tt / ss / ff): the VCO's
 current chain 12.7 / 13.8 / 11.3, the filter's R2 and R3 7.5 / 8.6 / 6.4
 (R3 6.7 / 7.7 / 5.7), the ring's own devices 5.5 / 7.6 / 4.2, the pump
 1.4 / 1.9 / 1.1, the reference input, PFD and divider 0.13-0.17, the output
@@ -198,24 +207,25 @@ section 5; schematic): 50.34-50.36% (tt), 50.30-50.38% (ss), 50.42-50.50%
 
 ### 5. Control logic (rtl/, `make -C rtl all`)
 
-climb_ctrl: sequencer (an NDIV write of N +- 1 keeps the band; the window
-left in ACQUIRE searches again), band search, gain count and trim,
-tracking with a dithered band step and 192 cycles of blanking, lock
-detector, divider program, registers (doc/registers.md, doc/notes/logic.md).
-Verilator -Wall lint clean; Yosys synthesis 2175 generic cells, 419
-flip-flops, no latch; unit bench 3132 checks and directed bench 85 checks,
-0 failed; reset test (`bash benches/logic.sh`, sign-off row logic_reset) 0
-unknown output bits, and 5 with the planted fault tests/faults/reset_x.patch.
+climb_ctrl: sequencer (an NDIV write of N +- 1 keeps the band, and a
+window exit after it steps the band on tracking's path, never searching),
+band search, gain count and trim, tracking with a dithered band step and
+192 cycles of blanking, lock detector, divider program, registers
+(doc/registers.md, doc/notes/logic.md). `make -C rtl all`: Verilator -Wall
+lint clean; Yosys synthesis 2230 generic cells, 428 flip-flops, no latch;
+unit bench 3140 checks and directed bench 92 checks, 0 failed; reset test
+(`bash benches/logic.sh`, sign-off row logic_reset) 0 unknown output bits,
+and 5 with the planted fault tests/faults/reset_x.patch.
 
 The logic's self-checking bench (build/bin/logic_bench, row logic_bench;
 doc/notes/logic-bench.md) closes the logic's loops around the model on the
 tt fit (tests/cases/fit-tt, made by `bash benches/model.sh tt`): cold start
 to N 16, 24, 32; N changes by one and across the range; tracking through
-ramps; 16 starting phases at N 16 and 32; a target beyond every band
-(cal_err, no hang); NDIV 0, 15, 33, 63, 80, 255 refused; feedback edges
-within +-20 ps of the reference with seeded jitter. `bash benches/logic.sh`,
-2026-12-21: 0 failed of 56 checks; the planted band-search slip
-tests/faults/band_search_keep.patch gives 3.
+ramps; a staircase of one-step writes N 16 to 32 and back at -40 and 125 C
+with no band search; 16 starting phases at N 16 and 32; a target beyond
+every band (cal_err, no hang); NDIV 0, 15, 33, 63, 80, 255 refused; feedback
+edges within +-20 ps of the reference with seeded jitter. `bash
+benches/logic.sh`, 2026-12-21: 0 failed of 58 checks.
 
 ### 6. Blocks (each block's bench; doc/notes/)
 
