@@ -40,6 +40,11 @@ K=290
 # there to the first FB edge. ff from 80 ns too: released at 50 ns its
 # correction's fit read r^2 0.88-0.90 with REF 20 or 40 ps ahead
 E0=40e-12
+# step run: the same start with REF a further 1 ns ahead (inside the PFD's
+# and the pump's linear range, twenty times the run's drift), six cycles;
+# the difference of the two runs is the loop's step response (section 6)
+STEP=1e-9
+STEPCYC=6
 case $corner in tt) TREL=50e-9 ;; *) TREL=80e-9 ;; esac
 # settling run: first REF edge, length (lock from 2.0-6.2 us, and the
 # criterion's 25 cycles after it)
@@ -158,6 +163,7 @@ params() { # DIR tref0 tstop: loop_params.spice
     echo "$line"
     echo ".csparam c1v=$c1 c2v=$c2 c3v=$c3"
     [ -z "$cpic" ] || echo ".ic$cpic"
+    [ -z "$vcoic" ] || echo ".ic$vcoic"
   } > "$1/loop_params.spice"
 }
 # freq_pass DIR: the VCO inside the loop from fread to the first FB edge
@@ -183,7 +189,7 @@ retune() { # KVCO; tfb1 was read with the VCO at ftfb
 # loop, reference held low, the filter at rest at the fitted lock point
 cd1=$top/fbcal1
 mkdir -p "$cd1"
-vtop=$vlock; vin=$vlock; vvc=$vlock; cpic=""
+vtop=$vlock; vin=$vlock; vvc=$vlock; cpic=""; vcoic=""
 params "$cd1" 1 "$(awk -v t=$trel -v w=$TPASS 'BEGIN{print t + w}')"
 ( cd "$root" && RUN_DIR=$cd1 timed "$cd1/times.txt" "$root/benches/run" benches/loop.sp "$corner" 2> "$cd1/run.err" ) &
 pass1=$!
@@ -241,6 +247,17 @@ book fbcal "$(cpu_read "$cd1/times.txt")"
 # pass to check it: the main run's start does.
 pass=1
 freq_pass "$cd1"
+# the slow bias lines at the end of pass 1, which runs them on the
+# transistor VCO's own IRP: the pump's vbn, vbp and vcn (7.2, 7.2 and
+# 1.6 pF; the settling run's came from its fitted IRP replica) and the
+# VCO's current chain (vf, ps, ic); the pump's switching nodes keep the
+# settling run's cyclic state
+for s in xvco.vf xvco.ps xvco.ic xcp.vbn xcp.vbp xcp.vcn; do
+  "$meas" value "$cd1/loop.dat" "v(xpll.$s)" > "$cd1/end-$s.txt" || fail "meas value failed on v(xpll.$s)"
+  vcoic+=" v(xpll.$s)=$(fig "$cd1/end-$s.txt" value)"
+done
+cpic=$(echo "$cpic" | tr ' ' '\n' | grep -Ev '^v\(xpll\.xcp\.(vbn|vbp|vcn)\)=' | tr '\n' ' ' | sed 's/^ */ /; s/ *$//')
+[ "$(echo $cpic | wc -w)" = "$(( $(echo $cpnodes | wc -w) - 3 ))" ] || fail "the pump's bias lines not found in its state"
 f_pass=$fpll
 fpll=$(awk -v f="$fpll" -v k="$kvco" -v a="$vvc" -v i="$vin" -v c2="$c2" -v c3="$c3" -v b="$vlock" \
   'BEGIN{printf "%.6f", f + k * ((c3 * a + c2 * i) / (c2 + c3) - b)}')
@@ -265,15 +282,23 @@ done
 # main run: REF's mid-level crossing E0 ahead of the first FB edge; its
 # stretch before that edge repeats the pass (one retune and rerun at most)
 ld=$top/loop
+bd=$top/step
 for run in 1 2; do
   tref0=$(awk -v t="$tfb1" -v e=$E0 'BEGIN{printf "%.6g", t - e - 50e-12}')
   tstop=$(awk -v t="$tref0" -v f=$FREF 'BEGIN{printf "%.6g", t + 10/f + 2e-9}')
-  mkdir -p "$ld"
+  mkdir -p "$ld" "$bd"
   params "$ld" "$tref0" "$tstop"
+  # step run beside it: the same state, REF STEP further ahead
+  tref0b=$(awk -v t="$tref0" -v s=$STEP 'BEGIN{printf "%.6g", t - s}')
+  params "$bd" "$tref0b" "$(awk -v t="$tref0b" -v f=$FREF -v m=$STEPCYC 'BEGIN{printf "%.6g", t + m/f + 2e-9}')"
   w0=$SECONDS
+  ( cd "$root" && RUN_DIR=$bd timed "$bd/times.txt" "$root/benches/run" benches/loop.sp "$corner" 2> "$bd/run.err" ) &
+  bpid=$!
   RUN_DIR=$ld sim loop "$root/benches/run" benches/loop.sp "$corner" 2> "$ld/run.err" \
-    || { cat "$ld/run.err" >&2; fail "the transistor loop run failed"; }
-  echo "loop.sh: transistor run $((SECONDS - w0)) s" >&2
+    || { cat "$ld/run.err" >&2; kill "$bpid" 2> /dev/null; fail "the transistor loop run failed"; }
+  wait "$bpid" || { cat "$bd/run.err" >&2; fail "the step run failed"; }
+  book step "$(cpu_read "$bd/times.txt")"
+  echo "loop.sh: transistor run and step run $((SECONDS - w0)) s" >&2
   freq_pass "$ld"
   off_target "$fpll" || break
   [ $run = 2 ] || [ $checked = 1 ] && fail "the main run starts off 800 MHz by more than 0.02% ($fpll Hz)"
@@ -281,6 +306,9 @@ for run in 1 2; do
   checked=1
 done
 ldat=$ld/loop.dat
+"$meas" phase "$bd/loop.dat" 'v(ref)' 'v(fb)' --each > "$bd/phase.txt" || fail "meas phase failed on the step run"
+awk '/^phase_err_ps = / {print $3}' "$bd/phase.txt" > "$bd/errors.txt"
+[ "$(wc -l < "$bd/errors.txt")" -ge "$STEPCYC" ] || fail "fewer than $STEPCYC phase errors in the step run"
 "$meas" count "$ldat" 'v(xpll.osc_d)' 'v(fb)' --from "$tref0" > "$ld/count.txt" || fail "meas count failed"
 "$meas" phase "$ldat" 'v(ref)' 'v(fb)' --each > "$ld/phase.txt" || fail "meas phase failed on $ldat"
 # spur stretch: the last eight reference periods, where the loop holds lock
@@ -319,7 +347,10 @@ done
   echo "v_a $(fig "$ld/start-xpll.cpout.txt" value)"
   echo "v_ctrl $(fig "$ld/start-vctrl.txt" value)"
   echo "f_start_hz $fpll"
+  echo "offset_s $(awk -v o="$(fig "$ld/fit.txt" zero_x)" 'BEGIN{printf "%.6g", o * 1e-12}')"
+  echo "# run A: $ld, REF $E0 s ahead; run B: $bd, REF a further $STEP s ahead"
   awk 'NR <= 10 {printf "err %d %.6g\n", NR, $1 * 1e-12}' "$ld/errors.txt"
+  awk -v m=$STEPCYC 'NR <= m {printf "step_err %d %.6g\n", NR, $1 * 1e-12}' "$bd/errors.txt"
 } > "$ld/agree.txt"
 gain=$(fig "$ld/fit.txt" slope); r2fit=$(fig "$ld/fit.txt" r2); offset=$(fig "$ld/fit.txt" zero_x)
 sign_ok=$(awk -v g="$gain" -v r="$r2fit" 'BEGIN{print (g > 0 && r >= 0.9) ? 1 : 0}')
@@ -331,8 +362,13 @@ locked=$(( locked_a == 1 && count_ok == 1 && sign_ok == 1 ? 1 : 0 ))
 if [ -n "$fitdir" ]; then
   "$loopsim" --fit "$fitdir" agree "$ld/agree.txt" > "$ld/agree-model.txt" 2> "$ld/agree-model.err" \
     || { cat "$ld/agree-model.err" >&2; fail "loopsim agree failed on $ld/agree.txt"; }
-  grep '^agree err ' "$ld/agree-model.txt" | sed 's/^/loop.sh: /' >&2
+  grep '^agree step \|^case ' "$ld/agree-model.txt" | sed 's/^/loop.sh: /' >&2
   agreement=$(fig "$ld/agree-model.txt" loop.agreement_pct)
+  agree_worst=$(fig "$ld/agree-model.txt" loop.agreement_worst_ps)
+  agree_step=$(fig "$ld/agree-model.txt" loop.agreement_step_ps)
+  drift=$(fig "$ld/agree-model.txt" loop.drift_ps)
+else
+  echo "loop.sh: no FIT_DIR: agreement and drift not computed (bash benches/model.sh loop computes them)" >&2
 fi
 
 # calibration (transistor VCO bench)
@@ -375,9 +411,12 @@ echo "power_mw = $pmw"
 echo "locked = $locked"
 if [ -n "$fitdir" ]; then
   echo "agreement_pct = $agreement"
-  echo "agreement_run = $ld (transistors) against $fitdir (model)" >&2
+  echo "agreement_worst_ps = $agree_worst"
+  echo "agreement_step_ps = $agree_step"
+  echo "drift_ps = $drift"
+  echo "agreement_run = $ld (run A) and $bd (run B, step) against $fitdir (model)" >&2
 fi
 # run time
-for p in cal settle fbcal loop; do echo "cpu_${p}_s = ${cpu_part[$p]:-0}"; done
+for p in cal settle fbcal loop step; do echo "cpu_${p}_s = ${cpu_part[$p]:-0}"; done
 echo "wall_s = $((SECONDS - t_start))"
 echo "cpu_s = $cpu_total"

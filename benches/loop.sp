@@ -132,5 +132,5 @@ set numdgt=10
 run
 * filter charge, drawn values
 let qf = c1v*v(xpll.xlpf.top1) + c2v*v(xpll.cpout) + c3v*v(vctrl)
-wrdata loop.dat v(ref) v(fb) v(clk) v(vctrl) v(xpll.cpout) v(xpll.xlpf.top1) i(vim) v(xpll.osc_d) qf
+wrdata loop.dat v(ref) v(fb) v(clk) v(vctrl) v(xpll.cpout) v(xpll.xlpf.top1) i(vim) v(xpll.osc_d) qf v(xpll.xvco.vf) v(xpll.xvco.ps) v(xpll.xvco.ic) v(xpll.xcp.vbn) v(xpll.xcp.vbp) v(xpll.xcp.vcn)
 .endc

@@ -508,7 +508,7 @@ std::vector<Figure> case_sweep(const Model& m) {
 AgreeInput read_agree(std::istream& in, const std::string& source) {
   AgreeInput a;
   std::map<std::string, double> kv;
-  std::map<int, double> err;
+  std::map<int, double> err, step;
   std::string line;
   size_t ln = 0;
   auto num = [&](const std::string& s, const std::string& where) {
@@ -525,11 +525,12 @@ AgreeInput read_agree(std::istream& in, const std::string& source) {
     std::string x;
     while (ss >> x) w.push_back(x);
     if (w.empty()) continue;
-    if (w[0] == "err") {
-      if (w.size() != 3) throw Error(where + ": not an `err K SECONDS` line");
+    if (w[0] == "err" || w[0] == "step_err") {
+      if (w.size() != 3) throw Error(where + ": not an `" + w[0] + " K SECONDS` line");
       const double k = num(w[1], where);
       if (k != std::floor(k) || k < 1 || k > 10) throw Error(where + ": K must be 1..10");
-      if (!err.emplace(static_cast<int>(k), num(w[2], where)).second) throw Error(where + ": err K given twice");
+      auto& to = w[0] == "err" ? err : step;
+      if (!to.emplace(static_cast<int>(k), num(w[2], where)).second) throw Error(where + ": " + w[0] + " K given twice");
     } else {
       if (w.size() != 2) throw Error(where + ": not a `key value` line");
       if (!kv.emplace(w[0], num(w[1], where)).second) throw Error(where + ": key given twice");
@@ -559,7 +560,16 @@ AgreeInput read_agree(std::istream& in, const std::string& source) {
     if (it == err.end()) throw Error(source + ": no `err " + std::to_string(k) + "` line");
     a.err.push_back(it->second);
   }
-  if (!(std::fabs(a.err[0]) > 0)) throw Error(source + ": err 1 is zero, nothing to scale by");
+  a.offset_s = get("offset_s");
+  for (int k = 1; k <= 10; ++k) {
+    auto it = step.find(k);
+    if (it == step.end()) break;
+    a.step_err.push_back(it->second);
+  }
+  if (a.step_err.size() != step.size()) throw Error(source + ": step_err lines are not K = 1..M in a row");
+  if (a.step_err.size() < 4) throw Error(source + ": fewer than four `step_err` lines (the step run)");
+  if (!(std::fabs(a.step_err[0] - a.err[0]) >= 100e-12))
+    throw Error(source + ": the step (step_err 1 - err 1) is under 100 ps");
   return a;
 }
 
@@ -577,7 +587,7 @@ class Fixed : public Controller {
 
 }  // namespace
 
-std::vector<double> agree_errors(const Model& m, const AgreeInput& a, int count) {
+std::vector<double> agree_errors(const Model& m, const AgreeInput& a, double e1, int count) {
   Controls c;
   c.en = c.rstb = true;
   c.pre = false;
@@ -586,7 +596,7 @@ std::vector<double> agree_errors(const Model& m, const AgreeInput& a, int count)
   c.trim = a.trim;
   c.band = a.band;
   Fixed fixed(c);
-  const double e1 = a.err[0], T = a.temp_c;
+  const double T = a.temp_c;
   // the ring as the transistors ran it: the fit scaled to their start
   const VcoFit vco = m.vco.scaled(a.f_start_hz / m.vco.curve(a.band, T).freq(a.v_ctrl));
   // from 1 ns before the first edge: the PFD's REF delay may be negative
@@ -607,31 +617,70 @@ std::vector<double> agree_errors(const Model& m, const AgreeInput& a, int count)
   return out;
 }
 
-double agreement_pct(const std::vector<double>& model, const std::vector<double>& file) {
-  if (model.size() < 2 || model.size() != file.size()) throw Error("agree: the error lists differ in length");
-  double worst = 0;
-  for (size_t k = 1; k < file.size(); ++k) worst = std::max(worst, std::fabs(model[k] - file[k]));
-  return 100 * worst / std::fabs(file[0]);
+Agreement agreement(const std::vector<double>& model_a, const std::vector<double>& model_b,
+                    const std::vector<double>& run_a, const std::vector<double>& run_b) {
+  const size_t m = run_b.size();
+  if (m < 2 || run_a.size() < m || model_a.size() < m || model_b.size() < m)
+    throw Error("agree: the error lists are shorter than the step run");
+  Agreement g;
+  g.step_s = run_b[0] - run_a[0];
+  if (!(std::fabs(g.step_s) > 0)) throw Error("agree: no step between the two runs");
+  g.worst_k = 2;
+  for (size_t k = 1; k < m; ++k) {
+    const double d = std::fabs((model_b[k] - model_a[k]) - (run_b[k] - run_a[k]));
+    if (d > g.worst_s) {
+      g.worst_s = d;
+      g.worst_k = static_cast<int>(k) + 1;
+    }
+  }
+  g.pct = 100 * g.worst_s / std::fabs(g.step_s);
+  return g;
+}
+
+Drift drift(const std::vector<double>& run_a, const std::vector<double>& run_b, double offset_s) {
+  const size_t m = run_b.size();
+  if (m < 2 || run_a.size() < m) throw Error("drift: the error lists are shorter than the step run");
+  const double step = run_b[0] - run_a[0];
+  if (!(std::fabs(step) > 0)) throw Error("drift: no step between the two runs");
+  Drift d;
+  d.worst_k = 1;
+  for (size_t k = 0; k < m; ++k) {
+    const double h = (run_b[k] - run_a[k]) / step;
+    const double x = std::fabs(run_a[k] - offset_s - (run_a[0] - offset_s) * h);
+    if (x > d.worst_s) {
+      d.worst_s = x;
+      d.worst_k = static_cast<int>(k) + 1;
+    }
+  }
+  return d;
 }
 
 std::vector<Figure> case_agree(const Model& m, const std::string& file, std::string* listing) {
   std::ifstream in(file);
   if (!in) throw Error(file + ": cannot be read");
   const AgreeInput a = read_agree(in, file);
-  const std::vector<double> e = agree_errors(m, a, 10);
-  const double pct = agreement_pct(e, a.err);
-  size_t worst = 1;
-  for (size_t k = 1; k < e.size(); ++k)
-    if (std::fabs(e[k] - a.err[k]) > std::fabs(e[worst] - a.err[worst])) worst = k;
+  const int M = static_cast<int>(a.step_err.size());
+  const std::vector<double> ea = agree_errors(m, a, a.err[0], M);
+  const std::vector<double> eb = agree_errors(m, a, a.step_err[0], M);
+  const Agreement g = agreement(ea, eb, a.err, a.step_err);
+  const Drift d = drift(a.err, a.step_err, a.offset_s);
+  const int w = g.worst_k - 1;
   if (listing)
-    for (size_t k = 0; k < e.size(); ++k)
-      *listing += "agree err " + std::to_string(k + 1) + " model " + fmt(e[k] * 1e12, "%.3f") + " ps, file " +
-                  fmt(a.err[k] * 1e12, "%.3f") + " ps\n";
-  return {{"loop.agreement_pct", pct,
-           "agree: " + file + ", N " + std::to_string(a.n) + ", band " + std::to_string(a.band) + ", trim " +
-               std::to_string(a.trim) + ", " + fmt(a.temp_c) + " C, worst at K = " + std::to_string(worst + 1) +
-               " (model " + fmt(e[worst] * 1e12, "%.3f") + " ps, file " + fmt(a.err[worst] * 1e12, "%.3f") +
-               " ps, e(1) " + fmt(a.err[0] * 1e12, "%.3f") + " ps)"}};
+    for (int k = 0; k < M; ++k)
+      *listing += "agree step " + std::to_string(k + 1) + " model " + fmt((eb[k] - ea[k]) * 1e12, "%.3f") +
+                  " ps, runs " + fmt((a.step_err[k] - a.err[k]) * 1e12, "%.3f") + " ps (A " +
+                  fmt(a.err[k] * 1e12, "%.3f") + ", B " + fmt(a.step_err[k] * 1e12, "%.3f") + ")\n";
+  const std::string what = "agree: " + file + ", N " + std::to_string(a.n) + ", band " + std::to_string(a.band) +
+                           ", trim " + std::to_string(a.trim) + ", " + fmt(a.temp_c) + " C, step " +
+                           fmt(g.step_s * 1e12, "%.1f") + " ps (B - A at K = 1), K = 2.." + std::to_string(M);
+  return {{"loop.agreement_pct", g.pct,
+           what + ", worst at K = " + std::to_string(g.worst_k) + " (model " + fmt((eb[w] - ea[w]) * 1e12, "%.3f") +
+               " ps, runs " + fmt((a.step_err[w] - a.err[w]) * 1e12, "%.3f") + " ps)"},
+          {"loop.agreement_worst_ps", g.worst_s * 1e12, what + ", worst at K = " + std::to_string(g.worst_k)},
+          {"loop.agreement_step_ps", g.step_s * 1e12, what},
+          {"loop.drift_ps", d.worst_s * 1e12,
+           "run A against its own step response from offset " + fmt(a.offset_s * 1e12, "%.2f") + " ps, worst at K = " +
+               std::to_string(d.worst_k)}};
 }
 
 std::vector<Figure> case_cal(const Model& m, const std::string& args) {

@@ -41,19 +41,37 @@ struct RampSet {
 std::vector<Figure> case_ramp(const Model& m, std::vector<RampRun>* runs = nullptr, RampSet set = {});
 std::vector<Figure> case_sweep(const Model& m);
 
-// ---- agreement with a transistor run
+// ---- agreement with a transistor run: the response to a phase step
+// Two transistor runs from one state: run A with REF e_A(1) ahead of the
+// first FB edge, run B with REF a step (about 1 ns) further ahead. Their
+// difference is the loop's step response; the run's own drift cancels.
 
 struct AgreeInput {
   int n = 0, band = 0, trim = 0;
   double temp_c = 0, v_c1 = 0, v_a = 0, v_ctrl = 0;
-  double f_start_hz = 0;    // the transistor ring's frequency at the start
-  std::vector<double> err;  // err[K - 1], K = 1..10, REF ahead of FB positive
+  double f_start_hz = 0;         // the transistor ring's frequency at the start
+  double offset_s = 0;           // run A's static offset (charge fit's zero)
+  std::vector<double> err;       // run A, err[K - 1], K = 1..10, REF ahead of FB positive
+  std::vector<double> step_err;  // run B, K = 1..M, 4 <= M <= 10
 };
 AgreeInput read_agree(std::istream& in, const std::string& source);
-// the model's e(1..count) from the file's state and e(1)
-std::vector<double> agree_errors(const Model& m, const AgreeInput& a, int count);
-// 100 max_{K >= 2} |e_model(K) - e_file(K)| / |e_file(1)|
-double agreement_pct(const std::vector<double>& model, const std::vector<double>& file);
+// the model's e(1..count) from the file's state and a first error e1
+std::vector<double> agree_errors(const Model& m, const AgreeInput& a, double e1, int count);
+// step response d(K) = e_B(K) - e_A(K) of model and runs, K = 1..M:
+// 100 max_{K >= 2} |d_model(K) - d_run(K)| / |d_run(1)|
+struct Agreement {
+  double pct = 0, worst_s = 0, step_s = 0;
+  int worst_k = 0;  // 1-based
+};
+Agreement agreement(const std::vector<double>& model_a, const std::vector<double>& model_b,
+                    const std::vector<double>& run_a, const std::vector<double>& run_b);
+// run A's drift: e_A(K) - o - (e_A(1) - o) d_run(K) / d_run(1), its worst
+// magnitude over K = 1..M (the run's own step response, no model)
+struct Drift {
+  double worst_s = 0;
+  int worst_k = 0;
+};
+Drift drift(const std::vector<double>& run_a, const std::vector<double>& run_b, double offset_s);
 std::vector<Figure> case_agree(const Model& m, const std::string& file, std::string* listing);
 
 // the logic's integer calibration at one temperature: band search at Vmid,

@@ -636,6 +636,50 @@ void test_ramp_edge() {
 
 // ---- agreement
 
+// the fitted pump with both currents scaled by k (k < 0: the sign swapped)
+class ScaledPump : public PumpModel {
+ public:
+  ScaledPump(const PumpModel& p, double k) : p_(p), k_(k) {}
+  PumpCurrents at(int code, double ir_a, double frac, double temp_c) const override {
+    const PumpCurrents c = p_.at(code, ir_a, frac, temp_c);
+    return {k_ * c.up_a, k_ * c.dn_a};
+  }
+
+ private:
+  const PumpModel& p_;
+  double k_;
+};
+
+std::string agree_file(const AgreeInput& a, const std::vector<double>& ea, const std::vector<double>& eb) {
+  std::ostringstream f;
+  f.precision(17);
+  f << "n " << a.n << "\nband " << a.band << "\ntrim " << a.trim << "\ntemp_c " << a.temp_c << "\nv_c1 " << a.v_c1
+    << "\nv_a " << a.v_a << "\nv_ctrl " << a.v_ctrl << "\nf_start_hz " << a.f_start_hz << "\noffset_s "
+    << a.offset_s << "\n";
+  for (size_t k = 0; k < ea.size(); ++k) f << "err " << k + 1 << " " << ea[k] << "\n";
+  for (size_t k = 0; k < eb.size(); ++k) f << "step_err " << k + 1 << " " << eb[k] << "\n";
+  return f.str();
+}
+
+double agree_on(const Model& m, const std::string& text, std::vector<Figure>* out = nullptr) {
+  const std::string path = "/tmp/mdl-test-agree-" + std::to_string(getpid()) + ".txt";
+  {
+    std::ofstream o(path);
+    o << text;
+  }
+  std::string listing;
+  std::vector<Figure> figs;
+  try {
+    figs = case_agree(m, path, &listing);
+  } catch (...) {
+    std::remove(path.c_str());
+    throw;
+  }
+  std::remove(path.c_str());
+  if (out) *out = figs;
+  return figs.at(0).value;
+}
+
 void test_agree() {
   const FitDir f = synthetic(Synth{});
   const VcoFit vco(f.vco);
@@ -646,52 +690,83 @@ void test_agree() {
   a.band = 11;
   a.trim = 15;
   a.temp_c = 42.5;
-  a.v_c1 = 0.90;
-  a.v_a = 0.905;
+  a.v_c1 = 0.902;  // the filter at rest
+  a.v_a = 0.902;
   a.v_ctrl = 0.902;
-  a.f_start_hz = vco.curve(11, 42.5).freq(0.902);  // the fit's own ring: scale 1
-  a.err.assign(10, 0);
-  a.err[0] = 40e-12;
-  const std::vector<double> e = agree_errors(m, a, 10);
-  near(e[0], 40e-12, 1e-16, "agree: the model starts at e(1)");
-  // a file written from the model: 0 %
-  std::ostringstream file;
-  file.precision(17);
-  file << "n 24\nband 11\ntrim 15\ntemp_c 42.5\nv_c1 0.90\nv_a 0.905\nv_ctrl 0.902\n";
-  file << "f_start_hz " << a.f_start_hz << "\n";
-  for (int k = 1; k <= 10; ++k) file << "err " << k << " " << e[k - 1] << "\n";
-  const std::string path = "/tmp/mdl-test-agree-" + std::to_string(getpid()) + ".txt";
-  {
-    std::ofstream o(path);
-    o << file.str();
+  a.f_start_hz = a.n * f.p.fref_hz;  // the ring at N fref: in lock
+  a.offset_s = 0;
+  const double e1 = 40e-12, step = 1e-9;
+  const std::vector<double> ea = agree_errors(m, a, e1, 10);
+  const std::vector<double> eb = agree_errors(m, a, e1 + step, 6);
+  near(ea[0], e1, 1e-16, "agree: the model starts at e(1)");
+  near(eb[0], e1 + step, 1e-16, "agree: the step run starts at e(1) + 1 ns");
+  check(eb[1] - ea[1] > 0.5 * step && eb[1] - ea[1] < step, "agree: the step decays by less than half a cycle");
+  // runs written from the model: 0 %, no drift
+  std::vector<Figure> figs;
+  near(agree_on(m, agree_file(a, ea, eb), &figs), 0, 1e-6, "agree: runs from the model itself");
+  check(figs.size() == 4 && figs[1].name == "loop.agreement_worst_ps" && figs[3].name == "loop.drift_ps",
+        "agree: worst difference, step and drift printed");
+  near(figs.at(2).value, 1000, 1e-6, "agree: the step is 1000 ps");
+  near(figs.at(3).value, 0, 0.5, "agree: the model's runs in lock do not drift");
+  const double drift0 = figs.at(3).value;
+  // the same drift in both runs cancels in the step response
+  std::vector<double> da = ea, db = eb;
+  for (size_t k = 0; k < db.size(); ++k) {
+    da[k] += -5e-12 * k;
+    db[k] += -5e-12 * k;
   }
-  std::string listing;
-  const auto figs = case_agree(m, path, &listing);
-  near(figs.at(0).value, 0, 1e-6, "agree: a file from the model itself");
-  // one error moved by a fifth of e(1): 20 %
-  std::istringstream in(file.str());
-  AgreeInput d = read_agree(in, "synthetic");
-  d.err[6] += 0.2 * d.err[0];
-  near(agreement_pct(e, d.err), 20, 1e-6, "agree: distorted by a fifth of e(1) at K = 7");
-  d.err[6] -= 0.4 * d.err[0];  // the other sign, the same size
-  near(agreement_pct(e, d.err), 20, 1e-6, "agree: distorted the other way");
-  std::remove(path.c_str());
+  near(agree_on(m, agree_file(a, da, db), &figs), 0, 1e-6, "agree: a drift shared by both runs cancels");
+  near(figs.at(3).value, 25, 0.5 + drift0, "drift: 5 ps a cycle reads 25 ps at K = 6");
+  // one difference moved by a fifth of the step, either sign: 20 %
+  db = eb;
+  db[3] += 0.2 * step;
+  near(agree_on(m, agree_file(a, ea, db)), 20, 1e-6, "agree: B moved by a fifth of the step at K = 4");
+  db[3] -= 0.4 * step;
+  near(agree_on(m, agree_file(a, ea, db)), 20, 1e-6, "agree: moved the other way");
+  {
+    std::vector<double> xa = ea;
+    xa[2] += 0.1 * step;
+    Agreement g = agreement(ea, eb, xa, eb);
+    check(g.worst_k == 3, "agree: the worst cycle named (A moved at K = 3)");
+    near(g.worst_s, 0.1 * step, 1e-18, "agree: the worst difference in seconds");
+  }
+  // a pump off by a factor of 2, or its sign swapped, fails the row
+  for (const double k : {2.0, 0.5, -1.0}) {
+    const ScaledPump wrong(pump, k);
+    const Model mw{f, vco, wrong};
+    const std::vector<double> wa = agree_errors(mw, a, e1, 10), wb = agree_errors(mw, a, e1 + step, 6);
+    const double pct = agree_on(m, agree_file(a, wa, wb));
+    check(pct > 20, "agree: pump times " + std::to_string(k) + " fails the row (" + std::to_string(pct) + " %)");
+  }
   // the start frequency: every frequency scaled, a ring 0.1 % fast
-  near(vco.scaled(1.001).curve(11, 42.5).freq(0.902) / a.f_start_hz, 1.001, 1e-12, "agree: the fit scaled to the start");
+  near(vco.scaled(1.001).curve(11, 42.5).freq(0.902) / vco.curve(11, 42.5).freq(0.902), 1.001, 1e-12, "agree: the fit scaled to the start");
   throws([&] { vco.scaled(-1); }, "agree: a scale that is not a frequency ratio");
   AgreeInput fast = a;
   fast.f_start_hz *= 1.0005;
-  const std::vector<double> ef = agree_errors(m, fast, 10);
-  check(ef[9] < e[9] - 1e-12, "agree: a ring 0.05 % fast brings FB earlier, so the error falls");
-  // missing lines
-  std::istringstream no_err("n 24\nband 11\ntrim 15\ntemp_c 42.5\nv_c1 0.9\nv_a 0.9\nv_ctrl 0.9\nf_start_hz 6e8\nerr 1 4e-11\n");
-  throws([&] { read_agree(no_err, "no err 2"); }, "agree: err 2..10 missing");
-  std::istringstream no_key("n 24\nband 11\ntemp_c 42.5\nv_c1 0.9\nv_a 0.9\nv_ctrl 0.9\nerr 1 4e-11\n");
-  throws([&] { read_agree(no_key, "no trim"); }, "agree: trim missing");
-  std::istringstream no_f("n 24\nband 11\ntrim 15\ntemp_c 42.5\nv_c1 0.9\nv_a 0.9\nv_ctrl 0.9\nerr 1 4e-11\n");
-  throws([&] { read_agree(no_f, "no f_start_hz"); }, "agree: f_start_hz missing");
-  std::istringstream garbled("n 24 25\n");
-  throws([&] { read_agree(garbled, "garbled"); }, "agree: garbled line");
+  const std::vector<double> ef = agree_errors(m, fast, e1, 10);
+  check(ef[9] < ea[9] - 1e-12, "agree: a ring 0.05 % fast brings FB earlier, so the error falls");
+  // a missing or garbled file fails
+  throws([&] { case_agree(m, "/nonexistent/agree.txt", nullptr); }, "agree: no file");
+  const std::string good = agree_file(a, ea, eb);
+  auto without = [&](const std::string& line) {
+    std::string t = good;
+    const size_t at = t.find(line);
+    if (at == std::string::npos) throw std::runtime_error("test: no line " + line);
+    t.erase(at, t.find('\n', at) + 1 - at);
+    return t;
+  };
+  throws([&] { agree_on(m, without("err 2 ")); }, "agree: err 2 missing");
+  throws([&] { agree_on(m, without("step_err 1 ")); }, "agree: step_err 1 missing");
+  throws([&] { agree_on(m, without("trim ")); }, "agree: trim missing");
+  throws([&] { agree_on(m, without("f_start_hz ")); }, "agree: f_start_hz missing");
+  throws([&] { agree_on(m, without("offset_s ")); }, "agree: offset_s missing");
+  throws([&] { agree_on(m, agree_file(a, ea, std::vector<double>(eb.begin(), eb.begin() + 3))); },
+         "agree: a step run of three cycles");
+  throws([&] { agree_on(m, agree_file(a, ea, ea)); }, "agree: no step between the runs");
+  throws([&] { agree_on(m, good + "step_err 9 1e-9\n"); }, "agree: step_err K not in a row");
+  throws([&] { agree_on(m, good + "n 24 25\n"); }, "agree: garbled line");
+  throws([&] { agree_on(m, good + "step_err 3 x\n"); }, "agree: garbled number");
+  throws([&] { agree_on(m, ""); }, "agree: empty file");
 }
 
 // ---- the fit directory on disk
