@@ -236,6 +236,15 @@ vvc=$(fig "$sd/end-vctrl.txt" value)
 cpic=$(awk '$1 == "cpstate" && NF == 3 {printf " v(xpll.xcp.%s)=%s", $2, $3; n++} END{if (n == 0) exit 1}' "$sd/run.log") \
   || fail "no pump state in $sd/run.log"
 [ "$(grep -c '^cpstate ' "$sd/run.log")" = "$(echo $cpnodes | wc -w)" ] || fail "pump state incomplete in $sd/run.log"; vin=$(fig "$sd/end-cpout.txt" value); vtop=$(fig "$sd/end-xlpf.top1.txt" value)
+# the filter at rest: its three nodes at their shared level, the charge
+# kept. The settling run's end leaves IN 0.1-0.15 mV off top1, and its
+# relaxation through R2 moved VCTRL by 0.1 mV and the run's phase error by
+# about 20 ps in six cycles (doc/notes/loop.md, section 6.3)
+gap_in_uv=$(awk -v a="$vin" -v b="$vtop" 'BEGIN{printf "%.1f", 1e6*(a - b)}')
+gap_vc_uv=$(awk -v a="$vvc" -v b="$vtop" 'BEGIN{printf "%.1f", 1e6*(a - b)}')
+vrest=$(awk -v a="$vtop" -v b="$vin" -v c="$vvc" -v c1="$c1" -v c2="$c2" -v c3="$c3" \
+  'BEGIN{printf "%.7f", (c1*a + c2*b + c3*c)/(c1 + c2 + c3)}')
+vtop=$vrest; vin=$vrest; vvc=$vrest
 
 # ---- 3. transistor run: ten reference cycles from lock ----
 vvc_settled=$vvc
@@ -247,17 +256,13 @@ book fbcal "$(cpu_read "$cd1/times.txt")"
 # pass to check it: the main run's start does.
 pass=1
 freq_pass "$cd1"
-# the slow bias lines at the end of pass 1, which runs them on the
-# transistor VCO's own IRP: the pump's vbn, vbp and vcn (7.2, 7.2 and
-# 1.6 pF; the settling run's came from its fitted IRP replica) and the
-# VCO's current chain (vf, ps, ic); the pump's switching nodes keep the
-# settling run's cyclic state
-for s in xvco.vf xvco.ps xvco.ic xcp.vbn xcp.vbp xcp.vcn; do
-  "$meas" value "$cd1/loop.dat" "v(xpll.$s)" > "$cd1/end-$s.txt" || fail "meas value failed on v(xpll.$s)"
-  vcoic+=" v(xpll.$s)=$(fig "$cd1/end-$s.txt" value)"
+# the VCO's current chain with the ring running: its slow nodes at the end
+# of pass 1 start every later run (the pump's keep the settling run's
+# cyclic state: from pass 1, its idle state, vbn walked 1.4 mV at ss)
+for s in vf ps ic; do
+  "$meas" value "$cd1/loop.dat" "v(xpll.xvco.$s)" > "$cd1/end-$s.txt" || fail "meas value failed on v(xpll.xvco.$s)"
+  vcoic+=" v(xpll.xvco.$s)=$(fig "$cd1/end-$s.txt" value)"
 done
-cpic=$(echo "$cpic" | tr ' ' '\n' | grep -Ev '^v\(xpll\.xcp\.(vbn|vbp|vcn)\)=' | tr '\n' ' ' | sed 's/^ */ /; s/ *$//')
-[ "$(echo $cpic | wc -w)" = "$(( $(echo $cpnodes | wc -w) - 3 ))" ] || fail "the pump's bias lines not found in its state"
 f_pass=$fpll
 fpll=$(awk -v f="$fpll" -v k="$kvco" -v a="$vvc" -v i="$vin" -v c2="$c2" -v c3="$c3" -v b="$vlock" \
   'BEGIN{printf "%.6f", f + k * ((c3 * a + c2 * i) / (c2 + c3) - b)}')
@@ -389,6 +394,8 @@ echo "settle_freq_err_pct = $(fig "$sd/lock.txt" freq_err_pct)"
 # transistor run (every block on transistors)
 echo "vcal_passes = $pass"
 echo "main_runs = $run"
+echo "settle_gap_in_uv = $gap_in_uv"
+echo "settle_gap_vctrl_uv = $gap_vc_uv"
 echo "vcal_shift_mv = $(awk -v a="$vvc" -v b="$vvc_settled" 'BEGIN{printf "%.3f", 1000*(a-b)}')"
 echo "f_pass_mhz = $(awk -v f="$f_pass" 'BEGIN{printf "%.4f", f/1e6}')"
 echo "f_start_mhz = $(awk -v f="$fpll" 'BEGIN{printf "%.4f", f/1e6}')"
