@@ -177,6 +177,10 @@ freq_pass() {
   ftfb=$fpll
 }
 off_target() { awk -v f="$1" -v t="$FTARGET" 'BEGIN{e = f/t - 1; exit !(e*e >= 4e-8)}'; }
+# a carried frequency 0.002% off is retuned (0.8 ps a reference cycle;
+# 0.018% left the tt run's error at 33 ps after ten cycles); the main run's
+# own start is held to 0.02%
+off_carry() { awk -v f="$1" -v t="$FTARGET" 'BEGIN{e = f/t - 1; exit !(e*e >= 4e-10)}'; }
 # the filter's nodes move together by (f_target - f) / Kvco, and the
 # first FB edge by the ratio of the frequencies
 retune() { # KVCO; tfb1 was read with the VCO at ftfb
@@ -267,7 +271,7 @@ f_pass=$fpll
 fpll=$(awk -v f="$fpll" -v k="$kvco" -v a="$vvc" -v i="$vin" -v c2="$c2" -v c3="$c3" -v b="$vlock" \
   'BEGIN{printf "%.6f", f + k * ((c3 * a + c2 * i) / (c2 + c3) - b)}')
 vprev=$vlock; fprev=$f_pass; checked=1
-while off_target "$fpll"; do
+while off_carry "$fpll"; do
   [ $pass = 3 ] && fail "the transistor VCO in the loop stays off 800 MHz by more than 0.02% ($fpll Hz)"
   k=$kvco
   [ $pass -gt 1 ] && k=$(awk -v a="$vprev" -v b="$vvc" -v fa="$fprev" -v fb="$fpll" -v k0="$kvco" \

@@ -150,7 +150,7 @@ An 8-bit synchronous port; doc/registers.md tables every register and field.
 | vco | bias + VCO + tap loads at the window's ends, both temperature ends | range_low, range_high, band_overlap |
 | duty | bias + VCO + outbuf + 1 pF at 800 MHz, 20 mismatch samples at tt and ss | duty_* |
 | model | the model's fit at the corner (VCO grid, pump, filter, comparators, PFD), then the event-driven loop model around the Verilated logic | step_settle, full_settle, ramp_*, bandwidth_*, phase_margin |
-| loop | the fit at the corner's temperature, the band search on it, the band on the transistor VCO, the settling run, ten reference cycles on transistors, the model from the same state | lock_typical, lock, spur, power, model_agreement |
+| loop | the fit at the corner's temperature, the band search on it, the band on the transistor VCO, the settling run, ten reference cycles on transistors and beside them six from the same state with a 1 ns phase step, the model from that state with the same step | lock_typical, lock, spur, power, model_agreement |
 | logic | the Icarus reset test, fb running and stopped; the logic's self-checking bench around the model on the tt fit | logic_reset, logic_bench |
 
 The whole transistor loop runs at about 10 minutes of one thread a

@@ -378,6 +378,35 @@ from schematic simulation (ngspice, the kit's models).
    run; VCTRL shares its charge with C2 through R3 within the read (-79 uV,
    -0.008 %), which the carry left out, and the margin had held by chance.
    Fix: the carry takes (C3 VCTRL + C2 IN) / (C2 + C3).
+12. The agreement row read 38.9 / 50.6 / 27.8 % (tt / ss / ff) in the
+   last clean-clone run against 20 %. Cause: the measure divided the worst
+   difference of the errors themselves by e(1), 18-47 ps, while the run's
+   own start drifted by as much; on a 1 ns lead the same bench read 1.95 %
+   (tt). Fix: two runs from one state, the second with REF a further 1 ns
+   ahead; their difference, the step response, against the model's
+   (doc/notes/loop.md, section 6).
+13. The run's drift, attempt 1: the VCO's current chain (vf, ps, ic)
+   started from the end of the frequency pass: drift 24.2 / 19.8 / 18.2 ps
+   (tt / ss / ff), unchanged. Cause: the chain was not the source; the
+   held ring at the operating point draws the same summed current, so ps
+   and ic start at their running values anyway. Kept (no cost).
+14. The run's drift, attempt 2: the pump's vbn, vbp and vcn from the
+   frequency pass: 20.6 / 19.7 ps (ss / ff). Cause: the pass holds the
+   pump idle; vbn walked from its idle 0.7118 V back to the settling run's
+   cyclic 0.7132 V. Not adopted.
+15. The run's drift, attempt 3: the filter left unrested by the settling
+   run (IN 148 uV under top1 at ss); IN's relaxation through R2 lifted
+   VCTRL by 0.12 mV and ran FB about 20 ps early in six cycles. Fix: the
+   transistor runs start with the filter's three nodes at their
+   charge-weighted level: ss N 32 drift 6.8 ps. It exposed the next one:
+   tt then started 0.018 % slow, inside the 0.02 % that needed no retune,
+   and its error stayed at 39-33 ps (charge fit r^2 0.863, locked 0).
+16. The run's drift, attempt 4: a carried frequency 0.002 % off is
+   retuned. ATTEMPT4
+   Left: tt N 16 (17.7 ps), ss N 16 (36.2 ps) and ff N 32 (20.7 ps);
+   ff N 16 read locked 0
+   (charge fit r^2 0.849). Suspect: the pump's cyclic state taken from the
+   settling run, whose IRP is a fitted replica; not traced.
 
 ## rtl
 1. The reference port could not be named `ref`: a SystemVerilog keyword.

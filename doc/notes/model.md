@@ -180,10 +180,13 @@ each feedback edge and each PFD cycle's error.
 | full | cold start at N 16, lock; NDIV 32, then 16, each followed as above | model.full_settle_us, worst of the two |
 | ramp | ten fixed ramps: N 16, 20, 24, 28 and 32, each calibrated cold at -40 C and ramped -40 -> 125 -> -40 C (1 ms each way), and calibrated at 125 C and ramped 125 -> -40 -> 125 C; tracking on; the ramp starts 10 us after LOCKED. Ten edge ramps besides, heating and cooling at N 16, 20, 24, 28 and 32, each with its lock point near the edge the drift pushes it through (section 5.1) | model.ramp_slips (the ref-minus-fb edge count over the ramp, counted each time it moves two or more from its base, the base then moving one), model.ramp_phase_deg (each band step's window is the 10 us from the first change of the band shown; peak of abs(e - e0) there, e0 the mean of the 32 cycles before, 360 fref e in degrees), model.ramp_freq_error_pct (1 us windows of 25 reference periods from the ramp's start, against the ramp's own N fref, leaving out each that overlaps the 10 us from 8 periods before the first change, which is where the dither's transition starts); each the worst over every ramp run, its case line naming the ramp. model.ramp_band_steps sums the steps of every ramp run; its case line gives the steps of each edge ramp and the reason for each one skipped |
 | sweep | every N 16..32, T 42.5, -40 and 125 C, every band whose VL..VH holds N fref at its lock point; trim from the logic's integers at the same and the opposite end (both ends for 42.5 C): band search MSB first at Vmid, count floor(32 f / (N fref)) >= 32 keeps a bit, C_L and C_H over 256 cycles at VL and VH, loopcalc::trim_rule with K 290 | model.bw_min_mhz, model.bw_max_mhz, model.pm_min_deg from loopcalc::analyse (Kvco the fit's slope at the lock point, Icp the pump's mean there, the filter at T; with the sampling lag) |
-| agree FILE | the loop with fixed controls (N, band, trim, no logic), the ring settled, the filter at v_c1, v_a, v_ctrl, the first feedback edge forced at err 1 after the first reference edge (the run starts at that edge when err 1 < 0) | loop.agreement_pct = 100 max over K >= 2 of abs(e_model(K) - e_file(K)) / abs(e_file(1)), with lines `agree err K model ... ps, file ... ps` |
+| agree FILE | the loop with fixed controls (N, band, trim, no logic), the ring settled at f_start_hz, the filter at v_c1, v_a, v_ctrl; run twice, the first feedback edge forced at err 1 and at step_err 1 after the first reference edge (the run starts at that edge when the error is negative) | the step response d(K) = e_B(K) - e_A(K) of the model's two runs against the file's: loop.agreement_pct = 100 max over K = 2..M of abs(d_model(K) - d_file(K)) / abs(d_file(1)); loop.agreement_worst_ps (that numerator), loop.agreement_step_ps (d_file(1)); loop.drift_ps = max over K = 1..M of abs(e_A(K) - o - (e_A(1) - o) d_file(K) / d_file(1)), o = offset_s (no model in it); lines `agree step K model ... ps, runs ... ps (A ..., B ...)` |
 
 The FILE of agree holds lines `key value` (n, band, trim, temp_c, v_c1,
-v_a, v_ctrl; each required) and `err K SECONDS` for K = 1..10.
+v_a, v_ctrl, f_start_hz, offset_s; each required), `err K SECONDS` for
+K = 1..10 (run A) and `step_err K SECONDS` for K = 1..M, 4 <= M <= 10, in a
+row (run B, from the same state with the reference further ahead); a step
+under 100 ps fails.
 
 ### 5.1 Edge ramps
 
@@ -234,10 +237,10 @@ up and a down scale; the drawn filter at tt):
 | calibrate | the search's band is the slowest at or over N fref at Vmid (by a scan) at N 16, 23, 32; C_L and the trim by the rule |
 | ramp steps | the ten fixed ramps on a drift of 34% over the range: band steps made, no slip, phase under 120 deg, frequency error under 0.2% |
 | ramp edge | the edge ramps alone on a drift of +20% and of -20% over the range (d = +-0.0011 /C): ten planned; each one run makes a band step, no slip, phase 5..120 deg, frequency error under 0.2%, its lock point over Vmid + 0.1 V and 30 mV inside ABOVE when the drift pushes it up (heating a ring that slows when hot, cooling one that speeds up), under Vmid - 0.1 V and 30 mV inside BELOW otherwise; two or more run each way; each skip stated in the band steps' case line. With no drift all ten are skipped as "does not drift", the band steps figure has no value and its case line says why |
-| agree | e(1) reproduced; a file written from the model reads 0%; one error moved by e(1)/5 either way reads 20%; missing and garbled lines fail |
+| agree | e(1) and the 1 ns step reproduced; runs written from the model read 0% and no drift; a drift of 5 ps a cycle shared by both runs still reads 0% and a drift of 25 ps at K = 6; run B moved by a fifth of the step either way reads 20%, run A moved at K = 3 names K = 3; runs from the pump times 2, times 0.5 and with its sign swapped each read over 20%; a missing file, each missing key or line (err 2, step_err 1, trim, f_start_hz, offset_s), a step run of three cycles, no step, step_err not in a row, a garbled line or number and an empty file each fail |
 | fit dir | a whole directory reads; a missing key, a garbled line, a non-number, a repeated key, a missing column, a missing grid point, a garbled or short row, a missing filter temperature, pump IR levels short of the grid's IRP, a missing file each fail |
 
-396 checks, 0 failed (a grid of the two temperature ends takes the
+416 checks, 0 failed (a grid of the two temperature ends takes the
 range's cases and gives 42.5 C midway in ln f); 10.5 s of CPU, 8 s of it the edge ramps. Mutants
 tried by hand on loopsim.cpp, each failing tests: the pump's sign swapped
 (linear kick, logic loop, ramp), N + 1 at the reload (free run, kick,
