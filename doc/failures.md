@@ -402,11 +402,13 @@ from schematic simulation (ngspice, the kit's models).
    tt then started 0.018 % slow, inside the 0.02 % that needed no retune,
    and its error stayed at 39-33 ps (charge fit r^2 0.863, locked 0).
 16. The run's drift, attempt 4: a carried frequency 0.002 % off is
-   retuned. ATTEMPT4
-   Left: tt N 16 (17.7 ps), ss N 16 (36.2 ps) and ff N 32 (20.7 ps);
-   ff N 16 read locked 0
-   (charge fit r^2 0.849). Suspect: the pump's cyclic state taken from the
-   settling run, whose IRP is a fitted replica; not traced.
+   retuned: tt N 32 drift 8.9 ps and locked, ff N 32 13.1 ps (20.7).
+   Left: tt N 16 (17.7 ps), ss N 16 (36.2 ps) and ff N 32 (13.1 ps);
+   ff N 16 read locked 0 before attempt 4
+   (charge fit r^2 0.849). Suspects: the pump's cyclic state taken from
+   the settling run, whose IRP is a fitted replica, and attempt 1's chain
+   nodes, taken at pass 1's control voltage rather than the main run's;
+   not traced.
 
 ## rtl
 1. The reference port could not be named `ref`: a SystemVerilog keyword.

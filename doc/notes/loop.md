@@ -320,24 +320,35 @@ correction. It covers the six cycles of the step run.
 benches/model.sh loop CORNER 16`, each in its own folder (schematic,
 ngspice 45, 2026-12-21; at most three ngspice runs at once, so wall times
 are stretched; CPU is the whole bench with the fit). The bench as it
-stands, attempts 3 and 4 below (build/run/a3-loop-CORNER[-n16], tt N 32
-build/run/a4-loop-tt):
+stands is attempts 3 and 4 below; a row from build/run/a3-... is one whose
+carried frequency was within 0.002 %, so attempt 4 would retune nothing
+there, but for ss N 16 (0.0021 % fast; not repeated):
 
-RESULTS_TABLE
+| corner, N | run | agreement | worst difference | step | drift | e_A(1) -> e_A(10) | offset | fit r^2 | locked | spur | power | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 32 | build/run/a4-loop-tt | 0.78 % | 7.8 ps (K = 6) | 998.0 ps | 8.9 ps (K = 5) | 39.4 -> 7.6 ps | 9.6 ps | 0.989 | 1 | -65.4 dBc | 10.03 mW | 455 s |
+| ss, 32 | build/run/a3-loop-ss | 1.68 % | 16.8 ps (K = 6) | 999.6 ps | 6.8 ps (K = 6) | 53.6 -> 7.6 ps | 3.7 ps | 0.963 | 1 | -62.9 dBc | 8.33 mW | 440 s |
+| ff, 32 | build/run/a4-loop-ff | 1.94 % | 19.5 ps (K = 5) | 1001.7 ps | 13.1 ps (K = 5) | 33.9 -> 1.8 ps | 6.3 ps | 0.994 | 1 | -64.4 dBc | 12.27 mW | 569 s |
+| tt, 16 | build/run/a3-loop-tt-n16 | 1.25 % | 12.5 ps (K = 6) | 999.8 ps | 17.7 ps (K = 6) | 35.8 -> -7.3 ps | 8.1 ps | 0.986 | 1 | -67.9 dBc | 7.64 mW | 537 s |
+| ss, 16 | build/run/a3-loop-ss-n16 | 1.78 % | 17.8 ps (K = 6) | 1000.2 ps | 36.2 ps (K = 6) | 35.7 -> -40.9 ps | -5.5 ps | 0.979 | 1 | -71.4 dBc | 6.18 mW | 487 s |
+| ff, 16 | build/run/a3-loop-ff-n16 | 1.22 % | 12.1 ps (K = 6) | 997.4 ps | 9.0 ps (K = 5) | 35.3 -> 1.3 ps | 3.7 ps | 0.849 | 0 | -65.5 dBc | 8.60 mW | 602 s |
 
 The agreement row holds at every corner with a margin of ten: the model
-follows the transistors' step response within 10-21 ps of a 1 ns step,
+follows the transistors' step response within 8-20 ps of a 1 ns step,
 the transistors' response a little slower (the model's d(K) 1-3 % under
 the runs' at K = 5 and 6).
 
-The drift is not under 10 ps everywhere: tt N 16 (17.7 ps), ss N 16
-(36.2 ps, the error from +35.7 to -40.9 ps against an offset of -5.5 ps)
-and ff N 32 (20.7 ps) are left, and ff N 16 read locked 0 (charge fit
-r^2 0.849 over errors of 35 to 1 ps). In the ss N 16 run the filter's charge fell 1.7 fC over the
-first three cycles while FB was late, and the VCO chain's ps rose 0.5 mV
+The drift is under 10 ps at tt and ss N 32 only: tt N 16 (17.7 ps),
+ss N 16 (36.2 ps, the error from +35.7 to -40.9 ps against an offset of
+-5.5 ps) and ff N 32 (13.1 ps) are left; ff N 16 see the table. In the
+ss N 16 run the filter's charge fell 1.7 fC over the first three cycles while FB was late, and the VCO chain's ps rose 0.5 mV
 in 60 ns from its value at the end of the frequency pass (band 19 there,
 the pass's second run); the pump's cyclic state from the settling run,
-whose IRP is a fitted replica, is the suspect, not traced.
+whose IRP is a fitted replica, is one suspect, not traced. The other is
+attempt 1 itself: the chain's nodes are taken at pass 1's control
+voltage, while the main run starts at the settled one (0.85 mV higher at
+ss N 32, more after a second pass), and the operating point would have
+given the chain's running values for that voltage directly.
 
 Attempts (failures, loop 12 to 16):
 
@@ -361,7 +372,10 @@ Attempts (failures, loop 12 to 16):
    started 0.018 % slow, inside the 0.02 % that needed no retune, its
    error stayed at 39-33 ps and the charge fit read r^2 0.863: locked 0.
 4. A carried frequency 0.002 % or more off 800 MHz is retuned (no new
-   pass; the main run's own start is still held to 0.02 %). ATTEMPT4
+   pass; the main run's own start is still held to 0.02 %). tt N 32: the
+   start 0.0057 % slow, the error from 39.4 to 7.6 ps against an offset of
+   9.6 ps, drift 8.9 ps, locked; ff N 32 (carried 0.0043 % fast): drift
+   13.1 ps (20.7 before), locked.
 
 History: the old measure divided the worst difference of the errors
 themselves over ten cycles by e(1), the 18-47 ps that the run starts
