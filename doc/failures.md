@@ -403,9 +403,10 @@ from schematic simulation (ngspice, the kit's models).
    and its error stayed at 39-33 ps (charge fit r^2 0.863, locked 0).
 16. The run's drift, attempt 4: a carried frequency 0.002 % off is
    retuned: tt N 32 drift 8.9 ps and locked, ff N 32 13.1 ps (20.7).
-   Left: tt N 16 (17.7 ps), ss N 16 (36.2 ps) and ff N 32 (13.1 ps);
-   ff N 16 read locked 0 before attempt 4
-   (charge fit r^2 0.849). Suspects: the pump's cyclic state taken from
+   ff N 16 17.9 ps and locked (0.849 and locked 0 before). Left: tt N 16
+   (17.7 ps), ss N 16 (36.2 ps), ff N 32 (13.1 ps), ff N 16 (17.9 ps).
+   The chain from the operating point instead (ss N 16, a scratch copy):
+   32.7 ps. Suspects: the pump's cyclic state taken from
    the settling run, whose IRP is a fitted replica, and attempt 1's chain
    nodes, taken at pass 1's control voltage rather than the main run's;
    not traced.

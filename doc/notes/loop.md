@@ -331,7 +331,7 @@ there, but for ss N 16 (0.0021 % fast; not repeated):
 | ff, 32 | build/run/a4-loop-ff | 1.94 % | 19.5 ps (K = 5) | 1001.7 ps | 13.1 ps (K = 5) | 33.9 -> 1.8 ps | 6.3 ps | 0.994 | 1 | -64.4 dBc | 12.27 mW | 569 s |
 | tt, 16 | build/run/a3-loop-tt-n16 | 1.25 % | 12.5 ps (K = 6) | 999.8 ps | 17.7 ps (K = 6) | 35.8 -> -7.3 ps | 8.1 ps | 0.986 | 1 | -67.9 dBc | 7.64 mW | 537 s |
 | ss, 16 | build/run/a3-loop-ss-n16 | 1.78 % | 17.8 ps (K = 6) | 1000.2 ps | 36.2 ps (K = 6) | 35.7 -> -40.9 ps | -5.5 ps | 0.979 | 1 | -71.4 dBc | 6.18 mW | 487 s |
-| ff, 16 | build/run/a3-loop-ff-n16 | 1.22 % | 12.1 ps (K = 6) | 997.4 ps | 9.0 ps (K = 5) | 35.3 -> 1.3 ps | 3.7 ps | 0.849 | 0 | -65.5 dBc | 8.60 mW | 602 s |
+| ff, 16 | build/run/a4-loop-ff-n16 | 1.75 % | 17.5 ps (K = 6) | 1003.9 ps | 17.9 ps (K = 5) | 34.4 -> -11.5 ps | 6.1 ps | 0.936 | 1 | -67.6 dBc | 8.60 mW | 609 s |
 
 The agreement row holds at every corner with a margin of ten: the model
 follows the transistors' step response within 8-20 ps of a 1 ns step,
@@ -340,7 +340,7 @@ the runs' at K = 5 and 6).
 
 The drift is under 10 ps at tt and ss N 32 only: tt N 16 (17.7 ps),
 ss N 16 (36.2 ps, the error from +35.7 to -40.9 ps against an offset of
--5.5 ps) and ff N 32 (13.1 ps) are left; ff N 16 see the table. In the
+-5.5 ps), ff N 32 (13.1 ps) and ff N 16 (17.9 ps) are left. In the
 ss N 16 run the filter's charge fell 1.7 fC over the first three cycles while FB was late, and the VCO chain's ps rose 0.5 mV
 in 60 ns from its value at the end of the frequency pass (band 19 there,
 the pass's second run); the pump's cyclic state from the settling run,
@@ -348,7 +348,10 @@ whose IRP is a fitted replica, is one suspect, not traced. The other is
 attempt 1 itself: the chain's nodes are taken at pass 1's control
 voltage, while the main run starts at the settled one (0.85 mV higher at
 ss N 32, more after a second pass), and the operating point would have
-given the chain's running values for that voltage directly.
+given the chain's running values for that voltage directly. A copy of the
+bench with the chain from the operating point (ss N 16, a scratch tree,
+schematic) read drift 32.7 ps, the error from +35.4 to -35.7 ps,
+agreement 1.73 %: the chain is not the main cause.
 
 Attempts (failures, loop 12 to 16):
 
@@ -375,7 +378,8 @@ Attempts (failures, loop 12 to 16):
    pass; the main run's own start is still held to 0.02 %). tt N 32: the
    start 0.0057 % slow, the error from 39.4 to 7.6 ps against an offset of
    9.6 ps, drift 8.9 ps, locked; ff N 32 (carried 0.0043 % fast): drift
-   13.1 ps (20.7 before), locked.
+   13.1 ps (20.7 before), locked; ff N 16 (carried 0.0064 % slow): drift
+   17.9 ps, charge fit r^2 0.936 (0.849 before), locked.
 
 History: the old measure divided the worst difference of the errors
 themselves over ten cycles by e(1), the 18-47 ps that the run starts
