@@ -406,10 +406,8 @@ from schematic simulation (ngspice, the kit's models).
    ff N 16 17.9 ps and locked (0.849 and locked 0 before). Left: tt N 16
    (17.7 ps), ss N 16 (36.2 ps), ff N 32 (13.1 ps), ff N 16 (17.9 ps).
    The chain from the operating point instead (ss N 16, a scratch copy):
-   32.7 ps. Suspects: the pump's cyclic state taken from
-   the settling run, whose IRP is a fitted replica, and attempt 1's chain
-   nodes, taken at pass 1's control voltage rather than the main run's;
-   not traced.
+   32.7 ps, so not the chain. Suspect: the pump's cyclic state taken
+   from the settling run, whose IRP is a fitted replica; not traced.
 
 ## rtl
 1. The reference port could not be named `ref`: a SystemVerilog keyword.
