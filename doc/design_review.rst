@@ -241,8 +241,8 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - The ten-cycle transistor run can't agree with a fitted model within 20%.
      - high
      - Plates biased (F10), pre-run removed, offset traced (O7), start frequency checked on the stretch before the first reference edge. The model starts from the transistor run's state: its filter nodes at the first reference edge, its measured start frequency, and e(1).
-     - ``bash benches/model.sh loop tt`` (transistor run against the model on the tt fit, by hand): 70.3 % against 20 %; ``.ci/run`` on 5c55a0d, bench loop: 66.7 / 114.6 / 36.4 % (tt / ss / ff); on 246d94a, with REF 40 ps ahead in place of 20: 42.5 / 76.3 / 17.6 %; the transistors' correction runs two to three cycles ahead of the model (doc/notes/loop.md, section 6). ``.ci/run`` on 3c0a212: 38.9 / 50.6 / 27.8 % (G5).
-     - open (signoff/pending: model_agreement)
+     - ``bash benches/model.sh loop tt`` (transistor run against the model on the tt fit, by hand): 70.3 % against 20 %; ``.ci/run`` on 5c55a0d, bench loop: 66.7 / 114.6 / 36.4 % (tt / ss / ff); on 246d94a, with REF 40 ps ahead in place of 20: 42.5 / 76.3 / 17.6 %; the transistors' correction runs two to three cycles ahead of the model (doc/notes/loop.md, section 6). ``.ci/run`` on 3c0a212: 38.9 / 50.6 / 27.8 % (G5). On 8eb2e0c, on the 1 ns phase step (G5): 0.78 / 1.68 / 1.94 %.
+     - shown (G5)
    * - F5
      - CI runs 40-62 minutes.
      - high
@@ -318,20 +318,20 @@ res and cap low); the vco bench runs each at -40 and 125 C.
    * - G5
      - The agreement row divides by the transistor run's starting error, which drifts as much in ten cycles.
      - high
-     - A true phase step of about 1 ns, from a transistor run of its own or the difference of two runs from one state, with the model from the same state. Not built yet.
-     - ``.ci/run`` on 3c0a212, bench loop, the old measure: 38.9 / 50.6 / 27.8 %.
-     - open (signoff/pending: model_agreement)
+     - The response to a 1 ns phase step as the difference of two transistor runs from one state (run A, REF 40 ps ahead, ten cycles; run B, REF a further 1 ns ahead, six cycles), which cancels the start's drift, against the model run twice from the same state; agreement = worst over cycles 2-6 of the difference over the step. Tests: the pump times 2 (42.0 %), times 0.5 (26.2 %) and its sign swapped (128 %) fail the row; a missing or garbled agree file fails (``make -C model test``: test_loopsim 432 checks).
+     - ``.ci/run`` on a clean clone of 8eb2e0c, bench loop (schematic, the model from the same state): 0.78 / 1.68 / 1.94 % (tt / ss / ff), worst 7.8 / 16.8 / 19.5 ps at cycles 6 / 6 / 5, steps 998.0 / 999.6 / 1001.7 ps. By hand at N 16 (``bash benches/model.sh loop CORNER 16``): 1.25 / 1.78 / 1.75 %. The old measure on 3c0a212: 38.9 / 50.6 / 27.8 %.
+     - shown
    * - G6
      - The transistor run starts its slow bias nodes from the DC point, so its phase error walks (ss, N 16: +35.6 to -60.4 ps in ten cycles).
      - medium
-     - The slow nodes from their running values, and the drift printed. Not built yet.
-     - ``.ci/run`` on 3c0a212, bench loop: first and last cycle 35.6 / -18.5, 47.1 / -18.2, 42.0 / -6.4 ps (tt / ss / ff).
+     - The filter starts at rest (its three nodes at their charge-weighted level), the VCO's slow nodes from the frequency pass, a carried start frequency 0.002 % off retuned; loop.drift_ps printed (run A against its own step response over six cycles). Tried and not adopted: the pump's bias lines from the pass (doc/failures.md, loop 12-16); the suspect left is the pump's cyclic state from the settling run, whose IRP is a fitted replica.
+     - ``.ci/run`` on 8eb2e0c, bench loop: 8.9 / 6.8 / 13.1 ps (tt / ss / ff) at N 32; by hand at N 16 17.7 / 36.2 / 17.9 ps; every run locked. Before (3c0a212): first and last cycle 35.6 / -18.5, 47.1 / -18.2, 42.0 / -6.4 ps.
      - open (signoff/pending: review-G6)
    * - G7
      - The CI budget after the agreement run, the jitter estimate, the extraction and the flow.
      - medium
      - 150 CPU-minutes summed over the simulations and 30 minutes on 8 cores; each bench prints its time.
-     - ``.ci/run`` on a clean clone of 3c0a212 (8 cores): 11 min 22 s, 50.8 CPU-minutes, green.
+     - ``.ci/run`` on a clean clone of 3c0a212 (8 cores): 11 min 22 s, 50.8 CPU-minutes, green; on 8eb2e0c, with the agreement's run B and the staircase: 12 min 43 s, 63.5 CPU-minutes, green (SIGNOFF OPEN, 22 of 29 rows, faults 4 of 4).
      - shown
 
 3. Severity and status

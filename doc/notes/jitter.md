@@ -203,7 +203,7 @@ Plot: tools/plot_phase_noise.py.
 
 ## 5. Results
 
-### 5.1 The current chain (`.ci/run` on a clean clone of 3c0a212, bench model, 2026-12-21, schematic)
+### 5.1 The current chain (`.ci/run` on clean clones of 3c0a212 and 8eb2e0c, bench model, 2026-12-21 and 22, schematic; the same figures)
 
 An estimate from simulated sensitivities and device noise. Run folders
 build/signoff/climb/spec/model/CORNER/jitter of that clone.
@@ -229,7 +229,8 @@ Each group's share, ps and % of the variance (the bench's log):
 
 Phase noise by source at tt: doc/plots/phase_noise_tt.png
 (`python3 tools/plot_phase_noise.py doc/plots/phase_noise_tt.png TITLE
-PN_CSV` on the tt run's jitter/pn.csv; an estimate). The output's phase
+PN_CSV` on the tt run's jitter/pn.csv of the clone of 8eb2e0c; an
+estimate). The output's phase
 noise is flat near -85 to -95 dBc/Hz from 10 kHz to 1 MHz: the chain's
 flicker frequency noise, high-passed by the loop, below the bandwidth, and
 its white part together with R3's near and above it.
