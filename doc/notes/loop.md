@@ -273,6 +273,21 @@ twelve runs at once on 8 cores, 2026-12-21, schematic; the fit of
 The first frequency pass runs beside the settling run. The transistor run
 is about 1.2-1.6 s of one thread per simulated nanosecond, the most at ff.
 
+With the VCO's new current chain and the phase step's run B (`.ci/run` on
+a clean clone of 8eb2e0c, twelve runs at once on 8 cores, 2026-12-22,
+schematic), on a machine that ran every part about three times faster:
+
+| part | tt | ss | ff |
+|---|---|---|---|
+| calibration | 34 | 33 | 40 |
+| settling run (8 us) | 86 | 74 | 95 |
+| frequency pass | 55 | 62 | 77 |
+| run A (ten cycles) | 192 | 208 | 240 |
+| run B (the 1 ns step, six cycles, beside run A) | 147 | 139 | 180 |
+| the fit | 41 | 37 | 45 |
+| whole, CPU | 555 | 553 | 677 |
+| whole, wall | 449 | 450 | 511 |
+
 ## 6. Agreement with the model (row model_agreement) and the run's drift
 
 ### 6.1 The measure: a 1 ns phase step, two runs from one state
