@@ -182,7 +182,7 @@ IsfFit fit_isf(const std::vector<std::vector<double>>& edges, const std::vector<
   if (kicks.empty()) throw Error("isf: no kicks");
   IsfFit r;
   const double t_first = kicks.front().t;
-  // period over the lead: na's rising edges before the first kick
+  // period over the run-in: na's rising edges before the first kick
   std::vector<double> lead;
   for (double t : edges[0])
     if (t < t_first) lead.push_back(t);
@@ -192,17 +192,17 @@ IsfFit fit_isf(const std::vector<std::vector<double>>& edges, const std::vector<
   std::sort(d.begin(), d.end());
   const double T = d[1];
   r.period_s = T;
-  // the lead's last whole cycle, ending a margin before the first kick
+  // the run-in's last whole cycle, ending a margin before the first kick
   size_t il = lead.size() - 1;
   while (il > 0 && lead[il] + T > t_first - 0.05 * T) --il;
-  if (il < 2) throw Error("isf: no whole cycle in the lead");
+  if (il < 2) throw Error("isf: no whole cycle in the run-in");
   r.t_lead = lead[il];
   // each type's place in the cycle
   for (size_t e = 0; e < 6; ++e) {
     std::vector<double> ph;
     for (double t : edges[e])
       if (t > r.t_lead - 2.2 * T && t < t_first - 0.05 * T) ph.push_back(wrap01((t - r.t_lead) / T));
-    if (ph.size() < 2) throw Error("isf: edge type " + std::to_string(e) + " has under two edges in the lead");
+    if (ph.size() < 2) throw Error("isf: edge type " + std::to_string(e) + " has under two edges in the run-in");
     double s = 0;
     for (double x : ph) {
       double y = x;

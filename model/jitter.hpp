@@ -103,8 +103,8 @@ struct IsfPoint {
   int edges = 0;
 };
 struct IsfFit {
-  double period_s = 0;       // over the lead
-  double t_lead = 0;         // na rising edge that starts the lead's last whole cycle
+  double period_s = 0;       // over the run-in
+  double t_lead = 0;         // na rising edge that starts the run-in's last whole cycle
   std::vector<double> p;     // p_e, six types
   std::vector<IsfPoint> pts;
 };

@@ -65,7 +65,7 @@ int cmd_isf(const std::string& dir, double gap, int instants, double settle) {
   const std::vector<jitter::Kick> kicks = jitter::read_kicks(dir + "/kicks.txt");
   const auto& t = w.scale();
   auto node = [&](const std::string& n) -> const std::vector<double>& { return w.get("v(xvco." + n + ")"); };
-  // level: the middle of na's swing over the lead
+  // level: the middle of na's swing over the run-in
   double lo = 1e300, hi = -1e300;
   for (size_t i = 0; i < t.size() && t[i] < kicks.front().t; ++i) {
     lo = std::min(lo, node("na")[i]);
@@ -119,7 +119,7 @@ int cmd_isf(const std::string& dir, double gap, int instants, double settle) {
       " MHz/V on vbn (" + std::to_string(gg.cycles) + " cycles, residual " + fmt(gg.rms_hz / 1e3, "%.2f") + " kHz)");
   std::map<std::string, double> gain{{"p", gg.kp}, {"n", gg.kn}};
 
-  // the frozen instants over the lead's last whole cycle
+  // the frozen instants over the run-in's last whole cycle
   std::ofstream fz(dir + "/freeze.txt");
   fz << "k t theta";
   for (const char* n : kHeld) fz << " v_" << n;
@@ -144,7 +144,7 @@ int cmd_isf(const std::string& dir, double gap, int instants, double settle) {
     g << "isf_rms_" << n << " = " << fmt(isf.rms(n), "%.6e") << "\nisf_mean_" << n << " = "
       << fmt(isf.mean(n), "%.6e") << "\n";
   if (!g) throw Error("cannot write " + dir + "/gain.txt");
-  say("ring " + fmt(1 / T / 1e6, "%.4f") + " MHz over the lead; " + std::to_string(fit.pts.size()) +
+  say("ring " + fmt(1 / T / 1e6, "%.4f") + " MHz over the run-in; " + std::to_string(fit.pts.size()) +
       " kicks, largest jump " + fmt(hmax * 1e12) + " ps, largest fit residual " + fmt(worst_rms * 1e12) + " ps");
   for (const char* n : {"na", "pa", "qa"})
     say("ISF " + std::string(n) + ": rms " + fmt(isf.rms(n)) + " rad/C, mean " + fmt(isf.mean(n)) + " rad/C, " +

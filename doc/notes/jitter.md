@@ -246,7 +246,7 @@ An estimate from simulated sensitivities and device noise.
 | ff -40 C | 83.37 | -78.1 | 5.81 MHz | -97.0; 1.87 MHz | 174.6 / 92.1 | 16, 0.943 V, 803 MHz/V, 20.2 uA, 1.086 MHz |
 
 Gate-line gain (kp on vbp, kn on vbn): tt -1351 / 3649 MHz/V, ss -1400 /
-2243, ff -1240 / 4896. The ring over the lead: 799.22 (tt), 797.09 (ss),
+2243, ff -1240 / 4896. The ring over the run-in (before the first kick): 799.22 (tt), 797.09 (ss),
 799.12 MHz (ff): the fit's lock point lands within 0.4 % of 800 MHz.
 
 Each source's share, ps and % of the variance (`build/bin/jitter total` on
