@@ -40,7 +40,8 @@ estimate misses its row: they stand on the pending list (signoff/pending).
 
 Every figure is from the schematic (kit devices with junction areas and
 estimated wire loads, ngspice 45), from the logic's RTL simulation, or an
-estimate (small-signal analysis of schematic data), as it says; nothing is
+estimate (small-signal analysis of schematic data; the jitter and phase
+noise from simulated sensitivities and device noise), as it says; nothing is
 drawn yet, so no figure is from an extracted layout. Each names the run
 that made it. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap
 high), ff (1.89 V, -40 C, res and cap low). The review findings and the run
