@@ -8,6 +8,8 @@
 # sensitivities and device noise: ngspice's devices are silent in a transient.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
+# shellcheck source=benches/vco_guide.sh
+. "$root/benches/vco_guide.sh"
 cd "$root"
 jit=$root/build/bin/jitter
 loopsim=$root/build/bin/loopsim
@@ -44,8 +46,7 @@ w_kick=20e-12                # s, base of the triangular pulse
 seg=6                        # cycles a gate-line step
 dv=5e-3                      # V, the step on a gate line
 instants=16                  # frozen instants over one cycle
-# duty loop's settled vc by corner (benches/duty.sh at 800 MHz)
-case $corner in ss) vc_loop=1.102 ;; ff) vc_loop=0.990 ;; *) vc_loop=1.068 ;; esac
+vc_loop=$(vc_loop_of "$corner")
 
 calc() { awk "BEGIN{printf \"%.10g\", $1}"; }
 fig() { local v; v=$(sed -n "s/^$2 = //p" "$1" | head -n 1); [ -n "$v" ] || fail "no $2 in $1"; echo "$v"; }

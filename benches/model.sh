@@ -5,6 +5,8 @@
 # usage: bash benches/model.sh [loop] [tt|ss|ff] [N]   (doc/notes/model-fit.md)
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
+# shellcheck source=benches/vco_guide.sh
+. "$root/benches/vco_guide.sh"
 cd "$root"
 meas=$root/build/bin/meas
 loopsim=$root/build/bin/loopsim
@@ -49,8 +51,7 @@ steps_min=22         # checked on each window
 # pump: hold per point, us; longer after an IR step (vbn's 7.2 pF)
 hold=1
 hold_ir=1.5
-# duty loop's settled vc by corner (benches/duty.sh at 800 MHz)
-case $corner in ss) vc_loop=1.066 ;; ff) vc_loop=0.947 ;; *) vc_loop=1.024 ;; esac
+vc_loop=$(vc_loop_of "$corner")
 
 # figure "name = number" from a meas output
 fig() { local v; v=$(sed -n "s/^$2 = //p" "$1" | head -n 1); [ -n "$v" ] || fail "no $2 in $1"; echo "$v"; }
@@ -68,19 +69,6 @@ run_deck() { # PART DIR DECK [TEMP]
 }
 book() { cpu_part[$1]=$(cat "$2/cpu.txt"); log "$1: ngspice cpu ${cpu_part[$1]} s ($2)"; }
 
-# guide frequency, Hz (benches/vco.sh's straight lines)
-guide() { # band frac corner temp
-  awk -v b="$1" -v fr="$2" -v c="$3" -v T="$4" 'BEGIN{
-    if (c == "ss") { m0 = 0.845; m31 = 0.760; h0 = 0.749; h31 = 0.708; gl = 0.70; gh = 1.27 }
-    else if (c == "ff") { m0 = 1.331; m31 = 1.399; h0 = 1.141; h31 = 1.229; gl = 0.65; gh = 1.36 }
-    else { m0 = 1.076; m31 = 1.041; h0 = 0.903; h31 = 0.930; gl = 0.67; gh = 1.31 }
-    if (c == "tt") {
-      if (T <= 27) { a0 = m0 + (1 - m0) * (T + 40) / 67; a31 = m31 + (1 - m31) * (T + 40) / 67 }
-      else { a0 = 1 + (h0 - 1) * (T - 27) / 98; a31 = 1 + (h31 - 1) * (T - 27) / 98 }
-    } else { a0 = m0 + (h0 - m0) * (T + 40) / 165; a31 = m31 + (h31 - m31) * (T + 40) / 165 }
-    g = (fr < 0.5) ? 1 + (fr - 0.5) * (1 - gl) / 0.18 : 1 + (fr - 0.5) * (gh - 1) / 0.18
-    printf "%.5g\n", 1110e6 * 0.965^b * (a0 + (a31 - a0) * b / 31) * g }'
-}
 # ---- 1. VCO grid: schedule ----
 # Each (temperature, level) is one transient from an operating point at
 # band 31, where no plate is off: a start at band 0 left every plate to

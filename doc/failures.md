@@ -304,6 +304,12 @@ from schematic simulation (ngspice, the kit's models).
    outside the chain, and less resistance in the filter, which changes the
    band plan, the pump and the loop (signoff/pending, jitter).
 
+6. The jitter bench still held the output-buffer tap's duty-loop level of
+   the first chain (1.068 / 1.102 / 0.990 V), a copy that the VCO's new
+   chain had changed in benches/vco.sh and model.sh only. Fix: the level
+   and the guide frequency in one sourced file, benches/vco_guide.sh;
+   tt then read 15.7884 ps against 15.7885 (build/run/g-model-tt).
+
 ## loop
 1. The first transistor run from lock drifted 0.7% off frequency. Cause: the
    oscillator of the settling run is fitted on the VCO bench, whose taps and
