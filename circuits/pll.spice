@@ -10,7 +10,7 @@
 * bias; IB_CP and IR_CP are spares, open (a mirror output open draws nothing)
 xbias VDD VSS EN ib_cmp ib_cp ib_vco ir_cp ir_vco bias
 xpfd VDD VSS REF FB up upb dn dnb pfd
-* pump reference: the ring's summed current, IRP = I_sum / 12
+* pump reference: the ring's summed current, IRP = I_sum / 54
 xcp VDD VSS EN up upb dn dnb T0 T1 T2 T3 T4 irp cpout cp
 xlpf VSS cpout VCTRL PRE PREB vtap lpf
 xvco VDD VSS EN VCTRL ir_vco ib_vco
