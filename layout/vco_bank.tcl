@@ -1,44 +1,46 @@
 # ----------------------------------------------------------------------------
 # vco_bank.tcl  Band bank, gate drivers and plate bias layout
 # ----------------------------------------------------------------------------
-# Cell vco_bankblk, origin at the lower left corner, sizes in um.
+# Cell vco_bankblk: origin at the lower left corner, outline 167.0 x 37.0 um.
 #
-#   pin    layer   edge     centre (x, y)            note
-#   na     met4    top      (8.4, 36.5)              0.8 wide
-#   nb     met4    top      (5.9, 36.5)              0.8 wide
-#   nc     met4    top      (3.4, 36.5)              0.8 wide
-#   T1     met2    bottom   (7.7, 0)                 0.26 wide
-#   Tk     met2    bottom   (7.7 + 5 (k - 1), 0)     k = 1 .. 31, 5.0 pitch
-#   T31    met2    bottom   (157.7, 0)
-#   VDD    met1    west     (0, 9.7)                 rail, 0.8 high, full width
-#   VSS    met1    west     (0, 0.9)                 rail, 0.8 high, full width
-#   vbp    met3    east     (167.0, 7.615)           0.31 high
+#   pin    layer   edge     centre (x, y) um           width
+#   VDD    met1    west     (0.15, 9.7)                rail 0.8, full width
+#   VSS    met1    west     (0.15, 0.9)                rail 0.8, full width
+#   vbp    met3    east     (166.85, 7.615)            0.34
+#   na     met4    top      (8.4, 36.85)               0.8
+#   nb     met4    top      (5.9, 36.85)               0.8
+#   nc     met4    top      (3.4, 36.85)               0.8
+#   Tk     met2    bottom   (7.7 + 5.0 (k - 1), 0.13)  0.26, k = 1 .. 31
 #
-# Build alone: VCO_BANK_ALONE=1 magic -dnull -noconsole \
-#   -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_bank.tcl
-# writes build/layout/vco_bankblk.mag and its extraction.
+# VDD and VSS rails run from edge to edge, the other VSS rails join them on
+# met2 at x = 1.0.  Every MIM edge lies 1.34 um or more inside the outline
+# (capm.11), so met3 outside the cell needs no extra keep-out.
+#
+# Stand-alone build, checks and extraction into build/layout/:
+#   VCO_BANK_ALONE=1 magic -dnull -noconsole \
+#     -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_bank.tcl
 
 namespace eval vco_bank {
-    # column pitch and rows
-    variable pitch    5.0
-    variable x1      10.0
+    # columns: one bank unit of each bank and one driver per column
+    variable pitch    5.0   ;# 3.35 MIM + 0.2 plate rim + 1.34 capm.11, rounded
+    variable x1      10.0   ;# column 1, west of it the nb and nc risers
     variable ncol    31
-    variable east   167.0
-    variable top     36.5
+    variable east   167.0   ;# XMK and the vbp pin east of column 31
+    variable top     37.0   ;# 1.5 um above the top row's MIM edge
 
-    # driver band rows
-    variable rail0    0.5
-    variable kd_db    1.8
-    variable vk_lo    2.96
-    variable rail1    3.8
-    variable vk3_lo   5.0
-    variable dn_db    5.1
-    variable dp_org   8.175
+    # driver band rows (y of lower edges)
+    variable rail0    0.5   ;# VSS, sources of the replica
+    variable kd_db    1.8   ;# replica diffusion, w 1
+    variable vk_lo    2.96  ;# vk strap over the replica gate pads
+    variable rail1    3.8   ;# VSS, first inverter sources
+    variable vk3_lo   5.0   ;# vk rail on met3, second inverter sources
+    variable dn_db    5.1   ;# driver NMOS diffusion, w 0.42
+    variable dp_org   8.175 ;# driver PMOS origin, flipped: gate pads face down
     variable vdd_lo   9.3
     variable nw_lo    7.0
     variable nw_hi   10.6
 
-    # bank rows, c nearest the drivers
+    # bank rows, c nearest the drivers; 8.5 um a row fits the 5.5 um switch
     variable bank_y0  {c 11.5 b 20.0 a 28.5}
     variable trunk_x0 {a 8.0 b 5.5 c 3.0}
 
@@ -50,6 +52,9 @@ namespace eval vco_bank {
     variable cap_s {2 2 2 2 2 2 2 2.06 2.08 2.13 2.18 2.22 2.28 2.33 2.38
         2.43 2.48 2.54 2.59 2.65 2.72 2.77 2.82 2.88 2.94 3.01 3.07 3.14
         3.21 3.27 3.35}
+
+    # pins, drawn last in port order
+    variable pins {}
 }
 
 # ----------------------------------------------------------------------------
@@ -92,10 +97,10 @@ proc vco_bank::tap {kind xa xb y} {
     rect mcon $xa [expr {$y - 0.085}] $xb [expr {$y + 0.085}]
 }
 
-# horizontal rail of metal1 with a tap strip inside
+# horizontal rail of metal1, its tap strip 1 um inside the ends
 proc vco_bank::rail {kind xa xb ylo} {
     rect m1 $xa $ylo $xb [expr {$ylo + 0.8}]
-    tap $kind [expr {$xa + 0.4}] [expr {$xb - 0.4}] [expr {$ylo + 0.4}]
+    tap $kind [expr {$xa + 1.0}] [expr {$xb - 1.0}] [expr {$ylo + 0.4}]
 }
 
 proc vco_bank::place {cell orient x y} {
@@ -104,9 +109,22 @@ proc vco_bank::place {cell orient x y} {
 }
 
 proc vco_bank::pin {name layer xa ya xb yb} {
-    box values [um $xa] [um $ya] [um $xb] [um $yb]
-    label $name c $layer
-    port make
+    variable pins
+    dict set pins $name [list $layer $xa $ya $xb $yb]
+}
+
+proc vco_bank::ports {} {
+    variable pins
+    set order {VDD VSS vbp na nb nc}
+    for {set k 1} {$k <= 31} {incr k} {lappend order T$k}
+    set index 1
+    foreach name $order {
+        lassign [dict get $pins $name] layer xa ya xb yb
+        box values [um $xa] [um $ya] [um $xb] [um $yb]
+        label $name c $layer
+        port make $index
+        incr index
+    }
 }
 
 # kit device cells, one per size
@@ -261,13 +279,18 @@ proc vco_bank::bank {row} {
 
 proc vco_bankblk_draw {} {
     namespace eval vco_bank {
+        # start from an empty cell
         load vco_bankblk
-        box values 0 0 0 0
+        select clear
+        box values -10um -10um [um [expr {$east + 10}]] [um [expr {$top + 10}]]
+        select area
+        delete
+        set pins {}
 
         # driver band rails
         rail p 0.0 $east $rail0
         rail p 0.4 $east $rail1
-        rect nwell 0.0 $nw_lo $east $nw_hi
+        rect nwell 0.5 $nw_lo [expr {$east - 0.5}] $nw_hi
         rail n 0.0 $east $vdd_lo
 
         replica
@@ -294,7 +317,7 @@ proc vco_bankblk_draw {} {
         via1 [expr {$xk - 0.1}] [expr {$yk - 0.35}] x
         via2 [expr {$xk - 0.1}] [expr {$yk - 0.35}]
         rect m3 [expr {$xk - 0.29}] [expr {$yk - 0.52}] $east [expr {$yk - 0.18}]
-        pin vbp m3 [expr {$east - 0.3}] [expr {$yk - 0.505}] $east [expr {$yk - 0.195}]
+        pin vbp m3 [expr {$east - 0.3}] [expr {$yk - 0.52}] $east [expr {$yk - 0.18}]
 
         # banks and their trunks to the top edge
         foreach row {c b a} {
@@ -322,6 +345,7 @@ proc vco_bankblk_draw {} {
 
         pin VSS m1 0.0 $rail0 0.3 [expr {$rail0 + 0.8}]
         pin VDD m1 0.0 $vdd_lo 0.3 [expr {$vdd_lo + 0.8}]
+        ports
     }
     select clear
     return vco_bankblk
@@ -355,6 +379,7 @@ if {[info exists env(VCO_BANK_ALONE)]} {
     ext2spice lvs
     ext2spice -o vco_bankblk.lvs.spice
     ext2spice cthresh 0
+    ext2spice hierarchy off
     ext2spice -o vco_bankblk.cap.spice
     quit -noprompt
 }
