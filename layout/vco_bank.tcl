@@ -7,9 +7,9 @@
 #   VDD    met1    west     (0.15, 9.7)                rail 0.8, full width
 #   VSS    met1    west     (0.15, 0.9)                rail 0.8, full width
 #   vbp    met3    east     (166.85, 7.615)            0.34
-#   na     met4    top      (8.4, 36.85)               0.8
-#   nb     met4    top      (5.9, 36.85)               0.8
-#   nc     met4    top      (3.4, 36.85)               0.8
+#   na     met4    top      (8.25, 36.85)              0.5
+#   nb     met4    top      (5.75, 36.85)              0.5
+#   nc     met4    top      (3.25, 36.85)              0.5
 #   Tk     met2    bottom   (7.7 + 5.0 (k - 1), 0.13)  0.26, k = 1 .. 31
 #
 # VDD and VSS rails run from edge to edge, the other VSS rails join them on
@@ -267,9 +267,10 @@ proc vco_bank::bank {row} {
         place [mim $s] 90 $cx [expr {$ytop - $s / 2.0 - 0.73}]
     }
 
-    # trunk over the top plates, then to the top edge
+    # trunk inside the top plates' edge: a wider one off the plates doubled
+    # the coupling between neighbouring ring nodes
     set xw [dict get $trunk_x0 $row]
-    rect m4 $xw [expr {$ytop - 0.5}] [expr {[colx $ncol] + 2.0}] [expr {$ytop + 0.4}]
+    rect m4 $xw [expr {$ytop - 0.6}] [expr {[colx $ncol] + 1.2}] [expr {$ytop - 0.2}]
     return $ytop
 }
 
@@ -323,8 +324,8 @@ proc vco_bankblk_draw {} {
         foreach row {c b a} {
             set yt [bank $row]
             set xw [dict get $trunk_x0 $row]
-            rect m4 $xw [expr {$yt - 0.5}] [expr {$xw + 0.8}] $top
-            pin n$row m4 $xw [expr {$top - 0.3}] [expr {$xw + 0.8}] $top
+            rect m4 $xw [expr {$yt - 0.6}] [expr {$xw + 0.5}] $top
+            pin n$row m4 $xw [expr {$top - 0.3}] [expr {$xw + 0.5}] $top
         }
 
         # g lines from the second inverter to the top bank
