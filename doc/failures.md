@@ -602,3 +602,15 @@ from schematic simulation (ngspice, the kit's models).
    its ff point (band 18 at 0.50 VDD, from ff -40 C 1.89 V) gave one edge
    in the frequency probe. Fix: a first point for ff-hot in
    benches/crossings.sh (band 12, 0.464 VDD): 800.1 MHz, duty 50.2%.
+
+## layout, bank block (layout/vco_bank.tcl, Magic full rules, netgen)
+1. Magic's full DRC found 8 errors on the first build. The VDD rail's n-tap
+   ran 0.18 um past the well at the east end (diff/tap.10), because the well
+   stopped short of the rail's end, and the met3 on the vbp via2 was no
+   taller than the via (met3.4). Fix: every tap strip ends 1 um inside its
+   rail, the well 0.5 um inside the outline, and the vbp met3 is 0.34 um
+   high; 0 errors, hierarchical and flattened.
+2. Neighbouring ring nodes coupled 1.39 fF (na to nb) and 1.26 fF (nb to
+   nc) in the first extraction. Cause: each 0.9 um trunk overhung its top
+   plates' edge and ran 155 um parallel to the next row's. Fix: a 0.4 um
+   trunk inside the top plates' edge and 0.5 um risers: 0.11 and 0.41 fF.
