@@ -604,9 +604,9 @@ from schematic simulation (ngspice, the kit's models).
    benches/crossings.sh (band 12, 0.464 VDD): 800.1 MHz, duty 50.2%.
 
 ## layout, bank block (layout/vco_bank.tcl, Magic full rules, netgen)
-1. Magic's full DRC found 8 errors on the first build. The VDD rail's n-tap
-   ran 0.18 um past the well at the east end (diff/tap.10), because the well
-   stopped short of the rail's end, and the met3 on the vbp via2 was no
+1. Magic's full DRC flagged two rules on the first build. The well enclosed
+   the VDD rail's n-tap by less than 0.18 um at the east end (diff/tap.10),
+   because it stopped 0.5 um short of the rail's end, and the met3 on the vbp via2 was no
    taller than the via (met3.4). Fix: every tap strip ends 1 um inside its
    rail, the well 0.5 um inside the outline, and the vbp met3 is 0.34 um
    high; 0 errors, hierarchical and flattened.
