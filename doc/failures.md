@@ -606,10 +606,10 @@ from schematic simulation (ngspice, the kit's models).
 ## layout, bank block (layout/vco_bank.tcl, Magic full rules, netgen)
 1. Magic's full DRC flagged two rules on the first build. The well enclosed
    the VDD rail's n-tap by less than 0.18 um at the east end (diff/tap.10),
-   because it stopped 0.5 um short of the rail's end, and the met3 on the vbp via2 was no
-   taller than the via (met3.4). Fix: every tap strip ends 1 um inside its
-   rail, the well 0.5 um inside the outline, and the vbp met3 is 0.34 um
-   high; 0 errors, hierarchical and flattened.
+   because it stopped 0.5 um short of the rail's end, and the met3 on the
+   vbp via2 was no taller than the via (met3.4). Fix: every tap strip ends
+   1 um inside its rail, the well 0.5 um inside the outline, and the vbp
+   met3 is 0.34 um high; 0 errors, hierarchical and flattened.
 2. Neighbouring ring nodes coupled 1.39 fF (na to nb) and 1.26 fF (nb to
    nc) in the first extraction. Cause: each 0.9 um trunk overhung its top
    plates' edge and ran 155 um parallel to the next row's. Fix: a 0.4 um
