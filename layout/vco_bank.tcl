@@ -364,7 +364,7 @@ if {[info exists env(VCO_BANK_ALONE)]} {
     vco_bankblk_draw
     load vco_bankblk
     select top cell
-    puts "bbox_um [box values]"
+    puts "bbox_um [lmap v [box values] {magic::i2u $v}]"
     writeall force
     drc style drc(full)
     drc on
