@@ -33,6 +33,15 @@ LOGICB   := $(BUILD)/bin/logic_bench
 TESTLB   := $(OBJ)/test_logic_bench
 FIT_TT   ?= ../tests/cases/fit-tt
 
+# the bring-up routines (fw/) on the model through the register shim
+FW       := ../fw
+FWOBJ    := $(BUILD)/obj/fw
+BRINGUP  := $(BUILD)/bin/bringup
+TESTBU   := $(OBJ)/test_bringup
+BUOBJ    := $(OBJ)/bringup_bus.o $(OBJ)/bringup_cases.o
+MUTANTS  := $(basename $(notdir $(wildcard $(FW)/mutants/*.patch)))
+FW_INC   := -I$(FW)
+
 # sweep inputs: the VCO's gain table, the pump and filter tables, K
 GAIN   ?= vco_gain.csv
 PUMP   ?= cp_pump.csv
@@ -40,7 +49,7 @@ FILTER ?= lpf_corners.csv
 K      ?= 290
 CASES  ?= $(BUILD)/run/loop-sweep-cases.csv
 
-all: $(LOOPCALC) $(LOOPSIM) $(LOGICB) $(JITTER)
+all: $(LOOPCALC) $(LOOPSIM) $(LOGICB) $(JITTER) $(BRINGUP)
 
 $(OBJ)/%.o: %.cpp $(HEADERS)
 	@mkdir -p $(OBJ)
@@ -91,10 +100,37 @@ $(TESTJT): $(LIBOBJ) $(JITOBJ) $(OBJ)/test_jitter.o
 $(TESTLC): $(LIBOBJ) $(OBJ)/test_loopcalc.o
 	$(CXX) $(CXXFLAGS) $^ -o $@
 
-test: $(LOOPCALC) $(LOOPSIM) $(TESTLC) $(TESTLS) test-logic-bench $(TESTJT) $(JITTER)
+test: $(LOOPCALC) $(LOOPSIM) $(TESTLC) $(TESTLS) test-logic-bench $(TESTJT) $(JITTER) test-bringup
 	$(TESTLC) $(abspath $(LOOPCALC))
 	$(TESTLS)
 	$(TESTJT) $(abspath $(JITTER))
+
+# the routines compiled from fw/, linked with the model through the shim
+FW_SRC   := $(FW)/climb_fw.c $(wildcard $(FW)/*.h) $(FW)/Makefile
+$(FWOBJ)/climb_fw.o: $(FW_SRC)
+	$(MAKE) -s -C $(FW) all
+$(FWOBJ)/mut-%/climb_fw.o: $(FW)/mutants/%.patch $(FW_SRC)
+	$(MAKE) -s -C $(FW) $@
+$(BUOBJ) $(OBJ)/bringup_main.o $(OBJ)/test_bringup.o: $(VLT)/Vclimb_ctrl.h $(wildcard $(FW)/*.h)
+$(OBJ)/bringup_%.o: bringup_%.cpp $(HEADERS)
+	@mkdir -p $(OBJ)
+	$(CXX) $(CXXFLAGS) $(VLT_INC) $(FW_INC) -c $< -o $@
+$(OBJ)/test_bringup.o: test_bringup.cpp $(HEADERS)
+	$(CXX) $(CXXFLAGS) $(VLT_INC) $(FW_INC) -c $< -o $@
+
+bringup: $(BRINGUP)
+$(BRINGUP): $(LIBOBJ) $(SIMOBJ) $(BUOBJ) $(OBJ)/bringup_main.o $(FWOBJ)/climb_fw.o $(VLT_LIBS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $^ -pthread -o $@
+
+# one binary a planted bug (fw/mutants), for the tests only
+$(OBJ)/bringup-mut-%: $(LIBOBJ) $(SIMOBJ) $(BUOBJ) $(OBJ)/bringup_main.o $(FWOBJ)/mut-%/climb_fw.o $(VLT_LIBS)
+	$(CXX) $(CXXFLAGS) $^ -pthread -o $@
+$(TESTBU): $(LIBOBJ) $(SIMOBJ) $(BUOBJ) $(OBJ)/test_bringup.o $(FWOBJ)/climb_fw.o $(VLT_LIBS)
+	$(CXX) $(CXXFLAGS) $^ -pthread -o $@
+
+test-bringup: $(TESTBU) $(BRINGUP) $(foreach m,$(MUTANTS),$(OBJ)/bringup-mut-$(m))
+	$(TESTBU) $(abspath $(BRINGUP)) $(abspath $(OBJ)) $(abspath $(FIT_TT)) $(MUTANTS)
 
 # the logic bench: known answers of its functions and its command
 logic-bench: $(LOGICB)
@@ -143,6 +179,6 @@ pump-table:
 	  tail -n +2 $$f >> $$out; done; mv $$out $(PUMP)
 
 clean:
-	rm -rf $(OBJ) $(LOOPCALC) $(LOOPSIM) $(LOGICB) $(JITTER)
+	rm -rf $(OBJ) $(FWOBJ) $(LOOPCALC) $(LOOPSIM) $(LOGICB) $(JITTER) $(BRINGUP)
 
-.PHONY: all test logic-bench test-logic-bench sweep choose-k filter-table pump-table clean
+.PHONY: all test logic-bench bringup test-bringup test-logic-bench sweep choose-k filter-table pump-table clean
