@@ -10,6 +10,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 meas=$root/build/bin/meas
 loopsim=$root/build/bin/loopsim
+bringup=$root/build/bin/bringup
 fail() { echo "model.sh: $*" >&2; exit 1; }
 log() { echo "model.sh: $*" >&2; }
 [ -x "$meas" ] || fail "no $meas (make -C meas)"
@@ -341,6 +342,17 @@ if [ $mode = model ]; then
   grep '^case ' "$top/loopsim.txt" | sed 's/^/model.sh: worst /' >&2 || fail "loopsim named no case"
   cpu_ls=$(awk '{printf "%.2f", $1 + $2}' "$lt"); rm -f "$lt"
   log "loopsim: cpu $cpu_ls s, wall $((SECONDS - ls_start)) s"
+  # the bring-up routines from cold on the same fit (doc/notes/bringup.md)
+  [ -x "$bringup" ] || fail "no $bringup (make -C model bringup)"
+  bt=$(mktemp "$top/bringup.XXXXXX")
+  bu_start=$SECONDS
+  /usr/bin/time -f "%U %S" -o "$bt" "$bringup" --fit "$fit" > "$top/bringup.txt" 2> "$top/bringup.err" \
+    || { cat "$top/bringup.err" >&2; fail "bringup failed on $fit"; }
+  sed -n 's/^model\.\(bringup_failures = [0-9][0-9]*\)$/\1/p' "$top/bringup.txt" | grep -E '^bringup_failures = ' \
+    || fail "bringup printed no bringup_failures ($top/bringup.txt)"
+  grep -E '^(bringup|case bringup)' "$top/bringup.txt" | sed 's/^/model.sh: /' >&2
+  cpu_bu=$(awk '{printf "%.2f", $1 + $2}' "$bt"); rm -f "$bt"
+  log "bringup: cpu $cpu_bu s, wall $((SECONDS - bu_start)) s ($top/bringup.txt)"
   # random jitter by source on the same fit, an estimate from simulated
   # sensitivities and device noise (benches/jitter.sh, doc/notes/jitter.md)
   FIT_DIR=$fit bash "$root/benches/jitter.sh" "$corner" "$top/jitter" > "$top/jitter.txt" \
@@ -349,7 +361,7 @@ if [ $mode = model ]; then
   grep '^jitter_ps = ' "$top/jitter.txt"
   cpu_j=$(fig "$top/jitter.txt" cpu_s)
   echo "wall_s = $((SECONDS - t_start))"
-  echo "cpu_s = $(calc "$cpu_fit + $cpu_ls + $cpu_j")"
+  echo "cpu_s = $(calc "$cpu_fit + $cpu_ls + $cpu_bu + $cpu_j")"
   exit 0
 fi
 
