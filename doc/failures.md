@@ -602,3 +602,19 @@ from schematic simulation (ngspice, the kit's models).
    its ff point (band 18 at 0.50 VDD, from ff -40 C 1.89 V) gave one edge
    in the frequency probe. Fix: a first point for ff-hot in
    benches/crossings.sh (band 12, 0.464 VDD): 800.1 MHz, duty 50.2%.
+
+## bring-up
+1. The unreachable case on a 50 MHz reference (N 32, 1.6 GHz) locked. Cause:
+   band 0 reaches 1.86 GHz with VCTRL at the supply (tt fit, 27 C), and
+   after the second failed ACQUIRE the sequencer's lock detector keeps
+   running, so STATUS read LOCKED with cal_err set. The routines, which test
+   cal_err first, still returned cal_err; the planted bug that reads cal_err
+   on the wrong bit returned ok, not the timeout its test expected. Fix: a
+   100 MHz reference (3.2 GHz), and the case checks the target 5% past
+   band 0 at VDD, not at VH, before it runs (doc/notes/bringup.md, section 10).
+2. climb_power_down after that case returned cal_err in OFF. Cause: the
+   W1C flag outlives the run, and the poll tests cal_err before the state.
+   Fix: power-down writes STATUS 0x70 with enable clear, as OFF sets no flag.
+3. A ramp's watch ran 21 calls of 2500 reads where 20 cover 2 ms. Cause:
+   the loop compared the model's time with the ramp's end, which the 20th
+   call reached a rounding short. Fix: a count of calls.
