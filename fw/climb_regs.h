@@ -4,9 +4,8 @@
 #ifndef CLIMB_REGS_H
 #define CLIMB_REGS_H
 
-/* Addresses and fields as the register map gives them (Control logic:
- * ports and registers, sections 3 and 4). Every register is eight bits on
- * a four-bit address. */
+/* As the register map gives them (Control logic climb_ctrl, ports and
+ * registers, sections 3 and 4): eight-bit registers, four-bit addresses. */
 
 /* addresses */
 #define CLIMB_CTRL                 0x0u

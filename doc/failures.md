@@ -611,7 +611,8 @@ from schematic simulation (ngspice, the kit's models).
    cal_err first, still returned cal_err; the planted bug that reads cal_err
    on the wrong bit returned ok, not the timeout its test expected. Fix: a
    100 MHz reference (3.2 GHz), and the case checks the target 5% past
-   band 0 at VDD, not at VH, before it runs (doc/notes/bringup.md, section 10).
+   band 0 at VDD, not at VH, before it runs (Notes: bring-up routines,
+   section 10).
 2. climb_power_down after that case returned cal_err in OFF. Cause: the
    W1C flag outlives the run, and the poll tests cal_err before the state.
    Fix: power-down writes STATUS 0x70 with enable clear, as OFF sets no flag.

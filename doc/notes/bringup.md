@@ -4,7 +4,7 @@ The bring-up routines are C99 in fw/ and reach the PLL through its register
 port alone. The port is two functions, `reg_read(addr)` and
 `reg_write(addr, data)` (fw/climb_hal.h), which the product maps to its bus;
 addresses and fields are in fw/climb_regs.h, as the register map gives them
-(Control logic: ports and registers, sections 3 and 4). Every routine
+(Control logic climb_ctrl, ports and registers, sections 3 and 4). Every routine
 returns a status, and every poll is bounded by a count of register reads.
 On the bench the routines are compiled from source and linked with the loop
 model (Notes: event-driven loop model) through a register-bus shim, so that
