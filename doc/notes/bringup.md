@@ -3,9 +3,9 @@
 The bring-up routines are C99 in fw/ and reach the PLL through its register
 port alone. The port is two functions, `reg_read(addr)` and
 `reg_write(addr, data)` (fw/climb_hal.h), which the product maps to its bus;
-addresses and fields are in fw/climb_regs.h, as the register map gives them
-(Control logic climb_ctrl, ports and registers, sections 3 and 4). Every routine
-returns a status, and every poll is bounded by a count of register reads.
+addresses and fields are in fw/climb_regs.h, as the register map gives
+them (Control logic climb_ctrl, ports and registers, sections 3 and 4).
+Every routine returns a status, and every poll is bounded by a count of register reads.
 On the bench the routines are compiled from source and linked with the loop
 model (Notes: event-driven loop model) through a register-bus shim, so that
 the Verilated logic and the fitted loop answer every access. Every figure
@@ -170,9 +170,11 @@ temperature unless a ramp is named. The cases are listed below.
 | track, band steps | | one band change or more over the ramps |
 | unreachable | power_up(32) on a 100 MHz reference; power_down | cal_err, band 0, within CLIMB_POLL_POWER_UP reads; OFF |
 
-The ramps use the ramp case's temperature profile and its choice of edge
-lock points (Notes: event-driven loop model, section 5.1): for heating and
-cooling in turn, the first N of 24, 28, 20, 32, 16 whose drift carries the
+The ramps drive the loop model's temperature input as the ramp case does,
+with its profile and its choice of edge lock points (Notes: event-driven
+loop model, section 5.1). The ramp case keeps both functions to itself, so
+model/bringup_cases.cpp holds the same few lines. For heating and cooling
+in turn the first N of 24, 28, 20, 32, 16 is run whose drift carries the
 lock point 20 mV past the comparator. The unreachable case is a reference
 of 100 MHz fitted where 25 MHz was meant. N 32 then asks 3.2 GHz, which
 band 0 does not reach even with VCTRL at the supply (1.86 GHz at tt 27 C,
@@ -195,10 +197,10 @@ from the model. The table gives the figure and the times in the model.
 | set_freq, one step | 10.5 us | 10.5 us | 10.5 us |
 | set_freq, with a search | 19.2-21.8 us | 19.2-21.8 us | 19.2-21.8 us |
 | frequency after a routine, worst | -0.0013 to +0.0023 % | -0.0015 to +0.0021 % | -0.0016 to +0.0020 % |
-| unreachable: cal_err after | 35.9 us (3587 accesses) | 35.2 us (3515) | 36.5 us (3644) |
+| unreachable: cal_err after (100 MHz, 10 ns an access) | 35.9 us (3587 accesses) | 35.2 us (3515) | 36.5 us (3644) |
 | edge ramps, band changes read | heating N 24: 2; cooling N 24: 2 | heating N 28: 1; cooling N 24: 1 | heating N 32: 2; cooling N 20: 1 |
 | fixed ramps N 16, N 32 | no flag, no band change | no flag, no band change | no flag, no band change |
-| bringup CPU | 1.12 s | 1.58 s | 1.72 s |
+| bringup CPU | 1.12 s | 0.90 s | 0.94 s |
 
 The times are alike at every corner because the sequencer counts cycles:
 LOCKED comes four windows of 64 after ACQUIRE is entered, and the loop
@@ -209,13 +211,12 @@ two ACQUIREs are each ended by ABOVE held, at 70% of its bound.
 
 The band that calibrate found equalled the integer search on the fit
 (loopsim's `cal`) or lay one band slower, as the model's notes report for
-the logic's count: one slower at 6 of 17 N at tt, 10 at ss and 7 at ff. Trim read 13-14 at
-tt, 14-16 at ss and 12 at ff.
+the logic's count: one slower at 6 of 17 N at tt, 10 at ss and 7 at ff.
+Trim read 13-14 at tt, 14-16 at ss and 12 at ff.
 
-The ss and ff lines of the table were first read from
-`build/bin/bringup --fit build/run/fit-model-CORNER/fit` on the fits of
-the same day's model benches before the bench ran bring-up itself; the
-integrated runs gave the same lines.
+The same lines came from `build/bin/bringup --fit build/run/fit-model-CORNER/fit`
+on the fits of the model benches run at ss and ff just before, in 1.58 s
+and 1.72 s of CPU, the machine then loaded by the benches.
 
 ## 8. Tests
 
@@ -246,10 +247,11 @@ The product's fw/ is never built with one. They are listed below.
 
 ## 9. Run times
 
-CPU of one thread (`/usr/bin/time`, -O2, machine shared), the whole run of
-61 routine calls on a corner's fit: 1.12 s at tt, 1.58 s at ss and 1.72 s
-at ff, about 0.8% of the model bench's cpu_s (218.8 s at tt). The four
-ramps of 2 ms take most of it. Building the routines takes under a second.
+CPU of one thread (`/usr/bin/time` in benches/model.sh, -O2, machine
+shared), the whole run of 61 routine calls on a corner's fit: 1.12 s at tt,
+0.90 s at ss and 0.94 s at ff, under 0.6% of the model bench's cpu_s
+(218.8, 173.9 and 184.8 s in the same runs). The four ramps of 2 ms take
+most of it. Building the routines takes under a second.
 
 ## 10. Behaviour met
 
