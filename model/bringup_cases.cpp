@@ -44,6 +44,12 @@ std::string fmt(double x, const char* f = "%.6g") {
 
 std::string num(long x) { return std::to_string(x); }
 
+std::string hex(int x) {
+  char b[16];
+  std::snprintf(b, sizeof b, "0x%02x", x);
+  return b;
+}
+
 // ---- one routine's call: status, model time, accesses, states read
 
 struct Call {
@@ -278,6 +284,12 @@ void case_changes(const loopsim::Model& m, Report& r) {
   const double T = m.fit.p.temp_c;
   Shim sh(m, [T](double) { return T; });
   const int first = 24;
+
+  // a refused N from cold leaves the PLL off and ready
+  const Call no = call(sh, [] { return climb_power_up(33); });
+  const int off = sh.read(loopsim::kStatus);
+  r.add("changes, power_up N 33", no.s == CLIMB_STATUS_OF(CLIMB_REFUSED, 33) && off == loopsim::kOff,
+        no.text() + " (refused N 33 expected); STATUS then " + hex(off));
 
   const Call pu = call(sh, [] { return climb_power_up(first); });
   Seen f = pu.s == CLIMB_OK ? freq_at(sh, first) : Seen{};

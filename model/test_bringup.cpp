@@ -9,6 +9,7 @@
 #include <fstream>
 #include <functional>
 #include <map>
+#include <memory>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -242,6 +243,33 @@ void test_routines(const Setup& s) {
   check(!sh.sim().controls().en, "EN low after power_down");
 }
 
+// ---------------------------------------------------------------- flags
+
+// Five feedback edges forced 4 ns apart (a test stimulus through the
+// model's own hook, not a case) move the ref-minus-fb count by two or more
+// once the loop has relocked: LOST. Three moved it by one.
+void test_lost(const Setup& s) {
+  const double T = s.temp();
+  Shim sh(s.m, [T](double) { return T; });
+  climb_status st = climb_power_up(24);
+  check(st == CLIMB_OK, "power_up N 24: " + text(st));
+  climb_watch w{};
+  st = climb_monitor(100, &w);
+  check(st == CLIMB_OK, "monitor before the extra edges: " + text(st));
+  const double t0 = sh.now();
+  for (int i = 0; i < 5; ++i) {
+    sh.sim().force_fb(t0 + (0.3 + 0.1 * i) * sh.tref());
+    sh.idle(t0 + (0.35 + 0.1 * i) * sh.tref() - sh.now());
+  }
+  st = climb_monitor(CLIMB_POLL_LEAVE * 64, &w);
+  check(st == CLIMB_STATUS_OF(CLIMB_LOST, 1), "monitor after four extra edges: " + text(st));
+  check(w.reads < 100 + CLIMB_POLL_LEAVE * 64, "monitor ends at the flag");
+  same(sh.read(loopsim::kStatus) & 0x40, 0, "lost cleared by the monitor");
+  st = climb_wait_state(CLIMB_STATE_LOCKED, CLIMB_POLL_CALIBRATE);
+  check(st == CLIMB_OK, "LOCKED again after LOST: " + text(st));
+  check(std::fabs(sh.measure_freq(2e-6) / (24 * s.fit.p.fref_hz) - 1) < 1e-3, "600 MHz after the search");
+}
+
 // ---------------------------------------------------------------- commands
 
 struct Ran {
@@ -322,10 +350,10 @@ int main(int argc, char** argv) {
   const std::vector<std::string> mutants(argv + 4, argv + argc);
   try {
     const Setup s(fit);
-    const char* names[] = {"shim", "status", "polls", "routines"};
+    const char* names[] = {"shim", "status", "polls", "routines", "lost"};
     const std::function<void()> fns[] = {[&] { test_shim(s); }, [] { test_status(); }, [&] { test_polls(s); },
-                                          [&] { test_routines(s); }};
-    for (size_t i = 0; i < 4; ++i) {
+                                          [&] { test_routines(s); }, [&] { test_lost(s); }};
+    for (size_t i = 0; i < 5; ++i) {
       try {
         fns[i]();
       } catch (const std::exception& e) {
