@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #include <sys/wait.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -270,6 +271,29 @@ void test_lost(const Setup& s) {
   check(std::fabs(sh.measure_freq(2e-6) / (24 * s.fit.p.fref_hz) - 1) < 1e-3, "600 MHz after the search");
 }
 
+// Band 0 at N 32, the reference set for a lock point 60% of the way from
+// Vmid to VH at -40 C, then heated: the ring slows, the lock point rises
+// past the upper comparator, and tracking has no faster band.
+void test_out_of_range(const Setup& s) {
+  loopsim::FitDir fit = s.fit;
+  fit.p.fref_hz = s.vco.curve(0, -40).freq(fit.p.vmid_v + 0.6 * (fit.p.vh_v - fit.p.vmid_v)) / 32;
+  const loopsim::Model m{fit, s.vco, s.pump};
+  auto start = std::make_shared<double>(INFINITY);
+  Shim sh(m, [start](double t) { return t <= *start ? -40.0 : std::min(125.0, -40.0 + 165 * (t - *start) / 1e-3); });
+  climb_status st = climb_power_up(32);
+  check(st == CLIMB_OK, "power_up N 32 on band 0: " + text(st));
+  same(sh.read(loopsim::kBand), 0, "band 0 from the search");
+  st = climb_track(1);
+  check(st == CLIMB_OK, "track on: " + text(st));
+  *start = sh.now();
+  climb_watch w{};
+  const uint32_t reads = static_cast<uint32_t>(1e-3 * fit.p.fref_hz);
+  st = climb_monitor(reads, &w);
+  check(st == CLIMB_STATUS_OF(CLIMB_OUT_OF_RANGE, 0), "monitor while heating on band 0: " + text(st));
+  check(w.reads < reads, "monitor ends at the flag");
+  same(sh.read(loopsim::kStatus) & 0x20, 0, "out_of_range cleared by the monitor");
+}
+
 // ---------------------------------------------------------------- commands
 
 struct Ran {
@@ -350,10 +374,10 @@ int main(int argc, char** argv) {
   const std::vector<std::string> mutants(argv + 4, argv + argc);
   try {
     const Setup s(fit);
-    const char* names[] = {"shim", "status", "polls", "routines", "lost"};
-    const std::function<void()> fns[] = {[&] { test_shim(s); }, [] { test_status(); }, [&] { test_polls(s); },
-                                          [&] { test_routines(s); }, [&] { test_lost(s); }};
-    for (size_t i = 0; i < 5; ++i) {
+    const char* names[] = {"shim", "status", "polls", "routines", "lost", "out of range"};
+    const std::function<void()> fns[] = {[&] { test_shim(s); },     [] { test_status(); },     [&] { test_polls(s); },
+                                          [&] { test_routines(s); }, [&] { test_lost(s); }, [&] { test_out_of_range(s); }};
+    for (size_t i = 0; i < 6; ++i) {
       try {
         fns[i]();
       } catch (const std::exception& e) {

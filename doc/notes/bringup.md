@@ -164,7 +164,7 @@ temperature unless a ramp is named. The cases are listed below.
 | case | routine calls | expected |
 |---|---|---|
 | cold N, N 16 to 32 | power_up(N), then calibrate, each its own cold start | ok, N x fref after each, the codes read back |
-| changes | power_up(24); set_freq to 25, 26, 25, 24, 23 (one step each), 32, 31, 16, 17, 28, 20, 19, 32, 16; set_freq 33, 15, 0x50, 0; power_down | ok and the new N x fref; the four refused with their N, still LOCKED at 400 MHz with cal_err clear; OFF |
+| changes | power_up(33), refused, then power_up(24); set_freq to 25, 26, 25, 24, 23 (one step each), 32, 31, 16, 17, 28, 20, 19, 32, 16; set_freq 33, 15, 0x50, 0; power_down | the first refused with the PLL still OFF; ok and the new N x fref; the four refused with their N, still LOCKED at 400 MHz with cal_err clear; OFF |
 | track, fixed | power_up(16) at -40 C and power_up(32) at 125 C; track(1); ramp to the other end and back, 1 ms each way, watched in 20 monitor calls of 2500 reads | no flag, LOCKED, N x fref at the end |
 | track, edge | power_up(N0) at one end, set_freq one step at a time to N while its lock point lies 30 mV inside the window; track(1); the ramp, watched | as fixed, and at least one band change read through BAND |
 | track, band steps | | one band change or more over the ramps |
@@ -222,7 +222,7 @@ and 1.72 s of CPU, the machine then loaded by the benches.
 
 `make -C model test-bringup` (also part of `make -C model test`) builds
 model/test_bringup.cpp with the routines from fw/ and one bring-up binary
-for each planted bug, and runs them on tests/cases/fit-tt: 97 checks, 0
+for each planted bug, and runs them on tests/cases/fit-tt: 110 checks, 0
 failed, 0.15 s of CPU with the mutants' runs. The checks are listed below.
 
 | group | checks |
@@ -232,6 +232,8 @@ failed, 0.15 s of CPU with the mutants' runs. The checks are listed below.
 | polls | a wait for LOCKED with enable clear returns timeout in OFF after exactly its 100 reads, a wait to leave OFF after its 50; a wait for OFF returns after one read |
 | routines | track and set_freq in OFF are not ready; power_up(20) gives 500 MHz and BAND the band driven; power_up in LOCKED writes nothing; a one-step set_freq passes ACQUIRE with no SEARCH and keeps the band; the same N only reads; a jump searches; 33, 15 and 0x50 are refused with N kept and cal_err cleared; calibrate's C_L and C_H lie within 2 of 256 f / (N fref) at VL and VH on the fit; track on and off read back 0x03 and 0x01; monitor's reads and band; power_down gives OFF and EN low |
 | commands | the product on cold:20 and unreachable: 0 failures; no arguments, a missing fit, an unknown case, cold:40 and a fit without pump.csv each end with no figure |
+| lost | five feedback edges forced 4 ns apart through the model's own hook (a stimulus, not a case) move the ref-minus-fb count by two or more: the monitor returns lock lost (count 1) before its bound, clears the flag, and the logic's own search relocks at 600 MHz |
+| out of range | band 0 at N 32 on a reference that puts the lock point 60% of the way from Vmid to VH at -40 C, tracking on, heated to 125 C over 1 ms: the monitor returns out of range at band 0 before its bound and clears the flag |
 | planted bugs | each one fails the bring-up where it must show (below) |
 
 Each planted bug is a patch in fw/mutants/ whose first lines say that it
