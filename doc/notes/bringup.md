@@ -121,7 +121,7 @@ GAIN (Notes: control logic, sections 3-5). The bounds are listed below.
 ACQUIRE's 512 cycles are its eight windows of 64 to the time-out; a window
 exit ends it sooner. CLIMB_POLL_CHANGE covers a one-step write that steps
 the band once for every band before it fails, which no case comes near:
-the worst change seen takes 544 reads (section 6). At 25 MHz the bounds
+the worst change seen takes 544 reads (section 7). At 25 MHz the bounds
 are 0.21 ms, 0.10 ms and 0.89 ms.
 
 ## 5. The shim and the run
@@ -184,14 +184,14 @@ case (section 10).
 
 ## 7. Results at tt, ss and ff
 
-`bash benches/model.sh tt`, `ss` and `ff` (2026-12-22, folders
-build/run/fit-model-CORNER, the run's lines in bringup.txt there), each on
-the fit that the same run made from the schematic blocks; the figure is
-from the model. The table gives the figure and the times in the model.
+`bash benches/model.sh tt`, `ss` and `ff` (2026-12-22, the last of the
+day's runs, folders build/run/fit-model-CORNER, the run's lines in
+bringup.txt there), each on the fit that the same run made from the
+schematic blocks; the figure is from the model. The table gives the figure and the times in the model.
 
 | figure (model, fit of the schematic) | tt (27 C) | ss (125 C) | ff (-40 C) |
 |---|---|---|---|
-| model.bringup_failures | 0 of 61 | 0 of 61 | 0 of 61 |
+| model.bringup_failures | 0 of 62 | 0 of 62 | 0 of 62 |
 | power_up from cold to LOCKED | 127.2-129.7 us | 127.2-129.7 us | 127.2-129.7 us |
 | calibrate, LOCKED to LOCKED | 42.6-45.2 us | 42.6-45.2 us | 42.6-45.2 us |
 | set_freq, one step | 10.5 us | 10.5 us | 10.5 us |
@@ -200,7 +200,7 @@ from the model. The table gives the figure and the times in the model.
 | unreachable: cal_err after (100 MHz, 10 ns an access) | 35.9 us (3587 accesses) | 35.2 us (3515) | 36.5 us (3644) |
 | edge ramps, band changes read | heating N 24: 2; cooling N 24: 2 | heating N 28: 1; cooling N 24: 1 | heating N 32: 2; cooling N 20: 1 |
 | fixed ramps N 16, N 32 | no flag, no band change | no flag, no band change | no flag, no band change |
-| bringup CPU | 1.12 s | 0.90 s | 0.94 s |
+| bringup CPU | 0.97 s | 1.05 s | 1.38 s |
 
 The times are alike at every corner because the sequencer counts cycles:
 LOCKED comes four windows of 64 after ACQUIRE is entered, and the loop
@@ -214,9 +214,8 @@ The band that calibrate found equalled the integer search on the fit
 the logic's count: one slower at 6 of 17 N at tt, 10 at ss and 7 at ff.
 Trim read 13-14 at tt, 14-16 at ss and 12 at ff.
 
-The same lines came from `build/bin/bringup --fit build/run/fit-model-CORNER/fit`
-on the fits of the model benches run at ss and ff just before, in 1.58 s
-and 1.72 s of CPU, the machine then loaded by the benches.
+The figure was 0 at each corner on every run of the day, with 61 calls
+before the refused power-up was added to the changes case.
 
 ## 8. Tests
 
@@ -250,10 +249,10 @@ The product's fw/ is never built with one. They are listed below.
 ## 9. Run times
 
 CPU of one thread (`/usr/bin/time` in benches/model.sh, -O2, machine
-shared), the whole run of 61 routine calls on a corner's fit: 1.12 s at tt,
-0.90 s at ss and 0.94 s at ff, under 0.6% of the model bench's cpu_s
-(218.8, 173.9 and 184.8 s in the same runs). The four ramps of 2 ms take
-most of it. Building the routines takes under a second.
+shared), the whole run of 62 routine calls on a corner's fit: 0.97 s at tt,
+1.05 s at ss and 1.38 s at ff, under 1% of the model bench's cpu_s (193.5,
+178.9 and 194.1 s in the same runs). The four ramps of 2 ms take most of
+it. Building the routines takes under a second.
 
 ## 10. Behaviour met
 
