@@ -95,9 +95,8 @@ XHb nb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 XDb nb VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHc nc enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDc nc VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XC0a na VSS sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1  $ fixed node MIM, 36 fF: sets the band 0 step
-XC0b nb VSS sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
-XC0c nc VSS sky130_fd_pr__cap_mim_m3_1 w=4.1 l=4.1
+* no fixed node MIM: each drawn node's 80-90 fF of wiring takes its place
+* (doc/failures.md, layout 1)
 XBa na VSS g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20
 + g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 vco_bank
 XBb nb VSS g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20
@@ -248,18 +247,7 @@ XTc1n tc nc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XTc2p td tc VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XTc2n td tc VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* --- estimated wire loads, 0.15 fF/um
-Cwna na VSS 23f $ ring node across its bank, 150 um
-Cwnb nb VSS 23f $ 150 um
-Cwnc nc VSS 23f $ 150 um
-Cwvbp vbp VSS 15f $ to the P starvers, 100 um
-Cwvbn vbn VSS 15f $ to the N starvers, 100 um
-Cwvk vk VSS 30f $ along the gate drivers, 200 um
-Cwo OSC_O VSS 15f $ tap to the block edge, 100 um
-Cwd OSC_D VSS 15f $ 100 um
-Cwtd td VSS 15f $ dummy tap, same stub
-Cwvc VCTRL VSS 8f $ 50 um to the V-to-I
-Cwirp IRP VSS 15f $ to the pump, 100 um
+* wire loads: drawn (layout/vco.tcl), simulated from the extraction
 .ends vco
 
 * --- one bank: 31 graded MIM units, each switched to VSS by an NMOS

@@ -257,6 +257,17 @@ from schematic simulation (ngspice, the kit's models).
    current raised to keep the loop's bandwidth) would cut the static and
    the filter's share together; that changes the VCO's gain, the pump and
    the filter, not the VCO alone.
+35. The drawn VCO missed its reach: band 0 at VH read 768.2 MHz at ss
+   125 C on the extraction (signoff sim signoff/vco.toml reach --corner ss,
+   layout at its 02:11 state), against 800, and 874.5 at tt 125 C where the
+   schematic read 1292.3. Cause: each drawn ring node carries 80-110 fF of
+   wiring (to VSS, VDD, its neighbours and its own stage's source nodes),
+   where the schematic estimated 23 fF, on top of the 36 fF fixed node MIM
+   that set the band 0 step. Fix: the fixed MIMs XC0a-c leave the schematic
+   and the layout, the wiring taking their place; the same extraction with
+   them cut out read 894.6 MHz at ss 125 C (990.7 at tt 125 C). The
+   estimated wire loads Cw* leave the schematic, as the extraction carries
+   the drawn ones.
 
 ## divider
 1. A half-changed N caught at the reload gave one period of 35. Cause: S
