@@ -96,7 +96,7 @@ XDb nb VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XHc nc enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDc nc VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * no fixed node MIM: each drawn node's 80-90 fF of wiring takes its place
-* (doc/failures.md, layout 1)
+* (doc/failures.md, vco 35)
 XBa na VSS g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20
 + g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 vco_bank
 XBb nb VSS g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g20
