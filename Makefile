@@ -4,7 +4,7 @@
 SHELL := bash
 C ?= tt
 
-.PHONY: all tools test unit signoff loop model bench vco duty logic corners crossings clean
+.PHONY: all tools test unit signoff loop model bench vco duty logic flow corners crossings clean
 all: tools
 
 # measurements and loop analysis
@@ -41,6 +41,10 @@ duty: tools
 
 logic:
 	bash benches/logic.sh
+
+# the logic through the stock OpenROAD flow, in build/flow
+flow:
+	bash flow/run.sh
 
 # one block bench: make bench B=cp C=ss T=-40 V=1.71
 bench:
