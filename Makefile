@@ -42,9 +42,14 @@ duty: tools
 logic:
 	bash benches/logic.sh
 
-# the logic through the stock OpenROAD flow, in build/flow
+# the logic through the stock OpenROAD flow, in build/flow; then the
+# routed block's picture (doc/plots/flow_layout.png, 32 colours)
+FLOW_RESULTS := build/flow/results/sky130hd/climb_ctrl/base
 flow:
 	bash flow/run.sh
+	CLIMB_ODB=$(FLOW_RESULTS)/6_final.odb CLIMB_PNG=build/flow/layout.png QT_QPA_PLATFORM=offscreen \
+	  openroad -no_init -no_splash -exit flow/layout.tcl >build/flow/layout.log 2>&1
+	convert build/flow/layout.png -colors 32 doc/plots/flow_layout.png
 
 # one block bench: make bench B=cp C=ss T=-40 V=1.71
 bench:

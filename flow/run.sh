@@ -48,6 +48,11 @@ for corner in slow fast; do
     openroad -no_init -no_splash -exit -threads 1 flow/report.tcl >"$work/sta-$corner.log" 2>&1 \
     || { tail -n 20 "$work/sta-$corner.log" >&2; fail "timing at $corner stopped"; }
 done
+# A warning while reading the design or the SDC (a name that matches
+# nothing, a missing arc) makes the figures doubtful.
+if grep -n -i '^\[warning\|^\[error\|^warning:\|^error:' "$work/sta-slow.log" "$work/sta-fast.log" >&2; then
+  fail "the timing sessions warned (build/flow/sta-*.log)"
+fi
 figures=$(cat "$work/sta-slow.log" "$work/sta-fast.log" | grep -E '^[a-z_0-9]+ = -?[0-9.]+$' || true)
 value() {
   local v
@@ -63,9 +68,15 @@ for corner in slow fast; do
 done
 
 # routing DRC: one 'violation type' entry each
+# The router's last count in its log must agree with the report.
 drc=$(grep -c '^ *violation type:' "$reports/5_route_drc.rpt" || true)
-grep -q 'DRT-0198\|Complete detail routing' "$stage/5_2_route.log" \
-  || fail "the detailed route log shows no completed routing"
+if [ "$drc" = 0 ] && grep -q '[^[:space:]]' "$reports/5_route_drc.rpt"; then
+  fail "unparsed routing DRC report $reports/5_route_drc.rpt"
+fi
+grep -q 'DRT-0198' "$stage/5_2_route.log" || fail "the detailed route log shows no completed routing"
+drc_log=$(sed -n 's/^.*DRT-0199\] *Number of violations = \([0-9][0-9]*\)\.$/\1/p' "$stage/5_2_route.log" | tail -n 1)
+[ -n "$drc_log" ] || fail "no violation count in the detailed route log"
+[ "$drc_log" = "$drc" ] || fail "routing DRC: the report lists $drc, the router's log $drc_log"
 antenna=$(value antenna_violations)
 unrouted=$(value unrouted_nets)
 violations=$((drc + antenna + unrouted))
