@@ -602,3 +602,19 @@ from schematic simulation (ngspice, the kit's models).
    its ff point (band 18 at 0.50 VDD, from ff -40 C 1.89 V) gave one edge
    in the frequency probe. Fix: a first point for ff-hot in
    benches/crossings.sh (band 12, 0.464 VDD): 800.1 MHz, duty 50.2%.
+
+## flow
+1. The asynchronous inputs (rst_n, above, below) carried only a max delay
+   from the port and no input delay, so OpenSTA started no path at them:
+   three inputs without a delay and the synchronisers' two first stages
+   unconstrained, while every figure of the first run passed. Fix: an input
+   delay of 0 on refclk with the max delay ignoring clock latency, and the
+   script fails when check_setup finds anything.
+2. The report script's first form wrote its path reports through
+   `sta::with_output_to_variable` with the wrong arguments: the files held
+   only "invalid command name" and nothing failed. Fix: the reports go
+   through `sta::redirect_file_begin`, and the check_setup count parsed
+   from its file must be zero.
+3. The first floorplan (40 % utilisation, density 0.60) left a quarter of
+   the core empty: die 252.8 um square. Fix: 55 % and 0.65, die 216.7 um
+   square, slacks within 0.03 ns and no violation.
