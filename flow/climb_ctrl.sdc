@@ -7,7 +7,7 @@ if {![info exists ::clock_tree_built]} { set ::clock_tree_built 0 }
 # periods
 set ref_period 40.0   ;# 25 MHz reference
 # Feedback: the VCO's fastest output over every corner, band 0 at the
-# comparator's top (VH), ff -40 C, is 1869.8 MHz (doc/notes/vco.md section 3,
+# comparator's top (VH), ff -40 C, is 1869.8 MHz (Notes: VCO, section 3,
 # bench vco, schematic); the smallest N the registers accept is 16 (NDIV
 # 16..32, N = 4P + S). 16 / 1869.8 MHz = 8.557 ns, taken down to 8.55.
 set fb_period  8.55

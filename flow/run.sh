@@ -88,19 +88,19 @@ cpu=$(awk 'NR == 2 {
   printf "%.1f", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$work/times.txt")
 wall=$(awk -v a="$t0" -v b="$(date +%s.%N)" 'BEGIN { printf "%.1f", b - a }')
 
-# figures
-{
-  echo "route_drc_violations = $drc"
-  echo "antenna_violations = $antenna"
-  echo "unrouted_nets = $unrouted"
-  echo "violations = $violations"
-  for name in setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns \
-              setup_check_findings_slow setup_check_findings_fast \
-              slew_violations_slow cap_violations_slow slew_violations_fast cap_violations_fast \
-              cells cell_area_um2 core_area_um2 area_um2 die_x_um die_y_um utilisation_pct; do
-    echo "$name = $(value "$name")"
-  done
-  echo "wall_s = $wall"
-  echo "cpu_s = $cpu"
-} | tee "$work/figures.txt"
+# figures, each read before any is printed
+lines="route_drc_violations = $drc
+antenna_violations = $antenna
+unrouted_nets = $unrouted
+violations = $violations"
+for name in setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns \
+            setup_check_findings_slow setup_check_findings_fast \
+            slew_violations_slow cap_violations_slow slew_violations_fast cap_violations_fast \
+            cells cell_area_um2 core_area_um2 area_um2 die_x_um die_y_um utilisation_pct; do
+  v=$(value "$name")
+  lines+=$'\n'"$name = $v"
+done
+lines+=$'\n'"wall_s = $wall"$'\n'"cpu_s = $cpu"
+echo "$lines" >"$work/figures.txt"
 cp "$work/figures.txt" "$log"
+echo "$lines"
