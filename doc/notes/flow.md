@@ -129,9 +129,10 @@ Recovery and removal checks are on.
 
 ## 5. Results
 
-Run: `signoff sim signoff/climb.toml flow` on commit 928807b (bench
+Run: `signoff sim signoff/climb.toml flow` on commit b66336f (bench
 `flow`, figures in build/signoff/climb.sim.flow/spec, flow in build/flow),
-extracted routing of the stock flow's layout, 2026-12-22.
+extracted routing of the stock flow's layout, 2026-12-22. The same command
+on commit 928807b gave the same slacks, cells and area to the last digit.
 
 | figure | value |
 |---|---|
@@ -148,8 +149,8 @@ extracted routing of the stock flow's layout, 2026-12-22.
 | cell area | 26248 um2 |
 | die | 216.7 x 216.7 um, 46972 um2 |
 | utilisation of the core | 60.9 % |
-| wall time | 374 s |
-| CPU time | 613 s |
+| wall time | 388 s |
+| CPU time | 627 s |
 
 The worst setup path at the slow corner is the feedback domain's 12-bit
 binary counter, bin[0] to bin[11] (6.25 ns of 8.55). At the fast corner the
@@ -162,8 +163,8 @@ own repair margin. The least at the slow corner (0.289 ns) is a removal
 check of the fb domain's reset. Both crossings meet their bounds with over
 7 ns to spare.
 
-Of the flow's 344 s in that run, global routing took 65 s and detailed
-routing 234 s. The CPU time is of two threads.
+Of the flow's 352 s in that run, global routing took 79 s and detailed
+routing 227 s. The CPU time is of two threads.
 
 ## 6. Not run, and findings
 
