@@ -1,15 +1,15 @@
 # ----------------------------------------------------------------------------
 # report.tcl  Routed climb_ctrl at one corner: slack, violations, cells
 # ----------------------------------------------------------------------------
-# env: CLIMB_ODB, CLIMB_SPEF, CLIMB_LIB, CLIMB_SDC, CLIMB_CORNER, CLIMB_OUT
+# env: CLIMB_ODB, CLIMB_RULES, CLIMB_RC, CLIMB_LIB, CLIMB_SDC, CLIMB_CORNER, CLIMB_OUT
 proc fail {message} {
     puts stderr "report: $message"
     exit 1
 }
-foreach name {CLIMB_ODB CLIMB_SPEF CLIMB_LIB CLIMB_SDC CLIMB_CORNER CLIMB_OUT} {
+foreach name {CLIMB_ODB CLIMB_RULES CLIMB_RC CLIMB_LIB CLIMB_SDC CLIMB_CORNER CLIMB_OUT} {
     if {![info exists ::env($name)]} { fail "$name is not set" }
 }
-foreach name {CLIMB_ODB CLIMB_SPEF CLIMB_LIB CLIMB_SDC} {
+foreach name {CLIMB_ODB CLIMB_RULES CLIMB_LIB CLIMB_SDC} {
     if {![file readable $::env($name)]} { fail "no file $::env($name)" }
 }
 set corner $::env(CLIMB_CORNER)
@@ -18,7 +18,16 @@ set out    $::env(CLIMB_OUT)
 # one corner alone
 read_liberty $::env(CLIMB_LIB)
 read_db $::env(CLIMB_ODB)
-read_spef $::env(CLIMB_SPEF)
+
+# The flow's one set of rules, scaled 11 % up (slow) or down (fast): the
+# kit's RC corners lie about that far from nominal.
+set rc $::env(CLIMB_RC)
+if {![string is double -strict $rc] || $rc < 0.8 || $rc > 1.2} { fail "RC factor $rc" }
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(CLIMB_RULES)
+adjust_rc -res_factor $rc -cc_factor $rc -gndc_factor $rc
+write_spef $out/$corner.spef
+read_spef $out/$corner.spef
 set sta_recovery_removal_checks_enabled 1
 set ::clock_tree_built 1
 source $::env(CLIMB_SDC)

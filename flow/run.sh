@@ -19,7 +19,8 @@ done
 libs=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 slow_lib=$libs/sky130_fd_sc_hd__ss_100C_1v60.lib
 fast_lib=$libs/sky130_fd_sc_hd__ff_n40C_1v95.lib
-for f in "$slow_lib" "$fast_lib" flow/config.mk flow/climb_ctrl.sdc; do
+rules=$FLOW_HOME/platforms/sky130hd/rcx_patterns.rules
+for f in "$slow_lib" "$fast_lib" "$rules" flow/config.mk flow/climb_ctrl.sdc; do
   [ -f "$f" ] || fail "no $f"
 done
 
@@ -39,11 +40,11 @@ for f in "$results/6_final.odb" "$results/6_final.spef" "$reports/5_route_drc.rp
   [ -f "$f" ] || fail "the flow left no $f"
 done
 
-# each corner alone, with its own Liberty
+# each corner alone, with its own Liberty and RC
 for corner in slow fast; do
-  lib=$slow_lib
-  [ "$corner" = fast ] && lib=$fast_lib
-  CLIMB_ODB=$results/6_final.odb CLIMB_SPEF=$results/6_final.spef CLIMB_LIB=$lib \
+  lib=$slow_lib rc=1.11
+  [ "$corner" = fast ] && lib=$fast_lib rc=0.89
+  CLIMB_ODB=$results/6_final.odb CLIMB_RULES=$rules CLIMB_RC=$rc CLIMB_LIB=$lib \
   CLIMB_SDC=$root/flow/climb_ctrl.sdc CLIMB_CORNER=$corner CLIMB_OUT=$work \
     openroad -no_init -no_splash -exit -threads 1 flow/report.tcl >"$work/sta-$corner.log" 2>&1 \
     || { tail -n 20 "$work/sta-$corner.log" >&2; fail "timing at $corner stopped"; }

@@ -13,8 +13,8 @@ stock flow's `make` at $FLOW_HOME with `DESIGN_CONFIG=flow/config.mk`,
 `WORK_HOME=build/flow` and two threads (`NUM_CORES=2`), from synthesis to
 the final report. It empties build/flow first, so nothing carries over
 between runs. Then it opens the routed block once for each corner, with
-that corner's Liberty alone, the flow's extracted parasitics
-(6_final.spef) and the committed SDC (`flow/report.tcl`), and prints the
+that corner's Liberty alone, parasitics extracted again at that corner's
+RC (section 4) and the committed SDC (`flow/report.tcl`), and prints the
 figures as `name = number` lines.
 
 | file | holds |
@@ -123,9 +123,14 @@ session, so no clock's latency mixes the corners.
 | fast | sky130_fd_sc_hd__ff_n40C_1v95 | 1.89 V at -40 C |
 
 `set_timing_derate` is 0.95 early and 1.05 late, on cells and nets, at
-both corners. Both corners use the flow's one set of extraction rules
-(rcx_patterns.rules): the derate on nets is the only RC spread here.
-Recovery and removal checks are on.
+both corners. The flow has one set of extraction rules (the platform's
+rcx_patterns.rules, nominal). For the figures, each corner's session
+extracts the routed block with those rules and scales every resistance and
+capacitance by 1.11 at the slow corner and 0.89 at the fast one
+(`adjust_rc`), because the kit's RC corners lie about 11 % from nominal.
+The net derate comes on top. Against the nominal extraction this moves the
+slow corner's setup slack from 2.316 to 2.277 ns and leaves the fast
+corner's hold slack at 0.108 ns. Recovery and removal checks are on.
 
 ## 5. Results
 
@@ -170,7 +175,8 @@ routing 227 s. The CPU time is of two threads.
 
 - The stock flow's GDS, its KLayout DRC and LVS were not run: the figures
   are the router's DRC, OpenROAD's antenna check and its net check.
-- One extraction corner only (section 4).
+- The RC corners are the nominal rules scaled (section 4), not the kit's
+  own corner rules.
 - Synthesis merges gray[11] into bin[11] (the top bits of a binary and a
   Gray count are equal), so the crossing's top bit leaves from bin[11]. It
   is still a flip-flop's output with no logic before the sampling
