@@ -134,19 +134,21 @@ corner's hold slack at 0.108 ns. Recovery and removal checks are on.
 
 ## 5. Results
 
-Run: `signoff sim signoff/climb.toml flow` on commit b66336f (bench
+Run: `signoff sim signoff/climb.toml flow` on commit 82bc6f5 (bench
 `flow`, figures in build/signoff/climb.sim.flow/spec, flow in build/flow),
-extracted routing of the stock flow's layout, 2026-12-22. The same command
-on commit 928807b gave the same slacks, cells and area to the last digit.
+extracted routing of the stock flow's layout at each corner's RC,
+2026-12-22. The flow itself is deterministic: on commits 928807b and
+b66336f, which timed the nominal extraction, it gave the same layout, cells
+and area to the last digit.
 
 | figure | value |
 |---|---|
 | routing DRC violations | 0 |
 | antenna violations | 0 |
 | unrouted nets | 0 |
-| setup slack, slow | 2.316 ns |
-| hold slack, slow | 0.289 ns |
-| setup slack, fast | 6.530 ns |
+| setup slack, slow | 2.277 ns |
+| hold slack, slow | 0.295 ns |
+| setup slack, fast | 6.544 ns |
 | hold slack, fast | 0.108 ns |
 | slew and capacitance violations, both corners | 0 |
 | check_setup findings, both corners | 0 |
@@ -154,22 +156,22 @@ on commit 928807b gave the same slacks, cells and area to the last digit.
 | cell area | 26248 um2 |
 | die | 216.7 x 216.7 um, 46972 um2 |
 | utilisation of the core | 60.9 % |
-| wall time | 388 s |
-| CPU time | 627 s |
+| wall time | 411 s |
+| CPU time | 663 s |
 
 The worst setup path at the slow corner is the feedback domain's 12-bit
-binary counter, bin[0] to bin[11] (6.25 ns of 8.55). At the fast corner the
-same counter leaves 6.53 ns, so it would count a feedback clock of about
+binary counter, bin[0] to bin[11] (2.28 ns left of 8.55). At the fast corner
+the same counter leaves 6.54 ns, so it would count a feedback clock of about
 2 ns, a ring near 8 GHz at N = 16. The reference domain's worst setup path
 is the divider program's output p[3], launched on the falling edge (10.1 ns
 at the slow corner). The least hold slack at the fast corner (0.108 ns) is
 between the Gray count's two sampling flip-flops, and stands at the flow's
-own repair margin. The least at the slow corner (0.289 ns) is a removal
+own repair margin. The least at the slow corner (0.295 ns) is a removal
 check of the fb domain's reset. Both crossings meet their bounds with over
 7 ns to spare.
 
-Of the flow's 352 s in that run, global routing took 79 s and detailed
-routing 227 s. The CPU time is of two threads.
+Of the flow's 377 s in that run, global routing took 70 s and detailed
+routing 260 s. The CPU time is of two threads.
 
 ## 6. Not run, and findings
 
