@@ -39,9 +39,9 @@ set_load 0.020 $all_outs   ;# band switches' gates and 100 um of wire
 
 # register port, on refclk
 set outside [at_mean_arrival refclk]
-set_input_delay  {*}$outside -max 8.0 $bus_inputs
-set_input_delay  {*}$outside -min 0.1 $bus_inputs
-set_output_delay {*}$outside -max 8.0 $all_outs
+set_input_delay  {*}$outside -max 8.0 $bus_inputs   ;# a fifth of the period outside
+set_input_delay  {*}$outside -min 0.1 $bus_inputs   ;# the sender's least clock-to-output
+set_output_delay {*}$outside -max 8.0 $all_outs     ;# a fifth for the analog's own wiring
 set_output_delay {*}$outside -min 0.0 $all_outs
 
 # Asynchronous inputs: rst_n asserts at once and is released through
