@@ -134,12 +134,14 @@ corner's hold slack at 0.108 ns. Recovery and removal checks are on.
 
 ## 5. Results
 
-Run: `signoff sim signoff/climb.toml flow` on commit 82bc6f5 (bench
+Run: `signoff sim signoff/climb.toml flow` on commit 2cc7843 (bench
 `flow`, figures in build/signoff/climb.sim.flow/spec, flow in build/flow),
 extracted routing of the stock flow's layout at each corner's RC,
 2026-12-22. The flow itself is deterministic: on commits 928807b and
 b66336f, which timed the nominal extraction, it gave the same layout, cells
-and area to the last digit.
+and area to the last digit, and on 82bc6f5 the same slacks too. Wall and
+CPU time vary with the machine's load (332 to 432 s of wall time over
+those runs).
 
 | figure | value |
 |---|---|
@@ -156,8 +158,8 @@ and area to the last digit.
 | cell area | 26248 um2 |
 | die | 216.7 x 216.7 um, 46972 um2 |
 | utilisation of the core | 60.9 % |
-| wall time | 411 s |
-| CPU time | 663 s |
+| wall time | 432 s |
+| CPU time | 697 s |
 
 The worst setup path at the slow corner is the feedback domain's 12-bit
 binary counter, bin[0] to bin[11] (2.28 ns left of 8.55). At the fast corner
@@ -170,8 +172,8 @@ own repair margin. The least at the slow corner (0.295 ns) is a removal
 check of the fb domain's reset. Both crossings meet their bounds with over
 7 ns to spare.
 
-Of the flow's 377 s in that run, global routing took 70 s and detailed
-routing 260 s. The CPU time is of two threads.
+Of the flow's 394 s in that run, global routing took 71 s and detailed
+routing 274 s. The CPU time is of two threads.
 
 ## 6. Not run, and findings
 
