@@ -4,7 +4,7 @@
 SHELL := bash
 C ?= tt
 
-.PHONY: all tools test unit signoff loop model bench vco duty logic corners crossings clean
+.PHONY: all tools test unit signoff loop model bench vco duty logic corners crossings layout clean
 all: tools
 
 # measurements and loop analysis
@@ -49,6 +49,14 @@ bench:
 # longer sweep: the VCO at all six corner-temperature points
 corners: tools
 	for c in tt ss ff; do for t in -40 125; do bash benches/vco.sh $$c $$t || exit 1; done; done
+
+# the drawn VCO: build/layout/vco.gds (layout/vco.tcl sources layout/vco_bank.tcl)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco.tcl < /dev/null > magic.log 2>&1
+	@grep -q '^vco: bbox' build/layout/magic.log && test -s build/layout/vco.gds \
+	  || { tail -n 20 build/layout/magic.log; echo "layout: no vco.gds (build/layout/magic.log)" >&2; exit 1; }
 
 # outside CI: each block's short bench at the four crossings
 crossings: tools

@@ -377,7 +377,9 @@ set x [col bias [expr {$x + $cg}] {
   {XPoff p 1 0.15 1 {G EN D vbp S VDD B VDD}}
   {XMPS  pl 7.2 0.7 4 {G vbp D vbp S VDD B VDD}}
 }]
-# ring: three stages against the bank; taps, hold and dummy, node MIM
+# ring: three stages over the bank's west end; each column holds its
+# stage output from the inverter pair through the taps and hold devices;
+# the node MIMs sit below the channel, beside the bank
 set xring [expr {$x + 8}]
 set x $xring
 foreach {s o i hold hg dum dg tap1 tap2} {
@@ -391,22 +393,25 @@ foreach {s o i hold hg dum dg tap1 tap2} {
   set ds [expr {$s eq "b" ? "VSS" : "VDD"}]
   set hb [expr {$hk eq "p" ? "VDD" : "VSS"}]
   set db [expr {$dk eq "p" ? "VDD" : "VSS"}]
-  set ndevs [list \
-    [list XT${s}2n n 3 0.15 1 [list G $tap1 D $tap2 S VSS B VSS]] \
-    [list XT${s}1n n 1 0.15 1 [list G $o D $tap1 S VSS B VSS]] \
-    [list XN$s nl 6 0.6 16 [list G vbn D q$s S VSS B VSS]] \
-    [list XI${s}n nl 4 0.15 8 [list G $i D $o S q$s B VSS]]]
   set hd [list [list $hold $hk 1 0.15 1 [list G $hg D $o S $hs B $hb]] \
               [list $dum $dk 1 0.15 1 [list G $dg D $o S $ds B $db]]]
   if {$s eq "b"} { set hd [lreverse $hd] }
-  set pdevs [list \
-    [list XI${s}p pl 6 0.35 8 [list G $i D $o S p$s B VDD]] \
-    [list XP$s pl 6 0.7 24 [list G vbp D p$s S VDD B VDD]] \
+  set x [col r$s $x [list \
+    [list XN${s}1 nl 6 0.6 8 [list G vbn D q$s S VSS B VSS]] \
+    [list XN${s}2 nl 6 0.6 8 [list G vbn D q$s S VSS B VSS]] \
+    [list XI${s}n nl 4 0.15 8 [list G $i D $o S q$s B VSS]] \
+    [lindex $hd 0] \
+    [list XT${s}1n n 1 0.15 1 [list G $o D $tap1 S VSS B VSS]] \
+    [list XT${s}2n n 3 0.15 1 [list G $tap1 D $tap2 S VSS B VSS]] \
+    [list XT${s}2p p 3 0.15 2 [list G $tap1 D $tap2 S VDD B VDD]] \
     [list XT${s}1p p 2 0.15 1 [list G $o D $tap1 S VDD B VDD]] \
-    [list XT${s}2p p 3 0.15 2 [list G $tap1 D $tap2 S VDD B VDD]]]
-  set x [col r$s $x [concat $ndevs $hd $pdevs] [list [list XC0$s 4.1 $o VSS]]]
+    [lindex $hd 1] \
+    [list XI${s}p pl 6 0.35 8 [list G $i D $o S p$s B VDD]] \
+    [list XP${s}1 pl 6 0.7 12 [list G vbp D p$s S VDD B VDD]] \
+    [list XP${s}2 pl 6 0.7 12 [list G vbp D p$s S VDD B VDD]]]]
   set x [expr {$x + $cg}]
 }
+set xring_end [expr {$x - $cg}]
 
 # --- draw ------------------------------------------------------------------
 foreach c $cols { draw_col $c 0 }
@@ -435,10 +440,81 @@ foreach n $shared {
 }
 foreach {n y cs} $ring_rows { row4 $n $y $cs }
 
-# bank block against the ring's last stage
-if {[file exists $bank_tcl]} {
+# --- bank block: below the channel, its west end beside the ring ------------
+# its pins (vco_bank.tcl): na nb nc met4 on the top edge at x 8.4 5.9 3.4;
+# T1..T31 met2 on the bottom edge at 7.7 + 5 (k - 1); VDD VSS met1 rails
+# (y 9.3-10.1, 0.5-1.3) across it; vbp met3 at its east edge, y 7.445-7.785
+set yc_bot $yc
+set yT [expr {$yc_bot - 4.6}]          ;# band for the node jogs
+set X0 [expr {$xring_end + 4.0}]
+set Y0 [expr {$yT - 36.5}]
+if {[info exists ::env(VCO_NO_BANK)]} {
+  puts "vco: no bank block (VCO_NO_BANK): a stand-in build"
+} else {
+  if {![file exists $bank_tcl]} { error "no bank block script $bank_tcl" }
   source $bank_tcl
-  source $root/layout/vco_join.tcl
+  vco_bankblk_draw
+  load vco
+  snap internal
+  box values [u $X0] [u $Y0] [u $X0] [u $Y0]
+  getcell vco_bankblk child 0 0 parent [u $X0] [u $Y0]
+  identify XBANK
+  select clear
+}
+# a channel row carried on to x
+proc row_to {net x} {
+  global CH
+  set hw [expr {$net eq "VDD" || $net eq "VSS" ? 0.6 : 0.17}]
+  crect metal4 [expr {($x + $::xring) / 2.0}] $CH($net) [expr {abs($x - $::xring) / 2.0 + 0.2}] $hw
+}
+# a metal3 strap from (x, y) up to the net's channel row
+proc strap3 {net x y} {
+  global CH
+  crect metal3 $x [expr {($y + $CH($net)) / 2.0}] 0.17 [expr {($CH($net) - $y) / 2.0 + 0.2}]
+  via3 $x $CH($net)
+  row_to $net $x
+}
+# via stack from metal1 to metal3 at (x, y)
+proc stack13 {x y} {
+  crect metal1 $x $y 0.16 0.2
+  crect via1 $x $y 0.13 0.13
+  crect metal2 $x $y 0.2 0.2
+  via2 $x $y
+}
+# ring nodes: track down to a metal4 jog to the pin, on to the node MIM
+foreach {n c px yj} [list nc rc 3.4 2.7 nb rb 5.9 3.4 na ra 8.4 4.1] {
+  set tx [track_x $c $n]
+  set yj [expr {$yT + $yj}]
+  set pin [expr {$X0 + $px}]
+  lappend TR($c,$n) $yj [expr {$yT + 2.0}]
+  via3 $tx $yj
+  crect metal4 [expr {($tx + $pin) / 2.0}] $yj [expr {($pin - $tx) / 2.0 + 0.4}] 0.17
+  crect metal4 $pin [expr {($yT - 0.3 + $yj + 0.17) / 2.0}] 0.4 [expr {($yj + 0.17 - $yT + 0.3) / 2.0}]
+  # node MIM: 1.34 below the track's end, plate reached by a metal4 stub
+  set s [string index $n 1]
+  set mx [expr {$tx + 0.7}]
+  set my [expr {$yT - 2.0}]
+  mim XC0$s 4.1 $mx $my
+  via3 $tx [expr {$yT + 2.0}]
+  crect metal4 $tx [expr {($yT + 2.17 + $my - 0.855) / 2.0}] 0.17 [expr {($yT + 2.17 - $my + 0.855) / 2.0}]
+  lappend TR($c,VSS) $my
+}
+# bank supplies and plate bias
+stack13 [expr {$X0 - 1.5}] [expr {$Y0 + 0.9}]
+crect metal1 [expr {$X0 - 0.6}] [expr {$Y0 + 0.9}] 1.1 0.4
+strap3 VSS [expr {$X0 - 1.5}] [expr {$Y0 + 0.9}]
+stack13 [expr {$X0 + 168.5}] [expr {$Y0 + 9.7}]
+crect metal1 [expr {$X0 + 167.8}] [expr {$Y0 + 9.7}] 1.1 0.4
+strap3 VDD [expr {$X0 + 168.5}] [expr {$Y0 + 9.7}]
+crect metal3 [expr {$X0 + 168.45}] [expr {$Y0 + 7.615}] 1.75 0.17
+strap3 vbp [expr {$X0 + 170.0}] [expr {$Y0 + 7.615}]
+# band lines T1..T31: labelled stubs on the bank's pins
+for {set k 1} {$k <= 31 && ![info exists ::env(VCO_NO_BANK)]} {incr k} {
+  set tx [expr {$X0 + 7.7 + 5.0 * ($k - 1)}]
+  crect metal2 $tx [expr {$Y0 - 0.2}] 0.13 0.4
+  box values [u [expr {$tx - 0.13}]] [u [expr {$Y0 - 0.6}]] [u [expr {$tx + 0.13}]] [u [expr {$Y0 - 0.3}]]
+  label T$k c metal2
+  port make [expr {100 + $k}]
 }
 
 draw_tracks
@@ -462,5 +538,5 @@ foreach n {VDD VSS EN VCTRL IR IB OSC_O OSC_D IRP} {
 select top cell
 writeall force
 gds write vco.gds
-puts "vco: [box values]"
+puts "vco: bbox [box values]"
 quit -noprompt
