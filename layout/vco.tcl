@@ -171,9 +171,9 @@ proc mim {name s cx cy} {
 set cols {}
 set gap 1.4
 set track_pitch 0.7
-proc col {cname x devs {mims {}}} {
+proc col {cname x devs {mims {}} {order {}}} {
   global COL
-  set tracks {}
+  set tracks $order
   set width 0
   foreach d $devs {
     lassign $d name t w l nf nets
@@ -222,9 +222,13 @@ proc draw_col {cname y0} {
     }
     set COL($name,y) $dy
     if {[info exists ::env(VCO_DEBUG)]} { puts "DEV $name $cx $dy" }
+    # metal2 rows from the device's terminals to the net's track only
+    set hd [expr {[dev_w $d] / 2.0 - 0.5}]
     foreach {n yr} $rows {
-      crect metal2 $cx $yr [expr {$W / 2.0 - 0.1}] 0.15
       set tx [track_x $cname $n]
+      set xa [expr {min($cx - $hd, $tx - 0.25)}]
+      set xb [expr {max($cx + $hd, $tx + 0.25)}]
+      crect metal2 [expr {($xa + $xb) / 2.0}] $yr [expr {($xb - $xa) / 2.0}] 0.15
       via2 $tx $yr
       lappend TR($cname,$n) $yr
     }
@@ -408,7 +412,8 @@ foreach {s o i hold hg dum dg tap1 tap2} {
     [lindex $hd 1] \
     [list XI${s}p pl 6 0.35 8 [list G $i D $o S p$s B VDD]] \
     [list XP${s}1 pl 6 0.7 12 [list G vbp D p$s S VDD B VDD]] \
-    [list XP${s}2 pl 6 0.7 12 [list G vbp D p$s S VDD B VDD]]]]
+    [list XP${s}2 pl 6 0.7 12 [list G vbp D p$s S VDD B VDD]]] \
+    {} [list VSS $i vbn q$s $o VDD]]
   set x [expr {$x + $cg}]
 }
 set xring_end [expr {$x - $cg}]
@@ -445,7 +450,7 @@ foreach {n y cs} $ring_rows { row4 $n $y $cs }
 # T1..T31 met2 on the bottom edge at 7.7 + 5 (k - 1); VDD VSS met1 rails
 # (y 9.3-10.1, 0.5-1.3) across it; vbp met3 at its east edge, y 7.445-7.785
 set yc_bot $yc
-set yT [expr {$yc_bot - 4.6}]          ;# band for the node jogs
+set yT [expr {$yc_bot - 5.3}]          ;# band for the node jogs
 set X0 [expr {$xring_end + 4.0}]
 set Y0 [expr {$yT - 36.5}]
 if {[info exists ::env(VCO_NO_BANK)]} {
@@ -482,7 +487,8 @@ proc stack13 {x y} {
   via2 $x $y
 }
 # ring nodes: track down to a metal4 jog to the pin, on to the node MIM
-foreach {n c px yj} [list nc rc 3.4 2.7 nb rb 5.9 3.4 na ra 8.4 4.1] {
+set mimx {}
+foreach {n c px yj} [list nc rc 3.4 2.7 nb rb 5.9 3.75 na ra 8.4 4.8] {
   set tx [track_x $c $n]
   set yj [expr {$yT + $yj}]
   set pin [expr {$X0 + $px}]
@@ -497,8 +503,16 @@ foreach {n c px yj} [list nc rc 3.4 2.7 nb rb 5.9 3.4 na ra 8.4 4.1] {
   mim XC0$s 4.1 $mx $my
   via3 $tx [expr {$yT + 2.0}]
   crect metal4 $tx [expr {($yT + 2.17 + $my - 0.855) / 2.0}] 0.17 [expr {($yT + 2.17 - $my + 0.855) / 2.0}]
-  lappend TR($c,VSS) $my
+  # bottom plate: its own metal4 strip (right edge) down to a VSS row
+  set bx [expr {$mx + 2.72}]
+  crect metal4 $bx [expr {$my - 2.85}] 0.24 0.8
+  lappend mimx $bx
 }
+# VSS row under the node MIMs, to the bank's VSS strap
+set yv [expr {$yT - 5.5}]
+crect metal4 [expr {([tcl::mathfunc::min {*}$mimx] + $X0 - 1.5) / 2.0}] $yv \
+  [expr {($X0 - 1.5 - [tcl::mathfunc::min {*}$mimx]) / 2.0 + 0.3}] 0.3
+via3 [expr {$X0 - 1.5}] $yv
 # bank supplies and plate bias
 stack13 [expr {$X0 - 1.5}] [expr {$Y0 + 0.9}]
 crect metal1 [expr {$X0 - 0.6}] [expr {$Y0 + 0.9}] 1.1 0.4
