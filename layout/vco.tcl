@@ -265,6 +265,7 @@ proc draw_col {cname y0} {
 # draw tracks: each from its lowest to its highest tap
 proc draw_tracks {} {
   global COL TR
+  array set named {}
   foreach c $::cols {
     foreach n $COL($c,tracks) {
       if {![info exists TR($c,$n)]} { continue }
@@ -273,6 +274,12 @@ proc draw_tracks {} {
       if {[info exists ::env(VCO_DEBUG)]} { puts "TRACK $c $n $tx [lindex $ys 0] [lindex $ys end]" }
       set y0 [expr {[lindex $ys 0] - 0.2}]; set y1 [expr {max([lindex $ys end] + 0.2, $y0 + 0.8)}]
       crect metal3 $tx [expr {($y0 + $y1) / 2.0}] 0.17 [expr {($y1 - $y0) / 2.0}]
+      # inner nets named for probes (ports are labelled below)
+      if {![string is upper [string index $n 0]] && ![info exists named($n)]} {
+        crect metal3 $tx [expr {$y0 + 0.3}] 0.17 0.1
+        label $n c metal3
+        set named($n) 1
+      }
     }
   }
 }
@@ -295,7 +302,9 @@ proc row4 {net y cnames {hw 0.17} {x2 {}}} {
 
 # --- the columns -----------------------------------------------------------
 # {name type w_finger l fingers {terminal net ...} opts}; fingers in parallel
-# stand for the schematic's m; long devices split in two or three rows
+# stand for the schematic's m, at its unit width where the schematic has
+# units; a mirror's sides share one finger (MNS and the N starvers 4.8 um,
+# MPS and the P starvers 7.2 um, M1's family 8 um); long devices in rows
 set x 0
 set cg 2.6  ;# between columns: wells and guards
 
@@ -318,14 +327,14 @@ set x [col cf [expr {$x + $cg}] {} {
 }]
 # V-to-I input: native pair (thick oxide), tail, bias, mirror load
 set x [col vin [expr {$x + $cg + 2}] {
-  {XMB0  n 4 1 2 {G IB D IB S VSS B VSS}}
+  {XMB0  n 8 1 1 {G IB D IB S VSS B VSS}}
   {XMT   n 8 1 8 {G IB D ntl S nt0 B VSS}}
   {XST   n 4 0.15 4 {G EN D nt0 S VSS B VSS}}
   {XMA   nvt 10 0.9 8 {G VCTRL D fa S ntl B VSS}}
   {XMBx  nvt 10 0.9 8 {G x D fb S ntl B VSS}}
   {XMN5  n 4 4 1 {G ob D ob S VSS B VSS}}
   {XMN6  n 4 4 1 {G ob D oa S VSS B VSS}}
-  {XMB1  n 4 1 2 {G IB D vbo S nb1 B VSS}}
+  {XMB1  n 8 1 1 {G IB D vbo S nb1 B VSS}}
   {XSB1  n 4 0.15 1 {G EN D nb1 S VSS B VSS}}
   {XMB4  n 4 1 1 {G IB D vcas S nb4 B VSS}}
   {XSB4  n 4 0.15 1 {G EN D nb4 S VSS B VSS}}
@@ -334,9 +343,9 @@ set x [col vin [expr {$x + $cg + 2}] {
 set x [col vpm [expr {$x + $cg + 2}] {
   {XMP3  p 8 2 5 {G vbo D fa S VDD B VDD}}
   {XMP4  p 8 2 5 {G vbo D fb S VDD B VDD}}
-  {XMC1  p 8 0.5 2 {G vcas D oa S fa B VDD}}
-  {XMC2  p 8 0.5 2 {G vcas D ob S fb B VDD}}
-  {XMB2  p 4 2 2 {G vbo D vbo S VDD B VDD}}
+  {XMC1  p 16 0.5 1 {G vcas D oa S fa B VDD}}
+  {XMC2  p 16 0.5 1 {G vcas D ob S fb B VDD}}
+  {XMB2  p 8 2 1 {G vbo D vbo S VDD B VDD}}
   {XMB3  p 1 2 1 {G vcas D vcas S VDD B VDD}}
   {XPo1  p 1 0.15 1 {G EN D vbo S VDD B VDD}}
   {XPo2  p 1 0.15 1 {G EN D oa S VDD B VDD}}
@@ -401,8 +410,8 @@ foreach {s o i hold hg dum dg tap1 tap2} {
               [list $dum $dk 1 0.15 1 [list G $dg D $o S $ds B $db]]]
   if {$s eq "b"} { set hd [lreverse $hd] }
   set x [col r$s $x [list \
-    [list XN${s}1 nl 6 0.6 8 [list G vbn D q$s S VSS B VSS]] \
-    [list XN${s}2 nl 6 0.6 8 [list G vbn D q$s S VSS B VSS]] \
+    [list XN${s}1 nl 4.8 0.6 10 [list G vbn D q$s S VSS B VSS]] \
+    [list XN${s}2 nl 4.8 0.6 10 [list G vbn D q$s S VSS B VSS]] \
     [list XI${s}n nl 4 0.15 8 [list G $i D $o S q$s B VSS]] \
     [lindex $hd 0] \
     [list XT${s}1n n 1 0.15 1 [list G $o D $tap1 S VSS B VSS]] \
@@ -411,8 +420,8 @@ foreach {s o i hold hg dum dg tap1 tap2} {
     [list XT${s}1p p 2 0.15 1 [list G $o D $tap1 S VDD B VDD]] \
     [lindex $hd 1] \
     [list XI${s}p pl 6 0.35 8 [list G $i D $o S p$s B VDD]] \
-    [list XP${s}1 pl 6 0.7 12 [list G vbp D p$s S VDD B VDD]] \
-    [list XP${s}2 pl 6 0.7 12 [list G vbp D p$s S VDD B VDD]]] \
+    [list XP${s}1 pl 7.2 0.7 10 [list G vbp D p$s S VDD B VDD]] \
+    [list XP${s}2 pl 7.2 0.7 10 [list G vbp D p$s S VDD B VDD]]] \
     {} [list VSS $i vbn q$s $o VDD]]
   set x [expr {$x + $cg}]
 }
