@@ -15,8 +15,14 @@ if {[info exists ::env(VCO_BANK_TCL)]} { set bank_tcl $::env(VCO_BANK_TCL) } els
   set bank_tcl $root/layout/vco_bank.tcl }
 # a fresh cell in the output folder
 foreach f [glob -nocomplain vco.mag vco.gds sky130_fd_pr__*.mag] { file delete $f }
-snap internal
 drc off
+# the bank block first: its namespace code sets any global of a name it uses
+if {![info exists ::env(VCO_NO_BANK)]} {
+  if {![file exists $bank_tcl]} { error "no bank block script $bank_tcl" }
+  source $bank_tcl
+  vco_bankblk_draw
+}
+snap internal
 load vco -silent
 
 # --- drawing primitives
@@ -390,9 +396,9 @@ set x [col bias [expr {$x + $cg}] {
   {XPoff p 1 0.15 1 {G EN D vbp S VDD B VDD}}
   {XMPS  pl 7.2 0.7 4 {G vbp D vbp S VDD B VDD}}
 }]
-# ring: three stages over the bank's west end; each column holds its
-# stage output from the inverter pair through the taps and hold devices;
-# the node MIMs sit below the channel, beside the bank
+# ring: three stages left of the bank; each column holds its stage output
+# from the inverter pair through the first tap and the hold devices only;
+# the node rows run straight into the bank's pins, node MIMs between
 set xring [expr {$x + 8}]
 set x $xring
 foreach {s o i hold hg dum dg tap1 tap2} {
@@ -415,13 +421,13 @@ foreach {s o i hold hg dum dg tap1 tap2} {
     [list XI${s}n nl 4 0.15 8 [list G $i D $o S q$s B VSS]] \
     [lindex $hd 0] \
     [list XT${s}1n n 1 0.15 1 [list G $o D $tap1 S VSS B VSS]] \
-    [list XT${s}2n n 3 0.15 1 [list G $tap1 D $tap2 S VSS B VSS]] \
-    [list XT${s}2p p 3 0.15 2 [list G $tap1 D $tap2 S VDD B VDD]] \
     [list XT${s}1p p 2 0.15 1 [list G $o D $tap1 S VDD B VDD]] \
     [lindex $hd 1] \
     [list XI${s}p pl 6 0.35 8 [list G $i D $o S p$s B VDD]] \
     [list XP${s}1 pl 7.2 0.7 10 [list G vbp D p$s S VDD B VDD]] \
-    [list XP${s}2 pl 7.2 0.7 10 [list G vbp D p$s S VDD B VDD]]] \
+    [list XP${s}2 pl 7.2 0.7 10 [list G vbp D p$s S VDD B VDD]] \
+    [list XT${s}2n n 3 0.15 1 [list G $tap1 D $tap2 S VSS B VSS]] \
+    [list XT${s}2p p 3 0.15 2 [list G $tap1 D $tap2 S VDD B VDD]]] \
     {} [list VSS $i vbn q$s $o VDD]]
   set x [expr {$x + $cg}]
 }
@@ -430,9 +436,8 @@ set xring_end [expr {$x - $cg}]
 # --- draw ------------------------------------------------------------------
 foreach c $cols { draw_col $c 0 }
 
-# ring nodes: metal4 rows across the stages at the inverters' height
-set yr [expr {($COL(XIan,y) + $COL(XIap,y)) / 2.0}]
-set ring_rows [list na [expr {$yr - 1.2}] {ra rb} nb $yr {rb rc} nc [expr {$yr + 1.2}] {ra rc}]
+# ring nodes: metal4 rows at the bank's pin pitch, between the inverters
+set yr [expr {round(($COL(XIan,y) + $COL(XIap,y)) * 50) / 100.0}]
 
 # channel below the columns: one metal4 row a shared net
 set ring_nets {na nb nc}
@@ -452,90 +457,91 @@ foreach n $shared {
   row4 $n $yc $where($n) $hw
   set yc [expr {$yc - $hw}]
 }
-foreach {n y cs} $ring_rows { row4 $n $y $cs }
 
-# --- bank block: below the channel, its west end beside the ring ------------
-# its pins (vco_bank.tcl): na nb nc met4 on the top edge at x 8.4 5.9 3.4;
-# T1..T31 met2 on the bottom edge at 7.7 + 5 (k - 1); VDD VSS met1 rails
-# (y 9.3-10.1, 0.5-1.3) across it; vbp met3 at its east edge, y 7.445-7.785
-set yc_bot $yc
-set yT [expr {$yc_bot - 5.3}]          ;# band for the node jogs
-set X0 [expr {$xring_end + 4.0}]
-set Y0 [expr {$yT - 36.5}]
+# --- bank block, turned a quarter left beside the ring --------------------
+# its pins (vco_bank.tcl, own frame): na nb nc met4 on the top edge at
+# x 8.4 5.9 3.4; T1..T31 met2 on the bottom edge at 7.7 + 5 (k - 1); VSS and
+# VDD met1 rails at y 0.5-1.3 and 9.3-10.1 along it; vbp met3 at its east
+# end, y 7.445-7.785. Turned (x, y) -> (-y, x): the pins face the ring, the
+# rails run up, vbp at the top end, the band lines on the right.
+set xgap [expr {$xring_end + 1.0}]    ;# node MIMs and their VSS strap
+set xv [expr {$xgap + 10.0}]           ;# that strap
+set X0 [expr {$xv + 3.0}]              ;# bank's left edge
+set Y0 [expr {$yr - 5.9}]              ;# nb pin at the inverters' middle
+proc bx {x y} { return [list [expr {$::X0 + 36.5 - $y}] [expr {$::Y0 + $x}]] }
 if {[info exists ::env(VCO_NO_BANK)]} {
   puts "vco: no bank block (VCO_NO_BANK): a stand-in build"
 } else {
-  if {![file exists $bank_tcl]} { error "no bank block script $bank_tcl" }
-  source $bank_tcl
-  vco_bankblk_draw
-  load vco
-  snap internal
-  box values [u $X0] [u $Y0] [u $X0] [u $Y0]
-  getcell vco_bankblk child 0 0 parent [u $X0] [u $Y0]
+  box values [u [expr {$X0 + 36.5}]] [u $Y0] [u [expr {$X0 + 36.5}]] [u $Y0]
+  getcell vco_bankblk 270 child 0 0 parent [u [expr {$X0 + 36.5}]] [u $Y0]
   identify XBANK
   select clear
 }
-# a channel row carried on to x
+# ring rows into the pins: nc lowest, na highest
+foreach {n px cs} {nc 3.4 {ra rc} nb 5.9 {rb rc} na 8.4 {ra rb}} {
+  set Y($n) [expr {$Y0 + $px}]
+  row4 $n $Y($n) $cs 0.17 [expr {$X0 + 0.3}]
+}
+# node MIMs in the gap: nc below its row, nb below that (reached by a
+# metal3 drop), na above its row; plates 1.34 from unrelated metal3
+set c0x [expr {$xgap + 4.5}]
+set myc [expr {$Y(nc) - 5.2}]
+set myb [expr {$myc - 7.0}]
+set mya [expr {$Y(na) + 5.2}]
+set sx [expr {$c0x - 0.7}]              ;# over the top plates
+crect metal4 $sx [expr {($Y(nc) + $myc) / 2.0}] 0.17 [expr {($Y(nc) - $myc) / 2.0}]
+crect metal4 $sx [expr {($Y(na) + $mya) / 2.0}] 0.17 [expr {($mya - $Y(na)) / 2.0}]
+set dx [expr {$c0x - 2.98 - 1.7}]       ;# nb's drop, left of the plates
+via3 $dx $Y(nb)
+via3 $dx $myb
+crect metal3 $dx [expr {($Y(nb) + $myb) / 2.0}] 0.17 [expr {($Y(nb) - $myb) / 2.0 + 0.22}]
+crect metal4 [expr {($dx + $sx) / 2.0}] $myb [expr {($sx - $dx) / 2.0 + 0.17}] 0.17
+crect metal4 [expr {($dx + $c0x - 0.7) / 2.0}] $Y(nb) [expr {($c0x - 0.7 - $dx) / 2.0}] 0.17
+# the MIMs last: the kit's generator leaves globals behind
+foreach {nm my} [list XC0c $myc XC0b $myb XC0a $mya] { mim $nm 4.1 $c0x $my }
+# bottom plates: their metal4 strips to the VSS strap
+foreach my [list $myc $myb $mya] {
+  crect metal4 [expr {($c0x + 2.72 + $xv) / 2.0}] $my [expr {($xv - $c0x - 2.72) / 2.0 + 0.24}] 0.3
+  via3 $xv $my
+}
+# a metal3 strap from the net's channel row up to y, the row carried to x
 proc row_to {net x} {
   global CH
   set hw [expr {$net eq "VDD" || $net eq "VSS" ? 0.6 : 0.17}]
   crect metal4 [expr {($x + $::xring) / 2.0}] $CH($net) [expr {abs($x - $::xring) / 2.0 + 0.2}] $hw
 }
-# a metal3 strap from (x, y) up to the net's channel row
 proc strap3 {net x y} {
   global CH
-  crect metal3 $x [expr {($y + $CH($net)) / 2.0}] 0.17 [expr {($CH($net) - $y) / 2.0 + 0.2}]
+  crect metal3 $x [expr {($y + $CH($net)) / 2.0}] 0.17 [expr {($y - $CH($net)) / 2.0 + 0.2}]
   via3 $x $CH($net)
   row_to $net $x
 }
-# via stack from metal1 to metal3 at (x, y)
 proc stack13 {x y} {
   crect metal1 $x $y 0.16 0.2
   crect via1 $x $y 0.13 0.13
   crect metal2 $x $y 0.2 0.2
   via2 $x $y
 }
-# ring nodes: track down to a metal4 jog to the pin, on to the node MIM
-set mimx {}
-foreach {n c px yj} [list nc rc 3.4 2.7 nb rb 5.9 3.75 na ra 8.4 4.8] {
-  set tx [track_x $c $n]
-  set yj [expr {$yT + $yj}]
-  set pin [expr {$X0 + $px}]
-  lappend TR($c,$n) $yj [expr {$yT + 2.0}]
-  via3 $tx $yj
-  crect metal4 [expr {($tx + $pin) / 2.0}] $yj [expr {($pin - $tx) / 2.0 + 0.4}] 0.17
-  crect metal4 $pin [expr {($yT - 0.3 + $yj + 0.17) / 2.0}] 0.4 [expr {($yj + 0.17 - $yT + 0.3) / 2.0}]
-  # node MIM: 1.34 below the track's end, plate reached by a metal4 stub
-  set s [string index $n 1]
-  set mx [expr {$tx + 0.7}]
-  set my [expr {$yT - 2.0}]
-  mim XC0$s 4.1 $mx $my
-  via3 $tx [expr {$yT + 2.0}]
-  crect metal4 $tx [expr {($yT + 2.17 + $my - 0.855) / 2.0}] 0.17 [expr {($yT + 2.17 - $my + 0.855) / 2.0}]
-  # bottom plate: its own metal4 strip (right edge) down to a VSS row
-  set bx [expr {$mx + 2.72}]
-  crect metal4 $bx [expr {$my - 2.85}] 0.24 0.8
-  lappend mimx $bx
-}
-# VSS row under the node MIMs, to the bank's VSS strap
-set yv [expr {$yT - 5.5}]
-crect metal4 [expr {([tcl::mathfunc::min {*}$mimx] + $X0 - 1.5) / 2.0}] $yv \
-  [expr {($X0 - 1.5 - [tcl::mathfunc::min {*}$mimx]) / 2.0 + 0.3}] 0.3
-via3 [expr {$X0 - 1.5}] $yv
-# bank supplies and plate bias
-stack13 [expr {$X0 - 1.5}] [expr {$Y0 + 0.9}]
-crect metal1 [expr {$X0 - 0.6}] [expr {$Y0 + 0.9}] 1.1 0.4
-strap3 VSS [expr {$X0 - 1.5}] [expr {$Y0 + 0.9}]
-stack13 [expr {$X0 + 168.5}] [expr {$Y0 + 9.7}]
-crect metal1 [expr {$X0 + 167.8}] [expr {$Y0 + 9.7}] 1.1 0.4
-strap3 VDD [expr {$X0 + 168.5}] [expr {$Y0 + 9.7}]
-crect metal3 [expr {$X0 + 168.45}] [expr {$Y0 + 7.615}] 1.75 0.17
-strap3 vbp [expr {$X0 + 170.0}] [expr {$Y0 + 7.615}]
+strap3 VSS $xv $mya
+# bank rails at their lower ends, vbp from its top end round the right side
+lassign [bx 0 0.9] rx ry
+crect metal1 $rx [expr {$Y0 - 0.6}] 0.4 0.9
+stack13 $rx [expr {$Y0 - 1.2}]
+strap3 VSS $rx [expr {$Y0 - 1.2}]
+lassign [bx 0 9.7] rx ry
+crect metal1 $rx [expr {$Y0 - 0.6}] 0.4 0.9
+stack13 $rx [expr {$Y0 - 1.2}]
+strap3 VDD $rx [expr {$Y0 - 1.2}]
+lassign [bx 167 7.615] px py
+set vx [expr {$X0 + 39.0}]
+crect metal3 $px [expr {$py + 0.6}] 0.17 0.9
+crect metal3 [expr {($px + $vx) / 2.0}] [expr {$py + 1.3}] [expr {($vx - $px) / 2.0 + 0.17}] 0.17
+strap3 vbp $vx [expr {$py + 1.3}]
 # band lines T1..T31: labelled stubs on the bank's pins
 for {set k 1} {$k <= 31 && ![info exists ::env(VCO_NO_BANK)]} {incr k} {
-  set tx [expr {$X0 + 7.7 + 5.0 * ($k - 1)}]
-  crect metal2 $tx [expr {$Y0 - 0.2}] 0.13 0.4
-  box values [u [expr {$tx - 0.13}]] [u [expr {$Y0 - 0.6}]] [u [expr {$tx + 0.13}]] [u [expr {$Y0 - 0.3}]]
+  lassign [bx [expr {7.7 + 5.0 * ($k - 1)}] 0] tx ty
+  crect metal2 [expr {$tx + 0.2}] $ty 0.4 0.13
+  box values [u [expr {$tx + 0.3}]] [u [expr {$ty - 0.13}]] [u [expr {$tx + 0.6}]] [u [expr {$ty + 0.13}]]
   label T$k c metal2
   port make [expr {100 + $k}]
 }
