@@ -62,6 +62,10 @@ array set K {
   p   {0.29  0.32   0.83   1.10  0.84}
   nvt {0.29  0.275  0.965  1.30  1.00}
 }
+# fingers of 0.3 um or more: gate pads on the top only (botc 0), which
+# moves the diffusion down from the cell's origin by this much
+array set SHIFT {n 0.155 p 0.18 nvt 0}
+proc one_side {t l} { return [expr {$l >= 0.3 && $t ne "nvt"}] }
 array set GEN {
   n sky130_fd_pr__nfet_01v8  nl sky130_fd_pr__nfet_01v8_lvt
   p sky130_fd_pr__pfet_01v8  pl sky130_fd_pr__pfet_01v8_lvt
@@ -76,8 +80,10 @@ proc dev_h {d} {
     r0 - r1 { return [expr {$l + 5.3}] }
     mim { return [expr {$w + 0.4}] }
   }
-  lassign $::K([kind_of $t]) pc gg gb ext
-  return [expr {$w + 2 * $ext}]
+  set k [kind_of $t]
+  lassign $::K($k) pc gg gb ext
+  set sh [expr {[one_side $t $l] ? $::SHIFT($k) : 0}]
+  return [expr {$w + 2 * $ext - 2 * $sh}]
 }
 proc dev_w {d} {
   lassign $d name t w l nf nets
@@ -96,14 +102,20 @@ proc fet {name t w l nf cx cy nets {opts {}}} {
   set k [kind_of $t]
   lassign $::K($k) pc gg gb ext
   set pitch [expr {max($l + $pc, 0.48)}]
-  place $name $::GEN($t) $cx $cy [list w $w l $l nf $nf m 1 viagt 100]
+  set one [one_side $t $l]
+  # ring devices: contacts and metal1 on the middle 40 % of each strip only,
+  # less strip to strip capacitance (opt cov)
+  set cov [expr {[lsearch $opts cov] >= 0 ? 40 : 100}]
+  place $name $::GEN($t) $cx $cy [list w $w l $l nf $nf m 1 viagt 100 topc 1 \
+    botc [expr {!$one}] viasrc $cov viadrn $cov]
+  if {$one} { set cy [expr {$cy - $::SHIFT($k)}] }
   array set N $nets
   set rows {}
   # gate straps, top and bottom (short fingers alternate their pads);
   # vias on the strap itself: the strips' metal1 reaches the diffusion edge
   set x0 [expr {$cx - ($nf - 1) * $pitch / 2.0}]
   set x1 [expr {$cx + ($nf - 1) * $pitch / 2.0}]
-  foreach s {1 -1} {
+  foreach s [expr {$one ? {1} : {1 -1}}] {
     set yg [expr {$cy + $s * ($w / 2.0 + $gg)}]
     crect metal1 $cx $yg [expr {($x1 - $x0) / 2.0 + 0.165}] 0.13
     for {set f 0} {$f < $nf} {incr f} { crect via1 [expr {$x0 + $f * $pitch}] $yg 0.13 0.13 }
@@ -119,8 +131,9 @@ proc fet {name t w l nf cx cy nets {opts {}}} {
   lappend rows $N(B) $yb
   # source (even strips) and drain (odd strips)
   set sb [expr {[lsearch $opts sb] >= 0}]
-  set yd [expr {$sb ? $cy : $cy + $w / 4.0}]
-  set ys [expr {$cy - $w / 4.0}]
+  set off [expr {$cov < 100 ? $cov / 100.0 * $w / 2.0 - 0.2 : $w / 4.0}]
+  set yd [expr {$sb ? $cy : $cy + $off}]
+  set ys [expr {$cy - $off}]
   for {set s 0} {$s <= $nf} {incr s} {
     set xs [expr {$cx + ($s - $nf / 2.0) * $pitch}]
     if {$s % 2} { via1 $xs $yd } elseif {$sb} {
@@ -216,7 +229,12 @@ proc draw_col {cname y0} {
   set prev ""
   foreach d $COL($cname,devs) {
     lassign $d name t w l nf nets opts
-    set g $::gap
+    # gaps: wells of one kind merge, p-tap to n-well 0.13 at least
+    set g 0.3
+    set kp [kind_of $prev]; set kt [kind_of $t]
+    if {$kp eq $kt && $kt eq "p"} { set g -0.02 }
+    if {$kp eq $kt && $kt eq "n"} { set g 0.1 }
+    if {$t in {r0 r1} || $prev in {r0 r1}} { set g $::gap }
     if {$t eq "nvt" || $prev eq "nvt"} { set g 2.2 }
     if {$prev ne ""} { set y [expr {$y + $g}] }
     set h [expr {[dev_h $d]}]
@@ -416,16 +434,16 @@ foreach {s o i hold hg dum dg tap1 tap2} {
               [list $dum $dk 1 0.15 1 [list G $dg D $o S $ds B $db]]]
   if {$s eq "b"} { set hd [lreverse $hd] }
   set x [col r$s $x [list \
-    [list XN${s}1 nl 4.8 0.6 10 [list G vbn D q$s S VSS B VSS]] \
-    [list XN${s}2 nl 4.8 0.6 10 [list G vbn D q$s S VSS B VSS]] \
-    [list XI${s}n nl 4 0.15 8 [list G $i D $o S q$s B VSS]] \
+    [list XN${s}1 nl 4.8 0.6 10 [list G vbn D q$s S VSS B VSS] cov] \
+    [list XN${s}2 nl 4.8 0.6 10 [list G vbn D q$s S VSS B VSS] cov] \
+    [list XI${s}n nl 4 0.15 8 [list G $i D $o S q$s B VSS] cov] \
     [lindex $hd 0] \
     [list XT${s}1n n 1 0.15 1 [list G $o D $tap1 S VSS B VSS]] \
     [list XT${s}1p p 2 0.15 1 [list G $o D $tap1 S VDD B VDD]] \
     [lindex $hd 1] \
-    [list XI${s}p pl 6 0.35 8 [list G $i D $o S p$s B VDD]] \
-    [list XP${s}1 pl 7.2 0.7 10 [list G vbp D p$s S VDD B VDD]] \
-    [list XP${s}2 pl 7.2 0.7 10 [list G vbp D p$s S VDD B VDD]] \
+    [list XI${s}p pl 6 0.35 8 [list G $i D $o S p$s B VDD] cov] \
+    [list XP${s}1 pl 7.2 0.7 10 [list G vbp D p$s S VDD B VDD] cov] \
+    [list XP${s}2 pl 7.2 0.7 10 [list G vbp D p$s S VDD B VDD] cov] \
     [list XT${s}2n n 3 0.15 1 [list G $tap1 D $tap2 S VSS B VSS]] \
     [list XT${s}2p p 3 0.15 2 [list G $tap1 D $tap2 S VDD B VDD]]] \
     {} [list VSS $i vbn q$s $o VDD]]
