@@ -602,3 +602,32 @@ from schematic simulation (ngspice, the kit's models).
    its ff point (band 18 at 0.50 VDD, from ff -40 C 1.89 V) gave one edge
    in the frequency probe. Fix: a first point for ff-hot in
    benches/crossings.sh (band 12, 0.464 VDD): 800.1 MHz, duty 50.2%.
+
+## layout, bank block (layout/vco_bank.tcl, Magic full rules, netgen)
+1. Magic's full DRC flagged two rules on the first build. The well enclosed
+   the VDD rail's n-tap by less than 0.18 um at the east end (diff/tap.10),
+   because it stopped 0.5 um short of the rail's end, and the met3 on the
+   vbp via2 was no taller than the via (met3.4). Fix: every tap strip ends
+   1 um inside its rail, the well 0.5 um inside the outline, and the vbp
+   met3 is 0.34 um high; 0 errors, hierarchical and flattened.
+2. Neighbouring ring nodes coupled 1.39 fF (na to nb) and 1.26 fF (nb to
+   nc) in the first extraction. Cause: each 0.9 um trunk overhung its top
+   plates' edge and ran 155 um parallel to the next row's. Fix: a 0.4 um
+   trunk inside the top plates' edge and 0.5 um risers: 0.11 and 0.41 fF.
+
+## bring-up
+1. The unreachable case on a 50 MHz reference (N 32, 1.6 GHz) locked. Cause:
+   band 0 reaches 1.86 GHz with VCTRL at the supply (tt fit, 27 C), and
+   after the second failed ACQUIRE the sequencer's lock detector keeps
+   running, so STATUS read LOCKED with cal_err set. The routines, which test
+   cal_err first, still returned cal_err; the planted bug that reads cal_err
+   on the wrong bit returned ok, not the timeout its test expected. Fix: a
+   100 MHz reference (3.2 GHz), and the case checks the target 5% past
+   band 0 at VDD, not at VH, before it runs (Notes: bring-up routines,
+   section 10).
+2. climb_power_down after that case returned cal_err in OFF. Cause: the
+   W1C flag outlives the run, and the poll tests cal_err before the state.
+   Fix: power-down writes STATUS 0x70 with enable clear, as OFF sets no flag.
+3. A ramp's watch ran 21 calls of 2500 reads where 20 cover 2 ms. Cause:
+   the loop compared the model's time with the ramp's end, which the 20th
+   call reached a rounding short. Fix: a count of calls.
