@@ -477,26 +477,28 @@ foreach n $shared {
 }
 
 # --- bank block, turned a quarter left beside the ring --------------------
-# its pins (vco_bank.tcl, own frame): na nb nc met4 on the top edge at
-# x 8.4 5.9 3.4; T1..T31 met2 on the bottom edge at 7.7 + 5 (k - 1); VSS and
-# VDD met1 rails at y 0.5-1.3 and 9.3-10.1 along it; vbp met3 at its east
-# end, y 7.445-7.785. Turned (x, y) -> (-y, x): the pins face the ring, the
-# rails run up, vbp at the top end, the band lines on the right.
+# its pins (vco_bank.tcl, own frame, outline 167 x 37): na nb nc met4 on the
+# top edge at x 8.25 5.75 3.25; T1..T31 met2 on the bottom edge at
+# 7.7 + 5 (k - 1); VSS and VDD met1 rails at y 0.5-1.3 and 9.3-10.1 along
+# it; vbp met3 at its east end, y 7.445-7.785. Turned (x, y) -> (-y, x):
+# the pins face the ring, the rails run up, vbp at the top end, the band
+# lines on the right.
+set BH 37.0
 set xgap [expr {$xring_end + 1.0}]    ;# node MIMs and their VSS strap
 set xv [expr {$xgap + 10.0}]           ;# that strap
 set X0 [expr {$xv + 3.0}]              ;# bank's left edge
-set Y0 [expr {$yr - 5.9}]              ;# nb pin at the inverters' middle
-proc bx {x y} { return [list [expr {$::X0 + 36.5 - $y}] [expr {$::Y0 + $x}]] }
+set Y0 [expr {$yr - 5.75}]             ;# nb pin at the inverters' middle
+proc bx {x y} { return [list [expr {$::X0 + $::BH - $y}] [expr {$::Y0 + $x}]] }
 if {[info exists ::env(VCO_NO_BANK)]} {
   puts "vco: no bank block (VCO_NO_BANK): a stand-in build"
 } else {
-  box values [u [expr {$X0 + 36.5}]] [u $Y0] [u [expr {$X0 + 36.5}]] [u $Y0]
-  getcell vco_bankblk 270 child 0 0 parent [u [expr {$X0 + 36.5}]] [u $Y0]
+  box values [u [expr {$X0 + $BH}]] [u $Y0] [u [expr {$X0 + $BH}]] [u $Y0]
+  getcell vco_bankblk 270 child 0 0 parent [u [expr {$X0 + $BH}]] [u $Y0]
   identify XBANK
   select clear
 }
 # ring rows into the pins: nc lowest, na highest
-foreach {n px cs} {nc 3.4 {ra rc} nb 5.9 {rb rc} na 8.4 {ra rb}} {
+foreach {n px cs} {nc 3.25 {ra rc} nb 5.75 {rb rc} na 8.25 {ra rb}} {
   set Y($n) [expr {$Y0 + $px}]
   row4 $n $Y($n) $cs 0.17 [expr {$X0 + 0.3}]
 }
@@ -551,7 +553,7 @@ crect metal1 $rx [expr {$Y0 - 0.6}] 0.4 0.9
 stack13 $rx [expr {$Y0 - 1.2}]
 strap3 VDD $rx [expr {$Y0 - 1.2}]
 lassign [bx 167 7.615] px py
-set vx [expr {$X0 + 39.0}]
+set vx [expr {$X0 + $BH + 2.5}]
 crect metal3 $px [expr {$py + 0.6}] 0.17 0.9
 crect metal3 [expr {($px + $vx) / 2.0}] [expr {$py + 1.3}] [expr {($vx - $px) / 2.0 + 0.17}] 0.17
 strap3 vbp $vx [expr {$py + 1.3}]
