@@ -446,7 +446,7 @@ foreach {s o i hold hg dum dg tap1 tap2} {
     [list XP${s}2 pl 7.2 0.7 10 [list G vbp D p$s S VDD B VDD] cov] \
     [list XT${s}2n n 3 0.15 1 [list G $tap1 D $tap2 S VSS B VSS]] \
     [list XT${s}2p p 3 0.15 2 [list G $tap1 D $tap2 S VDD B VDD]]] \
-    {} [list VSS $i vbn q$s $o VDD]]
+    {} [list VSS - $i - vbn q$s - $o - VDD]]
   set x [expr {$x + $cg}]
 }
 set xring_end [expr {$x - $cg}]
