@@ -414,8 +414,9 @@ set x [col bias [expr {$x + $cg}] {
   {XPoff p 1 0.15 1 {G EN D vbp S VDD B VDD}}
   {XMPS  pl 7.2 0.7 4 {G vbp D vbp S VDD B VDD}}
 }]
-# ring: three stages left of the bank; each column holds its stage output
-# from the inverter pair through the first tap and the hold devices only;
+# ring: three stages left of the bank; the inverter pair adjacent, so the
+# next stage's input track is short; the stage output spans the pair, the
+# hold devices and the first tap around it;
 # the node rows run straight into the bank's pins, node MIMs between
 set xring [expr {$x + 8}]
 set x $xring
@@ -436,12 +437,12 @@ foreach {s o i hold hg dum dg tap1 tap2} {
   set x [col r$s $x [list \
     [list XN${s}1 nl 4.8 0.6 10 [list G vbn D q$s S VSS B VSS] cov] \
     [list XN${s}2 nl 4.8 0.6 10 [list G vbn D q$s S VSS B VSS] cov] \
-    [list XI${s}n nl 4 0.15 8 [list G $i D $o S q$s B VSS] cov] \
-    [lindex $hd 0] \
     [list XT${s}1n n 1 0.15 1 [list G $o D $tap1 S VSS B VSS]] \
-    [list XT${s}1p p 2 0.15 1 [list G $o D $tap1 S VDD B VDD]] \
-    [lindex $hd 1] \
+    [lindex $hd 0] \
+    [list XI${s}n nl 4 0.15 8 [list G $i D $o S q$s B VSS] cov] \
     [list XI${s}p pl 6 0.35 8 [list G $i D $o S p$s B VDD] cov] \
+    [lindex $hd 1] \
+    [list XT${s}1p p 2 0.15 1 [list G $o D $tap1 S VDD B VDD]] \
     [list XP${s}1 pl 7.2 0.7 10 [list G vbp D p$s S VDD B VDD] cov] \
     [list XP${s}2 pl 7.2 0.7 10 [list G vbp D p$s S VDD B VDD] cov] \
     [list XT${s}2n n 3 0.15 1 [list G $tap1 D $tap2 S VSS B VSS]] \
