@@ -192,13 +192,18 @@ set gap 1.4
 set track_pitch 0.7
 proc col {cname x devs {mims {}} {order {}}} {
   global COL
-  set tracks $order
+  # track order: the given nets, the others where "*" stands (or after)
+  set rest {}
   set width 0
   foreach d $devs {
     lassign $d name t w l nf nets
-    foreach {p n} $nets { if {[lsearch -exact $tracks $n] < 0} { lappend tracks $n } }
+    foreach {p n} $nets {
+      if {[lsearch -exact $order $n] < 0 && [lsearch -exact $rest $n] < 0} { lappend rest $n }
+    }
     set width [expr {max($width, [dev_w $d])}]
   }
+  set i [lsearch -exact $order *]
+  set tracks [expr {$i < 0 ? [concat $order $rest] : [concat [lrange $order 0 [expr {$i - 1}]] $rest [lrange $order [expr {$i + 1}] end]]}]
   foreach m $mims {
     lassign $m name s top bot
     foreach n [list $bot $top] { if {[lsearch -exact $tracks $n] < 0} { lappend tracks $n } }
@@ -414,7 +419,9 @@ set x [col bias [expr {$x + $cg}] {
   {XPoff p 1 0.15 1 {G EN D vbp S VDD B VDD}}
   {XMPS  pl 7.2 0.7 4 {G vbp D vbp S VDD B VDD}}
 }]
-# ring: three stages left of the bank; the inverter pair adjacent, so the
+# ring: three stages left of the bank; the stage's input and output tracks
+# on the column's bank side, an empty slot each side; the inverter pair
+# adjacent, so the
 # next stage's input track is short; the stage output spans the pair, the
 # hold devices and the first tap around it;
 # the node rows run straight into the bank's pins, node MIMs between
@@ -447,7 +454,7 @@ foreach {s o i hold hg dum dg tap1 tap2} {
     [list XP${s}2 pl 7.2 0.7 10 [list G vbp D p$s S VDD B VDD] cov] \
     [list XT${s}2n n 3 0.15 1 [list G $tap1 D $tap2 S VSS B VSS]] \
     [list XT${s}2p p 3 0.15 2 [list G $tap1 D $tap2 S VDD B VDD]]] \
-    {} [list VSS - $i - vbn q$s - $o - VDD]]
+    {} [list VSS vbn q$s VDD * - $i - $o]]
   set x [expr {$x + $cg}]
 }
 set xring_end [expr {$x - $cg}]
