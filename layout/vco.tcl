@@ -492,9 +492,9 @@ foreach n $shared {
 # the pins face the ring, the rails run up, vbp at the top end, the band
 # lines on the right.
 set BH 37.0
-set xgap [expr {$xring_end + 1.0}]    ;# node MIMs and their VSS strap
-set xv [expr {$xgap + 10.0}]           ;# that strap
-set X0 [expr {$xv + 3.0}]              ;# bank's left edge
+set xgap [expr {$xring_end + 0.6}]    ;# nb's drop, then the node MIMs
+set xv [expr {$xgap + 4.68 + 3.6}]     ;# their VSS strap
+set X0 [expr {$xv + 1.6}]              ;# bank's left edge
 set Y0 [expr {$yr - 5.75}]             ;# nb pin at the inverters' middle
 proc bx {x y} { return [list [expr {$::X0 + $::BH - $y}] [expr {$::Y0 + $x}]] }
 if {[info exists ::env(VCO_NO_BANK)]} {
@@ -512,7 +512,7 @@ foreach {n px cs} {nc 3.25 {ra rc} nb 5.75 {rb rc} na 8.25 {ra rb}} {
 }
 # node MIMs in the gap: nc below its row, nb below that (reached by a
 # metal3 drop), na above its row; plates 1.34 from unrelated metal3
-set c0x [expr {$xgap + 4.5}]
+set c0x [expr {$xgap + 4.68}]
 set myc [expr {$Y(nc) - 5.2}]
 set myb [expr {$myc - 7.0}]
 set mya [expr {$Y(na) + 5.2}]
