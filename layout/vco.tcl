@@ -62,10 +62,11 @@ array set K {
   p   {0.29  0.32   0.83   1.10  0.84}
   nvt {0.29  0.275  0.965  1.30  1.00}
 }
-# fingers of 0.3 um or more: gate pads on the top only (botc 0), which
+# one finger, or fingers of 0.3 um or more: gate pads on the top only
+# (botc 0; shorter ones alternate top and bottom), which
 # moves the diffusion down from the cell's origin by this much
 array set SHIFT {n 0.155 p 0.18 nvt 0}
-proc one_side {t l} { return [expr {$l >= 0.3 && $t ne "nvt"}] }
+proc one_side {t l nf} { return [expr {($l >= 0.3 || $nf == 1) && $t ne "nvt"}] }
 array set GEN {
   n sky130_fd_pr__nfet_01v8  nl sky130_fd_pr__nfet_01v8_lvt
   p sky130_fd_pr__pfet_01v8  pl sky130_fd_pr__pfet_01v8_lvt
@@ -82,7 +83,7 @@ proc dev_h {d} {
   }
   set k [kind_of $t]
   lassign $::K($k) pc gg gb ext
-  set sh [expr {[one_side $t $l] ? $::SHIFT($k) : 0}]
+  set sh [expr {[one_side $t $l $nf] ? $::SHIFT($k) : 0}]
   return [expr {$w + 2 * $ext - 2 * $sh}]
 }
 proc dev_w {d} {
@@ -102,7 +103,7 @@ proc fet {name t w l nf cx cy nets {opts {}}} {
   set k [kind_of $t]
   lassign $::K($k) pc gg gb ext
   set pitch [expr {max($l + $pc, 0.48)}]
-  set one [one_side $t $l]
+  set one [one_side $t $l $nf]
   # ring devices: contacts and metal1 on the middle 40 % of each strip only,
   # less strip to strip capacitance (opt cov)
   set cov [expr {[lsearch $opts cov] >= 0 ? 40 : 100}]
