@@ -448,7 +448,7 @@ foreach {s o i hold hg dum dg tap1 tap2} {
     [list XT${s}1n n 1 0.15 1 [list G $o D $tap1 S VSS B VSS]] \
     [lindex $hd 0] \
     [list XI${s}n nl 8 0.15 4 [list G $i D $o S q$s B VSS] cov] \
-    [list XI${s}p pl 6 0.35 8 [list G $i D $o S p$s B VDD] cov] \
+    [list XI${s}p pl 12 0.35 4 [list G $i D $o S p$s B VDD] cov] \
     [lindex $hd 1] \
     [list XT${s}1p p 2 0.15 1 [list G $o D $tap1 S VDD B VDD]] \
     [list XP${s}1 pl 7.2 0.7 10 [list G vbp D p$s S VDD B VDD] cov] \
