@@ -104,9 +104,12 @@ proc fet {name t w l nf cx cy nets {opts {}}} {
   lassign $::K($k) pc gg gb ext
   set pitch [expr {max($l + $pc, 0.48)}]
   set one [one_side $t $l $nf]
-  # ring devices: contacts and metal1 on the middle 40 % of each strip only,
-  # less strip to strip capacitance (opt cov)
-  set cov [expr {[lsearch $opts cov] >= 0 ? 40 : 100}]
+  # ring devices: contacts and metal1 on the middle of each strip only, less
+  # strip to strip capacitance: 40 % on the starvers (opt cov: a source in
+  # series with a current source), 60 % on the inverter switches (cov60)
+  set cov 100
+  if {[lsearch $opts cov] >= 0} { set cov 40 }
+  if {[lsearch $opts cov60] >= 0} { set cov 60 }
   place $name $::GEN($t) $cx $cy [list w $w l $l nf $nf m 1 viagt 100 topc 1 \
     botc [expr {!$one}] viasrc $cov viadrn $cov]
   if {$one} { set cy [expr {$cy - $::SHIFT($k)}] }
@@ -447,8 +450,8 @@ foreach {s o i hold hg dum dg tap1 tap2} {
     [list XN${s}2 nl 4.8 0.6 10 [list G vbn D q$s S VSS B VSS] cov] \
     [list XT${s}1n n 1 0.15 1 [list G $o D $tap1 S VSS B VSS]] \
     [lindex $hd 0] \
-    [list XI${s}n nl 8 0.15 4 [list G $i D $o S q$s B VSS] cov] \
-    [list XI${s}p pl 12 0.35 4 [list G $i D $o S p$s B VDD] cov] \
+    [list XI${s}n nl 8 0.15 4 [list G $i D $o S q$s B VSS] cov60] \
+    [list XI${s}p pl 12 0.35 4 [list G $i D $o S p$s B VDD] cov60] \
     [lindex $hd 1] \
     [list XT${s}1p p 2 0.15 1 [list G $o D $tap1 S VDD B VDD]] \
     [list XP${s}1 pl 7.2 0.7 10 [list G vbp D p$s S VDD B VDD] cov] \
