@@ -6,9 +6,13 @@
 # units: um; the kit's own device generators (sky130A.tcl), wires by coordinate
 #
 # plan, left to right: fixed-current filter, V-to-I, IRP replica, starving
-# bias, the three ring stages, the bank block. Every column keeps one
-# vertical metal3 track a net; each device brings its terminals to metal2
-# rows across its column; metal4 rows join the columns in a channel below.
+# bias, the three ring stages, the node MIMs, the bank block (vco_bank.tcl,
+# turned a quarter left). Every column keeps one vertical metal3 track a
+# net; each device brings its terminals on metal2 rows to the tracks;
+# metal4 rows join the columns in a channel below; the ring nodes run on
+# metal4 rows at the bank's pin pitch straight into its pins.
+# env: VCO_BANK_TCL another bank script; VCO_NO_BANK a build without the
+# bank (a stand-in); VCO_DEBUG prints placements and tracks
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 if {[info exists ::env(VCO_BANK_TCL)]} { set bank_tcl $::env(VCO_BANK_TCL) } else {
