@@ -297,6 +297,7 @@ proc draw_col {cname y0} {
     set y [expr {$my + $s / 2.0 + 0.2 + 1.4}]
   }
   set COL($cname,top) $y
+  if {[info exists ::env(VCO_DEBUG)]} { puts "COL $cname $x $W $y" }
 }
 
 # draw tracks: each from its lowest to its highest tap

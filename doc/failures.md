@@ -615,6 +615,55 @@ from schematic simulation (ngspice, the kit's models).
    plates' edge and ran 155 um parallel to the next row's. Fix: a 0.4 um
    trunk inside the top plates' edge and 0.5 um risers: 0.11 and 0.41 fF.
 
+## layout (layout/vco.tcl, the VCO's top cell)
+1. The first extraction left one source strip of XMIRP open. Cause: a via1
+   centred off the 5 nm grid was drawn 0.255 um tall, and Magic writes no
+   cut into a via1 under 0.26 um. Fix: every via and track is drawn about a
+   centre on the grid with exact half-sizes (crect); match.
+2. Metal1 spacing (met1.2, 752 places) on the first DRC. Cause: the via1
+   pads on the gate straps came 0.115 um from the source and drain strips,
+   whose metal1 reaches the diffusion's edge. Fix: the vias sit on the
+   strap itself (0.26 um tall, 0.33 um or longer); 0 errors.
+3. MIM spacing (capm.11, capm.2b_a) at the column-top MIMs, then wide-metal
+   spacing (m3.3cd) and capm.11 again at the node MIMs. Cause: tracks ended
+   1.0 um from a plate; a VSS track carried into a bottom plate became wide
+   metal beside its 0.36 um neighbour, and the bridge's own edges lay within
+   1.34 um of the cap. Fix: 2.0 um from every plate to unrelated metal3;
+   bottom plates reach VSS on their own metal4 strips.
+4. A reordering of the ring tracks left two node MIMs' bottom plates open,
+   and a reach run on that unchecked extraction reported a singular matrix
+   and 604 MHz at ss -40 C. Fix: the plates on metal4 to VSS; every
+   simulated extraction is a matching one (signoff extract first).
+5. The V-to-I settled at ss -40 C with x at 0.971 V against VCTRL 1.163 V
+   (fa 0.60 V, its input pair in triode, the cascodes off): reach 658-701
+   MHz. Cause: XMC1/2, XMB0, XMB1 and XMB2 were fingered at half their
+   schematic width, which moved vcas from 0.265 to 0.248 V and fa down;
+   the schematic with those widths does the same, each change alone does
+   not (a margin of the folding cascode at that corner). Fix: those
+   devices drawn as the schematic's single fingers; x = VCTRL again.
+6. Once the bank block was sourced, the node MIMs' VSS row ran from x 7 um
+   and shorted the ring nodes to VSS. Cause: the bank block's namespace
+   code set the global xv (Tcl resolves `set xv` in `namespace eval` to an
+   existing global). Fix: the bank block is drawn before any global of
+   layout/vco.tcl exists.
+7. reach_high missed at ss 125 C on the extraction: 678 MHz on the first
+   full cell (against 1035.7 MHz on the schematic). Causes, by the runs of
+   `signoff sim signoff/vco.toml reach --corner ss`: metal2 rows across
+   whole columns, ring nodes run down through the channel to the bank's top
+   edge (about 85 um of track and 45 um of jog a node), tracks side by side
+   with their neighbours, and the bank's unit plates (VCO layout: design
+   notes, section 4: 17 % of the frequency). Fixes, in turn: rows cut to
+   each device's span (720 MHz), the V-to-I at its schematic widths (719),
+   the bank turned beside the ring with the node rows straight into its
+   pins (752), one-sided gate pads and merged wells (761), contacts on the
+   middle of the ring strips (768), the bank block's final version (772),
+   an empty slot beside each ring track (787), the inverter pair adjacent
+   (789), the ring tracks on the bank's side (792), the MIM gap narrowed
+   (793), one-sided pads on single fingers (796), the ring's N inverter in
+   4 x 8 um (804) and P inverter in 4 x 12 um (814), the inverters'
+   contacts back to 60 % (810). Met at all six points, 1.2 % over at ss
+   125 C.
+
 ## bring-up
 1. The unreachable case on a 50 MHz reference (N 32, 1.6 GHz) locked. Cause:
    band 0 reaches 1.86 GHz with VCTRL at the supply (tt fit, 27 C), and
