@@ -97,14 +97,17 @@ own guard ring:
 
 ## 3. Checks
 
-`signoff run signoff/vco.toml --only drc` and `signoff extract
-signoff/vco.toml vco` on the final layout:
+`signoff run signoff/vco.toml --only drc,lvs` and `--only faults` on the
+final layout:
 
 | check | result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors |
-| LVS, netgen (flattened, parallel merged) | match (with circuits/vco.spice without its Cw* lines, Section 6) |
-| layout fault tests/faults/vco_nb_drop.patch | caught by lvs (Section 6) |
+| LVS, netgen (flattened, parallel merged) | match, with circuits/vco.spice without its Cw* lines (Section 6) |
+| layout fault, tests/faults/vco_nb_drop.patch (the via3 from ring node nb to its MIM's drop left out) | caught by lvs: the layout's nb lacks XC0b's top plate, which floats with the drop |
+
+CPU: `make layout` 3 s, `signoff extract` 7 s, DRC 12 s, LVS 9 s, the
+fault 25 s; one reach run 35-130 s (Section 4's logs give each wall_s).
 
 ## 4. Extraction factor
 
@@ -125,7 +128,12 @@ build/run/reach-*.log).
 | ff | 125 | 1273.6 | 1702.4 | 0.748 |
 
 reach_high (at least 800 MHz) holds at all six points on the extraction;
-the least is 810.0 MHz at ss 125 C, 1.2 % above.
+the least is 810.0 MHz at ss 125 C, 1.2 % above. `signoff run
+signoff/vco.toml --only spec -j 2` (256 s, build/run/spec-only.log) gives the
+same six figures and reports the row as reach_high/schematic, passed at
+809.949 MHz, with reach_high itself failed: "bias has no layout yet". The
+bias block is drawn by no one here and feeds the VCO from its schematic, so
+the row needs the pending entry `vco:spec:reach_high` (Section 6).
 
 Band 31 at VL (0.32 VDD), `REACH_LOW=1` with the same commands at ff:
 316.5 MHz extracted against 338.8 MHz schematic at -40 C (factor 0.934),
@@ -151,8 +159,8 @@ The starvers' nodes: pa 31.6, qa 22.6 fF; bias lines vbp 162.6, vbn
 
 ## 5. Area
 
-Outline 298.7 x 210.7 um, 62 900 um2 (vco.area_um2 from `signoff run
-signoff/vco.toml --only lvs`). The bank block is 37 x 167 um of it; the
+Outline 298.7 x 210.7 um; vco.area_um2 = 62 907 um2 (`signoff run
+signoff/vco.toml --only drc,lvs`). The bank block is 37 x 167 um of it; the
 rest is the columns (up to 121 um tall), the channel (15.5 um) and the
 filter capacitors and resistors.
 
@@ -161,8 +169,13 @@ filter capacitors and resistors.
 - The LVS compares the drawn VCO with circuits/vco.spice without its
   estimated wire loads (the Cw* lines): their removal is the branch's last,
   separate commit, as it changes every schematic bench of the loop.
+- signoff/pending needs `vco:spec:reach_high  the bias block has no
+  layout; met with the drawn VCO on the bias's schematic, 809.9 MHz at ss
+  125 C` (not written here: the file is the integrator's).
 - Not run here: the whole `signoff run` (the integrator's), pex figures
   other than the extraction above, and any loop bench on the extraction.
+- The bank block's script is kept as a `source`: it was merged, but not
+  declared final, while this cell was drawn.
 - Magic's extraction is capacitance only: the diffusion resistance of the
   partly contacted ring strips and the gate resistance of the long fingers
   are not in these figures.
