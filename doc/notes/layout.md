@@ -12,7 +12,8 @@ build/layout/vco.gds vco doc/plots/vco_layout.png 1400`, from the layout).
 Figures marked "extracted" are from Magic's capacitance-only extraction of
 that layout (`signoff sim signoff/vco.toml reach --corner C`, which runs on
 build/extracted/vco.spice), "schematic" ones from circuits/vco.spice with its
-estimated wire loads (the same command with `--schematic`). The bias block
+estimated wire loads Cw*, as on main before this branch's last commit (the
+same command with `--schematic`). The bias block
 is its schematic in both. Corners as in the locked limits: tt 1.8 V, ss
 1.71 V (res and cap high), ff 1.89 V (res and cap low), each at -40 and
 125 C.
