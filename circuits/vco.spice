@@ -248,18 +248,6 @@ XTc1n tc nc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XTc2p td tc VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XTc2n td tc VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* --- estimated wire loads, 0.15 fF/um
-Cwna na VSS 23f $ ring node across its bank, 150 um
-Cwnb nb VSS 23f $ 150 um
-Cwnc nc VSS 23f $ 150 um
-Cwvbp vbp VSS 15f $ to the P starvers, 100 um
-Cwvbn vbn VSS 15f $ to the N starvers, 100 um
-Cwvk vk VSS 30f $ along the gate drivers, 200 um
-Cwo OSC_O VSS 15f $ tap to the block edge, 100 um
-Cwd OSC_D VSS 15f $ 100 um
-Cwtd td VSS 15f $ dummy tap, same stub
-Cwvc VCTRL VSS 8f $ 50 um to the V-to-I
-Cwirp IRP VSS 15f $ to the pump, 100 um
 .ends vco
 
 * --- one bank: 31 graded MIM units, each switched to VSS by an NMOS
