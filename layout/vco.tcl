@@ -6,7 +6,7 @@
 # units: um; the kit's own device generators (sky130A.tcl), wires by coordinate
 #
 # plan, left to right: fixed-current filter, V-to-I, IRP replica, starving
-# bias, the three ring stages, the node MIMs, the bank block (vco_bank.tcl,
+# bias, the three ring stages, the bank block (vco_bank.tcl,
 # turned a quarter left). Every column keeps one vertical metal3 track a
 # net; each device brings its terminals on metal2 rows to the tracks;
 # metal4 rows join the columns in a channel below; the ring nodes run on
@@ -433,7 +433,7 @@ set x [col bias [expr {$x + $cg}] {
 # adjacent, so the
 # next stage's input track is short; the stage output spans the pair, the
 # hold devices and the first tap around it;
-# the node rows run straight into the bank's pins, node MIMs between
+# the node rows run straight into the bank's pins
 set xring [expr {$x + 8}]
 set x $xring
 foreach {s o i hold hg dum dg tap1 tap2} {
@@ -501,9 +501,7 @@ foreach n $shared {
 # the pins face the ring, the rails run up, vbp at the top end, the band
 # lines on the right.
 set BH 37.0
-set xgap [expr {$xring_end + 0.6}]    ;# nb's drop, then the node MIMs
-set xv [expr {$xgap + 4.68 + 3.6}]     ;# their VSS strap
-set X0 [expr {$xv + 1.6}]              ;# bank's left edge
+set X0 [expr {$xring_end + 1.6}]      ;# bank's left edge: no node MIMs, short node rows
 set Y0 [expr {$yr - 5.75}]             ;# nb pin at the inverters' middle
 proc bx {x y} { return [list [expr {$::X0 + $::BH - $y}] [expr {$::Y0 + $x}]] }
 if {[info exists ::env(VCO_NO_BANK)]} {
@@ -518,28 +516,6 @@ if {[info exists ::env(VCO_NO_BANK)]} {
 foreach {n px cs} {nc 3.25 {ra rc} nb 5.75 {rb rc} na 8.25 {ra rb}} {
   set Y($n) [expr {$Y0 + $px}]
   row4 $n $Y($n) $cs 0.17 [expr {$X0 + 0.3}]
-}
-# node MIMs in the gap: nc below its row, nb below that (reached by a
-# metal3 drop), na above its row; plates 1.34 from unrelated metal3
-set c0x [expr {$xgap + 4.68}]
-set myc [expr {$Y(nc) - 5.2}]
-set myb [expr {$myc - 7.0}]
-set mya [expr {$Y(na) + 5.2}]
-set sx [expr {$c0x - 0.7}]              ;# over the top plates
-crect metal4 $sx [expr {($Y(nc) + $myc) / 2.0}] 0.17 [expr {($Y(nc) - $myc) / 2.0}]
-crect metal4 $sx [expr {($Y(na) + $mya) / 2.0}] 0.17 [expr {($mya - $Y(na)) / 2.0}]
-set dx [expr {$c0x - 2.98 - 1.7}]       ;# nb's drop, left of the plates
-via3 $dx $Y(nb)
-via3 $dx $myb
-crect metal3 $dx [expr {($Y(nb) + $myb) / 2.0}] 0.17 [expr {($Y(nb) - $myb) / 2.0 + 0.22}]
-crect metal4 [expr {($dx + $sx) / 2.0}] $myb [expr {($sx - $dx) / 2.0 + 0.17}] 0.17
-crect metal4 [expr {($dx + $c0x - 0.7) / 2.0}] $Y(nb) [expr {($c0x - 0.7 - $dx) / 2.0}] 0.17
-# the MIMs last: the kit's generator leaves globals behind
-foreach {nm my} [list XC0c $myc XC0b $myb XC0a $mya] { mim $nm 4.1 $c0x $my }
-# bottom plates: their metal4 strips to the VSS strap
-foreach my [list $myc $myb $mya] {
-  crect metal4 [expr {($c0x + 2.72 + $xv) / 2.0}] $my [expr {($xv - $c0x - 2.72) / 2.0 + 0.24}] 0.3
-  via3 $xv $my
 }
 # a metal3 strap from the net's channel row up to y, the row carried to x
 proc row_to {net x} {
@@ -559,7 +535,6 @@ proc stack13 {x y} {
   crect metal2 $x $y 0.2 0.2
   via2 $x $y
 }
-strap3 VSS $xv $mya
 # bank rails at their lower ends, vbp from its top end round the right side
 lassign [bx 0 0.9] rx ry
 crect metal1 $rx [expr {$Y0 - 0.6}] 0.4 0.9
