@@ -18,10 +18,11 @@ unit: tools
 	$(MAKE) -C model test
 	$(MAKE) -C rtl all
 
-# twelve runs at once: the loop bench's three corners start with the VCO
-# and model benches' nine, not after them
-signoff: tools
-	signoff run -j 12 signoff/climb.toml
+# the drawn VCO's own sign-off (DRC, LVS, reach, its layout fault), then
+# the whole specification; twelve runs at once: the loop bench's three
+# corners start with the VCO and model benches' nine, not after them
+signoff: tools layout
+	signoff run -j 6 signoff/vco.toml; rc=$$?; signoff run -j 12 signoff/climb.toml || rc=1; exit $$rc
 
 test: unit signoff
 
