@@ -106,7 +106,7 @@ XBc nc VSS g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16 g17 g18 g19 g2
 
 * --- plate bias: an off switch rests at vk, so it leaks ~50 nA a um
 XMK vk vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 4 uA from the sum line; none while EN is low
-XMKd vk vk VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=120 m=120 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica of 120 um of switch
+XMKd vk vk VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 mult=30 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ replica of 120 um of switch; w 4 in the bank's range, a quarter of the instances
 * gate drivers: T -> tb -> g, the second inverter's low rail at vk
 XGa1p tb1 T1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XGa1n tb1 T1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -30,7 +30,7 @@ namespace eval vco_bank {
 
     # driver band rows (y of lower edges)
     variable rail0    0.5   ;# VSS, sources of the replica
-    variable kd_db    1.8   ;# replica diffusion, w 1
+    variable kd_db    1.8   ;# replica diffusion, w 4 along x
     variable vk_lo    2.96  ;# vk strap over the replica gate pads
     variable rail1    3.8   ;# VSS, first inverter sources
     variable vk3_lo   5.0   ;# vk rail on met3, second inverter sources
@@ -150,28 +150,27 @@ proc vco_bank::colx {k} {
 }
 
 # ----------------------------------------------------------------------------
-# plate bias replica: 120 diodes of w 1, four a column in columns 1 .. 30
+# plate bias replica: 30 diodes of w 4, one a column in columns 1 .. 30
 # ----------------------------------------------------------------------------
-# Each unit's source runs down to rail 0; its drain runs up into the vk strap,
-# which also covers the gate pad, so every unit is its own diode.
+# Each unit lies turned, its width along x and its gate pad east of it:
+# the lower strip is the source, on metal1 down into rail 0; the upper strip
+# and the gate pad join one metal1 plate up into the vk strap (a diode).
 
 proc vco_bank::replica {} {
     variable rail0
     variable kd_db
     variable vk_lo
-    set cell [nfet 1]
-    set oy [expr {$kd_db + 0.5 + 0.155}]
-    set dt [expr {$kd_db + 1.0}]
+    set cell [nfet 4]
+    set oy [expr {$kd_db + 0.365}]   ;# turned cell: diffusion 0.73 high
     for {set k 1} {$k <= 30} {incr k} {
-        set cx [colx $k]
-        for {set i 0} {$i < 4} {incr i} {
-            set ox [expr {$cx - 1.875 + 1.25 * $i}]
-            place $cell 0 $ox $oy
-            rect m1 [expr {$ox - 0.335}] [expr {$rail0 + 0.4}] [expr {$ox - 0.105}] $kd_db
-            rect m1 [expr {$ox + 0.105}] $dt [expr {$ox + 0.335}] $vk_lo
-        }
+        set ox [colx $k]
+        place $cell 90 $ox $oy
+        # source: lower strip to rail 0
+        rect m1 [expr {$ox - 2.155}] [expr {$rail0 + 0.4}] [expr {$ox + 1.845}] [expr {$oy - 0.105}]
+        # drain and gate pad to the vk strap
+        rect m1 [expr {$ox - 2.155}] [expr {$oy + 0.105}] [expr {$ox + 2.235}] $vk_lo
     }
-    rect m1 [expr {[colx 1] - 3.2}] $vk_lo [expr {[colx 30] + 2.2}] [expr {$vk_lo + 0.34}]
+    rect m1 [expr {[colx 1] - 3.2}] $vk_lo [expr {[colx 30] + 2.235}] [expr {$vk_lo + 0.34}]
 }
 
 # ----------------------------------------------------------------------------
