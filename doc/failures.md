@@ -625,6 +625,11 @@ from schematic simulation (ngspice, the kit's models).
    nc) in the first extraction. Cause: each 0.9 um trunk overhung its top
    plates' edge and ran 155 um parallel to the next row's. Fix: a 0.4 um
    trunk inside the top plates' edge and 0.5 um risers: 0.11 and 0.41 fF.
+3. The extraction listed the plate-bias replica XMKd as 120 devices of
+   w 1 (four a column), 120 of the drawn VCO's 793 instances, and
+   every bench on the extraction pays ngspice's CPU by the instance. Fix:
+   30 devices of w 4 (one a column, turned), schematic w=4 m=30, still 120
+   um and inside the switches' 0.88-5.5 um: 703 instances; DRC 0, LVS match.
 
 ## layout (layout/vco.tcl, the VCO's top cell)
 1. The first extraction left one source strip of XMIRP open. Cause: a via1

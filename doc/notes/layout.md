@@ -80,6 +80,7 @@ own guard ring:
   are one finger each, as in the schematic: fingered at half width, the
   folding cascode settled at ss -40 C with its input pair in triode
   (design failures, layout 5).
+- Plate-bias replica XMKd: 30 devices of w 4, one a column, turned with the width along x; 120 um as the schematic's w=4 m=30 (design failures, bank block 3).
 - Ring inverters: N 4 x 8 um, P 4 x 12 um. Their contacts and metal1 cover
   the middle 60 % of each strip, the starvers' 40 %: less strip-to-strip
   capacitance on na..nc, pa..pc and qa..qc. The starvers are current
@@ -109,6 +110,8 @@ final layout:
 
 CPU: `make layout` 3 s, `signoff extract` 7 s, DRC 12 s, LVS 9 s, the
 fault 25 s; one reach run 35-130 s (Section 4's logs give each wall_s).
+
+XMKd as 30 devices of w 4: extraction 793 -> 703 devices; DRC 0, LVS match, fault vco_hold_gate caught by lvs; band 0 at VH, extracted (`signoff sim signoff/vco.toml reach --corner ss`, build/signoff/vco-reach-ss): 967.6 MHz at 125 C, 1087.3 at -40 C, against 968.3 and 1088.6 before; 15-23 % less CPU in two side-by-side pairs.
 
 ## 4. Extraction factor
 
