@@ -11,9 +11,10 @@ build/layout/vco.gds vco doc/plots/vco_layout.png 1400`, from the layout).
 
 Figures marked "extracted" are from Magic's capacitance-only extraction of
 that layout (`signoff sim signoff/vco.toml reach --corner C`, which runs on
-build/extracted/vco.spice), "schematic" ones from circuits/vco.spice with its
-estimated wire loads Cw*, as on main before this branch's last commit (the
-same command with `--schematic`). The bias block
+build/extracted/vco.spice), "schematic" ones from circuits/vco.spice (the
+same command with `--schematic`) as section 4 names it: bare, as LVS
+compares it, or with the estimated wire loads Cw* and fixed node MIMs it
+held before the VCO was drawn. The bias block
 is its schematic in both. Corners as in the locked limits: tt 1.8 V, ss
 1.71 V (res and cap high), ff 1.89 V (res and cap low), each at -40 and
 125 C.
@@ -34,7 +35,7 @@ Left to right, all above a metal4 channel:
 | irp | XMNc (3 rows), XMNc3, XSC3, XPoi, XMPL (3 rows), XMIRP | 26.8 |
 | bias | XMNS, XMNP, XNoff, XEn, XEp, XPoff, XMPS | 8.8 |
 | ra, rb, rc | one ring stage each (below) | 11.6 each |
-| gap | node MIMs XC0a-c, their VSS strap | 10.5 |
+| gap | the ring rows only | 1.6 |
 | bank | vco_bankblk, turned a quarter left: 37 x 167 | 37 |
 
 - Each column keeps one vertical metal3 track a net. A device brings its
@@ -55,10 +56,9 @@ Left to right, all above a metal4 channel:
   slot each side.
 - Ring nodes: three metal4 rows at the bank's pin pitch (2.5 um), between
   the inverters' heights, straight from the stage columns into the bank's
-  pins (nc 3.25, nb 5.75, na 8.25 um up its west edge). The node MIMs XC0c
-  (below the nc row), XC0b (below it, reached by a metal3 drop under the nc
-  row) and XC0a (above the na row) sit in the 10 um gap; their bottom
-  plates reach a VSS strap on their own metal4 strips.
+  pins (nc 3.25, nb 5.75, na 8.25 um up its west edge), across a 1.6 um
+  gap. There are no fixed node MIMs: each node's own wiring (69-72 fF,
+  section 4) takes their place, as in the schematic (circuits/vco.spice).
 - The bank's VDD and VSS rails are joined at their lower ends to the
   channel by metal3 straps, vbp from its top end down the bank's right side.
   T1..T31 are labelled on metal2 stubs at the bank's pins (its right edge).
@@ -106,7 +106,7 @@ final layout:
 |---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | LVS, netgen (flattened, parallel merged) | match, with circuits/vco.spice without its Cw* lines (Section 6) |
-| layout fault, tests/faults/vco_nb_drop.patch (the via3 from ring node nb to its MIM's drop left out) | caught by lvs: the layout's nb lacks XC0b's top plate, which floats with the drop |
+| layout fault, tests/faults/vco_hold_gate.patch (nb's hold device XHb gated by enb, not EN, in the ring's stage table) | caught by lvs (`signoff run signoff/vco.toml --only faults`, 13 s) |
 
 CPU: `make layout` 3 s, `signoff extract` 7 s, DRC 12 s, LVS 9 s, the
 fault 25 s; one reach run 35-130 s (Section 4's logs give each wall_s).
@@ -117,34 +117,43 @@ XMKd as 30 devices of w 4: extraction 793 -> 703 devices; DRC 0, LVS match, faul
 
 Band 0 at VH (0.68 VDD), `benches/reach.sh` (bias + VCO + the output
 buffer's and prescaler's input stages, 40 ns settle, four cycles, 55 steps a
-cycle). Extracted: `signoff sim signoff/vco.toml reach --corner C`;
-schematic: the same with `--schematic`; runs copied to
-build/run/reach-ext-C and build/run/reach-sch-C (commands and logs in
-build/run/reach-*.log).
+cycle), on the drawn VCO as it stands (no fixed node MIMs, the replica as
+30 devices of w 4). Extracted: `signoff run -j 6 signoff/vco.toml`
+(build/signoff/vco/spec/reach/CORNER_temp_T, 2026-12-22). Bare schematic:
+circuits/vco.spice as LVS compares it (no wiring at all), `signoff sim
+signoff/vco.toml reach --corner C --schematic`, run by hand on a copy whose
+guide frequency (benches/vco_guide.sh, which sets the time step only) was
+scaled by 1.45, as the committed guide fits the wired ring. The third
+column is the schematic the loop was designed on, with its estimated wire
+loads and the fixed node MIMs (the README's VCO table, `.ci/run` on
+8eb2e0c, bench vco).
 
-| corner | T, C | extracted, MHz | schematic, MHz | factor |
-|---|---|---|---|---|
-| tt | -40 | 1146.0 | 1490.5 | 0.769 |
-| tt | 125 | 995.6 | 1293.7 | 0.770 |
-| ss | -40 | 903.1 | 1160.9 | 0.778 |
-| ss | 125 | 810.0 | 1035.7 | 0.782 |
-| ff | -40 | 1430.1 | 1872.4 | 0.764 |
-| ff | 125 | 1273.6 | 1702.4 | 0.748 |
+| corner | T, C | extracted, MHz | bare schematic, MHz | factor | schematic with estimated loads, MHz | factor |
+|---|---|---|---|---|---|---|
+| tt | -40 | 1360.6 | 2170.3 | 0.627 | 1488.3 | 0.914 |
+| tt | 125 | 1173.1 | 1857.2 | 0.632 | 1292.3 | 0.908 |
+| ss | -40 | 1087.3 | 1694.2 | 0.642 | 1159.3 | 0.938 |
+| ss | 125 | 967.6 | 1484.7 | 0.652 | 1034.5 | 0.935 |
+| ff | -40 | 1667.7 | 2701.2 | 0.617 | 1869.8 | 0.892 |
+| ff | 125 | 1485.1 | 2477.4 | 0.599 | 1700.6 | 0.873 |
 
 reach_high (at least 800 MHz) holds at all six points on the extraction;
-the least is 810.0 MHz at ss 125 C, 1.2 % above. `signoff run
-signoff/vco.toml --only spec -j 2` (256 s, build/run/spec-only.log) gives the
-same six figures and reports the row as reach_high/schematic, passed at
-809.949 MHz, with reach_high itself failed: "bias has no layout yet". The
-bias block is drawn by no one here and feeds the VCO from its schematic, so
-the row needs the pending entry `vco:spec:reach_high` (Section 6).
+the least is 967.6 MHz at ss 125 C, 21 % above. signoff reports the row as
+reach_high/schematic, passed, with reach_high itself open: "bias has no
+layout yet". The bias block is not drawn and feeds the VCO from its
+schematic, so the row stands on signoff/pending as `vco:spec:reach_high`.
+
+The same layout with the fixed node MIMs XC0a-c (the top cell as first
+finished) read 810.0 MHz at ss 125 C, 1.2 % over the row, and 0.78 of the
+loaded schematic at every point; the MIMs' 36 fF a node cost 16 %
+(failures, vco 35).
 
 Band 31 at VL (0.32 VDD), `REACH_LOW=1` with the same commands at ff:
 316.5 MHz extracted against 338.8 MHz schematic at -40 C (factor 0.934),
 273.1 against 292.3 MHz at 125 C (0.934); build/run/reach-ext-ff and
 build/run/reach-sch-ff-low.
 
-Where the factor goes (ss 125 C, the extracted deck of build/run/reach-ext-ss
+Where the factor goes (ss 125 C, with the fixed node MIMs; the extracted deck of build/run/reach-ext-ss
 rerun by hand with parasitic capacitors removed, single period from the
 deck's tp0): devices only, as fingered, 1144 MHz; with all wiring
 capacitance except that on the bank's unit plates (b1..b31 of each bank)
@@ -154,7 +163,9 @@ units) take 17 % of the frequency at band 0, where every switch is off and
 each unit hangs in series with its plate; all other wiring 15 %.
 
 Ring-node capacitance, extracted (sum of the extraction's capacitors on the
-node, devices' own capacitance not included): na 72.0, nb 73.9, nc 74.7 fF,
+node, devices' own capacitance not included; with the fixed node MIMs and
+their drops: na 72.0, nb 73.9, nc 74.7 fF; without them, as drawn now:
+na 69.0, nb 69.3, nc 71.6 fF),
 of which 27.7 fF to the bank's plates; the part outside the bank block is
 35.2 fF a node (this cell built without the bank, `VCO_NO_BANK=1`, Magic
 extraction by hand), against 23 fF estimated in the schematic (Cwna..Cwnc).
@@ -163,23 +174,21 @@ The starvers' nodes: pa 31.6, qa 22.6 fF; bias lines vbp 162.6, vbn
 
 ## 5. Area
 
-Outline 298.7 x 210.7 um; vco.area_um2 = 62 907 um2 (`signoff run
-signoff/vco.toml --only drc,lvs`). The bank block is 37 x 167 um of it; the
+Outline 289.8 x 210.7 um; vco.area_um2 = 61 037 um2 (`signoff run
+signoff/vco.toml`, 2026-12-22; 62 907 um2 with the fixed node MIMs' gap). The bank block is 37 x 167 um of it; the
 rest is the columns (up to 121 um tall), the channel (15.5 um) and the
 filter capacitors and resistors.
 
 ## 6. Schematic and open items
 
-- The LVS compares the drawn VCO with circuits/vco.spice without its
-  estimated wire loads (the Cw* lines): their removal is the branch's last,
-  separate commit, as it changes every schematic bench of the loop.
-- signoff/pending needs `vco:spec:reach_high  the bias block has no
-  layout; met with the drawn VCO on the bias's schematic, 809.9 MHz at ss
-  125 C` (not written here: the file is the integrator's).
-- Not run here: the whole `signoff run` (the integrator's), pex figures
-  other than the extraction above, and any loop bench on the extraction.
-- The bank block's script is kept as a `source`: it was merged, but not
-  declared final, while this cell was drawn.
+- LVS compares the drawn VCO with circuits/vco.spice, which holds no
+  estimated wire loads and no fixed node MIMs: the extraction carries the
+  drawn wiring, and every sign-off bench that holds the VCO simulates the
+  extraction (signoff/climb.toml gives the vco cell its layout).
+- reach_high stands open on signoff/pending (`vco:spec:reach_high`): the
+  bias block that feeds the VCO is not drawn.
+- The bank block's script is kept as its own file, sourced by
+  layout/vco.tcl.
 - Magic's extraction is capacitance only: the diffusion resistance of the
   partly contacted ring strips and the gate resistance of the long fingers
   are not in these figures.

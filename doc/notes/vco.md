@@ -121,7 +121,7 @@ ss -40 C (the worst corner for the step) in two passes.
 Plate bias (review F10). An off unit's lower plate had no DC path: its level
 was set by the switch's junction and crept for microseconds. Now each
 switch's gate rests at vk, not VSS, when the unit is off. vk is the gate
-voltage of a replica of 120 um of switch (nfet 1 / 0.15 x 120) that carries
+voltage of a replica of 120 um of switch (nfet 4 / 0.15 x 30) that carries
 about 4 uA from a small copy of the sum line (MK, lvt 0.42 / 0.7 from vbp):
 about 35 nA per um of switch (the replica's ratio), in subthreshold. An off
 plate then sits where the switch's leak balances its own conduction at the
