@@ -11,7 +11,7 @@ run that shows it absent, and its status. R1 to R12 came from the review of
 the design before any circuit existed, S1 to S4 from a further reading of the
 same design, F1 to F12 from the review of the first loop as built, G1 to G7
 from the review of the loop model as built, and O1 to
-O13 are the project's own. Severity is high (a row of the specification
+O16 are the project's own. Severity is high (a row of the specification
 fails), medium (a row's margin or its evidence is at stake) or low.
 Status is shown (the named run shows the fault absent), open (on
 signoff/pending, with its reason) or noted (no fix needed).
@@ -219,6 +219,24 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - The window follows N: 30 VCO cycles after the release (the first edge comes about 25 cycles after it at any N).
      - ``bash benches/loop.sh tt 16`` (schematic): locked, count 16 in every period, spur -78.2 dBc.
      - shown
+   * - O14
+     - After a second failed ACQUIRE the lock detector keeps running: a loop that locks with VCTRL above VH reads LOCKED with cal_err set, so firmware that polls for LOCKED alone would report success.
+     - medium
+     - No change to the logic: the bring-up routines (fw/) test cal_err before the state in every poll, and the unreachable case (a 100 MHz reference at N 32, 3.2 GHz) checks it.
+     - ``bash benches/model.sh CORNER`` (model, bring-up on the corner's fit): 0 of 62 calls failed at tt, ss and ff; the unreachable case returns cal_err in ACQUIRE after about 3600 accesses (doc/notes/bringup.md).
+     - shown in the routines; the logic's behaviour noted
+   * - O15
+     - The flow's first SDC gave rst_n, above and below no input delay, so their paths to the first flip-flops were never timed while every slack passed.
+     - medium
+     - Each has an input delay bounded as an asynchronous input, and any check_setup finding or timing warning fails flow/run.sh (doc/failures.md, flow 1).
+     - ``signoff sim signoff/climb.toml flow``: 0 violations; setup / hold slack 2.277 / 0.295 ns (slow), 6.544 / 0.108 ns (fast), 2473 cells (doc/notes/flow.md).
+     - shown
+   * - O16
+     - Every drawn finger is its own instance in the extraction (793), and ngspice's CPU grows with the count; the plate-bias replica alone was 120 devices of w 1.
+     - low
+     - The replica is 30 devices of w 4 (switches are 0.88-5.5 um wide), in the schematic and the layout: 703 devices; vk about 22 mV lower, band 0 at VH within 0.1 %.
+     - ``signoff run signoff/vco.toml --only drc,lvs`` (DRC 0, LVS match); ``signoff sim signoff/vco.toml reach --corner ss``: 967.6 / 1087.3 MHz at 125 / -40 C (968.3 / 1088.6 before).
+     - shown
    * - F1
      - Loop gain varies 2:1 across the window: bandwidth 0.72-1.66 MHz, phase margin 41-43 deg at ss.
      - high
@@ -234,9 +252,9 @@ res and cap low); the vco bench runs each at -40 and 125 C.
    * - F3
      - The drawn VCO may not reach 800 MHz at ss 125 C.
      - high
-     - Starvers 1.5x wider, fixed current 11% of the sum, bank regraded; with the current chain's change 12.8% more ring current at a given VCTRL.
-     - ``benches/vco.sh`` points (schematic, the current chain, by hand): band 0 at VH 1034.5 MHz at ss 125 C (aim >= 1025, review G2); band 31 at VL 338.7 MHz at ff -40 C (<= 385). Before: 979.2 and 315.6 MHz (``.ci/run``, 2026-12-21). The extracted ring is not drawn. The same figures in ``.ci/run`` on 3c0a212, bench vco.
-     - schematic shown; layout open
+     - Starvers 1.5x wider, fixed current 11% of the sum, bank regraded, the current chain's 12.8% more ring current at a given VCTRL (schematic: band 0 at VH 1034.5 MHz at ss 125 C). Drawn, the ring's nodes carry 69-72 fF of wiring against 23 fF estimated, and the first drawn cell read 810.0 MHz there; the fixed node MIMs (36 fF a node) then left the schematic and the layout, the wiring taking their place (doc/failures.md, vco 35).
+     - ``signoff run signoff/vco.toml`` (extracted layout, bias schematic, 2026-12-22): band 0 at VH 967.6 MHz at ss 125 C, 1087.3 at ss -40 C, 1173.1-1667.7 MHz at tt and ff; DRC 0, LVS match; the extraction at 0.60-0.65 of the bare schematic and 0.87-0.94 of the schematic the loop was designed on (doc/notes/layout.md, section 4).
+     - shown on the extraction; reach_high open only for the bias block's want of a layout (signoff/pending: vco:spec:reach_high)
    * - F4
      - The ten-cycle transistor run can't agree with a fitted model within 20%.
      - high
