@@ -20,7 +20,7 @@ unit: tools
 
 # twelve runs at once: the loop bench's three corners start with the VCO
 # and model benches' nine, not after them
-signoff: tools
+signoff: tools layout
 	signoff run -j 12 signoff/climb.toml
 
 test: unit signoff

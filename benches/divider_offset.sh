@@ -23,6 +23,8 @@ dir=${RUN_DIR:-$root/build/run/divider_offset-$tag}
 mkdir -p "$dir/fb" "$dir/sweep"
 fig() { local v; v=$(sed -n "s/^$2 = //p" "$1" | head -n 1); [ -n "$v" ] || fail "no $2 in $1"; echo "$v"; }
 # the VCO's IRP replica current at the held level (benches/vco_irp.sp)
+mkdir -p "$dir/irp"
+bash benches/vco_irp_probes.sh > "$dir/irp/vco_irp_probes.spice" || fail "no current probes for benches/vco_irp.sp"
 RUN_DIR=$dir/irp benches/run benches/vco_irp.sp "$corner" "$temp" "$vdd" 2> "$dir/irp.err" \
   || { cat "$dir/irp.err" >&2; fail "the VCO's IRP run failed"; }
 ips=$(awk -v f="$vfrac" '$1 == "point" && $2 == "frac" { n++; x[n] = $3; for (i = 4; i < NF; i += 2) if ($i == "ps_a") y[n] = $(i + 1) }

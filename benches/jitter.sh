@@ -74,22 +74,35 @@ irp=$(awk -v v="$vlock" -v d="$vdd" -F' = ' '
   END { x = v / d; if (x < 0.5) printf "%.6g", a + (b - a) * (x - 0.32) / 0.18; else printf "%.6g", b + (c - b) * (x - 0.5) / 0.18 }' "$top/cal.txt")
 log "lock point at $tcorner C, N $N: band $band, VCTRL $vlock V, trim $trim, IRP $irp A (loopsim cal on $fit)"
 
-# ---- bench copies of the VCO from the netlist in use
+# ---- bench copies of the VCO from the netlist in use (schematic or
+# extraction, its parasitic capacitors kept)
 # vco_copy NAME GATES EXTRA: the vco subcircuit renamed; GATES=1 puts the
-# starvers' gates on vbp_s and vbn_s; EXTRA's lines go before .ends
+# starvers' gates on vbp_s and vbn_s; EXTRA's lines go before .ends. The
+# starvers and the ring's inverters are found by their nets: a P starver
+# is a PMOS gated by vbp between VDD and pa, pb or pc (an N starver: NMOS,
+# vbn, VSS and qa..qc); an inverter is gated by one ring node and drives
+# another from its stage's rail. Every stage must have each.
 vco_copy() {
   awk -v name="$1" -v gates="$2" -v extra="$3" '
     function flush() { if (held != "") { print held; held = "" } }
+    function one(x, a) { return index(a, " " tolower(x) " ") > 0 }
     tolower($1) == ".subckt" && tolower($2) == "vco" { on = 1; $2 = name; held = $0; next }
     on && /^\+/ { print held; held = $0; next }
     on && tolower($1) == ".ends" { flush(); while ((getline l < extra) > 0) print l; print ".ends " name; done = 1; exit }
     on {
-      flush(); u = toupper($1)
-      if (u == "XPA" || u == "XPB" || u == "XPC") { np++; if (gates == 1) { if (tolower($3) != "vbp") bad = 1; $3 = "vbp_s" } }
-      if (u == "XNA" || u == "XNB" || u == "XNC") { nn++; if (gates == 1) { if (tolower($3) != "vbn") bad = 1; $3 = "vbn_s" } }
-      if (u == "XIAP" || u == "XIAN" || u == "XIBP" || u == "XIBN" || u == "XICP" || u == "XICN") ni++
+      flush(); m = tolower($6); d = tolower($2); g = tolower($3); s = tolower($4)
+      if (m ~ /^sky130_fd_pr__pfet_/ && g == "vbp" && ((d == "vdd" && one(s, " pa pb pc ")) || (s == "vdd" && one(d, " pa pb pc ")))) {
+        st["p" ((d == "vdd") ? s : d)]++; if (gates == 1) $3 = "vbp_s" }
+      if (m ~ /^sky130_fd_pr__nfet_/ && g == "vbn" && ((d == "vss" && one(s, " qa qb qc ")) || (s == "vss" && one(d, " qa qb qc ")))) {
+        st["n" ((d == "vss") ? s : d)]++; if (gates == 1) $3 = "vbn_s" }
+      if (m ~ /^sky130_fd_pr__[np]fet_/ && one(g, " na nb nc ") && \
+          ((one(d, " na nb nc ") && one(s, " pa pb pc qa qb qc ")) || (one(s, " na nb nc ") && one(d, " pa pb pc qa qb qc "))))
+        st["i" substr(m, 15, 1) g]++
       print; next }
-    END { if (!done || bad || np != 3 || nn != 3 || ni != 6) exit 1 }' "$netlist"
+    END {
+      n = split("ppa ppb ppc nqa nqb nqc ipna ipnb ipnc inna innb innc", k, " ")
+      for (i = 1; i <= n; i++) if (!(k[i] in st)) { print "jitter.sh: no " k[i] " device in the vco" > "/dev/stderr"; bad = 1 }
+      if (!done || bad) exit 1 }' "$netlist"
 }
 # the band as T lines through 1 kOhm
 band_lines() {
@@ -129,7 +142,7 @@ printf 'p %s %s %s %s\nn %s %s %s %s\n' "$tp" "$tm" "$te" "$dv" "$tnp" "$tnm" "$
     awk -v n=$n -v w=$w_kick '$2 == n { printf "%.6e 0\n%.6e %.6e\n%.6e 0\n", $1 - w / 2, $1, 2 * $3 / w, $1 + w / 2 }' "$idir/kicks.txt" | pwl "Ik$n" 0 $n
   done
 } > "$idir/extra.txt"
-vco_copy vco_isf 1 "$idir/extra.txt" > "$idir/jitter_vco_isf.spice" || fail "no vco with XPa..XNc on vbp and vbn in $netlist"
+vco_copy vco_isf 1 "$idir/extra.txt" > "$idir/jitter_vco_isf.spice" || fail "no vco with its starvers on vbp and vbn and its inverters in $netlist"
 {
   echo "* jitter_isf_params.spice (benches/jitter.sh): corner $corner, band $band, VCTRL $vlock V"
   echo ".param vclock=$vlock vcloop=$vc_loop"

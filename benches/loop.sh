@@ -118,6 +118,7 @@ for fr in 0.32 0.5 0.68; do
   gpid+=($!)
 done
 mkdir -p "$top/irp"
+bash "$root/benches/vco_irp_probes.sh" > "$top/irp/vco_irp_probes.spice" || fail "no current probes for benches/vco_irp.sp"
 ( RUN_DIR=$top/irp timed "$top/irp/times.txt" "$root/benches/run" benches/vco_irp.sp "$corner" 2> "$top/irp.err" ) &
 ipid=$!
 for k in 1 2 3; do

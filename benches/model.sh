@@ -7,6 +7,8 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 # shellcheck source=benches/vco_guide.sh
 . "$root/benches/vco_guide.sh"
+# shellcheck source=benches/vco_nets.sh
+. "$root/benches/vco_nets.sh"
 cd "$root"
 meas=$root/build/bin/meas
 loopsim=$root/build/bin/loopsim
@@ -14,6 +16,10 @@ bringup=$root/build/bin/bringup
 fail() { echo "model.sh: $*" >&2; exit 1; }
 log() { echo "model.sh: $*" >&2; }
 [ -x "$meas" ] || fail "no $meas (make -C meas)"
+# the VCO's netlist, schematic or extraction: the ring's guide follows it
+vco_netlist=${SIGNOFF_NETLIST:-$root/circuits/vco.spice}
+vco_kind=$(vco_kind_of "$vco_netlist") || fail "the vco in $vco_netlist is neither the schematic nor an extraction"
+log "the vco of $vco_netlist is the $vco_kind"
 
 # bench model: the fit over -40..125 C, the model's rows and the jitter
 # estimate at the corner (benches/jitter.sh); bench loop:

@@ -24,6 +24,8 @@ sim() { # RUN_DIR DECK
 }
 
 # the IRP replica's current at Vmid
+mkdir -p "$dir/irp"
+bash "$root/benches/vco_irp_probes.sh" > "$dir/irp/vco_irp_probes.spice" || fail "no current probes for benches/vco_irp.sp"
 sim "$dir/irp" "$root/benches/vco_irp.sp"
 ips=$(awk '$1 == "point" && $3 == "0.50" { for (i = 4; i < NF; i += 2) if ($i == "ps_a") print $(i + 1) }' "$dir/irp/run.log")
 [ -n "$ips" ] || fail "no IRP replica current at Vmid in $dir/irp/run.log"

@@ -9,6 +9,8 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 # shellcheck source=benches/vco_guide.sh
 . "$root/benches/vco_guide.sh"
+# shellcheck source=benches/vco_nets.sh
+. "$root/benches/vco_nets.sh"
 cd "$root"
 meas=$root/build/bin/meas
 fail() { echo "vco.sh: $*" >&2; exit 1; }
@@ -17,6 +19,11 @@ netlist=${SIGNOFF_NETLIST:-circuits/vco.spice}
 if [ -z "${SIGNOFF_NETLIST:-}" ]; then
   for c in bias vco; do [ -f "circuits/$c.spice" ] || fail "no circuits/$c.spice"; done
 fi
+# schematic or extraction: the guide's table (VCO_GUIDE_KIND: the
+# schematic's guide on either, for benches/vco_guide_fit.sh)
+vco_kind=$(vco_kind_of "$netlist") || fail "the vco in $netlist is neither the schematic nor an extraction"
+echo "vco.sh: the vco of $netlist is the $vco_kind" >&2
+vco_kind=${VCO_GUIDE_KIND:-$vco_kind}
 t_begin=$(date +%s.%N)
 
 # run lengths

@@ -96,6 +96,8 @@ XMcbs pcb 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMcbp vcn lp pcb vdd sky130_fd_pr__pfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMcbn vcn vcn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMcbk vcn 0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the devices' drain currents, found by their nets (benches/vco_irp_probes.sh)
+.include vco_irp_probes.spice
 .control
 op
 let vd0 = v(vdd)
@@ -105,11 +107,11 @@ foreach fr 0.32 0.41 0.50 0.59 0.68
   let vc = $fr * $vdval
   alter vvc dc = $&vc
   op
-  let isum = @m.xvco.xmns.msky130_fd_pr__nfet_01v8_lvt[id] / 2
-  let isp = @m.xvco.xmps.msky130_fd_pr__pfet_01v8_lvt[id]
-  let irc = -@m.xvco.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
-  let ictl = -@m.xvco.xm1b.msky130_fd_pr__pfet_01v8_lvt[id]
-  let ips = @m.xvco.xmnc3.msky130_fd_pr__nfet_01v8[id]
+  let isum = $i_mns / 2
+  let isp = $i_mps
+  let irc = -$i_m1
+  let ictl = -$i_m1b
+  let ips = $i_mnc3
   let ip = i(virp)
   let vir = v(ir)
   let r = 54 * ip / isum
