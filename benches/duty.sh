@@ -3,12 +3,18 @@
 # duty.sh  Output duty cycle at 800 MHz into 1 pF
 # ----------------------------------------------------------------------------
 # usage: bash benches/duty.sh [tt|ss|ff [TEMP [VDD]]], from the project's root; SEED=n
+#        bash benches/duty.sh tables CORNER RUNDIR   (the extraction's tables)
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
+# shellcheck source=benches/vco_nets.sh
+. "$root/benches/vco_nets.sh"
 t_start=$(date +%s.%N)
+mode=run
+if [ "${1:-}" = tables ]; then mode=tables; shift; fi
 corner=${SIGNOFF_CORNER:-${1:-tt}}
 temp=${2:-}; vdd_set=${3:-}
+[ $mode = run ] || { temp=""; vdd_set=""; }
 meas=$root/build/bin/meas
 fail() { echo "duty: $*" >&2; exit 1; }
 [ -x "$meas" ] || fail "no $meas (make -C meas)"
@@ -17,6 +23,8 @@ if [ -z "$netlist" ]; then
   for c in bias vco outbuf; do [ -f "circuits/$c.spice" ] || fail "no circuits/$c.spice"; done
   netlist=circuits/vco.spice
 fi
+# schematic or extraction: plates by net, resistors by connection
+vco_kind=$(vco_kind_of "$netlist") || fail "the vco in $netlist is neither the schematic nor an extraction"
 
 # first guess per corner: band, VCTRL/VDD, d ln f / d (VCTRL/VDD), and
 # the duty loop's settled control voltage
@@ -38,43 +46,74 @@ state_ff="na=0.0671 nb=1.2190 nc=1.2682 pa=1.8525 pb=1.3572 pc=1.8271 qa=0.0505 
   n3=0.2628 s1=-0.0005 sa=1.1571 sb=0.9736
   plate_a=-0.112:-0.112:-0.111 plate_b=0.947:0.947:0.948 plate_c=0.987:0.987:0.987"
 # operating-point guess: the kit resistors' inner nodes, without which
-# Newton fails and gmin stepping costs 6 s of a run
+# Newton fails and gmin stepping costs 6 s of a run. The bias's and the
+# buffer's by name (schematics); the VCO's by connection (guess_vco_C):
+# the rb node of a resistor whose first terminal is NET (else its second;
+# a chain's inner nets take their neighbour's), as rb sits by its first
+# terminal, a head resistance away
 guess_tt="xb.xrl1.rb=1.7935 xb.xrl2.rb=1.6440 xb.xrl3.rb=1.4946 xb.xrl4.rb=1.3451 xb.xrl5.rb=1.1956
   xb.xrl6.rb=1.0462 xb.xrl7.rb=0.8967 xb.xrl8.rb=0.7472 xb.xrl9.rb=0.5978 xb.xrl10.rb=0.4483
   xb.xrl11.rb=0.2988 xb.xrl12.rb=0.1494 xb.xrr1.rb=0.8958 xb.xrr2.rb=0.7959 xb.xrr3.rb=0.6960
   xb.xrr4.rb=0.5962 xb.xrr5.rb=0.4963 xb.xrr6.rb=0.3965 xb.xrr7.rb=0.2966 xb.xrr8.rb=0.1967
   xb.xrr9.rb=0.0969 xb.xrs1.rb=0.0835 xb.xrs2.rb=0.0402 xb.xrz.rb=0.8988 xob.xrb.rb=1.7884
-  xob.xrr1.rb=1.7939 xob.xrr2.rb=0.8904 xob.xrs1.rb=1.7625 xob.xrs2.rb=1.0041 xvco.xrd.rb=0.8406
-  xvco.xrf1.rb=1.0573 xvco.xrf2.rb=1.0573 xvco.xrf3.rb=1.0573 xvco.xrf4.rb=1.0573 xvco.xrf5.rb=1.0573
-  xvco.xrf6.rb=1.0573 xvco.xrf7.rb=1.0573 xvco.xrf8.rb=1.0573 xvco.xrf9.rb=1.0573 xvco.xrf10.rb=1.0573
-  xvco.xrf11.rb=1.0573 xvco.xrf12.rb=1.0573 xvco.xrs1.rb=1.7853 xvco.xrs2.rb=1.7852 xvco.xrs3.rb=1.7853
-  xvco.xrz.rb=0.8928"
+  xob.xrr1.rb=1.7939 xob.xrr2.rb=0.8904 xob.xrs1.rb=1.7625 xob.xrs2.rb=1.0041"
+guess_vco_tt="x=0.8406 cz=0.8928 vdd=1.7853 s1=1.7853 s2=1.7853 s3=1.7853 ir=1.0573 vf=1.0573"
 guess_ss="xb.xrl1.rb=1.7040 xb.xrl2.rb=1.5620 xb.xrl3.rb=1.4201 xb.xrl4.rb=1.2781 xb.xrl5.rb=1.1362
   xb.xrl6.rb=0.9942 xb.xrl7.rb=0.8523 xb.xrl8.rb=0.7104 xb.xrl9.rb=0.5684 xb.xrl10.rb=0.4265
   xb.xrl11.rb=0.2845 xb.xrl12.rb=0.1426 xb.xrr1.rb=0.8516 xb.xrr2.rb=0.7567 xb.xrr3.rb=0.6617
   xb.xrr4.rb=0.5668 xb.xrr5.rb=0.4719 xb.xrr6.rb=0.3770 xb.xrr7.rb=0.2821 xb.xrr8.rb=0.1872
   xb.xrr9.rb=0.0923 xb.xrs1.rb=0.1039 xb.xrs2.rb=0.0502 xb.xrz.rb=0.8542 xob.xrb.rb=1.6999
-  xob.xrr1.rb=1.7046 xob.xrr2.rb=0.8462 xob.xrs1.rb=1.6734 xob.xrs2.rb=0.8884 xvco.xrd.rb=0.8066
-  xvco.xrf1.rb=1.0642 xvco.xrf2.rb=1.0642 xvco.xrf3.rb=1.0642 xvco.xrf4.rb=1.0642 xvco.xrf5.rb=1.0642
-  xvco.xrf6.rb=1.0642 xvco.xrf7.rb=1.0642 xvco.xrf8.rb=1.0642 xvco.xrf9.rb=1.0642 xvco.xrf10.rb=1.0642
-  xvco.xrf11.rb=1.0642 xvco.xrf12.rb=1.0642 xvco.xrs1.rb=1.6969 xvco.xrs2.rb=1.6968 xvco.xrs3.rb=1.6969
-  xvco.xrz.rb=0.8533"
+  xob.xrr1.rb=1.7046 xob.xrr2.rb=0.8462 xob.xrs1.rb=1.6734 xob.xrs2.rb=0.8884"
+guess_vco_ss="x=0.8066 cz=0.8533 vdd=1.6969 s1=1.6969 s2=1.6969 s3=1.6969 ir=1.0642 vf=1.0642"
 guess_ff="xb.xrl1.rb=1.8831 xb.xrl2.rb=1.7261 xb.xrl3.rb=1.5691 xb.xrl4.rb=1.4122 xb.xrl5.rb=1.2552
   xb.xrl6.rb=1.0982 xb.xrl7.rb=0.9412 xb.xrl8.rb=0.7843 xb.xrl9.rb=0.6273 xb.xrl10.rb=0.4703
   xb.xrl11.rb=0.3133 xb.xrl12.rb=0.1564 xb.xrr1.rb=0.9401 xb.xrr2.rb=0.8353 xb.xrr3.rb=0.7305
   xb.xrr4.rb=0.6256 xb.xrr5.rb=0.5208 xb.xrr6.rb=0.4160 xb.xrr7.rb=0.3112 xb.xrr8.rb=0.2063
   xb.xrr9.rb=0.1015 xb.xrs1.rb=0.0713 xb.xrs2.rb=0.0343 xb.xrz.rb=0.9434 xob.xrb.rb=1.8769
-  xob.xrr1.rb=1.8834 xob.xrr2.rb=0.9384 xob.xrs1.rb=1.8636 xob.xrs2.rb=1.1392 xvco.xrd.rb=0.8869
-  xvco.xrf1.rb=1.0473 xvco.xrf2.rb=1.0473 xvco.xrf3.rb=1.0473 xvco.xrf4.rb=1.0473 xvco.xrf5.rb=1.0473
-  xvco.xrf6.rb=1.0473 xvco.xrf7.rb=1.0473 xvco.xrf8.rb=1.0473 xvco.xrf9.rb=1.0473 xvco.xrf10.rb=1.0473
-  xvco.xrf11.rb=1.0473 xvco.xrf12.rb=1.0473 xvco.xrs1.rb=1.8736 xvco.xrs2.rb=1.8735 xvco.xrs3.rb=1.8736
-  xvco.xrz.rb=0.9451"
+  xob.xrr1.rb=1.8834 xob.xrr2.rb=0.9384 xob.xrs1.rb=1.8636 xob.xrs2.rb=1.1392"
+guess_vco_ff="x=0.8869 cz=0.9451 vdd=1.8736 s1=1.8736 s2=1.8736 s3=1.8736 ir=1.0473 vf=1.0473"
 case $corner in
-  tt) point=$point_tt; state=$state_tt; guess=$guess_tt ;;
-  ss) point=$point_ss; state=$state_ss; guess=$guess_ss ;;
-  ff) point=$point_ff; state=$state_ff; guess=$guess_ff ;;
+  tt) point=$point_tt; state=$state_tt; guess=$guess_tt; guess_vco=$guess_vco_tt ;;
+  ss) point=$point_ss; state=$state_ss; guess=$guess_ss; guess_vco=$guess_vco_ss ;;
+  ff) point=$point_ff; state=$state_ff; guess=$guess_ff; guess_vco=$guess_vco_ff ;;
   *) fail "unknown corner '$corner'" ;;
 esac
+# the extraction's own point and state where measured (benches/duty_ext.sh),
+# else the schematic's, which a probe run corrects
+own=1
+if [ "$vco_kind" = extracted ] && [ $mode = run ]; then
+  # shellcheck source=benches/duty_ext.sh
+  . "$root/benches/duty_ext.sh"
+  p_ext=point_${corner}_ext; s_ext=state_${corner}_ext
+  if [ -n "${!p_ext:-}" ] && [ -n "${!s_ext:-}" ]; then point=${!p_ext}; state=${!s_ext}
+  else
+    # the band from the extraction's guide (benches/vco_guide.sh): the
+    # highest whose guide at 0.5 VDD reaches 800 MHz, else band 0
+    own=0
+    # shellcheck source=benches/vco_guide.sh
+    . "$root/benches/vco_guide.sh"
+    gt=${SIGNOFF_TEMP:-${temp:-$("$root/benches/header" "$corner" | sed -n 's/^\.temp //p')}}
+    read -r gb gf < <(for b in $(seq 31 -1 0); do echo "$b $(guide "$b" 0.5 "$corner" "$gt")"; done |
+      awk '$2 >= 800e6 { print; f = 1; exit } { last = $0 } END { if (!f) print last }')
+    [ -n "${gf:-}" ] || fail "no guide for the extraction at $corner"
+    read -r _ _ g0 v0 <<< "$point"
+    point="$gb $(awk -v f="$gf" -v g="$g0" 'BEGIN { x = 0.5 + log(800e6 / f) / g; if (x < 0.36) x = 0.36; if (x > 0.64) x = 0.64; printf "%.3f", x }') $g0 $v0"
+    echo "duty: no extraction tables at $corner in benches/duty_ext.sh: the schematic's state, band and level from the guide ($point), with a probe" >&2
+  fi
+fi
+# the VCO's resistors' rb guesses from their connections
+vco_guess=$(vco_res "$netlist" | awk -v g="$guess_vco" '
+  BEGIN { n = split(g, kv, " "); for (i = 1; i <= n; i++) { split(kv[i], p, "="); v[p[1]] = p[2] } }
+  { m++; nm[m] = $1; a[m] = $2; b[m] = $3; md[m] = $4 }
+  END {
+    for (pass = 0; pass < m; pass++) for (i = 1; i <= m; i++) {
+      if ((a[i] in v) && !(b[i] in v)) v[b[i]] = v[a[i]]
+      if ((b[i] in v) && !(a[i] in v)) v[a[i]] = v[b[i]] }
+    for (i = 1; i <= m; i++) {
+      if (!(a[i] in v)) { print "duty: no guess for the resistor " nm[i] " on " a[i] " and " b[i] > "/dev/stderr"; exit 1 }
+      printf "xvco.%s%s.rb=%s ", nm[i], (md[i] == "sky130_fd_pr__res_high_po") ? "" : ".x0", v[a[i]] }
+    if (!m) exit 1 }') || fail "no guess for the VCO's resistors in $netlist"
+guess+=" $vco_guess"
 point=${DUTY_POINT:-$point}
 read -r band frac gain vc0 <<< "$point"
 [ -n "${vc0:-}" ] || fail "operating point '$point' needs band, VCTRL/VDD, gain and loop voltage"
@@ -84,8 +123,8 @@ tol=0.01          # frequency tolerance, fraction
 step_band=1.0375  # frequency ratio of one band step
 win_lo=0.34       # VCTRL/VDD kept inside the comparator window
 win_hi=0.66
-probe=1e-9        # frequency probe: 1-3.5 ns, two cycles
-probe_span=2.5e-9
+probe=1e-9        # frequency probe: 1-5 ns, three cycles
+probe_span=4e-9
 tol_probe=0.0025  # probe's error kept without a correction
 settling=8e-9     # before the read window
 span=10e-9        # read window: seven cycles
@@ -117,7 +156,7 @@ state_vectors() {
   for n in $ring_nodes; do out+=" v(xvco.$n)"; done
   out+=" v(osc_o) v(osc_d) v(clk)"
   for n in $buffer_nodes; do out+=" v(xob.$n)"; done
-  for n in a b c; do for k in $(seq $((b + 1)) 31); do out+=" v(xvco.xb$n.b$k)"; done; done
+  for n in a b c; do for k in $(seq $((b + 1)) 31); do out+=" v(xvco.$(vco_plate "$vco_kind" $n $k))"; done; done
   echo "$out"
 }
 # .ic lines from a state, off plates above band $2
@@ -129,10 +168,10 @@ ic_of() {
       plate_a|plate_b|plate_c)
         # units 1-7 wide switches, 8-31 graded
         for u in $(seq $((b + 1)) 31); do
-          line+=" v(xvco.xb${k#plate_}.b$u)=$(awk -v r="$v" -v u="$u" 'BEGIN { split(r, p, ":")
+          line+=" v(xvco.$(vco_plate "$vco_kind" "${k#plate_}" "$u"))=$(awk -v r="$v" -v u="$u" 'BEGIN { split(r, p, ":")
             printf "%.4f", (u <= 8) ? p[1] + (p[2] - p[1]) * (u - 1) / 7 : p[2] + (p[3] - p[2]) * (u - 8) / 23 }')"
         done ;;
-      xb[abc].b*) [ "${k##*.b}" -gt "$b" ] && line+=" v(xvco.$k)=$v" ;;
+      xb[abc].b*|xb[abc]_b*) u=${k##*b}; [ "$u" -gt "$b" ] && line+=" v(xvco.$k)=$v" ;;
       osc_o|osc_d|clk) line+=" v($k)=$v" ;;
       n1|n2|n3|s1|sa|sb|vc|da|tail|ref) line+=" v(xob.$k)=$v" ;;
       *) line+=" v(xvco.$k)=$v" ;;
@@ -153,6 +192,56 @@ state_from() {
       }
       print "" }' "$1"
 }
+
+# the extraction's tables from a finished run (its last runN folder):
+# point (band, VCTRL/VDD, the corner's gain, the loop's vc), state at the
+# last minimum of na, plates by bank at units 1, 8 and 31 (an on unit takes
+# the nearest off unit above it); written into benches/duty_ext.sh
+if [ $mode = tables ]; then
+  src=${2:?usage: bash benches/duty.sh tables CORNER RUNDIR}
+  [ "$vco_kind" = extracted ] || fail "tables: the vco in $netlist is not an extraction"
+  last=$(ls -d "$src"/run[0-9]* 2>/dev/null | sort -V | tail -n 1)
+  [ -n "$last" ] && [ -s "$last/state.dat" ] && [ -s "$last/duty.dat" ] || fail "tables: no finished run in $src"
+  read -r tb tfr < <(sed -n '1s/.*(band \([0-9]*\), VCTRL \([0-9.]*\) VDD).*/\1 \2/p' "$last/duty.sp")
+  [ -n "${tfr:-}" ] || fail "tables: no band and VCTRL in $last/duty.sp"
+  vdd_v=$("$meas" value "$last/duty.dat" 'v(vdd)' --at 1n | sed -n 's/^value = //p')
+  vc=$("$meas" mean "$last/duty.dat" 'v(xob.vc)' --from "$settling" | sed -n 's/^mean = //p')
+  [ -n "$vdd_v" ] && [ -n "$vc" ] || fail "tables: no supply or loop level in $last/duty.dat"
+  st=$(state_from "$last/state.dat" "$(awk -v v="$vdd_v" 'BEGIN { print 0.3 * v }')") || fail "tables: no minimum of na in $last/state.dat"
+  read -r _ _ tgain _ <<< "$point"
+  pl=""
+  for n in a b c; do
+    pv=""
+    for u in 1 8 31; do
+      w=$u; [ "$w" -gt "$tb" ] || w=$((tb + 1))
+      [ "$w" -le 31 ] || fail "tables: band $tb leaves no unit off"
+      x=$(printf '%s\n' $st | sed -n "s/^$(vco_plate "$vco_kind" $n $w)=//p")
+      [ -n "$x" ] || fail "tables: no plate of unit $w in bank $n in $last/state.dat"
+      pv+="${pv:+:}$(awk -v x="$x" 'BEGIN { printf "%.3f", x }')"
+    done
+    pl+=" plate_$n=$pv"
+  done
+  nodes=$(printf '%s\n' $st | awk -F= '$1 !~ /^xb[abc][._]b[0-9]+$/ && $1 != "vc" { printf "%s=%.4f ", $1, $2 }')
+  f=$(sed -n 's/^freq_hz = //p' "$last/freq.txt")
+  pt="$tb $tfr $tgain $(awk -v v="$vc" 'BEGIN { printf "%.3f", v }')"
+  ext=$root/benches/duty_ext.sh
+  old=""; [ -f "$ext" ] && old=$(grep -E '^(point|state)_(tt|ss|ff)_ext=' "$ext" | grep -v "^[a-z]*_${corner}_ext=" || true)
+  {
+    echo "# ----------------------------------------------------------------------------"
+    echo "# duty_ext.sh  Duty bench's start on the extracted VCO"
+    echo "# ----------------------------------------------------------------------------"
+    echo "# Generated by bash benches/duty.sh tables CORNER RUNDIR, a corner a call,"
+    echo "# from a duty run on the extraction; do not edit. point: band, VCTRL/VDD,"
+    echo "# gain d ln f / d (VCTRL/VDD) (the schematic's), the loop's vc; state at a"
+    echo "# minimum of na, plates by bank at units 1, 8 and 31."
+    [ -z "$old" ] || printf '%s\n' "$old"
+    echo "point_${corner}_ext=\"$pt\"   # $src, $(basename "$last"), $f Hz"
+    echo "state_${corner}_ext=\"$(echo $nodes$pl | fold -s -w 100 | sed '2,$s/^/  /')\""
+  } > "$ext.new"
+  mv "$ext.new" "$ext"
+  cat "$ext"
+  exit 0
+fi
 
 deck() {
   local dir=$1 b=$2 fr=$3 st=$4 tstop=$5 k tline=""
@@ -282,7 +371,7 @@ state=${DUTY_STATE:-$state}" vc=$vc0"
 prev_b=""; prev_x=""; prev_f=""
 # frequency probe from the settled ring where the table's point is not
 # the corner's own (mismatch, crossings), then full runs on from it
-if [ -n "${SEED:-}${SIGNOFF_SEED:-}$temp$vdd_set${DUTY_POINT:-}${RC:-}" ]; then
+if [ "$own" = 0 ] || [ -n "${SEED:-}${SIGNOFF_SEED:-}$temp$vdd_set${DUTY_POINT:-}${RC:-}" ]; then
   run_at "$top/run1" "$band" "$frac" "$probe" "$probe_span"
   tol_run=$tol; tol=$tol_probe
   near "$f" || correct "$band" "$frac" "$f"

@@ -23,5 +23,7 @@ no=$(printf '%s\n' "$lines" | awk 'tolower($2) == "irp" || tolower($4) == "irp"'
   || { echo "irp_feed.sh: no PMOS diode on ps and copy to IRP from VDD in the vco of $netlist" >&2; exit 1; }
 echo "* irp_feed.spice (benches/irp_feed.sh from $netlist): the VCO's IRP stage"
 echo ".subckt irp_feed VDD ps IRP"
-printf '%s\n' "$lines"
+# the copy's drain on irp_s, sensed by Virp into IRP: i(v.X.virp)
+printf '%s\n' "$lines" | awk '{ for (i = 2; i <= 4; i += 2) if (tolower($i) == "irp") $i = "irp_s"; print }'
+echo "Virp irp_s IRP 0"
 echo ".ends"

@@ -49,7 +49,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 op
-let ipump = abs(@m.xirp.xmirp.msky130_fd_pr__pfet_01v8_lvt[id])
+let ipump = abs(i(v.xirp.virp))
 let vpin = v(irp)
 echo "irp_a = $&ipump"
 echo "v_ir_v = $&vpin"

@@ -631,3 +631,21 @@ from schematic simulation (ngspice, the kit's models).
 3. A ramp's watch ran 21 calls of 2500 reads where 20 cover 2 ms. Cause:
    the loop compared the model's time with the ramp's end, which the 20th
    call reached a rounding short. Fix: a count of calls.
+
+## extraction (benches on the drawn VCO)
+1. Duty bench, first run on the extraction at tt: `meas freq` found one
+   rising edge in the probe. Cause: the schematic's start (band 9) runs the
+   extracted ring at 630 MHz, and the 2.5 ns probe held two cycles only at
+   800 MHz. Fix: without the extraction's own tables, the band and level
+   come from the extraction's guide (band 0, 0.516 VDD at tt) and the probe
+   is 4 ns; then the extraction's tables (benches/duty_ext.sh, from
+   `bash benches/duty.sh tables`).
+2. Model bench, PFD run on the extraction: `@m.xirp.xmirp` not found.
+   Cause: model_pfd.sp and pfd.sp read the pump reference by the device
+   name that irp_feed.sh copied from the schematic; the extraction's copy
+   has renumbered fingers. Fix: irp_feed.sh puts the copy's drain on a
+   sensing source `Virp`; the decks read `i(v.xirp.virp)`.
+3. Summed drain currents of the extraction's fingers (vco_irp.sp) would
+   have cancelled: Magic draws some fingers with drain and source swapped,
+   and ngspice's `id` is the drain terminal's. Fix: `vco_id_sum` counts a
+   finger whose drain is on the far net negative; found before a run.
