@@ -40,11 +40,12 @@ vco_mos() { # NETLIST POL GATE NET1 NET2
       ((is($2, a) && is($4, b)) || (is($4, a) && is($2, b))) { print $1, $6, (is($2, a) ? 1 : -1) }'
 }
 
-# ngspice's drain current of each such device, summed: an expression, the
-# current into NET1 (a finger drawn with its drain on NET2 counts negative)
+# ngspice's channel current of each such device, summed: an expression
+# (id is the channel's, of either orientation: a finger drawn with drain
+# and source swapped counts the same)
 vco_id_sum() { # NETLIST POL GATE NET1 NET2 PATH
   vco_mos "$1" "$2" "$3" "$4" "$5" | awk -v x="$6" '
-    { s = s (n++ ? (($3 < 0) ? " - " : " + ") : (($3 < 0) ? "-" : "")) "@m." x "." $1 ".m" $2 "[id]" }
+    { s = s (n++ ? " + " : "") "@m." x "." $1 ".m" $2 "[id]" }
     END { if (!n) exit 1; print "(" s ")" }'
 }
 

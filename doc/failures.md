@@ -656,7 +656,9 @@ from schematic simulation (ngspice, the kit's models).
    name that irp_feed.sh copied from the schematic; the extraction's copy
    has renumbered fingers. Fix: irp_feed.sh puts the copy's drain on a
    sensing source `Virp`; the decks read `i(v.xirp.virp)`.
-3. Summed drain currents of the extraction's fingers (vco_irp.sp) would
-   have cancelled: Magic draws some fingers with drain and source swapped,
-   and ngspice's `id` is the drain terminal's. Fix: `vco_id_sum` counts a
-   finger whose drain is on the far net negative; found before a run.
+3. Loop bench on the extraction at tt: vco_irp.sp divided by a summed
+   current of zero. Cause: the sum of the N diode's eight fingers counted
+   the four drawn with drain and source swapped negative, taken for
+   terminal currents; ngspice's `id` is the channel's, the same for either
+   orientation (checked on one NMOS drawn both ways: 66.95 uA each). Fix:
+   `vco_id_sum` adds every finger.

@@ -35,7 +35,7 @@ what it needs from the netlist text by connection:
 | `vco_kind_of NETLIST` | `schematic` (three vco_bank instances) or `extracted` (bank nets `xb?_b?`); anything else fails |
 | `vco_plate KIND BANK UNIT` | an off unit's plate net |
 | `vco_mos NETLIST POL GATE NET1 NET2` | MOS devices by gate net and channel nets (either order) |
-| `vco_id_sum ...` | the summed drain current into NET1 of such devices, as an ngspice expression (a finger drawn the other way counts negative) |
+| `vco_id_sum ...` | the summed channel current of such devices, as an ngspice expression (`id` is the same for a finger drawn either way) |
 | `vco_res NETLIST` | kit resistors with their terminals |
 
 A device or node that is not found fails the bench.
