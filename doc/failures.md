@@ -662,3 +662,7 @@ from schematic simulation (ngspice, the kit's models).
    terminal currents; ngspice's `id` is the channel's, the same for either
    orientation (checked on one NMOS drawn both ways: 66.95 uA each). Fix:
    `vco_id_sum` adds every finger.
+4. The duty tables' generator, on its second corner, kept the first
+   corner's state table by its first line only (grep), and the file no
+   longer parsed. Cause: a state table runs over continuation lines. Fix:
+   the kept corners are read by sourcing the file and written again whole.

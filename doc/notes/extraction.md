@@ -57,10 +57,89 @@ A device or node that is not found fails the bench.
 
 The bench figures' definitions are unchanged.
 
-## 3. Figures at tt
+## 3. Layouts and runs
 
-## 4. Figures at ss and ff
+| name | layout | schematic it matches | extraction |
+|---|---|---|---|
+| A | layout/vco.tcl blob 9b1f2fcd08 (the drawn VCO of 2026-12-22 02:05, fixed node MIMs XC0a-c drawn) with layout/vco_bank.tcl | circuits/vco.spice with XC0a-c and the estimated wire loads | 820 devices, 1647 wiring capacitors |
 
-## 5. CPU per bench
+Every run of sections 4 and 5 is on layout A. `signoff sim` writes its
+runs under build/signoff/climb.sim.BENCH/ and empties that folder at its
+next call; each run named here was copied to build/run/xport/NAME
+(sim.out is signoff's summary). Runs marked "by hand" ran the bench's own
+command on a copy of the netlist that signoff had built for layout A
+(build/run/xport/loop-tt-A-in/cells.spice, the corner's header from
+benches/header, one thread), with SIGNOFF_* set as signoff sets them, after
+the schematic without the fixed MIMs came in and no longer matched
+layout A (section 6).
 
-## 6. Not run, and open
+## 4. Figures at tt
+
+### 4.1 vco (`signoff sim signoff/climb.toml vco --corner tt`, build/run/xport/vco-tt-a)
+
+| point | f_low MHz (row <= 400) | f_high MHz (row >= 800) | least overlap %, bound (row >= 3) |
+|---|---|---|---|
+| tt -40 C, extracted | 236.82 | 1050.4 | >= 38.7 (bands 20-30) |
+| tt -40 C, schematic | 260.4 | 1488.3 | >= 29.6 |
+| tt 125 C, extracted | 208.00 | 921.92 | >= 47.2 (bands 20-30) |
+| tt 125 C, schematic | 227.3 | 1292.3 | >= 41.0 |
+
+The schematic's rows are the project's README, Results, section 3 (its
+own runs). The extracted ring runs at 0.69-0.71 of the schematic's at band
+0 and 0.90-0.92 at band 31 (`scale` of each point in run.log): the wiring
+adds a fixed charge to each node, a smaller share where the bank's is
+large. Waveforms: the ring starts from na held low and runs from the first
+point's settle; every point reads >= 2 cycles (>= 4 at the range ends) at
+>= 33 steps a cycle.
+
+### 4.2 duty (`signoff sim signoff/climb.toml duty --corner tt --samples 0`, build/run/xport/duty-tt-a)
+
+| figure | extracted | schematic |
+|---|---|---|
+| duty_min_pct / duty_max_pct / duty_pct | 50.261 / 50.414 / 50.313 | 50.34-50.36 (README, Results, section 4) |
+| tap_duty_pct (OSC_O) | 48.369 | |
+| f_mhz | 796.61 (band 0, 0.517 VDD) | band 9 |
+| loop_vc_v | 1.0364 | 1.024 |
+| runs | 2 (a probe of 4 ns, then one full run) | 1 |
+
+Waveforms (run2): the ring at full swing from the first cycle (0.001 to
+1.798 V at OSC_O), the duty loop's vc from 1.052 V at the start to
+1.031-1.040 V over the read window; the window's halves differ by less
+than 0.1 %. One mismatch sample by hand (seed 1, header with `tt_mm`,
+build/run/xport/duty-tt-s1): 50.840-50.914 %, 796.70 MHz, 2 runs, 70.3 CPU-s.
+
+### 4.3 model (`signoff sim signoff/climb.toml model --corner tt`, build/run/xport/model-tt-a)
+
+| row (limit) | extracted | schematic (README, Results, section 2) |
+|---|---|---|
+| step_settle, us (<= 5) | 3.24 | 3.24 |
+| full_settle, us (<= 20) | 11.04 | 11.92 |
+| ramp_slips (0) | 0 | 0 |
+| ramp_phase, deg (< 120) | 32.3 | 46.5 |
+| ramp band steps | 18 | 12 |
+| ramp_freq_error, % (< 0.2) | 0.0062 | 0.0067 |
+| bandwidth_low, MHz (>= 0.8) | 0.999 | 0.939 |
+| bandwidth_high, MHz (<= 1.6) | 1.296 | 1.308 |
+| phase_margin, deg (>= 45) | 51.9 | 51.8 |
+| bringup_failures (0) | 0 | 0 |
+| jitter, ps (<= 15, stretch 11), an estimate from simulated sensitivities and device noise | 14.40 | 15.79 |
+
+The lock point at 800 MHz, 27 C is band 0 at 0.941 V (the schematic's:
+band 9). The estimate's sources are listed device by device; on the
+extraction a device's fingers stand apart (MNS as eight lines of 5.4 %
+each at 1 MHz), so the shares by source want summing by connection
+(section 7). The VCO grid's read windows: at -40 C, band 0 at 0.32 VDD,
+the cycles run 567.5, 567.9, 564.8, 563.1, 563.2 MHz through the window
+(73.7-78.8 ns): the plates still settle 10 ns after the band step, about
+0.8 % across the window.
+
+### 4.4 loop
+
+See section 5.4.
+
+### 4.5 logic on the new fit
+
+tests/cases/fit-tt is the fit of 4.3 (its four files, generated, with
+their generator named). `bash benches/logic.sh`: reset_unknown_outputs 0,
+failures 0 of 58 checks. `make -C model test` passes.
+
