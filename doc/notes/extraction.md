@@ -133,13 +133,84 @@ the cycles run 567.5, 567.9, 564.8, 563.1, 563.2 MHz through the window
 (73.7-78.8 ns): the plates still settle 10 ns after the band step, about
 0.8 % across the window.
 
-### 4.4 loop
+### 4.4 loop (by hand: `bash benches/model.sh loop` on layout A's netlist, build/run/xport/loop-tt-A)
 
-See section 5.4.
+`signoff sim signoff/climb.toml loop --corner tt` ran first on layout A
+(build/run/xport/loop-tt-fail1) and stopped at the summed-current run
+(failures, extraction 3); the run below is the bench again after the fix,
+by hand on the same netlist and header.
+
+| figure | extracted | schematic (README, Results, section 1) |
+|---|---|---|
+| band, trim | 0, 14 | 9, 13 |
+| gain counts C_L, C_H | 168, 319 | 173, 334 |
+| Kvco at the lock point, MHz/V | 691 | 818 |
+| settling run locked; lock time from Vmid, us | 1; 5.29 | 1; 3.33 |
+| largest phase error over its last 25 cycles, ps | 14.4 | 5.4 |
+| frequency passes; retune, mV | 1; -0.26 | 1; 0.12 |
+| VCO cycles between feedback edges | 32-32 | 32-32 |
+| phase error, first and last cycle, ps | 39.0, -4.7 | 39.4, 7.6 |
+| charge against phase error, fC/ps (r^2); zero, ps | 0.0191 (0.995); 8.5 | 0.0175 (0.989); 9.6 |
+| spur stretch: largest phase error, ps; frequency error, %; in lock | 19.9; 0.0094; 1 | 24.4; not stated; 1 |
+| reference spur, dBc (row -33, stretch -40) | -62.1 | -65.4 |
+| power at 800 MHz with 1 pF, mW (row 28) | 10.20 | 10.03 |
+| phase step, ps | 1001.5 | 998.0 |
+| model agreement, % (row 20); worst, ps | 2.50; 25.1 | 0.78; 7.8 |
+| drift of run A, six cycles, ps (aim 10) | 16.5 | 8.9 |
+| locked | 1 | 1 |
+
+Waveforms: the ring runs from the divider's release (OSC_D full swing),
+32 VCO cycles between every pair of FB edges, the phase error falls from
+39 ps to -4.7 ps over the ten cycles; the frequency pass read 800.19 MHz.
+The drift (16.5 ps against an aim of 10) and the agreement (2.5 %, row
+20 %) are larger than the schematic's; the lower Kvco at band 0 (691
+against 818 MHz/V) narrows the loop, and the run starts 120 uV of IN off
+top1 (`settle_gap_in_uv`).
 
 ### 4.5 logic on the new fit
 
 tests/cases/fit-tt is the fit of 4.3 (its four files, generated, with
 their generator named). `bash benches/logic.sh`: reset_unknown_outputs 0,
 failures 0 of 58 checks. `make -C model test` passes.
+
+## 5. Figures at ss and ff
+
+### 5.1 vco (`signoff sim signoff/climb.toml vco --corner ss` and `--corner ff`, build/run/xport/vco-ss-a, vco-ff-a)
+
+| point | f_low MHz (row <= 400) | f_high MHz (row >= 800) | least overlap %, bound (row >= 3) |
+|---|---|---|---|
+| ss -40 C, extracted | 179.53 | 832.66 | >= 30.0 |
+| ss -40 C, schematic | 196.4 | 1159.3 | >= 16.1 |
+| ss 125 C, extracted | 165.65 | **754.67, row missed** | >= 35.5 |
+| ss 125 C, schematic | 179.7 | 1034.5 | >= 23.6 |
+| ff -40 C, extracted | 306.11 | 1289.7 | >= 51.0 |
+| ff -40 C, schematic | 338.7 | 1869.8 | >= 46.2 |
+| ff 125 C, extracted | 264.11 | 1146.7 | >= 60.1 |
+| ff 125 C, schematic | 292.2 | 1700.6 | >= 55.1 |
+
+Layout A does not reach 800 MHz at ss 125 C: band 0 at VH runs 754.7 MHz
+(0.73 of the schematic's). The extraction's band 0 over the schematic's
+guide is 0.71-0.72 at ss, 0.66 at ff, 0.69-0.70 at tt (benches/vco_guide_ext.sh).
+
+### 5.2 duty (by hand, build/run/xport/duty-ss-A, duty-ff-A, duty-ff-A2)
+
+| corner | figures | runs, CPU-s |
+|---|---|---|
+| ss | fails: band 0 at 0.640 VDD runs 719.6 MHz, no band reaches 800 MHz | 1, the probe |
+| ff (the schematic's state, a probe, then a full run) | 50.414 / 50.479 / 50.449 %, tap 50.26 %, 799.71 MHz at band 9, 0.486 VDD; vc 0.928 V | 2, 76.8 |
+| ff (the extraction's tables from the run above) | 50.404 / 50.545 / 50.479 %, tap 50.28 %, 799.73 MHz; vc 0.930 V | 1, 43.3 |
+
+The schematic's (README, Results, section 4): 50.30-50.38 % (ss),
+50.42-50.50 % (ff).
+
+### 5.3 model (by hand, build/run/xport/model-ss-A, model-ff-A)
+
+At ss the bench exits non-zero: the jitter estimate's calibration finds
+800 MHz outside band 0's VL..VH at 125 C (`loopsim cal`), the same want
+of reach as 5.1. The model's rows before it, on the ss fit of layout A:
+step_settle 17.56 us (row <= 5: N 31 -> 32 at band 0, 125 C, a band
+search), full_settle 30.28 us (row <= 20), step_excursion 50.0 %,
+ramp_slips 0, ramp_phase 40.1 deg, ramp_freq_error 0.0053 %, bandwidth
+0.994-1.262 MHz, phase margin 49.0 deg, bringup_failures 5; fit 173.5
+CPU-s, whole run 95 s wall.
 
