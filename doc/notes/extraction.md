@@ -7,7 +7,7 @@ the schematic's, and the CPU that each bench takes. Every figure marked
 "extracted" comes from Magic's capacitance-only extraction of the layout
 (`signoff extract`, flat subckt vco, wiring capacitors Cw0..), with the
 other blocks as schematics; "schematic" marks the schematic's figures.
-The layout was still changing while these ran; section 5 names the layout
+The layout was still changing while these ran; section 3 names the layout
 each ran on.
 
 ## 1. What runs on the extraction
@@ -62,6 +62,7 @@ The bench figures' definitions are unchanged.
 | name | layout | schematic it matches | extraction |
 |---|---|---|---|
 | A | layout/vco.tcl blob 9b1f2fcd08 (the drawn VCO of 2026-12-22 02:05, fixed node MIMs XC0a-c drawn) with layout/vco_bank.tcl | circuits/vco.spice with XC0a-c and the estimated wire loads | 820 devices, 1647 wiring capacitors |
+| C | the layout branch at 2b367f1 (section 7) | the layout branch's circuits/vco.spice: XC0a-c, no estimated wire loads | 796 devices, 1667 wiring capacitors |
 
 Every run of sections 4 and 5 is on layout A. `signoff sim` writes its
 runs under build/signoff/climb.sim.BENCH/ and empties that folder at its
@@ -214,3 +215,87 @@ ramp_slips 0, ramp_phase 40.1 deg, ramp_freq_error 0.0053 %, bandwidth
 0.994-1.262 MHz, phase margin 49.0 deg, bringup_failures 5; fit 173.5
 CPU-s, whole run 95 s wall.
 
+At ff every row is met on layout A:
+
+| row (limit) | ff, extracted | ff, schematic (README, Results, section 2) |
+|---|---|---|
+| step_settle, us (<= 5) | 2.56 | 2.60 |
+| full_settle, us (<= 20) | 11.64 | 12.80 |
+| ramp_slips (0) | 0 | 0 |
+| ramp_phase, deg (< 120) | 28.0 | 34.7 |
+| ramp_freq_error, % (< 0.2) | 0.0062 | 0.0058 |
+| bandwidth, MHz (0.8-1.6) | 0.937-1.283 | 0.977-1.299 |
+| phase_margin, deg (>= 45) | 54.1 | 54.0 |
+| bringup_failures (0) | 0 | |
+| jitter, ps, an estimate from simulated sensitivities and device noise | 13.50 | 13.72 |
+
+## 6. CPU per bench
+
+CPU seconds of one thread (user + sys, as each bench prints `cpu_s`) on
+layout A, this machine, 2026-12-22, with at most three ngspice runs at
+once; the schematic's column is the last clean-clone CI run on the
+schematic (66.0 CPU-minutes in all). CPU of the same tree varies by a
+third with the machine's load.
+
+| bench | tt | ss | ff | extracted, three corners (projected where marked) | schematic, CI |
+|---|---|---|---|---|---|
+| vco (two temperature runs a corner) | 185.1 | 176.1 | 292.6 | 654 | 324 |
+| duty, nominal (with the extraction's tables: one run) | 67.3 (no table yet: probe + run) | fails | 43.3 | about 150 | |
+| duty, one mismatch sample (probe + run) | 70.3 | | | 40 samples: about 2800 (projected) | 526 (43 runs) |
+| model | 525.3 | 179 (stopped at the jitter's calibration) | 622.2 | about 1700 (ss as ff, projected) | 666 |
+| loop | 1372.7 | | | about 4100 (tt three times, projected) | 1834 |
+| fault cp_seg3 (model at three corners) | | | | about 1700 (projected) | 534 |
+| fault duty_ref (duty at three corners) | | | | about 150 (projected) | 46 |
+| logic, fault reset_x, fault band_search_keep | | | | 34 (no VCO) | 34 |
+
+Parts: the model's VCO grid 151 CPU-s at tt (schematic fit, all parts:
+92), the jitter's ISF run 314 CPU-s (schematic 83.5; KLU, 200 steps a
+cycle over 257 ns, the extraction's 1647 capacitors), the loop's run A
+572 and run B 364 CPU-s (schematic 192 and 147 on a faster machine).
+
+Projected sum on the extraction: about 11,300 CPU-s, 188 CPU-minutes,
+over CI's budget of 150 (66 on the schematic). The largest parts are the
+loop (68 minutes), the duty bench's 40 mismatch samples (47) and the model
+with its fault's reruns (57). Nothing here cuts a row or a run; section 8
+lists what is open.
+
+Bench minutes in signoff/climb.toml for the extraction: vco 40 (was 20),
+loop 120 (was 60); model 30 and duty 10 hold twice the measured wall time
+(420-536 s for model, 44-78 s a duty run).
+
+## 7. Layout C: the layout branch as of 2b367f1 (by hand)
+
+The layout branch moved while these ran (ring devices refingered and
+contacted anew, the node MIMs' gap narrowed); it still draws the fixed
+node MIMs, which the merged schematic no longer holds, so signoff's
+extraction of it does not match circuits/vco.spice here (section 8). Its
+extraction, matched against the layout branch's own schematic (fixed
+MIMs, no estimated wire loads; 796 devices, 1667 capacitors), was run
+with `benches/vco.sh` by hand (bias and loads as this branch's
+schematics; build/run/xport/vco-C-tt-T-40, vco-C-tt-T125,
+vco-C-ss-T125):
+
+| point | f_low MHz | f_high MHz | least overlap %, bound | against layout A |
+|---|---|---|---|---|
+| tt -40 C | 244.21 | 1143.6 | >= 38.4 | f_high +8.9 % |
+| tt 125 C | 213.59 | 994.0 | >= 46.8 | f_high +7.8 % |
+| ss 125 C | 169.49 | 808.7 (row 800: met by 1.1 %) | >= 35.1 | f_high +7.2 % |
+
+## 8. Open
+
+- The merged schematic (no fixed node MIMs, no estimated wire loads) and
+  the layout branch (fixed node MIMs still drawn) do not match: `signoff
+  extract` and every `signoff sim` of vco, duty, model and loop fail here
+  until the layout drops XC0a-c. Then: `make layout`, `signoff extract
+  signoff/vco.toml vco`, `bash benches/vco_guide_fit.sh` (the guide
+  ratios), `bash benches/duty.sh tables C RUNDIR` after a duty run at each
+  corner, tests/cases/fit-tt from the model run at tt, and every bench
+  again.
+- Layout A misses range_high at ss 125 C (754.7 MHz); duty and model fail
+  at ss for that reach. Layout C reaches 808.7 MHz there.
+- Not run on the extraction: loop at ss and ff, duty's mismatch samples
+  (one at tt by hand), duty at ss (no reach), the faults.
+- The jitter estimate lists its sources device by device; on the
+  extraction a device's fingers stand apart, so its shares by source want
+  summing by connection.
+- The projected CI sum (section 6) exceeds the 150 CPU-minute budget.
