@@ -85,7 +85,7 @@ layout A (section 6).
 | tt 125 C, extracted | 208.00 | 921.92 | >= 47.2 (bands 20-30) |
 | tt 125 C, schematic | 227.3 | 1292.3 | >= 41.0 |
 
-The schematic's rows are the project's README, Results, section 3 (its
+The schematic's rows are climb-tile, Results, section 3 (its
 own runs). The extracted ring runs at 0.69-0.71 of the schematic's at band
 0 and 0.90-0.92 at band 31 (`scale` of each point in run.log): the wiring
 adds a fixed charge to each node, a smaller share where the bank's is
@@ -97,7 +97,7 @@ point's settle; every point reads >= 2 cycles (>= 4 at the range ends) at
 
 | figure | extracted | schematic |
 |---|---|---|
-| duty_min_pct / duty_max_pct / duty_pct | 50.261 / 50.414 / 50.313 | 50.34-50.36 (README, Results, section 4) |
+| duty_min_pct / duty_max_pct / duty_pct | 50.261 / 50.414 / 50.313 | 50.34-50.36 (climb-tile, Results, section 4) |
 | tap_duty_pct (OSC_O) | 48.369 | |
 | f_mhz | 796.61 (band 0, 0.517 VDD) | band 9 |
 | loop_vc_v | 1.0364 | 1.024 |
@@ -111,7 +111,7 @@ build/run/xport/duty-tt-s1): 50.840-50.914 %, 796.70 MHz, 2 runs, 70.3 CPU-s.
 
 ### 4.3 model (`signoff sim signoff/climb.toml model --corner tt`, build/run/xport/model-tt-a)
 
-| row (limit) | extracted | schematic (README, Results, section 2) |
+| row (limit) | extracted | schematic (climb-tile, Results, section 2) |
 |---|---|---|
 | step_settle, us (<= 5) | 3.24 | 3.24 |
 | full_settle, us (<= 20) | 11.04 | 11.92 |
@@ -141,7 +141,7 @@ the cycles run 567.5, 567.9, 564.8, 563.1, 563.2 MHz through the window
 (failures, extraction 3); the run below is the bench again after the fix,
 by hand on the same netlist and header.
 
-| figure | extracted | schematic (README, Results, section 1) |
+| figure | extracted | schematic (climb-tile, Results, section 1) |
 |---|---|---|
 | band, trim | 0, 14 | 9, 13 |
 | gain counts C_L, C_H | 168, 319 | 173, 334 |
@@ -201,7 +201,7 @@ guide is 0.71-0.72 at ss, 0.66 at ff, 0.69-0.70 at tt (benches/vco_guide_ext.sh)
 | ff (the schematic's state, a probe, then a full run) | 50.414 / 50.479 / 50.449 %, tap 50.26 %, 799.71 MHz at band 9, 0.486 VDD; vc 0.928 V | 2, 76.8 |
 | ff (the extraction's tables from the run above) | 50.404 / 50.545 / 50.479 %, tap 50.28 %, 799.73 MHz; vc 0.930 V | 1, 43.3 |
 
-The schematic's (README, Results, section 4): 50.30-50.38 % (ss),
+The schematic's (climb-tile, Results, section 4): 50.30-50.38 % (ss),
 50.42-50.50 % (ff).
 
 ### 5.3 model (by hand, build/run/xport/model-ss-A, model-ff-A)
@@ -217,7 +217,7 @@ CPU-s, whole run 95 s wall.
 
 At ff every row is met on layout A:
 
-| row (limit) | ff, extracted | ff, schematic (README, Results, section 2) |
+| row (limit) | ff, extracted | ff, schematic (climb-tile, Results, section 2) |
 |---|---|---|
 | step_settle, us (<= 5) | 2.56 | 2.60 |
 | full_settle, us (<= 20) | 11.64 | 12.80 |
@@ -228,6 +228,37 @@ At ff every row is met on layout A:
 | phase_margin, deg (>= 45) | 54.1 | 54.0 |
 | bringup_failures (0) | 0 | |
 | jitter, ps, an estimate from simulated sensitivities and device noise | 13.50 | 13.72 |
+
+### 5.4 loop at ff (by hand: `bash benches/model.sh loop` on layout A's netlist, build/run/xport/loop-ff-A)
+
+| figure | ff, extracted | ff, schematic (climb-tile, Results, section 1) |
+|---|---|---|
+| band, trim | 9, 12 | 17, 12 |
+| gain counts C_L, C_H | 172, 348 | 171, 355 |
+| Kvco at the lock point, MHz/V | 825 | 855 |
+| settling run locked; lock time, us; largest phase error, ps | 1; 3.13; 3.8 | 1; 3.37; 3.7 |
+| frequency passes; retune, mV | 1; 0.04 | 1; -0.04 |
+| VCO cycles between feedback edges | 32-32 | 32-32 |
+| phase error, first and last cycle, ps | 36.8, 8.0 | 33.9, 1.8 |
+| charge against phase error, fC/ps (r^2); zero, ps | 0.0216 (**0.884**); 9.0 | 0.0208 (0.994); 6.3 |
+| spur stretch: largest phase error, ps; in lock | 23.7; 1 | 17.3; 1 |
+| reference spur, dBc | -63.8 | -64.4 |
+| power, mW | 12.24 | 12.27 |
+| model agreement, %; worst, ps | 1.05; 10.5 | 1.94; 19.5 |
+| drift, ps | 5.2 | 13.1 |
+| **locked** (rows lock, lock_typical: >= 1) | **0** | 1 |
+
+The loop holds lock in every measure but one: the correction's fit of
+the pump's charge per cycle against the cycle's phase error reads r^2
+0.884, under the bench's 0.9, so `locked` is 0. The charges per cycle
+(build/run/xport/loop-ff-A/loop/loop/charge_vs_error.txt) fall unevenly
+from 0.49 to 0.07 fC as the error falls from 33 to 12 ps. The ring itself
+is settled before the divider's release at 80 ns: OSC_D's frequency,
+averaged over eight cycles, stays within 799.85-799.98 MHz from 12 ns to
+82 ns in the frequency pass (fbcal1). The schematic's ff run read 0.88-0.90
+in the same fit with the divider released at 50 ns (Notes: the loop bench and the static
+phase offset; the bench's comment on its release);
+why the extraction's run reads low at 80 ns is open.
 
 ## 6. CPU per bench
 
@@ -243,7 +274,7 @@ third with the machine's load.
 | duty, nominal (with the extraction's tables: one run) | 67.3 (no table yet: probe + run) | fails | 43.3 | about 150 | |
 | duty, one mismatch sample (probe + run) | 70.3 | | | 40 samples: about 2800 (projected) | 526 (43 runs) |
 | model | 525.3 | 179 (stopped at the jitter's calibration) | 622.2 | about 1700 (ss as ff, projected) | 666 |
-| loop | 1372.7 | | | about 4100 (tt three times, projected) | 1834 |
+| loop | 1372.7 | | 1690.8 | about 4500 (ss as tt, projected) | 1834 |
 | fault cp_seg3 (model at three corners) | | | | about 1700 (projected) | 534 |
 | fault duty_ref (duty at three corners) | | | | about 150 (projected) | 46 |
 | logic, fault reset_x, fault band_search_keep | | | | 34 (no VCO) | 34 |
@@ -251,11 +282,12 @@ third with the machine's load.
 Parts: the model's VCO grid 151 CPU-s at tt (schematic fit, all parts:
 92), the jitter's ISF run 314 CPU-s (schematic 83.5; KLU, 200 steps a
 cycle over 257 ns, the extraction's 1647 capacitors), the loop's run A
-572 and run B 364 CPU-s (schematic 192 and 147 on a faster machine).
+572 and run B 364 CPU-s at tt, 674 and 481 at ff (schematic 192 and 147,
+240 and 180, on a faster machine).
 
-Projected sum on the extraction: about 11,300 CPU-s, 188 CPU-minutes,
+Projected sum on the extraction: about 11,700 CPU-s, 195 CPU-minutes,
 over CI's budget of 150 (66 on the schematic). The largest parts are the
-loop (68 minutes), the duty bench's 40 mismatch samples (47) and the model
+loop (75 minutes), the duty bench's 40 mismatch samples (47) and the model
 with its fault's reruns (57). Nothing here cuts a row or a run; section 8
 lists what is open.
 
@@ -293,7 +325,9 @@ vco-C-ss-T125):
   again.
 - Layout A misses range_high at ss 125 C (754.7 MHz); duty and model fail
   at ss for that reach. Layout C reaches 808.7 MHz there.
-- Not run on the extraction: loop at ss and ff, duty's mismatch samples
+- The loop at ff on layout A reads `locked` 0 (the correction's fit, r^2
+  0.884 against 0.9; section 5.4).
+- Not run on the extraction: loop at ss, duty's mismatch samples
   (one at tt by hand), duty at ss (no reach), the faults.
 - The jitter estimate lists its sources device by device; on the
   extraction a device's fingers stand apart, so its shares by source want
