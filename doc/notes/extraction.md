@@ -55,7 +55,9 @@ A device or node that is not found fails the bench.
 | vco_irp.sp, vco_irp_probes.sh (new) | currents of MNS, MPS, M1, M1b and MNc3 from `vco_id_sum`, written per run into vco_irp_probes.spice (loop.sh, pfd.sh, divider_offset.sh) |
 | loop.sh, loop.sp, loop_settle.sp | VCO nodes by net name already (`xpll.xvco.vf`, `ps`, `ic`, `nc`); the probes file for vco_irp.sp |
 
-The bench figures' definitions are unchanged.
+The bench figures' definitions are unchanged. On the schematic,
+`bash benches/pfd.sh tt` (build/run/pfd-tt) runs with the probes file and
+the sensed IRP copy: IRP 4.94354 uA at Vmid, the replica's 29.66 uA.
 
 ## 3. Layouts and runs
 
@@ -108,6 +110,8 @@ Waveforms (run2): the ring at full swing from the first cycle (0.001 to
 1.031-1.040 V over the read window; the window's halves differ by less
 than 0.1 %. One mismatch sample by hand (seed 1, header with `tt_mm`,
 build/run/xport/duty-tt-s1): 50.840-50.914 %, 796.70 MHz, 2 runs, 70.3 CPU-s.
+Again by hand from the extraction's tt tables (build/run/xport/duty-tt-A2):
+50.293-50.385 %, 796.76 MHz, one run, 29.5 CPU-s.
 
 ### 4.3 model (`signoff sim signoff/climb.toml model --corner tt`, build/run/xport/model-tt-a)
 
@@ -271,7 +275,7 @@ third with the machine's load.
 | bench | tt | ss | ff | extracted, three corners (projected where marked) | schematic, CI |
 |---|---|---|---|---|---|
 | vco (two temperature runs a corner) | 185.1 | 176.1 | 292.6 | 654 | 324 |
-| duty, nominal (with the extraction's tables: one run) | 67.3 (no table yet: probe + run) | fails | 43.3 | about 150 | |
+| duty, nominal (with the extraction's tables: one run) | 29.5 (67.3 with no table: probe + run) | fails | 43.3 | about 120 | |
 | duty, one mismatch sample (probe + run) | 70.3 | | | 40 samples: about 2800 (projected) | 526 (43 runs) |
 | model | 525.3 | 179 (stopped at the jitter's calibration) | 622.2 | about 1700 (ss as ff, projected) | 666 |
 | loop | 1372.7 | | 1690.8 | about 4500 (ss as tt, projected) | 1834 |
