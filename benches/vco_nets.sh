@@ -18,12 +18,13 @@ vco_lines() { # NETLIST
     END { exit !done }' "$1"
 }
 
-# schematic or extracted
+# schematic (three vco_bank instances) or extracted (all 93 plate nets)
 vco_kind_of() { # NETLIST
   vco_lines "$1" | awk '
     $1 ~ /^x/ { for (i = 2; i <= NF; i++) if ($i !~ /=/) last = $i; if (last == "vco_bank") s++
-                for (i = 2; i <= NF; i++) if ($i ~ /^xb[abc]_b[0-9]+$/) e++ }
-    END { if (s == 3 && !e) print "schematic"; else if (!s && e) print "extracted"; else exit 1 }'
+                for (i = 2; i <= NF; i++) if ($i ~ /^xb[abc]_b([1-9]|[12][0-9]|3[01])$/) p[$i] = 1 }
+    END { for (k in p) e++
+          if (s == 3 && !e) print "schematic"; else if (!s && e == 93) print "extracted"; else exit 1 }'
 }
 
 # an off unit's plate, the net below its MIM: bank a|b|c, unit 1..31

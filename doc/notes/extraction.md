@@ -32,7 +32,7 @@ what it needs from the netlist text by connection:
 
 | function | gives |
 |---|---|
-| `vco_kind_of NETLIST` | `schematic` (three vco_bank instances) or `extracted` (bank nets `xb?_b?`); anything else fails |
+| `vco_kind_of NETLIST` | `schematic` (three vco_bank instances) or `extracted` (all 93 plate nets `xba_b1`..`xbc_b31`); anything else fails |
 | `vco_plate KIND BANK UNIT` | an off unit's plate net |
 | `vco_mos NETLIST POL GATE NET1 NET2` | MOS devices by gate net and channel nets (either order) |
 | `vco_id_sum ...` | the summed channel current of such devices, as an ngspice expression (`id` is the same for a finger drawn either way) |
