@@ -319,14 +319,15 @@ vco-C-ss-T125):
 
 ## 8. Open
 
-- The merged schematic (no fixed node MIMs, no estimated wire loads) and
-  the layout branch (fixed node MIMs still drawn) do not match: `signoff
-  extract` and every `signoff sim` of vco, duty, model and loop fail here
-  until the layout drops XC0a-c. Then: `make layout`, `signoff extract
-  signoff/vco.toml vco`, `bash benches/vco_guide_fit.sh` (the guide
-  ratios), `bash benches/duty.sh tables C RUNDIR` after a duty run at each
-  corner, tests/cases/fit-tt from the model run at tt, and every bench
-  again.
+- The schematic (no fixed node MIMs, no estimated wire loads) and the
+  drawn VCO (layout C, now merged in; fixed node MIMs XC0a-c still drawn)
+  do not match: `signoff extract signoff/vco.toml vco` fails (98 MIMs in
+  the layout, 95 in the schematic), and with it every `signoff sim` of vco,
+  duty, model and loop, and `make test`, until the layout drops XC0a-c.
+  Then: `make layout`, `signoff extract signoff/vco.toml vco`, `bash
+  benches/vco_guide_fit.sh` (the guide ratios), a duty run at each corner
+  and `bash benches/duty.sh tables C RUNDIR`, tests/cases/fit-tt from the
+  model run at tt, and every bench again.
 - Layout A misses range_high at ss 125 C (754.7 MHz); duty and model fail
   at ss for that reach. Layout C reaches 808.7 MHz there.
 - The loop at ff on layout A reads `locked` 0 (the correction's fit, r^2
