@@ -5,15 +5,15 @@
 # from a duty run on the extraction; do not edit. point: band, VCTRL/VDD,
 # gain d ln f / d (VCTRL/VDD) (the schematic's), the loop's vc; state at a
 # minimum of na, plates by bank at units 1, 8 and 31; note: the run read.
-point_tt_ext="0 0.51743 1.93 1.036"
-note_tt_ext="build/signoff/climb.sim.duty/spec/duty/tt (kept as build/run/xport/duty-tt-a), run2, 796613602.795 Hz"
-state_tt_ext="na=0.0733 nb=1.1865 nc=1.2006 pa=1.7670 pb=1.3307 pc=1.7479 qa=0.0526 qb=0.0010 qc=0.3578 ta=1.6757 
-  tb=1.3648 tc=-0.0055 td=1.7999 osc_o=0.0062 osc_d=-0.0074 clk=1.7983 n1=0.8172 n2=1.8353 n3=0.0003 
-  s1=-0.0010 sa=0.9775 sb=0.8622 da=1.0455 tail=0.2591 ref=0.8952 plate_a=-0.084:-0.103:-0.105 
-  plate_b=0.523:0.839:0.825 plate_c=0.528:0.857:0.836"
 point_ff_ext="9 0.48622 2.13 0.928"
 note_ff_ext="build/run/xport/duty-ff-A, run2, 799706092.656 Hz"
 state_ff_ext="na=0.0609 nb=1.2022 nc=1.3233 pa=1.8648 pb=1.3397 pc=1.8262 qa=0.0468 qb=0.0008 qc=0.4064 ta=1.8011 
   tb=1.2977 tc=-0.0034 td=1.8893 osc_o=0.0057 osc_d=-0.0078 clk=1.8883 n1=1.1529 n2=1.6930 n3=-0.0060 
   s1=0.0011 sa=1.1163 sb=0.9390 da=1.0740 tail=0.2855 ref=0.9422 plate_a=-0.097:-0.097:-0.097 
   plate_b=0.829:0.829:0.836 plate_c=0.919:0.919:0.933"
+point_tt_ext="0 0.47908 1.93 1.033"
+note_tt_ext="build/run/xport/duty-tt-C, run2, 807479166.879 Hz"
+state_tt_ext="na=0.0831 nb=1.1518 nc=1.2233 pa=1.7699 pb=1.2960 pc=1.7396 qa=0.0624 qb=0.0002 qc=0.3525 ta=1.5654 
+  tb=1.4460 tc=-0.0043 td=1.8006 osc_o=0.0088 osc_d=-0.0054 clk=1.7983 n1=0.4756 n2=1.8357 n3=0.0006 
+  s1=0.0003 sa=0.9590 sb=0.8549 da=1.0477 tail=0.2568 ref=0.8946 plate_a=-0.086:-0.099:-0.104 
+  plate_b=0.496:0.760:0.776 plate_c=0.531:0.813:0.833"

@@ -317,6 +317,22 @@ vco-C-ss-T125):
 | tt 125 C | 213.59 | 994.0 | >= 46.8 | f_high +7.8 % |
 | ss 125 C | 169.49 | 808.7 (row 800: met by 1.1 %) | >= 35.1 | f_high +7.2 % |
 
+### 7.1 The generated tables on layout C
+
+The extraction's generated tables were made again on layout C where time
+allowed; each names the run it came from:
+
+| file | generator | layout |
+|---|---|---|
+| benches/vco_guide_ext.sh | `bash benches/vco_guide_fit.sh` (band 0 at 0.5 VDD over the guide: 0.750-0.755 at tt, 0.768-0.771 at ss, 0.725-0.726 at ff; layout A's: 0.690-0.701, 0.712-0.717, 0.662) | C |
+| benches/duty_ext.sh, tt | `bash benches/duty.sh tables tt build/run/xport/duty-tt-C` | C |
+| benches/duty_ext.sh, ff | `bash benches/duty.sh tables ff build/run/xport/duty-ff-A` | A |
+| tests/cases/fit-tt | `bash benches/model.sh tt` (build/run/xport/model-tt-C) | C |
+
+Duty at tt on layout C (by hand, build/run/xport/duty-tt-C, the A tables
+at the start): 50.288 / 50.341 / 50.304 %, tap 48.40 %, 807.48 MHz at band
+0, 0.479 VDD; vc 1.033 V; 2 runs, 60.0 CPU-s.
+
 ## 8. Open
 
 - The schematic (no fixed node MIMs, no estimated wire loads) and the
