@@ -333,6 +333,17 @@ Duty at tt on layout C (by hand, build/run/xport/duty-tt-C, the A tables
 at the start): 50.288 / 50.341 / 50.304 %, tap 48.40 %, 807.48 MHz at band
 0, 0.479 VDD; vc 1.033 V; 2 runs, 60.0 CPU-s.
 
+Model at tt on layout C (by hand, build/run/xport/model-tt-C; its fit is
+tests/cases/fit-tt): step_settle 3.24 us, full_settle 11.56 us, ramp_slips
+0, ramp_phase 33.8 deg (19 band steps), ramp_freq_error 0.0067 %,
+bandwidth 0.944-1.281 MHz, phase margin 52.1 deg, bringup_failures 0;
+**jitter 16.04 ps, row 15 missed** (an estimate from simulated
+sensitivities and device noise; layout A: 14.40). The lock point moves to
+band 1 at 0.884 V (Kvco 781 MHz/V, Icp 16.9 uA, bandwidth 1.068 MHz);
+the largest sources are the filter's R3 (6.8 ps) and the ring's devices
+(6.1 ps), then the current chain's fingers (3.05 ps each, listed one by
+one). CPU 627.2 s (fit 264.1, the jitter estimate 355.2), 462 s wall.
+
 ## 8. Open
 
 - The schematic (no fixed node MIMs, no estimated wire loads) and the
@@ -346,6 +357,7 @@ at the start): 50.288 / 50.341 / 50.304 %, tap 48.40 %, 807.48 MHz at band
   model run at tt, and every bench again.
 - Layout A misses range_high at ss 125 C (754.7 MHz); duty and model fail
   at ss for that reach. Layout C reaches 808.7 MHz there.
+- Layout C misses the jitter row at tt (16.04 ps against 15, an estimate).
 - The loop at ff on layout A reads `locked` 0 (the correction's fit, r^2
   0.884 against 0.9; section 5.4).
 - Not run on the extraction: loop at ss, duty's mismatch samples
