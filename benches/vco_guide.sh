@@ -15,8 +15,9 @@ vc_loop_of() { # corner
 . "$(dirname "${BASH_SOURCE[0]}")/vco_guide_ext.sh"
 
 # extracted over schematic at band b: 1 / (1 + k q^b), the wiring's share
-# of a node's charge falling as the bank's grows; k, q from r0 and r31,
-# straight in temperature between the table's rows
+# of a node's charge falling as the bank's grows; k, q from r0 and r31
+# (straight in b where they lie either side of 1), straight in temperature
+# between the table's rows
 guide_ratio() { # band corner temp
   case ${vco_kind:-} in
     schematic) echo 1; return 0 ;;
@@ -30,8 +31,10 @@ guide_ratio() { # band corner temp
       k = 1; while (k < n - 1 && T > t[k + 1]) k++
       if (n == 1) { r0 = a[1]; r31 = z[1] }
       else { w = (T - t[k]) / (t[k + 1] - t[k]); r0 = a[k] + (a[k + 1] - a[k]) * w; r31 = z[k] + (z[k + 1] - z[k]) * w }
-      kk = 1 / r0 - 1; q = ((1 / r31 - 1) / kk) ^ (1 / 31)
-      printf "%.5g\n", 1 / (1 + kk * q ^ b) }'
+      kk = 1 / r0 - 1; y = (kk != 0) ? (1 / r31 - 1) / kk : -1
+      # both ratios on one side of 1: the wiring share; else straight in b
+      if (y > 0) printf "%.5g\n", 1 / (1 + kk * y ^ (b / 31))
+      else printf "%.5g\n", r0 + (r31 - r0) * b / 31 }'
 }
 
 # guide frequency, Hz
