@@ -731,3 +731,8 @@ from schematic simulation (ngspice, the kit's models).
    corner's state table by its first line only (grep), and the file no
    longer parsed. Cause: a state table runs over continuation lines. Fix:
    the kept corners are read by sourcing the file and written again whole.
+5. The guide's ratio on layout D at ss came out NaN. Cause: band 31 runs
+   0.7-0.9 % above the schematic's guide there (ratio 1.009) while band 0
+   runs below it, and the form 1 / (1 + k q^b) then takes a root of a
+   negative number. Fix: with the two ratios either side of 1, the ratio
+   is taken straight in band between them; found before a run used it.
