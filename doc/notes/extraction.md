@@ -65,6 +65,7 @@ the sensed IRP copy: IRP 4.94354 uA at Vmid, the replica's 29.66 uA.
 |---|---|---|---|
 | A | layout/vco.tcl blob 9b1f2fcd08 (the drawn VCO of 2026-12-22 02:05, fixed node MIMs XC0a-c drawn) with layout/vco_bank.tcl | circuits/vco.spice with XC0a-c and the estimated wire loads | 820 devices, 1647 wiring capacitors |
 | C | the layout branch at 2b367f1 (section 7) | the layout branch's circuits/vco.spice: XC0a-c, no estimated wire loads | 796 devices, 1667 wiring capacitors |
+| D | layout/vco.tcl as merged at cca1e6b (the fixed node MIMs gone, the bank 8 um nearer the ring; section 7.2) | circuits/vco.spice as merged: no XC0a-c, no estimated wire loads | 1685 wiring capacitors |
 
 Every run of sections 4 and 5 is on layout A. `signoff sim` writes its
 runs under build/signoff/climb.sim.BENCH/ and empties that folder at its
@@ -327,7 +328,7 @@ allowed; each names the run it came from:
 | benches/vco_guide_ext.sh | `bash benches/vco_guide_fit.sh` (band 0 at 0.5 VDD over the guide: 0.750-0.755 at tt, 0.768-0.771 at ss, 0.725-0.726 at ff; layout A's: 0.690-0.701, 0.712-0.717, 0.662) | C |
 | benches/duty_ext.sh, tt | `bash benches/duty.sh tables tt build/run/xport/duty-tt-C` | C |
 | benches/duty_ext.sh, ff | `bash benches/duty.sh tables ff build/run/xport/duty-ff-A` | A |
-| tests/cases/fit-tt | `bash benches/model.sh tt` (build/run/xport/model-tt-C) | C |
+| tests/cases/fit-tt | `bash benches/model.sh tt` (build/run/xport/model-tt-C; then layout D's, section 7.3) | C, then D |
 
 Duty at tt on layout C (by hand, build/run/xport/duty-tt-C, the A tables
 at the start): 50.288 / 50.341 / 50.304 %, tap 48.40 %, 807.48 MHz at band
@@ -344,17 +345,29 @@ the largest sources are the filter's R3 (6.8 ps) and the ring's devices
 (6.1 ps), then the current chain's fingers (3.05 ps each, listed one by
 one). CPU 627.2 s (fit 264.1, the jitter estimate 355.2), 462 s wall.
 
+### 7.2 Layout D: the fixed node MIMs gone (signoff sim, as the sign-off runs)
+
+The drawn VCO and its schematic match again (`signoff extract
+signoff/vco.toml vco`). Runs at tt, each with `signoff sim
+signoff/climb.toml BENCH --corner tt`, copied to build/run/xport/BENCH-tt-D:
+
+| bench | figures (extracted, layout D) | CPU-s |
+|---|---|---|
+| guide ratios (`bash benches/vco_guide_fit.sh`) | band 0 over the guide 0.899-0.902 (tt), 0.929-0.940 (ss), 0.852-0.858 (ff); band 31 0.992-1.009 | |
+| vco, tt -40 C | f_low 259.90, f_high 1359.7, overlap >= 34.7 % | 141.4 |
+| vco, tt 125 C | f_low 226.60, f_high 1174.1, overlap >= 43.7 % | 121.9 |
+| duty, tt | 50.306 / 50.376 / 50.336 %, tap 48.82 %, 793.89 MHz at band 0, 0.382 VDD; vc 1.015 V; 2 runs (the C tables at the start) | 72.8 |
+
+The guide's tables and the duty bench's tt start (benches/duty_ext.sh)
+are from these runs; section 7.1's duty tt row and fit are replaced by
+layout D's where section 7.3 says so.
+
 ## 8. Open
 
-- The schematic (no fixed node MIMs, no estimated wire loads) and the
-  drawn VCO (layout C, now merged in; fixed node MIMs XC0a-c still drawn)
-  do not match: `signoff extract signoff/vco.toml vco` fails (98 MIMs in
-  the layout, 95 in the schematic), and with it every `signoff sim` of vco,
-  duty, model and loop, and `make test`, until the layout drops XC0a-c.
-  Then: `make layout`, `signoff extract signoff/vco.toml vco`, `bash
-  benches/vco_guide_fit.sh` (the guide ratios), a duty run at each corner
-  and `bash benches/duty.sh tables C RUNDIR`, tests/cases/fit-tt from the
-  model run at tt, and every bench again.
+- Layout D (section 7.2) ran at tt only (vco, duty, model). Not yet on
+  it: ss and ff of every bench, the loop, the duty tables at ff (still
+  layout A's: `bash benches/duty.sh tables ff RUNDIR` after a duty run at
+  ff) and at ss (none yet).
 - Layout A misses range_high at ss 125 C (754.7 MHz); duty and model fail
   at ss for that reach. Layout C reaches 808.7 MHz there.
 - Layout C misses the jitter row at tt (16.04 ps against 15, an estimate).
