@@ -359,8 +359,28 @@ signoff/climb.toml BENCH --corner tt`, copied to build/run/xport/BENCH-tt-D:
 | duty, tt | 50.306 / 50.376 / 50.336 %, tap 48.82 %, 793.89 MHz at band 0, 0.382 VDD; vc 1.015 V; 2 runs (the C tables at the start) | 72.8 |
 
 The guide's tables and the duty bench's tt start (benches/duty_ext.sh)
-are from these runs; section 7.1's duty tt row and fit are replaced by
-layout D's where section 7.3 says so.
+are from these runs.
+
+### 7.3 Model at tt on layout D (`signoff sim signoff/climb.toml model --corner tt`, build/run/xport/model-tt-D)
+
+| row (limit) | layout D | layout A | schematic (climb-tile, Results, section 2) |
+|---|---|---|---|
+| step_settle, us (<= 5) | 3.24 | 3.24 | 3.24 |
+| full_settle, us (<= 20) | 11.68 | 11.04 | 11.92 |
+| ramp_slips (0) | 0 | 0 | 0 |
+| ramp_phase, deg (< 120) | 45.4 | 32.3 | 46.5 |
+| ramp band steps | 16 | 18 | 12 |
+| ramp_freq_error, % (< 0.2) | 0.0074 | 0.0062 | 0.0067 |
+| bandwidth, MHz (0.8-1.6) | 0.948-1.372 | 0.999-1.296 | 0.939-1.308 |
+| phase_margin, deg (>= 45) | 51.0 | 51.9 | 51.8 |
+| bringup_failures (0) | 0 | 0 | 0 |
+| jitter, ps (<= 15), an estimate from simulated sensitivities and device noise | **16.07, missed** | 14.40 | 15.79 |
+
+Lock point at 800 MHz, 27 C: band 7 at 0.893 V, Kvco 771 MHz/V, Icp
+17.1 uA, bandwidth 1.065 MHz. CPU 757.8 s (fit 276.5, of it the VCO grid
+254.0; the jitter's ISF run 417.6), 586 s wall. tests/cases/fit-tt is
+this run's fit; `bash benches/logic.sh`: 0 failures of 58 checks,
+reset_unknown_outputs 0; `make -C model test` passes.
 
 ## 8. Open
 
@@ -370,7 +390,8 @@ layout D's where section 7.3 says so.
   ff) and at ss (none yet).
 - Layout A misses range_high at ss 125 C (754.7 MHz); duty and model fail
   at ss for that reach. Layout C reaches 808.7 MHz there.
-- Layout C misses the jitter row at tt (16.04 ps against 15, an estimate).
+- Layouts C and D miss the jitter row at tt (16.04 and 16.07 ps against
+  15, estimates); the schematic's estimate was 15.79.
 - The loop at ff on layout A reads `locked` 0 (the correction's fit, r^2
   0.884 against 0.9; section 5.4).
 - Not run on the extraction: loop at ss, duty's mismatch samples
