@@ -290,7 +290,9 @@ cycle over 257 ns, the extraction's 1647 capacitors), the loop's run A
 572 and run B 364 CPU-s at tt, 674 and 481 at ff (schematic 192 and 147,
 240 and 180, on a faster machine).
 
-Projected sum on the extraction: about 11,700 CPU-s, 195 CPU-minutes,
+On layout D the tt runs took more: vco 263.3 (A: 185.1), model 757.8
+(A: 525.3; its ISF run 417.6 against 313.6), duty 72.8 with two runs.
+Projected sum on layout A: about 11,700 CPU-s, 195 CPU-minutes,
 over CI's budget of 150 (66 on the schematic). The largest parts are the
 loop (75 minutes), the duty bench's 40 mismatch samples (47) and the model
 with its fault's reruns (57). Nothing here cuts a row or a run; section 8
