@@ -712,3 +712,32 @@ from schematic simulation (ngspice, the kit's models).
 3. The first floorplan (40 % utilisation, density 0.60) left a quarter of
    the core empty: die 252.8 um square. Fix: 55 % and 0.65, die 216.7 um
    square, slacks within 0.03 ns and no violation.
+
+## extraction (benches on the drawn VCO)
+1. Duty bench, first run on the extraction at tt: `meas freq` found one
+   rising edge in the probe. Cause: the schematic's start (band 9) runs the
+   extracted ring at 630 MHz, and the 2.5 ns probe held two cycles only at
+   800 MHz. Fix: without the extraction's own tables, the band and level
+   come from the extraction's guide (band 0, 0.516 VDD at tt) and the probe
+   is 4 ns; then the extraction's tables (benches/duty_ext.sh, from
+   `bash benches/duty.sh tables`).
+2. Model bench, PFD run on the extraction: `@m.xirp.xmirp` not found.
+   Cause: model_pfd.sp and pfd.sp read the pump reference by the device
+   name that irp_feed.sh copied from the schematic; the extraction's copy
+   has renumbered fingers. Fix: irp_feed.sh puts the copy's drain on a
+   sensing source `Virp`; the decks read `i(v.xirp.virp)`.
+3. Loop bench on the extraction at tt: vco_irp.sp divided by a summed
+   current of zero. Cause: the sum of the N diode's eight fingers counted
+   the four drawn with drain and source swapped negative, taken for
+   terminal currents; ngspice's `id` is the channel's, the same for either
+   orientation (checked on one NMOS drawn both ways: 66.95 uA each). Fix:
+   `vco_id_sum` adds every finger.
+4. The duty tables' generator, on its second corner, kept the first
+   corner's state table by its first line only (grep), and the file no
+   longer parsed. Cause: a state table runs over continuation lines. Fix:
+   the kept corners are read by sourcing the file and written again whole.
+5. The guide's ratio on layout D at ss came out NaN. Cause: band 31 runs
+   0.7-0.9 % above the schematic's guide there (ratio 1.009) while band 0
+   runs below it, and the form 1 / (1 + k q^b) then takes a root of a
+   negative number. Fix: with the two ratios either side of 1, the ratio
+   is taken straight in band between them; found before a run used it.
