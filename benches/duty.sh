@@ -292,7 +292,7 @@ Cload clk 0 1p
 XN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends
-.option method=trap
+.option method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames

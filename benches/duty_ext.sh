@@ -5,15 +5,21 @@
 # from a duty run on the extraction; do not edit. point: band, VCTRL/VDD,
 # gain d ln f / d (VCTRL/VDD) (the schematic's), the loop's vc; state at a
 # minimum of na, plates by bank at units 1, 8 and 31; note: the run read.
-point_ff_ext="9 0.48622 2.13 0.928"
-note_ff_ext="build/run/xport/duty-ff-A, run2, 799706092.656 Hz"
-state_ff_ext="na=0.0609 nb=1.2022 nc=1.3233 pa=1.8648 pb=1.3397 pc=1.8262 qa=0.0468 qb=0.0008 qc=0.4064 ta=1.8011 
-  tb=1.2977 tc=-0.0034 td=1.8893 osc_o=0.0057 osc_d=-0.0078 clk=1.8883 n1=1.1529 n2=1.6930 n3=-0.0060 
-  s1=0.0011 sa=1.1163 sb=0.9390 da=1.0740 tail=0.2855 ref=0.9422 plate_a=-0.097:-0.097:-0.097 
-  plate_b=0.829:0.829:0.836 plate_c=0.919:0.919:0.933"
-point_tt_ext="0 0.38210 1.93 1.015"
-note_tt_ext="build/run/xport/duty-tt-D, run2, 793886776.367 Hz"
-state_tt_ext="na=0.1021 nb=1.1721 nc=1.1690 pa=1.7551 pb=1.2889 pc=1.7338 qa=0.0772 qb=0.0002 qc=0.3849 ta=1.5901 
-  tb=1.3643 tc=-0.0030 td=1.7996 osc_o=0.0095 osc_d=-0.0064 clk=1.7983 n1=0.5857 n2=1.8405 n3=0.0003 
-  s1=0.0013 sa=0.9684 sb=0.8581 da=1.0469 tail=0.2577 ref=0.8948 plate_a=-0.086:-0.098:-0.105 
-  plate_b=0.495:0.755:0.777 plate_c=0.488:0.745:0.770"
+point_tt_ext="0 0.38733 1.93 1.017"
+note_tt_ext="build/dk1/spec/duty/tt, run2, 801683088.015 Hz"
+state_tt_ext="na=0.1012 nb=1.1914 nc=1.1399 pa=1.7481 pb=1.3045 pc=1.7368 qa=0.0744 qb=0.0005 qc=0.3985 ta=1.6136 
+  tb=1.3237 tc=-0.0022 td=1.7990 osc_o=0.0081 osc_d=-0.0070 clk=1.7983 n1=0.6771 n2=1.8430 n3=0.0000 
+  s1=0.0006 sa=0.9706 sb=0.8599 da=1.0471 tail=0.2584 ref=0.8950 plate_a=-0.084:-0.098:-0.103 
+  plate_b=0.507:0.770:0.795 plate_c=0.476:0.721:0.748"
+point_ss_ext="0 0.52359 1.66 1.101"
+note_ss_ext="build/dt-ss/spec/duty/ss, run2, 797258218.105 Hz"
+state_ss_ext="na=0.1102 nb=1.1592 nc=1.0985 pa=1.6608 pb=1.3035 pc=1.6537 qa=0.0732 qb=0.0008 qc=0.3215 ta=1.4682 
+  tb=1.4034 tc=0.0077 td=1.7095 osc_o=0.0266 osc_d=-0.0058 clk=1.7067 n1=0.2756 n2=1.7342 n3=0.0010 
+  s1=-0.0047 sa=0.8585 sb=0.8133 da=1.0612 tail=0.2557 ref=0.8512 plate_a=-0.095:-0.117:-0.122 
+  plate_b=0.516:0.817:0.796 plate_c=0.480:0.767:0.742"
+point_ff_ext="9 0.39427 2.13 0.929"
+note_ff_ext="build/dt-ff/spec/duty/ff, run2, 792397267.056 Hz"
+state_ff_ext="na=0.0747 nb=1.2223 nc=1.2546 pa=1.8467 pb=1.3322 pc=1.8193 qa=0.0579 qb=0.0008 qc=0.4742 ta=1.7832 
+  tb=1.2410 tc=-0.0016 td=1.8896 osc_o=0.0056 osc_d=-0.0062 clk=1.8882 n1=1.1810 n2=1.6592 n3=-0.0059 
+  s1=0.0008 sa=1.1198 sb=0.9407 da=1.0733 tail=0.2862 ref=0.9424 plate_a=-0.092:-0.092:-0.093 
+  plate_b=0.798:0.798:0.836 plate_c=0.817:0.817:0.861"
