@@ -31,10 +31,12 @@ t_start=$SECONDS
 N=32
 f_aim=$(awk -v n=$N 'BEGIN{print n * 25e6}')
 steps=200                    # time steps a cycle
-# settle from the operating point: the off plates come down (design runs:
-# within 1e-4 of final by 40 ns at ff, 45 ns at tt, 60 ns at ss)
+# run-in from the operating point: the off plates come down (design runs:
+# within 1e-4 of final by 40 ns at ff, 45 ns at tt, 60 ns at ss); a run
+# of its own at 50 steps a cycle, its end state the ISF run's .ic
 case $corner in ss) settle=60e-9 ;; ff) settle=40e-9 ;; *) settle=45e-9 ;; esac
-lead=3                       # kick-free cycles: the frozen instants, the edges' places
+steps_in=50                  # time steps a cycle, run-in
+lead=5                       # kick-free cycles: the restart, the frozen instants, the edges' places
 space=2.5                    # cycles from kick to kick
 gap=1.0                      # cycles after a kick before its edges are read
 kicks_n=24; kicks_p=16; kicks_q=16   # on na, pa, qa
@@ -122,7 +124,7 @@ pwl() { # NAME N+ N- FIRST
 # ---- 1. ISF transient: kicks on na, pa, qa, then the gate-line steps
 idir=$top/isf; mkdir -p "$idir"
 T=$(calc "1 / $f_aim")
-t0=$(calc "$settle + $lead * $T")
+t0=$(calc "$lead * $T")
 awk -v t0="$t0" -v T="$T" -v s=$space -v q=$q_kick -v kn=$kicks_n -v kp=$kicks_p -v kq=$kicks_q -v kb=$kicks_b 'BEGIN{
   j = 0; split("na pa qa nb", nd, " "); k[1] = kn; k[2] = kp; k[3] = kq; k[4] = kb
   for (m = 1; m <= 4; m++) for (i = 0; i < k[m]; i++) { printf "%.6e %s %g\n", t0 + (j * s + (i + 0.5) / k[m]) * T, nd[m], q; j++ } }' > "$idir/kicks.txt"
@@ -143,14 +145,40 @@ printf 'p %s %s %s %s\nn %s %s %s %s\n' "$tp" "$tm" "$te" "$dv" "$tnp" "$tnm" "$
   done
 } > "$idir/extra.txt"
 vco_copy vco_isf 1 "$idir/extra.txt" > "$idir/jitter_vco_isf.spice" || fail "no vco with its starvers on vbp and vbn and its inverters in $netlist"
-{
-  echo "* jitter_isf_params.spice (benches/jitter.sh): corner $corner, band $band, VCTRL $vlock V"
-  echo ".param vclock=$vlock vcloop=$vc_loop"
-  band_lines
-  echo ".csparam tstop=$tstop tmax=$(calc "$T / $steps")"
-} > "$idir/jitter_isf_params.spice"
-log "ISF run: $nk kicks of $q_kick C ($kicks_n na, $kicks_p pa, $kicks_q qa, $kicks_b nb) $space cycles apart after $settle s and $lead cycles; $steps steps a cycle; gate lines +-$dv V, $seg cycles each; stop $tstop s"
-run_deck isf "$idir" "$root/benches/jitter_isf.sp" &
+# 1a. run-in: the same bench, no kicks, the gate lines unstepped, from na
+# held low; every node's voltage at its end starts the ISF run
+rdir=$idir/runin; mkdir -p "$rdir"
+printf 'Vsp vbp_s vbp 0\nVsn vbn_s vbn 0\n' > "$rdir/extra.txt"
+vco_copy vco_isf 1 "$rdir/extra.txt" > "$rdir/jitter_vco_isf.spice" || fail "no vco with its starvers on vbp and vbn and its inverters in $netlist"
+isf_params() { # DIR STOP KEEP STEPS RUNIN
+  {
+    echo "* jitter_isf_params.spice (benches/jitter.sh): corner $corner, band $band, VCTRL $vlock V"
+    echo ".param vclock=$vlock vcloop=$vc_loop"
+    band_lines
+    echo ".csparam tstop=$2 tkeep=$3 tmax=$(calc "$T / $4") runin=$5"
+  } > "$1/jitter_isf_params.spice"
+}
+isf_params "$rdir" "$settle" "$(calc "$settle - 0.1 * $T")" $steps_in 1
+echo ".ic v(xvco.na)=0" > "$rdir/jitter_isf_ic.spice"
+isf_params "$idir" "$tstop" 0 $steps 0
+log "ISF run: run-in $settle s at $steps_in steps a cycle; then $nk kicks of $q_kick C ($kicks_n na, $kicks_p pa, $kicks_q qa, $kicks_b nb) $space cycles apart after $lead cycles; $steps steps a cycle; gate lines +-$dv V, $seg cycles each; stop $tstop s"
+isf_run() {
+  run_deck runin "$rdir" "$root/benches/jitter_isf.sp" || return 1
+  # the state: every node voltage at the run-in's last point
+  [ -s "$rdir/runin.dat" ] || { echo "model.sh: jitter: no $rdir/runin.dat" >&2; return 1; }
+  awk 'NR == 1 { for (i = 1; i <= NF; i++) h[i] = $i; next } { for (i = 1; i <= NF; i++) v[i] = $i }
+    END {
+      for (i = 2; i <= NF; i++) { nm = tolower(h[i]); sub(/^v\(/, "", nm); sub(/\)$/, "", nm)
+        if (nm ~ /[#(]/ || nm == "time") continue
+        if (nm ~ /^(vdd|vdl|vcs|lvc|t[0-9]+s)$/) continue   # set by the bench'"'"'s sources
+        if (v[i] !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/) { print "jitter.sh: unparsed state " h[i] " " v[i] > "/dev/stderr"; exit 1 }
+        printf ".ic v(%s)=%s\n", nm, v[i]; n++ }
+      if (n < 100) { print "jitter.sh: " n + 0 " node voltages in the run-in state" > "/dev/stderr"; exit 1 } }' \
+    "$rdir/runin.dat" > "$idir/jitter_isf_ic.spice" || return 1
+  grep -q '^\.ic v(xvco\.na)=' "$idir/jitter_isf_ic.spice" || { echo "model.sh: jitter: no na in the run-in state" >&2; return 1; }
+  run_deck isf "$idir" "$root/benches/jitter_isf.sp"
+}
+isf_run &
 pid_isf=$!
 
 # ---- 3. pump with UP and DN on, at the logic's trim and the lock point
@@ -171,7 +199,8 @@ pid_edge=$!
 
 wait $pid_pump || fail "the pump run failed"; book pump "$pdir"
 wait $pid_edge || fail "the edge run failed"; book edge "$edir"
-wait $pid_isf || fail "the ISF run failed"; book isf "$idir"
+wait $pid_isf || fail "the ISF run failed"; book runin "$rdir"; book isf "$idir"
+log "ISF state: $(grep -c '^\.ic ' "$idir/jitter_isf_ic.spice") node voltages at $settle s ($rdir)"
 
 # ---- the ISF, the gate lines' gain, the frozen instants
 [ -s "$idir/ring.dat" ] || fail "no waveform $idir/ring.dat"
@@ -232,7 +261,7 @@ wait $pid_frz || fail "the frozen-ring run failed"; book frz "$fdir"
   || { cat "$top/total.err" >&2; fail "jitter total failed on $top"; }
 grep '^jitter: ' "$top/total.txt" | sed 's/^jitter: /model.sh: jitter: /' >&2
 j=$(fig "$top/total.txt" jitter_ps)
-cpu_all=$(calc "${cpu[isf]} + ${cpu[pump]} + ${cpu[edge]} + ${cpu[frz]} + ${cpu[sta]} + $(fig "$top/total.txt" jitter_cpu_s)")
+cpu_all=$(calc "${cpu[runin]} + ${cpu[isf]} + ${cpu[pump]} + ${cpu[edge]} + ${cpu[frz]} + ${cpu[sta]} + $(fig "$top/total.txt" jitter_cpu_s)")
 log "cpu $cpu_all s (ngspice and build/bin/jitter), wall $((SECONDS - t_start)) s ($top)"
 echo "jitter_ps = $j"
 echo "cpu_s = $cpu_all"

@@ -2,11 +2,14 @@ jitter isf bench: bias + VCO + tap loads at 800 MHz, charge kicks on one stage
 * ----------------------------------------------------------------------------
 * jitter_isf.sp  Impulse sensitivity of the ring and its gate lines' gain
 * ----------------------------------------------------------------------------
-* jitter_isf_params.spice (benches/jitter.sh): band lines, VCTRL, stop, step
+* jitter_isf_params.spice (benches/jitter.sh): band lines, VCTRL, stop,
+* step, run-in or ISF run
 * jitter_vco_isf.spice: the VCO's copy with the kick sources on na, pa, qa
-* and a source in series with each gate line of the starvers
+* and a source in series with each gate line of the starvers (run-in: 0 V)
+* jitter_isf_ic.spice: run-in, na held low; ISF run, the run-in's end state
 .include jitter_isf_params.spice
 .include jitter_vco_isf.spice
+.include jitter_isf_ic.spice
 Vdd vdd 0 {vdd}
 Vdl vdl 0 {vdd}
 Xb vdd 0 vdd ib_cmp ib_cp ib_vco ir_cp ir_vco bias
@@ -39,17 +42,21 @@ XLd1n ld1 osc_d 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 XLd2p ld2 ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XLd2n ld2 ld1 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Cwld2 ld2 0 6f $ clock route, 40 um
-* the ring starts from na held low in the operating point
-.ic v(xvco.na)=0
 * klu: the same waveform, less CPU a time point (doc/notes/model-fit.md)
 .option method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(xvco.na) v(xvco.nb) v(xvco.nc) v(xvco.pa) v(xvco.pb) v(xvco.pc) v(xvco.qa) v(xvco.qb) v(xvco.qc) v(xvco.vbp) v(xvco.vbn) v(xvco.vbp_s) v(xvco.vbn_s)
-tran 5p $&tstop 0 $&tmax
-wrdata ring.dat v(xvco.na) v(xvco.nb) v(xvco.nc) v(xvco.pa) v(xvco.pb) v(xvco.pc) v(xvco.qa) v(xvco.qb) v(xvco.qc) v(xvco.vbp) v(xvco.vbn) v(xvco.vbp_s) v(xvco.vbn_s)
+if runin > 0
+* run-in: every node kept over its last points only
+  tran 5p $&tstop $&tkeep $&tmax
+  wrdata runin.dat all
+else
+  save v(xvco.na) v(xvco.nb) v(xvco.nc) v(xvco.pa) v(xvco.pb) v(xvco.pc) v(xvco.qa) v(xvco.qb) v(xvco.qc) v(xvco.vbp) v(xvco.vbn) v(xvco.vbp_s) v(xvco.vbn_s)
+  tran 5p $&tstop 0 $&tmax
+  wrdata ring.dat v(xvco.na) v(xvco.nb) v(xvco.nc) v(xvco.pa) v(xvco.pb) v(xvco.pc) v(xvco.qa) v(xvco.qb) v(xvco.qc) v(xvco.vbp) v(xvco.vbn) v(xvco.vbp_s) v(xvco.vbn_s)
+end
 rusage all
 .endc
 .end

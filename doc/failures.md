@@ -741,3 +741,9 @@ from schematic simulation (ngspice, the kit's models).
    runs below it, and the form 1 / (1 + k q^b) then takes a root of a
    negative number. Fix: with the two ratios either side of 1, the ratio
    is taken straight in band between them; found before a run used it.
+6. The ISF run from the run-in's state (benches/jitter.sh) aborted at its
+   start: "KLU mode cannot create a new element ... for .ic". Cause: the
+   state set `.ic` on every node, among them the bench's spare supply
+   `vdl`, held by its source alone, which has no diagonal element in the
+   matrix. Fix: nodes that the bench's own sources set to ground (vdd,
+   vdl, vcs, lvc, the band lines' t1s..t31s) are left out of the state.
