@@ -37,8 +37,10 @@ steps=200                    # time steps a cycle
 case $corner in ss) settle=60e-9 ;; ff) settle=40e-9 ;; *) settle=45e-9 ;; esac
 steps_in=50                  # time steps a cycle, run-in
 lead=5                       # kick-free cycles: the restart, the frozen instants, the edges' places
-space=2.5                    # cycles from kick to kick
+space=2.0                    # cycles from kick to kick: the jump settled in 1
 gap=1.0                      # cycles after a kick before its edges are read
+# one cycle more where the kicked node changes: a node's kicks walk the
+# cycle forward, so its last and the next node's first stand s - 1 apart
 kicks_n=24; kicks_p=16; kicks_q=16   # on na, pa, qa
 # by hand only (doc/notes/jitter.md, section 3): KICK_Q=10e-15 for the
 # linearity, KICKS_NB=8 for kicks on a second stage (the symmetry)
@@ -127,7 +129,7 @@ T=$(calc "1 / $f_aim")
 t0=$(calc "$lead * $T")
 awk -v t0="$t0" -v T="$T" -v s=$space -v q=$q_kick -v kn=$kicks_n -v kp=$kicks_p -v kq=$kicks_q -v kb=$kicks_b 'BEGIN{
   j = 0; split("na pa qa nb", nd, " "); k[1] = kn; k[2] = kp; k[3] = kq; k[4] = kb
-  for (m = 1; m <= 4; m++) for (i = 0; i < k[m]; i++) { printf "%.6e %s %g\n", t0 + (j * s + (i + 0.5) / k[m]) * T, nd[m], q; j++ } }' > "$idir/kicks.txt"
+  for (m = 1; m <= 4; m++) for (i = 0; i < k[m]; i++) { printf "%.6e %s %g\n", t0 + (j * s + (m - 1) + (i + 0.5) / k[m]) * T, nd[m], q; j++ } }' > "$idir/kicks.txt"
 nk=$(wc -l < "$idir/kicks.txt")
 t_last=$(tail -n 1 "$idir/kicks.txt" | awk '{print $1}')
 # gate lines: P +dv, -dv, then N +dv, -dv, each seg cycles, 20 ps ramps
@@ -161,7 +163,7 @@ isf_params() { # DIR STOP KEEP STEPS RUNIN
 isf_params "$rdir" "$settle" "$(calc "$settle - 0.1 * $T")" $steps_in 1
 echo ".ic v(xvco.na)=0" > "$rdir/jitter_isf_ic.spice"
 isf_params "$idir" "$tstop" 0 $steps 0
-log "ISF run: run-in $settle s at $steps_in steps a cycle; then $nk kicks of $q_kick C ($kicks_n na, $kicks_p pa, $kicks_q qa, $kicks_b nb) $space cycles apart after $lead cycles; $steps steps a cycle; gate lines +-$dv V, $seg cycles each; stop $tstop s"
+log "ISF run: run-in $settle s at $steps_in steps a cycle; then $nk kicks of $q_kick C ($kicks_n na, $kicks_p pa, $kicks_q qa, $kicks_b nb) $space cycles apart (one more where the node changes) after $lead cycles; $steps steps a cycle; gate lines +-$dv V, $seg cycles each; stop $tstop s"
 isf_run() {
   run_deck runin "$rdir" "$root/benches/jitter_isf.sp" || return 1
   # the state: every node voltage at the run-in's last point
