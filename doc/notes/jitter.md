@@ -2,10 +2,12 @@
 
 Random jitter at 800 MHz (N 32, 25 MHz reference), integrated from 10 kHz
 to 12.5 MHz. Every figure here is an **estimate from simulated
-sensitivities and device noise** on the schematic (kit devices, junction
-areas, estimated wire loads): ngspice has no periodic noise analysis and
-its devices are silent in a transient, so no transient here carries noise
-and none is read as random jitter. Nothing is from a layout.
+sensitivities and device noise**: ngspice has no periodic noise analysis
+and its devices are silent in a transient, so no transient here carries
+noise and none is read as random jitter. Sections 3 (but its last
+row), 5.1 and 5.2 are from the schematic (kit devices, junction areas,
+estimated wire loads); section 5.3 is from the extracted layout
+(layout D).
 
 `bash benches/model.sh [tt|ss|ff]` (bench `model`) fits the loop model at
 the corner (doc/notes/model-fit.md), runs loopsim, and then
@@ -29,10 +31,15 @@ temperature, N 32, G(s) with the PFD's sampling lag (model/loopcalc.hpp).
 The impulse sensitivity function (ISF) h_n(theta), in rad per coulomb, from
 one transient at the lock point (benches/jitter_isf.sp: bias, a copy of
 the VCO with its tap loads as benches/vco.sh builds them, 200 time steps a
-cycle, trap): after the settle (tt 45 ns, ss 60 ns, ff 40 ns) and 3
-kick-free cycles, 56 triangular charge kicks of 5 fC (20 ps base) 2.5
-cycles apart, 24 on na, 16 on pa, 16 on qa, each at its own place in the
-cycle. The three stages are identical: stage b at phase theta is stage a
+cycle, trap): after the settle (tt 45 ns, ss 60 ns, ff 40 ns) and 5
+kick-free cycles, 56 triangular charge kicks of 5 fC (20 ps base) 2.0
+cycles apart (3.0 where the kicked node changes), 24 on na, 16 on pa, 16
+on qa, each at its own place in the cycle. The settle is a run of its own
+(the run-in, the same bench without kicks, 50 time steps a cycle, from
+na held low); every node voltage at its end, the bench's source-held
+nodes aside, starts the 200-step run through `.ic`. The kick-free cycles
+take the restart's first cycle, the edges' places and the frozen
+instants. The three stages are identical: stage b at phase theta is stage a
 at theta - 2/3, stage c at theta - 1/3 (nb rises 2/3 of a cycle after na,
 nc 1/3), so the kicks on stage a give all nine nodes; used for every
 device of stages b and c and checked by hand on stage b (section 3).
@@ -155,13 +162,26 @@ white parts.
 | logic edge | benches/jitter_edge.sp | jitter/edge | 0.2 / 0.2 / 0.2 |
 | the whole estimate (ngspice and build/bin/jitter) | benches/jitter.sh | jitter | 93.3 / 98.6 / 97.7 |
 
-Three runs at most at once (ISF, pump, edge; then frozen and static). The
-VCO's copies are made at run time from the netlist in use
-(`$SIGNOFF_NETLIST` or circuits/vco.spice) by awk: the subcircuit `vco`
-renamed, the starvers' gates on vbp_s and vbn_s where the bench steps
-them, the bench's sources and E sources added before `.ends`. The script
-relies on the names na nb nc, pa pb pc, qa qb qc, vbp, vbn and XPa XIap
-XIan XNa (b, c) and fails plainly without them.
+The ISF row is the run-in and the 200-step run together (jitter/isf/runin
+and jitter/isf); the CPU figures above are the schematic's with the
+settle at 200 steps a cycle and kicks 2.5 cycles apart; section 5.3 gives
+the extraction's. Three runs at most at once (run-in then ISF, pump,
+edge; then frozen and static). The VCO's copies are made at run time from
+the netlist in use (`$SIGNOFF_NETLIST`, the extraction or the schematic)
+by awk in benches/jitter.sh, which finds the devices by their connections,
+never by their names, as benches/vco_nets.sh does for the other benches:
+a P starver is a PMOS gated by vbp between VDD and pa, pb or pc, an N
+starver an NMOS gated by vbn between VSS and qa, qb or qc, an inverter a
+device gated by one ring node that drives another from its stage's rail.
+Every stage must have each, else the script fails. The copy renames the
+subcircuit, puts the starvers' gates on vbp_s and vbn_s where the bench
+steps them, and adds the bench's sources and E sources before `.ends`.
+The nets na nb nc, pa pb pc, qa qb qc, vbp and vbn are named in both
+netlists. The signed device ISF of section 1.2 (h_pa for a P starver and
+so on) is taken where the device names are the schematic's (XPa, XIap,
+XIan, XNa and their b and c); on the extraction, whose devices are
+renumbered, every device on the ring's nodes takes the bound
+<|h_d| sqrt(F_d)>^2 (the log's "ring, other devices on its nodes").
 
 Code: model/jitter.hpp, model/jitter.cpp (the equations above),
 model/jitter_main.cpp (`build/bin/jitter isf DIR`, `build/bin/jitter total
@@ -180,6 +200,7 @@ Plot: tools/plot_phase_noise.py.
 | symmetry: 8 kicks on nb | `KICKS_NB=8 ... build/run/jit-sym-tt` | nb against na 2/3 of a cycle earlier: within 0.1-5 % at six points, 11 % and 18 % at two on the ISF's steep flanks, where linear interpolation between na's 24 points sets the difference |
 | gap after a kick | scratch deck, 12 kicks 4 cycles apart (build/run/jit-dev/r2) | the jump moves 0.25 ps from a gap of 0.5 to 0.75 cycles, 0.06 ps to 1.0, 0.02-0.05 ps to 1.25 and beyond (of 7 ps): gap 1 cycle, its error about 1 % |
 | settle | scratch decks, 60-80 ns (build/run/jit-dev/r0, r0ss, r0ff) | frequency within 1e-4 of final by 45 ns (tt), 60 ns (ss), 40 ns (ff); the fit's c term takes what remains |
+| run-in at 50 steps a cycle, kicks 2.0 cycles apart (extraction, tt) | section 5.3 | the ring's frequency within 4.3e-5 of the 200-step settle's, the largest residual 0.035 ps (0.041 before), the jitter within the method's 1.4 % |
 | gate-line steps | the ISF runs | the starvers' gates load vbp for about 4 ns after a step (1/gm of the sum diode into 2.5 pF): read against the gates' own voltage per cycle, not a settled level |
 
 ## 4. Approximations
@@ -290,6 +311,64 @@ estimate). The output's phase noise peaks near -70 dBc/Hz at 200-300 kHz,
 inside the loop's bandwidth, where the static sources' flicker frequency
 noise (about 900 Hz/rtHz at 10 kHz falling as 1/f^0.85 in power) is not
 yet taken away by the loop.
+
+### 5.3 The ISF run's CPU on the extraction (tt, layout D, 2026-12-22)
+
+The ISF run is the estimate's largest part on the extracted VCO (1685
+wiring capacitors). Two cuts, each measured at tt on the same fit (the
+model bench's fit of run A, copied to build/sig/fit-ci) with sign-off's tt
+header and netlist (the extraction), by hand: a copy of
+benches/jitter.sh that runs its decks one after another,
+`FIT_DIR=build/sig/fit-ci bash COPY tt DIR`; all figures are
+from the extracted layout, and jitter and phase noise are estimates from
+simulated sensitivities and device noise:
+
+- run-in: the 45 ns settle at 50 steps a cycle in a run of its own, its
+  end state (334 node voltages) the 200-step run's `.ic`; kick-free
+  cycles 3 to 5 (the restart's first cycle and four whole ones);
+- spacing: kicks 2.0 cycles apart where they were 2.5, one cycle more
+  where the kicked node changes (a node's kicks walk the cycle forward,
+  so its last and the next node's first stood s - 1 apart: with 2.0 alone
+  that pair left one edge to fit, and `build/bin/jitter isf` failed, run
+  build/x/j2). Counts kept: 24 on na, 16 on pa, 16 on qa.
+
+| figure | A: before (bench model, clean-clone sign-off run of ebaf29a) | B: before, settle 45.05 ns (build/x/j0b) | run-in (build/x/j1) | run-in and spacing (build/x/j3) |
+|---|---|---|---|---|
+| ISF time points (run-in + ISF run) | 41,714 | 41,722 | 1,811 + 34,914 | 1,811 + 29,814 |
+| ISF ngspice CPU-s (run-in + ISF run) | 406.6 | 298.6 | 18.5 + 263.6 | 15.1 + 161.7 |
+| the estimate's CPU-s (`cpu_s`) | 452.8 | 328.8 | 324.3 | 215.4 |
+| ring over the lead, MHz | 812.3816 | 812.3816 | 812.3464 | 812.3464 |
+| largest jump; largest fit residual, ps | 6.328; 0.0406 | 6.359; 0.0428 | 6.287; 0.0354 | 6.330; 0.0354 |
+| gate-line gain vbp; vbn, MHz/V | -1162.1; 3849.2 | -1159.6; 3848.6 | -1160.5; 3849.9 | -1158.6; 3847.9 |
+| ISF na rms; mean, 1e12 rad/C | 3.744; -0.146 | 3.726; -0.135 | 3.749; -0.183 | 3.687; -0.132 |
+| ISF pa rms; mean | 1.911; 0.399 | 1.936; 0.384 | 1.520; 0.267 | 1.874; 0.313 |
+| ISF qa rms; mean | 1.982; -1.039 | 1.911; -0.756 | 2.361; -0.762 | 2.447; -0.748 |
+| free-running VCO at 1 MHz, dBc/Hz (ring's devices) | -93.2 (-99.8) | -93.4 (-100.4) | -93.2 (-99.8) | -93.3 (-100.2) |
+| jitter, ps | 16.197 | 15.976 | 16.159 | 16.005 |
+| static sources; filter R2 R3; ring, ps | 12.660; 7.520; 6.599 | 12.647; 7.520; 6.064 | 12.654; 7.520; 6.519 | 12.641; 7.520; 6.152 |
+| pump; reference, PFD, divider; output path, ps | 1.398; 0.126; 0.061 | the same | the same | the same |
+
+CPU of the same tree moves by a third with the machine's load (A ran
+beside a full sign-off run); the time points are the steadier count: the
+run-in cuts the ISF's by 12 %, the spacing by 12 % more (24 % in all).
+
+The noise of the method: A and B differ only in where the kicks land
+(0.04 of a cycle later in B). Kicks 2.5 cycles apart on a ring at 812
+MHz land in five clusters a node (each kick 0.60 of a cycle on), so the
+ISF on pa and qa, whose flanks are steep, is read at five places; A
+against B moves the jitter by 1.4 %, the ring's share by 8 %, na's rms by
+0.5 %, the means of qa by 27 %. The run-in alone moved the clusters by
+0.04 of a cycle the other way, and pa's and qa's rms by 20 %: the ISF of
+the last run (kicks 2.0 cycles apart spread over the whole cycle, 0.07
+to 0.09 of a cycle apart) resampled at each run's own kick phases (linear
+and closed, as build/bin/jitter reads it; by hand) gives pa 1.76 / 1.86
+/ 1.51 and qa 1.94 / 1.88 / 2.11 at A's, B's and the run-in's phases,
+near each run's own figure: one ISF read at different places, not a
+different ring. Tolerances taken: the ring's frequency within 1e-4 (the
+settle's own criterion, section 3), the largest residual no larger, the
+gate gains within 0.5 %, na's rms within 2 %, the jitter within 1.5 %
+(A against B); all hold. pa and qa keep 16 kicks: their figures now come
+from kicks spread over the cycle.
 
 ## 6. What it says, and what is open
 
