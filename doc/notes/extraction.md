@@ -298,6 +298,25 @@ loop (75 minutes), the duty bench's 40 mismatch samples (47) and the model
 with its fault's reruns (57). Nothing here cuts a row or a run; section 8
 lists what is open.
 
+Cuts on layout D at tt (doc/notes/jitter.md, section 5.3; by hand on the
+fit of a clean-clone sign-off run of ebaf29a, figures from the extracted
+layout). The jitter estimate's ISF run: its 45 ns settle in a run of its
+own at 50 steps a cycle, whose end state starts the 200-step run through
+`.ic`, and kicks 2.0 cycles apart where they were 2.5 (one cycle more
+where the kicked node changes); the counts (24, 16, 16) stay. Its time
+points fall from 41,714 to 31,625 (24 %), its CPU from 298.6 to 176.8 s
+in runs of the same load (the estimate's `cpu_s` 328.8 to 215.4); the
+jitter reads 16.005 ps against 16.197 and 15.976 in two runs of the old
+bench whose kicks land 0.04 of a cycle apart, within that spread. That
+is about 75 to 120 CPU-s a model run (24 % of its time points, 41 % of
+its CPU in those runs), 8 to 12 CPU-minutes over CI's six model runs, to
+be read again on the next sign-off run. The loop bench needs no cut of its fit:
+benches/model.sh in loop mode already fits the VCO grid at the corner's
+temperature alone (one run, T27 at tt: 91.6 CPU-s, the fit 112.4 CPU-s
+in that sign-off run), and the settling run, the agreement's model run
+and loopsim's reader (which takes the grid's temperatures from the
+fit's files) all work at that temperature.
+
 Bench minutes in signoff/climb.toml for the extraction: vco 40 (was 20),
 loop 120 (was 60); model 30 and duty 10 hold twice the measured wall time
 (420-536 s for model, 44-78 s a duty run).
