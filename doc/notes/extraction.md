@@ -310,7 +310,10 @@ jitter reads 16.005 ps against 16.197 and 15.976 in two runs of the old
 bench whose kicks land 0.04 of a cycle apart, within that spread. That
 is about 75 to 120 CPU-s a model run (24 % of its time points, 41 % of
 its CPU in those runs), 8 to 12 CPU-minutes over CI's six model runs, to
-be read again on the next sign-off run. The loop bench needs no cut of its fit:
+be read again on the next sign-off run. The bench as committed
+(`signoff sim signoff/climb.toml model --corner tt --out build/final`):
+every row as before but the jitter estimate, 16.005 ps (16.197 before);
+541.4 CPU-s against 738.7 (ISF 212.5 against 406.6), 351 s wall. The loop bench needs no cut of its fit:
 benches/model.sh in loop mode already fits the VCO grid at the corner's
 temperature alone (one run, T27 at tt: 91.6 CPU-s, the fit 112.4 CPU-s
 in that sign-off run), and the settling run, the agreement's model run

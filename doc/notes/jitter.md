@@ -348,6 +348,16 @@ simulated sensitivities and device noise:
 | static sources; filter R2 R3; ring, ps | 12.660; 7.520; 6.599 | 12.647; 7.520; 6.064 | 12.654; 7.520; 6.519 | 12.641; 7.520; 6.152 |
 | pump; reference, PFD, divider; output path, ps | 1.398; 0.126; 0.061 | the same | the same | the same |
 
+The bench as committed, `signoff sim signoff/climb.toml model --corner tt
+--out build/final` (extraction): the same figures as the last column to
+the digit (jitter 16.005 ps, row missed at 15), every other row of the
+model as in A (step_settle 3.24 us, full_settle 11.8 us, ramp_slips 0,
+ramp_phase 45.31 deg, ramp_freq_error 0.0081 %, bandwidth 0.940-1.347
+MHz, phase margin 51.3 deg, bringup_failures 0); ISF 17.2 + 195.3 CPU-s
+against A's 406.6, the estimate 242.4 against 452.8, the bench 541.4
+against 738.7 (its fit 293.1 against 280.4, unchanged, gives the load's
+part), 351 s wall.
+
 CPU of the same tree moves by a third with the machine's load (A ran
 beside a full sign-off run); the time points are the steadier count: the
 run-in cuts the ISF's by 12 %, the spacing by 12 % more (24 % in all).
