@@ -378,7 +378,10 @@ different ring. Tolerances taken: the ring's frequency within 1e-4 (the
 settle's own criterion, section 3), the largest residual no larger, the
 gate gains within 0.5 %, na's rms within 2 %, the jitter within 1.5 %
 (A against B); all hold. pa and qa keep 16 kicks: their figures now come
-from kicks spread over the cycle.
+from kicks spread over the cycle. Tried and not taken: 12 kicks each on
+pa and qa (build/x/j4, with the run-in and the spacing): 26,532 time
+points (11 % fewer), jitter 16.088 ps, but qa's rms 2.611 (+6.7 %) and
+pa's mean 0.284 (-9 %) against 16 kicks: outside the 2 % held for na.
 
 ## 6. What it says, and what is open
 
