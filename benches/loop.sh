@@ -46,10 +46,11 @@ E0=40e-12
 STEP=1e-9
 STEPCYC=6
 case $corner in tt) TREL=50e-9 ;; *) TREL=80e-9 ;; esac
-# settling run: first REF edge, length (lock from 2.0-6.2 us, and the
-# criterion's 25 cycles after it)
+# settling run: first REF edge, length (lock from 2.0-7.6 us, and the
+# criterion's 25 cycles after it: 7.6 us at ss on the extracted VCO,
+# band 0, 125 C; doc/failures.md, loop 17)
 SREF0=45e-9
-SSTOP=8e-6
+SSTOP=14e-6
 FTARGET=$(awk -v n=$N -v f=$FREF 'BEGIN{printf "%.6g", n*f}')
 # frequency pass: from the divider's release to past its first FB edge,
 # which comes about 25 VCO cycles after it at any N (its counters start

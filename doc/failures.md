@@ -425,6 +425,17 @@ from schematic simulation (ngspice, the kit's models).
    The chain from the operating point instead (ss N 16, a scratch copy):
    32.7 ps, so not the chain. Suspect: the pump's cyclic state taken
    from the settling run, whose IRP is a fitted replica; not traced.
+17. On the extracted VCO the loop bench read locked 0 at ss (`.ci/run` on
+   a clean clone of ebaf29a, bench loop): the settling run's phase error was
+   still 41-104 ps over its last 25 cycles at 8 us (limit 50). Cause: at
+   ss 125 C the extracted ring locks at band 0 with Kvco 635 MHz/V, 44 mV
+   above Vmid, and the filter's slow tail (R2 C1 = 1.24 us) takes 7.6 us
+   from the start's cycle slips. Fix: the settling run 14 us long; by hand
+   on the CI's netlist (SIGNOFF_* set as signoff sets them, /tmp run
+   folder): settling locked at 7.6 us, 5.1 ps over the last 25 cycles,
+   locked 1, spur -59.3 dBc, agreement 2.33 %. Run A's phase error still
+   walks from 35 to 200 ps over ten cycles (drift 117 ps): the start's
+   drift of review G6, open.
 
 ## rtl
 1. The reference port could not be named `ref`: a SystemVerilog keyword.
