@@ -18,11 +18,14 @@ unit: tools
 	$(MAKE) -C model test
 	$(MAKE) -C rtl all
 
-# the drawn VCO's own sign-off (DRC, LVS, reach, its layout fault), then
-# the whole specification; twelve runs at once: the loop bench's three
-# corners start with the VCO and model benches' nine, not after them
+# the drawn VCO's own sign-off (DRC, LVS, reach, its layout fault) beside
+# the whole specification's, its report printed after; twelve runs at
+# once: the loop bench's three corners start with the VCO and model
+# benches' nine, not after them
 signoff: tools layout
-	signoff run -j 6 signoff/vco.toml; rc=$$?; signoff run -j 12 signoff/climb.toml || rc=1; exit $$rc
+	mkdir -p build; signoff run -j 2 signoff/vco.toml > build/signoff-vco.log 2>&1 & pid=$$!; \
+	  signoff run -j 12 signoff/climb.toml; rc=$$?; wait $$pid || rc=1; \
+	  echo "== signoff/vco.toml"; cat build/signoff-vco.log; exit $$rc
 
 test: unit signoff
 
