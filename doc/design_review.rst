@@ -11,7 +11,7 @@ run that shows it absent, and its status. R1 to R12 came from the review of
 the design before any circuit existed, S1 to S4 from a further reading of the
 same design, F1 to F12 from the review of the first loop as built, G1 to G7
 from the review of the loop model as built, and O1 to
-O16 are the project's own. Severity is high (a row of the specification
+O17 are the project's own. Severity is high (a row of the specification
 fails), medium (a row's margin or its evidence is at stake) or low.
 Status is shown (the named run shows the fault absent), open (on
 signoff/pending, with its reason) or noted (no fix needed).
@@ -21,13 +21,17 @@ devices with junction areas and estimated wire loads, ngspice 45), estimate
 (small-signal analysis of measured schematic data), model (the event-driven
 loop model on a fit of the schematic's blocks at the corner) or logic (RTL
 simulation).
-No figure comes from an extracted layout yet.
+Since the VCO was drawn, the vco, duty, model and loop benches simulate
+its extraction (extracted: Magic, capacitance only, with every other block
+as its schematic), and the rows below say so where a figure comes from it.
 
 Kind models of the sign-off command does not check that the corners are
 there or that blocks are transistors. The netlists were read for this: every
 leaf block in circuits/ instantiates only kit devices (nfet_01v8, pfet_01v8
 and their lvt forms, nfet_03v3_nvt in the VCO's V-to-I, res_high_po,
-cap_mim_m3_1) and capacitors named Cw* for estimated wire loads; the benches
+cap_mim_m3_1) and, outside the VCO, capacitors named Cw* for estimated wire
+loads; the VCO's extraction holds the kit's devices and its wiring
+capacitors; the benches
 drive them through resistors or kit inverters. The sign-off corners are tt
 (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high) and ff (1.89 V, -40 C,
 res and cap low); the vco bench runs each at -40 and 125 C.
@@ -237,6 +241,12 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - The replica is 30 devices of w 4 (switches are 0.88-5.5 um wide), in the schematic and the layout: 703 devices; vk about 22 mV lower, band 0 at VH within 0.1 %.
      - ``signoff run signoff/vco.toml --only drc,lvs`` (DRC 0, LVS match); ``signoff sim signoff/vco.toml reach --corner ss``: 967.6 / 1087.3 MHz at 125 / -40 C (968.3 / 1088.6 before).
      - shown
+   * - O17
+     - The jitter estimate (model/jitter.cpp) knows the ring's twelve devices by their schematic names; the extraction renumbers them, so on the extracted VCO none gets its signed ISF and each falls into the bound <|h_d| sqrt(F_d)>^2 of the other devices on the ring's nodes.
+     - medium
+     - Not mended yet: the devices are to be found by their connections, as benches/jitter.sh now finds them (benches/vco_nets.sh). The ring's share on the extraction is therefore a bound (6.6 ps at tt against 5.5 on the schematic).
+     - ``.ci/run``, bench model: the log's ring share is "other devices on its nodes" alone (doc/notes/jitter.md, section 2).
+     - open (signoff/pending: review-O17)
    * - F1
      - Loop gain varies 2:1 across the window: bandwidth 0.72-1.66 MHz, phase margin 41-43 deg at ss.
      - high

@@ -40,7 +40,9 @@ factor a ratio or a count:
 
 The block diagram is in the README. Every analog block is a hand-written
 SPICE subcircuit of kit devices in circuits/, one block a file, with
-estimated wire loads as capacitors named Cw*; divider.spice and pll.spice are
+estimated wire loads as capacitors named Cw* (the VCO is drawn: its
+wiring comes from its extraction, layout/ and doc/notes/layout.md);
+divider.spice and pll.spice are
 the levels above. Ports are in this order:
 
 | block | ports | function | budget |
@@ -67,7 +69,7 @@ current. doc/blocks.md gives the currents and codes between blocks.
 | window | VL = 0.32 VDD, Vmid = 0.50 VDD, VH = 0.68 VDD, one res_high_po ladder | V-to-I linear across it at ss, -40 C, 1.71 V; pump compliance kept |
 | tracking thresholds | VL and VH, hysteresis 0.0111 VDD | a band step lands inside the window |
 | band code | 5 bits in the logic, a thermometer T1..T31 to the VCO | every step near 3-4% |
-| reach, schematic | band 0 at VH >= 960 MHz at ss 125 C; band 31 at VL <= 385 MHz at ff -40 C | an extracted ring runs at 0.8-0.9 of its schematic |
+| reach | band 0 at VH >= 800 MHz at ss 125 C on the extraction (967.6 MHz drawn); band 31 at VL <= 400 MHz at ff -40 C (335.5 MHz) | the drawn ring runs at 0.60-0.65 of its bare schematic and 0.87-0.94 of the schematic with estimated loads (doc/notes/layout.md, section 4) |
 | off bank plates | held to a fixed level through a high-impedance path | no frequency creep after a start or a band step |
 | drift at a fixed code | within +-10% over -40..125 C | few band steps over a ramp |
 
@@ -157,6 +159,13 @@ An 8-bit synchronous port; doc/registers.md tables every register and field.
 | model | the model's fit at the corner (VCO grid, pump, filter, comparators, PFD), then the event-driven loop model around the Verilated logic | step_settle, full_settle, ramp_*, bandwidth_*, phase_margin |
 | loop | the fit at the corner's temperature, the band search on it, the band on the transistor VCO, the settling run, ten reference cycles on transistors and beside them six from the same state with a 1 ns phase step, the model from that state with the same step | lock_typical, lock, spur, power, model_agreement |
 | logic | the Icarus reset test, fb running and stopped; the logic's self-checking bench around the model on the tt fit | logic_reset, logic_bench |
+| flow | climb_ctrl through the stock OpenROAD flow on sky130hd, slow and fast corners with a 5 % derate, each corner timed alone after routing | flow_violations, slack_* |
+| model (bring-up) | the C routines of fw/ linked with the model through a register-bus shim, from cold at the corner's fit | bringup |
+| reach (signoff/vco.toml) | bias schematic + the drawn VCO's extraction, band 0 at VH at both temperature ends; DRC, LVS and the layout fault | reach_high |
+
+The vco, duty, model and loop benches simulate the drawn VCO's extraction
+(signoff/climb.toml gives the vco cell its layout); the other blocks are
+their schematics.
 
 The whole transistor loop runs at about 10 minutes of one thread a
 microsecond, and settling takes several microseconds, so the loop is shown in
@@ -165,6 +174,7 @@ the corner to the transistor VCO, and ten reference cycles with every block
 on transistors, started in lock. Cold start, calibration, settling, the
 ramps and the loop's dynamics over every N, band and lock point come from
 the model (doc/notes/model.md), fitted at each corner to the blocks'
-transistor benches (doc/notes/model-fit.md). CI is budgeted at 120 CPU-minutes of one
-thread summed over its simulations, and each bench prints its wall and CPU
-time.
+transistor benches (doc/notes/model-fit.md). CI is budgeted at 150 CPU-minutes of one
+thread summed over its simulations and 30 minutes on 8 cores, and each
+bench prints its wall and CPU time; on the extracted VCO it is over both
+(signoff/pending, review-G7).
