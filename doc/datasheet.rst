@@ -36,7 +36,7 @@ so band, N, lock point and corner drop out, leaving gamma, the ring's
 d ln f / d ln I. The logic measures gamma at power-up: it counts feedback
 edges with the filter held at VL and at VH (C_L, C_H, 256 reference cycles
 each) and sets trim + 1 = K (C_H + C_L) / (64 (C_H - C_L)), K = 290. The
-closed-loop bandwidth then stays within 0.94-1.31 MHz over every N, band
+closed-loop bandwidth then stays within 0.94-1.35 MHz over every N, band
 and corner (section 7) with one pump and one filter.
 
 3. Block diagram
@@ -349,7 +349,7 @@ Write CTRL 0 and STATUS 0x70; poll for OFF (at most 4 reads).
 =============================
 
 Every row of the specification, at its worst corner, from the sign-off run
-`.ci/run` on a clean clone of commit @@RUN@@ (2026-12-22) unless the row
+`.ci/run` on a clean clone of commit de85d5d (2026-12-22) unless the row
 says otherwise. Source: "extracted VCO" means the drawn VCO's Magic
 extraction (capacitance only) with every other block as its schematic;
 "model" is the event-driven loop model on a fit of those benches at the
@@ -447,14 +447,14 @@ noise. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high), ff
      - bench model
    * - random jitter (jitter), an estimate
      - <= 15 ps
-     - @@J_WORSTV@@
-     - @@J_MARGIN@@
+     - 17.72 ps
+     - missed by 2.72 ps
      - ss
      - estimate on the extracted VCO
      - bench model
    * - random jitter, stretch (jitter_stretch)
      - <= 11 ps
-     - @@J_WORSTV@@
+     - 17.72 ps
      - missed
      - ss
      - estimate
@@ -475,23 +475,23 @@ noise. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high), ff
      - bench loop
    * - lock (lock)
      - >= 1
-     - @@LOCKSS@@
-     - @@LOCKM@@
+     - 1
+     - 
      - ss
      - transistors, extracted VCO
      - bench loop
    * - reference spur (spur)
      - <= -33 dBc
-     - -59.0 dBc
-     - 26.0 dB
-     - tt
+     - -59.3 dBc
+     - 26.3 dB
+     - ss
      - transistors, extracted VCO
      - bench loop
    * - reference spur, stretch (spur_stretch)
      - <= -40 dBc
-     - -59.0 dBc
-     - 19.0 dB
-     - tt
+     - -59.3 dBc
+     - 19.3 dB
+     - ss
      - transistors
      - bench loop
    * - power at 800 MHz, 1 pF load (power)
@@ -503,8 +503,8 @@ noise. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high), ff
      - bench loop
    * - model against transistors (model_agreement)
      - <= 20 %
-     - 2.35 %
-     - 17.65 points
+     - 2.33 %
+     - 17.67 points
      - ss
      - transistors and model
      - bench loop
@@ -669,20 +669,20 @@ schematic, as named.
 
 signoff/pending holds every item; CI prints it.
 
-- Random jitter: @@J_TT@@ / @@J_SS@@ / @@J_FF@@ ps at tt / ss / ff against
+- Random jitter: 16.01 / 17.72 / 13.77 ps at tt / ss / ff against
   15 ps, an estimate on the extracted VCO. The VCO's current chain, the
   filter's R2 and R3 and the ring's devices share it; the chain was
   redesigned and then sized against the estimate (attempts recorded in
   doc/failures.md, vco 19-34, jitter 4-5). What is left is a lower Kvco
   with a filtered fixed current outside the chain and less resistance in
   the filter, which changes the band plan, the pump and the loop.
-- Lock at ss on the extraction: @@LOCKTEXT@@
+- The transistor run's start: the lock row is met at every corner, but at ss (band 0, 125 C) the transistor run starts away from its steady state: run A's phase error walks from 35 to 200 ps over ten cycles (drift 117.0 ps, 11.6 ps at ff, aim 10; review G6).
 - reach_high (signoff/vco.toml): met at 967.5 MHz, open because the bias
   block that feeds the VCO is not drawn.
 - The VCO's start after EN (review F10): 0.6-1.1 % from final at 300 ns,
   aim 0.02 % at 100 ns; the logic waits 2048 reference cycles after EN.
-- CI's budget (review G7): @@CICPU@@ CPU-minutes of simulation against 150
-  and @@CIWALL@@ of wall time against 30 minutes on 8 cores.
+- CI's budget (review G7): 181.0 CPU-minutes of simulation against 150
+  and 33 min 2 s of wall time against 30 minutes on 8 cores.
 - Not drawn: every block but the VCO; no figure of area is claimed for them.
 
 12. How the figures are made

@@ -95,7 +95,7 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - Flicker and bias noise break 15 ps of jitter.
      - high
      - Jitter by source built (benches/jitter.sh, build/bin/jitter; doc/notes/jitter.md): ISF from 56 charge kicks in one transient, the ring's devices from .noise at 16 frozen instants, the static sources through the gate lines' measured gain, the pump, R2, R3, the edges and the duty loop, each shaped by the corner's fitted loop. It found the VCO's current chain at 96-98 % (G3); the chain was redesigned, then sized against the estimate (doc/failures.md, vco 19-34). What is left: a lower Kvco with a filtered fixed current outside the chain, and less resistance in the filter.
-     - ``.ci/run`` on 3c0a212, bench model (an estimate from simulated sensitivities and device noise, schematic): 15.8 / 18.1 / 13.7 ps (tt / ss / ff) against 15; the chain 12.7 / 13.8 / 11.3 ps, R2 and R3 7.5 / 8.6 / 6.4, the ring's devices 5.5 / 7.6 / 4.2. With the first chain 75.5 / 63.0 / 83.4 ps (``bash benches/model.sh CORNER`` on fce10cd). The free-running VCO -93.4 / -92.2 / -94.2 dBc/Hz at 1 MHz (aim -98), flicker corner 246 / 153 / 348 kHz (aim 300).
+     - ``.ci/run`` on a clean clone of de85d5d, bench model (an estimate from simulated sensitivities and device noise on the extracted VCO): 16.01 / 17.72 / 13.77 ps (tt / ss / ff) against 15; the static sources (the current chain) 12.6 / 13.4 / 11.1 ps, R2 and R3 7.5 / 8.4 / 6.4, the ring's devices 6.2 / 7.8 / 4.9 (a bound, O17). On the schematic with estimated loads (3c0a212, 8eb2e0c): 15.8 / 18.1 / 13.7 ps; with the first chain 75.5 / 63.0 / 83.4 ps (fce10cd). The free-running VCO -93.3 / -92.7 / -94.2 dBc/Hz at 1 MHz (aim -98), flicker corner 286 / 205 / 389 kHz (aim 300).
      - open (signoff/pending: jitter, review-R8)
    * - R9
      - Whole-cycle counts can't resolve the frequency rows.
@@ -347,20 +347,20 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - The agreement row divides by the transistor run's starting error, which drifts as much in ten cycles.
      - high
      - The response to a 1 ns phase step as the difference of two transistor runs from one state (run A, REF 40 ps ahead, ten cycles; run B, REF a further 1 ns ahead, six cycles), which cancels the start's drift, against the model run twice from the same state; agreement = worst over cycles 2-6 of the difference over the step. Tests: the pump times 2 (42.0 %), times 0.5 (26.2 %) and its sign swapped (128 %) fail the row; a missing or garbled agree file fails (``make -C model test``: test_loopsim 432 checks).
-     - ``.ci/run`` on a clean clone of 8eb2e0c, bench loop (schematic, the model from the same state): 0.78 / 1.68 / 1.94 % (tt / ss / ff), worst 7.8 / 16.8 / 19.5 ps at cycles 6 / 6 / 5, steps 998.0 / 999.6 / 1001.7 ps. By hand at N 16 (``bash benches/model.sh loop CORNER 16``): 1.25 / 1.78 / 1.75 %. The old measure on 3c0a212: 38.9 / 50.6 / 27.8 %.
+     - ``.ci/run`` on a clean clone of de85d5d, bench loop (transistors, extracted VCO, the model from the same state): 1.44 / 2.33 / 1.52 % (tt / ss / ff), worst 14.4 / 23.3 / 15.1 ps, steps 1001.4 / 999.6 / 999.1 ps. On the schematic (8eb2e0c): 0.78 / 1.68 / 1.94 %; by hand at N 16: 1.25 / 1.78 / 1.75 %. The old measure on 3c0a212: 38.9 / 50.6 / 27.8 %.
      - shown
    * - G6
      - The transistor run starts its slow bias nodes from the DC point, so its phase error walks (ss, N 16: +35.6 to -60.4 ps in ten cycles).
      - medium
-     - The filter starts at rest (its three nodes at their charge-weighted level), the VCO's slow nodes from the frequency pass, a carried start frequency 0.002 % off retuned; loop.drift_ps printed (run A against its own step response over six cycles). Tried and not adopted: the pump's bias lines from the pass (doc/failures.md, loop 12-16); the suspect left is the pump's cyclic state from the settling run, whose IRP is a fitted replica.
-     - ``.ci/run`` on 8eb2e0c, bench loop: 8.9 / 6.8 / 13.1 ps (tt / ss / ff) at N 32; by hand at N 16 17.7 / 36.2 / 17.9 ps; every run locked. Before (3c0a212): first and last cycle 35.6 / -18.5, 47.1 / -18.2, 42.0 / -6.4 ps.
+     - The filter starts at rest (its three nodes at their charge-weighted level), the VCO's slow nodes from the frequency pass, a carried start frequency 0.002 % off retuned; loop.drift_ps printed (run A against its own step response over six cycles). Tried and not adopted: the pump's bias lines from the pass (doc/failures.md, loop 12-16); the suspect left is the pump's cyclic state from the settling run, whose IRP is a fitted replica. On the extracted VCO the settling run is 14 us long, as the ring at ss locks at band 0 in 7.6 us (doc/failures.md, loop 17).
+     - ``.ci/run`` on a clean clone of de85d5d, bench loop (extracted VCO): 2.8 / 117.0 / 11.6 ps (tt / ss / ff) at N 32; at ss run A's phase error walks from 35 to 200 ps after a 1.4 mV retune of its start; every run locked. On the schematic (8eb2e0c): 8.9 / 6.8 / 13.1 ps; by hand at N 16 17.7 / 36.2 / 17.9 ps.
      - open (signoff/pending: review-G6)
    * - G7
      - The CI budget after the agreement run, the jitter estimate, the extraction and the flow.
      - medium
-     - 150 CPU-minutes summed over the simulations and 30 minutes on 8 cores; each bench prints its time.
-     - ``.ci/run`` on a clean clone of 3c0a212 (8 cores): 11 min 22 s, 50.8 CPU-minutes, green; on 8eb2e0c, with the agreement's run B and the staircase: 12 min 43 s, 63.5 CPU-minutes, green (SIGNOFF OPEN, 22 of 29 rows, faults 4 of 4).
-     - shown
+     - 150 CPU-minutes summed over the simulations and 30 minutes on 8 cores; each bench prints its time. On the extracted VCO the jitter estimate's ISF run was cut to about half its CPU (a run-in at 50 steps a cycle, kicks 2.0 cycles apart) and the duty bench runs on KLU (34 % less CPU, the same figures); the flow's place and route is shown apart.
+     - ``.ci/run`` on a clean clone of de85d5d (extracted VCO): 33 min 2 s and 181.0 CPU-minutes of simulation (the loop 70.7, the model 29.4 and its fault's reruns 26.5, the duty bench 27.5, the vco bench 17.0, signoff/vco.toml's reach 6.8), the flow's 10.0 apart: over both. On the schematic: 12 min 43 s and 63.5 CPU-minutes (8eb2e0c).
+     - open (signoff/pending: review-G7)
 
 3. Severity and status
 ======================

@@ -19,9 +19,14 @@ Every analog block is a hand-written SPICE subcircuit of the kit's devices
 climb_ctrl, is synthesisable SystemVerilog (rtl/) with its tests. An
 event-driven C++ loop model (model/) wraps the Verilated logic and is
 fitted at each corner to the blocks' transistor benches; the logic's
-self-checking bench closes its loops around it. The drawn VCO, the logic's
-flow and the C bring-up routines are not built yet, and the jitter
-estimate misses its row: they stand on the pending list (signoff/pending).
+self-checking bench closes its loops around it. The VCO with its bank is
+drawn in Magic (layout/), passes DRC and LVS, and every sign-off bench that
+holds it simulates its extraction; the logic goes through the kit's stock
+OpenROAD flow (flow/); C bring-up routines (fw/) drive it through its
+registers against the model. The datasheet is doc/datasheet.rst. What is
+not met stands on the pending list (signoff/pending): the jitter estimate,
+the transistor run's drift at ss on the extraction, and the CI's budget
+(section 11).
 
 ```
  ref 25M ->+-----+ up/dn +----+  +-------------+ vctrl +-----------------+ osc_o  +--------+
@@ -38,118 +43,112 @@ estimate misses its row: they stand on the pending list (signoff/pending).
 
 ## Results
 
-Every figure is from the schematic (kit devices with junction areas and
-estimated wire loads, ngspice 45), from the logic's RTL simulation, or an
-estimate (small-signal analysis of schematic data; the jitter and phase
-noise from simulated sensitivities and device noise), as it says; nothing is
-drawn yet, so no figure is from an extracted layout. Each names the run
-that made it. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap
-high), ff (1.89 V, -40 C, res and cap low). The review findings and the run
-that shows each absent are in doc/design_review.rst.
+The vco, duty, model and loop benches simulate the drawn VCO's extraction
+(Magic, capacitance only; circuits/vco.spice as LVS compares it, with no
+estimated wire loads) with every other block as its schematic (kit devices
+with junction areas and estimated wire loads, ngspice 45); those figures
+say "extracted". The logic's figures come from its RTL simulation and the
+flow's routed layout; the model's from the event-driven loop model on a fit
+of those benches at the corner; the jitter and phase noise are estimates
+from simulated sensitivities and device noise. Each names the run that made
+it: unless it says otherwise, the sign-off run `.ci/run` on a clean clone
+of commit de85d5d (2026-12-22). Corners: tt (1.8 V, 27 C), ss (1.71 V,
+125 C, res and cap high), ff (1.89 V, -40 C, res and cap low). The review
+findings and the run that shows each absent are in doc/design_review.rst;
+the datasheet (doc/datasheet.rst) tables every row with its margin.
 
 ### 1. Loop at 800 MHz (N = 32), transistors, two-run form (`bash benches/model.sh loop CORNER`)
 
-The whole transistor loop costs about 1.3 s of one thread per nanosecond
-here, and settling takes microseconds, so the loop is shown in the
-specification's two-run form (doc/notes/loop.md): a settling run with
-transistor bias, PFD, pump, filter and comparators around an oscillator and
-divider fitted at the corner to the transistor VCO (benches/loop_settle.sp),
-then ten reference cycles with every block on transistors, started in lock
-(benches/loop.sp). The spur is read over the last eight reference periods,
-where the loop holds lock; the log names that stretch and the lock
-criterion over it.
-
-The table is the sign-off run's (`.ci/run` on a clean clone of commit
-8eb2e0c, bench `loop`, `bash benches/model.sh loop`, 2026-12-22). Each
-figure's run is named in its row: the band search on the model's fit at
-the corner's temperature, the band on the transistor VCO (one run a level),
-the settling run (8 us) with the fitted oscillator and divider, the
-transistor run A (REF 40 ps ahead of the first FB edge, ten cycles), the
-transistor run B from the same state with REF 1 ns further ahead (six
-cycles), and the model from the same state. The transistor runs start with
-the filter at rest and the slow bias lines at their running values
-(doc/notes/loop.md, section 6).
+The whole transistor loop is shown in the specification's two-run form
+(doc/notes/loop.md): a settling run with transistor bias, PFD, pump, filter
+and comparators around an oscillator and divider fitted at the corner to
+the transistor VCO (benches/loop_settle.sp), then ten reference cycles with
+every block on transistors and the VCO extracted, started in lock
+(benches/loop.sp, run A), and run B from the same state with REF 1 ns
+further ahead (six cycles), against the model from that state. The spur is
+read over the last eight reference periods of run A.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| band (the logic's search on the fit), trim (trim rule, K = 290) | 9, 13 | 1, 15 | 17, 12 | fit; the band on the transistor VCO |
-| gain counts C_L, C_H (W = 256) | 173, 334 | 180, 320 | 171, 355 | transistor VCO |
-| Kvco at the lock point, MHz/V | 818 | 771 | 855 | same |
-| settling run locked; lock time from Vmid, us | 1; 3.33 | 1; 1.25 | 1; 3.37 | settling run |
-| largest phase error over its last 25 cycles, ps | 5.4 | 3.3 | 3.7 | settling run |
-| frequency passes; retune of the filter, mV | 1; 0.12 | 1; 0.86 | 1; -0.04 | transistor passes |
+| band (the logic's search on the fit), trim (trim rule, K = 290) | 7, 13 | 0, 15 | 16, 12 | fit; the band on the transistor VCO |
+| gain counts C_L, C_H (W = 256) | 175, 338 | 172, 309 | 170, 352 | extracted VCO |
+| Kvco at the lock point, MHz/V | 826 | 635 | 849 | same |
+| settling run locked; lock time, us; largest phase error over its last 25 cycles, ps | 1; 4.41; 5.9 | 1; 7.61; 5.1 | 1; 3.17; 3.9 | settling run (14 us) |
 | VCO cycles between feedback edges | 32-32 | 32-32 | 32-32 | run A |
-| phase error, first and last cycle, ps | 39.4, 7.6 | 53.6, 7.6 | 33.9, 1.8 | run A |
-| charge per cycle against phase error, fC/ps (r^2); its zero, ps | 0.0175 (0.989); 9.6 | 0.0175 (0.963); 3.7 | 0.0208 (0.994); 6.3 | run A |
-| locked (the two-run form: settled, count N, correction's sign) | 1 | 1 | 1 | both |
-| spur stretch, ns; largest phase error there, ps; in lock | 163-483; 24.4; 1 | 193-513; 41.3; 1 | 190-510; 17.3; 1 | run A |
-| reference spur, dBc (row -33, stretch -40) | -65.4 | -62.9 | -64.4 | run A |
-| power at 800 MHz with the 1 pF load, mW (row 28, tt) | 10.03 | 8.33 | 12.27 | run A |
-| phase step (run B less run A at the first edge), ps | 998.0 | 999.6 | 1001.7 | runs A and B |
-| model against the transistors on the phase step, worst of cycles 2-6, % (row 20); ps; cycle | 0.78; 7.8; 6 | 1.68; 16.8; 6 | 1.94; 19.5; 5 | runs A and B, the model from their state |
-| drift of run A against its own step response, six cycles, ps (aim 10) | 8.9 | 6.8 | 13.1 | run A |
-| CPU seconds of one thread (the fit; run B); wall seconds | 555 (41; 147); 449 | 553 (37; 139); 450 | 677 (45; 180); 511 | the script |
+| phase error, first and last cycle, ps | 38.5, 24.6 | 34.8, **200.4** | 44.2, 3.9 | run A |
+| charge per cycle against phase error, fC/ps (r^2); its zero, ps | 0.0199 (0.990); 12.3 | 0.0139 (0.996); -9.3 | 0.0263 (0.944); 10.3 | run A |
+| locked (rows lock_typical and lock, >= 1) | 1 | 1 | 1 | both |
+| reference spur, dBc (row -33, stretch -40) | -59.4 | -59.3 | -60.4 | run A |
+| power at 800 MHz with the 1 pF load, mW (row 28, tt) | 10.03 | 8.49 | 12.40 | run A |
+| phase step (run B less run A), ps | 1001.4 | 999.6 | 999.1 | runs A and B |
+| model against the transistors on the phase step, worst of cycles 2-6, % (row 20); ps | 1.44; 14.4 | 2.33; 23.3 | 1.52; 15.1 | runs A and B, the model from their state |
+| drift of run A against its own step response, six cycles, ps (aim 10) | 2.8 | **117.0** | **11.6** | run A |
+| CPU seconds of one thread; wall seconds | 1289; 1268 | 1433; 1374 | 1520; 1373 | the script |
+
+At ss the extracted ring locks at band 0 (125 C) with Kvco 635 MHz/V; the
+settling run needs 7.6 us there (it was 8 us long, and read locked 0 in
+the run before this one, `.ci/run` on ebaf29a; it is 14 us now,
+doc/failures.md, loop 17). Run A's phase error then walks from 35 to
+200 ps over ten cycles: the transistor run starts away from its steady
+state (review G6, open), which the spur's stretch shows (its largest phase
+error 200 ps) though the lock criterion of the two-run form holds. On the
+schematic with estimated loads (`.ci/run` on 8eb2e0c): spur -65.4 / -62.9
+/ -64.4 dBc, power 10.03 / 8.33 / 12.27 mW, agreement 0.78 / 1.68 / 1.94 %,
+drift 8.9 / 6.8 / 13.1 ps.
 
 ![lock transient at tt](doc/plots/loop_tt.png)
 
-Lock transient at tt (`bash benches/loop.sh tt`, 2026-12-21; tools/plot_loop.py).
+Lock transient at tt (`bash benches/loop.sh tt`, 2026-12-21, schematic;
+tools/plot_loop.py).
 
 ### 2. Loop model, every row at every corner (model, `bash benches/model.sh CORNER`)
 
 benches/model.sh fits the loop model at the corner to the blocks' transistor
-benches (schematic): the VCO grid of bands 0, 16 and 31 at VL, Vmid and VH
-at -40 and 125 C, and 42.5 C at tt (whose own temperature lies between the
-ends; ss and ff sit at an end), the pump's currents at every code, the
-filter, the comparators' taps and delay, the PFD's reset and offset
-(doc/notes/model-fit.md). build/bin/loopsim then runs the loop as events
-around the Verilated climb_ctrl, reached through its ports and registers
-(doc/notes/model.md). The same script estimates the random jitter by
-source (benches/jitter.sh, doc/notes/jitter.md). The sign-off run (`.ci/run`
-on a clean clone of commit 8eb2e0c, bench model, 2026-12-22); figures from
-the model on schematic fits, the jitter an estimate from simulated
-sensitivities and device noise:
+benches (the VCO extracted): the VCO grid of bands 0, 16 and 31 at VL, Vmid
+and VH at -40 and 125 C, and 42.5 C at tt, the pump's currents at every
+code, the filter, the comparators' taps and delay, the PFD's reset and
+offset (doc/notes/model-fit.md). build/bin/loopsim then runs the loop as
+events around the Verilated climb_ctrl, reached through its ports and
+registers (doc/notes/model.md); build/bin/bringup runs the C routines
+(section 9). The same script estimates the random jitter by source
+(benches/jitter.sh, doc/notes/jitter.md). Figures from the model on fits of
+the extracted VCO; the jitter an estimate from simulated sensitivities and
+device noise:
 
 | row (limit) | tt | ss | ff | worst case (its corner) |
 |---|---|---|---|---|
-| step_settle, 25 MHz step within a band to 0.1 %, us (<= 5) | 3.24 | 3.88 | 2.60 | ss |
-| full_settle, 400 to 800 MHz and back with calibration, us (<= 20) | 11.92 | 10.00 | 12.80 | ff |
+| step_settle, 25 MHz step within a band to 0.1 %, us (<= 5) | 3.24 | 3.88 | 2.60 | ss: N 17 to 16, band 19 |
+| full_settle, 400 to 800 MHz and back with calibration, us (<= 20) | 11.80 | 10.68 | 12.56 | ff: N 32 to 16 |
 | ramp_slips, -40 to 125 C and back, 1 ms each way (0) | 0 | 0 | 0 | |
-| ramp_phase, peak PFD error at a band step, deg (< 120) | 46.5 | 55.8 | 34.7 | ss |
-| band steps over the ramps | 12 | 7 | 3 | the edge ramps, lock point 30 mV inside the edge |
-| ramp_freq_error over 1 us, %, outside 10 us after a step (< 0.2) | 0.0067 | 0.0061 | 0.0058 | tt |
-| bandwidth_low, MHz (>= 0.8) | 0.939 | 0.991 | 0.977 | tt |
-| bandwidth_high, MHz (<= 1.6) | 1.308 | 1.272 | 1.299 | tt |
-| phase_margin, deg (>= 45) | 51.8 | 48.8 | 54.0 | ss |
-| jitter, random, 10 kHz to 12.5 MHz at 800 MHz, ps (<= 15, stretch 11); an estimate | 15.79 | 18.08 | 13.72 | ss: the VCO's current chain 13.8 ps, the filter's R2 and R3 8.6, the ring's devices 7.6, the pump 1.9 |
-| CPU seconds of one thread (the fit); wall seconds | 201 (92); 253 | 178 (61); 264 | 191 (76); 266 | |
+| ramp_phase, peak PFD error at a band step, deg (< 120) | 45.3 | 49.8 | 32.2 | ss: edge cooling N 24 |
+| band steps over the edge ramps | 17 | 10 | 7 | lock point 20 mV past the comparator |
+| ramp_freq_error over 1 us, %, outside 10 us after a step (< 0.2) | 0.0081 | 0.0070 | 0.0060 | tt |
+| bandwidth_low, MHz (>= 0.8) | 0.940 | 0.992 | 0.973 | tt: N 31, band 8, -40 C |
+| bandwidth_high, MHz (<= 1.6) | 1.347 | 1.284 | 1.338 | tt: N 20, band 6, 125 C |
+| phase_margin, deg (>= 45) | 51.3 | 48.6 | 53.7 | ss: N 17, band 7, 125 C |
+| bringup_failures (0) | 0 | 0 | 0 | 62 calls a corner |
+| jitter, random, 10 kHz to 12.5 MHz at 800 MHz, ps (<= 15, stretch 11); an estimate | 16.01 | 17.72 | 13.77 | ss: the static sources (the VCO's current chain) 13.4 ps, the filter's R2 and R3 8.4, the ring's devices 7.8 (a bound on the extraction, review O17), the pump 1.8 |
+| CPU seconds of one thread (the fit); wall seconds | 639 (296); 957 | 543 (197); 952 | 582 (240); 985 | | | |
 
 Each row's worst case (N, band, temperature, trim's origin) is named in the
 bench's log. The model's comparators watch the pump's node IN, as the
 circuit's do. A staircase, N 16 to 32 and back one write at a time at -40
-and 125 C (64 writes a corner, the power manager's 25 MHz steps), makes no
-band search: a write whose lock point leaves the window steps the band
-(the same sign-off run, bench model, figures step_cross_us and
-step_excursion_pct). The
-worst settling of a band-crossing write to 0.1 % is 15.52 / 15.68 / 6.40 us
-(tt / ss / ff; ss -40 C, N 17 to 16, two band steps) and the worst
-excursion outside the old and new targets over 1 us 0.880 / 0.828 / 0.945 %
-(ff -40 C, N 16 to 17, no band crossed: the loop's own overshoot on a 1/N
-step), against the project's own aims of 5 us and 0.5 %, not met. The jitter's shares by group, ps (tt / ss / ff): the VCO's
-current chain 12.7 / 13.8 / 11.3, the filter's R2 and R3 7.5 / 8.6 / 6.4
-(R3 6.7 / 7.7 / 5.7), the ring's own devices 5.5 / 7.6 / 4.2, the pump
-1.4 / 1.9 / 1.1, the reference input, PFD and divider 0.13-0.17, the output
-path and duty loop 0.06-0.08. The free-running VCO (same runs, an
-estimate): -93.4 / -92.2 / -94.2 dBc/Hz at 1 MHz, flicker corner 246 / 153 /
-348 kHz (aims -98 dBc/Hz and 300 kHz). Before the current chain was
-redesigned the estimate read 75.5 / 63.0 / 83.4 ps, 96-98 % of it the chain
-(doc/notes/jitter.md, section 5). [Phase noise by source at
+and 125 C (64 writes a corner), makes no band search: a write whose lock
+point leaves the window steps the band (figures step_cross_us and
+step_excursion_pct). The worst settling of a band-crossing write to 0.1 %
+is 15.32 / 15.56 / 15.00 us (tt / ss / ff; ss 125 C, N 29 to 30, two band
+steps) and the worst excursion outside the old and new targets over 1 us
+0.844 / 0.827 / 0.951 % (ff -40 C, N 16 to 17, no band crossed: the loop's
+own overshoot on a 1/N step), against the project's own aims of 5 us and
+0.5 %, not met. The jitter's shares by group, ps (tt / ss / ff): the static sources (the VCO's current chain) 12.6 / 13.4 / 11.1, the filter's R2 and R3 7.5 / 8.4 / 6.4, the ring's own devices 6.2 / 7.8 / 4.9 (a bound on the extraction: review O17), the pump 1.4 / 1.8 / 1.1, the reference input, PFD and divider 0.13-0.16, the output path and duty loop 0.06-0.08. The free-running VCO (same runs, an estimate): -93.3 / -92.7 / -94.2 dBc/Hz at 1 MHz, flicker corner 286 / 205 / 389 kHz (aims -98 dBc/Hz and 300 kHz). On the schematic with estimated loads the estimate read 15.79 / 18.08 / 13.72 ps (8eb2e0c), and before the current chain was redesigned 75.5 / 63.0 / 83.4 ps (doc/notes/jitter.md, section 5). [Phase noise by source at
 tt](doc/plots/phase_noise_tt.png) (an estimate; tools/plot_phase_noise.py
-on the tt run's jitter/pn.csv).
+on the tt run's jitter/pn.csv, on the schematic of 8eb2e0c).
 
 #### 2.1 Loop analysis over the window (estimate, `make -C model sweep`)
 
-build/bin/loopcalc on the schematic's VCO gain table (model/vco_gain.csv,
-`bash benches/vco_gain.sh`), pump table and filter corners, 255 lock points
+build/bin/loopcalc on the VCO gain table of the schematic with estimated
+loads, before the VCO was drawn (model/vco_gain.csv, `bash
+benches/vco_gain.sh`), pump table and filter corners, 255 lock points
 over tt, ss and ff at -40 and 125 C (and tt 27 C), the bands nearest 400,
 600 and 800 MHz, five points across the comparator window, trim from the
 same and from the opposite temperature end, K = 290
@@ -167,50 +166,43 @@ The event-driven model's rows above replace these as the sign-off figures.
 
 ### 3. Output range, transistor VCO bench (`bash benches/vco.sh CORNER TEMP`)
 
-bias + VCO + tap loads (the output buffer's and the divider's input
-stages); range ends at band 31 at VL and band 0 at VH (0.32 and 0.68 VDD,
-the comparator thresholds), after a 40 ns settle; overlap as a lower bound
-from bands 10 apart, after 24 ns (doc/notes/vco.md, section 3); KLU and 40
-steps a cycle. The six corner-temperature points are the sign-off run's
-(`.ci/run` on a clean clone of commit 8eb2e0c, bench `vco`, 2026-12-22),
-tt 27 C by hand (`bash benches/vco.sh tt 27`, build/run/vco-tt-T27 of the
-VCO's design runs); all schematic. Largest step from Vmid sweeps of the
-bands (section 4 of the VCO notes) and Kvco from `bash benches/vco_gain.sh`
-(section 8).
+bias + extracted VCO + tap loads (the output buffer's and the divider's
+input stages); range ends at band 31 at VL and band 0 at VH (0.32 and 0.68
+VDD, the comparator thresholds), after a 40 ns settle; overlap as a lower
+bound from bands 10 apart, after 24 ns (doc/notes/vco.md, section 3); KLU
+and 40 steps a cycle. Extracted, bench vco; the schematic's columns are the
+schematic with estimated loads and the fixed node MIMs the loop was first
+designed on (`.ci/run` on 8eb2e0c):
 
-| point | f_low MHz (row <= 400) | f_high MHz (row >= 800) | least overlap % (row >= 3), bound | largest step % | Kvco at Vmid near 800 MHz, MHz/V |
-|---|---|---|---|---|---|
-| tt 27 C | 248.6 | 1399.6 | >= 35.2 | 3.73 | 768 |
-| tt -40 C | 260.4 | 1488.3 | >= 29.6 | | 741 |
-| tt 125 C | 227.3 | 1292.3 | >= 41.0 | | 810 |
-| ss -40 C | 196.4 | 1159.3 | >= 16.1 | 4.09 | 674 |
-| ss 125 C | 179.7 | 1034.5 | >= 23.6 | 3.97 | 685 |
-| ff -40 C | 338.7 | 1869.8 | >= 46.2 | 3.56 | 812 |
-| ff 125 C | 292.2 | 1700.6 | >= 55.1 | | 878 |
+| point | f_low MHz (row <= 400) | f_high MHz (row >= 800) | least overlap % (row >= 3), bound | schematic f_low / f_high MHz |
+|---|---|---|---|---|
+| tt -40 C | 259.9 | 1357.9 | >= 34.7 | 260.4 / 1488.3 |
+| tt 125 C | 226.5 | 1171.6 | >= 43.7 | 227.3 / 1292.3 |
+| ss -40 C | 197.0 | 1085.8 | >= 21.6 | 196.4 / 1159.3 |
+| ss 125 C | 180.3 | 966.6 | >= 31.4 | 179.7 / 1034.5 |
+| ff -40 C | 335.5 | 1664.6 | >= 49.3 | 338.7 / 1869.8 |
+| ff 125 C | 289.0 | 1483.1 | >= 59.1 | 292.2 / 1700.6 |
 
-Headroom for extraction (the bench's `band0_vh_mhz` and `band31_vl_mhz`):
-band 0 at VH 1034.5 MHz at ss 125 C (aim >= 1025), band 31 at VL
-338.7 MHz at ff -40 C (aim <= 385). Drift at band 16, Vmid, over -40..125 C
-+-7.05 % (`bash benches/vco.sh drift`; +-5.0 to +-10.9 % over the range
-ends). A band step settles within 0.011% of final in 100 ns at tt, ss and
-ff (`bash benches/vco_step.sh`); after EN the ring starts 70-110 ns late and
-is 0.6-1.1% from final at 300 ns (the V-to-I's slew and its input's kick on
-VCTRL), against an aim of 0.02% at 100 ns, which stays open; the logic
-waits 2048 reference cycles after EN (`bash benches/vco_start.sh`: the
-filtered current settles in 42-53 us). VCO power 5.86 mW at 800 MHz (tt,
-limit 6). The current chain's frequency noise at 800 MHz is at most
-32.0 Hz/rtHz over 1-12.5 MHz at the seven points (aim 35; estimate from
-.noise, `bash benches/vco_chain_noise.sh`). [Tuning curves](doc/plots/vco_tuning.png)
-(tools/plot_vco_tuning.py).
+The drawn ring's nodes carry 69-72 fF of wiring where the schematic
+estimated 23 fF; the fixed node MIMs (36 fF a node) left the schematic and
+the layout, the wiring taking their place (doc/failures.md, vco 35), so
+band 0 at VH keeps 21 % over the row at ss 125 C. Earlier design figures
+on the schematic with estimated loads (doc/notes/vco.md): drift at band
+16, Vmid, over -40..125 C +-7.05 %; a band step settles within 0.011 % in
+100 ns; after EN the ring starts 70-110 ns late and is 0.6-1.1 % from
+final at 300 ns, against an aim of 0.02 % at 100 ns, which stays open; the
+logic waits 2048 reference cycles after EN. VCO power 5.86 mW at 800 MHz
+(tt, limit 6); the current chain's frequency noise at most 32.0 Hz/rtHz
+over 1-12.5 MHz (aim 35; `bash benches/vco_chain_noise.sh`). [Tuning
+curves](doc/plots/vco_tuning.png) (tools/plot_vco_tuning.py, schematic).
 
 ### 4. Duty at 800 MHz into 1 pF (`bash benches/duty.sh CORNER`)
 
-VCO + output buffer with its duty loop + 1 pF, untrimmed, the sign-off run
-(`.ci/run` on a clean clone of commit 8eb2e0c, bench `duty`, 2026-12-22;
-each run started from a settled ring's state, doc/notes/lpf-wcomp-outbuf.md,
-section 5; schematic): 50.34-50.36% (tt), 50.30-50.38% (ss), 50.42-50.50%
-(ff); 20 mismatch samples 49.76-50.95% (tt) and 49.61-50.91% (ss); row
-45-55%.
+Extracted VCO + output buffer with its duty loop + 1 pF, untrimmed, bench
+duty (each run started from a settled ring's state, benches/duty_ext.sh,
+generated; doc/notes/extraction.md): 50.36-50.37 % (tt), 50.23-50.26 %
+(ss), 50.40-50.51 % (ff); 20 mismatch samples 49.92-50.96 % (tt) and
+49.75-50.89 % (ss); row 45-55 %.
 
 ### 5. Control logic (rtl/, `make -C rtl all`)
 
@@ -226,15 +218,76 @@ and 5 with the planted fault tests/faults/reset_x.patch.
 
 The logic's self-checking bench (build/bin/logic_bench, row logic_bench;
 doc/notes/logic-bench.md) closes the logic's loops around the model on the
-tt fit (tests/cases/fit-tt, made by `bash benches/model.sh tt`): cold start
+tt fit (tests/cases/fit-tt, made by `bash benches/model.sh tt` on the
+extracted VCO; generated, its generator named in each file): cold start
 to N 16, 24, 32; N changes by one and across the range; tracking through
 ramps; a staircase of one-step writes N 16 to 32 and back at -40 and 125 C
 with no band search; 16 starting phases at N 16 and 32; a target beyond
 every band (cal_err, no hang); NDIV 0, 15, 33, 63, 80, 255 refused; feedback
-edges within +-20 ps of the reference with seeded jitter. `bash
-benches/logic.sh`, 2026-12-21: 0 failed of 58 checks.
+edges within +-20 ps of the reference with seeded jitter. Bench logic:
+0 failed of 58 checks; reset test 0 unknown output bits.
 
-### 6. Blocks (each block's bench; doc/notes/)
+### 6. The drawn VCO (`signoff run signoff/vco.toml`; layout/, doc/notes/layout.md)
+
+layout/vco.tcl (with layout/vco_bank.tcl for the three banks, the gate
+drivers and the plate-bias replica) places the kit's own Magic device
+generators and wires them by coordinates; `make layout` builds
+build/layout/vco.gds. Figures from the extracted layout (Magic,
+capacitance only) fed by the bias block's schematic, `signoff run -j 2
+signoff/vco.toml` in the same CI run:
+
+| figure | value |
+|---|---|
+| DRC (KLayout deck and Magic's full rules) | 0 errors |
+| LVS (netgen, against circuits/vco.spice) | match |
+| area | 61 037 um2 (289.8 x 210.7 um) |
+| reach_high: band 0 at VH, MHz (row >= 800), tt / ss / ff at -40 and 125 C | 1360.2 / 1172.8, 1087.1 / 967.5, 1667.1 / 1484.7 |
+| extraction factor, band 0 at VH: against the bare schematic; against the schematic with estimated loads the loop was first designed on | 0.60-0.65; 0.87-0.94 (doc/notes/layout.md, section 4) |
+| ring-node wiring, extracted | 69.0 / 69.3 / 71.6 fF (na / nb / nc), against 23 fF estimated |
+| layout fault tests/faults/vco_hold_gate.patch (nb's hold device gated by enb) | caught by LVS |
+
+reach_high is met at all six points but stands open on signoff/pending
+(`vco:spec:reach_high`): the bias block that feeds the VCO is not drawn.
+The fixed node MIMs (36 fF a node) left the schematic and the layout when
+the first drawn cell read 810.0 MHz at ss 125 C; the wiring takes their
+place (doc/failures.md, vco 35). ![layout](doc/plots/vco_layout.png)
+(tools/plot_layout.py on build/layout/vco.gds).
+
+### 7. The logic through the stock OpenROAD flow (bench `flow`; flow/, doc/notes/flow.md)
+
+flow/run.sh takes climb_ctrl through $FLOW_HOME's stock flow on sky130hd:
+SDC with the 25 MHz reference and the feedback clock at 117 MHz (8.55 ns:
+band 0 at VH at ff -40 C, 1869.8 MHz on the schematic, over N = 16), slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 %
+derate, timing repaired after the clock tree; then each corner timed alone
+on its own extraction. Same CI run:
+
+| figure | value |
+|---|---|
+| violations (routing DRC, antenna, unrouted nets) | 0 (0, 0, 0) |
+| setup / hold slack, slow, ns | 2.277 / 0.295 |
+| setup / hold slack, fast, ns | 6.544 / 0.108 |
+| cells (flip-flops); cell area; die | 2473 (428); 26 248 um2; 216.7 x 216.7 um |
+| run time, wall; CPU of two threads | 502 s; 688 s |
+
+![routed logic](doc/plots/flow_layout.png) (`make flow`, flow/layout.tcl).
+
+### 8. Bring-up routines (fw/, doc/notes/bringup.md)
+
+C99 routines through the register port alone (reg_read and reg_write):
+power-up, band calibration, frequency change, tracking and its monitor,
+power-down; each returns a status, and every poll is bounded by a count of
+reads. build/bin/bringup links them with the loop model through a
+register-bus shim (one reference cycle an access) and runs them from cold
+on the corner's fit: every N from 16 to 32 from cold, a sequence of
+changes up and down, tracking through temperature ramps, and a calibration
+that cannot succeed (a 100 MHz reference at N 32), which returns cal_err.
+The model bench prints bringup_failures: 0 / 0 / 0 of 62 calls failed at
+tt / ss / ff (same CI run). The routines' tests (test_bringup, 110 checks)
+include a wrong NDIV address, the enable on a wrong bit and cal_err read on
+a wrong bit, each a patch built into a copy, each of which fails.
+
+### 9. Blocks (each block's bench, schematic; doc/notes/)
 
 | block | figure | run |
 |---|---|---|
@@ -249,24 +302,32 @@ benches/logic.sh`, 2026-12-21: 0 failed of 58 checks.
 | divider | N = 16, 23, 32 exact at 400 and 800 MHz; 31 <-> 32 changes all 31 or 32; 0.147 mW at 800 MHz | benches/divider.sh |
 | divider + PFD + pump | static phase offset at the pins +7.0 ps (tt), -4.5 ps (ss), +6.5 ps (ff), trim 15 on the IRP feed | benches/divider_offset.sh |
 
-### 7. Faults planted for the sign-off (each a patch applied to a copy)
+### 10. Faults planted for the sign-off (each a patch applied to a copy)
 
-| fault | slip | row that catches it | sign-off run (8eb2e0c), tt / ss / ff |
+| fault | slip | check that catches it | sign-off run, tt / ss / ff |
 |---|---|---|---|
 | tests/faults/reset_x.patch | the trim register without reset | logic_reset | 5 unknown bits (tt) |
-| tests/faults/band_search_keep.patch | the band search keeps a bit on a count over the window only | logic_bench | 5 failed checks (tt) |
-| tests/faults/duty_ref.patch | the duty reference's lower resistor 80 um long, not 106.4 um | duty_low | duty 43.45 / 43.49 / 45.83 % |
-| tests/faults/cp_seg3.patch | the pump's segment 3 with segment 2's four units | bandwidth_low | 0.630 / 0.721 / 0.643 MHz |
+| tests/faults/band_search_keep.patch | the band search keeps a bit on a count over the window only | logic_bench | 6 failed checks (tt) |
+| tests/faults/duty_ref.patch | the duty reference's lower resistor 80 um long, not 106.4 um | duty_low | caught at tt and ss: 43.42-46.34 % (46.34 at ff) |
+| tests/faults/cp_seg3.patch | the pump's segment 3 with segment 2's four units | bandwidth_low | 0.630-0.708 MHz, every corner |
+| tests/faults/vco_hold_gate.patch (signoff/vco.toml) | ring node nb's hold device gated by enb, not EN, in the layout script | lvs | caught |
 
-### 8. Not met or not built yet
+### 11. Not met
 
-The jitter (15.8 / 18.1 / 13.7 ps at tt / ss / ff against 15, an estimate;
-the VCO's current chain, the filter's R3 and the ring's devices, with the
-attempts in doc/failures.md), the logic's flow, the drawn VCO and the
-bring-up routines stand on signoff/pending, with the review items still
-open: the transistor run's drift over 10 ps at ff and at N 16 (G6), the
-VCO's start after EN (F10), the drawn ring (F3). The staircase's aims of
-5 us and 0.5 % (section 2) are the project's own and not met.
+- The jitter estimate: 16.01 / 17.72 / 13.77 ps at tt / ss / ff
+  against 15 (the VCO's current chain, the filter's R2 and R3 and the
+  ring's devices; attempts in doc/failures.md, vco 19-34 and jitter 4-5).
+- The transistor run's start on the extraction (section 1, review G6):
+  at ss run A's phase error walks from 35 to 200 ps at band 0, 125 C
+  (drift 117.0 ps, and 11.6 ps at ff, against the aim of 10).
+- reach_high in signoff/vco.toml is met (967.6 MHz at ss 125 C) but open,
+  as the bias block that feeds the VCO is not drawn.
+- The VCO's start after EN (review F10): 0.6-1.1 % from final at 300 ns.
+- CI's budget: 181.0 CPU-minutes of simulation against 150 and
+  33 min 2 s of wall time against 30 minutes on 8 cores (review G7): the
+  extracted VCO costs two to three times the schematic's CPU.
+- The staircase's aims of 5 us and 0.5 % (section 2) are the project's own
+  and not met.
 
 ## Commands
 
@@ -277,28 +338,34 @@ root; the kit under $PDK_ROOT, ngspice, Icarus, Verilator, Yosys and the
     apt-get update && apt-get install -y g++ make python3 patch && make loop
         # the main job: builds meas/ and model/, then the model's fit and the
         # transistor loop at tt, N 32 (benches/model.sh loop), printing its
-        # figures (about 7 minutes, 7 CPU-minutes)
+        # figures; on the schematic (circuits/), as a bench run by hand
     apt-get update && apt-get install -y g++ make python3 patch && make test
-        # the tests: unit tests of meas/, model/ and rtl/, then
-        # `signoff run -j 12 signoff/climb.toml`, whole: 12 min 43 s on 8
-        # cores and 63.5 CPU-minutes of simulation with the faults' reruns
-        # (`.ci/run` on a clean clone of commit 8eb2e0c, 2026-12-22; green,
-        # SIGNOFF OPEN, 22 of 29 rows, faults 4 of 4; budget 150
-        # CPU-minutes and 30 minutes)
+        # the tests: unit tests of meas/, model/ and rtl/, `make layout`,
+        # then `signoff run signoff/vco.toml` (the drawn VCO) and
+        # `signoff run -j 12 signoff/climb.toml` (every row, the VCO
+        # extracted): 33 min 2 s on 8 cores and 181.0 CPU-minutes of
+        # simulation with the faults' reruns, and the flow's
+        # 10.0 CPU-minutes apart (`.ci/run` on a clean clone of
+        # commit de85d5d, 2026-12-22: green, SIGNOFF OPEN for both configurations: every row met but the jitter (open) and reach_high (open: bias not drawn); faults 4 of 4 and the layout fault caught)
 
 The test command is `make test`.
 
 `.ci/run` installs what it uses (g++, make, python3, patch from Debian),
-checks for the machine's tools, builds everything from source, runs
+checks for the machine's tools (ngspice, Icarus, Verilator, Yosys,
+OpenROAD and the stock flow, Magic, netgen, KLayout, signoff), builds
+everything from source, runs
 `make test`, prints each sign-off bench's wall and CPU time with their sum
-(the budget is 150 CPU-minutes of one thread), and prints signoff/pending.
+(the budget is 150 CPU-minutes of one thread; the flow's place and route
+apart), and prints signoff/pending.
 
 Other targets: `make model C=ss` (the model's fit and every model row at a
 corner), `make loop C=ff N=16` (the loop at another N), `make crossings`
 (each block's short bench at the crossings, outside CI;
 doc/notes/crossings.md), `make bench B=cp C=ss` (one block bench, benches/cp.sp, at
 one corner), `make vco C=ff T=125` (the VCO's tuning bench at a corner and
-temperature), `make duty C=ss`, `make logic`, `make corners` (the VCO at
+temperature), `make duty C=ss`, `make logic`, `make layout` (the drawn
+VCO into build/layout/), `make flow` (the logic's flow and its picture),
+`make -C model bringup` (the C routines on the model), `make corners` (the VCO at
 all six corner-temperature points), `make -C model sweep` (the loop
 analysis over the gain table), `make -C rtl all` (lint, synthesis, unit,
 directed and reset tests).
@@ -306,9 +373,11 @@ directed and reset tests).
 ## Sign-off
 
 The project needs the machine's sign-off command, `signoff` (`signoff help`):
-`make test` runs `signoff run signoff/climb.toml` over every row of the
-specification's locked limits (signoff/climb.limits.toml, a copy that is never
-edited). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
+`make test` runs `signoff run signoff/vco.toml` (the drawn VCO: DRC, LVS,
+extraction, reach, its layout fault; signoff/vco.limits.toml) and `signoff
+run signoff/climb.toml` over every row of the specification's locked limits
+(signoff/climb.limits.toml); both limits files are copies that are never
+edited. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands on signoff/pending, with its reason; that
 is where the project stands now.
 
@@ -330,7 +399,13 @@ is where the project stands now.
   climb_ctrl, with its cases (settling, ramps, sweep, agreement,
   calibration); logic_bench, the logic's self-checking bench; loopcalc, the
   small-signal analysis; their tests.
-- signoff/: climb.toml, the locked limits' copies, pending.
-- doc/: design.md (the design), design_review.rst (the review table),
+- layout/: vco.tcl and vco_bank.tcl, the Magic script of the drawn VCO
+  (`make layout`); tools/plot_layout.py draws its picture.
+- flow/: run.sh, config.mk, the SDC and hooks that take climb_ctrl
+  through the stock OpenROAD flow (bench flow).
+- fw/: the C bring-up routines, their register map and HAL; the shim and
+  cases that run them on the model are model/bringup*.
+- signoff/: climb.toml, vco.toml, the locked limits' copies, pending.
+- doc/: datasheet.rst, design.md (the design), design_review.rst (the review table),
   registers.md, blocks.md, failures.md (design failures, cause and fix),
   notes/ (each block's design notes with its measured figures), plots/.
