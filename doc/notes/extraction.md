@@ -64,7 +64,7 @@ the sensed IRP copy: IRP 4.94354 uA at Vmid, the replica's 29.66 uA.
 | name | layout | schematic it matches | extraction |
 |---|---|---|---|
 | A | layout/vco.tcl blob 9b1f2fcd08 (the drawn VCO of 2026-12-22 02:05, fixed node MIMs XC0a-c drawn) with layout/vco_bank.tcl | circuits/vco.spice with XC0a-c and the estimated wire loads | 820 devices, 1647 wiring capacitors |
-| C | the layout branch at 2b367f1 (section 7) | the layout branch's circuits/vco.spice: XC0a-c, no estimated wire loads | 796 devices, 1667 wiring capacitors |
+| C | the drawn VCO at 2b367f1 (section 7) | circuits/vco.spice at 2b367f1: XC0a-c, no estimated wire loads | 796 devices, 1667 wiring capacitors |
 | D | layout/vco.tcl as merged at cca1e6b (the fixed node MIMs gone, the bank 8 um nearer the ring; section 7.2) | circuits/vco.spice as merged: no XC0a-c, no estimated wire loads | 1685 wiring capacitors |
 
 Every run of sections 4 and 5 is on layout A. `signoff sim` writes its
@@ -324,15 +324,15 @@ Bench minutes in signoff/climb.toml for the extraction: vco 40 (was 20),
 loop 120 (was 60); model 30 and duty 10 hold twice the measured wall time
 (420-536 s for model, 44-78 s a duty run).
 
-## 7. Layout C: the layout branch as of 2b367f1 (by hand)
+## 7. Layout C: the drawn VCO as of 2b367f1 (by hand)
 
-The layout branch moved while these ran (ring devices refingered and
+The layout moved while these ran (ring devices refingered and
 contacted anew, the node MIMs' gap narrowed); it still draws the fixed
 node MIMs, which the merged schematic no longer holds, so signoff's
 extraction of it does not match circuits/vco.spice here (section 8). Its
-extraction, matched against the layout branch's own schematic (fixed
+extraction, matched against the schematic of 2b367f1 (fixed
 MIMs, no estimated wire loads; 796 devices, 1667 capacitors), was run
-with `benches/vco.sh` by hand (bias and loads as this branch's
+with `benches/vco.sh` by hand (bias and loads as 2b367f1's
 schematics; build/run/xport/vco-C-tt-T-40, vco-C-tt-T125,
 vco-C-ss-T125):
 
@@ -406,21 +406,31 @@ Lock point at 800 MHz, 27 C: band 7 at 0.893 V, Kvco 771 MHz/V, Icp
 this run's fit; `bash benches/logic.sh`: 0 failures of 58 checks,
 reset_unknown_outputs 0; `make -C model test` passes.
 
-## 8. Open
+## 8. The drawn VCO as it stands, in the sign-off run
 
-- Layout D (section 7.2) ran at tt only (vco, duty, model). Not yet on
-  it: ss and ff of every bench, the loop, the duty tables at ff (still
-  layout A's: `bash benches/duty.sh tables ff RUNDIR` after a duty run at
-  ff) and at ss (none yet).
-- Layout A misses range_high at ss 125 C (754.7 MHz); duty and model fail
-  at ss for that reach. Layout C reaches 808.7 MHz there.
-- Layouts C and D miss the jitter row at tt (16.04 and 16.07 ps against
-  15, estimates); the schematic's estimate was 15.79.
-- The loop at ff on layout A reads `locked` 0 (the correction's fit, r^2
-  0.884 against 0.9; section 5.4).
-- Not run on the extraction: loop at ss, duty's mismatch samples
-  (one at tt by hand), duty at ss (no reach), the faults.
+Layout E is layout D with the plate-bias replica as 30 devices of w 4
+(703 devices, 1685 wiring capacitors). On it the guide ratios at every
+corner (`bash benches/vco_guide_fit.sh`) and the duty bench's starts at
+tt, ss and ff (`bash benches/duty.sh tables CORNER RUNDIR`) were made
+again, the duty deck runs on KLU (the same figures to five digits at tt,
+34 % less CPU), and the loop's settling run is 14 us long (doc/failures.md,
+loop 17). `.ci/run` on a clean clone of de85d5d ran every bench at every
+corner on it: every row met but the jitter (16.01 / 17.72 / 13.77 ps, an
+estimate); the loop locked at tt, ss and ff (spur -59.4 / -59.3 / -60.4
+dBc, agreement 1.44 / 2.33 / 1.52 %, drift 2.8 / 117.0 / 11.6 ps); 181.0
+CPU-minutes of simulation and 33 min 2 s on 8 cores, over CI's budget
+(the README's results give every figure).
+
+## 9. Open
+
+- The transistor run's start at ss (band 0, 125 C): run A's phase error
+  walks from 35 to 200 ps over ten cycles (review G6).
 - The jitter estimate lists its sources device by device; on the
-  extraction a device's fingers stand apart, so its shares by source want
-  summing by connection.
-- The projected CI sum (section 6) exceeds the 150 CPU-minute budget.
+  extraction a device's fingers stand apart, and model/jitter.cpp names
+  the ring's devices by their schematic names, so on the extraction the
+  ring's share is a bound (review O17).
+- The CI budget (review G7).
+- benches/vco.sh on the schematic by hand: circuits/vco.spice now holds no
+  wiring, and the committed guide (benches/vco_guide.sh) fits the wired
+  ring, so at band 0 the run has too few time steps a cycle and fails;
+  the bare schematic wants its own guide ratios.
