@@ -697,3 +697,8 @@ scripts in benches/; the measurements are C++ (meas/); the loop model,
 its fit and its cases are C++ (model/). The review table
 (doc/design_review.rst) gives each review finding with the run that shows
 it absent, and doc/failures.md each design failure with its cause and fix.
+
+The release check, where nothing may be open, was run once by hand on
+fefbf7b: signoff/vco.toml read SIGNOFF FAIL (reach_high: the bias block
+has no layout) and signoff/climb.toml SIGNOFF FAIL (28 of 29 rows; jitter
+17.72 ps at ss against 15), with every fault caught in both.

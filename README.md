@@ -381,6 +381,13 @@ edited. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands on signoff/pending, with its reason; that
 is where the project stands now.
 
+The release check was run once by hand on fefbf7b (2026-12-22), where
+nothing may be open: `signoff run --release signoff/vco.toml` read SIGNOFF
+FAIL (spec: reach_high, bias has no layout yet; lock, DRC, LVS, pex and the
+layout fault passed), and `signoff run --release -j 12
+signoff/climb.toml` read SIGNOFF FAIL (spec 28 of 29 rows: jitter 17.72 ps
+at ss against 15; lock passed, faults 4 of 4 caught).
+
 ## Layout of the repository
 
 - circuits/: one leaf block a file (bias, pfd, cp, lpf, vco, presc45,
