@@ -699,6 +699,6 @@ its fit and its cases are C++ (model/). The review table
 it absent, and doc/failures.md each design failure with its cause and fix.
 
 The release check, where nothing may be open, was run once by hand on
-fefbf7b: signoff/vco.toml read SIGNOFF FAIL (reach_high: the bias block
+3beb948 (the benches of de85d5d): signoff/vco.toml read SIGNOFF FAIL (reach_high: the bias block
 has no layout) and signoff/climb.toml SIGNOFF FAIL (28 of 29 rows; jitter
 17.72 ps at ss against 15), with every fault caught in both.

@@ -381,7 +381,8 @@ edited. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands on signoff/pending, with its reason; that
 is where the project stands now.
 
-The release check was run once by hand on fefbf7b (2026-12-22), where
+The release check was run once by hand on 3beb948 (the benches and
+configurations of de85d5d; 2026-12-22), where
 nothing may be open: `signoff run --release signoff/vco.toml` read SIGNOFF
 FAIL (spec: reach_high, bias has no layout yet; lock, DRC, LVS, pex and the
 layout fault passed), and `signoff run --release -j 12
