@@ -71,7 +71,7 @@ so a ring pushed past VH in a transient is still counted.
 | rst_n, above, below | input delay 0 on refclk, max delay 10 ns ignoring clock latency, no hold check | asynchronous; only their wire to the first flip-flop is bounded |
 
 Port delays count from the mean clock arrival at the registers: the SDC
-takes `-reference_pin` from sign-off's helper (`at_mean_arrival`, sourced
+takes `-reference_pin` from sign-off's SDC procedure (`at_mean_arrival`, sourced
 from /opt/signoff/sdc.tcl) once the tree is built, and plain `-clock`
 before it. After clock tree synthesis the flow sources the SDC again with
 `::clock_tree_built` set, then repairs timing and legalises

@@ -337,7 +337,7 @@ simulated sensitivities and device noise:
 | ISF time points (run-in + ISF run) | 41,714 | 41,722 | 1,811 + 34,914 | 1,811 + 29,814 |
 | ISF ngspice CPU-s (run-in + ISF run) | 406.6 | 298.6 | 18.5 + 263.6 | 15.1 + 161.7 |
 | the estimate's CPU-s (`cpu_s`) | 452.8 | 328.8 | 324.3 | 215.4 |
-| ring over the lead, MHz | 812.3816 | 812.3816 | 812.3464 | 812.3464 |
+| ring over the run-in, MHz | 812.3816 | 812.3816 | 812.3464 | 812.3464 |
 | largest jump; largest fit residual, ps | 6.328; 0.0406 | 6.359; 0.0428 | 6.287; 0.0354 | 6.330; 0.0354 |
 | gate-line gain vbp; vbn, MHz/V | -1162.1; 3849.2 | -1159.6; 3848.6 | -1160.5; 3849.9 | -1158.6; 3847.9 |
 | ISF na rms; mean, 1e12 rad/C | 3.744; -0.146 | 3.726; -0.135 | 3.749; -0.183 | 3.687; -0.132 |
