@@ -4,7 +4,7 @@
 SHELL := bash
 C ?= tt
 
-.PHONY: all tools test unit signoff loop model bench vco duty logic flow corners crossings layout clean
+.PHONY: all tools test unit signoff loop model bench vco duty logic flow corners crossings layout extract clean
 all: tools
 
 # measurements and loop analysis
@@ -17,14 +17,18 @@ unit: tools
 	$(MAKE) -C meas test
 	$(MAKE) -C model test
 	$(MAKE) -C rtl all
+	bash tests/merge_fingers.sh
 
 # the drawn VCO's own sign-off (DRC, LVS, reach, its layout fault) beside
-# the whole specification's, its report printed after; twelve runs at
-# once: the loop bench's three corners start with the VCO and model
-# benches' nine, not after them
-signoff: tools layout
-	mkdir -p build; signoff run -j 2 signoff/vco.toml > build/signoff-vco.log 2>&1 & pid=$$!; \
-	  signoff run -j 12 signoff/climb.toml; rc=$$?; wait $$pid || rc=1; \
+# the whole specification's, its report printed after. No more runs than
+# cores at once: a run that shares a core with another reads up to 1.8
+# times its CPU (eight against sixteen runs, doc/notes/extraction.md)
+CORES := $(shell nproc)
+JOBS := $(shell n=$(CORES); echo $$(( n > 3 ? n - 2 : 1 )))
+VCO_JOBS := $(shell n=$(CORES); echo $$(( n > 3 ? 2 : 1 )))
+signoff: tools extract
+	mkdir -p build; signoff run -j $(VCO_JOBS) signoff/vco.toml > build/signoff-vco.log 2>&1 & pid=$$!; \
+	  signoff run -j $(JOBS) signoff/climb.toml; rc=$$?; wait $$pid || rc=1; \
 	  echo "== signoff/vco.toml"; cat build/signoff-vco.log; exit $$rc
 
 test: unit signoff
@@ -70,6 +74,13 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco.tcl < /dev/null > magic.log 2>&1
 	@grep -q '^vco: bbox' build/layout/magic.log && test -s build/layout/vco.gds \
 	  || { tail -n 20 build/layout/magic.log; echo "layout: no vco.gds (build/layout/magic.log)" >&2; exit 1; }
+
+# the drawn VCO's extraction (Magic's, written by signoff extract) with its
+# parallel fingers merged: build/layout/vco_ext.spice, which every bench
+# simulates (signoff/vco.toml, signoff/climb.toml)
+extract: layout
+	signoff extract -D vco_ext= --out build/extract/log --to build/extract signoff/vco.toml vco
+	python3 tools/merge_fingers.py build/extract/vco.spice build/layout/vco_ext.spice
 
 # outside CI: each block's short bench at the four crossings
 crossings: tools
