@@ -80,32 +80,47 @@ log "lock point at $tcorner C, N $N: band $band, VCTRL $vlock V, trim $trim, IRP
 
 # ---- bench copies of the VCO from the netlist in use (schematic or
 # extraction, its parasitic capacitors kept)
-# vco_copy NAME GATES EXTRA: the vco subcircuit renamed; GATES=1 puts the
-# starvers' gates on vbp_s and vbn_s; EXTRA's lines go before .ends. The
-# starvers and the ring's inverters are found by their nets: a P starver
-# is a PMOS gated by vbp between VDD and pa, pb or pc (an N starver: NMOS,
-# vbn, VSS and qa..qc); an inverter is gated by one ring node and drives
-# another from its stage's rail. Every stage must have each.
+# vco_copy NAME GATES EXTRA MAP: the vco subcircuit renamed; GATES=1 puts
+# the starvers' gates on vbp_s and vbn_s; EXTRA's lines go before .ends.
+# The ring's devices are found by their nets, never by their names (the
+# extraction renumbers them): stage x (a, b, c) has
+#   p   P starver: PMOS gated by vbp between VDD and px
+#   n   N starver: NMOS gated by vbn between VSS and qx
+#   ip  P inverter: PMOS gated by the stage before's node, between px and nx
+#   in  N inverter: NMOS gated by the same, between qx and nx
+# (a follows c, b follows a, c follows b). MAP gets `instance x:role` a
+# device (build/bin/jitter total weights each by its role's ISF). Every
+# stage must have each role; an instance found twice fails.
 vco_copy() {
-  awk -v name="$1" -v gates="$2" -v extra="$3" '
+  awk -v name="$1" -v gates="$2" -v extra="$3" -v map="$4" '
     function flush() { if (held != "") { print held; held = "" } }
-    function one(x, a) { return index(a, " " tolower(x) " ") > 0 }
+    # the stage whose node x (pa, qb, nc ...) is, "" when none
+    function stage(x, kind) { return (length(x) == 2 && substr(x, 1, 1) == kind && index("abc", substr(x, 2, 1))) ? substr(x, 2, 1) : "" }
+    function found(st, role) {
+      if (inst in seen) { print "jitter.sh: " inst " found twice in the vco" > "/dev/stderr"; bad = 1 }
+      seen[inst] = 1; has[st ":" role]++; print inst " " st ":" role > map }
+    BEGIN { before["a"] = "c"; before["b"] = "a"; before["c"] = "b"
+      print "# ring.map  The ring'"'"'s devices by connection (benches/jitter.sh, vco_copy)" > map }
     tolower($1) == ".subckt" && tolower($2) == "vco" { on = 1; $2 = name; held = $0; next }
     on && /^\+/ { print held; held = $0; next }
     on && tolower($1) == ".ends" { flush(); while ((getline l < extra) > 0) print l; print ".ends " name; done = 1; exit }
     on {
-      flush(); m = tolower($6); d = tolower($2); g = tolower($3); s = tolower($4)
-      if (m ~ /^sky130_fd_pr__pfet_/ && g == "vbp" && ((d == "vdd" && one(s, " pa pb pc ")) || (s == "vdd" && one(d, " pa pb pc ")))) {
-        st["p" ((d == "vdd") ? s : d)]++; if (gates == 1) $3 = "vbp_s" }
-      if (m ~ /^sky130_fd_pr__nfet_/ && g == "vbn" && ((d == "vss" && one(s, " qa qb qc ")) || (s == "vss" && one(d, " qa qb qc ")))) {
-        st["n" ((d == "vss") ? s : d)]++; if (gates == 1) $3 = "vbn_s" }
-      if (m ~ /^sky130_fd_pr__[np]fet_/ && one(g, " na nb nc ") && \
-          ((one(d, " na nb nc ") && one(s, " pa pb pc qa qb qc ")) || (one(s, " na nb nc ") && one(d, " pa pb pc qa qb qc "))))
-        st["i" substr(m, 15, 1) g]++
+      flush(); inst = tolower($1); m = tolower($6); d = tolower($2); g = tolower($3); s = tolower($4)
+      pm = m ~ /^sky130_fd_pr__pfet_/; nm = m ~ /^sky130_fd_pr__nfet_/
+      if (pm && g == "vbp" && (d == "vdd" || s == "vdd") && (st = stage(d == "vdd" ? s : d, "p")) != "") {
+        found(st, "p"); if (gates == 1) $3 = "vbp_s" }
+      else if (nm && g == "vbn" && (d == "vss" || s == "vss") && (st = stage(d == "vss" ? s : d, "q")) != "") {
+        found(st, "n"); if (gates == 1) $3 = "vbn_s" }
+      else if ((pm || nm) && (gs = stage(g, "n")) != "") {
+        st = stage(d, "n"); r = s
+        if (st == "") { st = stage(s, "n"); r = d }
+        if (st != "" && before[st] == gs && stage(r, pm ? "p" : "q") == st) found(st, pm ? "ip" : "in")
+      }
       print; next }
     END {
-      n = split("ppa ppb ppc nqa nqb nqc ipna ipnb ipnc inna innb innc", k, " ")
-      for (i = 1; i <= n; i++) if (!(k[i] in st)) { print "jitter.sh: no " k[i] " device in the vco" > "/dev/stderr"; bad = 1 }
+      n = split("a:p a:ip a:in a:n b:p b:ip b:in b:n c:p c:ip c:in c:n", k, " ")
+      for (i = 1; i <= n; i++) if (!(k[i] in has)) { print "jitter.sh: no device of role " k[i] " in the vco" > "/dev/stderr"; bad = 1 }
+      close(map)
       if (!done || bad) exit 1 }' "$netlist"
 }
 # the band as T lines through 1 kOhm
@@ -146,12 +161,12 @@ printf 'p %s %s %s %s\nn %s %s %s %s\n' "$tp" "$tm" "$te" "$dv" "$tnp" "$tnm" "$
     awk -v n=$n -v w=$w_kick '$2 == n { printf "%.6e 0\n%.6e %.6e\n%.6e 0\n", $1 - w / 2, $1, 2 * $3 / w, $1 + w / 2 }' "$idir/kicks.txt" | pwl "Ik$n" 0 $n
   done
 } > "$idir/extra.txt"
-vco_copy vco_isf 1 "$idir/extra.txt" > "$idir/jitter_vco_isf.spice" || fail "no vco with its starvers on vbp and vbn and its inverters in $netlist"
+vco_copy vco_isf 1 "$idir/extra.txt" "$idir/ring.map" > "$idir/jitter_vco_isf.spice" || fail "no vco with its starvers on vbp and vbn and its inverters in $netlist"
 # 1a. run-in: the same bench, no kicks, the gate lines unstepped, from na
 # held low; every node's voltage at its end starts the ISF run
 rdir=$idir/runin; mkdir -p "$rdir"
 printf 'Vsp vbp_s vbp 0\nVsn vbn_s vbn 0\n' > "$rdir/extra.txt"
-vco_copy vco_isf 1 "$rdir/extra.txt" > "$rdir/jitter_vco_isf.spice" || fail "no vco with its starvers on vbp and vbn and its inverters in $netlist"
+vco_copy vco_isf 1 "$rdir/extra.txt" "$rdir/ring.map" > "$rdir/jitter_vco_isf.spice" || fail "no vco with its starvers on vbp and vbn and its inverters in $netlist"
 isf_params() { # DIR STOP KEEP STEPS RUNIN
   {
     echo "* jitter_isf_params.spice (benches/jitter.sh): corner $corner, band $band, VCTRL $vlock V"
@@ -224,7 +239,7 @@ fdir=$top/frz; mkdir -p "$fdir"
     k=$((k + 1)); echo "Ew_$n w$k $prev hs_$n $n 0"; prev=w$k
   done
 } > "$fdir/extra.txt"
-vco_copy vco_frz 0 "$fdir/extra.txt" > "$fdir/jitter_vco_frz.spice" || fail "no vco in $netlist"
+vco_copy vco_frz 0 "$fdir/extra.txt" "$fdir/ring.map" > "$fdir/jitter_vco_frz.spice" || fail "no vco in $netlist"
 {
   echo "* jitter_frz_params.spice (benches/jitter.sh): corner $corner, $instants instants"
   echo ".param vclock=$vlock vcloop=$vc_loop"
@@ -247,7 +262,7 @@ sdir=$top/sta; mkdir -p "$sdir"
   echo "Ejp jp 0 vbp 0 $kp"
   echo "Ejn jo jp vbn 0 $kn"
 } > "$sdir/extra.txt"
-vco_copy vco_sta 0 "$sdir/extra.txt" > "$sdir/jitter_vco_sta.spice" || fail "no vco in $netlist"
+vco_copy vco_sta 0 "$sdir/extra.txt" "$sdir/ring.map" > "$sdir/jitter_vco_sta.spice" || fail "no vco in $netlist"
 {
   echo "* jitter_sta_params.spice (benches/jitter.sh): corner $corner"
   echo ".param vclock=$vlock vcloop=$vc_loop"

@@ -4,6 +4,7 @@
 #include "jitter.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -403,43 +404,73 @@ double isf_ring(const Isf& isf, const std::string& node, double theta) {
   throw Error("isf: no ring node '" + node + "'");
 }
 
-namespace {
-// xvco.xpa -> stage 'a', role "p"; roles p (XP), ip (XIxp), in (XIxn), n (XN)
-bool ring_parts(const std::string& instance, char* stage, std::string* role) {
-  const std::string pre = "xvco.";
-  if (instance.compare(0, pre.size(), pre) != 0) return false;
-  const std::string n = instance.substr(pre.size());
-  if (n.size() == 3 && n[0] == 'x' && (n[1] == 'p' || n[1] == 'n') && n[2] >= 'a' && n[2] <= 'c') {
-    *stage = n[2];
-    *role = n[1] == 'p' ? "p" : "n";
-    return true;
-  }
-  if (n.size() == 4 && n[0] == 'x' && n[1] == 'i' && n[2] >= 'a' && n[2] <= 'c' && (n[3] == 'p' || n[3] == 'n')) {
-    *stage = n[2];
-    *role = n[3] == 'p' ? "ip" : "in";
-    return true;
-  }
-  return false;
-}
-}  // namespace
-
-bool ring_device(const std::string& instance, std::string* stage_and_role) {
-  char s;
-  std::string role;
-  if (!ring_parts(instance, &s, &role)) return false;
-  if (stage_and_role) *stage_and_role = std::string(1, s) + ":" + role;
-  return true;
+std::string RingRole::name() const {
+  const std::string st(1, stage);
+  if (role == "p") return "XP" + st;
+  if (role == "n") return "XN" + st;
+  if (role == "ip") return "XI" + st + "p";
+  if (role == "in") return "XI" + st + "n";
+  throw Error("ring map: no role '" + role + "'");
 }
 
-double device_isf(const Isf& isf, const std::string& instance, double theta) {
-  char s;
-  std::string role;
-  if (!ring_parts(instance, &s, &role)) throw Error("isf: " + instance + " is not a ring device");
-  const std::string st(1, s);
-  if (role == "p") return isf_ring(isf, "p" + st, theta);
-  if (role == "n") return isf_ring(isf, "q" + st, theta);
-  if (role == "ip") return isf_ring(isf, "n" + st, theta) - isf_ring(isf, "p" + st, theta);
-  return isf_ring(isf, "n" + st, theta) - isf_ring(isf, "q" + st, theta);
+const RingRole* RingMap::find(const std::string& path, const std::string& top) const {
+  if (path.compare(0, top.size(), top) != 0) return nullptr;
+  auto it = dev.find(path.substr(top.size()));
+  return it == dev.end() ? nullptr : &it->second;
+}
+
+RingMap read_ring_map(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw Error("cannot read " + path);
+  RingMap m;
+  m.source = path;
+  std::string line;
+  size_t ln = 0;
+  while (std::getline(in, line)) {
+    ++ln;
+    const std::string at = path + ":" + std::to_string(ln);
+    const size_t hash = line.find('#');
+    if (hash != std::string::npos) line.resize(hash);
+    std::istringstream r(line);
+    std::string inst, sr, more;
+    if (!(r >> inst)) continue;  // blank
+    if (!(r >> sr) || (r >> more)) throw Error(at + ": want 'INSTANCE STAGE:ROLE'");
+    // instance: lower case, no path
+    for (char c : inst)
+      if (!(std::islower(static_cast<unsigned char>(c)) || std::isdigit(static_cast<unsigned char>(c)) || c == '_'))
+        throw Error(at + ": instance '" + inst + "' is not a lower-case name");
+    const size_t colon = sr.find(':');
+    RingRole role;
+    if (colon != 1) throw Error(at + ": '" + sr + "' is not STAGE:ROLE");
+    if (sr[0] < 'a' || sr[0] > 'c') throw Error(at + ": stage of '" + sr + "' is not a, b or c");
+    role.stage = sr[0];
+    role.role = sr.substr(2);
+    if (role.role != "p" && role.role != "ip" && role.role != "in" && role.role != "n")
+      throw Error(at + ": role of '" + sr + "' is not p, ip, in or n");
+    if (!m.dev.emplace(inst, role).second) throw Error(at + ": " + inst + " listed twice");
+  }
+  for (char st : {'a', 'b', 'c'})
+    for (const char* ro : {"p", "ip", "in", "n"}) {
+      bool seen = false;
+      for (const auto& [i, r] : m.dev) seen = seen || (r.stage == st && r.role == ro);
+      if (!seen) throw Error(path + ": stage " + std::string(1, st) + " has no device of role " + ro);
+    }
+  return m;
+}
+
+double device_isf(const Isf& isf, const RingRole& r, double theta) {
+  const std::string st(1, r.stage);
+  if (r.role == "p") return isf_ring(isf, "p" + st, theta);
+  if (r.role == "n") return isf_ring(isf, "q" + st, theta);
+  if (r.role == "ip") return isf_ring(isf, "n" + st, theta) - isf_ring(isf, "p" + st, theta);
+  if (r.role == "in") return isf_ring(isf, "n" + st, theta) - isf_ring(isf, "q" + st, theta);
+  throw Error("isf: no role '" + r.role + "'");
+}
+
+std::vector<int> isf_signs(const Isf& isf, const RingRole* r, const std::vector<double>& theta) {
+  std::vector<int> s;
+  for (double th : theta) s.push_back(r == nullptr ? 0 : device_isf(isf, *r, th) >= 0 ? 1 : -1);
+  return s;
 }
 
 // ---------------------------------------------------------------- noise tables

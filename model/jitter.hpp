@@ -151,13 +151,38 @@ class Isf {
 // node: na nb nc pa pb pc qa qb qc
 double isf_ring(const Isf& isf, const std::string& node, double theta);
 
-// The ring's named devices and the nodes their current lands on:
-//   XPa: pa;  XIap: na and pa;  XIan: na and qa;  XNa: qa   (and b, c)
-// The effective ISF, sign fixed by the device's drain-source orientation:
-//   XP: h_p,  XIp: h_n - h_p,  XIn: h_n - h_q,  XN: h_q.
-// Returns false for a device that is not one of the twelve.
-bool ring_device(const std::string& instance, std::string* stage_and_role = nullptr);
-double device_isf(const Isf& isf, const std::string& instance, double theta);
+// The ring's devices by role, found by their connections in the VCO's
+// netlist (benches/jitter.sh, vco_copy), never by their names, so the
+// schematic and the extraction alike; each stage a, b, c has four roles:
+//   p   P starver, its current into pa          h_p
+//   ip  P inverter, from pa into na             h_n - h_p
+//   in  N inverter, from na into qa             h_n - h_q
+//   n   N starver, its current out of qa        h_q
+// (stage b: pb, nb, qb; c alike). The sign is fixed by the role: a device
+// drawn with drain and source swapped turns every instant's sign alike,
+// which leaves <h_d sqrt(F)>^2 as it is.
+struct RingRole {
+  char stage = 0;     // a, b, c
+  std::string role;   // p, ip, in, n
+  std::string name() const;  // the schematic's form: XPa, XIap, XIan, XNa
+};
+// The map written beside the frozen-ring and static runs (ring.map): one
+// line a device, `INSTANCE STAGE:ROLE`, the instance as ngspice names it
+// inside the VCO (xm3, xpa); `#` starts a comment. Throws on a missing
+// file, a garbled line, an instance listed twice, or a stage missing a role.
+struct RingMap {
+  std::map<std::string, RingRole> dev;  // by instance, lower case
+  std::string source;
+  // a noise table's instance path (xvco.xm3): its role, or null when the
+  // device is not one of the ring's
+  const RingRole* find(const std::string& path, const std::string& top = "xvco.") const;
+};
+RingMap read_ring_map(const std::string& path);
+// the device's effective ISF at theta, rad/C
+double device_isf(const Isf& isf, const RingRole& r, double theta);
+// its sign at each instant (+1, -1); a device off the map (null): 0 at each,
+// the flicker then bounded (combine)
+std::vector<int> isf_signs(const Isf& isf, const RingRole* r, const std::vector<double>& theta);
 
 // ---------------------------------------------------------------- noise tables
 

@@ -314,18 +314,29 @@ int cmd_total(const std::string& dir, const std::map<std::string, std::string>& 
       }
       c.white.push_back(sp.white * s2);
       c.flick.push_back(sp.flick * s2);
-      const bool named = jitter::ring_device(d.instance);
-      const double h = named ? jitter::device_isf(isf, d.instance, theta[k]) : 0;
-      c.sign.push_back(named ? (h >= 0 ? 1 : -1) : 0);
       // the slope of the instant with the most flicker
       if (sp.flick * s2 >= *std::max_element(c.flick.begin(), c.flick.end())) c.alpha = sp.alpha;
     }
   }
+  // the ring's devices by role, found by their connections (ring.map of
+  // the frozen copy); each signed by its role's ISF, any other device on
+  // the ring's nodes bounded
+  const jitter::RingMap rmap = jitter::read_ring_map(dir + "/frz/ring.map");
   std::map<std::string, std::vector<jitter::Cyclo>> ring;  // by instance
+  std::map<std::string, std::vector<std::string>> by_role;  // XPa: its instances
   for (auto& [v, c] : cyc) {
     if (c.white.size() != K) throw Error("ring: " + v + " is not in every instant's noise");
+    const jitter::RingRole* r = rmap.find(c.instance);
+    c.sign = jitter::isf_signs(isf, r, theta);
     ring[c.instance].push_back(jitter::combine(c));
+    if (r) {
+      auto& v2 = by_role[r->name()];
+      if (std::find(v2.begin(), v2.end(), c.instance) == v2.end()) v2.push_back(c.instance);
+    }
   }
+  for (const auto& [inst, r] : rmap.dev)
+    if (!ring.count("xvco." + inst))
+      throw Error(rmap.source + ": " + inst + " (" + r.name() + ") is in no instant's noise");
   auto ring_sphi = [&](const std::string& inst, int part) {  // part 0 both, 1 white, 2 flicker
     const auto cs = ring.at(inst);
     return [cs, part](double f) {
@@ -339,16 +350,25 @@ int cmd_total(const std::string& dir, const std::map<std::string, std::string>& 
       return s;
     };
   };
-  // named ring devices one by one, the others on the ring's nodes together
-  std::vector<std::string> others;
-  for (const auto& [inst, cs] : ring) {
-    if (jitter::ring_device(inst)) {
-      auto d = ring_sphi(inst, 0);
-      add("ring " + inst.substr(5), [d, ls](double f) { return d(f) * ls.vco(f); });
-    } else {
-      others.push_back(inst);
+  // the ring's devices role by role (a role's instances together), the
+  // others on the ring's nodes together
+  for (const auto& [name, insts] : by_role) {
+    std::vector<std::function<double(double)>> ds;
+    std::string list;
+    for (const auto& i : insts) {
+      ds.push_back(ring_sphi(i, 0));
+      list += (list.empty() ? "" : " ") + i.substr(5);
     }
+    say("ring " + name + ": " + list);
+    add("ring " + name, [ds, ls](double f) {
+      double s = 0;
+      for (const auto& d : ds) s += d(f);
+      return s * ls.vco(f);
+    });
   }
+  std::vector<std::string> others;
+  for (const auto& [inst, cs] : ring)
+    if (!rmap.find(inst)) others.push_back(inst);
   {
     std::vector<std::function<double(double)>> ds;
     for (const auto& i : others) ds.push_back(ring_sphi(i, 0));
@@ -359,14 +379,21 @@ int cmd_total(const std::string& dir, const std::map<std::string, std::string>& 
     });
   }
   say("ring: " + std::to_string(K) + " frozen instants, " + std::to_string(ring.size()) +
-      " devices of the IP on its nodes; bench devices' white " + fmt(100 * bench_ring / (ip_ring + bench_ring), "%.2g") +
-      " % of the total, left out");
+      " devices of the IP on its nodes, " + std::to_string(rmap.dev.size()) + " of them the ring's own by connection (" +
+      rmap.source + "), signed; " + std::to_string(others.size()) + " others bounded; bench devices' white " +
+      fmt(100 * bench_ring / (ip_ring + bench_ring), "%.2g") + " % of the total, left out");
 
   // ---- 2. static sources: frequency noise, Hz^2/Hz
+  // the ring's own devices count in 1 (their map from the static copy)
   const jitter::NoiseTable st = jitter::read_noise(dir + "/sta/sta");
+  const jitter::RingMap smap = jitter::read_ring_map(dir + "/sta/ring.map");
+  for (const auto& [inst, r] : smap.dev) {
+    bool seen = false;
+    for (const auto& d : st.dev) seen = seen || d.instance == "xvco." + inst;
+    if (!seen) throw Error(smap.source + ": " + inst + " (" + r.name() + ") is not in " + st.source);
+  }
   double bench_sta = 0;
-  const PerFreq sp = per_instance(st, 1.0,
-                                  [&](const std::string& i) { return ip(i) && !jitter::ring_device(i); }, &bench_sta);
+  const PerFreq sp = per_instance(st, 1.0, [&](const std::string& i) { return ip(i) && !smap.find(i); }, &bench_sta);
   std::vector<double> st_w(st.f.size(), 0.0), st_fl(st.f.size(), 0.0);
   for (const auto& [inst, w] : sp.white)
     for (size_t i = 0; i < st.f.size(); ++i) {

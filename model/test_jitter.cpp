@@ -9,6 +9,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <functional>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -246,18 +247,141 @@ void isf_ring() {
   near(isf.at("na", 0.0), a + (b - a) * (0.75 / 12) / (1.0 / 12), 1e-9, "isf: linear across the cycle's end");
   near(jitter::isf_ring(isf, "nb", 0.5), isf.at("na", 0.5 - 2.0 / 3.0), 1e-12, "isf: stage b is stage a 2/3 later");
   near(jitter::isf_ring(isf, "nc", 0.5), isf.at("na", 0.5 - 1.0 / 3.0), 1e-12, "isf: stage c is stage a 1/3 later");
-  check(jitter::ring_device("xvco.xpa") && jitter::ring_device("xvco.xicn") && !jitter::ring_device("xb.xpa") &&
-            !jitter::ring_device("xvco.xmps") && !jitter::ring_device("xvco.xta1p"),
-        "ring devices: the twelve by name, in the VCO only");
-  near(jitter::device_isf(isf, "xvco.xiap", 0.3), isf.at("na", 0.3) - isf.at("pa", 0.3), 1e-12, "XIap: h_na - h_pa");
-  near(jitter::device_isf(isf, "xvco.xibn", 0.3), jitter::isf_ring(isf, "nb", 0.3) - jitter::isf_ring(isf, "qb", 0.3),
-       1e-12, "XIbn: h_nb - h_qb");
-  near(jitter::device_isf(isf, "xvco.xnc", 0.7), jitter::isf_ring(isf, "qc", 0.7), 1e-12, "XNc: h_qc");
-  throws([&] { jitter::device_isf(isf, "xvco.xmps", 0.1); }, "device_isf: not a ring device");
+  near(jitter::device_isf(isf, {'a', "ip"}, 0.3), isf.at("na", 0.3) - isf.at("pa", 0.3), 1e-12, "a:ip: h_na - h_pa");
+  near(jitter::device_isf(isf, {'b', "in"}, 0.3), jitter::isf_ring(isf, "nb", 0.3) - jitter::isf_ring(isf, "qb", 0.3),
+       1e-12, "b:in: h_nb - h_qb");
+  near(jitter::device_isf(isf, {'c', "n"}, 0.7), jitter::isf_ring(isf, "qc", 0.7), 1e-12, "c:n: h_qc");
+  throws([&] { jitter::device_isf(isf, {'a', "x"}, 0.1); }, "device_isf: no such role");
   jitter::Isf thin;
   thin.add("na", 0.1, 1);
   thin.add("na", 0.2, 1);
   throws([&] { thin.at("na", 0.5); }, "isf: under three points");
+}
+
+// ---- the ring's devices by connection: the map, and each role's ISF
+// the twelve roles of an extraction's renumbered devices; b's P starver in
+// two instances (fingers not merged)
+const char* kMap =
+    "# ring.map (benches/jitter.sh)\n"
+    "xm3 a:p\nxm17 a:ip\nxm40 a:in\nxm8 a:n\n"
+    "xm5 b:p\nxm6 b:p\nxm23 b:ip\nxm41 b:in\nxm9 b:n\n"
+    "xm11 c:p\nxm24 c:ip\nxm42 c:in\nxm12 c:n\n";
+
+void ring_map() {
+  const jitter::RingMap m = jitter::read_ring_map(tmp("map", kMap));
+  check(m.dev.size() == 13, "map: thirteen devices");
+  const jitter::RingRole* r = m.find("xvco.xm17");
+  check(r && r->stage == 'a' && r->role == "ip" && r->name() == "XIap", "map: xm17 is a:ip, XIap");
+  r = m.find("xvco.xm6");
+  check(r && r->stage == 'b' && r->role == "p" && r->name() == "XPb", "map: a second instance of b:p");
+  r = m.find("xvco.xm12");
+  check(r && r->name() == "XNc", "map: xm12 is XNc");
+  r = m.find("xvco.xm42");
+  check(r && r->name() == "XIcn", "map: xm42 is XIcn");
+  check(!m.find("xvco.xm99") && !m.find("xb.xm3") && !m.find("xm3"), "map: others, the bias's and a bare name are not the ring's");
+  throws([] { jitter::read_ring_map("/nonexistent/ring.map"); }, "map: a missing file");
+  auto bad = [](const std::string& name, const std::string& what, const std::string& from, const std::string& to) {
+    std::string t = kMap;
+    const size_t at = t.find(from);
+    if (at == std::string::npos) {
+      check(false, "map test: no '" + from + "' to replace");
+      return;
+    }
+    t.replace(at, from.size(), to);
+    throws([&] { jitter::read_ring_map(tmp(name, t)); }, what);
+  };
+  bad("m1", "map: a stage missing a role", "xm9 b:n\n", "");
+  bad("m2", "map: an instance listed twice", "xm9 b:n\n", "xm9 b:n\nxm9 c:n\n");
+  bad("m3", "map: a role not known", "xm40 a:in", "xm40 a:ix");
+  bad("m4", "map: a stage not known", "xm40 a:in", "xm40 d:in");
+  bad("m5", "map: no colon", "xm40 a:in", "xm40 ain");
+  bad("m6", "map: a third field", "xm40 a:in", "xm40 a:in 7");
+  bad("m7", "map: one field", "xm40 a:in", "xm40");
+  bad("m8", "map: a path for an instance", "xm40 a:in", "xvco.xm40 a:in");
+  throws([] { jitter::read_ring_map(tmp("m9", "# nothing\n")); }, "map: empty");
+}
+
+// a known ISF and a known flicker and white density give a known jitter
+// for a device of each role: the signs from the role's ISF combination
+void ring_roles() {
+  // na: cos, with a mean; pa and qa lag it: the four roles' effective ISFs
+  // change sign at different places, and each has a mean of its own
+  auto hn = [](double th) { return 1e12 * (0.3 + std::cos(2 * kPi * th)); };
+  auto hp = [](double th) { return 1e12 * (-0.6 + 0.8 * std::sin(2 * kPi * th)); };
+  auto hq = [](double th) { return 1e12 * (0.9 + 0.7 * std::sin(2 * kPi * th + 2.5)); };
+  jitter::Isf isf;
+  for (int i = 0; i < 400; ++i) {
+    const double th = (i + 0.5) / 400;
+    isf.add("na", th, hn(th));
+    isf.add("pa", th, hp(th));
+    isf.add("qa", th, hq(th));
+  }
+  const int K = 16;
+  std::vector<double> theta;
+  for (int k = 0; k < K; ++k) theta.push_back((k + 0.5) / K);
+  const double W = 2e-24, F = 3e-22, f1 = 1e5, fa = 1e4, fb = 12.5e6, f0 = 800e6;
+  struct Case {
+    jitter::RingRole r;
+    std::function<double(double)> h;      // the right combination, by hand
+    std::function<double(double)> wrong;  // a swapped sign or role
+  };
+  const double b = 2.0 / 3.0;
+  const std::vector<Case> cases = {
+      {{'a', "p"}, hp, hq},
+      {{'a', "ip"}, [&](double t) { return hn(t) - hp(t); }, [&](double t) { return hn(t) + hp(t); }},
+      {{'a', "in"}, [&](double t) { return hn(t) - hq(t); }, [&](double t) { return hn(t) + hq(t); }},
+      {{'a', "n"}, hq, hp},
+      {{'b', "ip"}, [&](double t) { return hn(t - b) - hp(t - b); }, [&](double t) { return hn(t) - hp(t); }},
+      {{'c', "in"}, [&](double t) { return hn(t - 1 + b) - hq(t - 1 + b); }, [&](double t) { return hn(t - b) - hq(t - b); }},
+  };
+  for (const auto& c : cases) {
+    const std::string tag = c.r.name();
+    // the frozen run's weighted output: |h_d| sqrt(S) at each instant
+    jitter::CycloDevice d;
+    d.instance = "xvco.xm1";
+    d.f1 = f1;
+    d.alpha = 1;
+    double mean = 0, mean2 = 0, wrong_mean = 0;
+    for (int k = 0; k < K; ++k) {
+      const double h = c.h(theta[k]);
+      d.white.push_back(h * h * W);
+      d.flick.push_back(h * h * F);
+      mean += h / K;
+      mean2 += h * h / K;
+      const double hw = c.wrong(theta[k]);
+      wrong_mean += (hw >= 0 ? 1 : -1) * std::fabs(h) / K;
+    }
+    d.sign = jitter::isf_signs(isf, &c.r, theta);
+    const jitter::Cyclo y = jitter::combine(d);
+    near(y.fl, mean * mean * F, 1e-6, tag + ": flicker <h_d sqrt F>^2");
+    near(y.w, mean2 * W, 1e-9, tag + ": white <h_d^2 W>");
+    // the test tells the right combination from the wrong one
+    check(std::fabs(wrong_mean * wrong_mean - mean * mean) > 0.15 * mean * mean,
+          tag + ": a swapped sign or role would read 15 % or more apart");
+    // the jitter: white and 1/f in closed form over fa..fb
+    const double want = mean2 * W / (4 * kPi * kPi) * (1 / fa - 1 / fb) +
+                        mean * mean * F * f1 / (4 * kPi * kPi) * (0.5 / (fa * fa) - 0.5 / (fb * fb));
+    const double got = jitter::integrate([&](double f) { return y.sphi(f); }, fa, fb);
+    near(jitter::jitter_s(got, f0), std::sqrt(want) / (2 * kPi * f0), 1e-4, tag + ": rms jitter");
+  }
+  // off the map: the bound <|h| sqrt F>^2, larger than the signed mean
+  const jitter::RingRole ip{'a', "ip"};
+  jitter::CycloDevice d;
+  d.f1 = f1;
+  double abs_mean = 0, mean = 0;
+  for (int k = 0; k < K; ++k) {
+    const double h = hn(theta[k]) - hp(theta[k]);
+    d.white.push_back(h * h * W);
+    d.flick.push_back(h * h * F);
+    abs_mean += std::fabs(h) / K;
+    mean += h / K;
+  }
+  d.sign = jitter::isf_signs(isf, nullptr, theta);
+  check(std::count(d.sign.begin(), d.sign.end(), 0) == K, "off the map: no sign");
+  near(jitter::combine(d).fl, abs_mean * abs_mean * F, 1e-9, "off the map: the bound");
+  d.sign = jitter::isf_signs(isf, &ip, theta);
+  check(jitter::combine(d).fl < 0.8 * abs_mean * abs_mean * F, "signed: under the bound");
+  near(jitter::combine(d).fl, mean * mean * F, 1e-6, "signed: the mean");
 }
 
 // ---- the gate lines' gain from stepped lines
@@ -367,6 +491,8 @@ int main(int argc, char** argv) {
   shares_order();
   isf_edges();
   isf_ring();
+  ring_map();
+  ring_roles();
   gate();
   inputs();
   edges_corner();

@@ -320,6 +320,13 @@ from schematic simulation (ngspice, the kit's models).
    chain had changed in benches/vco.sh and model.sh only. Fix: the level
    and the guide frequency in one sourced file, benches/vco_guide.sh;
    tt then read 15.7884 ps against 15.7885 (build/run/g-model-tt).
+7. On the extracted VCO the ring's twelve devices took the flicker bound
+   <|h| sqrt(F)>^2, not their signed ISF: 16.003 ps at tt, the ring 6.150
+   ps. Cause: build/bin/jitter knew them by the schematic's names (XPa ..
+   XIcn), which the extraction renumbers; the bench copies already found
+   them by connection. Fix: the copies write each device's stage and role
+   (ring.map), which build/bin/jitter reads and checks; 15.727 ps, the ring
+   5.389 ps (build/sim-model-tt; Jitter by source, section 5.4).
 
 ## loop
 1. The first transistor run from lock drifted 0.7% off frequency. Cause: the

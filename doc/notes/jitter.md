@@ -6,8 +6,9 @@ sensitivities and device noise**: ngspice has no periodic noise analysis
 and its devices are silent in a transient, so no transient here carries
 noise and none is read as random jitter. Sections 3 (but its last
 row), 5.1 and 5.2 are from the schematic (kit devices, junction areas,
-estimated wire loads); section 5.3 is from the extracted layout
-(layout D).
+estimated wire loads); sections 5.3 and 5.4 are from the extracted
+VCO (Magic's extraction of the drawn VCO, its fingers merged; the other
+blocks schematics).
 
 `bash benches/model.sh [tt|ss|ff]` (bench `model`) fits the loop model at
 the corner (doc/notes/model-fit.md), runs loopsim, and then
@@ -74,9 +75,15 @@ cyclostationarily per device d:
     white    S_phi(f) = <h_d^2 W_d> / (2 pi f)^2
     flicker  S_phi(f) = <h_d sqrt(F_d)>^2 (f1 / f)^alpha / (2 pi f)^2
 
-with the sign of h_d from the ISF for the twelve ring devices (XPa: h_pa;
-XIap: h_na - h_pa; XIan: h_na - h_qa; XNa: h_qa; b and c alike), and for
-any other device on the ring's nodes the bound <|h_d| sqrt(F_d)>^2.
+with the sign of h_d from the ISF for the twelve ring devices, each found
+by its connections (section 2) and signed by its role: P starver h_p (its
+current into p), P inverter h_n - h_p (from p into n), N inverter h_n -
+h_q (from n into q), N starver h_q, on its stage's nodes (XPa: h_pa; XIap:
+h_na - h_pa; XIan: h_na - h_qa; XNa: h_qa; b and c alike). A role's
+several instances (fingers not merged) each take the role's sign; a device
+drawn with drain and source swapped turns every instant's sign alike,
+which leaves <h_d sqrt(F_d)>^2 as it is. Any other device on the ring's
+nodes takes the bound <|h_d| sqrt(F_d)>^2.
 
 ### 1.3 Static sources
 
@@ -94,8 +101,8 @@ source in series with each line's starver gates (bench copy) steps by
 +5 mV and -5 mV, 6 cycles each, after the kicks; per whole cycle the
 frequency and the gate voltages' means, cycles within 1.5 cycles after a
 step left out, and f = f0 + kp dVp + kn dVn fitted. The twelve ring devices
-and the bench's own elements are left out of this sum (the former count in
-1.2). Each device's share at 1 and 10 MHz is in the log and, for every
+(by the same connections) and the bench's own elements are left out of
+this sum (the former count in 1.2). Each device's share at 1 and 10 MHz is in the log and, for every
 device, in `jitter/sta_shares.csv` of the run. S_phi = S_f / f^2.
 
 ### 1.4 Loop sources
@@ -177,19 +184,38 @@ Every stage must have each, else the script fails. The copy renames the
 subcircuit, puts the starvers' gates on vbp_s and vbn_s where the bench
 steps them, and adds the bench's sources and E sources before `.ends`.
 The nets na nb nc, pa pb pc, qa qb qc, vbp and vbn are named in both
-netlists. The signed device ISF of section 1.2 (h_pa for a P starver and
-so on) is taken where the device names are the schematic's (XPa, XIap,
-XIan, XNa and their b and c); on the extraction, whose devices are
-renumbered, every device on the ring's nodes takes the bound
-<|h_d| sqrt(F_d)>^2 (the log's "ring, other devices on its nodes").
+netlists. Stage x (a, b, c) has four roles, found by connection alone:
+
+| role | device | gate | between |
+|---|---|---|---|
+| p | PMOS | vbp | VDD and px |
+| ip | PMOS | the stage before's node | px and nx |
+| in | NMOS | the stage before's node | qx and nx |
+| n | NMOS | vbn | VSS and qx |
+
+(a follows c, b follows a, c follows b; drain and source either way). Each
+copy writes `ring.map` beside its deck, a line a device, `INSTANCE
+STAGE:ROLE` (the extraction's `xm66 a:ip`, the schematic's `xiap a:ip`);
+a device found twice, or a stage without one of its roles, stops the
+script. `build/bin/jitter total` reads the frozen copy's map for the
+signed ISF of section 1.2 and the static copy's for section 1.3; it fails
+on a garbled map, an instance listed twice, a stage missing a role, or a
+mapped device missing from a noise table. Its log lists each role's
+instances (`ring XIap: xm66`), and the shares are by role (`ring XIap`),
+so the schematic and the extraction read alike.
 
 Code: model/jitter.hpp, model/jitter.cpp (the equations above),
 model/jitter_main.cpp (`build/bin/jitter isf DIR`, `build/bin/jitter total
-DIR --fit FIT --cal CAL`), model/test_jitter.cpp (`make -C model test`: 82
+DIR --fit FIT --cal CAL`), model/test_jitter.cpp (`make -C model test`: 125
 checks: a known ISF with a known white density and with a 1/f density, a
 first-order loop's closed form, the filter's transfers, shares in both
 orders, an ISF from synthetic edges with drift in both signs, the gate
-gain, the stage rotation, missing and garbled inputs, the command).
+gain, the stage rotation, the ring map read right (a role in two
+instances) and refused when missing, garbled, with a device twice or a
+stage without a role, a device of each role with a known ISF and known
+white and flicker noise giving its closed-form jitter (the signs of a
+swapped combination or stage read 15 % or more apart), the bound off the
+map, missing and garbled inputs, the command).
 Plot: tools/plot_phase_noise.py.
 
 ## 3. Checks by hand (tt, on the committed fit tests/cases/fit-tt, with the first current chain)
@@ -211,7 +237,7 @@ Plot: tools/plot_phase_noise.py.
    stages' symmetry; kicks of 5 fC, linear (section 3).
 3. The flicker of devices other than the twelve ring devices on the ring's
    nodes is bounded (mean of |h| sqrt(F)), not signed; they are under
-   0.01 % of the total.
+   0.01 % of the total (0.0032 % on the extraction at tt, section 5.4).
 4. White parts read at 100 kHz to 10 MHz are taken flat up to the ring's
    harmonics (the kit's thermal noise is).
 5. The static gain on each gate line is the ring's response within a
@@ -382,6 +408,53 @@ from kicks spread over the cycle. Tried and not taken: 12 kicks each on
 pa and qa (build/x/j4, with the run-in and the spacing): 26,532 time
 points (11 % fewer), jitter 16.088 ps, but qa's rms 2.611 (+6.7 %) and
 pa's mean 0.284 (-9 %) against 16 kicks: outside the 2 % held for na.
+
+### 5.4 The ring's devices by connection on the extraction (tt, 2026-12-22)
+
+An estimate from simulated sensitivities and device noise on the
+extracted VCO (build/layout/vco_ext.spice after `make tools layout
+extract`; the other blocks schematics). Both runs `signoff sim
+signoff/climb.toml model --corner tt --out build/sim-model-tt`, on the
+same tree and layout: before, with the ring's devices known by their
+schematic names (none of which the extraction keeps, so all twelve took
+the bound of section 1.2); after, with the map of section 2. The
+extraction's map: XPa..XPc xm31, xm34, xm3; XIap..XIcp xm66, xm23, xm42;
+XIan..XIcn xm154, xm78, xm89; XNa..XNc xm8, xm53, xm6 (one instance a
+role, the fingers merged). The ISF run, its 56 kicks and the gate-line
+gains are the same in both (the copies are the same decks).
+
+| figure | before (names) | after (connections) |
+|---|---|---|
+| jitter, ps (row 15) | 16.003 | 15.727 |
+| static sources (the VCO's current chain and bias), ps, % | 12.638, 62.4 % | 12.638, 64.6 % |
+| filter R2 and R3, ps, % | 7.523, 22.1 % | 7.523, 22.9 % |
+| ring's own devices, ps, % | 6.150, 14.8 % (all bounded) | 5.389, 11.7 % (signed) |
+| of which N starvers XNa, XNb, XNc | | 2.620, 2.602, 2.585 |
+| P starvers XPa, XPb, XPc | | 1.095, 1.097, 1.078 |
+| N inverters XIan, XIbn, XIcn | | 1.056, 0.947, 0.948 |
+| P inverters XIap, XIbp, XIcp | | 0.889, 0.842, 0.865 |
+| other devices on the ring's nodes, bounded | in the row above | 0.089, 0.0032 % |
+| pump; reference, PFD, divider; output path, ps | 1.398; 0.126; 0.061 | the same |
+| ring's devices at 1 MHz: white; flicker, dBc/Hz; their flicker corner | -101.0; -108.0; 216 kHz | -101.0; -115.1; 59.2 kHz |
+| free-running VCO at 1 MHz, dBc/Hz; its flicker corner | -93.3; 286 kHz | -93.5; 253 kHz |
+| the estimate's CPU-s; the bench's wall, s | 119.2; 168 | 107.3; 147 |
+
+Only the ring's flicker moves: the bound takes <|h_d| sqrt(F_d)>, the
+signed form <h_d sqrt(F_d)>, and the white parts are the same. The signed
+ring share, 5.39 ps, stands beside the schematic's 5.52 ps at tt (section
+5.1, other lock point). The twelve devices also leave the static sum,
+where they were 0.0001 % (the static group unchanged to the digit).
+The row is still missed at tt, by 0.73 ps.
+
+The same bench on the schematic (the committed circuits/vco.spice in
+place of the extraction, sign-off's tt header, the fit above;
+`SIGNOFF_HEADER=... SIGNOFF_NETLIST=build/run/cells_sch.spice
+FIT_DIR=build/sim-model-tt/spec/model/tt/fit bash benches/jitter.sh tt
+build/run/jit-sch-tt`) maps XPa..XNc to themselves, and its total read by
+the name-based build/bin/jitter of the tree before gives the same
+26.389 ps and every device's share to the digit. That run is a check of
+the mapping, not a figure of the design: the extraction's lock point puts
+the schematic's faster ring at 1157 MHz.
 
 ## 6. What it says, and what is open
 
