@@ -415,8 +415,8 @@ An estimate from simulated sensitivities and device noise on the
 extracted VCO (build/layout/vco_ext.spice after `make tools layout
 extract`; the other blocks schematics). Both runs `signoff sim
 signoff/climb.toml model --corner tt --out build/sim-model-tt`, on the
-same tree and layout: before, with the ring's devices known by their
-schematic names (none of which the extraction keeps, so all twelve took
+same layout: before, on the tree of f317ebc (run in a copy of it), with
+the ring's devices known by their schematic names (none of which the extraction keeps, so all twelve took
 the bound of section 1.2); after, with the map of section 2. The
 extraction's map: XPa..XPc xm31, xm34, xm3; XIap..XIcp xm66, xm23, xm42;
 XIan..XIcn xm154, xm78, xm89; XNa..XNc xm8, xm53, xm6 (one instance a
