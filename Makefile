@@ -67,13 +67,17 @@ bench:
 corners: tools
 	for c in tt ss ff; do for t in -40 125; do bash benches/vco.sh $$c $$t || exit 1; done; done
 
-# the drawn VCO: build/layout/vco.gds (layout/vco.tcl sources layout/vco_bank.tcl)
+# the drawn VCO and bias block: build/layout/vco.gds (layout/vco.tcl sources
+# layout/vco_bank.tcl) and build/layout/bias.gds (layout/bias.tcl)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vco.tcl < /dev/null > magic.log 2>&1
 	@grep -q '^vco: bbox' build/layout/magic.log && test -s build/layout/vco.gds \
 	  || { tail -n 20 build/layout/magic.log; echo "layout: no vco.gds (build/layout/magic.log)" >&2; exit 1; }
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bias.tcl < /dev/null > magic-bias.log 2>&1
+	@grep -q '^bias: bbox' build/layout/magic-bias.log && test -s build/layout/bias.gds \
+	  || { tail -n 20 build/layout/magic-bias.log; echo "layout: no bias.gds (build/layout/magic-bias.log)" >&2; exit 1; }
 
 # the drawn VCO's extraction (Magic's, written by signoff extract) with its
 # parallel fingers merged: build/layout/vco_ext.spice, which every bench

@@ -9,6 +9,12 @@
 + PRE PREB SEL0 SEL1 CLK FB ABOVE BELOW VCTRL
 * bias; IB_CP and IR_CP are spares, open (a mirror output open draws nothing)
 xbias VDD VSS EN ib_cmp ib_cp ib_vco ir_cp ir_vco bias
+* bias's output routes, estimated (0.15 fF/um)
+Cwo1 ib_cmp VSS 45f $ route to wcomp, 300 um
+Cwo2 ib_cp VSS 8f   $ spare output stub, 50 um
+Cwo3 ib_vco VSS 30f $ route to vco, 200 um
+Cwo4 ir_cp VSS 23f  $ spare output stub, 150 um
+Cwo5 ir_vco VSS 30f $ route to vco, 200 um
 xpfd VDD VSS REF FB up upb dn dnb pfd
 * pump reference: the ring's summed current, IRP = I_sum / 54
 xcp VDD VSS EN up upb dn dnb T0 T1 T2 T3 T4 irp cpout cp
@@ -29,5 +35,5 @@ Cw_dnb   dnb   VSS 5f   $ 30 um
 Cw_cp    cpout VSS 8f   $ 50 um, pump to filter
 Cw_irp   irp   VSS 23f  $ 150 um, VCO to pump
 Cw_vtap  vtap  VSS 15f  $ 100 um, comparator ladder to filter
-* bias's routes: circuits/bias.spice; the VCO's taps and input: circuits/vco.spice
+* the VCO's taps and input: circuits/vco.spice
 .ends pll
