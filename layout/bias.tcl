@@ -6,8 +6,8 @@
 # units: um; the kit's own device generators (sky130A.tcl), wires by coordinate
 #
 # plan, left to right: enable and start-up switches, beta-multiplier core
-# with the vbp mirror row, V/R OTA with the vgr mirror row, R_R with the
-# Miller MIM, Rz, the V/R ladder with its tap MIM. As layout/vco.tcl: one
+# with the vbp mirror row, V/R OTA with the vgr mirror row and the tap
+# MIM, R_R with the Miller MIM, Rz, the V/R ladder. As layout/vco.tcl: one
 # vertical metal3 track a net in each column, metal2 rows from each device's
 # terminals to the tracks, metal4 rows joining the columns in a channel below.
 # env: BIAS_DEBUG prints placements and tracks
@@ -39,7 +39,10 @@ proc via3 {x y} { crect via3 $x $y 0.16 0.16 }
 # raw: the generator's drawing without its size check (w 1 resistors)
 proc place {name gen x y params {raw 0}} {
   if {$raw} {
+    # named for what it is: the 1.41 generator's cell at another width
     set cd [magic::gencell_makecell sky130::$gen {*}$params]
+    set nm [string map {. p} "bias_res_high_po_w[dict get $params w]_l[dict get $params l]_x[dict get $params nx]"]
+    if {$cd ne $nm} { cellname rename $cd $nm; set cd $nm }
   } else {
     box values 0 0 0 0
     magic::gencell sky130::$gen $name {*}$params
@@ -196,6 +199,7 @@ proc col {cname x devs {mims {}} {order {}}} {
     foreach {p n} $nets { lappend ns $n }
     set i [lsearch -exact $opts strips]
     if {$i >= 0} { set ns [concat $ns [lindex $opts [expr {$i + 1}]]] }
+    if {[is_res $t]} { foreach {k n} $opts { lappend ns $n } }
     foreach n $ns {
       if {[lsearch -exact $order $n] < 0 && [lsearch -exact $rest $n] < 0} { lappend rest $n }
     }
@@ -261,7 +265,8 @@ proc draw_col {cname y0} {
     set y [expr {$y + $h}]
     set prev $t
   }
-  # MIM: top plate by a metal4 stub from its track, bottom plate on its track
+  # MIM: top plate by a metal4 stub from its track, bottom plate on its track;
+# inside the column when these are its first two tracks
   set ytr [expr {$y + 0.4}]
   set y [expr {$y + 2.4}]  ;# 1.34 from the plate (capm.11)
   foreach m $COL($cname,mims) {
@@ -349,7 +354,8 @@ set x [col core [expr {$x + $cg}] {
 }]
 # V/R OTA: tail under the pair; the pair split A-BB-A (common centroid in
 # y, one finger width); the load pair as two fingers on one source strip;
-# the 17 vgr units in one row, Mr's four in the middle strips
+# the 17 vgr units in one row, Mr's four in the middle strips; the tap
+# filter MIM on top, at the pair's input it filters
 set x [col ota [expr {$x + $cg}] {
   {XMt   n 2 2 1 {G vbn D ntail S VSS B VSS}}
   {XMi1a n 5 2 1 {G va D no1 S ntail B VSS}}
@@ -357,26 +363,26 @@ set x [col ota [expr {$x + $cg}] {
   {XMi1b n 5 2 1 {G va D no1 S ntail B VSS}}
   {XMl   p 5 1 2 {G no1 B VDD} {strips {no1 VDD vgr}}}
   {XMR   p 5 1 17 {G vgr B VDD} {strips {IR_CP VDD IR_VCO VDD IR_VCO VDD IR_VCO VDD va VDD va VDD IR_VCO VDD IR_CP VDD IR_CP VDD}}}
-}]
+} {
+  {XCf 20 vtap VSS}
+} {VSS vtap *}]
 # R_R: nine bars in series; the Miller MIM above it, next to Rz
 set x [col rr [expr {$x + $cg}] {
   {XRR r100 1 29.6 9 {A va B VSS}}
 } {
   {XCc 14 vz vgr}
-} {* vgr vz}]
+} {vgr vz *}]
 # Rz: one 90 um bar (one device in the schematic)
 set x [col rz [expr {$x + $cg}] {
   {XRz r100 1 90 1 {A va B vz}}
 }]
 # V/R ladder: twelve equal bars in one array (alpha = 1/2 by count), its
-# switches at its ends, the tap filter MIM on top
+# switches at its ends
 set x [col rl [expr {$x + $cg}] {
   {XMlb n 2 0.15 1 {G EN D lb S VSS B VSS}}
   {XRL r69 0.69 60 12 {A lt B lb} {5 vtap}}
   {XMlt p 4 0.15 1 {G enb D lt S VDD B VDD}}
-} {
-  {XCf 20 vtap VSS}
-} {* VSS vtap}]
+}]
 
 # --- draw ------------------------------------------------------------------
 foreach c $cols { draw_col $c 0 }
