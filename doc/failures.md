@@ -691,6 +691,21 @@ from schematic simulation (ngspice, the kit's models).
    contacts back to 60 % (810). Met at all six points, 1.2 % over at ss
    125 C.
 
+## layout, bias
+1. Magic's full rules flagged metal3 spacing (met3.2 and met3.3d, 221
+   places each) and MIM to metal3 spacing (capm.11, 109), the KLayout deck
+   m3.3cd once, when the tap filter MIM XCf moved from the ladder's column
+   onto the OTA's. Cause: a MIM is drawn from its top plate's track, which was the
+   column's last, so the 20 um plate ran 2.1 um past the column's edge,
+   0.2 um from the Miller MIM XCc beside it. Fix: each MIM's two plate
+   tracks are its column's first, which keeps the plate inside the column;
+   0 errors (`signoff run -j 2 signoff/vco.toml --only drc,lvs,pex`).
+2. A Magic DRC run by hand on that layout reported 0 errors. Cause: the
+   script read bias.gds from the wrong folder, and Magic checked the empty
+   new cell it made in its place, with no error. Fix: the check prints the
+   cell's outline before it counts, and was trusted only once it caught
+   the errors of failure 1 on that layout.
+
 ## bring-up
 1. The unreachable case on a 50 MHz reference (N 32, 1.6 GHz) locked. Cause:
    band 0 reaches 1.86 GHz with VCTRL at the supply (tt fit, 27 C), and

@@ -196,3 +196,123 @@ filter capacitors and resistors.
   variable of a name it uses (Tcl resolves `set x` in `namespace eval` to
   an existing global). `layout/vco.tcl` therefore draws the bank block
   before any global of its own.
+
+## 7. Bias cell
+
+The bias block, `bias` (subckt bias of circuits/bias.spice: beta
+multiplier, start-up, EN switches, V/R reference with its OTA, ladder,
+two MIMs, current outputs), drawn alone in Magic by `layout/bias.tcl` in
+the manner of the VCO's top cell: the kit's own device generators, columns
+with one metal3 track a net, metal2 rows from each device's terminals to
+the tracks, metal4 rows joining the columns in a channel below. `make
+layout` writes `build/layout/bias.gds` beside vco.gds (log
+build/layout/magic-bias.log, 1 s). Outline 93.9 x 106.8 um, bias.area_um2
+= 10 038 um2 (`signoff run -j 2 signoff/vco.toml`, build/signoff/vco).
+
+### 7.1 Floorplan
+
+Left to right, columns 2.6 um apart, above an 11-row metal4 channel (VDD,
+VSS, EN, enb, vbn, vbp, x, vgr, va, vtap, vz):
+
+| column | holds | width x height, um |
+|---|---|---|
+| sw | XEn, XMoff2, XMoff3, XMs; XEp, XMoff1, XMoff4, XMpu | 10.0 x 23.2 |
+| core | XRs1-2; XMx; XM2 (2 fingers), XM1, XM2 (2 fingers); the vbp row: XM3, XM4, XMB1-3 | 14.6 x 48.7 |
+| ota | XMt; XMi1 (half), XMi2, XMi1 (half); XMl1-2; the vgr row: XMr, XMR1, XMR2; XCf 20 x 20 on top | 23.6 x 62.6 |
+| rr | XRR1-9, nine bars; XCc 14 x 14 on top | 15.8 x 53.1 |
+| rz | XRz, one 90 um bar | 2.1 x 97.7 |
+| rl | XMlb, XRL1-12 (twelve bars, the tap vtap after the sixth), XMlt | 14.7 x 80.1 |
+
+Ports VDD VSS EN IB_CMP IB_CP IB_VCO IR_CP IR_VCO are labelled on their
+metal3 tracks in the top cell; inner nets on theirs, for probes.
+
+### 7.2 Placement and matching
+
+- vbp row: the ten PMOS units of w 5, l 1 gated by vbp are one diffusion
+  of ten fingers. Each drain strip serves the two fingers beside it, the
+  source strips are shared: IB_CP, vbn (XM4), vbp (XM3, the diode, the
+  middle strip), IB_VCO, IB_CMP. One row, one well, the same edges for
+  every unit.
+- vgr row: the seventeen units gated by vgr likewise, one end strip a
+  single finger: IR_CP, IR_VCO x 3, va (XMr) x 2, IR_VCO, IR_CP x 2, so
+  XMr's four fingers sit on the row's two middle drain strips.
+- XM1 and XM2 (K = 4): XM2's four fingers as two devices of two, one on
+  each side of XM1 in y, so the two share a centroid; one finger width
+  (4 um) and length (2 um) throughout; XMx (same l) below them.
+- OTA pair: A-BB-A in y. XMi1 as two single fingers of 5 um (w 10 after
+  the parallel merge), XMi2 as one device of two 5 um fingers, between
+  them; the tail XMt directly below.
+- Load pair XMl1/XMl2: one diffusion of two fingers on a shared VDD strip,
+  at XMr's unit size, next to the vgr row.
+- Resistors: each an array of the kit's res_high_po generator with equal
+  bars and metal1 links at their ends, one bar a schematic device. The
+  ladder's twelve bars are one array, so alpha = 1/2 by count; its
+  switches XMlt and XMlb sit at its two ends.
+- MIMs: XCf on the OTA column, at the pair's input that it filters; XCc
+  on the R_R column, next to Rz. Each plate lies inside its column, 2 um
+  or more from unrelated metal3.
+- The switches and the start-up devices, the smallest, stand apart at the
+  left, away from the mirror rows.
+
+### 7.3 Resistor width
+
+XRs1-2, XRR1-9 and XRz are w 1 in the schematic. The kit allows only
+fixed widths of res_high_po (0.35, 0.69, 1.41, 2.85, 5.73 um: one
+generator each, and the note in its Magic technology file), and its
+generator clamps any other width to its own. These twelve bars are
+therefore the 1.41 generator's drawing made at w 1 (cells
+bias_res_high_po_w1p00_*), which Magic extracts as
+sky130_fd_pr__res_high_po w=1 and LVS matches with the schematic. Neither
+DRC deck checks the width. Open: these resistors at a kit width (w 1.41,
+length scaled for the same resistance) in the schematic, with the bias
+bench rerun; the ladder's w 0.69 bars are a kit width.
+
+### 7.4 Checks
+
+| check | result |
+|---|---|
+| Magic full rules on build/layout/bias.gds, by hand | 0 errors |
+| signoff drc (KLayout deck, Magic full rules), both cells | 0 errors |
+| signoff lvs (netgen, flattened, parallel and series merged) | match: 41 devices, 21 nets each side |
+| signoff pex | bias.wiring_fF = 460.3 (vbp 40.4, vgr 83.6, vtap 80.8, va 49.6, enb 45.9, x 18.6) |
+
+`signoff run -j 2 signoff/vco.toml --only drc,lvs,pex` (16 s) and
+`signoff extract signoff/vco.toml bias` (2 s).
+
+### 7.5 Reach on both extractions
+
+Band 0 at VH, `benches/reach.sh` on the bias block's extraction feeding
+the VCO's (extracted, capacitance only): `signoff run -j 2
+signoff/vco.toml`, build/signoff/vco/spec/reach/CORNER_temp_T,
+2026-12-22. The last column is Section 4's, with the bias schematic.
+
+| corner | T, C | bias and VCO extracted, MHz | bias schematic, MHz |
+|---|---|---|---|
+| tt | -40 | 1360.2 | 1360.6 |
+| tt | 125 | 1172.8 | 1173.1 |
+| ss | -40 | 1087.1 | 1087.3 |
+| ss | 125 | 967.5 | 967.6 |
+| ff | -40 | 1667.1 | 1667.7 |
+| ff | 125 | 1484.7 | 1485.1 |
+
+reach_high (at least 800 MHz) holds at all six points; the least is
+967.5 MHz at ss 125 C. DRC, LVS, pex and the layout fault pass in the
+same run. Its verdict is SIGNOFF FAIL on one item alone: the open row
+`vco:spec:reach_high` in signoff/pending, under which nothing fails now.
+
+The bias bench on the extraction (`SIGNOFF_HEADER` and `SIGNOFF_NETLIST`
+of that run's reach folder, `bash benches/bias.sh CORNER`, by hand,
+build/run/bias-ext-CORNER-TT) against the schematic (`bash
+benches/bias.sh CORNER T`, build/run/bias-sch-CORNER-TT): the output
+currents agree within 0.11 %, the OTA's offset within 0.03 mV; start-up
+from EN is 17-22 % slower, the most 0.568 us at ss -40 C (0.484 on the
+schematic), under the block's 2 us, from the wiring on enb and on the
+start-up node x.
+
+### 7.6 Schematic
+
+The estimated wire loads have left subckt bias: Cwvbp and Cwvgr (now
+drawn) are gone, and Cwo1-Cwo5, the routes from the bias block to the
+other blocks, stand in circuits/pll.spice beside xbias on the same nets.
+Benches that instantiate the bias block alone no longer carry those route
+loads.
