@@ -329,7 +329,8 @@ proc row4 {net y cnames {hw 0.17}} {
 set x 0
 set cg 2.6  ;# between columns: wells and guards
 
-# enable and start-up: the small devices together, away from the mirrors
+# enable and start-up: the small devices together, away from the mirrors;
+# w under 1 um: source to guard in li (no room for two metal2 rows)
 set x [col sw $x {
   {XEn    n 0.5  0.15 1 {G EN D enb S VSS B VSS} sb}
   {XMoff2 n 1    0.15 1 {G enb D vbn S VSS B VSS}}
@@ -340,8 +341,8 @@ set x [col sw $x {
   {XMoff4 p 1    0.15 1 {G EN D vgr S VDD B VDD}}
   {XMpu   p 0.42 8    1 {G enb D x S VDD B VDD} sb}
 }]
-# beta-multiplier core: Rs under M2; M2 split 2-1-2 about M1 (common
-# centroid in y: the ratio K sets the current); Mx beside M1's gate line;
+# beta-multiplier core: Rs under M2 (short nrs); M2 split 2-1-2 about M1
+# (common centroid in y: the ratio K sets the current); Mx on vbn below;
 # the ten vbp units in one row of fingers, M3 (diode) in the middle strip,
 # M4 beside it, the outputs outside (one diffusion: no edge mismatch)
 set x [col core [expr {$x + $cg}] {
