@@ -40,10 +40,10 @@
 .param c3d={c3-c3x-cw3-2f}
 .param n3={ceil(c3d/(mim_ca*(mim_max+mim_dw)**2))}
 .param s3={sqrt(c3d/n3/mim_ca)-mim_dw}
-* --- R2: w = 1 um, the bias block's R_R width; ~28 um long at 9.41 kOhm.
-* The loop gain's ratio is now R2/Rd, with Rd at w 1.41 um, so the poly's
-* width bias no longer cancels (notes, open problems).
-.param w2=1 we2={w2-0.001}
+* --- R2: w = 1.41 um, one of the kit's drawn widths, as Rd's: the loop
+* gain's ratio R2/Rd keeps the poly's width bias cancelled; ~40 um long at
+* 9.41 kOhm.
+.param w2=1.41 we2={w2-0.001}
 .param l2={(r2-rp_rh/(we2+0.1558))*we2/rp_rsh-rp_dl}
 * --- R3: w = 0.69 um (a pole, less critical); ~65 um long at 31.3 kOhm.
 .param w3=0.69 we3={w3-0.001}

@@ -509,11 +509,11 @@ Crossing by hand, `RC=high bash benches/duty.sh ff 125 1.71`:
 - c3x = 21 fF rests on a scratch ac run of the VCO as it then stood
   (20.5-20.9 fF, section 1.2), not a project bench. It wants checking
   against the revised VCO's input once its notes give it.
-- R2 is drawn at w = 1 um to match the bias block's R_R. The design's
-  loop gain is now the ratio R2/Rd (doc/design.md, section 1), and Rd is
-  drawn at w 1.41 um (circuits/vco.spice), so the poly's width bias
-  (+-0.011 um) no longer cancels: about 0.3% in the ratio at the corners
-  (an estimate from 1/w, not simulated).
+- R2 was set at w = 1 um to match the bias block's R_R; 1 um is not one
+  of the kit's drawn widths for res_high_po (0.35, 0.69, 1.41, 2.85 and
+  5.73 um), and the loop gain is the ratio R2/Rd (doc/design.md, section
+  1) with Rd at w 1.41 um. R2 is now w 1.41 um too (its length from the
+  same formula, about 40 um), so the poly's width bias cancels in R2/Rd.
 - The precharge ladder carries ~0.09 mA per um of res_high_po width
   (1.35 mA at ff); the kit's current-density rule for it was not checked.
 - The precharge levels move by the gates' charge on release (0.1-2.6 mV,
