@@ -6,10 +6,16 @@
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
+# shellcheck source=benches/vco_nets.sh
+. "$root/benches/vco_nets.sh"
 meas=$root/build/bin/meas
 loopsim=$root/build/bin/loopsim
 fail() { echo "loop.sh: $*" >&2; exit 1; }
 [ -x "$meas" ] || fail "no $meas (make -C meas)"
+# the off units' plates by bank and unit (schematic or extraction)
+vco_kind=$(vco_kind_of "${SIGNOFF_NETLIST:-$root/circuits/vco.spice}") || fail "the vco is neither the schematic nor an extraction"
+plates=""
+for bk in a b c; do for u in $(seq 1 31); do plates+=" v(xpll.xvco.$(vco_plate "$vco_kind" $bk $u))"; done; done
 # the loop model's fit at this corner (benches/model.sh loop): the band
 # search on it, and the model's answer to the transistor run
 fitdir=${FIT_DIR:-}
@@ -197,7 +203,10 @@ cd1=$top/fbcal1
 mkdir -p "$cd1"
 vtop=$vlock; vin=$vlock; vvc=$vlock; cpic=""; vcoic=""
 params "$cd1" 1 "$(awk -v t=$trel -v w=$TPASS 'BEGIN{print t + w}')"
-( cd "$root" && RUN_DIR=$cd1 timed "$cd1/times.txt" "$root/benches/run" benches/loop.sp "$corner" 2> "$cd1/run.err" ) &
+# pass 1 also writes the ring nodes and the 93 off plates (their start)
+awk -v p="$plates" '{ print } /^wrdata loop\.dat / { print "wrdata plates.dat v(xpll.xvco.na) v(xpll.xvco.nb) v(xpll.xvco.nc)" p; n++ }
+  END { exit n != 1 }' benches/loop.sp > "$cd1/loop_plates.sp" || fail "no wrdata line in benches/loop.sp"
+( cd "$root" && RUN_DIR=$cd1 timed "$cd1/times.txt" "$root/benches/run" "$cd1/loop_plates.sp" "$corner" 2> "$cd1/run.err" ) &
 pass1=$!
 
 # ---- 2. settling run: transistor PFD, pump, filter, bias; fitted oscillator ----
@@ -262,6 +271,7 @@ book fbcal "$(cpu_read "$cd1/times.txt")"
 # pass to check it: the main run's start does.
 pass=1
 freq_pass "$cd1"
+f_pass=$fpll
 # the VCO's current chain with the ring running: its slow nodes at the end
 # of pass 1 start every later run (the pump's keep the settling run's
 # cyclic state: from pass 1, its idle state, vbn walked 1.4 mV at ss)
@@ -269,16 +279,46 @@ for s in vf ps ic; do
   "$meas" value "$cd1/loop.dat" "v(xpll.xvco.$s)" > "$cd1/end-$s.txt" || fail "meas value failed on v(xpll.xvco.$s)"
   vcoic+=" v(xpll.xvco.$s)=$(fig "$cd1/end-$s.txt" value)"
 done
-f_pass=$fpll
-fpll=$(awk -v f="$fpll" -v k="$kvco" -v a="$vvc" -v i="$vin" -v c2="$c2" -v c3="$c3" -v b="$vlock" \
-  'BEGIN{printf "%.6f", f + k * ((c3 * a + c2 * i) / (c2 + c3) - b)}')
-vprev=$vlock; fprev=$f_pass; checked=1
+# the off plates where the running ring holds them. From the held start
+# (nc at 0: na high, nb low) a plate on a rising node rides up with it and
+# comes down only by its switch's leakage (tau about 60 ns at ss, 125 C,
+# band 0: the ring 3.4% fast at the start, 0.11% at 80 ns); one on na is
+# clamped into place by its switch's junction within about 40 ns. Each
+# unit's plate on na over the pass's last 5 ns gives its low level and its
+# swing per volt of na; each plate starts at that line at its own node's
+# held value (doc/notes/loop.md, section 6.3)
+pic=$(awk -v tend="$(awk -v t=$trel -v w=$TPASS 'BEGIN{print t + w}')" '
+  NR == 1 { for (i = 1; i <= NF; i++) h[i] = $i; nc = NF
+            if (h[2] != "v(xpll.xvco.na)" || h[3] != "v(xpll.xvco.nb)" || h[4] != "v(xpll.xvco.nc)" || nc != 97) exit 1; next }
+  NF != nc { exit 1 }
+  NR == 2 { for (b = 0; b < 3; b++) n0[b] = $(2 + b) }
+  $1 >= tend - 5e-9 { if (!m++) { lo = hi = $2; for (i = 5; i <= nc; i++) pl[i] = ph[i] = $i }
+    if ($2 < lo) lo = $2; if ($2 > hi) hi = $2
+    for (i = 5; i <= nc; i++) { if ($i < pl[i]) pl[i] = $i; if ($i > ph[i]) ph[i] = $i } }
+  END { if (m < 100 || hi - lo < 0.5) exit 1
+    for (b = 0; b < 3; b++) for (u = 0; u < 31; u++) { a = 5 + u; i = 5 + 31 * b + u
+      n = h[i]; sub(/^v\(/, "", n); sub(/\)$/, "", n)
+      printf " v(%s)=%.5f", n, pl[a] + (ph[a] - pl[a]) / (hi - lo) * (n0[b] - lo) } }' "$cd1/plates.dat") \
+  || fail "no plate levels read from $cd1/plates.dat"
+vcoic+=$pic
+rm -f "$cd1/plates.dat"
+# pass 2 from that start at the settled control voltage: pass 1's
+# frequency, read while the plates on nb and nc still came down, is not
+# the running ring's
+pass=2
+cd_=$top/fbcal2
+mkdir -p "$cd_"
+params "$cd_" 1 "$(awk -v t=$trel -v w=$TPASS 'BEGIN{print t + w}')"
+RUN_DIR=$cd_ sim fbcal "$root/benches/run" benches/loop.sp "$corner" 2> "$cd_/run.err" \
+  || { cat "$cd_/run.err" >&2; fail "frequency pass 2 of the transistor loop failed"; }
+freq_pass "$cd_"
+vprev=$vvc; fprev=$fpll; checked=1
 while off_carry "$fpll"; do
-  [ $pass = 3 ] && fail "the transistor VCO in the loop stays off 800 MHz by more than 0.02% ($fpll Hz)"
+  [ $pass = 4 ] && fail "the transistor VCO in the loop stays off 800 MHz by more than 0.02% ($fpll Hz)"
   k=$kvco
-  [ $pass -gt 1 ] && k=$(awk -v a="$vprev" -v b="$vvc" -v fa="$fprev" -v fb="$fpll" -v k0="$kvco" \
+  [ $pass -gt 2 ] && k=$(awk -v a="$vprev" -v b="$vvc" -v fa="$fprev" -v fb="$fpll" -v k0="$kvco" \
     'BEGIN{ s = (fb - fa) / (b - a); print (s > 0.3*k0 && s < 3*k0) ? s : k0 }')
-  [ $pass -gt 1 ] && { vprev=$vvc; fprev=$fpll; }
+  [ $pass -gt 2 ] && { vprev=$vvc; fprev=$fpll; }
   retune "$k"
   checked=0
   awk -v f="$fpll" -v t="$FTARGET" 'BEGIN{e = f/t - 1; exit !(e*e < 1e-6)}' && break

@@ -421,7 +421,44 @@ dBc, agreement 1.44 / 2.33 / 1.52 %, drift 2.8 / 117.0 / 11.6 ps); 181.0
 CPU-minutes of simulation and 33 min 2 s on 8 cores, over CI's budget
 (the README's results give every figure).
 
-## 9. Open
+## 9. The netlist the benches simulate: fingers merged
+
+Magic writes each gate finger as a device of its own: layout E extracts as
+578 transistors, 98 MIM units and 27 resistors. Fingers of one model with
+the same gate, bulk and pair of diffusion nets and equal w and l are one
+device with m = fingers: the same currents, charges and noise, evaluated
+once a time point. `make extract` (after `make layout`) has
+`signoff extract` write Magic's netlist to build/extract/vco.spice and
+tools/merge_fingers.py merge it into build/layout/vco_ext.spice, which
+signoff/climb.toml and signoff/vco.toml name as the vco cell's
+`extracted` netlist (signoff matches it against the schematic and against
+Magic's capacitance; its pex check passes with 2724 fF of wiring). Every
+wiring capacitor, resistor and port stays as Magic wrote it; each merged
+device's ad/as/pd/ps are the fingers' mean (the same summed junction area
+and perimeter) and mult = m keeps the kit's mismatch at 1/sqrt(w l m).
+676 transistors and MIM units become 382 instances (the VCO's ring and
+bias devices each one; the bank's MIM units are of 31 sizes, few merge).
+tests/merge_fingers.sh checks the merge on tests/cases/merge_fingers.spice.
+
+The same run on both netlists (`signoff sim signoff/vco.toml reach
+--corner tt`, extracted VCO and bias schematic, this machine idle,
+2026-12-22): band 0 at VH 1360.218 / 1172.833 MHz (-40 / 125 C) on Magic's
+netlist and 1360.219 / 1172.832 MHz on the merged one, in 36.5 / 29.8
+against 18.4 / 19.2 CPU-s. The loop bench at ss (`signoff sim
+signoff/climb.toml loop --corner ss`, build/sim-loop-ss) read every figure
+of the de85d5d sign-off run again (locked 1, spur -58.70 dBc, agreement
+2.32 %, drift 117.05 ps) in 902 CPU-s against 1433: its decks hold the
+whole loop, of which the VCO is about half.
+
+Load: the same reach run, eight at once on the machine's eight cores,
+took 17-20 CPU-s each; sixteen at once took 26-35 CPU-s each, as
+`cpu_s` counts the time a run holds a core while its cache and memory are
+shared with another. The de85d5d sign-off run had up to 14 runs at once
+(twelve of climb.toml, two of vco.toml). `make signoff` now starts
+signoff/climb.toml with two cores fewer than the machine's and
+signoff/vco.toml with two (one each on three cores or fewer).
+
+## 10. Open
 
 - The transistor run's start at ss (band 0, 125 C): run A's phase error
   walks from 35 to 200 ps over ten cycles (review G6).
