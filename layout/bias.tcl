@@ -36,20 +36,12 @@ proc via2 {x y} { crect via2 $x $y 0.14 0.14 }
 proc via3 {x y} { crect via3 $x $y 0.16 0.16 }
 
 # --- one generated device, its origin at (x, y)
-# raw: the generator's drawing without its size check (w 1 resistors)
-proc place {name gen x y params {raw 0}} {
-  if {$raw} {
-    # named for what it is: the 1.41 generator's cell at another width
-    set cd [magic::gencell_makecell sky130::$gen {*}$params]
-    set nm [string map {. p} "bias_res_high_po_w[dict get $params w]_l[dict get $params l]_x[dict get $params nx]"]
-    if {$cd ne $nm} { cellname rename $cd $nm; set cd $nm }
-  } else {
-    box values 0 0 0 0
-    magic::gencell sky130::$gen $name {*}$params
-    set cd [instance list celldef $name]
-    select cell $name
-    delete
-  }
+proc place {name gen x y params} {
+  box values 0 0 0 0
+  magic::gencell sky130::$gen $name {*}$params
+  set cd [instance list celldef $name]
+  select cell $name
+  delete
   box values [u $x] [u $y] [u $x] [u $y]
   getcell $cd child 0 0 parent [u $x] [u $y]
   identify $name
@@ -67,10 +59,11 @@ array set K {
 array set SHIFT {n 0.155 p 0.18}
 proc one_side {t l nf} { return [expr {$l >= 0.3 || $nf == 1}] }
 array set GEN { n sky130_fd_pr__nfet_01v8  p sky130_fd_pr__pfet_01v8 }
-# resistor kinds: generator, bar width, bar pitch (0.48 apart)
+# resistor kinds: generator, bar width, bar pitch (0.48 apart); the kit's
+# drawn widths only (r141 as the VCO's Rd)
 array set RK {
   r69  {sky130_fd_pr__res_high_po_0p69 0.69 1.17}
-  r100 {sky130_fd_pr__res_high_po_1p41 1.00 1.48}
+  r141 {sky130_fd_pr__res_high_po_1p41 1.41 1.89}
 }
 proc is_res {t} { return [info exists ::RK($t)] }
 
@@ -158,8 +151,7 @@ proc fet {name t w l nf cx cy nets {opts {}}} {
 # taps {k net}: the link after bar k (from 0) brought out as net
 proc res {name t l nx cx cy a b {taps {}}} {
   lassign $::RK($t) gen w pitch
-  # w 1 has no generator of its own: the 1.41 one's drawing at w 1
-  place $name $gen $cx $cy [list w $w l $l nx $nx] [expr {$t eq "r100"}]
+  place $name $gen $cx $cy [list w $w l $l nx $nx]
   set yt [expr {$cy + $l / 2.0 + 1.0}]
   set yb [expr {$cy - $l / 2.0 - 1.0}]
   set xk {}
@@ -346,7 +338,7 @@ set x [col sw $x {
 # the ten vbp units in one row of fingers, M3 (diode) in the middle strip,
 # M4 beside it, the outputs outside (one diffusion: no edge mismatch)
 set x [col core [expr {$x + $cg}] {
-  {XRs  r100 1 12 2 {A nrs B VSS}}
+  {XRs  r141 1.41 17.37 2 {A nrs B VSS}}
   {XMx  n 1 2 1 {G vbn D x S VSS B VSS}}
   {XM2a n 4 2 2 {G vbn D vbp S nrs B VSS}}
   {XM1  n 4 2 1 {G vbn D vbn S VSS B VSS}}
@@ -369,13 +361,13 @@ set x [col ota [expr {$x + $cg}] {
 } {VSS vtap *}]
 # R_R: nine bars in series; the Miller MIM above it, next to Rz
 set x [col rr [expr {$x + $cg}] {
-  {XRR r100 1 29.6 9 {A va B VSS}}
+  {XRR r141 1.41 42.19 9 {A va B VSS}}
 } {
   {XCc 14 vz vgr}
 } {vgr vz *}]
-# Rz: one 90 um bar (one device in the schematic)
+# Rz: one 127.38 um bar (one device in the schematic)
 set x [col rz [expr {$x + $cg}] {
-  {XRz r100 1 90 1 {A va B vz}}
+  {XRz r141 1.41 127.38 1 {A va B vz}}
 }]
 # V/R ladder: twelve equal bars in one array (alpha = 1/2 by count), its
 # switches at its ends

@@ -17,11 +17,12 @@ and ff at 125 C with 1.71 V. Plots: `doc/plots/bias_ir.png`,
 `bias VDD VSS EN IB_CMP IB_CP IB_VCO IR_CP IR_VCO`
 
 - Beta multiplier: M1 is NMOS W/L 4/2; M2 is 4 x M1 (K = 4) with Rs = 2 x
-  res_high_po w 1, l 12 (about 8.5 k). The PMOS mirror uses units of W/L
-  5/1. The kit's pfet_01v8 has |Vth| near 1 V, and a wide PMOS at L 2 needs
-  VSG 1.2-1.3 V at 10 uA. That leaves too little headroom at 1.71 V, so the
-  mirrors use L 1 um, about 7 x Lmin (R8). Rs is set so that the core gives
-  10.0 uA at tt. IB_CMP, IB_CP and IB_VCO are each 2 units (10 uA).
+  res_high_po w 1.41, l 17.37 (8.56 k at tt, 27 C). The PMOS mirror uses
+  units of W/L 5/1. The kit's pfet_01v8 has |Vth| near 1 V, and a wide PMOS
+  at L 2 needs VSG 1.2-1.3 V at 10 uA. That leaves too little headroom at
+  1.71 V, so the mirrors use L 1 um, about 7 x Lmin (R8). Rs is set so that
+  the core gives 10.0 uA at tt. IB_CMP, IB_CP and IB_VCO are each 2 units
+  (10 uA).
 - Start-up: a weak PMOS pull-up (0.42/8, on only while EN = 1) holds node x
   high while vbn is low. Ms (on x) then pulls the PMOS diode down. Mx (on
   vbn) sinks more than the pull-up once the core runs, and this turns Ms
@@ -32,18 +33,25 @@ and ff at 125 C with 1.71 V. Plots: `doc/plots/bias_ir.png`,
   0.4992-0.4995, set by the on-resistances of the ladder's enable switches.
   The OTA has an NMOS input pair (W/L 10/2), a PMOS mirror load at the same
   density as Mr, and a 5 uA tail copied from M1. It drives the gate of Mr
-  (4 units), which forces VDD/2 across R_R = 9 x res_high_po (w 1,
-  l 29.6), about 90 k. IREF = 10 uA. IR_CP = 5 units (12.5 uA) and IR_VCO =
+  (4 units), which forces VDD/2 across R_R = 9 x res_high_po (w 1.41,
+  l 42.19), about 90 k. IREF = 10 uA. IR_CP = 5 units (12.5 uA) and IR_VCO =
   8 units (20 uA). Why an NMOS pair: a PMOS pair at a 0.45-0.6 V common
   mode would need VSG ~1.1 V plus the tail's headroom, which 1.71 V does not
   have. At VDD/2 an NMOS pair leaves about 0.25 V for its tail.
 - Compensation: a Miller capacitor of 0.4 pF (MIM 14 x 14) across Mr, with a
-  nulling resistor of about 30 k (res_high_po w 1, l 90). Loop gain, from a
-  break at the OTA's input (scratch ac run, same subcircuit): 61-65 dB at
-  DC, unity gain at 14/20/29 MHz and phase margin 95 deg at ss/tt/ff, with
-  -180 deg at 106-177 MHz.
+  nulling resistor of about 30 k (res_high_po w 1.41, l 127.38). Loop gain,
+  from a break at the OTA's input (scratch ac run, same subcircuit): 61-65
+  dB at DC, unity gain at 14/20/29 MHz and phase margin 95 deg at ss/tt/ff,
+  with -180 deg at 106-177 MHz.
 - EN low: vbp and vgr are pulled to VDD, vbn and x to VSS, and the ladder is
   opened at both ends. Outputs are off.
+- Resistor widths: w 1.41, a width the kit draws, for Rs, R_R and Rz;
+  each length gives the resistance of the w 1 bar the block was tuned
+  with, at tt, 27 C, within 0.02 %. The figures below were run with those
+  w 1 bars; at w 1.41 the output currents move by at most 0.72 % (IB) and
+  0.37 % (IR), at ss 125 C, over the six corner-temperature points (VCO
+  layout: design notes, Section 7.3). The loop gain above is of the w 1
+  Rz and was not rerun; Rz's body area doubles (180 against 90 um2).
 - Wire loads: 6 fF on vbp and on vgr (40 um each). On the outputs, by route
   length: 45 fF (wcomp, 300 um), 30 fF (vco, 200 um), 23 fF (cp, 150 um)
   and 8 fF (spare).

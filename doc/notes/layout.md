@@ -206,8 +206,9 @@ the manner of the VCO's top cell: the kit's own device generators, columns
 with one metal3 track a net, metal2 rows from each device's terminals to
 the tracks, metal4 rows joining the columns in a channel below. `make
 layout` writes `build/layout/bias.gds` beside vco.gds (log
-build/layout/magic-bias.log, 1 s). Outline 93.9 x 106.8 um, bias.area_um2
-= 10 038 um2 (`signoff run -j 2 signoff/vco.toml`, build/signoff/vco).
+build/layout/magic-bias.log, 1 s). Outline 96.3 x 144.2 um, bias.area_um2
+= 13 884 um2 (`signoff run -j 2 signoff/vco.toml`, build/signoff/vco,
+2026-12-22).
 
 ### 7.1 Floorplan
 
@@ -217,14 +218,22 @@ VSS, EN, enb, vbn, vbp, x, vgr, va, vtap, vz):
 | column | holds | width x height, um |
 |---|---|---|
 | sw | XEn, XMoff2, XMoff3, XMs; XEp, XMoff1, XMoff4, XMpu | 10.0 x 23.2 |
-| core | XRs1-2; XMx; XM2 (2 fingers), XM1, XM2 (2 fingers); the vbp row: XM3, XM4, XMB1-3 | 14.6 x 48.7 |
+| core | XRs1-2; XMx; XM2 (2 fingers), XM1, XM2 (2 fingers); the vbp row: XM3, XM4, XMB1-3 | 14.6 x 54.1 |
 | ota | XMt; XMi1 (half), XMi2, XMi1 (half); XMl1-2; the vgr row: XMr, XMR1, XMR2; XCf 20 x 20 on top | 23.6 x 62.6 |
-| rr | XRR1-9, nine bars; XCc 14 x 14 on top | 15.8 x 53.1 |
-| rz | XRz, one 90 um bar | 2.1 x 97.7 |
+| rr | XRR1-9, nine bars; XCc 14 x 14 on top | 17.7 x 65.7 |
+| rz | XRz, one 127.38 um bar | 2.5 x 135.1 |
 | rl | XMlb, XRL1-12 (twelve bars, the tap vtap after the sixth), XMlt | 14.7 x 80.1 |
 
 Ports VDD VSS EN IB_CMP IB_CP IB_VCO IR_CP IR_VCO are labelled on their
 metal3 tracks in the top cell; inner nets on theirs, for probes.
+
+The rz column sets the cell's height: Rz is one schematic device, one
+bar of 127.38 um, 135.1 um with its heads and contacts; the next tallest
+column, rl, is 80.1 um. The column floorplan is kept; laid across the
+top of the other columns instead, the bar would give about 133 x 97 um
+(about 12 900 um2, 7 % less; an estimate, not drawn). The resistors at w 1.41
+(Section 7.3) grew the cell from 93.9 x 106.8 um (10 038 um2): 37.4 um
+in height for Rz, 2.3 um in width for the rr and rz columns.
 
 ### 7.2 Placement and matching
 
@@ -244,10 +253,10 @@ metal3 tracks in the top cell; inner nets on theirs, for probes.
   them; the tail XMt directly below.
 - Load pair XMl1/XMl2: one diffusion of two fingers on a shared VDD strip,
   at XMr's unit size, next to the vgr row.
-- Resistors: each an array of the kit's res_high_po generator with equal
-  bars and metal1 links at their ends, one bar a schematic device. The
-  ladder's twelve bars are one array, so alpha = 1/2 by count; its
-  switches XMlt and XMlb sit at its two ends.
+- Resistors: each an array of the kit's res_high_po generator (w 1.41 or
+  0.69) with equal bars and metal1 links at their ends, one bar a
+  schematic device. The ladder's twelve bars are one array, so alpha =
+  1/2 by count; its switches XMlt and XMlb sit at its two ends.
 - MIMs: XCf on the OTA column, at the pair's input that it filters; XCc
   on the R_R column, next to Rz. Each plate lies inside its column, 2 um
   or more from unrelated metal3.
@@ -256,16 +265,46 @@ metal3 tracks in the top cell; inner nets on theirs, for probes.
 
 ### 7.3 Resistor width
 
-XRs1-2, XRR1-9 and XRz are w 1 in the schematic. The kit allows only
-fixed widths of res_high_po (0.35, 0.69, 1.41, 2.85, 5.73 um: one
-generator each, and the note in its Magic technology file), and its
-generator clamps any other width to its own. These twelve bars are
-therefore the 1.41 generator's drawing made at w 1 (cells
-bias_res_high_po_w1p00_*), which Magic extracts as
-sky130_fd_pr__res_high_po w=1 and LVS matches with the schematic. Neither
-DRC deck checks the width. Open: these resistors at a kit width (w 1.41,
-length scaled for the same resistance) in the schematic, with the bias
-bench rerun; the ladder's w 0.69 bars are a kit width.
+Every resistor of the cell is at a width the kit draws for
+sky130_fd_pr__res_high_po (0.35, 0.69, 1.41, 2.85, 5.73 um, one generator
+each): XRs1-2, XRR1-9 and XRz at w 1.41, by the kit's own
+sky130_fd_pr__res_high_po_1p41 generator (the standard device, as the
+VCO's Rd), and the ladder's twelve bars at 0.69. Magic extracts them as
+sky130_fd_pr__res_high_po_1p41 and _0p69 with their drawn lengths, and LVS
+matches them with the schematic's w 1.41 and 0.69.
+
+The 1.41 lengths hold the resistances the block was tuned with (bars of
+w 1), at tt, 27 C. Kit's model, one op (ngspice, 1 V across each bar,
+build/run/res-w141/res.sp, run.log):
+
+| device | bars | w 1: l, um | R a bar | w 1.41: l, um | R a bar | difference |
+|---|---|---|---|---|---|---|
+| Rs (XRs1-2) | 2 | 12 | 4277.6 | 17.37 | 4278.3 | +0.016 % |
+| R_R (XRR1-9) | 9 | 29.6 | 9994.6 | 42.19 | 9994.5 | -0.001 % |
+| Rz (XRz) | 1 | 90 | 29 614 | 127.38 | 29 614 | +0.001 % |
+
+Lengths are on a 0.01 um grid. The head resistance (345.83 ohm um over
+weff + 0.1558, no temperature coefficient, +-12.5 % at the res corners)
+is a smaller share at w 1.41 (5.2 % of an Rs bar against 7.0 %), so the
+bars follow the body's sheet corner (+13.8 / -14.8 %) and tc1 a little
+more. The bias bench on the schematic (`bash benches/bias.sh CORNER T`),
+before (build/run/bias-pre-CORNER-TT, bars of w 1) and after
+(build/run/bias-w141-CORNER-TT), 2026-12-22:
+
+| corner | T, C | IB_VCO, uA: w 1 / w 1.41 | IR_CP, uA | IR_VCO, uA | start-up EN / supply, us |
+|---|---|---|---|---|---|
+| tt | -40 | 8.105 / 8.110 (+0.06 %) | 12.858 / 12.861 | 20.570 / 20.574 | 0.351 / 0.029 -> 0.351 / 0.028 |
+| tt | 125 | 12.827 / 12.800 (-0.21 %) | 11.823 / 11.817 | 18.907 / 18.898 | 0.220 / 0.031 -> 0.220 / 0.031 |
+| ss | -40 | 6.716 / 6.686 (-0.44 %) | 10.833 / 10.800 | 17.336 / 17.284 | 0.484 / 0.104 -> 0.486 / 0.106 |
+| ss | 125 | 10.556 / 10.479 (-0.72 %) | 9.965 / 9.928 | 15.943 / 15.884 | 0.294 / 0.048 -> 0.294 / 0.046 |
+| ff | -40 | 10.285 / 10.353 (+0.65 %) | 15.677 / 15.734 | 25.068 / 25.159 | 0.242 / 0.021 -> 0.241 / 0.021 |
+| ff | 125 | 16.528 / 16.601 (+0.44 %) | 14.406 / 14.448 | 23.026 / 23.094 | 0.160 / 0.022 -> 0.160 / 0.023 |
+
+IB_CMP and IB_CP move with IB_VCO to within 0.002 %. IR moves by at
+most 0.37 % (ss 125 C), IB by at most 0.72 % (ss 125 C); at tt 27 C the
+change is -0.03 % on IB and under 0.01 % on IR (build/run/bias-pre-tt,
+bias-w141-tt). Start-up moves by 2 ns at most; the OTA's offset by
+0.003 mV at most; alpha is unchanged.
 
 ### 7.4 Checks
 
@@ -274,40 +313,49 @@ bench rerun; the ladder's w 0.69 bars are a kit width.
 | Magic full rules on build/layout/bias.gds, by hand | 0 errors |
 | signoff drc (KLayout deck, Magic full rules), both cells | 0 errors |
 | signoff lvs (netgen, flattened, parallel and series merged) | match: 41 devices, 21 nets each side |
-| signoff pex | bias.wiring_fF = 460.3 (vbp 40.4, vgr 83.6, vtap 80.8, va 49.6, enb 45.9, x 18.6) |
+| signoff pex | bias.wiring_fF = 474.7 (vbp 41.5, vgr 85.4, vtap 81.3, va 56.0, enb 46.2, x 19.7, vz 38.7) |
 
-`signoff run -j 2 signoff/vco.toml --only drc,lvs,pex` (16 s) and
-`signoff extract signoff/vco.toml bias` (2 s).
+`make layout extract`, then `signoff run -j 2 signoff/vco.toml --only
+drc,lvs,pex` (17 s, build/signoff/vco). Magic full rules by hand: the
+kit's Magic setup, `gds read`, `drc style drc(full)`, `drc check`,
+`drc list count total` (0; a metal1 sliver added to the same cell reads 2).
+A net's wiring is the sum of the extraction's capacitors on it; the
+growth from 460.3 fF is mostly the longer rz and rr tracks (va +6.4,
+vz +3.0).
 
 ### 7.5 Reach on both extractions
 
 Band 0 at VH, `benches/reach.sh` on the bias block's extraction feeding
 the VCO's (extracted, capacitance only): `signoff run -j 2
-signoff/vco.toml`, build/signoff/vco/spec/reach/CORNER_temp_T,
-2026-12-22. The last column is Section 4's, with the bias schematic.
+signoff/vco.toml`, build/signoff/vco/spec/reach/CORNER_temp_T (kept as
+build/signoff/vco-w141), 2026-12-22, 1 min 41 s. The third column is the
+same run with the bars of w 1; the last is Section 4's, with the bias
+block's schematic (bars of w 1).
 
-| corner | T, C | bias and VCO extracted, MHz | bias schematic, MHz |
-|---|---|---|---|
-| tt | -40 | 1360.2 | 1360.6 |
-| tt | 125 | 1172.8 | 1173.1 |
-| ss | -40 | 1087.1 | 1087.3 |
-| ss | 125 | 967.5 | 967.6 |
-| ff | -40 | 1667.1 | 1667.7 |
-| ff | 125 | 1484.7 | 1485.1 |
+| corner | T, C | bias and VCO extracted, MHz | same, bars of w 1, MHz | bias schematic (w 1), MHz |
+|---|---|---|---|---|
+| tt | -40 | 1360.2 | 1360.2 | 1360.6 |
+| tt | 125 | 1172.8 | 1172.8 | 1173.1 |
+| ss | -40 | 1086.9 | 1087.1 | 1087.3 |
+| ss | 125 | 967.3 | 967.5 | 967.6 |
+| ff | -40 | 1667.7 | 1667.1 | 1667.7 |
+| ff | 125 | 1485.0 | 1484.7 | 1485.1 |
 
 reach_high (at least 800 MHz) holds at all six points; the least is
-967.5 MHz at ss 125 C. DRC, LVS, pex and the layout fault pass in the
-same run. Its verdict is SIGNOFF FAIL on one item alone: the open row
-`vco:spec:reach_high` in signoff/pending, under which nothing fails now.
+967.3 MHz at ss 125 C. DRC, LVS, pex and the layout fault pass in the
+same run, whose verdict is `SIGNOFF PASS vco: 5 passed; not applicable:
+lock, lef, rebuilt, goals`.
 
 The bias bench on the extraction (`SIGNOFF_HEADER` and `SIGNOFF_NETLIST`
 of that run's reach folder, `bash benches/bias.sh CORNER`, by hand,
 build/run/bias-ext-CORNER-TT) against the schematic (`bash
-benches/bias.sh CORNER T`, build/run/bias-sch-CORNER-TT): the output
-currents agree within 0.11 %, the OTA's offset within 0.03 mV; start-up
-from EN is 17-22 % slower, the most 0.568 us at ss -40 C (0.484 on the
+benches/bias.sh CORNER T`, build/run/bias-w141-CORNER-TT): the output
+currents agree within 0.12 %, the OTA's offset within 0.03 mV; start-up
+from EN is 18-23 % slower, the most 0.573 us at ss -40 C (0.486 on the
 schematic), under the block's 2 us, from the wiring on enb and on the
-start-up node x.
+start-up node x. From a supply ramp the most is 0.150 us (ss -40 C; 0.106
+on the schematic). The bench's first line reads "schematic" in these runs
+too; their decks include the extraction (run.sp).
 
 ### 7.6 Schematic
 
