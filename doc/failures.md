@@ -712,6 +712,16 @@ from schematic simulation (ngspice, the kit's models).
    new cell it made in its place, with no error. Fix: the check prints the
    cell's outline before it counts, and was trusted only once it caught
    the errors of failure 1 on that layout.
+3. The bias block's Rs, R_R and Rz (and the filter's R2) were set at w =
+   1 um, which is not one of the kit's drawn widths for res_high_po (0.35,
+   0.69, 1.41, 2.85, 5.73 um); the first bias layout drew them from a copy
+   of the 1.41 generator's drawing at w 1, which neither DRC deck flags.
+   Cause: the widths were chosen in the schematic for matching R_R's
+   width, before any resistor was drawn. Fix: all at w 1.41 um, lengths
+   for the same resistance at tt 27 C (Rs 17.37, R_R 42.19, Rz 127.38 um;
+   R2 from the filter's formula, about 40 um), drawn by the kit's 1.41
+   generator; the bias bench's currents within 0.72 % of before at the six
+   corner-temperature points (schematic, build/run/bias-w141-*).
 
 ## bring-up
 1. The unreachable case on a 50 MHz reference (N 32, 1.6 GHz) locked. Cause:
