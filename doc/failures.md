@@ -443,6 +443,28 @@ from schematic simulation (ngspice, the kit's models).
    locked 1, spur -59.3 dBc, agreement 2.33 %. Run A's phase error still
    walks from 35 to 200 ps over ten cycles (drift 117 ps): the start's
    drift of review G6, open.
+18. The run's drift on the extracted VCO, attempt 5: at ss (band 0, all 93
+   bank units off) run A's ring ran 3.4 % fast at its start and 0.1 % fast
+   at 80 ns, settling with tau about 60 ns (by hand, build/sim-loop-ss,
+   the VCO's frequency read in 20 ns windows against VCTRL). Cause: from
+   the held start (nc at 0, nb low) the off plates on nb and nc sit at
+   0 V, ride up with their rising node and come down only by the switch's
+   leakage; those on na are clamped into place by the switch's junction
+   in about 40 ns. Fix: pass 1 writes the plates; each starts later runs
+   on the line that its unit's plate on na follows, at its own node's held
+   value, and a second pass always reads the frequency from that start
+   (50911ae). By hand (`signoff sim signoff/climb.toml loop --corner C`,
+   build/sim-loop-C-3): drift 21.1 / 25.1 / 9.8 ps (tt / ss / ff), the
+   ring's frequency flat from 40 ns; tt was 2.8 before. Left: the filter's
+   nodes part by up to 0.13 mV before the first REF edge (the pump's
+   cyclic state, read 1 ns before an edge, idles 110 ns), open.
+19. In that run the ff settling run's operating point failed (gmin and
+   source stepping) and ngspice started from its own, VCTRL at 0.18 V
+   against the 0.945 V preset: locked 0. Cause: with R2 at w 1.41 um the
+   Newton start missed the filter resistors' inner nodes. Fix: `.nodeset`
+   of xr2 and xr3's inner nodes at the preset in every deck that presets
+   the filter (the ff deck's operating point then converges by dynamic
+   gmin stepping; a 2 ns run by hand in /tmp); no full loop run on it yet.
 
 ## rtl
 1. The reference port could not be named `ref`: a SystemVerilog keyword.
