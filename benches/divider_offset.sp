@@ -83,8 +83,6 @@ XP y a vdd vdd sky130_fd_pr__pfet_01v8 w={wn*rr} l=0.15 ad={0.29*wn*rr} as={0.29
 * PFD idle, filter at the held level, meter at zero
 .ic v(xpfd.uy)={vdd} v(xpfd.dy)={vdd} v(xpfd.ux)={vdd} v(xpfd.dx)={vdd}
 .ic v(xlpf.top1)={vfrac*vdd} v(vctrl)={vfrac*vdd} v(qm)=0
-* the filter resistors' inner nodes near the preset (operating point)
-.nodeset v(xlpf.xr2.rb)={vfrac*vdd} v(xlpf.xr3.rb)={vfrac*vdd}
 .option method=trap
 .tran 10p {tstop} 0 20p
 .control

@@ -119,8 +119,6 @@ Cfbl fb 0 2f
 * filter preset, ring held at nc, PFD idle (held at na, the ff operating
 * point went unsolved)
 .ic v(xpll.xlpf.top1)={vtop} v(xpll.cpout)={vin} v(vctrl)={vvc} v(xpll.xvco.nc)=0
-* the filter resistors' inner nodes near the preset (operating point)
-.nodeset v(xpll.xlpf.xr2.rb)={vin} v(xpll.xlpf.xr3.rb)={vin}
 * duty loop's sense nodes at mid-rail (saves ~40 ns of its settling)
 .ic v(xpll.xob.sa)={vdd/2} v(xpll.xob.sb)={vdd/2}
 .ic v(xpll.xpfd.uy)={vdd} v(xpll.xpfd.dy)={vdd} v(xpll.xpfd.ux)={vdd} v(xpll.xpfd.dx)={vdd}

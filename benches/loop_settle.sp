@@ -60,11 +60,12 @@ Bsum ps 0 I = pwl(v(vctrl), {vs1}, {is1}, {vs2}, {is2}, {vs3}, {is3}, {vs4}, {is
 Xirp vdd ps irp irp_feed
 Cw_irp irp 0 23f
 .ic v(xlpf.top1)={vpre} v(cpout)={vpre} v(vctrl)={vpre}
-* the filter resistors' inner nodes near the preset: without them the ff
-* operating point failed and ngspice started from its own (doc/failures.md)
-.nodeset v(xlpf.xr2.rb)={vpre} v(xlpf.xr3.rb)={vpre}
 * the PFD's two flip-flops idle (it powers up in either state)
 .ic v(xpfd.uy)={vdd} v(xpfd.dy)={vdd} v(xpfd.ux)={vdd} v(xpfd.dx)={vdd}
+* 1 TOhm from every node to ground (under 2 pA): with the bias resistors
+* at w 1.41 um the ff operating point failed every stepping and ngspice
+* started from its own, VCTRL at 0.18 V (doc/failures.md, loop 19)
+.option rshunt=1e12
 .tran 50p {tstop} 0 2n
 * steps of 2 ns between edges (filter time constants >= 33 ns); KLU
 .option klu

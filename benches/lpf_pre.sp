@@ -41,8 +41,6 @@ XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=
 
 * start with the filter at VH
 .ic v(xlpf.top1)={fh*vdd} v(in)={fh*vdd} v(vctrl)={fh*vdd} v(vtap)={fh*vdd}
-* the filter resistors' inner nodes near the preset (operating point)
-.nodeset v(xlpf.xr2.rb)={fh*vdd} v(xlpf.xr3.rb)={fh*vdd}
 
 .option method=trap
 .control

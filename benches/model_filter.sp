@@ -45,8 +45,6 @@ Cwvt vtap 0 15f $ VTAP route, 100 um
 XLpa ap nap vdd 0 model_filter_inv
 XLpb bp nbp vdd 0 model_filter_inv
 .ic v(xlpf.top1)={0.68*vdd} v(in)={0.68*vdd} v(vctrl)={0.68*vdd}
-* the filter resistors' inner nodes near the preset (operating point)
-.nodeset v(xlpf.xr2.rb)={0.68*vdd} v(xlpf.xr3.rb)={0.68*vdd}
 
 * ---- comparators: VCTRL ramped through both thresholds (benches/wcomp.sp) ----
 Xbc vdd 0 en ibc_cmp ibc_cp ibc_vco irc_cp irc_vco bias

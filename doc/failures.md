@@ -458,13 +458,18 @@ from schematic simulation (ngspice, the kit's models).
    ring's frequency flat from 40 ns; tt was 2.8 before. Left: the filter's
    nodes part by up to 0.13 mV before the first REF edge (the pump's
    cyclic state, read 1 ns before an edge, idles 110 ns), open.
-19. In that run the ff settling run's operating point failed (gmin and
-   source stepping) and ngspice started from its own, VCTRL at 0.18 V
-   against the 0.945 V preset: locked 0. Cause: with R2 at w 1.41 um the
-   Newton start missed the filter resistors' inner nodes. Fix: `.nodeset`
-   of xr2 and xr3's inner nodes at the preset in every deck that presets
-   the filter (the ff deck's operating point then converges by dynamic
-   gmin stepping; a 2 ns run by hand in /tmp); no full loop run on it yet.
+19. In that run and in `.ci/run` on a clean clone of fff1138 the ff
+   settling run's operating point failed (dynamic and true gmin stepping
+   and source stepping) and ngspice started from its own, VCTRL at 0.18 V
+   against the 0.945 V preset: settle_locked 0, loop locked 0 at ff. Cause:
+   the bias block's resistors at w 1.41 um (by hand in /tmp, the ff deck of
+   that CI with ngbehavior=hsa: the old bias converges, the new one does
+   not; the filter's R2 width makes no difference). A `.nodeset` of the
+   filter resistors' inner nodes, tried first, was tested without the
+   project's ngspice settings and does nothing with them; it was taken out.
+   Fix: `.option rshunt=1e12` in benches/loop_settle.sp (1 TOhm from every
+   node to ground, under 2 pA): the ff operating point converges by dynamic
+   gmin stepping (the same by-hand deck; gmin 1e-11 also converged).
 
 ## rtl
 1. The reference port could not be named `ref`: a SystemVerilog keyword.
