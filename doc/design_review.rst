@@ -11,7 +11,7 @@ run that shows it absent, and its status. R1 to R12 came from the review of
 the design before any circuit existed, S1 to S4 from a further reading of the
 same design, F1 to F12 from the review of the first loop as built, G1 to G7
 from the review of the loop model as built, and O1 to
-O17 are the project's own. Severity is high (a row of the specification
+O19 are the project's own. Severity is high (a row of the specification
 fails), medium (a row's margin or its evidence is at stake) or low.
 Status is shown (the named run shows the fault absent), open (on
 signoff/pending, with its reason) or noted (no fix needed).
@@ -242,11 +242,23 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - ``signoff run signoff/vco.toml --only drc,lvs`` (DRC 0, LVS match); ``signoff sim signoff/vco.toml reach --corner ss``: 967.6 / 1087.3 MHz at 125 / -40 C (968.3 / 1088.6 before).
      - shown
    * - O17
-     - The jitter estimate (model/jitter.cpp) knows the ring's twelve devices by their schematic names; the extraction renumbers them, so on the extracted VCO none gets its signed ISF and each falls into the bound <|h_d| sqrt(F_d)>^2 of the other devices on the ring's nodes.
+     - The jitter estimate (model/jitter.cpp) knew the ring's twelve devices by their schematic names; the extraction renumbers them, so on the extracted VCO none got its signed ISF and each fell into the bound <|h_d| sqrt(F_d)>^2 of the other devices on the ring's nodes.
      - medium
-     - Not mended yet: the devices are to be found by their connections, as benches/jitter.sh now finds them (benches/vco_nets.sh). The ring's share on the extraction is therefore a bound (6.6 ps at tt against 5.5 on the schematic).
-     - ``.ci/run``, bench model: the log's ring share is "other devices on its nodes" alone (doc/notes/jitter.md, section 2).
-     - open (signoff/pending: review-O17)
+     - benches/jitter.sh's bench copies of the VCO sort each device into stage and role by its nets and write ring.map; build/bin/jitter weights each mapped device by its role's ISF (h_p, h_n - h_p, h_n - h_q, h_q) and fails on a missing role, a device listed twice or a garbled map (``make -C model test``: test_jitter 125 checks).
+     - ``signoff sim signoff/climb.toml model --corner tt`` (an estimate from simulated sensitivities and device noise on the extracted VCO, doc/notes/jitter.md, section 5.4): 15.73 ps against 16.00 with the bound; the ring's signed share 5.39 ps (the schematic's 5.52); the bench on the schematic gives the same figure with the old and the new binary (26.389 ps, a mapping check).
+     - shown
+   * - O18
+     - Magic writes every gate finger as a device; the extracted VCO's 703 instances cost two to three times the schematic's CPU a time point, and CI ran up to 14 simulations on 8 cores, which read up to 1.8 times their CPU.
+     - medium
+     - tools/merge_fingers.py merges parallel fingers into one instance with m = fingers (and MIM units alike), every wiring capacitor kept; signoff simulates it as the project's extraction (``make extract``); ``make signoff`` runs no more simulations than cores (tests/merge_fingers.sh).
+     - ``signoff sim signoff/vco.toml reach --corner tt``: 1360.218 / 1172.833 MHz on Magic's netlist and 1360.219 / 1172.832 on the merged one, in half the CPU; ``signoff sim signoff/climb.toml loop --corner ss``: the same figures as the de85d5d sign-off run (drift 117.05 ps) in 902 against 1433 CPU-s (doc/notes/extraction.md, section 9).
+     - shown
+   * - O19
+     - The bias block's Rs, R_R and Rz and the filter's R2 were res_high_po at w 1 um, not one of the kit's drawn widths; the first bias layout drew them from a copy of the 1.41 generator at w 1, which no DRC deck flags.
+     - medium
+     - All at w 1.41 um with lengths for the same resistance at tt 27 C, drawn by the kit's generator; R2 now matches Rd's width, so R2/Rd cancels the poly's width bias.
+     - ``bash benches/bias.sh C T`` at six points (schematic): currents within 0.72 % of before; ``signoff run signoff/vco.toml``: DRC 0, LVS match for bias and vco (doc/failures.md, layout, bias 3).
+     - shown
    * - F1
      - Loop gain varies 2:1 across the window: bandwidth 0.72-1.66 MHz, phase margin 41-43 deg at ss.
      - high
