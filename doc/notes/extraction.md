@@ -460,13 +460,10 @@ signoff/vco.toml with two (one each on three cores or fewer).
 
 ## 10. Open
 
-- The transistor run's start at ss (band 0, 125 C): run A's phase error
-  walks from 35 to 200 ps over ten cycles (review G6).
-- The jitter estimate lists its sources device by device; on the
-  extraction a device's fingers stand apart, and model/jitter.cpp names
-  the ring's devices by their schematic names, so on the extraction the
-  ring's share is a bound (review O17).
-- The CI budget (review G7).
+- The transistor run's drift (review G6): the bank's off plates now start
+  where the running ring holds them (doc/failures.md, loop 18), which took
+  the ss drift from 117 to about 25 ps; the filter's charge still moves by
+  up to 0.13 mV before the first REF edge.
 - benches/vco.sh on the schematic by hand: circuits/vco.spice now holds no
   wiring, and the committed guide (benches/vco_guide.sh) fits the wired
   ring, so at band 0 the run has too few time steps a cycle and fails;

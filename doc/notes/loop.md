@@ -368,6 +368,19 @@ bench with the chain from the operating point (ss N 16, a scratch tree,
 schematic) read drift 32.7 ps, the error from +35.4 to -35.7 ps,
 agreement 1.73 %: the chain is not the main cause.
 
+On the extracted VCO (failures, loop 17 to 19) the largest part at ss
+was the bank: at band 0 every unit is off, and from the held start the
+plates on the held-low nodes nb and nc sit at 0 V, ride up with their
+node and come down only by the switch's leakage (tau about 60 ns at
+125 C), so run A's ring ran 0.1 % fast through its first cycles. Pass 1
+now writes the 93 plates with the ring nodes; every later run starts each
+plate on the line that its unit's plate on na follows over the pass's
+last 5 ns, at its own node's held value, and a second pass always reads
+the frequency from that start. The ring's frequency is then flat from
+40 ns. What is left is the filter: its nodes part by up to 0.13 mV before
+the first REF edge (the pump's cyclic state, read 1 ns before an edge,
+idles about 110 ns).
+
 Attempts (failures, loop 12 to 16):
 
 1. The VCO's current chain (vf, ps, ic) started from the end of the first
