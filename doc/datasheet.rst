@@ -121,7 +121,7 @@ document, section 2.
    * - EN
      - logic, loop
      - 1
-     - enables bias, pump, VCO and comparators; low, no block draws static current
+     - enables bias, pump, VCO and comparators; low, these four draw no static current. The output buffer has no enable and keeps its duty loop biased; the divider can draw current at fast, hot corners once its clock stops
    * - RSTB
      - logic, divider
      - 1
@@ -679,8 +679,10 @@ signoff/pending holds every item; CI prints it.
 - The transistor run's start: the lock row is met at every corner, but at ss (band 0, 125 C) the transistor run starts away from its steady state: run A's phase error walks from 35 to 200 ps over ten cycles (drift 117.0 ps, 11.6 ps at ff, aim 10; review G6).
 - reach_high (signoff/vco.toml): met at 967.5 MHz, open because the bias
   block that feeds the VCO is not drawn.
-- The VCO's start after EN (review F10): 0.6-1.1 % from final at 300 ns,
-  aim 0.02 % at 100 ns; the logic waits 2048 reference cycles after EN.
+- The VCO's start after EN (review F10): the fixed current settles through
+  its filter, so the frequency is within 0.02 % of final only 42-53 us after
+  EN (bias and fixed-current path, schematic, doc/notes/vco.md, section 7),
+  against an aim of 0.02 % at 100 ns; the logic waits 2048 reference cycles.
 - CI's budget (review G7): 181.0 CPU-minutes of simulation against 150
   and 33 min 2 s of wall time against 30 minutes on 8 cores.
 - Not drawn: every block but the VCO; no figure of area is claimed for them.

@@ -194,9 +194,9 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - ``bash benches/pfd.sh`` (schematic, trim 15): +3.5 / +4.0 / +0.3 ps (tt / ss / ff), +9.1 ps (ss -40 C), +18.6 ps (ff 125 C, 1.71 V); -6.5 ps at ss with code 8, IR 2.5 uA. ``bash benches/cp.sh``: mismatch within 1.88%, Icp/IR within 0.4% of (trim + 1)/4.
      - shown at the corners; spread of -24 to +16 ps over codes 8-31 at ss noted
    * - O9
-     - The VCO is 0.027% (tt) and 0.136% (ff) from final 100 ns after EN, against 0.02%; with the current chain it starts 70-110 ns after EN and is 0.6-1.1% from final at 300 ns.
+     - The VCO's frequency after EN: the fixed current settles through its RC filter, within 0.02% of final only 42-53 us after EN, against 0.02% at 100 ns.
      - low
-     - The OTA slews the V-to-I gate from VDD; Miller compensation and a smaller native pair tried (three recorded attempts). The sequencer waits 2048 cycles in VCO_ON before the first count, so no loop figure sees it.
+     - None: the filter (1.2 MOhm, 3.9 pF) keeps the fixed current quiet; the attempts at a faster start (doc/failures.md, VCO) were on the V-to-I. The sequencer waits 2048 cycles (81.9 us) in VCO_ON before the first count, so no loop figure sees it.
      - ``bash benches/vco_start.sh`` and ``benches/vco_step.sh`` (schematic).
      - missed (signoff/pending: review-F10)
    * - O10
@@ -317,7 +317,7 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - Switched-off bank plates float: 0.17% creep; bench pre-run and shunt.
      - high
      - The off switch's gate rests at a replica bias vk, so the switch holds the plate (settling about 10 ns); pre-run and rshunt removed from the loop bench.
-     - ``bash benches/vco_step.sh`` (schematic): within 0.0059% of final 100 ns after a band step at tt, ss and ff; after EN 0.027% (tt) and 0.136% (ff), see O9.
+     - ``bash benches/vco_step.sh`` (schematic): within 0.0059% of final 100 ns after a band step at tt, ss and ff; after EN within 0.02% only 42-53 us later (``bash benches/vco_start.sh``, schematic), see O9.
      - band step shown; EN start missed (O9)
    * - F11
      - Duty under mismatch at ss 44.2-47.4%.

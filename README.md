@@ -189,9 +189,10 @@ the layout, the wiring taking their place (doc/failures.md, vco 35), so
 band 0 at VH keeps 21 % over the row at ss 125 C. Earlier design figures
 on the schematic with estimated loads (doc/notes/vco.md): drift at band
 16, Vmid, over -40..125 C +-7.05 %; a band step settles within 0.011 % in
-100 ns; after EN the ring starts 70-110 ns late and is 0.6-1.1 % from
-final at 300 ns, against an aim of 0.02 % at 100 ns, which stays open; the
-logic waits 2048 reference cycles after EN. VCO power 5.86 mW at 800 MHz
+100 ns; after EN the fixed current settles through its filter, so the
+frequency is within 0.02 % of final only 42-53 us after EN, against an aim
+of 0.02 % at 100 ns, which stays open; the logic waits 2048 reference
+cycles after EN. VCO power 5.86 mW at 800 MHz
 (tt, limit 6); the current chain's frequency noise at most 32.0 Hz/rtHz
 over 1-12.5 MHz (aim 35; `bash benches/vco_chain_noise.sh`). [Tuning
 curves](doc/plots/vco_tuning.png) (tools/plot_vco_tuning.py, schematic).
@@ -322,7 +323,7 @@ a wrong bit, each a patch built into a copy, each of which fails.
   (drift 117.0 ps, and 11.6 ps at ff, against the aim of 10).
 - reach_high in signoff/vco.toml is met (967.6 MHz at ss 125 C) but open,
   as the bias block that feeds the VCO is not drawn.
-- The VCO's start after EN (review F10): 0.6-1.1 % from final at 300 ns.
+- The VCO's start after EN (review F10): the fixed current settles through its filter, so the frequency is within 0.02 % of final only 42-53 us after EN (bias and fixed-current path, schematic, doc/notes/vco.md, section 7), against an aim of 0.02 % at 100 ns; the logic waits 2048 reference cycles.
 - CI's budget: 181.0 CPU-minutes of simulation against 150 and
   33 min 2 s of wall time against 30 minutes on 8 cores (review G7): the
   extracted VCO costs two to three times the schematic's CPU.

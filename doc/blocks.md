@@ -10,7 +10,10 @@ route length.
 
 ## 1. Supplies and logic
 - VDD 1.8 V (1.71 to 1.89 V), VSS 0 V. Logic pins are 1.8 V CMOS.
-- EN is active high. With EN low a block draws no static current.
+- EN is active high. With EN low the bias, pump, VCO and comparators draw
+  no static current. The output buffer has no enable and keeps its duty
+  loop biased; the divider can draw current at fast, hot corners once its
+  clock stops.
 - Thermometer band code T1..T31: Tk = 1 switches bank unit k on (more
   capacitance, slower). Band b sets T1..Tb; band 0 is the fastest.
 - Trim code T0..T4 of the pump, T0 the least significant bit:

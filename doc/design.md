@@ -58,8 +58,10 @@ the levels above. Ports are in this order:
 | wcomp | VDD VSS EN VCTRL IB PRE SEL0 SEL1 ABOVE BELOW VTAP | window comparator, precharge ladder and tap select | offset <= 15 mV (3 sigma), hysteresis 10-30 mV |
 | outbuf | VDD VSS IN OUT | inverter chain into the 1 pF tile net | duty 45-55% under mismatch |
 
-Logic pins are 1.8 V CMOS. EN low leaves every block without static
-current. doc/blocks.md gives the currents and codes between blocks.
+Logic pins are 1.8 V CMOS. With EN low the bias, pump, VCO and
+comparators draw no static current. The output buffer has no enable and
+keeps its duty loop biased (its VDD/2 divider, bias leg and amplifier), and
+the divider can draw current at fast, hot corners once its clock stops. doc/blocks.md gives the currents and codes between blocks.
 
 ## 3. Frequency and band plan
 
