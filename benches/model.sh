@@ -45,8 +45,10 @@ elif awk -v t="$tcorner" 'BEGIN{exit !(t > -40 && t < 125)}'; then temps="-40 42
 else temps="-40 125"; ptemps="-40 125"; fi
 t_start=$SECONDS
 
-# grid
-fracs="0.32 0.5 0.68"
+# grid: VL, Vmid, VH, and 0.62 and 0.70 VDD, where the gain rises near VH
+# (the model's curve through every level, doc/notes/model-fit.md, section 2)
+fracs="0.32 0.5 0.62 0.68 0.70"
+nf=$(echo $fracs | wc -w)
 FREF=25e6
 # VCO grid: one transient a level, band 31 then 16 then 0 (units off)
 bands="31 16 0"
@@ -107,13 +109,14 @@ for tc in $temps; do
       "tc$k=${tb[1]}e-9 td$k=$(calc "${tb[1]} + 0.05")e-9 tstop$k=${tb[2]}e-9" \
       "tmax$k=$(calc "1 / ($steps * 1.1 * $f0)")" >> "$steps_file"
   done
-  [ "$k" = 3 ] || fail "the schedule at $tc C has $k transients, 3 expected"
+  [ "$k" = "$nf" ] || fail "the schedule at $tc C has $k transients, $nf expected"
   # the deck's loop over the run's transients
-  sed "s/^foreach k 1 2 3 4 5 6 7 8 9\$/foreach k 1 2 3/" "$root/benches/model_vco.sp" > "$rdir/model_vco.sp"
-  [ "$(grep -c "^foreach k 1 2 3\$" "$rdir/model_vco.sp")" = 1 ] || fail "no transient loop in benches/model_vco.sp"
+  ks=$(seq -s ' ' 1 "$nf")
+  sed "s/^foreach k 1 2 3 4 5 6 7 8 9\$/foreach k $ks/" "$root/benches/model_vco.sp" > "$rdir/model_vco.sp"
+  [ "$(grep -c "^foreach k $ks\$" "$rdir/model_vco.sp")" = 1 ] || fail "no transient loop in benches/model_vco.sp"
 done
 nt=$(echo $temps | wc -w); nb=$(echo $bands | wc -w)
-[ "$(wc -l < "$sched")" = $((3 * nt * nb)) ] || fail "the schedule has $(wc -l < "$sched") points, $((3 * nt * nb)) expected"
+[ "$(wc -l < "$sched")" = $((nf * nt * nb)) ] || fail "the schedule has $(wc -l < "$sched") points, $((nf * nt * nb)) expected"
 # bench model: its temperatures side by side, then the filter;
 # bench loop: its one run beside the filter (three ngspice runs at most)
 pid_vco=()
@@ -159,8 +162,8 @@ while read -r rdir k tc fr b t0 t1; do
   echo "$corner,$tc,$b,$fr,$(calc "$fr * $vddv"),$fq,$ir" >> "$csv"
 done < "$sched"
 rows=$(($(wc -l < "$csv") - 1))
-[ "$rows" = $((3 * nt * nb)) ] || fail "vco.csv has $rows rows, $((3 * nt * nb)) expected"
-log "vco.csv: bands $bands at 3 levels and $temps C, $cycles cycles each after $settle_start/$settle_band ns (start/band), benches/model_vco.sp"
+[ "$rows" = $((nf * nt * nb)) ] || fail "vco.csv has $rows rows, $((nf * nt * nb)) expected"
+log "vco.csv: bands $bands at $nf levels ($fracs VDD) and $temps C, $cycles cycles each after $settle_start/$settle_band ns (start/band), benches/model_vco.sp"
 
 # ---- 3. pump and PFD: IR from the grid ----
 read -r irp_lo irp_hi < <(awk -F, 'NR > 1 {if (lo == "" || $7 < lo) lo = $7; if ($7 > hi) hi = $7} END{print lo, hi}' "$csv")

@@ -7,6 +7,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <functional>
 #include <istream>
 #include <map>
 #include <memory>
@@ -526,6 +527,8 @@ std::vector<Figure> case_ramp(const Model& m, std::vector<RampRun>* runs, RampSe
 Calibration calibrate(const Model& m, long n, double temp_c, long k) {
   const Params& p = m.fit.p;
   Calibration c;
+  c.n = n;
+  c.temp_c = temp_c;
   // MSB first from band 0; a bit stays while the band runs at or over N fref
   int band = 0;
   for (int bit = 16; bit >= 1; bit >>= 1) {
@@ -533,7 +536,7 @@ Calibration calibrate(const Model& m, long n, double temp_c, long k) {
     const double f = m.vco.curve(trial, temp_c).freq(p.vmid_v);
     if (loopcalc::gain_count(f, n, p.fref_hz, 32) >= 32) band = trial;
   }
-  c.band = band;
+  c.band = c.band_floor = band;
   const Curve cv = m.vco.curve(band, temp_c);
   c.count_low = loopcalc::gain_count(cv.freq(p.vl_v), n, p.fref_hz, 256);
   c.count_high = loopcalc::gain_count(cv.freq(p.vh_v), n, p.fref_hz, 256);
@@ -541,28 +544,104 @@ Calibration calibrate(const Model& m, long n, double temp_c, long k) {
   return c;
 }
 
-std::vector<Figure> case_sweep(const Model& m) {
+std::vector<Calibration> calibrations(const Model& m, long n, double temp_c, long k) {
+  const Params& p = m.fit.p;
+  const Calibration nominal = calibrate(m, n, temp_c, k);
+  // the bands the search reaches, a bit kept when its count reads 32 or more
+  std::vector<int> bands;
+  std::function<void(int, int)> walk = [&](int kept, int bit) {
+    if (bit == 0) {
+      if (std::find(bands.begin(), bands.end(), kept) == bands.end()) bands.push_back(kept);
+      return;
+    }
+    const long c = loopcalc::gain_count(m.vco.curve(kept | bit, temp_c).freq(p.vmid_v), n, p.fref_hz, 32);
+    if (c + 1 >= 32) walk(kept | bit, bit >> 1);
+    if (c < 32) walk(kept, bit >> 1);
+  };
+  walk(0, 16);
+  std::sort(bands.begin(), bands.end());
+  std::vector<Calibration> out;
+  for (int band : bands) {
+    const Curve cv = m.vco.curve(band, temp_c);
+    const long cl = loopcalc::gain_count(cv.freq(p.vl_v), n, p.fref_hz, 256);
+    const long ch = loopcalc::gain_count(cv.freq(p.vh_v), n, p.fref_hz, 256);
+    for (int dl = 0; dl <= 1; ++dl)
+      for (int dh = 0; dh <= 1; ++dh) {
+        Calibration c;
+        c.n = n;
+        c.temp_c = temp_c;
+        c.band = band;
+        c.band_floor = nominal.band;
+        c.count_low = cl + dl;
+        c.count_high = ch + dh;
+        c.low_up = dl;
+        c.high_up = dh;
+        c.trim = loopcalc::trim_rule(k, c.count_low, c.count_high).trim;
+        out.push_back(c);
+      }
+  }
+  return out;
+}
+
+TrimSpan trim_span(const Model& m, const std::vector<double>& cal_temps, long k) {
+  if (cal_temps.empty()) throw Error("trim span: no power-up temperature");
+  TrimSpan s;
+  for (double t : cal_temps)
+    for (long n = 16; n <= 32; ++n)
+      for (const Calibration& c : calibrations(m, n, t, k)) {
+        if (s.reads == 0 || c.trim < s.least.trim) s.least = c;
+        if (s.reads == 0 || c.trim > s.greatest.trim) s.greatest = c;
+        ++s.reads;
+      }
+  return s;
+}
+
+std::string cal_text(const Calibration& c) {
+  std::string band = "band " + std::to_string(c.band);
+  if (c.band != c.band_floor)
+    band += " (a search count at floor + 1; at their floors the search gives band " + std::to_string(c.band_floor) + ")";
+  return "calibrated at " + fmt(c.temp_c) + " C, N " + std::to_string(c.n) + " (" + band + ", C_L " +
+         std::to_string(c.count_low) + (c.low_up ? " floor + 1" : " floor") + ", C_H " +
+         std::to_string(c.count_high) + (c.high_up ? " floor + 1" : " floor") + ")";
+}
+
+std::vector<Figure> case_sweep(const Model& m, std::string* listing, std::vector<SweepPoint>* points) {
   require_span(m.fit, "sweep");
   const Params& p = m.fit.p;
   Worst bw_min, bw_max, pm_min;
   long cases = 0;
+  std::string spans;
   for (double t_op : kGridTemps) {
     const FilterValues fv = filter_at(m.fit.filter, t_op);
-    std::vector<double> cal_temps = {t_op};
-    if (t_op == kGridTemps[0]) cal_temps.push_back(kGridTemps[2]);
-    else if (t_op == kGridTemps[2]) cal_temps.push_back(kGridTemps[0]);
-    else cal_temps = {t_op, kGridTemps[0], kGridTemps[2]};
+    // power-ups at both ends and at the operating temperature
+    std::vector<double> cal_temps = {kGridTemps[0], kGridTemps[2]};
+    if (t_op != kGridTemps[0] && t_op != kGridTemps[2]) cal_temps.push_back(t_op);
+    const TrimSpan span = trim_span(m, cal_temps, kK);
+    const Calibration* cals[2] = {&span.least, &span.greatest};
+    std::string temps;
+    for (double t : cal_temps) temps += (temps.empty() ? "" : ", ") + fmt(t);
+    const std::string span_text = "trims " + std::to_string(span.least.trim) + ".." +
+                                  std::to_string(span.greatest.trim) + " from " + std::to_string(span.reads) +
+                                  " power-up readings at " + temps + " C, N 16..32";
+    spans += (spans.empty() ? "" : "; ") + fmt(t_op) + " C: " + span_text;
     for (long n = 16; n <= 32; ++n) {
       const double f = n * p.fref_hz;
-      for (double t_cal : cal_temps) {
-        const Calibration cal = calibrate(m, n, t_cal, kK);
-        for (int b = 0; b <= 31; ++b) {
-          const Curve cv = m.vco.curve(b, t_op);
-          const double v = cv.lock_point(f);
-          if (std::isnan(v)) continue;
+      for (int b = 0; b <= 31; ++b) {
+        const Curve cv = m.vco.curve(b, t_op);
+        const double v = cv.lock_point(f, p.below_fall_v, p.above_rise_v);
+        if (std::isnan(v)) continue;
+        SweepPoint pt;
+        pt.n = n;
+        pt.band = b;
+        pt.temp_c = t_op;
+        pt.v = v;
+        pt.kvco = cv.slope(v);
+        for (int w = 0; w < 2; ++w) {
+          const Calibration& cal = *cals[w];
+          // OUT is VCTRL: the pump table's levels end at 0.68 VDD, held past
           const PumpCurrents pc = m.pump.at(cal.trim, cv.irp_at(v), v / p.vdd_v, t_op);
           loopcalc::Loop l;
-          l.kvco = cv.slope(v);
+          l.kvco = pt.kvco;
           l.icp = 0.5 * (pc.up_a + pc.dn_a);
           l.n = static_cast<double>(n);
           l.fref = p.fref_hz;
@@ -572,22 +651,38 @@ std::vector<Figure> case_sweep(const Model& m) {
           l.r3 = fv.r3;
           l.c3 = fv.c3;
           const loopcalc::Figures fg = loopcalc::analyse(l);
+          pt.cal[w] = cal;
+          pt.icp[w] = l.icp;
+          pt.bw_mhz[w] = fg.bw_hz / 1e6;
+          pt.pm_deg[w] = fg.pm_deg;
+          const std::string what =
+              "N " + std::to_string(n) + ", band " + std::to_string(b) + " at " + fmt(v, "%.4f") + " V (" +
+              fmt(v / p.vdd_v, "%.4f") + " VDD), " + p.corner + " " + fmt(t_op) + " C, trim " +
+              std::to_string(cal.trim) + " (the " + (w ? "greatest" : "least") + " of " +
+              std::to_string(span.least.trim) + ".." + std::to_string(span.greatest.trim) + "; " + cal_text(cal) +
+              "), Kvco " + fmt(l.kvco / 1e6, "%.0f") + " MHz/V, Icp " + fmt(l.icp * 1e6, "%.2f") +
+              " uA";
           ++cases;
-          const std::string what = "N " + std::to_string(n) + ", band " + std::to_string(b) + " at " +
-                                   fmt(v, "%.3f") + " V, " + p.corner + " " + fmt(t_op) + " C, trim " +
-                                   std::to_string(cal.trim) + " calibrated at " + fmt(t_cal) + " C (band " +
-                                   std::to_string(cal.band) + ", C_L " + std::to_string(cal.count_low) + ", C_H " +
-                                   std::to_string(cal.count_high) + "), Kvco " + fmt(l.kvco / 1e6, "%.0f") +
-                                   " MHz/V, Icp " + fmt(l.icp * 1e6, "%.2f") + " uA";
-          bw_min.less(fg.bw_hz / 1e6, what + ", bandwidth " + fmt(fg.bw_hz / 1e6, "%.3f") + " MHz");
-          bw_max.more(fg.bw_hz / 1e6, what + ", bandwidth " + fmt(fg.bw_hz / 1e6, "%.3f") + " MHz");
-          pm_min.less(fg.pm_deg, what + ", phase margin " + fmt(fg.pm_deg, "%.2f") + " deg");
+          bw_min.less(pt.bw_mhz[w], what + ", bandwidth " + fmt(pt.bw_mhz[w], "%.3f") + " MHz");
+          bw_max.more(pt.bw_mhz[w], what + ", bandwidth " + fmt(pt.bw_mhz[w], "%.3f") + " MHz");
+          pm_min.less(pt.pm_deg[w], what + ", phase margin " + fmt(pt.pm_deg[w], "%.2f") + " deg");
         }
+        if (listing)
+          *listing += "sweep N " + std::to_string(n) + ", band " + std::to_string(b) + ", " + p.corner + " " +
+                      fmt(t_op) + " C, VCTRL " + fmt(v, "%.4f") + " V, Kvco " + fmt(pt.kvco / 1e6, "%.1f") +
+                      " MHz/V, trim " + std::to_string(pt.cal[0].trim) + " / " + std::to_string(pt.cal[1].trim) +
+                      ": Icp " + fmt(pt.icp[0] * 1e6, "%.2f") + " / " + fmt(pt.icp[1] * 1e6, "%.2f") +
+                      " uA, bandwidth " + fmt(pt.bw_mhz[0], "%.4f") + " / " + fmt(pt.bw_mhz[1], "%.4f") +
+                      " MHz, phase margin " + fmt(pt.pm_deg[0], "%.2f") + " / " + fmt(pt.pm_deg[1], "%.2f") +
+                      " deg\n";
+        if (points) points->push_back(pt);
       }
     }
   }
   if (cases == 0) throw Error("sweep: no lock point in any band");
-  const std::string of = " (of " + std::to_string(cases) + " lock points)";
+  const std::string of = " (of " + std::to_string(cases) + " cases: lock points from " + fmt(p.below_fall_v, "%.4f") +
+                         " to " + fmt(p.above_rise_v, "%.4f") + " V at the least and the greatest trim; " + spans +
+                         ")";
   return {{"model.bw_min_mhz", bw_min.value, "sweep least bandwidth: " + bw_min.what + of},
           {"model.bw_max_mhz", bw_max.value, "sweep greatest bandwidth: " + bw_max.what + of},
           {"model.pm_min_deg", pm_min.value, "sweep least phase margin: " + pm_min.what + of}};

@@ -47,7 +47,6 @@ struct RampSet {
   bool fixed = true, edge = true;
 };
 std::vector<Figure> case_ramp(const Model& m, std::vector<RampRun>* runs = nullptr, RampSet set = {});
-std::vector<Figure> case_sweep(const Model& m);
 
 // ---- agreement with a transistor run: the response to a phase step
 // Two transistor runs from one state: run A with REF e_A(1) ahead of the
@@ -88,8 +87,45 @@ struct Calibration {
   int band = 0;
   long count_low = 0, count_high = 0;
   int trim = 0;
+  // the power-up's N and temperature; how its counts read
+  long n = 0;
+  double temp_c = 0;
+  int band_floor = 0;                     // the search's band, every count at its floor
+  bool low_up = false, high_up = false;   // C_L, C_H read floor + 1
 };
+// every count at its floor: floor(W f / (N fref))
 Calibration calibrate(const Model& m, long n, double temp_c, long k);
+// every reading a power-up can make: each count of the search (32 cycles)
+// and of the gain (256 cycles) reads floor or floor + 1 by the phase of
+// its window; the bands the search can reach, then C_L and C_H each way
+std::vector<Calibration> calibrations(const Model& m, long n, double temp_c, long k);
+// the least and the greatest trim that power-ups at these temperatures,
+// at every N 16..32, can leave (section 6.1 of doc/design.md: a one-step
+// write keeps band and trim, so a trim set at any N can serve any N);
+// the first reading to reach each
+struct TrimSpan {
+  Calibration least, greatest;
+  long reads = 0;
+};
+TrimSpan trim_span(const Model& m, const std::vector<double>& cal_temps, long k);
+// a calibration named: N, temperature, band and counts
+std::string cal_text(const Calibration& c);
+
+// the bandwidth sweep: at each grid temperature, every N 16..32 and every
+// band whose lock point lies between the lower comparator's fall and the
+// upper's rise (the loop holds there without a band step), at the least
+// and the greatest trim of trim_span over -40 C, 125 C and the operating
+// temperature: model.bw_min_mhz, model.bw_max_mhz, model.pm_min_deg;
+// a line `sweep ...` a lock point in listing
+struct SweepPoint {
+  long n = 0;
+  int band = 0;
+  double temp_c = 0, v = 0, kvco = 0;
+  Calibration cal[2];  // the least trim, the greatest
+  double icp[2] = {0, 0}, bw_mhz[2] = {0, 0}, pm_deg[2] = {0, 0};
+};
+std::vector<Figure> case_sweep(const Model& m, std::string* listing = nullptr,
+                               std::vector<SweepPoint>* points = nullptr);
 // cal "N TEMP_C": the calibration with K = 290 and the searched band's curve
 // (f and IRP at VL, Vmid, VH; lock point and gain at N fref), for a bench
 // that starts the transistor loop where the logic would

@@ -19,7 +19,9 @@ namespace loopsim {
 const double kGridTemps[3] = {-40, 42.5, 125};
 const int kGridBandLow = 0, kGridBandHigh = 31, kGridBandsLeast = 3;
 const int kGridBands[5] = {0, 8, 16, 24, 31};
-const double kGridFracs[3] = {0.32, 0.50, 0.68};
+const double kVcoFracsRequired[3] = {0.32, 0.50, 0.68};
+const double kVcoFracs[5] = {0.32, 0.50, 0.62, 0.68, 0.70};
+const double kPumpFracs[3] = {0.32, 0.50, 0.68};
 const double kPumpTemps[2] = {-40, 125};
 
 namespace {
@@ -98,6 +100,22 @@ std::vector<int> grid_bands(const std::vector<GainRow>& rows) {
   return {set.begin(), set.end()};
 }
 
+std::vector<double> grid_fracs(const std::vector<GainRow>& rows) {
+  std::vector<double> out;
+  for (const auto& r : rows) {
+    bool seen = false;
+    for (double u : out) seen = seen || same(u, r.frac, 0.005);
+    if (!seen) out.push_back(r.frac);
+  }
+  std::sort(out.begin(), out.end());
+  for (double need : kVcoFracsRequired) {
+    bool ok = false;
+    for (double u : out) ok = ok || same(u, need, 0.005);
+    if (!ok) throw Error("vco.csv: no level at " + fmt(need) + " VDD (VL, Vmid and VH are required)");
+  }
+  return out;
+}
+
 Params read_params(std::istream& in, const std::string& source) {
   std::map<std::string, std::string> kv;
   std::string line;
@@ -165,17 +183,18 @@ void check_fit(const FitDir& f) {
   }
   const std::vector<int> bands = grid_bands(f.vco);
   const std::vector<double> temps = grid_temps(f.vco);
+  const std::vector<double> fracs = grid_fracs(f.vco);
   if (temps.size() > 3) throw Error("vco.csv: more than three temperatures");
   for (double t : temps)
     for (int b : bands)
-      for (double fr : kGridFracs) {
+      for (double fr : fracs) {
         bool ok = false;
         for (const auto& r : f.vco)
           if (same(r.temp_c, t, 0.01) && r.band == b && same(r.frac, fr, 0.005)) ok = true;
         if (!ok)
           throw Error("vco.csv: no grid point at " + fmt(t) + " C, band " + std::to_string(b) + ", frac " + fmt(fr));
       }
-  // pump: every code, three OUT levels, two IR levels or more, both ends
+  // pump: every code, its three OUT levels, two IR levels or more, both ends
   for (const auto& r : f.pump)
     if (r.corner != c) throw Error("pump.csv: a row of corner " + r.corner + " in a " + c + " fit");
   std::vector<double> ptemps;
@@ -184,7 +203,7 @@ void check_fit(const FitDir& f) {
   if (ptemps.empty()) throw Error("pump.csv: no rows");
   for (double t : ptemps)
     for (int code = 0; code < 32; ++code)
-      for (double fr : kGridFracs) {
+      for (double fr : kPumpFracs) {
         std::set<long> irs;
         for (const auto& r : f.pump)
           if (same(r.temp_c, t, 0.01) && r.code == code && same(r.frac, fr, 0.005))

@@ -41,14 +41,23 @@ struct FitDir {
 
 // the contract's grid
 extern const double kGridTemps[3];   // -40, 42.5, 125
-extern const double kGridFracs[3];   // 0.32, 0.50, 0.68
 extern const double kPumpTemps[2];   // -40, 125
+// VCO levels (VCTRL / VDD): VL, Vmid and VH required, any others beside
+// them held at every band and temperature; benches/model.sh adds 0.62 and
+// 0.70 to follow the gain near VH
+extern const double kVcoFracsRequired[3];  // 0.32, 0.50, 0.68
+extern const double kVcoFracs[5];          // 0.32, 0.50, 0.62, 0.68, 0.70: the bench's
+// pump OUT levels (OUT / VDD), the pump table's three
+extern const double kPumpFracs[3];         // 0.32, 0.50, 0.68
 // grid bands: any set with 0 and 31 and at least three bands, each band
 // at every temperature and level
 extern const int kGridBandLow, kGridBandHigh, kGridBandsLeast;  // 0, 31, 3
 extern const int kGridBands[5];      // 0, 8, 16, 24, 31: synthetic fits
 // the grid's bands in vco.csv, rising; throws when the rule above fails
 std::vector<int> grid_bands(const std::vector<GainRow>& rows);
+// the VCO levels in vco.csv, rising; throws without VL, Vmid or VH (every
+// level at every band and temperature is check_fit's)
+std::vector<double> grid_fracs(const std::vector<GainRow>& rows);
 // the distinct temperatures of a table, rising
 std::vector<double> table_temps(const std::vector<double>& temps);
 std::vector<double> grid_temps(const std::vector<GainRow>& rows);

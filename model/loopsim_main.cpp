@@ -63,7 +63,7 @@ int main(int argc, char** argv) {
       else if (name == "full") figs = loopsim::case_full(m);
       else if (name == "stair") figs = loopsim::case_stair(m, &listing);
       else if (name == "ramp") figs = loopsim::case_ramp(m);
-      else if (name == "sweep") figs = loopsim::case_sweep(m);
+      else if (name == "sweep") figs = loopsim::case_sweep(m, &listing);
       else if (name == "cal") figs = loopsim::case_cal(m, file);
       else figs = loopsim::case_agree(m, file, &listing);
       std::printf("%s", listing.c_str());

@@ -77,7 +77,7 @@ FitDir synthetic(double f0) {
   p.vco_step_tau_s = 20e-9;
   for (double t : loopsim::kGridTemps)
     for (int b : loopsim::kGridBands)
-      for (double fr : loopsim::kGridFracs) {
+      for (double fr : loopsim::kVcoFracsRequired) {
         loopsim::GainRow g;
         g.corner = "tt";
         g.temp_c = t;
@@ -90,7 +90,7 @@ FitDir synthetic(double f0) {
       }
   for (double t : loopsim::kPumpTemps)
     for (int code = 0; code < 32; ++code)
-      for (double fr : loopsim::kGridFracs)
+      for (double fr : loopsim::kPumpFracs)
         for (double ir : {2e-6, 6e-6, 12e-6}) {
           loopsim::PumpRow r;
           r.corner = "tt";

@@ -67,6 +67,7 @@ struct Synth {
   double irp_mid = 5e-6, irp_slope = 3e-6;  // A, A/V
   double up = 1.0, dn = 1.0;                // pump scales
   bool matched_15 = false;                  // code 15 matched whatever up, dn
+  std::vector<double> fracs{kVcoFracsRequired, kVcoFracsRequired + 3};  // VCO levels
 };
 
 FitDir synthetic(const Synth& s) {
@@ -91,7 +92,7 @@ FitDir synthetic(const Synth& s) {
   p.vco_step_tau_s = 0;
   for (double t : kGridTemps)
     for (int b : kGridBands)
-      for (double fr : kGridFracs) {
+      for (double fr : s.fracs) {
         GainRow g;
         g.corner = "tt";
         g.temp_c = t;
@@ -104,7 +105,7 @@ FitDir synthetic(const Synth& s) {
       }
   for (double t : kPumpTemps)
     for (int code = 0; code < 32; ++code)
-      for (double fr : kGridFracs)
+      for (double fr : kPumpFracs)
         for (double ir : {2e-6, 6e-6, 12e-6}) {
           PumpRow r;
           r.corner = "tt";
