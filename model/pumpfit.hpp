@@ -23,11 +23,11 @@ class PumpModel {
 // I = IR r(code, IR, OUT, T), r_up and r_dn apart:
 //   linear in IR between the measured levels, held beyond them;
 //   linear in OUT / VDD between the table's OUT levels (0.32, 0.50,
-//   0.68), held beyond: the loop reaches 0.0055 VDD past them at most
-//   (the upper comparator's rise, 0.6855 VDD; the lower's fall, 0.3144),
-//   where the line through 0.50 and 0.68 would move r_up by under 0.04 %
-//   and r_dn by under 0.01 % (model/cp_pump.csv), so no slope measured
-//   elsewhere is carried out past the table;
+//   0.68), held beyond: the loop reaches 0.006 VDD past them at most
+//   (the comparators' thresholds, 0.315 and 0.686 VDD in the fits), where
+//   a line through the two nearest levels would move r_up or r_dn by
+//   under 0.05 % (model/cp_pump.csv), so no slope measured elsewhere is
+//   carried past the table;
 //   linear in temperature between the measured ends, held beyond.
 // (r_up + r_dn) / 2 is loopcalc::Pump's ratio at a measured temperature.
 class TablePump : public PumpModel {

@@ -8,6 +8,8 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <map>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -62,8 +64,11 @@ void throws(F f, const std::string& what) {
 
 // f(band, v) = f0 r^band (1 + kf (v - 0.9)), no temperature drift unless
 // drift_per_c: then f scales by exp(-drift_per_c (T - 42.5))
+// kc adds kc (v - 0.9)^3 over Vmid to the tuning line (the gain rising
+// toward VH); kf_per_c and kf_per_band turn kf with T and with the band
 struct Synth {
   double f0 = 1100e6, ratio = 0.96, kf = 1.0, drift_per_c = 0;
+  double kc = 0, kf_per_c = 0, kf_per_band = 0;
   double irp_mid = 5e-6, irp_slope = 3e-6;  // A, A/V
   double up = 1.0, dn = 1.0;                // pump scales
   bool matched_15 = false;                  // code 15 matched whatever up, dn
@@ -99,7 +104,9 @@ FitDir synthetic(const Synth& s) {
         g.band = b;
         g.frac = fr;
         g.vctrl_v = fr * 1.8;
-        g.freq_hz = s.f0 * std::pow(s.ratio, b) * (1 + s.kf * (g.vctrl_v - 0.9)) * std::exp(-s.drift_per_c * (t - 42.5));
+        const double x = g.vctrl_v - 0.9, kf = s.kf * (1 + s.kf_per_c * (t - 42.5)) * (1 + s.kf_per_band * (b - 16));
+        const double cube = x > 0 ? s.kc * x * x * x : 0;
+        g.freq_hz = s.f0 * std::pow(s.ratio, b) * (1 + kf * x + cube) * std::exp(-s.drift_per_c * (t - 42.5));
         g.irp_a = s.irp_mid + s.irp_slope * (g.vctrl_v - 0.9);
         f.vco.push_back(g);
       }
@@ -313,6 +320,369 @@ void test_grid_bands() {
   bad = three;
   bad.vco[0].band = 32;
   throws([&] { check_fit(bad); }, "grid bands: band 32");
+}
+
+// ---- the monotone cubic (PCHIP) and the VCO's levels
+
+// the slope of the parabola through three points: the three-level law
+// before the cubic, the reference for what a three-level fit keeps
+double para3_slope(const std::vector<double>& x, const std::vector<double>& y, double t) {
+  return y[0] * (2 * t - x[1] - x[2]) / ((x[0] - x[1]) * (x[0] - x[2])) +
+         y[1] * (2 * t - x[0] - x[2]) / ((x[1] - x[0]) * (x[1] - x[2])) +
+         y[2] * (2 * t - x[0] - x[1]) / ((x[2] - x[0]) * (x[2] - x[1]));
+}
+
+// f of the synthetic tuning line, 1 + x + kc x^3 over Vmid with x = v - 0.9,
+// and its slope
+double tune(double v, double kc) { const double x = v - 0.9; return 1 + x + (x > 0 ? kc * x * x * x : 0); }
+double tune_slope(double v, double kc) { const double x = v - 0.9; return 1 + (x > 0 ? 3 * kc * x * x : 0); }
+
+const std::vector<double> kLevels5{0.576, 0.9, 1.116, 1.224, 1.26};  // 0.32 .. 0.70 of 1.8 V
+
+void test_pchip() {
+  // straight data: the chords themselves, everywhere
+  {
+    std::vector<double> y;
+    for (double x : kLevels5) y.push_back(3 + 2 * x);
+    const std::vector<double> d = pchip_slopes(kLevels5, y);
+    for (double s : d) near(s, 2, 1e-12, "pchip: a straight line's slope at a level");
+    for (double t : {0.6, 0.8, 1.0, 1.2, 1.25}) near(hermite(kLevels5, y, d, t), 3 + 2 * t, 1e-12, "pchip: a straight line's value");
+  }
+  // the cubic tuning line through five levels: values, slope continuity,
+  // monotone, no overshoot between levels
+  const double kc = 1.5;
+  std::vector<double> y;
+  for (double x : kLevels5) y.push_back(tune(x, kc));
+  const std::vector<double> d = pchip_slopes(kLevels5, y);
+  for (size_t k = 0; k < kLevels5.size(); ++k) {
+    near(hermite(kLevels5, y, d, kLevels5[k]), y[k], 1e-12, "pchip: through level " + std::to_string(k));
+    near(hermite_slope(kLevels5, y, d, kLevels5[k]), d[k], 1e-9, "pchip: slope at level " + std::to_string(k));
+    if (k == 0 || k + 1 == kLevels5.size()) continue;
+    const double e = 1e-9, v = kLevels5[k];
+    near(hermite(kLevels5, y, d, v + e), hermite(kLevels5, y, d, v - e), 1e-8, "pchip: value continuous at level " + std::to_string(k));
+    near(hermite_slope(kLevels5, y, d, v + e), hermite_slope(kLevels5, y, d, v - e), 1e-6,
+         "pchip: slope continuous at level " + std::to_string(k));
+  }
+  bool rising = true, inside = true;
+  double last = -INFINITY;
+  for (int i = 0; i <= 2000; ++i) {
+    const double t = kLevels5.front() + (kLevels5.back() - kLevels5.front()) * i / 2000;
+    const double h = hermite(kLevels5, y, d, t);
+    rising = rising && h > last && hermite_slope(kLevels5, y, d, t) >= 0;
+    last = h;
+    size_t k = 0;
+    while (k + 2 < kLevels5.size() && t >= kLevels5[k + 1]) ++k;
+    inside = inside && h >= y[k] - 1e-12 && h <= y[k + 1] + 1e-12;
+  }
+  check(rising, "pchip: rising data give a rising curve, slope never negative");
+  check(inside, "pchip: each segment within its two levels' values");
+  // the slope follows the measured points near VH: within 5 % of the
+  // line's own where the parabola through VL, Vmid and VH is 15 % off
+  const std::vector<double> x3{0.576, 0.9, 1.224};
+  const std::vector<double> y3{tune(0.576, kc), tune(0.9, kc), tune(1.224, kc)};
+  for (double v : {1.224, 1.2357}) {
+    const double truth = tune_slope(v, kc), cubic = hermite_slope(kLevels5, y, d, v), para = para3_slope(x3, y3, v);
+    check(std::fabs(cubic / truth - 1) < 0.05, "pchip: five levels' slope at " + std::to_string(v) + " V within 5 % (" +
+                                                   std::to_string(cubic) + " against " + std::to_string(truth) + ")");
+    check(std::fabs(para / truth - 1) > 0.15, "pchip: the three-level parabola's slope at " + std::to_string(v) +
+                                                  " V more than 15 % off (" + std::to_string(para) + ")");
+  }
+  // data that turn: flat where two levels are equal, held between the data
+  {
+    const std::vector<double> x{0, 1, 2, 3, 4}, z{0, 1, 1, 0.5, 2};
+    const std::vector<double> dz = pchip_slopes(x, z);
+    check(dz[1] == 0 && dz[2] == 0 && dz[3] == 0, "pchip: slope 0 where the chords are 0 or differ in sign");
+    bool flat = true, held = true;
+    for (int i = 0; i <= 400; ++i) {
+      const double t = 4.0 * i / 400, h = hermite(x, z, dz, t);
+      if (t >= 1 && t <= 2) flat = flat && std::fabs(h - 1) < 1e-12;
+      if (t >= 2 && t <= 3) held = held && h <= 1 + 1e-12 && h >= 0.5 - 1e-12;
+    }
+    check(flat, "pchip: flat between two equal levels");
+    check(held, "pchip: no overshoot where the data fall");
+  }
+  throws([] { pchip_slopes({0, 1}, {0, 1}); }, "pchip: two points");
+  throws([] { pchip_slopes({0, 1, 1}, {0, 1, 2}); }, "pchip: x repeated");
+}
+
+// a three-level curve keeps the parabola's end slopes, and so the whole
+// law outside VL..VH, Rd and I_fix; inside, between the levels, the cubic
+// is not the parabola
+void three_level_kept(const Curve& c, const std::string& tag) {
+  check(c.v.size() == 3, tag + ": three levels");
+  if (c.v.size() != 3) return;
+  const double s0 = para3_slope(c.v, c.f, c.v[0]), s2 = para3_slope(c.v, c.f, c.v[2]);
+  near(c.slope(c.v[0]) / s0, 1, 1e-9, tag + ": slope at VL as the parabola's");
+  near(c.slope(c.v[2]) / s2, 1, 1e-9, tag + ": slope at VH as the parabola's");
+  const double di = 12 * (c.irp[2] - c.irp[0]) / (c.v[2] - c.v[0]);
+  near(c.rd_ohm * di, 1, 1e-12, tag + ": Rd from the chord of IRP");
+  near(c.ifix_a / (12 * c.irp[0] - c.v[0] * di), 1, 1e-12, tag + ": I_fix from the chord");
+  const double isum0 = c.ifix_a + c.v[0] / c.rd_ohm, isum2 = c.ifix_a + c.v[2] / c.rd_ohm;
+  const double g0 = s0 * isum0 / (c.f[0] * di), g2 = s2 * isum2 / (c.f[2] * di);
+  near(c.gamma_lo / g0, 1, 1e-9, tag + ": gamma at VL");
+  near(c.gamma_hi / g2, 1, 1e-9, tag + ": gamma at VH");
+  for (double dv : {0.02, 0.1}) {
+    const double lo = c.v[0] - dv, hi = c.v[2] + dv;
+    near(c.freq(lo) / (c.f[0] * std::pow((c.ifix_a + lo / c.rd_ohm) / isum0, g0)), 1, 1e-9, tag + ": f under VL");
+    near(c.freq(hi) / (c.f[2] * std::pow((c.ifix_a + hi / c.rd_ohm) / isum2, g2)), 1, 1e-9, tag + ": f over VH");
+    near(c.irp_at(hi) * 12 / (c.ifix_a + hi / c.rd_ohm), 1, 1e-12, tag + ": IRP over VH on the chord");
+    near(c.irp_at(lo) * 12 / (c.ifix_a + lo / c.rd_ohm), 1, 1e-12, tag + ": IRP under VL on the chord");
+  }
+  for (int k = 0; k < 3; ++k) near(c.freq(c.v[k]) / c.f[k], 1, 1e-12, tag + ": through each level");
+}
+
+void test_vco_levels() {
+  // three levels: the synthetic corner with curvature, and the committed fit
+  {
+    Synth s;
+    s.kc = 1.5;
+    s.drift_per_c = 4e-4;
+    const VcoFit vco(synthetic(s).vco);
+    check(vco.fracs().size() == 3, "levels: a three-level grid reads three");
+    for (double t : kGridTemps)
+      for (double b : {0.0, 8.0, 11.5, 31.0}) three_level_kept(vco.curve(b, t), "levels: synthetic three-level curve");
+  }
+  try {
+    const FitDir tt = read_fit("../tests/cases/fit-tt");
+    const VcoFit vco(tt.vco);
+    for (double t : grid_temps(tt.vco))
+      for (int b : grid_bands(tt.vco)) three_level_kept(vco.curve(b, t), "levels: fit-tt, band " + std::to_string(b));
+  } catch (const std::exception& e) {
+    check(false, std::string("levels: tests/cases/fit-tt (run from model/): ") + e.what());
+  }
+  // five levels
+  Synth s;
+  s.kc = 1.5;
+  s.drift_per_c = 4e-4;
+  s.irp_slope = 3e-6;
+  s.fracs.assign(kVcoFracs, kVcoFracs + 5);
+  const FitDir f = synthetic(s);
+  check_fit(f);
+  const VcoFit vco(f.vco);
+  check(vco.fracs().size() == 5, "levels: five read");
+  for (const auto& r : f.vco) {
+    const Curve c = vco.curve(r.band, r.temp_c);
+    near(c.freq(r.vctrl_v) / r.freq_hz, 1, 1e-12, "levels: five-level grid point back");
+    near(c.irp_at(r.vctrl_v) / r.irp_a, 1, 1e-12, "levels: five-level IRP back");
+  }
+  const Curve c = vco.curve(20, 42.5);
+  check(c.k_vl == 0 && c.k_vh == 3 && std::fabs(c.vh() - 1.224) < 1e-12 && std::fabs(c.vl() - 0.576) < 1e-12,
+        "levels: VL and VH found among five");
+  // the outside law from 0.70 VDD: f, f', IRP continuous; the current's
+  // slope the chord's over VL..VH
+  for (double v : {c.v.front(), c.v.back()}) {
+    const double e = 1e-9;
+    near(c.freq(v + e) / c.freq(v - e), 1, 1e-8, "levels: f continuous at an end of five");
+    near(c.slope(v + e) / c.slope(v - e), 1, 1e-6, "levels: slope continuous at an end of five");
+    near(c.irp_at(v + e) / c.irp_at(v - e), 1, 1e-8, "levels: IRP continuous at an end of five");
+  }
+  near(12 * (c.irp_at(1.40) - c.irp_at(1.30)) / 0.1 * c.rd_ohm, 1, 1e-9, "levels: the current over 0.70 VDD on the chord's slope");
+  near(c.rd_ohm * 12 * (c.irp[3] - c.irp[0]) / (c.v[3] - c.v[0]), 1, 1e-12, "levels: Rd the chord over VL..VH");
+  check(c.freq(1.5) > c.freq(1.26) && c.freq(0.3) < c.freq(0.576) && c.freq(0.3) > 0, "levels: monotone outside five");
+  // lock points: VL..VH for the window's users; past VH on request
+  const double fx = 0.5 * (c.freq(1.224) + c.freq(1.2357));
+  check(std::isnan(c.lock_point(fx)), "levels: lock_point(f) stays inside VL..VH");
+  const double vx = c.lock_point(fx, f.p.below_fall_v, f.p.above_rise_v);
+  check(vx > 1.224 && vx < 1.2357, "levels: lock_point(f, from, to) past VH, " + std::to_string(vx) + " V");
+  near(c.freq(vx) / fx, 1, 1e-12, "levels: the lock point's frequency");
+  const double fl = c.freq(0.5 * (0.576 + f.p.below_fall_v));
+  const double vl = c.lock_point(fl, f.p.below_fall_v, f.p.above_rise_v);
+  check(vl < 0.576 && vl > f.p.below_fall_v, "levels: a lock point under VL by the outside law, " + std::to_string(vl) + " V");
+  check(std::isnan(c.lock_point(c.freq(1.25), f.p.below_fall_v, f.p.above_rise_v)), "levels: none past the rise");
+  // refused: no Vmid; a level short of one band; a level that is not rising
+  FitDir bad = f;
+  bad.vco.erase(std::remove_if(bad.vco.begin(), bad.vco.end(), [](const GainRow& r) { return r.frac == 0.50; }),
+                bad.vco.end());
+  throws([&] { check_fit(bad); }, "levels: no Vmid");
+  throws([&] { VcoFit v(bad.vco); }, "levels: VcoFit without Vmid");
+  bad = f;
+  bad.vco.erase(std::remove_if(bad.vco.begin(), bad.vco.end(),
+                               [](const GainRow& r) { return r.frac == 0.62 && r.band == 16; }),
+                bad.vco.end());
+  throws([&] { check_fit(bad); }, "levels: 0.62 VDD missing at band 16");
+  throws([&] { VcoFit v(bad.vco); }, "levels: VcoFit with 0.62 VDD missing at band 16");
+  bad = f;
+  for (auto& r : bad.vco)
+    if (r.frac == 0.70 && r.band == 8 && r.temp_c == 125) r.freq_hz *= 0.9;
+  throws([&] { VcoFit v(bad.vco); }, "levels: f falling from 0.68 to 0.70 VDD");
+}
+
+// ---- the sweep: lock range, trims
+
+// the bands one search can reach when each count reads floor or floor + 1,
+// every reading tried (32 choices)
+std::set<int> searched_bands(const Model& m, long n, double t) {
+  std::set<int> out;
+  for (int up = 0; up < 32; ++up) {
+    int band = 0, i = 0;
+    for (int bit = 16; bit >= 1; bit >>= 1, ++i) {
+      const double f = m.vco.curve(band | bit, t).freq(m.fit.p.vmid_v);
+      const long c = loopcalc::gain_count(f, n, m.fit.p.fref_hz, 32) + ((up >> i) & 1);
+      if (c >= 32) band |= bit;
+    }
+    out.insert(band);
+  }
+  return out;
+}
+
+void test_trim_span() {
+  Synth s;
+  s.kf_per_c = -1.5e-3;    // the gain falls as it heats: the ends' trims differ
+  s.kf_per_band = -0.01;   // and with the band: N's band sets the trim
+  s.drift_per_c = 4e-4;
+  s.fracs.assign(kVcoFracs, kVcoFracs + 5);
+  const FitDir f = synthetic(s);
+  const VcoFit vco(f.vco);
+  const TablePump pump(f.pump);
+  const Model m{f, vco, pump};
+  long reads = 0, two_bands = 0, turned = 0;
+  int lo = 99, hi = -1;
+  std::set<std::pair<double, long>> lo_at, hi_at;
+  for (double t : {-40.0, 125.0})
+    for (long n = 16; n <= 32; ++n) {
+      const std::vector<Calibration> all = calibrations(m, n, t, 290);
+      const Calibration nom = calibrate(m, n, t, 290);
+      std::set<int> bands, trims;
+      bool has_nominal = false;
+      for (const Calibration& c : all) {
+        bands.insert(c.band);
+        trims.insert(c.trim);
+        has_nominal = has_nominal || (c.band == nom.band && c.count_low == nom.count_low &&
+                                      c.count_high == nom.count_high && c.trim == nom.trim);
+        const Curve cv = vco.curve(c.band, t);
+        const long cl = loopcalc::gain_count(cv.freq(f.p.vl_v), n, 25e6, 256);
+        const long ch = loopcalc::gain_count(cv.freq(f.p.vh_v), n, 25e6, 256);
+        check(c.count_low == cl + (c.low_up ? 1 : 0) && c.count_high == ch + (c.high_up ? 1 : 0),
+              "trims: counts floor or floor + 1 as marked");
+        check(c.trim == loopcalc::trim_rule(290, c.count_low, c.count_high).trim, "trims: the rule on each reading");
+        check(c.n == n && c.temp_c == t && c.band_floor == nom.band, "trims: where each reading was made");
+        lo = std::min(lo, c.trim);
+        hi = std::max(hi, c.trim);
+      }
+      check(has_nominal, "trims: the floor reading among the readings, N " + std::to_string(n));
+      check(bands == searched_bands(m, n, t), "trims: the search's bands over every reading, N " + std::to_string(n));
+      check(all.size() == 4 * bands.size(), "trims: C_L and C_H each way at every band");
+      reads += static_cast<long>(all.size());
+      two_bands += bands.size() > 1;
+      turned += trims.size() > 1;
+    }
+  check(two_bands > 0, "trims: some N where a count at floor + 1 keeps another search bit (" + std::to_string(two_bands) + ")");
+  check(turned > 0, "trims: some power-up where a count at floor + 1 turns the trim (" + std::to_string(turned) + ")");
+  const TrimSpan span = trim_span(m, {-40, 125}, 290);
+  check(span.least.trim == lo && span.greatest.trim == hi, "trims: the span is the least and greatest over every reading (" +
+                                                                std::to_string(lo) + ".." + std::to_string(hi) + ")");
+  check(span.reads == reads, "trims: every reading counted");
+  check(hi > lo, "trims: the ends and counts give more than one trim");
+  // the ends matter: each end alone gives less than both
+  const TrimSpan cold = trim_span(m, {-40}, 290), hot = trim_span(m, {125}, 290);
+  check(std::min(cold.least.trim, hot.least.trim) == span.least.trim &&
+            std::max(cold.greatest.trim, hot.greatest.trim) == span.greatest.trim,
+        "trims: both ends' span the union of each's");
+  check(cold.least.trim != hot.least.trim || cold.greatest.trim != hot.greatest.trim, "trims: the two ends differ");
+  // N matters: no single N gives the whole span at both ends
+  bool one_n = false;
+  for (long n = 16; n <= 32 && !one_n; ++n) {
+    int a = 99, b = -1;
+    for (double t : {-40.0, 125.0})
+      for (const Calibration& c : calibrations(m, n, t, 290)) {
+        a = std::min(a, c.trim);
+        b = std::max(b, c.trim);
+      }
+    one_n = a == lo && b == hi;
+  }
+  check(!one_n, "trims: the span needs power-ups at more than one N");
+  throws([&] { trim_span(m, {}, 290); }, "trims: no temperature");
+}
+
+void test_sweep_range() {
+  Synth s;
+  s.kc = 1.5;
+  s.kf_per_c = -1.5e-3;
+  s.drift_per_c = 4e-4;
+  s.fracs.assign(kVcoFracs, kVcoFracs + 5);
+  const FitDir f = synthetic(s);
+  const VcoFit vco(f.vco);
+  const TablePump pump(f.pump);
+  const Model m{f, vco, pump};
+  const Params& p = f.p;
+  std::string listing;
+  std::vector<SweepPoint> pts;
+  const std::vector<Figure> figs = case_sweep(m, &listing, &pts);
+  check(figs.size() == 3 && figs[0].name == "model.bw_min_mhz" && figs[1].name == "model.bw_max_mhz" &&
+            figs[2].name == "model.pm_min_deg",
+        "sweep: the three figures by their names");
+  if (figs.size() != 3) return;
+  // every lock point from the lower comparator's fall to the upper's rise
+  long want = 0, past_vh = 0, under_vl = 0;
+  for (double t : kGridTemps)
+    for (long n = 16; n <= 32; ++n)
+      for (int b = 0; b <= 31; ++b) {
+        const Curve c = vco.curve(b, t);
+        const double fn = n * p.fref_hz;
+        if (fn >= c.freq(p.below_fall_v) && fn <= c.freq(p.above_rise_v)) ++want;
+      }
+  double v_hi = 0;
+  bool inside = true, rises = true, named = true;
+  double bw_lo = INFINITY, bw_hi = 0, pm_lo = INFINITY;
+  std::map<double, TrimSpan> spans;
+  for (const SweepPoint& q : pts) {
+    inside = inside && q.v >= p.below_fall_v && q.v <= p.above_rise_v;
+    past_vh += q.v > p.vh_v;
+    under_vl += q.v < p.vl_v;
+    v_hi = std::max(v_hi, q.v);
+    rises = rises && q.bw_mhz[1] >= q.bw_mhz[0] && q.cal[1].trim >= q.cal[0].trim;
+    bw_lo = std::min({bw_lo, q.bw_mhz[0], q.bw_mhz[1]});
+    bw_hi = std::max({bw_hi, q.bw_mhz[0], q.bw_mhz[1]});
+    pm_lo = std::min({pm_lo, q.pm_deg[0], q.pm_deg[1]});
+    // the trims of the span at the point's temperature
+    if (!spans.count(q.temp_c)) {
+      std::vector<double> temps = {-40, 125};
+      if (q.temp_c != -40 && q.temp_c != 125) temps.push_back(q.temp_c);
+      spans[q.temp_c] = trim_span(m, temps, 290);
+    }
+    const TrimSpan& sp = spans[q.temp_c];
+    named = named && q.cal[0].trim == sp.least.trim && q.cal[1].trim == sp.greatest.trim;
+    near(vco.curve(q.band, q.temp_c).freq(q.v) / (q.n * p.fref_hz), 1, 1e-9, "sweep: a lock point at N fref");
+  }
+  check(static_cast<long>(pts.size()) == want, "sweep: every lock point between the comparators' fall and rise (" +
+                                                  std::to_string(pts.size()) + " of " + std::to_string(want) + ")");
+  check(inside, "sweep: no lock point outside the fall and the rise");
+  check(past_vh > 0 && under_vl > 0, "sweep: lock points past VH (" + std::to_string(past_vh) + ") and under VL (" +
+                                         std::to_string(under_vl) + ")");
+  check(v_hi > p.above_rise_v - 0.01, "sweep: the range reaches the upper comparator's rise (" + std::to_string(v_hi) + " V)");
+  check(rises, "sweep: bandwidth at the greatest trim at or over the least's");
+  check(named, "sweep: each point at its temperature's least and greatest trim");
+  near(figs[0].value, bw_lo, 1e-12, "sweep: bw_min the least over the points");
+  near(figs[1].value, bw_hi, 1e-12, "sweep: bw_max the greatest over the points");
+  near(figs[2].value, pm_lo, 1e-12, "sweep: pm_min the least over the points");
+  for (const char* w : {"N ", "band ", " V (", " VDD), ", " C, trim ", "calibrated at ", ", N ", "C_L ", "C_H ",
+                        "Kvco ", "Icp ", "bandwidth "})
+    check(figs[1].worst.find(w) != std::string::npos, std::string("sweep: the bw_max case names '") + w + "': " + figs[1].worst);
+  long lines = 0;
+  for (size_t at = listing.find("sweep N "); at != std::string::npos; at = listing.find("sweep N ", at + 1)) ++lines;
+  check(lines == static_cast<long>(pts.size()), "sweep: one listing line a lock point");
+  // the gain rising near VH: five levels read it, three do not
+  Synth t3 = s;
+  t3.fracs.assign(kVcoFracsRequired, kVcoFracsRequired + 3);
+  const FitDir f3 = synthetic(t3);
+  const VcoFit v3(f3.vco);
+  const Model m3{f3, v3, pump};
+  std::vector<SweepPoint> pts3;
+  const std::vector<Figure> figs3 = case_sweep(m3, nullptr, &pts3);
+  const double truth = s.f0 * std::pow(s.ratio, 24) * tune_slope(1.2357, s.kc);
+  const double k5 = vco.curve(24, 42.5).slope(1.2357), k3 = v3.curve(24, 42.5).slope(1.2357);
+  check(std::fabs(k5 / truth - 1) < 0.05, "sweep: five levels' Kvco at the rise within 5 % (" + std::to_string(k5 / truth) + ")");
+  check(k3 / truth < 0.85, "sweep: three levels' Kvco at the rise over 15 % low (" + std::to_string(k3 / truth) + ")");
+  // the greatest bandwidth over the lock points past VH
+  auto past_vh_bw = [&](const std::vector<SweepPoint>& v) {
+    double w = 0;
+    for (const SweepPoint& q : v)
+      if (q.v > p.vh_v) w = std::max(w, q.bw_mhz[1]);
+    return w;
+  };
+  const double b5 = past_vh_bw(pts), b3 = past_vh_bw(pts3);
+  check(figs3.size() == 3 && b3 > 0 && b5 > 1.05 * b3, "sweep: past VH, five levels' greatest bandwidth over three's by 5 % (" +
+                                      std::to_string(b5) + " against " + std::to_string(b3) + " MHz)");
 }
 
 // ---- pump
@@ -959,12 +1329,14 @@ void test_stair() {
 }
 
 int main() {
-  const char* steps[] = {"filter",     "vcofit",    "grid bands", "pump",       "quadrature",
-                         "free run",   "linear kick", "static offset", "logic loop", "calibrate",
-                         "ramp steps", "ramp edge", "agree",      "fit dir",       "stair"};
-  void (*fns[])() = {test_filter,       test_vcofit,      test_grid_bands,    test_pump,       test_quadrature,
-                     test_free_running, test_linear_kick, test_static_offset, test_logic_loop, test_calibrate,
-                     test_ramp_steps,   test_ramp_edge,   test_agree,         test_fit_dir,    test_stair};
+  const char* steps[] = {"filter",     "vcofit",      "grid bands",    "pchip",      "vco levels", "pump",
+                         "quadrature", "free run",    "linear kick",   "static offset", "logic loop", "calibrate",
+                         "trim span",  "sweep range", "ramp steps",    "ramp edge",  "agree",      "fit dir",
+                         "stair"};
+  void (*fns[])() = {test_filter,        test_vcofit,       test_grid_bands,   test_pchip,         test_vco_levels,
+                     test_pump,          test_quadrature,   test_free_running, test_linear_kick,   test_static_offset,
+                     test_logic_loop,    test_calibrate,    test_trim_span,    test_sweep_range,   test_ramp_steps,
+                     test_ramp_edge,     test_agree,        test_fit_dir,      test_stair};
   for (size_t i = 0; i < sizeof fns / sizeof fns[0]; ++i) {
     try {
       fns[i]();
