@@ -1,8 +1,11 @@
 # Notes: loop analysis across the window
 
-Every figure here is an estimate from the small-signal analysis of measured
-schematic data (`build/bin/loopcalc`, model/), not a transistor loop run.
-Each names the command and the tables that made it.
+Every figure here is an estimate from the small-signal analysis, not a
+transistor loop run. Sections 1-6 are `build/bin/loopcalc`'s sweep over
+measured schematic tables; section 8 is the loop model's sweep on bench
+model's fit (the extracted VCO), which the rows bandwidth_low,
+bandwidth_high and phase_margin judge. Each names the command and the
+tables or runs that made it.
 
 ## 1. Method
 
@@ -135,5 +138,66 @@ need 0.97 us for 96 deg.
   loop gain and IRP does not follow it: it rises 2.6-3.1% from VL to VH
   (systematic, in the table) and its mismatch is 3 sigma 4.2%
   (doc/notes/vco.md), not in the sweep.
-- The model's sweep over every N and band (next to come) confirms these
-  estimates.
+- loopcalc's table sweep (sections 1-6) keeps lock points inside VL..VH
+  and counts at their floors at one N a band; the model's sweep (section 8)
+  reaches the comparators' thresholds and every power-up's trim.
+- On the model's sweep bandwidth_high is missed at tt, ss and ff (1.61-1.72
+  MHz, each at a lock point between VH and the upper comparator's rise at
+  125 C, the trim from a power-up at -40 C) and phase_margin at ss (41.97
+  deg, the same case); section 8.
+
+## 8. The model's sweep (bench model)
+
+`build/bin/loopsim --fit FIT sweep` (model/cases.cpp, case_sweep), run by
+benches/model.sh on the corner's fit (doc/notes/model-fit.md):
+
+| quantity | how |
+|---|---|
+| VCO | the fit's grid: bands 0, 16, 31 at 0.32, 0.50, 0.62, 0.68, 0.70 VDD, -40 and 125 C (and 42.5 C at tt); a monotone cubic (PCHIP) in f and IRP through the levels, the power law of the summed current past them (doc/notes/model-fit.md, 2.7) |
+| lock points | at -40, 42.5 and 125 C, every N 16..32 and every band whose f reaches N fref between the lower comparator's fall (below_fall_v, 0.315 VDD in the fits) and the upper's rise (above_rise_v, 0.686 VDD): the loop holds there without a band step; under 0.32 VDD by the law past the levels |
+| trims | power-ups at -40 C, at 125 C and at the operating temperature, at every N 16..32: the band search and the gain counts as the logic makes them, each count (32 cycles in the search, 256 at VL and VH) reading floor or floor + 1 by its window's phase; a write of N + 1 or N - 1 keeps band and trim (doc/design.md, 6.1), so a trim set at any N serves any N. Every lock point at the least and the greatest of these trims |
+| Kvco, Icp, filter | the fitted curve's slope at the lock point; the pump table at the trim, IRP there and OUT at VCTRL (the pump's OUT levels end at 0.68 VDD and are held past it); the filter at the operating temperature |
+| figures | loopcalc::analyse with the sampling lag: bw_min at the least trim, bw_max at the greatest (bandwidth rises with the trim), pm_min over both; each case names N, band, VCTRL, temperature, trim, the power-up's temperature, N, band and counts, Kvco and Icp |
+
+`signoff sim signoff/climb.toml model --corner C` on the extracted VCO
+(2026-12-23): before, commit e2d067f (three levels, lock points in VL..VH,
+the trim from floor counts at the operating N; build/signoff/model-C-before
+on a copy of that commit); after, commit 2f7c478 (build/signoff/model-C):
+
+| corner | bw_min, MHz (before, after) | bw_max, MHz | pm_min, deg | the present sweep on the before fit (three levels) |
+|---|---|---|---|---|
+| ff | 0.969, 0.955 | 1.334, 1.716 | 53.71, 50.53 | 0.965-1.344 MHz, 53.65 deg |
+| tt | 0.940, 0.907 | 1.341, 1.623 | 51.39, 47.53 | 0.933-1.341 MHz, 51.39 deg |
+| ss | 0.995, 0.908 | 1.286, 1.612 | 48.53, 41.97 | 0.933-1.422 MHz, 45.96 deg |
+
+bandwidth_high is missed at every corner and phase_margin at ss.
+
+Worst cases after:
+
+| figure | value | case |
+|---|---|---|
+| bw_max, ff | 1.716 MHz (row 1.6) | N 32, band 23 at 1.2940 V (0.6846 VDD), 125 C, trim 12 from a power-up at -40 C, N 16 (band 31, C_L 214, C_H 436, both at their floors), Kvco 898 MHz/V, Icp 25.33 uA |
+| bw_max, tt | 1.623 MHz | N 23, band 24 at 1.2328 V (0.6849 VDD), 125 C, trim 14 from -40 C, N 16 (band 29, C_L 179 at floor + 1, C_H 341), Kvco 566 MHz/V, Icp 24.35 uA |
+| bw_max, ss | 1.612 MHz | N 21, band 19 at 1.1715 V (0.6851 VDD), 125 C, trim 17 from -40 C, N 32 (band 2, C_L 191 at floor + 1, C_H 324), Kvco 467 MHz/V, Icp 25.43 uA |
+| pm_min, ss | 41.97 deg (row 45) | the ss bw_max case |
+| bw_min, tt | 0.907 MHz (row 0.8) | N 32, band 12 at 1.0012 V, -40 C, trim 12 from 125 C, N 16 (band 26, C_L 170, C_H 342 at floor + 1), Kvco 647 MHz/V, Icp 18.27 uA |
+
+Each of the three changes has its share (loopsim's figures on the fits of
+the runs above, at the greatest trim of the operating temperature, 125 C):
+
+| corner, MHz | three levels, to the rise | five levels, VL..VH | five levels, to the rise | trims: floor reads over N; with floor + 1 |
+|---|---|---|---|---|
+| ff | 1.344 (at VL, band 0) | 1.563 | 1.716 | 11..12; 11..12 |
+| tt | 1.341 (at VL, band 1) | 1.516 | 1.623 | 12..14; 12..14 |
+| ss | 1.422 (at VL, band 5) | 1.532 | 1.612 | 14..16; 14..17 |
+
+At ff the gain near VH read from five levels adds 16 % and the lock points
+from VH to the rise 10 % more; at ss a count at floor + 1 adds a trim step
+(trim 16 gives 1.545 MHz to the rise). The transistor ring's own gain at
+band 24 near VH, ff 125 C (850 MHz/V over 1.247-1.323 V,
+build/run/vh-band24-ff; doc/notes/model-fit.md, 2.7), with the ff fit's
+pump and filter at N 31 and IRP 7.80 uA, gives 1.65-1.66 MHz at trim 12
+and 1.78-1.79 MHz at trim 13 (loopcalc::analyse): the model's 1.716 MHz
+at trim 12 is 3-4 % over it, its band 24 running 0.8 % slow and so
+locking 8 mV higher on a steeper gain.
+

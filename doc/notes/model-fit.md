@@ -3,10 +3,10 @@
 `bash benches/model.sh [tt|ss|ff]` runs, at one corner, the block benches
 that the loop model is fitted to and writes the fit directory
 (`${SIGNOFF_DIR:-build/run/fit-model-CORNER}/fit/`: vco.csv, pump.csv,
-filter.csv, params.txt), then `build/bin/loopsim --fit DIR step full ramp
-sweep`. Under signoff it is the command bench `model`. Every figure is from
-the schematic (kit devices, junction areas, estimated wire loads). Each
-part's ngspice CPU time is printed (`cpu_vco_s`, `cpu_filter_s`,
+filter.csv, params.txt), then `build/bin/loopsim --fit DIR step full stair
+ramp sweep`. Under signoff it is the command bench `model`. Figures are
+from the schematic (kit devices, junction areas, estimated wire loads)
+unless they name the extracted VCO (section 2.7). Each part's ngspice CPU time is printed (`cpu_vco_s`, `cpu_filter_s`,
 `cpu_pump_s`, `cpu_pfd_s`, `fit_cpu_s`); the log on stderr says where every
 parameter comes from.
 Bench model then runs the jitter estimate on the same fit
@@ -28,14 +28,16 @@ pump and PFD.
 
 ## 2. VCO grid (vco.csv)
 
-Bench model: bands 31, 16, 0 at 0.32, 0.50 and 0.68 VDD; -40 and 125 C,
-and 42.5 C where the corner's own temperature lies between them (tt): 27
-points at tt, 18 at ss (125 C) and ff (-40 C), whose own temperature is an
-end (section 2.6). The loader takes any set of grid bands with 0 and 31 and
-at least three (doc/notes/model.md, section 2); between them ln f is
-linear in band, and with two temperatures ln f is a straight line in
-temperature. One ngspice run a temperature, side by side, three
-transients each (`.option klu`, section 2.4): one a level, each from an
+Bench model: bands 31, 16, 0 at 0.32, 0.50, 0.62, 0.68 and 0.70 VDD
+(section 2.7); -40 and 125 C, and 42.5 C where the corner's own
+temperature lies between them (tt): 45 points at tt, 30 at ss (125 C) and
+ff (-40 C), whose own temperature is an end (section 2.6). The loader takes
+any set of grid bands with 0 and 31 and at least three (doc/notes/model.md,
+section 2), and any set of levels with VL, Vmid and VH, each level at every
+band and temperature; between the bands ln f is linear in band, and with
+two temperatures ln f is a straight line in temperature. One ngspice run a
+temperature, side by side, five transients each (`.option klu`, section
+2.4): one a level, each from an
 operating point at band 31, VCTRL held from a stiff
 source (500 Ohm, 0.4 pF). Units 17-31 switch off at t1 (band 16) and
 units 1-16 at t2 (band 0), each group line through 1 kOhm; the deck sets
@@ -132,11 +134,11 @@ about 6 % of the grid.
 
 ### 2.4 Three runs side by side (bench model)
 
-The nine transients share nothing: each starts from its own operating
-point, and the deck's loop destroys every vector after each. benches/
-model.sh therefore writes one deck a temperature (vco/T-40, vco/T42.5,
-vco/T125, each with its own model_vco_steps.spice and the loop over
-transients 1 2 3) and runs the three at once; every window is checked as
+The transients share nothing: each starts from its own operating point,
+and the deck's loop destroys every vector after each. benches/model.sh
+therefore writes one deck a temperature (vco/T-40, vco/T42.5, vco/T125,
+each with its own model_vco_steps.spice and the loop over its transients,
+1 to 5, one a level) and runs them at once; every window is checked as
 before, and `cpu_vco_s` is the sum of the three runs. The filter run waits
 for the grid, beside pump and PFD, so that no more than three ngspice runs
 are out at once.
@@ -294,11 +296,86 @@ and ln f runs straight between them. Interpolated so, 42.5 C misses the
 measured point by 0.7-1.6 % at band 0 (section 2.3), about the band
 interpolation's own error (section 2.2).
 
+### 2.7 Levels near VH: 0.62 and 0.70 VDD
+
+On the extracted VCO at ff, 1.89 V, 125 C the ring's gain rises near VH:
+band 24 reads 694.5 / 718.6 / 744.5 / 773.7 / 808.8 MHz at 0.62 / 0.64 /
+0.66 / 0.68 / 0.70 VDD, 638 MHz/V over 1.172-1.210 V and 850 MHz/V over
+1.247-1.323 V (`bash benches/vco.sh points` on the extraction with the
+sign-off header at 125 C, build/run/vh-band24-ff/points, 91.5 s of CPU).
+The loop holds without a band step up to the upper comparator's rise
+(above_rise_v, 0.686 VDD in the fits), where the gain is higher still.
+The grid therefore reads 0.62 VDD (the last segment's slope below VH) and
+0.70 VDD (past the rise, so that the rise is interpolated, not
+extrapolated), at bands 31, 16 and 0 as the other levels: five
+transients a temperature.
+
+The fit (model/vcofit.hpp): through every level that the table holds at
+every band and temperature (VL, Vmid and VH required), f(v) and IRP(v) are
+monotone piecewise cubics (PCHIP, Fritsch-Carlson): Hermite segments
+through the points, the slope at an inner level the weighted harmonic
+mean of its two chords, at an end the three-point slope held to the data's
+shape. Past the outer levels f = f_e (I / I_e)^gamma_e, with I on the
+slope of the chord of 12 IRP over VL..VH through the end's 12 IRP, and
+gamma_e for a continuous f and f'. On three levels the end slopes are the
+parabola's, so the law outside VL..VH, Rd and I_fix are those of the
+earlier parabola fit; between the levels the cubic and the parabola differ
+(tests: model/test_loopsim.cpp, pchip and vco levels).
+
+Band 24 at ff 125 C, the transistor runs against the fits (the fits'
+band 24 lies between grid bands 16 and 31, ln f straight in band):
+
+| VCTRL, V | 1.172 | 1.210 | 1.247 | 1.285 | 1.323 |
+|---|---|---|---|---|---|
+| transistors (build/run/vh-band24-ff), MHz | 694.5 | 718.6 | 744.5 | 773.7 | 808.8 |
+| five levels (build/signoff/model-ff), MHz | 689.5 | 714.0 | 739.0 | 767.6 | 802.2 |
+| three levels, the same cubic (the before run's fit, below), MHz | 695.6 | 719.7 | 743.2 | 767.6 | 792.0 |
+
+| gain, MHz/V | 1.19 V | 1.285 V | 1.296 V (the rise) |
+|---|---|---|---|
+| transistors (chords over 1.172-1.210 and 1.247-1.323 V) | 638 | 850 | |
+| five levels | 642 | 803 | 882 |
+| three levels | 633 | 643 | 643 |
+
+The five-level fit's band 24 runs 0.6-0.8 % slow against the transistors
+(the band interpolation, section 2.2), so its lock point for 775 MHz sits
+about 8 mV higher, where its gain is 869 MHz/V (N 31; loopsim's sweep
+listing in build/signoff/model-ff/spec/model/ff/loopsim.txt).
+
+Cost, `signoff sim signoff/climb.toml model --corner C` on the extracted
+VCO (2026-12-23), before (commit e2d067f, three levels; run from a copy of
+that commit, build/signoff/model-C-before there) and after (commit
+2f7c478, five levels; build/signoff/model-C), the machine shared with
+other runs:
+
+| corner | cpu_vco_s before, after | VCO time points before, after | fit_cpu_s | cpu_s | wall, s |
+|---|---|---|---|---|---|
+| ff | 119.44, 344.05 | 12755, 22687 (1.78 x) | 154.12, 406.38 | 404.25, 692.66 | 328, 503 |
+| tt | 176.10, 333.57 | 17143, 30226 (1.76 x) | 205.64, 364.92 | 400.23, 562.27 | 270, 340 |
+| ss | 115.48, 184.04 | 10466, 18235 (1.74 x) | 144.99, 224.80 | 355.30, 459.01 | 286, 351 |
+
+The grid's work is its time points, 1.74-1.78 times as many with five
+levels (five transients for three; the 0.70 VDD transient's band 0 is the
+fastest ring and sets the finest step limit). The CPU a time point ran
+from 9.4 to 15.2 ms over these six runs with the machine's load, so the
+CPU ratios (1.6-2.9) say less than the time points. The other rows moved
+little (before, after): step_settle 2.6, 2.6 / 3.24, 3.24 / 3.88, 3.92 us
+(ff / tt / ss), full_settle 12.8, 12.84 / 11.8, 11.84 / 9.8, 9.84 us,
+ramp_phase 32.4, 32.2 / 45.5, 45.2 / 49.9, 49.3 deg, jitter_ps 13.60,
+13.60 / 15.73, 15.77 / 17.35, 17.50; the sweep's figures are in
+doc/notes/loop-analysis.md, section 8.
+
 ## 3. Pump table (pump.csv)
 
-Every code 0..31, up and down, OUT at 0.32, 0.50, 0.68 VDD, two IR levels,
-0.9 x the grid's least IRP and 1.1 x its largest, at -40 and 125 C (not
-at the corner's own temperature): 384 rows. One IR step a code: OUT up at
+Every code 0..31, up and down, OUT at 0.32, 0.50, 0.68 VDD, two IR levels
+(I_sum at 0.75 x 12 IRP / 1.17 of the grid's least IRP and 1.35 x 12 IRP /
+1.17 of its largest, the greatest at 0.70 VDD now; the 1:12 mirror gives
+about 1.17 x I_sum / 12 at tt), at -40 and 125 C (not at the corner's own
+temperature): 384 rows. The VCO's levels are not the pump's: the pump keeps
+these three OUT levels, and the model holds its ratio past 0.68 VDD and
+under 0.32 VDD (model/pumpfit.hpp: the loop reaches 0.006 VDD past them at
+most, where a line through the two nearest levels would move either current
+by under 0.05 %). One IR step a code: OUT up at
 the low level, down at the high. Held 1.5 us after an IR step and 1 us
 after an OUT step, read at the end (gear, klu, steps up to 0.5 us). DC
 sweeps failed (failures 1). `rshunt=1e10` as in benches/cp.sp; its current
@@ -355,11 +432,18 @@ Open:
 1. The budget: with the grid's last 0.05 % kept, about 6 % was saved
    (section 2.3, failures 10); judged by the model's rows instead, 25
    steps a cycle and 24 / 10 ns settles, and two temperatures at ss and
-   ff, took the grid to 108-194 s a corner (section 2.6). A grid settled
-   further (or one transient a band, each at its own limit) is not run.
+   ff, took the grid to 108-194 s a corner (section 2.6); the two levels
+   near VH take it to 184-344 s (section 2.7). A grid settled further (or
+   one transient a band, each at its own limit) is not run.
 2. The form of section 2 (band 31 first, 30 / 12 ns) was run at tt, ss
    and ff (section 2.3); its three runs side by side at tt only
    (section 2.4).
 3. The pump hold against a DC point (section 3).
 4. `cpu_s` is printed by the script's end (the loop model's part); the
    fit's own ngspice CPU is `fit_cpu_s`.
+5. Bands between the grid's 0, 16 and 31 come from ln f straight in band:
+   band 24 at ff 125 C runs 0.6-0.8 % slow against the transistors near
+   VH (section 2.7), which moves its lock point up the steepening gain. A
+   grid band near the fast end of the upper half (24) is not run.
+6. Bench loop's grid (one temperature) reads the same five levels; its
+   CPU with them is not measured.
