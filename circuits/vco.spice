@@ -50,17 +50,17 @@ XSB4 nb4 EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XMB3 vcas vcas VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 32 x the cascodes' density
 XPo1 vbo EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ EN low: folding sources off
 XRd x VSS VSS sky130_fd_pr__res_high_po w=1.41 l=15.2  $ Rd 3.77 k: I_ctrl = VCTRL / Rd
-XRs1 VDD s1 VSS sky130_fd_pr__res_high_po w=1.41 l=9.85 mult=4 m=4  $ 2.54 k a unit: 0.17 V at Vmid
-XM1 x oa s1 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 mult=4 m=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ I_sum (Rd and MF), 4 units
-XRs2 VDD s2 VSS sky130_fd_pr__res_high_po w=1.41 l=9.85 mult=8 m=8
-XM1b vbn oa s2 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 mult=8 m=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 2 I_sum into the N diode: its noise halved
+XRs1 VDD s1 VSS sky130_fd_pr__res_high_po w=1.41 l=4.93 mult=4 m=4  $ 1.41 k a bar: 0.09 V at Vmid, leaves M1 its VDS at VH
+XM1 x oa s1 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 mult=8 m=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ I_sum (Rd and MF), 8 units: VDSAT low, in saturation up to 0.70 VDD
+XRs2 VDD s2 VSS sky130_fd_pr__res_high_po w=1.41 l=4.93 mult=8 m=8
+XM1b vbn oa s2 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 mult=16 m=16 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 2 I_sum into the N diode: its noise halved
 XPo2 oa EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ EN low: M1, M1b, M1c off
 XCm oa cz sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ Miller, 1.9 pF, with a nulling resistor: the pole at x
 XRz cz x VSS sky130_fd_pr__res_high_po w=1.41 l=10  $ 2.6 k, about 1 / gm of M1
 
 * --- IRP: I_sum / 4 into a long NMOS diode, 4:9 out, then 1:6 in a long PMOS diode
-XRs3 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=9.85
-XM1c ic oa s3 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ one unit: I_sum / 4
+XRs3 VDD s3 VSS sky130_fd_pr__res_high_po w=1.41 l=4.93
+XM1c ic oa s3 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 mult=2 m=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ two units: I_sum / 4
 XMNc ic ic VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=6 mult=9 m=9 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ diode, 9 units
 XMNc3 nc3 ic VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=6 mult=4 m=4 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 4 units: I_sum / 9
 XSC3 ps EN nc3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ EN switch

@@ -388,18 +388,21 @@ set x [col vpm [expr {$x + $cg + 2}] {
   {XPo1  p 1 0.15 1 {G EN D vbo S VDD B VDD}}
   {XPo2  p 1 0.15 1 {G EN D oa S VDD B VDD}}
 }]
-# output devices: M1 (I_sum), M1b (2 I_sum), M1c (I_sum / 4)
+# output devices: M1 (I_sum), M1b (2 I_sum), M1c (I_sum / 4); 16 fingers a row
 set x [col m1 [expr {$x + $cg}] {
-  {XM1   pl 8 1 16 {G oa D x S s1 B VDD}}
-  {XM1ba pl 8 1 16 {G oa D vbn S s2 B VDD}}
-  {XM1bb pl 8 1 16 {G oa D vbn S s2 B VDD}}
-  {XM1c  pl 8 1 4 {G oa D ic S s3 B VDD}}
+  {XM1_1  pl 8 1 16 {G oa D x S s1 B VDD}}
+  {XM1_2  pl 8 1 16 {G oa D x S s1 B VDD}}
+  {XM1b_1 pl 8 1 16 {G oa D vbn S s2 B VDD}}
+  {XM1b_2 pl 8 1 16 {G oa D vbn S s2 B VDD}}
+  {XM1b_3 pl 8 1 16 {G oa D vbn S s2 B VDD}}
+  {XM1b_4 pl 8 1 16 {G oa D vbn S s2 B VDD}}
+  {XM1c   pl 8 1 8 {G oa D ic S s3 B VDD}}
 }]
 # degeneration, Rd, nulling resistor; Miller MIM on top
 set x [col rs [expr {$x + $cg}] {
-  {XRs1 r1 1.41 9.85 4 {A VDD B s1} par}
-  {XRs2 r1 1.41 9.85 8 {A VDD B s2} par}
-  {XRs3 r1 1.41 9.85 1 {A VDD B s3} par}
+  {XRs1 r1 1.41 4.93 4 {A VDD B s1} par}
+  {XRs2 r1 1.41 4.93 8 {A VDD B s2} par}
+  {XRs3 r1 1.41 4.93 1 {A VDD B s3} par}
   {XRd  r1 1.41 15.2 1 {A x B VSS} par}
   {XRz  r1 1.41 10 1 {A cz B x} par}
 } {

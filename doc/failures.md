@@ -268,6 +268,26 @@ from schematic simulation (ngspice, the kit's models).
    them cut out read 894.6 MHz at ss 125 C (990.7 at tt 125 C). The
    estimated wire loads Cw* leave the schematic, as the extraction carries
    the drawn ones.
+36. The loop's bandwidth reached 1.64-1.78 MHz at ff 125 C with the lock
+   point at VH (limit 1.6; trim 12-13). Cause: M1 (4 units of 32 / 1 on
+   2.54 kOhm bars, 0.24 V across them at VH) went into triode near VH at
+   the hot corners (VDS 0.35 V, VDSAT 0.39 V at 1.30 V, ff 125 C), while
+   M1b and M1c, their drains at diodes, stayed saturated: the copy ratio
+   rose from 1.03 at 1.25 V to 1.05 at 1.30 V and dI_sum / dVCTRL by 47 %,
+   so Kvco and IRP rose together. The model's parabola through VL, Vmid
+   and VH did not follow the rise, its sweep stopped at VH and took the
+   trim at the operating N; with five levels, lock points to the
+   comparators' thresholds and every power-up's trim it read bandwidth_high
+   1.623 / 1.612 / 1.716 MHz and phase_margin 41.97 deg at ss (signoff sim,
+   bench model, extracted VCO). Tried (DC sweeps to 1.34 V, schematic;
+   the jitter on the extraction with the devices scaled, tt): twice the
+   width alone, rise still 17-18 %; half the bars alone, 13-17 %; four
+   times the width, 5 % and 16.25 ps, no better than twice. Fix: M1's
+   family twice as wide on bars of half the length (8 / 16 / 2 units,
+   1.41 kOhm bars): rise 7-9 %. The same bench on its extraction:
+   bandwidth 0.923-1.363 / 0.933-1.432 / 0.951-1.376 MHz, phase margin
+   51.1 / 45.8 / 53.4 deg, jitter 16.20 / 17.91 / 13.98 ps against
+   15.77 / 17.50 / 13.60 before (tt / ss / ff).
 
 ## divider
 1. A half-changed N caught at the reload gave one period of 35. Cause: S

@@ -30,7 +30,7 @@ Left to right, all above a metal4 channel:
 | cf | XCf1-4, 22 x 22 MIM, stacked, plates joined | 23.8 |
 | vin | XMB0, XMT, XST, XMA, XMBx (native, thick oxide), XMN5/6, XMB1, XSB1, XMB4, XSB4 | 12.0 |
 | vpm | XMP3/4, XMC1/2, XMB2, XMB3, XPo1, XPo2 | 13.1 |
-| m1 | XM1, XM1b (two rows), XM1c | 22.3 |
+| m1 | XM1 (two rows of 16 fingers), XM1b (four rows), XM1c (8 fingers) | 22.3 |
 | rs | XRs1 (4 bars), XRs2 (8), XRs3, XRd, XRz; XCm 30 x 30 on top | 31.8 |
 | irp | XMNc (3 rows), XMNc3, XSC3, XPoi, XMPL (3 rows), XMIRP | 26.8 |
 | bias | XMNS, XMNP, XNoff, XEn, XEp, XPoff, XMPS | 8.8 |

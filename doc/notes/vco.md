@@ -65,18 +65,29 @@ Section 13 needs.
   (30 uA at tt) from x through the EN switch XSF. M1 so carries I_ctrl +
   I_fix; the share is 11 % of I_sum at Vmid, as before. L 8 halves MF's gm
   and its noise.
-- M1, M1b and M1c are units of pfet_01v8_lvt 32 / 1 with a 2.54 kOhm
-  res_high_po each at the source (0.17 V at Vmid, tt): M1 4 units, M1b 8,
-  M1c 1. The resistor sets most of the copy (gm R about 1.7); M1 with its
-  resistor gives 16 % of the chain's noise at tt (Section 13.3). At VH, M1's
-  VDS is 0.03-0.09 V over its VDSAT (ss 125 C to ff -40 C), so the copy
-  ratio b = I(M1b) / 2 I(M1) rises from about 0.994 at VL to 1.022-1.046 at
-  VH (M1's drain at x, M1b's at vbn), a little more than the earlier
-  chain's 2.6-3.1 %.
-- Compensation: 1.9 pF MIM from oa through a 2.6 kOhm res_high_po (about
-  1 / gm of M1) to x. The gate capacitance at oa is about 3.7 pF (13 units).
-  A 20 mV VCTRL step overshoots by 0-9 % and x is within 1 % after 10-25 ns
-  at tt, ss, ff and the temperature ends (design runs, Section 11).
+- M1, M1b and M1c are units of pfet_01v8_lvt 32 / 1, two units to a
+  1.41 kOhm res_high_po bar (w 1.41, l 4.93) at the source: M1 8 units on
+  4 bars, M1b 16 on 8, M1c 2 on 1; 0.09 V across the bars at Vmid (tt),
+  gm R about 0.9. M1's drain sits at x = VCTRL, M1b's and M1c's at a diode,
+  so M1 must stay in saturation up to the upper comparator's rise, or the
+  copies outrun it and the VCO's gain and IRP rise together near VH. The
+  width (twice the earlier 4 units) and the short bars keep M1 out of
+  triode: the copy ratio b = I(M1b) / 2 I(M1) rises evenly from 0.985-0.996
+  at VL to 1.024-1.029 at VH at every corner and temperature end (tt, ss, ff
+  at -40 and 125 C; `benches/run benches/vco_irp.sp CORNER TEMP`,
+  ctrl_copy, schematic), and dI_sum / dVCTRL near VH stays within 7-9 % of
+  its value at Vmid (DC sweep to 0.71 VDD, ss, tt and ff at 125 C,
+  schematic). The earlier 4 units on 2.54 kOhm bars (0.17 V) went into
+  triode near VH at the hot corners: b reached 1.05 at 1.30 V at ff 125 C
+  and dI_sum / dVCTRL rose by 47 % (doc/failures.md, vco 36). M1 with its
+  bars gives about a tenth of the chain's noise at tt (Section 13.5).
+- Compensation: 1.9 pF MIM from oa through a 2.6 kOhm res_high_po (over
+  1 / gm of M1, about 0.4 kOhm: the zero in the left half-plane) to x. The
+  gate capacitance at oa is about 7 pF (26 units). A 20 mV VCTRL step
+  overshoots by at most 2.4 % and x is within 1 % after 16-28 ns (tt 27 C
+  at 0.9 V, ss and ff 125 C at 1.15 and 1.27 V; a transient of bias and VCO
+  with the ring running, schematic, design runs; the earlier 4 units:
+  14-27 ns).
 - I_sum at Vmid: 269.7 uA (tt), 214.4 (ss 125 C), 338.7 (ff -40 C)
   (`benches/run benches/vco_irp.sp`, Section 5); 12.8 % more ring current at
   a given VCTRL than the earlier chain (the reach, Section 3).
