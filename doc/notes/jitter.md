@@ -22,8 +22,8 @@ specification's row: at most 15 ps, stretch 11 ps) and adds its CPU to
 
 `build/bin/loopsim --fit FIT cal 32 T` on the corner's fit at the corner's
 temperature: the logic's band search, gain counts and trim rule (K 290),
-the lock point VCTRL in that band and IRP there (the fit's three levels,
-straight between them). The loop at that point: Kvco the fitted curve's
+the lock point VCTRL in that band and IRP there (the fit's monotone cubic
+through its levels, doc/notes/model.md, section 3.4). The loop at that point: Kvco the fitted curve's
 slope, Icp the pump table at the logic's trim, the filter at the corner's
 temperature, N 32, G(s) with the PFD's sampling lag (model/loopcalc.hpp).
 

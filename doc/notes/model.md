@@ -104,15 +104,18 @@ positive.
 
 ### 3.4 Ring (model/vcofit.cpp)
 
-For one band at one temperature, three points (VL, Vmid, VH):
+For one band at one temperature, the grid's levels (0.32, 0.50, 0.62, 0.68
+and 0.70 VDD from benches/model.sh; any three or more with VL, Vmid and VH):
 
-    inside VL..VH:  f(v) = the parabola through the three points
-    outside:        f(v) = f_end (I(v) / I(v_end))^gamma_end
-    I(v) = 12 IRP = I_fix + v / Rd   (the chord of 12 IRP over VL..VH)
-    gamma_end = f'(v_end) I(v_end) / (f_end I')
+    inside the levels:  f(v), IRP(v) = monotone piecewise cubics (PCHIP)
+    outside:            f(v) = f_e (I(v) / I_e)^gamma_e
+    I(v) = I_e + (v - v_e) / Rd,  I_e = 12 IRP(v_e), v_e the nearer end
+    1 / Rd = the chord's slope of 12 IRP over VL..VH
+    gamma_e = f'(v_e) I_e Rd / f_e
 
-so f and df/dv are continuous at the window's ends and f follows the summed
-current's power law outside (I is floored at 2% of I(VL)). ln f is linear in
+so f and df/dv are continuous at the levels' ends and f follows the summed
+current's power law outside (I is floored at 2% of I(VL)). Five levels
+follow the gain's rise near VH (doc/notes/model-fit.md, section 2.7). ln f is linear in
 band between grid bands; each level's ln f, v and IRP are the Lagrange
 parabola through the three grid temperatures. The ring's phase in cycles:
 
@@ -184,7 +187,7 @@ each feedback edge and each PFD cycle's error.
 | full | cold start at N 16, lock; NDIV 32, then 16, each followed as above | model.full_settle_us, worst of the two |
 | stair | at -40 and at 125 C: cold start at N 16 with tracking on, lock; then NDIV 17, 18 ... 32, 31 ... 16, one write at a time, each followed to LOCKED, at least 30 us after the write, and 10 us more | model.step_cross_us: the settling to 0.1% (as step) of the worst write whose band at its end differs from its band at the write; model.step_excursion_pct: the worst frequency, over every window of 25 reference periods (1 us) from the write to the step's end, outside the old and new targets (N0 fref .. N1 fref), in % of the nearer target. Both case lines name the write, the bands, the corner and temperature, and count the writes, the crossings and the SEARCHes of the whole case; a case with no crossing fails. Aims 5 us and 0.5%, the project's own, with no locked row |
 | ramp | ten fixed ramps: N 16, 20, 24, 28 and 32, each calibrated cold at -40 C and ramped -40 -> 125 -> -40 C (1 ms each way), and calibrated at 125 C and ramped 125 -> -40 -> 125 C; tracking on; the ramp starts 10 us after LOCKED. Ten edge ramps besides, heating and cooling at N 16, 20, 24, 28 and 32, each with its lock point near the edge the drift pushes it through (section 5.1) | model.ramp_slips (the ref-minus-fb edge count over the ramp, counted each time it moves two or more from its base, the base then moving one), model.ramp_phase_deg (each band step's window is the 10 us from the first change of the band shown; peak of abs(e - e0) there, e0 the mean of the 32 cycles before, 360 fref e in degrees), model.ramp_freq_error_pct (1 us windows of 25 reference periods from the ramp's start, against the ramp's own N fref, leaving out each that overlaps the 10 us from 8 periods before the first change, which is where the dither's transition starts); each the worst over every ramp run, its case line naming the ramp. model.ramp_band_steps sums the steps of every ramp run; its case line gives the steps of each edge ramp and the reason for each one skipped |
-| sweep | every N 16..32, T 42.5, -40 and 125 C, every band whose VL..VH holds N fref at its lock point; trim from the logic's integers at the same and the opposite end (both ends for 42.5 C): band search MSB first at Vmid, count floor(32 f / (N fref)) >= 32 keeps a bit, C_L and C_H over 256 cycles at VL and VH, loopcalc::trim_rule with K 290 | model.bw_min_mhz, model.bw_max_mhz, model.pm_min_deg from loopcalc::analyse (Kvco the fit's slope at the lock point, Icp the pump's mean there, the filter at T; with the sampling lag) |
+| sweep | every N 16..32, T 42.5, -40 and 125 C, every band whose lock point for N fref lies between the lower comparator's fall and the upper's rise; the least and the greatest trim of the logic's power-ups at -40 C, 125 C and T, at every N 16..32, each count (search and gain) reading floor or floor + 1: band search MSB first at Vmid, count >= 32 keeps a bit, C_L and C_H over 256 cycles at VL and VH, loopcalc::trim_rule with K 290 | model.bw_min_mhz, model.bw_max_mhz, model.pm_min_deg from loopcalc::analyse (Kvco the fit's slope at the lock point, Icp the pump's mean there, the filter at T; with the sampling lag) |
 | agree FILE | the loop with fixed controls (N, band, trim, no logic), the ring settled at f_start_hz, the filter at v_c1, v_a, v_ctrl; run twice, the first feedback edge forced at err 1 and at step_err 1 after the first reference edge (the run starts at that edge when the error is negative) | the step response d(K) = e_B(K) - e_A(K) of the model's two runs against the file's: loop.agreement_pct = 100 max over K = 2..M of abs(d_model(K) - d_file(K)) / abs(d_file(1)); loop.agreement_worst_ps (that numerator), loop.agreement_step_ps (d_file(1)); loop.drift_ps = max over K = 1..M of abs(e_A(K) - o - (e_A(1) - o) d_file(K) / d_file(1)), o = offset_s (no model in it); lines `agree step K model ... ps, runs ... ps (A ..., B ...)` |
 
 The FILE of agree holds lines `key value` (n, band, trim, temp_c, v_c1,
@@ -232,7 +235,7 @@ up and a down scale; the drawn filter at tt):
 | test | known answer |
 |---|---|
 | filter | 300 ns at 20 uA from unequal nodes against RK4 at 10 fs: within 1 nV; charge gained i t to 1e-9; the trace equals the step; precharge e^-1 after tau |
-| vcofit | every grid point returned to 1e-12 (one Vmid point bent 1% so the parabola is used); band 20 the geometric mean of 16 and 24; 0 C exact for ln f linear in T; f and slope continuous at both ends; Rd and I_fix from the IRP chord; bands and temperatures outside fail |
+| vcofit | every grid point returned to 1e-12 (one Vmid point bent 1% so the cubic is used); the monotone cubic through synthetic points, three- and five-level fits; band 20 the geometric mean of 16 and 24; 0 C exact for ln f linear in T; f and slope continuous at both ends; Rd and I_fix from the IRP chord; bands and temperatures outside fail |
 | pump | up and down apart (1.02, 0.98); the mean against loopcalc::Pump on model/cp_pump.csv at 48 points to 1e-9 |
 | quadrature | 8 points over 20 ns from unequal nodes against 256 x 8: within 1e-8 cycle (they agree to 1e-15 here) |
 | free run | pump off: feedback edges N / f apart within 1e-6 cycle (not N +- 1), the ring at its own band from the start |
@@ -310,7 +313,9 @@ build/run/mdl-fit-tt and build/run/mdl-fit-ss:
 | model_cpu_s | 4.85 | 4.19 | |
 
 `build/bin/loopsim --fit build/run/mdl-fit-CORNER step full ramp sweep`,
-with the logic as rtl/ held it then (its one-step NDIV write goes to
+with the logic as rtl/ held it then and the sweep of then (three levels,
+lock points inside VL..VH, the trim at the operating N; section 5 gives
+today's sweep) (its one-step NDIV write goes to
 ACQUIRE and keeps the band). The N +- 1 steps settle in 2-4 us by the
 loop's own slew; an N 16 <-> 32 change runs the band search (about 8.7 us)
 and ACQUIRE. The ramps made no band step on these directories: the drift
