@@ -36,8 +36,11 @@ so band, N, lock point and corner drop out, leaving gamma, the ring's
 d ln f / d ln I. The logic measures gamma at power-up: it counts feedback
 edges with the filter held at VL and at VH (C_L, C_H, 256 reference cycles
 each) and sets trim + 1 = K (C_H + C_L) / (64 (C_H - C_L)), K = 290. The
-closed-loop bandwidth then stays within 0.94-1.35 MHz over every N, band
-and corner (section 7) with one pump and one filter.
+closed-loop bandwidth then stays within 0.92-1.43 MHz, with a phase
+margin of at least 45.8 deg, over every N, band, lock point between the
+comparators' thresholds, corner and temperature end, at every trim that a
+power-up at either temperature end and any N can leave (section 7), with
+one pump and one filter.
 
 3. Block diagram
 ================
@@ -349,7 +352,7 @@ Write CTRL 0 and STATUS 0x70; poll for OFF (at most 4 reads).
 =============================
 
 Every row of the specification, at its worst corner, from the sign-off run
-`.ci/run` on a clean clone of commit de85d5d (2026-12-22) unless the row
+`.ci/run` on a clean clone of commit 506de29 (2026-12-23) unless the row
 says otherwise. Source: "extracted VCO" means the drawn VCO's Magic
 extraction (capacitance only) with every other block as its schematic;
 "model" is the event-driven loop model on a fit of those benches at the
@@ -370,36 +373,36 @@ noise. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high), ff
      - run
    * - output range, low end (range_low)
      - <= 400 MHz
-     - 335.5 MHz
-     - 64.5 MHz (16 %)
+     - 334.7 MHz
+     - 65.3 MHz (16 %)
      - ff -40 C
      - extracted VCO, bias schematic
      - bench vco
    * - output range, high end (range_high)
      - >= 800 MHz
-     - 966.6 MHz
-     - 166.6 MHz (21 %)
+     - 960.1 MHz
+     - 160.1 MHz (20 %)
      - ss 125 C
      - extracted VCO
      - bench vco
    * - band overlap (band_overlap), a lower bound
      - >= 3 %
-     - 21.6 %
-     - 18.6 points
+     - 22.4 %
+     - 19.4 points
      - ss -40 C
      - extracted VCO
      - bench vco
    * - 25 MHz step within a band (step_settle)
      - <= 5 us
-     - 3.88 us
-     - 1.12 us
+     - 3.92 us
+     - 1.08 us
      - ss
      - model on the extracted fit
      - bench model
    * - full-range change (full_settle)
      - <= 20 us
-     - 12.56 us
-     - 7.44 us
+     - 12.76 us
+     - 7.24 us
      - ff
      - model
      - bench model
@@ -412,49 +415,49 @@ noise. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high), ff
      - bench model
    * - phase error at a band step (ramp_phase)
      - < 120 deg
-     - 49.8 deg
-     - 70.2 deg
+     - 48.9 deg
+     - 71.1 deg
      - ss
      - model
      - bench model
    * - frequency error over 1 us (ramp_freq_error)
      - < 0.2 %
-     - 0.0081 %
+     - 0.0077 %
      - 0.19 points
      - tt
      - model
      - bench model
    * - closed-loop bandwidth, least (bandwidth_low)
      - >= 0.8 MHz
-     - 0.940 MHz
-     - 0.140 MHz (18 %)
+     - 0.923 MHz
+     - 0.123 MHz (15 %)
      - tt
      - model
      - bench model
    * - closed-loop bandwidth, greatest (bandwidth_high)
      - <= 1.6 MHz
-     - 1.347 MHz
-     - 0.253 MHz (16 %)
-     - tt
+     - 1.432 MHz
+     - 0.168 MHz (11 %)
+     - ss
      - model
      - bench model
    * - phase margin (phase_margin)
      - >= 45 deg
-     - 48.6 deg
-     - 3.6 deg
+     - 45.8 deg
+     - 0.8 deg
      - ss
      - model
      - bench model
    * - random jitter (jitter), an estimate
      - <= 15 ps
-     - 17.72 ps
-     - missed by 2.72 ps
+     - 17.91 ps
+     - missed by 2.91 ps
      - ss
      - estimate on the extracted VCO
      - bench model
    * - random jitter, stretch (jitter_stretch)
      - <= 11 ps
-     - 17.72 ps
+     - 17.91 ps
      - missed
      - ss
      - estimate
@@ -482,16 +485,16 @@ noise. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high), ff
      - bench loop
    * - reference spur (spur)
      - <= -33 dBc
-     - -59.3 dBc
-     - 26.3 dB
-     - ss
+     - -60.1 dBc
+     - 27.1 dB
+     - ff
      - transistors, extracted VCO
      - bench loop
    * - reference spur, stretch (spur_stretch)
      - <= -40 dBc
-     - -59.3 dBc
-     - 19.3 dB
-     - ss
+     - -60.1 dBc
+     - 20.1 dB
+     - ff
      - transistors
      - bench loop
    * - power at 800 MHz, 1 pF load (power)
@@ -503,37 +506,37 @@ noise. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high), ff
      - bench loop
    * - model against transistors (model_agreement)
      - <= 20 %
-     - 2.33 %
-     - 17.67 points
-     - ss
+     - 1.16 %
+     - 18.84 points
+     - ff
      - transistors and model
      - bench loop
    * - duty, least (duty_low)
      - >= 45 %
-     - 50.23 %
-     - 5.23 points
+     - 50.24 %
+     - 5.24 points
      - ss
      - extracted VCO, outbuf schematic
      - bench duty
    * - duty, greatest (duty_high)
      - <= 55 %
-     - 50.51 %
-     - 4.49 points
+     - 50.52 %
+     - 4.48 points
      - ff
      - same
      - bench duty
    * - duty under mismatch, least (duty_mismatch_low)
      - >= 45 %
-     - 49.75 %
-     - 4.75 points
-     - ss sample 18
+     - 49.73 %
+     - 4.73 points
+     - ss sample 13
      - same, 20 samples a corner
      - bench duty
    * - duty under mismatch, greatest (duty_mismatch_high)
      - <= 55 %
-     - 50.96 %
-     - 4.04 points
-     - tt sample 10
+     - 51.38 %
+     - 3.62 points
+     - tt sample 8
      - same
      - bench duty
    * - logic bench failed checks (logic_bench)
@@ -587,10 +590,10 @@ noise. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high), ff
      - bench flow
    * - drawn VCO reach (reach_high, signoff/vco.toml)
      - >= 800 MHz
-     - 967.5 MHz
-     - 167.5 MHz (21 %)
+     - 961.1 MHz
+     - 161.1 MHz (20 %)
      - ss 125 C
-     - extracted VCO, bias schematic
+     - extracted VCO and bias
      - bench reach
 
 8. Area by block
@@ -606,13 +609,16 @@ noise. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high), ff
    * - vco
      - 61 037
      - drawn (layout/vco.tcl, 289.8 x 210.7 um), ``signoff run signoff/vco.toml``: DRC 0, LVS match
+   * - bias
+     - 13 884
+     - drawn (layout/bias.tcl, 96.3 x 144.2 um), ``signoff run signoff/vco.toml``: DRC 0, LVS match
    * - climb_ctrl
      - 46 972 (cells 26 248)
      - the stock OpenROAD flow's routed block, 216.7 x 216.7 um, 2473 cells (bench flow)
    * - lpf
      - at least 69 200
      - not drawn: an estimate from its capacitors alone (C1 132 pF, C2 5.3 pF, C3 1.06 pF at 2 fF/um2 of MIM)
-   * - bias, pfd, cp, presc45, pcount, scount, wcomp, outbuf
+   * - pfd, cp, presc45, pcount, scount, wcomp, outbuf
      - not given
      - not drawn; no figure is claimed
 
@@ -669,23 +675,26 @@ schematic, as named.
 
 signoff/pending holds every item; CI prints it.
 
-- Random jitter: 16.01 / 17.72 / 13.77 ps at tt / ss / ff against
+- Random jitter: 16.20 / 17.91 / 13.98 ps at tt / ss / ff against
   15 ps, an estimate on the extracted VCO. The VCO's current chain, the
   filter's R2 and R3 and the ring's devices share it; the chain was
   redesigned and then sized against the estimate (attempts recorded in
   doc/failures.md, vco 19-34, jitter 4-5). What is left is a lower Kvco
   with a filtered fixed current outside the chain and less resistance in
   the filter, which changes the band plan, the pump and the loop.
-- The transistor run's start: the lock row is met at every corner, but at ss (band 0, 125 C) the transistor run starts away from its steady state: run A's phase error walks from 35 to 200 ps over ten cycles (drift 117.0 ps, 11.6 ps at ff, aim 10; review G6).
-- reach_high (signoff/vco.toml): met at 967.5 MHz, open because the bias
-  block that feeds the VCO is not drawn.
+- The transistor run's drift: the lock row is met at every corner, but run
+  A drifts 23.2 / 27.2 / 20.0 ps against its own step response over six
+  cycles (tt / ss / ff, aim 10; review G6).
 - The VCO's start after EN (review F10): the fixed current settles through
   its filter, so the frequency is within 0.02 % of final only 42-53 us after
   EN (bias and fixed-current path, schematic, doc/notes/vco.md, section 7),
   against an aim of 0.02 % at 100 ns; the logic waits 2048 reference cycles.
-- CI's budget (review G7): 181.0 CPU-minutes of simulation against 150
-  and 33 min 2 s of wall time against 30 minutes on 8 cores.
-- Not drawn: every block but the VCO; no figure of area is claimed for them.
+- CI's budget (review G7): 200.7 CPU-minutes of simulation against 150
+  and 47 min 25 s of wall time against 30 minutes on 8 cores, on the
+  machine of the run (83.7 and 24 min 22 s for 496a5e0 on the machine of
+  its run; doc/notes/extraction.md, section 9.1).
+- Not drawn: every block but the VCO and the bias block; no figure of area
+  is claimed for them.
 
 12. How the figures are made
 ============================
@@ -700,7 +709,9 @@ its fit and its cases are C++ (model/). The review table
 (doc/design_review.rst) gives each review finding with the run that shows
 it absent, and doc/failures.md each design failure with its cause and fix.
 
-The release check, where nothing may be open, was run once by hand on
-3beb948 (the benches of de85d5d): signoff/vco.toml read SIGNOFF FAIL (reach_high: the bias block
-has no layout) and signoff/climb.toml SIGNOFF FAIL (28 of 29 rows; jitter
-17.72 ps at ss against 15), with every fault caught in both.
+The release check, where nothing may be open: signoff/vco.toml read
+SIGNOFF PASS on 2b69fc3 (by hand, 2026-12-23; reach_high 961.1 MHz at ss
+125 C, the layout fault caught). signoff/climb.toml was not run with
+--release on this commit; its sign-off run reads the jitter row missed
+(17.91 ps at ss), which a release cannot pass (on 3beb948 it read SIGNOFF
+FAIL for that row alone, every fault caught).

@@ -259,6 +259,12 @@ res and cap low); the vco bench runs each at -40 and 125 C.
      - All at w 1.41 um with lengths for the same resistance at tt 27 C, drawn by the kit's generator; R2 now matches Rd's width, so R2/Rd cancels the poly's width bias.
      - ``bash benches/bias.sh C T`` at six points (schematic): currents within 0.72 % of before; ``signoff run signoff/vco.toml``: DRC 0, LVS match for bias and vco (doc/failures.md, layout, bias 3).
      - shown
+   * - O20
+     - Bandwidth 1.64-1.78 MHz at ff 125 C with the lock at VH: M1 in triode near VH raised Kvco and IRP together; the model's three-level fit hid it.
+     - high
+     - M1's family twice as wide on half-length bars; the model fits five levels and sweeps to the comparators' thresholds over every power-up's trim (doc/failures.md, vco 36).
+     - ``.ci/run`` on 506de29, bench model (extracted VCO): bandwidth 0.923-1.363 / 0.933-1.432 / 0.951-1.376 MHz, phase margin 51.1 / 45.8 / 53.4 deg; before the fix 1.623 / 1.612 / 1.716 MHz and 41.97 deg at ss.
+     - shown
    * - F1
      - Loop gain varies 2:1 across the window: bandwidth 0.72-1.66 MHz, phase margin 41-43 deg at ss.
      - high
@@ -364,15 +370,15 @@ res and cap low); the vco bench runs each at -40 and 125 C.
    * - G6
      - The transistor run starts its slow bias nodes from the DC point, so its phase error walks (ss, N 16: +35.6 to -60.4 ps in ten cycles).
      - medium
-     - The filter starts at rest (its three nodes at their charge-weighted level), the VCO's slow nodes from the frequency pass, a carried start frequency 0.002 % off retuned; loop.drift_ps printed (run A against its own step response over six cycles). Tried and not adopted: the pump's bias lines from the pass (doc/failures.md, loop 12-16); the suspect left is the pump's cyclic state from the settling run, whose IRP is a fitted replica. On the extracted VCO the settling run is 14 us long, as the ring at ss locks at band 0 in 7.6 us (doc/failures.md, loop 17).
-     - ``.ci/run`` on a clean clone of de85d5d, bench loop (extracted VCO): 2.8 / 117.0 / 11.6 ps (tt / ss / ff) at N 32; at ss run A's phase error walks from 35 to 200 ps after a 1.4 mV retune of its start; every run locked. On the schematic (8eb2e0c): 8.9 / 6.8 / 13.1 ps; by hand at N 16 17.7 / 36.2 / 17.9 ps.
+     - The filter starts at rest (its three nodes at their charge-weighted level), the VCO's slow nodes from the frequency pass, a carried start frequency 0.002 % off retuned; loop.drift_ps printed (run A against its own step response over six cycles). Tried and not adopted: the pump's bias lines from the pass (doc/failures.md, loop 12-16); the suspect left is the pump's cyclic state from the settling run, whose IRP is a fitted replica. On the extracted VCO the settling run is 14 us long, as the ring at ss locks at band 0 in 7.6 us (doc/failures.md, loop 17); the bank's off plates start at their running levels from pass 1, with a second pass always (loop 18).
+     - ``.ci/run`` on a clean clone of 506de29, bench loop (extracted VCO): 23.2 / 27.2 / 20.0 ps (tt / ss / ff) at N 32, every run locked; 117.0 ps at ss on de85d5d, before the bank's off plates started at their running levels (doc/failures.md, loop 18). On the schematic (8eb2e0c): 8.9 / 6.8 / 13.1 ps.
      - open (signoff/pending: review-G6)
    * - G7
      - The CI budget after the agreement run, the jitter estimate, the extraction and the flow.
      - medium
      - 150 CPU-minutes summed over the simulations and 30 minutes on 8 cores; each bench prints its time. On the extracted VCO the jitter estimate's ISF run was cut to about half its CPU (a run-in at 50 steps a cycle, kicks 2.0 cycles apart) and the duty bench runs on KLU (34 % less CPU, the same figures); the flow's place and route is shown apart.
-     - ``.ci/run`` on a clean clone of de85d5d (extracted VCO): 33 min 2 s and 181.0 CPU-minutes of simulation (the loop 70.7, the model 29.4 and its fault's reruns 26.5, the duty bench 27.5, the vco bench 17.0, signoff/vco.toml's reach 6.8), the flow's 10.0 apart: over both. On the schematic: 12 min 43 s and 63.5 CPU-minutes (8eb2e0c).
-     - open (signoff/pending: review-G7)
+     - ``.ci/run`` on a clean clone of 496a5e0 (merged fingers, extracted VCO): 24 min 22 s and 83.7 CPU-minutes, within both. On 506de29, on another machine: 47 min 25 s and 200.7 CPU-minutes (the loop 98.4, the model 40.1 and its fault's reruns 18.6, duty 16.9, vco 16.8); the unchanged flow took 1.49 times its CPU there, and the model's five-level grid adds 1.3-1.7 times to bench model (doc/notes/extraction.md, section 9.1).
+     - open on this machine (signoff/pending: review-G7)
 
 3. Severity and status
 ======================

@@ -25,8 +25,8 @@ holds it simulates its extraction; the logic goes through the kit's stock
 OpenROAD flow (flow/); C bring-up routines (fw/) drive it through its
 registers against the model. The datasheet is doc/datasheet.rst. What is
 not met stands on the pending list (signoff/pending): the jitter estimate,
-the transistor run's drift at ss on the extraction, and the CI's budget
-(section 11).
+the transistor run's drift on the extraction, the VCO's start after EN and
+the CI's budget on this machine (section 11).
 
 ```
  ref 25M ->+-----+ up/dn +----+  +-------------+ vctrl +-----------------+ osc_o  +--------+
@@ -52,7 +52,7 @@ flow's routed layout; the model's from the event-driven loop model on a fit
 of those benches at the corner; the jitter and phase noise are estimates
 from simulated sensitivities and device noise. Each names the run that made
 it: unless it says otherwise, the sign-off run `.ci/run` on a clean clone
-of commit de85d5d (2026-12-22). Corners: tt (1.8 V, 27 C), ss (1.71 V,
+of commit 506de29 (2026-12-23). Corners: tt (1.8 V, 27 C), ss (1.71 V,
 125 C, res and cap high), ff (1.89 V, -40 C, res and cap low). The review
 findings and the run that shows each absent are in doc/design_review.rst;
 the datasheet (doc/datasheet.rst) tables every row with its margin.
@@ -71,27 +71,26 @@ read over the last eight reference periods of run A.
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
 | band (the logic's search on the fit), trim (trim rule, K = 290) | 7, 13 | 0, 15 | 16, 12 | fit; the band on the transistor VCO |
-| gain counts C_L, C_H (W = 256) | 175, 338 | 172, 309 | 170, 352 | extracted VCO |
-| Kvco at the lock point, MHz/V | 826 | 635 | 849 | same |
-| settling run locked; lock time, us; largest phase error over its last 25 cycles, ps | 1; 4.41; 5.9 | 1; 7.61; 5.1 | 1; 3.17; 3.9 | settling run (14 us) |
+| gain counts C_L, C_H (W = 256) | 174, 337 | 172, 307 | 169, 352 | extracted VCO |
+| Kvco at the lock point, MHz/V | 838 | 611 | 862 | same |
+| settling run locked; lock time, us; largest phase error over its last 25 cycles, ps | 1; 4.53; 5.9 | 1; 7.61; 5.2 | 1; 3.25; 3.9 | settling run (14 us) |
 | VCO cycles between feedback edges | 32-32 | 32-32 | 32-32 | run A |
-| phase error, first and last cycle, ps | 38.5, 24.6 | 34.8, **200.4** | 44.2, 3.9 | run A |
-| charge per cycle against phase error, fC/ps (r^2); its zero, ps | 0.0199 (0.990); 12.3 | 0.0139 (0.996); -9.3 | 0.0263 (0.944); 10.3 | run A |
+| phase error, first and last cycle, ps | 35.2, -11.8 | 34.1, -30.2 | 39.6, -4.5 | run A |
+| charge per cycle against phase error, fC/ps (r^2); its zero, ps | 0.0170 (0.991); 7.6 | 0.0165 (0.981); -1.5 | 0.0228 (0.930); 9.1 | run A |
 | locked (rows lock_typical and lock, >= 1) | 1 | 1 | 1 | both |
-| reference spur, dBc (row -33, stretch -40) | -59.4 | -59.3 | -60.4 | run A |
-| power at 800 MHz with the 1 pF load, mW (row 28, tt) | 10.03 | 8.49 | 12.40 | run A |
-| phase step (run B less run A), ps | 1001.4 | 999.6 | 999.1 | runs A and B |
-| model against the transistors on the phase step, worst of cycles 2-6, % (row 20); ps | 1.44; 14.4 | 2.33; 23.3 | 1.52; 15.1 | runs A and B, the model from their state |
-| drift of run A against its own step response, six cycles, ps (aim 10) | 2.8 | **117.0** | **11.6** | run A |
-| CPU seconds of one thread; wall seconds | 1289; 1268 | 1433; 1374 | 1520; 1373 | the script |
+| reference spur, dBc (row -33, stretch -40) | -61.4 | -64.2 | -60.1 | run A |
+| power at 800 MHz with the 1 pF load, mW (row 28, tt) | 10.03 | 8.50 | 12.40 | run A |
+| phase step (run B less run A), ps | 1000.9 | 999.2 | 1001.1 | runs A and B |
+| model against the transistors on the phase step, worst of cycles 2-6, % (row 20); ps | 0.96; 9.6 | 0.69; 6.9 | 1.16; 11.6 | runs A and B, the model from their state |
+| drift of run A against its own step response, six cycles, ps (aim 10) | **23.2** | **27.2** | **20.0** | run A |
+| CPU seconds of one thread; wall seconds | 1901; 1362 | 1906; 1339 | 2094; 1390 | the script |
 
-At ss the extracted ring locks at band 0 (125 C) with Kvco 635 MHz/V; the
-settling run needs 7.6 us there (it was 8 us long, and read locked 0 in
-the run before this one, `.ci/run` on ebaf29a; it is 14 us now,
-doc/failures.md, loop 17). Run A's phase error then walks from 35 to
-200 ps over ten cycles: the transistor run starts away from its steady
-state (review G6, open), which the spur's stretch shows (its largest phase
-error 200 ps) though the lock criterion of the two-run form holds. On the
+At ss the extracted ring locks at band 0 (125 C) with Kvco 611 MHz/V; the
+settling run needs 7.6 us there (it is 14 us long, doc/failures.md, loop
+17). Run A still drifts 20-27 ps against its own step response over six
+cycles (aim 10, review G6, open): the bank's off plates now start at their
+running levels (doc/failures.md, loop 18), and what is left is the
+filter's charge moving before the first reference edge. On the
 schematic with estimated loads (`.ci/run` on 8eb2e0c): spur -65.4 / -62.9
 / -64.4 dBc, power 10.03 / 8.33 / 12.27 mW, agreement 0.78 / 1.68 / 1.94 %,
 drift 8.9 / 6.8 / 13.1 ps.
@@ -104,8 +103,9 @@ tools/plot_loop.py).
 ### 2. Loop model, every row at every corner (model, `bash benches/model.sh CORNER`)
 
 benches/model.sh fits the loop model at the corner to the blocks' transistor
-benches (the VCO extracted): the VCO grid of bands 0, 16 and 31 at VL, Vmid
-and VH at -40 and 125 C, and 42.5 C at tt, the pump's currents at every
+benches (the VCO extracted): the VCO grid of bands 0, 16 and 31 at 0.32,
+0.50, 0.62, 0.68 and 0.70 VDD (VL, Vmid, VH and two levels that follow the
+gain near VH) at -40 and 125 C, and 42.5 C at tt, the pump's currents at every
 code, the filter, the comparators' taps and delay, the PFD's reset and
 offset (doc/notes/model-fit.md). build/bin/loopsim then runs the loop as
 events around the Verilated climb_ctrl, reached through its ports and
@@ -117,30 +117,37 @@ device noise:
 
 | row (limit) | tt | ss | ff | worst case (its corner) |
 |---|---|---|---|---|
-| step_settle, 25 MHz step within a band to 0.1 %, us (<= 5) | 3.24 | 3.88 | 2.60 | ss: N 17 to 16, band 19 |
-| full_settle, 400 to 800 MHz and back with calibration, us (<= 20) | 11.80 | 10.68 | 12.56 | ff: N 32 to 16 |
+| step_settle, 25 MHz step within a band to 0.1 %, us (<= 5) | 3.24 | 3.92 | 2.60 | ss: N 17 to 16, band 19 |
+| full_settle, 400 to 800 MHz and back with calibration, us (<= 20) | 11.32 | 11.16 | 12.76 | ff: N 32 to 16 |
 | ramp_slips, -40 to 125 C and back, 1 ms each way (0) | 0 | 0 | 0 | |
-| ramp_phase, peak PFD error at a band step, deg (< 120) | 45.3 | 49.8 | 32.2 | ss: edge cooling N 24 |
-| band steps over the edge ramps | 17 | 10 | 7 | lock point 20 mV past the comparator |
-| ramp_freq_error over 1 us, %, outside 10 us after a step (< 0.2) | 0.0081 | 0.0070 | 0.0060 | tt |
-| bandwidth_low, MHz (>= 0.8) | 0.940 | 0.992 | 0.973 | tt: N 31, band 8, -40 C |
-| bandwidth_high, MHz (<= 1.6) | 1.347 | 1.284 | 1.338 | tt: N 20, band 6, 125 C |
-| phase_margin, deg (>= 45) | 51.3 | 48.6 | 53.7 | ss: N 17, band 7, 125 C |
+| ramp_phase, peak PFD error at a band step, deg (< 120) | 44.7 | 48.9 | 31.9 | ss: edge cooling N 24 |
+| band steps over the edge ramps | 19 | 11 | 7 | lock point 20 mV past the comparator |
+| ramp_freq_error over 1 us, %, outside 10 us after a step (< 0.2) | 0.0077 | 0.0067 | 0.0056 | tt |
+| bandwidth_low, MHz (>= 0.8) | 0.923 | 0.933 | 0.951 | tt: N 32, band 12, -40 C, trim 12 from a power-up at 125 C |
+| bandwidth_high, MHz (<= 1.6) | 1.363 | 1.432 | 1.376 | ss: N 18, band 5 at 0.3195 VDD, 125 C, trim 16 from a power-up at -40 C |
+| phase_margin, deg (>= 45) | 51.1 | 45.8 | 53.4 | ss: the same case |
 | bringup_failures (0) | 0 | 0 | 0 | 62 calls a corner |
-| jitter, random, 10 kHz to 12.5 MHz at 800 MHz, ps (<= 15, stretch 11); an estimate | 16.01 | 17.72 | 13.77 | ss: the static sources (the VCO's current chain) 13.4 ps, the filter's R2 and R3 8.4, the ring's devices 7.8 (a bound on the extraction, review O17), the pump 1.8 |
-| CPU seconds of one thread (the fit); wall seconds | 639 (296); 957 | 543 (197); 952 | 582 (240); 985 | | | |
+| jitter, random, 10 kHz to 12.5 MHz at 800 MHz, ps (<= 15, stretch 11); an estimate | **16.20** | **17.91** | 13.98 | ss: the static sources (the VCO's current chain) 14.2 ps, the filter's R2 and R3 8.2, the ring's devices 6.9, the pump 1.8 |
+| CPU seconds of one thread (the fit); wall seconds | 913 (527); 695 | 725 (364); 659 | 765 (418); 677 | |
 
 Each row's worst case (N, band, temperature, trim's origin) is named in the
-bench's log. The model's comparators watch the pump's node IN, as the
+bench's log. The bandwidth sweep takes every lock point between the lower
+comparator's fall and the upper's rise, at the least and the greatest trim
+that a power-up at -40 C, at 125 C or at the operating temperature leaves
+at any N 16..32 with each count reading floor or floor + 1 (a one-step
+write keeps the trim). On the VCO as it was before M1's family was widened
+(doc/failures.md, vco 36) the same bench read bandwidth_high 1.623 /
+1.612 / 1.716 MHz and phase_margin 41.97 deg at ss (signoff sim, bench
+model, extracted VCO). The model's comparators watch the pump's node IN, as the
 circuit's do. A staircase, N 16 to 32 and back one write at a time at -40
 and 125 C (64 writes a corner), makes no band search: a write whose lock
 point leaves the window steps the band (figures step_cross_us and
 step_excursion_pct). The worst settling of a band-crossing write to 0.1 %
-is 15.32 / 15.56 / 15.00 us (tt / ss / ff; ss 125 C, N 29 to 30, two band
+is 15.44 / 15.60 / 15.12 us (tt / ss / ff; ss 125 C, N 27 to 28, two band
 steps) and the worst excursion outside the old and new targets over 1 us
-0.844 / 0.827 / 0.951 % (ff -40 C, N 16 to 17, no band crossed: the loop's
+0.879 / 0.828 / 0.939 % (ff -40 C, N 16 to 17, no band crossed: the loop's
 own overshoot on a 1/N step), against the project's own aims of 5 us and
-0.5 %, not met. The jitter's shares by group, ps (tt / ss / ff): the static sources (the VCO's current chain) 12.6 / 13.4 / 11.1, the filter's R2 and R3 7.5 / 8.4 / 6.4, the ring's own devices 6.2 / 7.8 / 4.9 (a bound on the extraction: review O17), the pump 1.4 / 1.8 / 1.1, the reference input, PFD and divider 0.13-0.16, the output path and duty loop 0.06-0.08. The free-running VCO (same runs, an estimate): -93.3 / -92.7 / -94.2 dBc/Hz at 1 MHz, flicker corner 286 / 205 / 389 kHz (aims -98 dBc/Hz and 300 kHz). On the schematic with estimated loads the estimate read 15.79 / 18.08 / 13.72 ps (8eb2e0c), and before the current chain was redesigned 75.5 / 63.0 / 83.4 ps (doc/notes/jitter.md, section 5). [Phase noise by source at
+0.5 %, not met. The jitter's shares by group, ps (tt / ss / ff): the static sources (the VCO's current chain) 13.2 / 14.2 / 11.6, the filter's R2 and R3 7.5 / 8.2 / 6.4, the ring's own devices 5.4 / 6.9 / 4.3 (found by connection, review O17), the pump 1.4 / 1.8 / 1.1, the reference input, PFD and divider 0.13-0.16, the output path and duty loop 0.06-0.08. The free-running VCO (same runs, an estimate): -93.1 / -92.5 / -93.9 dBc/Hz at 1 MHz, flicker corner 231 / 158 / 322 kHz (aims -98 dBc/Hz and 300 kHz). Before M1's family was widened the same bench read 15.77 / 17.50 / 13.60 ps (signoff sim, extracted VCO). On the schematic with estimated loads the estimate read 15.79 / 18.08 / 13.72 ps (8eb2e0c), and before the current chain was redesigned 75.5 / 63.0 / 83.4 ps (doc/notes/jitter.md, section 5). [Phase noise by source at
 tt](doc/plots/phase_noise_tt.png) (an estimate; tools/plot_phase_noise.py
 on the tt run's jitter/pn.csv, on the schematic of 8eb2e0c).
 
@@ -162,7 +169,9 @@ same and from the opposite temperature end, K = 290
 | band-step kick, whole unit at once | 114.0 deg | 120 deg, aim 96 |
 | band-step kick, dithered over 64 reference cycles (as the logic does) | 68.4 deg | 120 deg, aim 96 |
 
-The event-driven model's rows above replace these as the sign-off figures.
+This estimate predates the drawn VCO, M1's present sizes and the sweep's
+present lock range and trims; the event-driven model's rows above replace
+it as the sign-off figures.
 
 ### 3. Output range, transistor VCO bench (`bash benches/vco.sh CORNER TEMP`)
 
@@ -176,17 +185,17 @@ designed on (`.ci/run` on 8eb2e0c):
 
 | point | f_low MHz (row <= 400) | f_high MHz (row >= 800) | least overlap % (row >= 3), bound | schematic f_low / f_high MHz |
 |---|---|---|---|---|
-| tt -40 C | 259.9 | 1357.9 | >= 34.7 | 260.4 / 1488.3 |
-| tt 125 C | 226.5 | 1171.6 | >= 43.7 | 227.3 / 1292.3 |
-| ss -40 C | 197.0 | 1085.8 | >= 21.6 | 196.4 / 1159.3 |
-| ss 125 C | 180.3 | 966.6 | >= 31.4 | 179.7 / 1034.5 |
-| ff -40 C | 335.5 | 1664.6 | >= 49.3 | 338.7 / 1869.8 |
-| ff 125 C | 289.0 | 1483.1 | >= 59.1 | 292.2 / 1700.6 |
+| tt -40 C | 258.8 | 1359.5 | >= 35.5 | 260.4 / 1488.3 |
+| tt 125 C | 226.4 | 1160.7 | >= 42.3 | 227.3 / 1292.3 |
+| ss -40 C | 195.9 | 1086.8 | >= 22.4 | 196.4 / 1159.3 |
+| ss 125 C | 179.6 | 960.1 | >= 30.9 | 179.7 / 1034.5 |
+| ff -40 C | 334.7 | 1664.8 | >= 49.6 | 338.7 / 1869.8 |
+| ff 125 C | 290.7 | 1462.5 | >= 55.6 | 292.2 / 1700.6 |
 
 The drawn ring's nodes carry 69-72 fF of wiring where the schematic
 estimated 23 fF; the fixed node MIMs (36 fF a node) left the schematic and
 the layout, the wiring taking their place (doc/failures.md, vco 35), so
-band 0 at VH keeps 21 % over the row at ss 125 C. Earlier design figures
+band 0 at VH keeps 20 % over the row at ss 125 C. Earlier design figures
 on the schematic with estimated loads (doc/notes/vco.md): drift at band
 16, Vmid, over -40..125 C +-7.05 %; a band step settles within 0.011 % in
 100 ns; after EN the fixed current settles through its filter, so the
@@ -201,9 +210,9 @@ curves](doc/plots/vco_tuning.png) (tools/plot_vco_tuning.py, schematic).
 
 Extracted VCO + output buffer with its duty loop + 1 pF, untrimmed, bench
 duty (each run started from a settled ring's state, benches/duty_ext.sh,
-generated; doc/notes/extraction.md): 50.36-50.37 % (tt), 50.23-50.26 %
-(ss), 50.40-50.51 % (ff); 20 mismatch samples 49.92-50.96 % (tt) and
-49.75-50.89 % (ss); row 45-55 %.
+generated; doc/notes/extraction.md): 50.33-50.36 % (tt), 50.24-50.25 %
+(ss), 50.38-50.52 % (ff); 20 mismatch samples 49.82-51.38 % (tt) and
+49.73-51.30 % (ss); row 45-55 %.
 
 ### 5. Control logic (rtl/, `make -C rtl all`)
 
@@ -232,24 +241,22 @@ edges within +-20 ps of the reference with seeded jitter. Bench logic:
 
 layout/vco.tcl (with layout/vco_bank.tcl for the three banks, the gate
 drivers and the plate-bias replica) places the kit's own Magic device
-generators and wires them by coordinates; `make layout` builds
-build/layout/vco.gds. Figures from the extracted layout (Magic,
-capacitance only) fed by the bias block's schematic, `signoff run -j 2
-signoff/vco.toml` in the same CI run:
+generators and wires them by coordinates; layout/bias.tcl draws the bias
+block; `make layout` builds build/layout/vco.gds and bias.gds. Figures
+from the extracted layouts (Magic, capacitance only), `signoff run -j 2
+signoff/vco.toml` in the same CI run, which reads SIGNOFF PASS:
 
 | figure | value |
 |---|---|
-| DRC (KLayout deck and Magic's full rules) | 0 errors |
-| LVS (netgen, against circuits/vco.spice) | match |
-| area | 61 037 um2 (289.8 x 210.7 um) |
-| reach_high: band 0 at VH, MHz (row >= 800), tt / ss / ff at -40 and 125 C | 1360.2 / 1172.8, 1087.1 / 967.5, 1667.1 / 1484.7 |
+| DRC (KLayout deck and Magic's full rules) | 0 errors, vco and bias |
+| LVS (netgen, against circuits/vco.spice and circuits/bias.spice) | match, both |
+| area | vco 61 037 um2 (289.8 x 210.7 um); bias 13 884 um2 (96.3 x 144.2 um) |
+| reach_high: band 0 at VH, MHz (row >= 800), tt / ss / ff at -40 and 125 C | 1361.6 / 1162.0, 1088.1 / 961.1, 1667.7 / 1464.0 |
 | extraction factor, band 0 at VH: against the bare schematic; against the schematic with estimated loads the loop was first designed on | 0.60-0.65; 0.87-0.94 (doc/notes/layout.md, section 4) |
 | ring-node wiring, extracted | 69.0 / 69.3 / 71.6 fF (na / nb / nc), against 23 fF estimated |
 | layout fault tests/faults/vco_hold_gate.patch (nb's hold device gated by enb) | caught by LVS |
 
-reach_high is met at all six points but stands open on signoff/pending
-(`vco:spec:reach_high`): the bias block that feeds the VCO is not drawn.
-The fixed node MIMs (36 fF a node) left the schematic and the layout when
+reach_high is met at all six points with both blocks drawn. The fixed node MIMs (36 fF a node) left the schematic and the layout when
 the first drawn cell read 810.0 MHz at ss 125 C; the wiring takes their
 place (doc/failures.md, vco 35). ![layout](doc/plots/vco_layout.png)
 (tools/plot_layout.py on build/layout/vco.gds).
@@ -269,7 +276,7 @@ on its own extraction. Same CI run:
 | setup / hold slack, slow, ns | 2.277 / 0.295 |
 | setup / hold slack, fast, ns | 6.544 / 0.108 |
 | cells (flip-flops); cell area; die | 2473 (428); 26 248 um2; 216.7 x 216.7 um |
-| run time, wall; CPU of two threads | 502 s; 688 s |
+| run time, wall; CPU of two threads | 606 s; 1010 s |
 
 ![routed logic](doc/plots/flow_layout.png) (`make flow`, flow/layout.tcl).
 
@@ -293,7 +300,7 @@ a wrong bit, each a patch built into a copy, each of which fails.
 | block | figure | run |
 |---|---|---|
 | bias | IR_VCO 20.01 uA, IB 10.1 uA at tt; IR/VDD flat within 0.2% over 1.71-1.89 V; start-up <= 0.49 us; <= 237 uW | benches/bias.sh |
-| vco | IRP = I_sum / 54 within 0.981-0.996 over the window, corners and temperature ends, mismatch 3 sigma 2.5%; IRP at Vmid within 0.7% of the earlier chain's | benches/vco_irp.sp |
+| vco | IRP = I_sum / 54 within 0.979-0.994 over the window, corners and temperature ends (M1's family of 506de29; 0.981-0.996 and mismatch 3 sigma 2.5% with the earlier 4-unit M1); the copy ratio M1b / 2 M1 0.985-1.029 | benches/vco_irp.sp |
 | vco | the current chain's frequency noise at 800 MHz, 1-12.5 MHz: at most 26.7 (tt), 31.3 (ss), 24.3 (ff), 32.0 Hz/rtHz (tt 125 C) at the seven points; 156 Hz/rtHz at 1 MHz before (estimate from .noise; [plot](doc/plots/vco_chain_noise.png), tools/plot_chain_noise.py) | benches/vco_chain_noise.sh |
 | cp | Icp / IR = (0.996-0.999)(trim + 1) / 4 at Vmid; up/down mismatch within 1.88% at codes 8-31 over VL..VH (tt, ss, ff) | benches/cp.sh |
 | pfd + pump | reset pulse 203-332 ps, gain 1.035-1.038 over the corners and crossings; pump fed from an IRP copy at trim 15: static offset +3.5 ps (tt), +4.0 ps (ss), +0.3 ps (ff), +9.1 ps (ss -40 C), +18.6 ps (ff 125 C, 1.71 V) | benches/pfd.sh |
@@ -309,24 +316,26 @@ a wrong bit, each a patch built into a copy, each of which fails.
 |---|---|---|---|
 | tests/faults/reset_x.patch | the trim register without reset | logic_reset | 5 unknown bits (tt) |
 | tests/faults/band_search_keep.patch | the band search keeps a bit on a count over the window only | logic_bench | 6 failed checks (tt) |
-| tests/faults/duty_ref.patch | the duty reference's lower resistor 80 um long, not 106.4 um | duty_low | caught at tt and ss: 43.42-46.34 % (46.34 at ff) |
-| tests/faults/cp_seg3.patch | the pump's segment 3 with segment 2's four units | bandwidth_low | 0.630-0.708 MHz, every corner |
+| tests/faults/duty_ref.patch | the duty reference's lower resistor 80 um long, not 106.4 um | duty_low | caught at tt and ss: 43.43-46.32 % (46.32 at ff) |
+| tests/faults/cp_seg3.patch | the pump's segment 3 with segment 2's four units | bandwidth_low | 0.620 / 0.663 / 0.628 MHz, every corner |
 | tests/faults/vco_hold_gate.patch (signoff/vco.toml) | ring node nb's hold device gated by enb, not EN, in the layout script | lvs | caught |
 
 ### 11. Not met
 
-- The jitter estimate: 16.01 / 17.72 / 13.77 ps at tt / ss / ff
+- The jitter estimate: 16.20 / 17.91 / 13.98 ps at tt / ss / ff
   against 15 (the VCO's current chain, the filter's R2 and R3 and the
-  ring's devices; attempts in doc/failures.md, vco 19-34 and jitter 4-5).
-- The transistor run's start on the extraction (section 1, review G6):
-  at ss run A's phase error walks from 35 to 200 ps at band 0, 125 C
-  (drift 117.0 ps, and 11.6 ps at ff, against the aim of 10).
-- reach_high in signoff/vco.toml is met (967.6 MHz at ss 125 C) but open,
-  as the bias block that feeds the VCO is not drawn.
+  ring's devices; attempts in doc/failures.md, vco 19-34 and jitter 4-5;
+  M1's wider family, vco 36, costs 0.2-0.4 ps of it).
+- The transistor run's drift on the extraction (section 1, review G6):
+  23.2 / 27.2 / 20.0 ps against the aim of 10.
 - The VCO's start after EN (review F10): the fixed current settles through its filter, so the frequency is within 0.02 % of final only 42-53 us after EN (bias and fixed-current path, schematic, doc/notes/vco.md, section 7), against an aim of 0.02 % at 100 ns; the logic waits 2048 reference cycles.
-- CI's budget: 181.0 CPU-minutes of simulation against 150 and
-  33 min 2 s of wall time against 30 minutes on 8 cores (review G7): the
-  extracted VCO costs two to three times the schematic's CPU.
+- CI's budget on this machine (review G7): 200.7 CPU-minutes of
+  simulation against 150 and 47 min 25 s of wall time against 30 minutes
+  on 8 cores. The same benches of the commit before (496a5e0) took 83.7
+  CPU-minutes and 24 min 22 s on the machine of that run; here the flow,
+  which nothing changed, took 1.49 times its CPU and the duty bench 1.77
+  times, and the model's five-level grid takes bench model to 1.3-1.7
+  times its CPU (doc/notes/extraction.md, section 9.1).
 - The staircase's aims of 5 us and 0.5 % (section 2) are the project's own
   and not met.
 
@@ -343,11 +352,11 @@ root; the kit under $PDK_ROOT, ngspice, Icarus, Verilator, Yosys and the
     apt-get update && apt-get install -y g++ make python3 patch && make test
         # the tests: unit tests of meas/, model/ and rtl/, `make layout`,
         # then `signoff run signoff/vco.toml` (the drawn VCO) and
-        # `signoff run -j 12 signoff/climb.toml` (every row, the VCO
-        # extracted): 33 min 2 s on 8 cores and 181.0 CPU-minutes of
+        # `signoff run -j 6 signoff/climb.toml` (nproc - 2; every row, the VCO
+        # extracted): 47 min 25 s on 8 cores and 200.7 CPU-minutes of
         # simulation with the faults' reruns, and the flow's
-        # 10.0 CPU-minutes apart (`.ci/run` on a clean clone of
-        # commit de85d5d, 2026-12-22: green, SIGNOFF OPEN for both configurations: every row met but the jitter (open) and reach_high (open: bias not drawn); faults 4 of 4 and the layout fault caught)
+        # 16.8 CPU-minutes apart (`.ci/run` on a clean clone of
+        # commit 506de29, 2026-12-23: green; climb.toml SIGNOFF OPEN, every row met but the jitter (open), faults 4 of 4; vco.toml SIGNOFF PASS, the layout fault caught)
 
 The test command is `make test`.
 
@@ -382,13 +391,14 @@ edited. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands on signoff/pending, with its reason; that
 is where the project stands now.
 
-The release check was run once by hand on 3beb948 (the benches and
-configurations of de85d5d; 2026-12-22), where
-nothing may be open: `signoff run --release signoff/vco.toml` read SIGNOFF
-FAIL (spec: reach_high, bias has no layout yet; lock, DRC, LVS, pex and the
-layout fault passed), and `signoff run --release -j 12
-signoff/climb.toml` read SIGNOFF FAIL (spec 28 of 29 rows: jitter 17.72 ps
-at ss against 15; lock passed, faults 4 of 4 caught).
+The release check, where nothing may be open: `signoff run --release -j 2
+signoff/vco.toml` on 2b69fc3 (the VCO and bias of 506de29; by hand,
+2026-12-23) read SIGNOFF PASS (lock, DRC, LVS, pex, reach_high 961.1 MHz
+at ss 125 C, the layout fault caught). `signoff run --release
+signoff/climb.toml` was not run on this commit; its sign-off run reads
+SIGNOFF OPEN with the jitter row missed (17.91 ps at ss against 15), which
+a release cannot pass (on 3beb948 it read SIGNOFF FAIL for that row alone,
+faults 4 of 4 caught).
 
 ## Layout of the repository
 

@@ -458,6 +458,32 @@ shared with another. The de85d5d sign-off run had up to 14 runs at once
 signoff/climb.toml with two cores fewer than the machine's and
 signoff/vco.toml with two (one each on three cores or fewer).
 
+### 9.1 The CI budget on the machine of 506de29
+
+`.ci/run` on a clean clone of 506de29 (2026-12-23, 8 cores): 200.7
+CPU-minutes of simulation and 47 min 25 s, against 83.7 CPU-minutes and
+24 min 22 s for 496a5e0 on the machine of that run. Bench by bench, cpu_s
+(wall_s) against 496a5e0's: loop 5901 (4091) against 2722, model 2403
+(2031) against 590, the pump-segment fault's model reruns 1114 against
+627, vco 1006 against 278, signoff/vco.toml's reach 470 against 132,
+duty 1011 against 572; the flow, which neither commit changed, 1010
+against 678 CPU-s. Three causes, each measured:
+
+- The machine: the flow takes 1.49 times its CPU and the duty bench,
+  whose VCO only changed in M1's family, 1.77 times.
+- M1's wider family (doc/failures.md, vco 36) does not slow the VCO:
+  `signoff sim signoff/climb.toml vco --corner tt`, two at once on this
+  machine, 190.8 CPU-s for the two runs on the earlier extraction and
+  170.8 on the new one.
+- The model's five-level grid (doc/notes/model-fit.md): bench model on
+  the earlier circuit before and after it, 400 / 355 / 404 against
+  562 / 459 / 693 CPU-s (tt / ss / ff, signoff sim under the machine's
+  other load), 1.3 to 1.7 times; the pump-segment fault reruns that bench
+  at every corner.
+
+The wall time follows the loop bench (1339-1390 s a corner) and the
+fault's reruns after it (788 s). Review G7 stands open on this machine.
+
 ## 10. Open
 
 - The transistor run's drift (review G6): the bank's off plates now start
