@@ -52,16 +52,23 @@ std::ifstream open(const std::string& path) {
 
 }  // namespace
 
-std::vector<double> table_temps(const std::vector<double>& temps) {
+namespace {
+
+// the distinct values, rising; two within tol are one
+std::vector<double> distinct(const std::vector<double>& values, double tol) {
   std::vector<double> out;
-  for (double t : temps) {
+  for (double x : values) {
     bool seen = false;
-    for (double u : out) seen = seen || same(u, t, 0.01);
-    if (!seen) out.push_back(t);
+    for (double u : out) seen = seen || same(u, x, tol);
+    if (!seen) out.push_back(x);
   }
   std::sort(out.begin(), out.end());
   return out;
 }
+
+}  // namespace
+
+std::vector<double> table_temps(const std::vector<double>& temps) { return distinct(temps, 0.01); }
 
 std::vector<double> grid_temps(const std::vector<GainRow>& rows) {
   std::vector<double> t;
@@ -101,13 +108,9 @@ std::vector<int> grid_bands(const std::vector<GainRow>& rows) {
 }
 
 std::vector<double> grid_fracs(const std::vector<GainRow>& rows) {
-  std::vector<double> out;
-  for (const auto& r : rows) {
-    bool seen = false;
-    for (double u : out) seen = seen || same(u, r.frac, 0.005);
-    if (!seen) out.push_back(r.frac);
-  }
-  std::sort(out.begin(), out.end());
+  std::vector<double> f;
+  for (const auto& r : rows) f.push_back(r.frac);
+  const std::vector<double> out = distinct(f, 0.005);
   for (double need : kVcoFracsRequired) {
     bool ok = false;
     for (double u : out) ok = ok || same(u, need, 0.005);
