@@ -20,8 +20,9 @@ unit: tools
 	bash tests/merge_fingers.sh
 
 # the drawn VCO's own sign-off (DRC, LVS, reach, its layout fault) beside
-# the whole specification's, its report printed after. No more runs than
-# cores at once: a run that shares a core with another reads up to 1.8
+# the whole specification's, its report printed after. Benches at once:
+# two fewer than cores; their ngspice runs share the cores' slots
+# (benches/run), as a run that shares a core with another reads up to 1.8
 # times its CPU (eight against sixteen runs, doc/notes/extraction.md)
 CORES := $(shell nproc)
 JOBS := $(shell n=$(CORES); echo $$(( n > 3 ? n - 2 : 1 )))
