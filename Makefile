@@ -24,7 +24,7 @@ unit: tools
 # two fewer than cores; their ngspice runs share the cores' slots
 # (benches/run), as a run that shares a core with another reads up to 1.8
 # times its CPU (eight against sixteen runs, doc/notes/extraction.md)
-CORES := $(shell nproc)
+CORES := $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 JOBS := $(shell n=$(CORES); echo $$(( n > 3 ? n - 2 : 1 )))
 VCO_JOBS := $(shell n=$(CORES); echo $$(( n > 3 ? 2 : 1 )))
 signoff: tools extract
