@@ -28,23 +28,7 @@ Shim* bound = nullptr;
 Bus::Bus() : ctx_(std::make_unique<VerilatedContext>()) {
   ctx_->randReset(0);
   top_ = std::make_unique<Vclimb_ctrl>(ctx_.get(), "climb_ctrl");
-  // rst_n high, then low: the asynchronous resets act
-  top_->refclk = 0;
-  top_->rst_n = 1;
-  top_->eval();
-  top_->rst_n = 0;
-  top_->fb = 0;
-  top_->addr = loopsim::kStatus;
-  top_->wdata = 0;
-  top_->we = 0;
-  top_->above = 0;
-  top_->below = 0;
-  top_->eval();
-  // one cycle in reset before time zero
-  top_->refclk = 1;
-  top_->eval();
-  top_->refclk = 0;
-  top_->eval();
+  loopsim::power_up(*top_);
 }
 
 Bus::~Bus() { top_->final(); }

@@ -17,25 +17,28 @@ const long kResetCycles = 2;
 
 }  // namespace
 
+void power_up(Vclimb_ctrl& top) {
+  top.refclk = 0;
+  top.rst_n = 1;
+  top.eval();
+  top.rst_n = 0;
+  top.fb = 0;
+  top.addr = kStatus;
+  top.wdata = 0;
+  top.we = 0;
+  top.above = 0;
+  top.below = 0;
+  top.eval();
+  top.refclk = 1;
+  top.eval();
+  top.refclk = 0;
+  top.eval();
+}
+
 Logic::Logic() : ctx_(std::make_unique<VerilatedContext>()) {
   ctx_->randReset(0);  // fixed: zeros
   top_ = std::make_unique<Vclimb_ctrl>(ctx_.get(), "climb_ctrl");
-  top_->refclk = 0;
-  top_->rst_n = 1;
-  top_->eval();
-  top_->rst_n = 0;  // a falling edge, so the asynchronous resets act
-  top_->fb = 0;
-  top_->addr = kStatus;
-  top_->wdata = 0;
-  top_->we = 0;
-  top_->above = 0;
-  top_->below = 0;
-  top_->eval();
-  // one cycle in reset before time zero: the falling-edge flops too
-  top_->refclk = 1;
-  top_->eval();
-  top_->refclk = 0;
-  top_->eval();
+  power_up(*top_);
 }
 
 Logic::~Logic() { top_->final(); }

@@ -19,6 +19,11 @@ enum Reg { kCtrl = 0x0, kNdiv = 0x1, kStatus = 0x2, kBand = 0x3, kTrim = 0x4 };
 // STATUS state codes
 enum State3 { kOff = 0, kBias = 1, kVcoOn = 2, kSearch = 3, kGain = 4, kAcquire = 5, kLocked = 6, kLost = 7 };
 
+// rst_n high, then low (a falling edge, so the asynchronous resets act),
+// the inputs idle, one REF cycle in reset before time zero: the
+// falling-edge flops too
+void power_up(Vclimb_ctrl& top);
+
 // The logic reached only through its ports. Between writes the port reads
 // STATUS every cycle, as firmware polling it would.
 class Logic : public Controller {

@@ -218,23 +218,7 @@ std::string Report::text() const {
 Port::Port() : ctx_(std::make_unique<VerilatedContext>()) {
   ctx_->randReset(0);  // fixed: zeros
   top_ = std::make_unique<Vclimb_ctrl>(ctx_.get(), "climb_ctrl");
-  // rst_n high, then low: a falling edge, so the asynchronous resets act
-  top_->refclk = 0;
-  top_->rst_n = 1;
-  top_->eval();
-  top_->rst_n = 0;
-  top_->fb = 0;
-  top_->addr = kStatus;
-  top_->wdata = 0;
-  top_->we = 0;
-  top_->above = 0;
-  top_->below = 0;
-  top_->eval();
-  // one cycle in reset before time zero
-  top_->refclk = 1;
-  top_->eval();
-  top_->refclk = 0;
-  top_->eval();
+  loopsim::power_up(*top_);
 }
 
 Port::~Port() { top_->final(); }

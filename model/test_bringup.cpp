@@ -17,6 +17,7 @@
 
 #include "bringup_bus.hpp"
 #include "bringup_cases.hpp"
+#include "checks.hpp"
 #include "climb_fw.h"
 #include "climb_hal.h"
 #include "climb_regs.h"
@@ -29,33 +30,12 @@ using bringup::Shim;
 
 namespace {
 
-int passed = 0, failed = 0;
-
-void check(bool ok, const std::string& what) {
-  if (ok) {
-    ++passed;
-  } else {
-    ++failed;
-    std::printf("FAIL: %s\n", what.c_str());
-  }
-}
-
-void same(long got, long want, const std::string& what) {
-  check(got == want, what + ": got " + std::to_string(got) + ", want " + std::to_string(want));
-}
+using checks::check;
+using checks::same;
 
 template <class F>
 void throws(F f, const std::string& what) {
-  try {
-    f();
-  } catch (const loopsim::Error&) {
-    ++passed;
-    return;
-  } catch (const std::exception& e) {
-    check(false, what + ": threw another exception: " + e.what());
-    return;
-  }
-  check(false, what + ": did not fail");
+  checks::throws<loopsim::Error>(f, what);
 }
 
 std::string text(climb_status s) { return bringup::status_text(s); }
@@ -388,6 +368,5 @@ int main(int argc, char** argv) {
     check(false, std::string("fit: ") + e.what());
   }
   test_commands(bin, obj, fit, mutants);
-  std::printf("test_bringup: %d passed, %d failed\n", passed, failed);
-  return failed ? 1 : 0;
+  return checks::summary("test_bringup");
 }

@@ -14,41 +14,18 @@
 #include <string>
 #include <vector>
 
+#include "checks.hpp"
 #include "jitter.hpp"
 
 namespace {
 
 const double kPi = 3.14159265358979323846;
-int passed = 0, failed = 0;
-
-void check(bool ok, const std::string& what) {
-  if (ok) {
-    ++passed;
-  } else {
-    ++failed;
-    std::printf("FAIL: %s\n", what.c_str());
-  }
-}
-
-void near(double got, double want, double rel, const std::string& what) {
-  std::ostringstream s;
-  s.precision(10);
-  s << what << ": got " << got << ", want " << want << " within " << rel * 100 << " %";
-  check(std::isfinite(got) && std::fabs(got - want) <= rel * std::fabs(want), s.str());
-}
+using checks::check;
+using checks::near_rel;
 
 template <class F>
 void throws(F f, const std::string& what) {
-  try {
-    f();
-  } catch (const jitter::Error&) {
-    ++passed;
-    return;
-  } catch (const std::exception& e) {
-    check(false, what + ": threw another exception: " + e.what());
-    return;
-  }
-  check(false, what + ": did not fail");
+  checks::throws<jitter::Error>(f, what);
 }
 
 std::string tmp(const std::string& name, const std::string& text) {
@@ -74,16 +51,16 @@ void isf_white() {
     d.sign.push_back(h >= 0 ? 1 : -1);
   }
   const jitter::Cyclo c = jitter::combine(d);
-  near(c.w, H * H * W / 2, 1e-9, "white: <h^2 W>");
+  near_rel(c.w, H * H * W / 2, 1e-9, "white: <h^2 W>");
   const double want = H * H * W / (8 * kPi * kPi) * (1 / f1 - 1 / f2);
   const double got = jitter::integrate([&](double f) { return c.sphi(f); }, f1, f2);
-  near(got, want, 1e-4, "white: integral of S_phi");
-  near(jitter::jitter_s(got, f0), std::sqrt(want) / (2 * kPi * f0), 1e-4, "white: rms jitter");
+  near_rel(got, want, 1e-4, "white: integral of S_phi");
+  near_rel(jitter::jitter_s(got, f0), std::sqrt(want) / (2 * kPi * f0), 1e-4, "white: rms jitter");
   // a factor of 2 in W is a factor of sqrt 2 in the jitter
   d.white.assign(K, 0);
   for (int k = 0; k < K; ++k) d.white[k] = 2 * std::pow(H * std::sin(2 * kPi * (k + 0.5) / K), 2) * W;
   const double got2 = jitter::integrate([&](double f) { return jitter::combine(d).sphi(f); }, f1, f2);
-  near(jitter::jitter_s(got2, f0) / jitter::jitter_s(got, f0), std::sqrt(2.0), 1e-6, "white: twice the density");
+  near_rel(jitter::jitter_s(got2, f0) / jitter::jitter_s(got, f0), std::sqrt(2.0), 1e-6, "white: twice the density");
 }
 
 // ---- a 1/f density: only the cycle's mean of h sqrt(F) acts
@@ -104,15 +81,15 @@ void isf_flicker() {
     d.sign.push_back(h >= 0 ? 1 : -1);
   }
   const jitter::Cyclo c = jitter::combine(d);
-  near(c.fl, h0 * h0 * F, 1e-9, "flicker: <h sqrt F>^2 with signs");
+  near_rel(c.fl, h0 * h0 * F, 1e-9, "flicker: <h sqrt F>^2 with signs");
   const double want = h0 * h0 * F * fr / (4 * kPi * kPi) * (0.5 / (fa * fa) - 0.5 / (fb * fb));
-  near(jitter::integrate([&](double f) { return c.sphi(f); }, fa, fb), want, 1e-4, "flicker: integral of S_phi");
+  near_rel(jitter::integrate([&](double f) { return c.sphi(f); }, fa, fb), want, 1e-4, "flicker: integral of S_phi");
   // the sign matters: without it (a bound) the mean of |h| is taken
   jitter::CycloDevice u = d;
   u.sign.assign(K, 0);
   double m = 0;
   for (int k = 0; k < K; ++k) m += std::fabs(h0 + H * std::sin(2 * kPi * (k + 0.5) / K)) / K;
-  near(jitter::combine(u).fl, m * m * F, 1e-9, "flicker: unknown signs give the bound <|h|>^2 F");
+  near_rel(jitter::combine(u).fl, m * m * F, 1e-9, "flicker: unknown signs give the bound <|h|>^2 F");
   check(jitter::combine(u).fl > 10 * c.fl, "flicker: the bound is larger than the signed mean");
   // an ISF of zero mean and a constant F: no flicker phase noise
   jitter::CycloDevice z = d;
@@ -133,11 +110,11 @@ void loop_shape() {
   jitter::LoopShape ls;
   ls.g = [fc](double f) { return std::complex<double>(0, -fc / f); };
   const double want = sf / fc * (std::atan(f2 / fc) - std::atan(f1 / fc));
-  near(jitter::integrate([&](double f) { return sf / (f * f) * ls.vco(f); }, f1, f2), want, 1e-4,
+  near_rel(jitter::integrate([&](double f) { return sf / (f * f) * ls.vco(f); }, f1, f2), want, 1e-4,
        "first-order loop: VCO noise through 1/(1+G)");
   // the same loop passes reference noise as |T|^2 = fc^2 / (f^2 + fc^2)
   const double want_ref = fc * (std::atan(f2 / fc) - std::atan(f1 / fc));
-  near(jitter::integrate([&](double f) { return ls.ref(f); }, f1, f2), want_ref, 1e-4, "first-order loop: |T|^2");
+  near_rel(jitter::integrate([&](double f) { return ls.ref(f); }, f1, f2), want_ref, 1e-4, "first-order loop: |T|^2");
   // twice the bandwidth: less VCO noise (not more)
   jitter::LoopShape l2;
   l2.g = [fc](double f) { return std::complex<double>(0, -2 * fc / f); };
@@ -153,17 +130,17 @@ void loop_shape() {
   lf.loop.c2 = 5e-12;
   lf.loop.r3 = 30e3;
   lf.loop.c3 = 1e-12;
-  near(lf.r2_norton(1e10), 1 / (lf.loop.r2 * lf.loop.r2), 1e-6, "R2's Norton current at high f: e / R2");
-  near(lf.r2_norton(1e2), std::pow(2 * kPi * 1e2 * lf.loop.c1, 2), 1e-3, "R2's Norton current at low f: e s C1");
+  near_rel(lf.r2_norton(1e10), 1 / (lf.loop.r2 * lf.loop.r2), 1e-6, "R2's Norton current at high f: e / R2");
+  near_rel(lf.r2_norton(1e2), std::pow(2 * kPi * 1e2 * lf.loop.c1, 2), 1e-3, "R2's Norton current at low f: e s C1");
   // R3 into C3 with node A nearly grounded by C1 + C2: 1 / (1 + (w R3 C3)^2)
   // at a frequency where C1 + C2 dwarf C3
   const double f = 2e6, w = 2 * kPi * f;
   const std::complex<double> s(0, w);
   const std::complex<double> za = 1.0 / (s * 5e-12 + s * 130e-12 / (1.0 + s * 10e3 * 130e-12));
   const std::complex<double> zc3 = 1.0 / (s * 1e-12);
-  near(lf.r3_to_vctrl(f), std::norm(zc3 / (30e3 + zc3 + za)), 1e-9, "R3 to VCTRL: the divider R3, C3, node A");
+  near_rel(lf.r3_to_vctrl(f), std::norm(zc3 / (30e3 + zc3 + za)), 1e-9, "R3 to VCTRL: the divider R3, C3, node A");
   // at low f node A is C1 + C2 and R3 drops nothing: the divider C3 against C1 + C2
-  near(lf.r3_to_vctrl(10), std::pow(135e-12 / 136e-12, 2), 1e-4, "R3 to VCTRL at low f: the capacitive divider");
+  near_rel(lf.r3_to_vctrl(10), std::pow(135e-12 / 136e-12, 2), 1e-4, "R3 to VCTRL at low f: the capacitive divider");
 }
 
 // ---- unequal sources in both orders: the share and the order follow the values
@@ -174,10 +151,10 @@ void shares_order() {
     double tot = 0;
     const auto out = jitter::shares(in, 800e6, &tot);
     check(out[0].name == "a" && out[1].name == "b", "shares: largest first, order " + std::to_string(order));
-    near(out[0].pct, 80, 1e-9, "shares: a's part, order " + std::to_string(order));
-    near(out[1].pct, 20, 1e-9, "shares: b's part, order " + std::to_string(order));
-    near(tot, std::sqrt(5e-6) / (2 * kPi * 800e6) * 1e12, 1e-9, "shares: the total adds in power");
-    near(out[0].ps, std::sqrt(4e-6) / (2 * kPi * 800e6) * 1e12, 1e-9, "shares: a's own jitter");
+    near_rel(out[0].pct, 80, 1e-9, "shares: a's part, order " + std::to_string(order));
+    near_rel(out[1].pct, 20, 1e-9, "shares: b's part, order " + std::to_string(order));
+    near_rel(tot, std::sqrt(5e-6) / (2 * kPi * 800e6) * 1e12, 1e-9, "shares: the total adds in power");
+    near_rel(out[0].ps, std::sqrt(4e-6) / (2 * kPi * 800e6) * 1e12, 1e-9, "shares: a's own jitter");
   }
   throws([] { jitter::shares({}, 800e6); }, "shares: an empty list");
   throws([] { jitter::shares({{"x", -1, 0, 0}}, 800e6); }, "shares: a negative variance");
@@ -241,16 +218,16 @@ void isf_ring() {
     isf.add("pa", th, 2 * th);
     isf.add("qa", th, -1);
   }
-  near(isf.at("na", 0.25 / 12), std::sin(2 * kPi * 0.25 / 12), 1e-12, "isf: at a point");
+  near_rel(isf.at("na", 0.25 / 12), std::sin(2 * kPi * 0.25 / 12), 1e-12, "isf: at a point");
   // across the cycle's end: between 11.25/12 and 1 + 0.25/12
   const double a = std::sin(2 * kPi * 11.25 / 12), b = std::sin(2 * kPi * 0.25 / 12);
-  near(isf.at("na", 0.0), a + (b - a) * (0.75 / 12) / (1.0 / 12), 1e-9, "isf: linear across the cycle's end");
-  near(jitter::isf_ring(isf, "nb", 0.5), isf.at("na", 0.5 - 2.0 / 3.0), 1e-12, "isf: stage b is stage a 2/3 later");
-  near(jitter::isf_ring(isf, "nc", 0.5), isf.at("na", 0.5 - 1.0 / 3.0), 1e-12, "isf: stage c is stage a 1/3 later");
-  near(jitter::device_isf(isf, {'a', "ip"}, 0.3), isf.at("na", 0.3) - isf.at("pa", 0.3), 1e-12, "a:ip: h_na - h_pa");
-  near(jitter::device_isf(isf, {'b', "in"}, 0.3), jitter::isf_ring(isf, "nb", 0.3) - jitter::isf_ring(isf, "qb", 0.3),
+  near_rel(isf.at("na", 0.0), a + (b - a) * (0.75 / 12) / (1.0 / 12), 1e-9, "isf: linear across the cycle's end");
+  near_rel(jitter::isf_ring(isf, "nb", 0.5), isf.at("na", 0.5 - 2.0 / 3.0), 1e-12, "isf: stage b is stage a 2/3 later");
+  near_rel(jitter::isf_ring(isf, "nc", 0.5), isf.at("na", 0.5 - 1.0 / 3.0), 1e-12, "isf: stage c is stage a 1/3 later");
+  near_rel(jitter::device_isf(isf, {'a', "ip"}, 0.3), isf.at("na", 0.3) - isf.at("pa", 0.3), 1e-12, "a:ip: h_na - h_pa");
+  near_rel(jitter::device_isf(isf, {'b', "in"}, 0.3), jitter::isf_ring(isf, "nb", 0.3) - jitter::isf_ring(isf, "qb", 0.3),
        1e-12, "b:in: h_nb - h_qb");
-  near(jitter::device_isf(isf, {'c', "n"}, 0.7), jitter::isf_ring(isf, "qc", 0.7), 1e-12, "c:n: h_qc");
+  near_rel(jitter::device_isf(isf, {'c', "n"}, 0.7), jitter::isf_ring(isf, "qc", 0.7), 1e-12, "c:n: h_qc");
   throws([&] { jitter::device_isf(isf, {'a', "x"}, 0.1); }, "device_isf: no such role");
   jitter::Isf thin;
   thin.add("na", 0.1, 1);
@@ -353,8 +330,8 @@ void ring_roles() {
     }
     d.sign = jitter::isf_signs(isf, &c.r, theta);
     const jitter::Cyclo y = jitter::combine(d);
-    near(y.fl, mean * mean * F, 1e-6, tag + ": flicker <h_d sqrt F>^2");
-    near(y.w, mean2 * W, 1e-9, tag + ": white <h_d^2 W>");
+    near_rel(y.fl, mean * mean * F, 1e-6, tag + ": flicker <h_d sqrt F>^2");
+    near_rel(y.w, mean2 * W, 1e-9, tag + ": white <h_d^2 W>");
     // the test tells the right combination from the wrong one
     check(std::fabs(wrong_mean * wrong_mean - mean * mean) > 0.15 * mean * mean,
           tag + ": a swapped sign or role would read 15 % or more apart");
@@ -362,7 +339,7 @@ void ring_roles() {
     const double want = mean2 * W / (4 * kPi * kPi) * (1 / fa - 1 / fb) +
                         mean * mean * F * f1 / (4 * kPi * kPi) * (0.5 / (fa * fa) - 0.5 / (fb * fb));
     const double got = jitter::integrate([&](double f) { return y.sphi(f); }, fa, fb);
-    near(jitter::jitter_s(got, f0), std::sqrt(want) / (2 * kPi * f0), 1e-4, tag + ": rms jitter");
+    near_rel(jitter::jitter_s(got, f0), std::sqrt(want) / (2 * kPi * f0), 1e-4, tag + ": rms jitter");
   }
   // off the map: the bound <|h| sqrt F>^2, larger than the signed mean
   const jitter::RingRole ip{'a', "ip"};
@@ -378,10 +355,10 @@ void ring_roles() {
   }
   d.sign = jitter::isf_signs(isf, nullptr, theta);
   check(std::count(d.sign.begin(), d.sign.end(), 0) == K, "off the map: no sign");
-  near(jitter::combine(d).fl, abs_mean * abs_mean * F, 1e-9, "off the map: the bound");
+  near_rel(jitter::combine(d).fl, abs_mean * abs_mean * F, 1e-9, "off the map: the bound");
   d.sign = jitter::isf_signs(isf, &ip, theta);
   check(jitter::combine(d).fl < 0.8 * abs_mean * abs_mean * F, "signed: under the bound");
-  near(jitter::combine(d).fl, mean * mean * F, 1e-6, "signed: the mean");
+  near_rel(jitter::combine(d).fl, mean * mean * F, 1e-6, "signed: the mean");
 }
 
 // ---- the gate lines' gain from stepped lines
@@ -409,8 +386,8 @@ void gate() {
   }
   const jitter::GateGain g = jitter::gate_gain(t, gp, gn, rise, 10e-9, t.back(),
                                                {20e-9, 30e-9, 40e-9, 50e-9, 60e-9, 70e-9}, 1.5 / f0);
-  near(g.kp, kp, 0.01, "gate gain: P line");
-  near(g.kn, kn, 0.01, "gate gain: N line");
+  near_rel(g.kp, kp, 0.01, "gate gain: P line");
+  near_rel(g.kn, kn, 0.01, "gate gain: N line");
   check(g.kp < 0 && g.kn > 0, "gate gain: signs");
   throws([&] { jitter::gate_gain(t, gp, gn, rise, 10e-9, 12e-9, {}, 0); }, "gate gain: too few cycles");
 }
@@ -424,7 +401,7 @@ void inputs() {
   throws([] { jitter::read_table(tmp("g4", " time v(a)\n 2e-9 0.5\n")); }, "table: one row");
   const jitter::Table t = jitter::read_table(tmp("ok", " time v(a)\n 1e-9 0.5\n 2e-9 0.7\n"));
   throws([&] { t.get("v(b)"); }, "table: a missing column");
-  near(jitter::value_at(t.scale(), t.get("v(a)"), 1.5e-9), 0.6, 1e-12, "table: value between samples");
+  near_rel(jitter::value_at(t.scale(), t.get("v(a)"), 1.5e-9), 0.6, 1e-12, "table: value between samples");
   throws([&] { jitter::value_at(t.scale(), t.get("v(a)"), 3e-9); }, "table: a value outside the record");
   throws([] { jitter::read_kicks("/nonexistent/kicks.txt"); }, "kicks: a missing file");
   throws([] { jitter::read_kicks(tmp("k1", "1e-9 na 5e-15\n2e-9 zz 5e-15\n")); }, "kicks: an unknown node");
@@ -454,9 +431,9 @@ void inputs() {
     if (d.instance == "xvco.xpa") {
       seen = true;
       const jitter::Split s = jitter::split(nt, d);
-      near(s.white, 1e-24, 0.01, "noise: white part");
-      near(s.alpha, 1.0, 0.01, "noise: flicker slope");
-      near(s.flick, 24e-24, 0.01, "noise: flicker at f1");
+      near_rel(s.white, 1e-24, 0.01, "noise: white part");
+      near_rel(s.alpha, 1.0, 0.01, "noise: flicker slope");
+      near_rel(s.flick, 24e-24, 0.01, "noise: flicker at f1");
     }
   check(seen, "noise: instance xvco.xpa from m.xvco.xpa.msky");
 }
@@ -471,14 +448,14 @@ void edges_corner() {
   tr.noise.white = 1e-23;
   const double tw = 10e-15 * 0.9 / 100e-6;
   const double kt = 1.380649e-23 * 300.15;
-  near(tr.var(), 1e-23 * tw / (2 * 1e-8) + kt * 10e-15 / 1e-8, 1e-9, "edge: white variance a transition");
-  near(tr.s_tau(1e6, 25e6), 2 * tr.var() / 25e6, 1e-9, "edge: sampled once a period");
+  near_rel(tr.var(), 1e-23 * tw / (2 * 1e-8) + kt * 10e-15 / 1e-8, 1e-9, "edge: white variance a transition");
+  near_rel(tr.s_tau(1e6, 25e6), 2 * tr.var() / 25e6, 1e-9, "edge: sampled once a period");
   tr.i_a = 0;
   throws([&] { tr.var(); }, "edge: no current");
   // white 1/f^2 and flicker 1/f^3 equal at 300 kHz
   auto w = [](double f) { return 1e-6 / (f * f); };
   auto fl = [](double f) { return 1e-6 * 3e5 / (f * f * f); };
-  near(jitter::corner(w, fl, 1e3, 1e8), 3e5, 0.01, "corner: where flicker meets white");
+  near_rel(jitter::corner(w, fl, 1e3, 1e8), 3e5, 0.01, "corner: where flicker meets white");
   check(jitter::corner(w, [](double f) { return 1e-9 / (f * f * f); }, 1e4, 1e8) == 1e4, "corner: under the range");
 }
 
@@ -504,6 +481,5 @@ int main(int argc, char** argv) {
     check(std::system((bin + " total /nonexistent --fit /nonexistent --cal /nonexistent > /dev/null 2>&1").c_str()) != 0,
           "command: total on missing files fails");
   }
-  std::printf("test_jitter: %d passed, %d failed\n", passed, failed);
-  return failed ? 1 : 0;
+  return checks::summary("test_jitter");
 }

@@ -11,6 +11,7 @@
 #include <string>
 #include <vector>
 
+#include "checks.hpp"
 #include "ctrl.hpp"
 #include "fit.hpp"
 #include "logic_bench.hpp"
@@ -22,36 +23,12 @@ using loopsim::FitDir;
 
 namespace {
 
-int passed = 0, failed = 0;
-
-void check(bool ok, const std::string& what) {
-  if (ok) {
-    ++passed;
-  } else {
-    ++failed;
-    std::printf("FAIL: %s\n", what.c_str());
-  }
-}
-
-void near(double got, double want, double tol, const std::string& what) {
-  std::ostringstream s;
-  s.precision(12);
-  s << what << ": got " << got << ", want " << want << " +- " << tol;
-  check(std::isfinite(got) && std::fabs(got - want) <= tol, s.str());
-}
+using checks::check;
+using checks::near;
 
 template <class F>
 void throws(F f, const std::string& what) {
-  try {
-    f();
-  } catch (const loopsim::Error&) {
-    ++passed;
-    return;
-  } catch (const std::exception& e) {
-    check(false, what + ": threw another exception: " + e.what());
-    return;
-  }
-  check(false, what + ": did not fail");
+  checks::throws<loopsim::Error>(f, what);
 }
 
 // geometric bands: f = 1100 MHz 0.96^band (1 + (v - 0.9)), no drift
@@ -285,6 +262,5 @@ int main(int argc, char** argv) {
     status_of("rm -rf " + bad);
   }
 
-  std::printf("test_logic_bench: %d checks, %d failed\n", passed + failed, failed);
-  return failed ? 1 : 0;
+  return checks::summary("test_logic_bench");
 }

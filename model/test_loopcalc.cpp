@@ -13,42 +13,19 @@
 #include <sstream>
 #include <string>
 
+#include "checks.hpp"
 #include "loopcalc.hpp"
 #include "sweep.hpp"
 
 namespace {
 
 const double kPi = 3.14159265358979323846;
-int passed = 0, failed = 0;
-
-void check(bool ok, const std::string& what) {
-  if (ok) {
-    ++passed;
-  } else {
-    ++failed;
-    std::printf("FAIL: %s\n", what.c_str());
-  }
-}
-
-void near(double got, double want, double tol, const std::string& what) {
-  std::ostringstream s;
-  s.precision(10);
-  s << what << ": got " << got << ", want " << want << " +- " << tol;
-  check(std::isfinite(got) && std::fabs(got - want) <= tol, s.str());
-}
+using checks::check;
+using checks::near;
 
 template <class F>
 void throws(F f, const std::string& what) {
-  try {
-    f();
-  } catch (const loopcalc::Error&) {
-    ++passed;
-    return;
-  } catch (const std::exception& e) {
-    check(false, what + ": threw another exception: " + e.what());
-    return;
-  }
-  check(false, what + ": did not fail");
+  checks::throws<loopcalc::Error>(f, what);
 }
 
 // The second-order loop (no C2, R3, C3): G = K (1 + s tau) / s^2 with
@@ -563,6 +540,5 @@ int main(int argc, char** argv) {
       check(false, std::string(g.name) + ": unexpected exception: " + e.what());
     }
   }
-  std::printf("%d passed, %d failed\n", passed, failed);
-  return failed ? 1 : 0;
+  return checks::summary("test_loopcalc");
 }

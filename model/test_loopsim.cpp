@@ -15,6 +15,7 @@
 #include <vector>
 
 #include "cases.hpp"
+#include "checks.hpp"
 #include "ctrl.hpp"
 #include "filter.hpp"
 #include "fit.hpp"
@@ -28,36 +29,12 @@ using namespace loopsim;
 
 namespace {
 
-int passed = 0, failed = 0;
-
-void check(bool ok, const std::string& what) {
-  if (ok) {
-    ++passed;
-  } else {
-    ++failed;
-    std::printf("FAIL: %s\n", what.c_str());
-  }
-}
-
-void near(double got, double want, double tol, const std::string& what) {
-  std::ostringstream s;
-  s.precision(12);
-  s << what << ": got " << got << ", want " << want << " +- " << tol;
-  check(std::isfinite(got) && std::fabs(got - want) <= tol, s.str());
-}
+using checks::check;
+using checks::near;
 
 template <class F>
 void throws(F f, const std::string& what) {
-  try {
-    f();
-  } catch (const loopcalc::Error&) {
-    ++passed;
-    return;
-  } catch (const std::exception& e) {
-    check(false, what + ": threw another exception: " + e.what());
-    return;
-  }
-  check(false, what + ": did not fail");
+  checks::throws<loopcalc::Error>(f, what);
 }
 
 // ---- a synthetic corner
@@ -1344,6 +1321,5 @@ int main() {
       check(false, std::string(steps[i]) + ": threw " + e.what());
     }
   }
-  std::printf("test_loopsim: %d passed, %d failed\n", passed, failed);
-  return failed ? 1 : 0;
+  return checks::summary("test_loopsim");
 }
