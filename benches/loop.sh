@@ -160,10 +160,15 @@ trel=$TREL; fread=$TREL
 read -r c1 c2 c3 < <(sed -n 's/^+ .*c1=\([^ ]*\) c2=\([^ ]*\) r3=[^ ]* c3=\([^ ]*\) .*/\1 \2 \3/p' circuits/lpf.spice)
 [ -n "${c3:-}" ] || fail "no c1 c2 c3 in circuits/lpf.spice"
 c1=$(num "$c1"); c2=$(num "$c2"); c3=$(num "$c3")
-params() { # DIR tref0 tstop: loop_params.spice
+params() { # DIR tref0 tstop [cyclic]: loop_params.spice
+  local pin=$vin pvc=$vvc
+  if [ "${4:-}" = cyclic ]; then
+    pin=$(awk -v v="$vin" -v g="$gap_in_uv" 'BEGIN{printf "%.7f", v + 1e-6*g}')
+    pvc=$(awk -v v="$vvc" -v g="$gap_vc_uv" 'BEGIN{printf "%.7f", v + 1e-6*g}')
+  fi
   {
     echo "* loop_params.spice (benches/loop.sh): corner $corner, band $band, trim $trim"
-    echo ".param vtop=$vtop vin=$vin vvc=$vvc tref0=$2 trel=$trel tstop=$3"
+    echo ".param vtop=$vtop vin=$pin vvc=$pvc tref0=$2 trel=$trel tstop=$3"
     echo ".param t0=$(bit $trim 0) t1=$(bit $trim 1) t2=$(bit $trim 2) t3=$(bit $trim 3) t4=$(bit $trim 4)"
     echo ".param p0=$(bit $P 0) p1=$(bit $P 1) p2=$(bit $P 2) p3=$(bit $P 3) s0=$(bit $S 0) s1=$(bit $S 1)"
     local line=".param" k
@@ -171,6 +176,11 @@ params() { # DIR tref0 tstop: loop_params.spice
     echo "$line"
     echo ".csparam c1v=$c1 c2v=$c2 c3v=$c3"
     [ -z "$cpic" ] || echo ".ic$cpic"
+    # the pump's inner nodes held with the filter (benches/loop.sp), but for
+    # the static inverters of EN and the trim bits (held too, the ff run's
+    # start stalled: timestep too small)
+    [ -z "$cpic" ] || echo "$cpic" | tr ' ' '\n' | awk -F'[()=]' 'NF == 4 && $2 !~ /\.(enb|tb[0-4])$/ { k++
+      printf "Vhp%d hp%d 0 %s\nShp%d %s hp%d hold 0 hold_sw\n", k, k, $4, k, $2, k }'
     [ -z "$vcoic" ] || echo ".ic$vcoic"
   } > "$1/loop_params.spice"
 }
@@ -224,6 +234,7 @@ mkdir -p "$sd"
 bash "$root/benches/irp_feed.sh" > "$sd/irp_feed.spice" || fail "no IRP stage for the settling run"
 # the pump's inner nodes (every node of circuits/cp.spice but its ports),
 # read 1 ns before the last REF edge: the transistor run starts from them
+# and holds them there to 1 ns before its own first REF edge
 cpnodes=$(awk '/^\.subckt cp /{for (i = 3; i <= NF; i++) port[$i] = 1; f = 1; next}
   /^\.ends/ {f = 0}
   f && /^[XC]/ {for (i = 2; i <= NF; i++) { if ($i ~ /^sky130_|=|^\$|^[0-9]/) break; if (!port[$i] && !seen[$i]++) print $i }}' circuits/cp.spice | tr '\n' ' ')
@@ -244,22 +255,22 @@ sdat=$sd/loop_settle.dat
 locked_a=$(fig "$sd/lock.txt" locked)
 perr0=$(awk '/^phase_err_ps = / {print $3; exit}' "$sd/phase.txt")
 [ -n "$perr0" ] || fail "no first phase error in $sd/phase.txt"
+# the filter at the pump's instant, 1 ns before the last REF edge
 for s in vctrl cpout xlpf.top1; do
-  "$meas" value "$sdat" "v($s)" > "$sd/end-$s.txt" || fail "meas value failed on v($s)"
+  "$meas" value "$sdat" "v($s)" --at "$tstate" > "$sd/state-$s.txt" || fail "meas value failed on v($s) at $tstate"
 done
-vvc=$(fig "$sd/end-vctrl.txt" value)
 cpic=$(awk '$1 == "cpstate" && NF == 3 {printf " v(xpll.xcp.%s)=%s", $2, $3; n++} END{if (n == 0) exit 1}' "$sd/run.log") \
   || fail "no pump state in $sd/run.log"
-[ "$(grep -c '^cpstate ' "$sd/run.log")" = "$(echo $cpnodes | wc -w)" ] || fail "pump state incomplete in $sd/run.log"; vin=$(fig "$sd/end-cpout.txt" value); vtop=$(fig "$sd/end-xlpf.top1.txt" value)
-# the filter at rest: its three nodes at their shared level, the charge
-# kept. The settling run's end leaves IN 0.1-0.15 mV off top1, and its
-# relaxation through R2 moved VCTRL by 0.1 mV and the run's phase error by
-# about 20 ps in six cycles (doc/notes/loop.md, section 6.3)
-gap_in_uv=$(awk -v a="$vin" -v b="$vtop" 'BEGIN{printf "%.1f", 1e6*(a - b)}')
-gap_vc_uv=$(awk -v a="$vvc" -v b="$vtop" 'BEGIN{printf "%.1f", 1e6*(a - b)}')
-vrest=$(awk -v a="$vtop" -v b="$vin" -v c="$vvc" -v c1="$c1" -v c2="$c2" -v c3="$c3" \
-  'BEGIN{printf "%.7f", (c1*a + c2*b + c3*c)/(c1 + c2 + c3)}')
-vtop=$vrest; vin=$vrest; vvc=$vrest
+[ "$(grep -c '^cpstate ' "$sd/run.log")" = "$(echo $cpnodes | wc -w)" ] || fail "pump state incomplete in $sd/run.log"
+vtop=$(fig "$sd/state-xlpf.top1.txt" value)
+# the filter's cyclic state: IN and VCTRL against top1 there (each pulse
+# lifts IN, the pump's tail draws it below top1 by the next edge). The
+# frequency passes hold all three at top1, VCTRL's mean over a cycle (no
+# mean current in R2 or R3 in lock); the transistor runs start from top1
+# plus these gaps, beside the pump's state (doc/notes/loop.md, section 6.3)
+gap_in_uv=$(awk -v a="$(fig "$sd/state-cpout.txt" value)" -v b="$vtop" 'BEGIN{printf "%.1f", 1e6*(a - b)}')
+gap_vc_uv=$(awk -v a="$(fig "$sd/state-vctrl.txt" value)" -v b="$vtop" 'BEGIN{printf "%.1f", 1e6*(a - b)}')
+vin=$vtop; vvc=$vtop
 
 # ---- 3. transistor run: ten reference cycles from lock ----
 vvc_settled=$vvc
@@ -338,10 +349,10 @@ for run in 1 2; do
   tref0=$(awk -v t="$tfb1" -v e=$E0 'BEGIN{printf "%.6g", t - e - 50e-12}')
   tstop=$(awk -v t="$tref0" -v f=$FREF 'BEGIN{printf "%.6g", t + 10/f + 2e-9}')
   mkdir -p "$ld" "$bd"
-  params "$ld" "$tref0" "$tstop"
+  params "$ld" "$tref0" "$tstop" cyclic
   # step run beside it: the same state, REF STEP further ahead
   tref0b=$(awk -v t="$tref0" -v s=$STEP 'BEGIN{printf "%.6g", t - s}')
-  params "$bd" "$tref0b" "$(awk -v t="$tref0b" -v f=$FREF -v m=$STEPCYC 'BEGIN{printf "%.6g", t + m/f + 2e-9}')"
+  params "$bd" "$tref0b" "$(awk -v t="$tref0b" -v f=$FREF -v m=$STEPCYC 'BEGIN{printf "%.6g", t + m/f + 2e-9}')" cyclic
   w0=$SECONDS
   ( cd "$root" && RUN_DIR=$bd timed "$bd/times.txt" "$root/benches/run" benches/loop.sp "$corner" 2> "$bd/run.err" ) &
   bpid=$!

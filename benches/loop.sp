@@ -119,6 +119,18 @@ Cfbl fb 0 2f
 * filter preset, ring held at nc, PFD idle (held at na, the ff operating
 * point went unsolved)
 .ic v(xpll.xlpf.top1)={vtop} v(xpll.cpout)={vin} v(vctrl)={vvc} v(xpll.xvco.nc)=0
+* filter and pump held until 1 ns before the first REF edge: the filter at
+* its preset, the pump's inner nodes (loop_params.spice) at the settling
+* run's state 1 ns before an edge. Left idle the 110 ns to that edge, the
+* pump gave 1.3-1.9 fC more than its error's charge there
+Vhold hold 0 pwl(0 1 {tref0-1n} 1 {tref0-1n+10p} 0)
+.model hold_sw sw vt=0.5 vh=0.1 ron=1 roff=1e15
+Vh1 h1 0 {vtop}
+Sh1 xpll.xlpf.top1 h1 hold 0 hold_sw
+Vh2 h2 0 {vin}
+Sh2 xpll.cpout h2 hold 0 hold_sw
+Vh3 h3 0 {vvc}
+Sh3 vctrl h3 hold 0 hold_sw
 * duty loop's sense nodes at mid-rail (saves ~40 ns of its settling)
 .ic v(xpll.xob.sa)={vdd/2} v(xpll.xob.sb)={vdd/2}
 .ic v(xpll.xpfd.uy)={vdd} v(xpll.xpfd.dy)={vdd} v(xpll.xpfd.ux)={vdd} v(xpll.xpfd.dx)={vdd}
