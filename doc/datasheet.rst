@@ -352,7 +352,7 @@ Write CTRL 0 and STATUS 0x70; poll for OFF (at most 4 reads).
 =============================
 
 Every row of the specification, at its worst corner, from the sign-off run
-`.ci/run` on a clean clone of commit 506de29 (2026-12-23) unless the row
+`.ci/run` on a clean clone of commit f36e573 (2026-12-23) unless the row
 says otherwise. Source: "extracted VCO" means the drawn VCO's Magic
 extraction (capacitance only) with every other block as its schematic;
 "model" is the event-driven loop model on a fit of those benches at the
@@ -485,15 +485,15 @@ noise. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high), ff
      - bench loop
    * - reference spur (spur)
      - <= -33 dBc
-     - -60.1 dBc
-     - 27.1 dB
+     - -59.8 dBc
+     - 26.8 dB
      - ff
      - transistors, extracted VCO
      - bench loop
    * - reference spur, stretch (spur_stretch)
      - <= -40 dBc
-     - -60.1 dBc
-     - 20.1 dB
+     - -59.8 dBc
+     - 19.8 dB
      - ff
      - transistors
      - bench loop
@@ -506,9 +506,9 @@ noise. Corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, res and cap high), ff
      - bench loop
    * - model against transistors (model_agreement)
      - <= 20 %
-     - 1.16 %
-     - 18.84 points
-     - ff
+     - 1.02 %
+     - 18.98 points
+     - tt
      - transistors and model
      - bench loop
    * - duty, least (duty_low)
@@ -683,16 +683,13 @@ signoff/pending holds every item; CI prints it.
   with a filtered fixed current outside the chain and less resistance in
   the filter, which changes the band plan, the pump and the loop.
 - The transistor run's drift: the lock row is met at every corner, but run
-  A drifts 23.2 / 27.2 / 20.0 ps against its own step response over six
-  cycles (tt / ss / ff, aim 10; review G6).
+  A drifts 10.5 ps against its own step response over six cycles at tt,
+  N 32 (aim 10; review G6); 1.2 and 1.9 ps at ss and ff, and 1.7-2.8 ps
+  at N 16 (by hand, doc/notes/loop.md, section 6.3).
 - The VCO's start after EN (review F10): the fixed current settles through
   its filter, so the frequency is within 0.02 % of final only 42-53 us after
   EN (bias and fixed-current path, schematic, doc/notes/vco.md, section 7),
   against an aim of 0.02 % at 100 ns; the logic waits 2048 reference cycles.
-- CI's budget (review G7): 200.7 CPU-minutes of simulation against 150
-  and 47 min 25 s of wall time against 30 minutes on 8 cores, on the
-  machine of the run (83.7 and 24 min 22 s for 496a5e0 on the machine of
-  its run; doc/notes/extraction.md, section 9.1).
 - Not drawn: every block but the VCO and the bias block; no figure of area
   is claimed for them.
 

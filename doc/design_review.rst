@@ -11,7 +11,7 @@ run that shows it absent, and its status. R1 to R12 came from the review of
 the design before any circuit existed, S1 to S4 from a further reading of the
 same design, F1 to F12 from the review of the first loop as built, G1 to G7
 from the review of the loop model as built, and O1 to
-O19 are the project's own. Severity is high (a row of the specification
+O20 are the project's own. Severity is high (a row of the specification
 fails), medium (a row's margin or its evidence is at stake) or low.
 Status is shown (the named run shows the fault absent), open (on
 signoff/pending, with its reason) or noted (no fix needed).
@@ -370,15 +370,15 @@ res and cap low); the vco bench runs each at -40 and 125 C.
    * - G6
      - The transistor run starts its slow bias nodes from the DC point, so its phase error walks (ss, N 16: +35.6 to -60.4 ps in ten cycles).
      - medium
-     - The filter starts at rest (its three nodes at their charge-weighted level), the VCO's slow nodes from the frequency pass, a carried start frequency 0.002 % off retuned; loop.drift_ps printed (run A against its own step response over six cycles). Tried and not adopted: the pump's bias lines from the pass (doc/failures.md, loop 12-16); the suspect left is the pump's cyclic state from the settling run, whose IRP is a fitted replica. On the extracted VCO the settling run is 14 us long, as the ring at ss locks at band 0 in 7.6 us (doc/failures.md, loop 17); the bank's off plates start at their running levels from pass 1, with a second pass always (loop 18).
-     - ``.ci/run`` on a clean clone of 506de29, bench loop (extracted VCO): 23.2 / 27.2 / 20.0 ps (tt / ss / ff) at N 32, every run locked; 117.0 ps at ss on de85d5d, before the bank's off plates started at their running levels (doc/failures.md, loop 18). On the schematic (8eb2e0c): 8.9 / 6.8 / 13.1 ps.
-     - open (signoff/pending: review-G6)
+     - The runs start in the loop's cyclic state: the VCO's slow nodes from the frequency pass, the bank's off plates at their running levels (doc/failures.md, loop 18), the pump's inner nodes and the filter held by switches until 1 ns before the first REF edge at the settling run's state 1 ns before an edge, the filter by its gaps to top1 there; the frequency passes hold the filter at top1, VCTRL's mean over a cycle (loop 20-22). loop.drift_ps printed (run A against its own step response over six cycles).
+     - ``.ci/run`` on a clean clone of f36e573, bench loop (extracted VCO), N 32: 10.5 / 1.2 / 1.9 ps (tt / ss / ff), every run locked; N 16 by hand (``LOOP_N=16 signoff sim signoff/climb.toml loop --corner C``): 2.8 / 1.7 / 2.3 ps, locked. 23.2 / 27.2 / 20.0 ps at N 32 on 506de29, before the pump and filter were held.
+     - open: tt N 32 0.5 ps over (signoff/pending: review-G6)
    * - G7
      - The CI budget after the agreement run, the jitter estimate, the extraction and the flow.
      - medium
-     - 150 CPU-minutes summed over the simulations and 30 minutes on 8 cores; each bench prints its time. On the extracted VCO the jitter estimate's ISF run was cut to about half its CPU (a run-in at 50 steps a cycle, kicks 2.0 cycles apart) and the duty bench runs on KLU (34 % less CPU, the same figures); the flow's place and route is shown apart.
-     - ``.ci/run`` on a clean clone of 496a5e0 (merged fingers, extracted VCO): 24 min 22 s and 83.7 CPU-minutes, within both. On 506de29, on another machine: 47 min 25 s and 200.7 CPU-minutes (the loop 98.4, the model 40.1 and its fault's reruns 18.6, duty 16.9, vco 16.8); the unchanged flow took 1.49 times its CPU there, and the model's five-level grid adds 1.3-1.7 times to bench model (doc/notes/extraction.md, section 9.1).
-     - open on this machine (signoff/pending: review-G7)
+     - 150 CPU-minutes summed over the simulations and 30 minutes on 8 cores; each bench prints its time. Every ngspice run holds one of the machine's cores while it runs (benches/run's slots, shared by the benches and faults of both configurations): up to twenty runs on eight cores had read up to three times their CPU (doc/failures.md, extraction 7). The jitter estimate's ISF run is cut to about half its CPU and the duty bench runs on KLU; the flow's place and route is shown apart.
+     - ``.ci/run`` on a clean clone of f36e573 (8 cores): 24 min 6 s and 86.6 CPU-minutes of simulation, green; 86e0a0b, the slots on the design of 506de29: 22 min 21 s and 75.2 CPU-minutes (506de29 without them: 47 min 25 s, 200.7).
+     - shown
 
 3. Severity and status
 ======================

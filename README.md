@@ -25,8 +25,8 @@ holds it simulates its extraction; the logic goes through the kit's stock
 OpenROAD flow (flow/); C bring-up routines (fw/) drive it through its
 registers against the model. The datasheet is doc/datasheet.rst. What is
 not met stands on the pending list (signoff/pending): the jitter estimate,
-the transistor run's drift on the extraction, the VCO's start after EN and
-the CI's budget on this machine (section 11).
+the transistor run's drift at tt on the extraction and the VCO's start
+after EN (section 11).
 
 ```
  ref 25M ->+-----+ up/dn +----+  +-------------+ vctrl +-----------------+ osc_o  +--------+
@@ -52,7 +52,7 @@ flow's routed layout; the model's from the event-driven loop model on a fit
 of those benches at the corner; the jitter and phase noise are estimates
 from simulated sensitivities and device noise. Each names the run that made
 it: unless it says otherwise, the sign-off run `.ci/run` on a clean clone
-of commit 506de29 (2026-12-23). Corners: tt (1.8 V, 27 C), ss (1.71 V,
+of commit f36e573 (2026-12-23). Corners: tt (1.8 V, 27 C), ss (1.71 V,
 125 C, res and cap high), ff (1.89 V, -40 C, res and cap low). The review
 findings and the run that shows each absent are in doc/design_review.rst;
 the datasheet (doc/datasheet.rst) tables every row with its margin.
@@ -75,22 +75,25 @@ read over the last eight reference periods of run A.
 | Kvco at the lock point, MHz/V | 838 | 611 | 862 | same |
 | settling run locked; lock time, us; largest phase error over its last 25 cycles, ps | 1; 4.53; 5.9 | 1; 7.61; 5.2 | 1; 3.25; 3.9 | settling run (14 us) |
 | VCO cycles between feedback edges | 32-32 | 32-32 | 32-32 | run A |
-| phase error, first and last cycle, ps | 35.2, -11.8 | 34.1, -30.2 | 39.6, -4.5 | run A |
-| charge per cycle against phase error, fC/ps (r^2); its zero, ps | 0.0170 (0.991); 7.6 | 0.0165 (0.981); -1.5 | 0.0228 (0.930); 9.1 | run A |
+| phase error, first and last cycle, ps | 37.8, -0.7 | 35.6, 4.3 | 38.6, 5.6 | run A |
+| charge per cycle against phase error, fC/ps (r^2); its zero, ps | 0.0164 (0.997); 8.8 | 0.0153 (0.994); 0.9 | 0.0265 (0.951); 11.4 | run A |
 | locked (rows lock_typical and lock, >= 1) | 1 | 1 | 1 | both |
-| reference spur, dBc (row -33, stretch -40) | -61.4 | -64.2 | -60.1 | run A |
+| reference spur, dBc (row -33, stretch -40) | -63.3 | -64.9 | -59.8 | run A |
 | power at 800 MHz with the 1 pF load, mW (row 28, tt) | 10.03 | 8.50 | 12.40 | run A |
-| phase step (run B less run A), ps | 1000.9 | 999.2 | 1001.1 | runs A and B |
-| model against the transistors on the phase step, worst of cycles 2-6, % (row 20); ps | 0.96; 9.6 | 0.69; 6.9 | 1.16; 11.6 | runs A and B, the model from their state |
-| drift of run A against its own step response, six cycles, ps (aim 10) | **23.2** | **27.2** | **20.0** | run A |
-| CPU seconds of one thread; wall seconds | 1901; 1362 | 1906; 1339 | 2094; 1390 | the script |
+| phase step (run B less run A), ps | 1001.4 | 1001.6 | 1004.8 | runs A and B |
+| model against the transistors on the phase step, worst of cycles 2-6, % (row 20); ps | 1.02; 10.2 | 0.61; 6.1 | 0.44; 4.4 | runs A and B, the model from their state |
+| drift of run A against its own step response, six cycles, ps (aim 10) | **10.5** | 1.2 | 1.9 | run A |
+| CPU seconds of one thread; wall seconds | 839; 605 | 888; 672 | 947; 698 | the script |
 
 At ss the extracted ring locks at band 0 (125 C) with Kvco 611 MHz/V; the
 settling run needs 7.6 us there (it is 14 us long, doc/failures.md, loop
-17). Run A still drifts 20-27 ps against its own step response over six
-cycles (aim 10, review G6, open): the bank's off plates now start at their
-running levels (doc/failures.md, loop 18), and what is left is the
-filter's charge moving before the first reference edge. On the
+17). Runs A and B start in the loop's cyclic state: the bank's off plates
+at their running levels (doc/failures.md, loop 18), the pump and the
+filter held until 1 ns before the first reference edge at the settling
+run's state 1 ns before an edge (loop 20-22). Run A drifts 1.2-1.9 ps
+against its own step response over six cycles at ss and ff and 10.5 ps at
+tt (aim 10, review G6, open); at N 16, 2.8 / 1.7 / 2.3 ps (by hand,
+doc/notes/loop.md, section 6.3). On the
 schematic with estimated loads (`.ci/run` on 8eb2e0c): spur -65.4 / -62.9
 / -64.4 dBc, power 10.03 / 8.33 / 12.27 mW, agreement 0.78 / 1.68 / 1.94 %,
 drift 8.9 / 6.8 / 13.1 ps.
@@ -128,7 +131,7 @@ device noise:
 | phase_margin, deg (>= 45) | 51.1 | 45.8 | 53.4 | ss: the same case |
 | bringup_failures (0) | 0 | 0 | 0 | 62 calls a corner |
 | jitter, random, 10 kHz to 12.5 MHz at 800 MHz, ps (<= 15, stretch 11); an estimate | **16.20** | **17.91** | 13.98 | ss: the static sources (the VCO's current chain) 14.2 ps, the filter's R2 and R3 8.2, the ring's devices 6.9, the pump 1.8 |
-| CPU seconds of one thread (the fit); wall seconds | 913 (527); 695 | 725 (364); 659 | 765 (418); 677 | |
+| CPU seconds of one thread (the fit); wall seconds | 306 (170); 220 | 243 (108); 205 | 277 (137); 228 | |
 
 Each row's worst case (N, band, temperature, trim's origin) is named in the
 bench's log. The bandwidth sweep takes every lock point between the lower
@@ -276,7 +279,7 @@ on its own extraction. Same CI run:
 | setup / hold slack, slow, ns | 2.277 / 0.295 |
 | setup / hold slack, fast, ns | 6.544 / 0.108 |
 | cells (flip-flops); cell area; die | 2473 (428); 26 248 um2; 216.7 x 216.7 um |
-| run time, wall; CPU of two threads | 606 s; 1010 s |
+| run time, wall; CPU of two threads | 367 s; 600 s |
 
 ![routed logic](doc/plots/flow_layout.png) (`make flow`, flow/layout.tcl).
 
@@ -327,15 +330,9 @@ a wrong bit, each a patch built into a copy, each of which fails.
   ring's devices; attempts in doc/failures.md, vco 19-34 and jitter 4-5;
   M1's wider family, vco 36, costs 0.2-0.4 ps of it).
 - The transistor run's drift on the extraction (section 1, review G6):
-  23.2 / 27.2 / 20.0 ps against the aim of 10.
+  10.5 ps at tt, N 32, against the aim of 10 (1.2-2.8 ps at ss and ff and
+  at N 16).
 - The VCO's start after EN (review F10): the fixed current settles through its filter, so the frequency is within 0.02 % of final only 42-53 us after EN (bias and fixed-current path, schematic, doc/notes/vco.md, section 7), against an aim of 0.02 % at 100 ns; the logic waits 2048 reference cycles.
-- CI's budget on this machine (review G7): 200.7 CPU-minutes of
-  simulation against 150 and 47 min 25 s of wall time against 30 minutes
-  on 8 cores. The same benches of the commit before (496a5e0) took 83.7
-  CPU-minutes and 24 min 22 s on the machine of that run; here the flow,
-  which nothing changed, took 1.49 times its CPU and the duty bench 1.77
-  times, and the model's five-level grid takes bench model to 1.3-1.7
-  times its CPU (doc/notes/extraction.md, section 9.1).
 - The staircase's aims of 5 us and 0.5 % (section 2) are the project's own
   and not met.
 
@@ -345,28 +342,32 @@ Two commands do all the set-up on a fresh Debian machine of this kind (as
 root; the kit under $PDK_ROOT, ngspice, Icarus, Verilator, Yosys and the
 `signoff` command are the machine's own):
 
-    apt-get update && apt-get install -y g++ make python3 patch && make loop
+    apt-get update && apt-get install -y g++ make python3 patch util-linux && make loop
         # the main job: builds meas/ and model/, then the model's fit and the
         # transistor loop at tt, N 32 (benches/model.sh loop), printing its
         # figures; on the schematic (circuits/), as a bench run by hand
-    apt-get update && apt-get install -y g++ make python3 patch && make test
+    apt-get update && apt-get install -y g++ make python3 patch util-linux && make test
         # the tests: unit tests of meas/, model/ and rtl/, `make layout`,
         # then `signoff run signoff/vco.toml` (the drawn VCO) and
         # `signoff run -j 6 signoff/climb.toml` (nproc - 2; every row, the VCO
-        # extracted): 47 min 25 s on 8 cores and 200.7 CPU-minutes of
+        # extracted): 24 min 6 s on 8 cores and 86.6 CPU-minutes of
         # simulation with the faults' reruns, and the flow's
-        # 16.8 CPU-minutes apart (`.ci/run` on a clean clone of
-        # commit 506de29, 2026-12-23: green; climb.toml SIGNOFF OPEN, every row met but the jitter (open), faults 4 of 4; vco.toml SIGNOFF PASS, the layout fault caught)
+        # 10.0 CPU-minutes apart (`.ci/run` on a clean clone of
+        # commit f36e573, 2026-12-23: green; climb.toml SIGNOFF OPEN, every row met but the jitter (open), faults 4 of 4; vco.toml SIGNOFF PASS, the layout fault caught)
 
 The test command is `make test`.
 
-`.ci/run` installs what it uses (g++, make, python3, patch from Debian),
-checks for the machine's tools (ngspice, Icarus, Verilator, Yosys,
-OpenROAD and the stock flow, Magic, netgen, KLayout, signoff), builds
-everything from source, runs
+`.ci/run` installs what it uses (g++, make, python3, patch and util-linux's
+flock from Debian), checks for the machine's tools (ngspice, Icarus,
+Verilator, Yosys, OpenROAD and the stock flow, Magic, netgen, KLayout,
+signoff), builds everything from source, runs
 `make test`, prints each sign-off bench's wall and CPU time with their sum
-(the budget is 150 CPU-minutes of one thread; the flow's place and route
-apart), and prints signoff/pending.
+(the budget is 150 CPU-minutes of one thread and 30 minutes on 8 cores;
+the flow's place and route apart), and prints signoff/pending. Every
+ngspice run holds one of the machine's cores while it runs (benches/run;
+BENCH_SLOTS sets another count), so the benches and faults of both
+configurations share the cores without one run slowing another
+(doc/notes/extraction.md, section 9.1).
 
 Other targets: `make model C=ss` (the model's fit and every model row at a
 corner), `make loop C=ff N=16` (the loop at another N), `make crossings`

@@ -178,5 +178,7 @@ ramps and the loop's dynamics over every N, band and lock point come from
 the model (doc/notes/model.md), fitted at each corner to the blocks'
 transistor benches (doc/notes/model-fit.md). CI is budgeted at 150 CPU-minutes of one
 thread summed over its simulations and 30 minutes on 8 cores, and each
-bench prints its wall and CPU time; on the extracted VCO it is over both
-(signoff/pending, review-G7).
+bench prints its wall and CPU time; every ngspice run holds one of the
+machine's cores while it runs (benches/run). On the extracted VCO CI takes
+86.6 CPU-minutes and 24 min 6 s on 8 cores (doc/notes/extraction.md,
+section 9.1).

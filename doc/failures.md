@@ -490,6 +490,29 @@ from schematic simulation (ngspice, the kit's models).
    Fix: `.option rshunt=1e12` in benches/loop_settle.sp (1 TOhm from every
    node to ground, under 2 pA): the ff operating point converges by dynamic
    gmin stepping (the same by-hand deck; gmin 1e-11 also converged).
+20. The run's drift, attempt 6 (by hand, `signoff sim signoff/climb.toml
+   loop --corner C`, extracted VCO): the filter held at its preset by
+   switches until 1 ns before the first REF edge, so that the idle pump
+   could not move it: 22.6 / 19.6 / 12.6 ps (tt / ss / ff). The first REF
+   edge still gave 1.3-1.9 fC where its error's charge is 0.44-0.5 fC:
+   left idle for the 110 ns to that edge, the pump was not in its cyclic
+   state. Kept, with attempts 7 and 8.
+21. Attempt 7: the pump's inner nodes held the same way at the settling
+   run's state 1 ns before an edge. The first edge's charge then follows
+   the error (0.44-0.73 fC); drift 15.9 / 8.0 / 13.3 ps. Held too, the
+   static inverters of EN and the trim bits stalled the ff start
+   (timestep too small at 12.5 fs); they are left free. Left: each pulse
+   lifts IN by about 0.29 mV and the pump's tail draws IN below top1 by
+   the next edge, which a start at rest lacks.
+22. Attempt 8: the filter starts at the settling run's state at the pump's
+   instant, top1 and IN and VCTRL by their gaps to top1 there (IN -101 to
+   -163 uV, VCTRL -27 to -40 uV); the frequency passes hold all three at
+   top1, VCTRL's mean over a cycle. Drift 10.5 / 1.2 / 1.9 ps at N 32 and
+   2.8 / 1.7 / 2.3 ps at N 16, every run locked, agreement 0.44-1.17 %.
+   Left: tt N 32, 0.5 ps over the aim; there run A's error falls about
+   2.5 ps a cycle faster than its step response over the first cycles.
+   The divider released at 80 ns in place of 50 ns gave 10.6 ps there:
+   not the ring's start.
 
 ## rtl
 1. The reference port could not be named `ref`: a SystemVerilog keyword.
@@ -837,3 +860,14 @@ from schematic simulation (ngspice, the kit's models).
    `vdl`, held by its source alone, which has no diagonal element in the
    matrix. Fix: nodes that the bench's own sources set to ground (vdd,
    vdl, vcs, lvc, the band lines' t1s..t31s) are left out of the state.
+7. CI read 200.7 and 224.6 CPU-minutes of simulation and 47-58 minutes
+   (`.ci/run` on clean clones of 506de29 and f860f1a, 8 cores). Cause:
+   load. Six benches of signoff/climb.toml and two of signoff/vco.toml ran
+   at once, each with up to four ngspice runs side by side, so up to
+   twenty runs shared eight cores; the loop bench at tt read 692 CPU-s
+   beside one other bench against about 2180 a corner there. Fix: each
+   ngspice run holds one of the machine's cores (benches/run's slots).
+8. The first CI run with the slots ran one ngspice run at a time: the
+   slots' count came from nproc, which reads signoff's OMP_NUM_THREADS=1
+   as one core. Fix: the count is nproc with OMP_NUM_THREADS and
+   OMP_THREAD_LIMIT unset; that run was stopped after 3 minutes.

@@ -458,38 +458,45 @@ shared with another. The de85d5d sign-off run had up to 14 runs at once
 signoff/climb.toml with two cores fewer than the machine's and
 signoff/vco.toml with two (one each on three cores or fewer).
 
-### 9.1 The CI budget on the machine of 506de29
+### 9.1 The CI budget: one core a run
 
-`.ci/run` on a clean clone of 506de29 (2026-12-23, 8 cores): 200.7
-CPU-minutes of simulation and 47 min 25 s, against 83.7 CPU-minutes and
-24 min 22 s for 496a5e0 on the machine of that run. Bench by bench, cpu_s
-(wall_s) against 496a5e0's: loop 5901 (4091) against 2722, model 2403
-(2031) against 590, the pump-segment fault's model reruns 1114 against
-627, vco 1006 against 278, signoff/vco.toml's reach 470 against 132,
-duty 1011 against 572; the flow, which neither commit changed, 1010
-against 678 CPU-s. Three causes, each measured:
+`.ci/run` on clean clones of 506de29 and f860f1a (2026-12-23, 8 cores)
+read 200.7 and 224.6 CPU-minutes of simulation in 47 min 25 s and
+57 min 56 s. The cause was load: signoff/climb.toml ran six benches at
+once and signoff/vco.toml two, each bench starts up to four ngspice runs
+side by side, and so up to twenty runs shared the eight cores; `cpu_s`
+counts the time a run holds a core while its cache and memory are shared
+(above: 1.8 times at sixteen runs). On this machine the loop bench at tt
+read 692 CPU-s beside the model bench alone (`signoff sim`, 2026-12-23)
+against about 2180 a corner in the f860f1a run, and the model bench 246
+against about 830.
 
-- The machine: the flow takes 1.49 times its CPU and the duty bench,
-  whose VCO only changed in M1's family, 1.77 times.
-- M1's wider family (doc/failures.md, vco 36) does not slow the VCO:
-  `signoff sim signoff/climb.toml vco --corner tt`, two at once on this
-  machine, 190.8 CPU-s for the two runs on the earlier extraction and
-  170.8 on the new one.
-- The model's five-level grid (doc/notes/model-fit.md): bench model on
-  the earlier circuit before and after it, 400 / 355 / 404 against
-  562 / 459 / 693 CPU-s (tt / ss / ff, signoff sim under the machine's
-  other load), 1.3 to 1.7 times; the pump-segment fault reruns that bench
-  at every corner.
+benches/run holds one of the machine's cores for each ngspice run: a slot
+is a lock file in $TMPDIR/climb-tile-slots.UID, one for each core, shared
+by every bench and fault of both configurations (signoff plants a fault
+in a copy of the project elsewhere, so the slots stand outside the
+tree). A run waits in line (flock) for a free slot and holds it until
+ngspice ends. The count is the machine's cores with OMP_NUM_THREADS and
+OMP_THREAD_LIMIT unset: signoff sets OMP_NUM_THREADS=1 for its commands,
+and nproc then counts one (doc/failures.md, extraction 8). BENCH_SLOTS
+sets another count.
 
-The wall time follows the loop bench (1339-1390 s a corner) and the
-fault's reruns after it (788 s). Review G7 stands open on this machine.
+`.ci/run` on a clean clone of 86e0a0b, the slots on the design of
+506de29 (every figure the same): 75.2 CPU-minutes of simulation and
+22 min 21 s, the flow's 9.4 CPU-minutes apart. cpu_s (wall_s) by bench:
+loop 2261 (1630), model 652 (502), the pump-segment fault's model reruns
+657 (479), duty 453 (488), vco 289 (293), signoff/vco.toml's reach 122
+(177); the flow, unchanged, 565 CPU-s against 1214 in the f860f1a run.
+`.ci/run` on a clean clone of f36e573, the loop bench's runs started in
+the loop's cyclic state (doc/failures.md, loop 20-22): 86.6 CPU-minutes
+and 24 min 6 s, the flow's 10.0 apart; loop 2673 (1975), model 826
+(653), the fault's reruns 681 (497), duty 499 (538), vco 291 (296), reach
+140 (205). The loop bench's main and step runs hold 45 switches more.
 
 ## 10. Open
 
-- The transistor run's drift (review G6): the bank's off plates now start
-  where the running ring holds them (doc/failures.md, loop 18), which took
-  the ss drift from 117 to about 25 ps; the filter's charge still moves by
-  up to 0.13 mV before the first REF edge.
+- The transistor run's drift (review G6): 10.5 ps at tt, N 32, against
+  the aim of 10 (doc/notes/loop.md, section 6.3).
 - benches/vco.sh on the schematic by hand: circuits/vco.spice now holds no
   wiring, and the committed guide (benches/vco_guide.sh) fits the wired
   ring, so at band 0 the run has too few time steps a cycle and fails;

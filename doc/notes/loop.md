@@ -104,10 +104,10 @@ and gain (250 MHz/V) are the first cut's.
    together, the error at ff stayed within 5 ps, too little spread for the
    correction's fit (r^2 0.80). With the fit from the fourth cycle, as when
    the pump started from its operating point and its first three pulses
-   carried start charge, ff read r^2 0.65 over errors of 2-11 ps; with the
-   pump's state from the settling run only the first pulse does (0.8 fC
-   over the fitted line at ff), and from the second cycle the same runs
-   read r^2 0.997 / 0.980 / 0.914 (tt / ss / ff). Its stretch before the
+   carried start charge, ff read r^2 0.65 over errors of 2-11 ps. With the
+   pump's and the filter's cyclic state from the settling run, held to the
+   first REF edge (below), the first pulse follows the fitted line too,
+   and the runs of section 6.3 read r^2 0.951-0.998. Its stretch before the
    first REF edge repeats the pass and must be within 0.02% of 800 MHz; if it
    isn't after an unchecked retune, one more retune and run (`main_runs`).
    Beside it runs the step run (`step/`): the same deck and state with
@@ -117,8 +117,7 @@ and gain (250 MHz/V) are the first cut's.
    - The correction's sign: the filter's charge q = C1 V(top1) + C2 V(IN) +
      C3 V(VCTRL) (drawn values, read from `circuits/lpf.spice`) 1 ns before
      each REF edge; its change over each cycle against that cycle's phase
-     error, fitted by `build/bin/meas fit` from the second cycle on (the
-     first still carries about 0.8 fC of the start, below). The slope must be positive (FB
+     error, fitted by `build/bin/meas fit` from the second cycle on. The slope must be positive (FB
      late charges up) with r^2 >= 0.9. Its zero is `static_offset_ps`.
    - The spur over the last eight reference periods: the log prints the
      stretch (`spur_from_ns`, `spur_to_ns`) and the lock criterion over it
@@ -134,17 +133,25 @@ and gain (250 MHz/V) are the first cut's.
    bash's `times` in a subshell around each; `cpu_cal_s`, `cpu_settle_s`, `cpu_fbcal_s`,
    `cpu_loop_s`, `cpu_step_s` by part; `wall_s`.
 
-The pump's inner nodes (every node of circuits/cp.spice but its ports) start
-the main run at the settling run's values 1 ns before its last reference
-edge. From the operating point instead, the pump's first two pulses carried
+The pump's inner nodes (every node of circuits/cp.spice but its ports, and
+but the static inverters of EN and the trim bits) start the main run at
+the settling run's values 1 ns before its last reference edge, and
+switches hold them there until 1 ns before the main run's first REF edge
+(benches/loop.sp): left idle for the 110 ns to that edge, the pump gave
+1.3-1.9 fC more than its error's charge there (failures, loop 20-21).
+From the operating point instead, the pump's first two pulses carried
 3.1 and 1.1 fC more than the loop's later ones (tt): its down cascode's
 inner node recovers over about 40 ns after each pulse, so the pump's
 cyclic state differs from its idle one. That extra charge lifted VCTRL by
 0.35 mV for about 100 ns (+0.045%), and the phase error ran from +12.6 to
 -62.5 ps in seven cycles, outside the lock criterion (failure loop 6).
 The VCO's current chain (vf, ps, ic) starts at the end of the first
-frequency pass, with the ring running, and the filter's three nodes at
-their charge-weighted level, at rest (section 6.3).
+frequency pass, with the ring running. The filter is held with the pump:
+top1 at the settling run's value at the pump's instant, IN and VCTRL by
+their gaps to top1 there (each pulse lifts IN, the pump's tail draws it
+below top1 by the next edge: IN 96-163 uV and VCTRL 26-40 uV under
+top1). The frequency passes hold all three at top1, VCTRL's mean over a
+cycle in lock, as no mean current flows in R2 or R3 (section 6.3).
 
 Before the VCO's off bank plates had a DC path, the transistor run needed a
 200 ns pre-run with the divider held and a 1 TOhm shunt at every node (the
@@ -377,9 +384,29 @@ now writes the 93 plates with the ring nodes; every later run starts each
 plate on the line that its unit's plate on na follows over the pass's
 last 5 ns, at its own node's held value, and a second pass always reads
 the frequency from that start. The ring's frequency is then flat from
-40 ns. What is left is the filter: its nodes part by up to 0.13 mV before
-the first REF edge (the pump's cyclic state, read 1 ns before an edge,
-idles about 110 ns).
+40 ns.
+
+The rest was the start of the pump and the filter (failures, loop 20 to
+22): both are held until 1 ns before the first REF edge at the settling
+run's state 1 ns before an edge, the filter by its gaps to top1 (above).
+By hand (`signoff sim signoff/climb.toml loop --corner C --out
+build/g6d-C`, and with LOOP_N=16 into build/g6n16-C; extracted VCO,
+2026-12-23; four benches at once):
+
+| corner, N | run | agreement | drift | e_A(1) -> e_A(10) | offset | fit r^2 | locked | spur | power | IN / VCTRL gap |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 32 | build/g6d-tt | 1.02 % | 10.5 ps | 37.8 -> -0.7 ps | 8.8 ps | 0.997 | 1 | -63.3 dBc | 10.03 mW | -125 / -34 uV |
+| ss, 32 | build/g6d-ss | 0.61 % | 1.2 ps | 35.6 -> 4.3 ps | 0.9 ps | 0.994 | 1 | -64.9 dBc | 8.50 mW | -163 / -26 uV |
+| ff, 32 | build/g6d-ff | 0.44 % | 1.9 ps | 38.6 -> 5.6 ps | 11.4 ps | 0.951 | 1 | -59.8 dBc | 12.40 mW | -101 / -40 uV |
+| tt, 16 | build/g6n16-tt | 0.86 % | 2.8 ps | 38.7 -> 8.6 ps | 10.3 ps | 0.998 | 1 | -66.5 dBc | 7.69 mW | -124 / -33 uV |
+| ss, 16 | build/g6n16-ss | 0.72 % | 1.7 ps | 39.6 -> -1.0 ps | -1.5 ps | 0.996 | 1 | -68.7 dBc | 6.22 mW | -152 / -28 uV |
+| ff, 16 | build/g6n16-ff | 1.17 % | 2.3 ps | 43.4 -> 7.6 ps | 5.5 ps | 0.945 | 1 | -62.6 dBc | 8.69 mW | -96 / -37 uV |
+
+The drift is under 10 ps at every corner and N but tt N 32, 0.5 ps over:
+there run A's error falls about 2.5 ps a cycle faster than its step
+response over the first five cycles, while the cycle's mean VCTRL
+accounts for about a third of it; the divider released at 80 ns in place
+of 50 ns read 10.6 ps, so it is not the ring's start. Not traced further.
 
 Attempts (failures, loop 12 to 16):
 
