@@ -177,10 +177,10 @@ params() { # DIR tref0 tstop [cyclic]: loop_params.spice
     echo ".csparam c1v=$c1 c2v=$c2 c3v=$c3"
     [ -z "$cpic" ] || echo ".ic$cpic"
     # the pump's inner nodes held with the filter (benches/loop.sp), but for
-    # the static inverters of EN and the trim bits (held too, the ff run's
-    # start stalled: timestep too small)
-    [ -z "$cpic" ] || echo "$cpic" | tr ' ' '\n' | awk -F'[()=]' 'NF == 4 && $2 !~ /\.(enb|tb[0-4])$/ { k++
-      printf "Vhp%d hp%d 0 %s\nShp%d %s hp%d hold 0 hold_sw\n", k, k, $4, k, $2, k }'
+    # its static inverters ($cpfree)
+    [ -z "$cpic" ] || echo "$cpic" | tr ' ' '\n' | awk -F'[()=]' -v free="$cpfree" '
+      BEGIN { n = split(free, f, " "); for (i = 1; i <= n; i++) skip["xpll.xcp." f[i]] = 1 }
+      NF == 4 && !skip[$2] { k++; printf "Vhp%d hp%d 0 %s\nShp%d %s hp%d hold 0 hold_sw\n", k, k, $4, k, $2, k }'
     [ -z "$vcoic" ] || echo ".ic$vcoic"
   } > "$1/loop_params.spice"
 }
@@ -239,6 +239,10 @@ cpnodes=$(awk '/^\.subckt cp /{for (i = 3; i <= NF; i++) port[$i] = 1; f = 1; ne
   /^\.ends/ {f = 0}
   f && /^[XC]/ {for (i = 2; i <= NF; i++) { if ($i ~ /^sky130_|=|^\$|^[0-9]/) break; if (!port[$i] && !seen[$i]++) print $i }}' circuits/cp.spice | tr '\n' ' ')
 [ -n "$cpnodes" ] || fail "no inner nodes read from circuits/cp.spice"
+# the inverters of EN and the trim bits: set by their inputs, not held
+# (held, the ff run's start stalled: timestep too small)
+cpfree="enb tb0 tb1 tb2 tb3 tb4"
+for n in $cpfree; do [[ " $cpnodes " == *" $n "* ]] || fail "no node $n in circuits/cp.spice"; done
 tstate=$(awk -v s=$SSTOP -v r=$SREF0 -v f=$FREF 'BEGIN{k = int((s - 2e-9 - r) * f); printf "%.6g", r + k / f - 1e-9}')
 {
   echo "* state_save.spice (benches/loop.sh): the pump's inner nodes at $tstate s"
